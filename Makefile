@@ -1,0 +1,45 @@
+# ==============================================================================
+# Makefile   Squedge build, benches and checks
+# ==============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+.PHONY: all setup tables rtl test loop plot check clean
+
+all: rtl test
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# gm/ID and delay tables of the kit devices (committed, regenerated here)
+tables:
+	$(PYTHON) tables/gmid.py
+
+# logic: lint by synthesis and compile the cosimulation model
+rtl:
+	$(PYTHON) benches/cosim.py --check
+
+# unit tests of the measurements and the logic
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# main job: the transistor loop at one corner
+loop: setup
+	$(SIGNOFF) sim signoff/squedge.toml loop --corner $(CORNER)
+
+plot:
+	$(PYTHON) scripts/plot_lock.py build/signoff/squedge.sim.loop/spec/loop/$(CORNER)/lock_trace.csv \
+		doc/lock_transient.png --title "Transistor loop at $(CORNER), FCW 11.25"
+
+# everything CI runs: unit tests, then sign-off on each configuration
+check: test
+	@echo "==== signoff/pending"; cat signoff/pending; echo "===="
+	@for config in $(CONFIGS); do \
+		echo "==== signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

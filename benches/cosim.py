@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# cosim.py   loop logic compiled for ngspice d_cosim
+# ==============================================================================
+import os
+import subprocess
+import sys
+from fractions import Fraction
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ["rtl/requantizer.sv", "rtl/tracking_filter.sv", "rtl/lock_detector.sv",
+           "rtl/squedge_core.sv", "rtl/cosim/squedge_cosim.sv"]
+
+# dout fields, LSB first, as squedge_cosim.sv maps them
+FIELDS = [("dac", 9), ("band", 4), ("coarse", 4), ("fine", 7), ("swap", 1), ("mc", 3),
+          ("inj_en", 1), ("locked", 1), ("corr_sign", 1), ("s_applied", 1)]
+
+# analog block inputs fed from each field, through kit buffers
+PORTS = {"dac": "d", "band": "b", "coarse": "c", "fine": "f", "swap": "swap", "mc": "mc", "inj_en": "inj_en"}
+
+
+def output_bits():
+    names = []
+    for field, width in FIELDS:
+        names += [f"{field}{index}" if width > 1 else field for index in range(width)]
+    return names
+
+
+def build(base, fcw, band, dac, start, window, changes, g, o, d0, r):
+    """Compile the logic with its configuration; returns the vvp path."""
+    word = Fraction(fcw) * 2**16
+    if word.denominator != 1:
+        raise ValueError(f"FCW {fcw} is not a multiple of 2^-16")
+    parameters = {"FCW": int(word), "BAND_PRESET": band, "DAC_PRESET": dac, "G": g, "O": o,
+                  "D0": d0, "R": r, "WINDOW": window, "CHANGES": changes, "START": start}
+    vvp = base + ".vvp"
+    command = ["iverilog", "-g2012", "-s", "squedge_cosim", "-o", vvp]
+    command += [f"-Psquedge_cosim.{name}={value}" for name, value in parameters.items()]
+    command += [os.path.join(ROOT, source) for source in SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"cosim: iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
+def probe_nodes():
+    """Analog nodes of the bridged logic outputs, as the deck names them."""
+    return [f"l_{name}" for name in output_bits()]
+
+
+def deck_lines(vvp, vdd, reset_release):
+    bits = output_bits()
+    digital = " ".join(f"q_{name}" for name in reversed(bits))
+    analog = " ".join(f"l_{name}" for name in reversed(bits))
+    lines = [
+        "* loop logic in d_cosim, sampled and driven through bridges",
+        f"vrst rst_src 0 pwl(0 0 {reset_release:.4e} 0 {reset_release + 50e-12:.4e} {vdd})",
+        "asample [divq tdc_q rst_src ref_in] [q_divq q_tdc q_rst q_ref] sample",
+        f".model sample adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
+        f"alogic [q_divq q_tdc q_rst q_ref] [{digital}] logic",
+        f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
+        f"adrive [{digital}] [{analog}] drive",
+        f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",
+    ]
+    for field, width in FIELDS:
+        if field not in PORTS:
+            continue
+        for index in range(width):
+            name = f"{field}{index}" if width > 1 else field
+            port = f"{PORTS[field]}{index}" if width > 1 else PORTS[field]
+            if field == "inj_en":
+                lines.append(f"x_{name} {port} l_{name} kick vdd_logic 0 sg13g2_or2_1")
+            else:
+                lines.append(f"x_{name} {port} l_{name} vdd_logic 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
+
+
+def decode(samples):
+    """Per-cycle field values from sampled bits (name -> boolean arrays)."""
+    fields = {}
+    for field, width in FIELDS:
+        if width == 1:
+            fields[field] = samples[f"l_{field}"].astype(int)
+        else:
+            fields[field] = sum(samples[f"l_{field}{index}"].astype(int) << index for index in range(width))
+    return fields
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] != ["--check"]:
+        sys.exit("usage: cosim.py --check")
+    os.makedirs(os.path.join(ROOT, "build/rtl"), exist_ok=True)
+    build(os.path.join(ROOT, "build/rtl/squedge_cosim"), Fraction(45, 4), 8, 256, 4, 32, 8, 450, 0, 64, 110)
+    print("cosim: build/rtl/squedge_cosim.vvp compiled")

@@ -1,0 +1,214 @@
+* ==============================================================================
+* dtc_fine_mux.spice   fine DTC and swapping injection multiplexer
+* ==============================================================================
+.subckt dtc_fine_mux vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
++ ring_p ring_n inj_p inj_n ref_dtc ref_clk
+
+* ------------------------------------------------------------------------------
+* Fine delay
+* ------------------------------------------------------------------------------
+* driver for the fine and dummy gates, about 90 fF
+xn_drv      fine_in   ref_c     vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
+xp_drv      fine_in   ref_c     vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
+cw_fine_in  fine_in   vss       5f
+
+* The delayed edge is the rising one, so off switches see their drains
+* pushed up and stay off. The rppd in series sets most of the slope, which
+* keeps the ss/ff ratio of the fine step below that of a coarse tap. 32 um
+* and 3.8 um of rppd give about 1.9 ps a code at tt; the 6 um nmos resets
+* the node within a nanosecond at ss.
+xp_fine     fine_r    fine_in   vdtc      vdtc  sg13_lv_pmos w=32u   l=0.13u ng=16
+xr_fine     fine_r    fine      vss       rppd w=2u l=3.8u
+xn_fine     fine      fine_in   vss       vss   sg13_lv_nmos w=6u    l=0.13u ng=3
+cw_fine_r   fine_r    vss       2f
+cw_fine     fine      vss       6f
+
+* A fixed 150 fF keeps the change of slope over the codes small. It cuts
+* the bow of delay against code from 13 ps to under 5 ps at ss.
+xc_base     fine      vss       cap_cmim w=10u l=10u
+
+* binary loads: 2^k unit cmim of 1.2 um square (2.3 fF) on 2^k switches of
+* 0.3 um, whose RC stays under 10 ps
+xs_f0       fine_b0   f0        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+xc_f0       fine      fine_b0   cap_cmim w=1.2u l=1.2u m=1
+cw_fine_b0  fine_b0   vss       0.2f
+xs_f1       fine_b1   f1        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=2
+xc_f1       fine      fine_b1   cap_cmim w=1.2u l=1.2u m=2
+cw_fine_b1  fine_b1   vss       0.4f
+xs_f2       fine_b2   f2        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=4
+xc_f2       fine      fine_b2   cap_cmim w=1.2u l=1.2u m=4
+cw_fine_b2  fine_b2   vss       0.8f
+xs_f3       fine_b3   f3        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=8
+xc_f3       fine      fine_b3   cap_cmim w=1.2u l=1.2u m=8
+cw_fine_b3  fine_b3   vss       1.6f
+xs_f4       fine_b4   f4        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=16
+xc_f4       fine      fine_b4   cap_cmim w=1.2u l=1.2u m=16
+cw_fine_b4  fine_b4   vss       3.2f
+xs_f5       fine_b5   f5        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=32
+xc_f5       fine      fine_b5   cap_cmim w=1.2u l=1.2u m=32
+cw_fine_b5  fine_b5   vss       6.4f
+xs_f6       fine_b6   f6        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=64
+xc_f6       fine      fine_b6   cap_cmim w=1.2u l=1.2u m=64
+cw_fine_b6  fine_b6   vss       12.8f
+
+* The dummy bank takes the complement of the code, so every reference edge
+* charges the same 127 units whatever the code. Without it the charge drawn
+* from vdtc moves with the code and droops the next period's delay by up to
+* 8 ps on the 300 pF of the regulator. Its switches are minimum width,
+* because their gate charge is drawn from vdtc at every code change.
+xp_dummy    dummy_r   fine_in   vdtc      vdtc  sg13_lv_pmos w=32u   l=0.13u ng=16
+xr_dummy    dummy_r   dummy     vss       rppd w=2u l=3.8u
+xn_dummy    dummy     fine_in   vss       vss   sg13_lv_nmos w=6u    l=0.13u ng=3
+cw_dummy_r  dummy_r   vss       2f
+cw_dummy    dummy     vss       6f
+
+* complement code and dummy loads
+xn_fn0      f0_n      f0        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn0      f0_n      f0        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d0       dummy_b0  f0_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xc_d0       dummy     dummy_b0  cap_cmim w=1.2u l=1.2u m=1
+cw_f0_n     f0_n      vss       1f
+cw_dummy_b0 dummy_b0  vss       0.2f
+xn_fn1      f1_n      f1        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn1      f1_n      f1        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d1       dummy_b1  f1_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
+xc_d1       dummy     dummy_b1  cap_cmim w=1.2u l=1.2u m=2
+cw_f1_n     f1_n      vss       1f
+cw_dummy_b1 dummy_b1  vss       0.4f
+xn_fn2      f2_n      f2        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn2      f2_n      f2        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d2       dummy_b2  f2_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
+xc_d2       dummy     dummy_b2  cap_cmim w=1.2u l=1.2u m=4
+cw_f2_n     f2_n      vss       1f
+cw_dummy_b2 dummy_b2  vss       0.8f
+xn_fn3      f3_n      f3        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn3      f3_n      f3        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d3       dummy_b3  f3_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=8
+xc_d3       dummy     dummy_b3  cap_cmim w=1.2u l=1.2u m=8
+cw_f3_n     f3_n      vss       1f
+cw_dummy_b3 dummy_b3  vss       1.6f
+xn_fn4      f4_n      f4        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn4      f4_n      f4        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d4       dummy_b4  f4_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16
+xc_d4       dummy     dummy_b4  cap_cmim w=1.2u l=1.2u m=16
+cw_f4_n     f4_n      vss       1f
+cw_dummy_b4 dummy_b4  vss       3.2f
+xn_fn5      f5_n      f5        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn5      f5_n      f5        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d5       dummy_b5  f5_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=32
+xc_d5       dummy     dummy_b5  cap_cmim w=1.2u l=1.2u m=32
+cw_f5_n     f5_n      vss       1f
+cw_dummy_b5 dummy_b5  vss       6.4f
+xn_fn6      f6_n      f6        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_fn6      f6_n      f6        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xs_d6       dummy_b6  f6_n      vss       vss   sg13_lv_nmos w=0.15u l=0.13u ng=1 m=64
+xc_d6       dummy     dummy_b6  cap_cmim w=1.2u l=1.2u m=64
+cw_f6_n     f6_n      vss       1f
+cw_dummy_b6 dummy_b6  vss       12.8f
+
+* threshold, sharpening, and the early copy for the pulser
+xn_thr      fine_s    fine      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_thr      fine_s    fine      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_shp      fine_t    fine_s    vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_shp      fine_t    fine_s    vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_rdtc     ref_dtc   fine_s    vss       vss   sg13_lv_nmos w=1.5u  l=0.13u ng=1
+xp_rdtc     ref_dtc   fine_s    vdtc      vdtc  sg13_lv_pmos w=3u    l=0.13u ng=1
+cw_fine_s   fine_s    vss       1.5f
+cw_fine_t   fine_t    vss       2f
+
+* two inverters centre the injected edge in the sel pulse
+xn_dl0      dl0       fine_t    vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_dl0      dl0       fine_t    vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+cw_dl0      dl0       vss       1f
+xn_dl1      dl1       dl0       vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_dl1      dl1       dl0       vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+cw_dl1      dl1       vss       1f
+
+* ------------------------------------------------------------------------------
+* Pseudo-differential reference
+* ------------------------------------------------------------------------------
+* a pass gate stands in for the first inverter of the true branch
+xn_pa1      pa_b      dl1       vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_pa1      pa_b      dl1       vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_pa2      pa        pa_b      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_pa2      pa        pa_b      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+xn_na0      na_t      vdtc      dl1       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_na0      na_t      vss       dl1       vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_na1      na        na_t      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_na1      na        na_t      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+cw_pa_b     pa_b      vss       1f
+cw_pa       pa        vss       2f
+cw_na_t     na_t      vss       1f
+cw_na       na        vss       2f
+
+* cross latch, a quarter of the branch drivers
+xn_xa1      na        pa        vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_xa1      na        pa        vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
+xn_xa2      pa        na        vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_xa2      pa        na        vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* drivers for two pass gates and the ring input, about 25 fF
+xn_refp     ref_p     na        vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
+xp_refp     ref_p     na        vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
+xn_refn     ref_n     pa        vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
+xp_refn     ref_n     pa        vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
+cw_ref_p    ref_p     vss       3f
+cw_ref_n    ref_n     vss       3f
+
+* ------------------------------------------------------------------------------
+* Swapping multiplexer
+* ------------------------------------------------------------------------------
+* swap is restored to vreg levels; it is static while sel is high
+xn_swb      swap_b    swap      vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_swb      swap_b    swap      vreg      vreg  sg13_lv_pmos w=1u    l=0.13u ng=1
+xn_swt      swap_t    swap_b    vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_swt      swap_t    swap_b    vreg      vreg  sg13_lv_pmos w=1u    l=0.13u ng=1
+cw_swap_b   swap_b    vss       2f
+cw_swap_t   swap_t    vss       2f
+
+* polarity reverser
+xn_pp       x_p       swap_b    ref_p     vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_pp       x_p       swap_t    ref_p     vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_np       x_p       swap_t    ref_n     vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_np       x_p       swap_b    ref_n     vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_nn       x_n       swap_b    ref_n     vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_nn       x_n       swap_t    ref_n     vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_pn       x_n       swap_t    ref_p     vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_pn       x_n       swap_b    ref_p     vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+cw_x_p      x_p       vss       2f
+cw_x_n      x_n       vss       2f
+
+* injection while sel is high
+xn_ip       inj_p     sel       x_p       vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_ip       inj_p     sel_n     x_p       vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_in       inj_n     sel       x_n       vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_in       inj_n     sel_n     x_n       vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+
+* recirculation while sel is low, smaller to keep the ring loop fast
+xn_rp       inj_p     sel_n     ring_p    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_rp       inj_p     sel       ring_p    vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
+xn_rn       inj_n     sel_n     ring_n    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_rn       inj_n     sel       ring_n    vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
+
+* ------------------------------------------------------------------------------
+* TDC clock
+* ------------------------------------------------------------------------------
+* Replica of the injection path: the same driver, two pass gates that are
+* always on, the off recirculation gate and the ring's stage 1 input. ref_clk
+* then crosses mid-rail with the injected edge at every corner.
+xn_ckd      ck_d      na        vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
+xp_ckd      ck_d      na        vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
+xn_ckx      vss       vss       ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_ckx      vss       vreg      ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_ck1      ck_a      vreg      ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_ck1      ck_a      vss       ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_ck2      ref_clk   vreg      ck_a      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_ck2      ref_clk   vss       ck_a      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xn_ckr      ref_clk   vss       vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_ckr      ref_clk   vreg      vss       vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
+xp_ckl      vreg      ref_clk   vreg      vreg  sg13_lv_pmos w=10u   l=0.13u ng=2
+xn_ckl      vss       ref_clk   vss       vss   sg13_lv_nmos w=5u    l=0.26u ng=1
+cw_ck_d     ck_d      vss       3f
+cw_ck_a     ck_a      vss       2f
+
+.ends dtc_fine_mux

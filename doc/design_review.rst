@@ -1,0 +1,148 @@
+.. ==============================================================================
+.. design_review.rst   review findings and their coverage
+.. ==============================================================================
+
+Design review
+=============
+
+The plan was reviewed before circuit work by reviewers who had only the
+specification, the plan and the locked limits. A second reading of the plan
+added cases C1 to C5. The table gives each finding with its failing case, its
+severity, the fix, and the test or run that covers it. A finding whose part is
+not built yet names the part and stands on signoff/pending.
+
+1 Findings of the first review
+------------------------------
+
+The first review found seven faults, each fixed in the plan before any circuit
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At FCW 10.6 the coarse code steps from tap 1 to tap 7 about 0.6 ns
+       after the falling edge of ref_in, while tap 7 is still high; a runt
+       fires the pulser and injects at an arbitrary phase.
+     - blocks fractional lock
+     - dtc_coarse shapes a 4 ns pulse from the rising edge of ref_in, so every
+       tap is idle from 8 ns and codes change at 12.5 ns.
+     - dtc bench steps every code at the logic's update time and prints
+       runt_count; loop bench runs fractional mode with polarity swaps.
+   * - R2
+     - A 6-bit fine DTC needs 2.2 ps steps at ff to span a 120 ps coarse step,
+       which grow to 4.3 to 4.5 ps at ss.
+     - misses dtc_fine_step
+     - 7-bit fine segment, at most 3 ps a step at ss, spanning at least 1.15
+       coarse steps at every corner.
+     - dtc bench: fine_step_ps at ss, fine_span_ratio at every corner.
+   * - R3
+     - An exact divq count over 512 cycles can't be true within the 40-cycle
+       transistor run, and a free-running divider read 255 or 257 in up to
+       16 % of windows.
+     - blocks lock_typical and lock_corners
+     - The divider is reset on the first sel pulse after inj_en; lock needs the
+       sign criterion and an exact count over a 32-cycle window cleared at
+       injection (16 in the transistor bench).
+     - loop bench (lock within 44 cycles, windows of 16); RTL test of the lock
+       detector; the model's lock time waits for the model.
+   * - R4
+     - With 3.5 ps rms error a period, 16 equal signs in a row come about
+       every 2^15 cycles, giving false losses of lock.
+     - blocks holding lock
+     - Loss of lock on 64 equal signs or a count off over 64 cycles.
+     - RTL test of the lock detector; the long locked run with noise waits for
+       the logic bench and the model.
+   * - R5
+     - At ss the LDO drops out in the ripple's trough, 50 pF rejects only 14 to
+       17 dB at 10 MHz, and the DAC's current bypasses the LDO.
+     - misses supply_jitter
+     - Reference 0.72·vdd from a filtered rppd divider, saturated pass device
+       of at least 0.5 um, 300 pF MOS decap, DAC fed from vreg or cascoded.
+     - ring bench prints vreg_v and headroom_v at every corner; the supply
+       bench is not built yet.
+   * - R6
+     - 3-bit binary bands with a 20 % DAC overlap by only 4.4 % at ss.
+     - misses band_overlap
+     - 4-bit binary bands, overlapping by 12 % or more at every corner.
+     - ring bench: overlap_pct at every corner, all 16 bands.
+   * - R7
+     - The DTC on the raw 1.14 V rail moves 29 to 35 ps pp for 10 mVpp at ss.
+     - degrades the ripple study
+     - The DTC runs on vdtc from a second ldo instance.
+     - top holds two ldo instances; the supply bench's DTC figure and the
+       ripple study are not built yet.
+
+2 Cases of the second reading
+-----------------------------
+
+A second reading of the plan, with no simulation, raised five cases. Each is
+entered with its state in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 2 mV drift of vdd or a slight warming moves the tracking integrator by
+       4 LSB, which the plan's third loss-of-lock criterion (integrator more
+       than 4 LSB from its value at lock) declares loss of lock; three such
+       events start a band search.
+     - drops lock in service
+     - The criterion is not used. Loss of lock is 64 equal corrected signs or
+       a divq count more than one edge off over 64 cycles. A DAC near either
+       end of its range is left to the band-search logic.
+     - rtl/lock_detector.sv takes no input from the integrator, so a drift
+       can't drop lock by this route; the logic bench case with slow drift
+       over many LSB waits for the sequencer.
+   * - C2
+     - After an FCW write from 10 to 11 in integer mode the ring can stay on
+       the old multiple, since s = u = 0 keeps the TDC sign toggling and
+       acquisition has no time-out.
+     - output stays at the wrong frequency
+     - An FCW write, applied as one word, restarts from the band search or
+       new preset codes with injection off; an acquisition that does not lock
+       times out into the band search.
+     - not built yet: the sequencer and the register block (signoff/pending,
+       logic).
+   * - C3
+     - A sense amplifier's offset moves its threshold one way on rising and
+       the other way on falling ring edges; tracking and LMS then turn a 15 ps
+       threshold into 15 ps of swap misalignment, which the swap bench's
+       budget does not hold.
+     - can miss swap_misalignment
+     - The TDC's time offset is measured on rising and falling edges, with
+       mismatch, and both feed the swap model; half their difference is
+       budgeted within the 8 ps.
+     - benches/dev/tdc_offset.sp prints both offsets at each corner; the
+       swap model is not built yet (signoff/pending, model).
+   * - C4
+     - In 16 integer cycles started at the ring bench's lock code the
+       tracking integrator moves at most 0.5 LSB, so a TDC offset of 80 ps
+       never shows in the reference spur.
+     - can pass a failing reference_spur
+     - The integer run starts in acquisition, and the loop bench gives no
+       spur figure when the corrected sign never changes during the measured
+       cycles.
+     - loop bench, integer run (integer_sign_changes).
+   * - C5
+     - Comparing DAC trajectories can't tell a model that realigns fully from
+       transistors that remove half the error at each injection; both flip
+       sign about a cycle apart, within the 20 % row.
+     - can pass a wrong model
+     - The model and the transistor loop are compared on the time error
+       between ring edge and injected edge, cycle by cycle, after the same
+       step.
+     - the loop bench writes the time error of every cycle (lock_trace.csv);
+       the comparison waits for the model (signoff/pending, model_agreement).

@@ -1,0 +1,163 @@
+// ==============================================================================
+// lock_detector.sv   lock and loss of lock from sign and divq
+// ==============================================================================
+`timescale 1ns/1ps
+
+module lock_detector (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       run,
+    input  logic       sign,
+    input  logic       divq,
+    input  logic [7:0] window,
+    input  logic [7:0] changes,
+    output logic       locked
+);
+
+    localparam logic [6:0] STUCK_LENGTH = 7'd64;
+    localparam logic [7:0] LOSS_EDGES   = 8'd32;
+
+    // ------------------------------------------------------------------------
+    // divq synchroniser
+    // ------------------------------------------------------------------------
+    logic [2:0] divq_sync;
+    logic       divq_edge;
+
+    assign divq_edge = divq_sync[1] ^ divq_sync[2];
+
+    // An edge of divq is counted two updates after the period in which it
+    // happened. The first three updates after injection starts are held off,
+    // two for the edges of the divider before its reset and one for the
+    // period of the resetting injection itself. The window then starts with
+    // the first terminal count, whichever phase divq was reset to.
+    logic [1:0] holdoff;
+    logic       counting;
+
+    assign counting = run && holdoff == 2'd0;
+
+    // ------------------------------------------------------------------------
+    // Sign history
+    // ------------------------------------------------------------------------
+    logic       last_sign;
+    logic       last_valid;
+    logic       changed;
+    logic [6:0] run_length;
+    logic [6:0] run_next;
+
+    assign changed = last_valid && sign != last_sign;
+
+    always_comb begin
+        if (!last_valid || changed)
+            run_next = 7'd1;
+        else if (run_length >= STUCK_LENGTH)
+            run_next = STUCK_LENGTH;
+        else
+            run_next = run_length + 7'd1;
+    end
+
+    // ------------------------------------------------------------------------
+    // Lock window
+    // ------------------------------------------------------------------------
+    logic [7:0] cycle;
+    logic [7:0] edge_count;
+    logic [7:0] change_count;
+    logic [8:0] cycle_next;
+    logic [8:0] edges_next;
+    logic [8:0] changes_next;
+    logic       window_end;
+    logic       lock_found;
+
+    assign cycle_next   = cycle + 9'd1;
+    assign edges_next   = edge_count + 9'(divq_edge);
+    assign changes_next = change_count + 9'(changed);
+    assign window_end   = counting && cycle_next == {1'b0, window};
+    assign lock_found   = window_end
+                       && changes_next >= {1'b0, changes}
+                       && edges_next == {2'b00, window[7:1]};
+
+    // ------------------------------------------------------------------------
+    // Loss of lock
+    // ------------------------------------------------------------------------
+    logic [5:0] loss_cycle;
+    logic [6:0] loss_edges;
+    logic [7:0] loss_edges_next;
+    logic       stuck;
+    logic       miscount;
+    logic       lost;
+
+    assign loss_edges_next = loss_edges + 8'(divq_edge);
+    assign stuck           = run_next >= STUCK_LENGTH;
+    assign miscount        = loss_cycle == 6'd63
+                          && (loss_edges_next < LOSS_EDGES - 8'd1
+                           || loss_edges_next > LOSS_EDGES + 8'd1);
+    assign lost            = locked && (stuck || miscount);
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            divq_sync <= '0;
+        else
+            divq_sync <= {divq_sync[1:0], divq};
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            holdoff      <= 2'd3;
+            last_sign    <= 1'b0;
+            last_valid   <= 1'b0;
+            run_length   <= '0;
+            cycle        <= '0;
+            edge_count   <= '0;
+            change_count <= '0;
+            loss_cycle   <= '0;
+            loss_edges   <= '0;
+            locked       <= 1'b0;
+        end else if (!run) begin
+            holdoff      <= 2'd3;
+            last_valid   <= 1'b0;
+            run_length   <= '0;
+            cycle        <= '0;
+            edge_count   <= '0;
+            change_count <= '0;
+            loss_cycle   <= '0;
+            loss_edges   <= '0;
+            locked       <= 1'b0;
+        end else begin
+            last_sign  <= sign;
+            last_valid <= 1'b1;
+            run_length <= run_next;
+            if (holdoff != 2'd0)
+                holdoff <= holdoff - 2'd1;
+
+            // Lock window, restarted after a loss of lock
+            if (lost) begin
+                locked       <= 1'b0;
+                cycle        <= '0;
+                edge_count   <= '0;
+                change_count <= '0;
+            end else if (window_end) begin
+                cycle        <= '0;
+                edge_count   <= '0;
+                change_count <= '0;
+                if (lock_found && !locked) begin
+                    locked     <= 1'b1;
+                    loss_cycle <= '0;
+                    loss_edges <= '0;
+                end
+            end else if (counting) begin
+                cycle        <= cycle_next[7:0];
+                edge_count   <= edges_next[7:0];
+                change_count <= changes_next[7:0];
+            end
+
+            // Count window of 64 cycles, running from the lock
+            if (locked && !lost) begin
+                loss_cycle <= loss_cycle + 6'd1;
+                loss_edges <= (loss_cycle == 6'd63) ? 7'd0 : loss_edges_next[6:0];
+            end
+        end
+    end
+
+endmodule

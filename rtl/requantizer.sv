@@ -1,0 +1,119 @@
+// ==============================================================================
+// requantizer.sv   first-order modulator and DTC code split
+// ==============================================================================
+`timescale 1ns/1ps
+
+module requantizer (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic [19:0]       fcw,
+    input  logic [9:0]        g,
+    input  logic signed [7:0] o,
+    input  logic [7:0]        d0,
+    input  logic [6:0]        r,
+    input  logic              search,
+    output logic [3:0]        dtc_coarse,
+    output logic [6:0]        dtc_fine,
+    output logic              swap,
+    output logic [15:0]       residue,
+    output logic [2:0]        mc
+);
+
+    // ------------------------------------------------------------------------
+    // Modulator
+    // ------------------------------------------------------------------------
+    // The state runs one reference edge ahead of the DTC code and swap, so
+    // that mc already holds the ratio for the count after the next injection.
+    // After update n the outputs hold u[n], s[n] and d[n], mc holds
+    // M[n+1] - 9, and the state holds u[n+1] and s[n+1].
+    logic [20:0] x;
+    logic [15:0] u_ahead;
+    logic        s_ahead;
+    logic        borrow;
+    logic [15:0] u_step;
+    logic [5:0]  half_periods;
+    logic        s_step;
+    logic [5:0]  ratio_twice;
+    logic [4:0]  ratio;
+    logic [2:0]  mc_step;
+
+    assign x            = {fcw, 1'b0};
+    assign borrow       = u_ahead < x[15:0];
+    assign u_step       = u_ahead - x[15:0];
+    assign half_periods = x[20:16] + borrow;
+    assign s_step       = s_ahead ^ half_periods[0];
+
+    // M = (H[n+1] - H[n] + s[n] - s[n+1]) / 2, always an integer
+    assign ratio_twice  = half_periods + s_ahead - s_step;
+    assign ratio        = ratio_twice[5:1];
+
+    always_comb begin
+        if (search || ratio > 5'd16)
+            mc_step = 3'd7;
+        else if (ratio < 5'd9)
+            mc_step = 3'd0;
+        else
+            mc_step = 3'(ratio - 5'd9);
+    end
+
+    // ------------------------------------------------------------------------
+    // DTC word
+    // ------------------------------------------------------------------------
+    logic [25:0]        product;
+    logic signed [12:0] word;
+    logic signed [12:0] limit;
+    logic [10:0]        clamped;
+
+    assign product = g * u_ahead;
+    assign word    = $signed({3'b000, product[25:16]})
+                   + (s_ahead ? 13'(o) : 13'sd0)
+                   + $signed({5'b00000, d0});
+    assign limit   = $signed({2'b00, r, 4'b0000}) - 13'sd1;
+
+    assign clamped = (r == 7'd0 || word < 13'sd0) ? 11'd0
+                   : (word > limit)               ? 11'(limit)
+                   :                                11'(word);
+
+    // ------------------------------------------------------------------------
+    // Coarse and fine split
+    // ------------------------------------------------------------------------
+    // Division by R is done by 15 parallel compares against its multiples, so
+    // the whole path settles well inside one reference period.
+    logic [3:0]  coarse_step;
+    logic [10:0] floor_multiple;
+    logic [10:0] fine_wide;
+
+    always_comb begin
+        coarse_step = 4'd0;
+        for (int j = 1; j < 16; j++)
+            if (r != 7'd0 && {1'b0, clamped} >= 12'(j) * {5'b00000, r})
+                coarse_step = 4'(j);
+    end
+
+    assign floor_multiple = coarse_step * r;
+    assign fine_wide      = clamped - floor_multiple;
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            u_ahead    <= '0;
+            s_ahead    <= 1'b0;
+            dtc_coarse <= '0;
+            dtc_fine   <= '0;
+            swap       <= 1'b0;
+            residue    <= '0;
+            mc         <= 3'd7;
+        end else begin
+            u_ahead    <= u_step;
+            s_ahead    <= s_step;
+            dtc_coarse <= coarse_step;
+            dtc_fine   <= fine_wide[6:0];
+            swap       <= s_ahead;
+            residue    <= u_ahead;
+            mc         <= mc_step;
+        end
+    end
+
+endmodule

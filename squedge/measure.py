@@ -1,0 +1,327 @@
+# ==============================================================================
+# measure.py   Measurements on closed-loop waveforms and logs
+# ==============================================================================
+"""Edge, count, spur and power measurements for the loop bench."""
+
+import io
+import math
+import operator
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+EDGE_SLACK = 0.25
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+def _vector(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{what} is not one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} holds NaN or inf")
+    return array
+
+
+def _times(values, what, least=0):
+    array = _vector(values, what)
+    if array.size < least:
+        raise ValueError(f"{what} needs at least {least} points")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{what} does not increase")
+    return array
+
+
+def _number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is not a number") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{what} is not finite")
+    return number
+
+
+def _series(t, v):
+    t = _times(t, "time", least=2)
+    v = _vector(v, "value")
+    if v.shape != t.shape:
+        raise ValueError("time and value differ in length")
+    return t, v
+
+
+def _levels(values, what, bits=False):
+    array = _vector(values, what)
+    if np.any(array != np.round(array)) or np.any(array < 0):
+        raise ValueError(f"{what} holds values that are not counts")
+    if bits and np.any(array > 1):
+        raise ValueError(f"{what} holds values other than 0 and 1")
+    return array.astype(int)
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into {name: (t, v)}.
+
+    The file holds either a time column before every vector or, with
+    wr_singlescale set, one time column for all of them; the column count
+    decides which. wr_vecnames must be unset. Set numdgt to 12 in the deck,
+    because the default 8 digits round steps near breakpoints to equal times.
+    """
+    names = list(names)
+    if not names or len(set(names)) != len(names):
+        raise ValueError("names must be distinct and not empty")
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from error
+    if not text.strip():
+        raise ValueError(f"{path}: empty file")
+
+    try:
+        data = np.loadtxt(io.StringIO(text), ndmin=2, comments=None)
+    except ValueError as error:
+        raise ValueError(f"{path}: not a table of numbers ({error})") from error
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds NaN or inf")
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two time points")
+
+    columns = data.shape[1]
+    if columns == 2 * len(names):
+        pairs = [(2 * index, 2 * index + 1) for index in range(len(names))]
+    elif columns == len(names) + 1:
+        pairs = [(0, index + 1) for index in range(len(names))]
+    else:
+        raise ValueError(f"{path}: {columns} columns do not fit {len(names)} vectors")
+
+    waves = {}
+    for name, (time_column, value_column) in zip(names, pairs):
+        t = data[:, time_column].copy()
+        if np.any(np.diff(t) <= 0):
+            raise ValueError(f"{path}: time of {name} does not increase")
+        waves[name] = (t, data[:, value_column].copy())
+    return waves
+
+
+# ------------------------------------------------------------------------------
+# Edges and counts
+# ------------------------------------------------------------------------------
+def _thin(times, spacing):
+    if spacing <= 0 or times.size == 0:
+        return times
+    kept = [times[0]]
+    for time in times[1:]:
+        if time - kept[-1] >= spacing:
+            kept.append(time)
+    return np.array(kept)
+
+
+def crossings(t, v, level, edge="rise", hysteresis=0.0, min_spacing=0.0):
+    """Times at which v crosses level, linearly interpolated, in ascending order.
+
+    With hysteresis, an edge counts once v has passed from one side of the band
+    level +- hysteresis/2 to the other, and its time is that of the last
+    crossing of level on the way. An edge closer than min_spacing to the
+    previous kept edge of the same direction is dropped.
+    """
+    t, v = _series(t, v)
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}")
+    level = _number(level, "level")
+    hysteresis = _number(hysteresis, "hysteresis")
+    min_spacing = _number(min_spacing, "min_spacing")
+    if hysteresis < 0 or min_spacing < 0:
+        raise ValueError("hysteresis and min_spacing must not be negative")
+
+    above = v >= level
+    if hysteresis > 0:
+        zone = np.where(v >= level + hysteresis / 2, 1,
+                        np.where(v <= level - hysteresis / 2, -1, 0))
+    else:
+        zone = np.where(above, 1, -1)
+
+    # sample indices at which the signal reaches the far side of the band
+    settled = np.flatnonzero(zone)
+    states = zone[settled]
+    turns = np.flatnonzero(states[1:] != states[:-1]) + 1
+    arrivals = settled[turns]
+    rising = states[turns] == 1
+
+    # last crossing of level before each arrival
+    flips = np.flatnonzero(above[1:] != above[:-1])
+    before = flips[np.searchsorted(flips, arrivals, side="left") - 1]
+    times = t[before] + (level - v[before]) * (
+        (t[before + 1] - t[before]) / (v[before + 1] - v[before]))
+
+    rises = _thin(times[rising], min_spacing)
+    falls = _thin(times[~rising], min_spacing)
+    if edge == "rise":
+        return rises
+    if edge == "fall":
+        return falls
+    return np.sort(np.concatenate((rises, falls)))
+
+
+def edges_per_interval(edge_times, marks, offset=0.0):
+    """Number of edges in each interval (marks[i] + offset, marks[i+1] + offset]."""
+    edges = _times(edge_times, "edge_times")
+    marks = _times(marks, "marks", least=2)
+    offset = _number(offset, "offset")
+    bounds = np.searchsorted(edges, marks + offset, side="right")
+    return np.diff(bounds)
+
+
+# ------------------------------------------------------------------------------
+# Requantizer and lock judgement
+# ------------------------------------------------------------------------------
+def ratios(fcw, cycles, start=0):
+    """Expected half-period counts of the first-order requantizer.
+
+    fcw is taken exactly as a Fraction, so pass the logic's word as
+    Fraction(word, 2**16) or a decimal string; a float counts at its binary
+    value. Returns (H, s, u, M): H, s and u for k = start .. start + cycles,
+    and M for the cycles intervals ending at k = start + 1 .. start + cycles.
+    """
+    try:
+        word = Fraction(fcw)
+        cycles = operator.index(cycles)
+        start = operator.index(start)
+    except (TypeError, ValueError, OverflowError) as error:
+        raise ValueError("fcw must be a finite number and cycles an integer") from error
+    if word <= 0 or cycles < 1:
+        raise ValueError("fcw must be positive and cycles at least 1")
+
+    step = 2 * word
+    indices = range(start, start + cycles + 1)
+    half = [math.ceil(k * step) for k in indices]
+    swap = [count % 2 for count in half]
+    residue = [float(count - k * step) for count, k in zip(half, indices)]
+    ratio = [(half[k] - half[k - 1] + swap[k - 1] - swap[k]) // 2
+             for k in range(1, len(half))]
+    return np.array(half), np.array(swap), np.array(residue), np.array(ratio)
+
+
+def judge_lock(locked_flag, counts, expected, swaps, hold_from, need_swap=True):
+    """Judge a closed-loop run as locked (1) or not (0), with the reasons for a 0.
+
+    locked_flag  logic lock flag, one 0/1 value a reference cycle
+    counts       ring rising edges counted between consecutive injections
+    expected     requantizer ratio M for each of those intervals
+    swaps        swap bit s, one 0/1 value a reference cycle, aligned with locked_flag
+    hold_from    index of the first interval whose count must equal expected
+    need_swap    require a change of s while locked (False for integer mode)
+    """
+    locked = _levels(locked_flag, "locked_flag", bits=True)
+    swaps = _levels(swaps, "swaps", bits=True)
+    counts = _levels(counts, "counts")
+    expected = _levels(expected, "expected")
+    hold_from = operator.index(hold_from)
+    if locked.size != swaps.size:
+        raise ValueError("locked_flag and swaps differ in length")
+    if counts.size != expected.size:
+        raise ValueError("counts and expected differ in length")
+    if hold_from < 0:
+        raise ValueError("hold_from must not be negative")
+
+    reasons = []
+
+    # lock flag
+    rise = None
+    if not locked.any():
+        reasons.append("lock flag never rose")
+    elif not locked[-1]:
+        fall = int(np.flatnonzero(locked)[-1]) + 1
+        reasons.append(f"lock flag fell at cycle {fall} and stayed low")
+    elif locked.all():
+        reasons.append("lock flag high from the first cycle, so no rise was seen")
+    else:
+        rise = int(np.flatnonzero(locked == 0)[-1]) + 1
+
+    # edge counts
+    if hold_from >= counts.size:
+        reasons.append(f"no interval to check from {hold_from} on")
+    for index in np.flatnonzero(counts[hold_from:] != expected[hold_from:]) + hold_from:
+        reasons.append(f"interval {index}: {counts[index]} edges, "
+                       f"expected {expected[index]}")
+
+    # swaps while locked
+    if need_swap and rise is not None and np.all(swaps[rise:] == swaps[rise]):
+        reasons.append(f"swap stayed {swaps[rise]} while locked")
+
+    return (0 if reasons else 1), reasons
+
+
+# ------------------------------------------------------------------------------
+# Reference spur and power
+# ------------------------------------------------------------------------------
+def ref_spur_dbc(edge_times, f_ref):
+    """Reference spur in dBc from the output's rising edge times.
+
+    The line t_n = t_0 + n*Tv and the f_ref tone of the time error are fitted
+    together by least squares, because a line fitted alone on a few reference
+    periods takes up part of a sawtooth. Returns 20*log10(pi*A/Tv), which is
+    20*log10(dt/Tv) for a sawtooth of height dt.
+    """
+    edges = _times(edge_times, "edge_times", least=3)
+    f_ref = _number(f_ref, "f_ref")
+    if f_ref <= 0:
+        raise ValueError("f_ref must be positive")
+    if (edges[-1] - edges[0]) * f_ref < 2:
+        raise ValueError("edges span fewer than two reference periods")
+
+    intervals = np.diff(edges)
+    typical = np.median(intervals)
+    if np.any(np.abs(intervals / typical - 1) > EDGE_SLACK):
+        raise ValueError("edge train has a missing or extra edge")
+    if 2 * f_ref * typical >= 1:
+        raise ValueError("f_ref is not below half the edge rate")
+
+    elapsed = edges - edges[0]
+    index = np.arange(edges.size) - (edges.size - 1) / 2
+    phase = 2 * np.pi * f_ref * elapsed
+    basis = np.column_stack((np.ones(edges.size), index, np.cos(phase), np.sin(phase)))
+    coefficients = np.linalg.lstsq(basis, elapsed, rcond=None)[0]
+    period = coefficients[1]
+    amplitude = math.hypot(coefficients[2], coefficients[3])
+    if amplitude == 0:
+        return -math.inf
+    return 20 * math.log10(math.pi * amplitude / period)
+
+
+def mean_power_mw(t, i_supply, v_supply, t_start, t_stop):
+    """Mean power in mW drawn from a supply over [t_start, t_stop].
+
+    i_supply is positive for current drawn from the supply. ngspice gives the
+    branch current of a source the other sign, so pass -i(vdd) for a source
+    written as vdd vdd 0. v_supply is a scalar or a waveform on t.
+    """
+    t, current = _series(t, i_supply)
+    voltage = np.asarray(v_supply, dtype=float)
+    if voltage.shape not in ((), t.shape) or not np.all(np.isfinite(voltage)):
+        raise ValueError("v_supply must be finite, a scalar or one value a time point")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError("empty window")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError("window reaches outside the waveform")
+
+    power = voltage * current
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, power)], power[inside],
+                             [np.interp(t_stop, t, power)]))
+    energy = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
+    return 1e3 * energy / (t_stop - t_start)

@@ -1,0 +1,204 @@
+// ==============================================================================
+// tb_lock_detector.sv   lock, no lock and loss of lock sequences
+// ==============================================================================
+`timescale 1ns/1ps
+
+module tb_lock_detector;
+
+    logic       clk = 1'b1;
+    logic       rst_n = 1'b0;
+    logic       run = 1'b0;
+    logic       sign = 1'b0;
+    logic       divq = 1'b0;
+    logic [7:0] window = 8'd16;
+    logic [7:0] changes = 8'd4;
+    logic       locked;
+
+    lock_detector dut (.*);
+
+    always #12.5 clk = ~clk;
+
+    int checks = 0;
+    int errors = 0;
+    int k;
+    int lock_edge;
+    int parity;
+    int offset;
+    logic divq_toggle;
+
+    task automatic expect_equal(string name, int actual, int expected);
+        checks++;
+        if (actual !== expected) begin
+            errors++;
+            $display("%s, update %0d: %0d, expected %0d", name, k, actual, expected);
+        end
+    endtask
+
+    // One reference period. divq and the sign settle 3 ns after the rising
+    // edge, and the period ends just after the update on the falling edge.
+    task automatic period(logic run_level, logic sign_level, logic toggle);
+        @(posedge clk);
+        #3;
+        run  = run_level;
+        sign = sign_level;
+        if (toggle)
+            divq = ~divq;
+        @(negedge clk);
+        #1;
+    endtask
+
+    // Injection off for a few periods, with divq toggling every period
+    task automatic restart();
+        repeat (4)
+            period(1'b0, 1'b0, 1'b1);
+        expect_equal("cleared", locked, 0);
+        k = 0;
+    endtask
+
+    // Lock from a cleared start with good signs and counts
+    task automatic relock(string name);
+        lock_edge = 0;
+        for (k = 1; k <= 100 && lock_edge == 0; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            if (locked)
+                lock_edge = k;
+        end
+        expect_equal(name, lock_edge > 0, 1);
+    endtask
+
+    // Extra or missing divq edges in the first 64-cycle window after lock,
+    // which takes its edges from the periods at offsets -1 to 62
+    task automatic count_case(string name, int extra, int removed);
+        bit lose = extra > 1 || removed > 1;
+        restart();
+        relock(name);
+        parity = lock_edge % 2;
+        for (k = lock_edge + 1; k <= lock_edge + 70; k++) begin
+            offset = k - lock_edge - parity;
+            divq_toggle = k % 2 == 0;
+            if ((extra >= 1 && offset == 11) || (extra >= 2 && offset == 21))
+                divq_toggle = 1'b1;
+            if ((removed >= 1 && offset == 30) || (removed >= 2 && offset == 40))
+                divq_toggle = 1'b0;
+            period(1'b1, 1'(k % 2), divq_toggle);
+            expect_equal(name, locked, !lose || k - lock_edge < 64);
+        end
+    endtask
+
+    initial begin
+        @(negedge clk);
+        #1 rst_n = 1'b1;
+
+        // --------------------------------------------------------------------
+        // Lock exactly at the end of the first window after the hold-off
+        // --------------------------------------------------------------------
+        window  = 8'd32;
+        changes = 8'd8;
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("window 32", locked, k >= 35);
+        end
+
+        window  = 8'd16;
+        changes = 8'd4;
+
+        // The window takes the edges of periods 2 to 17, which the
+        // two-stage synchroniser counts at updates 4 to 19
+        restart();
+        for (k = 1; k <= 19; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0 && k <= 16);
+            expect_equal("edges of periods 2 to 17", locked, k >= 19);
+        end
+
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("window 16", locked, k >= 19);
+        end
+
+        // --------------------------------------------------------------------
+        // Loss on 64 equal signs, the first stuck sign at update 41
+        // --------------------------------------------------------------------
+        for (k = 41; k <= 110; k++) begin
+            period(1'b1, 1'b1, k % 2 == 0);
+            expect_equal("stuck sign loss", locked, k < 104);
+        end
+
+        // --------------------------------------------------------------------
+        // Relock, then loss on a count 10 edges short over 64 cycles
+        // --------------------------------------------------------------------
+        lock_edge = 0;
+        for (k = 111; k <= 160 && lock_edge == 0; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            if (locked)
+                lock_edge = k;
+        end
+        expect_equal("relock after stuck sign", lock_edge > 0, 1);
+        for (k = lock_edge + 1; k <= lock_edge + 70; k++) begin
+            period(1'b1, 1'(k % 2), (k - lock_edge) % 3 == 0);
+            expect_equal("count loss", locked, k < lock_edge + 64);
+        end
+
+        // --------------------------------------------------------------------
+        // Counts of 33 and 31 keep lock, 34 and 30 lose it
+        // --------------------------------------------------------------------
+        count_case("count 33", 1, 0);
+        count_case("count 31", 0, 1);
+        count_case("count 34", 2, 0);
+        count_case("count 30", 0, 2);
+
+        // --------------------------------------------------------------------
+        // Injection off clears lock at once
+        // --------------------------------------------------------------------
+        restart();
+        relock("lock before clear");
+        period(1'b0, 1'b0, 1'b0);
+        expect_equal("clear", locked, 0);
+
+        // --------------------------------------------------------------------
+        // No lock on a stuck sign, wrong counts or too few sign changes
+        // --------------------------------------------------------------------
+        restart();
+        for (k = 1; k <= 200; k++) begin
+            period(1'b1, 1'b1, k % 2 == 0);
+            expect_equal("stuck sign", locked, 0);
+        end
+
+        restart();
+        for (k = 1; k <= 200; k++) begin
+            period(1'b1, 1'(k % 2), k % 3 == 0);
+            expect_equal("divq every third period", locked, 0);
+        end
+
+        restart();
+        for (k = 1; k <= 200; k++) begin
+            period(1'b1, 1'(k % 2), 1'b1);
+            expect_equal("divq every period", locked, 0);
+        end
+
+        restart();
+        for (k = 1; k <= 200; k++) begin
+            period(1'b1, 1'(k % 2), 1'b0);
+            expect_equal("divq stopped", locked, 0);
+        end
+
+        restart();
+        for (k = 1; k <= 200; k++) begin
+            period(1'b1, 1'((k / 6) % 2), k % 2 == 0);
+            expect_equal("3 changes a window", locked, 0);
+        end
+
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'((k / 4) % 2), k % 2 == 0);
+            expect_equal("4 changes a window", locked, k >= 19);
+        end
+
+        $display("tb_lock_detector: %0d checks, %0d errors", checks, errors);
+        if (errors != 0)
+            $fatal(1, "tb_lock_detector failed");
+        $finish;
+    end
+
+endmodule

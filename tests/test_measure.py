@@ -1,0 +1,473 @@
+# ==============================================================================
+# test_measure.py   Known-answer tests of the loop measurements
+# ==============================================================================
+import math
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from squedge.measure import (  # noqa: E402
+    crossings, edges_per_interval, judge_lock, mean_power_mw, ratios,
+    read_wrdata, ref_spur_dbc,
+)
+
+PS = 1e-12
+NS = 1e-9
+F_REF = 40e6
+F_OUT = 450e6
+T_OUT = 1 / F_OUT
+
+
+# ------------------------------------------------------------------------------
+# read_wrdata
+# ------------------------------------------------------------------------------
+NAMES = ["v(a)", "v(b)", "i(v1)"]
+
+
+@pytest.mark.parametrize("case", ["measure_wrdata_pairs.txt", "measure_wrdata_single.txt"])
+def test_wrdata_layouts(case):
+    waves = read_wrdata(CASES / case, NAMES)
+    assert list(waves) == NAMES
+    t, a = waves["v(a)"]
+    _, b = waves["v(b)"]
+    _, current = waves["i(v1)"]
+    assert t.size == 58 and t[0] == 0 and t[-1] == pytest.approx(1 * NS)
+    assert a.max() == pytest.approx(1.0)
+    assert b[1] == pytest.approx(9.990009990010e-07)
+    assert current[1] == pytest.approx(-9.990009990010e-07)
+
+
+def test_wrdata_layouts_agree():
+    pairs = read_wrdata(CASES / "measure_wrdata_pairs.txt", NAMES)
+    single = read_wrdata(CASES / "measure_wrdata_single.txt", NAMES)
+    for name in NAMES:
+        np.testing.assert_array_equal(pairs[name][0], single[name][0])
+        np.testing.assert_array_equal(pairs[name][1], single[name][1])
+
+
+def test_wrdata_names_follow_column_order():
+    swapped = read_wrdata(CASES / "measure_wrdata_single.txt", ["v(b)", "v(a)", "i(v1)"])
+    straight = read_wrdata(CASES / "measure_wrdata_single.txt", NAMES)
+    np.testing.assert_array_equal(swapped["v(b)"][1], straight["v(a)"][1])
+    np.testing.assert_array_equal(swapped["v(a)"][1], straight["v(b)"][1])
+
+
+def test_wrdata_pulse_edges():
+    t, a = read_wrdata(CASES / "measure_wrdata_pairs.txt", NAMES)["v(a)"]
+    assert crossings(t, a, 0.5, "rise") == pytest.approx([50 * PS], abs=0.1 * PS)
+    assert crossings(t, a, 0.5, "fall") == pytest.approx([550 * PS], abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("case, names", [
+    ("measure_wrdata_missing.txt", NAMES),
+    ("measure_wrdata_empty.txt", NAMES),
+    ("measure_wrdata_text.txt", NAMES),
+    ("measure_wrdata_nan.txt", NAMES),
+    ("measure_wrdata_ragged.txt", NAMES),
+    ("measure_wrdata_repeated.txt", ["v(x)", "v(y)"]),
+    ("measure_wrdata_pairs.txt", ["v(a)", "v(b)"]),
+    ("measure_wrdata_single.txt", ["v(a)"]),
+    ("measure_wrdata_single.txt", ["v(a)", "v(a)", "i(v1)"]),
+    ("measure_wrdata_single.txt", []),
+])
+def test_wrdata_rejects(case, names):
+    with pytest.raises(ValueError):
+        read_wrdata(CASES / case, names)
+
+
+def test_wrdata_rejects_blank_inf_and_backwards(tmp_path):
+    blank = tmp_path / "blank.txt"
+    blank.write_text("  \n\n")
+    infinite = tmp_path / "inf.txt"
+    infinite.write_text(" 0 0.1\n 1e-12 inf\n")
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text(" 0 0.1\n 2e-12 0.2\n 1e-12 0.3\n")
+    single_row = tmp_path / "row.txt"
+    single_row.write_text(" 0 0.1\n")
+    for path in (blank, infinite, backwards, single_row):
+        with pytest.raises(ValueError):
+            read_wrdata(path, ["v(x)"])
+
+
+# ------------------------------------------------------------------------------
+# crossings
+# ------------------------------------------------------------------------------
+def trapezoid():
+    corners_t = np.array([0, 1.000, 1.040, 2.500, 2.560, 4.0]) * NS
+    corners_v = np.array([0, 0, 0.86, 0.86, 0, 0])
+    extra = np.linspace(0, 4 * NS, 37)[1:-1] + 3.3 * PS
+    t = np.union1d(corners_t, extra)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def test_crossings_trapezoid():
+    t, v = trapezoid()
+    assert crossings(t, v, 0.43, "rise") == pytest.approx([1.020 * NS], abs=0.1 * PS)
+    assert crossings(t, v, 0.43, "fall") == pytest.approx([2.530 * NS], abs=0.1 * PS)
+    assert crossings(t, v, 0.43, "both") == pytest.approx([1.020 * NS, 2.530 * NS], abs=0.1 * PS)
+
+
+def test_crossings_off_centre_level():
+    t, v = trapezoid()
+    assert crossings(t, v, 0.215, "rise") == pytest.approx([1.010 * NS], abs=0.1 * PS)
+    assert crossings(t, v, 0.215, "fall") == pytest.approx([2.545 * NS], abs=0.1 * PS)
+
+
+def test_crossings_falling_first():
+    t, v = trapezoid()
+    inverted = 0.86 - v
+    assert crossings(t, inverted, 0.43, "fall") == pytest.approx([1.020 * NS], abs=0.1 * PS)
+    assert crossings(t, inverted, 0.43, "rise") == pytest.approx([2.530 * NS], abs=0.1 * PS)
+
+
+def test_crossings_sine():
+    rng = np.random.default_rng(7)
+    steps = np.full(4000, T_OUT / 200) * rng.uniform(0.7, 1.3, 4000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    v = 0.43 + 0.43 * np.sin(2 * np.pi * F_OUT * t + 0.3)
+    level = 0.6
+    angle = math.asin((level - 0.43) / 0.43)
+    omega = 2 * np.pi * F_OUT
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    expected_rises = (angle - 0.3) / omega + T_OUT * np.arange(rises.size)
+    expected_falls = (np.pi - angle - 0.3) / omega + T_OUT * np.arange(falls.size)
+    assert rises.size >= 18 and falls.size >= 18
+    np.testing.assert_allclose(rises, expected_rises, rtol=0, atol=0.1 * PS)
+    np.testing.assert_allclose(falls, expected_falls, rtol=0, atol=0.1 * PS)
+
+
+def test_crossings_sample_on_level():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    v = np.array([0.0, 0.43, 0.86, 0.43, 0.0])
+    assert crossings(t, v, 0.43, "rise") == pytest.approx([1 * NS])
+    assert crossings(t, v, 0.43, "fall") == pytest.approx([3 * NS])
+
+
+def test_crossings_hysteresis_ignores_glitch():
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8]) * NS
+    v = np.array([0, 0.86, 0.86, 0.40, 0.86, 0.86, 0, 0.46, 0])
+    assert crossings(t, v, 0.43, "rise").size == 3
+    assert crossings(t, v, 0.43, "rise", hysteresis=0.2) == pytest.approx([0.5 * NS])
+    assert crossings(t, v, 0.43, "fall", hysteresis=0.2) == pytest.approx([5.5 * NS])
+
+
+def test_crossings_hysteresis_takes_last_crossing():
+    t = np.array([0, 1, 2, 3, 4, 5]) * NS
+    v = np.array([0, 0.45, 0.41, 0.45, 0.86, 0.86])
+    assert crossings(t, v, 0.43, "rise").size == 2
+    assert crossings(t, v, 0.43, "rise", hysteresis=0.2) == pytest.approx([2.5 * NS])
+
+
+def test_crossings_min_spacing():
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 9]) * NS
+    v = np.array([0, 1, 0, 1, 0, 0, 0, 1, 0, 0])
+    assert crossings(t, v, 0.5, "rise") == pytest.approx(np.array([0.5, 2.5, 6.5]) * NS)
+    assert crossings(t, v, 0.5, "rise", min_spacing=3 * NS) == pytest.approx(
+        np.array([0.5, 6.5]) * NS)
+    assert crossings(t, v, 0.5, "both", min_spacing=3 * NS) == pytest.approx(
+        np.array([0.5, 1.5, 6.5, 7.5]) * NS)
+
+
+def test_crossings_none():
+    t = np.linspace(0, 1 * NS, 11)
+    assert crossings(t, np.full(11, 0.2), 0.43).size == 0
+
+
+@pytest.mark.parametrize("t, v, kwargs", [
+    ([0, 1, 2], [0, 1], {}),
+    ([0], [0], {}),
+    ([0, 1, 2], [0, np.nan, 1], {}),
+    ([0, np.nan, 2], [0, 1, 0], {}),
+    ([0, 2, 1], [0, 1, 0], {}),
+    ([0, 1, 1], [0, 1, 0], {}),
+    ([0, 1, 2], ["0", "x", "1"], {}),
+    ([0, 1, 2], [0, 1, 0], {"edge": "up"}),
+    ([0, 1, 2], [0, 1, 0], {"hysteresis": -0.1}),
+    ([0, 1, 2], [0, 1, 0], {"level": math.nan}),
+])
+def test_crossings_rejects(t, v, kwargs):
+    arguments = {"level": 0.5, **kwargs}
+    with pytest.raises(ValueError):
+        crossings(t, v, **arguments)
+
+
+# ------------------------------------------------------------------------------
+# edges_per_interval
+# ------------------------------------------------------------------------------
+def train(periods):
+    edges, time = [], 0.0
+    for count in periods:
+        edges.extend(time + T_OUT * np.arange(count))
+        time += count * T_OUT
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("periods", [[11, 12, 11, 11], [12, 11, 12, 12]])
+def test_edges_per_interval_counts(periods):
+    edges = train(periods)
+    marks = np.concatenate(([0.0], np.cumsum(periods) * T_OUT)) - T_OUT / 2
+    np.testing.assert_array_equal(edges_per_interval(edges, marks, T_OUT / 4), periods)
+
+
+def test_edges_per_interval_closed_on_the_right():
+    marks = [0.5, 1.5, 2.5]
+    np.testing.assert_array_equal(edges_per_interval([2.0], marks, 0.5), [1, 0])
+    np.testing.assert_array_equal(edges_per_interval([2.0], marks, -0.5), [0, 1])
+    np.testing.assert_array_equal(edges_per_interval([1.0, 2.0, 3.0], marks), [1, 1])
+    np.testing.assert_array_equal(edges_per_interval([], marks), [0, 0])
+
+
+@pytest.mark.parametrize("edges, marks", [
+    ([1, 2, 3], [0]),
+    ([1, 3, 2], [0, 4]),
+    ([1, 2, 3], [4, 0]),
+    ([1, np.nan, 3], [0, 4]),
+    ([1, 2, 3], [0, np.inf]),
+])
+def test_edges_per_interval_rejects(edges, marks):
+    with pytest.raises(ValueError):
+        edges_per_interval(edges, marks)
+
+
+# ------------------------------------------------------------------------------
+# ratios
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("fcw", ["10.6", Fraction(53, 5)])
+def test_ratios_fractional(fcw):
+    half, swap, residue, ratio = ratios(fcw, 5)
+    np.testing.assert_array_equal(half, [0, 22, 43, 64, 85, 106])
+    np.testing.assert_array_equal(swap, [0, 0, 1, 0, 1, 0])
+    np.testing.assert_allclose(residue, [0, 0.8, 0.6, 0.4, 0.2, 0], atol=1e-12)
+    np.testing.assert_array_equal(ratio, [11, 10, 11, 10, 11])
+
+
+def test_ratios_integer():
+    half, swap, residue, ratio = ratios(11, 16)
+    np.testing.assert_array_equal(half, 22 * np.arange(17))
+    assert not swap.any() and not residue.any()
+    np.testing.assert_array_equal(ratio, np.full(16, 11))
+
+
+def test_ratios_half_integer_order():
+    _, swap, _, ratio = ratios("12.5", 4)
+    np.testing.assert_array_equal(swap, [0, 1, 0, 1, 0])
+    np.testing.assert_array_equal(ratio, [12, 13, 12, 13])
+
+
+def test_ratios_word_and_start():
+    word = Fraction(741_999, 2**16)
+    half, swap, residue, ratio = ratios(word, 2**16)
+    assert ratio.sum() == word * 2**16
+    assert ratio.min() >= 10 and ratio.max() <= 13
+    assert residue.min() >= 0 and residue.max() < 1
+    np.testing.assert_array_equal(swap, half % 2)
+    shifted = ratios(word, 5, start=3)
+    np.testing.assert_array_equal(shifted[0], half[3:9])
+    np.testing.assert_array_equal(shifted[3], ratio[3:8])
+
+
+@pytest.mark.parametrize("fcw, cycles", [
+    (0, 4), (-10.6, 4), (math.nan, 4), (math.inf, 4), ("ten", 4), (10.6, 0), (10.6, 2.5),
+])
+def test_ratios_rejects(fcw, cycles):
+    with pytest.raises(ValueError):
+        ratios(fcw, cycles)
+
+
+# ------------------------------------------------------------------------------
+# judge_lock
+# ------------------------------------------------------------------------------
+FLAG = [0] * 10 + [1] * 6
+SWAPS = [0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0, 0, 1, 0, 1, 0]
+EXPECTED = [11, 10, 11, 10, 11] * 3
+
+
+def test_judge_lock_pass():
+    assert judge_lock(FLAG, EXPECTED, EXPECTED, SWAPS, 4) == (1, [])
+
+
+@pytest.mark.parametrize("index", [4, 14])
+def test_judge_lock_count_miss(index):
+    counts = list(EXPECTED)
+    counts[index] += 1
+    verdict, reasons = judge_lock(FLAG, counts, EXPECTED, SWAPS, 4)
+    assert verdict == 0
+    assert reasons == [f"interval {index}: {counts[index]} edges, expected {EXPECTED[index]}"]
+
+
+def test_judge_lock_count_miss_before_hold():
+    counts = list(EXPECTED)
+    counts[3] = 7
+    assert judge_lock(FLAG, counts, EXPECTED, SWAPS, 4) == (1, [])
+    assert judge_lock(FLAG, counts, EXPECTED, SWAPS, 3)[0] == 0
+
+
+@pytest.mark.parametrize("flag, words", [
+    ([0] * 16, "never rose"),
+    ([0] * 10 + [1] * 5 + [0], "fell at cycle 15"),
+    ([1] * 16, "high from the first cycle"),
+])
+def test_judge_lock_flag(flag, words):
+    verdict, reasons = judge_lock(flag, EXPECTED, EXPECTED, SWAPS, 4)
+    assert verdict == 0
+    assert len(reasons) == 1 and words in reasons[0]
+
+
+def test_judge_lock_relock_counts_from_last_rise():
+    flag = [0] * 4 + [1] * 3 + [0] * 3 + [1] * 6
+    assert judge_lock(flag, EXPECTED, EXPECTED, SWAPS, 4) == (1, [])
+
+
+def test_judge_lock_swaps():
+    still = [0, 1, 0, 1, 0, 1, 0, 1, 0, 1] + [1] * 6
+    verdict, reasons = judge_lock(FLAG, EXPECTED, EXPECTED, still, 4)
+    assert verdict == 0 and reasons == ["swap stayed 1 while locked"]
+    integer = [11] * 15
+    assert judge_lock(FLAG, integer, integer, [0] * 16, 4, need_swap=False) == (1, [])
+    assert judge_lock(FLAG, integer, integer, [0] * 16, 4)[0] == 0
+
+
+def test_judge_lock_nothing_to_check():
+    verdict, reasons = judge_lock(FLAG, EXPECTED, EXPECTED, SWAPS, 15)
+    assert verdict == 0 and reasons == ["no interval to check from 15 on"]
+    assert judge_lock(FLAG, [], [], SWAPS, 0)[0] == 0
+
+
+@pytest.mark.parametrize("flag, counts, expected, swaps, hold_from", [
+    (FLAG[:-1], EXPECTED, EXPECTED, SWAPS, 4),
+    (FLAG, EXPECTED[:-1], EXPECTED, SWAPS, 4),
+    ([2] + FLAG[1:], EXPECTED, EXPECTED, SWAPS, 4),
+    (FLAG, [-1] + EXPECTED[1:], EXPECTED, SWAPS, 4),
+    (FLAG, [10.5] + EXPECTED[1:], EXPECTED, SWAPS, 4),
+    (FLAG, EXPECTED, [math.nan] + EXPECTED[1:], SWAPS, 4),
+    (FLAG, EXPECTED, EXPECTED, ["x"] + SWAPS[1:], 4),
+    (FLAG, EXPECTED, EXPECTED, SWAPS, -1),
+])
+def test_judge_lock_rejects(flag, counts, expected, swaps, hold_from):
+    with pytest.raises(ValueError):
+        judge_lock(flag, counts, expected, swaps, hold_from)
+
+
+# ------------------------------------------------------------------------------
+# ref_spur_dbc
+# ------------------------------------------------------------------------------
+def edges_with_error(error, periods=10, f_out=F_OUT):
+    ideal = np.arange(int(periods * f_out / F_REF) + 1) / f_out + 0.3 * NS
+    return ideal + error(ideal)
+
+
+def sawtooth(height, sign=1):
+    return lambda t: sign * height * ((t * F_REF) % 1 - 0.5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_spur_sawtooth(sign):
+    small = ref_spur_dbc(edges_with_error(sawtooth(30 * PS, sign)), F_REF)
+    large = ref_spur_dbc(edges_with_error(sawtooth(60 * PS, sign)), F_REF)
+    assert small == pytest.approx(20 * math.log10(30 * PS / T_OUT), abs=0.2)
+    assert large - small == pytest.approx(20 * math.log10(2), abs=0.2)
+
+
+def test_spur_tone():
+    amplitude = 10 * PS
+    tone = ref_spur_dbc(edges_with_error(lambda t: amplitude * np.sin(2 * np.pi * F_REF * t)),
+                        F_REF)
+    assert tone == pytest.approx(20 * math.log10(math.pi * amplitude / T_OUT), abs=0.05)
+    second = ref_spur_dbc(edges_with_error(
+        lambda t: amplitude * np.sin(4 * np.pi * F_REF * t)), F_REF)
+    assert second < tone - 40
+
+
+def test_spur_clean_and_offset():
+    assert ref_spur_dbc(edges_with_error(lambda t: 0 * t), F_REF) < -150
+    assert ref_spur_dbc(edges_with_error(lambda t: 0 * t + 25 * PS), F_REF) < -150
+
+
+def test_spur_ignores_frequency_offset():
+    spur = ref_spur_dbc(edges_with_error(sawtooth(30 * PS), f_out=451e6), F_REF)
+    assert spur == pytest.approx(20 * math.log10(30 * PS * 451e6), abs=0.2)
+
+
+@pytest.mark.parametrize("edges, f_ref", [
+    (edges_with_error(lambda t: 0 * t, periods=1.9), F_REF),
+    (np.delete(edges_with_error(lambda t: 0 * t), 40), F_REF),
+    (np.insert(edges_with_error(lambda t: 0 * t), 40, 40.5 * T_OUT + 0.3 * NS), F_REF),
+    (edges_with_error(lambda t: 0 * t)[::-1], F_REF),
+    (np.where(np.arange(113) == 5, np.nan, edges_with_error(lambda t: 0 * t)), F_REF),
+    (edges_with_error(lambda t: 0 * t), 0),
+    (edges_with_error(lambda t: 0 * t), math.nan),
+    (edges_with_error(lambda t: 0 * t), 300e6),
+    ([1e-9, 2e-9], F_REF),
+])
+def test_spur_rejects(edges, f_ref):
+    with pytest.raises(ValueError):
+        ref_spur_dbc(edges, f_ref)
+
+
+# ------------------------------------------------------------------------------
+# mean_power_mw
+# ------------------------------------------------------------------------------
+def test_power_constant():
+    t = np.linspace(0, 100 * NS, 101)
+    current = np.full(t.size, 1e-3)
+    assert mean_power_mw(t, current, 1.2, 10 * NS, 90 * NS) == pytest.approx(1.2)
+    assert mean_power_mw(t, -current, 1.2, 10 * NS, 90 * NS) == pytest.approx(-1.2)
+
+
+def test_power_square_wave():
+    t = np.array([0, 25, 25.001, 50, 50.001, 75, 75.001, 100]) * NS
+    current = np.array([2, 2, 0, 0, 2, 2, 0, 0]) * 1e-3
+    voltage = np.full(t.size, 1.2)
+    assert mean_power_mw(t, current, voltage, 0, 100 * NS) == pytest.approx(1.2, rel=1e-4)
+    assert mean_power_mw(t, current, voltage, 5 * NS, 20 * NS) == pytest.approx(2.4)
+    assert mean_power_mw(t, current, voltage, 30 * NS, 45 * NS) == pytest.approx(0)
+    assert mean_power_mw(t, current, 1.2, 12.5 * NS, 62.5 * NS) == pytest.approx(1.2, rel=1e-4)
+
+
+def test_power_ramp_between_samples():
+    t = np.array([0.0, 10.0]) * NS
+    current = np.array([0.0, 1e-3])
+    voltage = np.array([1.0, 1.0])
+    assert mean_power_mw(t, current, voltage, 2 * NS, 4 * NS) == pytest.approx(0.3)
+    assert mean_power_mw(t, current, voltage, 6 * NS, 8 * NS) == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("window", [(50, 50), (60, 40), (-1, 50), (50, 101)])
+def test_power_rejects_window(window):
+    t = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(ValueError):
+        mean_power_mw(t, np.ones(101), 1.2, window[0] * NS, window[1] * NS)
+
+
+@pytest.mark.parametrize("current, voltage", [
+    (np.ones(100), 1.2),
+    (np.where(np.arange(101) == 3, np.nan, 1.0), 1.2),
+    (np.ones(101), np.ones(100)),
+    (np.ones(101), math.inf),
+])
+def test_power_rejects_garbled(current, voltage):
+    t = np.linspace(0, 100 * NS, 101)
+    with pytest.raises(ValueError):
+        mean_power_mw(t, current, voltage, 10 * NS, 90 * NS)
+
+
+# ------------------------------------------------------------------------------
+# plot_lock.py
+# ------------------------------------------------------------------------------
+def test_plot_lock_writes_png(tmp_path):
+    image = tmp_path / "lock.png"
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "plot_lock.py"),
+                    str(CASES / "measure_lock_trace.csv"), str(image),
+                    "--title", "synthetic trace"], check=True)
+    data = image.read_bytes()
+    assert data.startswith(b"\x89PNG\r\n\x1a\n")
+    assert len(data) < 100_000

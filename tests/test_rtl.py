@@ -1,0 +1,285 @@
+# ==============================================================================
+# test_rtl.py   Icarus benches and synthesis of the loop logic
+# ==============================================================================
+import math
+import re
+import shutil
+import subprocess
+import sys
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCHES = ROOT / "tests" / "rtl"
+RTL = [ROOT / "rtl" / name for name in (
+    "requantizer.sv", "tracking_filter.sv", "lock_detector.sv", "squedge_core.sv")]
+COSIM = ROOT / "rtl" / "cosim" / "squedge_cosim.sv"
+SMOKE_DECK = ROOT / "benches" / "dev" / "cosim_smoke.sp"
+
+CYCLES = 200
+
+# FCW, g, o, d0, R. The last two reach the clamps at 0 and at 16 R - 1.
+REQUANTIZER_CASES = {
+    "11p25": (Fraction(45, 4), 450, -12, 64, 110),
+    "10p5": (Fraction(21, 2), 500, 37, 40, 127),
+    "11p0": (Fraction(11), 300, 0, 64, 96),
+    "10p05": (Fraction(201, 20), 600, -100, 20, 101),
+    "12p4": (Fraction(62, 5), 1023, 127, 255, 64),
+}
+
+
+# ------------------------------------------------------------------------------
+# Reference sequence
+# ------------------------------------------------------------------------------
+def fcw_word(fcw):
+    return round(fcw * 2**16)
+
+
+def requantizer_reference(word, g, o, d0, r, cycles):
+    """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine."""
+    x = Fraction(2 * word, 2**16)
+    h = [math.ceil(k * x) for k in range(cycles + 1)]
+    rows = []
+    for k in range(cycles):
+        u = h[k] - k * x
+        s = h[k] % 2
+        s_next = h[k + 1] % 2
+        twice_ratio = h[k + 1] - h[k] + s - s_next
+        assert twice_ratio % 2 == 0
+        assert (u * 2**16).denominator == 1
+        d = math.floor(g * u) + o * s + d0
+        d = min(max(d, 0), 16 * r - 1)
+        coarse, fine = divmod(d, r)
+        rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine))
+    return rows
+
+
+def case_path(name):
+    return CASES / f"rtl_requantizer_{name}.hex"
+
+
+def case_text(name):
+    fcw, g, o, d0, r = REQUANTIZER_CASES[name]
+    word = fcw_word(fcw)
+    lines = [
+        f"// FCW = {float(fcw)}: FCW g o d0 R cycles, then H s u M[k+1] coarse fine",
+        f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r:02x} {CYCLES:x}",
+    ]
+    for row in requantizer_reference(word, g, o, d0, r, CYCLES):
+        lines.append("{:x} {:x} {:04x} {:x} {:x} {:x}".format(*row))
+    return "\n".join(lines) + "\n"
+
+
+def write_cases():
+    for name in REQUANTIZER_CASES:
+        case_path(name).write_text(case_text(name))
+
+
+# ------------------------------------------------------------------------------
+# Tools
+# ------------------------------------------------------------------------------
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so this check can't run")
+    return path
+
+
+def compile_bench(tmp_path, top, sources):
+    output = tmp_path / f"{top}.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", top, "-o", str(output)]
+        + [str(source) for source in sources],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return output
+
+
+def run_bench(vvp, *plusargs):
+    result = subprocess.run(
+        [tool("vvp"), "-n", str(vvp)] + list(plusargs),
+        capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    match = re.search(r"(\d+) checks, (\d+) errors", log)
+    assert result.returncode == 0, log
+    assert match, log
+    assert int(match.group(1)) > 0 and int(match.group(2)) == 0, log
+    return log
+
+
+# ------------------------------------------------------------------------------
+# Reference model
+# ------------------------------------------------------------------------------
+def test_reference_known_values():
+    # FCW = 11.25: X = 22.5, so H = 0, 23, 45, 68, 90 and u = 0, 1/2, 0, 1/2
+    rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, -10, 50, 100, 4)
+    assert [row[0] for row in rows] == [0, 23, 45, 68]
+    assert [row[1] for row in rows] == [0, 1, 1, 0]
+    assert [row[2] for row in rows] == [0, 32768, 0, 32768]
+    assert [row[3] for row in rows] == [11, 11, 12, 11]
+    # d = 50, 240, 40, 250 fine steps with R = 100
+    assert [(row[4], row[5]) for row in rows] == [(0, 50), (2, 40), (0, 40), (2, 50)]
+
+
+def test_reference_integer_mode():
+    rows = requantizer_reference(fcw_word(Fraction(11)), 300, 20, 64, 96, 50)
+    assert all(row[1] == 0 and row[2] == 0 and row[3] == 11 for row in rows)
+    assert all((row[4], row[5]) == (0, 64) for row in rows)
+
+
+@pytest.mark.parametrize("name", sorted(REQUANTIZER_CASES))
+def test_case_file_current(name):
+    path = case_path(name)
+    assert path.exists(), f"{path} is missing: run python3 tests/test_rtl.py"
+    assert path.read_text() == case_text(name), \
+        f"{path} differs from the reference: run python3 tests/test_rtl.py"
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sorted(REQUANTIZER_CASES))
+def test_requantizer(tmp_path, name):
+    vvp = compile_bench(tmp_path, "tb_requantizer",
+                        RTL + [BENCHES / "tb_requantizer.sv"])
+    run_bench(vvp, f"+case={case_path(name)}")
+
+
+def test_requantizer_garbled_case(tmp_path):
+    vvp = compile_bench(tmp_path, "tb_requantizer",
+                        RTL + [BENCHES / "tb_requantizer.sv"])
+    missing = subprocess.run([tool("vvp"), "-n", str(vvp), f"+case={tmp_path / 'none.hex'}"],
+                             capture_output=True, text=True)
+    assert missing.returncode != 0
+
+    truncated = tmp_path / "truncated.hex"
+    truncated.write_text("\n".join(case_text("11p25").splitlines()[:50]) + "\n")
+    short = subprocess.run([tool("vvp"), "-n", str(vvp), f"+case={truncated}"],
+                           capture_output=True, text=True)
+    assert short.returncode != 0
+
+    garbled = tmp_path / "garbled.hex"
+    lines = case_text("11p25").splitlines()
+    lines[30] = "17 one 8000 b 2 58"
+    garbled.write_text("\n".join(lines) + "\n")
+    bad = subprocess.run([tool("vvp"), "-n", str(vvp), f"+case={garbled}"],
+                         capture_output=True, text=True)
+    assert bad.returncode != 0
+
+    wrong = tmp_path / "wrong.hex"
+    lines = case_text("11p25").splitlines()
+    fields = lines[20].split()
+    fields[5] = f"{int(fields[5], 16) + 1:x}"
+    lines[20] = " ".join(fields)
+    wrong.write_text("\n".join(lines) + "\n")
+    mismatch = subprocess.run([tool("vvp"), "-n", str(vvp), f"+case={wrong}"],
+                              capture_output=True, text=True)
+    assert mismatch.returncode != 0
+    assert "1 errors" in mismatch.stdout
+
+
+def test_tracking_filter(tmp_path):
+    vvp = compile_bench(tmp_path, "tb_tracking_filter",
+                        RTL + [BENCHES / "tb_tracking_filter.sv"])
+    run_bench(vvp)
+
+
+def test_lock_detector(tmp_path):
+    vvp = compile_bench(tmp_path, "tb_lock_detector",
+                        RTL + [BENCHES / "tb_lock_detector.sv"])
+    run_bench(vvp)
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+def test_core(tmp_path, phase):
+    vvp = compile_bench(tmp_path, "tb_core", RTL + [BENCHES / "tb_core.sv"])
+    run_bench(vvp, f"+divq_phase={phase}")
+
+
+def test_reset(tmp_path):
+    vvp = compile_bench(tmp_path, "tb_reset",
+                        RTL + [COSIM, BENCHES / "tb_reset.sv"])
+    run_bench(vvp)
+
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+def test_synthesis_without_latches(tmp_path):
+    # read_slang turns an incomplete always_comb into a combinational loop
+    # rather than a latch cell, so check -assert is the test that catches it
+    sources = " ".join(str(source) for source in RTL)
+    script = (f"read_slang -D SYNTHESIS {sources}; synth -top squedge_core; "
+              "check -assert; select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* "
+              "t:$_DLATCHSR_*; stat")
+    result = subprocess.run([tool("yosys"), "-p", script], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-4000:]
+    assert "Latch inferred" not in log
+    assert re.search(r"\$_DFF", log), "no flip-flops left after synthesis"
+
+
+# ------------------------------------------------------------------------------
+# Co-simulation
+# ------------------------------------------------------------------------------
+def test_cosim_parameters(tmp_path):
+    vvp = tmp_path / "squedge_cosim.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "squedge_cosim", "-o", str(vvp),
+         "-Psquedge_cosim.FCW=812646", "-Psquedge_cosim.O=-12",
+         "-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.CHANGES=4"]
+        + [str(source) for source in RTL + [COSIM]],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_cosim_smoke(tmp_path):
+    # The deck names build/rtl/squedge_cosim.vvp relative to where ngspice runs
+    build = tmp_path / "build" / "rtl"
+    build.mkdir(parents=True)
+    compiled = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "squedge_cosim",
+         "-o", str(build / "squedge_cosim.vvp")]
+        + [str(source) for source in RTL + [COSIM]],
+        capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+
+    result = subprocess.run([tool("ngspice"), "-b", str(SMOKE_DECK)],
+                            capture_output=True, text=True, cwd=tmp_path, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-4000:]
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    # Every output edge follows a falling edge of ref_in by the d_cosim delay
+    # and the bridges, which take well under 100 ps
+    for name in ("dac_lag_min", "dac_lag_max", "inj_en_lag", "swap_lag"):
+        assert name in figures, log[-4000:]
+        assert 0.0 < figures[name] < 100e-12, (name, figures[name])
+    assert figures["dac_edges"] >= 25
+
+    # rst_n rises at 100 ns and the synchroniser releases the logic at the
+    # falling edge of 137.5 ns, so update 0 falls at 162.5 ns. At FCW 11.25
+    # s[1] = 1 and M[3] = 12, inj_en rises at update 3 and the first DAC step
+    # at update 4 takes 256 down to 255.
+    def update_time(update):
+        return 162.52e-9 + 25e-9 * update
+
+    for name, update in (("swap_rise", 1), ("mc0_rise", 2), ("inj_en_rise", 3),
+                         ("dac8_fall", 4)):
+        assert name in figures, log[-4000:]
+        lag = figures[name] - update_time(update)
+        assert 0.0 < lag < 100e-12, (name, figures[name])
+    assert figures["band3_level"] == pytest.approx(1.2)
+
+    # ivlng starts every input at 0, so reset (mc = 7) shows at once
+    assert 0.0 < figures["mc0_reset_rise"] < 100e-12, log[-4000:]
+
+
+if __name__ == "__main__":
+    write_cases()
+    sys.exit(0)
