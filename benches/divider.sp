@@ -7,8 +7,10 @@ divider bench: every ratio 9 to 16 at 625 MHz, restart on sel, divq and power
 
 .param per=1.6n ten=40.0n tsel=51.60n tsel2=120.50n
 
-* floating TSPC nodes leave the operating point ill-conditioned without a shunt
-.option method=trap rshunt=1e10
+* Floating TSPC nodes leave the operating point ill-conditioned. A 1 Gohm
+* shunt on every node fixes it at every corner and is far too weak to matter
+* within the ns a dynamic node holds.
+.option method=trap rshunt=1e9
 
 * ------------------------------------------------------------------------------
 * Supplies

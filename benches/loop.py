@@ -27,13 +27,14 @@ T_REF = 1 / F_REF
 FCW_FRACTIONAL = Fraction(45, 4)
 FCW_INTEGER = Fraction(11)
 DAC_OFFSET = 12
-START_CYCLES = 2
-FRACTIONAL_CYCLES = 40
-INTEGER_CYCLES = 18
+START_CYCLES = 8
+FRACTIONAL_CYCLES = START_CYCLES + 40
+INTEGER_CYCLES = START_CYCLES + 18
 SPUR_CYCLES = 16
 LOCK_WINDOW = 16
 LOCK_CHANGES = 4
 D0_STEPS = 16
+RING_SUPPLY_GAIN = 1.2
 KICK_END = 6e-9
 
 BUSES = {"b": 4, "d": 9, "c": 4, "f": 7, "mc": 3}
@@ -231,6 +232,7 @@ def ring_frequencies(corner, tag, segments):
     base = corner.simulate(tag, deck)
     waves = measure.read_wrdata(base + ".txt", ["out", "vreg"])
     time, out = waves["out"]
+    settled = float(waves["vreg"][1][0])
     found = []
     for index, segment in enumerate(segments):
         start, stop = index * SEGMENT + SETTLE, (index + 1) * SEGMENT
@@ -239,7 +241,11 @@ def ring_frequencies(corner, tag, segments):
         edges = measure.crossings(time[window], out[window], vreg / 2, "rise")
         if len(edges) < 3:
             sys.exit(f"loop: the ring does not oscillate at {segment}")
-        found.append((len(edges) - 1) / (edges[-1] - edges[0]))
+
+        # vreg is still recovering from the ring's start, so the frequency is
+        # moved to the regulated level of the operating point
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        found.append(frequency * (1 + RING_SUPPLY_GAIN * (settled - vreg) / vreg))
     return found
 
 

@@ -10,8 +10,8 @@
 * the flag k, so every mc bit is read at the terminal count and none later.
 * This costs a fifth counter flop but lets mc change anywhere between two
 * terminal counts. The slow paths (flag, divide-by-4, arming) are static or
-* refreshed every prescaler cycle, because TSPC nodes left for 25 ns leak away
-* at 125 C.
+* refreshed every prescaler cycle, because a TSPC node left floating for a
+* whole 25 ns count drifts at 125 C.
 
 .subckt divider vreg vdd vss clk mc0 mc1 mc2 inj_en sel div divq
 

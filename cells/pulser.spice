@@ -11,12 +11,14 @@ xp_in2    in_t     in_b     vreg     vreg  sg13_lv_pmos w=2u    l=0.13u ng=1
 cw_in_b   in_b     vss      1f
 cw_in_t   in_t     vss      1f
 
-* The width comes from rhigh into an nmos gate capacitor rather than from
-* gate delays. rhigh falls with temperature and the gate capacitance falls
-* at ss and rises at ff, so the RC stays nearly flat and the width holds
-* between 0.56 ns (ff) and 0.69 ns (ss). 3.6 um of rhigh drives about
-* 25 fF of gate.
-xr_dl     in_b     dl       vss      rhigh w=0.5u l=3.6u
+* The width comes from rppd into an nmos gate capacitor rather than from
+* gate delays. rppd moves little with temperature and the gate capacitance
+* falls at ss and rises at ff, so the RC stays nearly flat and the width
+* holds within 0.53 to 0.75 ns over the corners and the ss cold and ff hot
+* crossings. rhigh cancelled the corners only through its temperature
+* coefficient and missed both crossings. 22 um of rppd drives about 25 fF
+* of gate.
+xr_dl     in_b     dl       vss      rppd w=0.5u l=22u
 xn_cap    vss      dl       vss      vss   sg13_lv_nmos w=1.5u  l=1.5u  ng=1
 cw_dl     dl       vss      1f
 

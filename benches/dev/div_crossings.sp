@@ -14,8 +14,10 @@ divider development testbench at any kit corner, the crossings included
 
 .param per=1.6n ten=40.0n tsel=51.60n tsel2=120.50n
 
-* floating TSPC nodes leave the operating point ill-conditioned without a shunt
-.option method=trap rshunt=1e10
+* Floating TSPC nodes leave the operating point ill-conditioned. A 1 Gohm
+* shunt on every node fixes it at every corner and is far too weak to matter
+* within the ns a dynamic node holds.
+.option method=trap rshunt=1e9
 
 * ------------------------------------------------------------------------------
 * Supplies
