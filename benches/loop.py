@@ -340,6 +340,10 @@ def analyse(corner, waves, fcw, cycles):
     # injections and the ring's rising edges at stage 5
     vreg = float(np.mean(waves["vreg"][1]))
     injections = measure.crossings(time, waves["sel"][1], vreg / 2, "rise", min_spacing=T_REF / 2)
+
+    # only injections that the logic enabled; the start-up kick is the bench's
+    enabled = np.interp(injections - 1e-9, time, waves["l_inj_en"][1]) > corner.vdd / 2
+    injections = injections[enabled & (injections < cycles * T_REF)]
     rising = measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise")
     both = measure.crossings(time, waves["ring_p"][1], vreg / 2, "both")
     tv = T_REF / float(fcw)
@@ -376,7 +380,7 @@ def lock_verdict(result, need_swap):
     lock_cycle = locked_flag.index(1) if 1 in locked_flag else None
     after = [i for i, cycle in enumerate(result["injected_cycle"][1:]) if lock_cycle is not None and cycle >= lock_cycle]
     hold_from = after[0] if after else len(result["counts"])
-    expected = result["expected"] or [-1] * len(result["counts"])
+    expected = result["expected"] or [0] * len(result["counts"])
     verdict, reasons = measure.judge_lock(locked_flag, result["counts"], expected,
                                           [int(s) for s in logic["s_applied"]], hold_from, need_swap)
     early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
@@ -423,11 +427,10 @@ def main():
     for reason in reasons:
         print(f"note: {reason}")
     print(f"locked = {locked}")
-    if lock_cycle is not None:
-        time, current = waves["idd"]
-        power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
-                                      (lock_cycle + 1) * T_REF, time[-1])
-        print(f"power_mw = {power:.3f}")
+    time, current = waves["idd"]
+    power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
+                                  (FRACTIONAL_CYCLES - SPUR_CYCLES) * T_REF, time[-1])
+    print(f"power_mw = {power:.3f}")
 
     # integer: started at the lock code that the fractional run settled to,
     # moved by the ring gain to 440 MHz
@@ -437,8 +440,15 @@ def main():
     print(f"preset_offset = {settled - preset}")
     print(f"dac_start_integer = {start}")
     waves = loop_run(corner, "integer", FCW_INTEGER, band, start, settings, INTEGER_CYCLES)
+    try:
+        spur_figures(corner, waves)
+    except (ValueError, IndexError) as error:
+        print(f"note: the integer run gives no spur figure: {error}")
+
+
+def spur_figures(corner, waves):
     result = analyse(corner, waves, FCW_INTEGER, INTEGER_CYCLES)
-    integer_locked, reasons, _, _ = lock_verdict(result, need_swap=False)
+    integer_locked, _, _, _ = lock_verdict(result, need_swap=False)
     print(f"integer_locked = {integer_locked}")
     signs = [int(s) for s in result["logic"]["corr_sign"][INTEGER_CYCLES - SPUR_CYCLES:]]
     changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
@@ -450,7 +460,6 @@ def main():
         print("note: the corrected sign never changed in the measured cycles, so no spur is given")
     else:
         print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
-
 
 if __name__ == "__main__":
     main()

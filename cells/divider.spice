@@ -41,7 +41,7 @@ xa1p4  xa   ck   pa2  vreg sg13_lv_pmos w=1.2u l=0.13u ng=1
 xa1n1  xa   a    vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
 xa1n2  xa   b    na1  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
 xa1n3  na1  sw   vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
-* flop a, precharge stage: a wide pull-down keeps the dip at the clock edge short
+* flop a, precharge stage: a wide pull-down keeps the clock-edge dip short
 xa2p   ya   ck   vreg vreg sg13_lv_pmos w=0.6u l=0.13u ng=1
 xa2n1  ya   xa   na2  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1
 xa2n2  na2  ck   vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=1

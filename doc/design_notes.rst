@@ -84,7 +84,182 @@ Bias moved 35 to 40 %/V
    replaced it, and a 25 kohm, 6 pF filter with smaller cascodes brought the
    start-up back from 5.5 us to under 2 us.
 
-3 Measurements
+3 Ring and DAC
+--------------
+
+Band 0 too slow with long PMOS
+   With 0.26 um inverter PMOS devices band 0 reached only about 420 MHz. The
+   inverter PMOS is at 0.13 um, the latch PMOS at 0.15 of the inverter's, the
+   fixed cmim is gone and the band switches are 0.4 um for each unit.
+
+DAC switches lost headroom at ss
+   The NMOS switches of the DAC dropped 0.2 V at ss from body effect, so code
+   256 gave less current than code 255. PMOS switches driven by inverted bits
+   replaced them.
+
+DAC gate line kicked by switching
+   Turning the DAC's sources on and off kicked their shared 9 pF gate line,
+   which took over 40 ns to recover. Each bit now steers its current between
+   vbn and a dump diode.
+
+Band overlap 2.2 % at ss
+   At ss the DAC moved the frequency only 12 %. The inverter NMOS went from 5
+   to 8 um, the base current from 300 to 250 units, and the vbn diode and
+   starve devices were widened for headroom; the ss overlap is now 10.2 %.
+
+Initial condition on a ring node
+   An ``.ic`` on any ring node made the operating point fail once the real
+   multiplexer was in the loop. The benches start the ring with one injection
+   (ring and loop benches) or an NMOS kick driven through a kit buffer.
+
+vbn slower than a fixed wait
+   vbn settles with a time constant near 3 ns, so a fixed 6 ns wait after a
+   code change was not enough in the ring bench. The wait now continues until
+   vbn moves less than 0.2 mV.
+
+4 Divider and TDC
+-----------------
+
+Floating TSPC nodes at DC
+   The TSPC stages' dynamic nodes float at DC, so the divider bench had no
+   operating point at ss. Its decks set ``rshunt=1e9`` (1e10 was not enough
+   at fast-hot).
+
+Charge sharing at ff
+   At ff ratios 11 and 12 divided by 9 and 10, because the clocked PMOS sat
+   at the top of the input stacks. Every flop now has its clocked PMOS next
+   to the input-stage node and its clocked NMOS next to the output.
+
+First edge after sel lost
+   Release from the falling edge of sel took 0.8 ns, so the first ring edge
+   after the injection was not counted. Release follows the rising edge of
+   sel, and the release net drives only the swallow gate.
+
+Prescaler hung at slow-cold
+   At slow-cold with vreg at 0.80 V the swallow landed a cycle late and the
+   prescaler output hung at 0.22 V. Widening the input PMOS made it worse by
+   loading that output. Stronger flop output stages and clock buffers fixed
+   it; the divider works down to 0.80 V and fails at 0.78 V.
+
+Counter clocked while parked
+   One more prescaler cycle while the divider was parked clocked the counter
+   into a load. The counter clock is gated off during reset.
+
+TDC latch hung at mid-rail
+   Clocking the vdd comparator from a vreg-level clock made its inverted
+   clock fall in about 150 ps, and the latch hung at mid-rail when the inputs
+   reversed. The clock inverter was resized, the NMOS cross pair made
+   stronger and the input-pair drain resets removed.
+
+Development rails stalled the transient
+   Ideal supply rails in the divider's development decks stalled the
+   transient at source breakpoints. Those decks feed the rails through
+   1 ohm and 1 pF.
+
+5 DTC and pulser
+----------------
+
+Select gates loaded alternate taps
+   The select gates that were on loaded alternate taps, giving about 60 ps
+   of coarse DNL at tt. Each tap drives the select tree through its own
+   buffer.
+
+Line reset rippled
+   The falling edge of the 4 ns pulse rippled down the line, so tap 15 was
+   still busy at 11.7 ns at ss. Every stage is gated by the pulse, so all
+   taps return to rest together.
+
+Off switches conducted
+   The fine bank's off switches conducted when the fine node fell. The
+   delayed edge is now the rising one, charged through the PMOS.
+
+Fine span short at ss
+   The fine step grew 2.84 times from ff to ss against 2.2 times for a
+   coarse tap, so the span ratio fell below 1.15. A series rppd in the fine
+   stage makes the two track.
+
+Pulse width over corners
+   An rhigh with a cmim gave a width ratio of 1.6 between ss and ff, and an
+   rhigh with an NMOS gate capacitor gave 0.89 ns at ss cold and 0.42 ns at
+   ff hot. rppd with the gate capacitor holds 0.53 to 0.75 ns everywhere.
+
+Time step jumped whole edges
+   With the default ``chgtol`` ngspice stepped over whole edges, and tap 15
+   read 580 ps off. The dtc bench sets ``chgtol=1e-16``.
+
+ref_clk drifted against the injection
+   An inverter copy of the edge moved from -118 to -42 ps against the
+   injected edge over the corners. A replica of the injection path holds
+   -11 to -29 ps.
+
+Splitter fought the output latch
+   Skew in the single-ended to differential stage fought the output latch,
+   with 53 ps of INL. The branches were rebalanced and the output latch was
+   removed.
+
+Code-dependent charge on vdtc
+   The fine bank's charge drooped vdtc by 0.8 mV a period, up to 8 ps of
+   error. A complementary dummy bank cuts it about 3.5 times.
+
+Static bow
+   Delay against code bowed by 13 ps at ss. A 150 fF base capacitor brings it
+   to 4.7 ps.
+
+6 Closed loop
+-------------
+
+Operating point of the whole loop
+   Gmin stepping fails on the loop deck, and source stepping takes about a
+   minute. The first deck of the loop bench solves it once; the later decks
+   start from its node voltages with ``.nodeset``, and the ring frequencies
+   come from one transient whose codes change while it is stopped.
+
+Loop operating point with the divider at 9
+   The logic drives every code to 0 at the operating point, so the divider
+   sees ratio 9. With an earlier divider the loop deck then had no operating
+   point, while ratio 16 converged. The divider revision with the clocked
+   devices moved next to the stage nodes converges at every ratio.
+
+Time step tied to the print step
+   ngspice limits the time step to the print step when no maximum is given. A
+   5 ps print step made the loop deck take 6 s of CPU a nanosecond. The decks
+   use a 40 ps step with ``trtol=20``, about 1.3 s a nanosecond.
+
+Lock lost to the regulator's recovery
+   The first transistor loop at tt ran away: the DAC rose from 314 to 346
+   while the ring ran 3.7 % fast and the TDC read late. vreg recovered from
+   0.850 to 0.863 V over the first ten reference cycles after the ring
+   started, so the frequencies measured in the first 30 ns were 1.5 % low,
+   the preset came out 28 codes above lock instead of 12 below, and within a
+   few cycles the error passed half a period. The sub-sampling TDC then sees
+   the edge of the other polarity and drives the loop the wrong way. The loop
+   runs now hold injection off for eight cycles while vreg settles, and the
+   measured frequencies are moved to the operating point's vreg with a ring
+   supply gain of 1.2 %/% (1.15 measured at tt, 1.8 at ss).
+
+Preset far from the lock code
+   Two recorded attempts at lock_typical missed it. In the first (loop run
+   of the development snapshot at tt) the preset came out 28 codes above lock
+   because the frequencies were measured while vreg recovered, and the loop
+   ran away into the other polarity. In the second (the sign-off run at tt
+   and ss, injection held off for eight cycles and frequencies moved to the
+   operating point's vreg) the loop acquired correctly, with every ring edge
+   count equal to M[k], but the preset was still 34 codes above the code the
+   loop settles to, so the corrected sign only began to alternate at cycle
+   44 of 48 and the 16-cycle lock window never closed. The free-running
+   estimate misses the injection-locked code, because opening sel unloads
+   ring_p and the ring runs faster under injection, and the remaining vreg
+   error. The next step is to take the lock code from a short injected run.
+
+Bench stopped on a start-up kick
+   The first sign-off run of the loop bench crashed after the fractional run:
+   the start-up kick's injection at cycle 0 was counted with the logic's
+   injections, the swap sequence did not align with the requantizer's, and
+   the lock judgement refused the placeholder ratios. The analysis now keeps
+   only injections that the logic enabled, and an integer run that yields no
+   spur prints a note and no figure.
+
+7 Measurements
 --------------
 
 Spur fit low on short records

@@ -25,7 +25,38 @@ ring's starve bias, which tracks the ring's frequency.
 
 ## 1 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor cells with estimated
+wire loads, no extraction) in the sign-off run `signoff run
+signoff/squedge.toml`, whose bench and corner each row names. Rows of the
+specification that have no bench yet are listed in signoff/pending.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 245.7 | 210.7 | 284.9 | ring |
+| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 823.9 | 609.9 | 1077.7 | ring |
+| Least overlap of adjacent bands (%) | at least 5 | 31.9 | 10.2 | 60.2 | ring |
+| vreg (V) / LDO headroom (V) | | 0.861 / 0.339 | 0.825 / 0.315 | 0.898 / 0.362 | ring |
+| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.53 | 1.39 | dtc |
+| Fine span over coarse step | at least 1.15 | 1.35 | 1.29 | 1.40 | dtc |
+| DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc |
+| Select pulse (ns) | 0.5 to 0.8 | 0.64 | 0.74 | 0.55 | dtc |
+| Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider |
+| Transistor loop locked, FCW 11.25 | 1 | 0 | 0 | not run to the end | loop |
+| Power from vdd, loop running with injection (mW) | at most 25 | 1.82 | 1.48 | | loop |
+
+The loop rows come from the fractional run of the loop bench: 48 reference
+cycles, injection from cycle 8, the logic in d_cosim and every analog block as
+transistors. At tt and ss the loop did not lock within the run. The preset
+code, taken from free-running ring frequencies, came out 34 (tt) and more than
+34 (ss) codes above the code the loop settles to, so acquisition walked the
+DAC for the whole run. Every interval between injections held the ring edge
+count M[k] of the requantizer, and the swap bit changed 22 times. The power
+is the mean over the last 16 cycles, with the loop still acquiring. At ff the
+bench runs at about 4.5 s of CPU a simulated nanosecond and is stopped at its
+80-minute limit. The lock transient at tt is in doc/lock_transient.png, drawn
+by scripts/plot_lock.py from the bench's lock_trace.csv. These rows and every
+other open item are listed in signoff/pending.
+
 
 ## 2 Getting started
 
