@@ -243,8 +243,8 @@ Preset far from the lock code
    because the frequencies were measured while vreg recovered, and the loop
    ran away into the other polarity. In the second (the sign-off run at tt
    and ss, injection held off for eight cycles and frequencies moved to the
-   operating point's vreg) the loop acquired correctly, with every ring edge
-   count equal to M[k], but the preset was still 34 codes above the code the
+   operating point's vreg) the loop acquired correctly, with the ring edge
+   counts equal to M[k] except two intervals at tt near the end, but the preset was still 34 codes above the code the
    loop settles to, so the corrected sign only began to alternate at cycle
    44 of 48 and the 16-cycle lock window never closed. The free-running
    estimate misses the injection-locked code, because opening sel unloads

@@ -44,13 +44,17 @@ specification that have no bench yet are listed in signoff/pending.
 | Transistor loop locked, FCW 11.25 | 1 | 0 | 0 | not run to the end | loop |
 | Power from vdd, loop running with injection (mW) | at most 25 | 1.82 | 1.48 | | loop |
 
-The loop rows come from the fractional run of the loop bench: 48 reference
-cycles, injection from cycle 8, the logic in d_cosim and every analog block as
+The loop rows come from the waveforms of the loop bench's fractional run in
+that sign-off run, analysed again after the bench's lock analysis was mended
+(doc/design_notes.rst, 6 Closed loop). The run has 48 reference cycles, injection from cycle 8, the logic in d_cosim and every analog block as
 transistors. At tt and ss the loop did not lock within the run. The preset
 code, taken from free-running ring frequencies, came out 34 (tt) and more than
 34 (ss) codes above the code the loop settles to, so acquisition walked the
-DAC for the whole run. Every interval between injections held the ring edge
-count M[k] of the requantizer, and the swap bit changed 22 times. The power
+DAC for the whole run. At ss every interval between injections held the
+ring edge count M[k] of the requantizer. At tt all but two did; the two
+intervals at cycles 45 and 46 counted 11 and 12 against 12 and 11, one edge
+lying across the counting boundary a quarter period after the injection. The
+swap bit changed 22 times at tt. The power
 is the mean over the last 16 cycles, with the loop still acquiring. At ff the
 bench runs at about 4.5 s of CPU a simulated nanosecond and is stopped at its
 80-minute limit. The lock transient at tt is in doc/lock_transient.png, drawn
