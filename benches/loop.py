@@ -383,6 +383,8 @@ def lock_verdict(result, need_swap):
     expected = result["expected"] or [0] * len(result["counts"])
     verdict, reasons = measure.judge_lock(locked_flag, result["counts"], expected,
                                           [int(s) for s in logic["s_applied"]], hold_from, need_swap)
+    if not result["expected"]:
+        verdict, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
     early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
     return verdict, reasons, lock_cycle, early
 
@@ -460,6 +462,7 @@ def spur_figures(corner, waves):
         print("note: the corrected sign never changed in the measured cycles, so no spur is given")
     else:
         print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
+
 
 if __name__ == "__main__":
     main()

@@ -69,6 +69,19 @@ Input pair out of saturation at ss
    coupled ripple into the loop. A narrower, shorter pair, wider mirror loads
    and compensation returned to vdd fixed it.
 
+Reference pole and decap short at ss
+   The first regulator's reference filter came out at 101 to 113 kHz and its
+   decap at 291 pF at ss. Both capacitors were enlarged, to a 70 to 77 kHz
+   pole and at least 326 pF.
+
+Load-step dip at ss
+   With the fast regulator a 0.3 mA step still dipped 11 to 12 mV at ss.
+   The dip goes as the step over the loop's transconductance, so more
+   capacitance alone would not help. About a third more decap with a third
+   more amplifier gain keeps the phase margin and brings it under 9 mV. A
+   source resistor on the driver narrowed the bandwidth spread but cost 3 to
+   5 dB of rejection, so it was left out.
+
 Wide PMOS fingers
    In the PSP model, PMOS fingers wider than about 20 um cut the current
    sharply. Fingers are 10 um or less.
@@ -250,6 +263,18 @@ Preset far from the lock code
    estimate misses the injection-locked code, because opening sel unloads
    ring_p and the ring runs faster under injection, and the remaining vreg
    error. The next step is to take the lock code from a short injected run.
+
+Lock code under injection
+   In the behavioural loop the code that the loop settles to lies 9 codes
+   below the free-running code for the same frequency, because opening sel
+   unloads ring_p and the ring's edge near the injection comes about 80 ps
+   early. A preset taken from free-running frequencies therefore starts too
+   fast, which the transistor loop showed as well.
+
+Behavioural divider hid count errors
+   The behavioural divider of the development deck was held on every sel
+   pulse, which realigned it at each injection and hid wrong counts. It is
+   now held only until the first sel pulse ends.
 
 Bench stopped on a start-up kick
    The first sign-off run of the loop bench crashed after the fractional run:
