@@ -1,6 +1,7 @@
 # ==============================================================================
 # Makefile   Squedge build, benches and checks
 # ==============================================================================
+SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -31,7 +32,7 @@ loop: setup
 
 plot:
 	$(PYTHON) scripts/plot_lock.py build/signoff/squedge.sim.loop/spec/loop/$(CORNER)/lock_trace.csv \
-		doc/lock_transient.png --title "Transistor loop at $(CORNER), FCW 11.25"
+		doc/lock_transient.png --title "Transistor loop at $(CORNER), FCW 11.25 then 11"
 
 # everything CI runs: unit tests, then sign-off on each configuration
 check: test
@@ -39,7 +40,9 @@ check: test
 	@for config in $(CONFIGS); do \
 		echo "==== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
-	done
+	done; \
+	mkdir -p build; times > build/times.txt; awk 'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
+		printf "signoff_cpu_min = %.1f\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }' build/times.txt
 
 clean:
 	rm -rf build

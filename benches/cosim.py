@@ -26,13 +26,24 @@ def output_bits():
     return names
 
 
-def build(base, fcw, band, dac, start, window, changes, g, o, d0, r):
-    """Compile the logic with its configuration; returns the vvp path."""
+def fcw_parameter(fcw):
     word = Fraction(fcw) * 2**16
     if word.denominator != 1:
         raise ValueError(f"FCW {fcw} is not a multiple of 2^-16")
-    parameters = {"FCW": int(word), "BAND_PRESET": band, "DAC_PRESET": dac, "G": g, "O": o,
-                  "D0": d0, "R": r, "WINDOW": window, "CHANGES": changes, "START": start}
+    return int(word)
+
+
+def build(base, fcw, band, dac, start, window, changes, g, o, d0, r, fcw_alt=None, dac_alt=None,
+          restart=2):
+    """Compile the logic with its configuration; returns the vvp path.
+
+    fcw and dac are the operating point with alt low, fcw_alt and dac_alt the
+    one with alt high (by default the same); restart is the number of updates
+    with injection off after alt changes."""
+    parameters = {"FCW": fcw_parameter(fcw), "BAND_PRESET": band, "DAC_PRESET": dac, "G": g, "O": o,
+                  "D0": d0, "R": r, "WINDOW": window, "CHANGES": changes, "START": start,
+                  "FCW_ALT": fcw_parameter(fcw if fcw_alt is None else fcw_alt),
+                  "DAC_ALT": dac if dac_alt is None else dac_alt, "RESTART": restart}
     vvp = base + ".vvp"
     command = ["iverilog", "-g2012", "-s", "squedge_cosim", "-o", vvp]
     command += [f"-Psquedge_cosim.{name}={value}" for name, value in parameters.items()]
@@ -48,16 +59,29 @@ def probe_nodes():
     return [f"l_{name}" for name in output_bits()]
 
 
-def deck_lines(vvp, vdd, reset_release):
+def deck_lines(vvp, vdd, reset_release, alt_time=None):
+    """Logic instance, bridges and buffers; alt_time steps alt from 0 to vdd."""
+    # ngspice lowercases the deck, sim_args included, and d_cosim then runs
+    # with no logic and only a warning, so a path with capitals is refused
+    if vvp != vvp.lower():
+        raise ValueError(f"ngspice would lowercase the vvp path {vvp}")
     bits = output_bits()
     digital = " ".join(f"q_{name}" for name in reversed(bits))
     analog = " ".join(f"l_{name}" for name in reversed(bits))
+    if alt_time is None:
+        alt_source = "valt alt_src 0 0"
+    elif alt_time <= 0:
+        raise ValueError(f"alt_time {alt_time} must come after t = 0")
+    else:
+        alt_source = f"valt alt_src 0 pwl(0 0 {alt_time:.4e} 0 {alt_time + 50e-12:.4e} {vdd})"
+    # ngspice lists a vector MSB first: din[4] (alt) first, din[0] (ref_in) last
     lines = [
         "* loop logic in d_cosim, sampled and driven through bridges",
         f"vrst rst_src 0 pwl(0 0 {reset_release:.4e} 0 {reset_release + 50e-12:.4e} {vdd})",
-        "asample [divq tdc_q rst_src ref_in] [q_divq q_tdc q_rst q_ref] sample",
+        alt_source,
+        "asample [alt_src divq tdc_q rst_src ref_in] [q_alt q_divq q_tdc q_rst q_ref] sample",
         f".model sample adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p",
-        f"alogic [q_divq q_tdc q_rst q_ref] [{digital}] logic",
+        f"alogic [q_alt q_divq q_tdc q_rst q_ref] [{digital}] logic",
         f'.model logic d_cosim simulation="ivlng" delay=10p sim_args=["{vvp}"]',
         f"adrive [{digital}] [{analog}] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",

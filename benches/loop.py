@@ -3,8 +3,8 @@
 # loop.py   closed-loop transistor bench of the Squedge MDLL
 # ==============================================================================
 import os
+import re
 import resource
-import shutil
 import subprocess
 import sys
 from fractions import Fraction
@@ -27,15 +27,21 @@ T_REF = 1 / F_REF
 FCW_FRACTIONAL = Fraction(45, 4)
 FCW_INTEGER = Fraction(11)
 DAC_OFFSET = 12
-START_CYCLES = 8
-FRACTIONAL_CYCLES = START_CYCLES + 40
-INTEGER_CYCLES = START_CYCLES + 18
-SPUR_CYCLES = 16
-LOCK_WINDOW = 16
-LOCK_CHANGES = 4
 D0_STEPS = 16
 RING_SUPPLY_GAIN = 1.2
 KICK_END = 6e-9
+
+# cycle plan of the loop run
+START_CYCLES = 5
+LOCK_WINDOW = 16
+LOCK_CHANGES = 4
+FRACTIONAL_LIMIT = 43
+HOLD_CYCLES = 2
+RESTART_CYCLES = 1
+INTEGER_CYCLES = 20
+SPUR_CYCLES = 8
+SETTLED_CHANGES = 3
+JUMP_GUARD = 1.5e-9
 
 BUSES = {"b": 4, "d": 9, "c": 4, "f": 7, "mc": 3}
 SINGLE = ["swap", "inj_en"]
@@ -56,7 +62,8 @@ class Corner:
         except KeyError as missing:
             sys.exit(f"loop: {missing} is not set; run this bench through signoff")
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.nodeset = ""
+        self.nodesets = {}
+        self.cpu_minutes = 0.0
         self.write_spiceinit()
 
     def write_spiceinit(self):
@@ -65,7 +72,10 @@ class Corner:
         with open(os.path.join(self.folder, ".spiceinit"), "w") as target:
             target.write(text + "\nset num_threads=1\n")
 
-    def simulate(self, name, deck):
+    def simulate(self, name, deck, kind):
+        """Run one deck; the first deck of each kind leaves its operating point
+        as .nodeset lines for the later ones."""
+        deck = deck.replace("NODESET\n", self.nodesets.get(kind, ""))
         path = os.path.join(self.folder, name + ".sp")
         with open(path, "w") as handle:
             handle.write(deck)
@@ -76,6 +86,7 @@ class Corner:
                                   stdout=handle, stderr=subprocess.STDOUT)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+        self.cpu_minutes += minutes
         print(f"cpu_{name}_min = {minutes:.2f}")
         with open(log) as handle:
             text = handle.read()
@@ -83,16 +94,16 @@ class Corner:
                if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
         if done.returncode != 0 or bad:
             sys.exit(f"loop: ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}")
-        if not self.nodeset:
-            self.nodeset = operating_point(text)
-        return os.path.join(self.folder, name)
+        if kind not in self.nodesets:
+            self.nodesets[kind] = operating_point(text)
+        return os.path.join(self.folder, name), text
 
 
 def operating_point(log):
-    """Node voltages of the first run's operating point, as .nodeset lines.
+    """Node voltages of a run's operating point, as .nodeset lines.
 
     The bias start-up and the LDOs take about a minute of source stepping;
-    later decks start their Newton iteration from this solution instead."""
+    later decks of the same netlist start their Newton iteration here."""
     lines, inside = [], False
     for line in log.splitlines():
         if line.startswith("Initial Transient Solution"):
@@ -112,15 +123,45 @@ def operating_point(log):
 
 
 # ------------------------------------------------------------------------------
-# Deck pieces
+# Top and its reduced copies
 # ------------------------------------------------------------------------------
-def deck_head(corner, title):
+def top_without(name, instances, ports):
+    """The analog top as a subcircuit called name, less the given instances,
+    with the given internal nets brought out as extra ports."""
+    with open(TOP) as handle:
+        text = handle.read()
+    body, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                body.append(line)
+            continue
+        dropping = bool(line.split()) and line.split()[0] in instances
+        if dropping:
+            continue
+        if line.lower().startswith(".subckt squedge "):
+            line = f".subckt {name} " + line.split(None, 2)[2]
+        elif line.lower().startswith(".ends"):
+            line = f".ends {name}"
+        body.append(line)
+    text = "\n".join(body) + "\n"
+    header = re.search(rf"^\.subckt {name} .*?(?=^[^+])", text, re.MULTILINE | re.DOTALL)
+    if header is None:
+        sys.exit("loop: top/squedge.spice has no subcircuit squedge")
+    extended = header.group(0).rstrip("\n") + "\n+ " + " ".join(ports) + "\n"
+    return text.replace(header.group(0), extended)
+
+
+def deck_head(corner, title, subckt="", ports=TOP_PORTS, cell="squedge"):
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
 .include {STDCELLS}
 .include {TOP}
-.option method=trap trtol=20
+{subckt}
+* A 1 Gohm shunt gives the divider's dynamic nodes a dc path, which cuts
+* the refactoring of the sparse matrix at the fast corner.
+.option method=trap trtol=20 rshunt=1e9
 vdd   vdd       0 {corner.vdd}
 vlog  vdd_logic 0 {corner.vdd}
 
@@ -128,14 +169,15 @@ vlog  vdd_logic 0 {corner.vdd}
 vref  ref_src 0 pulse(0 {corner.vdd} 0 50p 50p {T_REF / 2 - 50e-12} {T_REF})
 xref  ref_in ref_src vdd_logic 0 sg13g2_buf_2
 
-x1 {TOP_PORTS} squedge
+x1 {ports} {cell}
 cout  out   0 100f
 xtdcl tdc_q_load tdc_q vdd_logic 0 sg13g2_buf_1
 xdivl divq_load  divq  vdd_logic 0 sg13g2_buf_1
 
 * one injection at the first reference edge starts the ring
 vkick kick 0 pwl(0 {corner.vdd} {KICK_END:.4e} {corner.vdd} {KICK_END + 50e-12:.4e} 0)
-""" + corner.nodeset
+NODESET
+"""
 
 
 def bits(value, width):
@@ -180,23 +222,17 @@ def stepped_codes(corner, codes, steps):
     return "\n".join(lines) + "\n"
 
 
-def control(tstop, vectors, output):
-    return f""".control
-set wr_singlescale
-set numdgt=12
-* The bias start-up and the LDOs defeat gmin stepping; source stepping alone
-* finds the operating point.
-optran 1 1 1 10n 1u 0
-tran 40p {tstop:.4e}
-wrdata {output} {' '.join(vectors)}
-.endc
-.end
-"""
-
-
 # ------------------------------------------------------------------------------
 # Ring gain near lock
 # ------------------------------------------------------------------------------
+# The ring deck holds bias, both regulators, dac, ring, multiplexer, pulser,
+# tdc, divider and output buffer. The coarse DTC is left out and its output
+# held low, so the multiplexer recirculates and the pulser stays idle.
+RING_PORTS = TOP_PORTS + " ref_c"
+START_PULSE = """* one pulse in place of the coarse DTC's output starts the ring
+vstart start 0 pwl(0 0 1n 0 1.05n {vdd} 5n {vdd} 5.05n 0)
+xstart ref_c start vdd_logic 0 sg13g2_buf_1
+"""
 SEGMENT = 18e-9
 SETTLE = 7e-9
 
@@ -226,10 +262,12 @@ def ring_frequencies(corner, tag, segments):
     codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 0}
     codes.update(segments[0])
     full = [dict(codes, **segment) for segment in segments]
-    deck = (deck_head(corner, f"ring frequencies, {tag}")
+    subckt = top_without("squedge_ring", {"xgate", "xcoarse"}, ["ref_c"])
+    deck = (deck_head(corner, f"ring frequencies, {tag}", subckt, RING_PORTS, "squedge_ring")
+            + START_PULSE.format(vdd=corner.vdd)
             + static_codes(corner, codes)
             + segmented_control(corner, full, ["v(out)", "v(x1.vreg)"], f"{tag}.txt"))
-    base = corner.simulate(tag, deck)
+    base, _ = corner.simulate(tag, deck, "ring")
     waves = measure.read_wrdata(base + ".txt", ["out", "vreg"])
     time, out = waves["out"]
     settled = float(waves["vreg"][1][0])
@@ -239,7 +277,7 @@ def ring_frequencies(corner, tag, segments):
         window = (time >= start) & (time <= stop)
         vreg = float(np.mean(waves["vreg"][1][window]))
         edges = measure.crossings(time[window], out[window], vreg / 2, "rise")
-        if len(edges) < 3:
+        if len(edges) < 2:
             sys.exit(f"loop: the ring does not oscillate at {segment}")
 
         # vreg is still recovering from the ring's start, so the frequency is
@@ -250,143 +288,211 @@ def ring_frequencies(corner, tag, segments):
 
 
 def find_lock_codes(corner):
-    """Band and DAC codes for 450 and 440 MHz from two segmented runs."""
+    """Band and free-running DAC estimates for 450 and 440 MHz."""
+    f_fractional = float(FCW_FRACTIONAL) * F_REF
     f_low, f_high = ring_frequencies(corner, "ring_bands", [{"b": 0, "d": 256}, {"b": 15, "d": 256}])
-    targets = {FCW_FRACTIONAL: float(FCW_FRACTIONAL) * F_REF, FCW_INTEGER: float(FCW_INTEGER) * F_REF}
-    target = sum(targets.values()) / 2
 
-    # 1/f is linear in the band capacitance
+    # 1/f is linear in the band capacitance. The guess can miss by a band,
+    # so a band whose codes 64 to 448 don't reach the target is left for
+    # its neighbour.
     period = 1 / f_low + (1 / f_high - 1 / f_low) * np.arange(16) / 15
-    band = int(np.argmin(np.abs(1 / period - target)))
-    codes = [128, 256, 384]
-    freqs = ring_frequencies(corner, "ring_dac", [{"b": band, "d": code} for code in codes])
-    if not np.all(np.diff(freqs) > 0):
-        sys.exit(f"loop: frequency is not monotonic in the DAC code at band {band}: {freqs}")
+    band = int(np.argmin(np.abs(1 / period - f_fractional)))
+    codes = [64, 256, 448]
+    for attempt in range(3):
+        freqs = ring_frequencies(corner, f"ring_dac_{attempt}", [{"b": band, "d": code} for code in codes])
+        if not np.all(np.diff(freqs) > 0):
+            sys.exit(f"loop: frequency is not monotonic in the DAC code at band {band}: {freqs}")
+        if freqs[-1] < f_fractional and band > 0:
+            band -= 1
+        elif freqs[0] > f_fractional and band < 15:
+            band += 1
+        else:
+            break
+    if not freqs[0] <= f_fractional <= freqs[-1]:
+        sys.exit(f"loop: no band holds {f_fractional / 1e6:.1f} MHz between DAC codes 64 and 448")
 
-    locks = {}
-    for fcw, frequency in targets.items():
-        if not freqs[0] <= frequency <= freqs[-1]:
-            sys.exit(f"loop: {frequency / 1e6:.1f} MHz lies outside DAC codes 128 to 384 of band {band}")
-        locks[fcw] = int(round(np.interp(frequency, freqs, codes)))
+    # The integer estimate only sets the difference of the presets, so it
+    # may lie past the measured codes.
     slope = (freqs[2] - freqs[0]) / (codes[2] - codes[0])
-    return band, locks, slope, (f_low, f_high)
+    fractional = float(np.interp(f_fractional, freqs, codes))
+    integer = fractional - (FCW_FRACTIONAL - FCW_INTEGER) * F_REF / slope
+    estimates = {FCW_FRACTIONAL: int(round(fractional)),
+                 FCW_INTEGER: int(round(min(max(integer, 0), 511)))}
+    return band, estimates, slope, (f_low, f_high)
 
 
 # ------------------------------------------------------------------------------
 # DTC gain
 # ------------------------------------------------------------------------------
+# The DTC deck holds bias, both regulators, the reference path, pulser and
+# tdc. Ring, dac, divider and output buffer are left out; the multiplexer's
+# ring side sees only its wire loads, which does not change the DTC's steps.
 DTC_STEPS = [(0, 0), (0, 127), (8, 0)]
 
 
-def dtc_gain(corner, band, dac):
-    codes = {"b": band, "d": dac, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 1}
+def dtc_gain(corner):
+    codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 1}
     steps = [{"c": coarse, "f": fine} for coarse, fine in DTC_STEPS[1:]]
     tstop = len(DTC_STEPS) * T_REF
-    deck = (deck_head(corner, "DTC gain")
+    subckt = top_without("squedge_dtc", {"xring", "xdac", "xdiv", "xout"}, [])
+    # The default charge tolerance lets the step grow across whole edges of
+    # the coarse line.
+    deck = (deck_head(corner, "DTC gain", subckt, TOP_PORTS, "squedge_dtc")
+            .replace(".option method=trap", ".option chgtol=1e-16 method=trap")
             + stepped_codes(corner, codes, steps)
-            + control(tstop, ["v(ref_in)", "v(x1.ref_clk)", "v(x1.vdtc)"], "dtc.txt"))
-    base = corner.simulate("dtc", deck)
-    waves = measure.read_wrdata(base + ".txt", ["ref_in", "ref_clk", "vdtc"])
+            + control(tstop, ["v(ref_in)", "v(x1.ref_dtc)"], "dtc.txt"))
+    base, _ = corner.simulate("dtc", deck, "dtc")
+    waves = measure.read_wrdata(base + ".txt", ["ref_in", "ref_dtc"])
     time, ref_in = waves["ref_in"]
     ref_edges = measure.crossings(time, ref_in, corner.vdd / 2, "rise")
-    clock = waves["ref_clk"][1]
-    level = (np.max(clock) + np.min(clock)) / 2
-    clock_edges = measure.crossings(time, clock, level, "rise")
+    delayed = waves["ref_dtc"][1]
+    level = (np.max(delayed) + np.min(delayed)) / 2
+    delayed_edges = measure.crossings(time, delayed, level, "rise")
     delays = []
     for period in range(len(DTC_STEPS)):
         start = period * T_REF
         reference = ref_edges[(ref_edges >= start) & (ref_edges < start + T_REF / 2)]
-        clocked = clock_edges[(clock_edges > start) & (clock_edges < start + T_REF / 2)]
-        if len(reference) != 1 or len(clocked) != 1:
-            sys.exit(f"loop: DTC period {period} has {len(reference)} reference and {len(clocked)} clock edges")
-        delays.append(clocked[0] - reference[0])
+        moved = delayed_edges[(delayed_edges > start) & (delayed_edges < start + T_REF / 2)]
+        if len(reference) != 1 or len(moved) != 1:
+            sys.exit(f"loop: DTC period {period} has {len(reference)} reference and {len(moved)} delayed edges")
+        delays.append(moved[0] - reference[0])
     delays = np.array(delays)
     fine_step = (delays[1] - delays[0]) / 127
-    coarse = np.array([step[0] for step in DTC_STEPS])
-    mask = np.array([step[1] == 0 for step in DTC_STEPS])
-    coarse_step = np.polyfit(coarse[mask], delays[mask], 1)[0]
+    coarse_step = (delays[2] - delays[0]) / DTC_STEPS[2][0]
     if fine_step <= 0 or coarse_step <= 0:
         sys.exit(f"loop: DTC steps have the wrong sign: fine {fine_step:.3g} s, coarse {coarse_step:.3g} s")
     return fine_step, coarse_step, delays[0]
+
+
+def control(tstop, vectors, output):
+    return f""".control
+set wr_singlescale
+set numdgt=12
+* The bias start-up and the LDOs defeat gmin stepping; source stepping alone
+* finds the operating point.
+optran 1 1 1 10n 1u 0
+tran 40p {tstop:.4e}
+wrdata {output} {' '.join(vectors)}
+.endc
+.end
+"""
 
 
 # ------------------------------------------------------------------------------
 # Whole loop with the logic in d_cosim
 # ------------------------------------------------------------------------------
 WAVES = {"ref_in": "v(ref_in)", "out": "v(out)", "vreg": "v(x1.vreg)", "ring_p": "v(x1.ring_p)",
-         "sel": "v(x1.sel)", "ref_clk": "v(x1.ref_clk)", "idd": "i(vdd)"}
+         "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)"}
 
 
-def loop_run(corner, tag, fcw, band, dac_preset, settings, cycles):
-    vvp = cosim.build(os.path.join(corner.folder, tag), fcw=fcw, band=band, dac=dac_preset,
-                      start=START_CYCLES, window=LOCK_WINDOW, changes=LOCK_CHANGES, **settings)
+def loop_control(corner, vectors, output):
+    """Fractional run until the lock flag rises, held for a few cycles, then
+    the second operating point (integer mode) in the same transient.
+
+    A run that has not locked by the fractional limit ends there."""
+    limit = FRACTIONAL_LIMIT * T_REF
+    total = limit + (HOLD_CYCLES + 1 + INTEGER_CYCLES) * T_REF
+    return f""".control
+set wr_singlescale
+set numdgt=12
+optran 1 1 1 10n 1u 0
+stop when v(l_locked) > {0.8 * corner.vdd}
+stop when time > {limit:.4e}
+tran 40p {total:.4e}
+let tnow = time[length(time) - 1]
+if tnow < {limit - 1e-9:.4e}
+  let tswitch = (floor(tnow / {T_REF:.4e}) + {HOLD_CYCLES + 1}) * {T_REF:.4e} + 2n
+  let tend = tswitch + {INTEGER_CYCLES * T_REF:.4e} - 2n
+  delete all
+  stop when time > $&tswitch
+  resume
+  alter valt dc = {corner.vdd}
+  delete all
+  stop when time > $&tend
+  resume
+end
+rusage all
+wrdata {output} {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+def loop_run(corner, band, presets, settings):
+    vvp = cosim.build(os.path.join(corner.folder, "loop"), fcw=FCW_FRACTIONAL, band=band,
+                      dac=presets[FCW_FRACTIONAL], start=START_CYCLES, window=LOCK_WINDOW,
+                      changes=LOCK_CHANGES, fcw_alt=FCW_INTEGER, dac_alt=presets[FCW_INTEGER],
+                      restart=RESTART_CYCLES, **settings)
     probes = list(WAVES.values()) + [f"v({name})" for name in cosim.probe_nodes()]
-    deck = (deck_head(corner, f"transistor loop, FCW {float(fcw)}")
+    deck = (deck_head(corner, "transistor loop, FCW 11.25 then 11")
             + cosim.deck_lines(vvp, corner.vdd, reset_release=2e-9)
-            + control(cycles * T_REF, probes, f"{tag}.txt"))
-    base = corner.simulate(tag, deck)
+            + loop_control(corner, probes, "loop.txt"))
+    base, log = corner.simulate("loop", deck, "loop")
     return measure.read_wrdata(base + ".txt", list(WAVES) + cosim.probe_nodes())
 
 
-def analyse(corner, waves, fcw, cycles):
-    """Per-cycle logic outputs, ring edge counts between injections and time errors."""
+def sample_logic(corner, waves):
+    """Logic outputs after each update, 20 ns into every whole period."""
     time = waves["ref_in"][0]
-
-    # logic outputs after each update, 20 ns into the period
+    cycles = int(np.floor(time[-1] / T_REF - 0.8))
     samples = (np.arange(cycles) + 0.8) * T_REF
-    bits = {name: np.interp(samples, time, waves[name][1]) > corner.vdd / 2 for name in cosim.probe_nodes()}
-    logic = cosim.decode(bits)
+    levels = {name: np.interp(samples, time, waves[name][1]) > corner.vdd / 2
+              for name in cosim.probe_nodes()}
+    return cosim.decode(levels), cycles
 
-    # injections and the ring's rising edges at stage 5
+
+def injections_between(corner, waves, start, stop):
+    """sel pulses that the logic enabled, between two times."""
+    time = waves["ref_in"][0]
     vreg = float(np.mean(waves["vreg"][1]))
-    injections = measure.crossings(time, waves["sel"][1], vreg / 2, "rise", min_spacing=T_REF / 2)
+    pulses = measure.crossings(time, waves["sel"][1], vreg / 2, "rise", min_spacing=T_REF / 2)
+    enabled = np.interp(pulses - 1e-9, time, waves["l_inj_en"][1]) > corner.vdd / 2
+    return pulses[enabled & (pulses > start) & (pulses < stop)]
 
-    # only injections that the logic enabled; the start-up kick is the bench's
-    enabled = np.interp(injections - 1e-9, time, waves["l_inj_en"][1]) > corner.vdd / 2
-    injections = injections[enabled & (injections < cycles * T_REF)]
+
+def segment(corner, waves, logic, fcw, start, stop, tv):
+    """Counts, expected ratios and grid jumps of the injections in [start, stop)."""
+    time = waves["ref_in"][0]
+    vreg = float(np.mean(waves["vreg"][1]))
+    injections = injections_between(corner, waves, start, stop)
+    # Rising edges are counted between points of the period that no ring_p
+    # edge comes near, found from the edges themselves, because the injected
+    # edge's place inside sel moves with the corner.
     rising = measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise")
     both = measure.crossings(time, waves["ring_p"][1], vreg / 2, "both")
-    tv = T_REF / float(fcw)
-    counts = measure.edges_per_interval(rising, injections, tv / 4)
-    injected_cycle = np.floor(injections / T_REF).astype(int)
-    swaps = [int(logic["s_applied"][k]) for k in injected_cycle]
+    counts = []
+    if injections.size > 1:
+        offset = measure.quiet_offset(both, injections, tv)
+        counts = measure.edges_per_interval(rising, injections, offset)
+    cycles = np.floor(injections / T_REF).astype(int)
+    swaps = [int(logic["s_applied"][k]) for k in cycles]
 
     # expected ratios, aligned on the swap bits the logic applied
     _, s_model, _, m_model = measure.ratios(fcw, len(injections) + 8)
     shift = next((k for k in range(9) if list(s_model[k:k + len(swaps)]) == swaps), None)
     expected = [] if shift is None else [int(m) for m in m_model[shift:shift + len(counts)]]
 
-    # time error of the ring's own edge against the injected reference
-    clock = waves["ref_clk"][1]
-    clock_edges = measure.crossings(time, clock, (np.max(clock) + np.min(clock)) / 2, "rise")
-    errors = {int(np.floor(edge / T_REF)): float(both[np.argmin(np.abs(both - edge))] - edge)
-              for edge in clock_edges}
-    return {"logic": logic, "injections": injections, "injected_cycle": injected_cycle,
-            "counts": [int(c) for c in counts], "expected": expected, "errors": errors, "vreg": vreg}
+    # A jump needs clean intervals on both sides; during acquisition an
+    # interval can hold a wrong count, and that injection is left out.
+    out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
+    jumps = {}
+    for index in range(1, injections.size - 1):
+        try:
+            jump = measure.grid_jumps(out, injections[index - 1:index + 2], JUMP_GUARD)[0]
+        except ValueError:
+            continue
+        jumps[int(cycles[index])] = float(jump)
+    return {"injections": injections, "cycles": cycles, "counts": [int(c) for c in counts],
+            "expected": expected, "jumps": jumps, "out": out}
 
 
-def write_trace(path, logic, cycles, errors):
+def write_trace(path, logic, cycles, jumps):
     with open(path, "w") as handle:
         handle.write("cycle,dac,corrected_sign,locked,swap,time_error_ps\n")
         for cycle in range(cycles):
-            error = errors.get(cycle, float("nan")) * 1e12
+            error = -jumps.get(cycle, float("nan")) * 1e12
             handle.write(f"{cycle},{logic['dac'][cycle]},{logic['corr_sign'][cycle]},"
                          f"{logic['locked'][cycle]},{logic['s_applied'][cycle]},{error:.2f}\n")
-
-
-def lock_verdict(result, need_swap):
-    logic = result["logic"]
-    locked_flag = [int(value) for value in logic["locked"]]
-    lock_cycle = locked_flag.index(1) if 1 in locked_flag else None
-    after = [i for i, cycle in enumerate(result["injected_cycle"][1:]) if lock_cycle is not None and cycle >= lock_cycle]
-    hold_from = after[0] if after else len(result["counts"])
-    expected = result["expected"] or [0] * len(result["counts"])
-    verdict, reasons = measure.judge_lock(locked_flag, result["counts"], expected,
-                                          [int(s) for s in logic["s_applied"]], hold_from, need_swap)
-    if not result["expected"]:
-        verdict, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
-    early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
-    return verdict, reasons, lock_cycle, early
 
 
 # ------------------------------------------------------------------------------
@@ -395,15 +501,16 @@ def lock_verdict(result, need_swap):
 def main():
     corner = Corner()
 
-    band, locks, slope, (f_low, f_high) = find_lock_codes(corner)
+    # static figures on the small decks
+    band, estimates, slope, (f_low, f_high) = find_lock_codes(corner)
     print(f"band = {band}")
     print(f"ring_band0_mhz = {f_low / 1e6:.2f}")
     print(f"ring_band15_mhz = {f_high / 1e6:.2f}")
     print(f"dac_gain_khz = {slope / 1e3:.2f}")
-    print(f"dac_lock_fractional = {locks[FCW_FRACTIONAL]}")
-    print(f"dac_lock_integer = {locks[FCW_INTEGER]}")
+    print(f"dac_estimate_fractional = {estimates[FCW_FRACTIONAL]}")
+    print(f"dac_estimate_integer = {estimates[FCW_INTEGER]}")
 
-    fine_step, coarse_step, delay0 = dtc_gain(corner, band, locks[FCW_FRACTIONAL])
+    fine_step, coarse_step, delay0 = dtc_gain(corner)
     tv = T_REF / float(FCW_FRACTIONAL)
     settings = {"g": int(round(tv / 2 / fine_step)), "o": 0, "d0": D0_STEPS,
                 "r": int(round(coarse_step / fine_step))}
@@ -413,55 +520,90 @@ def main():
     print(f"dtc_g = {settings['g']}")
     print(f"dtc_r = {settings['r']}")
 
-    # fractional: preset codes off lock, the ring free-running until injection starts
-    preset = locks[FCW_FRACTIONAL] - DAC_OFFSET
-    waves = loop_run(corner, "fractional", FCW_FRACTIONAL, band, preset, settings, FRACTIONAL_CYCLES)
-    result = analyse(corner, waves, FCW_FRACTIONAL, FRACTIONAL_CYCLES)
-    locked, reasons, lock_cycle, early = lock_verdict(result, need_swap=True)
-    write_trace(os.path.join(corner.folder, "lock_trace.csv"), result["logic"], FRACTIONAL_CYCLES, result["errors"])
-    swaps = [int(s) for s in result["logic"]["s_applied"]]
-    print(f"dac_preset = {preset}")
+    # Fractional from 12 LSB below the free-running estimate. The logic
+    # carries its code into integer mode, moved by the difference of the two
+    # presets, so both sit 12 LSB below their estimates.
+    presets = {fcw: code - DAC_OFFSET for fcw, code in estimates.items()}
+    print(f"dac_preset_fractional = {presets[FCW_FRACTIONAL]}")
+    print(f"dac_preset_integer = {presets[FCW_INTEGER]}")
+    waves = loop_run(corner, band, presets, settings)
+    logic, cycles = sample_logic(corner, waves)
+    time = waves["ref_in"][0]
+    switched = measure.crossings(time, waves["alt"][1], corner.vdd / 2, "rise")
+    switch = float(switched[0]) if switched.size else time[-1]
+    switch_cycle = int(np.floor(switch / T_REF))
+    print(f"cycles = {cycles}")
+
+    jumps = fractional_figures(corner, waves, logic, min(switch_cycle, cycles), tv)["jumps"]
+    if switched.size:
+        jumps.update(integer_figures(corner, waves, logic, switch, cycles)["jumps"])
+    else:
+        print("note: the fractional run did not lock, so the integer part was not run")
+    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_min = {corner.cpu_minutes + (own.ru_utime + own.ru_stime) / 60:.2f}")
+
+
+def fractional_figures(corner, waves, logic, end_cycle, tv):
+    result = segment(corner, waves, logic, FCW_FRACTIONAL, 0, end_cycle * T_REF, tv)
+    locked_flag = [int(value) for value in logic["locked"][:end_cycle]]
+    swaps = [int(s) for s in logic["s_applied"][:end_cycle]]
+    lock_cycle = locked_flag.index(1) if 1 in locked_flag else None
+    after = [i for i, cycle in enumerate(result["cycles"][1:]) if lock_cycle is not None and cycle >= lock_cycle]
+    hold_from = after[0] if after else len(result["counts"])
+    expected = result["expected"] or [0] * len(result["counts"])
+    locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
+    if not result["expected"]:
+        locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
+    early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
     print(f"injections = {len(result['injections'])}")
     print(f"lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
     print(f"count_mismatches_before_lock = {early}")
     print(f"swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
-    print(f"dac_final = {result['logic']['dac'][-1]}")
+    print(f"dac_at_switch = {logic['dac'][end_cycle - 1]}")
     for reason in reasons:
         print(f"note: {reason}")
     print(f"locked = {locked}")
-    time, current = waves["idd"]
-    power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
-                                  (FRACTIONAL_CYCLES - SPUR_CYCLES) * T_REF, time[-1])
-    print(f"power_mw = {power:.3f}")
 
-    # integer: started at the lock code that the fractional run settled to,
-    # moved by the ring gain to 440 MHz
-    settled = int(round(float(np.mean(result["logic"]["dac"][-8:]))))
-    start = settled - int(round((FCW_FRACTIONAL - FCW_INTEGER) * F_REF / slope))
-    print(f"dac_settled_fractional = {settled}")
-    print(f"preset_offset = {settled - preset}")
-    print(f"dac_start_integer = {start}")
-    waves = loop_run(corner, "integer", FCW_INTEGER, band, start, settings, INTEGER_CYCLES)
-    try:
-        spur_figures(corner, waves)
-    except (ValueError, IndexError) as error:
-        print(f"note: the integer run gives no spur figure: {error}")
-
-
-def spur_figures(corner, waves):
-    result = analyse(corner, waves, FCW_INTEGER, INTEGER_CYCLES)
-    integer_locked, _, _, _ = lock_verdict(result, need_swap=False)
-    print(f"integer_locked = {integer_locked}")
-    signs = [int(s) for s in result["logic"]["corr_sign"][INTEGER_CYCLES - SPUR_CYCLES:]]
-    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
-    print(f"integer_sign_changes = {changes}")
-    time, out = waves["out"]
-    edges = measure.crossings(time, out, result["vreg"] / 2, "rise")
-    edges = edges[edges > (INTEGER_CYCLES - SPUR_CYCLES) * T_REF]
-    if changes == 0:
-        print("note: the corrected sign never changed in the measured cycles, so no spur is given")
+    if lock_cycle is not None and end_cycle - lock_cycle >= 2:
+        time, current = waves["idd"]
+        power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
+                                      (lock_cycle + 1) * T_REF, end_cycle * T_REF)
+        print(f"power_mw = {power:.3f}")
+        settled = [result["jumps"][k] for k in range(lock_cycle + 1, end_cycle) if k in result["jumps"]]
+        if settled:
+            print(f"grid_jump_fractional_ps = {np.mean(settled) * 1e12:.1f}")
     else:
-        print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
+        print("note: no locked cycles, so no power figure is given")
+    return result
+
+
+def integer_figures(corner, waves, logic, switch, cycles):
+    """Integer mode after the switch; the spur comes from its last settled cycles."""
+    tv = T_REF / float(FCW_INTEGER)
+    result = segment(corner, waves, logic, FCW_INTEGER, switch, cycles * T_REF, tv)
+    first = cycles - SPUR_CYCLES
+    signs = [int(s) for s in logic["corr_sign"][first:cycles]]
+    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
+    spur_counts = [c for c, k in zip(result["counts"], result["cycles"][1:]) if k >= first]
+    right = len(spur_counts) >= SPUR_CYCLES - 1 and all(c == 11 for c in spur_counts)
+    settled = int(changes >= SETTLED_CHANGES and right)
+    print(f"integer_injections = {len(result['injections'])}")
+    print(f"integer_sign_changes = {changes}")
+    print(f"note: integer edge counts {' '.join(str(c) for c in result['counts'])}")
+    print(f"note: integer spur cycles {first} to {cycles - 1}")
+    print(f"integer_settled = {settled}")
+    print(f"dac_integer_final = {logic['dac'][cycles - 1]}")
+    jumps = [result["jumps"][k] for k in range(first, cycles) if k in result["jumps"]]
+    if jumps:
+        print(f"static_error_ps = {np.mean(jumps) * 1e12:.1f}")
+    if not settled:
+        print("note: the integer run did not settle (alternating signs and right counts), so no spur is given")
+        return result
+    edges = result["out"][result["out"] > first * T_REF]
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
+    return result
 
 
 if __name__ == "__main__":

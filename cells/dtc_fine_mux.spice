@@ -190,25 +190,45 @@ xp_rp       inj_p     sel       ring_p    vreg  sg13_lv_pmos w=4u    l=0.13u ng=
 xn_rn       inj_n     sel_n     ring_n    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 xp_rn       inj_n     sel       ring_n    vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
 
+* Ring load while sel is high: a copy of the recirculation gate connects
+* ring_p to a copy of inj_p's load, so the ring's edge near the injection is
+* not advanced. While sel is low the dummy follows x_p, which then sits at
+* the level the ring shows just before an edge of the injected polarity, so
+* ring_p shares no charge with it when sel rises.
+xn_dp       dum_p     sel       ring_p    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_dp       dum_p     sel_n     ring_p    vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
+xn_dn       dum_n     sel       ring_n    vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_dn       dum_n     sel_n     ring_n    vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
+xn_qp       dum_p     sel_n     x_p       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_qp       dum_p     sel       x_p       vreg  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+xn_qn       dum_n     sel_n     x_n       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1
+xp_qn       dum_n     sel       x_n       vreg  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+
+* stage 1 input gates of the ring; drains on their own sources
+xp_lp       vreg      dum_p     vreg      vreg  sg13_lv_pmos w=10u   l=0.13u ng=2
+xn_lp       vss       dum_p     vss       vss   sg13_lv_nmos w=8u    l=0.26u ng=2
+xp_ln       vreg      dum_n     vreg      vreg  sg13_lv_pmos w=10u   l=0.13u ng=2
+xn_ln       vss       dum_n     vss       vss   sg13_lv_nmos w=8u    l=0.26u ng=2
+cw_dum_p    dum_p     vss       2f
+cw_dum_n    dum_n     vss       2f
+
 * ------------------------------------------------------------------------------
 * TDC clock
 * ------------------------------------------------------------------------------
-* Replica of the injection path: the same driver, two pass gates that are
-* always on, the off recirculation gate and the ring's stage 1 input. ref_clk
-* then crosses mid-rail with the injected edge at every corner.
+* The tdc holds ring_p, which leads inj_p by the recirculation gate, so
+* ref_clk must lead the injected edge by about that gate's delay. It
+* replicates x_p, which leads inj_p by the injection gate: the same driver,
+* the pass gate that is on and the off gate of the other branch. The gate
+* load in place of the injection gate sets the hold instant on the aligned
+* point; 7 um each way holds it within 7 ps at every corner.
 xn_ckd      ck_d      na        vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
 xp_ckd      ck_d      na        vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
 xn_ckx      vss       vss       ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
 xp_ckx      vss       vreg      ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
-xn_ck1      ck_a      vreg      ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
-xp_ck1      ck_a      vss       ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
-xn_ck2      ref_clk   vreg      ck_a      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
-xp_ck2      ref_clk   vss       ck_a      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
-xn_ckr      ref_clk   vss       vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-xp_ckr      ref_clk   vreg      vss       vreg  sg13_lv_pmos w=4u    l=0.13u ng=2
-xp_ckl      vreg      ref_clk   vreg      vreg  sg13_lv_pmos w=10u   l=0.13u ng=2
-xn_ckl      vss       ref_clk   vss       vss   sg13_lv_nmos w=5u    l=0.26u ng=1
+xn_ck1      ref_clk   vreg      ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+xp_ck1      ref_clk   vss       ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
+xp_ckl      vreg      ref_clk   vreg      vreg  sg13_lv_pmos w=7u    l=0.13u ng=2
+xn_ckl      vss       ref_clk   vss       vss   sg13_lv_nmos w=7u    l=0.13u ng=2
 cw_ck_d     ck_d      vss       3f
-cw_ck_a     ck_a      vss       2f
 
 .ends dtc_fine_mux

@@ -1,7 +1,7 @@
 * ==============================================================================
 * tdc.spice   StrongARM sign detector with SR latch
 * ==============================================================================
-* The ring outputs cross near vreg/2, about 0.43 V, so the comparator takes a
+* The ring outputs cross between 0.43 and 0.65 V, so the comparator takes a
 * pmos input pair from vdd and resets its outputs to ground.
 
 .subckt tdc vdd vss clk in_p in_n q
@@ -12,19 +12,42 @@
 * clk_n is clk inverted on vdd. clk reaches only vreg, so the pmos still sees
 * about 0.35 V of gate drive when clk is high. It is long and narrow, under a
 * fiftieth of the nmos in W/L, so clk_n falls in tens of ps and sits near
-* ground while the comparator evaluates. Its slow rise only starts the reset.
+* ground while the comparator evaluates. Its slow rise only starts the reset
+* and the tracking.
 xckn clk_n clk  vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 xckp clk_n clk  vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+* Sampling switches
+* ------------------------------------------------------------------------------
+* The comparator resolves 80 to 230 ps after its clock, with an aperture that
+* moves with corner and input slope. The inputs are therefore held at the
+* fall of clk_n, which turns these switches off before the tail turns on, and
+* the comparator resolves the held values. The hold instant is placed on the
+* aligned point by the timing of clk in dtc_fine_mux.
+xsp  hold_p clk_n in_p vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xsn  hold_n clk_n in_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+
+* hold, 9 fF, so the tail's turn-on does not shrink the held difference
+xchp hold_p vss cap_cmim w=2.4u l=2.4u
+xchn hold_n vss cap_cmim w=2.4u l=2.4u
+
+* Where the ring outputs cross near 0.65 V the input pair has little
+* overdrive, and a held difference of a few mV took 2 ns to resolve. The fall
+* of clk_n pulls both hold nodes down by about 0.2 V through 2.7 fF, after
+* the switches have opened.
+xccp hold_p clk_n cap_cmim w=1.3u l=1.3u
+xccn hold_n clk_n cap_cmim w=1.3u l=1.3u
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 * tail, 2x the pair so the pair sets the current
 xtail tail  clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* input pair, 1 um: about 2 fF on each ring output, and a voltage offset worth
-* well under 1 ps at the 10 mV/ps the difference slews at a crossing
-xinp  xp    in_p tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn  xn    in_n tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* input pair, 1 um: a voltage offset worth well under 1 ps at the 10 mV/ps
+* the difference slews at a crossing
+xinp  xp    hold_p tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinn  xn    hold_n tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * regenerative pair, pmos from the pair drains and nmos to ground. The nmos
 * are the stronger half so the latch still resolves when the inputs reverse
 * during evaluation.
@@ -58,6 +81,8 @@ xqp   q     qi_n vdd  vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_clk_n clk_n vss 2f
+cw_hold_p hold_p vss 0.5f
+cw_hold_n hold_n vss 0.5f
 cw_tail  tail  vss 1f
 cw_xp    xp    vss 0.5f
 cw_xn    xn    vss 0.5f

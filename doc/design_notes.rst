@@ -169,6 +169,40 @@ Development rails stalled the transient
    transient at source breakpoints. Those decks feed the rails through
    1 ohm and 1 pF.
 
+TDC read 250 to 515 ps late
+   The comparator sampled ring_p at ref_clk plus its own resolution delay,
+   while ref_clk crossed with the injected edge, one recirculation gate too
+   late. benches/dev/tdc_timing.sp put the loop's balance point 375 ps (tt),
+   515 ps (ss) and 252 ps (ff) after the aligned point. Sampling switches
+   now hold ring_p and ring_n, and ref_clk copies x_p, so it leads the
+   injected edge by about one gate delay. The same deck now reads -3.2 to
+   +5.8 ps over the corners, both swap values and fine codes 0 and 127.
+
+ref_clk copy unloaded
+   The hold came 28 to 38 ps early, because the held value stops following
+   the input while the switch is still closing, before clk_n has finished
+   falling. A gate load of 7 um each way on ref_clk moved the hold onto the
+   aligned point.
+
+Held difference shrank
+   With about 3 fF on each hold node, the tail's turn-on lifted both nodes
+   by 0.2 V and cut their difference fourfold. Near balance tdc_q took up to
+   1.7 ns and the balance point wandered by 16 ps between polarities at ss.
+   9 fF of cmim on each hold node fixed it.
+
+Slow resolution at a high crossing
+   Where the ring outputs cross near 0.65 V the pmos input pair has little
+   drive, and a held difference of a few mV took about 1 ns. 2.7 fF from
+   clk_n to each hold node lowers both by about 0.2 V after the switches
+   open, and the decision now takes 0.4 to 1.0 ns.
+
+ring_p unloaded while sel is high
+   Opening the recirculation gate moved ring_p's edge 17 to 26 ps early in
+   the injected period. A copy of the gate connects ring_p to a copy of
+   stage 1's input while sel is high, preset from x_p while sel is low so
+   that no charge is shared. The residue is 5.5 ps, from the switches and
+   the Miller charge that the copy lacks.
+
 5 DTC and pulser
 ----------------
 
@@ -262,7 +296,19 @@ Preset far from the lock code
    44 of 48 and the 16-cycle lock window never closed. The free-running
    estimate misses the injection-locked code, because opening sel unloads
    ring_p and the ring runs faster under injection, and the remaining vreg
-   error. The next step is to take the lock code from a short injected run.
+   error. The third attempt follows.
+
+Geared acquisition
+   The third attempt at lock_typical met it. The tracking filter now starts
+   at 8 LSB a cycle and halves its step at every change of the corrected
+   sign, down to 1 LSB. In ``signoff sim`` of the loop bench at tt, from 12
+   LSB below the free-running estimate with no injected pre-run, the DAC
+   went 335 to 303 in 4 cycles, dithered between 303 and 304 from cycle 19,
+   and the lock flag rose at cycle 25 in the first 16-cycle window. Every
+   interval from lock on held M[k] ring edges and the swap bit changed 11
+   times. The code under injection still lies 44 LSB below the free-running
+   estimate, against 46 before the sampling switches, so the gear, not the
+   preset, makes the lock.
 
 Lock code under injection
    In the behavioural loop the code that the loop settles to lies 9 codes
@@ -284,6 +330,23 @@ Bench stopped on a start-up kick
    only injections that the logic enabled, and an integer run that yields no
    spur prints a note and no figure.
 
+Integer run ran away
+   In the first single-transient run at tt and ss the integer part started
+   from the free-running estimate for 440 MHz, 46 LSB (tt) and 82 LSB (ss)
+   above the code under injection. Together with the 350 ps detection error
+   the time error passed half a period, the sub-sampling TDC read the edge
+   of the other polarity and the DAC walked up to 327. The logic now carries
+   its tracked code into the new operating point, moved by the difference of
+   the two presets, which comes from the measured DAC gain.
+
+Counts taken across an edge
+   The loop bench counted ring_p's rising edges from a quarter period after
+   the rising edge of sel, which is where ring_p's own edges sat at tt
+   (about 520 to 600 ps after it). Two intervals after lock read 11 and 12
+   against 12 and 11 although the divider counted right. The counting point
+   is now the middle of the widest gap between ring_p's edges of both
+   polarities after the injections.
+
 7 Measurements
 --------------
 
@@ -297,3 +360,8 @@ Equal time points in wrdata
    ngspice's default 8 digits rounded close time points near breakpoints to
    equal times, which the reader rejects. Every deck that writes waveforms
    sets ``numdgt=12``.
+
+Bisection that never moved
+   Vectors made after a run belong to that run's plot and are gone after
+   the next ``tran``, so the first timing deck kept the same edge time in
+   every step. Bounds now pass between runs in shell variables.

@@ -146,3 +146,115 @@ entered with its state in the design.
        step.
      - the loop bench writes the time error of every cycle (lock_trace.csv);
        the comparison waits for the model (signoff/pending, model_agreement).
+
+3 Review of the first transistor loop
+-------------------------------------
+
+The first transistor loop was reviewed by reading its cells, benches and
+logic, by rerunning the whole sign-off on it and by reading the waveforms of
+its fractional run at tt and ss. R8 to R10 decide whether the loop bench
+means anything and are repaired first. R11 is repaired in the same bench.
+R12 to R17 wait for the whole logic, the model and the ring bench, and stand
+on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - At tt the loop settled with the ring 1.3 % slow and the output's edge
+       grid jumping back 300 to 370 ps at every injection, a −17 dBc
+       component at 40 MHz, because the comparator sampled ring_p one
+       recirculation gate before inj_p and resolved 145 to 232 ps after
+       ref_clk. Opening the recirculation gate also unloaded ring_p.
+     - misses reference_spur at every corner; pulls the lock code 46 LSB off
+       the free-running code
+     - Sampling switches on clk_n hold ring_p and ring_n for the comparator,
+       and ref_clk copies x_p, which leads inj_p by one gate much as ring_p
+       does. A copy of the recirculation gate loads ring_p with a copy of
+       stage 1's input while sel is high. The development deck reads -3.2 to
+       +5.8 ps at every corner; the loop at tt still shows -93 ps in
+       fractional lock and -137 ps in integer mode, because the hold
+       switches unload ring_p for 4 ns after each injection (signoff/pending,
+       static_error).
+     - benches/dev/tdc_timing.sp prints static_error_ps at each corner and
+       polarity; the loop bench prints static_error_ps (mean grid jump over
+       the integer run's settled cycles) beside ref_spur_dbc.
+   * - R9
+     - Acquisition at 1 LSB a cycle walked 278 to 244 for 34 cycles at tt and
+       was still walking after 40 at ss.
+     - blocks lock_typical and lock_corners
+     - Geared tracking filter: 8 LSB a cycle, halved at every change of the
+       corrected sign down to 1 LSB, then 2^-5 LSB once locked; the gear
+       restarts whenever the preset is loaded.
+     - tb_tracking_filter (exact steps of every gear); tb_acquire locks from
+       64 and 12 LSB off on both sides within the first lock window; loop
+       bench locks from 12 LSB below the free-running estimate with no
+       injected pre-run.
+   * - R10
+     - The loop bench cost 55 CPU minutes at tt and ss and was stopped at 80
+       at ff, against 30 a corner.
+     - CI overruns, above all on a 2-core machine
+     - rshunt on the loop decks; ring and DTC figures on reduced copies of
+       the top (ring loop without the reference path, reference path
+       without the ring); one start-up for the fractional and integer
+       parts, the switch taken as soon as the lock flag has held.
+     - loop bench prints cpu_min at every corner; make check ends with
+       signoff_cpu_min, the CPU of the whole sign-off run.
+   * - R11
+     - An integer run started from reset at the fractional run's settled code
+       starts 2.2 % off and can't fill a lock window in 12 cycles.
+     - misses reference_spur
+     - Integer mode follows fractional lock in the same transient. The logic
+       turns injection off for one update, carries its code over moved by
+       the difference of the two presets (the measured DAC gain), restarts
+       the gear and clears the lock windows; the spur is taken over the last
+       8 cycles once the corrected sign alternates and every count is 11.
+     - tb_acquire switch case; loop bench prints integer_settled,
+       integer_sign_changes and the spur cycles.
+   * - R12
+     - Loss of lock on a 4-LSB integrator drift trips on 1 to 3 mV of vdd
+       drift, and the gear's first step then puts 117 ps on the output.
+     - drops lock in service
+     - The lock detector takes no input from the integrator. Clearing the
+       windows when acquisition starts is built; the band search rerun from
+       a DAC end waits for the band search.
+     - the logic bench cases wait for the logic (signoff/pending, logic).
+   * - R13
+     - At ss the band search can leave the free-running code 24 to 256 LSB
+       from the lock code, and with a 46-LSB pull the integrator pins at 0.
+     - blocks lock and cold start at ss
+     - Target lowered by the code under injection, and a result within 32 LSB
+       of a DAC end takes the next band.
+     - not built yet (signoff/pending, logic).
+   * - R14
+     - The regulators settle in 12.5 to 14.2 us from a supply ramp.
+     - misses lock_time or starts on a moving vreg
+     - rst_n released at least 25 us after vdd is in range; the sequencer's
+       wait is a register.
+     - not built yet (signoff/pending, ldo_settling and model).
+   * - R15
+     - tap_n drives nothing while tap_p drives the divider and the output
+       buffer.
+     - eats the swap misalignment budget
+     - A dummy of tap_p's load on tap_n.
+     - not built yet (signoff/pending, tap_n_load).
+   * - R16
+     - A model that takes the lock code from free-running frequencies starts
+       46 LSB away from the transistors.
+     - misses model_agreement
+     - The model takes the code under injection from injected transistor
+       cycles.
+     - not built yet (signoff/pending, model).
+   * - R17
+     - The ring bench resets a balancing resistor after each code change, so
+       its range rows never see the regulator settle by itself.
+     - can hide a regulator that sags at band ends
+     - Band-end frequencies checked once per corner with the regulator alone
+       setting vreg, outside CI.
+     - not run yet (signoff/pending, ring_bench_load).

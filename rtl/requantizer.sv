@@ -6,6 +6,7 @@
 module requantizer (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              clear,
     input  logic [19:0]       fcw,
     input  logic [9:0]        g,
     input  logic signed [7:0] o,
@@ -26,6 +27,10 @@ module requantizer (
     // that mc already holds the ratio for the count after the next injection.
     // After update n the outputs hold u[n], s[n] and d[n], mc holds
     // M[n+1] - 9, and the state holds u[n+1] and s[n+1].
+    //
+    // clear is a synchronous reset: an update with clear high puts every
+    // register back to its reset value, so the first update with clear low
+    // gives u[0] = 0, s[0] = 0, d[0] and M[1] - 9.
     logic [20:0] x;
     logic [15:0] u_ahead;
     logic        s_ahead;
@@ -98,6 +103,14 @@ module requantizer (
     // ------------------------------------------------------------------------
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            u_ahead    <= '0;
+            s_ahead    <= 1'b0;
+            dtc_coarse <= '0;
+            dtc_fine   <= '0;
+            swap       <= 1'b0;
+            residue    <= '0;
+            mc         <= 3'd7;
+        end else if (clear) begin
             u_ahead    <= '0;
             s_ahead    <= 1'b0;
             dtc_coarse <= '0;

@@ -8,9 +8,12 @@ module squedge_core (
     input  logic              rst_n,
     input  logic              tdc_q,
     input  logic              divq,
+    input  logic              alt,
     input  logic [19:0]       fcw,
+    input  logic [19:0]       fcw_alt,
     input  logic [3:0]        band_preset,
     input  logic [8:0]        dac_preset,
+    input  logic [8:0]        dac_preset_alt,
     input  logic [9:0]        g,
     input  logic signed [7:0] o,
     input  logic [7:0]        d0,
@@ -18,6 +21,7 @@ module squedge_core (
     input  logic [7:0]        window,
     input  logic [7:0]        changes,
     input  logic [9:0]        start,
+    input  logic [9:0]        restart,
     output logic [8:0]        dac,
     output logic [3:0]        band,
     output logic [3:0]        dtc_coarse,
@@ -49,28 +53,127 @@ module squedge_core (
     assign reset_n = reset_sync[1];
 
     // ------------------------------------------------------------------------
-    // Start sequence
+    // Operating point
     // ------------------------------------------------------------------------
-    logic [9:0] start_count;
+    // alt comes from outside the reference domain, so it passes two flops
+    // before anything uses it. point is the operating point in use: 0 takes
+    // fcw and dac_preset, 1 takes fcw_alt and dac_preset_alt. It follows the
+    // synchronised alt at every update, and an update at which they differ
+    // is a change.
+    logic [1:0]  alt_sync;
+    logic        alt_synced;
+    logic        point;
+    logic        change;
+    logic [19:0] fcw_used;
+    logic [8:0]  preset_used;
+
+    assign alt_synced  = alt_sync[1];
+    assign change      = alt_synced != point;
+    assign fcw_used    = point ? fcw_alt : fcw;
+    assign preset_used = point ? dac_preset_alt : dac_preset;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            start_count <= '0;
-            inj_en      <= 1'b0;
-        end else if (!inj_en) begin
-            start_count <= start_count + 10'd1;
-            if ({1'b0, start_count} + 11'd1 >= {1'b0, start})
-                inj_en <= 1'b1;
+            alt_sync <= 2'b00;
+            point    <= 1'b0;
+        end else begin
+            alt_sync <= {alt_sync[0], alt};
+            point    <= alt_synced;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Start and restart sequence
+    // ------------------------------------------------------------------------
+    // After reset injection stays off for a start sequence, while wait_count
+    // runs up to start. A change of point while injection is on, or during a
+    // restart wait, turns injection off and waits again, for restart updates
+    // (at least one). A change during the start sequence only moves the
+    // point, so the start sequence keeps its length and uses the point that
+    // alt selects: it lasts at least until update 2, the first at which the
+    // synchroniser holds alt, and inj_en never rises at an update that
+    // changes the point.
+    logic [9:0] wait_count;
+    logic       restarting;
+    logic [9:0] wait_length;
+    logic       wait_done;
+    logic       inj_next;
+
+    assign wait_length = restarting ? restart : start;
+    assign wait_done   = {1'b0, wait_count} + 11'd1 >= {1'b0, wait_length}
+                      && (restarting || wait_count >= 10'd2);
+
+    always_comb begin
+        if (change)
+            inj_next = 1'b0;
+        else if (!inj_en)
+            inj_next = wait_done;
+        else
+            inj_next = 1'b1;
+    end
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            wait_count <= '0;
+            restarting <= 1'b0;
+            inj_en     <= 1'b0;
+        end else begin
+            inj_en <= inj_next;
+            if (change && (inj_en || restarting)) begin
+                wait_count <= '0;
+                restarting <= 1'b1;
+            end else if (!inj_en)
+                wait_count <= wait_count + 10'd1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Code carried over a change of point
+    // ------------------------------------------------------------------------
+    // A change after the loop has tracked carries its code over, moved by the
+    // difference of the two presets, since that difference comes from the
+    // measured DAC gain while the code under injection can lie well off the
+    // free-running estimate. Only the start after reset takes a preset as it
+    // is.
+    logic [8:0]         filter_dac;
+    logic [8:0]         carried;
+    logic               carrying;
+    logic [8:0]         preset_next;
+    logic signed [10:0] moved;
+    logic [8:0]         start_code;
+
+    assign preset_next = alt_synced ? dac_preset_alt : dac_preset;
+    assign moved       = $signed({2'b00, inj_en ? filter_dac : carried})
+                       + $signed({2'b00, preset_next}) - $signed({2'b00, preset_used});
+    assign start_code  = carrying ? carried : preset_used;
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            carried  <= '0;
+            carrying <= 1'b0;
+        end else if (change && (inj_en || carrying)) begin
+            carrying <= 1'b1;
+            if (moved < 11'sd0)
+                carried <= '0;
+            else if (moved > 11'sd511)
+                carried <= 9'd511;
+            else
+                carried <= moved[8:0];
         end
     end
 
     // ------------------------------------------------------------------------
     // Requantizer
     // ------------------------------------------------------------------------
+    // Held cleared at every update that leaves injection off, so the update
+    // at which inj_en rises is its first step from u = 0, s = 0. The first
+    // injection then takes u[0], s[0] and d[0], and mc holds M[1] for the
+    // count after it. An integer word keeps u = s = 0 from there on.
     requantizer requantizer (
         .clk        (clk),
         .rst_n      (reset_n),
-        .fcw        (fcw),
+        .clear      (!inj_next),
+        .fcw        (fcw_used),
         .g          (g),
         .o          (o),
         .d0         (d0),
@@ -107,9 +210,10 @@ module squedge_core (
     // Tracking filter and lock detector
     // ------------------------------------------------------------------------
     // Both start with the first sample after inj_en rises, which is the first
-    // injection that the divider counts from.
-    logic [8:0] filter_dac;
-
+    // injection that the divider counts from. The filter holds the start
+    // code while injection is off, which also restarts its gear. The lock
+    // detector is cleared from the update that turns injection off, so
+    // locked falls together with inj_en.
     tracking_filter tracking_filter (
         .clk        (clk),
         .rst_n      (reset_n),
@@ -117,7 +221,7 @@ module squedge_core (
         .enable     (inj_en),
         .track      (locked),
         .sign       (corrected),
-        .dac_preset (dac_preset),
+        .dac_preset (start_code),
         .dac        (filter_dac),
         .level      ()
     );
@@ -125,7 +229,7 @@ module squedge_core (
     lock_detector lock_detector (
         .clk     (clk),
         .rst_n   (reset_n),
-        .run     (inj_en),
+        .run     (inj_en && inj_next),
         .sign    (corrected),
         .divq    (divq),
         .window  (window),
@@ -139,6 +243,6 @@ module squedge_core (
     // The presets reach the ring from reset on, not only from the first
     // update, so that a transistor run starts on its preset codes.
     assign band = band_preset;
-    assign dac  = inj_en ? filter_dac : dac_preset;
+    assign dac  = inj_en ? filter_dac : start_code;
 
 endmodule

@@ -1,5 +1,5 @@
 // ==============================================================================
-// tracking_filter.sv   sign integrator driving the ring DAC
+// tracking_filter.sv   geared sign integrator driving the ring DAC
 // ==============================================================================
 `timescale 1ns/1ps
 
@@ -15,29 +15,59 @@ module tracking_filter (
     output logic [13:0] level
 );
 
-    // Integrator with 5 fractional bits
-    localparam logic [13:0] ACQUIRE_STEP = 14'd32;
-    localparam logic [13:0] TRACK_STEP   = 14'd1;
+    // Integrator with 5 fractional bits, so one DAC LSB is 32 level steps
+    localparam logic [13:0] ACQUIRE_STEP = 14'd256;    // 8 LSB, gear 0
+    localparam logic [1:0]  LAST_GEAR    = 2'd3;       // 1 LSB
+    localparam logic [13:0] TRACK_STEP   = 14'd1;      // 2^-5 LSB
     localparam logic [13:0] FULL_SCALE   = 14'h3fff;
 
+    assign dac = level[13:5];
+
+    // ------------------------------------------------------------------------
+    // Gear
+    // ------------------------------------------------------------------------
+    // Acquisition starts at 8 LSB a cycle and halves the step at every change
+    // of the sign, down to 1 LSB a cycle, so the code closes in on the lock
+    // code like a binary search once it has walked past it. A change is
+    // counted against the previous enabled sample, and the step of the update
+    // that sees the change is already the halved one. Loading the preset
+    // restarts the gear. Once locked the step is 2^-5 LSB a cycle.
+    logic [1:0]  gear;
+    logic [1:0]  gear_next;
+    logic        last_sign;
+    logic        last_valid;
+    logic        changed;
     logic [13:0] step;
 
-    assign step = track ? TRACK_STEP : ACQUIRE_STEP;
-    assign dac  = level[13:5];
+    assign changed   = last_valid && sign != last_sign;
+    assign gear_next = (changed && gear != LAST_GEAR) ? gear + 2'd1 : gear;
+    assign step      = track ? TRACK_STEP : ACQUIRE_STEP >> gear_next;
 
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
     // A set sign means the ring edge came early, so the DAC code goes down.
     // The preset sits half an LSB up so that the first tracking steps dither
     // around it instead of dropping it by one code.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            level <= '0;
-        else if (load)
-            level <= {dac_preset, 5'b10000};
-        else if (enable) begin
+        if (!rst_n) begin
+            level      <= '0;
+            gear       <= '0;
+            last_sign  <= 1'b0;
+            last_valid <= 1'b0;
+        end else if (load) begin
+            level      <= {dac_preset, 5'b10000};
+            gear       <= '0;
+            last_sign  <= 1'b0;
+            last_valid <= 1'b0;
+        end else if (enable) begin
             if (sign)
                 level <= (level < step) ? '0 : level - step;
             else
                 level <= (level > FULL_SCALE - step) ? FULL_SCALE : level + step;
+            gear       <= gear_next;
+            last_sign  <= sign;
+            last_valid <= 1'b1;
         end
     end
 

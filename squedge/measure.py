@@ -186,6 +186,31 @@ def edges_per_interval(edge_times, marks, offset=0.0):
 # ------------------------------------------------------------------------------
 # Requantizer and lock judgement
 # ------------------------------------------------------------------------------
+def quiet_offset(edge_times, marks, period):
+    """Offset after each mark that lies farthest from every edge.
+
+    The edges of both polarities of a ring output sit half a period apart,
+    so their phases after the marks are taken modulo half a period and the
+    offset is the middle of the widest gap between them, in [0, period/2).
+    Counting from there keeps every edge clear of the interval bounds.
+    """
+    edges = _times(edge_times, "edge_times", least=2)
+    marks = _times(marks, "marks", least=1)
+    half = _number(period, "period") / 2
+    if half <= 0:
+        raise ValueError("period must be positive")
+    phases = []
+    for mark in marks:
+        near = edges[np.abs(edges - mark) < 2 * half]
+        phases.extend((near - mark) % half)
+    if len(phases) < 2:
+        raise ValueError("fewer than two edges near the marks")
+    phases = np.sort(np.array(phases))
+    gaps = np.diff(np.concatenate((phases, [phases[0] + half])))
+    widest = int(np.argmax(gaps))
+    return float((phases[widest] + gaps[widest] / 2) % half)
+
+
 def ratios(fcw, cycles, start=0):
     """Expected half-period counts of the first-order requantizer.
 
@@ -261,6 +286,43 @@ def judge_lock(locked_flag, counts, expected, swaps, hold_from, need_swap=True):
         reasons.append(f"swap stayed {swaps[rise]} while locked")
 
     return (0 if reasons else 1), reasons
+
+
+def grid_jumps(edge_times, injections, guard):
+    """Jump of an edge train's grid at each injection, in seconds.
+
+    Lines are fitted to the edges of the interval before and of the interval
+    after each injection, leaving out those within guard of an injection.
+    The jump is the after-line less the before-line at the first edge after
+    the injection, wrapped into half a period either way, so it is positive
+    when the injection moves the grid later. Returns one value for each
+    injection that has an interval with at least three edges on both sides.
+    """
+    edges = _times(edge_times, "edge_times", least=6)
+    marks = _times(injections, "injections", least=3)
+    guard = _number(guard, "guard")
+    if guard < 0:
+        raise ValueError("guard must not be negative")
+
+    def fit(start, stop):
+        inside = edges[(edges > start + guard) & (edges < stop - guard)]
+        if inside.size < 3:
+            raise ValueError(f"fewer than three edges between {start:.4g} s and {stop:.4g} s")
+        intervals = np.diff(inside)
+        typical = np.median(intervals)
+        if np.any(np.abs(intervals / typical - 1) > EDGE_SLACK):
+            raise ValueError(f"missing or extra edge between {start:.4g} s and {stop:.4g} s")
+        slope, offset = np.polyfit(np.arange(inside.size), inside, 1)
+        return inside, slope, offset
+
+    jumps = []
+    for index in range(1, marks.size - 1):
+        before, period, offset = fit(marks[index - 1], marks[index])
+        after, _, offset_after = fit(marks[index], marks[index + 1])
+        steps = np.round((after[0] - offset) / period)
+        jump = offset_after - (offset + steps * period)
+        jumps.append((jump + period / 2) % period - period / 2)
+    return np.array(jumps)
 
 
 # ------------------------------------------------------------------------------

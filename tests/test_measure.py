@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
-    crossings, edges_per_interval, judge_lock, mean_power_mw, ratios,
+    crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
     read_wrdata, ref_spur_dbc,
 )
 
@@ -411,6 +411,115 @@ def test_spur_ignores_frequency_offset():
 def test_spur_rejects(edges, f_ref):
     with pytest.raises(ValueError):
         ref_spur_dbc(edges, f_ref)
+
+
+# ------------------------------------------------------------------------------
+# quiet_offset
+# ------------------------------------------------------------------------------
+def ring_edges(lead, marks=np.arange(6) * 25 * NS + 3 * NS, period=T_OUT):
+    """Both polarities of a ring output, an edge lead after every mark."""
+    grid = np.arange(-period, 25 * NS - period, period / 2)
+    return np.sort(np.concatenate([mark + lead + grid for mark in marks])), marks
+
+
+@pytest.mark.parametrize("lead", [200 * PS, -300 * PS, 0.0])
+def test_quiet_offset_midway(lead):
+    edges, marks = ring_edges(lead)
+    expected = (lead + T_OUT / 4) % (T_OUT / 2)
+    assert quiet_offset(edges, marks, T_OUT) == pytest.approx(expected, abs=0.5 * PS)
+
+
+def test_quiet_offset_widest_gap_in_both_orders():
+    # two edge groups after each mark leave gaps of 300 and 811 ps
+    for first, second in ((100 * PS, 400 * PS), (400 * PS, 100 * PS)):
+        marks = np.array([3 * NS, 28 * NS])
+        edges = np.sort(np.concatenate([marks + first, marks + second, marks + first + 5 * NS]))
+        offset = quiet_offset(edges, marks, T_OUT)
+        assert offset == pytest.approx((400 * PS + (T_OUT / 2 - 300 * PS) / 2) % (T_OUT / 2),
+                                       abs=0.5 * PS)
+
+
+def test_quiet_offset_keeps_counts_clear():
+    edges, marks = ring_edges(550 * PS)
+    rising = edges[::2]
+    offset = quiet_offset(edges, marks, T_OUT)
+    shifted = edges_per_interval(rising + 30 * PS, marks, offset)
+    assert np.all(shifted == edges_per_interval(rising - 30 * PS, marks, offset))
+
+    # an offset on the edges themselves moves the counts
+    on_edge = edges_per_interval(rising + 30 * PS, marks, 550 * PS)
+    assert np.any(on_edge != edges_per_interval(rising - 30 * PS, marks, 550 * PS))
+
+
+@pytest.mark.parametrize("edges, marks, period", [
+    ([1 * NS, 2 * NS], [100 * NS], T_OUT),
+    ([2 * NS, 1 * NS], [1 * NS], T_OUT),
+    ([1 * NS, np.nan], [1 * NS], T_OUT),
+    ([1 * NS, 2 * NS], [], T_OUT),
+    ([1 * NS, 2 * NS], [1 * NS], 0),
+    ([1 * NS, 2 * NS], [1 * NS], "fast"),
+])
+def test_quiet_offset_rejects(edges, marks, period):
+    with pytest.raises(ValueError):
+        quiet_offset(edges, marks, period)
+
+
+# ------------------------------------------------------------------------------
+# grid_jumps
+# ------------------------------------------------------------------------------
+T_REF = 1 / F_REF
+MARKS = np.arange(8) * T_REF + 1.2 * NS
+
+
+def jumping_grid(jump, period=T_REF / 11.25, marks=MARKS):
+    """Edges of a grid that moves by jump at every mark."""
+    grid = np.arange(0.1 * NS, marks[-1] + 2 * T_REF, period)
+    bounds = np.concatenate(([0], marks, [marks[-1] + T_REF]))
+    pieces = [grid[(grid > low) & (grid <= high)] if count == 0 else
+              (grid + count * jump)[(grid + count * jump > low) & (grid + count * jump <= high)]
+              for count, (low, high) in enumerate(zip(bounds[:-1], bounds[1:]))]
+    return np.concatenate(pieces)
+
+
+@pytest.mark.parametrize("jump", [80 * PS, -80 * PS, 3 * PS])
+def test_grid_jumps_known(jump):
+    jumps = grid_jumps(jumping_grid(jump), MARKS, 0.3 * NS)
+    assert jumps.size == MARKS.size - 2
+    assert np.allclose(jumps, jump, atol=0.05 * PS)
+
+
+def test_grid_jumps_scale_and_integer_period():
+    single = grid_jumps(jumping_grid(40 * PS, period=T_REF / 11), MARKS, 0.3 * NS)
+    double = grid_jumps(jumping_grid(80 * PS, period=T_REF / 11), MARKS, 0.3 * NS)
+    assert np.allclose(double, 2 * single, atol=0.05 * PS)
+    assert np.allclose(single, 40 * PS, atol=0.05 * PS)
+
+
+def test_grid_jumps_wrap_to_half_period():
+    period = T_REF / 11.25
+    jumps = grid_jumps(jumping_grid(period - 50 * PS, period=period), MARKS, 0.3 * NS)
+    assert np.allclose(jumps, -50 * PS, atol=0.05 * PS)
+
+
+def test_grid_jumps_unequal_jumps_keep_order():
+    edges = jumping_grid(0)
+    edges = edges + np.where(edges > MARKS[3], 60 * PS, 0) + np.where(edges > MARKS[5], -20 * PS, 0)
+    jumps = grid_jumps(edges, MARKS, 0.3 * NS)
+    assert np.allclose(jumps, [0, 0, 60 * PS, 0, -20 * PS, 0], atol=0.05 * PS)
+
+
+@pytest.mark.parametrize("edges, marks, guard", [
+    (np.delete(jumping_grid(0), 30), MARKS, 0.3 * NS),
+    (jumping_grid(0)[::-1], MARKS, 0.3 * NS),
+    (np.where(np.arange(jumping_grid(0).size) == 7, np.nan, jumping_grid(0)), MARKS, 0.3 * NS),
+    (jumping_grid(0), MARKS[:2], 0.3 * NS),
+    (jumping_grid(0), MARKS, -1 * PS),
+    (jumping_grid(0), MARKS, 12 * NS),
+    (jumping_grid(0)[:5], MARKS, 0.3 * NS),
+])
+def test_grid_jumps_rejects(edges, marks, guard):
+    with pytest.raises(ValueError):
+        grid_jumps(edges, marks, guard)
 
 
 # ------------------------------------------------------------------------------

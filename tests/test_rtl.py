@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_rtl.py   Icarus benches and synthesis of the loop logic
 # ==============================================================================
+import csv
 import math
 import re
 import shutil
@@ -19,7 +20,12 @@ RTL = [ROOT / "rtl" / name for name in (
 COSIM = ROOT / "rtl" / "cosim" / "squedge_cosim.sv"
 SMOKE_DECK = ROOT / "benches" / "dev" / "cosim_smoke.sp"
 
+sys.path.insert(0, str(ROOT / "benches"))
+import cosim  # noqa: E402
+
 CYCLES = 200
+
+ACQUIRE_CASES = CASES / "rtl_acquire.csv"
 
 # FCW, g, o, d0, R. The last two reach the clamps at 0 and at 16 R - 1.
 REQUANTIZER_CASES = {
@@ -193,10 +199,39 @@ def test_lock_detector(tmp_path):
     run_bench(vvp)
 
 
+@pytest.mark.parametrize("alt", [0, 1])
 @pytest.mark.parametrize("phase", [0, 1])
-def test_core(tmp_path, phase):
+def test_core(tmp_path, phase, alt):
     vvp = compile_bench(tmp_path, "tb_core", RTL + [BENCHES / "tb_core.sv"])
-    run_bench(vvp, f"+divq_phase={phase}")
+    run_bench(vvp, f"+divq_phase={phase}", f"+alt={alt}")
+
+
+# Start sequences shorter than the alt synchroniser
+@pytest.mark.parametrize("alt, start", [(0, 1), (0, 2), (1, 2), (1, 3), (1, 5)])
+def test_core_short_start(tmp_path, alt, start):
+    vvp = compile_bench(tmp_path, "tb_core", RTL + [BENCHES / "tb_core.sv"])
+    run_bench(vvp, f"+alt={alt}", f"+start={start}")
+
+
+def acquire_cases():
+    with open(ACQUIRE_CASES, newline="") as handle:
+        return {row["name"]: row for row in csv.DictReader(handle)}
+
+
+def acquire_plusargs(row):
+    args = [f"+fcw={fcw_word(Fraction(row['fcw']))}", f"+lock={int(row['lock'])}",
+            f"+preset={int(row['preset'])}", f"+switch={int(row['switch'])}",
+            f"+seed={int(row['seed'])}"]
+    if row["fcw_alt"]:
+        args += [f"+fcw_alt={fcw_word(Fraction(row['fcw_alt']))}",
+                 f"+lock_alt={int(row['lock_alt'])}", f"+preset_alt={int(row['preset_alt'])}"]
+    return args
+
+
+@pytest.mark.parametrize("name", sorted(acquire_cases()))
+def test_acquire(tmp_path, name):
+    vvp = compile_bench(tmp_path, "tb_acquire", RTL + [BENCHES / "tb_acquire.sv"])
+    run_bench(vvp, *acquire_plusargs(acquire_cases()[name]))
 
 
 def test_reset(tmp_path):
@@ -231,7 +266,9 @@ def test_cosim_parameters(tmp_path):
     result = subprocess.run(
         [tool("iverilog"), "-g2012", "-s", "squedge_cosim", "-o", str(vvp),
          "-Psquedge_cosim.FCW=812646", "-Psquedge_cosim.O=-12",
-         "-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.CHANGES=4"]
+         "-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.CHANGES=4",
+         "-Psquedge_cosim.FCW_ALT=720896", "-Psquedge_cosim.DAC_ALT=300",
+         "-Psquedge_cosim.RESTART=5"]
         + [str(source) for source in RTL + [COSIM]],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -256,28 +293,126 @@ def test_cosim_smoke(tmp_path):
                re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
 
     # Every output edge follows a falling edge of ref_in by the d_cosim delay
-    # and the bridges, which take well under 100 ps
+    # and the bridges, which take well under 100 ps. dac0 stays put through
+    # the gear's steps of 8, 4 and 2 LSB and then toggles at every update,
+    # from update 10 on: 24 edges in the run.
     for name in ("dac_lag_min", "dac_lag_max", "inj_en_lag", "swap_lag"):
         assert name in figures, log[-4000:]
         assert 0.0 < figures[name] < 100e-12, (name, figures[name])
-    assert figures["dac_edges"] >= 25
+    assert figures["dac_edges"] >= 20
 
     # rst_n rises at 100 ns and the synchroniser releases the logic at the
-    # falling edge of 137.5 ns, so update 0 falls at 162.5 ns. At FCW 11.25
-    # s[1] = 1 and M[3] = 12, inj_en rises at update 3 and the first DAC step
-    # at update 4 takes 256 down to 255.
+    # falling edge of 137.5 ns, so update 0 falls at 162.5 ns. inj_en rises
+    # at update 3, and the requantizer, held cleared until then, takes edge 0
+    # there: at FCW 11.25 s[1] = 1 shows at update 4 and M[3] = 12 (mc0 high
+    # again after the reset value 7) at update 5. The first DAC step, at
+    # update 4, takes 256 down to 248.
     def update_time(update):
         return 162.52e-9 + 25e-9 * update
 
-    for name, update in (("swap_rise", 1), ("mc0_rise", 2), ("inj_en_rise", 3),
-                         ("dac8_fall", 4)):
+    for name, update in (("inj_en_rise", 3), ("swap_rise", 4), ("dac8_fall", 4),
+                         ("mc0_rise", 5)):
         assert name in figures, log[-4000:]
         lag = figures[name] - update_time(update)
         assert 0.0 < lag < 100e-12, (name, figures[name])
     assert figures["band3_level"] == pytest.approx(1.2)
 
+    # The deck's signs give the gear 8, 8, 4, 4, 2, 2 and then 1 LSB
+    codes = [figures.get(f"dac_after_{update}") for update in range(3, 11)]
+    assert codes == [256, 248, 240, 244, 248, 246, 244, 245], log[-4000:]
+
     # ivlng starts every input at 0, so reset (mc = 7) shows at once
     assert 0.0 < figures["mc0_reset_rise"] < 100e-12, log[-4000:]
+
+
+def test_cosim_deck_lines_text():
+    lines = cosim.deck_lines("logic.vvp", 1.2, 2e-9).splitlines()
+    assert "valt alt_src 0 0" in lines
+    # ngspice lists a vector MSB first, so alt (din[4]) leads and ref_in ends
+    assert "asample [alt_src divq tdc_q rst_src ref_in] [q_alt q_divq q_tdc q_rst q_ref] sample" in lines
+    assert any(line.startswith("alogic [q_alt q_divq q_tdc q_rst q_ref] [q_s_applied ") for line in lines)
+
+    stepped = cosim.deck_lines("logic.vvp", 1.2, 2e-9, alt_time=300e-9).splitlines()
+    assert "valt alt_src 0 pwl(0 0 3.0000e-07 0 3.0005e-07 1.2)" in stepped
+    assert [line for line in stepped if not line.startswith("valt")] == \
+        [line for line in lines if not line.startswith("valt")]
+    with pytest.raises(ValueError):
+        cosim.deck_lines("logic.vvp", 1.2, 2e-9, alt_time=0.0)
+    with pytest.raises(ValueError):
+        cosim.deck_lines("build/Logic.vvp", 1.2, 2e-9)
+
+
+# Kit cells of deck_lines as ideal switches, so the deck runs without the kit
+IDEAL_CELLS = """
+.subckt sg13g2_buf_1 X A VDD VSS
+bx X VSS v = v(A, VSS) > v(VDD, VSS) / 2 ? v(VDD, VSS) : 0
+.ends
+.subckt sg13g2_or2_1 X A B VDD VSS
+bx X VSS v = (v(A, VSS) > v(VDD, VSS) / 2 || v(B, VSS) > v(VDD, VSS) / 2) ? v(VDD, VSS) : 0
+.ends
+"""
+
+
+def deck_code_lines(name, time, port, width):
+    lines = ["let code = 0"]
+    for index in reversed(range(width)):
+        lines += [f"meas tran level find v({port}{index}) at={time}",
+                  "let code = 2 * code + (level gt 0.6)"]
+    return lines + [f'echo "{name} = $&code"']
+
+
+# ngspice lowercases the deck, so the ids keep the temporary path lowercase
+@pytest.mark.parametrize("alt_time", [None, 300e-9], ids=["low", "step"])
+def test_cosim_deck_lines_switch(tmp_path, alt_time):
+    # FCW 11.25 with preset 256, then FCW 11 with preset 300 after alt rises.
+    # The release edge of reset is at 37.5 ns, so update n falls at 62.5 ns +
+    # n x 25 ns. alt rises at 300 ns and is sampled at update 10; update 12
+    # turns injection off and update 15 on again (restart 3).
+    tool("iverilog")
+    vvp = cosim.build(str(tmp_path / "logic"), Fraction(45, 4), 8, 256, 4, 16, 4, 450, 0, 64, 110,
+                      fcw_alt=Fraction(11), dac_alt=300, restart=3)
+    control = [".control", "tran 20p 600n 0 100p",
+               "meas tran t_on when v(inj_en)=0.6 rise=1", 'echo "inj_en_rise_1 = $&t_on"',
+               "let t_off = -1", "meas tran t_off when v(inj_en)=0.6 fall=1",
+               'echo "inj_en_fall_1 = $&t_off"',
+               "let t_on = -1", "meas tran t_on when v(inj_en)=0.6 rise=2",
+               'echo "inj_en_rise_2 = $&t_on"',
+               "meas tran swap_high max v(swap) from=440n to=600n", 'echo "swap_high = $&swap_high"']
+    control += deck_code_lines("dac_before", "350n", "d", 9)
+    control += deck_code_lines("dac_off", "375n", "d", 9)
+    control += deck_code_lines("fine_end", "590n", "f", 7)
+    control += [".endc", ".end"]
+    deck = "\n".join(["deck_lines with alt", ".option method=trap", IDEAL_CELLS,
+                      "vlog vdd_logic 0 1.2", "vkick kick 0 0",
+                      "vref ref_in 0 pulse(0 1.2 0 40p 40p 12.46n 25n)",
+                      "vtdc tdc_q 0 pulse(0 1.2 3n 40p 40p 24.96n 50n)",
+                      "vdivq divq 0 pulse(0 1.2 4n 40p 40p 49.96n 100n)",
+                      cosim.deck_lines(vvp, 1.2, 2e-9, alt_time=alt_time)] + control) + "\n"
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run([tool("ngspice"), "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-4000:]
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    def update_time(update):
+        return 62.52e-9 + 25e-9 * update
+
+    assert 0.0 < figures["inj_en_rise_1"] - update_time(3) < 100e-12, log[-4000:]
+    if alt_time is None:
+        assert figures["inj_en_fall_1"] < 0, log[-4000:]
+        assert figures["dac_off"] != 300
+    else:
+        assert 0.0 < figures["inj_en_fall_1"] - update_time(12) < 100e-12, log[-4000:]
+        assert 0.0 < figures["inj_en_rise_2"] - update_time(15) < 100e-12, log[-4000:]
+        # the code at the change, moved by the preset difference 300 - 256
+        assert figures["dac_before"] != 256
+        assert figures["dac_off"] == figures["dac_before"] + 44
+        # integer mode: no swap, and the DTC word d0 = 64 (R = 110: coarse 0)
+        assert figures["swap_high"] < 0.1
+        assert figures["fine_end"] == 64
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ Squedge loop logic in d_cosim against an ideal 40 MHz reference
 * sim_args names the vvp file relative to the directory that ngspice runs in,
 * so give an absolute path when the deck runs elsewhere. simulation="ivlng"
 * loads ivlng.so, ivlng.vpi and libvvp.so from /usr/local/lib/ngspice.
-* ngspice lists a vector MSB first, so din[3] and dout[31] come first.
+* ngspice lists a vector MSB first, so din[4] (alt) and dout[31] come first.
+* alt is held low here, so the logic runs on its first operating point.
 
 .option method=trap
 
@@ -27,14 +28,15 @@ vref   ref_in 0 pulse(0 1.2 0 40p 40p 12.46n 25n)
 vreset rst_n  0 pwl(0 0 100n 0 100.04n 1.2)
 vtdc   tdc_q  0 pulse(0 1.2 3n 40p 40p 24.96n 50n)
 vdivq  divq   0 pulse(0 1.2 4n 40p 40p 49.96n 100n)
+valt   alt    0 0
 
 * ------------------------------------------------------------------------------
 * Logic
 * ------------------------------------------------------------------------------
-asample [divq tdc_q rst_n ref_in] [divq_d tdc_q_d rst_n_d ref_in_d] sample
+asample [alt divq tdc_q rst_n ref_in] [alt_d divq_d tdc_q_d rst_n_d ref_in_d] sample
 .model sample adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 
-alogic [divq_d tdc_q_d rst_n_d ref_in_d]
+alogic [alt_d divq_d tdc_q_d rst_n_d ref_in_d]
 + [s_applied_d corr_sign_d locked_d inj_en_d mc2_d mc1_d mc0_d swap_d
 +  fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 +  coarse3_d coarse2_d coarse1_d coarse0_d band3_d band2_d band1_d band0_d
@@ -111,6 +113,22 @@ echo "dac8_fall = $&t_edge"
 
 meas tran level find v(band3) at=990n
 echo "band3_level = $&level"
+
+* DAC code half a period after each of the updates 3 to 10 (update n falls
+* at 162.5 ns + n x 25 ns): the preset, then the first steps of the gear
+let update = 3
+while update <= 10
+  let t_code = 175n + update * period
+  let code = 0
+  let bit = 8
+  while bit >= 0
+    meas tran level find v(dac$&bit) at=$&t_code
+    let code = 2 * code + (level gt 0.6)
+    let bit = bit - 1
+  end
+  echo "dac_after_$&update = $&code"
+  let update = update + 1
+end
 
 let code = 0
 let bit = 8

@@ -4,19 +4,24 @@
 `timescale 1ns/1ps
 
 // Bit map of the two vectors. ngspice lists a vector MSB first, so the
-// d_cosim instance names din[3] first and dout[31] first. ivlng drives every
-// input to 0 when the simulation starts, which asserts rst_n at t = 0.
+// d_cosim instance names din[4] first and dout[31] first. ivlng drives every
+// input to 0 when the simulation starts, which asserts rst_n at t = 0 and
+// selects the first operating point (FCW, DAC_PRESET).
 //
 //   din[0]        ref_in      dout[8:0]     dac
 //   din[1]        rst_n       dout[12:9]    band
 //   din[2]        tdc_q       dout[16:13]   dtc_coarse
 //   din[3]        divq        dout[23:17]   dtc_fine
-//                             dout[24]      swap
+//   din[4]        alt         dout[24]      swap
 //                             dout[27:25]   mc
 //                             dout[28]      inj_en
 //                             dout[29]      locked
 //                             dout[30]      corr_sign
 //                             dout[31]      s_applied
+//
+// alt high selects the second operating point (FCW_ALT, DAC_ALT). The logic
+// synchronises it, and every change turns injection off for RESTART updates
+// (at least one).
 
 module squedge_cosim #(
     parameter int FCW         = 737280,    // 11.25 with 16 fractional bits
@@ -28,9 +33,12 @@ module squedge_cosim #(
     parameter int R           = 110,
     parameter int WINDOW      = 32,
     parameter int CHANGES     = 8,
-    parameter int START       = 4
+    parameter int START       = 4,
+    parameter int FCW_ALT     = FCW,
+    parameter int DAC_ALT     = DAC_PRESET,
+    parameter int RESTART     = 2
 ) (
-    input  wire [3:0]  din,
+    input  wire [4:0]  din,
     output wire [31:0] dout
 );
 
@@ -46,30 +54,34 @@ module squedge_cosim #(
     logic       s_applied;
 
     squedge_core core (
-        .clk         (din[0]),
-        .rst_n       (din[1]),
-        .tdc_q       (din[2]),
-        .divq        (din[3]),
-        .fcw         (20'(FCW)),
-        .band_preset (4'(BAND_PRESET)),
-        .dac_preset  (9'(DAC_PRESET)),
-        .g           (10'(G)),
-        .o           (8'(O)),
-        .d0          (8'(D0)),
-        .r           (7'(R)),
-        .window      (8'(WINDOW)),
-        .changes     (8'(CHANGES)),
-        .start       (10'(START)),
-        .dac         (dac),
-        .band        (band),
-        .dtc_coarse  (dtc_coarse),
-        .dtc_fine    (dtc_fine),
-        .swap        (swap),
-        .mc          (mc),
-        .inj_en      (inj_en),
-        .locked      (locked),
-        .corr_sign   (corr_sign),
-        .s_applied   (s_applied)
+        .clk            (din[0]),
+        .rst_n          (din[1]),
+        .tdc_q          (din[2]),
+        .divq           (din[3]),
+        .alt            (din[4]),
+        .fcw            (20'(FCW)),
+        .fcw_alt        (20'(FCW_ALT)),
+        .band_preset    (4'(BAND_PRESET)),
+        .dac_preset     (9'(DAC_PRESET)),
+        .dac_preset_alt (9'(DAC_ALT)),
+        .g              (10'(G)),
+        .o              (8'(O)),
+        .d0             (8'(D0)),
+        .r              (7'(R)),
+        .window         (8'(WINDOW)),
+        .changes        (8'(CHANGES)),
+        .start          (10'(START)),
+        .restart        (10'(RESTART)),
+        .dac            (dac),
+        .band           (band),
+        .dtc_coarse     (dtc_coarse),
+        .dtc_fine       (dtc_fine),
+        .swap           (swap),
+        .mc             (mc),
+        .inj_en         (inj_en),
+        .locked         (locked),
+        .corr_sign      (corr_sign),
+        .s_applied      (s_applied)
     );
 
     assign dout = {s_applied, corr_sign, locked, inj_en, mc, swap,

@@ -20,6 +20,7 @@ module tb_requantizer;
     logic signed [7:0] o;
     logic [7:0]        d0;
     logic [6:0]        r;
+    logic              clear = 1'b0;
     logic              search = 1'b0;
     logic [3:0]        dtc_coarse;
     logic [6:0]        dtc_fine;
@@ -81,24 +82,23 @@ module tb_requantizer;
         #4 rst_n = 1'b1;
 
         // One update a reference period
-        h = 0;
-        s_last = 0;
-        ratio = 0;
-        for (int n = 0; n < cycles; n++) begin
+        run_table(cycles);
+
+        // A clear holds every register at its reset value, and the sequence
+        // starts again from edge 0 at the first update after it. The first
+        // 16 rows are checked again, so a wrong row further on counts once.
+        clear = 1'b1;
+        repeat (2) begin
             @(negedge clk);
             #1;
-            row = FIELDS * (n + 1);
-            if (n > 0)
-                h = h + 2 * ratio - s_last + swap;
-            expect_equal("H", n, h, table_words[row]);
-            expect_equal("s", n, swap, table_words[row + 1]);
-            expect_equal("u", n, residue, table_words[row + 2]);
-            expect_equal("M", n + 1, mc + 9, table_words[row + 3]);
-            expect_equal("coarse", n, dtc_coarse, table_words[row + 4]);
-            expect_equal("fine", n, dtc_fine, table_words[row + 5]);
-            ratio = mc + 9;
-            s_last = swap;
+            expect_equal("clear mc", -1, mc, 7);
+            expect_equal("clear swap", -1, swap, 0);
+            expect_equal("clear u", -1, residue, 0);
+            expect_equal("clear coarse", -1, dtc_coarse, 0);
+            expect_equal("clear fine", -1, dtc_fine, 0);
         end
+        clear = 1'b0;
+        run_table(cycles < 16 ? cycles : 16);
 
         // Band search forces ratio 16
         search = 1'b1;
@@ -113,5 +113,28 @@ module tb_requantizer;
             $fatal(1, "tb_requantizer failed");
         $finish;
     end
+
+    // The first rows of the case file, one update each, from edge 0 after a
+    // reset or a clear
+    task automatic run_table(int rows);
+        h = 0;
+        s_last = 0;
+        ratio = 0;
+        for (int n = 0; n < rows; n++) begin
+            @(negedge clk);
+            #1;
+            row = FIELDS * (n + 1);
+            if (n > 0)
+                h = h + 2 * ratio - s_last + swap;
+            expect_equal("H", n, h, table_words[row]);
+            expect_equal("s", n, swap, table_words[row + 1]);
+            expect_equal("u", n, residue, table_words[row + 2]);
+            expect_equal("M", n + 1, mc + 9, table_words[row + 3]);
+            expect_equal("coarse", n, dtc_coarse, table_words[row + 4]);
+            expect_equal("fine", n, dtc_fine, table_words[row + 5]);
+            ratio = mc + 9;
+            s_last = swap;
+        end
+    endtask
 
 endmodule

@@ -9,10 +9,15 @@ module tb_reset;
     logic        rst_n = 1'b0;
     logic        tdc_q = 1'b0;
     logic        divq = 1'b0;
+    logic        alt = 1'b0;
     logic [31:0] dout;
     bit          watching = 0;
 
-    squedge_cosim dut (.din({divq, tdc_q, rst_n, ref_in}), .dout(dout));
+    // The second point differs from the first, so that a switch moves codes
+    squedge_cosim #(.FCW_ALT(720896), .DAC_ALT(300)) dut (
+        .din  ({alt, divq, tdc_q, rst_n, ref_in}),
+        .dout (dout)
+    );
 
     always #12.5 ref_in = ~ref_in;
 
@@ -50,6 +55,17 @@ module tb_reset;
         divq  = 1'($urandom(seed));
     end
 
+    // alt toggles at times unrelated to ref_in, and is high at the second
+    // asynchronous reset
+    always #503.3 alt = ~alt;
+
+    // Each switch of alt turns injection off for a while
+    int inj_en_falls = 0;
+
+    always @(negedge dout[28])
+        if (watching && rst_n)
+            inj_en_falls++;
+
     initial begin
         // rst_n low from time zero gives no edge, so the first falling edge
         // of ref_in resets the logic
@@ -73,6 +89,12 @@ module tb_reset;
         repeat (200) begin
             @(negedge ref_in);
             #1 expect_known("after second release");
+        end
+
+        checks++;
+        if (inj_en_falls < 10) begin
+            errors++;
+            $display("only %0d switches turned injection off", inj_en_falls);
         end
 
         $display("tb_reset: %0d checks, %0d errors", checks, errors);

@@ -1,9 +1,12 @@
 // ==============================================================================
-// tb_tracking_filter.sv   direction, gains and limits of the integrator
+// tb_tracking_filter.sv   direction, gear, gains and limits of the integrator
 // ==============================================================================
 `timescale 1ns/1ps
 
 module tb_tracking_filter;
+
+    // Level steps: one DAC LSB is 32
+    localparam int LSB = 32;
 
     logic        clk = 1'b1;
     logic        rst_n = 1'b0;
@@ -39,13 +42,22 @@ module tb_tracking_filter;
         end
     endtask
 
+    // One update, whose change of level must be exactly delta
+    task automatic step(string name, logic new_sign, int delta);
+        int previous;
+        previous = level;
+        update(1, new_sign);
+        expect_equal(name, int'(level) - previous, delta);
+        expect_equal({name, " dac"}, dac, level / LSB);
+    endtask
+
     task automatic preset(int code);
         dac_preset = 9'(code);
         load = 1'b1;
         update(1, 1'b0);
         load = 1'b0;
         expect_equal("preset dac", dac, code);
-        expect_equal("preset level", level, code * 32 + 16);
+        expect_equal("preset level", level, code * LSB + 16);
     endtask
 
     initial begin
@@ -54,7 +66,9 @@ module tb_tracking_filter;
         expect_equal("reset level", level, 0);
         rst_n = 1'b1;
 
+        // --------------------------------------------------------------------
         // Disabled and load
+        // --------------------------------------------------------------------
         preset(100);
         update(5, 1'b1);
         expect_equal("disabled dac", dac, 100);
@@ -65,66 +79,139 @@ module tb_tracking_filter;
         load = 1'b0;
         expect_equal("load over enable", dac, 50);
 
-        // Acquisition, one LSB a cycle
+        // --------------------------------------------------------------------
+        // Gear: 8, 4, 2 and 1 LSB, halved at each change of the sign
+        // --------------------------------------------------------------------
+        enable = 1'b0;
         preset(100);
         enable = 1'b1;
-        update(5, 1'b0);
-        expect_equal("late raises dac", dac, 105);
-        update(3, 1'b1);
-        expect_equal("early lowers dac", dac, 102);
-        expect_equal("acquisition level", level, 102 * 32 + 16);
+        step("first step 8 LSB", 1'b0, 8 * LSB);
+        step("8 LSB up", 1'b0, 8 * LSB);
+        step("8 LSB up again", 1'b0, 8 * LSB);
+        expect_equal("after three 8 LSB steps", dac, 124);
+        step("first change 4 LSB", 1'b1, -4 * LSB);
+        step("4 LSB down", 1'b1, -4 * LSB);
+        step("second change 2 LSB", 1'b0, 2 * LSB);
+        step("2 LSB up", 1'b0, 2 * LSB);
+        step("third change 1 LSB", 1'b1, -LSB);
+        step("1 LSB down", 1'b1, -LSB);
+        step("fourth change stays 1 LSB", 1'b0, LSB);
+        step("fifth change stays 1 LSB", 1'b1, -LSB);
+        expect_equal("after the gear", dac, 118);
+        expect_equal("level after the gear", level, 118 * LSB + 16);
 
-        // Tracking, 1/32 LSB a cycle
-        track = 1'b1;
-        update(16, 1'b1);
-        expect_equal("tracking after 16", dac, 102);
-        expect_equal("tracking level", level, 102 * 32);
+        // Disabled updates neither move the level nor count sign changes
+        enable = 1'b0;
+        preset(200);
+        enable = 1'b1;
+        step("8 LSB after load", 1'b0, 8 * LSB);
+        enable = 1'b0;
         update(1, 1'b1);
-        expect_equal("tracking after 17", dac, 101);
         update(1, 1'b0);
-        expect_equal("tracking back up", dac, 102);
-        update(31, 1'b0);
-        expect_equal("tracking up 32", dac, 102);
-        update(1, 1'b0);
-        expect_equal("tracking up 33", dac, 103);
+        update(1, 1'b1);
+        expect_equal("disabled holds level", level, 208 * LSB + 16);
+        enable = 1'b1;
+        step("no change counted while disabled", 1'b0, 8 * LSB);
+        step("change after the gap", 1'b1, -4 * LSB);
 
-        // Upper limit
+        // --------------------------------------------------------------------
+        // Tracking, 1/32 LSB a cycle, from the gear at 4 LSB
+        // --------------------------------------------------------------------
+        track = 1'b1;
+        level_check_tracking();
+
+        // The one change of sign while tracking moved the gear on to 2 LSB.
+        // Lock lost without a load: acquisition goes on from that gear.
         track = 1'b0;
+        step("acquisition after tracking at 2 LSB", 1'b0, 2 * LSB);
+        step("next change 1 LSB", 1'b1, -LSB);
+
+        // --------------------------------------------------------------------
+        // Load restarts the gear, and the sign before the load is forgotten
+        // --------------------------------------------------------------------
+        load = 1'b1;
+        dac_preset = 9'd300;
+        update(1, 1'b1);
+        load = 1'b0;
+        expect_equal("reload dac", dac, 300);
+        step("gear restarted at 8 LSB", 1'b0, 8 * LSB);
+        step("gear restarted, first change 4 LSB", 1'b1, -4 * LSB);
+
+        // --------------------------------------------------------------------
+        // Upper limit
+        // --------------------------------------------------------------------
         enable = 1'b0;
         preset(509);
         enable = 1'b1;
-        update(5, 1'b0);
+        step("upper limit clamp", 1'b0, 14'h3fff - (509 * LSB + 16));
+        step("upper limit held", 1'b0, 0);
         expect_equal("upper limit dac", dac, 511);
         expect_equal("upper limit level", level, 14'h3fff);
+        step("leaves upper limit at 4 LSB", 1'b1, -4 * LSB);
+        step("2 LSB up", 1'b0, 2 * LSB);
+        step("2 LSB up to the limit", 1'b0, 2 * LSB);
+        expect_equal("upper limit reached exactly", level, 14'h3fff);
+        step("upper limit held at 2 LSB", 1'b0, 0);
         track = 1'b1;
         update(3, 1'b0);
         expect_equal("upper limit tracking", level, 14'h3fff);
         update(1, 1'b1);
         expect_equal("leaves upper limit", level, 14'h3ffe);
 
+        // --------------------------------------------------------------------
         // Lower limit
+        // --------------------------------------------------------------------
         track = 1'b0;
         enable = 1'b0;
         preset(2);
         enable = 1'b1;
-        update(5, 1'b1);
+        step("lower limit clamp", 1'b1, -(2 * LSB + 16));
+        step("lower limit held", 1'b1, 0);
         expect_equal("lower limit dac", dac, 0);
         expect_equal("lower limit level", level, 0);
+        step("leaves lower limit at 4 LSB", 1'b0, 4 * LSB);
+        step("2 LSB down", 1'b1, -2 * LSB);
+        step("2 LSB down to the limit", 1'b1, -2 * LSB);
+        expect_equal("lower limit reached exactly", level, 0);
+        step("lower limit held at 2 LSB", 1'b1, 0);
         track = 1'b1;
         update(3, 1'b1);
         expect_equal("lower limit tracking", level, 0);
         update(1, 1'b0);
         expect_equal("leaves lower limit", level, 1);
 
-        // Asynchronous reset
+        // --------------------------------------------------------------------
+        // Asynchronous reset, which also restarts the gear
+        // --------------------------------------------------------------------
+        track = 1'b0;
         #3 rst_n = 1'b0;
         #1;
         expect_equal("asynchronous reset", level, 0);
+        #1 rst_n = 1'b1;
+        step("8 LSB after reset", 1'b0, 8 * LSB);
 
         $display("tb_tracking_filter: %0d checks, %0d errors", checks, errors);
         if (errors != 0)
             $fatal(1, "tb_tracking_filter failed");
         $finish;
     end
+
+    // From level 212 LSB + 16 in tracking: 1/32 LSB steps
+    task automatic level_check_tracking();
+        expect_equal("level before tracking", level, 212 * LSB + 16);
+        for (int n = 1; n <= 16; n++)
+            step("tracking down", 1'b1, -1);
+        expect_equal("tracking after 16", dac, 212);
+        expect_equal("tracking level", level, 212 * LSB);
+        step("tracking down 17", 1'b1, -1);
+        expect_equal("tracking after 17", dac, 211);
+        step("tracking back up", 1'b0, 1);
+        expect_equal("tracking back at 212", dac, 212);
+        for (int n = 1; n <= 31; n++)
+            step("tracking up", 1'b0, 1);
+        expect_equal("tracking up 32", dac, 212);
+        step("tracking up 33", 1'b0, 1);
+        expect_equal("tracking up 33 dac", dac, 213);
+    endtask
 
 endmodule

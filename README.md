@@ -26,40 +26,45 @@ ring's starve bias, which tracks the ring's frequency.
 ## 1 Results
 
 Every figure below is from the schematic (transistor cells with estimated
-wire loads, no extraction) in the sign-off run `signoff run
-signoff/squedge.toml`, whose bench and corner each row names. Rows of the
-specification that have no bench yet are listed in signoff/pending.
+wire loads, no extraction). The block rows come from `signoff sim
+signoff/squedge.toml BENCH --corner C` on the present cells, the bench and
+corner that each row names, which are the benches that `signoff run` runs.
+Rows of the specification that have no bench yet are listed in
+signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 245.7 | 210.7 | 284.9 | ring |
-| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 823.9 | 609.9 | 1077.7 | ring |
-| Least overlap of adjacent bands (%) | at least 5 | 31.9 | 10.2 | 60.2 | ring |
+| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 240.6 | 205.9 | 279.3 | ring |
+| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 791.7 | 585.8 | 1036.5 | ring |
+| Least overlap of adjacent bands (%) | at least 5 | 33.4 | 11.2 | 47.2 | ring |
 | vreg (V) / LDO headroom (V) | | 0.861 / 0.339 | 0.825 / 0.315 | 0.898 / 0.362 | ring |
-| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.53 | 1.39 | dtc |
+| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.52 | 1.39 | dtc |
 | Fine span over coarse step | at least 1.15 | 1.35 | 1.29 | 1.40 | dtc |
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc |
-| Select pulse (ns) | 0.5 to 0.8 | 0.64 | 0.74 | 0.55 | dtc |
+| Select pulse (ns) | 0.5 to 0.8 | 0.64 | 0.74 | 0.56 | dtc |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider |
-| Transistor loop locked, FCW 11.25 | 1 | 0 | 0 | not run to the end | loop |
-| Power from vdd, loop running with injection (mW) | at most 25 | 1.82 | 1.48 | | loop |
+| Transistor loop locked, FCW 11.25 | 1 | 1 | | | loop |
+| Power from vdd, fractional lock (mW) | at most 25 | 1.84 | | | loop |
+| Output grid jump at injection, fractional / integer (ps) | | −93 / −137 | | | loop |
+| CPU of the loop bench (min) | 30 a corner | 36.5 | | | loop |
 
-The loop rows come from the waveforms of the loop bench's fractional run in
-that sign-off run, analysed again after the bench's lock analysis was mended
-(doc/design_notes.rst, 6 Closed loop). The run has 48 reference cycles, injection from cycle 8, the logic in d_cosim and every analog block as
-transistors. At tt and ss the loop did not lock within the run. The preset
-code, taken from free-running ring frequencies, came out 34 (tt) and more than
-34 (ss) codes above the code the loop settles to, so acquisition walked the
-DAC for the whole run. At ss every interval between injections held the
-ring edge count M[k] of the requantizer. At tt all but two did; the two
-intervals at cycles 45 and 46 counted 11 and 12 against 12 and 11, one edge
-lying across the counting boundary a quarter period after the injection. The
-swap bit changed 22 times at tt. The power
-is the mean over the last 16 cycles, with the loop still acquiring. At ff the
-bench runs at about 4.5 s of CPU a simulated nanosecond and is stopped at its
-80-minute limit. The lock transient at tt is in doc/lock_transient.png, drawn
-by scripts/plot_lock.py from the bench's lock_trace.csv. These rows and every
-other open item are listed in signoff/pending.
+The loop bench first measures the ring's band and DAC gain on a copy of the
+top without the reference path, and the DTC's steps on a copy without the
+ring. It then runs the whole transistor loop with the logic in d_cosim, in
+one transient: fractional mode (FCW 11.25) from preset codes 12 LSB below
+the free-running estimate, until the logic's lock flag has risen and held,
+then integer mode (FCW 11) with the code carried over. The loop figures
+above are from its run at tt with the present cells and a 16-cycle integer
+part. The lock flag rose at cycle 25, in the first 16-cycle lock window,
+every interval from then on held the requantizer's ring edge count M[k], and
+the swap bit changed 11 times, so loop.locked is 1. The integer part was
+still acquiring in its last 8 cycles, so it gave no reference spur, and the
+bench now runs 20 integer cycles. ss and ff have not run with the present
+band choice. The grid jump is the mean jump of the output's edge grid at
+injection and is a noiseless figure, not random jitter. The lock transient
+at tt is in doc/lock_transient.png, drawn by scripts/plot_lock.py from the
+bench's lock_trace.csv. These rows and every other open item are listed in
+signoff/pending.
 
 
 ## 2 Getting started
@@ -75,7 +80,7 @@ Both commands below install the Python packages (requirements.txt) first.
 | Command | What it does |
 |---|---|
 | `make loop` | runs the transistor loop at the typical corner and prints its results |
-| `make check` | runs the unit tests, prints signoff/pending, and runs `signoff run` on each configuration in signoff/ |
+| `make check` | runs the unit tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and ends with the CPU minutes of the sign-off runs (signoff_cpu_min) |
 
 `make loop CORNER=ss` runs another corner, and `make plot` draws the lock
 transient of the last loop run into doc/lock_transient.png.
