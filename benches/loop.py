@@ -457,12 +457,14 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
     injections = injections_between(corner, waves, start, stop)
     # Rising edges are counted between points of the period that no ring_p
     # edge comes near, found from the edges themselves, because the injected
-    # edge's place inside sel moves with the corner.
+    # edge's place inside sel moves with the corner. Only the last injections
+    # of the run set that point, since during acquisition the edges wander
+    # over the whole period.
     rising = measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise")
     both = measure.crossings(time, waves["ring_p"][1], vreg / 2, "both")
     counts = []
     if injections.size > 1:
-        offset = measure.quiet_offset(both, injections, tv)
+        offset = measure.quiet_offset(both, injections[-SPUR_CYCLES:], tv)
         counts = measure.edges_per_interval(rising, injections, offset)
     cycles = np.floor(injections / T_REF).astype(int)
     swaps = [int(logic["s_applied"][k]) for k in cycles]

@@ -308,7 +308,8 @@ Geared acquisition
    interval from lock on held M[k] ring edges and the swap bit changed 11
    times. The code under injection still lies 44 LSB below the free-running
    estimate, against 46 before the sampling switches, so the gear, not the
-   preset, makes the lock.
+   preset, makes the lock. In the sign-off run of the same bench the lock
+   flag rose at cycle 25 at tt and at cycle 41 at ss.
 
 Lock code under injection
    In the behavioural loop the code that the loop settles to lies 9 codes
@@ -345,7 +346,11 @@ Counts taken across an edge
    (about 520 to 600 ps after it). Two intervals after lock read 11 and 12
    against 12 and 11 although the divider counted right. The counting point
    is now the middle of the widest gap between ring_p's edges of both
-   polarities after the injections.
+   polarities after the injections. In the sign-off run at ss that gap was
+   taken over every injection, acquisition included, whose edges wander
+   over the whole period, and one interval after lock again read 11 against
+   12. Only the last 8 injections set the point now, and the same waveforms
+   judge the ss run locked.
 
 7 Measurements
 --------------

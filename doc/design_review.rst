@@ -178,10 +178,10 @@ on signoff/pending.
        and ref_clk copies x_p, which leads inj_p by one gate much as ring_p
        does. A copy of the recirculation gate loads ring_p with a copy of
        stage 1's input while sel is high. The development deck reads -3.2 to
-       +5.8 ps at every corner; the loop at tt still shows -93 ps in
-       fractional lock and -137 ps in integer mode, because the hold
-       switches unload ring_p for 4 ns after each injection (signoff/pending,
-       static_error).
+       +5.8 ps at every corner; in the sign-off run the output grid still
+       jumps by -143 ps (tt) and -56 ps (ss) in fractional lock, because the
+       hold switches unload ring_p for 4 ns after each injection
+       (signoff/pending, static_error).
      - benches/dev/tdc_timing.sp prints static_error_ps at each corner and
        polarity; the loop bench prints static_error_ps (mean grid jump over
        the integer run's settled cycles) beside ref_spur_dbc.

@@ -21,7 +21,8 @@
 //
 // alt high selects the second operating point (FCW_ALT, DAC_ALT). The logic
 // synchronises it, and every change turns injection off for RESTART updates
-// (at least one).
+// (at least one). A change after tracking carries the tracked code over,
+// moved by the difference of the two presets.
 
 module squedge_cosim #(
     parameter int FCW         = 737280,    // 11.25 with 16 fractional bits
