@@ -32,6 +32,11 @@ Stray file from a control script
    In an ngspice ``.control`` block, ``>`` inside ``let`` is output
    redirection, and it wrote a stray file. Decks compare with ``gt`` and ``lt``.
 
+Logic path lowercased by ngspice
+   ngspice lowercases the deck, the d_cosim ``sim_args`` path included, and
+   with capitals in the path d_cosim ran with no logic and only a warning.
+   The deck writer refuses such a path.
+
 2 Bias and regulators
 ---------------------
 
@@ -351,6 +356,35 @@ Counts taken across an edge
    over the whole period, and one interval after lock again read 11 against
    12. Only the last 8 injections set the point now, and the same waveforms
    judge the ss run locked.
+
+Band guess a band off at ss
+   The loop bench chose the band from bands 0 and 15 by interpolating 1/f,
+   then measured DAC codes 128 to 384. At ss 450 MHz lay just below code
+   128 of band 2, whose frequencies the supply correction raised above the
+   target, and above code 384 of band 3, so the bench alternated between
+   the two bands and stopped. Codes 64 to 448 are measured now, and a band
+   that misses is left for its neighbour. A segment at band 15 also held
+   only two ring edges at ss, so two edges now suffice for the band ends.
+
+Integer part still acquiring
+   In both sign-off runs the integer part started 7 to 8 LSB below its own
+   lock code, because the gain of the ring under injection differs from
+   the free-running gain that sets the preset difference. The gear restarts
+   at 8 LSB, the loop's time error lags the code by several cycles, and the
+   code overshot and was still moving in the last 8 of 20 cycles at tt and
+   ss. No spur figure is given, and the fix is open.
+
+Output grid still jumps at injection
+   In the sign-off run of 5aa7bf7 the output's rising edges over the last 8
+   integer cycles deviate 226 ps (tt) and 169 ps (ss) peak to peak from an
+   ideal grid of 11 edges a reference period, and their 40 MHz component
+   reads -22.8 dBc (tt) and -21.6 dBc (ss), taken from those cycles although
+   the loop had not settled. The detection point is within 6 ps on the
+   development deck, so the jump comes from elsewhere in the loop. The hold
+   switches take about 12 fF off ring_p for the 4 ns that ref_clk is high,
+   which speeds the ring's periods right after each injection, and the DAC
+   code then settles where the interval as a whole is right. The fix, a
+   load on ring_p that stays constant through the hold, is open.
 
 7 Measurements
 --------------

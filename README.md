@@ -47,6 +47,7 @@ specification that have no bench yet are listed in signoff/pending.
 | Power from vdd, fractional lock (mW) | at most 25 | 1.80 | 1.50 | | loop |
 | Output grid jump at injection, fractional / integer (ps) | | −143 / −154 | −56 / −19 | | loop |
 | Reference spur, integer mode (dBc) | at most −30 | not settled | not settled | | loop |
+| Output edges against the ideal grid, last 8 integer cycles (ps pp / 40 MHz component, dBc) | | 226 / −22.8 | 169 / −21.6 | | loop |
 | CPU of the loop bench (min) | 30 a corner | 39.0 | 42.3 | over 60 | loop |
 
 The loop bench first measures the ring's band and DAC gain on a copy of the
@@ -62,7 +63,12 @@ ss verdict printed in that run was 0, from one interval counted across a
 ring edge. The bench's counting point now comes from the settled
 injections only, and the same waveforms give 1 with it. In integer mode the
 loop was still acquiring in its last 8 cycles at both corners, so no spur
-is given. At ff the bench reached its 60-minute limit in the integer part.
+is given. The last row reads the output's edges of those cycles against an
+ideal grid of 11 edges a reference period, from the waveforms of the
+sign-off run of 5aa7bf7 analysed again by hand: the grid still jumps at each
+injection, and the 40 MHz component, −22.8 dBc at tt, misses the −30 dBc
+row whatever the lock flag says. At ff the bench reached its 60-minute limit
+in the integer part.
 The grid jump is the mean jump of the output's edge grid at injection, a
 noiseless figure and not random jitter. The lock transient at tt is in
 doc/lock_transient.png, drawn by scripts/plot_lock.py from the bench's
