@@ -37,6 +37,44 @@ Logic path lowercased by ngspice
    with capitals in the path d_cosim ran with no logic and only a warning.
    The deck writer refuses such a path.
 
+Gear restarted too hard after a change of point
+   In the transistor loop the code carried into integer mode lay only 7 to 8
+   LSB off its own lock code, and restarting the gear at 8 LSB a cycle
+   overshot. After a change of operating point that carries the code over,
+   the gear now starts at GEAR_RESTART LSB (2 by default).
+
+Pinned rerun ran a full search
+   The band search loaded its start values at the same update at which the
+   sequencer set them, so the setting for one band over came one update late
+   and a full search ran. The first update of a search run now only loads,
+   and its trial codes reach the ring once loaded. The Python twin showed it
+   before the RTL run did.
+
+Short search windows biased the result
+   The target count was rounded down to whole edges, up to 5 % low with
+   32-cycle windows. The target keeps 4 fractional bits now.
+
+Swap calibration walked to its rail
+   In the loop model at FCW 11.1, with TDC offsets of 5 ps between rising
+   and falling edges, the offset coefficient o walked towards its rail and
+   the worst fractional spur read -18 dBc. The sign-sign LMS moved g against
+   sign(u - 1/2) and o on every swapped cycle, as if the TDC saw the
+   injection error itself. In a multiplying DLL the ring restarts from the
+   last injected edge, so the TDC sees the change between successive
+   injection errors. Cycles that keep s carry no information on o, but their
+   signs carry the rise and fall offsets, which the LMS integrated. g now
+   moves by the corrected sign times the sign of u[k] - u[k-1] (a wrap of the
+   modulator), and o moves only when s changes. The model then gives -48.7
+   dBc and 3.3 ps (typed parameter example, FCW 11.1 and 11.25).
+
+Lock detector blind to a wrong swapped sign
+   With the planted fault that takes the swap bit of the previous injection
+   for the corrected sign, the lock flag still rose and held with the code
+   about 100 LSB off its lock value, because alternating signs and right
+   counts are seen either way. The logic bench's cases also check the settled
+   code and coefficients against the plant's own values, and five of the
+   eight cases fail under the fault.
+
 2 Bias and regulators
 ---------------------
 

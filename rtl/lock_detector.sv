@@ -9,8 +9,9 @@ module lock_detector (
     input  logic       run,
     input  logic       sign,
     input  logic       divq,
-    input  logic [7:0] window,
+    input  logic [7:0] sign_window,
     input  logic [7:0] changes,
+    input  logic [7:0] count_window,
     output logic       locked
 );
 
@@ -28,7 +29,7 @@ module lock_detector (
     // An edge of divq is counted two updates after the period in which it
     // happened. The first three updates after injection starts are held off,
     // two for the edges of the divider before its reset and one for the
-    // period of the resetting injection itself. The window then starts with
+    // period of the resetting injection itself. The windows then start with
     // the first terminal count, whichever phase divq was reset to.
     logic [1:0] holdoff;
     logic       counting;
@@ -56,24 +57,42 @@ module lock_detector (
     end
 
     // ------------------------------------------------------------------------
-    // Lock window
+    // Lock windows
     // ------------------------------------------------------------------------
-    logic [7:0] cycle;
-    logic [7:0] edge_count;
+    // The sign changes and the divq edges are judged over windows of their
+    // own length, each restarting at its end. A window's verdict holds until
+    // that window ends again, and lock is declared at the end of a window
+    // when the verdicts of both are good, so with unequal lengths the lock
+    // comes at the end of the longer one at the earliest.
+    logic [7:0] sign_cycle;
     logic [7:0] change_count;
-    logic [8:0] cycle_next;
-    logic [8:0] edges_next;
+    logic [8:0] sign_cycle_next;
     logic [8:0] changes_next;
-    logic       window_end;
-    logic       lock_found;
+    logic       sign_end;
+    logic       sign_good;
+    logic       sign_verdict;
 
-    assign cycle_next   = cycle + 9'd1;
-    assign edges_next   = edge_count + 9'(divq_edge);
-    assign changes_next = change_count + 9'(changed);
-    assign window_end   = counting && cycle_next == {1'b0, window};
-    assign lock_found   = window_end
-                       && changes_next >= {1'b0, changes}
-                       && edges_next == {2'b00, window[7:1]};
+    assign sign_cycle_next = sign_cycle + 9'd1;
+    assign changes_next    = change_count + 9'(changed);
+    assign sign_end        = counting && sign_cycle_next == {1'b0, sign_window};
+    assign sign_verdict    = sign_end ? changes_next >= {1'b0, changes} : sign_good;
+
+    logic [7:0] count_cycle;
+    logic [7:0] edge_count;
+    logic [8:0] count_cycle_next;
+    logic [8:0] edges_next;
+    logic       count_end;
+    logic       count_good;
+    logic       count_verdict;
+
+    assign count_cycle_next = count_cycle + 9'd1;
+    assign edges_next       = edge_count + 9'(divq_edge);
+    assign count_end        = counting && count_cycle_next == {1'b0, count_window};
+    assign count_verdict    = count_end ? edges_next == {2'b00, count_window[7:1]} : count_good;
+
+    logic lock_found;
+
+    assign lock_found = (sign_end || count_end) && sign_verdict && count_verdict;
 
     // ------------------------------------------------------------------------
     // Loss of lock
@@ -108,9 +127,12 @@ module lock_detector (
             last_sign    <= 1'b0;
             last_valid   <= 1'b0;
             run_length   <= '0;
-            cycle        <= '0;
-            edge_count   <= '0;
+            sign_cycle   <= '0;
             change_count <= '0;
+            sign_good    <= 1'b0;
+            count_cycle  <= '0;
+            edge_count   <= '0;
+            count_good   <= 1'b0;
             loss_cycle   <= '0;
             loss_edges   <= '0;
             locked       <= 1'b0;
@@ -118,9 +140,12 @@ module lock_detector (
             holdoff      <= 2'd3;
             last_valid   <= 1'b0;
             run_length   <= '0;
-            cycle        <= '0;
-            edge_count   <= '0;
+            sign_cycle   <= '0;
             change_count <= '0;
+            sign_good    <= 1'b0;
+            count_cycle  <= '0;
+            edge_count   <= '0;
+            count_good   <= 1'b0;
             loss_cycle   <= '0;
             loss_edges   <= '0;
             locked       <= 1'b0;
@@ -131,25 +156,39 @@ module lock_detector (
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
 
-            // Lock window, restarted after a loss of lock
+            // Lock windows, restarted after a loss of lock
             if (lost) begin
                 locked       <= 1'b0;
-                cycle        <= '0;
-                edge_count   <= '0;
+                sign_cycle   <= '0;
                 change_count <= '0;
-            end else if (window_end) begin
-                cycle        <= '0;
+                sign_good    <= 1'b0;
+                count_cycle  <= '0;
                 edge_count   <= '0;
-                change_count <= '0;
+                count_good   <= 1'b0;
+            end else begin
+                if (sign_end) begin
+                    sign_cycle   <= '0;
+                    change_count <= '0;
+                    sign_good    <= sign_verdict;
+                end else if (counting) begin
+                    sign_cycle   <= sign_cycle_next[7:0];
+                    change_count <= changes_next[7:0];
+                end
+
+                if (count_end) begin
+                    count_cycle <= '0;
+                    edge_count  <= '0;
+                    count_good  <= count_verdict;
+                end else if (counting) begin
+                    count_cycle <= count_cycle_next[7:0];
+                    edge_count  <= edges_next[7:0];
+                end
+
                 if (lock_found && !locked) begin
                     locked     <= 1'b1;
                     loss_cycle <= '0;
                     loss_edges <= '0;
                 end
-            end else if (counting) begin
-                cycle        <= cycle_next[7:0];
-                edge_count   <= edges_next[7:0];
-                change_count <= changes_next[7:0];
             end
 
             // Count window of 64 cycles, running from the lock

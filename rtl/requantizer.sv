@@ -101,32 +101,19 @@ module requantizer (
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
+    // Reset and clear load the same values
+    localparam logic [47:0] CLEARED = {16'd0, 1'b0, 4'd0, 7'd0, 1'b0, 16'd0, 3'd7};
+
+    logic [47:0] next_state;
+
+    assign next_state = clear ? CLEARED
+                      : {u_step, s_step, coarse_step, fine_wide[6:0], s_ahead, u_ahead, mc_step};
+
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            u_ahead    <= '0;
-            s_ahead    <= 1'b0;
-            dtc_coarse <= '0;
-            dtc_fine   <= '0;
-            swap       <= 1'b0;
-            residue    <= '0;
-            mc         <= 3'd7;
-        end else if (clear) begin
-            u_ahead    <= '0;
-            s_ahead    <= 1'b0;
-            dtc_coarse <= '0;
-            dtc_fine   <= '0;
-            swap       <= 1'b0;
-            residue    <= '0;
-            mc         <= 3'd7;
-        end else begin
-            u_ahead    <= u_step;
-            s_ahead    <= s_step;
-            dtc_coarse <= coarse_step;
-            dtc_fine   <= fine_wide[6:0];
-            swap       <= s_ahead;
-            residue    <= u_ahead;
-            mc         <= mc_step;
-        end
+        if (!rst_n)
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc} <= CLEARED;
+        else
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc} <= next_state;
     end
 
 endmodule

@@ -3,7 +3,9 @@
 // ==============================================================================
 `timescale 1ns/1ps
 
-module squedge_core (
+module squedge_core #(
+    parameter int GEAR_RESTART = 2
+) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              tdc_q,
@@ -18,10 +20,13 @@ module squedge_core (
     input  logic signed [7:0] o,
     input  logic [7:0]        d0,
     input  logic [6:0]        r,
-    input  logic [7:0]        window,
+    input  logic [7:0]        sign_window,
     input  logic [7:0]        changes,
+    input  logic [7:0]        count_window,
     input  logic [9:0]        start,
     input  logic [9:0]        restart,
+    input  logic              hold = 1'b0,
+    input  logic              retry = 1'b0,
     output logic [8:0]        dac,
     output logic [3:0]        band,
     output logic [3:0]        dtc_coarse,
@@ -31,7 +36,8 @@ module squedge_core (
     output logic              inj_en,
     output logic              locked,
     output logic              corr_sign,
-    output logic              s_applied
+    output logic              s_applied,
+    output logic [15:0]       u_applied
 );
 
     // clk is ref_in itself. Every register updates on its falling edge, in
@@ -93,6 +99,11 @@ module squedge_core (
     // alt selects: it lasts at least until update 2, the first at which the
     // synchroniser holds alt, and inj_en never rises at an update that
     // changes the point.
+    //
+    // hold keeps injection off and forgets any carried code, so the start
+    // after it takes the preset. retry acts as a change that keeps the point:
+    // injection off for restart updates and the tracked code carried over.
+    logic       turn;
     logic [9:0] wait_count;
     logic       restarting;
     logic [9:0] wait_length;
@@ -103,8 +114,10 @@ module squedge_core (
     assign wait_done   = {1'b0, wait_count} + 11'd1 >= {1'b0, wait_length}
                       && (restarting || wait_count >= 10'd2);
 
+    assign turn = change || retry;
+
     always_comb begin
-        if (change)
+        if (hold || turn)
             inj_next = 1'b0;
         else if (!inj_en)
             inj_next = wait_done;
@@ -117,9 +130,13 @@ module squedge_core (
             wait_count <= '0;
             restarting <= 1'b0;
             inj_en     <= 1'b0;
+        end else if (hold) begin
+            wait_count <= '0;
+            restarting <= 1'b0;
+            inj_en     <= 1'b0;
         end else begin
             inj_en <= inj_next;
-            if (change && (inj_en || restarting)) begin
+            if (turn && (inj_en || restarting)) begin
                 wait_count <= '0;
                 restarting <= 1'b1;
             end else if (!inj_en)
@@ -135,6 +152,15 @@ module squedge_core (
     // measured DAC gain while the code under injection can lie well off the
     // free-running estimate. Only the start after reset takes a preset as it
     // is.
+    //
+    // The carried code lies only a few LSB off, so the gear restarts at
+    // GEAR_RESTART LSB a cycle (8, 4, 2 or 1) instead of 8, which would walk
+    // past the lock code and back.
+    localparam logic [1:0] RESTART_GEAR = GEAR_RESTART >= 8 ? 2'd0
+                                        : GEAR_RESTART >= 4 ? 2'd1
+                                        : GEAR_RESTART >= 2 ? 2'd2
+                                        :                     2'd3;
+
     logic [8:0]         filter_dac;
     logic [8:0]         carried;
     logic               carrying;
@@ -151,7 +177,9 @@ module squedge_core (
         if (!reset_n) begin
             carried  <= '0;
             carrying <= 1'b0;
-        end else if (change && (inj_en || carrying)) begin
+        end else if (hold) begin
+            carrying <= 1'b0;
+        end else if (turn && (inj_en || carrying)) begin
             carrying <= 1'b1;
             if (moved < 11'sd0)
                 carried <= '0;
@@ -165,6 +193,8 @@ module squedge_core (
     // ------------------------------------------------------------------------
     // Requantizer
     // ------------------------------------------------------------------------
+    logic [15:0] residue;
+
     // Held cleared at every update that leaves injection off, so the update
     // at which inj_en rises is its first step from u = 0, s = 0. The first
     // injection then takes u[0], s[0] and d[0], and mc holds M[1] for the
@@ -182,7 +212,7 @@ module squedge_core (
         .dtc_coarse (dtc_coarse),
         .dtc_fine   (dtc_fine),
         .swap       (swap),
-        .residue    (),
+        .residue    (residue),
         .mc         (mc)
     );
 
@@ -192,7 +222,7 @@ module squedge_core (
     // tdc_q comes from the injection of this period, which used the swap bit
     // that the outputs still hold at this edge. The same edge moves swap on to
     // the next injection, so the XOR must take the value before the update.
-    logic corrected;
+    logic        corrected;
 
     assign corrected = tdc_q ^ swap;
 
@@ -200,9 +230,11 @@ module squedge_core (
         if (!reset_n) begin
             corr_sign <= 1'b0;
             s_applied <= 1'b0;
+            u_applied <= '0;
         end else begin
             corr_sign <= corrected;
             s_applied <= swap;
+            u_applied <= residue;
         end
     end
 
@@ -222,19 +254,21 @@ module squedge_core (
         .track      (locked),
         .sign       (corrected),
         .dac_preset (start_code),
+        .first_gear (carrying ? RESTART_GEAR : 2'd0),
         .dac        (filter_dac),
         .level      ()
     );
 
     lock_detector lock_detector (
-        .clk     (clk),
-        .rst_n   (reset_n),
-        .run     (inj_en && inj_next),
-        .sign    (corrected),
-        .divq    (divq),
-        .window  (window),
-        .changes (changes),
-        .locked  (locked)
+        .clk          (clk),
+        .rst_n        (reset_n),
+        .run          (inj_en && inj_next),
+        .sign         (corrected),
+        .divq         (divq),
+        .sign_window  (sign_window),
+        .changes      (changes),
+        .count_window (count_window),
+        .locked       (locked)
     );
 
     // ------------------------------------------------------------------------

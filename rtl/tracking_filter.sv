@@ -11,6 +11,7 @@ module tracking_filter (
     input  logic        track,
     input  logic        sign,
     input  logic [8:0]  dac_preset,
+    input  logic [1:0]  first_gear = 2'd0,
     output logic [8:0]  dac,
     output logic [13:0] level
 );
@@ -31,7 +32,8 @@ module tracking_filter (
     // code like a binary search once it has walked past it. A change is
     // counted against the previous enabled sample, and the step of the update
     // that sees the change is already the halved one. Loading the preset
-    // restarts the gear. Once locked the step is 2^-5 LSB a cycle.
+    // restarts the gear at first_gear (0 for 8 LSB, 2 for 2 LSB). Once locked
+    // the step is 2^-5 LSB a cycle.
     logic [1:0]  gear;
     logic [1:0]  gear_next;
     logic        last_sign;
@@ -57,7 +59,7 @@ module tracking_filter (
             last_valid <= 1'b0;
         end else if (load) begin
             level      <= {dac_preset, 5'b10000};
-            gear       <= '0;
+            gear       <= first_gear;
             last_sign  <= 1'b0;
             last_valid <= 1'b0;
         end else if (enable) begin

@@ -22,6 +22,7 @@ SMOKE_DECK = ROOT / "benches" / "dev" / "cosim_smoke.sp"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import cosim  # noqa: E402
+import logic  # noqa: E402
 
 CYCLES = 200
 
@@ -213,6 +214,47 @@ def test_core_short_start(tmp_path, alt, start):
     run_bench(vvp, f"+alt={alt}", f"+start={start}")
 
 
+# The carried code lies a few LSB off, so the gear restarts at 2 LSB unless
+# the cosimulation model says otherwise
+@pytest.mark.parametrize("restart", [None, 1, 8])
+def test_gear_restart(tmp_path, restart):
+    vvp = tmp_path / "tb_gear_restart.vvp"
+    override = [] if restart is None else [f"-Ptb_gear_restart.GEAR_RESTART={restart}"]
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "tb_gear_restart", "-o", str(vvp)] + override
+        + [str(source) for source in RTL + [BENCHES / "tb_gear_restart.sv"]],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    log = run_bench(vvp)
+    assert f"first step {32 * (restart or 2)}," in log, log
+
+
+def test_cosim_gear_restart_default():
+    text = COSIM.read_text()
+    assert re.search(r"parameter int GEAR_RESTART\s*=\s*2\b", text)
+    assert ".GEAR_RESTART(GEAR_RESTART)" in text
+
+
+# The loop bench sets WINDOW alone, so the count window follows it
+@pytest.mark.parametrize("overrides, expected", [
+    ([], "32 32"), (["-Psquedge_cosim.WINDOW=16"], "16 16"),
+    (["-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.COUNT_WINDOW=40"], "16 40")])
+def test_cosim_count_window(tmp_path, overrides, expected):
+    probe = tmp_path / "probe.sv"
+    probe.write_text("module probe;\n    initial #1 $display(\"windows %0d %0d\",\n"
+                     "        squedge_cosim.core.sign_window, squedge_cosim.core.count_window);\n"
+                     "endmodule\n")
+    vvp = tmp_path / "probe.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "squedge_cosim", "-s", "probe", "-o", str(vvp)]
+        + overrides + [str(source) for source in RTL + [COSIM, probe]],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    ran = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
+                         timeout=60)
+    assert ran.returncode == 0 and f"windows {expected}" in ran.stdout, ran.stdout + ran.stderr
+
+
 def acquire_cases():
     with open(ACQUIRE_CASES, newline="") as handle:
         return {row["name"]: row for row in csv.DictReader(handle)}
@@ -258,6 +300,72 @@ def test_synthesis_without_latches(tmp_path):
     assert re.search(r"\$_DFF", log), "no flip-flops left after synthesis"
 
 
+def test_synthesis_of_controller(tmp_path):
+    sources = " ".join(str(source) for source in sorted((ROOT / "rtl").glob("*.sv")))
+    script = (f"read_slang -D SYNTHESIS {sources} --top squedge_logic; synth -top squedge_logic; "
+              "check -assert; select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH_* "
+              "t:$_DLATCHSR_*; stat")
+    result = subprocess.run([tool("yosys"), "-p", script], capture_output=True,
+                            text=True, cwd=tmp_path, timeout=900)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-4000:]
+    assert "Build succeeded: 0 errors, 0 warnings" in log
+    assert "Latch inferred" not in log
+    assert re.search(r"\$_DFF", log), "no flip-flops left after synthesis"
+
+
+def test_controller_lint_in_icarus(tmp_path):
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-Wall", "-s", "squedge_logic", "-o", str(tmp_path / "x.vvp")]
+        + [str(source) for source in sorted((ROOT / "rtl").glob("*.sv"))],
+        capture_output=True, text=True)
+    assert result.returncode == 0 and not (result.stdout + result.stderr).strip(), \
+        result.stdout + result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Reset test of the whole controller
+# ------------------------------------------------------------------------------
+def test_logic_reset_clean(tmp_path):
+    tool("iverilog")
+    assert logic.reset_test(tmp_path) == 0
+
+
+def test_logic_reset_counts_unreset_register(tmp_path):
+    # rdata reset to unknown stays so through the reset updates
+    broken = tmp_path / "registers.sv"
+    text = (ROOT / "rtl" / "registers.sv").read_text()
+    assert text.count("            rdata <= '0;\n") == 1
+    broken.write_text(text.replace("            rdata <= '0;\n", "            rdata <= 'x;\n"))
+    sources = [source for source in logic.rtl_sources() if source.name != "registers.sv"]
+    assert logic.reset_test(tmp_path / "run", sources + [broken]) == 16
+
+
+def test_logic_reset_log_parsing():
+    total = logic.RESET_UPDATES + logic.RELEASED_UPDATES + 2
+    good = f"samples = {total}\nunknown_bits = {'0' * 45}101\n"
+    assert logic.parse_reset_log(good) == 2
+    for bad in ("", f"samples = {total}\n", f"samples = 3\nunknown_bits = {'0' * 48}\n",
+                f"samples = {total}\nunknown_bits = {'0' * 47}\n",
+                f"samples = {total}\nunknown_bits = {'0' * 47}x\n"):
+        with pytest.raises(ValueError):
+            logic.parse_reset_log(bad)
+
+
+def test_logic_bench_fails_on_a_broken_build(tmp_path, monkeypatch):
+    broken = tmp_path / "squedge_logic.sv"
+    broken.write_text("module squedge_logic (input logic ref_in\n")
+    with pytest.raises(RuntimeError):
+        logic.reset_test(tmp_path / "run", [broken])
+    monkeypatch.setattr(logic, "rtl_sources", lambda: [broken])
+    assert logic.main(["logic.py", str(tmp_path / "main")]) == 1
+    monkeypatch.undo()
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), str(tmp_path)],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert "reset_unknowns = 0" in result.stdout
+
+
 # ------------------------------------------------------------------------------
 # Co-simulation
 # ------------------------------------------------------------------------------
@@ -268,7 +376,7 @@ def test_cosim_parameters(tmp_path):
          "-Psquedge_cosim.FCW=812646", "-Psquedge_cosim.O=-12",
          "-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.CHANGES=4",
          "-Psquedge_cosim.FCW_ALT=720896", "-Psquedge_cosim.DAC_ALT=300",
-         "-Psquedge_cosim.RESTART=5"]
+         "-Psquedge_cosim.RESTART=5", "-Psquedge_cosim.GEAR_RESTART=4"]
         + [str(source) for source in RTL + [COSIM]],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

@@ -22,22 +22,28 @@
 // alt high selects the second operating point (FCW_ALT, DAC_ALT). The logic
 // synchronises it, and every change turns injection off for RESTART updates
 // (at least one). A change after tracking carries the tracked code over,
-// moved by the difference of the two presets.
+// moved by the difference of the two presets, and the gear restarts at
+// GEAR_RESTART LSB a cycle.
+//
+// WINDOW and CHANGES set the sign window of the lock and COUNT_WINDOW its
+// count window, which follows WINDOW unless it is given.
 
 module squedge_cosim #(
-    parameter int FCW         = 737280,    // 11.25 with 16 fractional bits
-    parameter int BAND_PRESET = 8,
-    parameter int DAC_PRESET  = 256,
-    parameter int G           = 450,
-    parameter int O           = 0,
-    parameter int D0          = 64,
-    parameter int R           = 110,
-    parameter int WINDOW      = 32,
-    parameter int CHANGES     = 8,
-    parameter int START       = 4,
-    parameter int FCW_ALT     = FCW,
-    parameter int DAC_ALT     = DAC_PRESET,
-    parameter int RESTART     = 2
+    parameter int FCW          = 737280,    // 11.25 with 16 fractional bits
+    parameter int BAND_PRESET  = 8,
+    parameter int DAC_PRESET   = 256,
+    parameter int G            = 450,
+    parameter int O            = 0,
+    parameter int D0           = 64,
+    parameter int R            = 110,
+    parameter int WINDOW       = 32,
+    parameter int CHANGES      = 8,
+    parameter int COUNT_WINDOW = WINDOW,
+    parameter int START        = 4,
+    parameter int FCW_ALT      = FCW,
+    parameter int DAC_ALT      = DAC_PRESET,
+    parameter int RESTART      = 2,
+    parameter int GEAR_RESTART = 2
 ) (
     input  wire [4:0]  din,
     output wire [31:0] dout
@@ -54,7 +60,7 @@ module squedge_cosim #(
     logic       corr_sign;
     logic       s_applied;
 
-    squedge_core core (
+    squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
         .clk            (din[0]),
         .rst_n          (din[1]),
         .tdc_q          (din[2]),
@@ -69,8 +75,9 @@ module squedge_cosim #(
         .o              (8'(O)),
         .d0             (8'(D0)),
         .r              (7'(R)),
-        .window         (8'(WINDOW)),
+        .sign_window    (8'(WINDOW)),
         .changes        (8'(CHANGES)),
+        .count_window   (8'(COUNT_WINDOW)),
         .start          (10'(START)),
         .restart        (10'(RESTART)),
         .dac            (dac),

@@ -47,8 +47,9 @@ module tb_acquire;
     logic signed [7:0] o = 8'sd0;
     logic [7:0]        d0 = 8'(D0);
     logic [6:0]        r = 7'(R);
-    logic [7:0]        window = 8'(WINDOW);
+    logic [7:0]        sign_window = 8'(WINDOW);
     logic [7:0]        changes = 8'(CHANGES);
+    logic [7:0]        count_window = 8'(WINDOW);
     logic [9:0]        start = 10'd4;
     logic [9:0]        restart = 10'(RESTART);
     logic [8:0]        dac;
@@ -61,6 +62,7 @@ module tb_acquire;
     logic              locked;
     logic              corr_sign;
     logic              s_applied;
+    logic [15:0]       u_applied;
 
     squedge_core dut (.*);
 

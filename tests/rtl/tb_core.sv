@@ -25,8 +25,9 @@ module tb_core;
     logic signed [7:0] o = 8'sd0;
     logic [7:0]        d0 = 8'd64;
     logic [6:0]        r = 7'd110;
-    logic [7:0]        window = 8'd16;
+    logic [7:0]        sign_window = 8'd16;
     logic [7:0]        changes = 8'd4;
+    logic [7:0]        count_window = 8'd16;
     logic [9:0]        start = 10'd4;
     logic [9:0]        restart = 10'd2;
     logic [8:0]        dac;
@@ -39,6 +40,7 @@ module tb_core;
     logic              locked;
     logic              corr_sign;
     logic              s_applied;
+    logic [15:0]       u_applied;
 
     squedge_core dut (.*);
 

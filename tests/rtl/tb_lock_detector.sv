@@ -10,8 +10,9 @@ module tb_lock_detector;
     logic       run = 1'b0;
     logic       sign = 1'b0;
     logic       divq = 1'b0;
-    logic [7:0] window = 8'd16;
+    logic [7:0] sign_window = 8'd16;
     logic [7:0] changes = 8'd4;
+    logic [7:0] count_window = 8'd16;
     logic       locked;
 
     lock_detector dut (.*);
@@ -92,16 +93,62 @@ module tb_lock_detector;
         // --------------------------------------------------------------------
         // Lock exactly at the end of the first window after the hold-off
         // --------------------------------------------------------------------
-        window  = 8'd32;
-        changes = 8'd8;
+        sign_window  = 8'd32;
+        changes      = 8'd8;
+        count_window = 8'd32;
         restart();
         for (k = 1; k <= 40; k++) begin
             period(1'b1, 1'(k % 2), k % 2 == 0);
             expect_equal("window 32", locked, k >= 35);
         end
 
-        window  = 8'd16;
-        changes = 8'd4;
+        // --------------------------------------------------------------------
+        // Unequal windows lock at the end of the longer one
+        // --------------------------------------------------------------------
+        sign_window  = 8'd16;
+        changes      = 8'd4;
+        count_window = 8'd32;
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("count window 32, sign window 16", locked, k >= 35);
+        end
+
+        sign_window  = 8'd32;
+        changes      = 8'd8;
+        count_window = 8'd16;
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("sign window 32, count window 16", locked, k >= 35);
+        end
+
+        // The second sign window (updates 20 to 35) sees a stuck sign, so
+        // the lock waits for the third (36 to 51) on the count verdict of 35
+        sign_window  = 8'd16;
+        changes      = 8'd4;
+        count_window = 8'd32;
+        restart();
+        for (k = 1; k <= 56; k++) begin
+            period(1'b1, (k >= 20 && k <= 35) ? 1'b1 : 1'(k % 2), k % 2 == 0);
+            expect_equal("stale count verdict", locked, k >= 51);
+        end
+
+        // The third count window (updates 36 to 51) is an edge short when the
+        // sign window ends, so the lock comes with the next count window, on
+        // the sign verdict of 51
+        sign_window  = 8'd48;
+        changes      = 8'd8;
+        count_window = 8'd16;
+        restart();
+        for (k = 1; k <= 72; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0 && k != 40);
+            expect_equal("stale sign verdict", locked, k >= 67);
+        end
+
+        sign_window  = 8'd16;
+        changes      = 8'd4;
+        count_window = 8'd16;
 
         // The window takes the edges of periods 2 to 17, which the
         // two-stage synchroniser counts at updates 4 to 19

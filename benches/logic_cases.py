@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# logic_cases.py   closed-loop cases of the logic around the model
+# ==============================================================================
+import json
+import os
+import resource
+import sys
+import tempfile
+import xml.etree.ElementTree as ElementTree
+from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "tests" / "cocotb"
+TEST_MODULE = "closed_loop"
+TOPLEVEL = "squedge_logic"
+SEED = 20261220
+
+# Every case is a cocotb test of that name in tests/cocotb/closed_loop.py.
+CASES = ("integer_lock", "fractional_calibration", "calibration_fail", "relock",
+         "slow_drift", "fcw_write", "start_off", "dac_end")
+
+
+# ------------------------------------------------------------------------------
+# Frequency word
+# ------------------------------------------------------------------------------
+def fcw_word(fcw):
+    """FCW register value, 4 integer and 16 fractional bits."""
+    value = Fraction(fcw) * 2**16
+    if value.denominator != 1:
+        raise ValueError(f"FCW {fcw} is not a multiple of 2^-16")
+    if not 0 < value < 2**20:
+        raise ValueError(f"FCW {fcw} is outside the 4.16 format")
+    return int(value)
+
+
+# ------------------------------------------------------------------------------
+# Trace judges
+# ------------------------------------------------------------------------------
+def _flags(values, what):
+    flags = list(values)
+    if not flags:
+        raise ValueError(f"{what}: empty trace")
+    if any(value not in (0, 1, False, True) for value in flags):
+        raise ValueError(f"{what}: not a 0/1 trace")
+    return [int(value) for value in flags]
+
+
+def rises(values, what="trace"):
+    """Indices at which a 0/1 trace goes from 0 to 1."""
+    flags = _flags(values, what)
+    return [k for k in range(1, len(flags)) if flags[k] and not flags[k - 1]]
+
+
+def falls(values, what="trace"):
+    """Indices at which a 0/1 trace goes from 1 to 0."""
+    flags = _flags(values, what)
+    return [k for k in range(1, len(flags)) if flags[k - 1] and not flags[k]]
+
+
+def held_from(values, start, what="trace"):
+    """True when a 0/1 trace is set at start and at every index after it."""
+    flags = _flags(values, what)
+    if not 0 <= start < len(flags):
+        raise ValueError(f"{what}: start {start} outside {len(flags)} samples")
+    return all(flags[start:])
+
+
+def settled(values, count, what="trace"):
+    """Mean and peak-to-peak of the last count values."""
+    tail = [float(value) for value in list(values)[-count:]]
+    if count < 1 or len(tail) < count:
+        raise ValueError(f"{what}: fewer than {count} values")
+    if any(value != value for value in tail):
+        raise ValueError(f"{what}: not a number")
+    return sum(tail) / count, max(tail) - min(tail)
+
+
+def edges_per_period(edge_counts, start, stop, what="edges"):
+    """Output edges counted in each period from start to stop, as a set."""
+    counts = list(edge_counts)
+    if not 0 <= start < stop <= len(counts):
+        raise ValueError(f"{what}: periods {start} to {stop} outside {len(counts)}")
+    return sorted(set(int(count) for count in counts[start:stop]))
+
+
+def count_error(edge_counts, fcw, what="edges"):
+    """Output edges counted over whole periods minus FCW times their number."""
+    counts = [int(count) for count in edge_counts]
+    if not counts:
+        raise ValueError(f"{what}: no periods")
+    if any(count < 0 for count in counts):
+        raise ValueError(f"{what}: negative count")
+    return sum(counts) - len(counts) * Fraction(fcw)
+
+
+# ------------------------------------------------------------------------------
+# Calibration targets
+# ------------------------------------------------------------------------------
+def dtc_slope_ps(fine_ps, coarse_ps, r, first, last):
+    """Least-squares delay per DTC word over words first to last, split by R."""
+    if r < 1 or not 0 <= first < last:
+        raise ValueError(f"R {r} or words {first} to {last} not usable")
+    words = range(first, last + 1)
+    if (last // r) >= len(coarse_ps) or r > len(fine_ps):
+        raise ValueError(f"word {last} with R {r} is outside the DTC")
+    delays = [coarse_ps[word // r] + fine_ps[word % r] for word in words]
+    mean_word = sum(words) / len(words)
+    mean_delay = sum(delays) / len(delays)
+    spread = sum((word - mean_word) ** 2 for word in words)
+    return sum((word - mean_word) * (delay - mean_delay) for word, delay in zip(words, delays)) / spread
+
+
+def ideal_gain(half_period_ps, slope_ps):
+    """g that spans one half period with the DTC's mean step."""
+    if slope_ps <= 0 or half_period_ps <= 0:
+        raise ValueError("half period and DTC step must be positive")
+    return half_period_ps / slope_ps
+
+
+def ideal_offset(swap_offset_ps, rise_fall_ps, slope_ps):
+    """o that puts the inverted injected edge on the ring's own falling edge.
+
+    The inverted edge leaves the DTC late by the swap offset, and the ring's
+    falling edge lags the half-period grid by half the rise-fall difference."""
+    if slope_ps <= 0:
+        raise ValueError("DTC step must be positive")
+    return (rise_fall_ps / 2 - swap_offset_ps) / slope_ps
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+def read_results(path, names):
+    """Pass (True) or fail (False) of every named case in a cocotb results file.
+
+    A case missing from the file failed, since it never reached its verdict."""
+    try:
+        tree = ElementTree.parse(path)
+    except ElementTree.ParseError as error:
+        raise ValueError(f"{path}: not a results file: {error}") from error
+    outcome = {}
+    for case in tree.getroot().iter("testcase"):
+        name = case.get("name")
+        if name is None:
+            raise ValueError(f"{path}: test case without a name")
+        failed = any(case.find(tag) is not None for tag in ("failure", "error", "skipped"))
+        outcome[name] = outcome.get(name, True) and not failed
+    return {name: outcome.get(name, False) for name in names}
+
+
+def read_finished(path):
+    """Cases that wrote their closing record, name -> record."""
+    finished = {}
+    if not Path(path).exists():
+        return finished
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            record = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise ValueError(f"{path}:{number}: not a JSON record: {error}") from error
+        if not isinstance(record, dict) or not isinstance(record.get("case"), str):
+            raise ValueError(f"{path}:{number}: record without a case name")
+        finished[record["case"]] = record
+    return finished
+
+
+def tally(passed, finished, names):
+    """Failures and cases run: a case runs when it reached its end."""
+    failures = sum(1 for name in names if not passed.get(name, False))
+    cases = sum(1 for name in names if name in finished)
+    return failures, cases
+
+
+# ------------------------------------------------------------------------------
+# Icarus through the cocotb runner
+# ------------------------------------------------------------------------------
+def rtl_sources():
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise FileNotFoundError("no SystemVerilog sources in rtl/")
+    return sources
+
+
+def simulate(work_dir, names):
+    """Build and run the cases; returns the results and closing-record files."""
+    from cocotb_tools.runner import get_runner
+
+    build_dir = work_dir / "build"
+    test_dir = work_dir / "run"
+    test_dir.mkdir(parents=True, exist_ok=True)
+    results = test_dir / "results.xml"
+    records = test_dir / "finished.jsonl"
+    for stale in (results, records):
+        stale.unlink(missing_ok=True)
+
+    # The simulator's Python takes its path from this process.
+    for folder in (ROOT, ROOT / "benches", BENCH):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+
+    runner = get_runner("icarus")
+    runner.build(sources=rtl_sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                 always=True, timescale=("1ns", "1ps"), log_file=work_dir / "build.log")
+
+    # A simulator that stops early still leaves the verdicts of the cases
+    # before it, and the cases after it count as failures.
+    environment = {"PYTHONPYCACHEPREFIX": str(work_dir / "pycache"),
+                   "LOGIC_CASES_RECORDS": str(records)}
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, testcase=list(names),
+                    build_dir=build_dir, test_dir=test_dir, results_xml=str(results), seed=SEED,
+                    extra_env=environment, log_file=work_dir / "cases.log")
+    except (RuntimeError, SystemExit) as stop:
+        print(f"logic cases: simulator stopped early ({stop})")
+    return results, records
+
+
+def run_cases(work_dir):
+    """Run every case in work_dir; returns (failures, cases run)."""
+    work_dir = Path(work_dir).resolve() / "logic_cases"
+    work_dir.mkdir(parents=True, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        results, records = simulate(work_dir, CASES)
+        passed = read_results(results, CASES)
+        finished = read_finished(records)
+    except (Exception, SystemExit) as error:
+        print(f"logic cases: bench failed: {type(error).__name__}: {error}")
+        passed, finished = {}, {}
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    for name in CASES:
+        verdict = "passed" if passed.get(name) else "FAILED"
+        ended = "ran to its end" if name in finished else "did not finish"
+        record = finished.get(name, {})
+        notes = [record.get("summary", "")] + [f"missed: {label}" for label in record.get("failed", [])]
+        print(f"case {name}: {verdict}, {ended}" + "".join(f"; {note}" for note in notes if note))
+    print(f"logic cases: {seconds:.1f} CPU s in the simulator, log in {work_dir / 'cases.log'}")
+    return tally(passed, finished, CASES)
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
+    if folder is None:
+        folder = tempfile.mkdtemp(prefix="logic_cases_")
+    failures, cases = run_cases(folder)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")

@@ -1,0 +1,30 @@
+# ==============================================================================
+# __main__.py   loop figures of one parameter file
+# ==============================================================================
+import re
+import sys
+
+from model import figures, params
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m model PARAMS.json", file=sys.stderr)
+        return 2
+    corner = params.load(argv[1])
+    origin = "measured, " + corner.source if corner.measured else "test example, not a measurement"
+    results = figures.all_figures(corner)
+
+    print(f"note: model figures from the parameters of corner {corner.corner} ({origin})")
+    print("note: the random part of jitter_ps is an estimate from .noise and the impulse "
+          "sensitivity function (ring), the reference path's jitter and the crystal floor; "
+          "jitter_dtc_and_dac_ps comes from the sampled simulation")
+    print(f"note: worst fractional spur at FCW {results.pop('frac_spur_fcw'):.6f}, "
+          f"{results.pop('frac_spur_mhz'):.3f} MHz")
+    for name, value in results.items():
+        print(f"{re.sub(r'[^0-9A-Za-z]+', '_', name)} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,595 @@
+# ==============================================================================
+# controller.py   bit-exact twin of the Squedge controller
+# ==============================================================================
+from dataclasses import dataclass
+
+# ------------------------------------------------------------------------------
+# Register addresses
+# ------------------------------------------------------------------------------
+CONTROL    = 0     # [0] enable, [1] start from presets, [2] calibrate
+FCW_LOW    = 1     # fcw[15:0], staged until FCW_HIGH is written
+FCW_HIGH   = 2     # fcw[19:16]; a write commits the word and restarts
+PRESET     = 3     # [8:0] dac, [12:9] band
+WAIT       = 4     # updates from reset release to the first search
+LOCK       = 5     # [7:0] sign window, [15:8] sign changes
+SEARCH     = 6     # [8:0] code under injection below free running, [15:12] log2 window
+DTC        = 7     # [7:0] d0, [14:8] R
+GAIN       = 8     # [9:0] g, live
+OFFSET     = 9     # [7:0] o, two's complement, live
+STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code
+TIMEOUT    = 11    # updates of acquisition before a new search
+RESTART    = 12    # [9:0] updates with injection off after a loss of lock
+STATUS     = 13    # read only: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band
+CODE       = 14    # read only: [8:0] dac
+LOCK_COUNT = 15    # [7:0] count window of the lock
+
+STATES = ("wait", "search", "acquire", "track", "calibrate")
+S_WAIT, S_SEARCH, S_ACQUIRE, S_TRACK, S_CALIBRATE = range(5)
+
+# Register values after reset
+RESET_VALUES = {
+    CONTROL:    0b101,
+    FCW_LOW:    0x4000,
+    FCW_HIGH:   0xb,
+    PRESET:     (8 << 9) | 256,
+    WAIT:       16,
+    LOCK:       (8 << 8) | 32,
+    SEARCH:     (11 << 12) | 0,
+    DTC:        (110 << 8) | 64,
+    GAIN:       450,
+    OFFSET:     0,
+    STEP:       0x44,
+    TIMEOUT:    1024,
+    RESTART:    2,
+    LOCK_COUNT: 32,
+}
+
+# ------------------------------------------------------------------------------
+# Constants of the RTL
+# ------------------------------------------------------------------------------
+START        = 4        # squedge_logic: updates after hold before injection
+GEAR_RESTART = 2        # LSB a cycle after a carried code
+SETTLE       = 8        # band_search
+LSB_GAIN     = 13
+LOW_END      = 32
+HIGH_END     = 479
+DWELL        = 63       # sequencer
+PIN_LENGTH   = 63
+PIN_LOW      = 4
+PIN_HIGH     = 507
+LAST_FAILURE = 2
+STUCK_LENGTH = 64       # lock_detector
+LOSS_EDGES   = 32
+RAIL_LENGTH  = 4095     # lms_calibration
+FULL_SCALE   = 0x3fff   # tracking_filter
+
+
+def signed(value, bits):
+    value &= (1 << bits) - 1
+    return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def restart_gear(lsb):
+    return 0 if lsb >= 8 else 1 if lsb >= 4 else 2 if lsb >= 2 else 3
+
+
+@dataclass
+class Outputs:
+    band: int
+    dac: int
+    dtc_coarse: int
+    dtc_fine: int
+    swap: int
+    mc: int
+    inj_en: int
+    en: int
+    locked: int
+    cal_fail: int
+    state: str
+    u: float
+    g: int
+    o: int
+    rdata: int
+
+
+class Controller:
+    """squedge_logic, one falling edge of ref_in per step() from the release of rst_n.
+
+    The first two steps pass the reset synchroniser, as in the RTL. Register
+    writes (write) and the read address (select) are taken at the next step.
+    registers sets values as if written before the first step, in address
+    order. squedge_logic ties the core's alt low, so the twin has no alt.
+    """
+
+    def __init__(self, registers=None, gear_restart=GEAR_RESTART):
+        self.first_gear = restart_gear(gear_restart)
+        self.reset_sync = 0
+        self.address, self.wdata, self.we = 0, 0, 0
+        self._reset()
+        for address, value in sorted((registers or {}).items()):
+            self._write_register(address, value)
+            if address == GAIN:
+                self.g_level = (value & 0x3ff) << 6
+            elif address == OFFSET:
+                self.o_level = signed(value, 8) << 6
+
+    # --------------------------------------------------------------------------
+    # Reset values
+    # --------------------------------------------------------------------------
+    def _reset(self):
+        # registers
+        self.enable, self.use_presets, self.calibrate = 1, 0, 1
+        self.fcw_staged, self.fcw = 0x4000, 0xb4000
+        self.preset_dac, self.preset_band = 256, 8
+        self.wait_length, self.sign_window, self.changes, self.count_window = 16, 32, 8, 32
+        self.search_offset, self.search_shift = 0, 11
+        self.d0, self.r = 64, 110
+        self.g_step, self.o_step = 4, 4
+        self.timeout, self.restart = 1024, 2
+        self.rdata = 0
+
+        # sequencer
+        self.state, self.en = S_WAIT, 0
+        self.wait_count = self.timeout_count = self.dwell_count = self.pin_count = 0
+        self.failures = 0
+        self.search_fixed, self.search_band_first = 0, 0
+        self.band, self.code = 8, 256
+
+        # band search
+        self.search_sync, self.armed = 0, 0
+        self.dac_phase, self.moved, self.position = 0, 0, 3
+        self.search_band, self.search_code = 0b1000, 256
+        self.cycle = self.count = 0
+        self.done = 0
+
+        # core sequence, carry and sign
+        self.core_wait, self.restarting, self.inj_en = 0, 0, 0
+        self.carried, self.carrying = 0, 0
+        self.corr_sign, self.s_applied, self.u_applied = 0, 0, 0
+
+        # requantizer
+        self.u_ahead, self.s_ahead = 0, 0
+        self.dtc_coarse, self.dtc_fine, self.swap, self.residue, self.mc = 0, 0, 0, 0, 7
+
+        # tracking filter
+        self.level, self.gear, self.filter_last_sign, self.filter_last_valid = 0, 0, 0, 0
+
+        # lock detector
+        self.lock_sync, self.holdoff = 0, 3
+        self.lock_last_sign, self.lock_last_valid, self.run_length = 0, 0, 0
+        self.sign_cycle = self.change_count = self.sign_good = 0
+        self.count_cycle = self.edge_count = self.count_good = 0
+        self.loss_cycle = self.loss_edges = 0
+        self.locked = 0
+
+        # calibration
+        self.g_level, self.o_level, self.rail_count, self.cal_fail = 450 << 6, 0, 0, 0
+        self.s_last, self.u_last = 0, 0
+
+    # --------------------------------------------------------------------------
+    # Register port
+    # --------------------------------------------------------------------------
+    def write(self, address, value):
+        self.address, self.wdata, self.we = address & 0xf, value & 0xffff, 1
+
+    def select(self, address):
+        self.address = address & 0xf
+
+    def _write_register(self, address, value):
+        if address == CONTROL:
+            self.enable, self.use_presets, self.calibrate = value & 1, value >> 1 & 1, value >> 2 & 1
+        elif address == FCW_LOW:
+            self.fcw_staged = value & 0xffff
+        elif address == FCW_HIGH:
+            self.fcw = (value & 0xf) << 16 | self.fcw_staged
+        elif address == PRESET:
+            self.preset_dac, self.preset_band = value & 0x1ff, value >> 9 & 0xf
+        elif address == WAIT:
+            self.wait_length = value & 0xffff
+        elif address == LOCK:
+            self.sign_window, self.changes = value & 0xff, value >> 8 & 0xff
+        elif address == SEARCH:
+            self.search_offset, self.search_shift = value & 0x1ff, value >> 12 & 0xf
+        elif address == DTC:
+            self.d0, self.r = value & 0xff, value >> 8 & 0x7f
+        elif address == STEP:
+            self.g_step, self.o_step = value & 0xf, value >> 4 & 0xf
+        elif address == TIMEOUT:
+            self.timeout = value & 0xffff
+        elif address == RESTART:
+            self.restart = value & 0x3ff
+        elif address == LOCK_COUNT:
+            self.count_window = value & 0xff
+
+    def _read_register(self, address, band, dac):
+        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
+        return {
+            CONTROL:    self.calibrate << 2 | self.use_presets << 1 | self.enable,
+            FCW_LOW:    self.fcw_staged,
+            FCW_HIGH:   self.fcw >> 16,
+            PRESET:     self.preset_band << 9 | self.preset_dac,
+            WAIT:       self.wait_length,
+            LOCK:       self.changes << 8 | self.sign_window,
+            SEARCH:     self.search_shift << 12 | self.search_offset,
+            DTC:        self.r << 8 | self.d0,
+            GAIN:       g,
+            OFFSET:     o & 0xffff,
+            STEP:       self.o_step << 4 | self.g_step,
+            TIMEOUT:    self.timeout,
+            RESTART:    self.restart,
+            STATUS:     (band << 7 | self.failures << 5 | self.cal_fail << 4
+                         | self.locked << 3 | self.state),
+            CODE:       dac,
+            LOCK_COUNT: self.count_window,
+        }.get(address, 0)
+
+    # --------------------------------------------------------------------------
+    # Codes on the analog blocks
+    # --------------------------------------------------------------------------
+    def _search_run(self):
+        return int(self.state == S_SEARCH)
+
+    def _search_active(self):
+        return self._search_run() and self.armed
+
+    def _start_code(self):
+        preset = self.search_code if self._search_active() else self.code
+        return self.carried if self.carrying else preset
+
+    def _band(self):
+        return self.search_band if self._search_active() else self.band
+
+    def _dac(self):
+        return self.level >> 5 if self.inj_en else self._start_code()
+
+    def outputs(self):
+        return Outputs(band=self._band(), dac=self._dac(), dtc_coarse=self.dtc_coarse,
+                       dtc_fine=self.dtc_fine, swap=self.swap, mc=self.mc, inj_en=self.inj_en,
+                       en=self.en, locked=self.locked, cal_fail=self.cal_fail,
+                       state=STATES[self.state], u=self.residue / 65536,
+                       g=self.g_level >> 6, o=signed(self.o_level >> 6, 8), rdata=self.rdata)
+
+    # --------------------------------------------------------------------------
+    # One falling edge of ref_in
+    # --------------------------------------------------------------------------
+    def step(self, tdc_q, divq):
+        tdc_q, divq = int(bool(tdc_q)), int(bool(divq))
+        address, wdata, we = self.address, self.wdata, self.we
+        self.we = 0
+
+        # Reset synchroniser: the logic stays in reset through its first edge
+        released = self.reset_sync >> 1 & 1
+        self.reset_sync = (self.reset_sync << 1 | 1) & 3
+        if not released:
+            return self.outputs()
+
+        new = {}
+        self._registers(new, address, wdata, we)
+        fcw_write = we and address == FCW_HIGH
+        write_gain = we and address == GAIN
+        write_offset = we and address == OFFSET
+
+        hold, retry = self._sequencer(new, fcw_write)
+        self._band_search(new, divq)
+        self._core(new, tdc_q, divq, hold, retry)
+        self._calibration(new, write_gain, write_offset, wdata, fcw_write)
+
+        self.__dict__.update(new)
+        return self.outputs()
+
+    # --------------------------------------------------------------------------
+    # Register block
+    # --------------------------------------------------------------------------
+    def _registers(self, new, address, wdata, we):
+        new["rdata"] = self._read_register(address, self._band(), self._dac())
+        if we:
+            shadow = Controller.__new__(Controller)
+            shadow.__dict__.update(self.__dict__)
+            shadow._write_register(address, wdata)
+            for name in ("enable", "use_presets", "calibrate", "fcw_staged", "fcw",
+                         "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
+                         "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
+                         "o_step", "timeout", "restart"):
+                if getattr(shadow, name) != getattr(self, name):
+                    new[name] = getattr(shadow, name)
+
+    # --------------------------------------------------------------------------
+    # Sequencer
+    # --------------------------------------------------------------------------
+    def _sequencer(self, new, fcw_write):
+        state = self.state
+        running = state in (S_ACQUIRE, S_TRACK, S_CALIBRATE)
+        tracking = state in (S_TRACK, S_CALIBRATE)
+        hold = int(state in (S_WAIT, S_SEARCH))
+        retry = int(tracking and not self.locked)
+
+        dac = self._dac()
+        near_end = running and self.inj_en and (dac <= PIN_LOW or dac >= PIN_HIGH)
+        pinned = near_end and self.pin_count == PIN_LENGTH
+        pinned_high = dac >= PIN_HIGH
+        band_over = self.band != 0 if pinned_high else self.band != 15
+
+        new["en"] = self.enable
+        new["pin_count"] = (self.pin_count + 1) & 63 if near_end and not pinned else 0
+
+        if not self.enable:
+            new.update(state=S_WAIT, wait_count=0, failures=0)
+        elif fcw_write:
+            new.update(state=S_WAIT, wait_count=self.wait_length, failures=0)
+        elif pinned:
+            new.update(state=S_SEARCH, search_fixed=int(band_over), failures=0,
+                       search_band_first=(self.band - 1 if pinned_high else self.band + 1) & 0xf)
+        elif state == S_WAIT:
+            if self.wait_count < self.wait_length:
+                new["wait_count"] = (self.wait_count + 1) & 0xffff
+            elif self.use_presets:
+                new.update(state=S_ACQUIRE, band=self.preset_band, code=self.preset_dac,
+                           timeout_count=0)
+            else:
+                new.update(state=S_SEARCH, search_fixed=0)
+        elif state == S_SEARCH:
+            if self.done:
+                new.update(state=S_ACQUIRE, band=self.search_band, code=self.search_code,
+                           timeout_count=0)
+        elif state == S_ACQUIRE:
+            if self.locked:
+                new.update(state=S_TRACK, dwell_count=0)
+            elif self.timeout_count + 1 >= self.timeout:
+                new.update(state=S_SEARCH, search_fixed=0, failures=0)
+            else:
+                new["timeout_count"] = (self.timeout_count + 1) & 0xffff
+        elif tracking:
+            fractional = (self.fcw & 0xffff) != 0
+            if not self.locked:
+                if self.failures == LAST_FAILURE:
+                    new.update(state=S_SEARCH, search_fixed=0, failures=0)
+                else:
+                    new.update(state=S_ACQUIRE, failures=self.failures + 1, timeout_count=0)
+            elif state == S_TRACK:
+                if self.dwell_count != DWELL:
+                    new["dwell_count"] = self.dwell_count + 1
+                elif self.calibrate and fractional and not self.cal_fail:
+                    new["state"] = S_CALIBRATE
+            elif not self.calibrate or self.cal_fail:
+                new["state"] = S_TRACK
+        else:
+            new["state"] = S_WAIT
+        return hold, retry
+
+    # --------------------------------------------------------------------------
+    # Band search
+    # --------------------------------------------------------------------------
+    def _band_search(self, new, divq):
+        edge = (self.search_sync >> 1 ^ self.search_sync >> 2) & 1
+        new["search_sync"] = (self.search_sync << 1 | divq) & 7
+        run = self._search_run()
+
+        window_log = min(max(self.search_shift, 5), 11)
+        window_last = SETTLE + (1 << window_log) - 1
+        base = (self.fcw >> (17 - window_log)) & 0x7fff
+        lowering = (base * self.search_offset * LSB_GAIN >> 15) & 0x7fff
+        target = 0 if lowering > base else base - lowering
+
+        count_next = (self.count + int(edge and self.cycle >= SETTLE)) & 0xfff
+        trial_end = run and self.armed and not self.done and self.cycle == window_last
+        keep = count_next << 4 <= target if self.dac_phase else count_next << 4 >= target
+        code_kept = self.search_code if keep else self.search_code & ~(1 << (3 + self.position))
+        band = self.search_band
+
+        if not run or not self.armed:
+            fixed = self.search_fixed
+            new.update(armed=run, dac_phase=fixed, moved=fixed, position=5 if fixed else 3,
+                       search_band=self.search_band_first if fixed else 0b1000,
+                       search_code=260 if fixed else 256, cycle=0, count=0, done=0)
+        elif trial_end:
+            new.update(cycle=0, count=0)
+            if not self.dac_phase:
+                bit = self.position & 3
+                if not keep:
+                    band &= ~(1 << bit)
+                if self.position == 0:
+                    new.update(dac_phase=1, position=5, search_code=260)
+                else:
+                    band |= 1 << (bit - 1)
+                    new["position"] = self.position - 1
+                new["search_band"] = band
+            elif self.position != 0:
+                new.update(position=self.position - 1,
+                           search_code=code_kept | 1 << (2 + self.position))
+            elif code_kept < LOW_END and not self.moved and band != 15:
+                new.update(moved=1, search_band=band + 1, position=5, search_code=260)
+            elif code_kept > HIGH_END and not self.moved and band != 0:
+                new.update(moved=1, search_band=band - 1, position=5, search_code=260)
+            else:
+                new.update(search_code=code_kept, done=1)
+        elif not self.done:
+            new.update(cycle=(self.cycle + 1) & 0xfff, count=count_next)
+
+    # --------------------------------------------------------------------------
+    # Loop engine: squedge_core
+    # --------------------------------------------------------------------------
+    def _core(self, new, tdc_q, divq, hold, retry):
+        turn = retry
+
+        # start and restart sequence
+        wait_length = self.restart if self.restarting else START
+        wait_done = (self.core_wait + 1 >= wait_length
+                     and (self.restarting or self.core_wait >= 2))
+        if hold or turn:
+            inj_next = 0
+        elif not self.inj_en:
+            inj_next = int(wait_done)
+        else:
+            inj_next = 1
+
+        if hold:
+            new.update(core_wait=0, restarting=0, inj_en=0)
+        else:
+            new["inj_en"] = inj_next
+            if turn and (self.inj_en or self.restarting):
+                new.update(core_wait=0, restarting=1)
+            elif not self.inj_en:
+                new["core_wait"] = (self.core_wait + 1) & 0x3ff
+
+        # code carried over a retry
+        filter_dac = self.level >> 5
+        if hold:
+            new["carrying"] = 0
+        elif turn and (self.inj_en or self.carrying):
+            moved = filter_dac if self.inj_en else self.carried
+            new.update(carrying=1, carried=min(max(moved, 0), 511))
+
+        # corrected sign
+        corrected = tdc_q ^ self.swap
+        new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue)
+
+        self._requantizer(new, clear=not inj_next)
+        self._tracking_filter(new, corrected)
+        self._lock_detector(new, corrected, divq, run=self.inj_en and inj_next)
+
+    def _requantizer(self, new, clear):
+        if clear:
+            new.update(u_ahead=0, s_ahead=0, dtc_coarse=0, dtc_fine=0, swap=0, residue=0, mc=7)
+            return
+
+        # modulator
+        x = self.fcw << 1
+        borrow = int(self.u_ahead < (x & 0xffff))
+        u_step = (self.u_ahead - (x & 0xffff)) & 0xffff
+        half_periods = (x >> 16) + borrow
+        s_step = self.s_ahead ^ (half_periods & 1)
+        ratio = ((half_periods + self.s_ahead - s_step) & 0x3f) >> 1
+        mc = 7 if ratio > 16 else 0 if ratio < 9 else ratio - 9
+
+        # DTC word and split
+        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
+        word = (g * self.u_ahead >> 16) + (o if self.s_ahead else 0) + self.d0
+        limit = 16 * self.r - 1
+        clamped = 0 if self.r == 0 or word < 0 else min(word, limit)
+        coarse = 0
+        if self.r:
+            coarse = max([j for j in range(1, 16) if clamped >= j * self.r], default=0)
+        fine = (clamped - coarse * self.r) & 0x7f
+
+        new.update(u_ahead=u_step, s_ahead=s_step, dtc_coarse=coarse, dtc_fine=fine,
+                   swap=self.s_ahead, residue=self.u_ahead, mc=mc)
+
+    def _tracking_filter(self, new, sign):
+        load, enable, track = not self.inj_en, self.inj_en, self.locked
+        if load:
+            preset = self._start_code()
+            new.update(level=preset << 5 | 16, gear=self.first_gear if self.carrying else 0,
+                       filter_last_sign=0, filter_last_valid=0)
+            return
+        if not enable:
+            return
+        changed = self.filter_last_valid and sign != self.filter_last_sign
+        gear_next = self.gear + 1 if changed and self.gear != 3 else self.gear
+        step = 1 if track else 256 >> gear_next
+        if sign:
+            level = 0 if self.level < step else self.level - step
+        else:
+            level = FULL_SCALE if self.level > FULL_SCALE - step else self.level + step
+        new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1)
+
+    def _lock_detector(self, new, sign, divq, run):
+        edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
+        new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
+        if not run:
+            new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
+                       sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
+                       loss_edges=0, locked=0)
+            return
+
+        counting = self.holdoff == 0
+        changed = int(self.lock_last_valid and sign != self.lock_last_sign)
+        if not self.lock_last_valid or changed:
+            run_next = 1
+        elif self.run_length >= STUCK_LENGTH:
+            run_next = STUCK_LENGTH
+        else:
+            run_next = self.run_length + 1
+
+        # Each window keeps its last verdict until it ends again
+        sign_next = self.sign_cycle + 1
+        changes_next = self.change_count + changed
+        sign_end = counting and sign_next == self.sign_window
+        sign_verdict = changes_next >= self.changes if sign_end else self.sign_good
+
+        count_next = self.count_cycle + 1
+        edges_next = self.edge_count + edge
+        count_end = counting and count_next == self.count_window
+        count_verdict = edges_next == self.count_window >> 1 if count_end else self.count_good
+
+        lock_found = (sign_end or count_end) and sign_verdict and count_verdict
+
+        loss_edges_next = self.loss_edges + edge
+        stuck = run_next >= STUCK_LENGTH
+        miscount = (self.loss_cycle == 63
+                    and (loss_edges_next < LOSS_EDGES - 1 or loss_edges_next > LOSS_EDGES + 1))
+        lost = self.locked and (stuck or miscount)
+
+        new.update(lock_last_sign=sign, lock_last_valid=1, run_length=run_next)
+        if self.holdoff:
+            new["holdoff"] = self.holdoff - 1
+
+        if lost:
+            new.update(locked=0, sign_cycle=0, change_count=0, sign_good=0, count_cycle=0,
+                       edge_count=0, count_good=0)
+        else:
+            if sign_end:
+                new.update(sign_cycle=0, change_count=0, sign_good=int(sign_verdict))
+            elif counting:
+                new.update(sign_cycle=sign_next & 0xff, change_count=changes_next & 0xff)
+            if count_end:
+                new.update(count_cycle=0, edge_count=0, count_good=int(count_verdict))
+            elif counting:
+                new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff)
+            if lock_found and not self.locked:
+                new.update(locked=1, loss_cycle=0, loss_edges=0)
+
+        if self.locked and not lost:
+            new.update(loss_cycle=(self.loss_cycle + 1) & 63,
+                       loss_edges=0 if self.loss_cycle == 63 else loss_edges_next & 0x7f)
+
+    # --------------------------------------------------------------------------
+    # Sign-sign LMS calibration
+    # --------------------------------------------------------------------------
+    def _calibration(self, new, write_gain, write_offset, wdata, fcw_write):
+        clear_fail = fcw_write or write_gain or write_offset
+        run = self.state == S_CALIBRATE
+        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
+
+        # The TDC sees late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + c,
+        # so a late edge lowers g after u rose and o after s rose
+        sign, residue, swapped = self.corr_sign, self.u_applied, self.s_applied
+        new.update(s_last=swapped, u_last=residue)
+        g_move, o_move = residue != self.u_last, swapped != self.s_last
+        if sign == int(residue > self.u_last):
+            g_next = max(self.g_level - self.g_step, 0)
+        else:
+            g_next = min(self.g_level + self.g_step, 0xffff)
+        o_step = -self.o_step if sign == swapped else self.o_step
+        o_next = min(max(self.o_level + o_step, -0x2000), 0x1fff)
+        at_rail = g in (0, 1023) or o in (-128, 127)
+
+        if clear_fail:
+            new["cal_fail"] = 0
+        if write_gain:
+            new["g_level"] = (wdata & 0x3ff) << 6
+        if write_offset:
+            new["o_level"] = signed(wdata, 8) << 6
+
+        if not run or self.cal_fail or clear_fail:
+            new["rail_count"] = 0
+            return
+        if g_move and not write_gain:
+            new["g_level"] = g_next
+        if o_move and not write_offset:
+            new["o_level"] = o_next
+        if not at_rail:
+            new["rail_count"] = 0
+        elif self.rail_count == RAIL_LENGTH:
+            new["cal_fail"] = 1
+        else:
+            new["rail_count"] = self.rail_count + 1

@@ -1,0 +1,167 @@
+# ==============================================================================
+# figures.py   loop figures of the model at one corner
+# ==============================================================================
+import math
+
+import numpy as np
+
+from model import edges, loop, noise
+from model.plant import Tuning
+
+JITTER_FCW     = 11.25
+SPUR_FCWS      = (11.25, 11.1, 10.7, 12.37, 11 + 2 ** -8)
+BAND_HZ        = (10e3, 20e6)
+SETTLE_CYCLES  = 2048
+MEASURE_CYCLES = 8192
+LOCK_SEEDS     = 8
+LOCK_CYCLES    = 2000
+RESET_US       = 25.0       # rst_n after vdd is in range, covers the regulators
+TRACK_STEP_LSB = 2 ** -5
+
+
+# ------------------------------------------------------------------------------
+# Jitter, source by source
+# ------------------------------------------------------------------------------
+def jitter_by_source_s(params, sensitivity=None, fcw=JITTER_FCW, seed=0, controller=None):
+    """{source: rms jitter over BAND_HZ}.
+
+    The random sources are estimates from their phase noise. The DTC's
+    quantization and INL and the DAC's dither come from the edges of a run
+    whose random noise acts on the TDC decisions alone.
+    """
+    f0 = fcw * params.f_ref_hz
+    f = np.logspace(np.log10(BAND_HZ[0]), np.log10(BAND_HZ[1]), 2000)
+    sources = {name: noise.integrated_s(level, f, f0, *BAND_HZ)
+               for name, level in noise.output_sources(params, f, f0, sensitivity).items()}
+    record = loop.run(params, fcw, SETTLE_CYCLES + MEASURE_CYCLES, seed=seed,
+                      noise_mode="decision", controller=controller)
+    sources["dtc_and_dac"] = edges.integrated_jitter_s(loop.settled(record, SETTLE_CYCLES), *BAND_HZ)
+    return sources
+
+
+# ------------------------------------------------------------------------------
+# Lock and cold start
+# ------------------------------------------------------------------------------
+def lock_us(params, fcw=JITTER_FCW, controller=None):
+    """Worst over LOCK_SEEDS start phases, from the release of reset."""
+    times = []
+    for seed in range(LOCK_SEEDS):
+        record = loop.run(params, fcw, LOCK_CYCLES, seed=seed, controller=controller)
+        times.append(loop.lock_time_s(record))
+    return 1e6 * max(times)
+
+
+def cold_start_us(params, fcw=JITTER_FCW, controller=None):
+    """Supply ramp to lock: reset release, then band search and lock."""
+    settings = loop.registers(params, fcw, preset=False)
+    cycles = 12 * 2 ** loop.SEARCH_LOG2 + LOCK_CYCLES
+    record = loop.run(params, fcw, cycles, preset=False, controller=controller, settings=settings)
+    return max(RESET_US, params.regulator_settle_us) + 1e6 * loop.lock_time_s(record)
+
+
+# ------------------------------------------------------------------------------
+# Tracking bandwidth
+# ------------------------------------------------------------------------------
+def sigma_at_tdc_s(params, record, start):
+    """rms time error at the TDC about its balance point, decision noise added."""
+    tdc = params.tdc
+    balance = 1e-12 * np.where(record.swap == 1, tdc.offset_fall_ps, tdc.offset_rise_ps)
+    error = (record.time_error_s - balance)[start:]
+    error = error[np.isfinite(error) & (record.locked[start:] > 0)]
+    if error.size == 0:
+        raise RuntimeError("no locked cycles to take sigma from")
+    return math.sqrt(np.mean(error ** 2) + (1e-12 * tdc.noise_rms_ps) ** 2)
+
+
+def loop_gain(params, sigma_s, band, code):
+    """Bang-bang loop gain a cycle: DAC step x sqrt(2/pi)/sigma x error per LSB."""
+    tuning = Tuning(params.ring)
+    f_hz = tuning.frequency_hz(band, code, injected=True)
+    slope = (tuning.frequency_hz(band, code + 1, True) - tuning.frequency_hz(band, code - 1, True)) / 2
+    error_per_lsb = slope / f_hz / params.f_ref_hz
+    return TRACK_STEP_LSB * math.sqrt(2 / math.pi) / sigma_s * error_per_lsb
+
+
+def closed_loop(gain, f, f_ref):
+    """c[k] = c[k-1] + L (c* - (c[k-1] + c[k-2]) / 2), because the DAC moves at
+    the falling edge, half way between injections."""
+    z1 = np.exp(-2j * np.pi * np.asarray(f) / f_ref)
+    forward = gain * (1 + z1) / 2 * z1
+    return forward / (1 - z1 + forward)
+
+
+def bandwidth_hz(params, gain):
+    """-3 dB frequency of the linearised tracking loop."""
+    f = np.logspace(2, np.log10(params.f_ref_hz / 2), 4000)
+    below = np.flatnonzero(np.abs(closed_loop(gain, f, params.f_ref_hz)) < 1 / math.sqrt(2))
+    return float(f[below[0]]) if below.size else params.f_ref_hz / 2
+
+
+def tracking(params, fcw=JITTER_FCW, seed=0, controller=None):
+    """(record, sigma at the TDC, loop gain) of a run with every noise source."""
+    record = loop.run(params, fcw, SETTLE_CYCLES + MEASURE_CYCLES, seed=seed, controller=controller)
+    sigma = sigma_at_tdc_s(params, record, SETTLE_CYCLES)
+    band = int(np.median(record.band[SETTLE_CYCLES:]))
+    code = float(np.mean(record.dac[SETTLE_CYCLES:]))
+    return record, sigma, loop_gain(params, sigma, band, code)
+
+
+def sensitivity(params, gain):
+    return lambda f: np.abs(1 - closed_loop(gain, f, params.f_ref_hz)) ** 2
+
+
+# ------------------------------------------------------------------------------
+# Spurs and swap misalignment
+# ------------------------------------------------------------------------------
+def frac_spur_dbc(params, words=SPUR_FCWS, seed=0, controller=None):
+    """(worst fractional spur, its word, its frequency, words whose calibration failed)."""
+    worst, failed = (-math.inf, None, None), []
+    for fcw in words:
+        record = loop.run(params, fcw, SETTLE_CYCLES + MEASURE_CYCLES, seed=seed,
+                          noise_mode="decision", controller=controller)
+        if record.cal_fail.max() > 0:
+            failed.append(fcw)
+        f0 = fcw * params.f_ref_hz
+        candidates = edges.fractional_frequencies(fcw, params.f_ref_hz, f0)
+        level, f_spur = edges.worst_spur_dbc(loop.settled(record, SETTLE_CYCLES), candidates)
+        if level > worst[0]:
+            worst = (level, fcw, f_spur)
+    return worst + (failed,)
+
+
+def misalignment_ps(params, fcw=JITTER_FCW, seed=0, controller=None, record=None):
+    """Swap misalignment after calibration has settled, windows of 256 cycles."""
+    if record is None:
+        record = loop.run(params, fcw, SETTLE_CYCLES + MEASURE_CYCLES, seed=seed,
+                          controller=controller)
+    if record.locked[SETTLE_CYCLES:].min() < 1:
+        raise RuntimeError("loop not locked through the measured cycles")
+    marks = record.t_inj_s[SETTLE_CYCLES + 1:-1]
+    errors = edges.injection_errors_s(loop.settled(record, SETTLE_CYCLES), marks)
+    return 1e12 * edges.misalignment_s(errors, record.swap[SETTLE_CYCLES + 1:-1])
+
+
+# ------------------------------------------------------------------------------
+# Every figure
+# ------------------------------------------------------------------------------
+def all_figures(params, controller=None):
+    figures = {}
+    record, sigma, gain = tracking(params, controller=controller)
+    sources = jitter_by_source_s(params, sensitivity(params, gain), controller=controller)
+    figures["jitter_ps"] = 1e12 * math.sqrt(sum(value ** 2 for value in sources.values()))
+    for name, value in sources.items():
+        figures[f"jitter_{name}_ps"] = 1e12 * value
+
+    figures["lock_us"] = lock_us(params, controller=controller)
+    figures["cold_start_us"] = cold_start_us(params, controller=controller)
+    figures["sigma_tdc_ps"] = 1e12 * sigma
+    figures["bandwidth_mhz"] = 1e-6 * bandwidth_hz(params, gain)
+
+    level, word, f_spur, failed = frac_spur_dbc(params, controller=controller)
+    figures["frac_spur_dbc"] = level
+    figures["frac_spur_fcw"] = word
+    figures["frac_spur_mhz"] = 1e-6 * f_spur
+    figures["cal_fail_words"] = len(failed)
+    figures["fom_db"] = 10 * math.log10((1e-12 * figures["jitter_ps"]) ** 2 * params.power_mw)
+    figures["misalignment_ps"] = misalignment_ps(params, controller=controller, record=record)
+    return figures

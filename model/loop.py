@@ -1,0 +1,143 @@
+# ==============================================================================
+# loop.py   controller against the plant, cycle by cycle
+# ==============================================================================
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from model import controller as logic
+from model.plant import Plant, Tuning
+
+D0_CODES     = 32
+WAIT_CYCLES  = 4
+LOCK_WINDOW  = 32
+LOCK_CHANGES = 8
+SEARCH_LOG2  = 11
+LMS_STEPS    = 4 << 4 | 4     # o and g, 4/64 of a code
+
+
+@dataclass
+class Record:
+    time_error_s: np.ndarray
+    t_inj_s:      np.ndarray
+    tdc_q:        np.ndarray
+    dac:          np.ndarray
+    band:         np.ndarray
+    swap:         np.ndarray
+    inj_en:       np.ndarray
+    locked:       np.ndarray
+    cal_fail:     np.ndarray
+    g:            np.ndarray
+    o:            np.ndarray
+    edges_s:      np.ndarray
+    edge_cycle:   np.ndarray
+    f_ref_hz:     float
+
+
+# ------------------------------------------------------------------------------
+# Register settings from the corner parameters
+# ------------------------------------------------------------------------------
+def presets(params, fcw):
+    """(band, DAC code under injection) for fcw, the band whose code is most central."""
+    tuning = Tuning(params.ring)
+    f_hz = fcw * params.f_ref_hz
+    codes = {band: tuning.code(band, f_hz, injected=True) for band in tuning.curves}
+    band = min(codes, key=lambda b: abs(codes[b] - 255.5))
+    return band, int(round(codes[band]))
+
+
+def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
+    dtc = params.dtc
+    fine_step = dtc.fine_ps[-1] / (len(dtc.fine_ps) - 1)
+    coarse_step = dtc.coarse_ps[-1] / (len(dtc.coarse_ps) - 1)
+    half_period_ps = 0.5e12 / (fcw * params.f_ref_hz)
+    if band is None or dac is None:
+        band, dac = presets(params, fcw)
+    word = int(round(fcw * 2 ** 16))
+    offset = int(round(-dtc.swap_offset_ps / fine_step))
+    return {
+        logic.CONTROL:  1 | (2 if preset else 0) | (4 if calibrate else 0),
+        logic.FCW_LOW:  word & 0xFFFF,
+        logic.FCW_HIGH: word >> 16,
+        logic.PRESET:   band << 9 | min(max(dac, 0), 511),
+        logic.WAIT:     WAIT_CYCLES,
+        logic.LOCK:     LOCK_CHANGES << 8 | LOCK_WINDOW,
+        logic.SEARCH:   SEARCH_LOG2 << 12 | max(0, int(round(-params.ring.injected_offset_lsb))),
+        logic.DTC:      int(round(coarse_step / fine_step)) << 8 | D0_CODES,
+        logic.GAIN:     int(round(half_period_ps / fine_step)),
+        logic.OFFSET:   offset & 0xFF,
+        logic.STEP:     LMS_STEPS,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="edges",
+        start_error_s=None, controller=None, settings=None):
+    """Runs the loop for cycles reference periods from the release of reset."""
+    settings = settings or registers(params, fcw, preset, calibrate)
+    make = controller or logic.Controller
+    control = make(dict(settings))
+    plant = Plant(params, seed=seed, noise_mode=noise_mode, start_error_s=start_error_s)
+
+    names = ("time_error_s", "t_inj_s", "tdc_q", "dac", "band", "swap", "inj_en", "locked",
+             "cal_fail", "g", "o")
+    columns = {name: np.zeros(cycles) for name in names}
+    edges, owners = [], []
+    outputs = control.outputs()
+    for k in range(cycles):
+        tdc_q, divq, error, period_edges = plant.step(outputs)
+        columns["time_error_s"][k] = error
+        columns["tdc_q"][k] = tdc_q
+        columns["t_inj_s"][k] = plant.t_inj
+        for name in ("dac", "band", "swap", "inj_en", "g", "o"):
+            columns[name][k] = getattr(outputs, name)
+        edges.append(period_edges)
+        owners.append(np.full(period_edges.size, k))
+        outputs = control.step(tdc_q, divq)
+        columns["locked"][k] = outputs.locked
+        columns["cal_fail"][k] = outputs.cal_fail
+
+    return Record(edges_s=np.concatenate(edges), edge_cycle=np.concatenate(owners),
+                  f_ref_hz=params.f_ref_hz, **columns)
+
+
+def first_lock(record):
+    """Cycle after which locked first rose, or None."""
+    rises = np.flatnonzero(record.locked > 0)
+    return int(rises[0]) if rises.size else None
+
+
+# ------------------------------------------------------------------------------
+# Comparison with the transistor loop
+# ------------------------------------------------------------------------------
+def step_response(params, fcw, band, dac, time_error_s, cycles, seed=0, noise_mode="off",
+                  controller=None, overrides=None):
+    """Per-injection time error (ring edge minus injected edge, s) from preset codes.
+
+    The first injection sees time_error_s; the entries follow the injections
+    that the logic enables, the first one included. overrides is a dict of
+    register values (address: value) laid over the settings of registers().
+    """
+    settings = registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac)
+    settings.update(overrides or {})
+    # two synchroniser updates, the wait and the start sequence come first
+    record = run(params, fcw, cycles + settings[logic.WAIT] + 16, seed=seed, noise_mode=noise_mode,
+                 start_error_s=time_error_s, controller=controller, settings=settings)
+    injected = np.flatnonzero(record.inj_en > 0)
+    if injected.size < cycles:
+        raise RuntimeError("the logic enabled fewer injections than asked for")
+    return record.time_error_s[injected[:cycles]]
+
+
+def settled(record, start):
+    """Edges of the record from cycle start on."""
+    keep = record.edge_cycle >= start
+    return record.edges_s[keep]
+
+
+def lock_time_s(record):
+    cycle = first_lock(record)
+    return math.inf if cycle is None else (cycle + 1) / record.f_ref_hz

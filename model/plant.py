@@ -1,0 +1,179 @@
+# ==============================================================================
+# plant.py   ring, DTC, TDC and divider sampled once a reference period
+# ==============================================================================
+import math
+
+import numpy as np
+
+from model import noise
+
+DAC_CODES  = 512
+NOISE      = ("edges", "decision", "off")
+
+
+class Tuning:
+    """Ring frequency against band and DAC code, from the tuning points."""
+
+    def __init__(self, ring):
+        self.curves = {}
+        for band, dac, f_hz in ring.tuning_band_dac_hz:
+            self.curves.setdefault(int(band), []).append((dac, f_hz))
+        for band in self.curves:
+            self.curves[band] = np.array(sorted(self.curves[band])).T
+        self.offset_lsb = ring.injected_offset_lsb
+
+    def frequency_hz(self, band, code, injected=False):
+        if band not in self.curves:
+            raise ValueError(f"band {band} has no tuning points")
+        codes, f_hz = self.curves[band]
+
+        # Under injection the ring at code c runs like the free ring at
+        # c - offset; the ends extrapolate along their last segment.
+        x = code - self.offset_lsb if injected else code
+        if x < codes[0]:
+            return f_hz[0] + (x - codes[0]) * (f_hz[1] - f_hz[0]) / (codes[1] - codes[0])
+        if x > codes[-1]:
+            return f_hz[-1] + (x - codes[-1]) * (f_hz[-1] - f_hz[-2]) / (codes[-1] - codes[-2])
+        return float(np.interp(x, codes, f_hz))
+
+    def code(self, band, f_hz, injected=False):
+        """Fractional DAC code giving f_hz in band, by bisection."""
+        low, high = -DAC_CODES, 2 * DAC_CODES
+        for _ in range(60):
+            middle = (low + high) / 2
+            low, high = (middle, high) if self.frequency_hz(band, middle, injected) < f_hz else (low, middle)
+        return (low + high) / 2
+
+
+class Plant:
+    """Analog half of the loop for one reference period per step().
+
+    Time runs from one falling edge of ref_in, where the logic updates, to
+    the next. The ring phase theta counts ring periods: rising edges of ring_p
+    at integers, falling edges at half-integers plus rho, where rho comes from
+    the rising and falling stage delays.
+    """
+
+    def __init__(self, params, seed=0, noise_mode="edges", start_error_s=None):
+        if noise_mode not in NOISE:
+            raise ValueError(f"noise_mode must be one of {NOISE}")
+        self.params = params
+        self.tuning = Tuning(params.ring)
+        self.rng = np.random.default_rng(seed)
+        self.t_ref = 1 / params.f_ref_hz
+        self.start_error_s = start_error_s
+
+        # noise levels; "decision" moves every random source onto the TDC
+        sigma = dict(ring=noise.accumulated_jitter_s(params, self.t_ref),
+                     reference=params.dtc.ref_jitter_rms_ps * 1e-12,
+                     crystal=noise.crystal_edge_jitter_s(params),
+                     decision=params.tdc.noise_rms_ps * 1e-12)
+        if noise_mode != "edges":
+            total = math.sqrt(sum(value ** 2 for value in sigma.values()))
+            sigma = dict.fromkeys(sigma, 0.0)
+            sigma["decision"] = total if noise_mode == "decision" else 0.0
+        self.sigma = sigma
+
+        # state
+        self.k = 0
+        self.t = -self.t_ref / 2
+        self.theta = 0.0
+        self.injecting = False
+        self.count_left = 16
+        self.terminal_counts = 0
+        self.divq = 0
+        self.t_inj = math.nan
+
+    # --------------------------------------------------------------------------
+    # Blocks
+    # --------------------------------------------------------------------------
+    def dtc_delay_s(self, codes):
+        dtc = self.params.dtc
+        delay = dtc.coarse_ps[codes.dtc_coarse] + dtc.fine_ps[codes.dtc_fine]
+        return 1e-12 * (delay + (dtc.swap_offset_ps if codes.swap else 0.0))
+
+    def tdc_offset_s(self, swap):
+        tdc = self.params.tdc
+        return 1e-12 * (tdc.offset_fall_ps if swap else tdc.offset_rise_ps)
+
+    def ring_edges(self, theta0, t0, period, low, high):
+        """Rising edges of ring_p at integer phases in (low, high]."""
+        m = np.arange(math.floor(low) + 1, math.floor(high) + 1)
+        return t0 + (m - theta0) * period
+
+    def count(self, edges, mc):
+        """Divider: M rising edges a count, divq toggles every second one."""
+        for _ in edges:
+            self.count_left -= 1
+            if self.count_left == 0:
+                self.count_left = 9 + mc
+                self.terminal_counts += 1
+                if self.terminal_counts % 2 == 0:
+                    self.divq ^= 1
+
+    # --------------------------------------------------------------------------
+    # One reference period
+    # --------------------------------------------------------------------------
+    def step(self, codes):
+        """Returns (tdc_q, divq, time_error_s, rising output edges)."""
+        t_fall = self.t + self.t_ref
+        t_edge = self.k * self.t_ref + self.sigma["crystal"] * self.rng.standard_normal()
+        self.k += 1
+
+        if not codes.en:
+            self.t = t_fall
+            self.injecting = False
+            self.t_inj = math.nan
+            return 0, self.divq, math.nan, np.empty(0)
+
+        # The jitter that the ring gathers over a reference period is added
+        # as one phase step a period, so the TDC sees all of it.
+        injected = bool(codes.inj_en)
+        period = 1 / self.tuning.frequency_hz(codes.band, codes.dac, injected)
+        self.theta += self.sigma["ring"] * self.rng.standard_normal() / period
+
+        # injected edge and the ring's own edge of that polarity
+        t_inj = t_edge + self.dtc_delay_s(codes) + self.sigma["reference"] * self.rng.standard_normal()
+        theta_inj = self.theta + (t_inj - self.t) / period
+        rho = 1e-12 * self.params.ring.rise_fall_ps / (2 * period)
+        polarity = 0.5 + rho if codes.swap else 0.0
+        target = math.floor(theta_inj - polarity + 0.5) + polarity
+        error = (target - theta_inj) * period
+        if self.start_error_s is not None and injected and not self.injecting:
+            self.theta += (target - theta_inj) - self.start_error_s / period
+            theta_inj = target - self.start_error_s / period
+            error = self.start_error_s
+
+        # sub-sampling TDC: ring_p level at the balance point
+        t_sample = t_inj + self.tdc_offset_s(codes.swap) + self.sigma["decision"] * self.rng.standard_normal()
+        phase = self.theta + (t_sample - self.t) / period
+        tdc_q = int(phase - math.floor(phase) < 0.5 + rho)
+
+        theta_fall = self.theta + (t_fall - self.t) / period
+        if injected:
+            # the ring's edge of the injected polarity is replaced by the injected one
+            high = min(theta_inj, target - 1e-9) if codes.swap == 0 else theta_inj
+            before = self.ring_edges(self.theta, self.t, period, self.theta, high)
+            after = self.ring_edges(target, t_inj, period, target, target + (t_fall - t_inj) / period)
+            own = np.array([t_inj]) if codes.swap == 0 else np.empty(0)
+            self.count(before, codes.mc)
+            if self.injecting:
+                self.count(own, codes.mc)
+            else:
+                self.count_left = 9 + codes.mc
+                self.terminal_counts = 0
+                self.divq = 0
+            self.count(after, codes.mc)
+            edges = np.concatenate((before, own, after))
+            self.theta = target + (t_fall - t_inj) / period
+        else:
+            edges = self.ring_edges(self.theta, self.t, period, self.theta, theta_fall)
+            self.count(edges, codes.mc)
+            self.theta = theta_fall
+            error = math.nan
+
+        self.injecting = injected
+        self.t_inj = t_inj if injected else math.nan
+        self.t = t_fall
+        self.theta -= math.floor(self.theta)
+        return tdc_q, self.divq, error, edges

@@ -1,0 +1,158 @@
+// ==============================================================================
+// registers.sv   register block on the reference clock
+// ==============================================================================
+`timescale 1ns/1ps
+
+module registers (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic [3:0]        addr,
+    input  logic [15:0]       wdata,
+    input  logic              we,
+    output logic [15:0]       rdata,
+
+    // status and live values
+    input  logic [2:0]        state,
+    input  logic              locked,
+    input  logic              cal_fail,
+    input  logic [1:0]        failures,
+    input  logic [3:0]        band,
+    input  logic [8:0]        dac,
+    input  logic [9:0]        g,
+    input  logic signed [7:0] o,
+
+    // settings
+    output logic              enable,
+    output logic              use_presets,
+    output logic              calibrate,
+    output logic [19:0]       fcw,
+    output logic              fcw_write,
+    output logic [8:0]        preset_dac,
+    output logic [3:0]        preset_band,
+    output logic [15:0]       wait_length,
+    output logic [7:0]        sign_window,
+    output logic [7:0]        changes,
+    output logic [7:0]        count_window,
+    output logic [8:0]        search_offset,
+    output logic [3:0]        search_shift,
+    output logic [7:0]        d0,
+    output logic [6:0]        r,
+    output logic              write_gain,
+    output logic              write_offset,
+    output logic [3:0]        g_step,
+    output logic [3:0]        o_step,
+    output logic [15:0]       timeout,
+    output logic [9:0]        restart
+);
+
+    // ------------------------------------------------------------------------
+    // Addresses
+    // ------------------------------------------------------------------------
+    localparam logic [3:0] CONTROL    = 4'd0;
+    localparam logic [3:0] FCW_LOW    = 4'd1;
+    localparam logic [3:0] FCW_HIGH   = 4'd2;
+    localparam logic [3:0] PRESET     = 4'd3;
+    localparam logic [3:0] WAIT       = 4'd4;
+    localparam logic [3:0] LOCK       = 4'd5;
+    localparam logic [3:0] SEARCH     = 4'd6;
+    localparam logic [3:0] DTC        = 4'd7;
+    localparam logic [3:0] GAIN       = 4'd8;
+    localparam logic [3:0] OFFSET     = 4'd9;
+    localparam logic [3:0] STEP       = 4'd10;
+    localparam logic [3:0] TIMEOUT    = 4'd11;
+    localparam logic [3:0] RESTART    = 4'd12;
+    localparam logic [3:0] STATUS     = 4'd13;
+    localparam logic [3:0] CODE       = 4'd14;
+    localparam logic [3:0] LOCK_COUNT = 4'd15;
+
+    // ------------------------------------------------------------------------
+    // Writes
+    // ------------------------------------------------------------------------
+    // The low FCW half is staged, so that the word changes once, when the
+    // high half is written.
+    logic [15:0] fcw_staged;
+
+    assign fcw_write    = we && addr == FCW_HIGH;
+    assign write_gain   = we && addr == GAIN;
+    assign write_offset = we && addr == OFFSET;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable        <= 1'b1;
+            use_presets   <= 1'b0;
+            calibrate     <= 1'b1;
+            fcw_staged    <= 16'h4000;
+            fcw           <= 20'hb4000;      // 11.25
+            preset_dac    <= 9'd256;
+            preset_band   <= 4'd8;
+            wait_length   <= 16'd16;
+            sign_window   <= 8'd32;
+            changes       <= 8'd8;
+            count_window  <= 8'd32;
+            search_offset <= 9'd0;
+            search_shift  <= 4'd11;
+            d0            <= 8'd64;
+            r             <= 7'd110;
+            g_step        <= 4'd4;
+            o_step        <= 4'd4;
+            timeout       <= 16'd1024;
+            restart       <= 10'd2;
+        end else if (we) begin
+            case (addr)
+                CONTROL:    {calibrate, use_presets, enable} <= wdata[2:0];
+                FCW_LOW:    fcw_staged <= wdata;
+                FCW_HIGH:   fcw <= {wdata[3:0], fcw_staged};
+                PRESET:     {preset_band, preset_dac} <= wdata[12:0];
+                WAIT:       wait_length <= wdata;
+                LOCK:       {changes, sign_window} <= wdata;
+                SEARCH:     {search_shift, search_offset} <= {wdata[15:12], wdata[8:0]};
+                DTC:        {r, d0} <= wdata[14:0];
+                STEP:       {o_step, g_step} <= wdata[7:0];
+                TIMEOUT:    timeout <= wdata;
+                RESTART:    restart <= wdata[9:0];
+                LOCK_COUNT: count_window <= wdata[7:0];
+                default:    ;
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Reads
+    // ------------------------------------------------------------------------
+    logic [15:0] read_value;
+    logic [3:0]  fcw_high;
+    logic [7:0]  o_extension;
+
+    assign fcw_high    = fcw[19:16];
+    assign o_extension = {8{o[7]}};
+
+    always_comb begin
+        case (addr)
+            CONTROL:    read_value = {13'd0, calibrate, use_presets, enable};
+            FCW_LOW:    read_value = fcw_staged;
+            FCW_HIGH:   read_value = {12'd0, fcw_high};
+            PRESET:     read_value = {3'd0, preset_band, preset_dac};
+            WAIT:       read_value = wait_length;
+            LOCK:       read_value = {changes, sign_window};
+            SEARCH:     read_value = {search_shift, 3'd0, search_offset};
+            DTC:        read_value = {1'b0, r, d0};
+            GAIN:       read_value = {6'd0, g};
+            OFFSET:     read_value = {o_extension, o};
+            STEP:       read_value = {8'd0, o_step, g_step};
+            TIMEOUT:    read_value = timeout;
+            RESTART:    read_value = {6'd0, restart};
+            STATUS:     read_value = {5'd0, band, failures, cal_fail, locked, state};
+            CODE:       read_value = {7'd0, dac};
+            LOCK_COUNT: read_value = {8'd0, count_window};
+            default:    read_value = 16'd0;
+        endcase
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            rdata <= '0;
+        else
+            rdata <= read_value;
+    end
+
+endmodule

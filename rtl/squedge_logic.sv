@@ -1,0 +1,242 @@
+// ==============================================================================
+// squedge_logic.sv   Squedge controller, clocked by the reference
+// ==============================================================================
+`timescale 1ns/1ps
+
+module squedge_logic #(
+    parameter int GEAR_RESTART = 2
+) (
+    input  logic        ref_in,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic        locked,
+    output logic        cal_fail,
+    input  logic        tdc_q,
+    input  logic        divq,
+    output logic [3:0]  band,
+    output logic [8:0]  dac,
+    output logic [3:0]  dtc_coarse,
+    output logic [6:0]  dtc_fine,
+    output logic        swap,
+    output logic [2:0]  mc,
+    output logic        inj_en,
+    output logic        en
+);
+
+    localparam logic [9:0] START     = 10'd4;    // updates after hold before injection
+    localparam logic [2:0] CALIBRATE = 3'd4;
+
+    // ------------------------------------------------------------------------
+    // Reset synchroniser
+    // ------------------------------------------------------------------------
+    // squedge_core holds an identical pair, so both release at the same edge
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(negedge ref_in or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------
+    // Register block
+    // ------------------------------------------------------------------------
+    logic              enable;
+    logic              use_presets;
+    logic              calibrate;
+    logic [19:0]       fcw;
+    logic              fcw_write;
+    logic [8:0]        preset_dac;
+    logic [3:0]        preset_band;
+    logic [15:0]       wait_length;
+    logic [7:0]        sign_window;
+    logic [7:0]        changes;
+    logic [7:0]        count_window;
+    logic [8:0]        search_offset;
+    logic [3:0]        search_shift;
+    logic [7:0]        d0;
+    logic [6:0]        r;
+    logic              write_gain;
+    logic              write_offset;
+    logic [3:0]        g_step;
+    logic [3:0]        o_step;
+    logic [15:0]       timeout;
+    logic [9:0]        restart;
+    logic [2:0]        state;
+    logic [1:0]        failures;
+    logic [9:0]        g;
+    logic signed [7:0] o;
+
+    registers registers (
+        .clk           (ref_in),
+        .rst_n         (reset_n),
+        .addr          (reg_addr),
+        .wdata         (reg_wdata),
+        .we            (reg_we),
+        .rdata         (reg_rdata),
+        .state         (state),
+        .locked        (locked),
+        .cal_fail      (cal_fail),
+        .failures      (failures),
+        .band          (band),
+        .dac           (dac),
+        .g             (g),
+        .o             (o),
+        .enable        (enable),
+        .use_presets   (use_presets),
+        .calibrate     (calibrate),
+        .fcw           (fcw),
+        .fcw_write     (fcw_write),
+        .preset_dac    (preset_dac),
+        .preset_band   (preset_band),
+        .wait_length   (wait_length),
+        .sign_window   (sign_window),
+        .changes       (changes),
+        .count_window  (count_window),
+        .search_offset (search_offset),
+        .search_shift  (search_shift),
+        .d0            (d0),
+        .r             (r),
+        .write_gain    (write_gain),
+        .write_offset  (write_offset),
+        .g_step        (g_step),
+        .o_step        (o_step),
+        .timeout       (timeout),
+        .restart       (restart)
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequencer and band search
+    // ------------------------------------------------------------------------
+    logic       hold;
+    logic       retry;
+    logic       search_run;
+    logic       search_fixed;
+    logic [3:0] search_band_first;
+    logic       search_active;
+    logic       search_done;
+    logic [3:0] search_band;
+    logic [8:0] search_code;
+    logic [3:0] start_band;
+    logic [8:0] start_code;
+
+    sequencer sequencer (
+        .clk               (ref_in),
+        .rst_n             (reset_n),
+        .enable            (enable),
+        .use_presets       (use_presets),
+        .calibrate         (calibrate),
+        .fractional        (fcw[15:0] != 16'd0),
+        .wait_length       (wait_length),
+        .timeout           (timeout),
+        .fcw_write         (fcw_write),
+        .preset_band       (preset_band),
+        .preset_dac        (preset_dac),
+        .search_done       (search_done),
+        .search_band       (search_band),
+        .search_code       (search_code),
+        .locked            (locked),
+        .inj_en            (inj_en),
+        .dac               (dac),
+        .cal_fail          (cal_fail),
+        .state             (state),
+        .en                (en),
+        .hold              (hold),
+        .retry             (retry),
+        .failures          (failures),
+        .search_run        (search_run),
+        .search_fixed      (search_fixed),
+        .search_band_first (search_band_first),
+        .band              (start_band),
+        .code              (start_code)
+    );
+
+    band_search band_search (
+        .clk        (ref_in),
+        .rst_n      (reset_n),
+        .run        (search_run),
+        .fixed      (search_fixed),
+        .first_band (search_band_first),
+        .fcw        (fcw),
+        .offset     (search_offset),
+        .shift      (search_shift),
+        .divq       (divq),
+        .band       (search_band),
+        .code       (search_code),
+        .active     (search_active),
+        .done       (search_done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Loop engine
+    // ------------------------------------------------------------------------
+    // The core holds injection off (mc at 16) while the sequencer waits or
+    // searches, and shows the codes it is given on band and dac.
+    logic        corr_sign;
+    logic        s_applied;
+    logic [15:0] u_applied;
+
+    squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
+        .clk            (ref_in),
+        .rst_n          (rst_n),
+        .tdc_q          (tdc_q),
+        .divq           (divq),
+        .alt            (1'b0),
+        .fcw            (fcw),
+        .fcw_alt        (fcw),
+        .band_preset    (search_active ? search_band : start_band),
+        .dac_preset     (search_active ? search_code : start_code),
+        .dac_preset_alt (start_code),
+        .g              (g),
+        .o              (o),
+        .d0             (d0),
+        .r              (r),
+        .sign_window    (sign_window),
+        .changes        (changes),
+        .count_window   (count_window),
+        .start          (START),
+        .restart        (restart),
+        .hold           (hold),
+        .retry          (retry),
+        .dac            (dac),
+        .band           (band),
+        .dtc_coarse     (dtc_coarse),
+        .dtc_fine       (dtc_fine),
+        .swap           (swap),
+        .mc             (mc),
+        .inj_en         (inj_en),
+        .locked         (locked),
+        .corr_sign      (corr_sign),
+        .s_applied      (s_applied),
+        .u_applied      (u_applied)
+    );
+
+    // ------------------------------------------------------------------------
+    // Calibration
+    // ------------------------------------------------------------------------
+    lms_calibration lms_calibration (
+        .clk          (ref_in),
+        .rst_n        (reset_n),
+        .run          (state == CALIBRATE),
+        .sign         (corr_sign),
+        .swapped      (s_applied),
+        .residue      (u_applied),
+        .g_step       (g_step),
+        .o_step       (o_step),
+        .write_gain   (write_gain),
+        .write_offset (write_offset),
+        .wdata        (reg_wdata),
+        .clear_fail   (fcw_write || write_gain || write_offset),
+        .g            (g),
+        .o            (o),
+        .cal_fail     (cal_fail)
+    );
+
+endmodule

@@ -1,0 +1,485 @@
+# ==============================================================================
+# closed_loop.py   controller cases closed around the plant model
+# ==============================================================================
+import dataclasses
+import json
+import math
+import os
+from fractions import Fraction
+from pathlib import Path
+from types import SimpleNamespace
+
+import cocotb
+from cocotb.triggers import Timer
+
+from logic_cases import (
+    count_error, dtc_slope_ps, edges_per_period, falls, fcw_word, held_from, ideal_gain,
+    ideal_offset, rises, settled,
+)
+from model import controller as logic
+from model import params as model_params
+from model.loop import presets, registers
+from model.plant import Plant, Tuning
+
+ROOT = Path(__file__).resolve().parents[2]
+PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+HALF_PERIOD_NS = 12.5
+TDC_VALID_NS = 5.0
+START_CYCLES = 3                # reset synchroniser and one spare update
+SEARCH_SHIFT = 9                # band search windows of 512 cycles
+INTEGER = Fraction(11)
+FRACTIONAL = Fraction(11) + Fraction(0x51EB, 2**16)    # 11.32, a long modulator cycle
+
+CODES = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en")
+POLLED = (logic.GAIN, logic.OFFSET, logic.STATUS)
+
+
+# ------------------------------------------------------------------------------
+# Plant variants
+# ------------------------------------------------------------------------------
+def nominal():
+    return model_params.load(PARAMS)
+
+
+def dtc_scaled(params, gain, swap_offset_ps=None):
+    """The same part with its whole DTC gain scaled, as a process shift would."""
+    dtc = params.dtc
+    scaled = dataclasses.replace(
+        dtc, fine_ps=[gain * delay for delay in dtc.fine_ps],
+        coarse_ps=[gain * delay for delay in dtc.coarse_ps],
+        swap_offset_ps=dtc.swap_offset_ps if swap_offset_ps is None else swap_offset_ps)
+    return dataclasses.replace(params, dtc=scaled)
+
+
+def lock_code(params, band, fcw):
+    """DAC code under injection at which the ring runs at fcw times the reference."""
+    return Tuning(params.ring).code(band, float(fcw) * params.f_ref_hz, injected=True)
+
+
+def coefficients(params, fcw, settings):
+    """g and o that the plant's DTC and ring call for, and the tolerance on o.
+
+    The TDC balances each polarity at its own offset, which calibration
+    can't tell from the swap offset, so half their difference widens the
+    tolerance on o beyond the 1.5 codes of LMS dither."""
+    r = settings[logic.DTC] >> 8 & 0x7f
+    d0 = settings[logic.DTC] & 0xff
+    half_period_ps = 0.5e12 / (float(fcw) * params.f_ref_hz)
+    first_guess = int(half_period_ps / (params.dtc.fine_ps[-1] / (len(params.dtc.fine_ps) - 1)))
+    slope = dtc_slope_ps(params.dtc.fine_ps, params.dtc.coarse_ps, r, d0, d0 + first_guess)
+    offset = ideal_offset(params.dtc.swap_offset_ps, params.ring.rise_fall_ps, slope)
+    tolerance = 1.5 + abs(params.tdc.offset_fall_ps - params.tdc.offset_rise_ps) / (2 * slope)
+    return ideal_gain(half_period_ps, slope), offset, tolerance
+
+
+# ------------------------------------------------------------------------------
+# Controller and plant, one reference period a step
+# ------------------------------------------------------------------------------
+class Loop:
+    def __init__(self, dut, params, seed):
+        self.dut = dut
+        self.plant = Plant(params, seed=seed)
+        self.pending = []
+        self.cycle = 0
+        self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges")}
+        self.polled = {address: [] for address in POLLED}
+        self.written = {}
+
+    # --------------------------------------------------------------------------
+    # Reset and register port
+    # --------------------------------------------------------------------------
+    async def start(self, settings):
+        """Reset, then the settings with the controller disabled, enable last."""
+        dut = self.dut
+        for name in ("ref_in", "rst_n", "reg_we", "reg_addr", "reg_wdata", "tdc_q", "divq"):
+            getattr(dut, name).value = 0
+        await Timer(HALF_PERIOD_NS, "ns")
+        dut.rst_n.value = 1
+        await Timer(HALF_PERIOD_NS, "ns")
+        await self.run(START_CYCLES)
+
+        control = settings[logic.CONTROL]
+        self.write(logic.CONTROL, control & ~1)
+        for address, value in settings.items():
+            if address not in (logic.CONTROL, logic.FCW_LOW, logic.FCW_HIGH):
+                self.write(address, value)
+        self.write(logic.FCW_LOW, settings[logic.FCW_LOW])
+        self.write(logic.FCW_HIGH, settings[logic.FCW_HIGH])
+        self.write(logic.CONTROL, control)
+
+    def write(self, address, value):
+        self.pending.append((address, value))
+
+    def write_fcw(self, fcw):
+        word = fcw_word(fcw)
+        self.write(logic.FCW_LOW, word & 0xffff)
+        self.write(logic.FCW_HIGH, word >> 16)
+
+    # --------------------------------------------------------------------------
+    # One period
+    # --------------------------------------------------------------------------
+    async def step(self):
+        """Plant from the codes of the last update, then the next update.
+
+        tdc_q and divq are driven 5 ns after the rising edge, inside the
+        window in which the TDC and the divider settle."""
+        dut = self.dut
+        codes = SimpleNamespace(**{name: int(getattr(dut, name).value) for name in CODES})
+        tdc_q, divq, error, edges = self.plant.step(codes)
+
+        writing = bool(self.pending)
+        if writing:
+            address, value = self.pending.pop(0)
+            dut.reg_we.value = 1
+            dut.reg_wdata.value = value & 0xffff
+            self.written.setdefault(address, []).append(self.cycle)
+        else:
+            address = POLLED[self.cycle % len(POLLED)]
+            dut.reg_we.value = 0
+        dut.reg_addr.value = address
+
+        dut.ref_in.value = 1
+        await Timer(TDC_VALID_NS, "ns")
+        dut.tdc_q.value = tdc_q
+        dut.divq.value = divq
+        await Timer(HALF_PERIOD_NS - TDC_VALID_NS, "ns")
+        dut.ref_in.value = 0
+        await Timer(HALF_PERIOD_NS, "ns")
+
+        for name in CODES:
+            self.trace[name].append(getattr(codes, name))
+        self.trace["locked"].append(int(dut.locked.value))
+        self.trace["cal_fail"].append(int(dut.cal_fail.value))
+        self.trace["error"].append(error)
+        self.trace["edges"].append(len(edges))
+        if not writing:
+            self.polled[address].append((self.cycle, int(dut.reg_rdata.value)))
+        self.cycle += 1
+
+    async def run(self, cycles, each=None):
+        for _ in range(cycles):
+            if each is not None:
+                each(self)
+            await self.step()
+
+    # --------------------------------------------------------------------------
+    # Views of the traces
+    # --------------------------------------------------------------------------
+    def lock_rises(self, start=0):
+        return [k for k in rises(self.trace["locked"], "locked") if k >= start]
+
+    def lock_falls(self, start=0):
+        return [k for k in falls(self.trace["locked"], "locked") if k >= start]
+
+    def gain(self, start=0):
+        return [value & 0x3ff for cycle, value in self.polled[logic.GAIN] if cycle >= start]
+
+    def offset(self, start=0):
+        return [logic.signed(value, 8) for cycle, value in self.polled[logic.OFFSET] if cycle >= start]
+
+    def states(self, start=0):
+        return [logic.STATES[value & 7] if value & 7 < len(logic.STATES) else f"state {value & 7}"
+                for cycle, value in self.polled[logic.STATUS] if cycle >= start]
+
+    def injection_start(self, start=0):
+        return next((k for k in rises(self.trace["inj_en"], "inj_en") if k >= start), None)
+
+
+# ------------------------------------------------------------------------------
+# Verdict
+# ------------------------------------------------------------------------------
+def finish(name, checks, summary):
+    """Closing record of a case that ran to its end, then its checks."""
+    failed = [label for label, passed in checks if not passed]
+    path = os.environ.get("LOGIC_CASES_RECORDS")
+    if path:
+        with open(path, "a") as handle:
+            handle.write(json.dumps({"case": name, "summary": summary,
+                                     "failed": failed}) + "\n")
+    assert not failed, f"{name}: " + "; ".join(failed)
+
+
+def swap_misalignment_ps(loop, start):
+    """Mean time error of swapped minus unswapped injections from start on."""
+    errors = {0: [], 1: []}
+    for error, swap in zip(loop.trace["error"][start:], loop.trace["swap"][start:]):
+        if not math.isnan(error):
+            errors[swap].append(error)
+    if not errors[0] or not errors[1]:
+        return math.inf
+    return 1e12 * (sum(errors[1]) / len(errors[1]) - sum(errors[0]) / len(errors[0]))
+
+
+def held(trace, start):
+    return start is not None and start < len(trace) and held_from(trace, start)
+
+
+def first(values):
+    return values[0] if values else None
+
+
+# ------------------------------------------------------------------------------
+# 1 Integer lock from preset codes
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def integer_lock(dut):
+    params = nominal()
+    loop = Loop(dut, params, seed=1)
+    await loop.start(registers(params, float(INTEGER)))
+    await loop.run(1200)
+
+    injection = loop.injection_start()
+    lock = first(loop.lock_rises())
+    last = len(loop.trace["locked"])
+    edges = edges_per_period(loop.trace["edges"], lock, last) if lock else []
+    checks = [
+        ("injection starts", injection is not None),
+        ("locked rises within 200 cycles of injection", lock is not None and injection is not None
+         and lock - injection <= 200),
+        ("locked holds to the end", held(loop.trace["locked"], lock)),
+        ("11 output edges in every period from lock on", edges == [11]),
+        ("cal_fail stays low", not any(loop.trace["cal_fail"])),
+    ]
+    finish("integer_lock", checks,
+           f"injection at {injection}, locked at {lock}, code {loop.trace['dac'][-1]}, "
+           f"edges a period {edges}")
+
+
+# ------------------------------------------------------------------------------
+# 2 Fractional lock with calibration
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def fractional_calibration(dut):
+    # The part's DTC is 5 % slower than the presets assume and its inverted
+    # edge 30 ps late, so both coefficients must move to their targets.
+    params = dtc_scaled(nominal(), 0.95, swap_offset_ps=30.0)
+    settings = registers(nominal(), float(FRACTIONAL))
+    g_ideal, o_ideal, o_tolerance = coefficients(params, FRACTIONAL, settings)
+    loop = Loop(dut, params, seed=2)
+    await loop.start(settings)
+    await loop.run(5000)
+
+    lock = first(loop.lock_rises())
+    last = len(loop.trace["locked"])
+    tail = last - 2000
+    g_mean, g_spread = settled(loop.gain(tail), 600, "g")
+    o_mean, o_spread = settled(loop.offset(tail), 600, "o")
+    miscount = count_error(loop.trace["edges"][lock:], FRACTIONAL) if lock else None
+    misalignment = swap_misalignment_ps(loop, tail)
+    checks = [
+        ("locked rises", lock is not None),
+        ("locked holds to the end", held(loop.trace["locked"], lock)),
+        ("calibration runs", "calibrate" in loop.states()),
+        ("g settles within 1 % of the plant's gain", abs(g_mean - g_ideal) <= 0.01 * g_ideal),
+        ("g settled within 4 codes", g_spread <= 4),
+        ("o settles near the plant's offset", abs(o_mean - o_ideal) <= o_tolerance),
+        ("o settled within 3 codes", o_spread <= 3),
+        ("swapped and unswapped injections align within 8 ps", abs(misalignment) <= 8),
+        ("output edges after lock average FCW within one edge",
+         miscount is not None and abs(miscount) <= 1),
+        ("cal_fail stays low", not any(loop.trace["cal_fail"])),
+    ]
+    finish("fractional_calibration", checks,
+           f"locked at {lock}; g {g_mean:.1f} against {g_ideal:.1f}, o {o_mean:.1f} against "
+           f"{o_ideal:.1f} +- {o_tolerance:.1f}; swapped minus unswapped error "
+           f"{misalignment:.1f} ps; edge count error {float(miscount or 0):.2f}")
+
+
+# ------------------------------------------------------------------------------
+# 3 Calibration that can't succeed
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def calibration_fail(dut):
+    # Half the DTC gain asks for g near 1160, above the 10-bit coefficient.
+    params = dtc_scaled(nominal(), 0.5)
+    settings = registers(nominal(), float(FRACTIONAL))
+    g_ideal, _, _ = coefficients(params, FRACTIONAL, settings)
+    loop = Loop(dut, params, seed=3)
+    await loop.start(settings)
+    await loop.run(20000)
+
+    fail = first(rises(loop.trace["cal_fail"], "cal_fail"))
+    after = loop.gain(fail + 3) if fail else []
+    offsets = loop.offset(fail + 3) if fail else []
+    checks = [
+        ("the plant's gain is out of reach", g_ideal > 1023),
+        ("cal_fail rises", fail is not None),
+        ("cal_fail holds to the end", held(loop.trace["cal_fail"], fail)),
+        ("g rests at its rail", bool(after) and after[0] == 1023),
+        ("g holds after cal_fail", len(set(after)) == 1 and len(after) > 1000),
+        ("o holds after cal_fail", len(set(offsets)) == 1 and len(offsets) > 1000),
+    ]
+    finish("calibration_fail", checks,
+           f"plant gain {g_ideal:.0f}; cal_fail at {fail}, g after it {sorted(set(after))}, "
+           f"o after it {sorted(set(offsets))}")
+
+
+# ------------------------------------------------------------------------------
+# 4 Loss of lock and relock after a frequency step
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def relock(dut):
+    params = nominal()
+    loop = Loop(dut, params, seed=4)
+    await loop.start(registers(params, float(FRACTIONAL)))
+    await loop.run(800)
+
+    # A step of 80 LSB in the code under injection, as a supply step would give
+    step_cycle = loop.cycle
+    before = loop.trace["dac"][-1]
+    loop.plant.tuning.offset_lsb += 80
+    await loop.run(1600)
+
+    lock = first(loop.lock_rises())
+    lost = first(loop.lock_falls(step_cycle))
+    relocked = first(loop.lock_rises(lost)) if lost else None
+    checks = [
+        ("locked before the step", lock is not None and held(loop.trace["locked"][:step_cycle], lock)),
+        ("locked falls after the step", lost is not None and lost - step_cycle <= 200),
+        ("locked rises again", relocked is not None),
+        ("locked holds to the end", held(loop.trace["locked"], relocked)),
+        ("the code follows the step", abs(loop.trace["dac"][-1] - before - 80) <= 8),
+    ]
+    finish("relock", checks,
+           f"locked at {lock}, step at {step_cycle}, lost at {lost}, relocked at {relocked}, "
+           f"code {before} to {loop.trace['dac'][-1]}")
+
+
+# ------------------------------------------------------------------------------
+# 5 Slow drift while locked
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def slow_drift(dut):
+    params = nominal()
+    loop = Loop(dut, params, seed=5)
+    await loop.start(registers(params, float(FRACTIONAL)))
+    await loop.run(600)
+
+    # 48 LSB over 12000 cycles, one LSB every 250 cycles
+    drift_start = loop.cycle
+    before = loop.trace["dac"][-1]
+
+    def drift(loop):
+        loop.plant.tuning.offset_lsb += 48 / 12000
+
+    await loop.run(12000, each=drift)
+    await loop.run(400)
+
+    lock = first(loop.lock_rises())
+    checks = [
+        ("locked before the drift", lock is not None and lock < drift_start),
+        ("no loss of lock", held(loop.trace["locked"], lock)),
+        ("the code follows the drift", abs(loop.trace["dac"][-1] - before - 48) <= 6),
+        ("no band change", len(set(loop.trace["band"][lock:])) == 1 if lock else False),
+    ]
+    finish("slow_drift", checks,
+           f"locked at {lock}, code {before} to {loop.trace['dac'][-1]} over 12000 cycles, "
+           f"losses {len(loop.lock_falls())}")
+
+
+# ------------------------------------------------------------------------------
+# 6 Frequency word written while locked
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def fcw_write(dut):
+    params = nominal()
+    settings = registers(params, float(FRACTIONAL))
+    settings[logic.SEARCH] = SEARCH_SHIFT << 12 | settings[logic.SEARCH] & 0x1ff
+    loop = Loop(dut, params, seed=6)
+    await loop.start(settings)
+    await loop.run(600)
+
+    # New word through the band search
+    new_fcw = Fraction(43, 4)
+    loop.write(logic.CONTROL, settings[logic.CONTROL] & ~2)
+    loop.write_fcw(new_fcw)
+    await loop.run(3)
+    written = loop.written[logic.FCW_HIGH][-1]
+    await loop.run(7000)
+
+    lock = first(loop.lock_rises())
+    off = first([k for k in falls(loop.trace["inj_en"], "inj_en") if k > written])
+    lost = first(loop.lock_falls(written))
+    relocked = first(loop.lock_rises(written))
+    searched = sum(1 for state in loop.states(written) if state == "search")
+    last = len(loop.trace["edges"])
+    miscount = count_error(loop.trace["edges"][last - 1024:], new_fcw)
+    checks = [
+        ("locked before the write", lock is not None and lock < written),
+        ("injection off right after the write", off is not None and off - written <= 3),
+        ("locked falls with injection", lost is not None and lost - written <= 3),
+        ("the band search runs", searched > 0),
+        ("locked rises again", relocked is not None),
+        ("locked holds to the end", held(loop.trace["locked"], relocked)),
+        ("output edges average the new FCW within one edge", abs(miscount) <= 1),
+    ]
+    finish("fcw_write", checks,
+           f"locked at {lock}, FCW 10.75 written at {written}, injection off at {off}, "
+           f"relocked at {relocked} in band {loop.trace['band'][-1]} code {loop.trace['dac'][-1]}")
+
+
+# ------------------------------------------------------------------------------
+# 7 Start 64 LSB off the lock code
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def start_off(dut):
+    params = nominal()
+    band, _ = presets(params, float(FRACTIONAL))
+    target = lock_code(params, band, FRACTIONAL)
+    checks, notes = [], []
+    for number, offset in enumerate((64, -64)):
+        settings = registers(params, float(FRACTIONAL), band=band, dac=int(round(target + offset)))
+        loop = Loop(dut, params, seed=70 + number)
+        await loop.start(settings)
+        await loop.run(800)
+
+        injection = loop.injection_start()
+        lock = first(loop.lock_rises())
+        checks += [
+            (f"locked rises within 150 cycles of injection from {offset:+d} LSB",
+             lock is not None and injection is not None and lock - injection <= 150),
+            (f"locked holds to the end from {offset:+d} LSB", held(loop.trace["locked"], lock)),
+            (f"code within 4 LSB of the lock code from {offset:+d} LSB",
+             abs(loop.trace["dac"][-1] - target) <= 4),
+        ]
+        notes.append(f"{offset:+d} LSB: code {loop.trace['dac'][injection]} at injection "
+                     f"({injection}), locked at {lock}, code {loop.trace['dac'][-1]} "
+                     f"against {target:.1f}")
+    finish("start_off", checks, "; ".join(notes))
+
+
+# ------------------------------------------------------------------------------
+# 8 DAC end reached
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def dac_end(dut):
+    # Preset a band in which the lock code lies past the top of the DAC, with
+    # the next faster band able to hold it.
+    params = nominal()
+    codes = {band: lock_code(params, band, INTEGER) for band in range(16)}
+    band = first([band for band in range(1, 16)
+                  if logic.PIN_HIGH + 8 < codes[band] < 800 and 64 < codes[band - 1] < 448])
+    settings = registers(params, float(INTEGER), band=band, dac=480)
+    settings[logic.SEARCH] = SEARCH_SHIFT << 12 | settings[logic.SEARCH] & 0x1ff
+    loop = Loop(dut, params, seed=8)
+    await loop.start(settings)
+    await loop.run(4500)
+
+    dac, bands = loop.trace["dac"], loop.trace["band"]
+    pinned = first([k for k in range(len(dac)) if dac[k] >= logic.PIN_HIGH and bands[k] == band])
+    moved = first([k for k in range(len(bands)) if bands[k] != band and loop.trace["inj_en"][k]])
+    lock = first(loop.lock_rises())
+    searched = pinned is not None and "search" in loop.states(pinned)
+    checks = [
+        ("a band with its lock code past the DAC end exists", band is not None),
+        ("the integrator reaches the top end", pinned is not None),
+        ("the band search reruns", searched),
+        ("the search moves one band faster", moved is not None and bands[moved] == band - 1),
+        ("locked rises after the move", lock is not None and moved is not None and lock > moved),
+        ("locked holds to the end", held(loop.trace["locked"], lock)),
+        ("the final code is clear of both ends", logic.PIN_LOW < dac[-1] < logic.PIN_HIGH),
+    ]
+    finish("dac_end", checks,
+           f"preset band {band} (lock code {codes.get(band, math.nan):.0f}), top end at {pinned}, "
+           f"band {bands[-1]} code {dac[-1]} from {moved}, locked at {lock}")

@@ -1,0 +1,535 @@
+# ==============================================================================
+# test_controller.py   RTL controller against its Python twin
+# ==============================================================================
+import random
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import astuple, fields
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH = ROOT / "tests" / "rtl" / "tb_controller.sv"
+LMS_BENCH = ROOT / "tests" / "rtl" / "tb_lms_calibration.sv"
+
+sys.path.insert(0, str(ROOT / "model"))
+import controller  # noqa: E402
+from controller import Controller, Outputs  # noqa: E402
+
+COMPARED = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en", "locked",
+            "cal_fail", "state", "u", "g", "o", "rdata")
+
+
+# ------------------------------------------------------------------------------
+# Behavioural plant
+# ------------------------------------------------------------------------------
+class Plant:
+    """Ring, divider and TDC as the logic sees them at each falling edge.
+
+    The ring runs at 700 MHz / (1 + 0.063 band) at code 0 and 20 % faster at
+    code 511. Under injection the lock code lies `pull` codes below the
+    free-running code. The ring restarts from each injected edge, so the sign
+    also carries the change, from the last injection, of the DTC's gain and
+    offset errors against g_true and o_true.
+    """
+
+    def __init__(self, fcw, pull=20, g_true=470, o_true=-6, noise=0.3, seed=1):
+        self.fcw, self.pull, self.g_true, self.o_true = fcw, pull, g_true, o_true
+        self.noise, self.random = noise, random.Random(seed)
+        self.phase, self.divq, self.injections, self.swap = 0.0, 0, 0, 0
+        self.disturbance, self.divq_stuck = 0.0, False
+        self.u_last, self.s_last = 0.0, 0
+
+    def frequency(self, band, code):
+        return 700e6 / (1 + 0.063 * band) * (1 + 0.2 * code / 511)
+
+    def lock_code(self, band):
+        wanted = self.fcw * 40e6
+        free = (wanted * (1 + 0.063 * band) / 700e6 - 1) / 0.2 * 511
+        return free - self.pull + self.disturbance
+
+    def edge(self, out):
+        """tdc_q and divq for the falling edge after the update that gave out."""
+        if out.inj_en:
+            self.injections += 1
+            if self.injections % 2 == 0 and not self.divq_stuck:
+                self.divq ^= 1
+            error = (out.dac - self.lock_code(out.band)
+                     + (out.g - self.g_true) * (out.u - self.u_last) / 8
+                     + (out.o - self.o_true) * (out.swap - self.s_last) / 8
+                     + self.random.gauss(0.0, self.noise))
+            tdc_q = int(error > 0) ^ out.swap
+            self.u_last, self.s_last = out.u, out.swap
+        else:
+            self.injections = 0
+            self.u_last, self.s_last = 0.0, 0
+            self.phase += self.frequency(out.band, out.dac) / 40e6 / 32
+            if self.phase >= 1.0:
+                self.phase -= 1.0
+                self.divq ^= 1
+            tdc_q = self.random.getrandbits(1)
+        return tdc_q, self.divq
+
+
+# ------------------------------------------------------------------------------
+# Stimulus cases
+# ------------------------------------------------------------------------------
+def fcw_writes(fcw):
+    word = round(fcw * 2**16)
+    return [(controller.FCW_LOW, word & 0xffff), (controller.FCW_HIGH, word >> 16)]
+
+
+def search_case(run):
+    # Band search at FCW 11.3, lock, calibration, then a step of 30 codes
+    run.writes(0, [(controller.SEARCH, 7 << 12 | 20), (controller.LOCK, 4 << 8 | 16),
+                   (controller.LOCK_COUNT, 16), (controller.STEP, 0xff)] + fcw_writes(11.3))
+    run.event(2200, lambda plant: setattr(plant, "disturbance", 30.0))
+    run.reads(2300, 2400)
+    return 3200
+
+
+def presets_case(run):
+    # Preset codes, an FCW write that times out, a pinned integrator at each end
+    run.writes(0, [(controller.CONTROL, 0b111), (controller.PRESET, 11 << 9 | 150),
+                   (controller.SEARCH, 7 << 12 | 20), (controller.LOCK, 4 << 8 | 16),
+                   (controller.LOCK_COUNT, 16), (controller.TIMEOUT, 400),
+                   (controller.RESTART, 3)] + fcw_writes(11.0))
+    run.event(500, lambda plant: setattr(plant, "divq_stuck", True))
+    run.writes(600, [(controller.PRESET, 11 << 9 | 300)] + fcw_writes(11.6))
+    run.event(1050, lambda plant: setattr(plant, "divq_stuck", False))
+    run.event(2500, lambda plant: setattr(plant, "disturbance", -400.0))
+    run.event(3300, lambda plant: setattr(plant, "disturbance", 0.0))
+    run.event(3900, lambda plant: setattr(plant, "disturbance", 400.0))
+    run.event(4600, lambda plant: setattr(plant, "disturbance", 0.0))
+    run.reads(0, 40)
+    return 5400
+
+
+def cal_fail_case(run):
+    # The offset needed lies beyond o's range, so the calibration fails
+    run.plant.o_true = 400
+    run.writes(0, [(controller.CONTROL, 0b111), (controller.PRESET, 10 << 9 | 110),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 16),
+                   (controller.STEP, 0xf8)] + fcw_writes(11.25))
+    run.reads(5000, 5100)
+    return 5600
+
+
+def windows_case(run):
+    # A count window longer than the sign window, then the other way round
+    run.writes(0, [(controller.CONTROL, 0b011), (controller.PRESET, 11 << 9 | 220),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 48)]
+               + fcw_writes(11.25))
+    run.writes(400, [(controller.LOCK, 8 << 8 | 40), (controller.LOCK_COUNT, 24)]
+               + fcw_writes(11.25))
+    run.reads(0, 40)
+    return 800
+
+
+class Run:
+    def __init__(self, fcw):
+        self.plant = Plant(fcw)
+        self.planned_writes, self.events, self.read_windows = {}, {}, []
+
+    def writes(self, first, pairs):
+        for index, pair in enumerate(pairs):
+            self.planned_writes[first + 3 + index] = pair
+
+    def event(self, update, action):
+        self.events[update] = action
+
+    def reads(self, first, last):
+        self.read_windows.append((first, last))
+
+
+CASE_BUILDERS = {"search": (search_case, 11.3), "presets": (presets_case, 11.0),
+                 "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25)}
+
+
+def stimulus(name):
+    """Rows of (tdc_q, divq, we, addr, wdata), closed around the twin."""
+    builder, fcw = CASE_BUILDERS[name]
+    run = Run(fcw)
+    length = builder(run)
+    twin = Controller()
+    rows, tdc_q, divq = [], 0, 0
+    for update in range(length):
+        if update in run.events:
+            run.events[update](run.plant)
+        we, address, wdata = 0, 0, 0
+        if update in run.planned_writes:
+            we, (address, wdata) = 1, run.planned_writes[update]
+            twin.write(address, wdata)
+        elif any(first <= update < last for first, last in run.read_windows):
+            address = update % 16
+            twin.select(address)
+        rows.append((tdc_q, divq, we, address, wdata))
+        out = twin.step(tdc_q, divq)
+        run.plant.fcw = twin.fcw / 2**16
+        tdc_q, divq = run.plant.edge(out)
+    return rows
+
+
+def case_path(name):
+    return CASES / f"controller_{name}.txt"
+
+
+def case_text(name):
+    rows = stimulus(name)
+    return f"{len(rows)}\n" + "".join(f"{t:x} {d:x} {w:x} {a:x} {v:04x}\n"
+                                      for t, d, w, a, v in rows)
+
+
+def write_cases():
+    for name in CASE_BUILDERS:
+        case_path(name).write_text(case_text(name))
+
+
+def read_stimulus(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].strip().isdigit():
+        raise ValueError(f"{path}: no update count")
+    count = int(lines[0])
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        parts = line.split()
+        if len(parts) != 5 or not all(re.fullmatch(r"[0-9a-f]+", part) for part in parts):
+            raise ValueError(f"{path}:{number}: garbled line {line!r}")
+        row = tuple(int(part, 16) for part in parts)
+        if row[0] > 1 or row[1] > 1 or row[2] > 1 or row[3] > 15 or row[4] > 0xffff:
+            raise ValueError(f"{path}:{number}: value out of range")
+        rows.append(row)
+    if len(rows) != count:
+        raise ValueError(f"{path}: {len(rows)} updates against a count of {count}")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Twin and RTL
+# ------------------------------------------------------------------------------
+def replay(rows):
+    twin = Controller()
+    outputs = []
+    for tdc_q, divq, we, address, wdata in rows:
+        if we:
+            twin.write(address, wdata)
+        else:
+            twin.select(address)
+        outputs.append(twin.step(tdc_q, divq))
+    return outputs
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not installed, so this check can't run")
+    return path
+
+
+def run_rtl(tmp_path, path):
+    vvp = tmp_path / "tb_controller.vvp"
+    built = subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_controller", "-o", str(vvp)]
+                           + [str(source) for source in RTL + [BENCH]],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    result = subprocess.run([tool("vvp"), "-n", str(vvp), f"+stimulus={path}"],
+                            capture_output=True, text=True, timeout=600)
+    return result
+
+
+def rtl_outputs(log):
+    outputs = []
+    for line in log.splitlines():
+        if not line.startswith("row "):
+            continue
+        values = [int(part, 16) for part in line.split()[2:]]
+        if len(values) != 15 or any(value < 0 for value in values):
+            raise ValueError(f"garbled RTL row {line!r}")
+        band, dac, coarse, fine, swap, mc, inj_en, en, locked, cal_fail, state, residue, g, o, \
+            rdata = values
+        outputs.append(Outputs(band=band, dac=dac, dtc_coarse=coarse, dtc_fine=fine, swap=swap,
+                               mc=mc, inj_en=inj_en, en=en, locked=locked, cal_fail=cal_fail,
+                               state=controller.STATES[state], u=residue / 65536, g=g,
+                               o=controller.signed(o, 8), rdata=rdata))
+    return outputs
+
+
+def mismatches(expected, actual):
+    """(update, name, twin, RTL) for every differing output; lengths must agree."""
+    if len(expected) != len(actual):
+        raise ValueError(f"{len(expected)} twin updates against {len(actual)} RTL updates")
+    found = []
+    for update, (twin, rtl) in enumerate(zip(expected, actual)):
+        for name in COMPARED:
+            if getattr(twin, name) != getattr(rtl, name):
+                found.append((update, name, getattr(twin, name), getattr(rtl, name)))
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Tests of the twin alone
+# ------------------------------------------------------------------------------
+def test_twin_reset_and_wait():
+    twin = Controller()
+    outputs = [twin.step(0, 0) for _ in range(20)]
+    # two edges of the synchroniser, then 16 updates of wait
+    assert [out.en for out in outputs[:3]] == [0, 0, 1]
+    assert all(out.state == "wait" for out in outputs[:18])
+    assert outputs[18].state == "search"
+    assert all((out.band, out.dac, out.mc, out.inj_en) == (8, 256, 7, 0) for out in outputs)
+
+
+def test_twin_register_readback():
+    twin = Controller()
+    twin.step(0, 0)
+    twin.step(0, 0)
+    twin.write(controller.OFFSET, 0xfff3)
+    twin.step(0, 0)
+    twin.select(controller.OFFSET)
+    assert twin.step(0, 0).o == -13
+    assert twin.step(0, 0).rdata == 0xfff3
+    twin.select(controller.GAIN)
+    assert twin.step(0, 0).rdata == 450
+
+
+# The slowest band that reaches the lowered target at code 256: 770 MHz /
+# (1 + 0.063 band) against 408 and 496 MHz less 0.8 %
+@pytest.mark.parametrize("fcw, band", [(10.2, 14), (12.4, 8)])
+def test_twin_search_finds_lock_code(fcw, band):
+    # A noiseless plant with pull 20 and the same offset in the register
+    run = Run(fcw)
+    word = round(fcw * 2**16)
+    twin = Controller({controller.SEARCH: 11 << 12 | 20, controller.FCW_LOW: word & 0xffff,
+                       controller.FCW_HIGH: word >> 16})
+    tdc_q, divq = 0, 0
+    for _ in range(30000):
+        out = twin.step(tdc_q, divq)
+        if out.state == "acquire":
+            break
+        tdc_q, divq = run.plant.edge(out)
+    assert out.state == "acquire"
+    assert out.band == band
+    lock = run.plant.lock_code(out.band)
+    # 8-code steps of the search and 0.2 % of count quantization
+    assert abs(out.dac - lock) <= 12, (out.dac, lock)
+    assert 32 <= out.dac <= 479
+
+
+# corrected sign, u[k-1], u[k], s[k-1], s[k] and the moves of g and o in
+# 2^-6 of a code at steps of 4. u rises only where the modulator wraps, and
+# the values of u sit on the far side of 1/2 from what a regression on u
+# itself would take.
+LMS_DIRECTIONS = [
+    (1, 0x0800, 0x3000, 0, 1, -4, -4),
+    (0, 0x0800, 0x3000, 0, 1, +4, +4),
+    (1, 0xf000, 0xc000, 1, 0, +4, +4),
+    (0, 0xf000, 0xc000, 1, 0, -4, -4),
+    (1, 0x0800, 0x3000, 1, 0, -4, +4),
+    (0, 0xf000, 0xc000, 0, 1, -4, +4),
+    (1, 0x4000, 0x4000, 1, 1, 0, 0),
+    (0, 0x0000, 0x0000, 0, 0, 0, 0),
+]
+
+
+def twin_lms_moves(sign, u_last, u, s_last, s, state=controller.S_CALIBRATE):
+    twin = Controller()
+    twin.reset_sync = 3
+    twin.state, twin.corr_sign = state, sign
+    twin.u_last, twin.u_applied, twin.s_last, twin.s_applied = u_last, u, s_last, s
+    g_level, o_level = twin.g_level, twin.o_level
+    twin.step(0, 0)
+    return twin.g_level - g_level, twin.o_level - o_level
+
+
+@pytest.mark.parametrize("sign, u_last, u, s_last, s, g_move, o_move", LMS_DIRECTIONS)
+def test_twin_lms_directions(sign, u_last, u, s_last, s, g_move, o_move):
+    assert twin_lms_moves(sign, u_last, u, s_last, s) == (g_move, o_move)
+
+
+def test_twin_lms_still_outside_calibrate():
+    assert twin_lms_moves(1, 0x0800, 0x3000, 0, 1, state=controller.S_TRACK) == (0, 0)
+
+
+def run_lms_bench(tmp_path, cases, count):
+    vvp = tmp_path / "tb_lms_calibration.vvp"
+    built = subprocess.run([tool("iverilog"), "-g2012", "-s", "tb_lms_calibration", "-o",
+                            str(vvp), str(ROOT / "rtl" / "lms_calibration.sv"), str(LMS_BENCH)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    return subprocess.run([tool("vvp"), "-n", str(vvp), f"+cases={cases}", f"+count={count}"],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_rtl_lms_directions_and_rail(tmp_path):
+    cases = tmp_path / "lms_directions.txt"
+    cases.write_text("".join(f"{sign} {u_last:x} {u:x} {s_last} {s}\n"
+                             for sign, u_last, u, s_last, s, _, _ in LMS_DIRECTIONS))
+    result = run_lms_bench(tmp_path, cases, len(LMS_DIRECTIONS))
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    moves = [tuple(int(value) for value in line.split()[2:])
+             for line in log.splitlines() if line.startswith("move ")]
+    assert moves == [(g_move, o_move) for *_, g_move, o_move in LMS_DIRECTIONS], log
+    match = re.search(r"(\d+) checks, (\d+) errors", log)
+    assert match and int(match.group(1)) > 0 and int(match.group(2)) == 0, log
+
+
+def test_rtl_lms_bench_fails_on_bad_cases(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("1 800 3000 0\n")
+    assert run_lms_bench(tmp_path, short, 1).returncode != 0
+    assert run_lms_bench(tmp_path, tmp_path / "none.txt", 1).returncode != 0
+
+
+def ideal_lock(sign_window, count_window, stuck=(), missing=()):
+    """Update of the lock counted from the first update with injection on.
+
+    The plant is ideal in integer mode: the sign alternates and divq gives
+    one edge for every two injections, except that the sign stays high over
+    the updates in stuck and divq misses its edge at the updates in missing.
+    """
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | sign_window,
+                       controller.LOCK_COUNT: count_window,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+    tdc_q, divq, update = 0, 0, None
+    for _ in range(400):
+        out = twin.step(tdc_q, divq)
+        if out.inj_en:
+            update = 1 if update is None else update + 1
+            tdc_q = 1 if update in stuck else update % 2
+            divq ^= int(update % 2 == 1 and update not in missing)
+        if out.locked:
+            return update
+    return None
+
+
+# The windows start at update 5, after the hold-off, and the lock waits for
+# the end of the longer one
+@pytest.mark.parametrize("sign_window, count_window, lock", [
+    (32, 32, 36), (16, 48, 52), (48, 16, 52), (24, 40, 44), (40, 24, 44), (16, 8, 20)])
+def test_twin_lock_at_longer_window(sign_window, count_window, lock):
+    assert ideal_lock(sign_window, count_window) == lock
+
+
+def test_twin_lock_keeps_last_verdicts():
+    # The sign window that ends with the first count window (update 52)
+    # fails, so the lock comes with the next sign window on the count verdict
+    # of 52
+    assert ideal_lock(16, 48, stuck=range(36, 51)) == 68
+    # The count window that ends with the first sign window (update 20) is
+    # an edge short, so the lock comes with the next count window on the sign
+    # verdict of 20
+    assert ideal_lock(16, 8, missing={13}) == 28
+
+
+def test_twin_lock_count_register():
+    twin = Controller()
+    twin.step(0, 0)
+    twin.step(0, 0)
+    twin.write(controller.LOCK_COUNT, 0xab30)
+    twin.step(0, 0)
+    twin.select(controller.LOCK_COUNT)
+    twin.step(0, 0)
+    assert twin.step(0, 0).rdata == 0x30
+    twin.select(controller.LOCK)
+    twin.step(0, 0)
+    assert twin.step(0, 0).rdata == 8 << 8 | 32
+
+
+def test_mismatches_both_orders():
+    base = replay([(0, 0, 0, 0, 0)] * 4)
+    for low, high in ((200, 201), (201, 200)):
+        expected = [Outputs(**{**base[-1].__dict__, "dac": low})]
+        actual = [Outputs(**{**base[-1].__dict__, "dac": high})]
+        assert mismatches(expected, actual) == [(0, "dac", low, high)]
+    assert mismatches(base, base) == []
+    with pytest.raises(ValueError):
+        mismatches(base, base[:-1])
+
+
+# ------------------------------------------------------------------------------
+# RTL against the twin
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name", sorted(CASE_BUILDERS))
+def test_case_file_current(name):
+    path = case_path(name)
+    assert path.exists(), f"{path} is missing: run python3 tests/test_controller.py"
+    assert path.read_text() == case_text(name), \
+        f"{path} differs from its plant: run python3 tests/test_controller.py"
+
+
+@pytest.mark.parametrize("name", sorted(CASE_BUILDERS))
+def test_rtl_matches_twin(tmp_path, name):
+    rows = read_stimulus(case_path(name))
+    result = run_rtl(tmp_path, case_path(name))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr
+    found = mismatches(replay(rows), rtl_outputs(result.stdout))
+    assert not found, found[:10]
+
+
+def test_cases_cover_the_sequence():
+    seen = {}
+    for name in CASE_BUILDERS:
+        outputs = replay(read_stimulus(case_path(name)))
+        seen[name] = {out.state for out in outputs}
+        assert any(out.locked for out in outputs), name
+    assert seen["search"] >= {"wait", "search", "acquire", "track", "calibrate"}
+    assert "search" in seen["presets"]
+
+    # a pinned integrator at the low end and at the high end moves the band
+    # one way and then the other
+    outputs = replay(read_stimulus(case_path("presets")))
+    bands = [out.band for before, out in zip(outputs, outputs[1:])
+             if out.state == "acquire" and before.state == "search"]
+    steps = {after - before for before, after in zip(bands, bands[1:])}
+    assert 1 in steps and -1 in steps, bands
+
+    # a failed calibration holds its coefficients
+    outputs = replay(read_stimulus(case_path("cal_fail")))
+    failed = [out for out in outputs if out.cal_fail]
+    assert failed and len({(out.g, out.o) for out in failed}) == 1
+    assert failed[0].o == 127 and failed[-1].state == "track"
+
+    # windows of 16 and 48, then of 40 and 24: each lock comes three updates
+    # of hold-off and the longer window after injection starts
+    outputs = replay(read_stimulus(case_path("windows")))
+    starts = [update for update in range(1, len(outputs))
+              if outputs[update].inj_en and not outputs[update - 1].inj_en]
+    locks = [update for update in range(1, len(outputs))
+             if outputs[update].locked and not outputs[update - 1].locked]
+    assert [lock - start for start, lock in zip(starts, locks)] == [3 + 48, 3 + 40]
+
+
+def test_garbled_stimulus_fails(tmp_path):
+    lines = case_path("search").read_text().splitlines()
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:100] + ["1 0 zero 0 0000"] + lines[101:]) + "\n")
+    with pytest.raises(ValueError):
+        read_stimulus(garbled)
+    assert run_rtl(tmp_path, garbled).returncode != 0
+
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:500]) + "\n")
+    with pytest.raises(ValueError):
+        read_stimulus(short)
+    assert run_rtl(tmp_path, short).returncode != 0
+
+    wide = tmp_path / "wide.txt"
+    wide.write_text("\n".join(lines[:100] + ["2 0 0 0 0000"] + lines[101:]) + "\n")
+    with pytest.raises(ValueError):
+        read_stimulus(wide)
+    assert run_rtl(tmp_path, wide).returncode != 0
+
+    assert run_rtl(tmp_path, tmp_path / "none.txt").returncode != 0
+
+
+if __name__ == "__main__":
+    write_cases()
+    sys.exit(0)

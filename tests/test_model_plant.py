@@ -1,0 +1,172 @@
+# ==============================================================================
+# test_model_plant.py   plant, noise and loop of the sampled model
+# ==============================================================================
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import figures, loop, noise, params  # noqa: E402
+from model.controller import Outputs  # noqa: E402
+from model.plant import Plant, Tuning  # noqa: E402
+
+EXAMPLE = ROOT / "tests" / "cases" / "model_params_tt.json"
+PS = 1e-12
+F_REF = 40e6
+
+
+@pytest.fixture
+def corner():
+    return params.load(EXAMPLE)
+
+
+def quiet(corner, fcw=11):
+    """Ring exactly at fcw * f_ref under injection, ideal DTC, no offsets."""
+    ring = dataclasses.replace(corner.ring, tuning_band_dac_hz=[[7, 0, 0.9 * fcw * F_REF],
+                               [7, 511, 1.1 * fcw * F_REF]], injected_offset_lsb=0.0,
+                               rise_fall_ps=0.0)
+    tdc = dataclasses.replace(corner.tdc, offset_rise_ps=0.0, offset_fall_ps=0.0)
+    dtc = dataclasses.replace(corner.dtc, swap_offset_ps=0.0)
+    return dataclasses.replace(corner, ring=ring, tdc=tdc, dtc=dtc)
+
+
+def codes(dac=255.5, swap=0, fine=0, mc=2, inj_en=1):
+    return Outputs(band=7, dac=dac, dtc_coarse=0, dtc_fine=fine, swap=swap, mc=mc,
+                   inj_en=inj_en, en=1, locked=0, cal_fail=0, state="track", u=0.0, g=0,
+                   o=0, rdata=0)
+
+
+# ------------------------------------------------------------------------------
+# Tuning
+# ------------------------------------------------------------------------------
+def test_tuning_points_and_injected_offset(corner):
+    tuning = Tuning(corner.ring)
+    band, dac, f_hz = corner.ring.tuning_band_dac_hz[60]
+    assert tuning.frequency_hz(band, dac) == pytest.approx(f_hz)
+    # the injected ring at code c runs as the free ring at c - offset (-9 here)
+    assert tuning.frequency_hz(band, dac, injected=True) == pytest.approx(
+        tuning.frequency_hz(band, dac + 9))
+    assert tuning.code(band, f_hz) == pytest.approx(dac, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Injection, TDC sign and divider
+# ------------------------------------------------------------------------------
+def test_locked_ring_has_no_error(corner):
+    plant = Plant(quiet(corner), noise_mode="off")
+    errors = [plant.step(codes())[2] for _ in range(20)]
+    assert np.max(np.abs(errors[1:])) < 1e-3 * PS
+
+
+@pytest.mark.parametrize("swap", [0, 1])
+def test_slow_ring_is_late(corner, swap):
+    # 2 LSB slow: 1.8 ps a ring period, 20 ps over 11 periods. The code
+    # moves at the falling edge, so the first injection sees half of it.
+    plant = Plant(quiet(corner), noise_mode="off")
+    plant.step(codes(swap=swap))
+    expected = 11 * (1 / (11 * F_REF * (1 - 0.2 * 2 / 511)) - 1 / (11 * F_REF))
+    first = plant.step(codes(dac=253.5, swap=swap))[2]
+    tdc_q, _, error, _ = plant.step(codes(dac=253.5, swap=swap))
+    assert first == pytest.approx(expected / 2, rel=0.02)
+    assert error == pytest.approx(expected, rel=0.02)
+    # a late ring edge reads 0 on a rising and 1 on a falling injected edge
+    assert tdc_q == swap
+
+
+def test_injected_edge_follows_dtc(corner):
+    plant = Plant(quiet(corner), noise_mode="off")
+    for _ in range(3):
+        plant.step(codes())
+    _, _, _, edges_s = plant.step(codes(fine=100))
+    delay = corner.dtc.fine_ps[100] * PS
+    assert np.min(np.abs(edges_s - (3 / F_REF + delay))) < 1e-3 * PS
+
+
+def test_divq_edge_every_second_cycle(corner):
+    plant = Plant(quiet(corner), noise_mode="off")
+    divq = [plant.step(codes(mc=2))[1] for _ in range(41)]
+    assert np.count_nonzero(np.diff(divq)) == 20
+
+
+def test_free_ring_counts_its_frequency(corner):
+    # injection off, ratio 16: one divq edge every 32 ring periods
+    plant = Plant(quiet(corner), noise_mode="off")
+    divq = [plant.step(codes(mc=7, inj_en=0))[1] for _ in range(2048)]
+    assert np.count_nonzero(np.diff(divq)) == pytest.approx(2048 * 11 / 32, abs=1)
+
+
+# ------------------------------------------------------------------------------
+# Noise
+# ------------------------------------------------------------------------------
+def test_white_fm_accumulation(corner):
+    # L = L0 (f1/f)^2 gives sigma^2 = L0 f1^2 tau / f0^2
+    white = dataclasses.replace(corner.ring, phase_noise_dbc_hz={"white": [[4e7, -132], [4e8, -152]]},
+                                noise_carrier_hz=450e6)
+    corner = dataclasses.replace(corner, ring=white)
+    expected = math.sqrt(10 ** -13.2 * 4e7 ** 2 * 25e-9) / 450e6
+    assert noise.accumulated_jitter_s(corner, 25e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_held_edge_jitter_integrates_to_sigma():
+    f = np.linspace(1, 2e9, 2_000_001)
+    level = noise.held_edge_jitter(1 * PS, f, F_REF, 450e6)
+    assert noise.integrated_s(level, f, 450e6, 1, 2e9) == pytest.approx(1 * PS, rel=0.01)
+
+
+def test_realigned_white_fm_floor():
+    # x(t) - x(t_k) of a Wiener process has a floor of c T^2 / 3, which is
+    # 4 pi^2 / 3 times L(f_ref); aliases end at half the carrier (2.7 % short)
+    level = lambda x: 1e-13 * (F_REF / x) ** 2
+    floor = noise.realigned(level, np.array([1e4]), F_REF, 450e6)[0]
+    assert floor == pytest.approx(4 * math.pi ** 2 / 3 * 1e-13, rel=0.05)
+
+
+def test_realignment_high_passes_ring_noise(corner):
+    f = np.array([1e4, 1e5])
+    level = lambda x: 10 ** (noise.dbc_hz(corner.ring.phase_noise_dbc_hz["white"], x) / 10)
+    shaped = noise.realigned(level, f, F_REF, 450e6)
+    assert np.all(shaped < 1e-3 * level(f))
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+def test_bandwidth_of_a_slow_loop(corner):
+    # small loop gain L: f_3dB close to L f_ref / (2 pi)
+    sigma = 20 * PS
+    band, code = loop.presets(corner, 11.25)
+    f3 = figures.bandwidth_hz(corner, figures.loop_gain(corner, sigma, band, code))
+    tuning = Tuning(corner.ring)
+    slope = tuning.frequency_hz(band, code + 1, True) - tuning.frequency_hz(band, code, True)
+    gain = 2 ** -5 * math.sqrt(2 / math.pi) / sigma * slope / (11.25 * F_REF) / F_REF
+    assert f3 == pytest.approx(gain * F_REF / (2 * math.pi), rel=0.1)
+
+
+def test_lock_from_presets(corner):
+    record = loop.run(corner, 11.25, 400, seed=1)
+    assert loop.first_lock(record) is not None
+    assert loop.lock_time_s(record) < 5e-6
+
+
+def test_step_response_starts_at_the_step(corner):
+    band, dac = loop.presets(corner, 11.0)
+    response = loop.step_response(corner, 11.0, band, dac, 100 * PS, 60)
+    assert response[0] == pytest.approx(100 * PS)
+    assert abs(np.mean(response[-16:])) < 20 * PS
+
+
+def test_calibration_holds_at_a_slow_swap_pattern(corner):
+    # At FCW 11.1 the swap bit stays for five cycles. Only the cycles where
+    # it changes carry the offset of the inverted edge, so a calibration that
+    # regresses on s itself integrates the TDC's rise and fall offsets from
+    # every other cycle and walks o to its rail.
+    record = loop.run(corner, 11.1, figures.SETTLE_CYCLES + figures.MEASURE_CYCLES,
+                      noise_mode="decision")
+    assert np.max(np.abs(record.o)) < 64
+    assert figures.misalignment_ps(corner, record=record) < 8
