@@ -15,8 +15,14 @@ SOURCES = ["rtl/requantizer.sv", "rtl/tracking_filter.sv", "rtl/lock_detector.sv
 FIELDS = [("dac", 9), ("band", 4), ("coarse", 4), ("fine", 7), ("swap", 1), ("mc", 3),
           ("inj_en", 1), ("locked", 1), ("corr_sign", 1), ("s_applied", 1)]
 
-# analog block inputs fed from each field, through kit buffers
+# analog block inputs fed from each field
 PORTS = {"dac": "d", "band": "b", "coarse": "c", "fine": "f", "swap": "swap", "mc": "mc", "inj_en": "inj_en"}
+
+# The codes settle long before they are used, so each reaches its port
+# through the output resistance of a kit buffer instead of the buffer
+# itself, whose 28 copies took an eighth of the loop deck's device
+# evaluations. inj_en keeps its gate, which also carries the start-up kick.
+CODE_SOURCE_OHMS = "2k"
 
 
 def output_bits():
@@ -60,7 +66,7 @@ def probe_nodes():
 
 
 def deck_lines(vvp, vdd, reset_release, alt_time=None):
-    """Logic instance, bridges and buffers; alt_time steps alt from 0 to vdd."""
+    """Logic instance, bridges and code drivers; alt_time steps alt from 0 to vdd."""
     # ngspice lowercases the deck, sim_args included, and d_cosim then runs
     # with no logic and only a warning, so a path with capitals is refused
     if vvp != vvp.lower():
@@ -95,7 +101,7 @@ def deck_lines(vvp, vdd, reset_release, alt_time=None):
             if field == "inj_en":
                 lines.append(f"x_{name} {port} l_{name} kick vdd_logic 0 sg13g2_or2_1")
             else:
-                lines.append(f"x_{name} {port} l_{name} vdd_logic 0 sg13g2_buf_1")
+                lines.append(f"r_{name} {port} l_{name} {CODE_SOURCE_OHMS}")
     return "\n".join(lines) + "\n"
 
 

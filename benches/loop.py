@@ -12,10 +12,13 @@ from fractions import Fraction
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+# The root goes first, so that the package model is found before the model
+# bench in benches/.
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 
 import cosim  # noqa: E402
+import loop_split  # noqa: E402
 from squedge import measure  # noqa: E402
 
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -32,16 +35,30 @@ RING_SUPPLY_GAIN = 1.2
 KICK_END = 6e-9
 
 # cycle plan of the loop run
-START_CYCLES = 5
+START_CYCLES = 3
 LOCK_WINDOW = 16
 LOCK_CHANGES = 4
-FRACTIONAL_LIMIT = 43
-HOLD_CYCLES = 2
+# Injection starts two updates after the start sequence and the lock
+# windows three after that, so the second window's verdict comes at update
+# START_CYCLES + 5 + 2 * LOCK_WINDOW - 1, inside the limit's last period.
+FRACTIONAL_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW
+HOLD_CYCLES = 0
 RESTART_CYCLES = 1
-INTEGER_CYCLES = 20
+INTEGER_LIMIT = 20
 SPUR_CYCLES = 8
-SETTLED_CHANGES = 3
+# A 1 LSB gear with the loop's delay of a cycle circles the lock code with a
+# period of four to six cycles, so settled is two sign changes or more within
+# a span of 4 LSB over the spur cycles.
+SETTLED_CHANGES = 2
+DAC_SPAN = 4
 JUMP_GUARD = 1.5e-9
+LOOP_STEP = 40e-12
+# Decisions this close to the balance are not judged: the grid jump read at
+# out scatters by about a LSB of time error against the detector at ring_p.
+SIGN_GUARD = 30e-12
+# A response is compared with the model only from a step of several LSB of
+# time error, since the mismatch is taken in percent of the step.
+MODEL_STEP = 100e-12
 
 BUSES = {"b": 4, "d": 9, "c": 4, "f": 7, "mc": 3}
 SINGLE = ["swap", "inj_en"]
@@ -76,27 +93,38 @@ class Corner:
         """Run one deck; the first deck of each kind leaves its operating point
         as .nodeset lines for the later ones."""
         deck = deck.replace("NODESET\n", self.nodesets.get(kind, ""))
-        path = os.path.join(self.folder, name + ".sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        log = os.path.join(self.folder, name + ".log")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+        text, minutes, failure = run_deck(self.folder, name, deck)
         self.cpu_minutes += minutes
-        print(f"cpu_{name}_min = {minutes:.2f}")
-        with open(log) as handle:
-            text = handle.read()
-        bad = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line]
-        if done.returncode != 0 or bad:
-            sys.exit(f"loop: ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}")
+        if failure:
+            sys.exit(f"loop: {failure}")
         if kind not in self.nodesets:
             self.nodesets[kind] = operating_point(text)
         return os.path.join(self.folder, name), text
+
+
+def run_deck(folder, name, deck, marks=()):
+    """Write and run one deck in folder; returns its log, its CPU minutes and
+    a failure message, empty when ngspice ran clean. marks are further log
+    phrases that count as a failure."""
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(deck)
+    log = os.path.join(folder, name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                              stdout=handle, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    print(f"cpu_{name}_min = {minutes:.2f}")
+    with open(log) as handle:
+        text = handle.read()
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or any(mark in line for mark in marks)]
+    failure = ""
+    if done.returncode != 0 or bad:
+        failure = f"ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}"
+    return text, minutes, failure
 
 
 def operating_point(log):
@@ -237,13 +265,17 @@ SEGMENT = 18e-9
 SETTLE = 7e-9
 
 
-def segmented_control(corner, segments, vectors, output):
+def segmented_control(corner, segments, vectors, output, ends=None, step="40p"):
     """One transient whose codes change while it is stopped, so the operating
-    point is solved once for all segments."""
+    point is solved once for all segments. segments holds one dict of every
+    bus a segment, and ends the end time of each (SEGMENT apart by default)."""
+    if ends is None:
+        ends = [SEGMENT * (index + 1) for index in range(len(segments))]
     lines = [".control", "set wr_singlescale", "set numdgt=12",
-             "optran 1 1 1 10n 1u 0",
-             f"stop when time > {SEGMENT:.4e}",
-             f"tran 40p {SEGMENT * len(segments):.4e}"]
+             "optran 1 1 1 10n 1u 0"]
+    if len(ends) > 1:
+        lines.append(f"stop when time > {ends[0]:.5e}")
+    lines.append(f"tran {step} {ends[-1]:.5e}")
     for index in range(1, len(segments)):
         for bus, width in BUSES.items():
             old, new = bits(segments[index - 1][bus], width), bits(segments[index][bus], width)
@@ -251,7 +283,7 @@ def segmented_control(corner, segments, vectors, output):
                       for bit in range(width) if new[bit] != old[bit]]
         lines.append("delete all")
         if index < len(segments) - 1:
-            lines.append(f"stop when time > {SEGMENT * (index + 1):.4e}")
+            lines.append(f"stop when time > {ends[index]:.5e}")
         lines.append("resume")
     lines += [f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -271,6 +303,7 @@ def ring_frequencies(corner, tag, segments):
     waves = measure.read_wrdata(base + ".txt", ["out", "vreg"])
     time, out = waves["out"]
     settled = float(waves["vreg"][1][0])
+    corner.vreg = settled
     found = []
     for index, segment in enumerate(segments):
         start, stop = index * SEGMENT + SETTLE, (index + 1) * SEGMENT
@@ -312,13 +345,20 @@ def find_lock_codes(corner):
         sys.exit(f"loop: no band holds {f_fractional / 1e6:.1f} MHz between DAC codes 64 and 448")
 
     # The integer estimate only sets the difference of the presets, so it
-    # may lie past the measured codes.
+    # may lie past the measured codes, along the end segment. The curve bends
+    # (at tt 378 kHz a code below 256 and 190 above), so the estimates follow
+    # the segments and not the mean slope, which put the carried code 9 LSB
+    # below the integer lock code.
     slope = (freqs[2] - freqs[0]) / (codes[2] - codes[0])
     fractional = float(np.interp(f_fractional, freqs, codes))
-    integer = fractional - (FCW_FRACTIONAL - FCW_INTEGER) * F_REF / slope
+    f_integer = float(FCW_INTEGER) * F_REF
+    if f_integer < freqs[0]:
+        integer = codes[0] - (freqs[0] - f_integer) * (codes[1] - codes[0]) / (freqs[1] - freqs[0])
+    else:
+        integer = float(np.interp(f_integer, freqs, codes))
     estimates = {FCW_FRACTIONAL: int(round(fractional)),
                  FCW_INTEGER: int(round(min(max(integer, 0), 511)))}
-    return band, estimates, slope, (f_low, f_high)
+    return band, estimates, slope, (f_low, f_high), (codes, freqs)
 
 
 # ------------------------------------------------------------------------------
@@ -328,12 +368,15 @@ def find_lock_codes(corner):
 # tdc. Ring, dac, divider and output buffer are left out; the multiplexer's
 # ring side sees only its wire loads, which does not change the DTC's steps.
 DTC_STEPS = [(0, 0), (0, 127), (8, 0)]
+DTC_TAIL = 8e-9
 
 
 def dtc_gain(corner):
     codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 1}
     steps = [{"c": coarse, "f": fine} for coarse, fine in DTC_STEPS[1:]]
-    tstop = len(DTC_STEPS) * T_REF
+    # The last period is cut 8 ns after its reference edge, past the longest
+    # delay (about 5 ns at ss).
+    tstop = (len(DTC_STEPS) - 1) * T_REF + DTC_TAIL
     subckt = top_without("squedge_dtc", {"xring", "xdac", "xdiv", "xout"}, [])
     # The default charge tolerance lets the step grow across whole edges of
     # the coarse line.
@@ -385,49 +428,89 @@ WAVES = {"ref_in": "v(ref_in)", "out": "v(out)", "vreg": "v(x1.vreg)", "ring_p":
          "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)"}
 
 
-def loop_control(corner, vectors, output):
-    """Fractional run until the lock flag rises, held for a few cycles, then
-    the second operating point (integer mode) in the same transient.
-
-    A run that has not locked by the fractional limit ends there."""
-    limit = FRACTIONAL_LIMIT * T_REF
-    total = limit + (HOLD_CYCLES + 1 + INTEGER_CYCLES) * T_REF
-    return f""".control
-set wr_singlescale
-set numdgt=12
-optran 1 1 1 10n 1u 0
-stop when v(l_locked) > {0.8 * corner.vdd}
-stop when time > {limit:.4e}
-tran 40p {total:.4e}
-let tnow = time[length(time) - 1]
-if tnow < {limit - 1e-9:.4e}
-  let tswitch = (floor(tnow / {T_REF:.4e}) + {HOLD_CYCLES + 1}) * {T_REF:.4e} + 2n
-  let tend = tswitch + {INTEGER_CYCLES * T_REF:.4e} - 2n
-  delete all
-  stop when time > $&tswitch
-  resume
-  alter valt dc = {corner.vdd}
-  delete all
-  stop when time > $&tend
-  resume
-end
-rusage all
-wrdata {output} {' '.join(vectors)}
-.endc
-.end
-"""
+def watch_sign(corner, first, limit, after):
+    """Control lines that run on period by period from cycle first (an
+    expression), reading the corrected sign 20 ns into each period, until
+    after periods past its first change or limit periods in all."""
+    period = f"{T_REF:.4e}"
+    return [
+        f"let k = {first}",
+        f"let kend = k + {limit}",
+        "let last = -1",
+        "let settled = -1",
+        "while k lt kend",
+        f"  let tsample = k * {period} + 20n",
+        "  delete all",
+        "  stop when time > $&tsample",
+        "  resume",
+        f"  let sign = v(l_corr_sign)[length(time) - 1] gt {corner.vdd / 2}",
+        "  if (last ge 0) & (sign ne last) & (settled lt 0)",
+        "    let settled = k",
+        "  end",
+        "  let last = sign",
+        f"  if (settled ge 0) & (k ge settled + {after})",
+        "    break",
+        "  end",
+        "  let k = k + 1",
+        "end"]
 
 
-def loop_run(corner, band, presets, settings):
-    vvp = cosim.build(os.path.join(corner.folder, "loop"), fcw=FCW_FRACTIONAL, band=band,
+def loop_control(corner, vectors, output, start_in_lock=False, integer=True):
+    """Fractional part, then integer mode in the same transient.
+
+    From the presets the fractional part runs until the lock flag rises, and
+    a run without lock by the fractional limit ends there. Started at
+    settled codes it runs TRANSISTOR_CYCLES periods past the first change of
+    the corrected sign. Integer mode ends SPUR_CYCLES periods after the
+    first change of the corrected sign, or after INTEGER_LIMIT periods."""
+    period = f"{T_REF:.4e}"
+    head = [".control", "set wr_singlescale", "set numdgt=12", "optran 1 1 1 10n 1u 0"]
+    # The first injection follows free running, so the sign is watched from
+    # the second.
+    first = START_CYCLES + 3
+    cap = loop_split.TRANSISTOR_LIMIT
+    if start_in_lock:
+        limit = (first + cap + 1) * T_REF
+        total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + INTEGER_LIMIT) * T_REF if integer else limit
+        lines = head + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
+        lines += watch_sign(corner, first, cap, loop_split.TRANSISTOR_CYCLES)
+        lines += ["let tnow = time[length(time) - 1]", "if 1" if integer else "if 0"]
+    else:
+        limit = FRACTIONAL_LIMIT * T_REF
+        total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + INTEGER_LIMIT) * T_REF
+        lines = head + [f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
+                        f"tran {LOOP_STEP:.4e} {total:.4e}",
+                        "let tnow = time[length(time) - 1]", f"if tnow lt {limit - 1e-9:.4e}"]
+    lines += [
+        f"  let tswitch = (floor(tnow / {period}) + {HOLD_CYCLES + 1}) * {period} + 2n",
+        "  delete all",
+        "  stop when time > $&tswitch",
+        "  resume",
+        f"  alter valt dc = {corner.vdd}",
+        "* The logic takes alt two updates later and injects again after the",
+        "* restart. The first two decisions after the gap can take either sign,",
+        "* so the sign is watched from the third.",
+        *["  " + line for line in watch_sign(corner, f"floor(tswitch / {period}) + {5 + RESTART_CYCLES}",
+                                            INTEGER_LIMIT, SPUR_CYCLES)],
+        "end",
+        "rusage all", f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(corner, name, title, band, presets, settings, start_in_lock=False, integer=True,
+              subckt="", cell="squedge"):
+    vvp = cosim.build(os.path.join(corner.folder, name), fcw=FCW_FRACTIONAL, band=band,
                       dac=presets[FCW_FRACTIONAL], start=START_CYCLES, window=LOCK_WINDOW,
                       changes=LOCK_CHANGES, fcw_alt=FCW_INTEGER, dac_alt=presets[FCW_INTEGER],
                       restart=RESTART_CYCLES, **settings)
-    probes = list(WAVES.values()) + [f"v({name})" for name in cosim.probe_nodes()]
-    deck = (deck_head(corner, "transistor loop, FCW 11.25 then 11")
+    probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
+    return (deck_head(corner, title, subckt, TOP_PORTS, cell)
             + cosim.deck_lines(vvp, corner.vdd, reset_release=2e-9)
-            + loop_control(corner, probes, "loop.txt"))
-    base, log = corner.simulate("loop", deck, "loop")
+            + loop_control(corner, probes, name + ".txt", start_in_lock, integer))
+
+
+def loop_waves(corner, name, deck, kind):
+    base, _ = corner.simulate(name, deck, kind)
     return measure.read_wrdata(base + ".txt", list(WAVES) + cosim.probe_nodes())
 
 
@@ -439,6 +522,20 @@ def sample_logic(corner, waves):
     levels = {name: np.interp(samples, time, waves[name][1]) > corner.vdd / 2
               for name in cosim.probe_nodes()}
     return cosim.decode(levels), cycles
+
+
+def change_times(corner, waves):
+    """Rise of alt and the update that turns injection off for the change,
+    or None and the end of the run."""
+    time = waves["ref_in"][0]
+    switched = measure.crossings(time, waves["alt"][1], corner.vdd / 2, "rise")
+    if not switched.size:
+        return None, float(time[-1])
+    stops = measure.crossings(time, waves["l_inj_en"][1], corner.vdd / 2, "fall")
+    stops = stops[stops > switched[0]]
+    if not stops.size:
+        sys.exit("loop: injection did not stop at the change of operating point")
+    return float(switched[0]), float(stops[0])
 
 
 def injections_between(corner, waves, start, stop):
@@ -467,7 +564,7 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
         offset = measure.quiet_offset(both, injections[-SPUR_CYCLES:], tv)
         counts = measure.edges_per_interval(rising, injections, offset)
     cycles = np.floor(injections / T_REF).astype(int)
-    swaps = [int(logic["s_applied"][k]) for k in cycles]
+    swaps = [int(logic["s_applied"][k]) for k in cycles if k < len(logic["s_applied"])]
 
     # expected ratios, aligned on the swap bits the logic applied
     _, s_model, _, m_model = measure.ratios(fcw, len(injections) + 8)
@@ -498,13 +595,315 @@ def write_trace(path, logic, cycles, jumps):
 
 
 # ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def fractional_figures(corner, waves, logic, end, tv, prefix=""):
+    """Lock verdict of the fractional part, which ends at time end."""
+    end_cycle = min(int(np.floor(end / T_REF)), len(logic["dac"]))
+    result = segment(corner, waves, logic, FCW_FRACTIONAL, 0, end, tv)
+    locked_flag = [int(value) for value in logic["locked"][:end_cycle]]
+    swaps = [int(s) for s in logic["s_applied"][:end_cycle]]
+    lock_cycle = locked_flag.index(1) if 1 in locked_flag else None
+    after = [i for i, cycle in enumerate(result["cycles"][1:]) if lock_cycle is not None and cycle >= lock_cycle]
+    hold_from = after[0] if after else len(result["counts"])
+    expected = result["expected"] or [0] * len(result["counts"])
+    locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
+    if not result["expected"]:
+        locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
+    early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
+    print(f"{prefix}injections = {len(result['injections'])}")
+    print(f"{prefix}lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
+    print(f"{prefix}count_mismatches_before_lock = {early}")
+    print(f"{prefix}swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
+    print(f"{prefix}dac_at_switch = {logic['dac'][end_cycle - 1]}")
+    for reason in reasons:
+        print(f"note: {prefix}{reason}")
+    result["locked"] = locked
+    result["lock_cycle"] = lock_cycle
+    result["dac"] = int(logic["dac"][end_cycle - 1])
+
+    settled = []
+    if lock_cycle is not None:
+        settled = [result["jumps"][k] for k in range(lock_cycle + 1, end_cycle + 1) if k in result["jumps"]]
+    if settled:
+        print(f"{prefix}grid_jump_fractional_ps = {np.mean(settled) * 1e12:.1f}")
+    if prefix:
+        return result
+    if lock_cycle is not None and end_cycle - lock_cycle >= 2:
+        time, current = waves["idd"]
+        power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
+                                      (lock_cycle + 1) * T_REF, end_cycle * T_REF)
+        print(f"power_mw = {power:.3f}")
+    else:
+        print("note: fewer than two locked cycles, so no power figure is given")
+    return result
+
+
+def integer_figures(corner, waves, logic, start, cycles, prefix=""):
+    """Integer mode from time start; the spur comes from its last settled cycles."""
+    tv = T_REF / float(FCW_INTEGER)
+    result = segment(corner, waves, logic, FCW_INTEGER, start, cycles * T_REF, tv)
+    first = cycles - SPUR_CYCLES
+    signs = [int(s) for s in logic["corr_sign"][first:cycles]]
+    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
+    spur_counts = [c for c, k in zip(result["counts"], result["cycles"][1:]) if k >= first]
+    right = len(spur_counts) >= SPUR_CYCLES - 1 and all(c == 11 for c in spur_counts)
+    codes = [int(code) for code in logic["dac"][first:cycles]]
+    span = max(codes) - min(codes) if codes else DAC_SPAN + 1
+    settled = int(first * T_REF > start and changes >= SETTLED_CHANGES and span <= DAC_SPAN and right)
+    print(f"{prefix}integer_injections = {len(result['injections'])}")
+    print(f"{prefix}integer_sign_changes = {changes}")
+    print(f"{prefix}integer_dac_span = {span}")
+    print(f"note: {prefix}integer edge counts {' '.join(str(c) for c in result['counts'])}")
+    print(f"{prefix}integer_spur_first_cycle = {first}")
+    print(f"{prefix}integer_spur_cycles = {SPUR_CYCLES}")
+    print(f"{prefix}integer_settled = {settled}")
+    print(f"{prefix}dac_integer_final = {logic['dac'][cycles - 1]}")
+    result["settled"] = settled
+    result["dac"] = int(logic["dac"][cycles - 1])
+    jumps = [result["jumps"][k] for k in range(first, cycles + 1) if k in result["jumps"]]
+    if jumps:
+        print(f"{prefix}static_error_ps = {np.mean(jumps) * 1e12:.1f}")
+    if prefix:
+        return result
+    if not settled:
+        print("note: the integer run did not settle (sign changes, code span and counts), so no spur is given")
+        return result
+    edges = result["out"][result["out"] > first * T_REF]
+    print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
+    return result
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+def model_parameters(corner, band, tuning, ends, dtc, offset):
+    """Loop model parameters from this bench's own measurements: tuning
+    points, DTC steps and the code under injection. Noise and the TDC's
+    offsets are left out, because the comparison is of noiseless responses
+    taken about their own settled values.
+
+    Only the chosen band was measured over the DAC range; the other bands
+    take its curve scaled to 1/f linear between the band ends."""
+    fine, coarse, _ = dtc
+    codes, freqs = tuning
+    period = 1 / ends[0] + (1 / ends[1] - 1 / ends[0]) * np.arange(16) / 15
+    scale = (1 / period) / (1 / period[band])
+    points = [[b, int(c), float(f * scale[b])] for b in range(16) for c, f in zip(codes, freqs)]
+    return {
+        "corner": corner.name, "source": "schematic", "measured": True,
+        "f_ref_hz": F_REF, "crystal_floor_dbc_hz": -300.0, "power_mw": 1.0,
+        "regulator_settle_us": 0.0,
+        "ring": {"tuning_band_dac_hz": points,
+                 "injected_offset_lsb": float(offset), "rise_fall_ps": 0.0,
+                 "noise_carrier_hz": float(FCW_FRACTIONAL) * F_REF,
+                 "phase_noise_dbc_hz": {"off": [[1e4, -300.0], [1e7, -300.0]]}},
+        "dtc": {"fine_ps": [k * fine * 1e12 for k in range(128)],
+                "coarse_ps": [k * coarse * 1e12 for k in range(16)],
+                "swap_offset_ps": 0.0, "ref_jitter_rms_ps": 0.0},
+        "tdc": {"offset_rise_ps": 0.0, "offset_fall_ps": 0.0, "noise_rms_ps": 0.0},
+    }
+
+
+def model_error(corner, band, tuning, ends, dtc, logic, result, until, settled_codes):
+    """The transistors' time error after their start against the model's
+    after the same start, up to cycle until; settled_codes give the code
+    under injection."""
+    try:
+        from model import loop as model_loop
+        from model import params as model_params
+    except ImportError as error:
+        print(f"note: the loop model can't be imported ({error}), so no model_error_pct is given")
+        return
+    cycles = [int(k) for k in result["cycles"]]
+    if until is None or len(cycles) < 2:
+        print("note: no lock, so no model_error_pct is given")
+        return
+    span = [k for k in cycles[1:] if k < until]
+    gap = next((i for i, k in enumerate(span) if k not in result["jumps"]), len(span))
+    span = span[:gap]
+    if len(span) < SPUR_CYCLES + 2:
+        print("note: too few measured cycles before lock, so no model_error_pct is given")
+        return
+    transistor = np.array([-result["jumps"][k] for k in span])
+
+    if not settled_codes or max(settled_codes) - min(settled_codes) > DAC_SPAN:
+        print("note: the code had not settled, so no model_error_pct is given")
+        return
+    free = float(np.interp(float(FCW_FRACTIONAL) * F_REF, tuning[1], tuning[0]))
+    offset = float(np.mean(settled_codes)) - free
+    print(f"dac_injection_offset_lsb = {offset:.1f}")
+
+    # The first injection follows free running, so its error is not
+    # measured. The model starts there from the preset with the size of the
+    # first measured step and the sign of the transistors' first decision,
+    # and balances at zero error.
+    first = cycles[0]
+    step = abs(transistor[0] - np.mean(transistor[-SPUR_CYCLES:]))
+    if step < MODEL_STEP:
+        print(f"note: the first measured step is {step * 1e12:.1f} ps, under {MODEL_STEP * 1e12:.0f} ps, "
+              "so no model_error_pct is given")
+        return
+    start = -step if logic["corr_sign"][first] else step
+    try:
+        params = model_params.from_dict(model_parameters(corner, band, tuning, ends, dtc, offset))
+        model = model_loop.step_response(params, float(FCW_FRACTIONAL), band, int(logic["dac"][first - 1]),
+                                         start, len(span) + 1)
+        error = measure.step_mismatch_pct(transistor, model[1:])
+    except (ValueError, RuntimeError, KeyError, TypeError) as failure:
+        print(f"note: the model comparison failed ({failure}), so no model_error_pct is given")
+        return
+    print(f"note: model comparison over cycles {span[0]} to {span[-1]} after the first injection at {first}")
+    print(f"model_error_pct = {error:.1f}")
+
+
+def single_run(corner, band, presets, settings, tv, tuning, ends, dtc):
+    """Fractional lock and integer mode in one transistor transient."""
+    deck = loop_deck(corner, "loop", "transistor loop, FCW 11.25 then 11", band, presets, settings)
+    waves = loop_waves(corner, "loop", deck, "loop")
+    logic, cycles = sample_logic(corner, waves)
+    switch, end = change_times(corner, waves)
+    print(f"cycles = {cycles}")
+
+    fractional = fractional_figures(corner, waves, logic, end, tv)
+    print(f"locked = {fractional['locked']}")
+    lock_cycle = fractional["lock_cycle"]
+    settled_codes = [] if lock_cycle is None else [int(code) for code in logic["dac"][lock_cycle:lock_cycle + 3]]
+    model_error(corner, band, tuning, ends, dtc, logic, fractional, lock_cycle, settled_codes)
+    jumps = dict(fractional["jumps"])
+    if switch is not None:
+        jumps.update(integer_figures(corner, waves, logic, end, cycles)["jumps"])
+    else:
+        print("note: the fractional run did not lock, so the integer part was not run")
+    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
+
+
+def behavioural_tuning(corner, band, dtc):
+    """Free-running frequency of the behavioural ring at three starve currents."""
+    codes = {"b": band, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 0}
+    segments = [dict(codes, d=code) for code in loop_split.CALIBRATION_CODES]
+    subckt = loop_split.parameters(corner.vreg / corner.vdd, (0, loop_split.CALIBRATION_GAIN, 0), dtc)
+    deck = (deck_head(corner, "behavioural ring frequencies", subckt, TOP_PORTS, "squedge_beh")
+            + static_codes(corner, segments[0])
+            + segmented_control(corner, segments, ["v(out)"], "beh_ring.txt"))
+    base, _ = corner.simulate("beh_ring", loop_split.kit_gates_to_behavioural(deck), "beh_ring")
+    time, out = measure.read_wrdata(base + ".txt", ["out"])["out"]
+    found = []
+    for index in range(len(segments)):
+        window = (time >= index * SEGMENT + SETTLE) & (time <= (index + 1) * SEGMENT)
+        edges = measure.crossings(time[window], out[window], corner.vreg / 2, "rise")
+        if len(edges) < 3:
+            sys.exit(f"loop: the behavioural ring does not oscillate in segment {index}")
+        found.append((len(edges) - 1) / (edges[-1] - edges[0]))
+    currents = [code * loop_split.CALIBRATION_GAIN for code in loop_split.CALIBRATION_CODES]
+    return currents, found
+
+
+def settling_run(corner, band, presets, settings, tv, tuning, dtc):
+    """Fractional lock and integer mode on behavioural blocks fitted to the
+    transistor benches at this corner; returns the settled codes."""
+    currents, beh_freqs = behavioural_tuning(corner, band, dtc)
+    starve, departure = loop_split.fit_starve(tuning[0], tuning[1], currents, beh_freqs)
+    print(f"settle_ring_line_departure_pct = {departure:.2f}")
+    print(f"note: settle ring starve current {starve[0]:.3f} + {starve[1]:.5f}*code "
+          f"+ {starve[2]:.3e}*code^2 uA")
+    subckt = loop_split.parameters(corner.vreg / corner.vdd, starve, dtc)
+    deck = loop_deck(corner, "settle", "behavioural loop, FCW 11.25 then 11", band, presets, settings,
+                     subckt=subckt, cell="squedge_beh")
+    waves = loop_waves(corner, "settle", loop_split.kit_gates_to_behavioural(deck), "settle")
+    logic, cycles = sample_logic(corner, waves)
+    switch, end = change_times(corner, waves)
+    print(f"settle_cycles = {cycles}")
+    fractional = fractional_figures(corner, waves, logic, end, tv, prefix="settle_")
+    print(f"settle_locked = {fractional['locked']}")
+    codes = {FCW_FRACTIONAL: fractional["dac"], FCW_INTEGER: None, "locked": fractional["locked"]}
+    if switch is not None:
+        integer = integer_figures(corner, waves, logic, end, cycles, prefix="settle_")
+        codes[FCW_INTEGER] = integer["dac"]
+    else:
+        print("note: the settling run did not lock, so its integer part was not run")
+    return codes
+
+
+def transistor_figures(corner, waves, logic, end, tv):
+    """Counts, swaps and the sign of the corrections on transistors, the
+    counts and swaps over the periods from the first change of the corrected
+    sign on and the sign over every measured injection."""
+    result = segment(corner, waves, logic, FCW_FRACTIONAL, 0, end, tv)
+    # the run ends 20 ns into a period whose injection has no update yet
+    cycles = [int(k) for k in result["cycles"] if k < len(logic["corr_sign"])]
+    signs = [int(logic["corr_sign"][k]) for k in cycles]
+    # The first injection follows free running, so its decision is left out.
+    change = next((cycles[i] for i in range(2, len(cycles)) if signs[i] != signs[i - 1]), None)
+    held = [i for i, k in enumerate(cycles[1:]) if change is not None and k > change]
+    counts = [result["counts"][i] for i in held]
+    expected = [result["expected"][i] for i in held] if result["expected"] else []
+    wrong = sum(1 for c, m in zip(counts, expected) if c != m)
+    count_ok = int(bool(expected) and len(counts) >= loop_split.TRANSISTOR_CYCLES - 1 and wrong == 0)
+    swaps = [int(logic["s_applied"][k]) for k in cycles if change is not None and k >= change]
+    swap_changes = sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)
+    print(f"transistor_injections = {len(cycles)}")
+    print(f"transistor_first_change_cycle = {-1 if change is None else change}")
+    print(f"note: transistor edge counts {' '.join(str(c) for c in result['counts'])}, "
+          f"expected {' '.join(str(m) for m in result['expected'])}")
+    print(f"transistor_count_mismatches = {wrong}")
+    print(f"transistor_count_ok = {count_ok}")
+    print(f"transistor_swap_changes = {swap_changes}")
+
+    measured = sorted(result["jumps"])
+    errors = [result["jumps"][k] for k in measured]
+    sign_ok = 0
+    if len(errors) >= 2:
+        ordered, balance, misordered = measure.sign_order(errors, [int(logic["corr_sign"][k]) for k in measured],
+                                                          SIGN_GUARD)
+        sign_ok = int(ordered)
+        print(f"transistor_sign_misordered = {misordered}")
+        if ordered and np.isfinite(balance):
+            print(f"transistor_sign_balance_ps = {balance * 1e12:.1f}")
+        held_jumps = [result["jumps"][k] for k in measured if change is not None and k > change]
+        if held_jumps:
+            print(f"transistor_grid_jump_ps = {np.mean(held_jumps) * 1e12:.1f}")
+    else:
+        print("note: fewer than two transistor cycles with a grid jump, so the sign is not judged")
+    print(f"transistor_sign_ok = {sign_ok}")
+    last = int(np.floor(end / T_REF)) - 1
+    print(f"transistor_dac_start = {logic['dac'][max(cycles[0] - 1, 0)] if cycles else -1}")
+    print(f"transistor_dac_end = {logic['dac'][last]}")
+    return int(count_ok and sign_ok and swap_changes > 0), result
+
+
+def split_run(corner, band, presets, settings, tv, tuning, ends, dtc):
+    """The settling run on fitted behavioural blocks, then ten reference
+    cycles on transistors from the settled codes."""
+    settled = settling_run(corner, band, presets, settings, tv, tuning, dtc)
+    start = {FCW_FRACTIONAL: settled[FCW_FRACTIONAL],
+             FCW_INTEGER: settled[FCW_INTEGER] if settled[FCW_INTEGER] is not None else presets[FCW_INTEGER]}
+    print(f"transistor_preset_fractional = {start[FCW_FRACTIONAL]}")
+    integer = corner.name in loop_split.INTEGER_ON_TRANSISTORS
+    deck = loop_deck(corner, "loop", "transistor loop from the settled codes", band, start, settings,
+                     start_in_lock=True, integer=integer)
+    waves = loop_waves(corner, "loop", deck, "loop")
+    logic, cycles = sample_logic(corner, waves)
+    switch, end = change_times(corner, waves)
+    print(f"cycles = {cycles}")
+    transistor_ok, result = transistor_figures(corner, waves, logic, end, tv)
+    print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
+    last = int(np.floor(end / T_REF))
+    model_error(corner, band, tuning, ends, dtc, logic, result, last,
+                [int(code) for code in logic["dac"][last - SPUR_CYCLES:last]])
+    jumps = dict(result["jumps"])
+    if switch is not None:
+        jumps.update(integer_figures(corner, waves, logic, end, cycles)["jumps"])
+    else:
+        print("note: no integer part on transistors at this corner, so no spur is given")
+    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
+
+
 def main():
     corner = Corner()
 
     # static figures on the small decks
-    band, estimates, slope, (f_low, f_high) = find_lock_codes(corner)
+    band, estimates, slope, (f_low, f_high), tuning = find_lock_codes(corner)
     print(f"band = {band}")
     print(f"ring_band0_mhz = {f_low / 1e6:.2f}")
     print(f"ring_band15_mhz = {f_high / 1e6:.2f}")
@@ -528,84 +927,19 @@ def main():
     presets = {fcw: code - DAC_OFFSET for fcw, code in estimates.items()}
     print(f"dac_preset_fractional = {presets[FCW_FRACTIONAL]}")
     print(f"dac_preset_integer = {presets[FCW_INTEGER]}")
-    waves = loop_run(corner, band, presets, settings)
-    logic, cycles = sample_logic(corner, waves)
-    time = waves["ref_in"][0]
-    switched = measure.crossings(time, waves["alt"][1], corner.vdd / 2, "rise")
-    switch = float(switched[0]) if switched.size else time[-1]
-    switch_cycle = int(np.floor(switch / T_REF))
-    print(f"cycles = {cycles}")
 
-    jumps = fractional_figures(corner, waves, logic, min(switch_cycle, cycles), tv)["jumps"]
-    if switched.size:
-        jumps.update(integer_figures(corner, waves, logic, switch, cycles)["jumps"])
+    reason = loop_split.SPLIT.get(corner.name)
+    print(f"split = {0 if reason is None else 1}")
+    if reason is None:
+        single_run(corner, band, presets, settings, tv, tuning, (f_low, f_high),
+                   (fine_step, coarse_step, delay0))
     else:
-        print("note: the fractional run did not lock, so the integer part was not run")
-    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
+        print(f"note: split run at {corner.name}: {reason}")
+        split_run(corner, band, presets, settings, tv, tuning, (f_low, f_high),
+                  (fine_step, coarse_step, delay0))
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_min = {corner.cpu_minutes + (own.ru_utime + own.ru_stime) / 60:.2f}")
-
-
-def fractional_figures(corner, waves, logic, end_cycle, tv):
-    result = segment(corner, waves, logic, FCW_FRACTIONAL, 0, end_cycle * T_REF, tv)
-    locked_flag = [int(value) for value in logic["locked"][:end_cycle]]
-    swaps = [int(s) for s in logic["s_applied"][:end_cycle]]
-    lock_cycle = locked_flag.index(1) if 1 in locked_flag else None
-    after = [i for i, cycle in enumerate(result["cycles"][1:]) if lock_cycle is not None and cycle >= lock_cycle]
-    hold_from = after[0] if after else len(result["counts"])
-    expected = result["expected"] or [0] * len(result["counts"])
-    locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
-    if not result["expected"]:
-        locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
-    early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
-    print(f"injections = {len(result['injections'])}")
-    print(f"lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
-    print(f"count_mismatches_before_lock = {early}")
-    print(f"swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
-    print(f"dac_at_switch = {logic['dac'][end_cycle - 1]}")
-    for reason in reasons:
-        print(f"note: {reason}")
-    print(f"locked = {locked}")
-
-    if lock_cycle is not None and end_cycle - lock_cycle >= 2:
-        time, current = waves["idd"]
-        power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
-                                      (lock_cycle + 1) * T_REF, end_cycle * T_REF)
-        print(f"power_mw = {power:.3f}")
-        settled = [result["jumps"][k] for k in range(lock_cycle + 1, end_cycle) if k in result["jumps"]]
-        if settled:
-            print(f"grid_jump_fractional_ps = {np.mean(settled) * 1e12:.1f}")
-    else:
-        print("note: no locked cycles, so no power figure is given")
-    return result
-
-
-def integer_figures(corner, waves, logic, switch, cycles):
-    """Integer mode after the switch; the spur comes from its last settled cycles."""
-    tv = T_REF / float(FCW_INTEGER)
-    result = segment(corner, waves, logic, FCW_INTEGER, switch, cycles * T_REF, tv)
-    first = cycles - SPUR_CYCLES
-    signs = [int(s) for s in logic["corr_sign"][first:cycles]]
-    changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
-    spur_counts = [c for c, k in zip(result["counts"], result["cycles"][1:]) if k >= first]
-    right = len(spur_counts) >= SPUR_CYCLES - 1 and all(c == 11 for c in spur_counts)
-    settled = int(changes >= SETTLED_CHANGES and right)
-    print(f"integer_injections = {len(result['injections'])}")
-    print(f"integer_sign_changes = {changes}")
-    print(f"note: integer edge counts {' '.join(str(c) for c in result['counts'])}")
-    print(f"note: integer spur cycles {first} to {cycles - 1}")
-    print(f"integer_settled = {settled}")
-    print(f"dac_integer_final = {logic['dac'][cycles - 1]}")
-    jumps = [result["jumps"][k] for k in range(first, cycles) if k in result["jumps"]]
-    if jumps:
-        print(f"static_error_ps = {np.mean(jumps) * 1e12:.1f}")
-    if not settled:
-        print("note: the integer run did not settle (alternating signs and right counts), so no spur is given")
-        return result
-    edges = result["out"][result["out"] > first * T_REF]
-    print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
-    return result
 
 
 if __name__ == "__main__":

@@ -397,6 +397,14 @@ while seg < nseg
     meas tran tor when v(out)=$&vom rise=1 td=$&tof
     let duty_pct = 100 - (tor - tof) / tper * 100
     let iring = imr + imm
+    * delay of stage 3, whose tap_p side drives the divider and the output
+    * buffer, from crossing to crossing for each direction of tap_p
+    meas tran s2_fall when v(xring.s2p)=v(xring.s2n) fall=1 td=$&ta
+    meas tran tap_rise when v(tap_p)=v(tap_n) rise=1 td=$&s2_fall
+    meas tran s2_rise when v(xring.s2p)=v(xring.s2n) rise=1 td=$&ta
+    meas tran tap_fall when v(tap_p)=v(tap_n) fall=1 td=$&s2_rise
+    let rise_delay = tap_rise - s2_fall
+    let fall_delay = tap_fall - s2_rise
   end
 
   let fseg_mhz = fseg / 1e6
@@ -445,6 +453,9 @@ let ring_power_mw = iring * vddv * 1e3
 let steps_per_cycle = steps
 let vreg_span_mv = (vreg_hi - vreg_lo) * 1e3
 let outbuf_duty_pct = duty_pct
+let stage_rise_ps = rise_delay * 1e12
+let stage_fall_ps = fall_delay * 1e12
+let stage_skew_ps = stage_rise_ps - stage_fall_ps
 
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
@@ -459,6 +470,9 @@ echo "ring_power_mw = $&ring_power_mw"
 echo "steps_per_cycle = $&steps_per_cycle"
 echo "vreg_span_mv = $&vreg_span_mv"
 echo "outbuf_duty_pct = $&outbuf_duty_pct"
+echo "stage_rise_ps = $&stage_rise_ps"
+echo "stage_fall_ps = $&stage_fall_ps"
+echo "stage_skew_ps = $&stage_skew_ps"
 .endc
 
 .end

@@ -147,9 +147,23 @@ xw3n2 c3n2 b2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=2
 xc3n3 tap_n c3n3 cap_cmim w=2.20u l=2.20u m=8
 xw3n3 c3n3 b3 vss vss sg13_lv_nmos w=3.2u l=0.13u ng=4
 
+* tap_n dummy. tap_p drives the divider's clock input and the output
+* buffer, so tap_n gets copies of both first stages with their next gates,
+* and the p and n sides switch into the same load.
+xtdn1 tdk   tap_n vss  vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
+xtdp1 tdk   tap_n vreg vreg sg13_lv_pmos w=0.7u l=0.13u ng=1
+xtdn2 vss   tdk   vss  vss  sg13_lv_nmos w=1.2u l=0.13u ng=2
+xtdp2 vreg  tdk   vreg vreg sg13_lv_pmos w=2u   l=0.13u ng=2
+xton1 tdo   tap_n vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
+xtop1 tdo   tap_n vreg vreg sg13_lv_pmos w=2u   l=0.13u ng=1
+xton2 vss   tdo   vss  vss  sg13_lv_nmos w=3u   l=0.13u ng=1
+xtop2 vreg  tdo   vreg vreg sg13_lv_pmos w=6u   l=0.13u ng=2
+
 * wire loads
 cw_tap_p tap_p vss 3f
 cw_tap_n tap_n vss 3f
+cw_tdk   tdk   vss 1f
+cw_tdo   tdo   vss 1f
 cw_t3    t3    vss 1f
 cw_c3p0  c3p0  vss 0.3f
 cw_c3p1  c3p1  vss 0.3f

@@ -40,6 +40,39 @@ xccp hold_p clk_n cap_cmim w=1.3u l=1.3u
 xccn hold_n clk_n cap_cmim w=1.3u l=1.3u
 
 * ------------------------------------------------------------------------------
+* Dummy hold
+* ------------------------------------------------------------------------------
+* While the hold switches are open, a copy of the switch and both capacitors
+* loads each ring output, so the ring sees the same load for the 4 ns that
+* clk is high as while tracking. Without it ring_p lost about 12 fF and the
+* ring's periods after each injection ran fast. The copies close one
+* inverter after the hold, inside the select pulse, where a kick on ring_p
+* does not reach the ring's first stage. While open they are shorted
+* together, so each closes near the level at which ring_p and ring_n cross
+* and the kick is common to both.
+xckb  ck_b  clk_n vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
+xckbp ck_b  clk_n vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
+xdsp  dum_p ck_b  in_p vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xdsn  dum_n ck_b  in_n vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xdcp  dum_p vss   cap_cmim w=2.4u l=2.4u
+xdcn  dum_n vss   cap_cmim w=2.4u l=2.4u
+xdccp dum_p vss   cap_cmim w=1.3u l=1.3u
+xdccn dum_n vss   cap_cmim w=1.3u l=1.3u
+
+* Equalizer, off as soon as clk rises and on again two inverters after ck_b
+* has fallen, so it never bridges ring_p and ring_n through the copies'
+* switches
+xbd1n ck_bn ck_b  vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbd1p ck_bn ck_b  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xbd2n ck_bd ck_bn vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xbd2p ck_bd ck_bn vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xeqa  eq    clk   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xeqb  eq    ck_bd vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xeqc  eq_s  clk   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xeqd  eq    ck_bd eq_s vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
+xeq   dum_p eq    dum_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 * tail, 2x the pair so the pair sets the current
@@ -83,6 +116,13 @@ xqp   q     qi_n vdd  vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 cw_clk_n clk_n vss 2f
 cw_hold_p hold_p vss 0.5f
 cw_hold_n hold_n vss 0.5f
+cw_ck_b  ck_b  vss 0.5f
+cw_dum_p dum_p vss 1f
+cw_dum_n dum_n vss 1f
+cw_ck_bn ck_bn vss 0.3f
+cw_ck_bd ck_bd vss 0.3f
+cw_eq    eq    vss 0.3f
+cw_eq_s  eq_s  vss 0.2f
 cw_tail  tail  vss 1f
 cw_xp    xp    vss 0.5f
 cw_xn    xn    vss 0.5f

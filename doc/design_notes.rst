@@ -140,6 +140,30 @@ Bias moved 35 to 40 %/V
    replaced it, and a 25 kohm, 6 pF filter with smaller cascodes brought the
    start-up back from 5.5 us to under 2 us.
 
+Regulators started off their running state
+   The running ring's load rectifies in the pass gate's drive, so at the
+   operating point the regulators' integrators sit 1.4 mV (ring) and 0.4 mV
+   (DTC) from their running levels and settle over about 140 ns. The supply
+   bench measured from 150 ns read 23.4 ps instead of about 11 ps. It now
+   starts both integrator nodes at their settled levels at ss (``.ic``) with
+   a preload on each regulator. The levels must be taken again from a 900 ns
+   run when a cell on either rail changes.
+
+Ring frequency crept for microseconds
+   With vreg, vbn and the integrators within 15 uV, the free ring's
+   frequency still rose 0.025 % over 1 us in the supply bench at ss, and
+   against the mean period of that microsecond the accumulated error read
+   16.1 ps instead of 10.4 to 10.9 ps. The cause was not traced. The bench
+   fits a parabola to the edge times, which removes a linear drift of the
+   period, and prints the figure against the plain mean period beside it.
+
+Supply bench cost
+   With the DTC in the deck a simulated nanosecond costs about 1.1 CPU s at
+   50 steps a ring period, and one microsecond of ripple at 100 steps took
+   36.7 CPU minutes. The bench measures two ripple periods from 60 ns. A
+   1.5 us run at 100 steps read 10.4 to 10.9 ps over every 200 ns span,
+   against 10.1 to 11.0 ps from the bench.
+
 3 Ring and DAC
 --------------
 
@@ -172,6 +196,32 @@ vbn slower than a fixed wait
    vbn settles with a time constant near 3 ns, so a fixed 6 ns wait after a
    code change was not enough in the ring bench. The wait now continues until
    vbn moves less than 0.2 mV.
+
+tap_n unloaded
+   tap_p drives the divider and the output buffer while tap_n drove
+   nothing, so the ring's rising and falling stage delays differed by 4.5 ps
+   at tt. tap_n now carries copies of the divider's clock inverter and the
+   buffer's first stage with their next gates, and the ring bench reads 1.1
+   ps (tt), 0.2 ps (ss) and 2.0 ps (ff).
+
+Band ends with the regulator alone
+   The ring bench holds vreg with a balancing resistor that its control
+   script resets after each code change. benches/dev/supply_band_ends.sp
+   runs the band ends with the regulator alone setting vreg for 410 ns from
+   the operating point, with the ring before the tap_n dummy. Against the
+   ring bench, fmin moved -0.40 % (tt), +0.19 % (ss) and -0.80 % (ff), and
+   fmax +0.25 %, +0.51 % and +0.26 %, with vreg within 2 mV of its value
+   there. The regulator does not sag at the band ends, and the range rows
+   keep their margins.
+
+Top band short at slow-cold
+   With ss devices at 1.14 V and -40 C the fastest band reached 483.9 MHz
+   at DAC 511 (485.7 MHz before the tap_n dummy), under the 500 MHz of range_high. The ring there is set by its
+   starve current (band 0 moves 51 % over the DAC), and the beta multiplier
+   gives 6.2 uA when cold against 12.5 uA at ss. With ff devices at 1.14 V
+   and 125 C it gives 16.8 uA and band 15 at DAC 0 runs at 384.0 MHz, close
+   to the 400 MHz of range_low. Not fixed: the starve reference must vary
+   less with temperature.
 
 4 Divider and TDC
 -----------------
@@ -246,6 +296,48 @@ ring_p unloaded while sel is high
    that no charge is shared. The residue is 5.5 ps, from the switches and
    the Miller charge that the copy lacks.
 
+ring_p unloaded during the hold
+   For the 4 ns that ref_clk is high the TDC's hold switches took about
+   12 fF off ring_p, and in benches/dev/inject_grid.sp at tt the output grid
+   jumped -45 ps at the aligned point. A switched copy of the hold, shorted
+   to its twin while open and closed inside sel, keeps the load and brings
+   the jump to +11 ps.
+
+Buffered TDC inputs followed the starved edge
+   Inverters in front of the sampling switches moved the balance 137 ps late
+   at tt, because the slow starved fall sets where the buffered outputs
+   cross. They were dropped in favour of the dummy hold.
+
+Equalizer could bridge ring_p and ring_n
+   Found by reading the circuit, not in simulation. Driven from ck_b
+   directly, the dummy hold's equalizer could turn on while the copies'
+   switches were still on at the end of the hold. It now waits two
+   inverters.
+
+Detection late in the injected ring
+   In benches/dev/inject_grid.sp tdc_q changes with the ring's edge 82 ps
+   (tt) and 116 ps (ff) late of the aligned point, so the injected ring
+   settles with a static error of about -67 ps (tt) and -142 ps (ff),
+   although benches/dev/tdc_timing.sp reads +0.8, +9.2 and -3.4 ps with the
+   same cells. In the real ring ring_p crosses about 60 ps before the
+   injected edge instead of 120 ps, and the recirculation gate takes 142 ps
+   instead of 121 ps, because a kit inverter drives stage 5 in the timing
+   deck. Not fixed: the timing deck must drive ring_p from a starved stage
+   before ref_clk can be trimmed on it.
+
+Injection lost when the ring's edge is early
+   An edge that reaches inj_p before sel rises is kept, and the injection
+   only retards the ring by about 45 ps a period. A ring more than about
+   200 ps early at injection is not captured, which the presets and the gear
+   must avoid.
+
+TDC balance late at slow-cold
+   With ss devices at 1.14 V and -40 C the TDC balanced with the ring's
+   edge held about 50 ps late (-10.7 ps with ff devices at 1.14 V and
+   125 C), in benches/dev/tdc_timing.sp with the cells before the dummy
+   hold. ref_clk led the injected edge by 213.5 ps against a 241.0 ps
+   recirculation gate. Not fixed.
+
 5 DTC and pulser
 ----------------
 
@@ -294,6 +386,27 @@ Code-dependent charge on vdtc
 Static bow
    Delay against code bowed by 13 ps at ss. A 150 fF base capacitor brings it
    to 4.7 ps.
+
+Taps 14 and 15 lost with bcs passives
+   The coarse line's gate en is timed by rhigh into cmim, so it follows the
+   passives while the line follows the transistors. With ss devices and bcs
+   passives en fell 30 ps before tap 15 rose, tap 15 made a 0.4 ns runt,
+   and taps 14 and 15 gave no edge. Over the crossings the timer spans 2.7
+   to 8.9 ns against 2.1 to 5.8 ns for the line to tap 15, so no fixed
+   length fits. Not fixed: en is to be cleared from the line's own end.
+
+Fine span short with bcs passives
+   The fine span over the coarse step fell to 0.97 with ss devices and bcs
+   passives and rose to 1.88 with ff devices and wcs passives. The series
+   rppd sets the fine slope and gate delays set the coarse step, and only
+   the locked corners move the two together. Not fixed: the fine slope is
+   to follow the transistors.
+
+DTC bench stopped at ff with wcs passives
+   benches/dtc.sp stopped at 284.9 ns with a time step too small while the
+   pulse shaper's rc node crossed its detector's threshold. The bias and
+   both regulators were steady there. The same deck with method=gear ran
+   through at 1.6 times the CPU.
 
 6 Closed loop
 -------------
@@ -424,6 +537,56 @@ Output grid still jumps at injection
    code then settles where the interval as a whole is right. The fix, a
    load on ring_p that stays constant through the hold, is open.
 
+Integer presets from the mean slope
+   The tuning curve bends (at tt 378 kHz a code below code 256 and 190 kHz
+   above), and the integer estimate used the mean slope, so the carried code
+   lay 9 LSB low. The estimates now follow the measured segments of the
+   curve.
+
+Restart decisions
+   The first two decisions after the injection gap of a change of point can
+   take either sign (-231 ps against +121 to +267 ps after it at tt). The
+   integer part is judged from the third.
+
+Slow drift after a change
+   With the code carried over correctly, the integer code at tt still walked
+   1 LSB a period for over 8 periods, and at ss the fractional code drifted
+   1 LSB a period for 20 periods after acquisition, so the spur cycles never
+   settled. A slow element in the loop (the regulator or the DAC's output) is
+   suspected and not traced.
+
+Larger time step slower
+   A 60 ps maximum step cost 2.4 CPU s a simulated ns at tt, against 1.7 to
+   1.9 s with 40 ps, so the step stays at 40 ps.
+
+Behavioural ring latched
+   The fitted behavioural ring of the split's settling run rested at a
+   latched point from its operating point. Its starve current is held off
+   until 0.5 ns.
+
+Settled test
+   A 1 LSB gear with one cycle of loop delay circles with a period of 4 to 6
+   cycles, so the integer part counts as settled with at least 2 sign
+   changes within 4 LSB and right counts over its 8 spur cycles.
+
+Lock window limit a period short
+   The second lock window's verdict comes at update 39, but the cycle limit
+   ended the ss trial run at 39 periods. The limit is one period longer.
+
+Kit buffers on static codes
+   The 28 kit buffers that carried the logic's code bits to the analog top
+   took an eighth of the loop deck's device evaluations. The codes settle
+   long before they are used, so each bit now reaches its port through 2
+   kohm, the output resistance of such a buffer. inj_en keeps its gate.
+
+Sign check at ff
+   In the split's transistor run at ff (cells of this revision) the counts
+   and swaps were right and the code moved from 272 to 270, but one TDC
+   decision read 0 with the output grid's jump at -68 ps against a balance
+   near -100 ps, more than the 30 ps the bench leaves unjudged, so the run
+   printed locked = 0. The grid jump is read at out while the TDC samples
+   ring_p, and the two differ by about a LSB of time error.
+
 7 Measurements
 --------------
 
@@ -442,3 +605,132 @@ Bisection that never moved
    Vectors made after a run belong to that run's plot and are gone after
    the next ``tran``, so the first timing deck kept the same edge time in
    every step. Bounds now pass between runs in shell variables.
+
+8 Model and its benches
+-----------------------
+
+Reference-path decks took 8 CPU minutes
+   The fine DTC codes and the coarse taps in one deck took 8 CPU minutes
+   for 137 ns with the default trtol and the coarse line switching in every
+   period. The model bench now uses trtol=20 as the loop decks do, an 8 ns
+   period for the fine codes, and the coarse line in a deck of its own with
+   one edge (0.6 and 0.1 CPU minutes).
+
+ISF came out one-signed
+   The impulse sensitivity read -0.4 to -1.05 at every kick, because the
+   free period was still settling by 1.6 ps a cycle where the reference line
+   was fitted. The deck settles for 30 ns, and the reference period moves
+   linearly from the free edges before the kicks to those after them. At ss
+   the period drifted 0.77 ps over the kicks.
+
+Failed reads taken for a sign
+   One swap sample gave a TDC balance of -62 ps on falling edges and 48 ps
+   of misalignment, because a tdc_q a few uV below zero was taken as a
+   failed read, so every bisection step on that edge was judged wrong. A
+   failed read is now a -10 V sentinel and stops the bench.
+
+Code under injection from disturbed periods
+   The grid jumps of the code-under-injection deck did not rise with the
+   DAC code, because the first injection after free running moved no edge
+   and the fitted lines took in the disturbed periods after each injection.
+   Three injections are made at each code and judged at the last, the lines
+   skip 5 ns after each injection, and the injection before must move inj_p.
+   At ff the two codes still give jumps of 803 and 86 ps, so the figure
+   there is not reliable.
+
+Stop time written twice
+   ngspice wrote the stop time twice in the ISF deck's output, which the
+   wave reader rejects. The reader drops a last row that repeats the stop
+   time, and any other repeated time still fails.
+
+Swap misalignment from the TDC's edge mismatch
+   With 8 mismatch samples at tt the swap bench gave 1.1 to 10.59 ps, and
+   the sample over the 8 ps had its TDC balance 23.5 ps late on rising ring
+   edges and 7.8 ps on falling ones. The TDC's sign is inverted on swapped
+   cycles, so a difference of its balance between the two edges looks to
+   the calibration exactly like a swap offset, and the offset coefficient
+   takes it in. The misalignment follows that difference (7.1 to 7.2 ps for
+   9 to 11 ps of it). Not fixed: the comparator's offset between the two
+   ring polarities must shrink, or be measured apart from the swap offset.
+
+Circuit faults that moved no binding model row
+   Two slips were tried as the circuit fault that must move a row of the
+   model, each in a copy with the model bench at tt. The most significant
+   fine load of the DTC with the unit count of the bit below (32 units for
+   64) moved the stretch row fractional_spur from -48.9 to -35.6 dBc but
+   left jitter at 2.98 ps. The DAC's binary sources at 0.5 um length instead
+   of 2 um moved the lock band from 8 to 10 and the code under injection to
+   -144 LSB, but the DAC gain at lock only from 268 to 244 kHz a code and the
+   bandwidth from 0.44 to 0.41 MHz. Neither is kept as a fault.
+
+9 Corner crossings
+------------------
+
+The block benches were run once outside CI at slow-cold (ss devices, 1.14
+V, -40 C), fast-hot at low supply (ff devices, 1.14 V, 125 C) and with the
+passives against the transistors (ss devices with bcs resistors and
+capacitors at 1.14 V and 125 C, ff devices with wcs passives at 1.26 V and
+-40 C), from the development configuration benches/dev/crossings.toml and
+plain ngspice for the regulator, bias and TDC decks. The figures are from
+the schematic with the cells of commit 364a58b and, in the ring runs, the
+TDC with its dummy hold (the slow-cold ring also with the tap_n dummy). The table gives the figures that the locked rows
+name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow-cold
+     - fast-hot
+     - ss, bcs
+     - ff, wcs
+   * - Ring lowest frequency (MHz)
+     - at most 400
+     - 131.3
+     - 384.0
+     - 251.8
+     - 208.4
+   * - Ring highest frequency (MHz)
+     - at least 500
+     - 483.9, missed
+     - 944.7
+     - 603.5
+     - 931.4
+   * - Band overlap (%)
+     - at least 5
+     - 39.9
+     - 13.1
+     - 7.70
+     - 52.4
+   * - Fine DTC step (ps)
+     - at most 4 at ss
+     - 3.34
+     - 1.30
+     - 1.89
+     - 1.89
+   * - DTC range (ns)
+     - at least 1.4
+     - 5.70
+     - 2.18
+     - taps 14 and 15 lost
+     - 2.15
+   * - Divider ratios wrong at 625 MHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The failures are entered above under their blocks (top band short at
+slow-cold, taps 14 and 15 lost with bcs passives, fine span short with bcs
+passives, TDC balance late at slow-cold) and stand on signoff/pending. The
+ring bench itself stalled at slow-cold. Its operating point left the bias
+core unstarted with vreg at 0.17 V, and the bench's balancing resistor then
+held the regulator there. The bias alone starts in 1.9 us from a supply
+ramp, so the crossing ran from a copy of the deck with ``.ic`` on the bias
+core and both regulator outputs (benches/dev/crossings_ring.sp). The
+regulator at slow-cold and fast-hot kept a phase margin of 46 to 61 degrees
+over 0.1 to 4 mA, rejected 29 to 32 dB at 10 MHz and started in 12.3 to
+13.8 us. Not run: the regulator and bias decks with mixed passives, the TDC
+timing deck with mixed passives, and the loop at any crossing.

@@ -153,9 +153,9 @@ entered with its state in the design.
 The first transistor loop was reviewed by reading its cells, benches and
 logic, by rerunning the whole sign-off on it and by reading the waveforms of
 its fractional run at tt and ss. R8 to R10 decide whether the loop bench
-means anything and are repaired first. R11 is repaired in the same bench.
-R12 to R17 wait for the whole logic, the model and the ring bench, and stand
-on signoff/pending.
+means anything and were repaired first, R11 in the same bench, and R12 to
+R17 with the whole logic, the model and the ring bench. What is still open
+stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +177,12 @@ on signoff/pending.
      - Sampling switches on clk_n hold ring_p and ring_n for the comparator,
        and ref_clk copies x_p, which leads inj_p by one gate much as ring_p
        does. A copy of the recirculation gate loads ring_p with a copy of
-       stage 1's input while sel is high. The development deck reads -3.2 to
-       +5.8 ps at every corner; in the sign-off run the output grid still
-       jumps by -143 ps (tt) and -56 ps (ss) in fractional lock, because the
-       hold switches unload ring_p for 4 ns after each injection
-       (signoff/pending, static_error).
+       stage 1's input while sel is high, and a switched copy of the hold
+       loads ring_p while the hold switches are open. benches/dev/tdc_timing.sp
+       reads +0.8 (tt), +9.2 (ss) and -3.4 ps (ff), but in the injected ring
+       of benches/dev/inject_grid.sp the TDC still changes sign with the
+       ring's edge 82 ps (tt) and 116 ps (ff) late, so the static error there
+       is -67 and -142 ps (signoff/pending, static_error).
      - benches/dev/tdc_timing.sp prints static_error_ps at each corner and
        polarity; the loop bench prints static_error_ps (mean grid jump over
        the integer run's settled cycles) beside ref_spur_dbc.
@@ -191,11 +192,12 @@ on signoff/pending.
      - blocks lock_typical and lock_corners
      - Geared tracking filter: 8 LSB a cycle, halved at every change of the
        corrected sign down to 1 LSB, then 2^-5 LSB once locked; the gear
-       restarts whenever the preset is loaded.
+       restarts whenever the preset is loaded, and at 2 LSB after a change of
+       operating point that carries the code over.
      - tb_tracking_filter (exact steps of every gear); tb_acquire locks from
-       64 and 12 LSB off on both sides within the first lock window; loop
-       bench locks from 12 LSB below the free-running estimate with no
-       injected pre-run.
+       64 and 12 LSB off on both sides within the first lock window;
+       tb_gear_restart; logic bench case start_64_off; loop bench locks from
+       12 LSB below the free-running estimate with no injected pre-run.
    * - R10
      - The loop bench cost 55 CPU minutes at tt and ss and was stopped at 80
        at ff, against 30 a corner.
@@ -203,7 +205,10 @@ on signoff/pending.
      - rshunt on the loop decks; ring and DTC figures on reduced copies of
        the top (ring loop without the reference path, reference path
        without the ring); one start-up for the fractional and integer
-       parts, the switch taken as soon as the lock flag has held.
+       parts, the switch taken as soon as the lock flag rises; the split
+       (settling run on fitted behavioural blocks, then transistor periods
+       started from its codes) at ss and ff; static code bits through 2 kohm
+       in place of 28 kit buffers.
      - loop bench prints cpu_min at every corner; make check ends with
        signoff_cpu_min, the CPU of the whole sign-off run.
    * - R11
@@ -221,40 +226,45 @@ on signoff/pending.
      - Loss of lock on a 4-LSB integrator drift trips on 1 to 3 mV of vdd
        drift, and the gear's first step then puts 117 ps on the output.
      - drops lock in service
-     - The lock detector takes no input from the integrator. Clearing the
-       windows when acquisition starts is built; the band search rerun from
-       a DAC end waits for the band search.
-     - the logic bench cases wait for the logic (signoff/pending, logic).
+     - The lock detector takes no input from the integrator. The windows are
+       cleared whenever injection is off and on a loss of lock, and an
+       integrator within 4 LSB of a DAC end for 64 updates reruns the band
+       search one band over.
+     - logic bench cases slow_drift (48 LSB over 12,000 cycles, no loss of
+       lock) and dac_end.
    * - R13
      - At ss the band search can leave the free-running code 24 to 256 LSB
        from the lock code, and with a 46-LSB pull the integrator pins at 0.
      - blocks lock and cold start at ss
-     - Target lowered by the code under injection, and a result within 32 LSB
-       of a DAC end takes the next band.
-     - not built yet (signoff/pending, logic).
+     - Target lowered by the code under injection (register SEARCH), and a
+       result within 32 LSB of a DAC end takes the next band.
+     - logic bench case dac_end; tests/test_controller.py search case.
    * - R14
      - The regulators settle in 12.5 to 14.2 us from a supply ramp.
      - misses lock_time or starts on a moving vreg
      - rst_n released at least 25 us after vdd is in range; the sequencer's
-       wait is a register.
-     - not built yet (signoff/pending, ldo_settling and model).
+       wait is a register (WAIT, 16 updates by default).
+     - model bench prints cold_start_us beside lock_us; the datasheet's
+       reset requirement waits for the datasheet (signoff/pending).
    * - R15
      - tap_n drives nothing while tap_p drives the divider and the output
        buffer.
      - eats the swap misalignment budget
      - A dummy of tap_p's load on tap_n.
-     - not built yet (signoff/pending, tap_n_load).
+     - ring bench prints stage_rise_ps, stage_fall_ps and stage_skew_ps (1.1,
+       0.2 and 2.0 ps at tt, ss and ff).
    * - R16
      - A model that takes the lock code from free-running frequencies starts
        46 LSB away from the transistors.
      - misses model_agreement
      - The model takes the code under injection from injected transistor
-       cycles.
-     - not built yet (signoff/pending, model).
+       cycles at each corner (model bench).
+     - loop bench, model_error_pct (signoff/pending, model_agreement).
    * - R17
      - The ring bench resets a balancing resistor after each code change, so
        its range rows never see the regulator settle by itself.
      - can hide a regulator that sags at band ends
      - Band-end frequencies checked once per corner with the regulator alone
        setting vreg, outside CI.
-     - not run yet (signoff/pending, ring_bench_load).
+     - benches/dev/supply_band_ends.sp: within 0.8 % of the ring bench at
+       every corner (doc/design_notes.rst).

@@ -325,6 +325,69 @@ def grid_jumps(edge_times, injections, guard):
     return np.array(jumps)
 
 
+def sign_order(errors, signs, guard=0.0):
+    """Check that a detector's sign rises with the time error it reads.
+
+    errors are time errors of the ring's own edge against the injected one,
+    positive when the ring edge comes early, and signs the detector's 0/1
+    decisions for the same injections (1 for early). The detector may
+    balance at any offset, so the check looks for the threshold b that
+    leaves the fewest decisions on the wrong side, counting only errors more
+    than guard past b. With both decisions present it returns
+    (ok, b, wrong); with one decision only b is NaN, and ok says whether that
+    decision has the sign of the mean error.
+    """
+    errors = _vector(errors, "errors")
+    signs = _levels(signs, "signs", bits=True)
+    guard = _number(guard, "guard")
+    if errors.size == 0:
+        raise ValueError("no decisions to check")
+    if errors.size != signs.size:
+        raise ValueError("errors and signs differ in length")
+    if guard < 0:
+        raise ValueError("guard must not be negative")
+
+    if np.all(signs == signs[0]):
+        mean = float(np.mean(errors))
+        return bool((mean > 0) == bool(signs[0]) and mean != 0), math.nan, 0
+
+    levels = np.sort(errors)
+    candidates = np.concatenate(([levels[0] - 1], (levels[1:] + levels[:-1]) / 2, [levels[-1] + 1]))
+    best, wrong = None, None
+    for threshold in candidates:
+        count = int(np.sum((signs == 1) & (errors < threshold - guard))
+                    + np.sum((signs == 0) & (errors > threshold + guard)))
+        if wrong is None or count < wrong:
+            best, wrong = float(threshold), count
+    early = errors[signs == 1]
+    late = errors[signs == 0]
+    if wrong == 0 and late.max() < early.min():
+        best = float((late.max() + early.min()) / 2)
+    return wrong == 0, best, wrong
+
+
+def step_mismatch_pct(measured, modelled, settle=8):
+    """Largest difference of two responses to the same step, in percent of
+    the measured step.
+
+    Both are per-cycle time errors from the step on. Each is taken about its
+    own settled value, the mean of its last settle cycles, so a static offset
+    of either does not count.
+    """
+    measured = _vector(measured, "measured")
+    modelled = _vector(modelled, "modelled")
+    settle = operator.index(settle)
+    if measured.size != modelled.size:
+        raise ValueError("measured and modelled differ in length")
+    if settle < 1 or measured.size < settle + 2:
+        raise ValueError(f"the responses need at least {settle + 2} cycles")
+    measured = measured - np.mean(measured[-settle:])
+    modelled = modelled - np.mean(modelled[-settle:])
+    if measured[0] == 0:
+        raise ValueError("the measured response has no step")
+    return float(np.max(np.abs(measured - modelled)) / abs(measured[0]) * 100)
+
+
 # ------------------------------------------------------------------------------
 # Reference spur and power
 # ------------------------------------------------------------------------------

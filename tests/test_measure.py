@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
-    read_wrdata, ref_spur_dbc,
+    read_wrdata, ref_spur_dbc, sign_order, step_mismatch_pct,
 )
 
 PS = 1e-12
@@ -567,6 +567,107 @@ def test_power_rejects_garbled(current, voltage):
     t = np.linspace(0, 100 * NS, 101)
     with pytest.raises(ValueError):
         mean_power_mw(t, current, voltage, 10 * NS, 90 * NS)
+
+
+# ------------------------------------------------------------------------------
+# sign_order
+# ------------------------------------------------------------------------------
+def test_sign_order_balanced():
+    ordered, balance, wrong = sign_order(np.array([-50, -20, 10, 40]) * PS, [0, 0, 1, 1])
+    assert ordered and wrong == 0
+    assert balance == pytest.approx(-5 * PS)
+
+
+def test_sign_order_offset_balance():
+    # a detector balancing 165 ps off still orders its decisions
+    ordered, balance, _ = sign_order(np.array([-200, -180, -150, -120]) * PS, [0, 0, 1, 1])
+    assert ordered
+    assert balance == pytest.approx(-165 * PS)
+
+
+def test_sign_order_reversed_sign_fails():
+    ordered, _, wrong = sign_order(np.array([-50, -20, 10, 40]) * PS, [1, 1, 0, 0])
+    assert not ordered and wrong == 2
+
+
+def test_sign_order_any_order():
+    errors = np.array([40, -50, 10, -20, 25, -35]) * PS
+    signs = [1, 0, 1, 0, 1, 0]
+    forward = sign_order(errors, signs)
+    backward = sign_order(errors[::-1], signs[::-1])
+    assert forward[0] and backward[0]
+    assert forward[1] == pytest.approx(backward[1]) == pytest.approx(-5 * PS)
+
+
+def test_sign_order_guard():
+    errors = np.array([-30, -2, 3, 30]) * PS
+    assert not sign_order(errors, [0, 1, 0, 1])[0]
+    assert sign_order(errors, [0, 1, 0, 1], guard=10 * PS)[0]
+
+
+@pytest.mark.parametrize("sign, ordered", [(1, True), (0, False)])
+def test_sign_order_one_decision(sign, ordered):
+    result = sign_order(np.array([120, 180, 90]) * PS, [sign] * 3)
+    assert result[0] == ordered
+    assert math.isnan(result[1])
+
+
+@pytest.mark.parametrize("errors, signs, guard", [
+    ([], [], 0),
+    ([1e-12, 2e-12], [0], 0),
+    ([1e-12, math.nan], [0, 1], 0),
+    ([1e-12, 2e-12], [0, 2], 0),
+    ([1e-12, 2e-12], [0, 0.5], 0),
+    ([1e-12, 2e-12], [0, 1], -1e-12),
+    (["a", 2e-12], [0, 1], 0),
+])
+def test_sign_order_rejects(errors, signs, guard):
+    with pytest.raises(ValueError):
+        sign_order(errors, signs, guard)
+
+
+# ------------------------------------------------------------------------------
+# step_mismatch_pct
+# ------------------------------------------------------------------------------
+def decay(step, ratio, cycles=20, offset=0.0):
+    return offset + step * ratio ** np.arange(cycles)
+
+
+def test_step_mismatch_equal_responses():
+    assert step_mismatch_pct(decay(200 * PS, 0.5), decay(200 * PS, 0.5)) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_mismatch_ignores_static_offsets():
+    measured = decay(200 * PS, 0.5, offset=-143 * PS)
+    modelled = decay(200 * PS, 0.5, offset=3 * PS)
+    assert step_mismatch_pct(measured, modelled) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_mismatch_known_answer():
+    # a model with half the first correction: 100 ps off a 200 ps step after one cycle
+    measured = np.array([200, 0, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    modelled = np.array([200, 100, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    assert step_mismatch_pct(measured, modelled) == pytest.approx(50)
+    assert step_mismatch_pct(modelled, measured) == pytest.approx(50)
+
+
+def test_step_mismatch_normalised_to_measured_step():
+    measured = np.array([400, 0, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    modelled = np.array([200, 0, 0, 0, 0, 0, 0, 0, 0, 0]) * PS
+    assert step_mismatch_pct(measured, modelled) == pytest.approx(50)
+    assert step_mismatch_pct(modelled, measured) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    (np.ones(12), np.ones(11)),
+    (np.ones(5), np.ones(5)),
+    (np.r_[math.nan, np.ones(11)], np.ones(12)),
+    (np.zeros(12), np.ones(12)),
+    ("text", np.ones(12)),
+])
+def test_step_mismatch_rejects(measured, modelled):
+    with pytest.raises(ValueError):
+        step_mismatch_pct(measured, modelled)
 
 
 # ------------------------------------------------------------------------------

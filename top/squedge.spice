@@ -40,7 +40,7 @@ cw_ring_n    ring_n    vss 3f
 cw_inj_p     inj_p     vss 2f
 cw_inj_n     inj_n     vss 2f
 cw_tap_p     tap_p     vss 3f
-cw_tap_n     tap_n     vss 1f
+cw_tap_n     tap_n     vss 3f
 cw_ref_gated ref_gated vss 2f
 cw_ref_c     ref_c     vss 2f
 cw_ref_dtc   ref_dtc   vss 1.5f

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop_split.py   behavioural settling run of the split loop bench
+# ==============================================================================
+import os
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BEHAVIOURAL = os.path.join(ROOT, "benches", "behavioural.spice")
+
+# Corners at which the settling run and ten transistor cycles replace the
+# single transient, with the reason for each.
+SPLIT = {
+    "ss": "from the preset the code under injection drifts 1 LSB a period for 20 periods after "
+          "acquisition, so the first lock window fails and one transient needs the second and the "
+          "integer part, about 56 periods at 0.6 CPU minutes each",
+    "ff": "a whole-loop cycle costs about 1.5 times the CPU of tt (2.7 against 1.9 CPU s a "
+          "simulated ns on a loaded machine), so one transient of about 40 periods needs about "
+          "45 CPU minutes",
+}
+
+# Split corners at which the transistor run goes on into integer mode for
+# the reference spur. None has room for it within 30 minutes yet.
+INTEGER_ON_TRANSISTORS = set()
+
+# The transistor run goes on for ten periods past the first change of the
+# corrected sign, within TRANSISTOR_LIMIT periods of injection. The limit
+# leaves room for an acquisition of about 130 LSB at 8 LSB a period.
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_LIMIT = 28
+
+# behavioural ring calibration: codes on a DAC of 0.2 uA a code
+CALIBRATION_CODES = [200, 325, 450]
+CALIBRATION_GAIN = 0.2
+
+
+def parameters(vreg_ratio, starve, dtc):
+    """.param lines for behavioural.spice.
+
+    starve is (a0, a1, a2) in uA, dtc is (fine step, coarse step, delay at
+    code 0) in seconds."""
+    fine, coarse, delay0 = dtc
+    values = {"beh_vreg_ratio": vreg_ratio, "beh_a0": starve[0], "beh_a1": starve[1],
+              "beh_a2": starve[2], "beh_coarse_delay0": max(delay0 * 1e9 - 0.05, 0.05),
+              "beh_coarse_step": coarse * 1e9, "beh_fine_step": fine * 1e9}
+    lines = [f".param {name}={value:.6g}" for name, value in values.items()]
+    return "\n".join(lines) + f"\n.include {BEHAVIOURAL}\n"
+
+
+def fit_starve(codes, freqs, currents, beh_freqs):
+    """Starve current polynomial (uA) that puts the behavioural ring on the
+    transistor ring's tuning points.
+
+    The behavioural frequency is taken as linear in the starve current, and
+    the transistor frequency as quadratic in the code. Returns the three
+    coefficients and the behavioural ring's worst departure from its own line
+    in percent."""
+    slope, offset = np.polyfit(currents, beh_freqs, 1)
+    line = slope * np.asarray(currents) + offset
+    departure = float(np.max(np.abs(line / np.asarray(beh_freqs) - 1)) * 100)
+    if slope <= 0:
+        raise ValueError(f"behavioural ring does not speed up with current: {beh_freqs}")
+    c2, c1, c0 = np.polyfit(codes, freqs, 2)
+    return ((c0 - offset) / slope, c1 / slope, c2 / slope), departure
+
+
+def kit_gates_to_behavioural(deck):
+    """The deck's kit buffers and gates replaced by their stand-ins, so the
+    settling run holds no transistor."""
+    lines = []
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in ("sg13g2_buf_1", "sg13g2_buf_2"):
+            line = " ".join(fields[:-1] + ["beh_buf"])
+        elif fields and fields[0].lower().startswith("x") and fields[-1] == "sg13g2_or2_1":
+            line = " ".join(fields[:-1] + ["beh_or2"])
+        lines.append(line)
+    return "\n".join(lines) + "\n"

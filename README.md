@@ -26,56 +26,66 @@ ring's starve bias, which tracks the ring's frequency.
 ## 1 Results
 
 Every figure below is from the schematic (transistor cells with estimated
-wire loads, no extraction), from the sign-off run `signoff run
-signoff/squedge.toml` that `.ci/run` made on a clean clone of commit 531086d.
-Each row names its bench, and each column its corner. Rows of the
-specification that have no bench yet are listed in signoff/pending.
-
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 240.6 | 205.9 | 279.3 | ring |
-| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 791.7 | 585.8 | 1036.5 | ring |
-| Least overlap of adjacent bands (%) | at least 5 | 33.4 | 11.2 | 47.2 | ring |
-| vreg (V) / LDO headroom (V) | | 0.861 / 0.339 | 0.825 / 0.315 | 0.898 / 0.362 | ring |
-| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.52 | 1.39 | dtc |
-| Fine span over coarse step | at least 1.15 | 1.35 | 1.29 | 1.40 | dtc |
-| DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc |
-| Select pulse (ns) | 0.5 to 0.8 | 0.64 | 0.74 | 0.56 | dtc |
-| Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider |
-| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | not finished | loop |
-| Cycle at which the lock flag rose | | 25 | 41 | | loop |
-| Power from vdd, fractional lock (mW) | at most 25 | 1.80 | 1.50 | | loop |
-| Output grid jump at injection, fractional / integer (ps) | | −143 / −154 | −56 / −19 | | loop |
-| Reference spur, integer mode (dBc) | at most −30 | not settled | not settled | | loop |
-| Output edges against the ideal grid, last 8 integer cycles (ps pp / 40 MHz component, dBc) | | 226 / −22.8 | 169 / −21.6 | | loop |
-| CPU of the loop bench (min) | 30 a corner | 39.0 | 42.3 | over 60 | loop |
-
-The loop bench first measures the ring's band and DAC gain on a copy of the
-top without the reference path, and the DTC's steps on a copy without the
-ring. It then runs the whole transistor loop with the logic in d_cosim in
-one transient: fractional mode (FCW 11.25) from preset codes 12 LSB below
-the free-running estimate until the logic's lock flag has risen and held,
-then integer mode (FCW 11) for 20 cycles with the code carried over. At tt
-the lock flag rose in the first 16-cycle lock window and at ss in the
-second. From lock on every interval held the requantizer's ring edge count
-M[k] and the swap bit changed, so the loop is locked at both corners. The
-ss verdict printed in that run was 0, from one interval counted across a
-ring edge. The bench's counting point now comes from the settled
-injections only, and the same waveforms give 1 with it. In integer mode the
-loop was still acquiring in its last 8 cycles at both corners, so no spur
-is given. The last row reads the output's edges of those cycles against an
-ideal grid of 11 edges a reference period, from the waveforms of the
-sign-off run of 5aa7bf7 analysed again by hand: the grid still jumps at each
-injection, and the 40 MHz component, −22.8 dBc at tt, misses the −30 dBc
-row whatever the lock flag says. At ff the bench reached its 60-minute limit
-in the integer part.
-The grid jump is the mean jump of the output's edge grid at injection, a
-noiseless figure and not random jitter. The lock transient at tt is in
-doc/lock_transient.png, drawn by scripts/plot_lock.py from the bench's
-lock_trace.csv of a `signoff sim` run at tt with the same cells and a
-16-cycle integer part. These rows and every other open item are listed in
+wire loads, no extraction) or from the model fed by schematic block
+measurements, as its source column says. The figures come from `signoff sim
+signoff/squedge.toml BENCH --corner C` runs of the sources of this revision,
+each bench run on its own in a copy of the tree, except the dtc and divider
+rows at ff and the divider at tt and ss, whose cells and decks are unchanged
+since the sign-off run of commit 5aa7bf7 and are quoted from it. Each row
+names its bench, and each column its corner. Open rows are listed in
 signoff/pending.
 
+| Figure | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 239.5 | 204.9 | 277.0 | ring, schematic |
+| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 783.8 | 580.7 | 1026.4 | ring, schematic |
+| Least overlap of adjacent bands (%) | at least 5 | 34.0 | 11.4 | 63.3 | ring, schematic |
+| Stage delay, rising minus falling (ps) | | 1.1 | 0.2 | 2.0 | ring, schematic |
+| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.52 | 1.39 | dtc, schematic |
+| DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc, schematic |
+| Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 10.07 | | supply, schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.15 | 2.22 | 4.90 | model |
+| Lock from preset codes (us) | at most 25 | 1.15 | 1.15 | 1.15 | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.44 | 0.29 | 0.45 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −48.9 | −43.5 | −44.6 | model |
+| Figure of merit (dB), stretch | at most −210 | −227.4 | −231.3 | −222.7 | model |
+| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.1 to 10.59, one sample over | | | swap, model fed by schematic |
+| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 (split) | 0 (split) | loop, schematic |
+| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.82 | | | loop, schematic |
+| Output grid jump at injection, fractional lock (ps) | | −63.2 | −56.4 (split) | −107.5 (split) | loop, schematic |
+| Reference spur, integer mode (dBc) | at most −30 | not settled | no integer part | no integer part | loop, schematic |
+| Model against transistors, phase step (%) | at most 20 | 174.9 | no figure | no figure | loop, model and schematic |
+| CPU of the loop bench (min) | 30 a corner | 32.4 | 13.9 | 23.9 | loop |
+| Logic bench failures / cases / unknowns after reset | 0 / at least 4 / 0 | 0 / 8 / 0 | | | logic, register level |
+
+The swap misalignment follows the TDC's difference between its balance on
+rising and falling ring edges, which the calibration can't tell from the
+swap offset (signoff/pending). The random part of the jitter is an estimate from the ring's
+impulse sensitivity function (20 charge kicks in one transient) and .noise
+at the cycle's bias points, and the DTC quantization and DAC dither come
+from the model's own sampled simulation. The grid jump is the mean jump of
+the output's edge grid at injection, a noiseless figure and not random
+jitter.
+
+At tt the loop bench runs the whole transistor loop with the logic in
+d_cosim in one transient: fractional mode (FCW 11.25) from preset codes 12
+LSB below the free-running estimate until the lock flag rises (cycle 23),
+then integer mode (FCW 11) with the code carried over. From lock on every
+interval held the requantizer's ring edge count M[k] and the swap bit
+changed 10 times. The integer code still walked 1 LSB a period in its last
+8 cycles, so no spur is given. At ss and ff one transient would take 45 to
+56 CPU minutes, so the specification's split serves there: a settling run
+with a behavioural ring, DAC and divider fitted to the transistor
+measurements of that corner, then 17 to 19 periods on transistors alone
+from its codes. At ss the transistor periods gave the right counts and
+decisions in the order of the measured time error. At ff the counts were
+right but one decision lay 32 ps from the balance on the wrong side, so
+the run reads 0. The lock transient at tt is in doc/lock_transient.png,
+drawn by scripts/plot_lock.py from an earlier `signoff sim` run at tt. The
+phase noise by source in doc/phase_noise.png is drawn by
+scripts/plot_phase_noise.py from the typed parameter example
+tests/cases/model_params_tt.json, not from a measured run.
 
 ## 2 Getting started
 
@@ -95,7 +105,34 @@ Both commands below install the Python packages (requirements.txt) first.
 `make loop CORNER=ss` runs another corner, and `make plot` draws the lock
 transient of the last loop run into doc/lock_transient.png.
 
-## 3 Contents
+## 3 Registers
+
+The register port (reg_addr, reg_wdata, reg_we, reg_rdata) is sampled on the
+falling edge of ref_in, and reg_rdata is registered at the same edge. The
+system must release rst_n at least 25 us after vdd is in range, because the
+regulators settle in 12.5 to 14.2 us from a supply ramp. The registers are
+listed in the table.
+
+| Address | Name | Fields | Reset |
+|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] start from presets, [2] calibrate | 0x5 |
+| 1 | FCW_LOW | fcw[15:0], staged | 0x4000 |
+| 2 | FCW_HIGH | fcw[19:16]; a write commits the word and restarts | 0xB |
+| 3 | PRESET | [8:0] dac, [12:9] band | 256, 8 |
+| 4 | WAIT | updates from the release of reset | 16 |
+| 5 | LOCK | [7:0] sign window, [15:8] sign changes | 32, 8 |
+| 6 | SEARCH | [8:0] code under injection below free running (LSB), [15:12] log2 of the count window | 0, 11 |
+| 7 | DTC | [7:0] d0, [14:8] R | 64, 110 |
+| 8 | GAIN | [9:0] g | 450 |
+| 9 | OFFSET | [7:0] o | 0 |
+| 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code) | 4, 4 |
+| 11 | TIMEOUT | acquisition updates before a new band search | 1024 |
+| 12 | RESTART | updates with injection off after a loss of lock | 2 |
+| 13 | STATUS | [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band, read only | |
+| 14 | CODE | [8:0] dac, read only | |
+| 15 | LOCK_COUNT | [7:0] count window | 32 |
+
+## 4 Contents
 
 The project is organised by kind of source.
 
@@ -103,10 +140,15 @@ The project is organised by kind of source.
 |---|---|
 | cells/ | the ten leaf cells, hand-written SPICE on sg13_lv devices |
 | top/ | the analog top `squedge`, included by the decks |
-| rtl/ | loop logic in SystemVerilog and its d_cosim wrapper |
-| benches/ | sign-off decks (ring, dtc, divider), the loop bench, and development decks under dev/ |
+| rtl/ | the controller in SystemVerilog (`squedge_logic` around the loop engine `squedge_core`) and its d_cosim wrapper |
+| model/ | the sampled loop model: parameters, plant, the controller's bit-exact Python twin, figures; `python3 -m model PARAMS.json` |
+| benches/ | sign-off decks (ring, dtc, divider, supply), the command benches (loop, model, swap, logic), and development decks under dev/ |
 | squedge/ | edge, lock, spur and power measurements used by the benches |
 | tables/ | gm/ID and inverter delay tables of the kit, with their generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | review table, design notes and plots |
-| tests/ | unit tests of the measurements and the logic; inputs in tests/cases/ |
+| tests/ | unit tests; inputs in tests/cases/, planted faults in tests/faults/, cocotb cases in tests/cocotb/ |
+
+The stimulus files tests/cases/controller_*.txt are generated by
+`python3 tests/test_controller.py`, which writes them from its own
+behavioural plant. cocotb (from PyPI, 2.1) runs the logic bench on Icarus.
