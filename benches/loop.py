@@ -499,13 +499,15 @@ def loop_control(corner, vectors, output, start_in_lock=False, integer=True):
 
 def loop_deck(corner, name, title, band, presets, settings, start_in_lock=False, integer=True,
               subckt="", cell="squedge"):
+    # ngspice lowercases the deck, so the logic is named relative to the
+    # folder the deck runs in, whose own path may hold capitals
     vvp = cosim.build(os.path.join(corner.folder, name), fcw=FCW_FRACTIONAL, band=band,
                       dac=presets[FCW_FRACTIONAL], start=START_CYCLES, window=LOCK_WINDOW,
                       changes=LOCK_CHANGES, fcw_alt=FCW_INTEGER, dac_alt=presets[FCW_INTEGER],
                       restart=RESTART_CYCLES, **settings)
     probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
     return (deck_head(corner, title, subckt, TOP_PORTS, cell)
-            + cosim.deck_lines(vvp, corner.vdd, reset_release=2e-9)
+            + cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9)
             + loop_control(corner, probes, name + ".txt", start_in_lock, integer))
 
 

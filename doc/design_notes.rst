@@ -35,7 +35,9 @@ Stray file from a control script
 Logic path lowercased by ngspice
    ngspice lowercases the deck, the d_cosim ``sim_args`` path included, and
    with capitals in the path d_cosim ran with no logic and only a warning.
-   The deck writer refuses such a path.
+   The deck writer refuses such a path. A sign-off run from a clone in a
+   folder with capitals then stopped the loop bench at every corner, so the
+   loop deck names the logic relative to the folder it runs in.
 
 Gear restarted too hard after a change of point
    In the transistor loop the code carried into integer mode lay only 7 to 8
