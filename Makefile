@@ -41,6 +41,12 @@ check: test
 		echo "==== signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done; \
+	for corner in tt ss ff; do \
+		log=build/signoff/squedge/spec/loop/$$corner/command.log; \
+		cpu=$$(awk '$$1 == "cpu_min" { print $$3 }' $$log) || exit 1; \
+		[ -n "$$cpu" ] || { echo "no cpu_min in $$log" >&2; exit 1; }; \
+		echo "loop_cpu_min_$$corner = $$cpu"; \
+	done; \
 	mkdir -p build; times > build/times.txt; awk 'NR == 2 { split($$1, user, /[ms]/); split($$2, kernel, /[ms]/); \
 		printf "signoff_cpu_min = %.1f\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60 }' build/times.txt
 

@@ -53,8 +53,9 @@ SETTLED_CHANGES = 2
 DAC_SPAN = 4
 JUMP_GUARD = 1.5e-9
 LOOP_STEP = 40e-12
-# Decisions this close to the balance are not judged: the grid jump read at
-# out scatters by about a LSB of time error against the detector at ring_p.
+# Decisions this close to the balance are not judged, because the detector
+# balances at different points on rising and falling ring edges: its own
+# rise-fall offset and the swap offset until the calibration has settled.
 SIGN_GUARD = 30e-12
 # A response is compared with the model only from a step of several LSB of
 # time error, since the mismatch is taken in percent of the step.
@@ -852,22 +853,38 @@ def transistor_figures(corner, waves, logic, end, tv):
     print(f"transistor_count_ok = {count_ok}")
     print(f"transistor_swap_changes = {swap_changes}")
 
-    measured = sorted(result["jumps"])
-    errors = [result["jumps"][k] for k in measured]
+    # The sign is judged against the lead of ring_p's own edge on the select
+    # pulse, the time error that the detector samples. The output grid's
+    # jump also carries the ring's recovery from the injection, so its order
+    # is only printed. The first injection follows free running and is left
+    # out.
+    time = waves["ref_in"][0]
+    vreg = float(np.mean(waves["vreg"][1]))
+    judged = [i for i, k in enumerate(result["cycles"]) if 0 < i and k < len(logic["corr_sign"])]
     sign_ok = 0
-    if len(errors) >= 2:
-        ordered, balance, misordered = measure.sign_order(errors, [int(logic["corr_sign"][k]) for k in measured],
-                                                          SIGN_GUARD)
+    if len(judged) >= 2:
+        leads = measure.edge_leads(measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise"),
+                                   measure.crossings(time, waves["ring_p"][1], vreg / 2, "fall"),
+                                   result["injections"][judged],
+                                   [int(logic["s_applied"][result["cycles"][i]]) for i in judged], tv)
+        decisions = [int(logic["corr_sign"][result["cycles"][i]]) for i in judged]
+        ordered, balance, misordered = measure.sign_order(leads, decisions, SIGN_GUARD)
         sign_ok = int(ordered)
         print(f"transistor_sign_misordered = {misordered}")
         if ordered and np.isfinite(balance):
             print(f"transistor_sign_balance_ps = {balance * 1e12:.1f}")
-        held_jumps = [result["jumps"][k] for k in measured if change is not None and k > change]
-        if held_jumps:
-            print(f"transistor_grid_jump_ps = {np.mean(held_jumps) * 1e12:.1f}")
     else:
-        print("note: fewer than two transistor cycles with a grid jump, so the sign is not judged")
+        print("note: fewer than two transistor injections, so the sign is not judged")
     print(f"transistor_sign_ok = {sign_ok}")
+
+    measured = sorted(result["jumps"])
+    if len(measured) >= 2:
+        _, _, grid_misordered = measure.sign_order([result["jumps"][k] for k in measured],
+                                                   [int(logic["corr_sign"][k]) for k in measured], SIGN_GUARD)
+        print(f"transistor_grid_sign_misordered = {grid_misordered}")
+    held_jumps = [result["jumps"][k] for k in measured if change is not None and k > change]
+    if held_jumps:
+        print(f"transistor_grid_jump_ps = {np.mean(held_jumps) * 1e12:.1f}")
     last = int(np.floor(end / T_REF)) - 1
     print(f"transistor_dac_start = {logic['dac'][max(cycles[0] - 1, 0)] if cycles else -1}")
     print(f"transistor_dac_end = {logic['dac'][last]}")

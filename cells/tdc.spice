@@ -25,8 +25,12 @@ xckp clk_n clk  vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 * fall of clk_n, which turns these switches off before the tail turns on, and
 * the comparator resolves the held values. The hold instant is placed on the
 * aligned point by the timing of clk in dtc_fine_mux.
-xsp  hold_p clk_n in_p vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xsn  hold_n clk_n in_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+* 1.9 um. The large input pair below decides sooner after the hold, which
+* with 1.5 um switches put the balance 11 ps early. The lower on-resistance
+* shortens the hold node's lag by as much, so the balance stays at 27.9 ps
+* in the swap bench's tdc deck at tt without mismatch.
+xsp  hold_p clk_n in_p vss sg13_lv_nmos w=1.9u l=0.13u ng=1
+xsn  hold_n clk_n in_n vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * hold, 9 fF, so the tail's turn-on does not shrink the held difference
 xchp hold_p vss cap_cmim w=2.4u l=2.4u
@@ -52,8 +56,9 @@ xccn hold_n clk_n cap_cmim w=1.3u l=1.3u
 * and the kick is common to both.
 xckb  ck_b  clk_n vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
 xckbp ck_b  clk_n vdd  vdd  sg13_lv_pmos w=1.2u l=0.13u ng=1
-xdsp  dum_p ck_b  in_p vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdsn  dum_n ck_b  in_n vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+* same width as the hold switches
+xdsp  dum_p ck_b  in_p vss  sg13_lv_nmos w=1.9u l=0.13u ng=1
+xdsn  dum_n ck_b  in_n vss  sg13_lv_nmos w=1.9u l=0.13u ng=1
 xdcp  dum_p vss   cap_cmim w=2.4u l=2.4u
 xdcn  dum_n vss   cap_cmim w=2.4u l=2.4u
 xdccp dum_p vss   cap_cmim w=1.3u l=1.3u
@@ -75,12 +80,18 @@ xeq   dum_p eq    dum_n vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
-* tail, 2x the pair so the pair sets the current
+* tail, 2 um, the W/L of one input device
 xtail tail  clk_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* input pair, 1 um: a voltage offset worth well under 1 ps at the 10 mV/ps
-* the difference slews at a crossing
-xinp  xp    hold_p tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xinn  xn    hold_n tail vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* input pair, 4 um by 0.26 um. An offset here moves the balance one way on
+* rising ring edges and the other way on falling ones, and the swap
+* calibration takes that difference for a swap offset. At 1 um by 0.13 um
+* the tdc's own mismatch gave up to 8.3 ps of rise-fall difference over 8
+* samples at tt, most of it from this pair. Eight times the area cuts the
+* Vt spread of each device from 6.1 to 2.2 mV (2.2 mV um), and at twice the
+* length the kit's 2 nm length spread moves the current 0.18 %/nm instead of
+* 0.70 %/nm.
+xinp  xp    hold_p tail vdd sg13_lv_pmos w=4u l=0.26u ng=2
+xinn  xn    hold_n tail vdd sg13_lv_pmos w=4u l=0.26u ng=2
 * regenerative pair, pmos from the pair drains and nmos to ground. The nmos
 * are the stronger half so the latch still resolves when the inputs reverse
 * during evaluation.

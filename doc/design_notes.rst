@@ -589,6 +589,22 @@ Sign check at ff
    printed locked = 0. The grid jump is read at out while the TDC samples
    ring_p, and the two differ by about a LSB of time error.
 
+   The cause is the time error the check was read from. The grid jump is
+   fitted to the output's edges over the periods on both sides of the
+   injection, after the ring's later stages and the output buffer, and at ff
+   it does not follow the error that the detector sampled: the lead of
+   ring_p's own edge (rising for s = 0, falling for s = 1) on the select
+   pulse. Read from the stored waveforms of that run, the injection whose
+   ring_p edge came earliest (165 ps after the rise of sel) gave the
+   smallest grid error (54 ps), and against the lead every decision of the
+   13 injections after the first is in order, with a balance 194 ps after
+   the rise of sel and no decision inside the 30 ps guard. The ss run reads
+   ordered with its balance at 326 ps. The bench now judges the sign from
+   that lead (squedge.measure.edge_leads) and prints the grid's order beside
+   it. On the same ff waveforms, decisions left uninverted on swapped cycles
+   give 3 misordered and decisions all inverted 5 (4 and 5 at ss), so the
+   check still fails a wrong sign.
+
 7 Measurements
 --------------
 
@@ -652,10 +668,66 @@ Swap misalignment from the TDC's edge mismatch
    cycles, so a difference of its balance between the two edges looks to
    the calibration exactly like a swap offset, and the offset coefficient
    takes it in. The misalignment follows that difference (7.1 to 7.2 ps for
-   9 to 11 ps of it). Not fixed: the comparator's offset between the two
-   ring polarities must shrink, or be measured apart from the swap offset.
+   9 to 11 ps of it).
 
-Circuit faults that moved no binding model row
+   The mismatch of each device group was then switched off in turn in sample
+   3's TDC deck, with every random draw kept (scaled copies of the kit's
+   models; with everything on the deck reproduced 23.5 and 7.8 ps). Of the
+   14.5 ps difference the input pair set 5.8 ps, mostly through a 7.1 nm
+   length mismatch, because the kit spreads the length by 2 nm whatever the
+   area and that moves the current of a 0.13 um device by 0.70 %/nm. The
+   cross pairs gave +1.7 and -1.4 ps, and the 8.1 ps outside the TDC came
+   from the copy of ring stage 5 and its drivers (7.7 ps) and the
+   multiplexer.
+
+   The input pair is now 4 by 0.26 um (Vt spread 2.2 mV against 6.1 mV, 0.18
+   %/nm). The larger pair decides sooner after the hold and moved the
+   balance 11 ps early, so the hold switches and their dummy copies are 1.9
+   um, which puts the balance without mismatch back at 27.9 ps at tt. The
+   swap bench gives 1.1 to 5.79 ps over the 8 samples (rise-fall difference
+   -6.7 to +7.5 ps). In benches/dev/tdc_timing.sp the balance moved from
+   +8.0 to +13.8 ps at ss and from -3.5 to -7.1 ps at ff, and the comparator
+   resolves within 1.18 ns at ss, 0.32 ns before tdc_q is read. The pair's
+   gate loads the ring while tracking (ring bench fmax 783.8 to 777.4 MHz at
+   tt), and the dummy hold does not copy that load, so the ring's load at
+   the hold changes by roughly 3 fF a side more than before; inject_grid.sp
+   was not run with it.
+
+Model step response lagged the transistors
+   At tt the loop bench gave model_error_pct 174.9 %. The tuning path is not
+   slow: in the model bench's tt decks a 32 LSB DAC step under injection
+   moves vbn with a time constant of about 1.7 ns, and vreg shows no step.
+   The lag comes from the injection itself. Near the balance an injection
+   removes all of the ring edge's error (a share of 0.9995 in the model
+   bench's deck), but an edge more than about 400 ps early passes the
+   multiplexer before sel rises and keeps 83 % of its error, and an edge 830
+   ps late is pushed a further 0.9 of its error, because the injected edge
+   then meets the ring's own opposite edge. In the stored tt loop run the
+   first injection met the ring 884 ps late and left it 627 ps early, and
+   the next four injections removed only 6 to 14 % of the error until the
+   falling code brought the edge back. vreg was also 4.4 mV under its locked
+   level there, which made the ring about 14 LSB slow.
+
+   A model with a measured pull table (share removed against error, five
+   shifted injections in the model bench's tuning deck) was tried in a
+   development copy. On the stored tt run it gave 138.3 % with the table
+   fitted from that run's own injections and 106.3 % with the model bench's
+   table, and the model bench's figures at tt did not move (jitter 3.15 ps,
+   bandwidth 0.44 MHz). The comparison starts the model from the first
+   measured step (102 ps) while the transistors start 884 ps late, so the
+   model was also started from 884 ps with the model bench's table, which
+   gave 448.6 %, and with a recovery of vreg added (0.91 MHz a mV, fitted on
+   that run) 166.6 %, because the bang-bang acquisition then takes other
+   decisions and the code paths part. These are the second and third
+   attempts on model_agreement. The pull is not adopted, because with it the
+   logic bench's plant fails two cases: from 64 LSB off the loop locks at
+   code 338 against 262 (the ring's edge stays outside the select pulse, the
+   sign toggles, the gear falls to 1 LSB and the lock window fills), and in
+   the relock case the code does not follow the step. Both are faults of the
+   logic against a realistic injection, listed as injection_capture in
+   signoff/pending.
+
+Circuit fault that moves a model row
    Two slips were tried as the circuit fault that must move a row of the
    model, each in a copy with the model bench at tt. The most significant
    fine load of the DTC with the unit count of the bit below (32 units for
@@ -664,6 +736,26 @@ Circuit faults that moved no binding model row
    of 2 um moved the lock band from 8 to 10 and the code under injection to
    -144 LSB, but the DAC gain at lock only from 268 to 244 kHz a code and the
    bandwidth from 0.44 to 0.41 MHz. Neither is kept as a fault.
+
+   Two more DAC slips followed. The binary sources at 2 um width (four times
+   the unit current) stopped the model bench when an injection moved no edge
+   onto inj_p, and a crash is no catch. With width and length swapped (2/0.5
+   um) the bench chose band 13 and the DAC gain fell to 146 kHz a code, so
+   the jitter fell to 2.40 ps. The band is chosen for a lock code near 256,
+   so more current a code only moves the lock to a slower band, and the
+   relative gain at lock can at most double. Run on the model alone with the
+   tt parameters, a DAC gain four times larger gave 10.2 ps and a bandwidth
+   that levels off near 0.6 MHz, because the TDC's sigma grows with the
+   step.
+
+   The fault kept is in the TDC (tdc_kick_to_vss): the clock coupling
+   capacitor of hold_n returned to vss like the hold capacitor beside it.
+   Only hold_p then takes the clock's kick, so the comparator resolves a
+   held offset, and its balance on rising and falling ring edges splits to
+   -9.3 and 38.3 ps at tt with the TDC of this revision. The swapped and
+   unswapped cycles settle 48 ps apart, and the model bench at tt gives
+   12.13 ps rms against the 10 ps of the jitter row (12.86 ps with the
+   earlier 1 um input pair).
 
 9 Corner crossings
 ------------------

@@ -325,6 +325,39 @@ def grid_jumps(edge_times, injections, guard):
     return np.array(jumps)
 
 
+def edge_leads(rising, falling, references, polarities, window):
+    """Lead of a ring node's own edge on each reference edge, in seconds.
+
+    For each reference time the node's crossing of the given polarity (0 for
+    a rising edge, 1 for a falling one) nearest to it is taken, and the lead
+    is the reference time less that crossing, positive when the node's edge
+    comes early. A reference with no edge of its polarity within window
+    either way is an error.
+    """
+    rising = _times(rising, "rising")
+    falling = _times(falling, "falling")
+    marks = _vector(references, "references")
+    polarities = _levels(polarities, "polarities", bits=True)
+    window = _number(window, "window")
+    if window <= 0:
+        raise ValueError("window must be positive")
+    if marks.size == 0:
+        raise ValueError("no reference edges")
+    if marks.size != polarities.size:
+        raise ValueError("references and polarities differ in length")
+
+    leads = []
+    for mark, polarity in zip(marks, polarities):
+        edges = falling if polarity else rising
+        if edges.size == 0:
+            raise ValueError(f"no {'falling' if polarity else 'rising'} edge at all")
+        nearest = edges[np.argmin(np.abs(edges - mark))]
+        if abs(nearest - mark) > window:
+            raise ValueError(f"no edge of polarity {int(polarity)} within {window:.3g} s of {mark:.6g} s")
+        leads.append(mark - nearest)
+    return np.array(leads)
+
+
 def sign_order(errors, signs, guard=0.0):
     """Check that a detector's sign rises with the time error it reads.
 

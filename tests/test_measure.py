@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
-    read_wrdata, ref_spur_dbc, sign_order, step_mismatch_pct,
+    read_wrdata, ref_spur_dbc, sign_order, edge_leads, step_mismatch_pct,
 )
 
 PS = 1e-12
@@ -567,6 +567,50 @@ def test_power_rejects_garbled(current, voltage):
     t = np.linspace(0, 100 * NS, 101)
     with pytest.raises(ValueError):
         mean_power_mw(t, current, voltage, 10 * NS, 90 * NS)
+
+
+# ------------------------------------------------------------------------------
+# edge_leads
+# ------------------------------------------------------------------------------
+def test_edge_leads_picks_polarity():
+    # a 2 ns ring: rising edges at 0.1 + 2k ns, falling edges 1 ns later
+    rising = (0.1 + 2 * np.arange(10)) * NS
+    falling = rising + 1 * NS
+    references = np.array([4.2, 7.0, 12.05]) * NS
+    leads = edge_leads(rising, falling, references, [0, 1, 0], 0.5 * NS)
+    assert leads * 1e12 == pytest.approx([100, -100, -50])
+
+
+def test_edge_leads_sign_follows_early_edge():
+    rising = np.array([1.0, 3.0, 5.0]) * NS
+    early = edge_leads(rising, rising + NS, [3.03 * NS], [0], 0.2 * NS)[0]
+    late = edge_leads(rising, rising + NS, [2.97 * NS], [0], 0.2 * NS)[0]
+    assert early == pytest.approx(30 * PS) and late == pytest.approx(-30 * PS)
+
+
+def test_edge_leads_both_orders():
+    rising = (0.1 + 2 * np.arange(10)) * NS
+    falling = rising + 1 * NS
+    references = np.array([2.15, 9.08]) * NS
+    forward = edge_leads(rising, falling, references, [0, 1], 0.5 * NS)
+    backward = edge_leads(rising, falling, references[::-1], [1, 0], 0.5 * NS)
+    assert forward == pytest.approx(backward[::-1])
+    assert forward * 1e12 == pytest.approx([50, -20])
+
+
+@pytest.mark.parametrize("rising, falling, references, polarities, window", [
+    ([1e-9, 3e-9], [2e-9], [1e-9], [0], 0),
+    ([1e-9, 3e-9], [2e-9], [], [], 1e-10),
+    ([1e-9, 3e-9], [2e-9], [1e-9, 3e-9], [0], 1e-10),
+    ([1e-9, 3e-9], [2e-9], [1e-9], [2], 1e-10),
+    ([3e-9, 1e-9], [2e-9], [1e-9], [0], 1e-10),
+    ([1e-9, math.nan], [2e-9], [1e-9], [0], 1e-10),
+    ([1e-9, 3e-9], [], [1e-9], [1], 1e-10),
+    ([1e-9, 3e-9], [2e-9], [1.5e-9], [0], 1e-10),
+])
+def test_edge_leads_rejects_garbled(rising, falling, references, polarities, window):
+    with pytest.raises(ValueError):
+        edge_leads(rising, falling, references, polarities, window)
 
 
 # ------------------------------------------------------------------------------

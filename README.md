@@ -30,43 +30,41 @@ wire loads, no extraction) or from the model fed by schematic block
 measurements, as its source column says. The figures come from `signoff sim
 signoff/squedge.toml BENCH --corner C` runs of the sources of this revision,
 each bench run on its own in a copy of the tree, except the dtc and divider
-rows at ff and the divider at tt and ss, whose cells and decks are unchanged
-since the sign-off run of commit 5aa7bf7 and are quoted from it. Each row
-names its bench, and each column its corner. Open rows are listed in
-signoff/pending.
+rows, whose cells and decks are unchanged since the sign-off run of commit
+9b7f3ea and are quoted from it. Each row names its bench, and each column
+its corner. Open rows are listed in signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 239.5 | 204.9 | 277.0 | ring, schematic |
-| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 783.8 | 580.7 | 1026.4 | ring, schematic |
-| Least overlap of adjacent bands (%) | at least 5 | 34.0 | 11.4 | 63.3 | ring, schematic |
-| Stage delay, rising minus falling (ps) | | 1.1 | 0.2 | 2.0 | ring, schematic |
+| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 238.7 | 204.1 | 276.1 | ring, schematic |
+| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 777.4 | 575.7 | 1017.4 | ring, schematic |
+| Least overlap of adjacent bands (%) | at least 5 | 34.4 | 11.5 | 63.5 | ring, schematic |
+| Stage delay, rising minus falling (ps) | | 1.1 | 0.1 | 2.0 | ring, schematic |
 | Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.52 | 1.39 | dtc, schematic |
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
-| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 10.07 | | supply, schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.15 | 2.22 | 4.90 | model |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 9.68 | | supply, schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.41 | 1.95 | 2.96 | model |
 | Lock from preset codes (us) | at most 25 | 1.15 | 1.15 | 1.15 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.44 | 0.29 | 0.45 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −48.9 | −43.5 | −44.6 | model |
-| Figure of merit (dB), stretch | at most −210 | −227.4 | −231.3 | −222.7 | model |
-| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.1 to 10.59, one sample over | | | swap, model fed by schematic |
-| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 (split) | 0 (split) | loop, schematic |
-| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.82 | | | loop, schematic |
-| Output grid jump at injection, fractional lock (ps) | | −63.2 | −56.4 (split) | −107.5 (split) | loop, schematic |
+| Tracking bandwidth (MHz) | at most 1 | 0.47 | 0.30 | 0.78 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −49.7 | −43.4 | −46.0 | model |
+| Figure of merit (dB), stretch | at most −210 | −229.8 | −232.5 | −227.1 | model |
+| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.10 to 5.79 | | | swap, model fed by schematic |
+| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 (split) | 1 (split) | loop, schematic |
+| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.83 | | | loop, schematic |
+| Output grid jump at injection, fractional lock (ps) | | −72.4 | −23.2 (split) | −135.0 (split) | loop, schematic |
 | Reference spur, integer mode (dBc) | at most −30 | not settled | no integer part | no integer part | loop, schematic |
-| Model against transistors, phase step (%) | at most 20 | 174.9 | no figure | no figure | loop, model and schematic |
-| CPU of the loop bench (min) | 30 a corner | 32.4 | 13.9 | 23.9 | loop |
+| Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop, model and schematic |
+| CPU of the loop bench (min) | 30 a corner | 37.7 | 16.2 | 27.8 | loop |
 | Logic bench failures / cases / unknowns after reset | 0 / at least 4 / 0 | 0 / 8 / 0 | | | logic, register level |
 
-The swap misalignment follows the TDC's difference between its balance on
-rising and falling ring edges, which the calibration can't tell from the
-swap offset (signoff/pending). The random part of the jitter is an estimate from the ring's
-impulse sensitivity function (20 charge kicks in one transient) and .noise
-at the cycle's bias points, and the DTC quantization and DAC dither come
-from the model's own sampled simulation. The grid jump is the mean jump of
-the output's edge grid at injection, a noiseless figure and not random
-jitter.
+The random part of the jitter is an estimate from the ring's impulse
+sensitivity function (20 charge kicks in one transient) and .noise at the
+cycle's bias points, and the DTC quantization and DAC dither come from the
+model's own sampled simulation. The grid jump is the mean jump of the
+output's edge grid at injection, a noiseless figure and not random jitter.
+The swap misalignment fell from 10.59 ps in the worst sample to 5.79 ps
+when the TDC's input pair grew to 4 by 0.26 um (doc/design_notes.rst).
 
 At tt the loop bench runs the whole transistor loop with the logic in
 d_cosim in one transient: fractional mode (FCW 11.25) from preset codes 12
@@ -74,18 +72,27 @@ LSB below the free-running estimate until the lock flag rises (cycle 23),
 then integer mode (FCW 11) with the code carried over. From lock on every
 interval held the requantizer's ring edge count M[k] and the swap bit
 changed 10 times. The integer code still walked 1 LSB a period in its last
-8 cycles, so no spur is given. At ss and ff one transient would take 45 to
-56 CPU minutes, so the specification's split serves there: a settling run
-with a behavioural ring, DAC and divider fitted to the transistor
-measurements of that corner, then 17 to 19 periods on transistors alone
-from its codes. At ss the transistor periods gave the right counts and
-decisions in the order of the measured time error. At ff the counts were
-right but one decision lay 32 ps from the balance on the wrong side, so
-the run reads 0. The lock transient at tt is in doc/lock_transient.png,
-drawn by scripts/plot_lock.py from an earlier `signoff sim` run at tt. The
-phase noise by source in doc/phase_noise.png is drawn by
+8 cycles, so no spur is given, and the first measured step (94 ps) was
+under the 100 ps that the comparison with the model needs. At ss and ff one
+transient would take 45 to 56 CPU minutes, so the specification's split
+serves there: a settling run with a behavioural ring, DAC and divider
+fitted to the transistor measurements of that corner, then 17 to 20
+periods on transistors alone from its codes. Those periods gave the right
+counts, swap changes, and decisions in the order of the detector's time
+error, read as the lead of ring_p's own edge on the select pulse. The CPU
+minutes of the loop bench were taken with up to eight simulations running
+at once. The lock transient at tt is in doc/lock_transient.png, drawn by
+scripts/plot_lock.py from an earlier `signoff sim` run at tt. The phase
+noise by source in doc/phase_noise.png is drawn by
 scripts/plot_phase_noise.py from the typed parameter example
 tests/cases/model_params_tt.json, not from a measured run.
+
+Three planted faults are run by the sign-off's faults check, each a patch
+under tests/faults/ applied to a copy: a divider whose modulus bits are
+taken in the wrong order (divider bench), the TDC's clock coupling
+capacitor on one hold node returned to ground (jitter row of the model
+bench at tt) and a swap bit taken from the previous injection (logic
+bench).
 
 ## 2 Getting started
 
