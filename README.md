@@ -55,7 +55,7 @@ its corner. Open rows are listed in signoff/pending.
 | Output grid jump at injection, fractional lock (ps) | | −72.4 | −23.2 (split) | −135.0 (split) | loop, schematic |
 | Reference spur, integer mode (dBc) | at most −30 | not settled | no integer part | no integer part | loop, schematic |
 | Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop, model and schematic |
-| CPU of the loop bench (min) | 30 a corner | 37.7 | 16.2 | 27.8 | loop |
+| CPU of the loop bench (min) | 30 a corner | 37.6 | 16.9 | 28.6 | loop, sign-off run of 0a32af6 |
 | Logic bench failures / cases / unknowns after reset | 0 / at least 4 / 0 | 0 / 8 / 0 | | | logic, register level |
 
 The random part of the jitter is an estimate from the ring's impulse
@@ -80,8 +80,8 @@ fitted to the transistor measurements of that corner, then 17 to 20
 periods on transistors alone from its codes. Those periods gave the right
 counts, swap changes, and decisions in the order of the detector's time
 error, read as the lead of ring_p's own edge on the select pulse. The CPU
-minutes of the loop bench were taken with up to eight simulations running
-at once. The lock transient at tt is in doc/lock_transient.png, drawn by
+minutes of the loop bench are those of the sign-off run of commit 0a32af6,
+whose whole run took 248.2 CPU minutes. The lock transient at tt is in doc/lock_transient.png, drawn by
 scripts/plot_lock.py from an earlier `signoff sim` run at tt. The phase
 noise by source in doc/phase_noise.png is drawn by
 scripts/plot_phase_noise.py from the typed parameter example
