@@ -853,7 +853,7 @@ def transistor_figures(corner, waves, logic, end, tv):
     print(f"transistor_count_ok = {count_ok}")
     print(f"transistor_swap_changes = {swap_changes}")
 
-    # The sign is judged against the lead of ring_p's own edge on the select
+    # The sign is judged against the advance of ring_p's own edge on the select
     # pulse, the time error that the detector samples. The output grid's
     # jump also carries the ring's recovery from the injection, so its order
     # is only printed. The first injection follows free running and is left
@@ -863,12 +863,12 @@ def transistor_figures(corner, waves, logic, end, tv):
     judged = [i for i, k in enumerate(result["cycles"]) if 0 < i and k < len(logic["corr_sign"])]
     sign_ok = 0
     if len(judged) >= 2:
-        leads = measure.edge_leads(measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise"),
-                                   measure.crossings(time, waves["ring_p"][1], vreg / 2, "fall"),
-                                   result["injections"][judged],
-                                   [int(logic["s_applied"][result["cycles"][i]]) for i in judged], tv)
+        rising = measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise")
+        falling = measure.crossings(time, waves["ring_p"][1], vreg / 2, "fall")
+        polarities = [int(logic["s_applied"][result["cycles"][i]]) for i in judged]
+        advances = measure.edge_advances(rising, falling, result["injections"][judged], polarities, tv)
         decisions = [int(logic["corr_sign"][result["cycles"][i]]) for i in judged]
-        ordered, balance, misordered = measure.sign_order(leads, decisions, SIGN_GUARD)
+        ordered, balance, misordered = measure.sign_order(advances, decisions, SIGN_GUARD)
         sign_ok = int(ordered)
         print(f"transistor_sign_misordered = {misordered}")
         if ordered and np.isfinite(balance):

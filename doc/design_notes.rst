@@ -592,18 +592,18 @@ Sign check at ff
    The cause is the time error the check was read from. The grid jump is
    fitted to the output's edges over the periods on both sides of the
    injection, after the ring's later stages and the output buffer, and at ff
-   it does not follow the error that the detector sampled: the lead of
+   it does not follow the error that the detector sampled: the advance of
    ring_p's own edge (rising for s = 0, falling for s = 1) on the select
    pulse. Read from the stored waveforms of that run, the injection whose
    ring_p edge came earliest (165 ps after the rise of sel) gave the
-   smallest grid error (54 ps), and against the lead every decision of the
-   13 injections after the first is in order, with a balance 194 ps after
-   the rise of sel and no decision inside the 30 ps guard. The ss run reads
-   ordered with its balance at 326 ps. The bench now judges the sign from
-   that lead (squedge.measure.edge_leads) and prints the grid's order beside
-   it. On the same ff waveforms, decisions left uninverted on swapped cycles
-   give 3 misordered and decisions all inverted 5 (4 and 5 at ss), so the
-   check still fails a wrong sign.
+   smallest grid error (54 ps), and against the advance every decision of
+   the 13 injections after the first is in order, with a balance 194 ps
+   after the rise of sel and no decision inside the 30 ps guard. The ss run
+   reads ordered with its balance at 326 ps. The bench now judges the sign
+   from that advance (squedge.measure.edge_advances) and prints the grid's
+   order beside it. On the same ff waveforms, decisions left uninverted on
+   swapped cycles give 3 misordered and decisions all inverted 5 (4 and 5 at
+   ss), so the check still fails a wrong sign.
 
 7 Measurements
 --------------
@@ -726,6 +726,15 @@ Model step response lagged the transistors
    the relock case the code does not follow the step. Both are faults of the
    logic against a realistic injection, listed as injection_capture in
    signoff/pending.
+
+Sign-off CPU grew with the TDC
+   The sign-off run of 0a32af6 took 248.2 CPU minutes against 203.8 for
+   9b7f3ea. Every deck of the model and swap benches took 15 to 50 % more
+   after the TDC's input pair grew (model bench 8.9 to 12.4 minutes at tt,
+   swap 4.7 to 5.5 a sample), and the fault on the jitter row reruns the
+   model bench at tt, so the faults check took 612 s against 213. Not fixed
+   yet: the model bench's ring curve with injection (5.8 minutes) and the
+   TDC bisection (2.2) are the first to shorten.
 
 Circuit fault that moves a model row
    Two slips were tried as the circuit fault that must move a row of the

@@ -325,11 +325,11 @@ def grid_jumps(edge_times, injections, guard):
     return np.array(jumps)
 
 
-def edge_leads(rising, falling, references, polarities, window):
-    """Lead of a ring node's own edge on each reference edge, in seconds.
+def edge_advances(rising, falling, references, polarities, window):
+    """Advance of a ring node's own edge on each reference edge, in seconds.
 
     For each reference time the node's crossing of the given polarity (0 for
-    a rising edge, 1 for a falling one) nearest to it is taken, and the lead
+    a rising edge, 1 for a falling one) nearest to it is taken, and the advance
     is the reference time less that crossing, positive when the node's edge
     comes early. A reference with no edge of its polarity within window
     either way is an error.
@@ -346,7 +346,7 @@ def edge_leads(rising, falling, references, polarities, window):
     if marks.size != polarities.size:
         raise ValueError("references and polarities differ in length")
 
-    leads = []
+    advances = []
     for mark, polarity in zip(marks, polarities):
         edges = falling if polarity else rising
         if edges.size == 0:
@@ -354,8 +354,8 @@ def edge_leads(rising, falling, references, polarities, window):
         nearest = edges[np.argmin(np.abs(edges - mark))]
         if abs(nearest - mark) > window:
             raise ValueError(f"no edge of polarity {int(polarity)} within {window:.3g} s of {mark:.6g} s")
-        leads.append(mark - nearest)
-    return np.array(leads)
+        advances.append(mark - nearest)
+    return np.array(advances)
 
 
 def sign_order(errors, signs, guard=0.0):

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
-    read_wrdata, ref_spur_dbc, sign_order, edge_leads, step_mismatch_pct,
+    read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct,
 )
 
 PS = 1e-12
@@ -416,16 +416,16 @@ def test_spur_rejects(edges, f_ref):
 # ------------------------------------------------------------------------------
 # quiet_offset
 # ------------------------------------------------------------------------------
-def ring_edges(lead, marks=np.arange(6) * 25 * NS + 3 * NS, period=T_OUT):
-    """Both polarities of a ring output, an edge lead after every mark."""
+def ring_edges(shift, marks=np.arange(6) * 25 * NS + 3 * NS, period=T_OUT):
+    """Both polarities of a ring output, an edge shift after every mark."""
     grid = np.arange(-period, 25 * NS - period, period / 2)
-    return np.sort(np.concatenate([mark + lead + grid for mark in marks])), marks
+    return np.sort(np.concatenate([mark + shift + grid for mark in marks])), marks
 
 
-@pytest.mark.parametrize("lead", [200 * PS, -300 * PS, 0.0])
-def test_quiet_offset_midway(lead):
-    edges, marks = ring_edges(lead)
-    expected = (lead + T_OUT / 4) % (T_OUT / 2)
+@pytest.mark.parametrize("shift", [200 * PS, -300 * PS, 0.0])
+def test_quiet_offset_midway(shift):
+    edges, marks = ring_edges(shift)
+    expected = (shift + T_OUT / 4) % (T_OUT / 2)
     assert quiet_offset(edges, marks, T_OUT) == pytest.approx(expected, abs=0.5 * PS)
 
 
@@ -570,30 +570,30 @@ def test_power_rejects_garbled(current, voltage):
 
 
 # ------------------------------------------------------------------------------
-# edge_leads
+# edge_advances
 # ------------------------------------------------------------------------------
-def test_edge_leads_picks_polarity():
+def test_edge_advances_picks_polarity():
     # a 2 ns ring: rising edges at 0.1 + 2k ns, falling edges 1 ns later
     rising = (0.1 + 2 * np.arange(10)) * NS
     falling = rising + 1 * NS
     references = np.array([4.2, 7.0, 12.05]) * NS
-    leads = edge_leads(rising, falling, references, [0, 1, 0], 0.5 * NS)
-    assert leads * 1e12 == pytest.approx([100, -100, -50])
+    advances = edge_advances(rising, falling, references, [0, 1, 0], 0.5 * NS)
+    assert advances * 1e12 == pytest.approx([100, -100, -50])
 
 
-def test_edge_leads_sign_follows_early_edge():
+def test_edge_advances_sign_follows_early_edge():
     rising = np.array([1.0, 3.0, 5.0]) * NS
-    early = edge_leads(rising, rising + NS, [3.03 * NS], [0], 0.2 * NS)[0]
-    late = edge_leads(rising, rising + NS, [2.97 * NS], [0], 0.2 * NS)[0]
+    early = edge_advances(rising, rising + NS, [3.03 * NS], [0], 0.2 * NS)[0]
+    late = edge_advances(rising, rising + NS, [2.97 * NS], [0], 0.2 * NS)[0]
     assert early == pytest.approx(30 * PS) and late == pytest.approx(-30 * PS)
 
 
-def test_edge_leads_both_orders():
+def test_edge_advances_both_orders():
     rising = (0.1 + 2 * np.arange(10)) * NS
     falling = rising + 1 * NS
     references = np.array([2.15, 9.08]) * NS
-    forward = edge_leads(rising, falling, references, [0, 1], 0.5 * NS)
-    backward = edge_leads(rising, falling, references[::-1], [1, 0], 0.5 * NS)
+    forward = edge_advances(rising, falling, references, [0, 1], 0.5 * NS)
+    backward = edge_advances(rising, falling, references[::-1], [1, 0], 0.5 * NS)
     assert forward == pytest.approx(backward[::-1])
     assert forward * 1e12 == pytest.approx([50, -20])
 
@@ -608,9 +608,9 @@ def test_edge_leads_both_orders():
     ([1e-9, 3e-9], [], [1e-9], [1], 1e-10),
     ([1e-9, 3e-9], [2e-9], [1.5e-9], [0], 1e-10),
 ])
-def test_edge_leads_rejects_garbled(rising, falling, references, polarities, window):
+def test_edge_advances_rejects_garbled(rising, falling, references, polarities, window):
     with pytest.raises(ValueError):
-        edge_leads(rising, falling, references, polarities, window)
+        edge_advances(rising, falling, references, polarities, window)
 
 
 # ------------------------------------------------------------------------------

@@ -63,6 +63,11 @@ sensitivity function (20 charge kicks in one transient) and .noise at the
 cycle's bias points, and the DTC quantization and DAC dither come from the
 model's own sampled simulation. The grid jump is the mean jump of the
 output's edge grid at injection, a noiseless figure and not random jitter.
+Read against the ideal grid of the output, that jump is a static error:
+the loop balances its detector, not the output's edges, so the output grid
+moves by it at every injection, which is a reference spur in integer mode
+whatever the lock flag says (-72.4 ps at tt is about -30 dBc at 440 MHz,
+estimated from a sawtooth, not measured; signoff/pending static_error).
 The swap misalignment fell from 10.59 ps in the worst sample to 5.79 ps
 when the TDC's input pair grew to 4 by 0.26 um (doc/design_notes.rst).
 
@@ -79,7 +84,7 @@ serves there: a settling run with a behavioural ring, DAC and divider
 fitted to the transistor measurements of that corner, then 17 to 20
 periods on transistors alone from its codes. Those periods gave the right
 counts, swap changes, and decisions in the order of the detector's time
-error, read as the lead of ring_p's own edge on the select pulse. The CPU
+error, read as the advance of ring_p's own edge on the select pulse. The CPU
 minutes of the loop bench are those of the sign-off run of commit 0a32af6,
 whose whole run took 248.2 CPU minutes. The lock transient at tt is in doc/lock_transient.png, drawn by
 scripts/plot_lock.py from an earlier `signoff sim` run at tt. The phase
