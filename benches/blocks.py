@@ -497,6 +497,8 @@ SWAP_CODES = [0, 127]
 TDC_FINE = 64
 TDC_STEP = "20p"
 TDC_STEPS = 7
+TDC_VALID = 1.5e-9
+TDC_TAIL = 0.1e-9
 TDC_SPAN = 0.2e-9
 TDC_EARLY_REF = 10e-9
 TDC_LATE_REF = 4e-9
@@ -702,7 +704,7 @@ def tdc_offsets(session, tag, rails, band):
             f"let t_inj = t_inj - {TDC_EARLY_REF - TDC_LATE_REF}",
             f"let lo_t = t_inj - t_gate - s_src - {TDC_SPAN / 2}",
             f"let hi_t = t_inj - t_gate - s_src + {TDC_SPAN / 2}",
-            "let t_from = t_inj - 1.2n", "let t_stop = t_inj + 2n", "let t_q = t_inj + 1.5n",
+            "let t_from = t_inj - 1.2n", f"let t_q = t_inj + {TDC_VALID}", f"let t_stop = t_q + {TDC_TAIL}",
             'set tinj = "$&t_inj"', 'set tgate = "$&t_gate"', 'set tfrom = "$&t_from"',
             'set tstop = "$&t_stop"', 'set tq = "$&t_q"', 'set tlo = "$&lo_t"', 'set thi = "$&hi_t"',
             "alterparam early=0", "alterparam ta=0.1n", f"alterparam tr={TDC_LATE_REF}",
@@ -711,21 +713,25 @@ def tdc_offsets(session, tag, rails, band):
             "let t_inj = -1",
             f"meas tran t_inj when v(inj_p)=v(inj_n) cross=1 from={TDC_LATE_REF} to=$tstop",
             'set tinj = "$&t_inj"',
+            "* each run keeps its own ring crossing, so the last pair on either",
+            "* side of the balance gives it without a further run",
+            "set clo = -1", "set chi = -1",
             "foreach step " + " ".join(str(step) for step in range(1, TDC_STEPS + 1)),
             "  let mid = ($tlo + $thi) / 2", '  set midv = "$&mid"', "  alterparam ts=$midv",
             "  reset", f"  tran 2p $tstop 0 {TDC_STEP}",
             "  let q_at = -10", "  meas tran q_at find v(tdc_q) at=$tq",
+            "  let t_cross = -1",
+            "  meas tran t_cross when v(ring_p)=v(ring_n) cross=1 from=$tfrom to=$tstop",
             "  let seen = 0",
-            "  if q_at < -1", f'    echo "tdc_failed swap {swap}"', "  end",
+            "  if (q_at < -1) | (t_cross < 0)", f'    echo "tdc_failed swap {swap}"', "  end",
             f"  if (q_at > {session.vdd / 2}) & ({swap} < 0.5)", "    let seen = 1", "  end",
             f"  if (q_at < {session.vdd / 2}) & (q_at > -1) & ({swap} > 0.5)", "    let seen = 1", "  end",
-            "  if seen > 0.5", '    set tlo = "$midv"', "  else", '    set thi = "$midv"', "  end",
+            "  if seen > 0.5", '    set tlo = "$midv"', '    set clo = "$&t_cross"',
+            "  else", '    set thi = "$midv"', '    set chi = "$&t_cross"', "  end",
             "end",
-            "let edge = ($tlo + $thi) / 2", 'set edgev = "$&edge"', "alterparam ts=$edgev",
-            "reset", f"tran 2p $tstop 0 {TDC_STEP}",
-            "let t_flip = -1",
-            "meas tran t_flip when v(ring_p)=v(ring_n) cross=1 from=$tfrom to=$tstop",
-            "let balance_ps = (t_flip + $tgate - $tinj) * 1e12",
+            "let cross_lo = $clo", "let cross_hi = $chi",
+            "if (cross_lo < 0) | (cross_hi < 0)", f'  echo "tdc_failed swap {swap}"', "end",
+            "let balance_ps = ((cross_lo + cross_hi) / 2 + $tgate - $tinj) * 1e12",
             "let window_ps = ($thi - $tlo) * 1e12",
             f'echo "tdc_balance swap {swap} $&balance_ps window $&window_ps"']
     control += [".endc", ".end"]

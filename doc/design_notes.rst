@@ -732,9 +732,21 @@ Sign-off CPU grew with the TDC
    9b7f3ea. Every deck of the model and swap benches took 15 to 50 % more
    after the TDC's input pair grew (model bench 8.9 to 12.4 minutes at tt,
    swap 4.7 to 5.5 a sample), and the fault on the jitter row reruns the
-   model bench at tt, so the faults check took 612 s against 213. Not fixed
-   yet: the model bench's ring curve with injection (5.8 minutes) and the
-   TDC bisection (2.2) are the first to shorten.
+   model bench at tt, so the faults check took 612 s against 213.
+
+TDC bisection ran once more at its balance
+   The TDC deck ran an eighth transient after its seven bisection steps, only
+   to read the ring's crossing at the balance, and every run went on 0.5 ns
+   after tdc_q was read. Each bisection run now keeps its own crossing, the
+   balance is the mean of the last crossings on either side, and a run stops
+   0.1 ns after the read. Run side by side on the rails of a model bench run,
+   the deck took 1.30 against 1.51 CPU minutes at tt and 1.39 against 1.52 at
+   ss, and the balances moved by -0.83 and -0.17 ps (tt) and -0.15 and +0.45
+   ps (ss), within one bisection window of 1.56 ps. The first two swap
+   samples gave misalignments of 1.83 and 2.67 ps against 2.14 and 2.73 ps.
+   The ring curve with injection (4.5 to 5.9 minutes) is not shortened,
+   because its injected part is to give way to the detection offset at fixed
+   codes, which is not built yet.
 
 Circuit fault that moves a model row
    Two slips were tried as the circuit fault that must move a row of the
