@@ -748,6 +748,13 @@ TDC bisection ran once more at its balance
    because its injected part is to give way to the detection offset at fixed
    codes, which is not built yet.
 
+   The sign-off run of 1f9f7a5 then took 228.7 CPU minutes against 248.2 for
+   0a32af6, the model bench 10.9 to 11.8 minutes a corner against its 12 and
+   a swap sample 4.4 to 5.1 against its 6. The TDC deck's change gives about
+   2 of the 19.5 minutes (12 runs of the deck). The rest is the spread
+   between runs on a loaded machine, because the loop at ss took 14.5 against
+   16.9 minutes with its decks unchanged.
+
 Circuit fault that moves a model row
    Two slips were tried as the circuit fault that must move a row of the
    model, each in a copy with the model bench at tt. The most significant

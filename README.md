@@ -27,12 +27,10 @@ ring's starve bias, which tracks the ring's frequency.
 
 Every figure below is from the schematic (transistor cells with estimated
 wire loads, no extraction) or from the model fed by schematic block
-measurements, as its source column says. The figures come from `signoff sim
-signoff/squedge.toml BENCH --corner C` runs of the sources of this revision,
-each bench run on its own in a copy of the tree, except the dtc and divider
-rows, whose cells and decks are unchanged since the sign-off run of commit
-9b7f3ea and are quoted from it. Each row names its bench, and each column
-its corner. Open rows are listed in signoff/pending.
+measurements, as its source column says. The figures come from the bench
+logs of the sign-off run of commit 1f9f7a5 (.ci/run on a clean clone). Each
+row names its bench, and each column its corner. Open rows are listed in
+signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -44,22 +42,23 @@ its corner. Open rows are listed in signoff/pending.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 9.68 | | supply, schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.41 | 1.95 | 2.96 | model |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.21 | 1.85 | 2.99 | model |
 | Lock from preset codes (us) | at most 25 | 1.15 | 1.15 | 1.15 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.47 | 0.30 | 0.78 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −49.7 | −43.4 | −46.0 | model |
-| Figure of merit (dB), stretch | at most −210 | −229.8 | −232.5 | −227.1 | model |
-| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.10 to 5.79 | | | swap, model fed by schematic |
+| Tracking bandwidth (MHz) | at most 1 | 0.51 | 0.32 | 0.79 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −50.1 | −43.8 | −46.0 | model |
+| Figure of merit (dB), stretch | at most −210 | −230.6 | −232.9 | −227.0 | model |
+| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.71 to 5.71 | | | swap, model fed by schematic |
 | Transistor loop locked, FCW 11.25 | 1 | 1 | 1 (split) | 1 (split) | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.83 | | | loop, schematic |
 | Output grid jump at injection, fractional lock (ps) | | −72.4 | −23.2 (split) | −135.0 (split) | loop, schematic |
 | Reference spur, integer mode (dBc) | at most −30 | not settled | no integer part | no integer part | loop, schematic |
 | Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop, model and schematic |
-| CPU of the loop bench (min) | 30 a corner | 37.6 | 16.9 | 28.6 | loop, sign-off run of 0a32af6 |
+| CPU of the loop bench (min) | 30 a run | 37.1 | 14.5 | 28.3 | loop |
+| CPU of the model bench (min) | 12 a corner | 11.4 | 10.9 | 11.8 | model |
 | Logic bench failures / cases / unknowns after reset | 0 / at least 4 / 0 | 0 / 8 / 0 | | | logic, register level |
 
 The random part of the jitter is an estimate from the ring's impulse
-sensitivity function (20 charge kicks in one transient) and .noise at the
+sensitivity function (24 charge kicks in one transient) and .noise at the
 cycle's bias points, and the DTC quantization and DAC dither come from the
 model's own sampled simulation. The grid jump is the mean jump of the
 output's edge grid at injection, a noiseless figure and not random jitter.
@@ -68,7 +67,7 @@ the loop balances its detector, not the output's edges, so the output grid
 moves by it at every injection, which is a reference spur in integer mode
 whatever the lock flag says (-72.4 ps at tt is about -30 dBc at 440 MHz,
 estimated from a sawtooth, not measured; signoff/pending static_error).
-The swap misalignment fell from 10.59 ps in the worst sample to 5.79 ps
+The swap misalignment in the worst sample fell from 10.59 ps to 5.79 ps
 when the TDC's input pair grew to 4 by 0.26 um (doc/design_notes.rst).
 
 At tt the loop bench runs the whole transistor loop with the logic in
@@ -84,10 +83,11 @@ serves there: a settling run with a behavioural ring, DAC and divider
 fitted to the transistor measurements of that corner, then 17 to 20
 periods on transistors alone from its codes. Those periods gave the right
 counts, swap changes, and decisions in the order of the detector's time
-error, read as the advance of ring_p's own edge on the select pulse. The CPU
-minutes of the loop bench are those of the sign-off run of commit 0a32af6,
-whose whole run took 248.2 CPU minutes. The lock transient at tt is in doc/lock_transient.png, drawn by
-scripts/plot_lock.py from an earlier `signoff sim` run at tt. The phase
+error, read as the advance of ring_p's own edge on the select pulse. The
+whole sign-off run of commit 1f9f7a5 took 228.7 CPU minutes against the
+240 it is budgeted, with a swap sample at 4.4 to 5.1 minutes. The lock
+transient at tt is in doc/lock_transient.png, drawn by scripts/plot_lock.py
+from an earlier `signoff sim` run at tt. The phase
 noise by source in doc/phase_noise.png is drawn by
 scripts/plot_phase_noise.py from the typed parameter example
 tests/cases/model_params_tt.json, not from a measured run.
