@@ -87,10 +87,9 @@ error, read as the advance of ring_p's own edge on the select pulse. The
 whole sign-off run of commit 1f9f7a5 took 228.7 CPU minutes against the
 240 it is budgeted, with a swap sample at 4.4 to 5.1 minutes. The lock
 transient at tt is in doc/lock_transient.png, drawn by scripts/plot_lock.py
-from an earlier `signoff sim` run at tt. The phase
-noise by source in doc/phase_noise.png is drawn by
-scripts/plot_phase_noise.py from the typed parameter example
-tests/cases/model_params_tt.json, not from a measured run.
+from an earlier `signoff sim` run at tt. The phase noise by source in
+doc/phase_noise.png is drawn by scripts/plot_phase_noise.py from the typed
+parameter example tests/cases/model_params_tt.json, not from a measured run.
 
 Three planted faults are run by the sign-off's faults check, each a patch
 under tests/faults/ applied to a copy: a divider whose modulus bits are
