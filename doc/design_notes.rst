@@ -755,6 +755,21 @@ TDC bisection ran once more at its balance
    between runs on a loaded machine, because the loop at ss took 14.5 against
    16.9 minutes with its decks unchanged.
 
+Bisection results lost between transients
+   The first version of the shorter TDC deck kept the last crossings on
+   either side in ``let`` vectors, and ngspice stopped with an invalid
+   expression at the balance, because each transient makes a new current
+   plot and a vector made in the plot before is no longer found. The
+   crossings are kept in ``set`` variables, as the bisection bounds already
+   were.
+
+ISF kicks two periods apart
+   Spacing the ISF deck's kicks two ring periods apart instead of three would
+   have cut its transient by a quarter, but on the rails of the tt model run
+   the DC part of the ISF fell from -0.072 to -0.057 and the ring's noise at
+   1 MHz moved by 1.3 dB, because the shift is then read before the kick's
+   disturbance has died away. The spacing stays at three periods.
+
 Circuit fault that moves a model row
    Two slips were tried as the circuit fault that must move a row of the
    model, each in a copy with the model bench at tt. The most significant
