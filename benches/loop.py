@@ -34,18 +34,28 @@ D0_STEPS = 16
 RING_SUPPLY_GAIN = 1.2
 KICK_END = 6e-9
 
-# cycle plan of the loop run
+# cycle plan of the loop runs
 START_CYCLES = 3
-LOCK_WINDOW = 16
-LOCK_CHANGES = 4
+LOCK_WINDOW = 32
+LOCK_CHANGES = 8
 # Injection starts two updates after the start sequence and the lock
-# windows three after that, so the second window's verdict comes at update
-# START_CYCLES + 5 + 2 * LOCK_WINDOW - 1, inside the limit's last period.
-FRACTIONAL_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW
-HOLD_CYCLES = 0
+# windows three after that, so the first window's verdict comes at update
+# START_CYCLES + 5 + LOCK_WINDOW - 1. The limit leaves four periods of slack
+# and no room for a second window.
+FRACTIONAL_LIMIT = START_CYCLES + 5 + LOCK_WINDOW + 4
+HOLD_CYCLES = 8
 RESTART_CYCLES = 1
-INTEGER_LIMIT = 20
+# The behavioural settling run may take a second lock window.
+SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
+SETTLE_INTEGER_LIMIT = 20
 SPUR_CYCLES = 8
+# correction runs: started CORRECTION_LSB below the settling run's code with
+# the gear held at 1 LSB, ended CORRECTION_AFTER periods past the first
+# change of the corrected sign, or CORRECTION_LIMIT periods after injection
+CORRECTION_LSB = 4
+CORRECTION_RISE = 3
+CORRECTION_LIMIT = 24
+CORRECTION_AFTER = {"fractional": 8, "integer": SPUR_CYCLES + 1}
 # A 1 LSB gear with the loop's delay of a cycle circles the lock code with a
 # period of four to six cycles, so settled is two sign changes or more within
 # a span of 4 LSB over the spur cycles.
@@ -53,13 +63,13 @@ SETTLED_CHANGES = 2
 DAC_SPAN = 4
 JUMP_GUARD = 1.5e-9
 LOOP_STEP = 40e-12
-# Decisions this close to the balance are not judged, because the detector
-# balances at different points on rising and falling ring edges: its own
-# rise-fall offset and the swap offset until the calibration has settled.
-SIGN_GUARD = 30e-12
 # A response is compared with the model only from a step of several LSB of
 # time error, since the mismatch is taken in percent of the step.
 MODEL_STEP = 100e-12
+# vreg may move this much between the first and the last reference period
+# of a run that started from settled levels
+VREG_DRIFT = 1e-3
+START_LEVELS = os.path.join(ROOT, "benches", "start_levels")
 
 BUSES = {"b": 4, "d": 9, "c": 4, "f": 7, "mc": 3}
 SINGLE = ["swap", "inj_en"]
@@ -93,39 +103,62 @@ class Corner:
     def simulate(self, name, deck, kind):
         """Run one deck; the first deck of each kind leaves its operating point
         as .nodeset lines for the later ones."""
-        deck = deck.replace("NODESET\n", self.nodesets.get(kind, ""))
-        text, minutes, failure = run_deck(self.folder, name, deck)
-        self.cpu_minutes += minutes
-        if failure:
-            sys.exit(f"loop: {failure}")
-        if kind not in self.nodesets:
-            self.nodesets[kind] = operating_point(text)
-        return os.path.join(self.folder, name), text
+        return self.simulate_together([(name, deck, kind)])[0]
+
+    def simulate_together(self, runs):
+        """Run decks side by side, one ngspice process each, from a list of
+        (name, deck, kind); returns (path without suffix, log) for each."""
+        decks = [(name, deck.replace("NODESET\n", self.nodesets.get(kind, ""))) for name, deck, kind in runs]
+        done = run_decks(self.folder, decks)
+        found = []
+        for (name, _, kind), (text, minutes, failure) in zip(runs, done):
+            self.cpu_minutes += minutes
+            if failure:
+                sys.exit(f"loop: {failure}")
+            if kind not in self.nodesets:
+                self.nodesets[kind] = operating_point(text)
+            found.append((os.path.join(self.folder, name), text))
+        return found
 
 
 def run_deck(folder, name, deck, marks=()):
     """Write and run one deck in folder; returns its log, its CPU minutes and
     a failure message, empty when ngspice ran clean. marks are further log
     phrases that count as a failure."""
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck)
-    log = os.path.join(folder, name + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                              stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    print(f"cpu_{name}_min = {minutes:.2f}")
-    with open(log) as handle:
-        text = handle.read()
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-           or any(mark in line for mark in marks)]
-    failure = ""
-    if done.returncode != 0 or bad:
-        failure = f"ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}"
-    return text, minutes, failure
+    return run_decks(folder, [(name, deck)], marks)[0]
+
+
+def run_decks(folder, decks, marks=()):
+    """Write and run decks side by side, one ngspice process each; returns
+    (log, CPU minutes, failure) for each, in order."""
+    started = []
+    for name, deck in decks:
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(deck)
+        log = os.path.join(folder, name + ".log")
+        handle = open(log, "w")
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        started.append((name, log, handle, process))
+
+    # Each run's own CPU comes from its wait4, since the runs overlap.
+    results = []
+    for name, log, handle, process in started:
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        handle.close()
+        minutes = (usage.ru_utime + usage.ru_stime) / 60
+        print(f"cpu_{name}_min = {minutes:.2f}")
+        with open(log) as source:
+            text = source.read()
+        bad = [line for line in text.splitlines()
+               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+               or any(mark in line for mark in marks)]
+        failure = ""
+        if process.returncode != 0 or bad:
+            failure = f"ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}"
+        results.append((text, minutes, failure))
+    return results
 
 
 def operating_point(log):
@@ -181,14 +214,48 @@ def top_without(name, instances, ports):
     return text.replace(header.group(0), extended)
 
 
-def deck_head(corner, title, subckt="", ports=TOP_PORTS, cell="squedge"):
+def start_levels(corner, dropped=()):
+    """.ic lines of the corner's settled start levels, less those inside the
+    instances that a reduced top leaves out."""
+    path = os.path.join(START_LEVELS, f"{corner.name}.ic")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        sys.exit(f"loop: no start levels for corner {corner.name}: {error}")
+    kept = []
+    for line in lines:
+        if not line.lower().startswith(".ic"):
+            continue
+        pairs = re.findall(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", line, re.IGNORECASE)
+        if not pairs or len(pairs) != len(line.split()) - 1:
+            sys.exit(f"loop: {path}: an .ic line that does not parse: {line}")
+        for node, value in pairs:
+            parts = node.lower().split(".")
+            if parts[0] != "x1" or len(parts) < 2:
+                sys.exit(f"loop: {path}: node {node} is outside the top instance x1")
+            try:
+                float(value)
+            except ValueError:
+                sys.exit(f"loop: {path}: level {value} of {node} is not a number")
+            if parts[1] not in dropped:
+                kept.append(f".ic v({node})={value}")
+    if not kept:
+        sys.exit(f"loop: {path} holds no .ic line")
+    return "* settled start levels\n" + "\n".join(kept) + "\n"
+
+
+def deck_head(corner, title, subckt="", ports=TOP_PORTS, cell="squedge", levels=None):
+    """Models, cells, the top and its sources; levels is the set of dropped
+    instances whose start levels are left out, or None for no start levels."""
+    ic = "" if levels is None else start_levels(corner, levels)
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
 .include {STDCELLS}
 .include {TOP}
 {subckt}
-* A 1 Gohm shunt gives the divider's dynamic nodes a dc path, which cuts
+{ic}* A 1 Gohm shunt gives the divider's dynamic nodes a dc path, which cuts
 * the refactoring of the sparse matrix at the fast corner.
 .option method=trap trtol=20 rshunt=1e9
 vdd   vdd       0 {corner.vdd}
@@ -295,29 +362,29 @@ def ring_frequencies(corner, tag, segments):
     codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 0}
     codes.update(segments[0])
     full = [dict(codes, **segment) for segment in segments]
-    subckt = top_without("squedge_ring", {"xgate", "xcoarse"}, ["ref_c"])
-    deck = (deck_head(corner, f"ring frequencies, {tag}", subckt, RING_PORTS, "squedge_ring")
+    dropped = {"xgate", "xcoarse"}
+    subckt = top_without("squedge_ring", dropped, ["ref_c"])
+    deck = (deck_head(corner, f"ring frequencies, {tag}", subckt, RING_PORTS, "squedge_ring", dropped)
             + START_PULSE.format(vdd=corner.vdd)
             + static_codes(corner, codes)
             + segmented_control(corner, full, ["v(out)", "v(x1.vreg)"], f"{tag}.txt"))
     base, _ = corner.simulate(tag, deck, "ring")
     waves = measure.read_wrdata(base + ".txt", ["out", "vreg"])
     time, out = waves["out"]
-    settled = float(waves["vreg"][1][0])
-    corner.vreg = settled
-    found = []
+    found, levels = [], []
     for index, segment in enumerate(segments):
         start, stop = index * SEGMENT + SETTLE, (index + 1) * SEGMENT
         window = (time >= start) & (time <= stop)
-        vreg = float(np.mean(waves["vreg"][1][window]))
-        edges = measure.crossings(time[window], out[window], vreg / 2, "rise")
+        levels.append(float(np.mean(waves["vreg"][1][window])))
+        edges = measure.crossings(time[window], out[window], levels[-1] / 2, "rise")
         if len(edges) < 2:
             sys.exit(f"loop: the ring does not oscillate at {segment}")
+        found.append((len(edges) - 1) / (edges[-1] - edges[0]))
 
-        # vreg is still recovering from the ring's start, so the frequency is
-        # moved to the regulated level of the operating point
-        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-        found.append(frequency * (1 + RING_SUPPLY_GAIN * (settled - vreg) / vreg))
+    # The deck starts from the settled levels, so vreg is the regulator's own
+    # under the running ring and no frequency is moved to another level.
+    corner.vreg = float(np.mean(levels))
+    print(f"note: {tag} vreg {' '.join(f'{1e3 * level:.1f}' for level in levels)} mV")
     return found
 
 
@@ -378,10 +445,11 @@ def dtc_gain(corner):
     # The last period is cut 8 ns after its reference edge, past the longest
     # delay (about 5 ns at ss).
     tstop = (len(DTC_STEPS) - 1) * T_REF + DTC_TAIL
-    subckt = top_without("squedge_dtc", {"xring", "xdac", "xdiv", "xout"}, [])
+    dropped = {"xring", "xdac", "xdiv", "xout"}
+    subckt = top_without("squedge_dtc", dropped, [])
     # The default charge tolerance lets the step grow across whole edges of
     # the coarse line.
-    deck = (deck_head(corner, "DTC gain", subckt, TOP_PORTS, "squedge_dtc")
+    deck = (deck_head(corner, "DTC gain", subckt, TOP_PORTS, "squedge_dtc", dropped)
             .replace(".option method=trap", ".option chgtol=1e-16 method=trap")
             + stepped_codes(corner, codes, steps)
             + control(tstop, ["v(ref_in)", "v(x1.ref_dtc)"], "dtc.txt"))
@@ -456,34 +524,56 @@ def watch_sign(corner, first, limit, after):
         "end"]
 
 
-def loop_control(corner, vectors, output, start_in_lock=False, integer=True):
-    """Fractional part, then integer mode in the same transient.
+CONTROL_HEAD = [".control", "set wr_singlescale", "set numdgt=12", "optran 1 1 1 10n 1u 0"]
+CONTROL_TAIL = ["rusage all", "wrdata {output} {vectors}", ".endc", ".end"]
 
-    From the presets the fractional part runs until the lock flag rises, and
-    a run without lock by the fractional limit ends there. Started at
-    settled codes it runs TRANSISTOR_CYCLES periods past the first change of
-    the corrected sign. Integer mode ends SPUR_CYCLES periods after the
-    first change of the corrected sign, or after INTEGER_LIMIT periods."""
-    period = f"{T_REF:.4e}"
-    head = [".control", "set wr_singlescale", "set numdgt=12", "optran 1 1 1 10n 1u 0"]
+
+def control_tail(vectors, output):
+    return [line.format(output=output, vectors=" ".join(vectors)) for line in CONTROL_TAIL]
+
+
+def fractional_control(corner, vectors, output):
+    """From the presets until the lock flag rises, then HOLD_CYCLES more
+    updates; a run without lock ends at the fractional limit."""
+    limit = FRACTIONAL_LIMIT * T_REF
+    total = limit + (HOLD_CYCLES + 2) * T_REF
+    lines = CONTROL_HEAD + [
+        f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
+        f"tran {LOOP_STEP:.4e} {total:.4e}",
+        "let tnow = time[length(time) - 1]",
+        f"if tnow lt {limit - 1e-9:.4e}",
+        f"  let tend = (floor(tnow / {T_REF:.4e}) + {HOLD_CYCLES + 1}) * {T_REF:.4e} + 20n",
+        "  delete all",
+        "  stop when time > $&tend",
+        "  resume",
+        "end"]
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+
+
+def correction_control(corner, vectors, output, after):
+    """Until after periods past the first change of the corrected sign, or
+    CORRECTION_LIMIT periods from the first watched injection."""
     # The first injection follows free running, so the sign is watched from
     # the second.
     first = START_CYCLES + 3
-    cap = loop_split.TRANSISTOR_LIMIT
-    if start_in_lock:
-        limit = (first + cap + 1) * T_REF
-        total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + INTEGER_LIMIT) * T_REF if integer else limit
-        lines = head + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
-        lines += watch_sign(corner, first, cap, loop_split.TRANSISTOR_CYCLES)
-        lines += ["let tnow = time[length(time) - 1]", "if 1" if integer else "if 0"]
-    else:
-        limit = FRACTIONAL_LIMIT * T_REF
-        total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + INTEGER_LIMIT) * T_REF
-        lines = head + [f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
-                        f"tran {LOOP_STEP:.4e} {total:.4e}",
-                        "let tnow = time[length(time) - 1]", f"if tnow lt {limit - 1e-9:.4e}"]
-    lines += [
-        f"  let tswitch = (floor(tnow / {period}) + {HOLD_CYCLES + 1}) * {period} + 2n",
+    total = (first + CORRECTION_LIMIT + 1) * T_REF
+    lines = CONTROL_HEAD + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
+    lines += watch_sign(corner, first, CORRECTION_LIMIT, after)
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+
+
+def settle_control(corner, vectors, output):
+    """Fractional part from the presets until the lock flag rises (two lock
+    windows at most), then integer mode in the same transient until
+    SPUR_CYCLES periods after the first change of the corrected sign."""
+    limit = SETTLE_LIMIT * T_REF
+    total = limit + (5 + RESTART_CYCLES + SETTLE_INTEGER_LIMIT) * T_REF
+    lines = CONTROL_HEAD + [
+        f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
+        f"tran {LOOP_STEP:.4e} {total:.4e}",
+        "let tnow = time[length(time) - 1]",
+        f"if tnow lt {limit - 1e-9:.4e}",
+        f"  let tswitch = (floor(tnow / {T_REF:.4e}) + 1) * {T_REF:.4e} + 2n",
         "  delete all",
         "  stop when time > $&tswitch",
         "  resume",
@@ -491,30 +581,49 @@ def loop_control(corner, vectors, output, start_in_lock=False, integer=True):
         "* The logic takes alt two updates later and injects again after the",
         "* restart. The first two decisions after the gap can take either sign,",
         "* so the sign is watched from the third.",
-        *["  " + line for line in watch_sign(corner, f"floor(tswitch / {period}) + {5 + RESTART_CYCLES}",
-                                            INTEGER_LIMIT, SPUR_CYCLES)],
-        "end",
-        "rusage all", f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        *["  " + line for line in watch_sign(corner, f"floor(tswitch / {T_REF:.4e}) + {5 + RESTART_CYCLES}",
+                                            SETTLE_INTEGER_LIMIT, SPUR_CYCLES)],
+        "end"]
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
 
-def loop_deck(corner, name, title, band, presets, settings, start_in_lock=False, integer=True,
-              subckt="", cell="squedge"):
+def loop_deck(corner, name, title, band, point, settings, control, alt=None, gear_hold=0,
+              subckt="", cell="squedge", levels=frozenset()):
+    """The whole loop with the logic in d_cosim; point and alt are (FCW,
+    preset DAC code) with alt low and high, control one of the controls above
+    without its first two arguments."""
+    fcw, dac = point
+    fcw_alt, dac_alt = alt if alt is not None else (None, None)
     # ngspice lowercases the deck, so the logic is named relative to the
     # folder the deck runs in, whose own path may hold capitals
-    vvp = cosim.build(os.path.join(corner.folder, name), fcw=FCW_FRACTIONAL, band=band,
-                      dac=presets[FCW_FRACTIONAL], start=START_CYCLES, window=LOCK_WINDOW,
-                      changes=LOCK_CHANGES, fcw_alt=FCW_INTEGER, dac_alt=presets[FCW_INTEGER],
-                      restart=RESTART_CYCLES, **settings)
+    vvp = cosim.build(os.path.join(corner.folder, name), fcw=fcw, band=band, dac=dac, start=START_CYCLES,
+                      window=LOCK_WINDOW, changes=LOCK_CHANGES, fcw_alt=fcw_alt, dac_alt=dac_alt,
+                      restart=RESTART_CYCLES, gear_hold=gear_hold, **settings)
     probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
-    return (deck_head(corner, title, subckt, TOP_PORTS, cell)
+    return (deck_head(corner, title, subckt, TOP_PORTS, cell, levels)
             + cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9)
-            + loop_control(corner, probes, name + ".txt", start_in_lock, integer))
+            + control(corner, probes, name + ".txt"))
 
 
-def loop_waves(corner, name, deck, kind):
-    base, _ = corner.simulate(name, deck, kind)
-    return measure.read_wrdata(base + ".txt", list(WAVES) + cosim.probe_nodes())
+def loop_waves(corner, runs):
+    """Run loop decks side by side from (name, deck) pairs; returns the waves
+    of each."""
+    done = corner.simulate_together([(name, deck, name) for name, deck in runs])
+    return [measure.read_wrdata(base + ".txt", list(WAVES) + cosim.probe_nodes()) for base, _ in done]
+
+
+def vreg_drift(corner, waves, run):
+    """vreg over the first and the last reference period of a run."""
+    time, vreg = waves["vreg"]
+    first = float(np.mean(vreg[time <= T_REF]))
+    last = float(np.mean(vreg[time >= time[-1] - T_REF]))
+    print(f"{run}_vreg_start_mv = {first * 1e3:.2f}")
+    print(f"{run}_vreg_end_mv = {last * 1e3:.2f}")
+    print(f"{run}_vreg_drift_mv = {(last - first) * 1e3:.2f}")
+    if abs(last - first) >= VREG_DRIFT:
+        print(f"note: vreg moved {(last - first) * 1e3:.2f} mV over the {run} run, so it did not "
+              "start from settled levels")
+    return abs(last - first) < VREG_DRIFT
 
 
 def sample_logic(corner, waves):
@@ -613,9 +722,13 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
     if not result["expected"]:
         locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
+    held = len(result["counts"]) - hold_from
+    if lock_cycle is not None and held < HOLD_CYCLES:
+        locked, reasons = 0, reasons + [f"lock held over {held} intervals, fewer than {HOLD_CYCLES}"]
     early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
     print(f"{prefix}injections = {len(result['injections'])}")
     print(f"{prefix}lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
+    print(f"{prefix}lock_held_intervals = {len(result['counts']) - hold_from if lock_cycle is not None else 0}")
     print(f"{prefix}count_mismatches_before_lock = {early}")
     print(f"{prefix}swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
     print(f"{prefix}dac_at_switch = {logic['dac'][end_cycle - 1]}")
@@ -642,8 +755,9 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     return result
 
 
-def integer_figures(corner, waves, logic, start, cycles, prefix=""):
-    """Integer mode from time start; the spur comes from its last settled cycles."""
+def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_from=None):
+    """Integer mode from time start; the spur comes from its last settled
+    cycles. corrected_from is the code a correction run started from."""
     tv = T_REF / float(FCW_INTEGER)
     result = segment(corner, waves, logic, FCW_INTEGER, start, cycles * T_REF, tv)
     first = cycles - SPUR_CYCLES
@@ -651,6 +765,7 @@ def integer_figures(corner, waves, logic, start, cycles, prefix=""):
     changes = sum(1 for a, b in zip(signs, signs[1:]) if a != b)
     spur_counts = [c for c, k in zip(result["counts"], result["cycles"][1:]) if k >= first]
     right = len(spur_counts) >= SPUR_CYCLES - 1 and all(c == 11 for c in spur_counts)
+    wrong = sum(1 for c in result["counts"][1:] if c != 11)
     codes = [int(code) for code in logic["dac"][first:cycles]]
     span = max(codes) - min(codes) if codes else DAC_SPAN + 1
     settled = int(first * T_REF > start and changes >= SETTLED_CHANGES and span <= DAC_SPAN and right)
@@ -658,12 +773,16 @@ def integer_figures(corner, waves, logic, start, cycles, prefix=""):
     print(f"{prefix}integer_sign_changes = {changes}")
     print(f"{prefix}integer_dac_span = {span}")
     print(f"note: {prefix}integer edge counts {' '.join(str(c) for c in result['counts'])}")
+    print(f"{prefix}integer_count_mismatches = {wrong}")
     print(f"{prefix}integer_spur_first_cycle = {first}")
     print(f"{prefix}integer_spur_cycles = {SPUR_CYCLES}")
     print(f"{prefix}integer_settled = {settled}")
     print(f"{prefix}dac_integer_final = {logic['dac'][cycles - 1]}")
     result["settled"] = settled
     result["dac"] = int(logic["dac"][cycles - 1])
+    result["correction_ok"] = None
+    if corrected_from is not None:
+        result["correction_ok"] = correction(logic, result, corrected_from, "integer_")
     jumps = [result["jumps"][k] for k in range(first, cycles + 1) if k in result["jumps"]]
     if jumps:
         print(f"{prefix}static_error_ps = {np.mean(jumps) * 1e12:.1f}")
@@ -675,6 +794,22 @@ def integer_figures(corner, waves, logic, start, cycles, prefix=""):
     edges = result["out"][result["out"] > first * T_REF]
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
     return result
+
+
+def correction(logic, result, start, prefix):
+    """The code's rise from start, over the updates from the first measured
+    injection on, which must reach CORRECTION_RISE before its first fall."""
+    cycles = [int(k) for k in result["cycles"] if k < len(logic["dac"])]
+    if not cycles:
+        print(f"note: {prefix}no injection, so no correction is seen")
+        print(f"{prefix}correction_ok = 0")
+        return 0
+    codes = [int(code) for code in logic["dac"][cycles[0]:]]
+    ok, risen = measure.code_correction(codes, start, CORRECTION_RISE)
+    print(f"{prefix}correction_start = {start}")
+    print(f"{prefix}correction_rise_lsb = {risen}")
+    print(f"{prefix}correction_ok = {int(ok)}")
+    return int(ok)
 
 
 # ------------------------------------------------------------------------------
@@ -760,27 +895,6 @@ def model_error(corner, band, tuning, ends, dtc, logic, result, until, settled_c
     print(f"model_error_pct = {error:.1f}")
 
 
-def single_run(corner, band, presets, settings, tv, tuning, ends, dtc):
-    """Fractional lock and integer mode in one transistor transient."""
-    deck = loop_deck(corner, "loop", "transistor loop, FCW 11.25 then 11", band, presets, settings)
-    waves = loop_waves(corner, "loop", deck, "loop")
-    logic, cycles = sample_logic(corner, waves)
-    switch, end = change_times(corner, waves)
-    print(f"cycles = {cycles}")
-
-    fractional = fractional_figures(corner, waves, logic, end, tv)
-    print(f"locked = {fractional['locked']}")
-    lock_cycle = fractional["lock_cycle"]
-    settled_codes = [] if lock_cycle is None else [int(code) for code in logic["dac"][lock_cycle:lock_cycle + 3]]
-    model_error(corner, band, tuning, ends, dtc, logic, fractional, lock_cycle, settled_codes)
-    jumps = dict(fractional["jumps"])
-    if switch is not None:
-        jumps.update(integer_figures(corner, waves, logic, end, cycles)["jumps"])
-    else:
-        print("note: the fractional run did not lock, so the integer part was not run")
-    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
-
-
 def behavioural_tuning(corner, band, dtc):
     """Free-running frequency of the behavioural ring at three starve currents."""
     codes = {"b": band, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 0}
@@ -811,9 +925,10 @@ def settling_run(corner, band, presets, settings, tv, tuning, dtc):
     print(f"note: settle ring starve current {starve[0]:.3f} + {starve[1]:.5f}*code "
           f"+ {starve[2]:.3e}*code^2 uA")
     subckt = loop_split.parameters(corner.vreg / corner.vdd, starve, dtc)
-    deck = loop_deck(corner, "settle", "behavioural loop, FCW 11.25 then 11", band, presets, settings,
-                     subckt=subckt, cell="squedge_beh")
-    waves = loop_waves(corner, "settle", loop_split.kit_gates_to_behavioural(deck), "settle")
+    deck = loop_deck(corner, "settle", "behavioural loop, FCW 11.25 then 11", band,
+                     (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, settle_control,
+                     alt=(FCW_INTEGER, presets[FCW_INTEGER]), subckt=subckt, cell="squedge_beh", levels=None)
+    waves = loop_waves(corner, [("settle", loop_split.kit_gates_to_behavioural(deck))])[0]
     logic, cycles = sample_logic(corner, waves)
     switch, end = change_times(corner, waves)
     print(f"settle_cycles = {cycles}")
@@ -822,16 +937,17 @@ def settling_run(corner, band, presets, settings, tv, tuning, dtc):
     codes = {FCW_FRACTIONAL: fractional["dac"], FCW_INTEGER: None, "locked": fractional["locked"]}
     if switch is not None:
         integer = integer_figures(corner, waves, logic, end, cycles, prefix="settle_")
-        codes[FCW_INTEGER] = integer["dac"]
-    else:
-        print("note: the settling run did not lock, so its integer part was not run")
+        if integer["settled"]:
+            codes[FCW_INTEGER] = int(round(np.mean(logic["dac"][cycles - SPUR_CYCLES:cycles])))
+    if codes[FCW_INTEGER] is None:
+        print("note: the settling run's integer part did not settle")
     return codes
 
 
-def transistor_figures(corner, waves, logic, end, tv):
-    """Counts, swaps and the sign of the corrections on transistors, the
-    counts and swaps over the periods from the first change of the corrected
-    sign on and the sign over every measured injection."""
+def split_figures(corner, waves, logic, end, tv, start):
+    """Counts and swaps of the fractional correction run over the periods
+    from the first change of the corrected sign on, and the code's rise from
+    start."""
     result = segment(corner, waves, logic, FCW_FRACTIONAL, 0, end, tv)
     # the run ends 20 ns into a period whose injection has no update yet
     cycles = [int(k) for k in result["cycles"] if k < len(logic["corr_sign"])]
@@ -842,7 +958,7 @@ def transistor_figures(corner, waves, logic, end, tv):
     counts = [result["counts"][i] for i in held]
     expected = [result["expected"][i] for i in held] if result["expected"] else []
     wrong = sum(1 for c, m in zip(counts, expected) if c != m)
-    count_ok = int(bool(expected) and len(counts) >= loop_split.TRANSISTOR_CYCLES - 1 and wrong == 0)
+    count_ok = int(bool(expected) and len(counts) >= CORRECTION_AFTER["fractional"] - 1 and wrong == 0)
     swaps = [int(logic["s_applied"][k]) for k in cycles if change is not None and k >= change]
     swap_changes = sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)
     print(f"transistor_injections = {len(cycles)}")
@@ -852,70 +968,68 @@ def transistor_figures(corner, waves, logic, end, tv):
     print(f"transistor_count_mismatches = {wrong}")
     print(f"transistor_count_ok = {count_ok}")
     print(f"transistor_swap_changes = {swap_changes}")
-
-    # The sign is judged against the advance of ring_p's own edge on the select
-    # pulse, the time error that the detector samples. The output grid's
-    # jump also carries the ring's recovery from the injection, so its order
-    # is only printed. The first injection follows free running and is left
-    # out.
-    time = waves["ref_in"][0]
-    vreg = float(np.mean(waves["vreg"][1]))
-    judged = [i for i, k in enumerate(result["cycles"]) if 0 < i and k < len(logic["corr_sign"])]
-    sign_ok = 0
-    if len(judged) >= 2:
-        rising = measure.crossings(time, waves["ring_p"][1], vreg / 2, "rise")
-        falling = measure.crossings(time, waves["ring_p"][1], vreg / 2, "fall")
-        polarities = [int(logic["s_applied"][result["cycles"][i]]) for i in judged]
-        advances = measure.edge_advances(rising, falling, result["injections"][judged], polarities, tv)
-        decisions = [int(logic["corr_sign"][result["cycles"][i]]) for i in judged]
-        ordered, balance, misordered = measure.sign_order(advances, decisions, SIGN_GUARD)
-        sign_ok = int(ordered)
-        print(f"transistor_sign_misordered = {misordered}")
-        if ordered and np.isfinite(balance):
-            print(f"transistor_sign_balance_ps = {balance * 1e12:.1f}")
-    else:
-        print("note: fewer than two transistor injections, so the sign is not judged")
-    print(f"transistor_sign_ok = {sign_ok}")
-
-    measured = sorted(result["jumps"])
-    if len(measured) >= 2:
-        _, _, grid_misordered = measure.sign_order([result["jumps"][k] for k in measured],
-                                                   [int(logic["corr_sign"][k]) for k in measured], SIGN_GUARD)
-        print(f"transistor_grid_sign_misordered = {grid_misordered}")
-    held_jumps = [result["jumps"][k] for k in measured if change is not None and k > change]
+    corrected = correction(logic, result, start, "transistor_")
+    held_jumps = [result["jumps"][k] for k in sorted(result["jumps"]) if change is not None and k > change]
     if held_jumps:
         print(f"transistor_grid_jump_ps = {np.mean(held_jumps) * 1e12:.1f}")
     last = int(np.floor(end / T_REF)) - 1
-    print(f"transistor_dac_start = {logic['dac'][max(cycles[0] - 1, 0)] if cycles else -1}")
     print(f"transistor_dac_end = {logic['dac'][last]}")
-    return int(count_ok and sign_ok and swap_changes > 0), result
+    return int(count_ok and swap_changes > 0 and corrected), result
 
 
-def split_run(corner, band, presets, settings, tv, tuning, ends, dtc):
-    """The settling run on fitted behavioural blocks, then ten reference
-    cycles on transistors from the settled codes."""
+def corner_runs(corner, band, presets, settings, tv, tuning, ends, dtc):
+    """The settling run, then the transistor runs side by side: at tt
+    fractional lock from the presets, elsewhere the fractional correction
+    from the settled code, and at every corner the integer correction."""
     settled = settling_run(corner, band, presets, settings, tv, tuning, dtc)
-    start = {FCW_FRACTIONAL: settled[FCW_FRACTIONAL],
-             FCW_INTEGER: settled[FCW_INTEGER] if settled[FCW_INTEGER] is not None else presets[FCW_INTEGER]}
-    print(f"transistor_preset_fractional = {start[FCW_FRACTIONAL]}")
-    integer = corner.name in loop_split.INTEGER_ON_TRANSISTORS
-    deck = loop_deck(corner, "loop", "transistor loop from the settled codes", band, start, settings,
-                     start_in_lock=True, integer=integer)
-    waves = loop_waves(corner, "loop", deck, "loop")
-    logic, cycles = sample_logic(corner, waves)
-    switch, end = change_times(corner, waves)
-    print(f"cycles = {cycles}")
-    transistor_ok, result = transistor_figures(corner, waves, logic, end, tv)
-    print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
-    last = int(np.floor(end / T_REF))
-    model_error(corner, band, tuning, ends, dtc, logic, result, last,
-                [int(code) for code in logic["dac"][last - SPUR_CYCLES:last]])
-    jumps = dict(result["jumps"])
-    if switch is not None:
-        jumps.update(integer_figures(corner, waves, logic, end, cycles)["jumps"])
+    if settled[FCW_INTEGER] is None:
+        sys.exit("loop: the settling run gives no integer code, so the integer run can't start")
+    integer_start = settled[FCW_INTEGER] - CORRECTION_LSB
+    fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
+    print(f"integer_start_code = {integer_start}")
+    typical = corner.name not in loop_split.SPLIT
+    runs = []
+    if typical:
+        runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 from the presets", band,
+                                       (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control)))
     else:
-        print("note: no integer part on transistors at this corner, so no spur is given")
-    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, jumps)
+        print(f"transistor_start_code = {fractional_start}")
+        runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 below the settled code",
+                                       band, (FCW_FRACTIONAL, fractional_start), settings,
+                                       lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["fractional"]),
+                                       gear_hold=1)))
+    runs.append(("integer", loop_deck(corner, "integer", "transistor loop, FCW 11 below the settled code", band,
+                                      (FCW_INTEGER, integer_start), settings,
+                                      lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["integer"]),
+                                      gear_hold=1)))
+    fractional_waves, integer_waves = loop_waves(corner, runs)
+
+    # fractional run
+    logic, cycles = sample_logic(corner, fractional_waves)
+    end = float(fractional_waves["ref_in"][0][-1])
+    print(f"cycles = {cycles}")
+    steady = vreg_drift(corner, fractional_waves, "loop")
+    if typical:
+        result = fractional_figures(corner, fractional_waves, logic, end, tv)
+        print(f"locked = {result['locked']}")
+        lock_cycle = result["lock_cycle"]
+        settled_codes = [] if lock_cycle is None else [int(code) for code in logic["dac"][lock_cycle:lock_cycle + 3]]
+        model_error(corner, band, tuning, ends, dtc, logic, result, lock_cycle, settled_codes)
+    else:
+        transistor_ok, result = split_figures(corner, fractional_waves, logic, end, tv, fractional_start)
+        print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
+        print("note: the correction run holds the gear at 1 LSB a cycle, which the model's step response "
+              "does not, so no model_error_pct is given at this corner")
+    write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, result["jumps"])
+
+    # integer run
+    logic, cycles = sample_logic(corner, integer_waves)
+    print(f"integer_cycles = {cycles}")
+    steady = vreg_drift(corner, integer_waves, "integer") and steady
+    if not steady:
+        print("note: a run did not start from settled levels")
+    result = integer_figures(corner, integer_waves, logic, 0.0, cycles, corrected_from=integer_start)
+    write_trace(os.path.join(corner.folder, "integer_trace.csv"), logic, cycles, result["jumps"])
 
 
 def main():
@@ -926,6 +1040,7 @@ def main():
     print(f"band = {band}")
     print(f"ring_band0_mhz = {f_low / 1e6:.2f}")
     print(f"ring_band15_mhz = {f_high / 1e6:.2f}")
+    print(f"ring_vreg_mv = {corner.vreg * 1e3:.1f}")
     print(f"dac_gain_khz = {slope / 1e3:.2f}")
     print(f"dac_estimate_fractional = {estimates[FCW_FRACTIONAL]}")
     print(f"dac_estimate_integer = {estimates[FCW_INTEGER]}")
@@ -949,13 +1064,9 @@ def main():
 
     reason = loop_split.SPLIT.get(corner.name)
     print(f"split = {0 if reason is None else 1}")
-    if reason is None:
-        single_run(corner, band, presets, settings, tv, tuning, (f_low, f_high),
-                   (fine_step, coarse_step, delay0))
-    else:
+    if reason is not None:
         print(f"note: split run at {corner.name}: {reason}")
-        split_run(corner, band, presets, settings, tv, tuning, (f_low, f_high),
-                  (fine_step, coarse_step, delay0))
+    corner_runs(corner, band, presets, settings, tv, tuning, (f_low, f_high), (fine_step, coarse_step, delay0))
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_min = {corner.cpu_minutes + (own.ru_utime + own.ru_stime) / 60:.2f}")

@@ -9,26 +9,17 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BEHAVIOURAL = os.path.join(ROOT, "benches", "behavioural.spice")
 
-# Corners at which the settling run and ten transistor cycles replace the
-# single transient, with the reason for each.
+# Corners at which the fractional lock from the presets runs on fitted
+# behavioural blocks, with ten or so transistor periods from the settled code
+# beside it, and the reason for each. Every corner runs the settling run,
+# because it gives the integer run its code.
 SPLIT = {
-    "ss": "from the preset the code under injection drifts 1 LSB a period for 20 periods after "
-          "acquisition, so the first lock window fails and one transient needs the second and the "
-          "integer part, about 56 periods at 0.6 CPU minutes each",
-    "ff": "a whole-loop cycle costs about 1.5 times the CPU of tt (2.7 against 1.9 CPU s a "
-          "simulated ns on a loaded machine), so one transient of about 40 periods needs about "
-          "45 CPU minutes",
+    "ss": "the lock flag with the product's windows of 32 cycles and 8 sign changes cannot rise "
+          "before update 35, and with 8 periods held the fractional run from the presets needs "
+          "about 52 periods at 0.66 CPU minutes each",
+    "ff": "a whole-loop cycle costs about 1.5 times the CPU of tt, so the fractional run from the "
+          "presets, about 52 periods, needs about 57 CPU minutes",
 }
-
-# Split corners at which the transistor run goes on into integer mode for
-# the reference spur. None has room for it within 30 minutes yet.
-INTEGER_ON_TRANSISTORS = set()
-
-# The transistor run goes on for ten periods past the first change of the
-# corrected sign, within TRANSISTOR_LIMIT periods of injection. The limit
-# leaves room for an acquisition of about 130 LSB at 8 LSB a period.
-TRANSISTOR_CYCLES = 10
-TRANSISTOR_LIMIT = 28
 
 # behavioural ring calibration: codes on a DAC of 0.2 uA a code
 CALIBRATION_CODES = [200, 325, 450]

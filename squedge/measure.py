@@ -399,6 +399,27 @@ def sign_order(errors, signs, guard=0.0):
     return wrong == 0, best, wrong
 
 
+def code_correction(codes, start, rise):
+    """Whether a code started below its settled value rises back.
+
+    codes holds the code after each update from the first decision on, and
+    start the code before it. Returns (ok, risen): risen is the highest code
+    before the first fall less start, and ok says that it reached rise.
+    """
+    codes = _levels(codes, "codes")
+    start = operator.index(start)
+    rise = operator.index(rise)
+    if codes.size == 0:
+        raise ValueError("no codes")
+    if rise < 1:
+        raise ValueError("rise must be at least 1")
+    path = np.concatenate(([start], codes))
+    falls = np.flatnonzero(np.diff(path) < 0)
+    stop = falls[0] + 1 if falls.size else path.size
+    risen = int(path[:stop].max() - start)
+    return risen >= rise, risen
+
+
 def step_mismatch_pct(measured, modelled, settle=8):
     """Largest difference of two responses to the same step, in percent of
     the measured step.

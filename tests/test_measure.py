@@ -15,6 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
+    code_correction,
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
     read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct,
 )
@@ -725,3 +726,35 @@ def test_plot_lock_writes_png(tmp_path):
     data = image.read_bytes()
     assert data.startswith(b"\x89PNG\r\n\x1a\n")
     assert len(data) < 100_000
+
+
+# ------------------------------------------------------------------------------
+# Correction of a code started below its settled value
+# ------------------------------------------------------------------------------
+def test_code_correction_rises_back():
+    ok, risen = code_correction([101, 102, 103, 104, 103, 104, 103], 100, 3)
+    assert ok and risen == 4
+
+
+def test_code_correction_that_falls_first_fails():
+    # a correction of the wrong sign walks down from the start
+    ok, risen = code_correction([99, 98, 97, 96, 97], 100, 3)
+    assert not ok and risen == 0
+
+
+def test_code_correction_counts_only_until_the_first_fall():
+    # up 2 and down, then up later: the rise before the fall is what counts,
+    # in either order of the two excursions
+    assert code_correction([101, 102, 101, 102, 103, 104], 100, 3) == (False, 2)
+    assert code_correction([101, 102, 103, 104, 103, 102], 100, 3) == (True, 4)
+
+
+def test_code_correction_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        code_correction([], 100, 3)
+    with pytest.raises(ValueError):
+        code_correction([101.5, 102], 100, 3)
+    with pytest.raises(ValueError):
+        code_correction([101, float("nan")], 100, 3)
+    with pytest.raises(ValueError):
+        code_correction([101, 102], 100, 0)
