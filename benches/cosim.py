@@ -40,16 +40,18 @@ def fcw_parameter(fcw):
 
 
 def build(base, fcw, band, dac, start, window, changes, g, o, d0, r, fcw_alt=None, dac_alt=None,
-          restart=2):
+          restart=2, gear_hold=0):
     """Compile the logic with its configuration; returns the vvp path.
 
     fcw and dac are the operating point with alt low, fcw_alt and dac_alt the
     one with alt high (by default the same); restart is the number of updates
-    with injection off after alt changes."""
+    with injection off after alt changes; gear_hold set keeps acquisition at
+    1 LSB a cycle until lock."""
     parameters = {"FCW": fcw_parameter(fcw), "BAND_PRESET": band, "DAC_PRESET": dac, "G": g, "O": o,
                   "D0": d0, "R": r, "WINDOW": window, "CHANGES": changes, "START": start,
                   "FCW_ALT": fcw_parameter(fcw if fcw_alt is None else fcw_alt),
-                  "DAC_ALT": dac if dac_alt is None else dac_alt, "RESTART": restart}
+                  "DAC_ALT": dac if dac_alt is None else dac_alt, "RESTART": restart,
+                  "GEAR_HOLD": int(bool(gear_hold))}
     vvp = base + ".vvp"
     command = ["iverilog", "-g2012", "-s", "squedge_cosim", "-o", vvp]
     command += [f"-Psquedge_cosim.{name}={value}" for name, value in parameters.items()]

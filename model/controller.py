@@ -6,7 +6,7 @@ from dataclasses import dataclass
 # ------------------------------------------------------------------------------
 # Register addresses
 # ------------------------------------------------------------------------------
-CONTROL    = 0     # [0] enable, [1] start from presets, [2] calibrate
+CONTROL    = 0     # [0] enable, [1] start from presets, [2] calibrate, [3] hold the gear at 1 LSB
 FCW_LOW    = 1     # fcw[15:0], staged until FCW_HIGH is written
 FCW_HIGH   = 2     # fcw[19:16]; a write commits the word and restarts
 PRESET     = 3     # [8:0] dac, [12:9] band
@@ -118,7 +118,7 @@ class Controller:
     # --------------------------------------------------------------------------
     def _reset(self):
         # registers
-        self.enable, self.use_presets, self.calibrate = 1, 0, 1
+        self.enable, self.use_presets, self.calibrate, self.gear_hold = 1, 0, 1, 0
         self.fcw_staged, self.fcw = 0x4000, 0xb4000
         self.preset_dac, self.preset_band = 256, 8
         self.wait_length, self.sign_window, self.changes, self.count_window = 16, 32, 8, 32
@@ -178,6 +178,7 @@ class Controller:
     def _write_register(self, address, value):
         if address == CONTROL:
             self.enable, self.use_presets, self.calibrate = value & 1, value >> 1 & 1, value >> 2 & 1
+            self.gear_hold = value >> 3 & 1
         elif address == FCW_LOW:
             self.fcw_staged = value & 0xffff
         elif address == FCW_HIGH:
@@ -204,7 +205,8 @@ class Controller:
     def _read_register(self, address, band, dac):
         g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
         return {
-            CONTROL:    self.calibrate << 2 | self.use_presets << 1 | self.enable,
+            CONTROL:    (self.gear_hold << 3 | self.calibrate << 2 | self.use_presets << 1
+                         | self.enable),
             FCW_LOW:    self.fcw_staged,
             FCW_HIGH:   self.fcw >> 16,
             PRESET:     self.preset_band << 9 | self.preset_dac,
@@ -286,7 +288,7 @@ class Controller:
             shadow = Controller.__new__(Controller)
             shadow.__dict__.update(self.__dict__)
             shadow._write_register(address, wdata)
-            for name in ("enable", "use_presets", "calibrate", "fcw_staged", "fcw",
+            for name in ("enable", "use_presets", "calibrate", "gear_hold", "fcw_staged", "fcw",
                          "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
                          "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
                          "o_step", "timeout", "restart"):
@@ -485,7 +487,7 @@ class Controller:
             return
         changed = self.filter_last_valid and sign != self.filter_last_sign
         gear_next = self.gear + 1 if changed and self.gear != 3 else self.gear
-        step = 1 if track else 256 >> gear_next
+        step = 1 if track else 32 if self.gear_hold else 256 >> gear_next
         if sign:
             level = 0 if self.level < step else self.level - step
         else:

@@ -25,6 +25,7 @@ module registers (
     output logic              enable,
     output logic              use_presets,
     output logic              calibrate,
+    output logic              gear_hold,
     output logic [19:0]       fcw,
     output logic              fcw_write,
     output logic [8:0]        preset_dac,
@@ -81,6 +82,7 @@ module registers (
             enable        <= 1'b1;
             use_presets   <= 1'b0;
             calibrate     <= 1'b1;
+            gear_hold     <= 1'b0;
             fcw_staged    <= 16'h4000;
             fcw           <= 20'hb4000;      // 11.25
             preset_dac    <= 9'd256;
@@ -99,7 +101,7 @@ module registers (
             restart       <= 10'd2;
         end else if (we) begin
             case (addr)
-                CONTROL:    {calibrate, use_presets, enable} <= wdata[2:0];
+                CONTROL:    {gear_hold, calibrate, use_presets, enable} <= wdata[3:0];
                 FCW_LOW:    fcw_staged <= wdata;
                 FCW_HIGH:   fcw <= {wdata[3:0], fcw_staged};
                 PRESET:     {preset_band, preset_dac} <= wdata[12:0];
@@ -128,7 +130,7 @@ module registers (
 
     always_comb begin
         case (addr)
-            CONTROL:    read_value = {13'd0, calibrate, use_presets, enable};
+            CONTROL:    read_value = {12'd0, gear_hold, calibrate, use_presets, enable};
             FCW_LOW:    read_value = fcw_staged;
             FCW_HIGH:   read_value = {12'd0, fcw_high};
             PRESET:     read_value = {3'd0, preset_band, preset_dac};

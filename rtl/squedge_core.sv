@@ -27,6 +27,7 @@ module squedge_core #(
     input  logic [9:0]        restart,
     input  logic              hold = 1'b0,
     input  logic              retry = 1'b0,
+    input  logic              gear_hold = 1'b0,
     output logic [8:0]        dac,
     output logic [3:0]        band,
     output logic [3:0]        dtc_coarse,
@@ -255,6 +256,7 @@ module squedge_core #(
         .sign       (corrected),
         .dac_preset (start_code),
         .first_gear (carrying ? RESTART_GEAR : 2'd0),
+        .gear_hold  (gear_hold),
         .dac        (filter_dac),
         .level      ()
     );

@@ -51,6 +51,7 @@ module squedge_logic #(
     logic              enable;
     logic              use_presets;
     logic              calibrate;
+    logic              gear_hold;
     logic [19:0]       fcw;
     logic              fcw_write;
     logic [8:0]        preset_dac;
@@ -92,6 +93,7 @@ module squedge_logic #(
         .enable        (enable),
         .use_presets   (use_presets),
         .calibrate     (calibrate),
+        .gear_hold     (gear_hold),
         .fcw           (fcw),
         .fcw_write     (fcw_write),
         .preset_dac    (preset_dac),
@@ -205,6 +207,7 @@ module squedge_logic #(
         .restart        (restart),
         .hold           (hold),
         .retry          (retry),
+        .gear_hold      (gear_hold),
         .dac            (dac),
         .band           (band),
         .dtc_coarse     (dtc_coarse),

@@ -12,12 +12,14 @@ module tracking_filter (
     input  logic        sign,
     input  logic [8:0]  dac_preset,
     input  logic [1:0]  first_gear = 2'd0,
+    input  logic        gear_hold = 1'b0,
     output logic [8:0]  dac,
     output logic [13:0] level
 );
 
     // Integrator with 5 fractional bits, so one DAC LSB is 32 level steps
     localparam logic [13:0] ACQUIRE_STEP = 14'd256;    // 8 LSB, gear 0
+    localparam logic [13:0] HELD_STEP    = 14'd32;     // 1 LSB
     localparam logic [1:0]  LAST_GEAR    = 2'd3;       // 1 LSB
     localparam logic [13:0] TRACK_STEP   = 14'd1;      // 2^-5 LSB
     localparam logic [13:0] FULL_SCALE   = 14'h3fff;
@@ -33,7 +35,8 @@ module tracking_filter (
     // counted against the previous enabled sample, and the step of the update
     // that sees the change is already the halved one. Loading the preset
     // restarts the gear at first_gear (0 for 8 LSB, 2 for 2 LSB). Once locked
-    // the step is 2^-5 LSB a cycle.
+    // the step is 2^-5 LSB a cycle. gear_hold is a test setting that keeps
+    // acquisition at 1 LSB a cycle, so a transistor run can follow each step.
     logic [1:0]  gear;
     logic [1:0]  gear_next;
     logic        last_sign;
@@ -43,7 +46,9 @@ module tracking_filter (
 
     assign changed   = last_valid && sign != last_sign;
     assign gear_next = (changed && gear != LAST_GEAR) ? gear + 2'd1 : gear;
-    assign step      = track ? TRACK_STEP : ACQUIRE_STEP >> gear_next;
+    assign step      = track     ? TRACK_STEP
+                     : gear_hold ? HELD_STEP
+                     :             ACQUIRE_STEP >> gear_next;
 
     // ------------------------------------------------------------------------
     // Registers

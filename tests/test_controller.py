@@ -147,8 +147,19 @@ class Run:
         self.read_windows.append((first, last))
 
 
+def gear_hold_case(run):
+    # Preset codes 40 LSB off with the gear held, then released for a relock
+    run.writes(0, [(controller.CONTROL, 0b1011), (controller.PRESET, 11 << 9 | 180),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 16)]
+               + fcw_writes(11.0))
+    run.writes(300, [(controller.CONTROL, 0b0011)] + fcw_writes(11.0))
+    run.reads(0, 40)
+    return 700
+
+
 CASE_BUILDERS = {"search": (search_case, 11.3), "presets": (presets_case, 11.0),
-                 "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25)}
+                 "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25),
+                 "gear_hold": (gear_hold_case, 11.0)}
 
 
 def stimulus(name):
@@ -295,6 +306,24 @@ def test_twin_register_readback():
     assert twin.step(0, 0).rdata == 0xfff3
     twin.select(controller.GAIN)
     assert twin.step(0, 0).rdata == 450
+
+
+def test_twin_gear_hold():
+    outputs = replay(read_stimulus(case_path("gear_hold")))
+    restart = next(update for update in range(300, len(outputs))
+                   if outputs[update].inj_en and not outputs[update - 1].inj_en)
+
+    def steps(first, last):
+        return {abs(after.dac - before.dac)
+                for before, after in zip(outputs[first:last], outputs[first + 1:last])
+                if before.inj_en and after.inj_en and not after.locked}
+
+    held = steps(0, 300)
+    assert held == {0, 1} or held == {1}, held
+    assert max(steps(restart, len(outputs))) == 8
+    assert any(out.locked for out in outputs[:300])
+    assert any(out.locked for out in outputs[restart:])
+    assert any(out.rdata == 0b1011 for out in outputs[3:40] if out.state == "wait")
 
 
 # The slowest band that reaches the lowered target at code 256: 770 MHz /

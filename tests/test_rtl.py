@@ -235,6 +235,38 @@ def test_cosim_gear_restart_default():
     assert ".GEAR_RESTART(GEAR_RESTART)" in text
 
 
+# The loop bench holds the gear through cosim.build, by default off
+@pytest.mark.parametrize("gear_hold, expected", [(None, 0), (0, 0), (1, 1)])
+def test_cosim_gear_hold(tmp_path, monkeypatch, gear_hold, expected):
+    tool("iverilog")
+    commands = []
+    run = subprocess.run
+
+    def recorded(command, **options):
+        commands.append(command)
+        return run(command, **options)
+
+    monkeypatch.setattr(cosim.subprocess, "run", recorded)
+    keyword = {} if gear_hold is None else {"gear_hold": gear_hold}
+    cosim.build(str(tmp_path / "logic"), Fraction(11), 8, 256, 4, 32, 8, 450, 0, 64, 110,
+                **keyword)
+    monkeypatch.undo()
+    overrides = [part for part in commands[0] if part.startswith("-Psquedge_cosim.GEAR_HOLD=")]
+    assert overrides == [f"-Psquedge_cosim.GEAR_HOLD={expected}"]
+
+    probe = tmp_path / "probe.sv"
+    probe.write_text("module probe;\n    initial #1 $display(\"gear_hold %0d\", "
+                     "squedge_cosim.core.gear_hold);\nendmodule\n")
+    vvp = tmp_path / "probe.vvp"
+    built = subprocess.run([tool("iverilog"), "-g2012", "-s", "squedge_cosim", "-s", "probe",
+                            "-o", str(vvp)] + overrides
+                           + [str(source) for source in RTL + [COSIM, probe]],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    ran = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    assert f"gear_hold {expected}" in ran.stdout, ran.stdout + ran.stderr
+
+
 # The loop bench sets WINDOW alone, so the count window follows it
 @pytest.mark.parametrize("overrides, expected", [
     ([], "32 32"), (["-Psquedge_cosim.WINDOW=16"], "16 16"),
@@ -376,7 +408,8 @@ def test_cosim_parameters(tmp_path):
          "-Psquedge_cosim.FCW=812646", "-Psquedge_cosim.O=-12",
          "-Psquedge_cosim.WINDOW=16", "-Psquedge_cosim.CHANGES=4",
          "-Psquedge_cosim.FCW_ALT=720896", "-Psquedge_cosim.DAC_ALT=300",
-         "-Psquedge_cosim.RESTART=5", "-Psquedge_cosim.GEAR_RESTART=4"]
+         "-Psquedge_cosim.RESTART=5", "-Psquedge_cosim.GEAR_RESTART=4",
+         "-Psquedge_cosim.GEAR_HOLD=1"]
         + [str(source) for source in RTL + [COSIM]],
         capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

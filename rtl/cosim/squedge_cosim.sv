@@ -25,6 +25,8 @@
 // moved by the difference of the two presets, and the gear restarts at
 // GEAR_RESTART LSB a cycle.
 //
+// GEAR_HOLD set keeps acquisition at 1 LSB a cycle until lock.
+//
 // WINDOW and CHANGES set the sign window of the lock and COUNT_WINDOW its
 // count window, which follows WINDOW unless it is given.
 
@@ -43,7 +45,8 @@ module squedge_cosim #(
     parameter int FCW_ALT      = FCW,
     parameter int DAC_ALT      = DAC_PRESET,
     parameter int RESTART      = 2,
-    parameter int GEAR_RESTART = 2
+    parameter int GEAR_RESTART = 2,
+    parameter int GEAR_HOLD    = 0
 ) (
     input  wire [4:0]  din,
     output wire [31:0] dout
@@ -80,6 +83,7 @@ module squedge_cosim #(
         .count_window   (8'(COUNT_WINDOW)),
         .start          (10'(START)),
         .restart        (10'(RESTART)),
+        .gear_hold      (GEAR_HOLD != 0),
         .dac            (dac),
         .band           (band),
         .dtc_coarse     (dtc_coarse),

@@ -14,6 +14,7 @@ module tb_tracking_filter;
     logic        enable = 1'b0;
     logic        track = 1'b0;
     logic        sign = 1'b0;
+    logic        gear_hold = 1'b0;
     logic [8:0]  dac_preset = 9'd100;
     logic [8:0]  dac;
     logic [13:0] level;
@@ -99,6 +100,21 @@ module tb_tracking_filter;
         step("fifth change stays 1 LSB", 1'b1, -LSB);
         expect_equal("after the gear", dac, 118);
         expect_equal("level after the gear", level, 118 * LSB + 16);
+
+        // Gear held at 1 LSB through changes of the sign, and in tracking
+        enable = 1'b0;
+        preset(150);
+        enable = 1'b1;
+        gear_hold = 1'b1;
+        step("held first step 1 LSB", 1'b0, LSB);
+        step("held 1 LSB up", 1'b0, LSB);
+        step("held change 1 LSB", 1'b1, -LSB);
+        step("held 1 LSB down", 1'b1, -LSB);
+        track = 1'b1;
+        step("held gear tracks at 1/32 LSB", 1'b0, 1);
+        track = 1'b0;
+        gear_hold = 1'b0;
+        step("released gear at 2 LSB after two changes", 1'b0, 2 * LSB);
 
         // Disabled updates neither move the level nor count sign changes
         enable = 1'b0;
