@@ -54,6 +54,7 @@ SPUR_CYCLES = 8
 # change of the corrected sign, or CORRECTION_LIMIT periods after injection
 CORRECTION_LSB = 4
 CORRECTION_RISE = 3
+CORRECTION_TAIL = 6
 CORRECTION_LIMIT = 24
 CORRECTION_AFTER = {"fractional": 8, "integer": SPUR_CYCLES + 1}
 # A 1 LSB gear with the loop's delay of a cycle circles the lock code with a
@@ -564,16 +565,17 @@ def correction_control(corner, vectors, output, after):
 
 def settle_control(corner, vectors, output):
     """Fractional part from the presets until the lock flag rises (two lock
-    windows at most), then integer mode in the same transient until
-    SPUR_CYCLES periods after the first change of the corrected sign."""
+    windows at most) and HOLD_CYCLES more updates, then integer mode in the
+    same transient until SPUR_CYCLES periods after the first change of the
+    corrected sign."""
     limit = SETTLE_LIMIT * T_REF
-    total = limit + (5 + RESTART_CYCLES + SETTLE_INTEGER_LIMIT) * T_REF
+    total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + SETTLE_INTEGER_LIMIT) * T_REF
     lines = CONTROL_HEAD + [
         f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
         f"tran {LOOP_STEP:.4e} {total:.4e}",
         "let tnow = time[length(time) - 1]",
         f"if tnow lt {limit - 1e-9:.4e}",
-        f"  let tswitch = (floor(tnow / {T_REF:.4e}) + 1) * {T_REF:.4e} + 2n",
+        f"  let tswitch = (floor(tnow / {T_REF:.4e}) + {HOLD_CYCLES + 1}) * {T_REF:.4e} + 2n",
         "  delete all",
         "  stop when time > $&tswitch",
         "  resume",
@@ -797,17 +799,21 @@ def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_fr
 
 
 def correction(logic, result, start, prefix):
-    """The code's rise from start, over the updates from the first measured
-    injection on, which must reach CORRECTION_RISE before its first fall."""
+    """The code's rise from start to the mean of its last CORRECTION_TAIL
+    updates, which must reach CORRECTION_RISE."""
     cycles = [int(k) for k in result["cycles"] if k < len(logic["dac"])]
     if not cycles:
         print(f"note: {prefix}no injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
     codes = [int(code) for code in logic["dac"][cycles[0]:]]
-    ok, risen = measure.code_correction(codes, start, CORRECTION_RISE)
+    if len(codes) < CORRECTION_TAIL:
+        print(f"note: {prefix}{len(codes)} updates after the first injection, so no correction is seen")
+        print(f"{prefix}correction_ok = 0")
+        return 0
+    ok, risen = measure.code_correction(codes, start, CORRECTION_RISE, CORRECTION_TAIL)
     print(f"{prefix}correction_start = {start}")
-    print(f"{prefix}correction_rise_lsb = {risen}")
+    print(f"{prefix}correction_rise_lsb = {risen:.2f}")
     print(f"{prefix}correction_ok = {int(ok)}")
     return int(ok)
 

@@ -399,24 +399,24 @@ def sign_order(errors, signs, guard=0.0):
     return wrong == 0, best, wrong
 
 
-def code_correction(codes, start, rise):
+def code_correction(codes, start, rise, tail):
     """Whether a code started below its settled value rises back.
 
     codes holds the code after each update from the first decision on, and
-    start the code before it. Returns (ok, risen): risen is the highest code
-    before the first fall less start, and ok says that it reached rise.
+    start the code before it. The first decisions read the phase that the
+    first injections leave, so the code may first move either way; what
+    shows the correction is where it ends. Returns (ok, risen): risen is the
+    mean of the last tail codes less start, and ok says that it reached rise.
     """
     codes = _levels(codes, "codes")
     start = operator.index(start)
     rise = operator.index(rise)
-    if codes.size == 0:
-        raise ValueError("no codes")
-    if rise < 1:
-        raise ValueError("rise must be at least 1")
-    path = np.concatenate(([start], codes))
-    falls = np.flatnonzero(np.diff(path) < 0)
-    stop = falls[0] + 1 if falls.size else path.size
-    risen = int(path[:stop].max() - start)
+    tail = operator.index(tail)
+    if rise < 1 or tail < 1:
+        raise ValueError("rise and tail must be at least 1")
+    if codes.size < tail:
+        raise ValueError(f"{codes.size} codes, fewer than the tail of {tail}")
+    risen = float(np.mean(codes[-tail:]) - start)
     return risen >= rise, risen
 
 

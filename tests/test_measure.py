@@ -732,29 +732,31 @@ def test_plot_lock_writes_png(tmp_path):
 # Correction of a code started below its settled value
 # ------------------------------------------------------------------------------
 def test_code_correction_rises_back():
-    ok, risen = code_correction([101, 102, 103, 104, 103, 104, 103], 100, 3)
-    assert ok and risen == 4
+    ok, risen = code_correction([101, 102, 103, 104, 103, 104, 103, 104], 100, 3, 4)
+    assert ok and risen == pytest.approx(3.5)
 
 
-def test_code_correction_that_falls_first_fails():
+def test_code_correction_that_falls_fails():
     # a correction of the wrong sign walks down from the start
-    ok, risen = code_correction([99, 98, 97, 96, 97], 100, 3)
-    assert not ok and risen == 0
+    ok, risen = code_correction([99, 98, 97, 96, 97, 96, 95, 96], 100, 3, 4)
+    assert not ok and risen == pytest.approx(-4)
 
 
-def test_code_correction_counts_only_until_the_first_fall():
-    # up 2 and down, then up later: the rise before the fall is what counts,
-    # in either order of the two excursions
-    assert code_correction([101, 102, 101, 102, 103, 104], 100, 3) == (False, 2)
-    assert code_correction([101, 102, 103, 104, 103, 102], 100, 3) == (True, 4)
+def test_code_correction_reads_where_the_code_ends():
+    # a first move down from the start phase, then the rise, and the same
+    # excursions in the other order: only the end decides
+    assert code_correction([99, 98, 99, 100, 101, 102, 103, 104, 104, 103], 100, 3, 4) == (True, 3.5)
+    assert code_correction([101, 102, 103, 104, 103, 102, 101, 100, 99, 98], 100, 3, 4) == (False, -0.5)
 
 
 def test_code_correction_refuses_garbled_input():
     with pytest.raises(ValueError):
-        code_correction([], 100, 3)
+        code_correction([], 100, 3, 4)
     with pytest.raises(ValueError):
-        code_correction([101.5, 102], 100, 3)
+        code_correction([101, 102, 103], 100, 3, 4)
     with pytest.raises(ValueError):
-        code_correction([101, float("nan")], 100, 3)
+        code_correction([101.5, 102, 103, 104], 100, 3, 4)
     with pytest.raises(ValueError):
-        code_correction([101, 102], 100, 0)
+        code_correction([101, float("nan"), 103, 104], 100, 3, 4)
+    with pytest.raises(ValueError):
+        code_correction([101, 102, 103, 104], 100, 0, 4)
