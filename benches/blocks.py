@@ -16,8 +16,7 @@ sys.path.append(os.path.join(ROOT, "benches"))
 
 from squedge import measure  # noqa: E402
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-STDCELLS = os.path.join(PDK, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+from squedge.kit import PDK, STDCELLS  # noqa: E402
 
 F_REF = 40e6
 T_REF = 1 / F_REF
@@ -340,7 +339,7 @@ class Session:
         with open(self.netlist) as handle:
             self.cells = handle.read()
         with open(os.path.join(PDK, "libs.tech/ngspice/.spiceinit")) as source:
-            init = source.read().replace("$PDK_ROOT/$PDK", PDK)
+            init = source.read().replace("$PDK_ROOT/$PDK", str(PDK))
         with open(os.path.join(self.folder, ".spiceinit"), "w") as target:
             target.write(init + "\nset num_threads=1\n")
 

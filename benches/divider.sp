@@ -3,8 +3,6 @@ divider bench: every ratio 9 to 16 at 625 MHz, restart on sel, divq and power
 * divider.sp   divider ratios, restart and power on its own ldo
 * ==============================================================================
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 .param per=1.6n ten=40.0n tsel=51.60n tsel2=120.50n
 
 * Floating TSPC nodes leave the operating point ill-conditioned. A 1 Gohm

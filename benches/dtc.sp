@@ -9,8 +9,6 @@ DTC bench: fine codes and every coarse tap stepped at the logic update time
 * weight, both ends and the carries of the upper bits. Code 0 is repeated
 * after them, and the drift between the two is removed from the fine sweep.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * The default charge tolerance is larger than the charge of a femtofarad node,
 * so the step would otherwise grow across whole edges of the kit devices.
 .option method=trap chgtol=1e-16

@@ -21,8 +21,7 @@ import cosim  # noqa: E402
 import loop_split  # noqa: E402
 from squedge import measure  # noqa: E402
 
-PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-STDCELLS = os.path.join(PDK, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+from squedge.kit import PDK, STDCELLS  # noqa: E402
 TOP = os.path.join(ROOT, "top/squedge.spice")
 
 F_REF = 40e6
@@ -86,7 +85,7 @@ class Corner:
 
     def write_spiceinit(self):
         with open(os.path.join(PDK, "libs.tech/ngspice/.spiceinit")) as source:
-            text = source.read().replace("$PDK_ROOT/$PDK", PDK)
+            text = source.read().replace("$PDK_ROOT/$PDK", str(PDK))
         with open(os.path.join(self.folder, ".spiceinit"), "w") as target:
             target.write(text + "\nset num_threads=1\n")
 

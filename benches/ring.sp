@@ -7,8 +7,6 @@ ring bench: band plan, dac gain and power of the oscillator loop
 * once. Each segment waits for the ring to settle, then times one period of
 * tap_p between two rising crossings of vreg/2 found with stop conditions.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------

@@ -9,8 +9,6 @@ supply bench: ring and DTC timing error from 10 mVpp at 10 MHz on vdd
 * ring is never injected. benches/supply_post.py takes the edge times from
 * the waveforms that the run writes.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * band and code of the ring bench's 450 MHz point at ss
 .param band=2 code=107
 

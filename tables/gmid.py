@@ -10,15 +10,19 @@ import tempfile
 
 import numpy as np
 
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2"
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.dirname(HERE))
+
+from squedge import kit  # noqa: E402
+from squedge.kit import PDK  # noqa: E402
+
 CORNERS = {"tt": ("mos_tt", 27, 1.2), "ss": ("mos_ss", 125, 1.14), "ff": ("mos_ff", -40, 1.26)}
 LENGTHS = ["0.13u", "0.26u", "0.5u", "1u"]
-HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def spiceinit(folder):
     with open(f"{PDK}/libs.tech/ngspice/.spiceinit") as src:
-        text = src.read().replace("$PDK_ROOT/$PDK", PDK)
+        text = src.read().replace("$PDK_ROOT/$PDK", str(PDK))
     with open(os.path.join(folder, ".spiceinit"), "w") as dst:
         dst.write(text)
 
@@ -84,6 +88,10 @@ echo "$&tr $&tf" > out.txt
 
 
 def main():
+    try:
+        kit.folder()
+    except kit.KitError as error:
+        sys.exit(f"gmid: {error}")
     corners = sys.argv[1:] or ["tt", "ss", "ff"]
     for corner in corners:
         lib, temp, vdd = CORNERS[corner]

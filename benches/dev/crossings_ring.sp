@@ -15,8 +15,6 @@ ring bench at the crossings: band plan with the bias held live at the start
 * once. Each segment waits for the ring to settle, then times one period of
 * tap_p between two rising crossings of vreg/2 found with stop conditions.
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------

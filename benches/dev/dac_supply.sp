@@ -2,8 +2,9 @@ dac development testbench: supply sensitivity of the starve current
 * ==============================================================================
 * dac_supply.sp   starve current against vdd, dc and 10 MHz
 * ==============================================================================
-* Run from benches/dev with plain ngspice and a .spiceinit beside it. The
-* corner is the section named on the .lib line below (tt, ss or ff).
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and a .spiceinit
+* beside it. The corner is the section named on the .lib line below (tt, ss or
+* ff).
 
 .lib ring_corner.lib tt
 .include ../../cells/bias.spice

@@ -2,12 +2,13 @@ divider development testbench at any kit corner, the crossings included
 * ==============================================================================
 * div_crossings.sp   divider bench at a corner section of tdc_corner.lib
 * ==============================================================================
-* Run from benches/dev with plain ngspice and the kit's .spiceinit beside the
-* deck. The corner is the section named on the .lib line (slow_cold and
-* fast_hot are the crossings). Stimulus and figures are those of divider.sp.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and the kit's
+* .spiceinit beside the deck. The corner is the section named on the .lib line
+* (slow_cold and fast_hot are the crossings). Stimulus and figures are those
+* of divider.sp.
 
 .lib tdc_corner.lib slow_cold
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/bias.spice
 .include ../../cells/ldo.spice
 .include ../../cells/divider.spice

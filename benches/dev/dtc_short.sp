@@ -13,7 +13,7 @@ DTC development deck: fine and coarse extremes and one swapped period
 .include ../../cells/dtc_fine_mux.spice
 .include ../../cells/pulser.spice
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 * The default charge tolerance is larger than the charge of a femtofarad node,
 * so the step would otherwise grow across whole edges of the kit devices.

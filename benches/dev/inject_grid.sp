@@ -2,12 +2,13 @@ inject grid: output grid jump at injection and tdc decision at fixed dac codes
 * ==============================================================================
 * inject_grid.sp   output grid jump at injection, fixed dac codes
 * ==============================================================================
-* Run from benches/dev with plain ngspice and the kit's .spiceinit beside the
-* deck; the corner is the section named on the .lib line. The ring is
-* injected every 25 ns in integer mode (ratio 11, swap 0) at four dac codes,
-* three reference periods each. The first code is near the code under
-* injection that the loop bench found. The next ones step towards the code
-* at which tdc_q changes, then bisect between the codes that bracket it.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and the kit's
+* .spiceinit beside the deck; the corner is the section named on the .lib
+* line. The ring is injected every 25 ns in integer mode (ratio 11, swap 0) at
+* four dac codes, three reference periods each. The first code is near the
+* code under injection that the loop bench found. The next ones step towards
+* the code at which tdc_q changes, then bisect between the codes that bracket
+* it.
 *
 * For each code, at its second injection:
 *   error_ps  ring_p's own edge plus the recirculation gate delay, less the
@@ -21,7 +22,7 @@ inject grid: output grid jump at injection and tdc decision at fixed dac codes
 * between the two codes that bracket it, which is where the loop settles.
 
 .lib tdc_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/ring.spice
 .include ../../cells/dac.spice
 .include ../../cells/dtc_fine_mux.spice

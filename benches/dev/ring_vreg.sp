@@ -2,13 +2,13 @@ ring development testbench: frequency sensitivity to vreg
 * ==============================================================================
 * ring_vreg.sp   ring frequency against a 1 % step of vreg
 * ==============================================================================
-* Run from benches/dev with plain ngspice and a .spiceinit beside it. The
-* corner is the section named on the .lib line below (tt, ss or ff). vreg is
-* an ideal source here, so that the step is exact; the sign-off ring bench
-* uses the regulator.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and a .spiceinit
+* beside it. The corner is the section named on the .lib line below (tt, ss or
+* ff). vreg is an ideal source here, so that the step is exact; the sign-off
+* ring bench uses the regulator.
 
 .lib ring_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/bias.spice
 .include ../../cells/dac.spice
 .include ../../cells/ring.spice

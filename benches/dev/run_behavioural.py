@@ -43,10 +43,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-MODELS = KIT / "libs.tech" / "ngspice" / "models"
-STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+sys.path.insert(0, str(ROOT))
+
+from squedge import kit  # noqa: E402
 
 CELLS = ["bias", "ldo", "dac", "ring", "dtc_coarse", "dtc_fine_mux",
          "pulser", "tdc", "divider", "outbuf"]
@@ -83,17 +82,25 @@ def default_preset(fcw, offset):
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+def kit_folder():
+    try:
+        return Path(kit.folder())
+    except kit.KitError as error:
+        raise SystemExit(f"run_behavioural: {error}")
+
+
 def corner_include(corner, cells, kit_gates, hold_ring, vreg_load):
     values = CORNERS[corner]
     lines = [f".param vdd={values['vdd']}", f".param hold_ring={int(hold_ring)}",
              f".param vreg_load={vreg_load}",
              f".temp {values['temp']}"]
     if cells or kit_gates:
+        models = kit_folder() / "libs.tech" / "ngspice" / "models"
         lines += [
-            f".lib {MODELS / 'cornerMOSlv.lib'} {values['mos']}",
-            f".lib {MODELS / 'cornerRES.lib'} {values['res']}",
-            f".lib {MODELS / 'cornerCAP.lib'} {values['cap']}",
-            f".include {STDCELL}",
+            f".lib {models / 'cornerMOSlv.lib'} {values['mos']}",
+            f".lib {models / 'cornerRES.lib'} {values['res']}",
+            f".lib {models / 'cornerCAP.lib'} {values['cap']}",
+            f".include {kit_folder() / kit.STDCELL_NETLIST}",
         ]
     lines += [f".include {ROOT / 'cells' / (cell + '.spice')}" for cell in cells]
     return "\n".join(lines) + "\n"
@@ -143,7 +150,7 @@ def build(args, folder):
     if args.kit_gates:
         deck = re.sub(r" beh_buf$", " sg13g2_buf_1", deck, flags=re.M)
     (folder / "loop_behavioural.sp").write_text(deck)
-    shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit_folder() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
 
     fcw_word = round(args.fcw * 2**16)
     parameters = dict(FCW=fcw_word, BAND_PRESET=args.band,
@@ -160,7 +167,7 @@ def build(args, folder):
 
 
 def simulate(folder):
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK=kit.KIT)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "loop_behavioural.sp"],

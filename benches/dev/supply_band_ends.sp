@@ -2,14 +2,15 @@ ring band ends with the regulator alone setting vreg
 * ==============================================================================
 * supply_band_ends.sp   band-end frequencies without the balancing load
 * ==============================================================================
-* Run from benches/dev with plain ngspice and a .spiceinit beside it. The
-* corner is the section named on the .lib line below (tt, ss or ff) and the
-* codes are the parameters below: band 15 at DAC 0 for fmin, band 0 at DAC
-* 511 for fmax. The loads are those of the ring bench, whose balancing
-* resistor is left out, so vreg is what the regulator gives the running ring.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and a .spiceinit
+* beside it. The corner is the section named on the .lib line below (tt, ss or
+* ff) and the codes are the parameters below: band 15 at DAC 0 for fmin, band
+* 0 at DAC 511 for fmax. The loads are those of the ring bench, whose
+* balancing resistor is left out, so vreg is what the regulator gives the
+* running ring.
 
 .lib ring_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/bias.spice
 .include ../../cells/ldo.spice
 .include ../../cells/dac.spice

@@ -2,16 +2,16 @@ tdc offset: crossover of a ring-like edge against the clock, both polarities
 * ==============================================================================
 * tdc_offset.sp   tdc decision time and clock-to-q at one corner
 * ==============================================================================
-* Run from benches/dev with plain ngspice and the kit's .spiceinit beside the
-* deck; the corner is the section named on the .lib line. A first clock edge
-* at 2 ns sets q to the old sign of in_p - in_n. The ring-like edge then
-* crosses at 6 ns + dly and the second clock edge comes at 6 ns. Bisection on
-* dly finds where q flips. The offset is the input crossing time minus the
-* clock's vreg/2 crossing at that point; positive means the tdc still sees
-* an edge that crosses after the clock edge.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and the kit's
+* .spiceinit beside the deck; the corner is the section named on the .lib
+* line. A first clock edge at 2 ns sets q to the old sign of in_p - in_n. The
+* ring-like edge then crosses at 6 ns + dly and the second clock edge comes at
+* 6 ns. Bisection on dly finds where q flips. The offset is the input crossing
+* time minus the clock's vreg/2 crossing at that point; positive means the tdc
+* still sees an edge that crosses after the clock edge.
 
 .lib tdc_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/tdc.spice
 
 * pol 1: in_p rises, pol -1: in_p falls; slope is the source ramp

@@ -2,12 +2,12 @@ tdc timing: sampling instant of the tdc against the injected edge
 * ==============================================================================
 * tdc_timing.sp   tdc sampling instant against the injected edge
 * ==============================================================================
-* Run from benches/dev with plain ngspice and the kit's .spiceinit beside the
-* deck; the corner is the section named on the .lib line. ring_p makes an
-* edge of the injected polarity at 4 ns while sel is low, which gives the
-* gate delay, returns at 7 ns, and makes the same edge again near the
-* injected edge of a reference that rises at 10 ns. Bisection on the time of
-* that last edge finds the ring crossing at which tdc_q flips.
+* Run from benches/dev with plain ngspice, PDK_ROOT exported and the kit's
+* .spiceinit beside the deck; the corner is the section named on the .lib
+* line. ring_p makes an edge of the injected polarity at 4 ns while sel is
+* low, which gives the gate delay, returns at 7 ns, and makes the same edge
+* again near the injected edge of a reference that rises at 10 ns. Bisection
+* on the time of that last edge finds the ring crossing at which tdc_q flips.
 *
 * static_error_ps is that crossing plus the gate delay minus the injected
 * crossing at inj_p; positive means the ring's edge is held late.
@@ -17,7 +17,7 @@ tdc timing: sampling instant of the tdc against the injected edge
 * sel, and q_ps the latest settling of tdc_q after the injected edge.
 
 .lib tdc_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/dtc_fine_mux.spice
 .include ../../cells/pulser.spice
 .include ../../cells/tdc.spice
