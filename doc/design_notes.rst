@@ -871,3 +871,81 @@ regulator at slow-cold and fast-hot kept a phase margin of 46 to 61 degrees
 over 0.1 to 4 mA, rejected 29 to 32 dB at 10 MHz and started in 12.3 to
 13.8 us. Not run: the regulator and bias decks with mixed passives, the TDC
 timing deck with mixed passives, and the loop at any crossing.
+
+10 Kit path
+-----------
+
+Kit path fixed in the decks
+   The sign-off decks, the development decks and their corner libraries read
+   the kit from /opt/pdk, and the command benches, the behavioural driver and
+   tables/gmid.py fell back to /opt/pdk when PDK_ROOT was unset, so a machine
+   whose kit lies elsewhere ran on another kit or stopped on a missing file.
+   The sign-off decks and the two crossing decks of benches/dev/crossings.toml
+   now include no kit file, because signoff drops a deck's own include of the
+   standard cells and copies each kit cell that the deck instantiates into the
+   run's cells.spice. The other development decks and the corner libraries
+   name the kit as ``"$PDK_ROOT/ihp-sg13g2/..."``, which ngspice 45 expands
+   from the environment. The quotes are needed inside a ``.lib`` section,
+   where an unquoted path of this form was not loaded and the deck stopped on
+   an unknown sg13_lv_nmos. The Python benches and scripts take the kit from
+   squedge/kit.py, which raises when PDK_ROOT is unset or holds no ihp-sg13g2.
+
+Standard cells defined twice
+   With the kit's standard-cell netlist in the ``[spice]`` include of
+   signoff/squedge.toml, signoff wrote it into the header of every run. In the
+   divider run at tt it came ahead of cells.spice, which still held
+   sg13g2_inv_1 and sg13g2_buf_1, and ngspice warned that both were redefined
+   and ignored. A command bench that only copied ``$SIGNOFF_HEADER`` found the
+   same line there, where blocks.py and loop.py include the netlist
+   themselves. The netlist is therefore left out of ``[spice]`` include. A
+   loop deck head built under signoff by benches/loop.py then defines
+   sg13g2_buf_2 once, from the kit under PDK_ROOT.
+
+An unset PDK_ROOT does not stop a run under signoff, which then reads its
+own kit at /opt/pdk and passes PDK_ROOT=/opt/pdk to the command benches, so
+one run sees one kit. The runs below were made with the sources of commit
+24e7caa (schematic, tt). A link is PDK_ROOT=/tmp/kitlink/pdk, a symbolic
+link to the kit placed in another folder, and a folder without a kit is
+PDK_ROOT=/tmp/kt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - PDK_ROOT
+     - Result
+   * - signoff sim divider
+     - link
+     - wrong_ratios 0, divq_ok 1, restart_ok 1, 0.0381 mW, equal to the run
+       on /opt/pdk, no warning, 3.3 CPU minutes
+   * - signoff sim ring
+     - link
+     - fmin 238.74 MHz, fmax 777.43 MHz, overlap 34.4 %, 5.3 CPU minutes
+   * - benches/dev/tdc_offset.sp in plain ngspice
+     - link
+     - kit loaded, 3.1 CPU minutes
+   * - python3 -m pytest -q tests
+     - link, and unset
+     - 406 passed in both, since no test needs the kit
+   * - signoff sim divider
+     - unset
+     - runs on /opt/pdk with the same figures
+   * - benches/dev/tdc_offset.sp in plain ngspice
+     - unset
+     - ``Cannot read environmental variable PDK_ROOT``, exit 1
+   * - benches/dev/tdc_offset.sp in plain ngspice
+     - folder without a kit
+     - ``Could not find include file $PDK_ROOT/ihp-sg13g2/...``, exit 1
+   * - benches/loop.py, model.py, swap.py, dev/run_behavioural.py and
+       tables/gmid.py
+     - unset
+     - ``PDK_ROOT is not set; it must name the folder that holds
+       ihp-sg13g2``, exit 1
+   * - the same five
+     - folder without a kit
+     - ``PDK_ROOT=/tmp/kt holds no ihp-sg13g2 kit``, exit 1
+
+benches/dev/tdc_offset.sp gives both offsets as -126.8 ps with a failed
+clock-to-q measure, through the link and also as the previous deck on
+/opt/pdk. The deck dates from the first TDC and was not brought up to the
+current cell.
