@@ -54,7 +54,7 @@ SPUR_CYCLES = 8
 CORRECTION_LSB = 4
 CORRECTION_RISE = 3
 CORRECTION_TAIL = 6
-CORRECTION_LIMIT = 24
+CORRECTION_LIMIT = 28
 CORRECTION_AFTER = {"fractional": 8, "integer": SPUR_CYCLES + 1}
 # A 1 LSB gear with the loop's delay of a cycle circles the lock code with a
 # period of four to six cycles, so settled is two sign changes or more within
@@ -497,15 +497,16 @@ WAVES = {"ref_in": "v(ref_in)", "out": "v(out)", "vreg": "v(x1.vreg)", "ring_p":
          "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)"}
 
 
-def watch_sign(corner, first, limit, after):
+def watch_sign(corner, first, limit, after, changes=1):
     """Control lines that run on period by period from cycle first (an
     expression), reading the corrected sign 20 ns into each period, until
-    after periods past its first change or limit periods in all."""
+    after periods past its changes-th change or limit periods in all."""
     period = f"{T_REF:.4e}"
     return [
         f"let k = {first}",
         f"let kend = k + {limit}",
         "let last = -1",
+        "let seen = 0",
         "let settled = -1",
         "while k lt kend",
         f"  let tsample = k * {period} + 20n",
@@ -513,7 +514,10 @@ def watch_sign(corner, first, limit, after):
         "  stop when time > $&tsample",
         "  resume",
         f"  let sign = v(l_corr_sign)[length(time) - 1] gt {corner.vdd / 2}",
-        "  if (last ge 0) & (sign ne last) & (settled lt 0)",
+        "  if (last ge 0) & (sign ne last)",
+        "    let seen = seen + 1",
+        "  end",
+        f"  if (seen ge {changes}) & (settled lt 0)",
         "    let settled = k",
         "  end",
         "  let last = sign",
@@ -558,7 +562,10 @@ def correction_control(corner, vectors, output, after):
     first = START_CYCLES + 3
     total = (first + CORRECTION_LIMIT + 1) * T_REF
     lines = CONTROL_HEAD + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
-    lines += watch_sign(corner, first, CORRECTION_LIMIT, after)
+    # The first decisions read the phase that the first injections leave and
+    # may change sign before the code has moved, so the count of periods
+    # starts at the second change.
+    lines += watch_sign(corner, first, CORRECTION_LIMIT, after, changes=2)
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
 
