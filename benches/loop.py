@@ -46,7 +46,7 @@ HOLD_CYCLES = 8
 RESTART_CYCLES = 1
 # The behavioural settling run may take a second lock window.
 SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
-SETTLE_INTEGER_LIMIT = 20
+SETTLE_INTEGER_LIMIT = 40
 SPUR_CYCLES = 8
 # correction runs: started CORRECTION_LSB below the settling run's code with
 # the gear held at 1 LSB, ended CORRECTION_AFTER periods past the first
@@ -572,7 +572,7 @@ def correction_control(corner, vectors, output, after):
 def settle_control(corner, vectors, output):
     """Fractional part from the presets until the lock flag rises (two lock
     windows at most) and HOLD_CYCLES more updates, then integer mode in the
-    same transient until SPUR_CYCLES periods after the first change of the
+    same transient until SPUR_CYCLES periods after the second change of the
     corrected sign."""
     limit = SETTLE_LIMIT * T_REF
     total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + SETTLE_INTEGER_LIMIT) * T_REF
@@ -590,7 +590,7 @@ def settle_control(corner, vectors, output):
         "* restart. The first two decisions after the gap can take either sign,",
         "* so the sign is watched from the third.",
         *["  " + line for line in watch_sign(corner, f"floor(tswitch / {T_REF:.4e}) + {5 + RESTART_CYCLES}",
-                                            SETTLE_INTEGER_LIMIT, SPUR_CYCLES)],
+                                            SETTLE_INTEGER_LIMIT, SPUR_CYCLES, changes=2)],
         "end"]
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
