@@ -494,7 +494,7 @@ wrdata {output} {' '.join(vectors)}
 # Whole loop with the logic in d_cosim
 # ------------------------------------------------------------------------------
 WAVES = {"ref_in": "v(ref_in)", "out": "v(out)", "vreg": "v(x1.vreg)", "ring_p": "v(x1.ring_p)",
-         "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)"}
+         "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)", "divq": "v(divq)"}
 
 
 def watch_sign(corner, first, limit, after, changes=1):
