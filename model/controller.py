@@ -20,7 +20,8 @@ STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code
 TIMEOUT    = 11    # updates of acquisition before a new search
 RESTART    = 12    # [9:0] updates with injection off after a loss of lock
 STATUS     = 13    # read only: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band
-CODE       = 14    # read only: [8:0] dac
+CODE       = 14    # read: [8:0] dac; write: SLOPE
+SLOPE      = 14    # write only: DAC codes per unit of FCW in the lock band, in 2^-6 of a code
 LOCK_COUNT = 15    # [7:0] count window of the lock
 
 STATES = ("wait", "search", "acquire", "track", "calibrate")
@@ -43,6 +44,7 @@ RESET_VALUES = {
     RESTART:    2,
     LOCK_COUNT: 32,
 }
+SLOPE_RESET = 222 << 6
 
 # ------------------------------------------------------------------------------
 # Constants of the RTL
@@ -58,10 +60,15 @@ PIN_LENGTH   = 63
 PIN_LOW      = 4
 PIN_HIGH     = 507
 LAST_FAILURE = 2
+CARRY_LOW    = 32
+CARRY_HIGH   = 479
 STUCK_LENGTH = 64       # lock_detector
 LOSS_EDGES   = 32
 RAIL_LENGTH  = 4095     # lms_calibration
 FULL_SCALE   = 0x3fff   # tracking_filter
+BOOST_RUN    = 12
+RECAPTURE_STEP = 16
+BOOST_FIRST  = 7        # 2^7 level steps, 4 LSB
 
 
 def signed(value, bits):
@@ -126,12 +133,13 @@ class Controller:
         self.d0, self.r = 64, 110
         self.g_step, self.o_step = 4, 4
         self.timeout, self.restart = 1024, 2
+        self.slope = SLOPE_RESET
         self.rdata = 0
 
         # sequencer
         self.state, self.en = S_WAIT, 0
         self.wait_count = self.timeout_count = self.dwell_count = self.pin_count = 0
-        self.failures = 0
+        self.failures, self.held = 0, 0
         self.search_fixed, self.search_band_first = 0, 0
         self.band, self.code = 8, 256
 
@@ -144,7 +152,7 @@ class Controller:
 
         # core sequence, carry and sign
         self.core_wait, self.restarting, self.inj_en = 0, 0, 0
-        self.carried, self.carrying = 0, 0
+        self.carried, self.carrying, self.recapture = 0, 0, 0
         self.corr_sign, self.s_applied, self.u_applied = 0, 0, 0
 
         # requantizer
@@ -153,9 +161,12 @@ class Controller:
 
         # tracking filter
         self.level, self.gear, self.filter_last_sign, self.filter_last_valid = 0, 0, 0, 0
+        self.filter_run, self.boost = 0, 0
 
         # lock detector
         self.lock_sync, self.holdoff = 0, 3
+        self.rise_sync, self.last_toggle, self.toggle_valid, self.placed, self.displaced = 0, 0, 0, 1, 0
+        self.fast = 0
         self.lock_last_sign, self.lock_last_valid, self.run_length = 0, 0, 0
         self.sign_cycle = self.change_count = self.sign_good = 0
         self.count_cycle = self.edge_count = self.count_good = 0
@@ -201,6 +212,8 @@ class Controller:
             self.restart = value & 0x3ff
         elif address == LOCK_COUNT:
             self.count_window = value & 0xff
+        elif address == SLOPE:
+            self.slope = value & 0xffff
 
     def _read_register(self, address, band, dac):
         g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
@@ -254,8 +267,11 @@ class Controller:
     # --------------------------------------------------------------------------
     # One falling edge of ref_in
     # --------------------------------------------------------------------------
-    def step(self, tdc_q, divq):
+    def step(self, tdc_q, divq, divq_rise=None):
+        """divq_rise is divq at the rising edge of ref_in before this update. By
+        default divq changed after that edge, so the edge saw the last value."""
         tdc_q, divq = int(bool(tdc_q)), int(bool(divq))
+        divq_rise = self.lock_sync & 1 if divq_rise is None else int(bool(divq_rise))
         address, wdata, we = self.address, self.wdata, self.we
         self.we = 0
 
@@ -271,9 +287,10 @@ class Controller:
         write_gain = we and address == GAIN
         write_offset = we and address == OFFSET
 
-        hold, retry = self._sequencer(new, fcw_write)
+        fcw_next = (wdata & 0xf) << 16 | self.fcw_staged
+        hold, retry, renew = self._sequencer(new, fcw_write, fcw_next)
         self._band_search(new, divq)
-        self._core(new, tdc_q, divq, hold, retry)
+        self._core(new, tdc_q, divq, divq_rise, hold, retry, renew)
         self._calibration(new, write_gain, write_offset, wdata, fcw_write)
 
         self.__dict__.update(new)
@@ -291,14 +308,18 @@ class Controller:
             for name in ("enable", "use_presets", "calibrate", "gear_hold", "fcw_staged", "fcw",
                          "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
                          "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
-                         "o_step", "timeout", "restart"):
+                         "o_step", "timeout", "restart", "slope"):
                 if getattr(shadow, name) != getattr(self, name):
                     new[name] = getattr(shadow, name)
 
     # --------------------------------------------------------------------------
     # Sequencer
     # --------------------------------------------------------------------------
-    def _sequencer(self, new, fcw_write):
+    def carried_code(self, dac, fcw_next):
+        """Tracked code moved by the change of word over the DAC gain, rounded."""
+        return dac + ((fcw_next - self.fcw) * self.slope + (1 << 21) >> 22)
+
+    def _sequencer(self, new, fcw_write, fcw_next):
         state = self.state
         running = state in (S_ACQUIRE, S_TRACK, S_CALIBRATE)
         tracking = state in (S_TRACK, S_CALIBRATE)
@@ -311,11 +332,22 @@ class Controller:
         pinned_high = dac >= PIN_HIGH
         band_over = self.band != 0 if pinned_high else self.band != 15
 
+        carried = self.carried_code(dac, fcw_next)
+        carry = fcw_write and tracking and self.locked and self.use_presets
+        renew = int(bool(self.enable and carry and CARRY_LOW <= carried <= CARRY_HIGH))
+
         new["en"] = self.enable
         new["pin_count"] = (self.pin_count + 1) & 63 if near_end and not pinned else 0
+        holding = tracking and self.locked
+        held_full = self.held == max(self.sign_window, self.count_window)
+        new["held"] = 0 if not holding else self.held if held_full else self.held + 1
 
         if not self.enable:
             new.update(state=S_WAIT, wait_count=0, failures=0)
+        elif renew:
+            new.update(state=S_ACQUIRE, code=carried, timeout_count=0, failures=0)
+        elif carry:
+            new.update(state=S_SEARCH, search_fixed=0, failures=0)
         elif fcw_write:
             new.update(state=S_WAIT, wait_count=self.wait_length, failures=0)
         elif pinned:
@@ -347,16 +379,19 @@ class Controller:
                     new.update(state=S_SEARCH, search_fixed=0, failures=0)
                 else:
                     new.update(state=S_ACQUIRE, failures=self.failures + 1, timeout_count=0)
-            elif state == S_TRACK:
-                if self.dwell_count != DWELL:
-                    new["dwell_count"] = self.dwell_count + 1
-                elif self.calibrate and fractional and not self.cal_fail:
-                    new["state"] = S_CALIBRATE
-            elif not self.calibrate or self.cal_fail:
-                new["state"] = S_TRACK
+            else:
+                if held_full:
+                    new["failures"] = 0
+                if state == S_TRACK:
+                    if self.dwell_count != DWELL:
+                        new["dwell_count"] = self.dwell_count + 1
+                    elif self.calibrate and fractional and not self.cal_fail:
+                        new["state"] = S_CALIBRATE
+                elif not self.calibrate or self.cal_fail:
+                    new["state"] = S_TRACK
         else:
             new["state"] = S_WAIT
-        return hold, retry
+        return hold, retry, renew
 
     # --------------------------------------------------------------------------
     # Band search
@@ -410,8 +445,8 @@ class Controller:
     # --------------------------------------------------------------------------
     # Loop engine: squedge_core
     # --------------------------------------------------------------------------
-    def _core(self, new, tdc_q, divq, hold, retry):
-        turn = retry
+    def _core(self, new, tdc_q, divq, divq_rise, hold, retry, renew):
+        turn = retry or self.displaced or renew
 
         # start and restart sequence
         wait_length = self.restart if self.restarting else START
@@ -435,11 +470,13 @@ class Controller:
 
         # code carried over a retry
         filter_dac = self.level >> 5
-        if hold:
+        if hold or renew:
             new["carrying"] = 0
         elif turn and (self.inj_en or self.carrying):
             moved = filter_dac if self.inj_en else self.carried
-            new.update(carrying=1, carried=min(max(moved, 0), 511))
+            if self.displaced:
+                moved += -RECAPTURE_STEP if self.fast else RECAPTURE_STEP
+            new.update(carrying=1, carried=min(max(moved, 0), 511), recapture=self.displaced)
 
         # corrected sign
         corrected = tdc_q ^ self.swap
@@ -447,7 +484,7 @@ class Controller:
 
         self._requantizer(new, clear=not inj_next)
         self._tracking_filter(new, corrected)
-        self._lock_detector(new, corrected, divq, run=self.inj_en and inj_next)
+        self._lock_detector(new, corrected, divq, divq_rise, run=self.inj_en and inj_next)
 
     def _requantizer(self, new, clear):
         if clear:
@@ -480,30 +517,56 @@ class Controller:
         load, enable, track = not self.inj_en, self.inj_en, self.locked
         if load:
             preset = self._start_code()
-            new.update(level=preset << 5 | 16, gear=self.first_gear if self.carrying else 0,
-                       filter_last_sign=0, filter_last_valid=0)
+            first = self.first_gear if self.carrying and not self.recapture else 0
+            new.update(level=preset << 5 | 16, gear=first,
+                       filter_last_sign=0, filter_last_valid=0, filter_run=0, boost=0)
             return
         if not enable:
             return
         changed = self.filter_last_valid and sign != self.filter_last_sign
         gear_next = self.gear + 1 if changed and self.gear != 3 else self.gear
-        step = 1 if track else 32 if self.gear_hold else 256 >> gear_next
+        if not track:
+            run_next = 0
+        elif changed or not self.filter_last_valid:
+            run_next = 1
+        else:
+            run_next = min(self.filter_run + 1, BOOST_RUN)
+        if not track:
+            boost_next = 0
+        elif run_next == BOOST_RUN:
+            boost_next = BOOST_FIRST
+        else:
+            boost_next = self.boost - 1 if changed and self.boost else self.boost
+        step = 1 << boost_next if track else 32 if self.gear_hold else 256 >> gear_next
         if sign:
             level = 0 if self.level < step else self.level - step
         else:
             level = FULL_SCALE if self.level > FULL_SCALE - step else self.level + step
-        new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1)
+        new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1,
+                   filter_run=run_next, boost=boost_next)
 
-    def _lock_detector(self, new, sign, divq, run):
+    def _lock_detector(self, new, sign, divq, divq_rise, run):
         edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
         new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
+        new["rise_sync"] = (self.rise_sync << 1 | divq_rise) & 3
         if not run:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
-                       loss_edges=0, locked=0)
+                       loss_edges=0, locked=0, toggle_valid=0, placed=1, displaced=0)
             return
 
         counting = self.holdoff == 0
+
+        # Terminal count in the first half of the period, every second period
+        rise, before, after = self.rise_sync >> 1 & 1, self.lock_sync >> 2 & 1, self.lock_sync >> 1 & 1
+        toggle = rise ^ after
+        late = rise != before
+        misplaced = counting and (late or (self.toggle_valid and toggle == self.last_toggle))
+        placed = self.placed and not misplaced
+        if counting:
+            new.update(last_toggle=toggle, toggle_valid=1)
+        new["displaced"] = int(misplaced)
+        new["fast"] = int(late or toggle)
         changed = int(self.lock_last_valid and sign != self.lock_last_sign)
         if not self.lock_last_valid or changed:
             run_next = 1
@@ -521,7 +584,8 @@ class Controller:
         count_next = self.count_cycle + 1
         edges_next = self.edge_count + edge
         count_end = counting and count_next == self.count_window
-        count_verdict = edges_next == self.count_window >> 1 if count_end else self.count_good
+        count_verdict = placed and (edges_next == self.count_window >> 1 if count_end
+                                    else self.count_good)
 
         lock_found = (sign_end or count_end) and sign_verdict and count_verdict
 
@@ -529,7 +593,7 @@ class Controller:
         stuck = run_next >= STUCK_LENGTH
         miscount = (self.loss_cycle == 63
                     and (loss_edges_next < LOSS_EDGES - 1 or loss_edges_next > LOSS_EDGES + 1))
-        lost = self.locked and (stuck or miscount)
+        lost = self.locked and (stuck or miscount or misplaced)
 
         new.update(lock_last_sign=sign, lock_last_valid=1, run_length=run_next)
         if self.holdoff:
@@ -537,16 +601,17 @@ class Controller:
 
         if lost:
             new.update(locked=0, sign_cycle=0, change_count=0, sign_good=0, count_cycle=0,
-                       edge_count=0, count_good=0)
+                       edge_count=0, count_good=0, placed=1)
         else:
             if sign_end:
                 new.update(sign_cycle=0, change_count=0, sign_good=int(sign_verdict))
             elif counting:
                 new.update(sign_cycle=sign_next & 0xff, change_count=changes_next & 0xff)
             if count_end:
-                new.update(count_cycle=0, edge_count=0, count_good=int(count_verdict))
+                new.update(count_cycle=0, edge_count=0, count_good=int(count_verdict), placed=1)
             elif counting:
-                new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff)
+                new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff,
+                           placed=int(placed))
             if lock_found and not self.locked:
                 new.update(locked=1, loss_cycle=0, loss_edges=0)
 

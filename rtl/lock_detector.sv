@@ -12,7 +12,9 @@ module lock_detector (
     input  logic [7:0] sign_window,
     input  logic [7:0] changes,
     input  logic [7:0] count_window,
-    output logic       locked
+    output logic       locked,
+    output logic       displaced,
+    output logic       fast
 );
 
     localparam logic [6:0] STUCK_LENGTH = 7'd64;
@@ -35,6 +37,37 @@ module lock_detector (
     logic       counting;
 
     assign counting = run && holdoff == 2'd0;
+
+    // ------------------------------------------------------------------------
+    // Capture
+    // ------------------------------------------------------------------------
+    // While the ring is captured its terminal count comes 2 to 5 ns after the
+    // reference edge, and divq toggles at every second one, so divq changes
+    // between the rising edge of ref_in and the update in every second period
+    // and never between the update and the next rising edge. A ring outside
+    // capture moves its terminal count against the reference, which breaks
+    // that pattern within a few periods. divq_rise samples divq on the rising
+    // edge and has half a period to settle before its own synchroniser, and
+    // both samples are judged two updates late, beside the edge count. The
+    // parity is judged from the second counted period on, since the divider
+    // reset can leave divq at either level. A terminal count that comes
+    // before the rising edge, or a toggle where none was due, means the ring
+    // runs fast, and a toggle missing where one was due means it runs slow
+    // (fast).
+    logic       divq_rise;
+    logic [1:0] rise_sync;
+    logic       toggle;
+    logic       late;
+    logic       last_toggle;
+    logic       toggle_valid;
+    logic       misplaced;
+    logic       placed;
+    logic       placed_next;
+
+    assign toggle      = rise_sync[1] ^ divq_sync[1];
+    assign late        = rise_sync[1] != divq_sync[2];
+    assign misplaced   = counting && (late || (toggle_valid && toggle == last_toggle));
+    assign placed_next = placed && !misplaced;
 
     // ------------------------------------------------------------------------
     // Sign history
@@ -88,7 +121,8 @@ module lock_detector (
     assign count_cycle_next = count_cycle + 9'd1;
     assign edges_next       = edge_count + 9'(divq_edge);
     assign count_end        = counting && count_cycle_next == {1'b0, count_window};
-    assign count_verdict    = count_end ? edges_next == {2'b00, count_window[7:1]} : count_good;
+    assign count_verdict    = placed_next
+                           && (count_end ? edges_next == {2'b00, count_window[7:1]} : count_good);
 
     logic lock_found;
 
@@ -109,16 +143,26 @@ module lock_detector (
     assign miscount        = loss_cycle == 6'd63
                           && (loss_edges_next < LOSS_EDGES - 8'd1
                            || loss_edges_next > LOSS_EDGES + 8'd1);
-    assign lost            = locked && (stuck || miscount);
+    assign lost            = locked && (stuck || miscount || misplaced);
 
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            divq_sync <= '0;
+            divq_rise <= 1'b0;
         else
+            divq_rise <= divq;
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            divq_sync <= '0;
+            rise_sync <= '0;
+        end else begin
             divq_sync <= {divq_sync[1:0], divq};
+            rise_sync <= {rise_sync[0], divq_rise};
+        end
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
@@ -136,6 +180,11 @@ module lock_detector (
             loss_cycle   <= '0;
             loss_edges   <= '0;
             locked       <= 1'b0;
+            last_toggle  <= 1'b0;
+            toggle_valid <= 1'b0;
+            placed       <= 1'b1;
+            displaced    <= 1'b0;
+            fast         <= 1'b0;
         end else if (!run) begin
             holdoff      <= 2'd3;
             last_valid   <= 1'b0;
@@ -149,12 +198,21 @@ module lock_detector (
             loss_cycle   <= '0;
             loss_edges   <= '0;
             locked       <= 1'b0;
+            toggle_valid <= 1'b0;
+            placed       <= 1'b1;
+            displaced    <= 1'b0;
         end else begin
             last_sign  <= sign;
             last_valid <= 1'b1;
             run_length <= run_next;
+            displaced  <= misplaced;
+            fast       <= late || toggle;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
+            if (counting) begin
+                last_toggle  <= toggle;
+                toggle_valid <= 1'b1;
+            end
 
             // Lock windows, restarted after a loss of lock
             if (lost) begin
@@ -165,6 +223,7 @@ module lock_detector (
                 count_cycle  <= '0;
                 edge_count   <= '0;
                 count_good   <= 1'b0;
+                placed       <= 1'b1;
             end else begin
                 if (sign_end) begin
                     sign_cycle   <= '0;
@@ -179,9 +238,11 @@ module lock_detector (
                     count_cycle <= '0;
                     edge_count  <= '0;
                     count_good  <= count_verdict;
+                    placed      <= 1'b1;
                 end else if (counting) begin
                     count_cycle <= count_cycle_next[7:0];
                     edge_count  <= edges_next[7:0];
+                    placed      <= placed_next;
                 end
 
                 if (lock_found && !locked) begin

@@ -28,6 +28,8 @@ module registers (
     output logic              gear_hold,
     output logic [19:0]       fcw,
     output logic              fcw_write,
+    output logic [19:0]       fcw_written,
+    output logic [15:0]       slope,
     output logic [8:0]        preset_dac,
     output logic [3:0]        preset_band,
     output logic [15:0]       wait_length,
@@ -70,10 +72,13 @@ module registers (
     // Writes
     // ------------------------------------------------------------------------
     // The low FCW half is staged, so that the word changes once, when the
-    // high half is written.
+    // high half is written. CODE is read only, so its address takes the
+    // write-only slope, DAC codes per unit of FCW in the lock band with 6
+    // fractional bits.
     logic [15:0] fcw_staged;
 
     assign fcw_write    = we && addr == FCW_HIGH;
+    assign fcw_written  = {wdata[3:0], fcw_staged};
     assign write_gain   = we && addr == GAIN;
     assign write_offset = we && addr == OFFSET;
 
@@ -99,6 +104,7 @@ module registers (
             o_step        <= 4'd4;
             timeout       <= 16'd1024;
             restart       <= 10'd2;
+            slope         <= 16'd14208;      // 222 codes
         end else if (we) begin
             case (addr)
                 CONTROL:    {gear_hold, calibrate, use_presets, enable} <= wdata[3:0];
@@ -112,6 +118,7 @@ module registers (
                 STEP:       {o_step, g_step} <= wdata[7:0];
                 TIMEOUT:    timeout <= wdata;
                 RESTART:    restart <= wdata[9:0];
+                CODE:       slope <= wdata;
                 LOCK_COUNT: count_window <= wdata[7:0];
                 default:    ;
             endcase

@@ -13,6 +13,10 @@ module sequencer (
     input  logic [15:0] wait_length,
     input  logic [15:0] timeout,
     input  logic        fcw_write,
+    input  logic signed [20:0] fcw_step,
+    input  logic [15:0] slope,
+    input  logic [7:0]  sign_window,
+    input  logic [7:0]  count_window,
     input  logic [3:0]  preset_band,
     input  logic [8:0]  preset_dac,
     input  logic        search_done,
@@ -26,6 +30,7 @@ module sequencer (
     output logic        en,
     output logic        hold,
     output logic        retry,
+    output logic        renew,
     output logic [1:0]  failures,
     output logic        search_run,
     output logic        search_fixed,
@@ -73,6 +78,38 @@ module sequencer (
     assign band_over   = pinned_high ? band != 4'd0 : band != 4'd15;
 
     // ------------------------------------------------------------------------
+    // New word while locked
+    // ------------------------------------------------------------------------
+    // The tracked code moves by the change of word times the slope, rounded.
+    // A carried code near either DAC end leaves no room for acquisition, so
+    // the band search runs instead. Without use_presets every start searches,
+    // a new word included.
+    logic signed [37:0] moved_product;
+    logic signed [15:0] moved_codes;
+    logic signed [16:0] carried;
+    logic               carry;
+
+    assign moved_product = fcw_step * $signed({1'b0, slope});
+    assign moved_codes   = 16'((moved_product + 38'sd2097152) >>> 22);
+    assign carried       = $signed({8'd0, dac}) + 17'(moved_codes);
+    assign carry         = fcw_write && tracking && locked && use_presets;
+    assign renew         = enable && carry && carried >= 17'sd32 && carried <= 17'sd479;
+
+    // ------------------------------------------------------------------------
+    // Lock held
+    // ------------------------------------------------------------------------
+    // The failure count restarts once lock has held for the longer lock
+    // window, so only losses without a settled lock between them add up.
+    logic [7:0] held;
+    logic [7:0] lock_length;
+    logic       holding;
+    logic       held_full;
+
+    assign lock_length = sign_window > count_window ? sign_window : count_window;
+    assign holding     = tracking && locked;
+    assign held_full   = held == lock_length;
+
+    // ------------------------------------------------------------------------
     // States
     // ------------------------------------------------------------------------
     logic [15:0] wait_count;
@@ -88,6 +125,7 @@ module sequencer (
             dwell_count       <= '0;
             pin_count         <= '0;
             failures          <= '0;
+            held              <= '0;
             search_fixed      <= 1'b0;
             search_band_first <= '0;
             band              <= 4'd8;
@@ -95,11 +133,23 @@ module sequencer (
         end else begin
             en        <= enable;
             pin_count <= near_end && !pinned ? pin_count + 6'd1 : 6'd0;
+            held      <= !holding ? 8'd0 : held_full ? held : held + 8'd1;
 
             if (!enable) begin
                 state      <= WAIT;
                 wait_count <= '0;
                 failures   <= '0;
+
+            end else if (renew) begin
+                state         <= ACQUIRE;
+                code          <= carried[8:0];
+                timeout_count <= '0;
+                failures      <= '0;
+
+            end else if (carry) begin
+                state        <= SEARCH;
+                search_fixed <= 1'b0;
+                failures     <= '0;
 
             // A new word starts again from the end of the wait
             end else if (fcw_write) begin
@@ -148,8 +198,8 @@ module sequencer (
                             timeout_count <= timeout_count + 16'd1;
 
                     // A loss of lock retries acquisition from the tracked
-                    // code, and the third since the last search searches
-                    // again
+                    // code, and the third since the last settled lock
+                    // searches again
                     TRACK, CALIBRATE:
                         if (!locked) begin
                             if (failures == LAST_FAILURE) begin
@@ -161,13 +211,17 @@ module sequencer (
                                 failures      <= failures + 2'd1;
                                 timeout_count <= '0;
                             end
-                        end else if (state == TRACK) begin
-                            if (dwell_count != DWELL)
-                                dwell_count <= dwell_count + 6'd1;
-                            else if (calibrate && fractional && !cal_fail)
-                                state <= CALIBRATE;
-                        end else if (!calibrate || cal_fail)
-                            state <= TRACK;
+                        end else begin
+                            if (held_full)
+                                failures <= '0;
+                            if (state == TRACK) begin
+                                if (dwell_count != DWELL)
+                                    dwell_count <= dwell_count + 6'd1;
+                                else if (calibrate && fractional && !cal_fail)
+                                    state <= CALIBRATE;
+                            end else if (!calibrate || cal_fail)
+                                state <= TRACK;
+                        end
 
                     default:
                         state <= WAIT;

@@ -27,6 +27,7 @@ module squedge_core #(
     input  logic [9:0]        restart,
     input  logic              hold = 1'b0,
     input  logic              retry = 1'b0,
+    input  logic              renew = 1'b0,
     input  logic              gear_hold = 1'b0,
     output logic [8:0]        dac,
     output logic [3:0]        band,
@@ -104,6 +105,13 @@ module squedge_core #(
     // hold keeps injection off and forgets any carried code, so the start
     // after it takes the preset. retry acts as a change that keeps the point:
     // injection off for restart updates and the tracked code carried over.
+    // So does displaced, the lock detector's finding that the ring is outside
+    // capture, in acquisition as well, because a ring that beats against the
+    // injection gives signs that no gear can follow, while a new first
+    // injection meets it afresh. renew also turns injection off for restart
+    // updates but starts from the preset, which then holds the code carried
+    // to a new word.
+    logic       displaced;
     logic       turn;
     logic [9:0] wait_count;
     logic       restarting;
@@ -115,7 +123,7 @@ module squedge_core #(
     assign wait_done   = {1'b0, wait_count} + 11'd1 >= {1'b0, wait_length}
                       && (restarting || wait_count >= 10'd2);
 
-    assign turn = change || retry;
+    assign turn = change || retry || displaced || renew;
 
     always_comb begin
         if (hold || turn)
@@ -156,7 +164,9 @@ module squedge_core #(
     //
     // The carried code lies only a few LSB off, so the gear restarts at
     // GEAR_RESTART LSB a cycle (8, 4, 2 or 1) instead of 8, which would walk
-    // past the lock code and back.
+    // past the lock code and back. A ring found outside capture can lie far
+    // off, so its restart takes the full gear again (recapture) from a code
+    // moved RECAPTURE_STEP towards the side that the terminal count gave.
     localparam logic [1:0] RESTART_GEAR = GEAR_RESTART >= 8 ? 2'd0
                                         : GEAR_RESTART >= 4 ? 2'd1
                                         : GEAR_RESTART >= 2 ? 2'd2
@@ -165,23 +175,32 @@ module squedge_core #(
     logic [8:0]         filter_dac;
     logic [8:0]         carried;
     logic               carrying;
+    logic               recapture;
     logic [8:0]         preset_next;
+    localparam logic signed [10:0] RECAPTURE_STEP = 11'sd16;
+
+    logic               fast;
+    logic signed [10:0] recaptured;
     logic signed [10:0] moved;
     logic [8:0]         start_code;
 
     assign preset_next = alt_synced ? dac_preset_alt : dac_preset;
+    assign recaptured  = !displaced ? 11'sd0 : fast ? -RECAPTURE_STEP : RECAPTURE_STEP;
     assign moved       = $signed({2'b00, inj_en ? filter_dac : carried})
-                       + $signed({2'b00, preset_next}) - $signed({2'b00, preset_used});
+                       + $signed({2'b00, preset_next}) - $signed({2'b00, preset_used})
+                       + recaptured;
     assign start_code  = carrying ? carried : preset_used;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            carried  <= '0;
-            carrying <= 1'b0;
-        end else if (hold) begin
+            carried   <= '0;
+            carrying  <= 1'b0;
+            recapture <= 1'b0;
+        end else if (hold || renew) begin
             carrying <= 1'b0;
         end else if (turn && (inj_en || carrying)) begin
-            carrying <= 1'b1;
+            carrying  <= 1'b1;
+            recapture <= displaced;
             if (moved < 11'sd0)
                 carried <= '0;
             else if (moved > 11'sd511)
@@ -255,7 +274,7 @@ module squedge_core #(
         .track      (locked),
         .sign       (corrected),
         .dac_preset (start_code),
-        .first_gear (carrying ? RESTART_GEAR : 2'd0),
+        .first_gear (carrying && !recapture ? RESTART_GEAR : 2'd0),
         .gear_hold  (gear_hold),
         .dac        (filter_dac),
         .level      ()
@@ -270,7 +289,9 @@ module squedge_core #(
         .sign_window  (sign_window),
         .changes      (changes),
         .count_window (count_window),
-        .locked       (locked)
+        .locked       (locked),
+        .displaced    (displaced),
+        .fast         (fast)
     );
 
     // ------------------------------------------------------------------------

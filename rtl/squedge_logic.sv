@@ -54,6 +54,8 @@ module squedge_logic #(
     logic              gear_hold;
     logic [19:0]       fcw;
     logic              fcw_write;
+    logic [19:0]       fcw_written;
+    logic [15:0]       slope;
     logic [8:0]        preset_dac;
     logic [3:0]        preset_band;
     logic [15:0]       wait_length;
@@ -96,6 +98,8 @@ module squedge_logic #(
         .gear_hold     (gear_hold),
         .fcw           (fcw),
         .fcw_write     (fcw_write),
+        .fcw_written   (fcw_written),
+        .slope         (slope),
         .preset_dac    (preset_dac),
         .preset_band   (preset_band),
         .wait_length   (wait_length),
@@ -119,6 +123,7 @@ module squedge_logic #(
     // ------------------------------------------------------------------------
     logic       hold;
     logic       retry;
+    logic       renew;
     logic       search_run;
     logic       search_fixed;
     logic [3:0] search_band_first;
@@ -139,6 +144,10 @@ module squedge_logic #(
         .wait_length       (wait_length),
         .timeout           (timeout),
         .fcw_write         (fcw_write),
+        .fcw_step          ($signed({1'b0, fcw_written}) - $signed({1'b0, fcw})),
+        .slope             (slope),
+        .sign_window       (sign_window),
+        .count_window      (count_window),
         .preset_band       (preset_band),
         .preset_dac        (preset_dac),
         .search_done       (search_done),
@@ -152,6 +161,7 @@ module squedge_logic #(
         .en                (en),
         .hold              (hold),
         .retry             (retry),
+        .renew             (renew),
         .failures          (failures),
         .search_run        (search_run),
         .search_fixed      (search_fixed),
@@ -207,6 +217,7 @@ module squedge_logic #(
         .restart        (restart),
         .hold           (hold),
         .retry          (retry),
+        .renew          (renew),
         .gear_hold      (gear_hold),
         .dac            (dac),
         .band           (band),

@@ -23,6 +23,8 @@ module tracking_filter (
     localparam logic [1:0]  LAST_GEAR    = 2'd3;       // 1 LSB
     localparam logic [13:0] TRACK_STEP   = 14'd1;      // 2^-5 LSB
     localparam logic [13:0] FULL_SCALE   = 14'h3fff;
+    localparam logic [3:0]  BOOST_RUN    = 4'd12;
+    localparam logic [2:0]  BOOST_FIRST  = 3'd7;      // 2^7 level steps, 4 LSB
 
     assign dac = level[13:5];
 
@@ -46,9 +48,38 @@ module tracking_filter (
 
     assign changed   = last_valid && sign != last_sign;
     assign gear_next = (changed && gear != LAST_GEAR) ? gear + 2'd1 : gear;
-    assign step      = track     ? TRACK_STEP
-                     : gear_hold ? HELD_STEP
-                     :             ACQUIRE_STEP >> gear_next;
+
+    // ------------------------------------------------------------------------
+    // Boost while locked
+    // ------------------------------------------------------------------------
+    // A run of 12 equal signs since lock means the ring drifts faster than
+    // tracking follows (a supply step), so the step jumps to 4 LSB a cycle
+    // and halves at every change of the sign, back to 2^-5 LSB. Injection
+    // stays on throughout.
+    logic [3:0] run_length;
+    logic [3:0] run_next;
+    logic [2:0] boost;
+    logic [2:0] boost_next;
+
+    assign run_next = !track                  ? 4'd0
+                    : changed || !last_valid  ? 4'd1
+                    : run_length == BOOST_RUN ? BOOST_RUN
+                    :                           run_length + 4'd1;
+
+    always_comb begin
+        if (!track)
+            boost_next = '0;
+        else if (run_next == BOOST_RUN)
+            boost_next = BOOST_FIRST;
+        else if (changed && boost != 3'd0)
+            boost_next = boost - 3'd1;
+        else
+            boost_next = boost;
+    end
+
+    assign step = track     ? TRACK_STEP << boost_next
+                : gear_hold ? HELD_STEP
+                :             ACQUIRE_STEP >> gear_next;
 
     // ------------------------------------------------------------------------
     // Registers
@@ -62,11 +93,15 @@ module tracking_filter (
             gear       <= '0;
             last_sign  <= 1'b0;
             last_valid <= 1'b0;
+            run_length <= '0;
+            boost      <= '0;
         end else if (load) begin
             level      <= {dac_preset, 5'b10000};
             gear       <= first_gear;
             last_sign  <= 1'b0;
             last_valid <= 1'b0;
+            run_length <= '0;
+            boost      <= '0;
         end else if (enable) begin
             if (sign)
                 level <= (level < step) ? '0 : level - step;
@@ -75,6 +110,8 @@ module tracking_filter (
             gear       <= gear_next;
             last_sign  <= sign;
             last_valid <= 1'b1;
+            run_length <= run_next;
+            boost      <= boost_next;
         end
     end
 

@@ -42,7 +42,7 @@ class Plant:
         self.fcw, self.pull, self.g_true, self.o_true = fcw, pull, g_true, o_true
         self.noise, self.random = noise, random.Random(seed)
         self.phase, self.divq, self.injections, self.swap = 0.0, 0, 0, 0
-        self.disturbance, self.divq_stuck = 0.0, False
+        self.disturbance, self.divq_stuck, self.drift = 0.0, False, 0.0
         self.u_last, self.s_last = 0.0, 0
 
     def frequency(self, band, code):
@@ -55,6 +55,7 @@ class Plant:
 
     def edge(self, out):
         """tdc_q and divq for the falling edge after the update that gave out."""
+        self.disturbance += self.drift
         if out.inj_en:
             self.injections += 1
             if self.injections % 2 == 0 and not self.divq_stuck:
@@ -147,6 +148,25 @@ class Run:
         self.read_windows.append((first, last))
 
 
+def carry_case(run):
+    # Lock at 11.0, a new word while locked, a drift faster than tracking, a
+    # divq edge out of place, then a word whose carried code lies near the
+    # DAC's low end
+    run.writes(0, [(controller.CONTROL, 0b011), (controller.PRESET, 11 << 9 | 200),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 16),
+                   (controller.SEARCH, 7 << 12 | 20), (controller.SLOPE, 150 << 6)]
+               + fcw_writes(11.0))
+    run.writes(300, fcw_writes(11.2))
+    run.event(700, lambda plant: setattr(plant, "drift", 1.5))
+    run.event(760, lambda plant: setattr(plant, "drift", 0.0))
+    run.event(1100, lambda plant: setattr(plant, "divq_stuck", True))
+    run.event(1102, lambda plant: setattr(plant, "divq_stuck", False))
+    run.writes(1500, fcw_writes(10.3))
+    run.writes(2200, fcw_writes(10.05))
+    run.reads(0, 40)
+    return 4400
+
+
 def gear_hold_case(run):
     # Preset codes 40 LSB off with the gear held, then released for a relock
     run.writes(0, [(controller.CONTROL, 0b1011), (controller.PRESET, 11 << 9 | 180),
@@ -159,7 +179,7 @@ def gear_hold_case(run):
 
 CASE_BUILDERS = {"search": (search_case, 11.3), "presets": (presets_case, 11.0),
                  "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25),
-                 "gear_hold": (gear_hold_case, 11.0)}
+                 "gear_hold": (gear_hold_case, 11.0), "carry": (carry_case, 11.0)}
 
 
 def stimulus(name):
@@ -326,6 +346,95 @@ def test_twin_gear_hold():
     assert any(out.rdata == 0b1011 for out in outputs[3:40] if out.state == "wait")
 
 
+def carry_run():
+    """The carry case replayed on the twin, with the twin kept at every update."""
+    rows = read_stimulus(case_path("carry"))
+    twin, states = Controller(), []
+    for tdc_q, divq, we, address, wdata in rows:
+        if we:
+            twin.write(address, wdata)
+        else:
+            twin.select(address)
+        out = twin.step(tdc_q, divq)
+        states.append((out, twin.failures, twin.state))
+    return states
+
+
+def test_twin_carries_the_code_to_a_new_word():
+    states = carry_run()
+    outputs = [out for out, _, _ in states]
+
+    def restart_after(update):
+        return next(k for k in range(update, len(outputs)) if outputs[k].inj_en
+                    and not outputs[k - 1].inj_en)
+
+    # 11.0 to 11.2 at 150 codes per unit: 30 codes up, from the preset at 8 LSB
+    before = outputs[300].dac
+    first = restart_after(303)
+    assert outputs[first - 1].dac == before + 30
+    assert not any(out.state == "search" for out in outputs[300:first + 40])
+    assert abs(outputs[first + 1].dac - outputs[first].dac) == 8
+    # 10.3 to 10.05 leaves the code 37.5 codes lower, near the DAC's low end
+    moved = outputs[2200].dac - 37.5
+    assert moved < controller.CARRY_LOW
+    assert any(out.state == "search" for out in outputs[2200:2210])
+
+
+def test_twin_boost_follows_a_fast_drift():
+    outputs = [out for out, _, _ in carry_run()]
+    # 1.5 codes an update for 60 updates, with lock held
+    assert all(out.locked for out in outputs[690:1090])
+    steps = {abs(after.dac - before.dac) for before, after in zip(outputs[700:760], outputs[701:761])}
+    assert max(steps) >= 3
+    assert 85 <= outputs[800].dac - outputs[699].dac <= 95
+
+
+def test_twin_loses_lock_on_a_missing_terminal_count():
+    states = carry_run()
+    outputs = [out for out, _, _ in states]
+    lost = next(k for k in range(1100, 1200) if not outputs[k].locked)
+    assert lost - 1100 <= 5
+    # the loss counts as a failure, and a lock held for a window clears it
+    assert states[lost + 1][1] == 1
+    relock = next(k for k in range(lost, len(outputs)) if outputs[k].locked)
+    assert states[relock + 20][1] == 0
+    assert states[relock + 10][1] == 1
+
+
+def test_twin_recaptures_towards_the_terminal_count():
+    def moved(early):
+        """Code carried over the restart, less the code before it."""
+        twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                           controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 16,
+                           controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+        level, update, code, late = 0, 0, None, False
+        for _ in range(200):
+            due = update % 2 == 0
+            rise = level
+            if update == 30 and early:
+                # the terminal count due now came before the rising edge
+                rise = level = level ^ 1
+            elif update == 30:
+                # it comes after the update, and so shows before the next edge
+                late = True
+            elif late:
+                rise = level = level ^ 1
+                late = False
+            elif due:
+                level ^= 1
+            out = twin.step(update % 2, level, rise)
+            if out.inj_en:
+                code = out.dac
+                update += 1
+            elif update > 30:
+                return twin.carried - code
+        return None
+
+    # an early terminal count means a fast ring, a late one a slow ring
+    assert moved(early=True) == -controller.RECAPTURE_STEP
+    assert moved(early=False) == controller.RECAPTURE_STEP
+
+
 # The slowest band that reaches the lowered target at code 256: 770 MHz /
 # (1 + 0.063 band) against 408 and 496 MHz less 0.8 %
 @pytest.mark.parametrize("fcw, band", [(10.2, 14), (12.4, 8)])
@@ -451,10 +560,10 @@ def test_twin_lock_keeps_last_verdicts():
     # fails, so the lock comes with the next sign window on the count verdict
     # of 52
     assert ideal_lock(16, 48, stuck=range(36, 51)) == 68
-    # The count window that ends with the first sign window (update 20) is
-    # an edge short, so the lock comes with the next count window on the sign
-    # verdict of 20
-    assert ideal_lock(16, 8, missing={13}) == 28
+    # A missing divq edge is a terminal count out of its place, which turns
+    # injection off for two updates: the windows start again after the
+    # restart and its hold-off
+    assert ideal_lock(16, 8, missing={13}) == 36
 
 
 def test_twin_lock_count_register():
@@ -525,6 +634,10 @@ def test_cases_cover_the_sequence():
     assert failed and len({(out.g, out.o) for out in failed}) == 1
     assert failed[0].o == 127 and failed[-1].state == "track"
 
+    # the carry case locks at every word and searches after the last
+    outputs = replay(read_stimulus(case_path("carry")))
+    assert seen_states(outputs) >= {"acquire", "track", "search"}
+
     # windows of 16 and 48, then of 40 and 24: each lock comes three updates
     # of hold-off and the longer window after injection starts
     outputs = replay(read_stimulus(case_path("windows")))
@@ -533,6 +646,10 @@ def test_cases_cover_the_sequence():
     locks = [update for update in range(1, len(outputs))
              if outputs[update].locked and not outputs[update - 1].locked]
     assert [lock - start for start, lock in zip(starts, locks)] == [3 + 48, 3 + 40]
+
+
+def seen_states(outputs):
+    return {out.state for out in outputs}
 
 
 def test_garbled_stimulus_fails(tmp_path):

@@ -5,7 +5,8 @@
 
 // The stimulus file (+stimulus=FILE) holds the number of updates, then one
 // line an update: tdc_q divq reg_we reg_addr reg_wdata in hex, taken at that
-// falling edge of ref_in. Update 0 is the first edge after rst_n is released.
+// falling edge of ref_in, divq 3 ns after the rising edge before it. Update 0
+// is the first edge after rst_n is released.
 // Every update prints one row of outputs; a missing, short or garbled file
 // stops the run with an error.
 
@@ -63,11 +64,13 @@ module tb_controller;
                     || value[4] > 16'hffff)
                 $fatal(1, "%s: update %0d: value out of range", path, update);
             tdc_q     = value[0][0];
-            divq      = value[1][0];
             reg_we    = value[2][0];
             reg_addr  = value[3][3:0];
             reg_wdata = value[4][15:0];
 
+            // divq changes 3 ns after the rising edge, as a captured terminal count
+            @(posedge ref_in);
+            #3 divq = value[1][0];
             @(negedge ref_in);
             #1;
             $display("row %0d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h", update,

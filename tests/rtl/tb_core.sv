@@ -118,6 +118,9 @@ module tb_core;
     int step_expected;
     int gear = 0;
     int last_sign = -1;
+    int run = 0;
+    int boost = 0;
+    bit changed;
     int use_alt = 0;
     int start_value = 4;
     int start_expected;
@@ -187,11 +190,21 @@ module tb_core;
             expect_true("s_applied", update, s_applied == applied_swap);
             expect_true("corr_sign", update, corr_sign == early);
 
-            // Expected step of this update, from the gear before it
-            if (last_sign >= 0 && int'(corr_sign) != last_sign && gear < 3)
+            // Expected step of this update, from the gear before it, and
+            // once locked from the boost after 12 equal signs
+            changed = last_sign >= 0 && int'(corr_sign) != last_sign;
+            if (changed && gear < 3)
                 gear++;
             last_sign = corr_sign;
-            step_expected = (lock_update >= 0) ? 1 : 256 >> gear;
+            if (lock_update >= 0) begin
+                run = changed ? 1 : run < 12 ? run + 1 : 12;
+                if (run == 12)
+                    boost = 7;
+                else if (changed && boost > 0)
+                    boost--;
+                step_expected = 1 << boost;
+            end else
+                step_expected = 256 >> gear;
             expect_true("filter step", update,
                         corr_sign ? level_before - dut.tracking_filter.level == step_expected
                                   : dut.tracking_filter.level - level_before == step_expected);
@@ -199,9 +212,10 @@ module tb_core;
             if (locked && lock_update < 0)
                 lock_update = update;
 
-            // 208, 216, 212, 214, 213 and then 212 or 213
+            // 208, 216, 212, 214, 213 and then 212 or 213, and once locked
+            // within the boost's first step of 4 LSB
             if (lock_update >= 0 && update > lock_update)
-                expect_true("dac near target", update, dac >= TARGET - 1 && dac <= TARGET + 2);
+                expect_true("dac near target", update, dac >= TARGET - 4 && dac <= TARGET + 5);
             else if (update >= start_update + 5)
                 expect_true("dac at target", update, dac == TARGET || dac == TARGET + 1);
         end

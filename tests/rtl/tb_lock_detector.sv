@@ -14,6 +14,8 @@ module tb_lock_detector;
     logic [7:0] changes = 8'd4;
     logic [7:0] count_window = 8'd16;
     logic       locked;
+    logic       displaced;
+    logic       fast;
 
     lock_detector dut (.*);
 
@@ -67,14 +69,16 @@ module tb_lock_detector;
         expect_equal(name, lock_edge > 0, 1);
     endtask
 
-    // Extra or missing divq edges in the first 64-cycle window after lock,
-    // which takes its edges from the periods at offsets -1 to 62
+    // An extra or a missing divq edge after lock is a terminal count out of
+    // its place, judged two updates after its period, so lock falls at once
+    // instead of at the end of the 64-cycle count
     task automatic count_case(string name, int extra, int removed);
-        bit lose = extra > 1 || removed > 1;
+        int bad;
         restart();
         relock(name);
         parity = lock_edge % 2;
-        for (k = lock_edge + 1; k <= lock_edge + 70; k++) begin
+        bad = lock_edge + parity + (extra >= 1 ? 11 : 30);
+        for (k = lock_edge + 1; k <= bad + 4; k++) begin
             offset = k - lock_edge - parity;
             divq_toggle = k % 2 == 0;
             if ((extra >= 1 && offset == 11) || (extra >= 2 && offset == 21))
@@ -82,7 +86,7 @@ module tb_lock_detector;
             if ((removed >= 1 && offset == 30) || (removed >= 2 && offset == 40))
                 divq_toggle = 1'b0;
             period(1'b1, 1'(k % 2), divq_toggle);
-            expect_equal(name, locked, !lose || k - lock_edge < 64);
+            expect_equal(name, locked, k < bad + 2);
         end
     endtask
 
@@ -173,7 +177,7 @@ module tb_lock_detector;
         end
 
         // --------------------------------------------------------------------
-        // Relock, then loss on a count 10 edges short over 64 cycles
+        // Relock, then loss on divq every third period
         // --------------------------------------------------------------------
         lock_edge = 0;
         for (k = 111; k <= 160 && lock_edge == 0; k++) begin
@@ -182,18 +186,40 @@ module tb_lock_detector;
                 lock_edge = k;
         end
         expect_equal("relock after stuck sign", lock_edge > 0, 1);
-        for (k = lock_edge + 1; k <= lock_edge + 70; k++) begin
+        for (k = lock_edge + 1; k <= lock_edge + 12; k++) begin
             period(1'b1, 1'(k % 2), (k - lock_edge) % 3 == 0);
-            expect_equal("count loss", locked, k < lock_edge + 64);
+            if (k >= lock_edge + 6)
+                expect_equal("divq every third period loses lock", locked, 0);
         end
 
         // --------------------------------------------------------------------
-        // Counts of 33 and 31 keep lock, 34 and 30 lose it
+        // One extra or one missing divq edge loses lock
         // --------------------------------------------------------------------
-        count_case("count 33", 1, 0);
-        count_case("count 31", 0, 1);
-        count_case("count 34", 2, 0);
-        count_case("count 30", 0, 2);
+        count_case("extra edge", 1, 0);
+        count_case("missing edge", 0, 1);
+
+        // --------------------------------------------------------------------
+        // A terminal count before the rising edge, shown by divq changing
+        // between the update and that edge, loses lock although the count is
+        // right
+        // --------------------------------------------------------------------
+        // (the toggle due in period bad comes 2 ns before its rising edge)
+        restart();
+        relock("lock before a late count");
+        parity = lock_edge % 2;
+        offset = lock_edge + 4 - parity;
+        for (k = lock_edge + 1; k <= offset + 4; k++) begin
+            @(posedge clk);
+            #3;
+            sign = 1'(k % 2);
+            if (k % 2 == 0 && k != offset)
+                divq = ~divq;
+            @(negedge clk);
+            #1;
+            if (k == offset - 1)
+                #9.5 divq = ~divq;
+            expect_equal("early terminal count", locked, k < offset + 2);
+        end
 
         // --------------------------------------------------------------------
         // Injection off clears lock at once

@@ -136,10 +136,10 @@ module tb_tracking_filter;
         track = 1'b1;
         level_check_tracking();
 
-        // The one change of sign while tracking moved the gear on to 2 LSB.
+        // The changes of sign while tracking moved the gear on to 1 LSB.
         // Lock lost without a load: acquisition goes on from that gear.
         track = 1'b0;
-        step("acquisition after tracking at 2 LSB", 1'b0, 2 * LSB);
+        step("acquisition after tracking at 1 LSB", 1'b0, LSB);
         step("next change 1 LSB", 1'b1, -LSB);
 
         // --------------------------------------------------------------------
@@ -197,6 +197,26 @@ module tb_tracking_filter;
         expect_equal("leaves lower limit", level, 1);
 
         // --------------------------------------------------------------------
+        // Boost while locked, and none in acquisition
+        // --------------------------------------------------------------------
+        enable = 1'b0;
+        track = 1'b0;
+        preset(300);
+        enable = 1'b1;
+        track = 1'b1;
+        boost_check();
+        track = 1'b0;
+        step("acquisition at 1 LSB after the changes", 1'b0, LSB);
+        enable = 1'b0;
+        preset(300);
+        enable = 1'b1;
+        track = 1'b1;
+        for (int n = 1; n <= 12; n++)
+            step("run before lock falls", 1'b1, n == 12 ? -4 * LSB : -1);
+        track = 1'b0;
+        step("no boost once unlocked", 1'b1, -8 * LSB);
+
+        // --------------------------------------------------------------------
         // Asynchronous reset, which also restarts the gear
         // --------------------------------------------------------------------
         track = 1'b0;
@@ -212,22 +232,54 @@ module tb_tracking_filter;
         $finish;
     end
 
-    // From level 212 LSB + 16 in tracking: 1/32 LSB steps
+    // From level 212 LSB + 16 in tracking: 1/32 LSB steps, in runs of at
+    // most 11 equal signs to stay clear of the boost
     task automatic level_check_tracking();
         expect_equal("level before tracking", level, 212 * LSB + 16);
-        for (int n = 1; n <= 16; n++)
+        for (int n = 1; n <= 11; n++)
             step("tracking down", 1'b1, -1);
-        expect_equal("tracking after 16", dac, 212);
+        step("tracking up between runs", 1'b0, 1);
+        for (int n = 1; n <= 6; n++)
+            step("tracking down again", 1'b1, -1);
+        expect_equal("tracking after 18", dac, 212);
         expect_equal("tracking level", level, 212 * LSB);
-        step("tracking down 17", 1'b1, -1);
-        expect_equal("tracking after 17", dac, 211);
+        step("tracking down 19", 1'b1, -1);
+        expect_equal("tracking after 19", dac, 211);
         step("tracking back up", 1'b0, 1);
         expect_equal("tracking back at 212", dac, 212);
-        for (int n = 1; n <= 31; n++)
+        for (int n = 1; n <= 10; n++)
             step("tracking up", 1'b0, 1);
-        expect_equal("tracking up 32", dac, 212);
-        step("tracking up 33", 1'b0, 1);
-        expect_equal("tracking up 33 dac", dac, 213);
+        step("tracking down between runs", 1'b1, -1);
+        for (int n = 1; n <= 11; n++)
+            step("tracking up again", 1'b0, 1);
+        step("tracking down once more", 1'b1, -1);
+        for (int n = 1; n <= 11; n++)
+            step("tracking up to 30", 1'b0, 1);
+        expect_equal("tracking up 30", dac, 212);
+        step("tracking down to 29", 1'b1, -1);
+        step("tracking up 30 again", 1'b0, 1);
+        step("tracking up 31", 1'b0, 1);
+        expect_equal("tracking up 31 dac", dac, 212);
+        step("tracking up 32", 1'b0, 1);
+        expect_equal("tracking up 32 dac", dac, 213);
+    endtask
+
+    // Tracking from a fresh preset: 11 equal signs at 1/32 LSB, the twelfth
+    // at 4 LSB, then half the step at every change down to 1/32 LSB
+    task automatic boost_check();
+        int expected;
+        for (int n = 1; n <= 11; n++)
+            step("before the boost", 1'b1, -1);
+        step("twelfth equal sign boosts to 4 LSB", 1'b1, -4 * LSB);
+        step("boost holds in the run", 1'b1, -4 * LSB);
+        expected = 2 * LSB;
+        for (int n = 0; n < 7; n++) begin
+            step("boost halves at a change", 1'(n % 2 == 0 ? 0 : 1),
+                 n % 2 == 0 ? expected : -expected);
+            expected /= 2;
+        end
+        step("back at the tracking step", 1'b1, -1);
+        step("tracking step after a change", 1'b0, 1);
     endtask
 
 endmodule
