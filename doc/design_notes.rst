@@ -77,6 +77,49 @@ Lock detector blind to a wrong swapped sign
    code and coefficients against the plant's own values, and five of the
    eight cases fail under the fault.
 
+Lock declared on a beating ring
+   With the injection's measured pull in the logic bench's plant, the loop
+   started 64 LSB off locked at code 338 against 262. The ring's edge stayed
+   outside the select pulse, the sign toggled with the beat, the gear fell to
+   1 LSB and the windows filled, because neither the signs nor a 32-cycle
+   count can tell a beat from lock. The lock detector now also checks the
+   divider's terminal count against the reference edge at every update:
+   divq is sampled on the rising edge of ref_in as well, and it must change
+   between that edge and the update in every second period and never between
+   the update and the next rising edge. A terminal count out of that place
+   loses lock and, in acquisition as well, restarts injection with the full
+   gear from a code moved 16 LSB towards the side that the count gave (an
+   early count means a fast ring). A ring that the late side's push holds at
+   the right mean frequency is not seen, because its terminal count stays
+   within half a ring period of its place. The twin and plant put that state
+   at about 50 LSB above the lock code in 19 of 20 start phases from 64 LSB
+   above, run offline with the typed tt example and the terminal count 2 to
+   4 ns after the edge; start_off passes at the bench's seed.
+
+Failure count kept over settled locks
+   A supply step that lost lock three times, each regained within 38 cycles,
+   started a band search, because nothing cleared the failure count. The
+   count is now cleared once lock has held for the longer lock window.
+
+Supply step outran tracking
+   A 5 % supply step moves the ring up to 6 % within the 1.6 us of the
+   reference filter, far faster than 2^-5 LSB a cycle, and the ring left
+   capture. While locked, a run of 12 equal signs since lock now raises the
+   step to 4 LSB a cycle, halved at every change of the sign, with injection
+   kept on. In the logic bench the error stayed within 217 ps for a 6 %
+   move and 120 ps for a 3 % move, and lock was never lost.
+
+New word restarted from the preset
+   A word written while locked restarted from the PRESET register, 140 LSB
+   from the new lock code. The tracked code is now carried, moved by the
+   change of word times the SLOPE register (DAC codes per unit of FCW in
+   the lock band, 6 fractional bits), with injection off for RESTART updates
+   and the gear at 8 LSB. A carried code within 32 LSB of a DAC end, or a
+   write with CONTROL[1] clear, runs the band search. SLOPE is write-only at
+   the address of the read-only CODE, because all 16 addresses are taken.
+   From 11.25 in band 7 of the typed tt example, 10.1 lies at code 4.5, so
+   the logic bench's fcw_carry searches and relocks after 131 us.
+
 2 Bias and regulators
 ---------------------
 
@@ -799,6 +842,22 @@ Circuit fault that moves a model row
    unswapped cycles settle 48 ps apart, and the model bench at tt gives
    12.13 ps rms against the 10 ps of the jitter row (12.86 ps with the
    earlier 1 um input pair).
+
+Plant realigned the ring at any error
+   The logic bench's plant put the ring's edge on the injected one whatever
+   its error, so a ring outside capture looked locked. It now moves the edge
+   by the share of the pull table (0.9995 near the balance, 0.17 beyond
+   400 ps early, -0.9 at 830 ps late, linear between), so a ring outside
+   capture runs nearly free and the TDC samples a beat. The divider's
+   toggles carry their times, 3 ns after the edge that ends a count, and the
+   logic bench drives divq at those times.
+
+Edges doubled at the period boundary
+   With noise on the edges, at a word just above an integer, the plant gave
+   pairs of edges 1 to 3 ps apart and dropped others, because the ring's
+   phase step at the start of a period could move the phase back over an
+   edge already given or on over one not given yet. Edges are now numbered
+   on from the last one given, and none comes before it.
 
 9 Corner crossings
 ------------------

@@ -56,6 +56,8 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
         band, dac = presets(params, fcw)
     word = int(round(fcw * 2 ** 16))
     offset = int(round(-dtc.swap_offset_ps / fine_step))
+    tuning = Tuning(params.ring)
+    step_hz = tuning.frequency_hz(band, dac + 1, True) - tuning.frequency_hz(band, dac, True)
     return {
         logic.CONTROL:  1 | (2 if preset else 0) | (4 if calibrate else 0),
         logic.FCW_LOW:  word & 0xFFFF,
@@ -68,6 +70,7 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
         logic.GAIN:     int(round(half_period_ps / fine_step)),
         logic.OFFSET:   offset & 0xFF,
         logic.STEP:     LMS_STEPS,
+        logic.SLOPE:    min(int(round(64 * params.f_ref_hz / step_hz)), 0xFFFF),
     }
 
 

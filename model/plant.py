@@ -10,6 +10,20 @@ from model import noise
 DAC_CODES  = 512
 NOISE      = ("edges", "decision", "off")
 
+# Share of the ring edge's error that an injection removes, against that
+# error (ring edge minus injected edge). Near the balance the injection
+# removes all of it (0.9995). An edge more than about 400 ps early passes the
+# multiplexer before sel rises and keeps 83 % of its error, and one 830 ps
+# late meets the injected edge's opposite and is pushed 0.9 of its error
+# further. Measured in the model bench's tuning deck at tt (five shifted
+# injections); between the points the share is interpolated linearly.
+PULL_ERROR_PS = (-400.0, -350.0, 400.0, 830.0)
+PULL_SHARE    = (0.17,   0.9995, 0.9995, -0.9)
+
+# Terminal count to the divq toggle, which puts the captured terminal count
+# 2 to 5 ns after the reference edge
+DIVIDER_DELAY_S = 3.0e-9
+
 
 class Tuning:
     """Ring frequency against band and DAC code, from the tuning points."""
@@ -54,7 +68,8 @@ class Plant:
     the rising and falling stage delays.
     """
 
-    def __init__(self, params, seed=0, noise_mode="edges", start_error_s=None):
+    def __init__(self, params, seed=0, noise_mode="edges", start_error_s=None,
+                 pull=(PULL_ERROR_PS, PULL_SHARE)):
         if noise_mode not in NOISE:
             raise ValueError(f"noise_mode must be one of {NOISE}")
         self.params = params
@@ -62,6 +77,10 @@ class Plant:
         self.rng = np.random.default_rng(seed)
         self.t_ref = 1 / params.f_ref_hz
         self.start_error_s = start_error_s
+        self.pull_error_s = 1e-12 * np.asarray(pull[0], dtype=float)
+        self.pull_share = np.asarray(pull[1], dtype=float)
+        if self.pull_error_s.shape != self.pull_share.shape or np.any(np.diff(self.pull_error_s) <= 0):
+            raise ValueError("pull table needs rising errors, one share each")
 
         # noise levels; "decision" moves every random source onto the TDC
         sigma = dict(ring=noise.accumulated_jitter_s(params, self.t_ref),
@@ -79,10 +98,18 @@ class Plant:
         self.t = -self.t_ref / 2
         self.theta = 0.0
         self.injecting = False
+        self.frequency_scale = 1.0
         self.count_left = 16
         self.terminal_counts = 0
         self.divq = 0
         self.t_inj = math.nan
+        self.last_edge = 0
+        self.t_last_edge = -math.inf
+        self.divq_events = []
+        self.divq_level = 0
+        self.divq_start = 0
+        self.divq_rise = 0
+        self.divq_toggles = []
 
     # --------------------------------------------------------------------------
     # Blocks
@@ -96,20 +123,53 @@ class Plant:
         tdc = self.params.tdc
         return 1e-12 * (tdc.offset_fall_ps if swap else tdc.offset_rise_ps)
 
-    def ring_edges(self, theta0, t0, period, low, high):
-        """Rising edges of ring_p at integer phases in (low, high]."""
-        m = np.arange(math.floor(low) + 1, math.floor(high) + 1)
-        return t0 + (m - theta0) * period
+    def pull_share_at(self, error_s):
+        return float(np.interp(error_s, self.pull_error_s, self.pull_share))
+
+    def ring_edges(self, theta0, t0, period, high):
+        """Rising edges of ring_p at integer phases after the last one given, up to high.
+
+        The phase step of the ring's jitter can move the phase back over an
+        edge already given or on over one not given yet, so the edges are
+        numbered on from the last one instead of being read off the phase,
+        and none comes before it."""
+        m = np.arange(self.last_edge + 1, math.floor(high) + 1)
+        edges = np.maximum(t0 + (m - theta0) * period, self.t_last_edge)
+        if m.size:
+            self.last_edge, self.t_last_edge = int(m[-1]), float(edges[-1])
+        return edges
 
     def count(self, edges, mc):
         """Divider: M rising edges a count, divq toggles every second one."""
-        for _ in edges:
+        for edge in edges:
             self.count_left -= 1
             if self.count_left == 0:
                 self.count_left = 9 + mc
                 self.terminal_counts += 1
                 if self.terminal_counts % 2 == 0:
                     self.divq ^= 1
+                    self.divq_events.append((edge + DIVIDER_DELAY_S, self.divq))
+
+    def reset_divider(self, t_reset, mc):
+        self.count_left = 9 + mc
+        self.terminal_counts = 0
+        self.divq = 0
+        self.divq_events.append((t_reset + DIVIDER_DELAY_S, 0))
+
+    def divq_after(self, t_edge, t_fall):
+        """divq at the reference edge and its changes up to t_fall, timed from the edge."""
+        self.divq_toggles = []
+        self.divq_rise = None
+        while self.divq_events and self.divq_events[0][0] <= t_fall:
+            t_event, level = self.divq_events[0]
+            if self.divq_rise is None and t_event > t_edge:
+                self.divq_rise = self.divq_level
+            self.divq_events.pop(0)
+            if level != self.divq_level:
+                self.divq_toggles.append(t_event - t_edge)
+                self.divq_level = level
+        if self.divq_rise is None:
+            self.divq_rise = self.divq_level
 
     # --------------------------------------------------------------------------
     # One reference period
@@ -120,16 +180,18 @@ class Plant:
         t_edge = self.k * self.t_ref + self.sigma["crystal"] * self.rng.standard_normal()
         self.k += 1
 
+        self.divq_start = self.divq_level
         if not codes.en:
             self.t = t_fall
             self.injecting = False
             self.t_inj = math.nan
-            return 0, self.divq, math.nan, np.empty(0)
+            self.divq_after(t_edge, t_fall)
+            return 0, self.divq_level, math.nan, np.empty(0)
 
         # The jitter that the ring gathers over a reference period is added
         # as one phase step a period, so the TDC sees all of it.
         injected = bool(codes.inj_en)
-        period = 1 / self.tuning.frequency_hz(codes.band, codes.dac, injected)
+        period = 1 / (self.frequency_scale * self.tuning.frequency_hz(codes.band, codes.dac, injected))
         self.theta += self.sigma["ring"] * self.rng.standard_normal() / period
 
         # injected edge and the ring's own edge of that polarity
@@ -151,23 +213,29 @@ class Plant:
 
         theta_fall = self.theta + (t_fall - self.t) / period
         if injected:
-            # the ring's edge of the injected polarity is replaced by the injected one
+            # The ring's edge of the injected polarity is moved towards the
+            # injected one by the share that the pull gives at its error, and
+            # the ring runs on from there. Outside capture it keeps most of
+            # its error, so the ring runs nearly free and the TDC samples a
+            # beat.
+            t_moved = t_inj + (1 - self.pull_share_at(error)) * error
             high = min(theta_inj, target - 1e-9) if codes.swap == 0 else theta_inj
-            before = self.ring_edges(self.theta, self.t, period, self.theta, high)
-            after = self.ring_edges(target, t_inj, period, target, target + (t_fall - t_inj) / period)
-            own = np.array([t_inj]) if codes.swap == 0 else np.empty(0)
+            before = self.ring_edges(self.theta, self.t, period, high)
+            own = np.empty(0)
+            if codes.swap == 0 and target > self.last_edge:
+                own = np.array([max(t_moved, self.t_last_edge)])
+                self.last_edge, self.t_last_edge = int(target), float(own[0])
+            after = self.ring_edges(target, t_moved, period, target + (t_fall - t_moved) / period)
             self.count(before, codes.mc)
             if self.injecting:
                 self.count(own, codes.mc)
             else:
-                self.count_left = 9 + codes.mc
-                self.terminal_counts = 0
-                self.divq = 0
+                self.reset_divider(t_inj, codes.mc)
             self.count(after, codes.mc)
             edges = np.concatenate((before, own, after))
-            self.theta = target + (t_fall - t_inj) / period
+            self.theta = target + (t_fall - t_moved) / period
         else:
-            edges = self.ring_edges(self.theta, self.t, period, self.theta, theta_fall)
+            edges = self.ring_edges(self.theta, self.t, period, theta_fall)
             self.count(edges, codes.mc)
             self.theta = theta_fall
             error = math.nan
@@ -175,5 +243,8 @@ class Plant:
         self.injecting = injected
         self.t_inj = t_inj if injected else math.nan
         self.t = t_fall
-        self.theta -= math.floor(self.theta)
-        return tdc_q, self.divq, error, edges
+        wraps = math.floor(self.theta)
+        self.theta -= wraps
+        self.last_edge -= wraps
+        self.divq_after(t_edge, t_fall)
+        return tdc_q, self.divq_level, error, edges

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_cases  # noqa: E402
 from logic_cases import (  # noqa: E402
     count_error, dtc_slope_ps, edges_per_period, falls, fcw_word, held_from, ideal_gain,
-    ideal_offset, read_finished, read_results, rises, settled, tally,
+    ideal_offset, read_finished, read_results, rises, settled, tally, check_listed,
 )
 
 NAMES = ("integer_lock", "relock", "dac_end")
@@ -119,9 +119,31 @@ def test_read_finished(tmp_path):
 def test_tally_counts_only_finished_cases():
     passed = {"integer_lock": True, "relock": False, "dac_end": False}
     finished = {"integer_lock": {}, "relock": {}}
-    assert tally(passed, finished, NAMES) == (2, 2)
-    assert tally({}, {}, NAMES) == (3, 0)
-    assert tally(dict.fromkeys(NAMES, True), dict.fromkeys(NAMES, {}), NAMES) == (0, 3)
+    assert tally(passed, finished, NAMES) == (2, 2, 0)
+    assert tally({}, {}, NAMES) == (3, 0, 0)
+    assert tally(dict.fromkeys(NAMES, True), dict.fromkeys(NAMES, {}), NAMES) == (0, 3, 0)
+
+
+def test_tally_keeps_listed_misses_out_of_failures():
+    passed = {"integer_lock": True, "relock": False, "dac_end": False}
+    finished = dict.fromkeys(NAMES, {})
+    # a failing listed case is a listed miss, a passing one counts nowhere
+    assert tally(passed, finished, NAMES, {"dac_end": "why"}) == (1, 3, 1)
+    assert tally(passed, finished, NAMES, {"relock": "why", "dac_end": "why"}) == (0, 3, 2)
+    assert tally(passed, finished, NAMES, {"integer_lock": "why"}) == (2, 3, 0)
+    # a listed case that never finished still runs as a miss
+    assert tally(passed, {}, NAMES, {"relock": "why"}) == (1, 0, 1)
+
+
+def test_listed_misses_refused():
+    check_listed({"dac_end": "why"}, NAMES, first=("integer_lock",))
+    for listed, first in (({"fcw_carry": "why"}, ()), ({"dac_end": "why"}, ("dac_end",)),
+                          ({"dac_end": ""}, ()), ({"dac_end": None}, ())):
+        with pytest.raises(ValueError):
+            check_listed(listed, NAMES, first=first)
+    # the bench's own list holds none of the first cases
+    check_listed(logic_cases.LISTED_MISSES, logic_cases.CASES)
+    assert not set(logic_cases.LISTED_MISSES) & set(logic_cases.FIRST_CASES)
 
 
 def test_run_cases_fails_without_sources(tmp_path, monkeypatch):
@@ -174,8 +196,31 @@ def test_ideal_gain_and_offset():
 # ------------------------------------------------------------------------------
 # Whole run with known outcomes
 # ------------------------------------------------------------------------------
-def test_run_cases_counts_crashes_and_misses(tmp_path, monkeypatch):
+def test_run_cases_counts_crashes_and_misses(tmp_path, monkeypatch, capsys):
     monkeypatch.syspath_prepend(str(CASES))
     monkeypatch.setattr(logic_cases, "TEST_MODULE", "logic_cases_outcomes")
     monkeypatch.setattr(logic_cases, "CASES", NAMES)
+    monkeypatch.setattr(logic_cases, "LISTED_MISSES", {})
     assert logic_cases.run_cases(tmp_path) == (2, 2)
+    assert "listed_misses = 0\n" in capsys.readouterr().out
+
+
+def test_run_cases_prints_listed_misses(tmp_path, monkeypatch, capsys):
+    monkeypatch.syspath_prepend(str(CASES))
+    monkeypatch.setattr(logic_cases, "TEST_MODULE", "logic_cases_outcomes")
+    monkeypatch.setattr(logic_cases, "CASES", NAMES)
+    monkeypatch.setattr(logic_cases, "FIRST_CASES", ())
+    monkeypatch.setattr(logic_cases, "LISTED_MISSES", {"dac_end": "misses a check",
+                                                       "integer_lock": "passes now"})
+    assert logic_cases.run_cases(tmp_path) == (1, 2)
+    out = capsys.readouterr().out
+    assert "listed_misses = 1\n" in out
+    assert "listed dac_end: missed; misses a check\n" in out
+    assert "listed integer_lock: passed; passes now\n" in out
+    assert "case dac_end: FAILED" in out
+
+
+def test_run_cases_refuses_a_first_case_listed(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_cases, "LISTED_MISSES", {"relock": "hidden"})
+    failures, cases = logic_cases.run_cases(tmp_path / "work")
+    assert (failures, cases) == (len(logic_cases.CASES), 0)

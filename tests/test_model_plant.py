@@ -59,7 +59,7 @@ def test_tuning_points_and_injected_offset(corner):
 # Injection, TDC sign and divider
 # ------------------------------------------------------------------------------
 def test_locked_ring_has_no_error(corner):
-    plant = Plant(quiet(corner), noise_mode="off")
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
     errors = [plant.step(codes())[2] for _ in range(20)]
     assert np.max(np.abs(errors[1:])) < 1e-3 * PS
 
@@ -68,7 +68,7 @@ def test_locked_ring_has_no_error(corner):
 def test_slow_ring_is_late(corner, swap):
     # 2 LSB slow: 1.8 ps a ring period, 20 ps over 11 periods. The code
     # moves at the falling edge, so the first injection sees half of it.
-    plant = Plant(quiet(corner), noise_mode="off")
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
     plant.step(codes(swap=swap))
     expected = 11 * (1 / (11 * F_REF * (1 - 0.2 * 2 / 511)) - 1 / (11 * F_REF))
     first = plant.step(codes(dac=253.5, swap=swap))[2]
@@ -80,12 +80,13 @@ def test_slow_ring_is_late(corner, swap):
 
 
 def test_injected_edge_follows_dtc(corner):
-    plant = Plant(quiet(corner), noise_mode="off")
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
     for _ in range(3):
         plant.step(codes())
     _, _, _, edges_s = plant.step(codes(fine=100))
     delay = corner.dtc.fine_ps[100] * PS
-    assert np.min(np.abs(edges_s - (3 / F_REF + delay))) < 1e-3 * PS
+    # the ring was 190 ps early, and the injection leaves 0.05 % of it
+    assert np.min(np.abs(edges_s - (3 / F_REF + delay))) < 0.2 * PS
 
 
 def test_divq_edge_every_second_cycle(corner):
@@ -170,3 +171,73 @@ def test_calibration_holds_at_a_slow_swap_pattern(corner):
                       noise_mode="decision")
     assert np.max(np.abs(record.o)) < 64
     assert figures.misalignment_ps(corner, record=record) < 8
+
+
+# ------------------------------------------------------------------------------
+# Capture, divider timing and edges
+# ------------------------------------------------------------------------------
+def test_pull_table_known_values(corner):
+    plant = Plant(quiet(corner), noise_mode="off")
+    assert plant.pull_share_at(-900 * PS) == pytest.approx(0.17)
+    assert plant.pull_share_at(-100 * PS) == pytest.approx(0.9995)
+    assert plant.pull_share_at(300 * PS) == pytest.approx(0.9995)
+    assert plant.pull_share_at(830 * PS) == pytest.approx(-0.9)
+    # halfway from 400 to 830 ps late
+    assert plant.pull_share_at(615 * PS) == pytest.approx((0.9995 - 0.9) / 2)
+    with pytest.raises(ValueError):
+        Plant(quiet(corner), pull=((0.0, -400.0), (1.0, 0.17)))
+    with pytest.raises(ValueError):
+        Plant(quiet(corner), pull=((-400.0, 0.0), (0.17,)))
+
+
+@pytest.mark.parametrize("start_ps, kept", [(-600, 0.83), (200, 0.0005), (830, 1.9)])
+def test_injection_pulls_by_the_table(corner, start_ps, kept):
+    # A ring at exactly the word: the next injection sees the error that the
+    # first one left, wrapped into half a period either way
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=start_ps * PS)
+    first = plant.step(codes(mc=2))[2]
+    second = plant.step(codes(mc=2))[2]
+    period = 1 / (11 * F_REF)
+    left = (kept * start_ps * PS + period / 2) % period - period / 2
+    assert first == pytest.approx(start_ps * PS)
+    assert second == pytest.approx(left, abs=0.5 * PS)
+
+
+def test_ring_outside_capture_runs_free(corner):
+    # 6 % fast under injection: the divider counts most of the ring's own
+    # extra edges (the weak pull holds back a little) and the TDC samples a
+    # beat, against one toggle every second period when captured
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
+    plant.frequency_scale = 1.06
+    toggles, signs = 0, []
+    for _ in range(400):
+        tdc_q, _, _, _ = plant.step(codes(mc=2))
+        toggles += len(plant.divq_toggles)
+        signs.append(tdc_q)
+    extra = toggles - 200
+    assert 0.6 * 12 <= extra <= 12
+    assert np.count_nonzero(np.diff(signs)) > 40
+
+
+def test_captured_terminal_count_after_the_edge(corner):
+    # In lock divq changes 2 to 5 ns after the reference edge, every second period
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
+    times, periods = [], []
+    for k in range(60):
+        plant.step(codes(mc=2, fine=(37 * k) % 128))
+        times += plant.divq_toggles
+        periods.append(len(plant.divq_toggles))
+    assert periods[10:] == [1, 0] * 25 or periods[10:] == [0, 1] * 25
+    assert 2e-9 <= min(times[5:]) and max(times[5:]) <= 5e-9
+    assert plant.divq_rise in (0, 1)
+
+
+def test_edges_neither_doubled_nor_dropped(corner):
+    # Just above an integer word u crosses its wrap slowly, and the ring's
+    # phase step at the period boundary once gave pairs of edges 1 to 3 ps
+    # apart and dropped others
+    record = loop.run(corner, 11 + 2 ** -8, 4000, seed=3)
+    edges_s = loop.settled(record, 1000)
+    period = 1 / ((11 + 2 ** -8) * F_REF)
+    assert np.min(np.diff(edges_s)) > 0.5 * period
+    assert edges_s.size == pytest.approx(3000 * (11 + 2 ** -8), abs=2)

@@ -26,6 +26,7 @@ PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 HALF_PERIOD_NS = 12.5
 TDC_VALID_NS = 5.0
+SETTLE_NS = 1.0                 # outputs read this long after the update
 START_CYCLES = 3                # reset synchroniser and one spare update
 SEARCH_SHIFT = 9                # band search windows of 512 cycles
 INTEGER = Fraction(11)
@@ -96,7 +97,7 @@ class Loop:
             getattr(dut, name).value = 0
         await Timer(HALF_PERIOD_NS, "ns")
         dut.rst_n.value = 1
-        await Timer(HALF_PERIOD_NS, "ns")
+        await Timer(SETTLE_NS, "ns")
         await self.run(START_CYCLES)
 
         control = settings[logic.CONTROL]
@@ -122,11 +123,18 @@ class Loop:
     async def step(self):
         """Plant from the codes of the last update, then the next update.
 
-        tdc_q and divq are driven 5 ns after the rising edge, inside the
-        window in which the TDC and the divider settle."""
+        A step runs from just after one update to just after the next. divq
+        changes at the plant's own times, so the logic sees the terminal
+        count where it falls against the reference edge, and tdc_q is driven
+        5 ns after the rising edge, inside the window in which the TDC
+        settles."""
         dut = self.dut
         codes = SimpleNamespace(**{name: int(getattr(dut, name).value) for name in CODES})
         tdc_q, divq, error, edges = self.plant.step(codes)
+        edge_ns = HALF_PERIOD_NS - SETTLE_NS
+        events = [(max(0.0, edge_ns + 1e9 * toggle), "divq") for toggle in self.plant.divq_toggles]
+        events += [(edge_ns, "rise"), (edge_ns + TDC_VALID_NS, "tdc"),
+                   (edge_ns + HALF_PERIOD_NS, "fall")]
 
         writing = bool(self.pending)
         if writing:
@@ -139,13 +147,26 @@ class Loop:
             dut.reg_we.value = 0
         dut.reg_addr.value = address
 
-        dut.ref_in.value = 1
-        await Timer(TDC_VALID_NS, "ns")
-        dut.tdc_q.value = tdc_q
-        dut.divq.value = divq
-        await Timer(HALF_PERIOD_NS - TDC_VALID_NS, "ns")
-        dut.ref_in.value = 0
-        await Timer(HALF_PERIOD_NS, "ns")
+        # events in time order, a toggle of divq before an edge at the same time
+        now = 0
+        level = self.plant.divq_start
+        for at, name in sorted(((round(1000 * at), name) for at, name in events),
+                               key=lambda event: (event[0], event[1] != "divq")):
+            if at > now:
+                await Timer(at - now, "ps")
+                now = at
+            if name == "divq":
+                level ^= 1
+                dut.divq.value = level
+            elif name == "rise":
+                dut.ref_in.value = 1
+            elif name == "tdc":
+                dut.tdc_q.value = tdc_q
+            else:
+                dut.ref_in.value = 0
+        if level != divq:
+            raise RuntimeError(f"cycle {self.cycle}: divq toggles end at {level}, plant at {divq}")
+        await Timer(SETTLE_NS, "ns")
 
         for name in CODES:
             self.trace[name].append(getattr(codes, name))
@@ -483,3 +504,129 @@ async def dac_end(dut):
     finish("dac_end", checks,
            f"preset band {band} (lock code {codes.get(band, math.nan):.0f}), top end at {pinned}, "
            f"band {bands[-1]} code {dac[-1]} from {moved}, locked at {lock}")
+
+
+# ------------------------------------------------------------------------------
+# 9 New word carried while locked
+# ------------------------------------------------------------------------------
+RELOCK_CYCLES = 1000            # 25 us
+CAPTURE_LATENCY = 16            # periods a ring may stay locked outside capture
+SUPPLY_TAU_S = 1.6e-6
+
+
+@cocotb.test()
+async def fcw_carry(dut):
+    params = nominal()
+    settings = registers(params, 11.25)
+    settings[logic.SEARCH] = SEARCH_SHIFT << 12 | settings[logic.SEARCH] & 0x1ff
+    loop = Loop(dut, params, seed=9)
+    await loop.start(settings)
+    await loop.run(600)
+
+    # 10.1 rounded to the word's 2^-16 steps
+    new_fcw = Fraction(round(Fraction(101, 10) * 2**16), 2**16)
+    loop.write_fcw(new_fcw)
+    await loop.run(2)
+    written = loop.written[logic.FCW_HIGH][-1]
+    await loop.run(7000)
+
+    lock = first(loop.lock_rises())
+    off = first([k for k in falls(loop.trace["inj_en"], "inj_en") if k > written])
+    lost = first(loop.lock_falls(written))
+    relocked = first(loop.lock_rises(written))
+    searched = sum(1 for state in loop.states(written) if state == "search")
+    last = len(loop.trace["edges"])
+    miscount = count_error(loop.trace["edges"][last - 1024:], new_fcw)
+    band = loop.trace["band"][-1]
+    checks = [
+        ("locked before the write", lock is not None and lock < written),
+        ("injection off right after the write", off is not None and off - written <= 3),
+        ("locked falls with injection", lost is not None and lost - written <= 3),
+        ("locked rises again within 25 us", relocked is not None
+         and relocked - written <= RELOCK_CYCLES),
+        ("locked holds to the end", held(loop.trace["locked"], relocked)),
+        ("output edges average the new FCW within one edge", abs(miscount) <= 1),
+    ]
+    relock_us = (relocked - written) * 1e6 / params.f_ref_hz if relocked else math.nan
+    finish("fcw_carry", checks,
+           f"locked at {lock} in band {loop.trace['band'][written]} code "
+           f"{loop.trace['dac'][written]}, FCW {float(new_fcw):.4f} written at {written}, "
+           f"band search {'ran' if searched else 'not run'}, relocked after {relock_us:.1f} us "
+           f"in band {band} code {loop.trace['dac'][-1]} (lock code "
+           f"{lock_code(params, band, new_fcw):.1f})")
+
+
+# ------------------------------------------------------------------------------
+# 10, 11 Supply steps while locked
+# ------------------------------------------------------------------------------
+def outside_capture(loop, start):
+    """Per period from start: the injection pulls less than half of the error."""
+    return [not math.isnan(error) and loop.plant.pull_share_at(error) < 0.5
+            for error in loop.trace["error"][start:]]
+
+
+def longest_locked_outside(loop, start):
+    longest = length = 0
+    for locked, outside in zip(loop.trace["locked"][start:], outside_capture(loop, start)):
+        length = length + 1 if locked and outside else 0
+        longest = max(longest, length)
+    return longest
+
+
+async def supply_step(dut, name, ring_pct, seed):
+    """The supply steps while locked, and the ring moves ring_pct through the
+    first-order reference filter of the regulator."""
+    params = nominal()
+    band, _ = presets(params, float(FRACTIONAL))
+    loop = Loop(dut, params, seed=seed)
+    await loop.start(registers(params, float(FRACTIONAL)))
+    await loop.run(600)
+
+    step_cycle = loop.cycle
+    before = loop.trace["dac"][-1]
+    scale = 1 + ring_pct / 100
+
+    def supply(loop):
+        elapsed = (loop.cycle - step_cycle) / params.f_ref_hz
+        loop.plant.frequency_scale = 1 + (scale - 1) * (1 - math.exp(-elapsed / SUPPLY_TAU_S))
+
+    await loop.run(3000, each=supply)
+
+    target = Tuning(params.ring).code(band, float(FRACTIONAL) * params.f_ref_hz / scale,
+                                      injected=True)
+    lock = first(loop.lock_rises())
+    losses = loop.lock_falls(step_cycle)
+    relocks = [first(loop.lock_rises(lost)) for lost in losses]
+    slowest = max((relock - lost for lost, relock in zip(losses, relocks) if relock),
+                  default=0)
+    outside = outside_capture(loop, step_cycle)
+    longest = longest_locked_outside(loop, step_cycle)
+    searched = "search" in loop.states(step_cycle)
+    errors = [abs(error) for error in loop.trace["error"][step_cycle:] if not math.isnan(error)]
+    checks = [
+        ("locked before the step", lock is not None and lock < step_cycle),
+        (f"locked falls within {CAPTURE_LATENCY} periods outside capture",
+         longest <= CAPTURE_LATENCY),
+        ("every loss relocks within 25 us", all(relock is not None for relock in relocks)
+         and slowest <= RELOCK_CYCLES),
+        ("locked at the end", loop.trace["locked"][-1] == 1),
+        ("no band search", not searched),
+        ("the code follows the ring", abs(loop.trace["dac"][-1] - target) <= 8),
+    ]
+    finish(name, checks,
+           f"locked at {lock}, step at {step_cycle}, code {before} to {loop.trace['dac'][-1]} "
+           f"against {target:.1f}; largest error {1e12 * max(errors, default=0):.0f} ps, "
+           f"{sum(outside)} periods outside capture, longest locked outside {longest}; "
+           f"losses {len(losses)}, slowest relock {slowest} periods")
+
+
+@cocotb.test()
+async def supply_step_5pct(dut):
+    # A 5 % rise moves the ring 6 % faster
+    await supply_step(dut, "supply_step_5pct", 6.0, seed=10)
+
+
+@cocotb.test()
+async def supply_step_2p5pct(dut):
+    # A 2.5 % fall moves the ring 3 % slower
+    await supply_step(dut, "supply_step_2p5pct", -3.0, seed=11)
