@@ -49,9 +49,12 @@ SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
 SETTLE_INTEGER_LIMIT = 40
 SPUR_CYCLES = 8
 # correction runs: started CORRECTION_LSB below the settling run's code with
-# the gear held at 1 LSB, ended CORRECTION_AFTER periods past the first
-# change of the corrected sign, or CORRECTION_LIMIT periods after injection
-CORRECTION_LSB = 4
+# the gear held at 1 LSB, ended CORRECTION_AFTER periods past the second
+# change of the corrected sign, or CORRECTION_LIMIT periods after injection.
+# The transistors settle 2 to 2.5 LSB below the behavioural settling run's
+# fractional code at ss and ff, so a start 7 below it lies about 4 below
+# their own.
+CORRECTION_LSB = 7
 CORRECTION_RISE = 3
 CORRECTION_TAIL = 6
 CORRECTION_LIMIT = 28
