@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup tables rtl test loop plot check clean
+.PHONY: all setup tables rtl test loop plot start-levels check-start-levels dac-step check clean
 
 all: rtl test
 
@@ -29,6 +29,28 @@ test: setup
 # main job: the transistor loop at one corner
 loop: setup
 	$(SIGNOFF) sim signoff/squedge.toml loop --corner $(CORNER)
+
+# settled start levels of the loop decks (benches/start_levels/*.ic), one
+# corner a job, and the check that a run started from them holds vreg
+LEVEL_CORNERS ?= tt ss ff
+start-levels:
+	@mkdir -p build; pids=""; for corner in $(LEVEL_CORNERS); do \
+		$(PYTHON) benches/dev/start_levels.py --corner $$corner > build/start_levels_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LEVEL_CORNERS); do cat build/start_levels_$$corner.log; done; exit $$status
+
+check-start-levels:
+	@mkdir -p build; pids=""; for corner in $(LEVEL_CORNERS); do \
+		$(PYTHON) benches/dev/start_levels.py --corner $$corner --check > build/check_levels_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LEVEL_CORNERS); do cat build/check_levels_$$corner.log; done; exit $$status
+
+# ring frequency after an 8 LSB DAC step from the start levels
+dac-step:
+	@mkdir -p build; pids=""; for corner in $(LEVEL_CORNERS); do \
+		$(PYTHON) benches/dev/dac_step.py --corner $$corner > build/dac_step_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LEVEL_CORNERS); do cat build/dac_step_$$corner.log; done; exit $$status
 
 plot:
 	$(PYTHON) scripts/plot_lock.py build/signoff/squedge.sim.loop/spec/loop/$(CORNER)/lock_trace.csv \
