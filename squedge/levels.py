@@ -140,20 +140,20 @@ def ic_lines(levels, nodes, instance="x1"):
 # Frequency period by period
 # ------------------------------------------------------------------------------
 def period_frequencies(edges, period, count, start=0.0):
-    """Mean frequency of the rising edges inside each of count windows
-    [start + k*period, start + (k+1)*period), from the first to the last
-    edge in the window."""
-    edges = _times(edges, "edges")
+    """Mean frequency over each of count windows [start + k*period,
+    start + (k+1)*period): the cycles between the window's ends, with the
+    cycle count interpolated between the rising edges on either side. A
+    disturbance that repeats every period cancels, as long as the window
+    ends lie where the ring runs steadily."""
+    edges = _times(edges, "edges", least=2)
     period, start = _number(period, "period"), _number(start, "start")
     if period <= 0 or count < 1:
         raise ValueError("period must be positive and count at least 1")
-    found = []
-    for k in range(int(count)):
-        inside = edges[(edges >= start + k * period) & (edges < start + (k + 1) * period)]
-        if inside.size < 3:
-            raise ValueError(f"window {k} holds {inside.size} edges, fewer than 3")
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(found)
+    ends = start + period * np.arange(int(count) + 1)
+    if ends[0] < edges[0] or ends[-1] > edges[-1]:
+        raise ValueError("the edges do not span every window")
+    cycles = np.interp(ends, edges, np.arange(edges.size))
+    return np.diff(cycles) / period
 
 
 # ------------------------------------------------------------------------------
@@ -190,3 +190,21 @@ def exponential_tail(times, errors):
     if slope >= 0:
         raise ValueError("the errors do not decay")
     return float(np.sign(errors[0]) * np.exp(intercept)), float(-1 / slope)
+
+
+def fit_decay(times, values):
+    """Least-squares A*exp(-(t - t0)/tau) through scattered values that may
+    change sign; returns A at times[0] and tau."""
+    from scipy.optimize import curve_fit
+
+    times, values = _times(times, "times", least=4), np.asarray(values, dtype=float)
+    if values.shape != times.shape or not np.all(np.isfinite(values)):
+        raise ValueError("values must be finite and match the times")
+    span = times[-1] - times[0]
+    start = (values[0], span / 3)
+    try:
+        (amplitude, tau), _ = curve_fit(lambda t, a, b: a * np.exp(-t / b), times - times[0], values,
+                                        p0=start, bounds=([-np.inf, span / 100], [np.inf, 10 * span]))
+    except RuntimeError as error:
+        raise ValueError(f"no decay fits ({error})") from error
+    return float(amplitude), float(tau)

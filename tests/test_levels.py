@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from squedge.levels import (  # noqa: E402
-    exponential_tail, first_steady, ic_lines, parse_run, period_frequencies, settled_from, step_response,
+    exponential_tail, fit_decay, first_steady, ic_lines, parse_run, period_frequencies, settled_from, step_response,
     trace_summary, window_means,
 )
 
@@ -137,20 +137,35 @@ def test_ic_lines_in_order():
 # Frequency period by period
 # ------------------------------------------------------------------------------
 def test_period_frequencies_follow_a_step():
-    first = np.arange(0, T_REF, 1 / 450e6)
-    second = T_REF + np.arange(11) / 451e6
-    third = 2 * T_REF + np.arange(11) / 449e6
-    edges = np.concatenate([first, second, third])
+    # 450 MHz, then 451 MHz from 25 ns and 449 MHz from 50 ns, with the
+    # steps between edges
+    times = np.concatenate([np.arange(0, T_REF, 1 / 450e6),
+                            T_REF + 0.3e-9 + np.arange(0, T_REF, 1 / 451e6),
+                            2 * T_REF + 0.7e-9 + np.arange(0, 1.2 * T_REF, 1 / 449e6)])
+    phase = np.interp(times, [0, T_REF, 2 * T_REF, 3.2 * T_REF],
+                      [0, 450e6 * T_REF, 450e6 * T_REF + 451e6 * T_REF, 450e6 * T_REF + 451e6 * T_REF
+                       + 449e6 * 1.2 * T_REF])
+    edges = np.interp(np.arange(int(phase[-1])), phase, times)
     found = period_frequencies(edges, T_REF, 3)
-    assert found[0] == pytest.approx(450e6, rel=1e-9)
-    assert found[2] == pytest.approx(449e6, rel=1e-9)
-    assert found[1] == pytest.approx(451e6, rel=1e-9)
+    np.testing.assert_allclose(found, [450e6, 451e6, 449e6], rtol=2e-4)
+
+
+def test_period_frequencies_cancel_a_repeating_disturbance():
+    # the ring runs 2 % fast for the first 2 ns of every period, and the
+    # windows start in the quiet part, 12.5 ns in
+    time = np.linspace(0, 4 * T_REF, 400001)
+    rate = np.where(np.mod(time, T_REF) < 2 * NS, 1.02, 1.0) * 450e6
+    phase = np.concatenate(([0], np.cumsum(np.diff(time) * rate[1:])))
+    edges = np.interp(np.arange(int(phase[-1]) + 1), phase, time)
+    edges = edges[edges <= time[-1]]
+    found = period_frequencies(edges, T_REF, 3, start=12.5 * NS)
+    np.testing.assert_allclose(found, 450e6 * (1 + 0.02 * 2 / 25), rtol=2e-6)
 
 
 def test_period_frequencies_need_edges():
     edges = np.arange(0, T_REF, 1 / 450e6)
     with pytest.raises(ValueError):
-        period_frequencies(edges, T_REF, 2)
+        period_frequencies(edges, T_REF, 1)
     with pytest.raises(ValueError):
         period_frequencies(edges[::-1], T_REF, 1)
 
@@ -201,3 +216,17 @@ def test_exponential_tail(sign):
         exponential_tail(times, errors * np.where(np.arange(times.size) == 3, -1, 1))
     with pytest.raises(ValueError):
         exponential_tail(times, errors[::-1])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_fit_decay_through_scatter(sign):
+    times = np.arange(1, 20) * T_REF
+    scatter = 0.3 * np.where(np.arange(times.size) % 3 == 0, 1.0, -0.5)
+    values = sign * 1.5 * np.exp(-(times - times[0]) / (130 * NS)) + scatter
+    amplitude, tau = fit_decay(times, values)
+    assert amplitude == pytest.approx(sign * 1.5, abs=0.3)
+    assert 90 * NS < tau < 180 * NS
+    with pytest.raises(ValueError):
+        fit_decay(times[:3], values[:3])
+    with pytest.raises(ValueError):
+        fit_decay(times, np.where(np.arange(times.size) == 4, np.nan, values))

@@ -120,8 +120,10 @@ set num_threads=1
 set wr_singlescale
 set numdgt=12
 
+* 44 ps is 50 steps a period of the ring at 450 MHz, which keeps 2 us
+* under 35 CPU minutes.
 optran 1 1 1 10n 1u 0
-tran 40p @TSTOP@
+tran 44p @TSTOP@
 meas tran vreg_first avg v(x1.vreg) from=0 to=25n
 meas tran vreg_last avg v(x1.vreg) from=@LAST_FROM@ to=@TSTOP@
 rusage all
