@@ -166,6 +166,172 @@ Supply bench cost
    1.5 us run at 100 steps read 10.4 to 10.9 ps over every 200 ns span,
    against 10.1 to 11.0 ps from the bench.
 
+Loop runs started from a static ring
+   In the loop bench's waveforms of the sign-off run of 0da61ef
+   (transistors), vreg settled for hundreds of nanoseconds after the ring
+   started. The table gives vreg's means over 25 ns windows from the first
+   reference edge, at tt up to the change of word at 602 ns and at ss and ff
+   to the end of the transistor run. The loop was acquiring, so its DAC code
+   moved as well.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - First period (mV)
+        - Dip (mV)
+        - End (mV)
+        - Within 1 mV of the end from (ns)
+        - Within 0.1 mV from (ns)
+      * - tt
+        - 855.9
+        - 850.4
+        - 862.4 at 650 ns
+        - 325
+        - 525
+      * - ss
+        - 822.5
+        - 815.0
+        - 826.0 at 425 ns
+        - 325
+        - 400
+      * - ff
+        - 892.8
+        - 891.8
+        - 898.6 at 500 ns
+        - 200
+        - 425
+
+   The operating point holds the ring static at its metastable point, where
+   the top draws 0.95 mA from vdd at tt against 1.45 mA with the ring
+   running. When the ring starts, the decap supplies the difference and the
+   regulator's integrator has to move to the running load. The development
+   deck benches/dev/start_levels.sp (below) traced the regulators, the bias
+   and the DAC at the loop's band and preset code with the codes held, from
+   the operating point and the first injection (transistors, cells of
+   0da61ef). The table gives the nodes at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - First period (mV)
+        - After 450 ns (mV)
+        - Within 1 mV from (ns)
+        - Within 0.1 mV from (ns)
+      * - vreg
+        - 857.9
+        - 862.2
+        - 275
+        - 400
+      * - xldo_reg.zc
+        - 836.9
+        - 810.3
+        - 325
+        - 425
+      * - xldo_reg.amp
+        - 827.8
+        - 809.7
+        - 75
+        - 275
+      * - xldo_reg.gate
+        - 833.9
+        - 815.0
+        - 50
+        - 275
+      * - xldo_reg.ref
+        - 857.9
+        - 857.7
+        - 0
+        - 25
+      * - vdtc
+        - 864.3
+        - 866.3
+        - 225
+        - 350
+      * - xldo_dtc.zc
+        - 889.3
+        - 875.9
+        - 225
+        - 300
+      * - xbias.vbpf
+        - 743.9
+        - 743.9
+        - 0
+        - 0
+      * - xdac.pg
+        - 448.8
+        - 452.8
+        - 275
+        - 400
+      * - vbn
+        - 483.7
+        - 483.6
+        - 0
+        - 200
+
+   The slow node is the compensation node zc. It moves 27 mV at tt and
+   settles onto amp through the 10 kohm and 11 pF of the compensation, a
+   time constant of about 110 ns, and vreg follows it, because the amplifier
+   needs an input error to carry the current into that network. amp, the
+   pass gate and the driver settle within 1 mV in 50 to 75 ns, the reference
+   filter moves 0.3 mV and the bias outputs under 0.01 mV. The DAC's gate
+   line pg follows vreg (4.1 mV for vreg's 4.2 mV) and vbn is within 0.1 mV
+   from 200 ns, so neither is slow by itself. The DTC's regulator settles over
+   the same time once the DTC runs.
+
+Start levels
+   Every loop deck is to start from benches/start_levels/CORNER.ic, which
+   benches/dev/start_levels.py generates (``make start-levels``) from
+   benches/dev/start_levels.sp. That deck runs the analog top at the loop's
+   band and preset code of the sign-off run of 0da61ef (band 7 and code 244
+   at tt, 2 and 179 at ss, 12 and 238 at ff) with the DTC and the pulser
+   running every reference period, the select pulse kept off the
+   multiplexer after the first injection, and both regulators loaded as in
+   the loop, until vreg moves less than 0.1 mV a period (18 periods at tt,
+   21 at ss, 13 at ff). The files hold vreg, vdtc and both integrator nodes
+   at their means over the last period, and the hashes of the cells they
+   came from. They must be generated again when a cell on either rail, the
+   top or the loop's operating point changes.
+
+   A deck started from those four levels alone still moved. The ring stays
+   static at its operating point until the first injection, about 2.4 ns,
+   and meanwhile draws less than the pass device already delivers, so vreg
+   rose 2.4 mV at tt before the ring started and the first period's mean
+   lay 1.1 mV above the second's (0.2 mV at ff). The level files therefore
+   also start the ring in a valid logic state (stage 1's input high, each
+   later node alternating, the n side opposite), and the ring runs from the
+   first time point. The operating point converged with these lines at every
+   corner. The ring bench had failed with an ``.ic`` on a single ring node,
+   which fights the stage that drives it. An injection into the running ring
+   at the first reference edge still dipped vreg 1.3 mV for about 10 ns at
+   ff, so a deck started from the levels needs no starting injection.
+
+   Started from the level files with no starting injection, the development
+   deck (``make check-start-levels``, transistors, commit a81f6e3) held vreg
+   as the table gives. The remaining rise is zc still settling onto amp,
+   which lay 0.55 mV apart at tt when the levels were taken.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - First period (mV)
+        - Period 500 ns later (mV)
+        - Change (mV)
+      * - tt
+        - 862.51
+        - 862.78
+        - +0.27
+      * - ss
+        - 826.93
+        - 827.20
+        - +0.27
+      * - ff
+        - 898.59
+        - 898.89
+        - +0.31
+
 3 Ring and DAC
 --------------
 
@@ -224,6 +390,68 @@ Top band short at slow-cold
    and 125 C it gives 16.8 uA and band 15 at DAC 0 runs at 384.0 MHz, close
    to the 400 MHz of range_low. Not fixed: the starve reference must vary
    less with temperature.
+
+DAC step tail at ss
+   benches/dev/dac_step.sp (``make dac-step``) starts the analog top from
+   the corner's start levels at the loop's operating point, the ring free
+   with the DTC and the pulser running, steps the DAC 8 LSB up through the 2
+   kohm code sources at the logic's update time, 12.5 ns after a reference
+   edge, and prints the ring's mean frequency over each reference period
+   from one update time to the next for 2 us (transistors, commit c8ed1fa,
+   32.0 to 34.3 CPU minutes a corner). Two things blur the reading. The
+   free-running divider beats against the windows and scatters the
+   frequency by up to 0.9 LSB at tt, 0.6 LSB at ss and 0.3 LSB at ff, which
+   the injection removes in the loop. The start levels also still drift
+   (see Start levels), by about 0.9 LSB at ss over the first 100 ns after the
+   step. That drift is taken out with vreg of the check run, the same deck
+   and levels without the step, and vreg's difference between the two runs
+   gives the regulator's share through the ring's supply gain. The table
+   gives the errors from the final frequency, the mean over the last 800 ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - LSB (kHz)
+        - Error two periods after the step (LSB)
+        - Less the start drift (LSB)
+        - Regulator's share (LSB)
+        - Fitted tail at the step (LSB), time constant (ns)
+        - vreg dip (mV), time constant (ns)
+      * - tt
+        - 285.9
+        - -0.21
+        - +0.04
+        - -0.17
+        - -1.46, 74
+        - 0.09, 96
+      * - ss
+        - 239.1
+        - -2.07
+        - -1.21
+        - -0.26
+        - -1.34, 233
+        - 0.06, 130
+      * - ff
+        - 473.6
+        - +0.07
+        - +0.13
+        - -0.13
+        - -0.65, 25
+        - 0.13, 80
+
+   At tt and ff the frequency lies within 0.5 LSB of its final value two
+   periods after the step, as the regulator's budget asks. At ss it lies 1.2
+   LSB low, so the model must carry the measured response there, a tail of
+   about 1.3 LSB decaying with about 230 ns, and it does not yet. The DAC's
+   own path is fast: vbn reaches 87 to 90 % of its step in the first period
+   and its final value in the second, and the gate line pg moves the
+   sources' drive by under 0.02 mV. The regulator's dip settles through the
+   compensation node zc and explains only 0.26 LSB of the ss error; the rest
+   shows on none of vreg, vbn and pg beyond the scatter and is not traced. The
+   regulator's share would shrink with a faster integrator, a smaller
+   product of the 10 kohm and 11 pF with more amplifier gm to hold the phase
+   margin, or with more decap for a smaller dip.
 
 4 Divider and TDC
 -----------------
@@ -799,6 +1027,70 @@ Circuit fault that moves a model row
    unswapped cycles settle 48 ps apart, and the model bench at tt gives
    12.13 ps rms against the 10 ps of the jitter row (12.86 ps with the
    earlier 1 um input pair).
+
+Ring decks started from a static ring
+   The model bench's ring decks (benches/blocks.py) started from the static
+   ring's operating point and moved each segment's frequency to the
+   operating point's vreg (864.3 mV at tt) with the supply gain of 1.2 %/%,
+   while vreg dipped to 850 mV and recovered under the segments. The first
+   segments were moved by up to 2 %. The decks now start from the corner's
+   start levels, the ring rail's lines only because their coarse DTC does
+   not run, and move each segment to the settled vreg of the level file
+   (862.2 mV at tt), where the regulator alone holds the running ring at the
+   loop's operating point. The table gives ``signoff sim`` of the model
+   bench at tt before the change (commit 0da61ef) and after it (commit
+   136f40c), both on the schematic. The band ends rose 0.4 to 0.7 %, so the
+   code-256 estimate of band 8 came nearer 440 MHz than band 7's and the
+   lock band moved from 7 to 8. The model's figures stayed within their
+   limits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - After
+        - Limit
+      * - Band 0 and band 15 at code 256 (MHz)
+        - 696.34, 321.27
+        - 699.29, 323.42
+        -
+      * - Band 7 at codes 64 and 448 (MHz)
+        - 382.02, 487.29
+        - 383.00, 491.27
+        -
+      * - Band 8 at codes 64 and 448 (MHz)
+        - 361.32, 462.54
+        - 359.56, 464.95
+        -
+      * - Lock band, DAC gain there (kHz)
+        - 7, 268.3
+        - 8, 279.3
+        -
+      * - Free-running and injected code at 440 MHz
+        - 257.2, 205.3
+        - 337.0, 296.9
+        -
+      * - vreg at the lock point (mV)
+        - 853.0
+        - 863.8
+        -
+      * - jitter_ps
+        - 2.205
+        - 2.277
+        - at most 10
+      * - lock_us
+        - 1.15
+        - 1.15
+        - at most 25
+      * - bandwidth_mhz
+        - 0.5055
+        - 0.6632
+        - at most 1
+      * - frac_spur_dbc
+        - -50.05
+        - -45.83
+        - at most -40
 
 9 Corner crossings
 ------------------
