@@ -876,6 +876,54 @@ Sign check at ff
    swapped cycles give 3 misordered and decisions all inverted 5 (4 and 5 at
    ss), so the check still fails a wrong sign.
 
+Loop runs started from a static ring
+   Every loop run started from ngspice's operating point, where the ring
+   sits at its metastable point. vreg then dipped when the ring started and
+   climbed for a few hundred nanoseconds with the regulator's compensation
+   node (Start levels, section 2), while the loop bench's ring decks moved
+   their frequencies to the operating point's vreg. So the presets, the
+   model and the loop each saw another vreg, and most of the code under
+   injection that the bench printed (-23.6 LSB at tt in the sign-off run of
+   0da61ef) was vreg settling. Every transistor deck of the loop bench now
+   includes the corner's start levels (benches/start_levels), the ring decks
+   measure at the vreg that the regulator alone holds under the running
+   ring and move no frequency, and each closed-loop run prints vreg over its
+   first and its last reference period. In the trial runs of this revision
+   (signoff sim, loop bench, transistors) vreg moved -0.53 mV over the
+   fractional run and -0.81 mV over the integer run at tt, and -0.17 and
+   -0.35 mV at ff. The code under injection at tt fell to -12.9 LSB, which
+   is the ring's speed-up after each injection (Ring fast after each
+   injection).
+
+Correction runs started from the settling run's code
+   The split's transistor periods at ss and ff started in lock from the
+   settling run's codes and passed a sign check with a free threshold,
+   which fully reversed decisions could pass. They now start in acquisition
+   below the settling run's code with the gear held at 1 LSB a cycle
+   (CONTROL[3]), and the code must end at least 3 LSB above its start. The
+   first trial started 4 LSB below. At ss the fractional code went 152,
+   149, then up to 153 and 154, and at ff from 236 to 238 and 239, because
+   the transistors settle 2 to 2.5 LSB below the behavioural settling run's
+   fractional code, so the rise (1.2 and 1.8 LSB) could not be told from
+   the dither. The integer codes rose 5.5 LSB and more at ss and 3.2 LSB at
+   ff, because there the transistors settle above the settling run's code
+   (about +6 at ss, -1 at ff and tt). The runs now start 7 LSB below the
+   settling run's code, about 4 below the transistors' own.
+
+Correction run ended by the start phase
+   The first decisions of a correction run read the phase that the first
+   injections leave, and at ss the integer run's sign changed at its third
+   decision, before the code had moved. The run counted its last periods
+   from that change and ended at 108 while still rising from 100. The count
+   now starts at the second change of the corrected sign.
+
+Settling run's integer part at tt
+   At tt the behavioural settling run carried its code into integer mode
+   about 8 LSB above the integer lock code and walked down 1 LSB a period,
+   so 20 periods ended before two sign changes and the integer run had no
+   code to start from. The settling run is cheap (1.1 to 1.3 CPU minutes
+   with 40 integer periods), so its integer part may now take 40 periods.
+
 7 Measurements
 --------------
 
