@@ -580,11 +580,12 @@ def correction_control(corner, vectors, output, after):
 
 def settle_control(corner, vectors, output):
     """Fractional part from the presets until the lock flag rises (two lock
-    windows at most) and HOLD_CYCLES more updates, then integer mode in the
-    same transient until SPUR_CYCLES periods after the second change of the
-    corrected sign."""
+    windows at most) and HOLD_CYCLES more updates, then SETTLE_INTEGER_LIMIT
+    periods of integer mode in the same transient. The integer part has no
+    earlier end, because a restart on a misplaced terminal count can follow
+    the first changes of the corrected sign."""
     limit = SETTLE_LIMIT * T_REF
-    total = limit + (HOLD_CYCLES + 5 + RESTART_CYCLES + SETTLE_INTEGER_LIMIT) * T_REF
+    total = limit + (HOLD_CYCLES + 2 + SETTLE_INTEGER_LIMIT) * T_REF
     lines = CONTROL_HEAD + [
         f"stop when v(l_locked) > {0.8 * corner.vdd}", f"stop when time > {limit:.4e}",
         f"tran {LOOP_STEP:.4e} {total:.4e}",
@@ -595,11 +596,10 @@ def settle_control(corner, vectors, output):
         "  stop when time > $&tswitch",
         "  resume",
         f"  alter valt dc = {corner.vdd}",
-        "* The logic takes alt two updates later and injects again after the",
-        "* restart. The first two decisions after the gap can take either sign,",
-        "* so the sign is watched from the third.",
-        *["  " + line for line in watch_sign(corner, f"floor(tswitch / {T_REF:.4e}) + {5 + RESTART_CYCLES}",
-                                            SETTLE_INTEGER_LIMIT, SPUR_CYCLES, changes=2)],
+        f"  let tend = tswitch + {SETTLE_INTEGER_LIMIT * T_REF:.4e} + 18n",
+        "  delete all",
+        "  stop when time > $&tend",
+        "  resume",
         "end"]
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
