@@ -548,7 +548,7 @@ class Controller:
     def _lock_detector(self, new, sign, divq, divq_rise, run):
         edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
         new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
-        new["rise_sync"] = (self.rise_sync << 1 | divq_rise) & 3
+        new["rise_sync"] = (self.rise_sync << 1 | divq_rise) & 7
         if not run:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
@@ -558,15 +558,13 @@ class Controller:
         counting = self.holdoff == 0
 
         # Terminal count in the first half of the period, every second period
-        rise, before, after = self.rise_sync >> 1 & 1, self.lock_sync >> 2 & 1, self.lock_sync >> 1 & 1
-        toggle = rise ^ after
-        late = rise != before
-        misplaced = counting and (late or (self.toggle_valid and toggle == self.last_toggle))
+        toggle = (self.rise_sync >> 1 ^ self.rise_sync >> 2) & 1
+        misplaced = counting and self.toggle_valid and toggle == self.last_toggle
         placed = self.placed and not misplaced
         if counting:
             new.update(last_toggle=toggle, toggle_valid=1)
         new["displaced"] = int(misplaced)
-        new["fast"] = int(late or toggle)
+        new["fast"] = int(toggle)
         changed = int(self.lock_last_valid and sign != self.lock_last_sign)
         if not self.lock_last_valid or changed:
             run_next = 1

@@ -41,32 +41,29 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // Capture
     // ------------------------------------------------------------------------
-    // While the ring is captured its terminal count comes 2 to 5 ns after the
-    // reference edge, and divq toggles at every second one, so divq changes
-    // between the rising edge of ref_in and the update in every second period
-    // and never between the update and the next rising edge. A ring outside
-    // capture moves its terminal count against the reference, which breaks
-    // that pattern within a few periods. divq_rise samples divq on the rising
-    // edge and has half a period to settle before its own synchroniser, and
-    // both samples are judged two updates late, beside the edge count. The
+    // While the ring is captured its terminal count comes at a fixed time
+    // after the reference edge, and divq toggles at every second one, so divq
+    // sampled at the rising edge of ref_in changes exactly every second
+    // period. A ring outside capture moves its terminal count against the
+    // reference and breaks that pattern once the toggle crosses the rising
+    // edge. The update edge is not used, because on transistors divq toggles
+    // 12.1 to 13.3 ns after the reference edge at ss, across the update.
+    // divq_rise has half a period to settle before its own synchroniser. The
     // parity is judged from the second counted period on, since the divider
-    // reset can leave divq at either level. A terminal count that comes
-    // before the rising edge, or a toggle where none was due, means the ring
-    // runs fast, and a toggle missing where one was due means it runs slow
-    // (fast).
+    // reset can leave divq at either level. Two toggles in a row mean the
+    // terminal count came early, so the ring runs fast (fast), and two
+    // periods without one that it runs slow.
     logic       divq_rise;
-    logic [1:0] rise_sync;
+    logic [2:0] rise_sync;
     logic       toggle;
-    logic       late;
     logic       last_toggle;
     logic       toggle_valid;
     logic       misplaced;
     logic       placed;
     logic       placed_next;
 
-    assign toggle      = rise_sync[1] ^ divq_sync[1];
-    assign late        = rise_sync[1] != divq_sync[2];
-    assign misplaced   = counting && (late || (toggle_valid && toggle == last_toggle));
+    assign toggle      = rise_sync[1] ^ rise_sync[2];
+    assign misplaced   = counting && toggle_valid && toggle == last_toggle;
     assign placed_next = placed && !misplaced;
 
     // ------------------------------------------------------------------------
@@ -161,7 +158,7 @@ module lock_detector (
             rise_sync <= '0;
         end else begin
             divq_sync <= {divq_sync[1:0], divq};
-            rise_sync <= {rise_sync[0], divq_rise};
+            rise_sync <= {rise_sync[1:0], divq_rise};
         end
     end
 
@@ -206,7 +203,7 @@ module lock_detector (
             last_valid <= 1'b1;
             run_length <= run_next;
             displaced  <= misplaced;
-            fast       <= late || toggle;
+            fast       <= toggle;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
             if (counting) begin
