@@ -340,6 +340,64 @@ TDC balance late at slow-cold
    hold. ref_clk led the injected edge by 213.5 ps against a 241.0 ps
    recirculation gate. Not fixed.
 
+Ring fast after the hold
+   The speed-up after each injection (section 6, Ring fast after each
+   injection) comes from the TDC's hold and its dummy. It was found in
+   benches/dev/inject_periods.sp, which runs the loop blocks on ideal rails
+   at fixed codes in integer mode and reads every period after an
+   injection against the free-running period at the same code
+   (benches/dev/inject_periods.py). One candidate was removed at a time, at
+   tt, with the cells of 0da61ef. The table gives the deviation of the
+   differential ring_p periods 2 to 4 (period 1 holds the injection's
+   correction), in ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Probe
+        - DAC code
+        - 2
+        - 3
+        - 4
+      * - none
+        - 180
+        - -9.2
+        - -25.7
+        - -2.7
+      * - none
+        - 189
+        - -10.8
+        - -20.5
+        - -2.7
+      * - TDC clock held low (hold closed, dummy open)
+        - 180
+        - -0.6
+        - +0.3
+        - +0.2
+      * - 200 pF on vbn
+        - 180
+        - -11.5
+        - -26.9
+        - -2.9
+
+   With the TDC clock held low every ring period after the first lies
+   within 0.6 ps of the free-running one, so the select pulse's kicks
+   through the multiplexer's gates, the multiplexer's dummy and the pulser
+   add under 1 ps. vbn held by 200 pF changes nothing, and the rails are
+   ideal, so neither the starve bias nor a vreg step is the cause.
+
+   The hold's waveforms show two faults. While ref_clk is high the dummy
+   copies the hold switch and both capacitors but not the gate of the
+   comparator's input device (4 by 0.26 um), so ring_p carries less load
+   for the 4 ns of the hold (period 2). When ref_clk falls, clk_n rises
+   through its weak pull-up in about 2.6 ns (0.3 V at 0.7 ns, 0.6 V at
+   1.5 ns and 0.9 V at 2.6 ns after ref_clk falls, at tt). The dummy opens
+   when clk_n reaches ck_b's threshold, but the hold switch conducts only
+   once clk_n is a threshold above the held level and stays weak for
+   another nanosecond, so the hold node lags ring_p and ring_p is lightly
+   loaded for about two ring periods (period 3). At ss the pull-up is
+   slower still and the transient lasts one period longer.
+
 5 DTC and pulser
 ----------------
 
@@ -604,6 +662,88 @@ Sign check at ff
    order beside it. On the same ff waveforms, decisions left uninverted on
    swapped cycles give 3 misordered and decisions all inverted 5 (4 and 5 at
    ss), so the check still fails a wrong sign.
+
+Ring fast after each injection
+   In the sign-off run of 0da61ef (loop bench, transistors) the output's
+   periods shortened for three to five periods after every injection, and
+   the loop held the ring about 0.45 % slow to pay for it. The periods were
+   read from the stored waveforms by scripts/injection_trace.py (rising
+   crossings of out and ring_p at half of vreg, from the first edge after
+   the rise of sel), and each period was taken about the mean of periods 7
+   to 9 after the same injection. That reference follows vreg, which still
+   climbed over the first 400 to 600 ns of each run, so the drift from one
+   reference period to the next drops out. Within one reference period the
+   drift is under 1 ps a period. The table gives the output's mean
+   deviation, in ps, for the injections named. For s = 1 the first output
+   edge after sel is one the ring launched before the injection, so its
+   period 1 holds the injection's own correction.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, mode, s
+        - Injections
+        - Tail (ps)
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+      * - tt, fractional, 0
+        - 4, 503 to 628 ns
+        - 2231
+        - -33.7
+        - -12.5
+        - -9.3
+        - -7.6
+        - +0.6
+      * - tt, fractional, 1
+        - 2, 553 to 578 ns
+        - 2231
+        - -97.2
+        - +7.2
+        - -4.0
+        - -11.7
+        - -0.3
+      * - tt, integer, 0
+        - 7, 853 to 1003 ns
+        - 2284 to 2295
+        - -31.7
+        - -10.3
+        - -3.9
+        - -3.7
+        - +2.0
+      * - ss, fractional, 0
+        - 2, 304 to 329 ns
+        - 2223
+        - -38.6
+        - -13.6
+        - -9.5
+        - -20.5
+        - -17.5
+      * - ss, fractional, 1
+        - 2, 354 to 379 ns
+        - 2223
+        - +21.7
+        - +3.2
+        - -6.8
+        - -10.8
+        - -27.8
+      * - ff, fractional, 0
+        - 4, 302 to 427 ns
+        - 2230 to 2234
+        - -38.8
+        - -18.4
+        - -6.8
+        - +1.1
+        - +0.8
+
+   The lock flag rose at 603 ns at tt. ring_p shows the same transient (at
+   tt with s = 0, periods 2 to 4 of ring_p read -16.9, -8.3 and -10.8 ps).
+   Summed over periods 2 to 5 the speed-up is 29 ps at tt, 23 ps at ff and
+   61 ps at ss, where it also lasts one period longer. The same transient appears in
+   benches/dev/inject_periods.sp on ideal rails, so the climb of vreg and
+   the regulator's response to the injection are not its cause.
 
 7 Measurements
 --------------

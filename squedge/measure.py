@@ -422,6 +422,52 @@ def step_mismatch_pct(measured, modelled, settle=8):
 
 
 # ------------------------------------------------------------------------------
+# Periods after injection
+# ------------------------------------------------------------------------------
+def periods_after(edge_times, injections, count):
+    """The first count periods of an edge train after each injection, in seconds.
+
+    Row i starts at the first edge after injections[i]. Its periods must end
+    before the next injection, and those of the last injection before the
+    last edge of the train.
+    """
+    edges = _times(edge_times, "edge_times", least=2)
+    marks = _times(injections, "injections")
+    count = operator.index(count)
+    if count < 1:
+        raise ValueError("count must be at least 1")
+
+    rows = []
+    for index, mark in enumerate(marks):
+        stop = marks[index + 1] if index + 1 < marks.size else math.inf
+        inside = edges[(edges > mark) & (edges < stop)]
+        if inside.size < count + 1:
+            raise ValueError(f"fewer than {count + 1} edges after the injection at {mark:.6g} s")
+        rows.append(np.diff(inside[:count + 1]))
+    return np.array(rows)
+
+
+def period_deviations(periods, tail):
+    """Each period less the mean of the last tail periods of its own row.
+
+    Taking each row about its own end leaves out a drift that is slow against
+    one reference period, so what remains is the transient of that injection.
+    """
+    try:
+        rows = np.asarray(periods, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError("periods is not numeric") from error
+    tail = operator.index(tail)
+    if rows.ndim != 2 or not np.all(np.isfinite(rows)):
+        raise ValueError("periods must be a finite table, one row an injection")
+    if tail < 1 or rows.shape[1] < tail + 1:
+        raise ValueError(f"rows need more than {tail} periods")
+    if np.any(rows <= 0):
+        raise ValueError("periods must be positive")
+    return rows - rows[:, -tail:].mean(axis=1, keepdims=True)
+
+
+# ------------------------------------------------------------------------------
 # Reference spur and power
 # ------------------------------------------------------------------------------
 def ref_spur_dbc(edge_times, f_ref):

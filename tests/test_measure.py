@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
-    read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct,
+    read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct, periods_after,
+    period_deviations,
 )
 
 PS = 1e-12
@@ -712,6 +713,77 @@ def test_step_mismatch_normalised_to_measured_step():
 def test_step_mismatch_rejects(measured, modelled):
     with pytest.raises(ValueError):
         step_mismatch_pct(measured, modelled)
+
+
+# ------------------------------------------------------------------------------
+# periods_after and period_deviations
+# ------------------------------------------------------------------------------
+TRANSIENT = np.array([-24, -3, 2, 0, 0, 0, 0, 0, 0, 0]) * PS
+
+
+def injected_train(injections, transient, period=2232 * PS, lead=300 * PS):
+    edges = []
+    for mark in injections:
+        edge = mark + lead
+        edges.append(edge)
+        for step in transient:
+            edge += period + step
+            edges.append(edge)
+    return np.array(edges)
+
+
+def test_periods_after_known_transient():
+    injections = np.arange(4) * 25 * NS
+    edges = injected_train(injections, TRANSIENT)
+    periods = periods_after(edges, injections, 8)
+    assert periods.shape == (4, 8)
+    np.testing.assert_allclose(periods[:, 0], 2208 * PS, atol=1e-3 * PS)
+    np.testing.assert_allclose(periods[:, 2], 2234 * PS, atol=1e-3 * PS)
+    deviations = period_deviations(periods, 4)
+    np.testing.assert_allclose(deviations, np.tile(TRANSIENT[:8], (4, 1)), atol=1e-3 * PS)
+
+
+def test_period_deviations_sign_and_scale():
+    slow = period_deviations([[2250, 2230, 2230, 2230]], 2)
+    fast = period_deviations([[2210, 2230, 2230, 2230]], 2)
+    assert slow[0, 0] == pytest.approx(20)
+    assert fast[0, 0] == pytest.approx(-20)
+
+
+def test_period_deviations_take_each_row_about_its_own_end():
+    rows = [[2200, 2220, 2220], [2260, 2280, 2280]]
+    np.testing.assert_allclose(period_deviations(rows, 2), [[-20, 0, 0], [-20, 0, 0]])
+
+
+def test_periods_after_stops_at_next_injection():
+    injections = np.arange(3) * 25 * NS
+    edges = injected_train(injections, TRANSIENT)
+    with pytest.raises(ValueError, match="fewer than 12 edges"):
+        periods_after(edges, injections, 11)
+
+
+@pytest.mark.parametrize("edges, injections, count", [
+    (np.array([1.0, 2.0, 1.5]) * NS, [0.0], 1),
+    (np.array([1.0, 2.0, 3.0]) * NS, [0.0], 0),
+    (np.array([1.0, 2.0, 3.0]) * NS, [5 * NS], 1),
+    (np.array([1.0, math.nan, 3.0]) * NS, [0.0], 1),
+    ("text", [0.0], 1),
+])
+def test_periods_after_rejects(edges, injections, count):
+    with pytest.raises(ValueError):
+        periods_after(edges, injections, count)
+
+
+@pytest.mark.parametrize("periods, tail", [
+    ([[2200, 2220]], 2),
+    ([2200, 2220, 2220], 1),
+    ([[2200, math.nan, 2220]], 1),
+    ([[2200, -2220, 2220]], 1),
+    ([["a", "b", "c"]], 1),
+])
+def test_period_deviations_rejects(periods, tail):
+    with pytest.raises(ValueError):
+        period_deviations(periods, tail)
 
 
 # ------------------------------------------------------------------------------
