@@ -63,6 +63,12 @@ xdcp  dum_p vss   cap_cmim w=2.4u l=2.4u
 xdcn  dum_n vss   cap_cmim w=2.4u l=2.4u
 xdccp dum_p vss   cap_cmim w=1.3u l=1.3u
 xdccn dum_n vss   cap_cmim w=1.3u l=1.3u
+* The hold nodes also carry the gates of the input pair. Without a copy
+* ring_p ran 11 ps fast in the second period after each injection at tt.
+* A copy of the full 4 um device, whose channel is on with its source at
+* vdd, made it 21 ps slow, so a quarter of the width stands in for it.
+xdgp  vdd   dum_p vdd  vdd  sg13_lv_pmos w=1u l=0.26u ng=1
+xdgn  vdd   dum_n vdd  vdd  sg13_lv_pmos w=1u l=0.26u ng=1
 
 * Equalizer, off as soon as clk rises and on again two inverters after ck_b
 * has fallen, so it never bridges ring_p and ring_n through the copies'

@@ -347,56 +347,171 @@ Ring fast after the hold
    at fixed codes in integer mode and reads every period after an
    injection against the free-running period at the same code
    (benches/dev/inject_periods.py). One candidate was removed at a time, at
-   tt, with the cells of 0da61ef. The table gives the deviation of the
-   differential ring_p periods 2 to 4 (period 1 holds the injection's
-   correction), in ps.
+   tt and DAC code 186, where each injection advances the ring by about
+   100 ps, as in the loop. The table gives the deviation of the
+   differential ring_p periods 2 to 4 after the injection (period 1 holds
+   the injection's own correction), in ps, with the cells of 0da61ef.
 
    .. list-table::
       :header-rows: 1
 
       * - Probe
-        - DAC code
         - 2
         - 3
         - 4
       * - none
-        - 180
-        - -9.2
-        - -25.7
-        - -2.7
-      * - none
-        - 189
-        - -10.8
-        - -20.5
-        - -2.7
-      * - TDC clock held low (hold closed, dummy open)
-        - 180
-        - -0.6
-        - +0.3
-        - +0.2
-      * - 200 pF on vbn
-        - 180
-        - -11.5
-        - -26.9
+        - -10.4
+        - -22.9
         - -2.9
+      * - TDC clock held low (hold closed, dummy open)
+        - -2.0
+        - -0.3
+        - 0.0
+      * - 200 pF on vbn
+        - -11.4
+        - -24.0
+        - -3.4
 
    With the TDC clock held low every ring period after the first lies
-   within 0.6 ps of the free-running one, so the select pulse's kicks
-   through the multiplexer's gates, the multiplexer's dummy and the pulser
-   add under 1 ps. vbn held by 200 pF changes nothing, and the rails are
-   ideal, so neither the starve bias nor a vreg step is the cause.
+   within 2 ps of the free-running one, so the kicks of sel and sel_n
+   through the multiplexer's gates, the multiplexer's own dummy, the
+   injected edge and the pulser together leave 2 ps, in period 2. vbn held by 200 pF changes nothing, and the
+   rails are ideal, so neither the starve bias nor a vreg step is the
+   cause.
 
    The hold's waveforms show two faults. While ref_clk is high the dummy
-   copies the hold switch and both capacitors but not the gate of the
-   comparator's input device (4 by 0.26 um), so ring_p carries less load
-   for the 4 ns of the hold (period 2). When ref_clk falls, clk_n rises
-   through its weak pull-up in about 2.6 ns (0.3 V at 0.7 ns, 0.6 V at
-   1.5 ns and 0.9 V at 2.6 ns after ref_clk falls, at tt). The dummy opens
-   when clk_n reaches ck_b's threshold, but the hold switch conducts only
-   once clk_n is a threshold above the held level and stays weak for
-   another nanosecond, so the hold node lags ring_p and ring_p is lightly
-   loaded for about two ring periods (period 3). At ss the pull-up is
-   slower still and the transient lasts one period longer.
+   copies the hold switch and both capacitors but not the gates of the
+   comparator's input pair, so ring_p carries less load for the 4 ns of the
+   hold (period 2). When ref_clk falls, clk_n rises through its weak
+   pull-up (0.3 V at 0.7 ns, 0.6 V at 1.5 ns and 0.9 V at 2.6 ns after
+   ref_clk falls, at tt). The dummy opens when clk_n reaches ck_b's
+   threshold, and the hold nodes come back onto ring_p and ring_n from the
+   level they held near the crossing, which puts C (V_ring - V_held) of
+   charge, 4 to 8 fC, on the ring's outputs (period 3). At tt that falls on
+   ring_p's next edge and advances it. At ss clk_n rises slower still, and
+   the transient lasts one period longer.
+
+   A quarter-size copy of the input device's gate on each dummy node fixed
+   period 2 (-10.4 to -1.9 ps at tt). It changes no timing of the TDC.
+   With it, ``signoff sim`` of the dtc bench at ss read a fine step of
+   2.52 ps and a range of 4.05 ns, and of the ring bench at tt 238.7 to
+   777.4 MHz with 34.4 % band overlap, all as before (schematic). The
+   hold's return was not fixed. The attempts are in the next table, at tt
+   and code 186 unless stated, all but the first two with that gate copy.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt on the hold's return
+        - tt, periods 2 to 4 (ps)
+        - ff, code 170, periods 2 to 4 (ps)
+      * - 1.5 um PMOS beside each hold and dummy switch (gates clk and
+          ck_bn), so both nodes swing rail to rail
+        - +4.3, +5.4, +0.6 at code 207, where the ring's own edge comes
+          early; at 201 the injection lost and regained the ring. The ring
+          ran 1 % slower.
+        - at code 154 the injection did not hold the ring
+      * - As above, the hold's PMOS gated by ck_b
+        - -12.4, -14.5, +4.4 at code 201
+        - not run
+      * - 0.5 um PMOS from vdd to clk_n gated by ck_b, ck_b's threshold
+          lowered, so clk_n snaps up
+        - -1.6, -11.0, 0.0
+        - -3.5, -1.4, +0.4
+      * - Feedback stacked with a PMOS gated by clk; hold switches on their
+          own line, a NOR of clk and ck_b, so they close as the dummy opens;
+          ref_clk's gate load cut from 7 to 4 um for the new gates
+        - -1.8, -17.3, -0.3
+        - -3.8, -2.4, +0.2
+      * - As above, with the hold nodes pulled to ground once the
+          comparator has decided
+        - -1.8, -24.2, +2.6 (rows 8 ps apart)
+        - ring not captured within seven injections
+      * - TDC clocked by sel instead of ref_clk (probe only)
+        - -9.3, -0.3, 0.0
+        - not run
+
+   Making the hand-over abrupt moves the kick but does not remove it, and
+   where it lands depends on the ring's period: at ff it falls between
+   edges. The first pull-up also delayed clk_n's fall, and with it the
+   hold instant, by 18 ps, which the stacked one did not. Clocked by sel,
+   the hold ends inside the select pulse and period 3 clears, but clk_n's
+   slow rise still brings the hold back 1.8 ns after sel falls, now in
+   period 2. A fix needs the hold
+   to come back before the select pulse ends, where a kick on ring_p does
+   not reach the first stage. That takes a TDC clock on vdd levels that
+   rises promptly (a level shifter, because ref_clk swings to vreg only), a
+   hold shorter than ref_clk's 4 ns, and a new balance from
+   benches/dev/tdc_timing.sp. It was not done.
+
+   With the gate copy the deck reads the following residual, in ps, which
+   the loop model must carry until the hold is fixed. ss is at code 470, where
+   each injection advances the ring by about 190 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - Corner
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+      * - ring_p
+        - tt
+        - (correction)
+        - -1.9
+        - -20.6
+        - -2.8
+        - -0.2
+      * - ring_p
+        - ss
+        - (correction)
+        - -0.6
+        - -7.6
+        - -16.4
+        - -1.7
+      * - ring_p
+        - ff
+        - (correction)
+        - -4.0
+        - -8.0
+        - +0.3
+        - +0.1
+      * - out
+        - tt
+        - -30.0
+        - -6.4
+        - -19.6
+        - -4.3
+        - -0.6
+      * - out
+        - ss
+        - -27.4
+        - -3.4
+        - -7.6
+        - -17.0
+        - -2.2
+      * - out
+        - ff
+        - -37.0
+        - -11.0
+        - -9.8
+        - -0.5
+        - -0.2
+
+   The output's first two periods carry a second part that ring_p does not
+   show. With the TDC clock held low, out still read -30.0 and
+   -6.4 ps in periods 1 and 2 at tt. The injected pair is driven hard
+   on both sides (x_n crosses 57 ps before x_p at tt), while the ring's own
+   outputs rise fast and fall starved, so their single-ended crossings sit
+   about 75 ps apart (at ff). tap_p's single-ended crossing, which the output
+   buffer follows, takes about three laps to return to the ring's own skew.
+   60 fF more on x_n alone moved out's periods 1 and 2 from -30.0 and -6.2
+   to +22.2 and +5.8 ps (tt, code 186, with the third attempt's cells), so
+   the injected pair's falling half must be about as slow as a starved fall
+   to remove it. Not fixed.
 
 5 DTC and pulser
 ----------------
@@ -743,7 +858,9 @@ Ring fast after each injection
    Summed over periods 2 to 5 the speed-up is 29 ps at tt, 23 ps at ff and
    61 ps at ss, where it also lasts one period longer. The same transient appears in
    benches/dev/inject_periods.sp on ideal rails, so the climb of vreg and
-   the regulator's response to the injection are not its cause.
+   the regulator's response to the injection are not its cause. The cause,
+   the TDC's hold, and the residual are in section 4 (Ring fast after the
+   hold).
 
 7 Measurements
 --------------

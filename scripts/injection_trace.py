@@ -51,15 +51,17 @@ def trace(folder, count, tail):
     out = crossings(t, waves["v(out)"][1], half, "rise", hysteresis=SWING)
     ring = crossings(t, waves["v(x1.ring_p)"][1], half, "rise", hysteresis=SWING)
 
-    # keep injections with a full row of periods on both nodes
+    # A row needs count periods on both nodes before the next injection,
+    # which the last, cut short by the end of the run, may lack.
     rows = []
+    short = []
     for index, mark in enumerate(injections):
         stop = injections[index + 1] if index + 1 < injections.size else t[-1]
-        marks = [mark, stop]
         try:
-            out_periods = periods_after(out, marks, count)[0]
-            ring_periods = periods_after(ring, marks, count)[0]
+            out_periods = periods_after(out[out < stop], [mark], count)[0]
+            ring_periods = periods_after(ring[ring < stop], [mark], count)[0]
         except ValueError:
+            short.append(mark)
             continue
         level = lambda name: float(np.interp(mark, t, waves[name][1]))  # noqa: E731
         rows.append({
@@ -70,6 +72,9 @@ def trace(folder, count, tail):
             "out": out_periods,
             "ring": ring_periods,
         })
+    if len(short) > 1 or (short and short[0] != injections[-1]):
+        raise ValueError(f"{folder}: injections at " + ", ".join(f"{mark * 1e9:.1f}" for mark in short)
+                         + f" ns have fewer than {count} periods")
     if not rows:
         raise ValueError(f"{folder}: no injection has {count} periods after it")
 

@@ -797,3 +797,114 @@ def test_plot_lock_writes_png(tmp_path):
     data = image.read_bytes()
     assert data.startswith(b"\x89PNG\r\n\x1a\n")
     assert len(data) < 100_000
+
+
+# ------------------------------------------------------------------------------
+# injection_trace.py
+# ------------------------------------------------------------------------------
+TRACE_NAMES = ["v(ref_in)", "v(out)", "v(x1.vreg)", "v(x1.ring_p)", "v(x1.sel)", "v(l_swap)",
+               "v(l_locked)"]
+
+
+def square(t, rises, high, ramp=50 * PS):
+    """Wave that rises at each time in rises and falls half a period later."""
+    wave = np.zeros_like(t)
+    periods = np.diff(rises)
+    for rise, period in zip(rises[:-1], periods):
+        fall = rise + period / 2
+        up = np.clip((t - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((t - fall) / ramp + 0.5, 0, 1)
+        wave += high * (up - down)
+    return wave
+
+
+def loop_folder(folder, transient, swap_level=0.0):
+    t = np.arange(0, 110 * NS, 5 * PS)
+    injections = np.array([5, 30, 55, 80]) * NS
+    edges = injected_train(injections, transient, lead=600 * PS)
+    edges = np.append(edges, edges[-1] + 2232 * PS)
+    sel = sum(0.86 * (np.clip((t - mark) / (50 * PS) + 0.5, 0, 1)
+                      - np.clip((t - mark - 0.6 * NS) / (50 * PS) + 0.5, 0, 1))
+              for mark in injections)
+    columns = [t, np.zeros_like(t), square(t, edges, 0.86), np.full_like(t, 0.86),
+               square(t, edges, 0.86), sel, np.full_like(t, swap_level), np.zeros_like(t)]
+    folder.mkdir()
+    (folder / "loop.sp").write_text("* loop\n.control\nwrdata loop.txt " + " ".join(TRACE_NAMES)
+                                    + "\n.endc\n.end\n")
+    np.savetxt(folder / "loop.txt", np.column_stack(columns), fmt="%.12e")
+    return injections
+
+
+def test_injection_trace_known_transient(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import injection_trace
+
+    loop_folder(tmp_path / "run", TRANSIENT)
+    rows = injection_trace.trace(tmp_path / "run", 8, 3)
+    assert len(rows) == 4
+    for row in rows:
+        assert row["cycle"] in (0, 1, 2, 3)
+        assert row["swap"] == 0
+        assert row["vreg_mv"] == pytest.approx(860)
+        np.testing.assert_allclose(row["out_dev"], TRANSIENT[:8], atol=0.05 * PS)
+        np.testing.assert_allclose(row["ring_tail"], 2232 * PS, atol=0.05 * PS)
+
+
+def test_injection_trace_rejects_missing_vector(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import injection_trace
+
+    loop_folder(tmp_path / "run", TRANSIENT)
+    deck = tmp_path / "run" / "loop.sp"
+    deck.write_text(deck.read_text().replace("v(l_locked)", "v(l_other)"))
+    with pytest.raises(ValueError, match="lacks v\\(l_locked\\)"):
+        injection_trace.trace(tmp_path / "run", 8, 3)
+
+
+# ------------------------------------------------------------------------------
+# benches/dev/inject_periods.py
+# ------------------------------------------------------------------------------
+def inject_periods_module():
+    import importlib.util
+
+    path = ROOT / "benches" / "dev" / "inject_periods.py"
+    spec = importlib.util.spec_from_file_location("inject_periods", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def inject_periods_run(folder, module, late_last=0.0):
+    t = np.arange(0, 200 * NS, 10 * PS)
+    injections = (5 + 25 * np.arange(7)) * NS
+    edges = injected_train(injections, TRANSIENT)
+    edges[-len(TRANSIENT) - 1:] += late_last
+    free = edges[-1] + 2232 * PS * np.arange(1, 12)
+    edges = np.concatenate((edges, free))
+    ring_p = square(t, edges, 0.86)
+    sel = sum(0.86 * (np.clip((t - mark) / (50 * PS) + 0.5, 0, 1)
+                      - np.clip((t - mark - 0.6 * NS) / (50 * PS) + 0.5, 0, 1))
+              for mark in injections)
+    waves = {name: np.zeros_like(t) for name in module.NAMES}
+    waves.update({"v(ring_p)": ring_p, "v(ring_n)": 0.86 - ring_p, "v(out)": ring_p,
+                  "v(sel)": sel})
+    folder.mkdir()
+    np.savetxt(folder / "inject_periods.txt",
+               np.column_stack([t] + [waves[name] for name in module.NAMES]), fmt="%.12e")
+
+
+def test_inject_periods_known_transient(tmp_path):
+    module = inject_periods_module()
+    inject_periods_run(tmp_path / "run", module)
+    free_period, marks, rows = module.analyse(tmp_path / "run")
+    assert free_period == pytest.approx(2232 * PS, abs=0.05 * PS)
+    np.testing.assert_allclose(marks, [130 * NS, 155 * NS], atol=1 * PS)
+    np.testing.assert_allclose(rows["ring"], np.tile(TRANSIENT[:9], (2, 1)), atol=0.05 * PS)
+    np.testing.assert_allclose(rows["out"], np.tile(TRANSIENT[1:10], (2, 1)), atol=0.05 * PS)
+
+
+def test_inject_periods_rejects_uncaptured_ring(tmp_path):
+    module = inject_periods_module()
+    inject_periods_run(tmp_path / "run", module, late_last=20 * PS)
+    with pytest.raises(ValueError, match="not captured"):
+        module.analyse(tmp_path / "run")

@@ -4,11 +4,13 @@
 # ==============================================================================
 """Ring and output periods after each injection, against the free-running ring.
 
-Usage: python3 benches/dev/inject_periods.py CORNER PROBE [--swap 1] [--cells DIR]
+Usage: python3 benches/dev/inject_periods.py CORNER PROBE [--swap 1] [--code N]
+       [--cells DIR] [--tag NAME] [--reuse]
 
 The deck runs in build/inject_periods/CORNER_pPROBE_sSWAP with the kit's
 .spiceinit. DIR replaces the cells folder, to try a changed cell without
-editing the drawn one.
+editing the drawn one. PROBE 0 runs the cells as drawn; the others are
+listed in the deck.
 """
 
 import argparse
@@ -33,7 +35,7 @@ NAMES = ["v(ring_p)", "v(ring_n)", "v(inj_p)", "v(inj_n)", "v(sel)", "v(sel_n)",
 CORNERS = ("tt", "ss", "ff")
 PERIODS = 9
 FREE_FROM = 180e-9
-READ = 3
+READ = 2
 OUT_GUARD = 1e-9
 CAPTURE_SPREAD = 5e-12
 SWING = 0.1

@@ -2,20 +2,11 @@ inject periods: ring periods after each injection at one dac code
 * ==============================================================================
 * inject_periods.sp   ring periods after each injection, fixed codes
 * ==============================================================================
-* Run through inject_periods.py, which sets the corner on the .lib line and
-* the probe below. The loop blocks are wired as in inject_grid.sp, on ideal
-* rails. Seven reference edges inject at 5 to 155 ns in integer mode (ratio
-* 11), then the ring runs free for 45 ns, whose last periods give its own
-* period at the same code. The ring starts at the first injection and can
-* take four more to be captured, so only the last three are read.
-*
-* probe   change against the cells as drawn
-*   0     none
-*   1     tdc clock held low: hold switches closed, dummy hold open
-*   2     vbn held by 200 pF to ground
-*   3     20 fF more on x_p and x_n, so the injected edge has the ring's slew
-*   4     60 fF more on x_n alone, so that with swap 0 the falling half of
-*         the injected pair is slow like the ring's starved fall
+* Run through inject_periods.py, which sets the corner on the .lib line.
+* The loop blocks are wired as in inject_grid.sp, on ideal rails. The ring
+* starts at the first injection and can take five more to be captured, so
+* only the last two of the seven are read. The ring then runs free for
+* 45 ns to give its own period at the same code.
 
 .lib tdc_corner.lib tt
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -27,13 +18,19 @@ inject periods: ring periods after each injection at one dac code
 .include ../../cells/divider.spice
 .include ../../cells/outbuf.spice
 
+* probe, one change against the cells as drawn:
+*   1  tdc clock held low, so the hold stays closed and the dummy open
+*   2  vbn held by 200 pF
+*   3  60 fF more on x_n alone, so that with swap 0 the falling half of the
+*      injected pair is slow like the ring's starved fall
+*   4  tdc clocked by sel, so its hold ends inside the select pulse
 .param probe=0 swp=0 code_set=-1
 
 * band and dac code at each corner, picked by the rail; code_set overrides
 * the code
-.param band_tt=7  code_tt=191
+.param band_tt=7  code_tt=186
 .param band_ss=3  code_ss=470
-.param band_ff=13 code_ff=174
+.param band_ff=13 code_ff=170
 .param band={vdd > 1.23 ? band_ff : (vdd < 1.17 ? band_ss : band_tt)}
 .param code_corner={vdd > 1.23 ? code_ff : (vdd < 1.17 ? code_ss : code_tt)}
 .param code={code_set < 0 ? code_corner : code_set}
@@ -132,6 +129,8 @@ xfine   vdtc vreg 0 ref_c lo lo lo lo lo lo hi sw sel sel_n
 
 .if (probe == 1)
 xtdc    vdd 0 0 ring_p ring_n tdc_q tdc
+.elseif (probe == 4)
+xtdc    vdd 0 sel ring_p ring_n tdc_q tdc
 .else
 xtdc    vdd 0 ref_clk ring_p ring_n tdc_q tdc
 .endif
@@ -141,11 +140,6 @@ cvbn    vbn 0 200p
 .endif
 
 .if (probe == 3)
-cslow_p xfine.x_p 0 20f
-cslow_n xfine.x_n 0 20f
-.endif
-
-.if (probe == 4)
 cslow_n xfine.x_n 0 60f
 .endif
 
