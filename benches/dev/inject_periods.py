@@ -25,6 +25,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from squedge import kit  # noqa: E402
 from squedge.measure import crossings, periods_after, read_wrdata  # noqa: E402
 
 DECK = Path(__file__).with_suffix(".sp")
@@ -54,8 +55,7 @@ def build(corner, probe, swap, code, cells, folder):
     text = text.replace("../../cells/", f"{Path(cells).resolve()}/")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    shutil.copy(kit.KitPath("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
 
 
 def run(folder):

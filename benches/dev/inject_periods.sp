@@ -9,7 +9,7 @@ inject periods: ring periods after each injection at one dac code
 * 45 ns to give its own period at the same code.
 
 .lib tdc_corner.lib tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 .include ../../cells/ring.spice
 .include ../../cells/dac.spice
 .include ../../cells/dtc_fine_mux.spice

@@ -24,12 +24,13 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
+from squedge import kit  # noqa: E402
 from squedge import levels as measure_levels  # noqa: E402
 from squedge import measure  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-MODELS = PDK / "libs.tech" / "ngspice" / "models"
-STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+PDK = kit.PDK
+MODELS = kit.KitPath("libs.tech/ngspice/models")
+STDCELLS = kit.STDCELLS
 TOP = ROOT / "top" / "squedge.spice"
 LEVELS = ROOT / "benches" / "start_levels"
 BUILD = ROOT / "build" / "dev"
@@ -83,8 +84,8 @@ def header(corner):
     lines = [f"* {corner}"]
     for kind, section in (("MOSlv", settings["mos"]), ("MOShv", settings["mos"]), ("RES", settings["res"]),
                           ("CAP", settings["cap"]), ("HBT", settings["hbt"]), ("DIO", settings["dio"])):
-        lines.append(f".lib {MODELS / ('corner' + kind + '.lib')} {section}")
-    lines += [f".include {MODELS / 'sg13g2_bondpad.lib'}", ".option seed=1",
+        lines.append(f".lib {Path(MODELS) / ('corner' + kind + '.lib')} {section}")
+    lines += [f".include {Path(MODELS) / 'sg13g2_bondpad.lib'}", ".option seed=1",
               f".temp {settings['temp']}", f".param vdd={settings['vdd']}"]
     return "\n".join(lines)
 
@@ -144,7 +145,7 @@ def means_block(nodes):
 def common_marks(corner, folder, start="first", ic_text=""):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "squedge_free.spice").write_text(free_top())
-    init = (PDK / "libs.tech" / "ngspice" / ".spiceinit").read_text().replace("$PDK_ROOT/$PDK", str(PDK))
+    init = Path(kit.KitPath("libs.tech/ngspice/.spiceinit")).read_text().replace("$PDK_ROOT/$PDK", str(PDK))
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     point = dict(OPERATING[corner], **DTC_CODES)
     return {
