@@ -126,7 +126,7 @@ listed in the table.
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
-| 0 | CONTROL | [0] enable, [1] start from presets, [2] calibrate | 0x5 |
+| 0 | CONTROL | [0] enable, [1] start from presets and carry the code over an FCW write, [2] calibrate, [3] hold the acquisition step at 1 LSB (test) | 0x5 |
 | 1 | FCW_LOW | fcw[15:0], staged | 0x4000 |
 | 2 | FCW_HIGH | fcw[19:16]; a write commits the word and restarts | 0xB |
 | 3 | PRESET | [8:0] dac, [12:9] band | 256, 8 |
@@ -140,7 +140,7 @@ listed in the table.
 | 11 | TIMEOUT | acquisition updates before a new band search | 1024 |
 | 12 | RESTART | updates with injection off after a loss of lock | 2 |
 | 13 | STATUS | [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band, read only | |
-| 14 | CODE | [8:0] dac, read only | |
+| 14 | CODE, SLOPE | read: [8:0] dac; write: DAC codes per unit of FCW in the lock band, 6 fractional bits, for the carry | 14208 (222 codes) |
 | 15 | LOCK_COUNT | [7:0] count window | 32 |
 
 ## 4 Contents
