@@ -166,6 +166,7 @@ class Controller:
         # lock detector
         self.lock_sync, self.holdoff = 0, 3
         self.rise_sync, self.last_toggle, self.toggle_valid, self.placed, self.displaced = 0, 0, 0, 1, 0
+        self.toggle_armed = 0
         self.fast = 0
         self.lock_last_sign, self.lock_last_valid, self.run_length = 0, 0, 0
         self.sign_cycle = self.change_count = self.sign_good = 0
@@ -552,17 +553,18 @@ class Controller:
         if not run:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
-                       loss_edges=0, locked=0, toggle_valid=0, placed=1, displaced=0)
+                       loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
+                       displaced=0)
             return
 
         counting = self.holdoff == 0
 
-        # Terminal count in the first half of the period, every second period
+        # Terminal count every second period, read at the rising edge
         toggle = (self.rise_sync >> 1 ^ self.rise_sync >> 2) & 1
         misplaced = counting and self.toggle_valid and toggle == self.last_toggle
         placed = self.placed and not misplaced
         if counting:
-            new.update(last_toggle=toggle, toggle_valid=1)
+            new.update(last_toggle=toggle, toggle_valid=self.toggle_armed, toggle_armed=1)
         new["displaced"] = int(misplaced)
         new["fast"] = int(toggle)
         changed = int(self.lock_last_valid and sign != self.lock_last_sign)

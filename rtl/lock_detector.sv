@@ -48,16 +48,21 @@ module lock_detector (
     // reference and breaks that pattern once the toggle crosses the rising
     // edge. The update edge is not used, because on transistors divq toggles
     // 12.1 to 13.3 ns after the reference edge at ss, across the update.
-    // divq_rise has half a period to settle before its own synchroniser. The
-    // parity is judged from the second counted period on, since the divider
-    // reset can leave divq at either level. Two toggles in a row mean the
-    // terminal count came early, so the ring runs fast (fast), and two
-    // periods without one that it runs slow.
+    // divq_rise has half a period to settle before its own synchroniser. Two
+    // toggles in a row mean the terminal count came early, so the ring runs
+    // fast (fast), and two periods without one that it runs slow.
+    //
+    // The rising-edge samples run half a period ahead of the edge count, so
+    // the first counted toggle is that of the resetting injection, which the
+    // divider reset may or may not give. It is skipped (toggle_armed), and
+    // the parity is judged from the third counted period on. Judged from the
+    // second, a reset that left divq at its level restarted the loop as slow.
     logic       divq_rise;
     logic [2:0] rise_sync;
     logic       toggle;
     logic       last_toggle;
     logic       toggle_valid;
+    logic       toggle_armed;
     logic       misplaced;
     logic       placed;
     logic       placed_next;
@@ -179,6 +184,7 @@ module lock_detector (
             locked       <= 1'b0;
             last_toggle  <= 1'b0;
             toggle_valid <= 1'b0;
+            toggle_armed <= 1'b0;
             placed       <= 1'b1;
             displaced    <= 1'b0;
             fast         <= 1'b0;
@@ -196,6 +202,7 @@ module lock_detector (
             loss_edges   <= '0;
             locked       <= 1'b0;
             toggle_valid <= 1'b0;
+            toggle_armed <= 1'b0;
             placed       <= 1'b1;
             displaced    <= 1'b0;
         end else begin
@@ -208,7 +215,8 @@ module lock_detector (
                 holdoff <= holdoff - 2'd1;
             if (counting) begin
                 last_toggle  <= toggle;
-                toggle_valid <= 1'b1;
+                toggle_valid <= toggle_armed;
+                toggle_armed <= 1'b1;
             end
 
             // Lock windows, restarted after a loss of lock

@@ -401,38 +401,44 @@ def test_twin_loses_lock_on_a_missing_terminal_count():
     assert states[relock + 10][1] == 1
 
 
-def test_twin_recaptures_towards_the_terminal_count():
-    def moved(early):
-        """Code carried over the restart, less the code before it."""
-        twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
-                           controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 16,
-                           controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
-        level, update, code, late = 0, 0, None, False
-        for _ in range(200):
-            due = update % 2 == 0
-            rise = level
-            if update == 30 and early:
-                # the terminal count due now came before the rising edge
-                rise = level = level ^ 1
-            elif update == 30:
-                # it comes after the update, and so shows before the next edge
-                late = True
-            elif late:
-                rise = level = level ^ 1
-                late = False
-            elif due:
-                level ^= 1
-            out = twin.step(update % 2, level, rise)
-            if out.inj_en:
-                code = out.dac
-                update += 1
-            elif update > 30:
-                return twin.carried - code
-        return None
+def recapture_move(shift, after_update=False):
+    """Code carried over a restart, less the last code under injection.
 
+    The rising edge of ref_in at update k sees divq toggle at every odd k,
+    3 ns after the edge before it. From update 60 on the toggles come shift
+    periods off that place, and with after_update they come after the update
+    instead, so the update sees each of them one period late. None when
+    injection stays on.
+    """
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 16,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+
+    def level(k):
+        toggles = [j for j in range(1, min(k, 59) + 1) if j % 2]
+        toggles += range(61 + shift, k + 1, 2)
+        return len(toggles) % 2
+
+    code, locked = None, False
+    for k in range(200):
+        divq = level(k) if after_update and k >= 60 else level(k + 1)
+        out = twin.step(k % 2, divq, level(k))
+        if out.inj_en:
+            code, locked = out.dac, locked or out.locked
+        elif k > 60:
+            assert locked
+            return twin.carried - code
+    return None
+
+
+def test_twin_recaptures_towards_the_terminal_count():
     # an early terminal count means a fast ring, a late one a slow ring
-    assert moved(early=True) == -controller.RECAPTURE_STEP
-    assert moved(early=False) == controller.RECAPTURE_STEP
+    assert recapture_move(-1) == -controller.RECAPTURE_STEP
+    assert recapture_move(+1) == controller.RECAPTURE_STEP
+
+    # a toggle that moves across the update alone is no misplaced count
+    assert recapture_move(0) is None
+    assert recapture_move(0, after_update=True) is None
 
 
 # The slowest band that reaches the lowered target at code 256: 770 MHz /
@@ -524,12 +530,13 @@ def test_rtl_lms_bench_fails_on_bad_cases(tmp_path):
     assert run_lms_bench(tmp_path, tmp_path / "none.txt", 1).returncode != 0
 
 
-def ideal_lock(sign_window, count_window, stuck=(), missing=()):
+def ideal_lock(sign_window, count_window, stuck=(), missing=(), first=1):
     """Update of the lock counted from the first update with injection on.
 
     The plant is ideal in integer mode: the sign alternates and divq gives
-    one edge for every two injections, except that the sign stays high over
-    the updates in stuck and divq misses its edge at the updates in missing.
+    one edge for every two injections, from the update first on, except that
+    the sign stays high over the updates in stuck and divq misses its edge at
+    the updates in missing.
     """
     twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
                        controller.LOCK: 4 << 8 | sign_window,
@@ -541,7 +548,8 @@ def ideal_lock(sign_window, count_window, stuck=(), missing=()):
         if out.inj_en:
             update = 1 if update is None else update + 1
             tdc_q = 1 if update in stuck else update % 2
-            divq ^= int(update % 2 == 1 and update not in missing)
+            divq ^= int(update >= first and (update - first) % 2 == 0
+                        and update not in missing)
         if out.locked:
             return update
     return None
@@ -555,6 +563,13 @@ def test_twin_lock_at_longer_window(sign_window, count_window, lock):
     assert ideal_lock(sign_window, count_window) == lock
 
 
+# divq toggles first in the period of the resetting injection, or with the
+# first or the second terminal count after it
+@pytest.mark.parametrize("first", [1, 2, 3])
+def test_twin_lock_from_either_divq_phase(first):
+    assert ideal_lock(16, 8, first=first) == 20
+
+
 def test_twin_lock_keeps_last_verdicts():
     # The sign window that ends with the first count window (update 52)
     # fails, so the lock comes with the next sign window on the count verdict
@@ -563,7 +578,7 @@ def test_twin_lock_keeps_last_verdicts():
     # A missing divq edge is a terminal count out of its place, which turns
     # injection off for two updates: the windows start again after the
     # restart and its hold-off
-    assert ideal_lock(16, 8, missing={13}) == 36
+    assert ideal_lock(16, 8, missing={13}) == 37
 
 
 def test_twin_lock_count_register():

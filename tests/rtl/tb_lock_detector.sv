@@ -70,7 +70,7 @@ module tb_lock_detector;
     endtask
 
     // An extra or a missing divq edge after lock is a terminal count out of
-    // its place, judged two updates after its period, so lock falls at once
+    // its place, judged three updates after its period, so lock falls at once
     // instead of at the end of the 64-cycle count
     task automatic count_case(string name, int extra, int removed);
         int bad;
@@ -86,7 +86,11 @@ module tb_lock_detector;
             if ((removed >= 1 && offset == 30) || (removed >= 2 && offset == 40))
                 divq_toggle = 1'b0;
             period(1'b1, 1'(k % 2), divq_toggle);
-            expect_equal(name, locked, k < bad + 2);
+            expect_equal(name, locked, k < bad + 3);
+            if (k == bad + 3) begin
+                expect_equal({name, ", displaced"}, displaced, 1);
+                expect_equal({name, ", fast"}, fast, extra >= 1);
+            end
         end
     endtask
 
@@ -199,11 +203,11 @@ module tb_lock_detector;
         count_case("missing edge", 0, 1);
 
         // --------------------------------------------------------------------
-        // A terminal count before the rising edge, shown by divq changing
-        // between the update and that edge, loses lock although the count is
-        // right
+        // A terminal count moved before the rising edge loses lock as fast
+        // although the count is right
         // --------------------------------------------------------------------
-        // (the toggle due in period bad comes 2 ns before its rising edge)
+        // The toggle due 3 ns after the rising edge of period offset comes
+        // 2 ns before it, so the rising edges see two toggles in a row.
         restart();
         relock("lock before a late count");
         parity = lock_edge % 2;
@@ -219,6 +223,8 @@ module tb_lock_detector;
             if (k == offset - 1)
                 #9.5 divq = ~divq;
             expect_equal("early terminal count", locked, k < offset + 2);
+            if (k == offset + 2)
+                expect_equal("early terminal count, fast", fast, 1);
         end
 
         // --------------------------------------------------------------------
