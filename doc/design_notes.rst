@@ -96,6 +96,22 @@ Lock declared on a beating ring
    above, run offline with the typed tt example and the terminal count 2 to
    4 ns after the edge; start_off passes at the bench's seed.
 
+Capture check fired across the update
+   In the transistor loop at ss divq toggles 12.1 to 13.3 ns after the
+   reference edge, across the update, so the check above fired while the
+   ring was captured and every restart moved the code 16 LSB. divq is now
+   read at the rising edge of ref_in alone. A toggle is a change between two
+   rising edges, and two periods in a row with the same toggle are a
+   misplaced count (two toggles mean fast, none slow). Those samples run half
+   a period ahead of the edge count, so the first counted toggle was that of
+   the resetting injection, and a reset that left divq at its level
+   restarted the loop as slow (tb_core with the first toggle at the second
+   terminal count). That toggle is now skipped, and a misplaced count loses
+   lock three updates after its period instead of two. Taking the toggle one
+   synchroniser stage earlier fixes the start as well, but start_off from
+   64 LSB above then locked at code 312 against 262.4 in the logic bench,
+   the state described above.
+
 Failure count kept over settled locks
    A supply step that lost lock three times, each regained within 38 cycles,
    started a band search, because nothing cleared the failure count. The
