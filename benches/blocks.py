@@ -1026,15 +1026,17 @@ def curve_and_injection(session, bands, band, guess, target):
     marks = marks[marks > free_end]
     if marks.size != len(injections):
         raise BenchError(f"{marks.size} select pulses for {len(injections)} injections")
-    # Each code is judged at its last injection, after one whole injected
-    # cycle at that code. The injection before it must have moved inj_p,
-    # because a ring edge just ahead of sel can let it pass unseen.
+    # Each code is judged at its last injection whose previous injection, at
+    # the same code, moved inj_p, after one whole injected cycle at that code,
+    # because a ring edge just ahead of sel can let an injection pass unseen.
     inputs = measure.crossings(time, waves["n0"][1], level, "rise")
+    moved = [bool(np.any((inputs > mark) & (inputs < mark + 1e-9))) for mark in marks]
     jumps = []
-    last = INJECT_CYCLES - 1
-    for previous, injection in ((marks[last - 1], marks[last]), (marks[-2], marks[-1])):
-        if not np.any((inputs > previous) & (inputs < previous + 1e-9)):
-            raise BenchError(f"the injection at {previous:.4g} s moved no edge onto inj_p")
+    for first_mark in (0, INJECT_CYCLES):
+        pairs = [k for k in range(first_mark + INJECT_CYCLES - 1, first_mark, -1) if moved[k - 1]]
+        if not pairs:
+            raise BenchError(f"no injection at {marks[first_mark]:.4g} s and after it moved an edge onto inj_p")
+        previous, injection = marks[pairs[0] - 1], marks[pairs[0]]
         jump, period = injection_jump(edges, previous, injection, JUMP_SETTLE, JUMP_GUARD)
         window = (time > previous + JUMP_SETTLE) & (time < injection)
         vreg = float(np.mean(waves["vreg"][1][window]))
