@@ -1081,11 +1081,11 @@ Loop runs started from a static ring
    includes the corner's start levels (benches/start_levels), the ring decks
    measure at the vreg that the regulator alone holds under the running
    ring and move no frequency, and each closed-loop run prints vreg over its
-   first and its last reference period. In the trial runs of this revision
-   (signoff sim, loop bench, transistors) vreg moved -0.53 mV over the
-   fractional run and -0.81 mV over the integer run at tt, and -0.17 and
-   -0.35 mV at ff. The code under injection at tt fell to -12.9 LSB, which
-   is the ring's speed-up after each injection (Ring fast after each
+   first and its last reference period. In the signoff sim runs of the loop
+   bench at 9ce912c (transistors) vreg moved -0.53 and -0.84 mV over the
+   fractional and integer runs at tt, -0.11 and -0.31 mV at ss and -0.19 and
+   -0.38 mV at ff. The code under injection at tt fell to -12.9 LSB, most of
+   it the ring's speed-up after each injection (Ring fast after each
    injection).
 
 Correction runs started from the settling run's code
@@ -1093,15 +1093,17 @@ Correction runs started from the settling run's code
    settling run's codes and passed a sign check with a free threshold,
    which fully reversed decisions could pass. They now start in acquisition
    below the settling run's code with the gear held at 1 LSB a cycle
-   (CONTROL[3]), and the code must end at least 3 LSB above its start. The
-   first trial started 4 LSB below. At ss the fractional code went 152,
-   149, then up to 153 and 154, and at ff from 236 to 238 and 239, because
-   the transistors settle 2 to 2.5 LSB below the behavioural settling run's
-   fractional code, so the rise (1.2 and 1.8 LSB) could not be told from
-   the dither. The integer codes rose 5.5 LSB and more at ss and 3.2 LSB at
-   ff, because there the transistors settle above the settling run's code
-   (about +6 at ss, -1 at ff and tt). The runs now start 7 LSB below the
-   settling run's code, about 4 below the transistors' own.
+   (CONTROL[3]), and the mean of the code's last 6 updates must lie at least
+   3 LSB above its start. The first trial started 4 LSB below. At ss the
+   fractional code went 152, 149, then up to 153 and 154, and at ff from 236
+   to 238 and 239, so the rise (1.2 and 1.8 LSB) could not be told from the
+   dither. The behavioural settling run's codes differ from the
+   transistors' own by a few LSB either way, and by more in integer mode at
+   ss: in the runs of 9ce912c the transistors settled +3.8 (fractional) and
+   +11.8 LSB (integer) from the settling run's codes at ss, -1.5 and -3.5 at
+   ff, and +0.5 in integer mode at tt. The runs now start 7 LSB below the
+   settling run's code, and rose 5.5 to 18.8 LSB at every corner. The
+   integer run at ss then needs 33 periods to settle.
 
 Correction run ended by the start phase
    The first decisions of a correction run read the phase that the first

@@ -27,10 +27,14 @@ ring's starve bias, which tracks the ring's frequency.
 
 Every figure below is from the schematic (transistor cells with estimated
 wire loads, no extraction) or from the model fed by schematic block
-measurements, as its source column says. The figures come from the bench
-logs of the sign-off run of commit 1f9f7a5 (.ci/run on a clean clone). Each
-row names its bench, and each column its corner. Open rows are listed in
-signoff/pending.
+measurements, as its source column says. The ring, dtc, divider and supply
+figures come from the sign-off run of commit 1f9f7a5 (.ci/run on a clean
+clone), whose cells and decks are unchanged since apart from where the
+kit's cells are included. The model, swap, logic and loop figures come from
+`signoff sim` runs of commit 9ce912c, except the model at ff, which comes
+from commit 26f55b9 after a fix to the model bench's injected ring deck.
+Each row names its bench, and each column its corner. Open rows are listed
+in signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -42,33 +46,35 @@ signoff/pending.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 9.68 | | supply, schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.21 | 1.85 | 2.99 | model |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.29 | 2.33 | 4.60 | model |
 | Lock from preset codes (us) | at most 25 | 1.15 | 1.15 | 1.15 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.51 | 0.32 | 0.79 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −50.1 | −43.8 | −46.0 | model |
-| Figure of merit (dB), stretch | at most −210 | −230.6 | −232.9 | −227.0 | model |
-| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.71 to 5.71 | | | swap, model fed by schematic |
-| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 (split) | 1 (split) | loop, schematic |
+| Tracking bandwidth (MHz) | at most 1 | 0.66 | 0.28 | 0.58 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −45.6 | −45.1 | −48.1 | model |
+| Figure of merit (dB), stretch | at most −210 | −230.2 | −230.9 | −223.2 | model |
+| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.38 to 4.69 | | | swap, model fed by schematic |
+| Transistor loop locked, FCW 11.25 | 1 | 1 (cycle 39, held 10) | 1 (split) | 1 (split) | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.83 | | | loop, schematic |
-| Output grid jump at injection, fractional lock (ps) | | −72.4 | −23.2 (split) | −135.0 (split) | loop, schematic |
-| Reference spur, integer mode (dBc) | at most −30 | not settled | no integer part | no integer part | loop, schematic |
-| Model against transistors, phase step (%) | at most 20 | no figure | no figure | no figure | loop, model and schematic |
-| CPU of the loop bench (min) | 30 a run | 37.1 | 14.5 | 28.3 | loop |
-| CPU of the model bench (min) | 12 a corner | 11.4 | 10.9 | 11.8 | model |
-| Logic bench failures / cases / unknowns after reset | 0 / at least 4 / 0 | 0 / 8 / 0 | | | logic, register level |
+| Output grid jump at injection, fractional (ps) | | −77.7 | −71.8 (split) | −116.1 (split) | loop, schematic |
+| Code rise from 7 LSB below, fractional / integer (LSB) | at least 3 | / 6.5 | 10.8 / 18.8 | 5.5 / 4.5 | loop, schematic |
+| vreg drift over the fractional / integer run (mV) | under 1 | −0.53 / −0.84 | −0.11 / −0.31 | −0.19 / −0.38 | loop, schematic |
+| Static error at out, integer mode (ps) | | −74.1 | −14.9 | −106.3 | loop, schematic |
+| Reference spur, integer mode (dBc) | at most −30 | −28.36 | −30.25 | −25.37 | loop, schematic |
+| Model against transistors, phase step (%) | at most 20 | 314.4 | no figure | no figure | loop, model and schematic |
+| CPU of the longest loop run (min) | 30 a run | 33.6 | 19.3 | 25.1 | loop |
+| CPU of the model bench (min) | 12 a corner | 9.2 | 9.7 | 11.1 | model |
+| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 11 / 1 / 0 | | | logic, register level |
 
 The random part of the jitter is an estimate from the ring's impulse
 sensitivity function (24 charge kicks in one transient) and .noise at the
 cycle's bias points, and the DTC quantization and DAC dither come from the
-model's own sampled simulation. The grid jump is the mean jump of the
-output's edge grid at injection, a noiseless figure and not random jitter.
-Read against the ideal grid of the output, that jump is a static error:
-the loop balances its detector, not the output's edges, so the output grid
-moves by it at every injection, which is a reference spur in integer mode
-whatever the lock flag says (-72.4 ps at tt is about -30 dBc at 440 MHz,
-estimated from a sawtooth, not measured; signoff/pending static_error).
-The swap misalignment in the worst sample fell from 10.59 ps to 5.79 ps
-when the TDC's input pair grew to 4 by 0.26 um (doc/design_notes.rst).
+model's own sampled simulation. The grid jump and the static error are
+noiseless figures, not random jitter. The loop balances its detector, not
+the output's edges, so the output grid moves by the static error at every
+injection, which sets the reference spur in integer mode; the time-offset
+compensation that nulls it is not built yet (signoff/pending static_error
+and reference_spur). The model's comparison with the transistors is still
+taken from the fractional acquisition at tt, where it is not meaningful;
+its replacement after a trim step waits for the same compensation.
 
 Every transistor run of the loop bench starts from the settled levels of
 both regulators and a running ring (benches/start_levels, generated by
