@@ -1116,8 +1116,10 @@ Settling run's integer part at tt
    At tt the behavioural settling run carried its code into integer mode
    about 8 LSB above the integer lock code and walked down 1 LSB a period,
    so 20 periods ended before two sign changes and the integer run had no
-   code to start from. The settling run is cheap (1.1 to 1.3 CPU minutes
-   with 40 integer periods), so its integer part may now take 40 periods.
+   code to start from. With the capture check a restart can also follow
+   the first changes of sign. The settling run is cheap (1.8 to 2.0 CPU
+   minutes), so its integer part now runs a fixed 40 periods and is judged
+   on its last 8.
 
 Ring fast after each injection
    In the sign-off run of 0da61ef (loop bench, transistors) the output's
