@@ -1480,6 +1480,18 @@ Ring decks started from a static ring
         - -45.83
         - at most -40
 
+Injected jump read after an unseen injection
+   With the start levels in the model bench's ring decks, the bench stopped
+   at ff (signoff sim at 9ce912c): the second injection at the lower code
+   came just after a ring edge of its own and moved no edge onto inj_p, and
+   the jump was only ever read at the last injection of each code, after
+   the one before it. The ring's phase at the injections had moved because
+   vreg now starts at its running level. Each code's jump is now read at its
+   last injection whose previous one, at the same code, moved inj_p. At tt
+   and ss the first choice still applies, so their figures are unchanged;
+   at ff the bench ran (signoff sim at 26f55b9, jitter 4.60 ps rms, an
+   estimate, bandwidth 0.58 MHz, fractional spur -48.1 dBc).
+
 9 Corner crossings
 ------------------
 
