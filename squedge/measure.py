@@ -442,6 +442,32 @@ def step_mismatch_pct(measured, modelled, settle=8):
     return float(np.max(np.abs(measured - modelled)) / abs(measured[0]) * 100)
 
 
+def trim_step_mismatch_pct(measured, modelled, before, step):
+    """Largest difference of two responses to a step of the detection point,
+    in percent of the step.
+
+    measured and modelled are per-cycle detector time errors over the same
+    cycles, of which the first before cycles precede the step. Each response
+    is taken about the mean of its own cycles before the step, so the
+    dither of either about its balance point does not count, and the rest
+    are compared cycle by cycle. step is the move of the detection point in
+    seconds, of either sign.
+    """
+    measured = _vector(measured, "measured")
+    modelled = _vector(modelled, "modelled")
+    before = operator.index(before)
+    step = _number(step, "step")
+    if measured.size != modelled.size:
+        raise ValueError("measured and modelled differ in length")
+    if before < 1 or measured.size < before + 2:
+        raise ValueError(f"{measured.size} cycles, too few for {before} before the step and two after it")
+    if step == 0:
+        raise ValueError("the step is zero")
+    measured = measured[before:] - np.mean(measured[:before])
+    modelled = modelled[before:] - np.mean(modelled[:before])
+    return float(np.max(np.abs(measured - modelled)) / abs(step) * 100)
+
+
 # ------------------------------------------------------------------------------
 # Periods after injection
 # ------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from squedge.measure import (  # noqa: E402
     code_correction,
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
-    read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct, periods_after,
+    read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct, trim_step_mismatch_pct, periods_after,
     period_deviations,
 )
 
@@ -714,6 +714,74 @@ def test_step_mismatch_normalised_to_measured_step():
 def test_step_mismatch_rejects(measured, modelled):
     with pytest.raises(ValueError):
         step_mismatch_pct(measured, modelled)
+
+
+# ------------------------------------------------------------------------------
+# trim_step_mismatch_pct
+# ------------------------------------------------------------------------------
+def ramp(step, rate, before=3, after=10, balance=0.0, lag=0):
+    """Time error of a 1 LSB bang-bang loop after the detection point moves
+    by step: it walks rate a cycle towards the new balance, lag cycles late."""
+    errors = [balance] * before
+    for k in range(after):
+        walked = max(0, k + 1 - lag) * rate
+        errors.append(balance - math.copysign(min(abs(step), walked), step))
+    return np.array(errors)
+
+
+def test_trim_step_mismatch_equal_responses():
+    response = ramp(100 * PS, 10 * PS)
+    assert trim_step_mismatch_pct(response, response, 3, 100 * PS) == pytest.approx(0, abs=1e-9)
+
+
+def test_trim_step_mismatch_ignores_balance_points():
+    measured = ramp(100 * PS, 10 * PS, balance=-74 * PS)
+    modelled = ramp(100 * PS, 10 * PS, balance=6 * PS)
+    assert trim_step_mismatch_pct(measured, modelled, 3, 100 * PS) == pytest.approx(0, abs=1e-9)
+
+
+def test_trim_step_mismatch_known_answer():
+    # a transistor loop that lags the model by two cycles: 20 ps of a 100 ps step
+    measured = ramp(100 * PS, 10 * PS, lag=2)
+    modelled = ramp(100 * PS, 10 * PS)
+    assert trim_step_mismatch_pct(measured, modelled, 3, 100 * PS) == pytest.approx(20)
+    assert trim_step_mismatch_pct(modelled, measured, 3, 100 * PS) == pytest.approx(20)
+
+
+def test_trim_step_mismatch_catches_half_gain():
+    # a model with half the DAC gain is 50 ps off after ten cycles
+    measured = ramp(100 * PS, 10 * PS)
+    modelled = ramp(100 * PS, 5 * PS)
+    assert trim_step_mismatch_pct(measured, modelled, 3, 100 * PS) == pytest.approx(50)
+    assert trim_step_mismatch_pct(modelled, measured, 3, -100 * PS) == pytest.approx(50)
+
+
+def test_trim_step_mismatch_catches_reversed_response():
+    measured = ramp(100 * PS, 10 * PS)
+    modelled = ramp(-100 * PS, 10 * PS)
+    assert trim_step_mismatch_pct(measured, modelled, 3, 100 * PS) == pytest.approx(200)
+
+
+def test_trim_step_mismatch_uses_cycles_before_the_step():
+    # the dither before the step sets each response's reference, not its end
+    measured = np.r_[np.array([-5, 5, -5, 5]) * PS, ramp(100 * PS, 10 * PS, before=0)]
+    modelled = ramp(100 * PS, 10 * PS, before=4)
+    assert trim_step_mismatch_pct(measured, modelled, 4, 100 * PS) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("measured, modelled, before, step", [
+    (np.ones(12), np.ones(11), 3, 100 * PS),
+    (np.ones(4), np.ones(4), 3, 100 * PS),
+    (np.ones(12), np.ones(12), 0, 100 * PS),
+    (np.r_[math.nan, np.ones(11)], np.ones(12), 3, 100 * PS),
+    (np.ones(12), np.ones(12), 3, 0.0),
+    (np.ones(12), np.ones(12), 3, math.nan),
+    ("text", np.ones(12), 3, 100 * PS),
+    (np.ones(12), np.ones(12), 2.5, 100 * PS),
+])
+def test_trim_step_mismatch_rejects(measured, modelled, before, step):
+    with pytest.raises((ValueError, TypeError)):
+        trim_step_mismatch_pct(measured, modelled, before, step)
 
 
 # ------------------------------------------------------------------------------
