@@ -15,7 +15,8 @@
 * Analog top with behavioural blocks
 * ------------------------------------------------------------------------------
 .subckt squedge_beh vdd vss ref_in inj_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8
-+ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 tdc_q divq out
++ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 skip_n t0 t1 t2 t3 t4 t5
++ tdc_q divq out
 
 * bias and regulators
 xbias    vdd vss ib1 ib2 ib3 beh_bias
@@ -31,9 +32,10 @@ xring vreg vss vbn b0 b1 b2 b3 inj_p inj_n ring_p ring_n tap_p tap_n beh_ring_fi
 xgate    ref_gated ref_in inj_en vdd vss beh_and2
 xcoarse  vdtc vss ref_gated c0 c1 c2 c3 ref_c beh_dtc_coarse
 +        delay0={beh_coarse_delay0} step={beh_coarse_step}
-xfine    vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
-+        ring_p ring_n inj_p inj_n ref_dtc ref_clk beh_dtc_fine_mux step={beh_fine_step}
-xpulser  vreg vss ref_dtc sel sel_n beh_pulser
+xfine    vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 swap sel
++        sel_n ring_p ring_n inj_p inj_n ref_dtc ref_clk beh_dtc_fine_mux step={beh_fine_step}
+xskip    ref_sel ref_dtc skip_n vreg vss beh_and2
+xpulser  vreg vss ref_sel sel sel_n beh_pulser
 xtdc     vdd vss ref_clk ring_p ring_n tdc_q beh_tdc
 
 * divider and output
@@ -142,7 +144,8 @@ rout  tap  ref_c 100
 
 * ref_dtc leads the injected edge by early, and ref_clk leads it by the TDC's
 * own clock-to-decision delay (zero for beh_tdc).
-.subckt beh_dtc_fine_mux vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
+.subckt beh_dtc_fine_mux vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5
++ swap sel sel_n
 + ring_p ring_n inj_p inj_n ref_dtc ref_clk
 + delay0=0.05 step=0.002 early=0.315 decision=0 gon=1m
 

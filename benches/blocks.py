@@ -518,7 +518,8 @@ TDC_TAIL = 0.1e-9
 TDC_SPAN = 0.2e-9
 TDC_EARLY_REF = 10e-9
 TDC_LATE_REF = 4e-9
-TOP_LOADS = ("ring_p", "ring_n", "inj_p", "inj_n", "ref_c", "ref_dtc", "ref_clk", "sel", "sel_n")
+TOP_LOADS = ("ring_p", "ring_n", "inj_p", "inj_n", "ref_c", "ref_dtc", "ref_sel", "ref_clk", "sel",
+             "sel_n")
 
 
 def top_wire_loads(nets):
@@ -565,9 +566,11 @@ xst5 vreg 0 vbn {levels} s4p s4n ring_p ring_n ring_stage5
 xst1 vreg 0 vbn {levels} inj_p inj_n l1p l1n ring_stage1
 xst2 vreg 0 vbn {levels} l1p l1n l2p l2n ring_stage2
 
-xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
-+       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
-xpulser vreg 0 ref_dtc sel sel_n pulser
+{_loop().trim_codes(session.vdd)}
+xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 swap sel
++       sel_n ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
+xskip   ref_sel ref_dtc skip_n vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 xtdc    vdd 0 ref_clk ring_p ring_n tdc_q tdc
 xq      q_load tdc_q vdd 0 sg13g2_buf_1
 {top_wire_loads(TOP_LOADS)}"""
@@ -802,7 +805,7 @@ def isf_run(session, tag, rails, band, period, kicks, charge):
     points = ["0 0"] + [f"{t:.5e} 0 {t + KICK_WIDTH / 2:.5e} {peak:.5g} {t + KICK_WIDTH:.5e} 0" for t in times]
     stop = times[-1] + ISF_TAIL * period
     loads = ("ring_p", "ring_n", "inj_p", "inj_n", "tap_p", "tap_n", "ref_c", "ref_dtc",
-             "ref_clk", "sel", "sel_n")
+             "ref_sel", "ref_clk", "sel", "sel_n")
     vectors = ["v(ring_p)", "v(ring_n)", "v(xring.s4p)", "v(xring.s4n)", "v(vbn)"]
     deck = f"""* ring impulse sensitivity, {tag}
 .include {session.header}
@@ -825,9 +828,11 @@ rbn  vbn_src  vbn 2k
 cbn  vbn      0 2p
 
 xring   vreg 0 vbn {levels} inj_p inj_n ring_p ring_n tap_p tap_n ring
-xfine   vdtc vreg 0 ref_c 0 0 0 0 0 0 0 0 sel sel_n
-+       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
-xpulser vreg 0 ref_dtc sel sel_n pulser
+{_loop().trim_codes(session.vdd)}
+xfine   vdtc vreg 0 ref_c 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 0 sel
++       sel_n ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
+xskip   ref_sel ref_dtc skip_n vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 xtdc    vdd 0 ref_clk ring_p ring_n tdc_q tdc
 xout    vreg 0 tap_p out outbuf
 cout    out 0 100f

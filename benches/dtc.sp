@@ -129,13 +129,21 @@ vswap swap_s 0 pwl(
 + )
 xbswap swap swap_s vdd 0 sg13g2_buf_1
 
+* trim code 32, as TRIM_CODE in benches/loop.py, and skip_n high
+vtrim_lo strim_lo 0 0
+vtrim_hi strim_hi 0 {vdd}
+xbtrim_lo trim_lo strim_lo vdd 0 sg13g2_buf_1
+xbtrim_hi trim_hi strim_hi vdd 0 sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
 xcoarse vdtc 0 ref_in c0 c1 c2 c3 ref_c dtc_coarse
-xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
+xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6
++       trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi swap sel sel_n
 +       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
-xpulser vreg 0 ref_dtc sel sel_n pulser
+xskip   ref_sel ref_dtc trim_hi vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 
 * ------------------------------------------------------------------------------
 * Loads

@@ -77,7 +77,12 @@ START_LEVELS = os.path.join(ROOT, "benches", "start_levels")
 BUSES = {"b": 4, "d": 9, "c": 4, "f": 7, "mc": 3}
 SINGLE = ["swap", "inj_en"]
 TOP_PORTS = ("vdd 0 ref_in inj_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8 "
-             "c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 tdc_q divq out")
+             "c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 skip_n t0 t1 t2 t3 t4 t5 "
+             "tdc_q divq out")
+# Static TDC clock trim of every transistor deck, and its width. skip_n is
+# held high, so no period is skipped.
+TRIM_CODE = 32
+TRIM_BITS = 6
 
 
 # ------------------------------------------------------------------------------
@@ -281,12 +286,23 @@ xdivl divq_load  divq  vdd_logic 0 sg13g2_buf_1
 
 * one injection at the first reference edge starts the ring
 vkick kick 0 pwl(0 {corner.vdd} {KICK_END:.4e} {corner.vdd} {KICK_END + 50e-12:.4e} 0)
-NODESET
+
+{trim_codes(corner.vdd)}NODESET
 """
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
+
+
+def trim_codes(vdd, supply="vdd_logic"):
+    """skip_n high and the trim at TRIM_CODE, through kit buffers."""
+    lines = ["* trim and skip, static", f"v_skip_n s_skip_n 0 {vdd}",
+             f"x_skip_n skip_n s_skip_n {supply} 0 sg13g2_buf_1"]
+    for index, bit in enumerate(bits(TRIM_CODE, TRIM_BITS)):
+        lines.append(f"v_t{index} s_t{index} 0 {bit * vdd}")
+        lines.append(f"x_t{index} t{index} s_t{index} {supply} 0 sg13g2_buf_1")
+    return "\n".join(lines) + "\n"
 
 
 def static_codes(corner, codes):

@@ -92,9 +92,11 @@ xring vreg 0 vbn b0 b1 b2 b3 inj_p inj_n ring_p ring_n tap_p tap_n ring
 
 * Multiplexer in recirculation. Its reference input is the idle output of a
 * gated coarse DTC, so its pulser holds sel low.
-xmux    vdtc vreg 0 lo lo lo lo lo lo lo lo lo sel sel_n
+xmux    vdtc vreg 0 lo lo lo lo lo lo lo lo
++       lo lo lo lo lo hi lo sel sel_n
 +       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
-xpulser vreg 0 ref_dtc sel sel_n pulser
+xskip   ref_sel ref_dtc hi vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 xtdc    vdd 0 ref_clk ring_p ring_n tdc_q tdc
 ctdc_q  tdc_q 0 2f
 
@@ -124,9 +126,11 @@ xbref  ref_in ref_s clean 0 sg13g2_buf_1
 xgate  ref_gated ref_in inj_en vdd 0 sg13g2_and2_1
 
 xcoarse  vdtc 0 ref_gated lo lo hi lo dtc_ref_c dtc_coarse
-xfine    vdtc vreg 0 dtc_ref_c lo lo lo lo lo lo hi lo dtc_sel dtc_sel_n
+xfine    vdtc vreg 0 dtc_ref_c lo lo lo lo lo lo hi
++        lo lo lo lo lo hi lo dtc_sel dtc_sel_n
 +        dtc_ring_p dtc_ring_n dtc_p dtc_n dtc_ref_dtc dtc_ref_clk dtc_fine_mux
-xpulser2 vreg 0 dtc_ref_dtc dtc_sel dtc_sel_n pulser
+xskip2   dtc_ref_sel dtc_ref_dtc hi vreg 0 sg13g2_and2_1
+xpulser2 vreg 0 dtc_ref_sel dtc_sel dtc_sel_n pulser
 
 * The ring outputs that this multiplexer recirculates sit at the levels the
 * ring shows before a rising injected edge, and the injected edge sees the

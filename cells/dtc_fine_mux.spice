@@ -1,8 +1,8 @@
 * ==============================================================================
 * dtc_fine_mux.spice   fine DTC and swapping injection multiplexer
 * ==============================================================================
-.subckt dtc_fine_mux vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
-+ ring_p ring_n inj_p inj_n ref_dtc ref_clk
+.subckt dtc_fine_mux vdtc vreg vss ref_c f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5
++ swap sel sel_n ring_p ring_n inj_p inj_n ref_dtc ref_clk
 
 * ------------------------------------------------------------------------------
 * Fine delay
@@ -116,24 +116,39 @@ xp_rdtc     ref_dtc   fine_s    vdtc      vdtc  sg13_lv_pmos w=3u    l=0.13u ng=
 cw_fine_s   fine_s    vss       1.5f
 cw_fine_t   fine_t    vss       2f
 
-* two inverters centre the injected edge in the sel pulse
-xn_dl0      dl0       fine_t    vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_dl0      dl0       fine_t    vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+* Two inverters centre the injected edge in the sel pulse, which the skip
+* gate in front of the pulser delays by about 185 ps at tt. Each drives
+* 3.7 um of rppd (about 1.9 kohm) into the next gate. Their delay is also
+* most of ref_clk's lead at trim 0.
+xn_dl0      dl0       fine_t    vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_dl0      dl0       fine_t    vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+xr_dl0      dl0       dl0_r     vss       rppd w=0.5u l=3.7u
 cw_dl0      dl0       vss       1f
-xn_dl1      dl1       dl0       vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_dl1      dl1       dl0       vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+cw_dl0_r    dl0_r     vss       1f
+xn_dl1      dl1       dl0_r     vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_dl1      dl1       dl0_r     vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+xr_dl1      dl1       dl1_r     vss       rppd w=0.5u l=3.7u
 cw_dl1      dl1       vss       1f
+cw_dl1_r    dl1_r     vss       1f
+
+* edge restored for both branches
+xn_dl2      dl2_b     dl1_r     vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_dl2      dl2_b     dl1_r     vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_dl3      dl3       dl2_b     vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_dl3      dl3       dl2_b     vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+cw_dl2_b    dl2_b     vss       1f
+cw_dl3      dl3       vss       1f
 
 * ------------------------------------------------------------------------------
 * Pseudo-differential reference
 * ------------------------------------------------------------------------------
 * a pass gate stands in for the first inverter of the true branch
-xn_pa1      pa_b      dl1       vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_pa1      pa_b      dl1       vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_pa1      pa_b      dl3       vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_pa1      pa_b      dl3       vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 xn_pa2      pa        pa_b      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 xp_pa2      pa        pa_b      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
-xn_na0      na_t      vdtc      dl1       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_na0      na_t      vss       dl1       vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_na0      na_t      vdtc      dl3       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_na0      na_t      vss       dl3       vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 xn_na1      na        na_t      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
 xp_na1      na        na_t      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
 cw_pa_b     pa_b      vss       1f
@@ -215,20 +230,61 @@ cw_dum_n    dum_n     vss       2f
 * ------------------------------------------------------------------------------
 * TDC clock
 * ------------------------------------------------------------------------------
-* The tdc holds ring_p, which leads inj_p by the recirculation gate, so
-* ref_clk must lead the injected edge by about that gate's delay. It
-* replicates x_p, which leads inj_p by the injection gate: the same driver,
-* the pass gate that is on and the off gate of the other branch. The gate
-* load in place of the injection gate sets the hold instant on the aligned
-* point; 7 um each way holds it within 7 ps at every corner.
-xn_ckd      ck_d      na        vss       vss   sg13_lv_nmos w=4u    l=0.13u ng=2
-xp_ckd      ck_d      na        vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=4
-xn_ckx      vss       vss       ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
-xp_ckx      vss       vreg      ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
-xn_ck1      ref_clk   vreg      ck_d      vss   sg13_lv_nmos w=3u    l=0.13u ng=2
-xp_ck1      ref_clk   vss       ck_d      vreg  sg13_lv_pmos w=6u    l=0.13u ng=2
-xp_ckl      vreg      ref_clk   vreg      vreg  sg13_lv_pmos w=7u    l=0.13u ng=2
-xn_ckl      vss       ref_clk   vss       vss   sg13_lv_nmos w=7u    l=0.13u ng=2
+* ref_clk is taken from fine_s through as many inverters as the injected
+* edge passes, so it leads x_p by the two RC delays above less the trim
+* stage (about 210 ps at tt and trim 0). The trim then delays it.
+* 0.5 um: least load on fine_s, which also drives ref_dtc
+xn_ck1      ck_a      fine_s    vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_ck1      ck_a      fine_s    vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
+xn_ck2      ck_b      ck_a      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_ck2      ck_b      ck_a      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_ck3      ck_c      ck_b      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_ck3      ck_c      ck_b      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+* 2 um: fanout of about 4 into the trim driver
+xn_ck4      ck_e      ck_c      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_ck4      ck_e      ck_c      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+cw_ck_a     ck_a      vss       1f
+cw_ck_b     ck_b      vss       1f
+cw_ck_c     ck_c      vss       1f
+cw_ck_e     ck_e      vss       1f
+
+* Trim driver, built as the fine driver at half its strength. The rppd
+* carries about half of the pull-up resistance, so the step grows about 1.9
+* times from ff to ss instead of 2.7 times with the pmos alone. 16 um and
+* 4.4 um of rppd give about 4.3 ps a code at tt. The 3 um nmos resets
+* ck_d within a nanosecond at ss.
+xp_ckd      ck_dr     ck_e      vdtc      vdtc  sg13_lv_pmos w=16u   l=0.13u ng=8
+xr_ckd      ck_dr     ck_d      vss       rppd w=1u l=4.4u
+xn_ckd      ck_d      ck_e      vss       vss   sg13_lv_nmos w=3u    l=0.13u ng=2
+cw_ck_dr    ck_dr     vss       1f
 cw_ck_d     ck_d      vss       3f
+
+* binary trim loads as in the fine bank, on the rising edge of ck_d
+xs_t0       ck_t0     t0        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=1
+xc_t0       ck_d      ck_t0     cap_cmim w=1.2u l=1.2u m=1
+cw_ck_t0    ck_t0     vss       0.2f
+xs_t1       ck_t1     t1        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=2
+xc_t1       ck_d      ck_t1     cap_cmim w=1.2u l=1.2u m=2
+cw_ck_t1    ck_t1     vss       0.4f
+xs_t2       ck_t2     t2        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=4
+xc_t2       ck_d      ck_t2     cap_cmim w=1.2u l=1.2u m=4
+cw_ck_t2    ck_t2     vss       0.8f
+xs_t3       ck_t3     t3        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=8
+xc_t3       ck_d      ck_t3     cap_cmim w=1.2u l=1.2u m=8
+cw_ck_t3    ck_t3     vss       1.6f
+xs_t4       ck_t4     t4        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=16
+xc_t4       ck_d      ck_t4     cap_cmim w=1.2u l=1.2u m=16
+cw_ck_t4    ck_t4     vss       3.2f
+xs_t5       ck_t5     t5        vss       vss   sg13_lv_nmos w=0.3u  l=0.13u ng=1 m=32
+xc_t5       ck_d      ck_t5     cap_cmim w=1.2u l=1.2u m=32
+cw_ck_t5    ck_t5     vss       6.4f
+
+* restoring pair, so the tdc's clock keeps one slope at every code; the
+* 2 um output drives the tdc's clock inverter and equalizer gates
+xn_ckr      ck_r      ck_d      vss       vss   sg13_lv_nmos w=1.5u  l=0.13u ng=1
+xp_ckr      ck_r      ck_d      vdtc      vdtc  sg13_lv_pmos w=3u    l=0.13u ng=2
+xn_ckc      ref_clk   ck_r      vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
+xp_ckc      ref_clk   ck_r      vdtc      vdtc  sg13_lv_pmos w=4u    l=0.13u ng=2
+cw_ck_r     ck_r      vss       1f
 
 .ends dtc_fine_mux

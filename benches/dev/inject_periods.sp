@@ -122,9 +122,11 @@ xdac    vdd 0 vreg ib d0 d1 d2 d3 d4 d5 d6 d7 d8 vbn dac
 xring   vreg 0 vbn b0 b1 b2 b3 inj_p inj_n ring_p ring_n tap_p tap_n ring
 xdiv    vreg vdd 0 tap_p lo hi lo hi sel div divq divider
 xout    vreg 0 tap_p out outbuf
-xpulser vreg 0 ref_dtc sel sel_n pulser
+xskip   ref_sel ref_dtc hi vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 
-xfine   vdtc vreg 0 ref_c lo lo lo lo lo lo hi sw sel sel_n
+xfine   vdtc vreg 0 ref_c lo lo lo lo lo lo hi
++       lo lo lo lo lo hi sw sel sel_n
 +       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
 
 .if (probe == 1)
@@ -156,6 +158,7 @@ cw_tap_p   tap_p   0 3f
 cw_tap_n   tap_n   0 3f
 cw_ref_c   ref_c   0 2f
 cw_ref_dtc ref_dtc 0 1.5f
+cw_ref_sel ref_sel 0 1f
 cw_ref_clk ref_clk 0 2f
 cw_sel     sel     0 3f
 cw_sel_n   sel_n   0 2f

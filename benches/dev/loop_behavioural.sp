@@ -75,11 +75,19 @@ xbmc1  mc1    mc1_raw    vdd vss beh_buf
 xbmc2  mc2    mc2_raw    vdd vss beh_buf
 xbinj  inj_en inj_en_raw vdd vss beh_buf
 
+* skip_n high and trim code 32, as TRIM_CODE in benches/loop.py
+vtlo   trim_lo_raw vss 0
+vthi   trim_hi_raw vss {vdd}
+xbtlo  trim_lo trim_lo_raw vdd vss beh_buf
+xbthi  trim_hi trim_hi_raw vdd vss beh_buf
+xbskip skip_n  trim_hi_raw vdd vss beh_buf
+
 * ------------------------------------------------------------------------------
 * Analog top
 * ------------------------------------------------------------------------------
 xdut vdd vss ref_in inj_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8
-+ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 tdc_q divq out squedge_beh
++ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 skip_n
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi tdc_q divq out squedge_beh
 
 cload_out out   vss 100f
 cload_q   tdc_q vss 2f

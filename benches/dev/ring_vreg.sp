@@ -70,8 +70,9 @@ vseln sel_n 0 {vregnom}
 * ------------------------------------------------------------------------------
 xdac  vdd 0 vreg ib3 d0 d1 d2 d3 d4 d5 d6 d7 d8 vbn dac
 xring vreg 0 vbn b0 b1 b2 b3 inj_p inj_n out_p out_n tap_p tap_n ring
-xmux vdtc vreg 0 lo lo lo lo lo lo lo lo lo sel sel_n
-+ out_p out_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
+xmux vdtc vreg 0 lo lo lo lo lo lo lo lo
++    lo lo lo lo lo hi lo sel sel_n
++    out_p out_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
 xtdc vdd 0 ref_clk out_p out_n tdc_q tdc
 xdiv vreg vdd 0 tap_p hi hi hi lo sel div divq divider
 xout vreg 0 tap_p out outbuf

@@ -96,12 +96,12 @@ def free_top():
     and kick pulls inj_p low through a small nmos."""
     text = TOP.read_text()
     header_end = re.search(r"^\.subckt squedge .*?\n(?=[^+])", text, re.MULTILINE | re.DOTALL)
-    pulser = re.search(r"^xpulser\s+vreg\s+vss\s+ref_dtc\s+sel\s+sel_n\s+pulser\s*$", text, re.MULTILINE)
+    pulser = re.search(r"^xpulser\s+vreg\s+vss\s+ref_sel\s+sel\s+sel_n\s+pulser\s*$", text, re.MULTILINE)
     if header_end is None or pulser is None or "\n.ends squedge" not in text:
         sys.exit("start_levels: top/squedge.spice lacks the subcircuit squedge or its pulser line")
     head = header_end.group(0).replace(".subckt squedge ", ".subckt squedge_free ").rstrip("\n") + "\n+ first kick\n"
     body = text[header_end.end():]
-    body = body.replace(pulser.group(0), "xpulser vreg vss ref_dtc sel_pulse sel_n_pulse pulser")
+    body = body.replace(pulser.group(0), "xpulser vreg vss ref_sel sel_pulse sel_n_pulse pulser")
     added = """
 * start gate of the level decks
 xfirst_n first_n first      vreg vss sg13g2_inv_1

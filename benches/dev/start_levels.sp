@@ -95,6 +95,13 @@ r_sw swap 0   2k
 v_inj s_inj 0 {vdd}
 x_inj inj_en s_inj vdd_logic 0 sg13g2_buf_1
 
+* skip_n high and trim code 32, as TRIM_CODE in benches/loop.py
+v_tlo s_tlo 0 0
+v_thi s_thi 0 {vdd}
+x_tlo trim_lo s_tlo vdd_logic 0 sg13g2_buf_1
+x_thi trim_hi s_thi vdd_logic 0 sg13g2_buf_1
+x_skp skip_n  s_thi vdd_logic 0 sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 * Start
 * ------------------------------------------------------------------------------
@@ -108,7 +115,8 @@ vkick  kick  0 pwl(0 0 50p 0 100p {vdd*kick_on} 350p {vdd*kick_on} 400p 0)
 * Analog top and its loads
 * ------------------------------------------------------------------------------
 x1 vdd 0 ref_in inj_en b0 b1 b2 b3 d0 d1 d2 d3 d4 d5 d6 d7 d8
-+ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 tdc_q divq out first kick squedge_free
++ c0 c1 c2 c3 f0 f1 f2 f3 f4 f5 f6 swap mc0 mc1 mc2 skip_n
++ trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi tdc_q divq out first kick squedge_free
 cout  out   0 100f
 xtdcl tdc_q_load tdc_q vdd_logic 0 sg13g2_buf_1
 xdivl divq_load  divq  vdd_logic 0 sg13g2_buf_1

@@ -117,12 +117,20 @@ cw_s1p s1p 0 3f
 cw_s1n s1n 0 3f
 cw_t1  t1  0 1f
 
+* trim code 32, as TRIM_CODE in benches/loop.py, and skip_n high
+vtrim_lo strim_lo 0 0
+vtrim_hi strim_hi 0 {vdd}
+xbtrim_lo trim_lo strim_lo vdd 0 sg13g2_buf_1
+xbtrim_hi trim_hi strim_hi vdd 0 sg13g2_buf_1
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6 swap sel sel_n
+xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6
++       trim_lo trim_lo trim_lo trim_lo trim_lo trim_hi swap sel sel_n
 +       ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
-xpulser vreg 0 ref_dtc sel sel_n pulser
+xskip   ref_sel ref_dtc trim_hi vreg 0 sg13g2_and2_1
+xpulser vreg 0 ref_sel sel sel_n pulser
 xtdc    vdd 0 ref_clk ring_p ring_n tdc_q tdc
 
 * sel input of the divider and the flop behind tdc_q
@@ -137,6 +145,7 @@ cw_inj_p   inj_p   0 2f
 cw_inj_n   inj_n   0 2f
 cw_ref_c   ref_c   0 2f
 cw_ref_dtc ref_dtc 0 1.5f
+cw_ref_sel ref_sel 0 1f
 cw_ref_clk ref_clk 0 2f
 cw_sel     sel     0 3f
 cw_sel_n   sel_n   0 2f
