@@ -9,14 +9,16 @@ from fractions import Fraction
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["rtl/requantizer.sv", "rtl/tracking_filter.sv", "rtl/lock_detector.sv",
-           "rtl/squedge_core.sv", "rtl/cosim/squedge_cosim.sv"]
+           "rtl/offset_compensation.sv", "rtl/squedge_core.sv", "rtl/cosim/squedge_cosim.sv"]
 
 # dout fields, LSB first, as squedge_cosim.sv maps them
 FIELDS = [("dac", 9), ("band", 4), ("coarse", 4), ("fine", 7), ("swap", 1), ("mc", 3),
-          ("inj_en", 1), ("locked", 1), ("corr_sign", 1), ("s_applied", 1)]
+          ("inj_en", 1), ("locked", 1), ("corr_sign", 1), ("s_applied", 1), ("trim", 6),
+          ("skip_n", 1)]
 
 # analog block inputs fed from each field
-PORTS = {"dac": "d", "band": "b", "coarse": "c", "fine": "f", "swap": "swap", "mc": "mc", "inj_en": "inj_en"}
+PORTS = {"dac": "d", "band": "b", "coarse": "c", "fine": "f", "swap": "swap", "mc": "mc", "inj_en": "inj_en",
+         "trim": "t", "skip_n": "skip_n"}
 
 # The codes settle long before they are used, so each reaches its port
 # through the output resistance of a kit buffer instead of the buffer
@@ -25,11 +27,21 @@ PORTS = {"dac": "d", "band": "b", "coarse": "c", "fine": "f", "swap": "swap", "m
 CODE_SOURCE_OHMS = "2k"
 
 
+# Bits from here on leave through the model's second port, dout_high
+HIGH_PORT_BIT = 32
+
+
 def output_bits():
     names = []
     for field, width in FIELDS:
         names += [f"{field}{index}" if width > 1 else field for index in range(width)]
     return names
+
+
+def instance_order(names):
+    """Names in the order of the d_cosim instance: each port MSB first, dout
+    before dout_high."""
+    return list(reversed(names[:HIGH_PORT_BIT])) + list(reversed(names[HIGH_PORT_BIT:]))
 
 
 def fcw_parameter(fcw):
@@ -40,18 +52,28 @@ def fcw_parameter(fcw):
 
 
 def build(base, fcw, band, dac, start, window, changes, g, o, d0, r, fcw_alt=None, dac_alt=None,
-          restart=2, gear_hold=0):
+          restart=2, gear_hold=0, skip_period=0, trim_preset=32, trim_step=0, trim_feed=14):
     """Compile the logic with its configuration; returns the vvp path.
 
     fcw and dac are the operating point with alt low, fcw_alt and dac_alt the
     one with alt high (by default the same); restart is the number of updates
     with injection off after alt changes; gear_hold set keeps acquisition at
-    1 LSB a cycle until lock."""
+    1 LSB a cycle until lock. skip_period above 0 runs the time-offset
+    compensation once locked; trim_preset, trim_step (a quarter code a skip
+    shifted right by it) and trim_feed (2^-5 DAC LSB a trim code) take the
+    units of their registers. With skip_period 0 skip_n stays high and the
+    trim at trim_preset."""
     parameters = {"FCW": fcw_parameter(fcw), "BAND_PRESET": band, "DAC_PRESET": dac, "G": g, "O": o,
                   "D0": d0, "R": r, "WINDOW": window, "CHANGES": changes, "START": start,
                   "FCW_ALT": fcw_parameter(fcw if fcw_alt is None else fcw_alt),
                   "DAC_ALT": dac if dac_alt is None else dac_alt, "RESTART": restart,
-                  "GEAR_HOLD": int(bool(gear_hold))}
+                  "GEAR_HOLD": int(bool(gear_hold)), "SKIP_PERIOD": skip_period,
+                  "TRIM_PRESET": trim_preset, "TRIM_STEP": trim_step, "TRIM_FEED": trim_feed}
+    limits = {"SKIP_PERIOD": 255, "TRIM_PRESET": 63, "TRIM_STEP": 3, "TRIM_FEED": 255}
+    for name, top in limits.items():
+        value = parameters[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
+            raise ValueError(f"{name} {value!r} is not a whole number from 0 to {top}")
     vvp = base + ".vvp"
     command = ["iverilog", "-g2012", "-s", "squedge_cosim", "-o", vvp]
     command += [f"-Psquedge_cosim.{name}={value}" for name, value in parameters.items()]
@@ -73,9 +95,9 @@ def deck_lines(vvp, vdd, reset_release, alt_time=None):
     # with no logic and only a warning, so a path with capitals is refused
     if vvp != vvp.lower():
         raise ValueError(f"ngspice would lowercase the vvp path {vvp}")
-    bits = output_bits()
-    digital = " ".join(f"q_{name}" for name in reversed(bits))
-    analog = " ".join(f"l_{name}" for name in reversed(bits))
+    bits = instance_order(output_bits())
+    digital = " ".join(f"q_{name}" for name in bits)
+    analog = " ".join(f"l_{name}" for name in bits)
     if alt_time is None:
         alt_source = "valt alt_src 0 0"
     elif alt_time <= 0:

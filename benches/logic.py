@@ -33,25 +33,26 @@ module logic_reset_bench;
     logic        tdc_q = 1'b0;
     logic        divq = 1'b0;
     logic [15:0] reg_rdata;
-    logic        locked, cal_fail, swap, inj_en, en;
+    logic        locked, cal_fail, swap, inj_en, skip_n, en;
     logic [3:0]  band, dtc_coarse;
     logic [8:0]  dac;
     logic [6:0]  dtc_fine;
+    logic [5:0]  trim;
     logic [2:0]  mc;
-    logic [47:0] outputs;
-    logic [47:0] unknown = '0;
+    logic [54:0] outputs;
+    logic [54:0] unknown = '0;
     int          samples = 0;
 
     {top} dut (.*);
 
     assign outputs = {{reg_rdata, locked, cal_fail, band, dac, dtc_coarse, dtc_fine,
-                      swap, mc, inj_en, en}};
+                      swap, mc, inj_en, skip_n, trim, en}};
 
     always #12.5 ref_in = ~ref_in;
 
     task automatic sample();
         samples++;
-        for (int i = 0; i < 48; i++)
+        for (int i = 0; i < 55; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown[i] = 1'b1;
     endtask
@@ -103,7 +104,7 @@ def parse_reset_log(log):
     if int(samples.group(1)) != RESET_UPDATES + RELEASED_UPDATES + 2:
         raise ValueError(f"reset bench took {samples.group(1)} samples")
     bits = unknown.group(1)
-    if len(bits) != 48 or set(bits) - {"0", "1"}:
+    if len(bits) != 55 or set(bits) - {"0", "1"}:
         raise ValueError(f"reset bench gave a garbled mask {bits!r}")
     return bits.count("1")
 

@@ -136,6 +136,28 @@ New word restarted from the preset
    From 11.25 in band 7 of the typed tt example, 10.1 lies at code 4.5, so
    the logic bench's fcw_carry searches and relocks after 131 us.
 
+Logic stalled in ngspice with a wider output vector
+   With trim and skip_n added, dout of squedge_cosim grew to 39 bits and the
+   transient of every deck that runs the logic stopped advancing at the first
+   update, while Icarus alone ran the same model. A plain counter showed the
+   cause in ivlng: an output port of 33 to 39 bits stalled the transient
+   when 8 or 16 of its bits changed at one time (one or two did not), while
+   32 bits in one port and 39 bits in two ports ran. dout keeps bits 31 to 0, and bits 38 to 32 leave through a
+   second port, dout_high, which the d_cosim instance lists after dout[0].
+
+Decision after a skip
+   The time-offset compensation skips one injection every SKIP_PERIOD
+   updates. The decision at the update after the skip compares the ring's own
+   edge with ref_clk one period after an injection, as every other one does,
+   so it is used as usual. The decision after it spans two free periods and
+   reads the grid jump, so it moves only the trim: the integrator takes just
+   the trim's feed there, and the gear, the boost run, the sign window, the
+   run of equal signs and the LMS (one update later) leave it out. The edge
+   count and the capture check still run at that update, because a skip
+   moves the terminal count by the ring's drift of two periods, which is
+   well inside the half period they allow, and a capture check held for one
+   update would see the same toggle twice and lose lock.
+
 2 Bias and regulators
 ---------------------
 

@@ -16,13 +16,14 @@ SEARCH     = 6     # [8:0] code under injection below free running, [15:12] log2
 DTC        = 7     # [7:0] d0, [14:8] R
 GAIN       = 8     # [9:0] g, live
 OFFSET     = 9     # [7:0] o, two's complement, live
-STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code
+STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code; [9:8] trim step, 1/4 >> n code
 TIMEOUT    = 11    # updates of acquisition before a new search
 RESTART    = 12    # [9:0] updates with injection off after a loss of lock
-STATUS     = 13    # read only: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band
+STATUS     = 13    # read: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band
+TRIM       = 13    # write only: [7:0] feed, 2^-5 DAC LSB a trim code; [13:8] trim preset
 CODE       = 14    # read: [8:0] dac; write: SLOPE
 SLOPE      = 14    # write only: DAC codes per unit of FCW in the lock band, in 2^-6 of a code
-LOCK_COUNT = 15    # [7:0] count window of the lock
+LOCK_COUNT = 15    # [7:0] count window of the lock, [15:8] skip period (0 off)
 
 STATES = ("wait", "search", "acquire", "track", "calibrate")
 S_WAIT, S_SEARCH, S_ACQUIRE, S_TRACK, S_CALIBRATE = range(5)
@@ -42,9 +43,10 @@ RESET_VALUES = {
     STEP:       0x44,
     TIMEOUT:    1024,
     RESTART:    2,
-    LOCK_COUNT: 32,
+    LOCK_COUNT: 16 << 8 | 32,
 }
 SLOPE_RESET = 222 << 6
+TRIM_RESET  = 32 << 8 | 14
 
 # ------------------------------------------------------------------------------
 # Constants of the RTL
@@ -69,6 +71,8 @@ FULL_SCALE   = 0x3fff   # tracking_filter
 BOOST_RUN    = 12
 RECAPTURE_STEP = 16
 BOOST_FIRST  = 7        # 2^7 level steps, 4 LSB
+T_TOP        = 0xfff    # offset_compensation, 6 fractional bits
+QUARTER      = 16
 
 
 def signed(value, bits):
@@ -97,6 +101,8 @@ class Outputs:
     g: int
     o: int
     rdata: int
+    skip_n: int = 1
+    trim: int = 0
 
 
 class Controller:
@@ -134,6 +140,8 @@ class Controller:
         self.g_step, self.o_step = 4, 4
         self.timeout, self.restart = 1024, 2
         self.slope = SLOPE_RESET
+        self.skip_period, self.trim_shift = 16, 0
+        self.trim_preset, self.trim_feed = TRIM_RESET >> 8, TRIM_RESET & 0xff
         self.rdata = 0
 
         # sequencer
@@ -154,6 +162,10 @@ class Controller:
         self.core_wait, self.restarting, self.inj_en = 0, 0, 0
         self.carried, self.carrying, self.recapture = 0, 0, 0
         self.corr_sign, self.s_applied, self.u_applied = 0, 0, 0
+        self.sign_skipped = 0
+
+        # offset compensation
+        self.t_level, self.phase, self.after_skip, self.skip_n, self.trim_rail = 32 << 6 | 32, 0, 0, 1, 0
 
         # requantizer
         self.u_ahead, self.s_ahead = 0, 0
@@ -206,13 +218,15 @@ class Controller:
         elif address == DTC:
             self.d0, self.r = value & 0xff, value >> 8 & 0x7f
         elif address == STEP:
-            self.g_step, self.o_step = value & 0xf, value >> 4 & 0xf
+            self.g_step, self.o_step, self.trim_shift = value & 0xf, value >> 4 & 0xf, value >> 8 & 3
+        elif address == TRIM:
+            self.trim_feed, self.trim_preset = value & 0xff, value >> 8 & 0x3f
         elif address == TIMEOUT:
             self.timeout = value & 0xffff
         elif address == RESTART:
             self.restart = value & 0x3ff
         elif address == LOCK_COUNT:
-            self.count_window = value & 0xff
+            self.count_window, self.skip_period = value & 0xff, value >> 8 & 0xff
         elif address == SLOPE:
             self.slope = value & 0xffff
 
@@ -230,13 +244,13 @@ class Controller:
             DTC:        self.r << 8 | self.d0,
             GAIN:       g,
             OFFSET:     o & 0xffff,
-            STEP:       self.o_step << 4 | self.g_step,
+            STEP:       self.trim_shift << 8 | self.o_step << 4 | self.g_step,
             TIMEOUT:    self.timeout,
             RESTART:    self.restart,
             STATUS:     (band << 7 | self.failures << 5 | self.cal_fail << 4
                          | self.locked << 3 | self.state),
             CODE:       dac,
-            LOCK_COUNT: self.count_window,
+            LOCK_COUNT: self.skip_period << 8 | self.count_window,
         }.get(address, 0)
 
     # --------------------------------------------------------------------------
@@ -258,10 +272,16 @@ class Controller:
     def _dac(self):
         return self.level >> 5 if self.inj_en else self._start_code()
 
+    def _trim_load(self):
+        return not self.inj_en and not self.carrying
+
+    def _trim(self):
+        return self.trim_preset if self._trim_load() else self.t_level >> 6
+
     def outputs(self):
         return Outputs(band=self._band(), dac=self._dac(), dtc_coarse=self.dtc_coarse,
                        dtc_fine=self.dtc_fine, swap=self.swap, mc=self.mc, inj_en=self.inj_en,
-                       en=self.en, locked=self.locked, cal_fail=self.cal_fail,
+                       skip_n=self.skip_n, trim=self._trim(), en=self.en, locked=self.locked, cal_fail=self.cal_fail,
                        state=STATES[self.state], u=self.residue / 65536,
                        g=self.g_level >> 6, o=signed(self.o_level >> 6, 8), rdata=self.rdata)
 
@@ -291,8 +311,8 @@ class Controller:
         fcw_next = (wdata & 0xf) << 16 | self.fcw_staged
         hold, retry, renew = self._sequencer(new, fcw_write, fcw_next)
         self._band_search(new, divq)
-        self._core(new, tdc_q, divq, divq_rise, hold, retry, renew)
-        self._calibration(new, write_gain, write_offset, wdata, fcw_write)
+        trim_fail = self._core(new, tdc_q, divq, divq_rise, hold, retry, renew)
+        self._calibration(new, write_gain, write_offset, wdata, fcw_write, trim_fail)
 
         self.__dict__.update(new)
         return self.outputs()
@@ -309,7 +329,8 @@ class Controller:
             for name in ("enable", "use_presets", "calibrate", "gear_hold", "fcw_staged", "fcw",
                          "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
                          "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
-                         "o_step", "timeout", "restart", "slope"):
+                         "o_step", "timeout", "restart", "slope", "skip_period", "trim_shift",
+                         "trim_preset", "trim_feed"):
                 if getattr(shadow, name) != getattr(self, name):
                     new[name] = getattr(shadow, name)
 
@@ -481,11 +502,50 @@ class Controller:
 
         # corrected sign
         corrected = tdc_q ^ self.swap
-        new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue)
+        run = self.locked and self.inj_en and self.skip_period != 0
+        reading = int(bool(run and self.after_skip))
+        new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
+                   sign_skipped=reading)
 
+        feed, trim_fail = self._compensation(new, corrected, run, reading)
         self._requantizer(new, clear=not inj_next)
-        self._tracking_filter(new, corrected)
-        self._lock_detector(new, corrected, divq, divq_rise, run=self.inj_en and inj_next)
+        self._tracking_filter(new, corrected, reading, feed)
+        self._lock_detector(new, corrected, divq, divq_rise, run=self.inj_en and inj_next,
+                            pause=reading)
+        return trim_fail
+
+    def _compensation(self, new, sign, run, reading):
+        """offset_compensation: (integrator feed in level steps, trim_fail)."""
+        hold = self.cal_fail
+        due = run and self.skip_n and not self.after_skip and self.phase + 1 >= self.skip_period
+        moving = reading and not hold
+        step = QUARTER >> self.trim_shift
+        t_next = min(self.t_level + step, T_TOP) if sign else max(self.t_level - step, 0)
+        feed = 0
+        if moving and t_next >> 6 > self.t_level >> 6:
+            feed = -self.trim_feed
+        elif moving and t_next >> 6 < self.t_level >> 6:
+            feed = self.trim_feed
+        at_rail = self.t_level >> 6 in (0, 63)
+        trim_fail = int(bool(run and not hold and at_rail and self.trim_rail == RAIL_LENGTH))
+
+        if self._trim_load():
+            new["t_level"] = self.trim_preset << 6 | 32
+        elif moving:
+            new["t_level"] = t_next
+        if not run:
+            new.update(phase=0, after_skip=0, skip_n=1)
+        else:
+            new.update(skip_n=int(not due), after_skip=int(not self.skip_n))
+            if due:
+                new["phase"] = 0
+            elif self.phase + 1 < self.skip_period:
+                new["phase"] = self.phase + 1
+        if not run or hold or not at_rail:
+            new["trim_rail"] = 0
+        elif self.trim_rail != RAIL_LENGTH:
+            new["trim_rail"] = self.trim_rail + 1
+        return feed, trim_fail
 
     def _requantizer(self, new, clear):
         if clear:
@@ -514,7 +574,7 @@ class Controller:
         new.update(u_ahead=u_step, s_ahead=s_step, dtc_coarse=coarse, dtc_fine=fine,
                    swap=self.s_ahead, residue=self.u_ahead, mc=mc)
 
-    def _tracking_filter(self, new, sign):
+    def _tracking_filter(self, new, sign, pause=0, feed=0):
         load, enable, track = not self.inj_en, self.inj_en, self.locked
         if load:
             preset = self._start_code()
@@ -523,6 +583,9 @@ class Controller:
                        filter_last_sign=0, filter_last_valid=0, filter_run=0, boost=0)
             return
         if not enable:
+            return
+        if pause:
+            new["level"] = min(max(self.level + feed, 0), FULL_SCALE)
             return
         changed = self.filter_last_valid and sign != self.filter_last_sign
         gear_next = self.gear + 1 if changed and self.gear != 3 else self.gear
@@ -546,7 +609,7 @@ class Controller:
         new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1,
                    filter_run=run_next, boost=boost_next)
 
-    def _lock_detector(self, new, sign, divq, divq_rise, run):
+    def _lock_detector(self, new, sign, divq, divq_rise, run, pause=0):
         edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
         new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
         new["rise_sync"] = (self.rise_sync << 1 | divq_rise) & 7
@@ -558,6 +621,7 @@ class Controller:
             return
 
         counting = self.holdoff == 0
+        signing = counting and not pause
 
         # Terminal count every second period, read at the rising edge
         toggle = (self.rise_sync >> 1 ^ self.rise_sync >> 2) & 1
@@ -567,8 +631,11 @@ class Controller:
             new.update(last_toggle=toggle, toggle_valid=self.toggle_armed, toggle_armed=1)
         new["displaced"] = int(misplaced)
         new["fast"] = int(toggle)
-        changed = int(self.lock_last_valid and sign != self.lock_last_sign)
-        if not self.lock_last_valid or changed:
+        # The decision after a skip is left out of the sign history and window
+        changed = int(self.lock_last_valid and not pause and sign != self.lock_last_sign)
+        if pause:
+            run_next = self.run_length
+        elif not self.lock_last_valid or changed:
             run_next = 1
         elif self.run_length >= STUCK_LENGTH:
             run_next = STUCK_LENGTH
@@ -578,7 +645,7 @@ class Controller:
         # Each window keeps its last verdict until it ends again
         sign_next = self.sign_cycle + 1
         changes_next = self.change_count + changed
-        sign_end = counting and sign_next == self.sign_window
+        sign_end = signing and sign_next == self.sign_window
         sign_verdict = changes_next >= self.changes if sign_end else self.sign_good
 
         count_next = self.count_cycle + 1
@@ -595,7 +662,9 @@ class Controller:
                     and (loss_edges_next < LOSS_EDGES - 1 or loss_edges_next > LOSS_EDGES + 1))
         lost = self.locked and (stuck or miscount or misplaced)
 
-        new.update(lock_last_sign=sign, lock_last_valid=1, run_length=run_next)
+        if not pause:
+            new.update(lock_last_sign=sign, lock_last_valid=1)
+        new["run_length"] = run_next
         if self.holdoff:
             new["holdoff"] = self.holdoff - 1
 
@@ -605,7 +674,7 @@ class Controller:
         else:
             if sign_end:
                 new.update(sign_cycle=0, change_count=0, sign_good=int(sign_verdict))
-            elif counting:
+            elif signing:
                 new.update(sign_cycle=sign_next & 0xff, change_count=changes_next & 0xff)
             if count_end:
                 new.update(count_cycle=0, edge_count=0, count_good=int(count_verdict), placed=1)
@@ -622,7 +691,7 @@ class Controller:
     # --------------------------------------------------------------------------
     # Sign-sign LMS calibration
     # --------------------------------------------------------------------------
-    def _calibration(self, new, write_gain, write_offset, wdata, fcw_write):
+    def _calibration(self, new, write_gain, write_offset, wdata, fcw_write, trim_fail=0):
         clear_fail = fcw_write or write_gain or write_offset
         run = self.state == S_CALIBRATE
         g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
@@ -642,6 +711,8 @@ class Controller:
 
         if clear_fail:
             new["cal_fail"] = 0
+        elif trim_fail:
+            new["cal_fail"] = 1
         if write_gain:
             new["g_level"] = (wdata & 0x3ff) << 6
         if write_offset:
@@ -650,9 +721,9 @@ class Controller:
         if not run or self.cal_fail or clear_fail:
             new["rail_count"] = 0
             return
-        if g_move and not write_gain:
+        if g_move and not write_gain and not self.sign_skipped:
             new["g_level"] = g_next
-        if o_move and not write_offset:
+        if o_move and not write_offset and not self.sign_skipped:
             new["o_level"] = o_next
         if not at_rail:
             new["rail_count"] = 0

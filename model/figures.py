@@ -63,11 +63,15 @@ def cold_start_us(params, fcw=JITTER_FCW, controller=None):
 # Tracking bandwidth
 # ------------------------------------------------------------------------------
 def sigma_at_tdc_s(params, record, start):
-    """rms time error at the TDC about its balance point, decision noise added."""
+    """rms time error at the TDC about its balance point, decision noise added.
+
+    The injection after a skipped one spans two periods, so it is left out."""
     tdc = params.tdc
-    balance = 1e-12 * np.where(record.swap == 1, tdc.offset_fall_ps, tdc.offset_rise_ps)
+    balance = 1e-12 * (np.where(record.swap == 1, tdc.offset_fall_ps, tdc.offset_rise_ps)
+                       + tdc.detection_offset_ps + record.trim * tdc.trim_step_ps)
+    after_skip = np.concatenate(([False], record.skip_n[:-1] == 0))
     error = (record.time_error_s - balance)[start:]
-    error = error[np.isfinite(error) & (record.locked[start:] > 0)]
+    error = error[np.isfinite(error) & (record.locked[start:] > 0) & ~after_skip[start:]]
     if error.size == 0:
         raise RuntimeError("no locked cycles to take sigma from")
     return math.sqrt(np.mean(error ** 2) + (1e-12 * tdc.noise_rms_ps) ** 2)
@@ -136,9 +140,11 @@ def misalignment_ps(params, fcw=JITTER_FCW, seed=0, controller=None, record=None
                           controller=controller)
     if record.locked[SETTLE_CYCLES:].min() < 1:
         raise RuntimeError("loop not locked through the measured cycles")
+    # skipped periods have no injection to measure
     marks = record.t_inj_s[SETTLE_CYCLES + 1:-1]
-    errors = edges.injection_errors_s(loop.settled(record, SETTLE_CYCLES), marks)
-    return 1e12 * edges.misalignment_s(errors, record.swap[SETTLE_CYCLES + 1:-1])
+    injected = np.isfinite(marks)
+    errors = edges.injection_errors_s(loop.settled(record, SETTLE_CYCLES), marks[injected])
+    return 1e12 * edges.misalignment_s(errors, record.swap[SETTLE_CYCLES + 1:-1][injected])
 
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ LOCK_WINDOW  = 32
 LOCK_CHANGES = 8
 SEARCH_LOG2  = 11
 LMS_STEPS    = 4 << 4 | 4     # o and g, 4/64 of a code
+SKIP_PERIOD  = 16
 
 
 @dataclass
@@ -30,6 +31,8 @@ class Record:
     cal_fail:     np.ndarray
     g:            np.ndarray
     o:            np.ndarray
+    trim:         np.ndarray
+    skip_n:       np.ndarray
     edges_s:      np.ndarray
     edge_cycle:   np.ndarray
     f_ref_hz:     float
@@ -47,7 +50,21 @@ def presets(params, fcw):
     return band, int(round(codes[band]))
 
 
-def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
+def trim_settings(params, band, dac):
+    """(trim preset, feed in 2^-5 LSB a trim code): the code that nulls the
+    detection offset, and the trim step over the time error of one LSB."""
+    tdc = params.tdc
+    tuning = Tuning(params.ring)
+    f_hz = tuning.frequency_hz(band, dac, True)
+    step_hz = tuning.frequency_hz(band, dac + 1, True) - tuning.frequency_hz(band, dac, True)
+    lsb_s = step_hz / f_hz / params.f_ref_hz
+    preset = min(max(int(round(-tdc.detection_offset_ps / tdc.trim_step_ps)), 0), 63)
+    feed = min(max(int(round(32e-12 * tdc.trim_step_ps / lsb_s)), 0), 255)
+    return preset, feed
+
+
+def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None,
+              skip_period=SKIP_PERIOD):
     dtc = params.dtc
     fine_step = dtc.fine_ps[-1] / (len(dtc.fine_ps) - 1)
     coarse_step = dtc.coarse_ps[-1] / (len(dtc.coarse_ps) - 1)
@@ -58,6 +75,7 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
     offset = int(round(-dtc.swap_offset_ps / fine_step))
     tuning = Tuning(params.ring)
     step_hz = tuning.frequency_hz(band, dac + 1, True) - tuning.frequency_hz(band, dac, True)
+    trim_preset, trim_feed = trim_settings(params, band, dac)
     return {
         logic.CONTROL:  1 | (2 if preset else 0) | (4 if calibrate else 0),
         logic.FCW_LOW:  word & 0xFFFF,
@@ -71,6 +89,8 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
         logic.OFFSET:   offset & 0xFF,
         logic.STEP:     LMS_STEPS,
         logic.SLOPE:    min(int(round(64 * params.f_ref_hz / step_hz)), 0xFFFF),
+        logic.LOCK_COUNT: skip_period << 8 | LOCK_WINDOW,
+        logic.TRIM:     trim_preset << 8 | trim_feed,
     }
 
 
@@ -86,7 +106,7 @@ def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="ed
     plant = Plant(params, seed=seed, noise_mode=noise_mode, start_error_s=start_error_s)
 
     names = ("time_error_s", "t_inj_s", "tdc_q", "dac", "band", "swap", "inj_en", "locked",
-             "cal_fail", "g", "o")
+             "cal_fail", "g", "o", "trim", "skip_n")
     columns = {name: np.zeros(cycles) for name in names}
     edges, owners = [], []
     outputs = control.outputs()
@@ -95,7 +115,7 @@ def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="ed
         columns["time_error_s"][k] = error
         columns["tdc_q"][k] = tdc_q
         columns["t_inj_s"][k] = plant.t_inj
-        for name in ("dac", "band", "swap", "inj_en", "g", "o"):
+        for name in ("dac", "band", "swap", "inj_en", "g", "o", "trim", "skip_n"):
             columns[name][k] = getattr(outputs, name)
         edges.append(period_edges)
         owners.append(np.full(period_edges.size, k))
@@ -121,10 +141,12 @@ def step_response(params, fcw, band, dac, time_error_s, cycles, seed=0, noise_mo
     """Per-injection time error (ring edge minus injected edge, s) from preset codes.
 
     The first injection sees time_error_s; the entries follow the injections
-    that the logic enables, the first one included. overrides is a dict of
+    that the logic enables, the first one included. The compensation is off,
+    as in the transistor loop's defaults. overrides is a dict of
     register values (address: value) laid over the settings of registers().
     """
-    settings = registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac)
+    settings = registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac,
+                         skip_period=0)
     settings.update(overrides or {})
     # two synchroniser updates, the wait and the start sequence come first
     record = run(params, fcw, cycles + settings[logic.WAIT] + 16, seed=seed, noise_mode=noise_mode,

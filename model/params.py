@@ -36,6 +36,17 @@ class Tdc:
     offset_rise_ps:         float   # balance point on a rising ring edge
     offset_fall_ps:         float   # balance point on a falling ring edge
     noise_rms_ps:           float   # input-referred, per decision
+    # Decision at trim code 0 less the point where injection leaves the
+    # output grid unmoved, positive late. A file without it takes the
+    # transistor loops' offsets (82, 50 and 116 ps at tt, ss and ff) as the
+    # delay the trim must add from code 0, so DETECTION_OFFSET_PS below.
+    detection_offset_ps:    float = None
+    # ref_clk delay a trim code; a file without it takes TRIM_STEP_PS below,
+    # the trim's design figures
+    trim_step_ps:           float = None
+    # ring edge after a skipped period less one after an injected one, from
+    # a disturbance that only the skipped period has; 0 until measured
+    skip_disturbance_ps:    float = 0.0
 
 
 @dataclass
@@ -51,6 +62,11 @@ class Params:
     dtc:                    Dtc
     tdc:                    Tdc
     notes:                  list = field(default_factory=list)
+
+
+# Defaults for parameter files measured before the trim, by corner
+DETECTION_OFFSET_PS = {"tt": -82.0, "ss": -50.0, "ff": -116.0}
+TRIM_STEP_PS        = {"tt": 4.5,   "ss": 6.0,   "ff": 3.3}
 
 
 # ------------------------------------------------------------------------------
@@ -121,7 +137,7 @@ CHECKS = {
     "fine_ps":            lambda values, where: _delays(values, FINE_CODES, where),
     "coarse_ps":          lambda values, where: _delays(values, COARSE_TAPS, where),
 }
-POSITIVE = ("f_ref_hz", "power_mw", "noise_carrier_hz")
+POSITIVE = ("f_ref_hz", "power_mw", "noise_carrier_hz", "trim_step_ps")
 NOT_NEGATIVE = ("regulator_settle_us", "ref_jitter_rms_ps", "noise_rms_ps")
 
 
@@ -132,7 +148,8 @@ def _build(kind, data, where):
     if not isinstance(data, dict):
         raise ValueError(f"{where}: not an object")
     fields = {item.name: item for item in dataclasses.fields(kind)}
-    required = {name for name, item in fields.items() if item.default_factory is dataclasses.MISSING}
+    required = {name for name, item in fields.items()
+                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING}
     missing, unknown = required - data.keys(), data.keys() - fields.keys()
     if missing or unknown:
         raise ValueError(f"{where}: missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -159,13 +176,29 @@ def _build(kind, data, where):
     return kind(**values)
 
 
+def _trim_defaults(params):
+    """Fills the trim's fields that the file leaves out from the corner's defaults."""
+    tdc = params.tdc
+    if tdc.detection_offset_ps is not None and tdc.trim_step_ps is not None:
+        return params
+    corner = params.corner.split()[0].lower()
+    if corner not in TRIM_STEP_PS:
+        raise ValueError(f"corner {params.corner!r} has no trim defaults, so the file must give "
+                         "detection_offset_ps and trim_step_ps")
+    if tdc.detection_offset_ps is None:
+        tdc = dataclasses.replace(tdc, detection_offset_ps=DETECTION_OFFSET_PS[corner])
+    if tdc.trim_step_ps is None:
+        tdc = dataclasses.replace(tdc, trim_step_ps=TRIM_STEP_PS[corner])
+    return dataclasses.replace(params, tdc=tdc)
+
+
 def from_dict(data):
     params = _build(Params, data, "params")
     if params.source not in SOURCES:
         raise ValueError(f"source must be one of {SOURCES}")
     if not params.corner:
         raise ValueError("corner must be a name")
-    return params
+    return _trim_defaults(params)
 
 
 # ------------------------------------------------------------------------------

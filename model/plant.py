@@ -123,6 +123,11 @@ class Plant:
         tdc = self.params.tdc
         return 1e-12 * (tdc.offset_fall_ps if swap else tdc.offset_rise_ps)
 
+    def detection_offset_s(self, trim):
+        """Decision against the unmoved grid point; a larger trim delays ref_clk."""
+        tdc = self.params.tdc
+        return 1e-12 * (tdc.detection_offset_ps + trim * tdc.trim_step_ps)
+
     def pull_share_at(self, error_s):
         return float(np.interp(error_s, self.pull_error_s, self.pull_share))
 
@@ -175,7 +180,11 @@ class Plant:
     # One reference period
     # --------------------------------------------------------------------------
     def step(self, codes):
-        """Returns (tdc_q, divq, time_error_s, rising output edges)."""
+        """Returns (tdc_q, divq, time_error_s, rising output edges).
+
+        With skip_n low the pulser sees no edge: the DTC and ref_clk run and
+        the TDC samples, but the ring runs on by itself, and the divider
+        keeps its count."""
         t_fall = self.t + self.t_ref
         t_edge = self.k * self.t_ref + self.sigma["crystal"] * self.rng.standard_normal()
         self.k += 1
@@ -191,6 +200,7 @@ class Plant:
         # The jitter that the ring gathers over a reference period is added
         # as one phase step a period, so the TDC sees all of it.
         injected = bool(codes.inj_en)
+        skipped = injected and not codes.skip_n
         period = 1 / (self.frequency_scale * self.tuning.frequency_hz(codes.band, codes.dac, injected))
         self.theta += self.sigma["ring"] * self.rng.standard_normal() / period
 
@@ -201,18 +211,29 @@ class Plant:
         polarity = 0.5 + rho if codes.swap else 0.0
         target = math.floor(theta_inj - polarity + 0.5) + polarity
         error = (target - theta_inj) * period
-        if self.start_error_s is not None and injected and not self.injecting:
+        if self.start_error_s is not None and injected and not skipped and not self.injecting:
             self.theta += (target - theta_inj) - self.start_error_s / period
             theta_inj = target - self.start_error_s / period
             error = self.start_error_s
 
         # sub-sampling TDC: ring_p level at the balance point
-        t_sample = t_inj + self.tdc_offset_s(codes.swap) + self.sigma["decision"] * self.rng.standard_normal()
+        t_sample = (t_inj + self.tdc_offset_s(codes.swap) + self.detection_offset_s(codes.trim)
+                    + self.sigma["decision"] * self.rng.standard_normal())
         phase = self.theta + (t_sample - self.t) / period
         tdc_q = int(phase - math.floor(phase) < 0.5 + rho)
 
         theta_fall = self.theta + (t_fall - self.t) / period
-        if injected:
+        if skipped:
+            # The edges after the skipped one move by the disturbance that
+            # only a skipped period has
+            shift = 1e-12 * self.params.tdc.skip_disturbance_ps / period
+            before = self.ring_edges(self.theta, self.t, period, theta_inj)
+            after = self.ring_edges(theta_inj - shift, t_inj, period, theta_fall - shift)
+            edges = np.concatenate((before, after))
+            self.count(edges, codes.mc)
+            self.theta = theta_fall - shift
+            error = math.nan
+        elif injected:
             # The ring's edge of the injected polarity is moved towards the
             # injected one by the share that the pull gives at its error, and
             # the ring runs on from there. Outside capture it keeps most of
@@ -241,7 +262,7 @@ class Plant:
             error = math.nan
 
         self.injecting = injected
-        self.t_inj = t_inj if injected else math.nan
+        self.t_inj = t_inj if injected and not skipped else math.nan
         self.t = t_fall
         wraps = math.floor(self.theta)
         self.theta -= wraps

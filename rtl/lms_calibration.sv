@@ -16,6 +16,8 @@ module lms_calibration (
     input  logic              write_offset,
     input  logic [15:0]       wdata,
     input  logic              clear_fail,
+    input  logic              skipped = 1'b0,
+    input  logic              trim_fail = 1'b0,
     output logic [9:0]        g,
     output logic signed [7:0] o,
     output logic              cal_fail
@@ -46,6 +48,8 @@ module lms_calibration (
     // when u fell, and lowers o when s rose and raises it when s fell. An
     // update that keeps s is skipped for o, because its sign carries only the
     // TDC's rise and fall offsets, which the LMS would integrate to a rail.
+    // The decision after a skipped injection (skipped) spans two periods and
+    // moves neither, but its u and s are still the last ones for the next.
     logic               swapped_last;
     logic [15:0]        residue_last;
     logic               g_down;
@@ -98,6 +102,8 @@ module lms_calibration (
             residue_last <= residue;
             if (clear_fail)
                 cal_fail <= 1'b0;
+            else if (trim_fail)
+                cal_fail <= 1'b1;
             if (write_gain)
                 g_level <= {wdata[9:0], 6'd0};
             if (write_offset)
@@ -106,9 +112,9 @@ module lms_calibration (
             if (!run || cal_fail || clear_fail)
                 rail_count <= '0;
             else begin
-                if (g_move && !write_gain)
+                if (g_move && !write_gain && !skipped)
                     g_level <= g_next;
-                if (o_move && !write_offset)
+                if (o_move && !write_offset && !skipped)
                     o_level <= o_next;
                 if (!at_rail)
                     rail_count <= '0;

@@ -7,6 +7,7 @@ module lock_detector (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
+    input  logic       pause = 1'b0,
     input  logic       sign,
     input  logic       divq,
     input  logic [7:0] sign_window,
@@ -74,16 +75,24 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // Sign history
     // ------------------------------------------------------------------------
+    // A paused update (the decision after a skipped injection) is left out
+    // of the sign history and the sign window. The edge count and the
+    // capture check still see every update, because the ring keeps its
+    // terminal count through a skip to within its drift of two periods.
     logic       last_sign;
     logic       last_valid;
     logic       changed;
     logic [6:0] run_length;
     logic [6:0] run_next;
+    logic       signing;
 
-    assign changed = last_valid && sign != last_sign;
+    assign signing = counting && !pause;
+    assign changed = last_valid && !pause && sign != last_sign;
 
     always_comb begin
-        if (!last_valid || changed)
+        if (pause)
+            run_next = run_length;
+        else if (!last_valid || changed)
             run_next = 7'd1;
         else if (run_length >= STUCK_LENGTH)
             run_next = STUCK_LENGTH;
@@ -109,7 +118,7 @@ module lock_detector (
 
     assign sign_cycle_next = sign_cycle + 9'd1;
     assign changes_next    = change_count + 9'(changed);
-    assign sign_end        = counting && sign_cycle_next == {1'b0, sign_window};
+    assign sign_end        = signing && sign_cycle_next == {1'b0, sign_window};
     assign sign_verdict    = sign_end ? changes_next >= {1'b0, changes} : sign_good;
 
     logic [7:0] count_cycle;
@@ -206,8 +215,10 @@ module lock_detector (
             placed       <= 1'b1;
             displaced    <= 1'b0;
         end else begin
-            last_sign  <= sign;
-            last_valid <= 1'b1;
+            if (!pause) begin
+                last_sign  <= sign;
+                last_valid <= 1'b1;
+            end
             run_length <= run_next;
             displaced  <= misplaced;
             fast       <= toggle;
@@ -234,7 +245,7 @@ module lock_detector (
                     sign_cycle   <= '0;
                     change_count <= '0;
                     sign_good    <= sign_verdict;
-                end else if (counting) begin
+                end else if (signing) begin
                     sign_cycle   <= sign_cycle_next[7:0];
                     change_count <= changes_next[7:0];
                 end

@@ -45,7 +45,11 @@ module registers (
     output logic [3:0]        g_step,
     output logic [3:0]        o_step,
     output logic [15:0]       timeout,
-    output logic [9:0]        restart
+    output logic [9:0]        restart,
+    output logic [7:0]        skip_period,
+    output logic [1:0]        trim_shift,
+    output logic [5:0]        trim_preset,
+    output logic [7:0]        trim_feed
 );
 
     // ------------------------------------------------------------------------
@@ -74,7 +78,9 @@ module registers (
     // The low FCW half is staged, so that the word changes once, when the
     // high half is written. CODE is read only, so its address takes the
     // write-only slope, DAC codes per unit of FCW in the lock band with 6
-    // fractional bits.
+    // fractional bits. STATUS is read only too, and its address takes the
+    // write-only trim settings: the feed in 2^-5 DAC LSB per trim code and
+    // the trim preset.
     logic [15:0] fcw_staged;
 
     assign fcw_write    = we && addr == FCW_HIGH;
@@ -105,6 +111,10 @@ module registers (
             timeout       <= 16'd1024;
             restart       <= 10'd2;
             slope         <= 16'd14208;      // 222 codes
+            skip_period   <= 8'd16;
+            trim_shift    <= 2'd0;           // a quarter code a skip
+            trim_preset   <= 6'd32;
+            trim_feed     <= 8'd14;          // 0.44 LSB a code
         end else if (we) begin
             case (addr)
                 CONTROL:    {gear_hold, calibrate, use_presets, enable} <= wdata[3:0];
@@ -115,11 +125,12 @@ module registers (
                 LOCK:       {changes, sign_window} <= wdata;
                 SEARCH:     {search_shift, search_offset} <= {wdata[15:12], wdata[8:0]};
                 DTC:        {r, d0} <= wdata[14:0];
-                STEP:       {o_step, g_step} <= wdata[7:0];
+                STEP:       {trim_shift, o_step, g_step} <= wdata[9:0];
                 TIMEOUT:    timeout <= wdata;
                 RESTART:    restart <= wdata[9:0];
+                STATUS:     {trim_preset, trim_feed} <= wdata[13:0];
                 CODE:       slope <= wdata;
-                LOCK_COUNT: count_window <= wdata[7:0];
+                LOCK_COUNT: {skip_period, count_window} <= wdata;
                 default:    ;
             endcase
         end
@@ -147,12 +158,12 @@ module registers (
             DTC:        read_value = {1'b0, r, d0};
             GAIN:       read_value = {6'd0, g};
             OFFSET:     read_value = {o_extension, o};
-            STEP:       read_value = {8'd0, o_step, g_step};
+            STEP:       read_value = {6'd0, trim_shift, o_step, g_step};
             TIMEOUT:    read_value = timeout;
             RESTART:    read_value = {6'd0, restart};
             STATUS:     read_value = {5'd0, band, failures, cal_fail, locked, state};
             CODE:       read_value = {7'd0, dac};
-            LOCK_COUNT: read_value = {8'd0, count_window};
+            LOCK_COUNT: read_value = {skip_period, count_window};
             default:    read_value = 16'd0;
         endcase
     end

@@ -29,6 +29,11 @@ module squedge_core #(
     input  logic              retry = 1'b0,
     input  logic              renew = 1'b0,
     input  logic              gear_hold = 1'b0,
+    input  logic [7:0]        skip_period = 8'd0,
+    input  logic [5:0]        trim_preset = 6'd32,
+    input  logic [1:0]        trim_shift = 2'd0,
+    input  logic [7:0]        trim_feed = 8'd0,
+    input  logic              trim_hold = 1'b0,
     output logic [8:0]        dac,
     output logic [3:0]        band,
     output logic [3:0]        dtc_coarse,
@@ -37,9 +42,13 @@ module squedge_core #(
     output logic [2:0]        mc,
     output logic              inj_en,
     output logic              locked,
+    output logic [5:0]        trim,
+    output logic              skip_n,
+    output logic              trim_fail,
     output logic              corr_sign,
     output logic              s_applied,
-    output logic [15:0]       u_applied
+    output logic [15:0]       u_applied,
+    output logic              sign_skipped
 );
 
     // clk is ref_in itself. Every register updates on its falling edge, in
@@ -214,6 +223,7 @@ module squedge_core #(
     // Requantizer
     // ------------------------------------------------------------------------
     logic [15:0] residue;
+    logic        reading;
 
     // Held cleared at every update that leaves injection off, so the update
     // at which inj_en rises is its first step from u = 0, s = 0. The first
@@ -248,15 +258,45 @@ module squedge_core #(
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            corr_sign <= 1'b0;
-            s_applied <= 1'b0;
-            u_applied <= '0;
+            corr_sign    <= 1'b0;
+            s_applied    <= 1'b0;
+            u_applied    <= '0;
+            sign_skipped <= 1'b0;
         end else begin
-            corr_sign <= corrected;
-            s_applied <= swap;
-            u_applied <= residue;
+            corr_sign    <= corrected;
+            s_applied    <= swap;
+            u_applied    <= residue;
+            sign_skipped <= reading;
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Time-offset compensation
+    // ------------------------------------------------------------------------
+    // It runs while locked. The trim takes its preset whenever the filter
+    // takes its preset code, so a retry keeps the trim that lock had reached.
+    // The decision after a skip moves the trim alone: the filter adds only
+    // the trim's feed at that update, and the lock detector leaves its sign
+    // history as it was.
+    logic signed [9:0] feed_level;
+
+    offset_compensation offset_compensation (
+        .clk        (clk),
+        .rst_n      (reset_n),
+        .run        (locked && inj_en && skip_period != 8'd0),
+        .load       (!inj_en && !carrying),
+        .hold       (trim_hold),
+        .sign       (corrected),
+        .period     (skip_period),
+        .preset     (trim_preset),
+        .step_shift (trim_shift),
+        .feed       (trim_feed),
+        .trim       (trim),
+        .skip_n     (skip_n),
+        .reading    (reading),
+        .feed_level (feed_level),
+        .fail       (trim_fail)
+    );
 
     // ------------------------------------------------------------------------
     // Tracking filter and lock detector
@@ -276,6 +316,8 @@ module squedge_core #(
         .dac_preset (start_code),
         .first_gear (carrying && !recapture ? RESTART_GEAR : 2'd0),
         .gear_hold  (gear_hold),
+        .pause      (reading),
+        .feed       (feed_level),
         .dac        (filter_dac),
         .level      ()
     );
@@ -284,6 +326,7 @@ module squedge_core #(
         .clk          (clk),
         .rst_n        (reset_n),
         .run          (inj_en && inj_next),
+        .pause        (reading),
         .sign         (corrected),
         .divq         (divq),
         .sign_window  (sign_window),

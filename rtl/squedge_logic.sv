@@ -23,6 +23,8 @@ module squedge_logic #(
     output logic        swap,
     output logic [2:0]  mc,
     output logic        inj_en,
+    output logic        skip_n,
+    output logic [5:0]  trim,
     output logic        en
 );
 
@@ -72,6 +74,10 @@ module squedge_logic #(
     logic [3:0]        o_step;
     logic [15:0]       timeout;
     logic [9:0]        restart;
+    logic [7:0]        skip_period;
+    logic [1:0]        trim_shift;
+    logic [5:0]        trim_preset;
+    logic [7:0]        trim_feed;
     logic [2:0]        state;
     logic [1:0]        failures;
     logic [9:0]        g;
@@ -115,7 +121,11 @@ module squedge_logic #(
         .g_step        (g_step),
         .o_step        (o_step),
         .timeout       (timeout),
-        .restart       (restart)
+        .restart       (restart),
+        .skip_period   (skip_period),
+        .trim_shift    (trim_shift),
+        .trim_preset   (trim_preset),
+        .trim_feed     (trim_feed)
     );
 
     // ------------------------------------------------------------------------
@@ -194,6 +204,8 @@ module squedge_logic #(
     logic        corr_sign;
     logic        s_applied;
     logic [15:0] u_applied;
+    logic        sign_skipped;
+    logic        trim_fail;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
         .clk            (ref_in),
@@ -219,6 +231,11 @@ module squedge_logic #(
         .retry          (retry),
         .renew          (renew),
         .gear_hold      (gear_hold),
+        .skip_period    (skip_period),
+        .trim_preset    (trim_preset),
+        .trim_shift     (trim_shift),
+        .trim_feed      (trim_feed),
+        .trim_hold      (cal_fail),
         .dac            (dac),
         .band           (band),
         .dtc_coarse     (dtc_coarse),
@@ -227,9 +244,13 @@ module squedge_logic #(
         .mc             (mc),
         .inj_en         (inj_en),
         .locked         (locked),
+        .trim           (trim),
+        .skip_n         (skip_n),
+        .trim_fail      (trim_fail),
         .corr_sign      (corr_sign),
         .s_applied      (s_applied),
-        .u_applied      (u_applied)
+        .u_applied      (u_applied),
+        .sign_skipped   (sign_skipped)
     );
 
     // ------------------------------------------------------------------------
@@ -248,6 +269,8 @@ module squedge_logic #(
         .write_offset (write_offset),
         .wdata        (reg_wdata),
         .clear_fail   (fcw_write || write_gain || write_offset),
+        .skipped      (sign_skipped),
+        .trim_fail    (trim_fail),
         .g            (g),
         .o            (o),
         .cal_fail     (cal_fail)

@@ -13,6 +13,8 @@ module tracking_filter (
     input  logic [8:0]  dac_preset,
     input  logic [1:0]  first_gear = 2'd0,
     input  logic        gear_hold = 1'b0,
+    input  logic        pause = 1'b0,
+    input  logic signed [9:0] feed = 10'sd0,
     output logic [8:0]  dac,
     output logic [13:0] level
 );
@@ -82,6 +84,20 @@ module tracking_filter (
                 :             ACQUIRE_STEP >> gear_next;
 
     // ------------------------------------------------------------------------
+    // Trim feed
+    // ------------------------------------------------------------------------
+    // A paused update (the decision after a skipped injection) leaves the
+    // gear, the sign history and the boost run alone and moves the level by
+    // the feed of the trim only.
+    logic signed [15:0] fed;
+    logic [13:0]        fed_level;
+
+    assign fed       = $signed({2'b00, level}) + 16'(feed);
+    assign fed_level = fed < 16'sd0                       ? 14'd0
+                     : fed > $signed({2'b00, FULL_SCALE}) ? FULL_SCALE
+                     :                                      fed[13:0];
+
+    // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
     // A set sign means the ring edge came early, so the DAC code goes down.
@@ -102,6 +118,8 @@ module tracking_filter (
             last_valid <= 1'b0;
             run_length <= '0;
             boost      <= '0;
+        end else if (enable && pause) begin
+            level <= fed_level;
         end else if (enable) begin
             if (sign)
                 level <= (level < step) ? '0 : level - step;

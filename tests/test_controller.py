@@ -22,7 +22,7 @@ import controller  # noqa: E402
 from controller import Controller, Outputs  # noqa: E402
 
 COMPARED = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en", "locked",
-            "cal_fail", "state", "u", "g", "o", "rdata")
+            "cal_fail", "state", "u", "g", "o", "rdata", "skip_n", "trim")
 
 
 # ------------------------------------------------------------------------------
@@ -36,6 +36,10 @@ class Plant:
     free-running code. The ring restarts from each injected edge, so the sign
     also carries the change, from the last injection, of the DTC's gain and
     offset errors against g_true and o_true.
+
+    The TDC decides offset + trim x trim_step codes early. A skipped
+    injection (skip_n low after the update) leaves the ring running on, so
+    the decision after it carries two periods of the ring's own error.
     """
 
     def __init__(self, fcw, pull=20, g_true=470, o_true=-6, noise=0.3, seed=1):
@@ -44,6 +48,7 @@ class Plant:
         self.phase, self.divq, self.injections, self.swap = 0.0, 0, 0, 0
         self.disturbance, self.divq_stuck, self.drift = 0.0, False, 0.0
         self.u_last, self.s_last = 0.0, 0
+        self.offset, self.trim_step, self.drift_free = 0.0, 0.0, 0.0
 
     def frequency(self, band, code):
         return 700e6 / (1 + 0.063 * band) * (1 + 0.2 * code / 511)
@@ -60,15 +65,18 @@ class Plant:
             self.injections += 1
             if self.injections % 2 == 0 and not self.divq_stuck:
                 self.divq ^= 1
-            error = (out.dac - self.lock_code(out.band)
-                     + (out.g - self.g_true) * (out.u - self.u_last) / 8
-                     + (out.o - self.o_true) * (out.swap - self.s_last) / 8
+            self.drift_free += (out.dac - self.lock_code(out.band)
+                                + (out.g - self.g_true) * (out.u - self.u_last) / 8
+                                + (out.o - self.o_true) * (out.swap - self.s_last) / 8)
+            error = (self.drift_free + self.offset + out.trim * self.trim_step
                      + self.random.gauss(0.0, self.noise))
             tdc_q = int(error > 0) ^ out.swap
             self.u_last, self.s_last = out.u, out.swap
+            if out.skip_n:
+                self.drift_free = 0.0
         else:
             self.injections = 0
-            self.u_last, self.s_last = 0.0, 0
+            self.u_last, self.s_last, self.drift_free = 0.0, 0, 0.0
             self.phase += self.frequency(out.band, out.dac) / 40e6 / 32
             if self.phase >= 1.0:
                 self.phase -= 1.0
@@ -177,9 +185,36 @@ def gear_hold_case(run):
     return 700
 
 
+def trim_case(run):
+    # The TDC decides 12 codes late at trim 0 and half a code less a trim
+    # code; the trim starts at 40 and nulls the jump at 24, in fractional
+    # mode with calibration and then at an integer word. Skips come every 8th
+    # update, at an eighth of a code, then every 16th at a quarter.
+    run.plant.offset, run.plant.trim_step = -12.0, 0.5
+    run.writes(0, [(controller.CONTROL, 0b111), (controller.PRESET, 10 << 9 | 110),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 8 << 8 | 16),
+                   (controller.STEP, 1 << 8 | 0x44), (controller.TRIM, 40 << 8 | 16)]
+               + fcw_writes(11.25))
+    run.writes(2600, [(controller.LOCK_COUNT, 16 << 8 | 16), (controller.STEP, 0x44)]
+               + fcw_writes(11.0))
+    run.reads(2500, 2560)
+    return 4200
+
+
+def trim_rail_case(run):
+    # Integer mode with an offset the trim can't reach: the trim runs to 0
+    # and cal_fail rises after 4096 updates there
+    run.plant.offset, run.plant.trim_step = 40.0, 0.5
+    run.writes(0, [(controller.CONTROL, 0b011), (controller.PRESET, 11 << 9 | 150),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 3 << 8 | 16),
+                   (controller.TRIM, 10 << 8 | 16)] + fcw_writes(11.0))
+    return 5400
+
+
 CASE_BUILDERS = {"search": (search_case, 11.3), "presets": (presets_case, 11.0),
                  "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25),
-                 "gear_hold": (gear_hold_case, 11.0), "carry": (carry_case, 11.0)}
+                 "gear_hold": (gear_hold_case, 11.0), "carry": (carry_case, 11.0),
+                 "trim": (trim_case, 11.25), "trim_rail": (trim_rail_case, 11.0)}
 
 
 def stimulus(name):
@@ -279,12 +314,13 @@ def rtl_outputs(log):
         if not line.startswith("row "):
             continue
         values = [int(part, 16) for part in line.split()[2:]]
-        if len(values) != 15 or any(value < 0 for value in values):
+        if len(values) != 17 or any(value < 0 for value in values):
             raise ValueError(f"garbled RTL row {line!r}")
         band, dac, coarse, fine, swap, mc, inj_en, en, locked, cal_fail, state, residue, g, o, \
-            rdata = values
+            rdata, skip_n, trim = values
         outputs.append(Outputs(band=band, dac=dac, dtc_coarse=coarse, dtc_fine=fine, swap=swap,
-                               mc=mc, inj_en=inj_en, en=en, locked=locked, cal_fail=cal_fail,
+                               mc=mc, inj_en=inj_en, skip_n=skip_n, trim=trim, en=en,
+                               locked=locked, cal_fail=cal_fail,
                                state=controller.STATES[state], u=residue / 65536, g=g,
                                o=controller.signed(o, 8), rdata=rdata))
     return outputs
@@ -589,7 +625,8 @@ def test_twin_lock_count_register():
     twin.step(0, 0)
     twin.select(controller.LOCK_COUNT)
     twin.step(0, 0)
-    assert twin.step(0, 0).rdata == 0x30
+    assert twin.step(0, 0).rdata == 0xab30
+    assert (twin.count_window, twin.skip_period) == (0x30, 0xab)
     twin.select(controller.LOCK)
     twin.step(0, 0)
     assert twin.step(0, 0).rdata == 8 << 8 | 32
@@ -661,6 +698,63 @@ def test_cases_cover_the_sequence():
     locks = [update for update in range(1, len(outputs))
              if outputs[update].locked and not outputs[update - 1].locked]
     assert [lock - start for start, lock in zip(starts, locks)] == [3 + 48, 3 + 40]
+
+
+def test_twin_trim_nulls_the_jump():
+    outputs = replay(read_stimulus(case_path("trim")))
+    # skips come every 8th update at first and only while locked
+    skipped = [update for update, out in enumerate(outputs) if not out.skip_n]
+    assert all(outputs[update].locked and outputs[update].inj_en for update in skipped)
+    gaps = {after - before for before, after in zip(skipped, skipped[1:]) if after < 2400}
+    assert min(gaps) == 8 and 8 in gaps, sorted(gaps)[:5]
+    # the plant's null lies at trim 24, in fractional and in integer mode
+    for last in (2600, len(outputs)):
+        trims = [out.trim for out in outputs[last - 300:last]]
+        assert max(abs(trim - 24) for trim in trims) <= 1, set(trims)
+    assert not any(out.cal_fail for out in outputs)
+    assert all(out.locked for out in outputs[200:2600])
+    # a new word starts again from the preset
+    start = next(update for update in range(2600, len(outputs))
+                 if outputs[update].inj_en and not outputs[update - 1].inj_en)
+    assert outputs[start].trim == 40
+
+
+def test_twin_trim_rail_raises_cal_fail():
+    outputs = replay(read_stimulus(case_path("trim_rail")))
+    railed = next(update for update, out in enumerate(outputs) if out.locked and out.trim == 0)
+    failed = next(update for update, out in enumerate(outputs) if out.cal_fail)
+    assert failed - railed >= 4096
+    assert all(out.trim == 0 and out.cal_fail for out in outputs[failed:])
+    assert all(out.locked for out in outputs[railed:])
+
+
+def test_twin_skip_reading_left_out():
+    # Every decision after a skip is set, every other one alternates: the
+    # reading moves only the trim, so the code dithers, lock holds and the
+    # trim climbs a quarter code a skip
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 4 << 8 | 16,
+                       controller.TRIM: 20 << 8 | 32,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+    tdc_q, divq, injections, ordinary, outputs, skipped_last = 0, 0, 0, 0, [], []
+    for _ in range(400):
+        out = twin.step(tdc_q, divq)
+        outputs.append(out)
+        skipped_last.append(not out.skip_n)
+        if out.inj_en:
+            injections += 1
+            divq ^= injections % 2
+            reading = len(skipped_last) >= 2 and skipped_last[-2]
+            ordinary += not reading
+            tdc_q = 1 if reading else ordinary % 2
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    assert all(out.locked for out in outputs[lock:])
+    skips = sum(1 for out in outputs[lock:] if not out.skip_n)
+    assert skips >= 80
+    # a quarter code a skip from 20.5, and each whole code feeds the level 1 LSB down
+    assert outputs[-1].trim in (int(20.5 + skips / 4), int(20.5 + (skips - 1) / 4))
+    codes = outputs[-1].trim - outputs[lock].trim
+    assert abs(outputs[lock].dac - outputs[-1].dac - codes) <= 1
 
 
 def seen_states(outputs):

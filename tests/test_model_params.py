@@ -121,3 +121,38 @@ def test_main_refuses_garbled_file(tmp_path):
     assert run.returncode != 0
     assert "missing ['f_ref_hz']" in run.stderr
     assert " = " not in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Trim defaults
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner, offset, step", [
+    ("tt", -82.0, 4.5), ("ss", -50.0, 6.0), ("ff", -116.0, 3.3), ("tt sample 3", -82.0, 4.5)])
+def test_trim_defaults_by_corner(corner, offset, step):
+    data = copy.deepcopy(raw())
+    data["corner"] = corner
+    tdc = params.from_dict(data).tdc
+    assert (tdc.detection_offset_ps, tdc.trim_step_ps, tdc.skip_disturbance_ps) == (offset, step, 0.0)
+
+
+def test_trim_fields_from_the_file(tmp_path):
+    data = copy.deepcopy(raw())
+    data["corner"] = "xx"
+    with pytest.raises(ValueError, match="trim defaults"):
+        params.from_dict(data)
+    data["tdc"].update(detection_offset_ps=-60.0, trim_step_ps=5.0, skip_disturbance_ps=4.0)
+    corner = params.from_dict(data)
+    assert (corner.tdc.detection_offset_ps, corner.tdc.trim_step_ps,
+            corner.tdc.skip_disturbance_ps) == (-60.0, 5.0, 4.0)
+    params.save(corner, tmp_path / "copy.json")
+    assert params.load(tmp_path / "copy.json") == corner
+
+
+@pytest.mark.parametrize("field, value", [("trim_step_ps", 0.0), ("trim_step_ps", "4.5"),
+                                          ("detection_offset_ps", None),
+                                          ("skip_disturbance_ps", math.inf)])
+def test_garbled_trim_field_fails(field, value):
+    data = copy.deepcopy(raw())
+    data["tdc"][field] = value
+    with pytest.raises(ValueError):
+        params.from_dict(data)

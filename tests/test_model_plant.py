@@ -31,15 +31,16 @@ def quiet(corner, fcw=11):
     ring = dataclasses.replace(corner.ring, tuning_band_dac_hz=[[7, 0, 0.9 * fcw * F_REF],
                                [7, 511, 1.1 * fcw * F_REF]], injected_offset_lsb=0.0,
                                rise_fall_ps=0.0)
-    tdc = dataclasses.replace(corner.tdc, offset_rise_ps=0.0, offset_fall_ps=0.0)
+    tdc = dataclasses.replace(corner.tdc, offset_rise_ps=0.0, offset_fall_ps=0.0,
+                              detection_offset_ps=0.0)
     dtc = dataclasses.replace(corner.dtc, swap_offset_ps=0.0)
     return dataclasses.replace(corner, ring=ring, tdc=tdc, dtc=dtc)
 
 
-def codes(dac=255.5, swap=0, fine=0, mc=2, inj_en=1):
+def codes(dac=255.5, swap=0, fine=0, mc=2, inj_en=1, skip_n=1, trim=0):
     return Outputs(band=7, dac=dac, dtc_coarse=0, dtc_fine=fine, swap=swap, mc=mc,
                    inj_en=inj_en, en=1, locked=0, cal_fail=0, state="track", u=0.0, g=0,
-                   o=0, rdata=0)
+                   o=0, rdata=0, skip_n=skip_n, trim=trim)
 
 
 # ------------------------------------------------------------------------------
@@ -77,6 +78,56 @@ def test_slow_ring_is_late(corner, swap):
     assert error == pytest.approx(expected, rel=0.02)
     # a late ring edge reads 0 on a rising and 1 on a falling injected edge
     assert tdc_q == swap
+
+
+# ------------------------------------------------------------------------------
+# Detection offset, trim and skipped injections
+# ------------------------------------------------------------------------------
+def test_detection_offset_follows_the_trim(corner):
+    # tt defaults: 82 ps early at code 0, 4.5 ps later a code
+    plant = Plant(corner, noise_mode="off")
+    assert plant.detection_offset_s(0) == pytest.approx(-82 * PS)
+    assert plant.detection_offset_s(20) == pytest.approx(8 * PS)
+
+
+@pytest.mark.parametrize("trim, tdc_q", [(0, 0), (15, 1)])
+def test_trim_moves_the_decision(corner, trim, tdc_q):
+    # 2 LSB slow: the ring edge comes 20 ps late. The TDC decides 40 ps early
+    # at code 0 and 27.5 ps late at code 15, so only the latter sees it early.
+    slow = quiet(corner)
+    slow = dataclasses.replace(slow, tdc=dataclasses.replace(
+        slow.tdc, detection_offset_ps=-40.0, trim_step_ps=4.5))
+    plant = Plant(slow, noise_mode="off", start_error_s=0.0)
+    plant.step(codes(trim=trim))
+    plant.step(codes(dac=253.5, trim=trim))
+    sampled, _, error, _ = plant.step(codes(dac=253.5, trim=trim))
+    assert error == pytest.approx(19.9 * PS, abs=0.5 * PS)
+    assert sampled == tdc_q
+
+
+@pytest.mark.parametrize("disturbance_ps", [0.0, 10.0])
+def test_skipped_injection_doubles_the_drift(corner, disturbance_ps):
+    slow = quiet(corner)
+    slow = dataclasses.replace(slow, tdc=dataclasses.replace(
+        slow.tdc, skip_disturbance_ps=disturbance_ps))
+    plant = Plant(slow, noise_mode="off", start_error_s=0.0)
+    plant.step(codes())
+    plant.step(codes(dac=253.5))
+    single = plant.step(codes(dac=253.5))[2]
+    _, _, skipped, edges = plant.step(codes(dac=253.5, skip_n=0))
+    after = plant.step(codes(dac=253.5))[2]
+    again = plant.step(codes(dac=253.5))[2]
+    assert math.isnan(skipped) and math.isnan(plant.t_inj) is False
+    assert edges.size == 11
+    assert after == pytest.approx(2 * single + disturbance_ps * PS, rel=0.02)
+    assert again == pytest.approx(single, rel=0.02)
+
+
+def test_skipped_injection_keeps_the_divider_count(corner):
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=0.0)
+    levels = [plant.step(codes(mc=2, skip_n=0 if k % 16 == 8 else 1))[1] for k in range(41)]
+    # divq toggles every second period from the first, skips or not
+    assert all(levels[k] != levels[k + 1] for k in range(1, 40, 2)), levels
 
 
 def test_injected_edge_follows_dtc(corner):

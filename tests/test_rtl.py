@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "tests" / "rtl"
 RTL = [ROOT / "rtl" / name for name in (
-    "requantizer.sv", "tracking_filter.sv", "lock_detector.sv", "squedge_core.sv")]
+    "requantizer.sv", "tracking_filter.sv", "lock_detector.sv", "offset_compensation.sv",
+    "squedge_core.sv")]
 COSIM = ROOT / "rtl" / "cosim" / "squedge_cosim.sv"
 SMOKE_DECK = ROOT / "benches" / "dev" / "cosim_smoke.sp"
 
@@ -375,11 +376,12 @@ def test_logic_reset_counts_unreset_register(tmp_path):
 
 def test_logic_reset_log_parsing():
     total = logic.RESET_UPDATES + logic.RELEASED_UPDATES + 2
-    good = f"samples = {total}\nunknown_bits = {'0' * 45}101\n"
+    good = f"samples = {total}\nunknown_bits = {'0' * 52}101\n"
     assert logic.parse_reset_log(good) == 2
-    for bad in ("", f"samples = {total}\n", f"samples = 3\nunknown_bits = {'0' * 48}\n",
-                f"samples = {total}\nunknown_bits = {'0' * 47}\n",
-                f"samples = {total}\nunknown_bits = {'0' * 47}x\n"):
+    for bad in ("", f"samples = {total}\n", f"samples = 3\nunknown_bits = {'0' * 55}\n",
+                f"samples = {total}\nunknown_bits = {'0' * 54}\n",
+                f"samples = {total}\nunknown_bits = {'0' * 48}\n",
+                f"samples = {total}\nunknown_bits = {'0' * 54}x\n"):
         with pytest.raises(ValueError):
             logic.parse_reset_log(bad)
 
@@ -471,7 +473,13 @@ def test_cosim_deck_lines_text():
     assert "valt alt_src 0 0" in lines
     # ngspice lists a vector MSB first, so alt (din[4]) leads and ref_in ends
     assert "asample [alt_src divq tdc_q rst_src ref_in] [q_alt q_divq q_tdc q_rst q_ref] sample" in lines
-    assert any(line.startswith("alogic [q_alt q_divq q_tdc q_rst q_ref] [q_s_applied ") for line in lines)
+    # dout from bit 31 down, then dout_high from bit 38 down
+    assert any(line.startswith("alogic [q_alt q_divq q_tdc q_rst q_ref] [q_s_applied ")
+               and " q_dac0 q_skip_n q_trim5 " in line and line.endswith(" q_trim0] logic")
+               for line in lines)
+    # the trim reaches t0 to t5 and skip_n its own net, each through its source resistance
+    for name, port in [(f"trim{bit}", f"t{bit}") for bit in range(6)] + [("skip_n", "skip_n")]:
+        assert f"r_{name} {port} l_{name} {cosim.CODE_SOURCE_OHMS}" in lines
 
     stepped = cosim.deck_lines("logic.vvp", 1.2, 2e-9, alt_time=300e-9).splitlines()
     assert "valt alt_src 0 pwl(0 0 3.0000e-07 0 3.0005e-07 1.2)" in stepped
@@ -554,6 +562,57 @@ def test_cosim_deck_lines_switch(tmp_path, alt_time):
         # integer mode: no swap, and the DTC word d0 = 64 (R = 110: coarse 0)
         assert figures["swap_high"] < 0.1
         assert figures["fine_end"] == 64
+
+
+# With alternating signs and a terminal count every second period the logic
+# locks at update 35 (windows of 32). From then on skip_n falls every fourth
+# update, and the trim shows its preset, 21, on t0 to t5 from reset on.
+@pytest.mark.parametrize("skip_period", [0, 4])
+def test_cosim_deck_lines_trim(tmp_path, skip_period):
+    tool("iverilog")
+    vvp = cosim.build(str(tmp_path / "logic"), Fraction(11), 8, 256, 4, 32, 8, 450, 0, 64, 110,
+                      skip_period=skip_period, trim_preset=21)
+    control = [".control", "tran 20p 1.4u 0 100p",
+               "let t_skip = -1", "meas tran t_skip when v(skip_n)=0.6 fall=1",
+               'echo "skip_fall = $&t_skip"',
+               "let t_back = -1", "meas tran t_back when v(skip_n)=0.6 rise=2",
+               'echo "skip_rise = $&t_back"',
+               "meas tran skip_start find v(skip_n) at=1n", 'echo "skip_start = $&skip_start"',
+               "let t_lock = -1", "meas tran t_lock when v(l_locked)=0.6 rise=1",
+               'echo "lock_rise = $&t_lock"']
+    control += deck_code_lines("trim_reset", "30n", "t", 6)
+    control += deck_code_lines("trim_end", "1.39u", "t", 6)
+    control += [".endc", ".end"]
+    deck = "\n".join(["deck_lines with the trim", ".option method=trap", IDEAL_CELLS,
+                      "vlog vdd_logic 0 1.2", "vkick kick 0 0",
+                      "vref ref_in 0 pulse(0 1.2 0 40p 40p 12.46n 25n)",
+                      "vtdc tdc_q 0 pulse(0 1.2 3n 40p 40p 24.96n 50n)",
+                      "vdivq divq 0 pulse(0 1.2 4n 40p 40p 49.96n 100n)",
+                      cosim.deck_lines(vvp, 1.2, 2e-9)] + control) + "\n"
+    path = tmp_path / "deck.sp"
+    path.write_text(deck)
+    result = subprocess.run([tool("ngspice"), "-b", str(path)], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-4000:]
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE)}
+
+    def update_time(update):
+        return 62.52e-9 + 25e-9 * update
+
+    assert figures["trim_reset"] == 21, log[-4000:]
+    assert figures["skip_start"] == pytest.approx(1.2)
+    assert figures["lock_rise"] > 0, log[-4000:]
+    if skip_period == 0:
+        assert figures["skip_fall"] < 0
+        assert figures["trim_end"] == 21
+    else:
+        # skip_n falls at an update and rises at the next
+        fall = figures["skip_fall"]
+        assert fall > figures["lock_rise"]
+        assert any(0.0 < fall - update_time(k) < 100e-12 for k in range(40, 56)), fall
+        assert figures["skip_rise"] - fall == pytest.approx(25e-9, abs=100e-12)
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ Squedge loop logic in d_cosim against an ideal 40 MHz reference
 * sim_args names the vvp file relative to the directory that ngspice runs in,
 * so give an absolute path when the deck runs elsewhere. simulation="ivlng"
 * loads ivlng.so, ivlng.vpi and libvvp.so from /usr/local/lib/ngspice.
-* ngspice lists a vector MSB first, so din[4] (alt) and dout[31] come first.
+* ngspice lists a vector MSB first, so din[4] (alt) and dout[31] come first;
+* dout_high (dout[38:32]) follows dout[0].
 * alt is held low here, so the logic runs on its first operating point.
 
 .option method=trap
@@ -40,7 +41,8 @@ alogic [alt_d divq_d tdc_q_d rst_n_d ref_in_d]
 + [s_applied_d corr_sign_d locked_d inj_en_d mc2_d mc1_d mc0_d swap_d
 +  fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 +  coarse3_d coarse2_d coarse1_d coarse0_d band3_d band2_d band1_d band0_d
-+  dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d] logic
++  dac8_d dac7_d dac6_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d
++  skip_n_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d] logic
 .model logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["build/rtl/squedge_cosim.vvp"]
 

@@ -3,10 +3,13 @@
 // ==============================================================================
 `timescale 1ns/1ps
 
-// Bit map of the two vectors. ngspice lists a vector MSB first, so the
-// d_cosim instance names din[4] first and dout[31] first. ivlng drives every
-// input to 0 when the simulation starts, which asserts rst_n at t = 0 and
-// selects the first operating point (FCW, DAC_PRESET).
+// Bit map of the vectors. ngspice lists a vector MSB first, so the d_cosim
+// instance names din[4] first and dout[31] first. dout[38:32] leave through
+// a port of their own (dout_high), which the instance names after dout[0],
+// from dout[38] down, because ivlng stalls the transient at the first update
+// that changes several bits of an output port wider than 32 bits. ivlng
+// drives every input to 0 when the simulation starts, which asserts rst_n at
+// t = 0 and selects the first operating point (FCW, DAC_PRESET).
 //
 //   din[0]        ref_in      dout[8:0]     dac
 //   din[1]        rst_n       dout[12:9]    band
@@ -18,6 +21,8 @@
 //                             dout[29]      locked
 //                             dout[30]      corr_sign
 //                             dout[31]      s_applied
+//                             dout[37:32]   trim
+//                             dout[38]      skip_n
 //
 // alt high selects the second operating point (FCW_ALT, DAC_ALT). The logic
 // synchronises it, and every change turns injection off for RESTART updates
@@ -29,6 +34,10 @@
 //
 // WINDOW and CHANGES set the sign window of the lock and COUNT_WINDOW its
 // count window, which follows WINDOW unless it is given.
+//
+// SKIP_PERIOD above 0 runs the time-offset compensation from lock on, with
+// TRIM_STEP, TRIM_FEED and TRIM_PRESET in the units of their registers. At 0
+// skip_n stays high and trim holds TRIM_PRESET.
 
 module squedge_cosim #(
     parameter int FCW          = 737280,    // 11.25 with 16 fractional bits
@@ -46,10 +55,15 @@ module squedge_cosim #(
     parameter int DAC_ALT      = DAC_PRESET,
     parameter int RESTART      = 2,
     parameter int GEAR_RESTART = 2,
-    parameter int GEAR_HOLD    = 0
+    parameter int GEAR_HOLD    = 0,
+    parameter int SKIP_PERIOD  = 0,
+    parameter int TRIM_PRESET  = 32,
+    parameter int TRIM_STEP    = 0,
+    parameter int TRIM_FEED    = 14
 ) (
     input  wire [4:0]  din,
-    output wire [31:0] dout
+    output wire [31:0] dout,
+    output wire [38:32] dout_high
 );
 
     logic [8:0] dac;
@@ -62,6 +76,8 @@ module squedge_cosim #(
     logic       locked;
     logic       corr_sign;
     logic       s_applied;
+    logic [5:0] trim;
+    logic       skip_n;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
         .clk            (din[0]),
@@ -84,6 +100,10 @@ module squedge_cosim #(
         .start          (10'(START)),
         .restart        (10'(RESTART)),
         .gear_hold      (GEAR_HOLD != 0),
+        .skip_period    (8'(SKIP_PERIOD)),
+        .trim_preset    (6'(TRIM_PRESET)),
+        .trim_shift     (2'(TRIM_STEP)),
+        .trim_feed      (8'(TRIM_FEED)),
         .dac            (dac),
         .band           (band),
         .dtc_coarse     (dtc_coarse),
@@ -92,10 +112,16 @@ module squedge_cosim #(
         .mc             (mc),
         .inj_en         (inj_en),
         .locked         (locked),
+        .trim           (trim),
+        .skip_n         (skip_n),
+        .trim_fail      (),
         .corr_sign      (corr_sign),
-        .s_applied      (s_applied)
+        .s_applied      (s_applied),
+        .u_applied      (),
+        .sign_skipped   ()
     );
 
+    assign dout_high = {skip_n, trim};
     assign dout = {s_applied, corr_sign, locked, inj_en, mc, swap,
                    dtc_fine, dtc_coarse, band, dac};
 

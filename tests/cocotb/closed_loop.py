@@ -32,7 +32,7 @@ SEARCH_SHIFT = 9                # band search windows of 512 cycles
 INTEGER = Fraction(11)
 FRACTIONAL = Fraction(11) + Fraction(0x51EB, 2**16)    # 11.32, a long modulator cycle
 
-CODES = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en")
+CODES = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en", "skip_n", "trim")
 POLLED = (logic.GAIN, logic.OFFSET, logic.STATUS)
 
 

@@ -63,6 +63,10 @@ module tb_acquire;
     logic              corr_sign;
     logic              s_applied;
     logic [15:0]       u_applied;
+    logic [5:0]        trim;
+    logic              skip_n;
+    logic              trim_fail;
+    logic              sign_skipped;
 
     squedge_core dut (.*);
 

@@ -29,6 +29,8 @@ module tb_controller;
     logic        swap;
     logic [2:0]  mc;
     logic        inj_en;
+    logic        skip_n;
+    logic [5:0]  trim;
     logic        en;
 
     squedge_logic dut (.*);
@@ -73,9 +75,10 @@ module tb_controller;
             #3 divq = value[1][0];
             @(negedge ref_in);
             #1;
-            $display("row %0d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h", update,
+            $display("row %0d %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h", update,
                      band, dac, dtc_coarse, dtc_fine, swap, mc, inj_en, en, locked,
-                     cal_fail, dut.state, dut.core.residue, dut.g, dut.o, reg_rdata);
+                     cal_fail, dut.state, dut.core.residue, dut.g, dut.o, reg_rdata,
+                     skip_n, trim);
         end
         if (!$feof(file) && $fscanf(file, "%h", value[0]) == 1)
             $fatal(1, "%s: more lines than its count of %0d", path, rows);

@@ -41,6 +41,10 @@ module tb_core;
     logic              corr_sign;
     logic              s_applied;
     logic [15:0]       u_applied;
+    logic [5:0]        trim;
+    logic              skip_n;
+    logic              trim_fail;
+    logic              sign_skipped;
 
     squedge_core dut (.*);
 

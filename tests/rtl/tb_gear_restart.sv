@@ -46,6 +46,10 @@ module tb_gear_restart;
     logic              corr_sign;
     logic              s_applied;
     logic [15:0]       u_applied;
+    logic [5:0]        trim;
+    logic              skip_n;
+    logic              trim_fail;
+    logic              sign_skipped;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) dut (.*);
 

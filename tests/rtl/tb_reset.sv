@@ -10,13 +10,14 @@ module tb_reset;
     logic        tdc_q = 1'b0;
     logic        divq = 1'b0;
     logic        alt = 1'b0;
-    logic [31:0] dout;
+    logic [38:0] dout;
     bit          watching = 0;
 
     // The second point differs from the first, so that a switch moves codes
-    squedge_cosim #(.FCW_ALT(720896), .DAC_ALT(300)) dut (
-        .din  ({alt, divq, tdc_q, rst_n, ref_in}),
-        .dout (dout)
+    squedge_cosim #(.FCW_ALT(720896), .DAC_ALT(300), .SKIP_PERIOD(16), .TRIM_PRESET(21)) dut (
+        .din       ({alt, divq, tdc_q, rst_n, ref_in}),
+        .dout      (dout[31:0]),
+        .dout_high (dout[38:32])
     );
 
     always #12.5 ref_in = ~ref_in;
@@ -36,7 +37,7 @@ module tb_reset;
     task automatic expect_reset_values(string name);
         checks++;
         if (dout[28] !== 1'b0 || dout[29] !== 1'b0 || dout[8:0] !== 9'd256
-                || dout[27:25] !== 3'd7) begin
+                || dout[27:25] !== 3'd7 || dout[37:32] !== 6'd21 || dout[38] !== 1'b1) begin
             errors++;
             $display("%0t: %s, dout = %b", $time, name, dout);
         end

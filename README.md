@@ -145,12 +145,16 @@ listed in the table.
 | 7 | DTC | [7:0] d0, [14:8] R | 64, 110 |
 | 8 | GAIN | [9:0] g | 450 |
 | 9 | OFFSET | [7:0] o | 0 |
-| 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code) | 4, 4 |
+| 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code), [9:8] trim step (a quarter code shifted right by it) | 4, 4, 0 |
 | 11 | TIMEOUT | acquisition updates before a new band search | 1024 |
 | 12 | RESTART | updates with injection off after a loss of lock | 2 |
-| 13 | STATUS | [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band, read only | |
+| 13 | STATUS, TRIM | read: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band; write: [7:0] trim feed (2^-5 DAC LSB a trim code), [13:8] trim preset | 14, 32 |
 | 14 | CODE, SLOPE | read: [8:0] dac; write: DAC codes per unit of FCW in the lock band, 6 fractional bits, for the carry | 14208 (222 codes) |
-| 15 | LOCK_COUNT | [7:0] count window | 32 |
+| 15 | LOCK_COUNT | [7:0] count window, [15:8] skip period of the time-offset compensation (0 turns it off) | 32, 16 |
+
+The trim preset is taken whenever the loop starts from its preset codes, so a
+retry after a loss of lock keeps the trim that lock had reached. The trim
+holds 6 fractional bits, and its preset starts it half a code up.
 
 ## 4 Contents
 
