@@ -469,6 +469,99 @@ def trim_step_mismatch_pct(measured, modelled, before, step):
 
 
 # ------------------------------------------------------------------------------
+# Detection offset and trim
+# ------------------------------------------------------------------------------
+def last_in_windows(edge_times, starts, stops):
+    """Last edge inside each window (starts[i], stops[i]), in seconds.
+
+    The injected edge at inj_p is the last crossing while sel is high, since
+    the ring's own edge may pass the multiplexer just before sel rises. A
+    window without an edge is an error.
+    """
+    edges = _times(edge_times, "edge_times")
+    starts = _vector(starts, "starts")
+    stops = _vector(stops, "stops")
+    if starts.size == 0 or starts.size != stops.size:
+        raise ValueError("starts and stops must be equal in length and not empty")
+    if np.any(stops <= starts):
+        raise ValueError("a window ends before it starts")
+    found = []
+    for start, stop in zip(starts, stops):
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size == 0:
+            raise ValueError(f"no edge between {start:.6g} s and {stop:.6g} s")
+        found.append(inside[-1])
+    return np.array(found)
+
+
+def follow_delays(sources, follows, limit):
+    """Delay from each source edge to the first following edge within limit,
+    in seconds; a source edge that none follows within limit gives none."""
+    sources = _times(sources, "sources")
+    follows = _times(follows, "follows")
+    limit = _number(limit, "limit")
+    if limit <= 0:
+        raise ValueError("limit must be positive")
+    delays = []
+    for edge in sources:
+        after = follows[follows > edge]
+        if after.size and after[0] - edge <= limit:
+            delays.append(after[0] - edge)
+    return np.array(delays)
+
+
+def trim_threshold(trims, decisions):
+    """Trim code at which a detector's decision changes, from a search.
+
+    trims are the codes tried and decisions the detector's 0/1 reads at each,
+    1 where the ring reads early, which a later clock (a larger code) gives.
+    Returns (threshold, half_width): the middle of the highest code that read
+    0 and the lowest that read 1, and half their distance. A search that
+    never read both, or read 1 below a 0, is an error.
+    """
+    trims = _levels(trims, "trims")
+    decisions = _levels(decisions, "decisions", bits=True)
+    if trims.size == 0 or trims.size != decisions.size:
+        raise ValueError("trims and decisions must be equal in length and not empty")
+    late = trims[decisions == 0]
+    early = trims[decisions == 1]
+    if late.size == 0:
+        raise ValueError("every trim read the ring early, so the change lies below the codes tried")
+    if early.size == 0:
+        raise ValueError("every trim read the ring late, so the change lies above the codes tried")
+    if late.max() >= early.min():
+        raise ValueError(f"code {early.min()} read early below code {late.max()}, which read late")
+    return (late.max() + early.min()) / 2, (early.min() - late.max()) / 2
+
+
+def line_step(codes, values):
+    """Least-squares step of values a code, and the largest departure of a
+    value from that line, both in the units of values."""
+    codes = _vector(codes, "codes")
+    values = _vector(values, "values")
+    if codes.size != values.size:
+        raise ValueError("codes and values differ in length")
+    if np.unique(codes).size < 2:
+        raise ValueError("needs two or more distinct codes")
+    step, offset = np.polyfit(codes, values, 1)
+    return float(step), float(np.max(np.abs(values - (offset + step * codes))))
+
+
+def settled_code(codes, tail, span):
+    """Mean of the last tail codes, rounded, which must lie within span of
+    each other."""
+    codes = _levels(codes, "codes")
+    tail = operator.index(tail)
+    span = operator.index(span)
+    if tail < 1 or codes.size < tail:
+        raise ValueError(f"{codes.size} codes, fewer than the tail of {tail}")
+    last = codes[-tail:]
+    if last.max() - last.min() > span:
+        raise ValueError(f"the last {tail} codes span {last.max() - last.min()}, more than {span}")
+    return int(np.floor(np.mean(last) + 0.5))
+
+
+# ------------------------------------------------------------------------------
 # Periods after injection
 # ------------------------------------------------------------------------------
 def periods_after(edge_times, injections, count):

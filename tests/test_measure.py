@@ -18,7 +18,7 @@ from squedge.measure import (  # noqa: E402
     code_correction,
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
     read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct, trim_step_mismatch_pct, periods_after,
-    period_deviations,
+    period_deviations, last_in_windows, follow_delays, trim_threshold, line_step, settled_code,
 )
 
 PS = 1e-12
@@ -1009,3 +1009,158 @@ def test_inject_periods_rejects_uncaptured_ring(tmp_path):
     inject_periods_run(tmp_path / "run", module, late_last=20 * PS)
     with pytest.raises(ValueError, match="not captured"):
         module.analyse(tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# last_in_windows
+# ------------------------------------------------------------------------------
+def test_last_in_windows_takes_the_last_edge():
+    # the ring's own edge at 1.1 ns passes before the injected one at 1.3 ns
+    edges = np.array([1.1, 1.3, 3.0, 26.2, 27.5]) * NS
+    found = last_in_windows(edges, [1.0 * NS, 26.0 * NS], [1.6 * NS, 26.6 * NS])
+    assert found * 1e9 == pytest.approx([1.3, 26.2])
+
+
+def test_last_in_windows_keeps_window_order():
+    edges = np.array([1.3, 26.2]) * NS
+    found = last_in_windows(edges, [26.0 * NS, 1.0 * NS], [26.6 * NS, 1.6 * NS])
+    assert found * 1e9 == pytest.approx([26.2, 1.3])
+
+
+@pytest.mark.parametrize("edges, starts, stops", [
+    ([1e-9, 3e-9], [0.5e-9, 2.5e-9], [0.8e-9, 3.5e-9]),
+    ([1e-9, 3e-9], [0.5e-9], [1.5e-9, 3.5e-9]),
+    ([1e-9, 3e-9], [], []),
+    ([1e-9, 3e-9], [1.5e-9], [0.5e-9]),
+    ([3e-9, 1e-9], [0.5e-9], [1.5e-9]),
+    ([1e-9, math.nan], [0.5e-9], [1.5e-9]),
+])
+def test_last_in_windows_rejects(edges, starts, stops):
+    with pytest.raises(ValueError):
+        last_in_windows(edges, starts, stops)
+
+
+# ------------------------------------------------------------------------------
+# follow_delays
+# ------------------------------------------------------------------------------
+def test_follow_delays_known():
+    sources = np.array([1.0, 3.0, 5.0]) * NS
+    follows = np.array([1.14, 3.15, 5.9]) * NS
+    assert follow_delays(sources, follows, 0.5 * NS) * 1e12 == pytest.approx([140, 150])
+
+
+def test_follow_delays_takes_the_first_after():
+    # an edge before the source is not its follower
+    delays = follow_delays([2.0 * NS], [1.9 * NS, 2.2 * NS, 2.3 * NS], 0.5 * NS)
+    assert delays * 1e12 == pytest.approx([200])
+
+
+@pytest.mark.parametrize("sources, follows, limit", [
+    ([1e-9], [1.1e-9], 0),
+    ([2e-9, 1e-9], [1.1e-9], 1e-10),
+    ([1e-9], [math.inf], 1e-10),
+    ([1e-9], "late", 1e-10),
+])
+def test_follow_delays_rejects(sources, follows, limit):
+    with pytest.raises(ValueError):
+        follow_delays(sources, follows, limit)
+
+
+# ------------------------------------------------------------------------------
+# trim_threshold
+# ------------------------------------------------------------------------------
+def search(change):
+    """Codes and reads of a six-bit search for a change between change - 1
+    and change."""
+    low, high, trims, reads = 0, 64, [], []
+    for _ in range(6):
+        code = (low + high) // 2
+        early = int(code >= change)
+        trims.append(code)
+        reads.append(early)
+        low, high = (low, code) if early else (code + 1, high)
+    return trims, reads
+
+
+@pytest.mark.parametrize("change", [2, 17, 40, 63])
+def test_trim_threshold_of_a_search(change):
+    assert trim_threshold(*search(change)) == (change - 0.5, 0.5)
+
+
+def test_trim_threshold_in_any_order():
+    trims, reads = search(40)
+    assert trim_threshold(trims[::-1], reads[::-1]) == (39.5, 0.5)
+
+
+def test_trim_threshold_wide_bracket():
+    assert trim_threshold([10, 30], [0, 1]) == (20, 10)
+
+
+@pytest.mark.parametrize("trims, reads", [
+    ([32, 48, 56, 60, 62, 63], [0] * 6),
+    ([32, 16, 8, 4, 2, 1], [1] * 6),
+    ([32, 16], [0, 1]),
+    ([32, 16], [0, 2]),
+    ([32, 16], [0]),
+    ([], []),
+    ([32.5, 16], [1, 0]),
+])
+def test_trim_threshold_rejects(trims, reads):
+    with pytest.raises(ValueError):
+        trim_threshold(trims, reads)
+
+
+# ------------------------------------------------------------------------------
+# line_step
+# ------------------------------------------------------------------------------
+def test_line_step_known():
+    codes = [0, 21, 42, 63]
+    delays = 2.8 * NS + 4.2 * PS * np.array(codes)
+    step, departure = line_step(codes, delays)
+    assert step == pytest.approx(4.2 * PS) and departure == pytest.approx(0, abs=1e-16)
+
+
+def test_line_step_sign_and_departure():
+    # a falling line with one point 3 ps off: the fit moves a quarter of it
+    codes = np.array([0, 1, 2, 3])
+    values = -2 * PS * codes
+    values[3] += 3 * PS
+    step, departure = line_step(codes, values)
+    assert step < 0
+    assert departure == pytest.approx(np.max(np.abs(values - np.polyval(np.polyfit(codes, values, 1), codes))))
+    assert line_step(codes[::-1], values[::-1]) == pytest.approx((step, departure))
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([1, 1], [0.0, 1.0]),
+    ([0, 1], [0.0]),
+    ([0, 1], [0.0, math.nan]),
+    ([0, "a"], [0.0, 1.0]),
+])
+def test_line_step_rejects(codes, values):
+    with pytest.raises(ValueError):
+        line_step(codes, values)
+
+
+# ------------------------------------------------------------------------------
+# settled_code
+# ------------------------------------------------------------------------------
+def test_settled_code_known():
+    assert settled_code([32, 30, 25, 24, 25, 24, 25], 4, 2) == 25
+    assert settled_code([32, 30, 25, 26, 25, 26, 26], 4, 2) == 26
+
+
+def test_settled_code_needs_the_tail_settled():
+    with pytest.raises(ValueError):
+        settled_code([32, 30, 28, 26, 24, 22], 4, 2)
+
+
+@pytest.mark.parametrize("codes, tail, span", [
+    ([1, 2], 3, 2),
+    ([1, 2.5], 2, 2),
+    ([1, -2], 2, 4),
+    ([1, 2], 0, 2),
+])
+def test_settled_code_rejects(codes, tail, span):
+    with pytest.raises(ValueError):
+        settled_code(codes, tail, span)
