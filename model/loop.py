@@ -98,8 +98,12 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None,
 # Run
 # ------------------------------------------------------------------------------
 def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="edges",
-        start_error_s=None, controller=None, settings=None):
-    """Runs the loop for cycles reference periods from the release of reset."""
+        start_error_s=None, controller=None, settings=None, detection_step=None):
+    """Runs the loop for cycles reference periods from the release of reset.
+
+    detection_step is (injection, seconds): from that injection on, counted
+    from 0, the TDC decides later by seconds, as a trim step of ref_clk alone
+    moves it."""
     settings = settings or registers(params, fcw, preset, calibrate)
     make = controller or logic.Controller
     control = make(dict(settings))
@@ -110,7 +114,12 @@ def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="ed
     columns = {name: np.zeros(cycles) for name in names}
     edges, owners = [], []
     outputs = control.outputs()
+    injections = 0
     for k in range(cycles):
+        injecting = bool(outputs.en and outputs.inj_en and outputs.skip_n)
+        if detection_step is not None and injecting and injections == detection_step[0]:
+            plant.detection_shift_s = detection_step[1]
+        injections += injecting
         tdc_q, divq, error, period_edges = plant.step(outputs)
         columns["time_error_s"][k] = error
         columns["tdc_q"][k] = tdc_q
@@ -137,20 +146,22 @@ def first_lock(record):
 # Comparison with the transistor loop
 # ------------------------------------------------------------------------------
 def step_response(params, fcw, band, dac, time_error_s, cycles, seed=0, noise_mode="off",
-                  controller=None, overrides=None):
+                  controller=None, overrides=None, detection_step=None):
     """Per-injection time error (ring edge minus injected edge, s) from preset codes.
 
     The first injection sees time_error_s; the entries follow the injections
     that the logic enables, the first one included. The compensation is off,
     as in the transistor loop's defaults. overrides is a dict of
-    register values (address: value) laid over the settings of registers().
+    register values (address: value) laid over the settings of registers(),
+    and detection_step moves the decision point as in run().
     """
     settings = registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac,
                          skip_period=0)
     settings.update(overrides or {})
     # two synchroniser updates, the wait and the start sequence come first
     record = run(params, fcw, cycles + settings[logic.WAIT] + 16, seed=seed, noise_mode=noise_mode,
-                 start_error_s=time_error_s, controller=controller, settings=settings)
+                 start_error_s=time_error_s, controller=controller, settings=settings,
+                 detection_step=detection_step)
     injected = np.flatnonzero(record.inj_en > 0)
     if injected.size < cycles:
         raise RuntimeError("the logic enabled fewer injections than asked for")

@@ -110,6 +110,8 @@ class Plant:
         self.divq_start = 0
         self.divq_rise = 0
         self.divq_toggles = []
+        # a move of the detection point that run() may apply part way
+        self.detection_shift_s = 0.0
 
     # --------------------------------------------------------------------------
     # Blocks
@@ -218,7 +220,7 @@ class Plant:
 
         # sub-sampling TDC: ring_p level at the balance point
         t_sample = (t_inj + self.tdc_offset_s(codes.swap) + self.detection_offset_s(codes.trim)
-                    + self.sigma["decision"] * self.rng.standard_normal())
+                    + self.detection_shift_s + self.sigma["decision"] * self.rng.standard_normal())
         phase = self.theta + (t_sample - self.t) / period
         tdc_q = int(phase - math.floor(phase) < 0.5 + rho)
 

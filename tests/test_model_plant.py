@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import figures, loop, noise, params  # noqa: E402
-from model.controller import Outputs  # noqa: E402
+from model.controller import CONTROL, Outputs  # noqa: E402
 from model.plant import Plant, Tuning  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model_params_tt.json"
@@ -211,6 +211,21 @@ def test_step_response_starts_at_the_step(corner):
     response = loop.step_response(corner, 11.0, band, dac, 100 * PS, 60)
     assert response[0] == pytest.approx(100 * PS)
     assert abs(np.mean(response[-16:])) < 20 * PS
+
+
+@pytest.mark.parametrize("shift_ps", [60, -60])
+def test_step_response_follows_a_detection_step(corner, shift_ps):
+    # With the gear held at 1 LSB the loop walks its balance to the moved
+    # decision point; the errors up to the step's own injection are the same.
+    tdc = dataclasses.replace(corner.tdc, offset_rise_ps=0.0, offset_fall_ps=0.0, detection_offset_ps=0.0)
+    corner = dataclasses.replace(corner, tdc=tdc)
+    band, dac = loop.presets(corner, 11.0)
+    held = {CONTROL: 1 | 2 | 8}
+    still = loop.step_response(corner, 11.0, band, dac, 0.0, 30, overrides=held)
+    moved = loop.step_response(corner, 11.0, band, dac, 0.0, 30, overrides=held,
+                               detection_step=(5, shift_ps * PS))
+    assert moved[:6] == pytest.approx(still[:6])
+    assert np.mean(moved[-8:]) - np.mean(still[-8:]) == pytest.approx(shift_ps * PS, abs=10 * PS)
 
 
 def test_calibration_holds_at_a_slow_swap_pattern(corner):
