@@ -89,8 +89,9 @@ def probe_nodes():
     return [f"l_{name}" for name in output_bits()]
 
 
-def deck_lines(vvp, vdd, reset_release, alt_time=None):
-    """Logic instance, bridges and code drivers; alt_time steps alt from 0 to vdd."""
+def deck_lines(vvp, vdd, reset_release, alt_time=None, leave_out=()):
+    """Logic instance, bridges and code drivers; alt_time steps alt from 0 to vdd.
+    Fields in leave_out drive no port, so the deck drives those itself."""
     # ngspice lowercases the deck, sim_args included, and d_cosim then runs
     # with no logic and only a warning, so a path with capitals is refused
     if vvp != vvp.lower():
@@ -116,8 +117,11 @@ def deck_lines(vvp, vdd, reset_release, alt_time=None):
         f"adrive [{digital}] [{analog}] drive",
         f".model drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p",
     ]
+    unknown = set(leave_out) - set(PORTS)
+    if unknown:
+        raise ValueError(f"no port is driven from {sorted(unknown)}")
     for field, width in FIELDS:
-        if field not in PORTS:
+        if field not in PORTS or field in leave_out:
             continue
         for index in range(width):
             name = f"{field}{index}" if width > 1 else field

@@ -19,6 +19,10 @@ sys.path.insert(0, ROOT)
 
 import cosim  # noqa: E402
 import loop_split  # noqa: E402
+from model import controller as model_controller  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+from model import params as model_params  # noqa: E402
+from model.plant import Tuning  # noqa: E402
 from squedge import measure  # noqa: E402
 
 from squedge.kit import PDK, STDCELLS  # noqa: E402
@@ -66,9 +70,6 @@ SETTLED_CHANGES = 2
 DAC_SPAN = 4
 JUMP_GUARD = 1.5e-9
 LOOP_STEP = 40e-12
-# A response is compared with the model only from a step of several LSB of
-# time error, since the mismatch is taken in percent of the step.
-MODEL_STEP = 100e-12
 # vreg may move this much between the first and the last reference period
 # of a run that started from settled levels
 VREG_DRIFT = 1e-3
@@ -259,10 +260,13 @@ def start_levels(corner, dropped=()):
     return "* settled start levels\n" + "\n".join(kept) + "\n"
 
 
-def deck_head(corner, title, subckt="", ports=TOP_PORTS, cell="squedge", levels=None):
+def deck_head(corner, title, subckt="", ports=TOP_PORTS, cell="squedge", levels=None, trim=TRIM_CODE):
     """Models, cells, the top and its sources; levels is the set of dropped
-    instances whose start levels are left out, or None for no start levels."""
+    instances whose start levels are left out, or None for no start levels.
+    trim is the static trim code, or None where the logic or the deck's own
+    sources drive t0 to t5 and skip_n."""
     ic = "" if levels is None else start_levels(corner, levels)
+    static_trim = "" if trim is None else trim_codes(corner.vdd, trim)
     return f"""* {title}
 .include {corner.header}
 .include {corner.netlist}
@@ -287,7 +291,7 @@ xdivl divq_load  divq  vdd_logic 0 sg13g2_buf_1
 * one injection at the first reference edge starts the ring
 vkick kick 0 pwl(0 {corner.vdd} {KICK_END:.4e} {corner.vdd} {KICK_END + 50e-12:.4e} 0)
 
-{trim_codes(corner.vdd)}NODESET
+{static_trim}NODESET
 """
 
 
@@ -295,11 +299,11 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def trim_codes(vdd, supply="vdd_logic"):
-    """skip_n high and the trim at TRIM_CODE, through kit buffers."""
+def trim_codes(vdd, code=TRIM_CODE, supply="vdd_logic"):
+    """skip_n high and the trim at code, through kit buffers."""
     lines = ["* trim and skip, static", f"v_skip_n s_skip_n 0 {vdd}",
              f"x_skip_n skip_n s_skip_n {supply} 0 sg13g2_buf_1"]
-    for index, bit in enumerate(bits(TRIM_CODE, TRIM_BITS)):
+    for index, bit in enumerate(bits(code, TRIM_BITS)):
         lines.append(f"v_t{index} s_t{index} 0 {bit * vdd}")
         lines.append(f"x_t{index} t{index} s_t{index} {supply} 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
@@ -319,16 +323,19 @@ def static_codes(corner, codes):
     return "\n".join(lines) + "\n"
 
 
-def stepped_codes(corner, codes, steps):
+def stepped_codes(corner, codes, steps, buses=None):
     """Codes that change at the logic's update time, 12.5 ns into each period.
 
-    steps is a list of dicts, one a reference period, of the buses that change."""
+    steps is a list of dicts, one a reference period, of the buses that change;
+    buses maps bus name to width, by default every code bus and SINGLE."""
     lines = ["* codes stepped at the logic's update time"]
     edge = 50e-12
-    for bus, width in list(BUSES.items()) + [(name, 1) for name in SINGLE]:
+    if buses is None:
+        buses = dict(BUSES, **{name: 1 for name in SINGLE})
+    for bus, width in buses.items():
         values = [codes[bus]] + [step.get(bus, codes[bus]) for step in steps]
         for index in range(width):
-            name = f"{bus}{index}" if bus in BUSES else bus
+            name = f"{bus}{index}" if width > 1 else bus
             level = [((value >> index) & 1) * corner.vdd for value in values]
             points = [f"0 {level[0]}"]
             for period in range(1, len(level)):
@@ -454,51 +461,83 @@ def find_lock_codes(corner):
     return band, estimates, slope, (f_low, f_high), (codes, freqs)
 
 
+# The integer word's lock code is read off a line through two codes either
+# side of its estimate, since the curve bends over the DAC range.
+LOCAL_SPAN = 8
+
+
+def local_tuning(corner, band, code):
+    """Free-running frequency LOCAL_SPAN codes either side of code."""
+    codes = [min(max(code + side * LOCAL_SPAN, 0), 511) for side in (-1, 1)]
+    freqs = ring_frequencies(corner, "ring_local", [{"b": band, "d": c} for c in codes])
+    if not freqs[1] > freqs[0]:
+        sys.exit(f"loop: the ring does not speed up from code {codes[0]} to {codes[1]}: {freqs}")
+    return codes, freqs
+
+
 # ------------------------------------------------------------------------------
 # DTC gain
 # ------------------------------------------------------------------------------
 # The DTC deck holds bias, both regulators, the reference path, pulser and
 # tdc. Ring, dac, divider and output buffer are left out; the multiplexer's
 # ring side sees only its wire loads, which does not change the DTC's steps.
-DTC_STEPS = [(0, 0), (0, 127), (8, 0)]
+# Each period is (coarse, fine, trim). The first three give the DTC's steps
+# at the decks' static trim, the rest ref_clk over the trim at the fine code
+# of integer mode.
+DTC_STEPS = [(0, 0, TRIM_CODE), (0, 127, TRIM_CODE), (8, 0, TRIM_CODE),
+             (0, D0_STEPS, 0), (0, D0_STEPS, 21), (0, D0_STEPS, 42), (0, D0_STEPS, 63)]
 DTC_TAIL = 8e-9
 
 
+def period_delays(corner, time, reference, delayed, count):
+    """Rising edge of delayed less that of reference in each of count periods."""
+    ref_edges = measure.crossings(time, reference, corner.vdd / 2, "rise")
+    level = (np.max(delayed) + np.min(delayed)) / 2
+    delayed_edges = measure.crossings(time, delayed, level, "rise")
+    delays = []
+    for period in range(count):
+        start = period * T_REF
+        before = ref_edges[(ref_edges >= start) & (ref_edges < start + T_REF / 2)]
+        moved = delayed_edges[(delayed_edges > start) & (delayed_edges < start + T_REF / 2)]
+        if len(before) != 1 or len(moved) != 1:
+            sys.exit(f"loop: DTC period {period} has {len(before)} reference and {len(moved)} delayed edges")
+        delays.append(moved[0] - before[0])
+    return np.array(delays)
+
+
 def dtc_gain(corner):
-    codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 1}
-    steps = [{"c": coarse, "f": fine} for coarse, fine in DTC_STEPS[1:]]
+    """Fine and coarse steps, the delay at code 0, and the step of ref_clk a
+    trim code with its largest departure from a line."""
+    codes = {"b": 0, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 1, "t": TRIM_CODE, "skip_n": 1}
+    steps = [{"c": coarse, "f": fine, "t": trim} for coarse, fine, trim in DTC_STEPS[1:]]
     # The last period is cut 8 ns after its reference edge, past the longest
     # delay (about 5 ns at ss).
     tstop = (len(DTC_STEPS) - 1) * T_REF + DTC_TAIL
     dropped = {"xring", "xdac", "xdiv", "xout"}
     subckt = top_without("squedge_dtc", dropped, [])
+    buses = dict(BUSES, **{name: 1 for name in SINGLE}, t=TRIM_BITS, skip_n=1)
     # The default charge tolerance lets the step grow across whole edges of
     # the coarse line.
-    deck = (deck_head(corner, "DTC gain", subckt, TOP_PORTS, "squedge_dtc", dropped)
+    deck = (deck_head(corner, "DTC gain and trim step", subckt, TOP_PORTS, "squedge_dtc", dropped, trim=None)
             .replace(".option method=trap", ".option chgtol=1e-16 method=trap")
-            + stepped_codes(corner, codes, steps)
-            + control(tstop, ["v(ref_in)", "v(x1.ref_dtc)"], "dtc.txt"))
+            + stepped_codes(corner, codes, steps, buses)
+            + control(tstop, ["v(ref_in)", "v(x1.ref_dtc)", "v(x1.ref_clk)"], "dtc.txt"))
     base, _ = corner.simulate("dtc", deck, "dtc")
-    waves = measure.read_wrdata(base + ".txt", ["ref_in", "ref_dtc"])
+    waves = measure.read_wrdata(base + ".txt", ["ref_in", "ref_dtc", "ref_clk"])
     time, ref_in = waves["ref_in"]
-    ref_edges = measure.crossings(time, ref_in, corner.vdd / 2, "rise")
-    delayed = waves["ref_dtc"][1]
-    level = (np.max(delayed) + np.min(delayed)) / 2
-    delayed_edges = measure.crossings(time, delayed, level, "rise")
-    delays = []
-    for period in range(len(DTC_STEPS)):
-        start = period * T_REF
-        reference = ref_edges[(ref_edges >= start) & (ref_edges < start + T_REF / 2)]
-        moved = delayed_edges[(delayed_edges > start) & (delayed_edges < start + T_REF / 2)]
-        if len(reference) != 1 or len(moved) != 1:
-            sys.exit(f"loop: DTC period {period} has {len(reference)} reference and {len(moved)} delayed edges")
-        delays.append(moved[0] - reference[0])
-    delays = np.array(delays)
+    delays = period_delays(corner, time, ref_in, waves["ref_dtc"][1], len(DTC_STEPS))
+    clocks = period_delays(corner, time, ref_in, waves["ref_clk"][1], len(DTC_STEPS))
     fine_step = (delays[1] - delays[0]) / 127
     coarse_step = (delays[2] - delays[0]) / DTC_STEPS[2][0]
     if fine_step <= 0 or coarse_step <= 0:
         sys.exit(f"loop: DTC steps have the wrong sign: fine {fine_step:.3g} s, coarse {coarse_step:.3g} s")
-    return fine_step, coarse_step, delays[0]
+    trims = [trim for _, _, trim in DTC_STEPS[3:]]
+    trim_step, departure = measure.line_step(trims, clocks[3:])
+    print(f"note: ref_clk after ref_in {' '.join(f'{1e12 * d:.1f}' for d in clocks[3:])} ps at trim codes "
+          f"{' '.join(str(code) for code in trims)}")
+    if trim_step <= 0:
+        sys.exit(f"loop: a larger trim code does not delay ref_clk: {trim_step * 1e12:.2f} ps a code")
+    return fine_step, coarse_step, delays[0], trim_step, departure
 
 
 def control(tstop, vectors, output):
@@ -519,6 +558,9 @@ wrdata {output} {' '.join(vectors)}
 # Whole loop with the logic in d_cosim
 # ------------------------------------------------------------------------------
 WAVES = {"ref_in": "v(ref_in)", "out": "v(out)", "vreg": "v(x1.vreg)", "ring_p": "v(x1.ring_p)",
+         "ring_n": "v(x1.ring_n)", "inj_p": "v(x1.inj_p)", "inj_n": "v(x1.inj_n)",
+         "trim0": "v(t0)", "trim1": "v(t1)", "trim2": "v(t2)", "trim3": "v(t3)", "trim4": "v(t4)",
+         "trim5": "v(t5)",
          "sel": "v(x1.sel)", "alt": "v(alt_src)", "idd": "i(vdd)", "divq": "v(divq)"}
 
 
@@ -621,21 +663,32 @@ def settle_control(corner, vectors, output):
 
 
 def loop_deck(corner, name, title, band, point, settings, control, alt=None, gear_hold=0,
-              subckt="", cell="squedge", levels=frozenset()):
+              subckt="", cell="squedge", levels=frozenset(), compensation=None, trim_step=None):
     """The whole loop with the logic in d_cosim; point and alt are (FCW,
     preset DAC code) with alt low and high, control one of the controls above
-    without its first two arguments."""
+    without its first two arguments. compensation holds the cosim build's
+    skip and trim settings. trim_step is (code, period, new code): the deck
+    then drives the trim itself and changes it at that period's update."""
     fcw, dac = point
     fcw_alt, dac_alt = alt if alt is not None else (None, None)
     # ngspice lowercases the deck, so the logic is named relative to the
     # folder the deck runs in, whose own path may hold capitals
     vvp = cosim.build(os.path.join(corner.folder, name), fcw=fcw, band=band, dac=dac, start=START_CYCLES,
                       window=LOCK_WINDOW, changes=LOCK_CHANGES, fcw_alt=fcw_alt, dac_alt=dac_alt,
-                      restart=RESTART_CYCLES, gear_hold=gear_hold, **settings)
+                      restart=RESTART_CYCLES, gear_hold=gear_hold, **settings, **(compensation or {}))
     probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
-    return (deck_head(corner, title, subckt, TOP_PORTS, cell, levels)
-            + cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9)
-            + control(corner, probes, name + ".txt"))
+    # The logic drives the trim and skip_n, so the deck's static ones stay out.
+    head = deck_head(corner, title, subckt, TOP_PORTS, cell, levels, trim=None)
+    logic = cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9,
+                             leave_out=() if trim_step is None else ("trim",))
+    own = "" if trim_step is None else trim_step_sources(corner, *trim_step)
+    return head + logic + own + control(corner, probes, name + ".txt")
+
+
+def trim_step_sources(corner, code, period, new_code):
+    """Trim at code, stepped to new_code at the update of the given period."""
+    steps = [{} for _ in range(period)] + [{"t": new_code}]
+    return stepped_codes(corner, {"t": code}, steps, {"t": TRIM_BITS})
 
 
 def loop_waves(corner, runs):
@@ -850,88 +903,377 @@ def correction(logic, result, start, prefix):
 
 
 # ------------------------------------------------------------------------------
-# Bench
+# Detection offset at fixed codes
 # ------------------------------------------------------------------------------
-def model_parameters(corner, band, tuning, ends, dtc, offset):
-    """Loop model parameters from this bench's own measurements: tuning
-    points, DTC steps and the code under injection. Noise and the TDC's
-    offsets are left out, because the comparison is of noiseless responses
-    taken about their own settled values.
+# The detection deck is the top less the coarse DTC and its input gate. A
+# 4 ns pulse in place of dtc_coarse's output injects the ring every period
+# in integer mode, so at a fixed DAC code the ring's drift over a period is
+# fixed. The deck starts at the free-running code of the integer word and
+# moves once, after DETECT_CAPTURE periods, to the code that its own
+# lateness at the last of them asks for, because injection slows the ring
+# by about 10 LSB and the trim reaches only a few LSB either way. After
+# DETECT_SETTLE periods there the trim is searched bit by bit for the code
+# at which tdc_q changes, one injection a code, and the grid jump at out is
+# then read over DETECT_HOLD periods at the trim found.
+DETECT_PORTS = TOP_PORTS + " ref_c"
+DETECT_EDGE = 1e-9
+DETECT_CAPTURE = 3
+DETECT_SETTLE = 2
+DETECT_HOLD = 3
+DETECT_READ = 12e-9
+DETECT_TAIL = 4e-9
+DETECT_WAVES = {"out": "v(out)", "tdc_q": "v(tdc_q)", "vreg": "v(x1.vreg)", "sel": "v(x1.sel)",
+                "ring_p": "v(x1.ring_p)", "ring_n": "v(x1.ring_n)", "inj_p": "v(x1.inj_p)",
+                "inj_n": "v(x1.inj_n)", **{f"trim{index}": f"v(t{index})" for index in range(TRIM_BITS)},
+                **{f"dac{index}": f"v(d{index})" for index in range(BUSES["d"])}}
+# ring_p's edge reaches inj_p through the recirculation gate within this
+GATE_LIMIT = 0.5e-9
+# ring_p's own edge lies within this of the injected one
+ADVANCE_WINDOW = 0.8e-9
 
-    Only the chosen band was measured over the DAC range; the other bands
-    take its curve scaled to 1/f linear between the band ends."""
+
+def bus_alter(vdd, bus, width, variable):
+    """Control lines that set a bus's sources to the code in variable."""
+    lines = []
+    for index in range(width):
+        lines.append(f"let level = {vdd} * (floor({variable} / {2 ** index}) - 2 * floor({variable} / {2 ** (index + 1)}))")
+        lines.append(f"alter v_{bus}{index} dc = $&level")
+    return lines
+
+
+def lateness_lines(corner, period, start_code, lsb):
+    """Control lines that read the ring's lateness at the injection of a
+    period, as benches/dev/inject_grid.sp does, and set the DAC code that
+    removes it."""
+    level = corner.vreg / 2
+    begin = period * T_REF
+    half = T_REF / float(FCW_INTEGER) / 2
+    lines = [
+        "let sel_up = -1", "let sel_down = -1", "let injected = -1", "let gate_in = -1",
+        "let gate_out = -1", "let own = -1",
+        f"meas tran sel_up when v(x1.sel)={level:.4f} rise=1 from={begin:.4e} to={begin + 6e-9:.4e}",
+        f"meas tran sel_down when v(x1.sel)={level:.4f} fall=1 from=$&sel_up to={begin + 6e-9:.4e}",
+        "meas tran injected when v(x1.inj_p)=v(x1.inj_n) rise=LAST from=$&sel_up to=$&sel_down",
+        f"meas tran gate_in when v(x1.ring_p)=v(x1.ring_n) rise=1 from={begin + 9e-9:.4e}",
+        "meas tran gate_out when v(x1.inj_p)=v(x1.inj_n) rise=1 from=$&gate_in",
+        "let gate = gate_out - gate_in",
+        f"let window_from = injected - gate - {half:.4e}",
+        f"let window_to = injected - gate + {half:.4e}",
+        "meas tran own when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&window_from to=$&window_to",
+        f"let code = {start_code}",
+        "if (injected gt 0) & (gate_in gt 0) & (gate_out gt 0) & (own gt 0)",
+        f"  let code = {start_code} + floor((own + gate - injected) / {lsb:.4e} + 0.5)",
+        "end",
+        "if code lt 0",
+        "  let code = 0",
+        "end",
+        f"if code gt {2 ** BUSES['d'] - 1}",
+        f"  let code = {2 ** BUSES['d'] - 1}",
+        "end"]
+    return lines + bus_alter(corner.vdd, "d", BUSES["d"], "code")
+
+
+def detection_deck(corner, band, code, lsb):
+    """Integer mode at a fixed DAC code with the trim searched for the
+    change of tdc_q, then held there; lsb is the DAC's step of the ring's
+    drift over a reference period, in seconds."""
+    codes = {"b": band, "d": code, "c": 0, "f": D0_STEPS, "mc": int(FCW_INTEGER) - 9, "swap": 0, "inj_en": 1}
+    dropped = {"xgate", "xcoarse"}
+    subckt = top_without("squedge_detect", dropped, ["ref_c"])
+    top = 2 ** TRIM_BITS
+    search = DETECT_CAPTURE + DETECT_SETTLE
+    tstop = (search + TRIM_BITS + DETECT_HOLD - 1) * T_REF + DETECT_TAIL
+    # The injected pulse swings to the corner's regulated level, as
+    # dtc_coarse's output on vdtc does.
+    source = (f"* dtc_coarse's 4 ns pulse every period, on the regulated level\n"
+              f"vdrail drail 0 {corner.vreg:.4f}\n"
+              f"vdpulse dpulse 0 pulse(0 {corner.vreg:.4f} {DETECT_EDGE:.4e} 50p 50p 4n {T_REF:.4e})\n"
+              f"xdpulse ref_c dpulse drail 0 sg13g2_buf_1\n")
+    lines = CONTROL_HEAD + [
+        f"stop when time > {(DETECT_CAPTURE - 1) * T_REF + DETECT_READ:.4e}",
+        f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
+    lines += lateness_lines(corner, DETECT_CAPTURE - 1, code, lsb)
+    lines += [
+        "delete all",
+        f"stop when time > {(search - 1) * T_REF + DETECT_READ:.4e}",
+        "resume",
+        "let low = 0", f"let high = {top}",
+        "let n = 0",
+        f"while n lt {TRIM_BITS}",
+        "  let code = floor((low + high) / 2)"]
+    lines += ["  " + line for line in bus_alter(corner.vdd, "t", TRIM_BITS, "code")]
+    lines += [
+        f"  let tread = ({search} + n) * {T_REF:.4e} + {DETECT_READ:.4e}",
+        "  delete all",
+        "  stop when time > $&tread",
+        "  resume",
+        f"  let early = v(tdc_q)[length(time) - 1] gt {corner.vdd / 2}",
+        "  if early",
+        "    let high = code",
+        "  else",
+        "    let low = code + 1",
+        "  end",
+        "  let n = n + 1",
+        "end",
+        "let code = low",
+        f"if code gt {top - 1}",
+        f"  let code = {top - 1}",
+        "end"]
+    lines += bus_alter(corner.vdd, "t", TRIM_BITS, "code")
+    lines += ["delete all", "resume"]
+    return (deck_head(corner, "detection offset at fixed codes", subckt, DETECT_PORTS, "squedge_detect", dropped)
+            + source + static_codes(corner, codes)
+            + "\n".join(lines + control_tail(list(DETECT_WAVES.values()), "detect.txt")) + "\n")
+
+
+def decode_trim(corner, waves, times, bus="trim", width=TRIM_BITS):
+    """Code on a probed bus (t0 to t5 by default) at each of times."""
+    time = waves[f"{bus}0"][0]
+    codes = np.zeros(len(times), dtype=int)
+    for index in range(width):
+        high = np.interp(times, time, waves[f"{bus}{index}"][1]) > corner.vdd / 2
+        codes += high.astype(int) << index
+    return codes
+
+
+def injected_edges(corner, waves):
+    """Injected edges at inj_p, one each sel pulse, and ring_p's edges."""
+    time = waves["sel"][0]
+    vreg = float(np.mean(waves["vreg"][1]))
+    rises = measure.crossings(time, waves["sel"][1], vreg / 2, "rise", min_spacing=T_REF / 2)
+    falls = measure.crossings(time, waves["sel"][1], vreg / 2, "fall", min_spacing=T_REF / 2)
+    # a pulse cut by the end of the run is left out
+    rises = rises[rises < falls[-1]] if falls.size else rises[:0]
+    ends = np.array([falls[falls > rise][0] for rise in rises])
+    injected = measure.crossings(time, waves["inj_p"][1] - waves["inj_n"][1], 0.0, "rise")
+    ring = waves["ring_p"][1] - waves["ring_n"][1]
+    return (rises, measure.last_in_windows(injected, rises, ends), injected,
+            measure.crossings(time, ring, 0.0, "rise"), measure.crossings(time, ring, 0.0, "fall"))
+
+
+def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
+    """Advance of ring_p's own edge on each injected edge, both taken at
+    inj_p, and the recirculation gate's delay."""
+    # The gate's delay comes from ring_p's edges well clear of the sel pulses.
+    clear = [edge for edge in ring_rise
+             if np.all(np.abs(edge - rises) > 3e-9) and np.all(np.abs(edge - rises - T_REF) > 3e-9)]
+    delays = measure.follow_delays(clear, all_injected, GATE_LIMIT)
+    if delays.size < 3:
+        sys.exit("loop: fewer than three ring_p edges pass the recirculation gate clear of injection")
+    gate = float(np.median(delays))
+    try:
+        advances = measure.edge_advances(ring_rise, ring_fall, injected - gate, np.zeros(injected.size, dtype=int),
+                                         ADVANCE_WINDOW)
+    except ValueError as error:
+        sys.exit(f"loop: the ring's own edge is not near an injected one: {error}")
+    return advances, gate
+
+
+def detection_figures(corner, base, start_code):
+    """DAC code of the search, trim code where tdc_q changes there, and the
+    grid jump at out at that trim; returns (code, threshold, jump, trim
+    held)."""
+    waves = measure.read_wrdata(base + ".txt", list(DETECT_WAVES))
+    time = waves["out"][0]
+    vreg = float(np.mean(waves["vreg"][1]))
+    rises, injected, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
+    periods = np.floor(rises / T_REF).astype(int)
+    first = DETECT_CAPTURE + DETECT_SETTLE
+    total = first + TRIM_BITS + DETECT_HOLD
+    if list(periods) != list(range(total)):
+        sys.exit(f"loop: the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
+    code = int(decode_trim(corner, waves, [first * T_REF], "dac", BUSES["d"])[0])
+    late = decode_trim(corner, waves, [T_REF], "dac", BUSES["d"])[0]
+    if late != start_code:
+        sys.exit(f"loop: the detection deck started at DAC code {late}, not at {start_code}")
+
+    # search
+    search = np.arange(first, first + TRIM_BITS)
+    trims = decode_trim(corner, waves, search * T_REF + DETECT_EDGE / 2)
+    early = np.interp(search * T_REF + DETECT_READ, time, waves["tdc_q"][1]) > corner.vdd / 2
+    try:
+        threshold, half = measure.trim_threshold(trims, early.astype(int))
+    except ValueError as error:
+        sys.exit(f"loop: the trim search at DAC code {code} failed: {error}")
+    held = int(decode_trim(corner, waves, [(first + TRIM_BITS) * T_REF + DETECT_EDGE / 2])[0])
+    print(f"note: detect trims {' '.join(str(c) for c in trims)} read "
+          f"{' '.join('early' if e else 'late' for e in early)}")
+    if half != 0.5 or held != int(threshold + half):
+        sys.exit(f"loop: the trim search ended at {threshold:.1f} +- {half:.1f} with code {held} held")
+
+    # jump at out and the detector's error
+    out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
+    marks = injected[-DETECT_HOLD:]
+    try:
+        jump = float(measure.grid_jumps(out, marks, JUMP_GUARD)[0])
+        jumps = measure.grid_jumps(out, injected[1:], JUMP_GUARD)
+    except ValueError as error:
+        sys.exit(f"loop: no grid jump in the detection deck: {error}")
+    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
+    print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection 2")
+    print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in advances)} ps")
+    print(f"detect_start_code = {start_code}")
+    print(f"detect_start_advance_ps = {advances[DETECT_CAPTURE - 1] * 1e12:.1f}")
+    print(f"detect_dac_code = {code}")
+    print(f"detect_trim_threshold = {threshold:.1f}")
+    print(f"detect_gate_delay_ps = {gate * 1e12:.1f}")
+    print(f"detect_balance_advance_ps = {np.mean(advances[-DETECT_HOLD:]) * 1e12:.1f}")
+    print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
+    return code, threshold, jump, held
+
+
+# ------------------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------------------
+# The twin runs the compensation from the detection deck's trim code for
+# TWIN_CYCLES updates; the trim over the last TWIN_TAIL must stay within
+# TWIN_SPAN codes.
+SKIP_PERIOD = 16
+TWIN_CYCLES = 6000
+TWIN_TAIL = 1024
+TWIN_SPAN = 2
+
+
+def model_parameters(corner, band, local, ends, dtc, offset, detection_ps, trim_step_ps):
+    """Loop model parameters from this bench's own measurements: the ring's
+    tuning about the integer code, the DTC steps, the code under injection,
+    the detection offset at trim code 0 and the trim step. Noise and the
+    TDC's edge offsets are left out, because the figures are of noiseless
+    responses.
+
+    Only the lock band is measured about its code; the other bands take its
+    line scaled to 1/f linear between the band ends."""
     fine, coarse, _ = dtc
-    codes, freqs = tuning
+    codes, freqs = local
     period = 1 / ends[0] + (1 / ends[1] - 1 / ends[0]) * np.arange(16) / 15
     scale = (1 / period) / (1 / period[band])
     points = [[b, int(c), float(f * scale[b])] for b in range(16) for c, f in zip(codes, freqs)]
-    return {
+    return model_params.from_dict({
         "corner": corner.name, "source": "schematic", "measured": True,
         "f_ref_hz": F_REF, "crystal_floor_dbc_hz": -300.0, "power_mw": 1.0,
         "regulator_settle_us": 0.0,
         "ring": {"tuning_band_dac_hz": points,
                  "injected_offset_lsb": float(offset), "rise_fall_ps": 0.0,
-                 "noise_carrier_hz": float(FCW_FRACTIONAL) * F_REF,
+                 "noise_carrier_hz": float(FCW_INTEGER) * F_REF,
                  "phase_noise_dbc_hz": {"off": [[1e4, -300.0], [1e7, -300.0]]}},
         "dtc": {"fine_ps": [k * fine * 1e12 for k in range(128)],
                 "coarse_ps": [k * coarse * 1e12 for k in range(16)],
                 "swap_offset_ps": 0.0, "ref_jitter_rms_ps": 0.0},
-        "tdc": {"offset_rise_ps": 0.0, "offset_fall_ps": 0.0, "noise_rms_ps": 0.0},
-    }
+        "tdc": {"offset_rise_ps": 0.0, "offset_fall_ps": 0.0, "noise_rms_ps": 0.0,
+                "detection_offset_ps": float(detection_ps), "trim_step_ps": float(trim_step_ps)},
+    })
 
 
-def model_error(corner, band, tuning, ends, dtc, logic, result, until, settled_codes):
-    """The transistors' time error after their start against the model's
-    after the same start, up to cycle until; settled_codes give the code
-    under injection."""
+def injected_offset(local, code, jump):
+    """Code under injection less the free-running code of the same frequency:
+    injected at code, the ring runs 11 periods in a reference period less the
+    grid jump."""
+    codes, freqs = local
+    slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
+    injected = float(FCW_INTEGER) / (T_REF - jump)
+    return code - (codes[0] + (injected - freqs[0]) / slope)
+
+
+def settled_trim(params, band, start):
+    """Trim code and feed that the twin's compensation settles to in integer
+    lock, from trim code start."""
+    fcw = float(FCW_INTEGER)
+    dac = int(round(Tuning(params.ring).code(band, fcw * F_REF, injected=True)))
+    settings = model_loop.registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac,
+                                    skip_period=SKIP_PERIOD)
+    feed = settings[model_controller.TRIM] & 0xff
+    settings[model_controller.TRIM] = start << 8 | feed
+    record = model_loop.run(params, fcw, TWIN_CYCLES, noise_mode="off", settings=settings)
+    if not np.all(record.locked[-TWIN_TAIL:]):
+        sys.exit("loop: the twin did not hold lock in integer mode with the compensation on")
     try:
-        from model import loop as model_loop
-        from model import params as model_params
-    except ImportError as error:
-        print(f"note: the loop model can't be imported ({error}), so no model_error_pct is given")
-        return
-    cycles = [int(k) for k in result["cycles"]]
-    if until is None or len(cycles) < 2:
-        print("note: no lock, so no model_error_pct is given")
-        return
-    span = [k for k in cycles[1:] if k < until]
-    gap = next((i for i, k in enumerate(span) if k not in result["jumps"]), len(span))
-    span = span[:gap]
-    if len(span) < SPUR_CYCLES + 2:
-        print("note: too few measured cycles before lock, so no model_error_pct is given")
-        return
-    transistor = np.array([-result["jumps"][k] for k in span])
+        trim = measure.settled_code(record.trim, TWIN_TAIL, TWIN_SPAN)
+    except ValueError as error:
+        sys.exit(f"loop: the twin's trim did not settle: {error}")
+    return trim, feed, dac
 
-    if not settled_codes or max(settled_codes) - min(settled_codes) > DAC_SPAN:
-        print("note: the code had not settled, so no model_error_pct is given")
-        return
-    free = float(np.interp(float(FCW_FRACTIONAL) * F_REF, tuning[1], tuning[0]))
-    offset = float(np.mean(settled_codes)) - free
-    print(f"dac_injection_offset_lsb = {offset:.1f}")
 
-    # The first injection follows free running, so its error is not
-    # measured. The model starts there from the preset with the size of the
-    # first measured step and the sign of the transistors' first decision,
-    # and balances at zero error.
-    first = cycles[0]
-    step = abs(transistor[0] - np.mean(transistor[-SPUR_CYCLES:]))
-    if step < MODEL_STEP:
-        print(f"note: the first measured step is {step * 1e12:.1f} ps, under {MODEL_STEP * 1e12:.0f} ps, "
-              "so no model_error_pct is given")
-        return
-    start = -step if logic["corr_sign"][first] else step
-    try:
-        params = model_params.from_dict(model_parameters(corner, band, tuning, ends, dtc, offset))
-        model = model_loop.step_response(params, float(FCW_FRACTIONAL), band, int(logic["dac"][first - 1]),
-                                         start, len(span) + 1)
-        error = measure.step_mismatch_pct(transistor, model[1:])
-    except (ValueError, RuntimeError, KeyError, TypeError) as failure:
-        print(f"note: the model comparison failed ({failure}), so no model_error_pct is given")
-        return
-    print(f"note: model comparison over cycles {span[0]} to {span[-1]} after the first injection at {first}")
+# ------------------------------------------------------------------------------
+# Model agreement after a trim step
+# ------------------------------------------------------------------------------
+# The agreement run starts at the settled code and trim with the gear held
+# at 1 LSB and the skip off. Its first injection comes in period
+# AGREE_FIRST; injection AGREE_STEP is the first to see the stepped trim,
+# and the comparison takes AGREE_BEFORE injections before it and AGREE_AFTER
+# from it on.
+AGREE_FIRST = START_CYCLES + 2
+AGREE_STEP = 8
+AGREE_BEFORE = 4
+AGREE_AFTER = 10
+AGREE_MOVE = 100e-12
+
+
+def agreement_control(corner, vectors, output):
+    tstop = (AGREE_FIRST + AGREE_STEP + AGREE_AFTER - 1) * T_REF + 6e-9
+    lines = CONTROL_HEAD + [f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+
+
+def trim_move(settled, step):
+    """Codes for about AGREE_MOVE of ref_clk, up where the range has room."""
+    codes = max(1, int(round(AGREE_MOVE / step)))
+    top = 2 ** TRIM_BITS - 1
+    if settled + codes <= top:
+        return settled + codes
+    if settled - codes >= 0:
+        return settled - codes
+    sys.exit(f"loop: trim code {settled} has no room for a step of {codes} codes")
+
+
+def agreement_figures(corner, waves, params, band, trim, moved, step):
+    """The transistors' detector error over the trim step against the model's
+    from the same code, trim and error."""
+    rises, injected, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
+    enabled = np.interp(rises - 1e-9, waves["ref_in"][0], waves["l_inj_en"][1]) > corner.vdd / 2
+    rises, injected = rises[enabled], injected[enabled]
+    periods = np.floor(rises / T_REF).astype(int)
+    expected = list(range(AGREE_FIRST, AGREE_FIRST + AGREE_STEP + AGREE_AFTER))
+    if list(periods[:len(expected)]) != expected:
+        sys.exit(f"loop: the agreement run injected in periods {list(periods)}, expected {expected}")
+    applied = decode_trim(corner, waves, periods * T_REF + 1e-9)
+    planned = [trim] * AGREE_STEP + [moved] * AGREE_AFTER
+    if list(applied[:len(planned)]) != planned:
+        sys.exit(f"loop: the agreement run's trim was {list(applied)}, expected {planned}")
+    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
+    first = AGREE_STEP - AGREE_BEFORE
+    last = AGREE_STEP + AGREE_AFTER
+    transistor = advances[first:last]
+    codes = decode_trim(corner, waves, rises[first:last], "l_dac", BUSES["d"])
+
+    # The model starts at the first compared injection with the code that
+    # the logic applied there and the transistors' error there.
+    code = int(codes[0])
+    shift = (moved - trim) * step
+    overrides = {model_controller.CONTROL: 1 | 2 | 8,
+                 model_controller.TRIM: trim << 8 | model_controller.TRIM_RESET & 0xff}
+    model = -model_loop.step_response(params, float(FCW_INTEGER), band, code, -float(transistor[0]),
+                                      len(transistor), overrides=overrides,
+                                      detection_step=(AGREE_BEFORE, shift))
+    error = measure.trim_step_mismatch_pct(transistor, model, AGREE_BEFORE, shift)
+    print(f"note: agreement transistor advances {' '.join(f'{1e12 * a:.1f}' for a in transistor)} ps")
+    print(f"note: agreement model advances {' '.join(f'{1e12 * a:.1f}' for a in model)} ps")
+    print(f"note: agreement codes {' '.join(str(c) for c in codes)}")
+    print(f"agreement_trim_from = {trim}")
+    print(f"agreement_trim_to = {moved}")
+    print(f"agreement_step_ps = {shift * 1e12:.1f}")
+    print(f"agreement_gate_delay_ps = {gate * 1e12:.1f}")
+    print(f"agreement_balance_advance_ps = {np.mean(transistor[:AGREE_BEFORE]) * 1e12:.1f}")
     print(f"model_error_pct = {error:.1f}")
+    with open(os.path.join(corner.folder, "agreement_trace.csv"), "w") as handle:
+        handle.write("cycle,dac,trim,transistor_advance_ps,model_advance_ps\n")
+        for index, period in enumerate(periods[first:last]):
+            handle.write(f"{period},{codes[index]},{applied[first + index]},"
+                         f"{transistor[index] * 1e12:.2f},{model[index] * 1e12:.2f}\n")
 
 
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
 def behavioural_tuning(corner, band, dtc):
     """Free-running frequency of the behavioural ring at three starve currents."""
     codes = {"b": band, "d": 0, "c": 0, "f": 0, "mc": 7, "swap": 0, "inj_en": 0}
@@ -953,9 +1295,9 @@ def behavioural_tuning(corner, band, dtc):
     return currents, found
 
 
-def settling_run(corner, band, presets, settings, tv, tuning, dtc):
+def settling_deck(corner, band, presets, settings, tuning, dtc):
     """Fractional lock and integer mode on behavioural blocks fitted to the
-    transistor benches at this corner; returns the settled codes."""
+    transistor benches at this corner."""
     currents, beh_freqs = behavioural_tuning(corner, band, dtc)
     starve, departure = loop_split.fit_starve(tuning[0], tuning[1], currents, beh_freqs)
     print(f"settle_ring_line_departure_pct = {departure:.2f}")
@@ -965,7 +1307,11 @@ def settling_run(corner, band, presets, settings, tv, tuning, dtc):
     deck = loop_deck(corner, "settle", "behavioural loop, FCW 11.25 then 11", band,
                      (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, settle_control,
                      alt=(FCW_INTEGER, presets[FCW_INTEGER]), subckt=subckt, cell="squedge_beh", levels=None)
-    waves = loop_waves(corner, [("settle", loop_split.kit_gates_to_behavioural(deck))])[0]
+    return loop_split.kit_gates_to_behavioural(deck)
+
+
+def settling_figures(corner, waves, tv):
+    """Settled codes of the settling run."""
     logic, cycles = sample_logic(corner, waves)
     switch, end = change_times(corner, waves)
     print(f"settle_cycles = {cycles}")
@@ -1014,32 +1360,68 @@ def split_figures(corner, waves, logic, end, tv, start):
     return int(count_ok and swap_changes > 0 and corrected), result
 
 
-def corner_runs(corner, band, presets, settings, tv, tuning, ends, dtc):
-    """The settling run, then the transistor runs side by side: at tt
-    fractional lock from the presets, elsewhere the fractional correction
-    from the settled code, and at every corner the integer correction."""
-    settled = settling_run(corner, band, presets, settings, tv, tuning, dtc)
+def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, trim_step):
+    """The settling run beside the detection deck, the twin's settled trim,
+    then the transistor runs side by side: at tt fractional lock from the
+    presets, elsewhere the fractional correction from the settled code, and
+    at every corner the integer correction and the trim step."""
+    # The detection deck runs at the free-running code of the integer word.
+    slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
+    detect_code = int(round(local[0][0] + (float(FCW_INTEGER) * F_REF - local[1][0]) / slope))
+    lsb = slope / (float(FCW_INTEGER) * F_REF) * T_REF
+    runs = [("settle", settling_deck(corner, band, presets, settings, tuning, dtc), "settle"),
+            ("detect", detection_deck(corner, band, detect_code, lsb), "detect")]
+    (settle_base, _), (detect_base, _) = corner.simulate_together(runs)
+    settle_waves = measure.read_wrdata(settle_base + ".txt", list(WAVES) + cosim.probe_nodes())
+    settled = settling_figures(corner, settle_waves, tv)
     if settled[FCW_INTEGER] is None:
-        sys.exit("loop: the settling run gives no integer code, so the integer run can't start")
+        sys.exit("loop: the settling run gives no integer code, so the integer runs can't start")
+
+    # detection offset and the settled trim
+    detect_code, threshold, jump, held = detection_figures(corner, detect_base, detect_code)
+    detection = -jump
+    detection_trim0 = detection - threshold * trim_step
+    offset = injected_offset(local, detect_code, jump)
+    print(f"detection_offset_ps = {detection * 1e12:.1f}")
+    print(f"detection_offset_trim0_ps = {detection_trim0 * 1e12:.1f}")
+    print(f"dac_injection_offset_lsb = {offset:.1f}")
+    params = model_parameters(corner, band, local, ends, dtc, offset, detection_trim0 * 1e12, trim_step * 1e12)
+    trim, feed, twin_code = settled_trim(params, band, held)
+    print(f"note: the trim that nulls the detection offset on its line is {-detection_trim0 / trim_step:.1f}")
+    print(f"twin_dac_integer = {twin_code}")
+    print(f"trim_settled = {trim}")
+    print(f"trim_feed = {feed}")
+
     integer_start = settled[FCW_INTEGER] - CORRECTION_LSB
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
+    moved = trim_move(trim, trim_step)
     print(f"integer_start_code = {integer_start}")
+    held_trim = {"trim_preset": trim, "trim_feed": feed}
     typical = corner.name not in loop_split.SPLIT
     runs = []
     if typical:
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 from the presets", band,
-                                       (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control)))
+                                       (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control,
+                                       compensation=held_trim)))
     else:
         print(f"transistor_start_code = {fractional_start}")
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 below the settled code",
                                        band, (FCW_FRACTIONAL, fractional_start), settings,
                                        lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["fractional"]),
-                                       gear_hold=1)))
+                                       gear_hold=1, compensation=held_trim)))
     runs.append(("integer", loop_deck(corner, "integer", "transistor loop, FCW 11 below the settled code", band,
                                       (FCW_INTEGER, integer_start), settings,
                                       lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["integer"]),
-                                      gear_hold=1)))
-    fractional_waves, integer_waves = loop_waves(corner, runs)
+                                      gear_hold=1, compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
+    # The trim step comes from bench sources in place of the logic's trim.
+    # With the skip off the logic's trim is a constant that nothing in the
+    # logic reads back, so the product's logic and its wrapper stay as they
+    # are.
+    runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
+                                    (FCW_INTEGER, settled[FCW_INTEGER]), settings, agreement_control,
+                                    gear_hold=1, compensation=held_trim,
+                                    trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
+    fractional_waves, integer_waves, agree_waves = loop_waves(corner, runs)
 
     # fractional run
     logic, cycles = sample_logic(corner, fractional_waves)
@@ -1049,24 +1431,23 @@ def corner_runs(corner, band, presets, settings, tv, tuning, ends, dtc):
     if typical:
         result = fractional_figures(corner, fractional_waves, logic, end, tv)
         print(f"locked = {result['locked']}")
-        lock_cycle = result["lock_cycle"]
-        settled_codes = [] if lock_cycle is None else [int(code) for code in logic["dac"][lock_cycle:lock_cycle + 3]]
-        model_error(corner, band, tuning, ends, dtc, logic, result, lock_cycle, settled_codes)
     else:
         transistor_ok, result = split_figures(corner, fractional_waves, logic, end, tv, fractional_start)
         print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
-        print("note: the correction run holds the gear at 1 LSB a cycle, which the model's step response "
-              "does not, so no model_error_pct is given at this corner")
     write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, result["jumps"])
 
     # integer run
     logic, cycles = sample_logic(corner, integer_waves)
     print(f"integer_cycles = {cycles}")
     steady = vreg_drift(corner, integer_waves, "integer") and steady
-    if not steady:
-        print("note: a run did not start from settled levels")
     result = integer_figures(corner, integer_waves, logic, 0.0, cycles, corrected_from=integer_start)
     write_trace(os.path.join(corner.folder, "integer_trace.csv"), logic, cycles, result["jumps"])
+
+    # trim step
+    steady = vreg_drift(corner, agree_waves, "agree") and steady
+    if not steady:
+        print("note: a run did not start from settled levels")
+    agreement_figures(corner, agree_waves, params, band, trim, moved, trim_step)
 
 
 def main():
@@ -1077,12 +1458,16 @@ def main():
     print(f"band = {band}")
     print(f"ring_band0_mhz = {f_low / 1e6:.2f}")
     print(f"ring_band15_mhz = {f_high / 1e6:.2f}")
-    print(f"ring_vreg_mv = {corner.vreg * 1e3:.1f}")
     print(f"dac_gain_khz = {slope / 1e3:.2f}")
     print(f"dac_estimate_fractional = {estimates[FCW_FRACTIONAL]}")
     print(f"dac_estimate_integer = {estimates[FCW_INTEGER]}")
+    local = local_tuning(corner, band, estimates[FCW_INTEGER])
+    local_slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
+    print(f"ring_vreg_mv = {corner.vreg * 1e3:.1f}")
+    print(f"dac_gain_integer_khz = {local_slope / 1e3:.2f}")
+    print(f"dac_lsb_integer_ps = {local_slope / (float(FCW_INTEGER) * F_REF) * T_REF * 1e12:.2f}")
 
-    fine_step, coarse_step, delay0 = dtc_gain(corner)
+    fine_step, coarse_step, delay0, trim_step, departure = dtc_gain(corner)
     tv = T_REF / float(FCW_FRACTIONAL)
     settings = {"g": int(round(tv / 2 / fine_step)), "o": 0, "d0": D0_STEPS,
                 "r": int(round(coarse_step / fine_step))}
@@ -1091,6 +1476,8 @@ def main():
     print(f"dtc_delay0_ns = {delay0 * 1e9:.3f}")
     print(f"dtc_g = {settings['g']}")
     print(f"dtc_r = {settings['r']}")
+    print(f"trim_step_ps = {trim_step * 1e12:.3f}")
+    print(f"trim_line_departure_ps = {departure * 1e12:.2f}")
 
     # Fractional from 12 LSB below the free-running estimate. The logic
     # carries its code into integer mode, moved by the difference of the two
@@ -1103,7 +1490,8 @@ def main():
     print(f"split = {0 if reason is None else 1}")
     if reason is not None:
         print(f"note: split run at {corner.name}: {reason}")
-    corner_runs(corner, band, presets, settings, tv, tuning, (f_low, f_high), (fine_step, coarse_step, delay0))
+    corner_runs(corner, band, presets, settings, tv, tuning, local, (f_low, f_high),
+                (fine_step, coarse_step, delay0), trim_step)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_min = {corner.cpu_minutes + (own.ru_utime + own.ru_stime) / 60:.2f}")
