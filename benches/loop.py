@@ -917,7 +917,7 @@ def correction(logic, result, start, prefix):
 # then read over DETECT_HOLD periods at the trim found.
 DETECT_PORTS = TOP_PORTS + " ref_c"
 DETECT_EDGE = 1e-9
-DETECT_CAPTURE = 3
+DETECT_CAPTURE = 4
 DETECT_SETTLE = 2
 DETECT_HOLD = 3
 DETECT_READ = 12e-9
@@ -1070,9 +1070,10 @@ def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
 
 
 def detection_figures(corner, base, start_code):
-    """DAC code of the search, trim code where tdc_q changes there, and the
-    grid jump at out at that trim; returns (code, threshold, jump, trim
-    held)."""
+    """The detection deck's figures as a dict: DAC code of the search,
+    trim code where tdc_q changes there (threshold), trim held after the
+    search, grid jump at out and the ring's advance there, and the change
+    of the advance a DAC code from the start code."""
     waves = measure.read_wrdata(base + ".txt", list(DETECT_WAVES))
     time = waves["out"][0]
     vreg = float(np.mean(waves["vreg"][1]))
@@ -1112,14 +1113,18 @@ def detection_figures(corner, base, start_code):
     advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
     print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection 2")
     print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in advances)} ps")
+    advance = float(np.mean(advances[-DETECT_HOLD:]))
+    gain = None
+    if abs(code - start_code) >= 2:
+        gain = (advance - advances[DETECT_CAPTURE - 1]) / (code - start_code)
     print(f"detect_start_code = {start_code}")
     print(f"detect_start_advance_ps = {advances[DETECT_CAPTURE - 1] * 1e12:.1f}")
     print(f"detect_dac_code = {code}")
     print(f"detect_trim_threshold = {threshold:.1f}")
     print(f"detect_gate_delay_ps = {gate * 1e12:.1f}")
-    print(f"detect_balance_advance_ps = {np.mean(advances[-DETECT_HOLD:]) * 1e12:.1f}")
+    print(f"detect_balance_advance_ps = {advance * 1e12:.1f}")
     print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
-    return code, threshold, jump, held
+    return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain}
 
 
 # ------------------------------------------------------------------------------
@@ -1134,17 +1139,19 @@ TWIN_TAIL = 1024
 TWIN_SPAN = 2
 
 
-def model_parameters(corner, band, local, ends, dtc, offset, detection_ps, trim_step_ps):
-    """Loop model parameters from this bench's own measurements: the ring's
-    tuning about the integer code, the DTC steps, the code under injection,
-    the detection offset at trim code 0 and the trim step. Noise and the
-    TDC's edge offsets are left out, because the figures are of noiseless
-    responses.
+def model_parameters(corner, band, code, late, gain, ends, dtc, detection, trim_step):
+    """Loop model parameters from this bench's own measurements: the
+    injected ring's lateness at each injection at a DAC code and its change
+    a code (gain, s), the DTC steps, the detection offset at trim code 0
+    and the trim step (s). Noise and the TDC's edge offsets are left out,
+    because the figures are of noiseless responses.
 
-    Only the lock band is measured about its code; the other bands take its
+    The tuning points are those of the injected ring, so the code under
+    injection is 0. Only the lock band is measured; the other bands take its
     line scaled to 1/f linear between the band ends."""
     fine, coarse, _ = dtc
-    codes, freqs = local
+    codes = [code, code + LOCAL_SPAN]
+    freqs = [float(FCW_INTEGER) / (T_REF + late - gain * step) for step in (0, LOCAL_SPAN)]
     period = 1 / ends[0] + (1 / ends[1] - 1 / ends[0]) * np.arange(16) / 15
     scale = (1 / period) / (1 / period[band])
     points = [[b, int(c), float(f * scale[b])] for b in range(16) for c, f in zip(codes, freqs)]
@@ -1153,25 +1160,15 @@ def model_parameters(corner, band, local, ends, dtc, offset, detection_ps, trim_
         "f_ref_hz": F_REF, "crystal_floor_dbc_hz": -300.0, "power_mw": 1.0,
         "regulator_settle_us": 0.0,
         "ring": {"tuning_band_dac_hz": points,
-                 "injected_offset_lsb": float(offset), "rise_fall_ps": 0.0,
+                 "injected_offset_lsb": 0.0, "rise_fall_ps": 0.0,
                  "noise_carrier_hz": float(FCW_INTEGER) * F_REF,
                  "phase_noise_dbc_hz": {"off": [[1e4, -300.0], [1e7, -300.0]]}},
         "dtc": {"fine_ps": [k * fine * 1e12 for k in range(128)],
                 "coarse_ps": [k * coarse * 1e12 for k in range(16)],
                 "swap_offset_ps": 0.0, "ref_jitter_rms_ps": 0.0},
         "tdc": {"offset_rise_ps": 0.0, "offset_fall_ps": 0.0, "noise_rms_ps": 0.0,
-                "detection_offset_ps": float(detection_ps), "trim_step_ps": float(trim_step_ps)},
+                "detection_offset_ps": float(detection * 1e12), "trim_step_ps": float(trim_step * 1e12)},
     })
-
-
-def injected_offset(local, code, jump):
-    """Code under injection less the free-running code of the same frequency:
-    injected at code, the ring runs 11 periods in a reference period less the
-    grid jump."""
-    codes, freqs = local
-    slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
-    injected = float(FCW_INTEGER) / (T_REF - jump)
-    return code - (codes[0] + (injected - freqs[0]) / slope)
 
 
 def settled_trim(params, band, start):
@@ -1198,9 +1195,10 @@ def settled_trim(params, band, start):
 # ------------------------------------------------------------------------------
 # The agreement run starts at the settled code and trim with the gear held
 # at 1 LSB and the skip off. Its first injection comes in period
-# AGREE_FIRST; injection AGREE_STEP is the first to see the stepped trim,
-# and the comparison takes AGREE_BEFORE injections before it and AGREE_AFTER
-# from it on.
+# AGREE_FIRST, and injection AGREE_STEP is the first whose decision sees the
+# stepped trim. Its own error was set before the step, so the comparison
+# starts there, from the same code and error in both, and runs AGREE_AFTER
+# periods on. AGREE_BEFORE injections before it show the balance.
 AGREE_FIRST = START_CYCLES + 2
 AGREE_STEP = 8
 AGREE_BEFORE = 4
@@ -1209,7 +1207,7 @@ AGREE_MOVE = 100e-12
 
 
 def agreement_control(corner, vectors, output):
-    tstop = (AGREE_FIRST + AGREE_STEP + AGREE_AFTER - 1) * T_REF + 6e-9
+    tstop = (AGREE_FIRST + AGREE_STEP + AGREE_AFTER) * T_REF + 6e-9
     lines = CONTROL_HEAD + [f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
@@ -1232,29 +1230,29 @@ def agreement_figures(corner, waves, params, band, trim, moved, step):
     enabled = np.interp(rises - 1e-9, waves["ref_in"][0], waves["l_inj_en"][1]) > corner.vdd / 2
     rises, injected = rises[enabled], injected[enabled]
     periods = np.floor(rises / T_REF).astype(int)
-    expected = list(range(AGREE_FIRST, AGREE_FIRST + AGREE_STEP + AGREE_AFTER))
+    last = AGREE_STEP + AGREE_AFTER + 1
+    expected = list(range(AGREE_FIRST, AGREE_FIRST + last))
     if list(periods[:len(expected)]) != expected:
         sys.exit(f"loop: the agreement run injected in periods {list(periods)}, expected {expected}")
     applied = decode_trim(corner, waves, periods * T_REF + 1e-9)
-    planned = [trim] * AGREE_STEP + [moved] * AGREE_AFTER
+    planned = [trim] * AGREE_STEP + [moved] * (AGREE_AFTER + 1)
     if list(applied[:len(planned)]) != planned:
         sys.exit(f"loop: the agreement run's trim was {list(applied)}, expected {planned}")
     advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
     first = AGREE_STEP - AGREE_BEFORE
-    last = AGREE_STEP + AGREE_AFTER
     transistor = advances[first:last]
     codes = decode_trim(corner, waves, rises[first:last], "l_dac", BUSES["d"])
 
-    # The model starts at the first compared injection with the code that
-    # the logic applied there and the transistors' error there.
-    code = int(codes[0])
+    # The model starts at the step's injection with the code that the logic
+    # applied there and the transistors' error there.
+    code = int(codes[AGREE_BEFORE])
     shift = (moved - trim) * step
     overrides = {model_controller.CONTROL: 1 | 2 | 8,
                  model_controller.TRIM: trim << 8 | model_controller.TRIM_RESET & 0xff}
-    model = -model_loop.step_response(params, float(FCW_INTEGER), band, code, -float(transistor[0]),
-                                      len(transistor), overrides=overrides,
-                                      detection_step=(AGREE_BEFORE, shift))
-    error = measure.trim_step_mismatch_pct(transistor, model, AGREE_BEFORE, shift)
+    model = -model_loop.step_response(params, float(FCW_INTEGER), band, code, -float(transistor[AGREE_BEFORE]),
+                                      AGREE_AFTER + 1, overrides=overrides, detection_step=(0, shift))
+    error = measure.trim_step_mismatch_pct(transistor[AGREE_BEFORE:], model, 1, shift)
+    model = np.concatenate((np.full(AGREE_BEFORE, np.nan), model))
     print(f"note: agreement transistor advances {' '.join(f'{1e12 * a:.1f}' for a in transistor)} ps")
     print(f"note: agreement model advances {' '.join(f'{1e12 * a:.1f}' for a in model)} ps")
     print(f"note: agreement codes {' '.join(str(c) for c in codes)}")
@@ -1378,17 +1376,26 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
         sys.exit("loop: the settling run gives no integer code, so the integer runs can't start")
 
     # detection offset and the settled trim
-    detect_code, threshold, jump, held = detection_figures(corner, detect_base, detect_code)
-    detection = -jump
-    detection_trim0 = detection - threshold * trim_step
-    offset = injected_offset(local, detect_code, jump)
+    found = detection_figures(corner, detect_base, detect_code)
+    gain = found["gain"]
+    if gain is None or gain <= 0:
+        gain = lsb
+        print("note: the detection deck did not move its code, so the model takes the free-running DAC gain")
+    print(f"dac_lsb_injected_ps = {gain * 1e12:.2f}")
+    print(f"dac_injection_offset_lsb = {found['code'] - found['jump'] / gain - detect_code:.1f}")
+    # The grid jump sets the detection offset of the settled trim, and the
+    # ring's own advance that of the detector's error.
+    detection = -found["jump"]
+    detection_trim0 = detection - found["threshold"] * trim_step
     print(f"detection_offset_ps = {detection * 1e12:.1f}")
     print(f"detection_offset_trim0_ps = {detection_trim0 * 1e12:.1f}")
-    print(f"dac_injection_offset_lsb = {offset:.1f}")
-    params = model_parameters(corner, band, local, ends, dtc, offset, detection_trim0 * 1e12, trim_step * 1e12)
-    trim, feed, twin_code = settled_trim(params, band, held)
+    params = model_parameters(corner, band, found["code"], detection, gain, ends, dtc, detection_trim0, trim_step)
+    trim, feed, twin_code = settled_trim(params, band, found["held"])
     print(f"note: the trim that nulls the detection offset on its line is {-detection_trim0 / trim_step:.1f}")
     print(f"twin_dac_integer = {twin_code}")
+    late = -found["advance"]
+    detector = model_parameters(corner, band, found["code"], late, gain, ends, dtc,
+                                late - found["threshold"] * trim_step, trim_step)
     print(f"trim_settled = {trim}")
     print(f"trim_feed = {feed}")
 
@@ -1447,7 +1454,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     steady = vreg_drift(corner, agree_waves, "agree") and steady
     if not steady:
         print("note: a run did not start from settled levels")
-    agreement_figures(corner, agree_waves, params, band, trim, moved, trim_step)
+    agreement_figures(corner, agree_waves, detector, band, trim, moved, trim_step)
 
 
 def main():

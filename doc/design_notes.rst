@@ -1227,6 +1227,24 @@ Ring fast after each injection
    the TDC's hold, and the residual are in section 4 (Ring fast after the
    hold).
 
+Trim driven twice
+   With the trim and skip_n added to the top, the loop bench wrote static
+   sources for t0 to t5 and skip_n into every deck, while the logic's
+   drivers in the same decks drove those nets from its own outputs. The
+   decks that run the logic now leave out the static sources, and the
+   decks without the logic keep them.
+
+Detection deck beyond the trim's reach
+   The first detection deck at tt (stale start levels, commit 3dec87a) held
+   the DAC at the free-running code of FCW 11 (197). Injected every period
+   there, the ring's own edge came 118 to 139 ps late, while trim code 63
+   moves ref_clk only about 120 ps from code 32, so tdc_q read late at
+   every code of the search. Injection slows the ring by about 10 LSB. The
+   deck now reads the ring's lateness at its third injection, as
+   benches/dev/inject_grid.sp does, and moves once to the code that removes
+   it (206 at tt) before the search, which then found the change between
+   trim codes 23 and 24.
+
 7 Measurements
 --------------
 
