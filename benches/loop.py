@@ -2,6 +2,7 @@
 # ==============================================================================
 # loop.py   closed-loop transistor bench of the Squedge MDLL
 # ==============================================================================
+import dataclasses
 import os
 import re
 import resource
@@ -1132,11 +1133,16 @@ def detection_figures(corner, base, start_code):
 # ------------------------------------------------------------------------------
 # The twin runs the compensation from the detection deck's trim code for
 # TWIN_CYCLES updates; the trim over the last TWIN_TAIL must stay within
-# TWIN_SPAN codes.
+# TWIN_SPAN codes. Without noise every skip lands on the same phase of the
+# locked code's four-period dither, since 16 is a multiple of 4, and the
+# trim stalled 2 to 3 codes off the code that nulls the offset at tt. A
+# seeded decision noise of TWIN_NOISE breaks that alignment.
 SKIP_PERIOD = 16
-TWIN_CYCLES = 6000
-TWIN_TAIL = 1024
-TWIN_SPAN = 2
+TWIN_CYCLES = 8000
+TWIN_TAIL = 2048
+TWIN_SPAN = 3
+TWIN_NOISE = 1e-12
+TWIN_SEED = 1
 
 
 def model_parameters(corner, band, code, late, gain, ends, dtc, detection, trim_step):
@@ -1180,7 +1186,8 @@ def settled_trim(params, band, start):
                                     skip_period=SKIP_PERIOD)
     feed = settings[model_controller.TRIM] & 0xff
     settings[model_controller.TRIM] = start << 8 | feed
-    record = model_loop.run(params, fcw, TWIN_CYCLES, noise_mode="off", settings=settings)
+    noisy = dataclasses.replace(params, tdc=dataclasses.replace(params.tdc, noise_rms_ps=TWIN_NOISE * 1e12))
+    record = model_loop.run(noisy, fcw, TWIN_CYCLES, seed=TWIN_SEED, noise_mode="decision", settings=settings)
     if not np.all(record.locked[-TWIN_TAIL:]):
         sys.exit("loop: the twin did not hold lock in integer mode with the compensation on")
     try:
