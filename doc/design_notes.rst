@@ -1245,6 +1245,16 @@ Detection deck beyond the trim's reach
    it (206 at tt) before the search, which then found the change between
    trim codes 23 and 24.
 
+Twin's trim held by the code's dither
+   The noiseless twin, run with the detection deck's figures at tt (stale
+   start levels), settled its trim at code 29 with the ring 9 ps early,
+   while the line through the detection offset and the trim step puts the
+   null at 31.5. Locked, the code dithers with a period of four updates,
+   and a skip every 16 updates reads the same phase of that dither every
+   time, so the skip's decisions alternated and held the trim where it
+   was. With a seeded decision noise of 1 ps rms the twin settles at 31,
+   and over detection offsets 6 to 22 ps apart within a code of the null.
+
 7 Measurements
 --------------
 
