@@ -20,7 +20,9 @@ SEED = 20261220
 # Every case is a cocotb test of that name in tests/cocotb/closed_loop.py.
 FIRST_CASES = ("integer_lock", "fractional_calibration", "calibration_fail", "relock",
                "slow_drift", "fcw_write", "start_off", "dac_end")
-CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct")
+CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
+                       "compensation_from_rail", "compensation_noisy_ss",
+                       "compensation_out_of_reach")
 
 # Cases that still fail, each with its reason. They run and print as every
 # case does but are not counted in failures. None of FIRST_CASES may stand

@@ -630,3 +630,153 @@ async def supply_step_5pct(dut):
 async def supply_step_2p5pct(dut):
     # A 2.5 % fall moves the ring 3 % slower
     await supply_step(dut, "supply_step_2p5pct", -3.0, seed=11)
+
+
+# ------------------------------------------------------------------------------
+# 12 to 14 Time-offset compensation
+# ------------------------------------------------------------------------------
+SS_LSB_PS = 5.9                 # time drift of one DAC LSB a period at ss
+SS_TRIM_STEP_PS = 6.0
+
+
+def detection_offset(params, offset_ps, step_ps=None):
+    """The part with its TDC deciding offset_ps late at trim 0."""
+    step = params.tdc.trim_step_ps if step_ps is None else step_ps
+    tdc = dataclasses.replace(params.tdc, detection_offset_ps=offset_ps, trim_step_ps=step)
+    return dataclasses.replace(params, tdc=tdc)
+
+
+def null_trim(params):
+    """Trim code at which the TDC decides on the unmoved grid point."""
+    return -params.tdc.detection_offset_ps / params.tdc.trim_step_ps
+
+
+def lsb_ps(params, fcw):
+    """Time drift over a reference period of one DAC LSB at the lock code."""
+    band, dac = presets(params, float(fcw))
+    tuning = Tuning(params.ring)
+    f_hz = tuning.frequency_hz(band, dac, True)
+    step_hz = tuning.frequency_hz(band, dac + 1, True) - f_hz
+    return 1e12 * step_hz / f_hz / params.f_ref_hz
+
+
+def dac_gain_scaled(params, scale):
+    """Every band's DAC slope scaled about its middle code."""
+    tuning = Tuning(params.ring)
+    rows = []
+    for band, code, f_hz in params.ring.tuning_band_dac_hz:
+        middle = tuning.frequency_hz(int(band), 255.5)
+        rows.append([band, code, middle + scale * (f_hz - middle)])
+    return dataclasses.replace(params, ring=dataclasses.replace(params.ring, tuning_band_dac_hz=rows))
+
+
+def residual_jump_ps(loop, start):
+    """Mean time error of the injections from start on that follow an injection."""
+    errors = [error for k, error in enumerate(loop.trace["error"][start:], start)
+              if not math.isnan(error) and loop.trace["skip_n"][k - 1]]
+    return 1e12 * sum(errors) / len(errors) if errors else math.nan
+
+
+def trim_range(loop, start):
+    trims = loop.trace["trim"][start:]
+    return (min(trims), max(trims)) if trims else (None, None)
+
+
+@cocotb.test()
+async def compensation_from_rail(dut):
+    # The TDC decides 100 ps early at trim 0, so the trim must add 100 ps,
+    # 22.2 codes of 4.5 ps; it starts at 63, the end farther from that.
+    params = detection_offset(nominal(), -100.0)
+    settings = registers(params, float(INTEGER))
+    settings[logic.TRIM] = 63 << 8 | settings[logic.TRIM] & 0xff
+    loop = Loop(dut, params, seed=12)
+    await loop.start(settings)
+    await loop.run(5000)
+
+    target = null_trim(params)
+    lock = first(loop.lock_rises())
+    tail = len(loop.trace["trim"]) - 1000
+    trim_mean, _ = settled(loop.trace["trim"], 1000, "trim")
+    low, high = trim_range(loop, tail)
+    jump = residual_jump_ps(loop, tail)
+    skips = falls(loop.trace["skip_n"], "skip_n")
+    checks = [
+        ("locked rises", lock is not None),
+        ("the trim is at 63 when locked rises", lock is not None and loop.trace["trim"][lock] == 63),
+        ("injections are skipped from lock on", bool(skips) and lock is not None and skips[0] > lock),
+        ("locked holds to the end", held(loop.trace["locked"], lock)),
+        ("the trim settles within a code of the null", abs(trim_mean - target) <= 1),
+        ("the settled trim stays within 2 codes of the null",
+         low is not None and abs(low - target) <= 2 and abs(high - target) <= 2),
+        ("cal_fail stays low", not any(loop.trace["cal_fail"])),
+    ]
+    finish("compensation_from_rail", checks,
+           f"locked at {lock}; trim settled at {trim_mean:.2f} ({low} to {high}) against "
+           f"{target:.2f}; residual jump {jump:.1f} ps; {len(skips)} skips")
+
+
+@cocotb.test()
+async def compensation_noisy_ss(dut):
+    # One DAC LSB moves the edge 5.9 ps a period and one trim code 6 ps, as
+    # at ss; the TDC decides 50 ps early at trim 0 and the run is long.
+    base = nominal()
+    params = dac_gain_scaled(base, SS_LSB_PS / lsb_ps(base, FRACTIONAL))
+    params = detection_offset(params, -50.0, SS_TRIM_STEP_PS)
+    settings = registers(params, float(FRACTIONAL))
+    loop = Loop(dut, params, seed=13)
+    await loop.start(settings)
+    await loop.run(21000)
+
+    target = null_trim(params)
+    lock = first(loop.lock_rises())
+    settle = lock + 2000 if lock is not None else len(loop.trace["trim"])
+    low, high = trim_range(loop, settle)
+    losses = loop.lock_falls()
+    jump = residual_jump_ps(loop, settle)
+    checks = [
+        ("the plant's LSB is 5.9 ps a period", abs(lsb_ps(params, FRACTIONAL) - SS_LSB_PS) < 0.1),
+        ("locked rises", lock is not None),
+        ("no loss of lock over 20000 cycles", held(loop.trace["locked"], lock)
+         and len(loop.trace["locked"]) - lock >= 20000),
+        ("no cal_fail", not any(loop.trace["cal_fail"])),
+        ("the trim stays within 2 codes of the null",
+         low is not None and abs(low - target) <= 2 and abs(high - target) <= 2),
+        ("the search never runs", "search" not in loop.states(lock or 0)),
+    ]
+    finish("compensation_noisy_ss", checks,
+           f"locked at {lock}, losses {len(losses)}; trim {low} to {high} against {target:.2f} "
+           f"after {settle}; residual jump {jump:.1f} ps; cal_fail "
+           f"{'rose' if any(loop.trace['cal_fail']) else 'low'}")
+
+
+@cocotb.test()
+async def compensation_out_of_reach(dut):
+    # The TDC decides 60 ps late even at trim 0, so the trim runs to 0 and
+    # cal_fail rises after 4096 cycles there.
+    params = detection_offset(nominal(), 60.0)
+    settings = registers(params, float(INTEGER))
+    settings[logic.TRIM] = 8 << 8 | settings[logic.TRIM] & 0xff
+    loop = Loop(dut, params, seed=14)
+    await loop.start(settings)
+    await loop.run(6000)
+
+    lock = first(loop.lock_rises())
+    trims, flags = loop.trace["trim"], loop.trace["locked"]
+    railed = first([k for k in range(len(trims)) if trims[k] == 0 and flags[k]])
+    fail = first(rises(loop.trace["cal_fail"], "cal_fail"))
+    after = trims[fail:] if fail is not None else []
+    checks = [
+        ("the null lies outside the trim's span", null_trim(params) < 0),
+        ("locked rises", lock is not None),
+        ("the trim reaches 0", railed is not None),
+        ("the trim stays at 0", railed is not None and set(trims[railed:]) == {0}),
+        # the first period at 0 follows the update that took the trim there
+        ("cal_fail rises at the 4096th update at the rail or later",
+         fail is not None and railed is not None and 4095 <= fail - railed <= 4200),
+        ("cal_fail holds to the end", held(loop.trace["cal_fail"], fail)),
+        ("the trim holds after cal_fail", len(set(after)) == 1 and len(after) > 500),
+        ("locked holds to the end", held(flags, lock)),
+    ]
+    finish("compensation_out_of_reach", checks,
+           f"locked at {lock}, trim at 0 from {railed}, cal_fail at {fail}, "
+           f"residual jump {residual_jump_ps(loop, len(trims) - 500):.1f} ps")
