@@ -50,7 +50,7 @@ from squedge import kit  # noqa: E402
 CELLS = ["bias", "ldo", "dac", "ring", "dtc_coarse", "dtc_fine_mux",
          "pulser", "tdc", "divider", "outbuf"]
 RTL = ["requantizer.sv", "tracking_filter.sv", "lock_detector.sv",
-       "squedge_core.sv", "cosim/squedge_cosim.sv"]
+       "offset_compensation.sv", "squedge_core.sv", "cosim/squedge_cosim.sv"]
 
 CORNERS = {
     "tt": dict(mos="mos_tt", res="res_typ", cap="cap_typ", temp=27, vdd=1.20),
