@@ -63,6 +63,11 @@ xdcp  dum_p vss   cap_cmim w=2.4u l=2.4u
 xdcn  dum_n vss   cap_cmim w=2.4u l=2.4u
 xdccp dum_p vss   cap_cmim w=1.3u l=1.3u
 xdccn dum_n vss   cap_cmim w=1.3u l=1.3u
+* A quarter of an input device's gate stands in for the comparator's input
+* pair, which the ring sees through the hold switch only while tracking.
+* Without it ring_p ran 10 ps fast in the period after each injection.
+xdgp  vdd   dum_p vdd  vdd  sg13_lv_pmos w=1u l=0.26u ng=1
+xdgn  vdd   dum_n vdd  vdd  sg13_lv_pmos w=1u l=0.26u ng=1
 
 * Equalizer, off as soon as clk rises and on again two inverters after ck_b
 * has fallen, so it never bridges ring_p and ring_n through the copies'

@@ -804,6 +804,14 @@ Ring fast after the hold
    the injected pair's falling half must be about as slow as a starved fall
    to remove it. Not fixed.
 
+Dummy hold without the input pair's gates
+   The gate copy of a quarter input device on each dummy node is now in
+   cells/tdc.spice. benches/dev/inject_periods.py at tt and code 186 read
+   ring_p periods 2 to 4 after the injection of -10.4, -22.9 and -2.9 ps
+   with the cells of e451384 and -0.4, -24.1 and -2.1 ps with them, trim
+   code 32 and the skip gate (schematic). Period 3, the hold's return on
+   clk_n's slow pull-up, was not changed.
+
 5 DTC and pulser
 ----------------
 
@@ -873,6 +881,70 @@ DTC bench stopped at ff with wcs passives
    pulse shaper's rc node crossed its detector's threshold. The bias and
    both regulators were steady there. The same deck with method=gear ran
    through at 1.6 times the CPU.
+
+TDC clock trim
+   The loop balances the TDC's decision rather than the output grid, so
+   ref_clk carries a 6-bit binary trim (t0 to t5) of switched cmim units on
+   its own driver. A larger code delays ref_clk. ref_clk is now taken from
+   fine_s through four inverters, the trim driver and a restoring pair, as
+   many inverters as the injected edge passes to x_p, and so leads x_p by
+   the delay of dl0 and dl1 less the trim stage. The next table gives
+   ref_clk's rise against the crossing of x_p and x_n, from
+   benches/dev/trim_clock.sp on the schematic of 14eee0a. x_p moved by
+   less than 0.5 ps over the codes at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trim 0 (ps)
+        - Trim 32 (ps)
+        - Mean step, codes 0 to 32 (ps)
+        - Step, code 0 to 1 (ps)
+      * - tt
+        - -212.5
+        - -75.2
+        - 4.29
+        - 4.88
+      * - ss
+        - -307.5
+        - -124.6
+        - 5.72
+        - 6.45
+      * - ff
+        - -139.4
+        - -41.0
+        - 3.07
+        - 3.50
+
+Trim step spread 2.7 times from ff to ss
+   With the 16 um PMOS alone driving the trim loads, the step was 1.65 ps
+   at ff and 4.5 ps at ss, so 63 codes spanned 104 ps at ff, short of 1.5
+   times the 116 ps offset, while ss stood close to 6 ps. 4.4 um of rppd in
+   series, as in the fine stage, brought the spread to about 1.9.
+
+Skip gate delayed sel by 185 ps
+   The kit AND gate on vreg in front of the pulser delayed sel by about
+   185 ps at tt, so the injected edge came before sel rose and was lost at
+   ss. dl0 and dl1 now drive 3.7 um of rppd each into the next gate, and two
+   inverters restore the edge. The middle of sel then lies 102 ps (tt),
+   117 ps (ss) and 107 ps (ff) after x_p's crossing, against injection
+   gate delays of 105, 162 and 70 ps, and the pulse is 0.64, 0.74 and
+   0.55 ns wide (benches/dev/trim_clock.sp).
+
+Zero-jump trim spread over the corners
+   ref_clk's lead at trim 0 comes from gate and rppd delays and grows from
+   ff to ss about as fast as the step, while the detection offset is
+   largest at ff (116 ps) and smallest at ss. The code at which the static
+   jump is zero therefore sits low at ff and high at ss. A lead that
+   followed the offset would need a delay that shrinks from ff to ss.
+
+Trim step largest at the first code
+   The step falls with the code, from 4.88 ps for the first code to
+   4.05 ps between codes 16 and 32 at tt, and at ss the first code moves
+   ref_clk 6.45 ps against the 6 ps allowed. Not fixed: a base cmim on ck_d,
+   as the fine stage carries, would straighten it, and ref_clk's lead must
+   then grow by its delay.
 
 6 Closed loop
 -------------
