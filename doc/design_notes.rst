@@ -917,8 +917,45 @@ TDC clock trim
         - 3.07
         - 3.50
 
+   In the loop blocks, benches/dev/inject_trim.sp at tt on the schematic
+   of cdc80f2 put the TDC's balance at trim 32 at a ring edge 10.6 ps late
+   (dac codes 189 and 192, so within 25.5 ps), on a jump line of slope
+   -1.04 that crosses zero at an error of +5.2 ps. ref_clk moved 4.00 ps a
+   code over codes 0 to 63 (252 ps in all). With the balance taken to move
+   with ref_clk, the detection offset at trim 0 is -128 ps and the static
+   jump at out follows the next table. Bisection of the trim at dac code
+   191 (error -0.6 ps) still read tdc_q late at trim 34, so the zero-jump
+   code at tt is 35 or above, against 31 from the balance at trim 32.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim
+        - ref_clk against trim 32 (ps)
+        - Static jump at out (ps)
+      * - 0
+        - -138.7
+        - +138.7
+      * - 16
+        - -66.1
+        - +63.2
+      * - 32
+        - 0
+        - -5.6
+      * - 48
+        - +58.7
+        - -66.7
+      * - 63
+        - +113.0
+        - -123.3
+
+   At ss the same deck did not bracket the balance. At trim 32 the ring's
+   edge error read 101, 178 and 141 ps at dac codes 470, 478 and 486, not
+   falling with the code, so the ring was probably not captured within the
+   three periods of a segment, and the run was stopped. ff was not run.
+
 Trim step spread 2.7 times from ff to ss
-   With the 16 um PMOS alone driving the trim loads, the step was 1.65 ps
+   With an 8 um PMOS alone driving the trim loads, the step was 1.65 ps
    at ff and 4.5 ps at ss, so 63 codes spanned 104 ps at ff, short of 1.5
    times the 116 ps offset, while ss stood close to 6 ps. 4.4 um of rppd in
    series, as in the fine stage, brought the spread to about 1.9.
@@ -935,9 +972,13 @@ Skip gate delayed sel by 185 ps
 Zero-jump trim spread over the corners
    ref_clk's lead at trim 0 comes from gate and rppd delays and grows from
    ff to ss about as fast as the step, while the detection offset is
-   largest at ff (116 ps) and smallest at ss. The code at which the static
-   jump is zero therefore sits low at ff and high at ss. A lead that
-   followed the offset would need a delay that shrinks from ff to ss.
+   largest at ff (116 ps) and smallest at ss. With the offsets of the
+   earlier cells (82 ps at tt, 116 ps at ff, about 15 ps at ss from the
+   loop bench's static error) the leads in the table above put the
+   zero-jump code near 30 at tt, 51 at ss and 8 at ff, which leaves little
+   room at ff. Not fixed: a lead that followed the offset would need a
+   delay that shrinks from ff to ss, and the offsets at ss and ff were not
+   measured with these cells.
 
 Trim step largest at the first code
    The step falls with the code, from 4.88 ps for the first code to
@@ -1295,6 +1336,14 @@ Bisection that never moved
    Vectors made after a run belong to that run's plot and are gone after
    the next ``tran``, so the first timing deck kept the same edge time in
    every step. Bounds now pass between runs in shell variables.
+
+Nets that shadowed control vectors
+   In benches/dev/inject_trim.sp the trim nets t0 to t5 shadowed the
+   control script's vector t0 once the transient had run, and every
+   ``let`` built from it failed with too many arguments. In the first
+   trim_clock.sp the ring stub's tail node t5 was tied to the trim bit of
+   the same name and moved x_p by 9 ps. The trim nets of both decks are
+   now trim0 to trim5.
 
 8 Model and its benches
 -----------------------
