@@ -954,6 +954,14 @@ TDC clock trim
    falling with the code, so the ring was probably not captured within the
    three periods of a segment, and the run was stopped. ff was not run.
 
+   ``signoff sim`` of the dtc bench with the trim at 32 read a fine step of
+   1.98 ps at tt and 2.62 ps at ss, a range of 2.95 and 4.05 ns, a fine
+   span of 1.40 and 1.34 coarse steps and a pulse of 0.64 and 0.73 ns. The
+   injection came 3.02 ns (tt) and 4.20 ns (ss) after the reference at
+   coarse and fine code 0, and ref_clk led it by 180 and 273 ps. The ring
+   bench at tt read 238.7 to 777.4 MHz with 34.4 % band overlap, as before
+   (schematic of cdc80f2).
+
 Trim step spread 2.7 times from ff to ss
    With an 8 um PMOS alone driving the trim loads, the step was 1.65 ps
    at ff and 4.5 ps at ss, so 63 codes spanned 104 ps at ff, short of 1.5
