@@ -917,6 +917,10 @@ TDC clock trim
         - 3.07
         - 3.50
 
+   Over codes 0 to 63 ref_clk moved 334.6 ps at ss and 181.4 ps at ff in
+   the same deck, and 252 ps at tt in benches/dev/inject_trim.sp, so the
+   span at ff is 1.56 times the 116 ps offset of the earlier cells.
+
    In the loop blocks, benches/dev/inject_trim.sp at tt on the schematic
    of cdc80f2 put the TDC's balance at trim 32 at a ring edge 10.6 ps late
    (dac codes 189 and 192, so within 25.5 ps), on a jump line of slope
@@ -956,9 +960,9 @@ TDC clock trim
 
    ``signoff sim`` of the dtc bench with the trim at 32 read a fine step of
    1.98 ps at tt and 2.62 ps at ss, a range of 2.95 and 4.05 ns, a fine
-   span of 1.40 and 1.34 coarse steps and a pulse of 0.64 and 0.73 ns. The
-   injection came 3.02 ns (tt) and 4.20 ns (ss) after the reference at
-   coarse and fine code 0, and ref_clk led it by 180 and 273 ps. The ring
+   span of 1.40 and 1.34 coarse steps and a pulse of 0.64 and 0.73 ns. Its
+   d0 read 3.02 ns (tt) and 4.20 ns (ss), and its ref_clk skew -180 and
+   -273 ps. The ring
    bench at tt read 238.7 to 777.4 MHz with 34.4 % band overlap, as before
    (schematic of cdc80f2).
 
