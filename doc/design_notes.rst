@@ -826,6 +826,14 @@ Ring fast after the hold
    the injected pair's falling half must be about as slow as a starved fall
    to remove it. Not fixed.
 
+Dummy hold without the input pair's gates
+   The gate copy of a quarter input device on each dummy node is now in
+   cells/tdc.spice. benches/dev/inject_periods.py at tt and code 186 read
+   ring_p periods 2 to 4 after the injection of -10.4, -22.9 and -2.9 ps
+   with the cells of e451384 and -0.4, -24.1 and -2.1 ps with them, trim
+   code 32 and the skip gate (schematic). Period 3, the hold's return on
+   clk_n's slow pull-up, was not changed.
+
 5 DTC and pulser
 ----------------
 
@@ -895,6 +903,123 @@ DTC bench stopped at ff with wcs passives
    pulse shaper's rc node crossed its detector's threshold. The bias and
    both regulators were steady there. The same deck with method=gear ran
    through at 1.6 times the CPU.
+
+TDC clock trim
+   The loop balances the TDC's decision rather than the output grid, so
+   ref_clk carries a 6-bit binary trim (t0 to t5) of switched cmim units on
+   its own driver. A larger code delays ref_clk. ref_clk is now taken from
+   fine_s through four inverters, the trim driver and a restoring pair, as
+   many inverters as the injected edge passes to x_p, and so leads x_p by
+   the delay of dl0 and dl1 less the trim stage. The next table gives
+   ref_clk's rise against the crossing of x_p and x_n, from
+   benches/dev/trim_clock.sp on the schematic of 14eee0a. x_p moved by
+   less than 0.5 ps over the codes at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trim 0 (ps)
+        - Trim 32 (ps)
+        - Mean step, codes 0 to 32 (ps)
+        - Step, code 0 to 1 (ps)
+      * - tt
+        - -212.5
+        - -75.2
+        - 4.29
+        - 4.88
+      * - ss
+        - -307.5
+        - -124.6
+        - 5.72
+        - 6.45
+      * - ff
+        - -139.4
+        - -41.0
+        - 3.07
+        - 3.50
+
+   Over codes 0 to 63 ref_clk moved 334.6 ps at ss and 181.4 ps at ff in
+   the same deck, and 252 ps at tt in benches/dev/inject_trim.sp, so the
+   span at ff is 1.56 times the 116 ps offset of the earlier cells.
+
+   In the loop blocks, benches/dev/inject_trim.sp at tt on the schematic
+   of cdc80f2 put the TDC's balance at trim 32 at a ring edge 10.6 ps late
+   (dac codes 189 and 192, so within 25.5 ps), on a jump line of slope
+   -1.04 that crosses zero at an error of +5.2 ps. ref_clk moved 4.00 ps a
+   code over codes 0 to 63 (252 ps in all). With the balance taken to move
+   with ref_clk, the detection offset at trim 0 is -128 ps and the static
+   jump at out follows the next table. Bisection of the trim at dac code
+   191 (error -0.6 ps) still read tdc_q late at trim 34, so the zero-jump
+   code at tt is 35 or above, against 31 from the balance at trim 32.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim
+        - ref_clk against trim 32 (ps)
+        - Static jump at out (ps)
+      * - 0
+        - -138.7
+        - +138.7
+      * - 16
+        - -66.1
+        - +63.2
+      * - 32
+        - 0
+        - -5.6
+      * - 48
+        - +58.7
+        - -66.7
+      * - 63
+        - +113.0
+        - -123.3
+
+   At ss the same deck did not bracket the balance. At trim 32 the ring's
+   edge error read 101, 178 and 141 ps at dac codes 470, 478 and 486, not
+   falling with the code, so the ring was probably not captured within the
+   three periods of a segment, and the run was stopped. ff was not run.
+
+   ``signoff sim`` of the dtc bench with the trim at 32 read a fine step of
+   1.98 ps at tt and 2.62 ps at ss, a range of 2.95 and 4.05 ns, a fine
+   span of 1.40 and 1.34 coarse steps and a pulse of 0.64 and 0.73 ns. Its
+   d0 read 3.02 ns (tt) and 4.20 ns (ss), and its ref_clk skew -180 and
+   -273 ps. The ring
+   bench at tt read 238.7 to 777.4 MHz with 34.4 % band overlap, as before
+   (schematic of cdc80f2).
+
+Trim step spread 2.7 times from ff to ss
+   With an 8 um PMOS alone driving the trim loads, the step was 1.65 ps
+   at ff and 4.5 ps at ss, so 63 codes spanned 104 ps at ff, short of 1.5
+   times the 116 ps offset, while ss stood close to 6 ps. 4.4 um of rppd in
+   series, as in the fine stage, brought the spread to about 1.9.
+
+Skip gate delayed sel by 185 ps
+   The kit AND gate on vreg in front of the pulser delayed sel by about
+   185 ps at tt, so the injected edge came before sel rose and was lost at
+   ss. dl0 and dl1 now drive 3.7 um of rppd each into the next gate, and two
+   inverters restore the edge. The middle of sel then lies 102 ps (tt),
+   117 ps (ss) and 107 ps (ff) after x_p's crossing, against injection
+   gate delays of 105, 162 and 70 ps, and the pulse is 0.64, 0.74 and
+   0.55 ns wide (benches/dev/trim_clock.sp).
+
+Zero-jump trim spread over the corners
+   ref_clk's lead at trim 0 comes from gate and rppd delays and grows from
+   ff to ss about as fast as the step, while the detection offset is
+   largest at ff (116 ps) and smallest at ss. With the offsets of the
+   earlier cells (82 ps at tt, 116 ps at ff, about 15 ps at ss from the
+   loop bench's static error) the leads in the table above put the
+   zero-jump code near 30 at tt, 51 at ss and 8 at ff, which leaves little
+   room at ff. Not fixed: a lead that followed the offset would need a
+   delay that shrinks from ff to ss, and the offsets at ss and ff were not
+   measured with these cells.
+
+Trim step largest at the first code
+   The step falls with the code, from 4.88 ps for the first code to
+   4.05 ps between codes 16 and 32 at tt, and at ss the first code moves
+   ref_clk 6.45 ps against the 6 ps allowed. Not fixed: a base cmim on ck_d,
+   as the fine stage carries, would straighten it, and ref_clk's lead must
+   then grow by its delay.
 
 6 Closed loop
 -------------
@@ -1245,6 +1370,14 @@ Bisection that never moved
    Vectors made after a run belong to that run's plot and are gone after
    the next ``tran``, so the first timing deck kept the same edge time in
    every step. Bounds now pass between runs in shell variables.
+
+Nets that shadowed control vectors
+   In benches/dev/inject_trim.sp the trim nets t0 to t5 shadowed the
+   control script's vector t0 once the transient had run, and every
+   ``let`` built from it failed with too many arguments. In the first
+   trim_clock.sp the ring stub's tail node t5 was tied to the trim bit of
+   the same name and moved x_p by 9 ps. The trim nets of both decks are
+   now trim0 to trim5.
 
 8 Model and its benches
 -----------------------
