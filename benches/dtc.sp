@@ -254,6 +254,14 @@ let pulse_ns        = wsel[2]*1e9
 let ref_clk_skew_ps = (tclk[2] - tinj[2])*1e12
 let swap_offset_ps  = (delay[35] - delay[2])*1e12
 
+* taps 1 to 15 at fine 0, each later than the tap before
+let tap_steps = 0
+let k = 19
+while k < 34
+  let tap_steps = tap_steps + ((tinj[k] > 0) & (delay[k] > delay[k-1]))
+  let k = k + 1
+end
+
 * peak INL against the line through codes 0 and 127, drift removed
 let j = 0
 let fine_inl_ps = 0
@@ -295,6 +303,7 @@ echo "skew_min_ps = $&skew_min_ps"
 echo "skew_max_ps = $&skew_max_ps"
 echo "swap_offset_ps = $&swap_offset_ps"
 echo "rest_ns = $&rest_ns"
+echo "tap_steps = $&tap_steps"
 echo "runt_count = $&runt_count"
 .endc
 

@@ -19,8 +19,11 @@ xm2  d2   vbn  src vss sg13_lv_nmos w=16u l=2u ng=4
 * The cascode holds the drain of xm2, whose output conductance otherwise
 * sets most of the supply sensitivity of the core.
 xk2  vbp  vbnc d2  vss sg13_lv_nmos w=8u  l=2u ng=2
-* 9.1 kohm, trimmed for 10 uA at tt
-xrs  src  vss  vss rppd w=1u l=35u
+* About 6.8 kohm of rppd in series with 2 kohm of rsil, 10.3 uA at tt. The
+* rsil's +3100 ppm/K holds the current up when cold and down when hot, so the
+* top band keeps its range at ss, -40 C and the bottom band at ff, 125 C.
+xrs  src  mid  vss rppd w=1u l=26u
+xrt  mid  vss  vss rsil w=1u l=285u
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -11,28 +11,24 @@ xn_in      ref_b     ref_in    vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 xp_in      ref_b     ref_in    vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
 cw_ref_b   ref_b     vss       1.5f
 
-* timing node: slow charge through rhigh, fast reset while ref_in is low;
-* 12 um of rhigh into 97 fF give 4.3 ns at tt, 3.1 ns at ff, 5.5 ns at ss
-xp_rc      rc_top    ref_b     vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-xr_rc      rc_top    rc        vss       rhigh w=0.5u l=12u
-xc_rc      rc        vss       cap_cmim w=8u l=8u
-xn_rc      rc        ref_b     vss       vss   sg13_lv_nmos w=2u    l=0.13u ng=1
-cw_rc_top  rc_top    vss       0.5f
-cw_rc      rc        vss       1f
+* End latch. done is set by the line's own end, three stages past tap15, and
+* cleared while ref_in is low, so the line stays enabled until its last tap
+* has risen at every corner, whatever the passives do.
+xn_set     done_n    tend      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_rst     done_n    ref_in    vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
+xn_done    done      done_n    vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xp_done    done      done_n    vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
+* weak keeper
+xn_keep    done_n    done      vss       vss   sg13_lv_nmos w=0.3u  l=1u    ng=1
+xp_keep    done_n    done      vdtc      vdtc  sg13_lv_pmos w=0.3u  l=1u    ng=1
+cw_done_n  done_n    vss       0.5f
+cw_done    done      vss       1f
 
-* long channels limit the crowbar current on the slow ramp
-xn_det     rc_b      rc        vss       vss   sg13_lv_nmos w=0.3u  l=0.5u  ng=1
-xp_det     rc_b      rc        vdtc      vdtc  sg13_lv_pmos w=0.6u  l=0.5u  ng=1
-xn_sharp   rc_s      rc_b      vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xp_sharp   rc_s      rc_b      vdtc      vdtc  sg13_lv_pmos w=1u    l=0.13u ng=1
-cw_rc_b    rc_b      vss       0.5f
-cw_rc_s    rc_s      vss       1f
-
-* pulse = ref_in and not rc_s, series PMOS doubled
-xp_nor1    nor_m     rc_s      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+* pulse = ref_in and not done, series PMOS doubled
+xp_nor1    nor_m     done      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 xp_nor2    pulse     ref_b     nor_m     vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 xn_nor1    pulse     ref_b     vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
-xn_nor2    pulse     rc_s      vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
+xn_nor2    pulse     done      vss       vss   sg13_lv_nmos w=0.5u  l=0.13u ng=1
 cw_nor_m   nor_m     vss       0.3f
 cw_pulse   pulse     vss       1f
 
@@ -42,8 +38,8 @@ cw_pulse   pulse     vss       1f
 * every stage is gated by en, so all taps return to rest together at the
 * end of the pulse instead of waiting for the falling edge to ripple through
 * 1u/2u drives the 16 gates of en
-xn_en      en        rc_s      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_en      en        rc_s      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
+xn_en      en        done      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xp_en      en        done      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 cw_en      en        vss       6f
 
 * NAND and inverter give about 128 ps a tap at ff (185 ps tt, 257 ps ss)
@@ -209,10 +205,37 @@ cw_l15_m   l15_m     vss       1f
 cw_l15_s   l15_s     vss       0.3f
 cw_tap15   tap15     vss       1.5f
 
-* dummy stage gives tap15 the same load as the others
-xn_ldum    ldum      tap15     vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
-xp_ldum    ldum      tap15     vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
-cw_ldum    ldum      vss       1f
+* Three more stages past tap15 time the end latch. The first also gives
+* tap15 the same load as the other taps.
+xp_l16a    l16_m     tap15     vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xp_l16e    l16_m     en        vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xn_l16a    l16_m     tap15     l16_s     vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l16e    l16_s     en        vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l16b    ext16     l16_m     vss       vss   sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xp_l16b    ext16     l16_m     vdtc      vdtc  sg13_lv_pmos w=1.2u  l=0.13u ng=1
+cw_l16_m   l16_m     vss       1f
+cw_l16_s   l16_s     vss       0.3f
+cw_ext16    ext16     vss       1.5f
+
+xp_l17a    l17_m     ext16     vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xp_l17e    l17_m     en        vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xn_l17a    l17_m     ext16     l17_s     vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l17e    l17_s     en        vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l17b    ext17     l17_m     vss       vss   sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xp_l17b    ext17     l17_m     vdtc      vdtc  sg13_lv_pmos w=1.2u  l=0.13u ng=1
+cw_l17_m   l17_m     vss       1f
+cw_l17_s   l17_s     vss       0.3f
+cw_ext17    ext17     vss       1.5f
+
+xp_l18a    l18_m     ext17     vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xp_l18e    l18_m     en        vdtc      vdtc  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+xn_l18a    l18_m     ext17     l18_s     vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l18e    l18_s     en        vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
+xn_l18b    tend      l18_m     vss       vss   sg13_lv_nmos w=0.6u  l=0.13u ng=1
+xp_l18b    tend      l18_m     vdtc      vdtc  sg13_lv_pmos w=1.2u  l=0.13u ng=1
+cw_l18_m   l18_m     vss       1f
+cw_l18_s   l18_s     vss       0.3f
+cw_tend     tend      vss       1.5f
 
 * ------------------------------------------------------------------------------
 * Select controls

@@ -13,14 +13,13 @@ xp_drv      fine_in   ref_c     vdtc      vdtc  sg13_lv_pmos w=8u    l=0.13u ng=
 cw_fine_in  fine_in   vss       5f
 
 * The delayed edge is the rising one, so off switches see their drains
-* pushed up and stay off. The rppd in series sets most of the slope, which
-* keeps the ss/ff ratio of the fine step below that of a coarse tap. 32 um
-* and 3.8 um of rppd give about 1.9 ps a code at tt; the 6 um nmos resets
-* the node within a nanosecond at ss.
-xp_fine     fine_r    fine_in   vdtc      vdtc  sg13_lv_pmos w=32u   l=0.13u ng=16
-xr_fine     fine_r    fine      vss       rppd w=2u l=3.8u
+* pushed up and stay off. The pmos alone sets the slope, so the fine step
+* follows the transistors as the coarse taps do. A series resistor made the
+* fine span follow the passives and fall short of a coarse step with ss
+* devices and bcs passives. The 6 um nmos resets the node within a
+* nanosecond at ss.
+xp_fine     fine      fine_in   vdtc      vdtc  sg13_lv_pmos w=10.8u l=0.13u ng=6
 xn_fine     fine      fine_in   vss       vss   sg13_lv_nmos w=6u    l=0.13u ng=3
-cw_fine_r   fine_r    vss       2f
 cw_fine     fine      vss       6f
 
 * A fixed 150 fF keeps the change of slope over the codes small. It cuts
@@ -56,10 +55,8 @@ cw_fine_b6  fine_b6   vss       12.8f
 * from vdtc moves with the code and droops the next period's delay by up to
 * 8 ps on the 300 pF of the regulator. Its switches are minimum width,
 * because their gate charge is drawn from vdtc at every code change.
-xp_dummy    dummy_r   fine_in   vdtc      vdtc  sg13_lv_pmos w=32u   l=0.13u ng=16
-xr_dummy    dummy_r   dummy     vss       rppd w=2u l=3.8u
+xp_dummy    dummy     fine_in   vdtc      vdtc  sg13_lv_pmos w=10.8u l=0.13u ng=6
 xn_dummy    dummy     fine_in   vss       vss   sg13_lv_nmos w=6u    l=0.13u ng=3
-cw_dummy_r  dummy_r   vss       2f
 cw_dummy    dummy     vss       6f
 
 * complement code and dummy loads
