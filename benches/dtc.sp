@@ -258,7 +258,7 @@ let swap_offset_ps  = (delay[35] - delay[2])*1e12
 let tap_steps = 0
 let k = 19
 while k < 34
-  let tap_steps = tap_steps + ((tinj[k] > 0) & (delay[k] > delay[k-1]))
+  let tap_steps = tap_steps + ((tinj[k] gt 0) and (delay[k] gt delay[k-1]))
   let k = k + 1
 end
 
@@ -281,6 +281,7 @@ let t_fine = -1
 meas tran t_tap  when v(xcoarse.tap15)=vhd fall=1 from=$&t0 to=$&t1
 meas tran t_fine when v(xfine.fine)=vhd fall=1 from=$&t0 to=$&t1
 let rest_ns = (max(t_tap, t_fine) - tref[34])*1e9
+let tap_rest_ns = (t_tap - tref[34])*1e9
 
 let skew = tclk - tinj
 let pulse_min_ns = vecmin(wsel)*1e9
@@ -303,6 +304,7 @@ echo "skew_min_ps = $&skew_min_ps"
 echo "skew_max_ps = $&skew_max_ps"
 echo "swap_offset_ps = $&swap_offset_ps"
 echo "rest_ns = $&rest_ns"
+echo "tap_rest_ns = $&tap_rest_ns"
 echo "tap_steps = $&tap_steps"
 echo "runt_count = $&runt_count"
 .endc

@@ -36,8 +36,8 @@ cw_pulse   pulse     vss       1f
 * Buffer line
 * ------------------------------------------------------------------------------
 * every stage is gated by en, so all taps return to rest together at the
-* end of the pulse instead of waiting for the falling edge to ripple through
-* 1u/2u drives the 16 gates of en
+* end of the line instead of waiting for the falling edge to ripple through
+* 1u/2u drives the 19 gates of en
 xn_en      en        done      vss       vss   sg13_lv_nmos w=1u    l=0.13u ng=1
 xp_en      en        done      vdtc      vdtc  sg13_lv_pmos w=2u    l=0.13u ng=1
 cw_en      en        vss       6f
