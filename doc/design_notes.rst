@@ -391,6 +391,18 @@ Start levels
         - 898.89
         - +0.31
 
+Bias current spread over temperature
+   The beta multiplier's rppd resistor gave 6.2 uA with ss devices at 1.14 V
+   and -40 C and 16.8 uA with ff devices at 1.14 V and 125 C, because the
+   devices' mobility sets the current and falls when hot. The resistor is now
+   6.8 kohm of rppd in series with 2 kohm of rsil, whose +3100 ppm/K raises it
+   when hot. From the operating point of the bias alone with its three
+   consumer diodes (schematic, commit a0bff96) an output gives 10.3 uA at tt,
+   11.9 at ss, 9.7 at ff, 7.04 at slow-cold, 16.5 at fast-hot, 16.8 with ss
+   devices and bcs passives and 7.0 with ff devices and wcs passives. The
+   bias reaches 95 % of its current 1.42 to 1.90 us after the start of a
+   1 us supply ramp at every corner and crossing, slowest at slow-cold.
+
 3 Ring and DAC
 --------------
 
@@ -447,8 +459,14 @@ Top band short at slow-cold
    starve current (band 0 moves 51 % over the DAC), and the beta multiplier
    gives 6.2 uA when cold against 12.5 uA at ss. With ff devices at 1.14 V
    and 125 C it gives 16.8 uA and band 15 at DAC 0 runs at 384.0 MHz, close
-   to the 400 MHz of range_low. Not fixed: the starve reference must vary
-   less with temperature.
+   to the 400 MHz of range_low. The flatter bias (section 2) raised the
+   slow-cold current 13 %, but band 0 at DAC 511 moved only from 475.7 to
+   485.3 MHz in benches/dev/ring_vreg.sp with an ideal 0.821 V vreg
+   (schematic, commit a0bff96, 568.2 MHz at ss against 572.5 MHz from the
+   ring bench). At -40 C the fastest band follows vreg (2.7 % for 1 % of
+   vreg) far more than its starve current, so no bias current that keeps
+   band 15 under 388 MHz at fast-hot lifts it to 515 MHz. Not fixed: the
+   ring's own span must widen at its top, or vreg rise when cold.
 
 DAC step tail at ss
    benches/dev/dac_step.sp (``make dac-step``) starts the analog top from
@@ -859,20 +877,30 @@ Taps 14 and 15 lost with bcs passives
    passives en fell 30 ps before tap 15 rose, tap 15 made a 0.4 ns runt,
    and taps 14 and 15 gave no edge. Over the crossings the timer spans 2.7
    to 8.9 ns against 2.1 to 5.8 ns for the line to tap 15, so no fixed
-   length fits. Not fixed: en is to be cleared from the line's own end.
+   length fits. The timer is gone. A latch set three stages past tap15 and
+   cleared while ref_in is low now ends the pulse and clears en, so en falls
+   0.69 ns (ff) to 1.43 ns (ss devices) after tap15 rises, a fixed number of
+   stage delays at every corner.
 
 Fine span short with bcs passives
    The fine span over the coarse step fell to 0.97 with ss devices and bcs
    passives and rose to 1.88 with ff devices and wcs passives. The series
    rppd sets the fine slope and gate delays set the coarse step, and only
-   the locked corners move the two together. Not fixed: the fine slope is
-   to follow the transistors.
+   the locked corners move the two together. The rppd is gone from the fine
+   and dummy branches, and a 10.8 um pmos alone charges the node. The span
+   still follows the cmim (+-10 %) while the coarse step does not, and the
+   pmos gains on the gates when hot, so the window is narrow. With 12 um the
+   span was 1.46 coarse steps at ss but 1.07 at fast-hot (short deck with
+   ideal rails, schematic). 10.8 um trades the fast-hot span against the
+   fine step at ss.
 
 DTC bench stopped at ff with wcs passives
    benches/dtc.sp stopped at 284.9 ns with a time step too small while the
    pulse shaper's rc node crossed its detector's threshold. The bias and
    both regulators were steady there. The same deck with method=gear ran
-   through at 1.6 times the CPU.
+   through at 1.6 times the CPU. With the timer gone the rc node is gone
+   too, and the trap deck runs through at ff with wcs passives (9.2 CPU
+   minutes, commit 52bd28a).
 
 6 Closed loop
 -------------
