@@ -1252,6 +1252,12 @@ Bisection that never moved
    the next ``tran``, so the first timing deck kept the same edge time in
    every step. Bounds now pass between runs in shell variables.
 
+Comparison read as a redirect
+   The DTC bench's count of stepping taps first compared with ``>`` inside a
+   ``let``. ngspice's control language took it as an output redirect, so the
+   line failed with "ambiguous output redirect" and voided the run at ss
+   with bcs passives. The count now uses ``gt`` and ``and``.
+
 8 Model and its benches
 -----------------------
 
@@ -1591,6 +1597,145 @@ regulator at slow-cold and fast-hot kept a phase margin of 46 to 61 degrees
 over 0.1 to 4 mA, rejected 29 to 32 dB at 10 MHz and started in 12.3 to
 13.8 us. Not run: the regulator and bias decks with mixed passives, the TDC
 timing deck with mixed passives, and the loop at any crossing.
+
+The crossings were run again with the flatter bias, the DTC's end latch and
+the fine pmos without its rppd, and the locked corners with them. Every
+figure is from the schematic under ``signoff sim``, the crossings from
+benches/dev/crossings.toml, whose rows now hold the locked limits that the
+block benches print and the range ends with 3 % margin, and the locked
+corners from signoff/squedge.toml. The cells are those of commit a0bff96.
+The DTC runs use the bench of commit 52bd28a, which adds the tap count and
+the last tap's rest. The ss ring run used the cells of a0bff96 with the
+earlier fine branch, which the ring bench holds static. The table gives the
+figures that the rows judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - slow-cold
+     - fast-hot
+     - ss, bcs
+     - ff, wcs
+   * - Ring lowest frequency (MHz)
+     - at most 400 (388 at fast-hot)
+     - 246.6
+     - 200.6
+     - 300.8
+     - stalled
+     - 380.0
+     - not run
+     - not run
+   * - Ring highest frequency (MHz)
+     - at least 500 (515 at slow-cold)
+     - 787.1
+     - 572.5
+     - 1056.2
+     - stalled
+     - 923.6
+     - not run
+     - not run
+   * - Band overlap (%)
+     - at least 5
+     - 31.9
+     - 12.5
+     - 56.5
+     - stalled
+     - 13.7
+     - not run
+     - not run
+   * - Fine DTC step (ps)
+     - at most 4
+     - not run
+     - 3.16
+     - not run
+     - not run
+     - 1.24
+     - 2.56
+     - 1.50
+   * - Fine span over coarse step
+     - at least 1.15
+     - not run
+     - 1.61
+     - not run
+     - not run
+     - 1.17
+     - 1.32
+     - 1.50
+   * - Coarse step (ps)
+     - -
+     - not run
+     - 248.8
+     - not run
+     - not run
+     - 134.2
+     - 246.2
+     - 127.1
+   * - Taps 1 to 15 stepping
+     - 15
+     - not run
+     - 15
+     - not run
+     - not run
+     - 15
+     - 15
+     - 15
+   * - Last tap at rest (ns)
+     - at most 8
+     - not run
+     - 6.15
+     - not run
+     - not run
+     - 3.33
+     - 6.07
+     - 3.13
+   * - Last tap and fine node at rest (ns)
+     - -
+     - not run
+     - 8.44
+     - not run
+     - not run
+     - 4.47
+     - 8.27
+     - 4.25
+   * - DTC range (ns)
+     - at least 1.4
+     - not run
+     - 4.14
+     - not run
+     - not run
+     - 2.17
+     - 4.02
+     - 2.10
+
+Against the sign-off run of 1f9f7a5 the ring moved by +3.3 % at its bottom
+(238.7 to 246.6 MHz) and +1.2 % at its top (777.4 to 787.1 MHz) at tt, by
+-1.7 % (204.1 to 200.6 MHz) and -0.6 % (575.7 to 572.5 MHz) at ss, and by
++8.9 % (276.1 to 300.8 MHz) and +3.8 % (1017.4 to 1056.2 MHz) at ff, with
+the band overlap at 31.9, 12.5 and 56.5 % (34.4, 11.5 and 63.5 % before).
+The fine step at ss is 3.16 ps, inside the locked 4 ps but over the 3 ps of
+the block's budget, and the fine span at fast-hot is 1.17 coarse steps, 2 %
+over its limit. The peak INL is 8.8 ps at ss and 8.1 ps with ss devices and
+bcs passives, against the 4.7 ps of static bow held with the rppd (section
+5). The fine
+node comes to rest 2.3 ns after the last tap at ss, through the select tree,
+and so after 8 ns. It rests before the codes change at 12.5 ns.
+
+Ring bench still stalled at slow-cold
+   With the flatter bias the ring bench's operating point again ended with
+   the bias core off (su 0.49 V, vreg 0.17 V), and every segment then failed
+   to find an edge. Gmin and source stepping with 100 steps each failed as
+   before (4.6 CPU minutes). A pseudo-transient of 4 us, and others of 0.1
+   to 20 us with the ring held still by its kick nmos and with a supply
+   ramp, stopped with a time step too small. The seeded copy
+   benches/dev/crossings_ring.sp also stalled, with vreg at 0.21 V, because
+   its ``.ic`` values did not hold the bias core through the transient
+   operating point. Not fixed, so the top band at slow-cold has no ring
+   bench figure. benches/dev/ring_vreg.sp (section 3) gives 485.3 MHz there.
 
 10 Kit path
 -----------
