@@ -1653,7 +1653,7 @@ figures that the rows judge.
      - not run
      - 3.16
      - not run
-     - not run
+     - 4.58, missed
      - 1.24
      - 2.56
      - 1.50
@@ -1662,7 +1662,7 @@ figures that the rows judge.
      - not run
      - 1.61
      - not run
-     - not run
+     - 1.65
      - 1.17
      - 1.32
      - 1.50
@@ -1671,7 +1671,7 @@ figures that the rows judge.
      - not run
      - 248.8
      - not run
-     - not run
+     - 351.4
      - 134.2
      - 246.2
      - 127.1
@@ -1680,7 +1680,7 @@ figures that the rows judge.
      - not run
      - 15
      - not run
-     - not run
+     - 15
      - 15
      - 15
      - 15
@@ -1689,7 +1689,7 @@ figures that the rows judge.
      - not run
      - 6.15
      - not run
-     - not run
+     - 8.61, missed
      - 3.33
      - 6.07
      - 3.13
@@ -1698,7 +1698,7 @@ figures that the rows judge.
      - not run
      - 8.44
      - not run
-     - not run
+     - 11.90
      - 4.47
      - 8.27
      - 4.25
@@ -1707,7 +1707,7 @@ figures that the rows judge.
      - not run
      - 4.14
      - not run
-     - not run
+     - 5.86
      - 2.17
      - 4.02
      - 2.10
@@ -1721,9 +1721,17 @@ The fine step at ss is 3.16 ps, inside the locked 4 ps but over the 3 ps of
 the block's budget, and the fine span at fast-hot is 1.17 coarse steps, 2 %
 over its limit. The peak INL is 8.8 ps at ss and 8.1 ps with ss devices and
 bcs passives, against the 4.7 ps of static bow held with the rppd (section
-5). The fine
-node comes to rest 2.3 ns after the last tap at ss, through the select tree,
-and so after 8 ns. It rests before the codes change at 12.5 ns.
+5). The fine node comes to rest 2.3 ns after the last tap at ss, through the
+select tree, and so after 8 ns, but before the codes change at 12.5 ns.
+
+Two rows miss at slow-cold. There the coarse step is 351 ps, so the fine
+step grows with it to 4.58 ps against the 4 ps that the locked row sets at
+ss, and the last tap comes to rest at 8.61 ns, because the three stages
+past tap15 and the latch hold the line about 1.6 ns after tap15 rises. The
+fine node rests at 11.9 ns, 0.6 ns before the codes change. Not fixed:
+fewer stages past tap15 would bring the taps' rest under 8 ns but shorten
+the fine edge's margin at every corner, and the fine step at slow-cold
+needs a span that tracks the coarse step less than the transistors do.
 
 Ring bench still stalled at slow-cold
    With the flatter bias the ring bench's operating point again ended with
