@@ -1727,7 +1727,9 @@ select tree, and so after 8 ns, but before the codes change at 12.5 ns.
 Two rows miss at slow-cold. There the coarse step is 351 ps, so the fine
 step grows with it to 4.58 ps against the 4 ps that the locked row sets at
 ss, and the last tap comes to rest at 8.61 ns, because the three stages
-past tap15 and the latch hold the line about 1.6 ns after tap15 rises. The
+past tap15 and the latch hold the line for about 5.4 coarse steps after
+tap15 rises (1.43 ns with ss devices and bcs passives in a short deck with
+ideal rails). The
 fine node rests at 11.9 ns, 0.6 ns before the codes change. Not fixed:
 fewer stages past tap15 would bring the taps' rest under 8 ns but shorten
 the fine edge's margin at every corner, and the fine step at slow-cold
