@@ -1650,7 +1650,7 @@ figures that the rows judge.
      - not run
    * - Fine DTC step (ps)
      - at most 4
-     - not run
+     - 2.05
      - 3.16
      - not run
      - 4.58, missed
@@ -1659,7 +1659,7 @@ figures that the rows judge.
      - 1.50
    * - Fine span over coarse step
      - at least 1.15
-     - not run
+     - 1.45
      - 1.61
      - not run
      - 1.65
@@ -1668,7 +1668,7 @@ figures that the rows judge.
      - 1.50
    * - Coarse step (ps)
      - -
-     - not run
+     - 179.9
      - 248.8
      - not run
      - 351.4
@@ -1677,7 +1677,7 @@ figures that the rows judge.
      - 127.1
    * - Taps 1 to 15 stepping
      - 15
-     - not run
+     - 15
      - 15
      - not run
      - 15
@@ -1686,7 +1686,7 @@ figures that the rows judge.
      - 15
    * - Last tap at rest (ns)
      - at most 8
-     - not run
+     - 4.43
      - 6.15
      - not run
      - 8.61, missed
@@ -1695,7 +1695,7 @@ figures that the rows judge.
      - 3.13
    * - Last tap and fine node at rest (ns)
      - -
-     - not run
+     - 6.02
      - 8.44
      - not run
      - 11.90
@@ -1704,7 +1704,7 @@ figures that the rows judge.
      - 4.25
    * - DTC range (ns)
      - at least 1.4
-     - not run
+     - 2.96
      - 4.14
      - not run
      - 5.86
@@ -1717,12 +1717,15 @@ Against the sign-off run of 1f9f7a5 the ring moved by +3.3 % at its bottom
 -1.7 % (204.1 to 200.6 MHz) and -0.6 % (575.7 to 572.5 MHz) at ss, and by
 +8.9 % (276.1 to 300.8 MHz) and +3.8 % (1017.4 to 1056.2 MHz) at ff, with
 the band overlap at 31.9, 12.5 and 56.5 % (34.4, 11.5 and 63.5 % before).
-The fine step at ss is 3.16 ps, inside the locked 4 ps but over the 3 ps of
-the block's budget, and the fine span at fast-hot is 1.17 coarse steps, 2 %
-over its limit. The peak INL is 8.8 ps at ss and 8.1 ps with ss devices and
-bcs passives, against the 4.7 ps of static bow held with the rppd (section
-5). The fine node comes to rest 2.3 ns after the last tap at ss, through the
-select tree, and so after 8 ns, but before the codes change at 12.5 ns.
+The DTC's fine step went from 1.91 to 2.05 ps at tt and from 2.52 to 3.16 ps
+at ss, and its range from 2.95 to 2.96 ns at tt and from 4.05 to 4.14 ns at
+ss; ff was not run. The fine step at ss is 3.16 ps, inside the locked 4 ps
+but over the 3 ps of the block's budget, and the fine span at fast-hot is
+1.17 coarse steps, 2 % over its limit. The peak INL is 8.8 ps at ss and 8.1
+ps with ss devices and bcs passives, against the 4.7 ps of static bow held
+with the rppd (section 5). The fine node comes to rest 2.3 ns after the last
+tap at ss, through the select tree, and so after 8 ns, but before the codes
+change at 12.5 ns.
 
 Two rows miss at slow-cold. There the coarse step is 351 ps, so the fine
 step grows with it to 4.58 ps against the 4 ps that the locked row sets at
