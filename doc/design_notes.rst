@@ -1628,7 +1628,7 @@ figures that the rows judge.
      - 300.8
      - stalled
      - 380.0
-     - not run
+     - 248.8
      - not run
    * - Ring highest frequency (MHz)
      - at least 500 (515 at slow-cold)
@@ -1637,7 +1637,7 @@ figures that the rows judge.
      - 1056.2
      - stalled
      - 923.6
-     - not run
+     - 594.4
      - not run
    * - Band overlap (%)
      - at least 5
@@ -1646,13 +1646,13 @@ figures that the rows judge.
      - 56.5
      - stalled
      - 13.7
-     - not run
+     - 8.13
      - not run
    * - Fine DTC step (ps)
      - at most 4
      - 2.05
      - 3.16
-     - not run
+     - 1.23
      - 4.58, missed
      - 1.24
      - 2.56
@@ -1661,7 +1661,7 @@ figures that the rows judge.
      - at least 1.15
      - 1.45
      - 1.61
-     - not run
+     - 1.24
      - 1.65
      - 1.17
      - 1.32
@@ -1670,7 +1670,7 @@ figures that the rows judge.
      - -
      - 179.9
      - 248.8
-     - not run
+     - 125.9
      - 351.4
      - 134.2
      - 246.2
@@ -1679,7 +1679,7 @@ figures that the rows judge.
      - 15
      - 15
      - 15
-     - not run
+     - 15
      - 15
      - 15
      - 15
@@ -1688,7 +1688,7 @@ figures that the rows judge.
      - at most 8
      - 4.43
      - 6.15
-     - not run
+     - 3.10
      - 8.61, missed
      - 3.33
      - 6.07
@@ -1697,7 +1697,7 @@ figures that the rows judge.
      - -
      - 6.02
      - 8.44
-     - not run
+     - 4.18
      - 11.90
      - 4.47
      - 8.27
@@ -1706,7 +1706,7 @@ figures that the rows judge.
      - at least 1.4
      - 2.96
      - 4.14
-     - not run
+     - 2.05
      - 5.86
      - 2.17
      - 4.02
@@ -1717,15 +1717,15 @@ Against the sign-off run of 1f9f7a5 the ring moved by +3.3 % at its bottom
 -1.7 % (204.1 to 200.6 MHz) and -0.6 % (575.7 to 572.5 MHz) at ss, and by
 +8.9 % (276.1 to 300.8 MHz) and +3.8 % (1017.4 to 1056.2 MHz) at ff, with
 the band overlap at 31.9, 12.5 and 56.5 % (34.4, 11.5 and 63.5 % before).
-The DTC's fine step went from 1.91 to 2.05 ps at tt and from 2.52 to 3.16 ps
-at ss, and its range from 2.95 to 2.96 ns at tt and from 4.05 to 4.14 ns at
-ss; ff was not run. The fine step at ss is 3.16 ps, inside the locked 4 ps
-but over the 3 ps of the block's budget, and the fine span at fast-hot is
-1.17 coarse steps, 2 % over its limit. The peak INL is 8.8 ps at ss and 8.1
-ps with ss devices and bcs passives, against the 4.7 ps of static bow held
-with the rppd (section 5). The fine node comes to rest 2.3 ns after the last
-tap at ss, through the select tree, and so after 8 ns, but before the codes
-change at 12.5 ns.
+The DTC's fine step went from 1.91 to 2.05 ps at tt, from 2.52 to 3.16 ps at
+ss and from 1.39 to 1.23 ps at ff, and its range from 2.95 to 2.96 ns, 4.05
+to 4.14 ns and 2.07 to 2.05 ns. The fine step at ss is 3.16 ps, inside the
+locked 4 ps but over the 3 ps of the block's budget, and the fine span at
+fast-hot is 1.17 coarse steps, 2 % over its limit. The peak INL is 8.8 ps at
+ss and 8.1 ps with ss devices and bcs passives, against the 4.7 ps of static
+bow held with the rppd (section 5). The fine node comes to rest 2.3 ns after
+the last tap at ss, through the select tree, and so after 8 ns, but before
+the codes change at 12.5 ns.
 
 Two rows miss at slow-cold. There the coarse step is 351 ps, so the fine
 step grows with it to 4.58 ps against the 4 ps that the locked row sets at
