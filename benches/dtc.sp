@@ -262,6 +262,14 @@ let pulse_ns        = wsel[2]*1e9
 let ref_clk_skew_ps = (tclk[2] - tinj[2])*1e12
 let swap_offset_ps  = (delay[35] - delay[2])*1e12
 
+* taps 1 to 15 at fine 0, each later than the tap before
+let tap_steps = 0
+let k = 19
+while k < 34
+  let tap_steps = tap_steps + ((tinj[k] gt 0) and (delay[k] gt delay[k-1]))
+  let k = k + 1
+end
+
 * peak INL against the line through codes 0 and 127, drift removed
 let j = 0
 let fine_inl_ps = 0
@@ -281,6 +289,7 @@ let t_fine = -1
 meas tran t_tap  when v(xcoarse.tap15)=vhd fall=1 from=$&t0 to=$&t1
 meas tran t_fine when v(xfine.fine)=vhd fall=1 from=$&t0 to=$&t1
 let rest_ns = (max(t_tap, t_fine) - tref[34])*1e9
+let tap_rest_ns = (t_tap - tref[34])*1e9
 
 let skew = tclk - tinj
 let pulse_min_ns = vecmin(wsel)*1e9
@@ -303,6 +312,8 @@ echo "skew_min_ps = $&skew_min_ps"
 echo "skew_max_ps = $&skew_max_ps"
 echo "swap_offset_ps = $&swap_offset_ps"
 echo "rest_ns = $&rest_ns"
+echo "tap_rest_ns = $&tap_rest_ns"
+echo "tap_steps = $&tap_steps"
 echo "runt_count = $&runt_count"
 .endc
 

@@ -413,6 +413,18 @@ Start levels
         - 898.89
         - +0.31
 
+Bias current spread over temperature
+   The beta multiplier's rppd resistor gave 6.2 uA with ss devices at 1.14 V
+   and -40 C and 16.8 uA with ff devices at 1.14 V and 125 C, because the
+   devices' mobility sets the current and falls when hot. The resistor is now
+   6.8 kohm of rppd in series with 2 kohm of rsil, whose +3100 ppm/K raises it
+   when hot. From the operating point of the bias alone with its three
+   consumer diodes (schematic, commit a0bff96) an output gives 10.3 uA at tt,
+   11.9 at ss, 9.7 at ff, 7.04 at slow-cold, 16.5 at fast-hot, 16.8 with ss
+   devices and bcs passives and 7.0 with ff devices and wcs passives. The
+   bias reaches 95 % of its current 1.42 to 1.90 us after the start of a
+   1 us supply ramp at every corner and crossing, slowest at slow-cold.
+
 3 Ring and DAC
 --------------
 
@@ -469,8 +481,14 @@ Top band short at slow-cold
    starve current (band 0 moves 51 % over the DAC), and the beta multiplier
    gives 6.2 uA when cold against 12.5 uA at ss. With ff devices at 1.14 V
    and 125 C it gives 16.8 uA and band 15 at DAC 0 runs at 384.0 MHz, close
-   to the 400 MHz of range_low. Not fixed: the starve reference must vary
-   less with temperature.
+   to the 400 MHz of range_low. The flatter bias (section 2) raised the
+   slow-cold current 13 %, but band 0 at DAC 511 moved only from 475.7 to
+   485.3 MHz in benches/dev/ring_vreg.sp with an ideal 0.821 V vreg
+   (schematic, commit a0bff96, 568.2 MHz at ss against 572.5 MHz from the
+   ring bench). At -40 C the fastest band follows vreg (2.7 % for 1 % of
+   vreg) far more than its starve current, so no bias current that keeps
+   band 15 under 388 MHz at fast-hot lifts it to 515 MHz. Not fixed: the
+   ring's own span must widen at its top, or vreg rise when cold.
 
 DAC step tail at ss
    benches/dev/dac_step.sp (``make dac-step``) starts the analog top from
@@ -826,6 +844,14 @@ Ring fast after the hold
    the injected pair's falling half must be about as slow as a starved fall
    to remove it. Not fixed.
 
+Dummy hold without the input pair's gates
+   The gate copy of a quarter input device on each dummy node is now in
+   cells/tdc.spice. benches/dev/inject_periods.py at tt and code 186 read
+   ring_p periods 2 to 4 after the injection of -10.4, -22.9 and -2.9 ps
+   with the cells of e451384 and -0.4, -24.1 and -2.1 ps with them, trim
+   code 32 and the skip gate (schematic). Period 3, the hold's return on
+   clk_n's slow pull-up, was not changed.
+
 5 DTC and pulser
 ----------------
 
@@ -881,20 +907,147 @@ Taps 14 and 15 lost with bcs passives
    passives en fell 30 ps before tap 15 rose, tap 15 made a 0.4 ns runt,
    and taps 14 and 15 gave no edge. Over the crossings the timer spans 2.7
    to 8.9 ns against 2.1 to 5.8 ns for the line to tap 15, so no fixed
-   length fits. Not fixed: en is to be cleared from the line's own end.
+   length fits. The timer is gone. A latch set three stages past tap15 and
+   cleared while ref_in is low now ends the pulse and clears en, so en falls
+   0.69 ns (ff) to 1.43 ns (ss devices) after tap15 rises, a fixed number of
+   stage delays at every corner.
 
 Fine span short with bcs passives
    The fine span over the coarse step fell to 0.97 with ss devices and bcs
    passives and rose to 1.88 with ff devices and wcs passives. The series
    rppd sets the fine slope and gate delays set the coarse step, and only
-   the locked corners move the two together. Not fixed: the fine slope is
-   to follow the transistors.
+   the locked corners move the two together. The rppd is gone from the fine
+   and dummy branches, and a 10.8 um pmos alone charges the node. The span
+   still follows the cmim (+-10 %) while the coarse step does not, and the
+   pmos gains on the gates when hot, so the window is narrow. With 12 um the
+   span was 1.46 coarse steps at ss but 1.07 at fast-hot (short deck with
+   ideal rails, schematic). 10.8 um trades the fast-hot span against the
+   fine step at ss.
 
 DTC bench stopped at ff with wcs passives
    benches/dtc.sp stopped at 284.9 ns with a time step too small while the
    pulse shaper's rc node crossed its detector's threshold. The bias and
    both regulators were steady there. The same deck with method=gear ran
-   through at 1.6 times the CPU.
+   through at 1.6 times the CPU. With the timer gone the rc node is gone
+   too, and the trap deck runs through at ff with wcs passives (9.2 CPU
+   minutes, commit 52bd28a).
+
+TDC clock trim
+   The loop balances the TDC's decision rather than the output grid, so
+   ref_clk carries a 6-bit binary trim (t0 to t5) of switched cmim units on
+   its own driver. A larger code delays ref_clk. ref_clk is now taken from
+   fine_s through four inverters, the trim driver and a restoring pair, as
+   many inverters as the injected edge passes to x_p, and so leads x_p by
+   the delay of dl0 and dl1 less the trim stage. The next table gives
+   ref_clk's rise against the crossing of x_p and x_n, from
+   benches/dev/trim_clock.sp on the schematic of 14eee0a. x_p moved by
+   less than 0.5 ps over the codes at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Trim 0 (ps)
+        - Trim 32 (ps)
+        - Mean step, codes 0 to 32 (ps)
+        - Step, code 0 to 1 (ps)
+      * - tt
+        - -212.5
+        - -75.2
+        - 4.29
+        - 4.88
+      * - ss
+        - -307.5
+        - -124.6
+        - 5.72
+        - 6.45
+      * - ff
+        - -139.4
+        - -41.0
+        - 3.07
+        - 3.50
+
+   Over codes 0 to 63 ref_clk moved 334.6 ps at ss and 181.4 ps at ff in
+   the same deck, and 252 ps at tt in benches/dev/inject_trim.sp, so the
+   span at ff is 1.56 times the 116 ps offset of the earlier cells.
+
+   In the loop blocks, benches/dev/inject_trim.sp at tt on the schematic
+   of cdc80f2 put the TDC's balance at trim 32 at a ring edge 10.6 ps late
+   (dac codes 189 and 192, so within 25.5 ps), on a jump line of slope
+   -1.04 that crosses zero at an error of +5.2 ps. ref_clk moved 4.00 ps a
+   code over codes 0 to 63 (252 ps in all). With the balance taken to move
+   with ref_clk, the detection offset at trim 0 is -128 ps and the static
+   jump at out follows the next table. Bisection of the trim at dac code
+   191 (error -0.6 ps) still read tdc_q late at trim 34, so the zero-jump
+   code at tt is 35 or above, against 31 from the balance at trim 32.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trim
+        - ref_clk against trim 32 (ps)
+        - Static jump at out (ps)
+      * - 0
+        - -138.7
+        - +138.7
+      * - 16
+        - -66.1
+        - +63.2
+      * - 32
+        - 0
+        - -5.6
+      * - 48
+        - +58.7
+        - -66.7
+      * - 63
+        - +113.0
+        - -123.3
+
+   At ss the same deck did not bracket the balance. At trim 32 the ring's
+   edge error read 101, 178 and 141 ps at dac codes 470, 478 and 486, not
+   falling with the code, so the ring was probably not captured within the
+   three periods of a segment, and the run was stopped. ff was not run.
+
+   ``signoff sim`` of the dtc bench with the trim at 32 read a fine step of
+   1.98 ps at tt and 2.62 ps at ss, a range of 2.95 and 4.05 ns, a fine
+   span of 1.40 and 1.34 coarse steps and a pulse of 0.64 and 0.73 ns. Its
+   d0 read 3.02 ns (tt) and 4.20 ns (ss), and its ref_clk skew -180 and
+   -273 ps. The ring
+   bench at tt read 238.7 to 777.4 MHz with 34.4 % band overlap, as before
+   (schematic of cdc80f2).
+
+Trim step spread 2.7 times from ff to ss
+   With an 8 um PMOS alone driving the trim loads, the step was 1.65 ps
+   at ff and 4.5 ps at ss, so 63 codes spanned 104 ps at ff, short of 1.5
+   times the 116 ps offset, while ss stood close to 6 ps. 4.4 um of rppd in
+   series, as in the fine stage, brought the spread to about 1.9.
+
+Skip gate delayed sel by 185 ps
+   The kit AND gate on vreg in front of the pulser delayed sel by about
+   185 ps at tt, so the injected edge came before sel rose and was lost at
+   ss. dl0 and dl1 now drive 3.7 um of rppd each into the next gate, and two
+   inverters restore the edge. The middle of sel then lies 102 ps (tt),
+   117 ps (ss) and 107 ps (ff) after x_p's crossing, against injection
+   gate delays of 105, 162 and 70 ps, and the pulse is 0.64, 0.74 and
+   0.55 ns wide (benches/dev/trim_clock.sp).
+
+Zero-jump trim spread over the corners
+   ref_clk's lead at trim 0 comes from gate and rppd delays and grows from
+   ff to ss about as fast as the step, while the detection offset is
+   largest at ff (116 ps) and smallest at ss. With the offsets of the
+   earlier cells (82 ps at tt, 116 ps at ff, about 15 ps at ss from the
+   loop bench's static error) the leads in the table above put the
+   zero-jump code near 30 at tt, 51 at ss and 8 at ff, which leaves little
+   room at ff. Not fixed: a lead that followed the offset would need a
+   delay that shrinks from ff to ss, and the offsets at ss and ff were not
+   measured with these cells.
+
+Trim step largest at the first code
+   The step falls with the code, from 4.88 ps for the first code to
+   4.05 ps between codes 16 and 32 at tt, and at ss the first code moves
+   ref_clk 6.45 ps against the 6 ps allowed. Not fixed: a base cmim on ck_d,
+   as the fine stage carries, would straighten it, and ref_clk's lead must
+   then grow by its delay.
 
 6 Closed loop
 -------------
@@ -1274,6 +1427,20 @@ Bisection that never moved
    the next ``tran``, so the first timing deck kept the same edge time in
    every step. Bounds now pass between runs in shell variables.
 
+Nets that shadowed control vectors
+   In benches/dev/inject_trim.sp the trim nets t0 to t5 shadowed the
+   control script's vector t0 once the transient had run, and every
+   ``let`` built from it failed with too many arguments. In the first
+   trim_clock.sp the ring stub's tail node t5 was tied to the trim bit of
+   the same name and moved x_p by 9 ps. The trim nets of both decks are
+   now trim0 to trim5.
+
+Comparison read as a redirect
+   The DTC bench's count of stepping taps first compared with ``>`` inside a
+   ``let``. ngspice's control language took it as an output redirect, so the
+   line failed with "ambiguous output redirect" and voided the run at ss
+   with bcs passives. The count now uses ``gt`` and ``and``.
+
 8 Model and its benches
 -----------------------
 
@@ -1613,6 +1780,158 @@ regulator at slow-cold and fast-hot kept a phase margin of 46 to 61 degrees
 over 0.1 to 4 mA, rejected 29 to 32 dB at 10 MHz and started in 12.3 to
 13.8 us. Not run: the regulator and bias decks with mixed passives, the TDC
 timing deck with mixed passives, and the loop at any crossing.
+
+The crossings were run again with the flatter bias, the DTC's end latch and
+the fine pmos without its rppd, and the locked corners with them. Every
+figure is from the schematic under ``signoff sim``, the crossings from
+benches/dev/crossings.toml, whose rows now hold the locked limits that the
+block benches print and the range ends with 3 % margin, and the locked
+corners from signoff/squedge.toml. The cells are those of commit a0bff96.
+The DTC runs use the bench of commit 52bd28a, which adds the tap count and
+the last tap's rest. The ss ring run used the cells of a0bff96 with the
+earlier fine branch, which the ring bench holds static. The table gives the
+figures that the rows judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - slow-cold
+     - fast-hot
+     - ss, bcs
+     - ff, wcs
+   * - Ring lowest frequency (MHz)
+     - at most 400 (388 at fast-hot)
+     - 246.6
+     - 200.6
+     - 300.8
+     - stalled
+     - 380.0
+     - 248.8
+     - not run
+   * - Ring highest frequency (MHz)
+     - at least 500 (515 at slow-cold)
+     - 787.1
+     - 572.5
+     - 1056.2
+     - stalled
+     - 923.6
+     - 594.4
+     - not run
+   * - Band overlap (%)
+     - at least 5
+     - 31.9
+     - 12.5
+     - 56.5
+     - stalled
+     - 13.7
+     - 8.13
+     - not run
+   * - Fine DTC step (ps)
+     - at most 4
+     - 2.05
+     - 3.16
+     - 1.23
+     - 4.58, missed
+     - 1.24
+     - 2.56
+     - 1.50
+   * - Fine span over coarse step
+     - at least 1.15
+     - 1.45
+     - 1.61
+     - 1.24
+     - 1.65
+     - 1.17
+     - 1.32
+     - 1.50
+   * - Coarse step (ps)
+     - -
+     - 179.9
+     - 248.8
+     - 125.9
+     - 351.4
+     - 134.2
+     - 246.2
+     - 127.1
+   * - Taps 1 to 15 stepping
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+     - 15
+   * - Last tap at rest (ns)
+     - at most 8
+     - 4.43
+     - 6.15
+     - 3.10
+     - 8.61, missed
+     - 3.33
+     - 6.07
+     - 3.13
+   * - Last tap and fine node at rest (ns)
+     - -
+     - 6.02
+     - 8.44
+     - 4.18
+     - 11.90
+     - 4.47
+     - 8.27
+     - 4.25
+   * - DTC range (ns)
+     - at least 1.4
+     - 2.96
+     - 4.14
+     - 2.05
+     - 5.86
+     - 2.17
+     - 4.02
+     - 2.10
+
+Against the sign-off run of 1f9f7a5 the ring moved by +3.3 % at its bottom
+(238.7 to 246.6 MHz) and +1.2 % at its top (777.4 to 787.1 MHz) at tt, by
+-1.7 % (204.1 to 200.6 MHz) and -0.6 % (575.7 to 572.5 MHz) at ss, and by
++8.9 % (276.1 to 300.8 MHz) and +3.8 % (1017.4 to 1056.2 MHz) at ff, with
+the band overlap at 31.9, 12.5 and 56.5 % (34.4, 11.5 and 63.5 % before).
+The DTC's fine step went from 1.91 to 2.05 ps at tt, from 2.52 to 3.16 ps at
+ss and from 1.39 to 1.23 ps at ff, and its range from 2.95 to 2.96 ns, 4.05
+to 4.14 ns and 2.07 to 2.05 ns. The fine step at ss is 3.16 ps, inside the
+locked 4 ps but over the 3 ps of the block's budget, and the fine span at
+fast-hot is 1.17 coarse steps, 2 % over its limit. The peak INL is 8.8 ps at
+ss and 8.1 ps with ss devices and bcs passives, against the 4.7 ps of static
+bow held with the rppd (section 5). The fine node comes to rest 2.3 ns after
+the last tap at ss, through the select tree, and so after 8 ns, but before
+the codes change at 12.5 ns.
+
+Two rows miss at slow-cold. There the coarse step is 351 ps, so the fine
+step grows with it to 4.58 ps against the 4 ps that the locked row sets at
+ss, and the last tap comes to rest at 8.61 ns, because the three stages
+past tap15 and the latch hold the line for about 5.4 coarse steps after
+tap15 rises (1.43 ns with ss devices and bcs passives in a short deck with
+ideal rails). The
+fine node rests at 11.9 ns, 0.6 ns before the codes change. Not fixed:
+fewer stages past tap15 would bring the taps' rest under 8 ns but shorten
+the fine edge's margin at every corner, and the fine step at slow-cold
+needs a span that tracks the coarse step less than the transistors do.
+
+Ring bench still stalled at slow-cold
+   With the flatter bias the ring bench's operating point again ended with
+   the bias core off (su 0.49 V, vreg 0.17 V), and every segment then failed
+   to find an edge. Gmin and source stepping with 100 steps each failed as
+   before (4.6 CPU minutes). A pseudo-transient of 4 us, and others of 0.1
+   to 20 us with the ring held still by its kick nmos and with a supply
+   ramp, stopped with a time step too small. The seeded copy
+   benches/dev/crossings_ring.sp also stalled, with vreg at 0.21 V, because
+   its ``.ic`` values did not hold the bias core through the transient
+   operating point. Not fixed, so the top band at slow-cold has no ring
+   bench figure. benches/dev/ring_vreg.sp (section 3) gives 485.3 MHz there.
 
 10 Kit path
 -----------
