@@ -915,12 +915,17 @@ def correction(logic, result, start, prefix):
 # by about 10 LSB and the trim reaches only a few LSB either way. After
 # DETECT_SETTLE periods there the trim is searched bit by bit for the code
 # at which tdc_q changes, one injection a code, and the grid jump at out is
-# then read over DETECT_HOLD periods at the trim found.
+# then read over DETECT_HOLD periods at the trim found. Last, the DAC code
+# steps by DETECT_GAIN_STEP for DETECT_GAIN periods, and the change of the
+# ring's advance gives the injected ring's gain, which the free-running ring
+# decks read about a third low at tt.
 DETECT_PORTS = TOP_PORTS + " ref_c"
 DETECT_EDGE = 1e-9
 DETECT_CAPTURE = 4
 DETECT_SETTLE = 2
 DETECT_HOLD = 3
+DETECT_GAIN = 3
+DETECT_GAIN_STEP = 6
 DETECT_READ = 12e-9
 DETECT_TAIL = 4e-9
 DETECT_WAVES = {"out": "v(out)", "tdc_q": "v(tdc_q)", "vreg": "v(x1.vreg)", "sel": "v(x1.sel)",
@@ -970,7 +975,8 @@ def lateness_lines(corner, period, start_code, lsb):
         "end",
         f"if code gt {2 ** BUSES['d'] - 1}",
         f"  let code = {2 ** BUSES['d'] - 1}",
-        "end"]
+        "end",
+        "let dac_code = code"]
     return lines + bus_alter(corner.vdd, "d", BUSES["d"], "code")
 
 
@@ -983,7 +989,8 @@ def detection_deck(corner, band, code, lsb):
     subckt = top_without("squedge_detect", dropped, ["ref_c"])
     top = 2 ** TRIM_BITS
     search = DETECT_CAPTURE + DETECT_SETTLE
-    tstop = (search + TRIM_BITS + DETECT_HOLD - 1) * T_REF + DETECT_TAIL
+    hold_end = search + TRIM_BITS + DETECT_HOLD - 1
+    tstop = (hold_end + DETECT_GAIN) * T_REF + DETECT_TAIL
     # The injected pulse swings to the corner's regulated level, as
     # dtc_coarse's output on vdtc does.
     source = (f"* dtc_coarse's 4 ns pulse every period, on the regulated level\n"
@@ -1021,6 +1028,12 @@ def detection_deck(corner, band, code, lsb):
         f"  let code = {top - 1}",
         "end"]
     lines += bus_alter(corner.vdd, "t", TRIM_BITS, "code")
+    lines += ["delete all", f"stop when time > {hold_end * T_REF + DETECT_READ:.4e}", "resume",
+              f"let code = dac_code + {DETECT_GAIN_STEP}",
+              f"if code gt {2 ** BUSES['d'] - 1}",
+              f"  let code = dac_code - {DETECT_GAIN_STEP}",
+              "end"]
+    lines += bus_alter(corner.vdd, "d", BUSES["d"], "code")
     lines += ["delete all", "resume"]
     return (deck_head(corner, "detection offset at fixed codes", subckt, DETECT_PORTS, "squedge_detect", dropped)
             + source + static_codes(corner, codes)
@@ -1038,7 +1051,10 @@ def decode_trim(corner, waves, times, bus="trim", width=TRIM_BITS):
 
 
 def injected_edges(corner, waves):
-    """Injected edges at inj_p, one each sel pulse, and ring_p's edges."""
+    """sel pulses (rise and fall), inj_p's rising edges and ring_p's edges.
+    The injected edge is the last of inj_p's inside its sel pulse, which is
+    missing where the ring's own edge passed before sel rose, as it may
+    while the ring is captured."""
     time = waves["sel"][0]
     vreg = float(np.mean(waves["vreg"][1]))
     rises = measure.crossings(time, waves["sel"][1], vreg / 2, "rise", min_spacing=T_REF / 2)
@@ -1048,8 +1064,16 @@ def injected_edges(corner, waves):
     ends = np.array([falls[falls > rise][0] for rise in rises])
     injected = measure.crossings(time, waves["inj_p"][1] - waves["inj_n"][1], 0.0, "rise")
     ring = waves["ring_p"][1] - waves["ring_n"][1]
-    return (rises, measure.last_in_windows(injected, rises, ends), injected,
-            measure.crossings(time, ring, 0.0, "rise"), measure.crossings(time, ring, 0.0, "fall"))
+    return (rises, ends, injected, measure.crossings(time, ring, 0.0, "rise"),
+            measure.crossings(time, ring, 0.0, "fall"))
+
+
+def injected_in(rises, ends, crossings, first):
+    """Injected edges of the sel pulses from index first on."""
+    try:
+        return measure.last_in_windows(crossings, rises[first:], ends[first:])
+    except ValueError as error:
+        sys.exit(f"loop: an injection from the {first + 1}th on left no edge at inj_p: {error}")
 
 
 def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
@@ -1078,13 +1102,17 @@ def detection_figures(corner, base, start_code):
     waves = measure.read_wrdata(base + ".txt", list(DETECT_WAVES))
     time = waves["out"][0]
     vreg = float(np.mean(waves["vreg"][1]))
-    rises, injected, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
+    rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
     periods = np.floor(rises / T_REF).astype(int)
+    # injections from the one whose lateness moves the code
+    injected = injected_in(rises, ends, all_injected, DETECT_CAPTURE - 1)
     first = DETECT_CAPTURE + DETECT_SETTLE
-    total = first + TRIM_BITS + DETECT_HOLD
+    hold = first + TRIM_BITS
+    total = hold + DETECT_HOLD + DETECT_GAIN
     if list(periods) != list(range(total)):
         sys.exit(f"loop: the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
-    code = int(decode_trim(corner, waves, [first * T_REF], "dac", BUSES["d"])[0])
+    code, stepped = (int(c) for c in decode_trim(corner, waves, [first * T_REF, (total - 1) * T_REF],
+                                                  "dac", BUSES["d"]))
     late = decode_trim(corner, waves, [T_REF], "dac", BUSES["d"])[0]
     if late != start_code:
         sys.exit(f"loop: the detection deck started at DAC code {late}, not at {start_code}")
@@ -1097,7 +1125,7 @@ def detection_figures(corner, base, start_code):
         threshold, half = measure.trim_threshold(trims, early.astype(int))
     except ValueError as error:
         sys.exit(f"loop: the trim search at DAC code {code} failed: {error}")
-    held = int(decode_trim(corner, waves, [(first + TRIM_BITS) * T_REF + DETECT_EDGE / 2])[0])
+    held = int(decode_trim(corner, waves, [hold * T_REF + DETECT_EDGE / 2])[0])
     print(f"note: detect trims {' '.join(str(c) for c in trims)} read "
           f"{' '.join('early' if e else 'late' for e in early)}")
     if half != 0.5 or held != int(threshold + half):
@@ -1105,25 +1133,29 @@ def detection_figures(corner, base, start_code):
 
     # jump at out and the detector's error
     out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
-    marks = injected[-DETECT_HOLD:]
+    # injected holds the injections from DETECT_CAPTURE - 1 on
+    base = DETECT_CAPTURE - 1
+    marks = injected[hold - base:hold - base + DETECT_HOLD]
     try:
         jump = float(measure.grid_jumps(out, marks, JUMP_GUARD)[0])
-        jumps = measure.grid_jumps(out, injected[1:], JUMP_GUARD)
     except ValueError as error:
         sys.exit(f"loop: no grid jump in the detection deck: {error}")
+    try:
+        jumps = measure.grid_jumps(out, injected[first - base - 1:hold - base + DETECT_HOLD], JUMP_GUARD)
+        print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection {first}")
+    except ValueError as error:
+        print(f"note: detect grid jumps over the search not read: {error}")
     advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
-    print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection 2")
     print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in advances)} ps")
-    advance = float(np.mean(advances[-DETECT_HOLD:]))
-    gain = None
-    if abs(code - start_code) >= 2:
-        gain = (advance - advances[DETECT_CAPTURE - 1]) / (code - start_code)
+    advance = float(np.mean(advances[hold - base:hold - base + DETECT_HOLD]))
+    gain = (float(np.mean(advances[-(DETECT_GAIN - 1):])) - advance) / (stepped - code)
     print(f"detect_start_code = {start_code}")
-    print(f"detect_start_advance_ps = {advances[DETECT_CAPTURE - 1] * 1e12:.1f}")
+    print(f"detect_start_advance_ps = {advances[0] * 1e12:.1f}")
     print(f"detect_dac_code = {code}")
     print(f"detect_trim_threshold = {threshold:.1f}")
     print(f"detect_gate_delay_ps = {gate * 1e12:.1f}")
     print(f"detect_balance_advance_ps = {advance * 1e12:.1f}")
+    print(f"detect_gain_code = {stepped}")
     print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
     return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain}
 
@@ -1233,9 +1265,9 @@ def trim_move(settled, step):
 def agreement_figures(corner, waves, params, band, trim, moved, step):
     """The transistors' detector error over the trim step against the model's
     from the same code, trim and error."""
-    rises, injected, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
+    rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
     enabled = np.interp(rises - 1e-9, waves["ref_in"][0], waves["l_inj_en"][1]) > corner.vdd / 2
-    rises, injected = rises[enabled], injected[enabled]
+    rises, ends = rises[enabled], ends[enabled]
     periods = np.floor(rises / T_REF).astype(int)
     last = AGREE_STEP + AGREE_AFTER + 1
     expected = list(range(AGREE_FIRST, AGREE_FIRST + last))
@@ -1245,9 +1277,10 @@ def agreement_figures(corner, waves, params, band, trim, moved, step):
     planned = [trim] * AGREE_STEP + [moved] * (AGREE_AFTER + 1)
     if list(applied[:len(planned)]) != planned:
         sys.exit(f"loop: the agreement run's trim was {list(applied)}, expected {planned}")
-    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
     first = AGREE_STEP - AGREE_BEFORE
-    transistor = advances[first:last]
+    injected = injected_in(rises, ends, all_injected, first)[:last - first]
+    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
+    transistor = advances
     codes = decode_trim(corner, waves, rises[first:last], "l_dac", BUSES["d"])
 
     # The model starts at the step's injection with the code that the logic
@@ -1385,9 +1418,8 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # detection offset and the settled trim
     found = detection_figures(corner, detect_base, detect_code)
     gain = found["gain"]
-    if gain is None or gain <= 0:
-        gain = lsb
-        print("note: the detection deck did not move its code, so the model takes the free-running DAC gain")
+    if gain <= 0:
+        sys.exit(f"loop: the injected ring did not speed up with the DAC code: {gain * 1e12:.2f} ps a code")
     print(f"dac_lsb_injected_ps = {gain * 1e12:.2f}")
     print(f"dac_injection_offset_lsb = {found['code'] - found['jump'] / gain - detect_code:.1f}")
     # The grid jump sets the detection offset of the settled trim, and the
