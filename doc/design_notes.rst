@@ -1408,6 +1408,21 @@ Twin's trim held by the code's dither
    was. With a seeded decision noise of 1 ps rms the twin settles at 31,
    and over detection offsets 6 to 22 ps apart within a code of the null.
 
+Model gain from the free-running ring
+   With the DAC gain of the free-running ring decks (12.4 ps a code a
+   period at tt, two codes 16 apart), the model's detector error after a
+   trim step of 100.7 ps fell 12.4 ps a period while the transistors' fell
+   about 20, and loop.model_error_pct read 37.0 % (development run at tt
+   with stale start levels, commit e729373). The detection deck moved 9
+   codes and the ring's advance by 161 ps, 17.9 ps a code. The deck now
+   steps its code by 6 at its end and gives the model that gain.
+
+Injected edge missing at capture
+   The first run of the detection deck with fresh start levels stopped at
+   its second injection, where the ring's own edge had passed inj_p before
+   sel rose, so inj_p showed no edge inside the pulse. Injected edges are
+   now read only from the injection that moves the code on.
+
 7 Measurements
 --------------
 
