@@ -53,12 +53,12 @@ RESTART_CYCLES = 1
 SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
 SETTLE_INTEGER_LIMIT = 40
 SPUR_CYCLES = 8
-# correction runs: started CORRECTION_LSB below the settling run's code with
-# the gear held at 1 LSB, ended CORRECTION_AFTER periods past the second
-# change of the corrected sign, or CORRECTION_LIMIT periods after injection.
-# The transistors settle 2 to 2.5 LSB below the behavioural settling run's
+# correction runs: started CORRECTION_LSB below the settled code with the
+# gear held at 1 LSB, ended CORRECTION_AFTER periods past the second change
+# of the corrected sign, or CORRECTION_LIMIT periods after injection. The
+# transistors settle 2 to 2.5 LSB below the behavioural settling run's
 # fractional code at ss and ff, so a start 7 below it lies about 4 below
-# their own.
+# their own. The integer runs start from the twin's code (corner_runs).
 CORRECTION_LSB = 7
 CORRECTION_RISE = 3
 CORRECTION_TAIL = 6
@@ -1412,8 +1412,6 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     (settle_base, _), (detect_base, _) = corner.simulate_together(runs)
     settle_waves = measure.read_wrdata(settle_base + ".txt", list(WAVES) + cosim.probe_nodes())
     settled = settling_figures(corner, settle_waves, tv)
-    if settled[FCW_INTEGER] is None:
-        sys.exit("loop: the settling run gives no integer code, so the integer runs can't start")
 
     # detection offset and the settled trim
     found = detection_figures(corner, detect_base, detect_code)
@@ -1438,7 +1436,13 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     print(f"trim_settled = {trim}")
     print(f"trim_feed = {feed}")
 
-    integer_start = settled[FCW_INTEGER] - CORRECTION_LSB
+    # The integer runs start from the twin's code. The behavioural settling
+    # run carries neither the trim nor the injected ring's measured offset,
+    # and its integer code lay 11 LSB below the twin's at tt (252 against
+    # 263), so the trim step came while the code was still climbing 1 LSB a
+    # period and the correction run took 20 periods to its code.
+    integer_code = twin_code
+    integer_start = integer_code - CORRECTION_LSB
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
     moved = trim_move(trim, trim_step)
     print(f"integer_start_code = {integer_start}")
@@ -1464,7 +1468,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # logic reads back, so the product's logic and its wrapper stay as they
     # are.
     runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
-                                    (FCW_INTEGER, settled[FCW_INTEGER]), settings, agreement_control,
+                                    (FCW_INTEGER, integer_code), settings, agreement_control,
                                     gear_hold=1, compensation=held_trim,
                                     trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
     fractional_waves, integer_waves, agree_waves = loop_waves(corner, runs)
