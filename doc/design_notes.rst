@@ -1423,6 +1423,21 @@ Injected edge missing at capture
    sel rose, so inj_p showed no edge inside the pulse. Injected edges are
    now read only from the injection that moves the code on.
 
+Integer runs started below the transistors' code
+   In the loop bench at tt (signoff sim, commit c0b18e3, schematic) the
+   behavioural settling run's integer code was 252, while the detection
+   deck put the zero-jump code at 263 and the twin settled there. The
+   correction run, started at 245, climbed 1 LSB a period for 20 periods
+   and settled at 261 to 263 (static error -5.9 ps, spur -41.0 dBc). The
+   agreement run, started at 252, was still climbing at the trim step, and
+   loop.model_error_pct read 31.7 %. The behavioural blocks carry neither
+   the trim nor the injected ring's offset, so both integer runs now start
+   from the twin's code. The model's first period after the step also sat
+   about 13 ps behind the transistors' (-42.1 against -23.3 ps of advance),
+   because the detection deck put the ring 22 ps late at code 262 and the
+   loop ran it 4 ps late there. The deck injects from a kit buffer in place
+   of dtc_coarse. Not yet rerun.
+
 7 Measurements
 --------------
 
