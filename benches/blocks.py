@@ -131,6 +131,74 @@ def injection_jump(edges, previous, injection, settle, guard, count=3):
     return (jump + period / 2) % period - period / 2, period
 
 
+def detector_error(ring_edges, injected, gate, period):
+    """Detector time error at one injection: ring_p's own edge of the
+    injected polarity, plus the recirculation gate's delay, less the
+    injected edge at inj_p; positive when the ring's edge is late. The own
+    edge is the one within half a period of injected less gate."""
+    ring_edges = _rising(ring_edges, "ring edges")
+    (injected, gate, period) = _finite([injected, gate, period], "times", least=3)
+    if period <= 0:
+        raise ValueError("period must be positive")
+    near = ring_edges[np.abs(ring_edges + gate - injected) < period / 2]
+    if near.size != 1:
+        raise ValueError(f"{near.size} ring edges within half a period of the injection at {injected:.4g} s")
+    return float(near[0] + gate - injected)
+
+
+def trim_step(trims, delays):
+    """Delay of ref_clk a trim code, from a straight line through the
+    measured codes; a larger code must delay it."""
+    trims = _finite(trims, "trim codes", least=2)
+    delays = _finite(delays, "delays", least=2)
+    if trims.size != delays.size or np.unique(trims).size < 2:
+        raise ValueError("needs two or more distinct trim codes, one delay each")
+    slope = np.polyfit(trims, delays, 1)[0]
+    if not slope > 0:
+        raise ValueError("ref_clk does not move later with the trim code")
+    return float(slope)
+
+
+def trim_flip(trims, reads):
+    """Trim code at which tdc_q changes, and half the bracket around it.
+
+    trims and reads are the bisection's codes and tdc_q (1 reads the ring
+    early). A larger trim delays ref_clk, so every code reading early must
+    lie above every code reading late, and both must be seen."""
+    trims = _finite(trims, "trim codes")
+    reads = _finite(reads, "reads")
+    if trims.size != reads.size or not np.all((reads == 0) | (reads == 1)):
+        raise ValueError("reads must be 0 or 1, one for each trim code")
+    early, late = trims[reads == 1], trims[reads == 0]
+    if early.size == 0 or late.size == 0:
+        raise ValueError("tdc_q did not change over the trim codes read, so its change lies "
+                         "outside them")
+    if early.min() <= late.max():
+        raise ValueError("tdc_q does not change once over the trim codes")
+    return float((early.min() + late.max()) / 2), float((early.min() - late.max()) / 2)
+
+
+def detection_offset(jump, flip, step, offset_rise):
+    """(detection offset at trim code 0, trim code of zero jump).
+
+    jump is the output grid's jump at an injected code whose detector error
+    tdc_q changes on at trim code flip. The plant adds the tdc's own balance
+    on a rising edge (offset_rise) to the offset, so it is taken out here."""
+    jump, flip, step, offset_rise = _finite([jump, flip, step, offset_rise], "figures", least=4)
+    if step <= 0:
+        raise ValueError("trim step must be positive")
+    return float(-jump - offset_rise - flip * step), float(flip + jump / step)
+
+
+def skip_disturbance(after_skip, ordinary, aligned):
+    """Ring edge after a skipped period beyond twice the drift of one
+    injected period; detector errors at the injection after the skip, at an
+    ordinary injection and at the point where injection leaves the output
+    grid unmoved."""
+    after_skip, ordinary, aligned = _finite([after_skip, ordinary, aligned], "errors", least=3)
+    return float((after_skip - aligned) - 2 * (ordinary - aligned))
+
+
 def fine_table(codes, delays, bits=FINE_BITS):
     """Delay of every fine code from the measured codes.
 
@@ -447,9 +515,12 @@ def start_levels(session):
         raise BenchError(str(stop)) from None
 
 
-def ring_run(session, tag, segments, injections=()):
+def ring_run(session, tag, segments, injections=(), hooks=None, vectors=RING_VECTORS):
     """Run the ring deck through segments of (length, codes) and return its
-    waves. injections are times of ref_c pulses after the start pulse."""
+    waves, segment ends and log. injections are times of ref_c pulses after
+    the start pulse. hooks maps a segment's index to control lines run
+    before it starts, and a segment's codes may set skip (1 skips the
+    period's injection)."""
     loop = _loop()
     codes = [dict(BASE_CODES, **changes) for _, changes in segments]
     ends = list(np.cumsum([length for length, _ in segments]))
@@ -459,13 +530,43 @@ def ring_run(session, tag, segments, injections=()):
     # otherwise still recover from the static ring's operating point for
     # hundreds of nanoseconds.
     levels, _ = start_levels(session)
+    if hooks is None and all("skip" not in changes for _, changes in segments):
+        control = segment_control(session, ends, codes, list(vectors.values()), f"{tag}.txt")
+    else:
+        control = hooked_control(session, ends, codes, list(vectors.values()), f"{tag}.txt", hooks or {})
     deck = (loop.deck_head(session, f"ring with its loads, {tag}", subckt, loop.RING_PORTS, RING_CELL)
             + levels
             + pulse_source("refc", "ref_c", session.vdd, pulses)
             + loop.static_codes(session, codes[0])
-            + segment_control(session, ends, codes, list(RING_VECTORS.values()), f"{tag}.txt"))
-    base, _ = session.simulate(tag, deck, "ring")
-    return read_waves(base + ".txt", list(RING_VECTORS)), ends
+            + control)
+    base, log = session.simulate(tag, deck, "ring")
+    return read_waves(base + ".txt", list(vectors)), ends, log
+
+
+def hooked_control(session, ends, codes, vectors, output, hooks, step="40p"):
+    """The loop bench's segmented control with skip_n as a further code and
+    the control lines of hooks run at the start of their segments, while
+    the transient is stopped."""
+    loop = _loop()
+    lines = [".control", "set wr_singlescale", "set numdgt=12", "optran 1 1 1 10n 1u 0"]
+    if len(ends) > 1:
+        lines.append(f"stop when time > {ends[0]:.5e}")
+    lines.append(f"tran {step} {ends[-1]:.5e}")
+    for index in range(1, len(codes)):
+        lines += hooks.get(index, [])
+        for bus, width in loop.BUSES.items():
+            old, new = loop.bits(codes[index - 1][bus], width), loop.bits(codes[index][bus], width)
+            lines += [f"alter v_{bus}{bit} dc = {new[bit] * session.vdd}"
+                      for bit in range(width) if new[bit] != old[bit]]
+        skip_old, skip_new = codes[index - 1].get("skip", 0), codes[index].get("skip", 0)
+        if skip_new != skip_old:
+            lines.append(f"alter v_skip_n dc = {(1 - skip_new) * session.vdd}")
+        lines.append("delete all")
+        if index < len(codes) - 1:
+            lines.append(f"stop when time > {ends[index]:.5e}")
+        lines.append("resume")
+    lines += [f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def free_frequencies(session, waves, ends):
@@ -511,6 +612,7 @@ COARSE_STOP = 10e-9
 FINE_CODES = [0, 1, 2, 4, 8, 16, 32, 64, 127]
 SWAP_CODES = [0, 127]
 TDC_FINE = 64
+TRIM_CODES = [0, 16, 48, 63]
 TDC_STEP = "20p"
 TDC_STEPS = 7
 TDC_VALID = 1.5e-9
@@ -532,8 +634,9 @@ def top_wire_loads(nets):
     return "\n".join(chosen) + "\n"
 
 
-def path_head(session, title, rails, band):
-    """Models, cells, bench rails and the ring stage copies."""
+def path_head(session, title, rails, band, trims=None):
+    """Models, cells, bench rails and the ring stage copies; trims replaces
+    the static trim and skip sources."""
     vreg, vbn = rails
     levels = " ".join("bhi" if band >> bit & 1 else "0" for bit in range(4))
     return f"""* {title}
@@ -566,7 +669,7 @@ xst5 vreg 0 vbn {levels} s4p s4n ring_p ring_n ring_stage5
 xst1 vreg 0 vbn {levels} inj_p inj_n l1p l1n ring_stage1
 xst2 vreg 0 vbn {levels} l1p l1n l2p l2n ring_stage2
 
-{_loop().trim_codes(session.vdd)}
+{trims or _loop().trim_codes(session.vdd)}
 xfine   vdtc vreg 0 ref_c f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 t5 swap sel
 +       sel_n ring_p ring_n inj_p inj_n ref_dtc ref_clk dtc_fine_mux
 xskip   ref_sel ref_dtc skip_n vreg 0 sg13g2_and2_1
@@ -588,26 +691,38 @@ def level_source(name, node, vdd, levels, changes, supply="vdd_logic"):
 
 
 def dtc_run(session, tag, rails, band):
-    """Fine codes at swap 0 and two codes at swap 1, one reference pulse on
-    ref_c a period; returns the delays from ref_c to the injected crossing,
-    the mean current from vdtc and the fine stage's ramp at code 64."""
-    plan = [(code, 0) for code in FINE_CODES] + [(code, 1) for code in SWAP_CODES]
+    """Fine codes at swap 0, two codes at swap 1 and code 64 at further trim
+    codes, one reference pulse on ref_c a period; returns the delays from
+    ref_c to the injected crossing, ref_clk's rise less the injected
+    crossing at each trim code, the mean current from vdtc and the fine
+    stage's ramp at code 64."""
+    loop = _loop()
+    plan = ([(code, 0, loop.TRIM_CODE) for code in FINE_CODES]
+            + [(code, 1, loop.TRIM_CODE) for code in SWAP_CODES]
+            + [(TDC_FINE, 0, trim) for trim in TRIM_CODES])
     periods = len(plan)
     vdtc = rails[0]
     changes = [k * PATH_PERIOD + PATH_CHANGE for k in range(periods)]
     pulses = [(k * PATH_PERIOD + 0.5e-9, k * PATH_PERIOD + 0.5e-9 + PATH_REF_HIGH) for k in range(periods)]
-    lines = [path_head(session, f"fine DTC and multiplexer, {tag}", rails, band),
+    trims = [f"v_skip_n s_skip_n 0 {session.vdd}",
+             f"x_skip_n skip_n s_skip_n vdd_logic 0 sg13g2_buf_1"]
+    trims += [level_source(f"t{bit}", f"t{bit}", session.vdd,
+                           [trim >> bit & 1 for _, _, trim in plan], changes)
+              for bit in range(loop.TRIM_BITS)]
+    lines = [path_head(session, f"fine DTC and multiplexer, {tag}", rails, band,
+                       "* trim codes and skip\n" + "\n".join(trims) + "\n"),
              "* reference pulse as the coarse line gives it",
              pulse_source("refc", "ref_c", vdtc, pulses, supply="vdtc"),
              "* codes, and the ring held at the level before an injected edge"]
     for bit in range(FINE_BITS):
         lines.append(level_source(f"f{bit}", f"f{bit}", session.vdd,
-                                  [code >> bit & 1 for code, _ in plan], changes))
-    swaps = [swap for _, swap in plan]
+                                  [code >> bit & 1 for code, _, _ in plan], changes))
+    swaps = [swap for _, swap, _ in plan]
     lines.append(level_source("swap", "swap", session.vdd, swaps, changes))
     lines.append(level_source("sp", "sp", session.vdd, swaps, changes))
     lines.append(level_source("sn", "sn", session.vdd, [1 - s for s in swaps], changes))
-    vectors = ["v(ref_c)", "v(inj_p)", "v(inj_n)", "i(vdtc)", "v(xfine.fine_in)", "v(xfine.fine)"]
+    vectors = ["v(ref_c)", "v(inj_p)", "v(inj_n)", "i(vdtc)", "v(xfine.fine_in)", "v(xfine.fine)",
+               "v(ref_clk)"]
     lines.append(f""".control
 set wr_singlescale
 set numdgt=12
@@ -617,29 +732,35 @@ wrdata {tag}.txt {' '.join(vectors)}
 .end
 """)
     base, _ = session.simulate(tag, "\n".join(lines), None)
-    waves = read_waves(base + ".txt", ["ref_c", "inj_p", "inj_n", "idtc", "fine_in", "fine"])
+    waves = read_waves(base + ".txt", ["ref_c", "inj_p", "inj_n", "idtc", "fine_in", "fine", "ref_clk"])
     time = waves["ref_c"][0]
     reference = measure.crossings(time, waves["ref_c"][1], vdtc / 2, "rise")
+    clock = measure.crossings(time, waves["ref_clk"][1], vdtc / 2, "rise")
     difference = waves["inj_p"][1] - waves["inj_n"][1]
-    delays = {}
-    for k, (code, swap) in enumerate(plan):
+    delays, leads = {}, {}
+    for k, (code, swap, trim) in enumerate(plan):
         start, stop = k * PATH_PERIOD, k * PATH_PERIOD + PATH_CHANGE
         window = (time >= start) & (time < stop)
         edges = measure.crossings(time[window], difference[window], 0.0, "fall" if swap else "rise")
         ref = reference[(reference >= start) & (reference < stop)]
-        if len(edges) != 1 or len(ref) != 1:
-            raise BenchError(f"DTC period {k}: {len(ref)} reference and {len(edges)} injected edges")
-        delays[(code, swap)] = edges[0] - ref[0]
+        clk = clock[(clock >= start) & (clock < stop)]
+        if len(edges) != 1 or len(ref) != 1 or len(clk) != 1:
+            raise BenchError(f"DTC period {k}: {len(ref)} reference, {len(edges)} injected "
+                             f"and {len(clk)} ref_clk edges")
+        if trim == loop.TRIM_CODE:
+            delays[(code, swap)] = edges[0] - ref[0]
+        if code == TDC_FINE and swap == 0:
+            leads[trim] = clk[0] - edges[0]
     current = measure.mean_power_mw(time, -waves["idtc"][1], vdtc, 0.0, time[-1]) / vdtc
 
     # ramp of the fine stage at code 64, from the fall of its input
-    k = plan.index((64, 0))
+    k = plan.index((64, 0, loop.TRIM_CODE))
     window = (time >= k * PATH_PERIOD) & (time < k * PATH_PERIOD + PATH_CHANGE)
     start = measure.crossings(time[window], waves["fine_in"][1][window], vdtc / 2, "fall")
     end = measure.crossings(time[window], waves["fine"][1][window], vdtc / 2, "rise")
     if len(start) != 1 or len(end) != 1 or end[0] <= start[0]:
         raise BenchError("the fine stage's ramp at code 64 has no single start and end")
-    return delays, current, end[0] - start[0]
+    return delays, leads, current, end[0] - start[0]
 
 
 def coarse_run(session, tag, vdtc):
@@ -996,23 +1117,119 @@ def derived_points(f_fast, f_slow, points, band):
     return derived
 
 
+def bits_alter(source, value, width, vdd):
+    """Control lines that set a bus of dc sources to the code held in the
+    control vector value."""
+    lines = []
+    for bit in range(width):
+        lines.append(f"let level_{bit} = {vdd} * (floor({value} / {1 << bit}) - 2 * floor({value} / {2 << bit}))")
+        lines.append(f"alter {source}{bit} dc = $&level_{bit}")
+    return lines
+
+
+def middle_code_hook(session, low, high, guess, marks, half):
+    """Control lines that pick the middle code: the ring's own edge less the
+    reference edge at x_p, at the last injection of the low and the high
+    code, interpolated to zero. Gate delays are left out, because the code
+    only has to bring the change of tdc_q within the trim's reach."""
+    loop = _loop()
+    lines = ["* middle code", "let found = 1"]
+    for name, mark in zip(("low", "high"), marks):
+        lines += ["let sx = -1", "let sr = -1",
+                  f"meas tran sx when v(x1.xfine.x_p)=v(x1.xfine.x_n) rise=1 from={mark:.5e} to={mark + 4e-9:.5e}",
+                  f"let sa = sx - {half:.4e}", f"let sb = sx + {half:.4e}",
+                  "meas tran sr when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&sa to=$&sb",
+                  "if (sx lt 0) | (sr lt 0)", "  let found = 0", "end",
+                  f"let e_{name} = sr - sx"]
+    lines += [f"let code_m = {guess}",
+              "if (found gt 0.5) & (abs(e_high - e_low) gt 1e-12)",
+              f"  let code_m = floor({low} + ({high} - {low}) * e_low / (e_low - e_high) + 0.5)",
+              "end",
+              f"if code_m lt {low}", f"  let code_m = {low}", "end",
+              f"if code_m gt {high}", f"  let code_m = {high}", "end",
+              'echo "middle_code $&code_m"']
+    lines += bits_alter("v_d", "code_m", loop.BUSES["d"], session.vdd)
+    lines += ["* trim bisection from the middle of the range",
+              "let trim_lo = 0", f"let trim_hi = {1 << loop.TRIM_BITS}",
+              "let trim_now = floor((trim_lo + trim_hi) / 2)"]
+    lines += bits_alter("v_t", "trim_now", loop.TRIM_BITS, session.vdd)
+    return lines
+
+
+def trim_read_hook(session, index, read_at):
+    """Control lines that read tdc_q after one injection and set the next
+    trim code of the bisection; 1 reads the ring early, so the change lies
+    at a lower code."""
+    loop = _loop()
+    lines = [f"* trim read at injection {index}", "let qv = -10",
+             f"meas tran qv find v(tdc_q) at={read_at:.5e}",
+             "let q_bit = 0",
+             f"if qv gt {session.vdd / 2}", "  let q_bit = 1", "end",
+             "if qv lt -1", f'  echo "trim_failed {index}"', "end",
+             f'echo "trim_read {index} $&trim_now $&q_bit"',
+             "if q_bit gt 0.5", "  let trim_hi = trim_now", "else", "  let trim_lo = trim_now", "end",
+             "let trim_now = floor((trim_lo + trim_hi) / 2)"]
+    return lines + bits_alter("v_t", "trim_now", loop.TRIM_BITS, session.vdd)
+
+
+def parse_injected_log(log, reads):
+    """(middle code, [(trim, tdc_q)] in read order) from the curve deck's log."""
+    if re.search(r"^trim_failed", log, re.MULTILINE):
+        raise BenchError("tdc_q could not be read in a trim bisection step")
+    middle = re.findall(r"^middle_code (\S+)", log, re.MULTILINE)
+    found = {int(k): (float(t), float(q)) for k, t, q in
+             re.findall(r"^trim_read (\d+) (\S+) (\S+)", log, re.MULTILINE)}
+    if len(middle) != 1 or sorted(found) != sorted(reads):
+        raise BenchError("the curve deck printed no middle code or not every trim read")
+    return float(middle[0]), [found[k] for k in reads]
+
+
+INJECTED_VECTORS = dict(RING_VECTORS, ring_n="v(x1.ring_n)", inj_n="v(x1.inj_n)",
+                        x_p="v(x1.xfine.x_p)", x_n="v(x1.xfine.x_n)", q="v(tdc_q)")
+MIDDLE_SETTLE = 1
+TRIM_READS = 5
+Q_READ = 10e-9
+GATE_READ = 12e-9
+
+
 def curve_and_injection(session, bands, band, guess, target):
-    """Tuning points, the lock band's operating point and the code under
-    injection, from one transient of the ring deck."""
+    """Tuning points, the lock band's operating point, the code under
+    injection, the trim code at which tdc_q changes at a middle code and a
+    skipped period there, from one transient of the ring deck."""
+    loop = _loop()
     segments = []
     for b in bands:
         codes = sorted(set(CURVE_CODES) | ({guess} if b == band else set()))
         segments += [(FREE_SEGMENT, {"b": b, "d": code}) for code in codes]
-    free_end = FREE_SEGMENT * len(segments)
+    free_count = len(segments)
+    free_end = FREE_SEGMENT * free_count
     first = free_end + 2e-9
     low, high = guess - INJECT_STEP, guess + INJECT_STEP
-    injections = [first + k * T_REF for k in range(2 * INJECT_CYCLES)]
+
+    # Injections 0 to 5 are the low and the high code. The middle code
+    # follows, with one injection to settle, then one a trim read, then a
+    # skipped period and the injection after it.
+    middle_first = 2 * INJECT_CYCLES
+    reads = list(range(middle_first + MIDDLE_SETTLE, middle_first + MIDDLE_SETTLE + TRIM_READS))
+    skipped = reads[-1] + 1
+    count = skipped + 2
+    injections = [first + k * T_REF for k in range(count)]
     segments.append((first + INJECT_CHANGE * T_REF - free_end, {"b": band, "d": low}))
-    segments.append(((2 * INJECT_CYCLES - 1 - INJECT_CHANGE) * T_REF + INJECT_TAIL, {"b": band, "d": high}))
-    waves, ends = ring_run(session, "ring_curve", segments, injections)
+    segments.append((INJECT_CYCLES * T_REF, {"b": band, "d": high}))
+    for k in range(middle_first, count - 1):
+        segments.append((T_REF, {"b": band, "d": high, "skip": int(k == skipped)}))
+    segments.append((T_REF - (INJECT_CHANGE - 2) * T_REF + 4e-9, {"b": band, "d": high}))
+    half = 0.5 / target
+    hooks = {free_count + 2: middle_code_hook(session, low, high, guess,
+                                              (injections[INJECT_CYCLES - 1], injections[middle_first - 1]),
+                                              half)}
+    for k in reads:
+        hooks[free_count + 2 + k - middle_first + 1] = trim_read_hook(session, k, injections[k] + Q_READ)
+    waves, ends, log = ring_run(session, "ring_curve", segments, injections, hooks, INJECTED_VECTORS)
+    middle, trim_reads = parse_injected_log(log, reads)
 
     # tuning points
-    free = free_frequencies(session, waves, ends[:len(segments) - 2])
+    free = free_frequencies(session, waves, ends[:free_count])
     points = [[seg[1]["b"], seg[1]["d"], float(f)] for seg, f in zip(segments, free)]
 
     # operating point at the guess
@@ -1020,17 +1237,22 @@ def curve_and_injection(session, bands, band, guess, target):
     start, stop = (ends[index - 1] if index else 0.0) + FREE_SETTLE, ends[index]
     lock = operating_window(session, waves, start, stop)
 
-    # code under injection: the jumps at the second injection of each
-    # code, moved to the settled vreg of the start levels
+    # select pulses, one for every injection but the skipped one
     time, out = waves["out"]
     _, settled = start_levels(session)
-    loop = _loop()
     level = float(np.mean(waves["vreg"][1][time > free_end])) / 2
     edges = measure.crossings(time, out, level, "rise")
-    marks = measure.crossings(time, waves["sel"][1], level, "rise", min_spacing=T_REF / 2)
-    marks = marks[marks > free_end]
-    if marks.size != len(injections):
-        raise BenchError(f"{marks.size} select pulses for {len(injections)} injections")
+    found = measure.crossings(time, waves["sel"][1], level, "rise", min_spacing=T_REF / 2)
+    marks = []
+    for k, injection in enumerate(injections):
+        inside = found[(found > injection) & (found < injection + 6e-9)]
+        if inside.size != (0 if k == skipped else 1):
+            raise BenchError(f"{inside.size} select pulses at injection {k}")
+        marks.append(inside[0] if inside.size else math.nan)
+    marks = np.array(marks)
+
+    # code under injection: the jumps at the second injection of each
+    # code, moved to the settled vreg of the start levels.
     # Each code is judged at its last injection whose previous injection, at
     # the same code, moved inj_p, after one whole injected cycle at that code,
     # because a ring edge just ahead of sel can let an injection pass unseen.
@@ -1051,10 +1273,49 @@ def curve_and_injection(session, bands, band, guess, target):
     codes, f_band = np.array([[p[1], p[2]] for p in points if p[0] == band]).T
     slope, offset = np.polyfit(codes, f_band, 1)
     free_code = (target - offset) / slope
+
+    # detector errors at the middle code: the reference edge at x_p, the
+    # injection gate's delay from the latest injection that moved inj_p, and
+    # the recirculation gate's delay from an edge away from the injection
+    x_edges = measure.crossings(time, waves["x_p"][1] - waves["x_n"][1], 0.0, "rise")
+    ring_edges = measure.crossings(time, waves["n5"][1] - waves["ring_n"][1], 0.0, "rise")
+    inj_edges = measure.crossings(time, waves["n0"][1] - waves["inj_n"][1], 0.0, "rise")
+    references = []
+    for injection in injections:
+        inside = x_edges[(x_edges > injection) & (x_edges < injection + 4e-9)]
+        if inside.size < 1:
+            raise BenchError(f"no reference edge at x_p after the ref_c pulse at {injection:.4g} s")
+        references.append(inside[0])
+    gate_inj = None
+    for k in reversed(reads):
+        inside = inj_edges[(inj_edges > marks[k]) & (inj_edges < marks[k] + 1e-9)]
+        if inside.size:
+            gate_inj = inside[-1] - references[k]
+            break
+    if gate_inj is None:
+        raise BenchError("no injection at the middle code moved inj_p")
+    ring_after = ring_edges[ring_edges > injections[reads[-1]] + GATE_READ][0]
+    gate = inj_edges[inj_edges > ring_after][0] - ring_after
+    ring_period = 1 / lock["frequency"]
+    errors = {k: detector_error(ring_edges, references[k] + gate_inj, gate, ring_period)
+              for k in reads + [skipped + 1]}
+
+    # jump and errors of the middle code's ordinary injections, which the
+    # trim does not move, and the error after the skipped period
+    ordinary = reads[1:]
+    middle_jumps = [injection_jump(edges, marks[k - 1], marks[k], JUMP_SETTLE, JUMP_GUARD)[0] for k in ordinary]
+    sampled = [float(np.interp(injections[k] + Q_READ, time, waves["q"][1]) > session.vdd / 2)
+               for k in reads]
+    if sampled != [q for _, q in trim_reads]:
+        raise BenchError("tdc_q in the waves differs from the bisection's reads")
     return {"points": points, "lock": lock, "jumps": jumps, "codes": (low, high),
             "injected_code": injected, "free_code": free_code, "slope": slope,
             "inject_power_mw": measure.mean_power_mw(time, -waves["idd"][1], session.vdd,
-                                                     marks[1], marks[-1])}
+                                                     marks[1], marks[middle_first - 1]),
+            "middle_code": middle, "trim_reads": trim_reads,
+            "middle_jump": float(np.mean(middle_jumps)),
+            "middle_error": float(np.mean([errors[k] for k in ordinary])),
+            "skip_error": errors[skipped + 1], "gate_s": gate, "gate_inj_s": gate_inj}
 
 
 def operating_window(session, waves, start, stop):
@@ -1182,7 +1443,7 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
 
     # ring with its loads
     if full:
-        waves, ends = ring_run(session, "ring_ends", [(END_SEGMENT, {"b": 0}), (END_SEGMENT, {"b": 15})])
+        waves, ends, _ = ring_run(session, "ring_ends", [(END_SEGMENT, {"b": 0}), (END_SEGMENT, {"b": 15})])
         f_fast, f_slow = free_frequencies(session, waves, ends)
         bands, band, guess = ring_plan(f_fast, f_slow, target)
         ring = curve_and_injection(session, bands, band, guess, target)
@@ -1201,7 +1462,7 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
                        free_code_440=ring["free_code"], injected_code_440=ring["injected_code"],
                        injected_offset_lsb=offset)
     else:
-        waves, ends = ring_run(session, "ring_lock", [(FREE_SEGMENT, {"b": band, "d": code}) for code in codes])
+        waves, ends, _ = ring_run(session, "ring_lock", [(FREE_SEGMENT, {"b": band, "d": code}) for code in codes])
         free = free_frequencies(session, waves, ends)
         points = [[band, code, float(f)] for code, f in zip(codes, free)]
         lock = operating_window(session, waves, ends[-2] + FREE_SETTLE, ends[-1])
@@ -1215,7 +1476,7 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
                    ring_rise_fall_ps=rise_fall / PS)
 
     # DTC and multiplexer
-    delays, _, ramp = dtc_run(session, "dtc", rails, band)
+    delays, clock_leads, _, ramp = dtc_run(session, "dtc", rails, band)
     taps, coarse_current = coarse_run(session, "coarse", rails[0])
     table, weights, residue = fine_table(FINE_CODES, [delays[(code, 0)] for code in FINE_CODES])
     swap_offsets = [delays[(code, 1)] - delays[(code, 0)] for code in SWAP_CODES]
@@ -1232,6 +1493,34 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
     # tdc balance points
     offset_rise, offset_fall = tdc_offsets(session, "tdc", rails, band)
     printed.update(tdc_offset_rise_ps=offset_rise / PS, tdc_offset_fall_ps=offset_fall / PS)
+
+    # detection offset, trim step and the skipped period
+    trims = sorted(clock_leads)
+    step = trim_step(trims, [clock_leads[trim] for trim in trims])
+    tdc_extra = {"trim_step_ps": step / PS}
+    printed.update(trim_step_ps=step / PS,
+                   ref_clk_lead_trim0_ps=clock_leads[0] / PS, ref_clk_lead_trim63_ps=clock_leads[63] / PS)
+    if full:
+        flip, half = trim_flip(*zip(*ring["trim_reads"]))
+        detection, zero = detection_offset(ring["middle_jump"], flip, step, offset_rise)
+        aligned = ring["middle_error"] + ring["middle_jump"]
+        skip = skip_disturbance(ring["skip_error"], ring["middle_error"], aligned)
+        tdc_extra.update(detection_offset_ps=detection / PS, skip_disturbance_ps=skip / PS)
+        printed.update(detection_offset_ps=detection / PS, trim_zero_code=zero,
+                       skip_disturbance_ps=skip / PS, middle_code=ring["middle_code"],
+                       trim_flip_code=flip, trim_flip_half_codes=half,
+                       middle_jump_ps=ring["middle_jump"] / PS, middle_error_ps=ring["middle_error"] / PS,
+                       skip_error_ps=ring["skip_error"] / PS, recirculation_gate_ps=ring["gate_s"] / PS,
+                       injection_gate_ps=ring["gate_inj_s"] / PS)
+        notes.append("detection_offset_ps is the output grid's jump, negated, at the middle code of "
+                     "the curve deck, whose tdc_q changes at the bisected trim code, taken to trim "
+                     "code 0 with trim_step_ps and less offset_rise_ps, which the plant adds")
+        notes.append("skip_disturbance_ps is the detector error after one skipped period less "
+                     "twice that of the ordinary injections, both from the point where injection "
+                     "leaves the output grid unmoved (error plus jump at the middle code)")
+    else:
+        notes.append("detection_offset_ps and skip_disturbance_ps are not measured by the swap "
+                     "bench and take the corner's defaults")
 
     # noise estimates
     curves, carrier, grid, gamma = ring_noise(session, rails, band, lock["frequency"], kicks)
@@ -1282,6 +1571,7 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
             "offset_rise_ps": offset_rise / PS,
             "offset_fall_ps": offset_fall / PS,
             "noise_rms_ps": decision / PS,
+            **tdc_extra,
         },
         "notes": notes,
     }

@@ -5,8 +5,10 @@ import math
 
 import numpy as np
 
+from model import controller as logic
 from model import edges, loop, noise
 from model.plant import Tuning
+from squedge import measure
 
 JITTER_FCW     = 11.25
 SPUR_FCWS      = (11.25, 11.1, 10.7, 12.37, 11 + 2 ** -8)
@@ -17,6 +19,10 @@ LOCK_SEEDS     = 8
 LOCK_CYCLES    = 2000
 RESET_US       = 25.0       # rst_n after vdd is in range, covers the regulators
 TRACK_STEP_LSB = 2 ** -5
+STATIC_FCW     = 11
+STATIC_SETTLE  = 4096
+STATIC_CYCLES  = 1024
+JUMP_GUARD_S   = 1.5e-9
 
 
 # ------------------------------------------------------------------------------
@@ -148,6 +154,27 @@ def misalignment_ps(params, fcw=JITTER_FCW, seed=0, controller=None, record=None
 
 
 # ------------------------------------------------------------------------------
+# Static error left by the time-offset compensation
+# ------------------------------------------------------------------------------
+def static_error(params, fcw=STATIC_FCW, seed=0, controller=None):
+    """(settled trim code, mean jump of the output grid at the injections, s).
+
+    The trim starts from the logic's reset preset, so the compensation has
+    to find the code itself, and the loop bench's lines clear of the
+    injections give the jumps."""
+    settings = loop.registers(params, fcw)
+    settings[logic.TRIM] = logic.TRIM_RESET & 0x3f00 | settings[logic.TRIM] & 0xff
+    record = loop.run(params, fcw, STATIC_SETTLE + STATIC_CYCLES, seed=seed, controller=controller,
+                      settings=settings)
+    if record.locked[STATIC_SETTLE:].min() < 1:
+        raise RuntimeError("integer loop not locked through the measured cycles")
+    marks = record.t_inj_s[STATIC_SETTLE:]
+    jumps = measure.grid_jumps(loop.settled(record, STATIC_SETTLE - 1), marks[np.isfinite(marks)],
+                               JUMP_GUARD_S)
+    return float(np.mean(record.trim[STATIC_SETTLE:])), float(np.mean(jumps))
+
+
+# ------------------------------------------------------------------------------
 # Every figure
 # ------------------------------------------------------------------------------
 def all_figures(params, controller=None):
@@ -170,4 +197,7 @@ def all_figures(params, controller=None):
     figures["cal_fail_words"] = len(failed)
     figures["fom_db"] = 10 * math.log10((1e-12 * figures["jitter_ps"]) ** 2 * params.power_mw)
     figures["misalignment_ps"] = misalignment_ps(params, controller=controller, record=record)
+    trim, jump = static_error(params, controller=controller)
+    figures["settled_trim_code"] = trim
+    figures["model_static_error_ps"] = 1e12 * jump
     return figures

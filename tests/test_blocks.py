@@ -296,3 +296,84 @@ def test_read_waves_repeated_inside(tmp_path):
         blocks.read_waves(case, ["a"])
     with pytest.raises(ValueError):
         blocks.read_waves(tmp_path / "absent.txt", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Detection offset, trim step and the skipped period
+# ------------------------------------------------------------------------------
+def test_detector_error_known():
+    ring = 1 * NS + T_RING * np.arange(10)
+    injected = ring[4] + 140 * PS - 35 * PS
+    assert blocks.detector_error(ring, injected, 140 * PS, T_RING) == pytest.approx(35 * PS)
+    assert blocks.detector_error(ring, injected + 70 * PS, 140 * PS, T_RING) == pytest.approx(-35 * PS)
+
+
+@pytest.mark.parametrize("ring, period", [([1 * NS], -T_RING), ([1 * NS, math.nan], T_RING),
+                                          ([10 * NS], T_RING)])
+def test_detector_error_garbled(ring, period):
+    with pytest.raises(ValueError):
+        blocks.detector_error(ring, 1 * NS, 0.1 * NS, period)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_step_known(order):
+    trims = np.array([0, 16, 32, 48, 63])[::order]
+    leads = -210 * PS + 4.3 * PS * trims
+    assert blocks.trim_step(trims, leads) == pytest.approx(4.3 * PS)
+
+
+@pytest.mark.parametrize("trims, leads", [([0, 63], [0.0, -1e-10]), ([32, 32], [0.0, 1e-10]),
+                                          ([0], [0.0]), ([0, 63], [0.0, math.nan]), ([0, 16, 63], [0.0, 1e-11])])
+def test_trim_step_garbled(trims, leads):
+    with pytest.raises(ValueError):
+        blocks.trim_step(trims, leads)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_flip_known(order):
+    trims = np.array([32, 16, 24, 20, 22])[::order]
+    reads = np.array([1, 0, 1, 0, 0])[::order]
+    assert blocks.trim_flip(trims, reads) == pytest.approx((23.0, 1.0))
+
+
+@pytest.mark.parametrize("reads", [[1, 1, 1], [0, 0, 0], [0, 1, 0], [1, 0, 2]])
+def test_trim_flip_garbled(reads):
+    with pytest.raises(ValueError):
+        blocks.trim_flip([16, 32, 48], reads)
+
+
+def test_detection_offset_known():
+    # tdc_q changes at trim 23 where the grid jumps back 30 ps: the decision
+    # is 30 ps late there, 3 ps of which the plant takes from offset_rise
+    offset, zero = blocks.detection_offset(-30 * PS, 23.0, 4.5 * PS, 3 * PS)
+    assert offset == pytest.approx(27 * PS - 23 * 4.5 * PS)
+    assert zero == pytest.approx(23 - 30 / 4.5)
+    offset, zero = blocks.detection_offset(30 * PS, 23.0, 4.5 * PS, 3 * PS)
+    assert zero == pytest.approx(23 + 30 / 4.5)
+    with pytest.raises(ValueError):
+        blocks.detection_offset(30 * PS, 23.0, -4.5 * PS, 0.0)
+    with pytest.raises(ValueError):
+        blocks.detection_offset(math.nan, 23.0, 4.5 * PS, 0.0)
+
+
+def test_skip_disturbance_known():
+    # drift 20 ps a period, aligned point at -10 ps, skip adds 6 ps
+    ordinary, aligned = 10 * PS, -10 * PS
+    assert blocks.skip_disturbance(36 * PS, ordinary, aligned) == pytest.approx(6 * PS)
+    assert blocks.skip_disturbance(24 * PS, ordinary, aligned) == pytest.approx(-6 * PS)
+    with pytest.raises(ValueError):
+        blocks.skip_disturbance(math.inf, ordinary, aligned)
+
+
+def test_parse_injected_log_known():
+    log = (CASES / "blocks_curve_log.txt").read_text()
+    middle, reads = blocks.parse_injected_log(log, [7, 8, 9, 10, 11])
+    assert middle == 203
+    assert reads == [(32, 1), (16, 0), (24, 1), (20, 0), (22, 0)]
+    assert blocks.trim_flip(*zip(*reads)) == pytest.approx((23.0, 1.0))
+
+
+@pytest.mark.parametrize("case", ["blocks_curve_log_failed.txt", "blocks_curve_log_short.txt"])
+def test_parse_injected_log_garbled(case):
+    with pytest.raises(blocks.BenchError):
+        blocks.parse_injected_log((CASES / case).read_text(), [7, 8, 9, 10, 11])

@@ -292,3 +292,15 @@ def test_edges_neither_doubled_nor_dropped(corner):
     period = 1 / ((11 + 2 ** -8) * F_REF)
     assert np.min(np.diff(edges_s)) > 0.5 * period
     assert edges_s.size == pytest.approx(3000 * (11 + 2 ** -8), abs=2)
+
+
+@pytest.mark.parametrize("disturbance_ps", [8.0, -8.0])
+def test_static_error_follows_the_skip_disturbance(corner, disturbance_ps):
+    # The trim starts at the reset preset 32 and settles where the decision
+    # meets the unmoved grid, (82 - 3.2) / 4.5 = 17.5, moved by the
+    # disturbance over the step; what is left at out is the disturbance.
+    moved = dataclasses.replace(corner, tdc=dataclasses.replace(
+        corner.tdc, skip_disturbance_ps=disturbance_ps))
+    trim, jump = figures.static_error(moved)
+    assert trim == pytest.approx(17.5 - disturbance_ps / 4.5, abs=0.6)
+    assert jump == pytest.approx(disturbance_ps * PS, abs=2 * PS)
