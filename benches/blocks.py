@@ -1066,7 +1066,7 @@ xst  vreg 0 vbn {levels} in_p in_n out_p out_n ring_stage5
 BAND_SPAN = (400e6, 500e6)
 RESET_BAND = 8
 CURVE_CODES = (64, 448)
-INJECT_STEP = 16
+INJECT_STEP = 8
 DAC_SLOPE_GUESS = 5.5e-4
 JUMP_SETTLE = 5e-9
 JUMP_GUARD = 0.5e-9
@@ -1127,26 +1127,33 @@ def bits_alter(source, value, width, vdd):
     return lines
 
 
-def middle_code_hook(session, low, high, guess, marks, half):
+def middle_code_hook(session, low, mark, free_windows, level, bound):
     """Control lines that pick the middle code: the ring's own edge less the
-    reference edge at x_p, at the last injection of the low and the high
-    code, interpolated to zero. Gate delays are left out, because the code
-    only has to bring the change of tdc_q within the trim's reach."""
+    reference edge at x_p, at the low code's last injection, over the drift
+    a DAC step gives in a reference period, from the ring's period in the
+    lock band's free segments at CURVE_CODES. Gate delays are left out,
+    because the code only has to bring the change of tdc_q within the
+    trim's reach."""
     loop = _loop()
     lines = ["* middle code", "let found = 1"]
-    for name, mark in zip(("low", "high"), marks):
-        lines += ["let sx = -1", "let sr = -1",
-                  f"meas tran sx when v(x1.xfine.x_p)=v(x1.xfine.x_n) rise=1 from={mark:.5e} to={mark + 4e-9:.5e}",
-                  f"let sa = sx - {half:.4e}", f"let sb = sx + {half:.4e}",
-                  "meas tran sr when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&sa to=$&sb",
-                  "if (sx lt 0) | (sr lt 0)", "  let found = 0", "end",
-                  f"let e_{name} = sr - sx"]
-    lines += [f"let code_m = {guess}",
-              "if (found gt 0.5) & (abs(e_high - e_low) gt 1e-12)",
-              f"  let code_m = floor({low} + ({high} - {low}) * e_low / (e_low - e_high) + 0.5)",
+    for name, (start, stop) in zip(("slow", "fast"), free_windows):
+        lines += ["let ta = -1", "let tb = -1",
+                  f"meas tran ta when v(out)={level:.5f} rise=1 from={start:.5e} to={stop:.5e}",
+                  f"meas tran tb when v(out)={level:.5f} rise=4 from={start:.5e} to={stop:.5e}",
+                  "if (ta lt 0) | (tb lt 0)", "  let found = 0", "end",
+                  f"let p_{name} = (tb - ta) / 3"]
+    lines += ["let sx = -1", "let sr = -1",
+              f"meas tran sx when v(x1.xfine.x_p)=v(x1.xfine.x_n) rise=1 from={mark:.5e} to={mark + 4e-9:.5e}",
+              "let sa = sx - p_fast / 2", "let sb = sx + p_fast / 2",
+              "meas tran sr when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&sa to=$&sb",
+              "if (sx lt 0) | (sr lt 0)", "  let found = 0", "end",
+              f"let drift = {FCW_INTEGER} * (p_slow - p_fast) / {CURVE_CODES[1] - CURVE_CODES[0]}",
+              f"let code_m = {low}",
+              "if (found gt 0.5) & (drift gt 1e-14)",
+              f"  let code_m = floor({low} + (sr - sx) / drift + 0.5)",
               "end",
-              f"if code_m lt {low}", f"  let code_m = {low}", "end",
-              f"if code_m gt {high}", f"  let code_m = {high}", "end",
+              f"if code_m lt {max(low - bound, 0)}", f"  let code_m = {max(low - bound, 0)}", "end",
+              f"if code_m gt {min(low + bound, 511)}", f"  let code_m = {min(low + bound, 511)}", "end",
               'echo "middle_code $&code_m"']
     lines += bits_alter("v_d", "code_m", loop.BUSES["d"], session.vdd)
     lines += ["* trim bisection from the middle of the range",
@@ -1186,7 +1193,8 @@ def parse_injected_log(log, reads):
 
 INJECTED_VECTORS = dict(RING_VECTORS, ring_n="v(x1.ring_n)", inj_n="v(x1.inj_n)",
                         x_p="v(x1.xfine.x_p)", x_n="v(x1.xfine.x_n)", q="v(tdc_q)")
-MIDDLE_SETTLE = 1
+MIDDLE_SETTLE = 2
+MIDDLE_BOUND = 40
 TRIM_READS = 5
 Q_READ = 10e-9
 GATE_READ = 12e-9
@@ -1204,27 +1212,29 @@ def curve_and_injection(session, bands, band, guess, target):
     free_count = len(segments)
     free_end = FREE_SEGMENT * free_count
     first = free_end + 2e-9
-    low, high = guess - INJECT_STEP, guess + INJECT_STEP
+    low = guess - INJECT_STEP
+    _, settled = start_levels(session)
+    windows = []
+    for code in CURVE_CODES:
+        index = segments.index((FREE_SEGMENT, {"b": band, "d": code}))
+        windows.append((index * FREE_SEGMENT + FREE_SETTLE, (index + 1) * FREE_SEGMENT))
 
-    # Injections 0 to 5 are the low and the high code. The middle code
-    # follows, with one injection to settle, then one a trim read, then a
-    # skipped period and the injection after it.
-    middle_first = 2 * INJECT_CYCLES
+    # Injections 0 to 2 are at the low code. The middle code follows, with
+    # injections to settle, then one a trim read, then a skipped period and
+    # the injection after it.
+    middle_first = INJECT_CYCLES
     reads = list(range(middle_first + MIDDLE_SETTLE, middle_first + MIDDLE_SETTLE + TRIM_READS))
     skipped = reads[-1] + 1
     count = skipped + 2
     injections = [first + k * T_REF for k in range(count)]
     segments.append((first + INJECT_CHANGE * T_REF - free_end, {"b": band, "d": low}))
-    segments.append((INJECT_CYCLES * T_REF, {"b": band, "d": high}))
     for k in range(middle_first, count - 1):
-        segments.append((T_REF, {"b": band, "d": high, "skip": int(k == skipped)}))
-    segments.append((T_REF - (INJECT_CHANGE - 2) * T_REF + 4e-9, {"b": band, "d": high}))
-    half = 0.5 / target
-    hooks = {free_count + 2: middle_code_hook(session, low, high, guess,
-                                              (injections[INJECT_CYCLES - 1], injections[middle_first - 1]),
-                                              half)}
+        segments.append((T_REF, {"b": band, "d": low, "skip": int(k == skipped)}))
+    segments.append((T_REF - (INJECT_CHANGE - 2) * T_REF + 4e-9, {"b": band, "d": low}))
+    hooks = {free_count + 1: middle_code_hook(session, low, injections[middle_first - 1], windows,
+                                              settled / 2, MIDDLE_BOUND)}
     for k in reads:
-        hooks[free_count + 2 + k - middle_first + 1] = trim_read_hook(session, k, injections[k] + Q_READ)
+        hooks[free_count + 1 + k - middle_first + 1] = trim_read_hook(session, k, injections[k] + Q_READ)
     waves, ends, log = ring_run(session, "ring_curve", segments, injections, hooks, INJECTED_VECTORS)
     middle, trim_reads = parse_injected_log(log, reads)
 
@@ -1251,25 +1261,30 @@ def curve_and_injection(session, bands, band, guess, target):
         marks.append(inside[0] if inside.size else math.nan)
     marks = np.array(marks)
 
-    # code under injection: the jumps at the second injection of each
-    # code, moved to the settled vreg of the start levels.
-    # Each code is judged at its last injection whose previous injection, at
-    # the same code, moved inj_p, after one whole injected cycle at that code,
-    # because a ring edge just ahead of sel can let an injection pass unseen.
+    # code under injection: the jumps at the low code and the middle one,
+    # moved to the settled vreg of the start levels.
+    # The low code is judged at its last injection whose previous injection,
+    # at the same code, moved inj_p, after one whole injected cycle at that
+    # code, because a ring edge just ahead of sel can let an injection pass
+    # unseen.
     inputs = measure.crossings(time, waves["n0"][1], level, "rise")
     moved = [bool(np.any((inputs > mark) & (inputs < mark + 1e-9))) for mark in marks]
-    jumps = []
-    for first_mark in (0, INJECT_CYCLES):
-        pairs = [k for k in range(first_mark + INJECT_CYCLES - 1, first_mark, -1) if moved[k - 1]]
-        if not pairs:
-            raise BenchError(f"no injection at {marks[first_mark]:.4g} s and after it moved an edge onto inj_p")
-        previous, injection = marks[pairs[0] - 1], marks[pairs[0]]
+
+    def settled_jump(k):
+        previous, injection = marks[k - 1], marks[k]
         jump, period = injection_jump(edges, previous, injection, JUMP_SETTLE, JUMP_GUARD)
         window = (time > previous + JUMP_SETTLE) & (time < injection)
         vreg = float(np.mean(waves["vreg"][1][window]))
         settled_period = period / (1 + loop.RING_SUPPLY_GAIN * (settled - vreg) / vreg)
-        jumps.append(jump - FCW_INTEGER * (settled_period - period))
-    injected = zero_crossing([low, high], jumps)
+        return jump - FCW_INTEGER * (settled_period - period), jump
+
+    pairs = [k for k in range(INJECT_CYCLES - 1, 0, -1) if moved[k - 1]]
+    if not pairs:
+        raise BenchError(f"no injection at {marks[0]:.4g} s and after it moved an edge onto inj_p")
+    ordinary = reads[1:]
+    middle_jumps = np.array([settled_jump(k) for k in ordinary])
+    jumps = [settled_jump(pairs[0])[0], float(np.mean(middle_jumps[:, 0]))]
+    injected = zero_crossing([low, middle], jumps)
     codes, f_band = np.array([[p[1], p[2]] for p in points if p[0] == band]).T
     slope, offset = np.polyfit(codes, f_band, 1)
     free_code = (target - offset) / slope
@@ -1300,20 +1315,18 @@ def curve_and_injection(session, bands, band, guess, target):
     errors = {k: detector_error(ring_edges, references[k] + gate_inj, gate, ring_period)
               for k in reads + [skipped + 1]}
 
-    # jump and errors of the middle code's ordinary injections, which the
-    # trim does not move, and the error after the skipped period
-    ordinary = reads[1:]
-    middle_jumps = [injection_jump(edges, marks[k - 1], marks[k], JUMP_SETTLE, JUMP_GUARD)[0] for k in ordinary]
+    # The trim does not move the ring, so the middle code's jump and error
+    # are means over its ordinary injections, as read in the deck.
     sampled = [float(np.interp(injections[k] + Q_READ, time, waves["q"][1]) > session.vdd / 2)
                for k in reads]
     if sampled != [q for _, q in trim_reads]:
         raise BenchError("tdc_q in the waves differs from the bisection's reads")
-    return {"points": points, "lock": lock, "jumps": jumps, "codes": (low, high),
+    return {"points": points, "lock": lock, "jumps": jumps, "codes": (low, middle),
             "injected_code": injected, "free_code": free_code, "slope": slope,
             "inject_power_mw": measure.mean_power_mw(time, -waves["idd"][1], session.vdd,
-                                                     marks[1], marks[middle_first - 1]),
+                                                     marks[1], marks[skipped - 1]),
             "middle_code": middle, "trim_reads": trim_reads,
-            "middle_jump": float(np.mean(middle_jumps)),
+            "middle_jump": float(np.mean(middle_jumps[:, 1])),
             "middle_error": float(np.mean([errors[k] for k in ordinary])),
             "skip_error": errors[skipped + 1], "gate_s": gate, "gate_inj_s": gate_inj}
 
@@ -1458,7 +1471,7 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
         printed.update(ring_band0_mhz=f_fast / 1e6, ring_band15_mhz=f_slow / 1e6, lock_band=band,
                        dac_gain_khz=ring["slope"] / 1e3,
                        injection_jump_low_ps=ring["jumps"][0] / PS,
-                       injection_jump_high_ps=ring["jumps"][1] / PS,
+                       injection_jump_middle_ps=ring["jumps"][1] / PS,
                        free_code_440=ring["free_code"], injected_code_440=ring["injected_code"],
                        injected_offset_lsb=offset)
     else:

@@ -37,15 +37,17 @@ class Tdc:
     offset_fall_ps:         float   # balance point on a falling ring edge
     noise_rms_ps:           float   # input-referred, per decision
     # Decision at trim code 0 less the point where injection leaves the
-    # output grid unmoved, positive late. A file without it takes the
-    # transistor loops' offsets (82, 50 and 116 ps at tt, ss and ff) as the
-    # delay the trim must add from code 0, so DETECTION_OFFSET_PS below.
+    # output grid unmoved, positive late, less offset_rise_ps, which the
+    # plant adds to it. A file without it takes the transistor loops'
+    # offsets (82, 50 and 116 ps at tt, ss and ff) as the delay the trim
+    # must add from code 0, so DETECTION_OFFSET_PS below.
     detection_offset_ps:    float = None
     # ref_clk delay a trim code; a file without it takes TRIM_STEP_PS below,
     # the trim's design figures
     trim_step_ps:           float = None
-    # ring edge after a skipped period less one after an injected one, from
-    # a disturbance that only the skipped period has; 0 until measured
+    # ring edge after a skipped period beyond twice the drift of an injected
+    # one, from a disturbance that only the skipped period has, positive
+    # late; 0 until measured
     skip_disturbance_ps:    float = 0.0
 
 

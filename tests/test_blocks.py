@@ -377,3 +377,15 @@ def test_parse_injected_log_known():
 def test_parse_injected_log_garbled(case):
     with pytest.raises(blocks.BenchError):
         blocks.parse_injected_log((CASES / case).read_text(), [7, 8, 9, 10, 11])
+
+
+def test_hooked_control_skips_one_period():
+    session = type("Session", (), {"vdd": 1.2})()
+    codes = [dict(blocks.BASE_CODES, d=200), dict(blocks.BASE_CODES, d=200, skip=1),
+             dict(blocks.BASE_CODES, d=201)]
+    text = blocks.hooked_control(session, [10e-9, 35e-9, 60e-9], codes, ["v(out)"], "w.txt",
+                                 {1: ["echo hook"]}).splitlines()
+    assert text.index("echo hook") < text.index("alter v_skip_n dc = 0.0") < text.index(
+        "stop when time > 3.50000e-08")
+    assert text.index("alter v_skip_n dc = 1.2") > text.index("stop when time > 3.50000e-08")
+    assert "alter v_d0 dc = 1.2" in text and text[-3].startswith("wrdata w.txt")

@@ -57,8 +57,8 @@ def test_free_top_gates_the_select_pulse():
     text = start_levels.free_top()
     header = re.search(r"^\.subckt squedge_free (.*?)\n(?=[^+])", text, re.MULTILINE | re.DOTALL).group(1)
     ports = header.replace("\n+", " ").split()
-    assert ports[-2:] == ["first", "kick"] and len(ports) == 37
-    assert re.search(r"^xpulser vreg vss ref_dtc sel_pulse sel_n_pulse pulser$", text, re.MULTILINE)
+    assert ports[-2:] == ["first", "kick"] and len(ports) == 44
+    assert re.search(r"^xpulser vreg vss ref_sel sel_pulse sel_n_pulse pulser$", text, re.MULTILINE)
     assert re.search(r"^xsel\s+sel\s+sel_pulse\s+first\s", text, re.MULTILINE)
     assert text.rstrip().endswith(".ends squedge_free")
 
