@@ -1514,6 +1514,34 @@ Injected jump read after an unseen injection
    at ff the bench ran (signoff sim at 26f55b9, jitter 4.60 ps rms, an
    estimate, bandwidth 0.58 MHz, fractional spur -48.1 dBc).
 
+Detection offset read at one code
+   The model bench finds the detection offset in its curve deck. After
+   three injections at the low code the deck picks a middle code from the
+   low code's error and the free ring's drift a DAC step, and bisects the
+   trim there, one injection a read, because the trim moves ref_clk alone
+   and leaves the ring's error and the output grid in place. The grid jump
+   at that code, with the trim code at which tdc_q changes and the trim step
+   read on ref_clk in the DTC deck, gives the offset at trim code 0. In the
+   first version the first read came at the first injection after the code
+   change, whose error was -14.3 ps against +2.9 to +7.1 ps at the later
+   reads (signoff sim at cdb104e, tt), so the first step of the bisection
+   could go the wrong way. Two injections now settle the middle code before
+   the first read. The two versions put the trim code of zero jump at 35.95
+   and 36.65 at tt from middle codes 294 and 291.
+
+Skipped period runs fast
+   One skipped period at the middle code moves the ring's edge at the next
+   injection -22.4 ps (middle code 294, cdb104e) and -31.4 ps (code 291,
+   d4cf354) from twice the drift of an injected period at tt, against 5 ps
+   in the static-error budget. The output periods after the skipped
+   reference edge run 3 to 12 ps short of the steady period for five
+   periods, much as after an injection, because ref_clk still closes the
+   TDC's hold on ring_p. With
+   the measured figure the model settles the trim 5 to 8 codes above the
+   code of zero jump and leaves -18.8 and -29.6 ps at out at FCW 11, against
+   15 ps. Not fixed. The tracking loop uses the decision at the skipped
+   edge, so the hold there can't simply be left out.
+
 9 Corner crossings
 ------------------
 
