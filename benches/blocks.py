@@ -1070,8 +1070,8 @@ INJECT_STEP = 8
 DAC_SLOPE_GUESS = 5.5e-4
 JUMP_SETTLE = 5e-9
 JUMP_GUARD = 0.5e-9
-INJECT_CYCLES = 3
-INJECT_CHANGE = 2.75
+INJECT_CYCLES = 4
+INJECT_CHANGE = 0.75
 INJECT_TAIL = 14e-9
 KICK_FRACTION = 0.02
 BOLTZMANN = 1.380649e-23
@@ -1219,18 +1219,19 @@ def curve_and_injection(session, bands, band, guess, target):
         index = segments.index((FREE_SEGMENT, {"b": band, "d": code}))
         windows.append((index * FREE_SEGMENT + FREE_SETTLE, (index + 1) * FREE_SEGMENT))
 
-    # Injections 0 to 2 are at the low code. The middle code follows, with
-    # injections to settle, then one a trim read, then a skipped period and
-    # the injection after it.
+    # Injections 0 to 3 are at the low code, whose ring can take three of
+    # them to be captured. The middle code follows, with injections to
+    # settle, then one a trim read, then a skipped period and the injection
+    # after it. Codes change INJECT_CHANGE of a period after an injection.
     middle_first = INJECT_CYCLES
     reads = list(range(middle_first + MIDDLE_SETTLE, middle_first + MIDDLE_SETTLE + TRIM_READS))
     skipped = reads[-1] + 1
     count = skipped + 2
     injections = [first + k * T_REF for k in range(count)]
-    segments.append((first + INJECT_CHANGE * T_REF - free_end, {"b": band, "d": low}))
+    segments.append((first + (INJECT_CYCLES - 1 + INJECT_CHANGE) * T_REF - free_end, {"b": band, "d": low}))
     for k in range(middle_first, count - 1):
         segments.append((T_REF, {"b": band, "d": low, "skip": int(k == skipped)}))
-    segments.append((T_REF - (INJECT_CHANGE - 2) * T_REF + 4e-9, {"b": band, "d": low}))
+    segments.append(((1 - INJECT_CHANGE) * T_REF + 4e-9, {"b": band, "d": low}))
     hooks = {free_count + 1: middle_code_hook(session, low, injections[middle_first - 1], windows,
                                               settled / 2, MIDDLE_BOUND)}
     for k in reads:
