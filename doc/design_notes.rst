@@ -1529,6 +1529,15 @@ Detection offset read at one code
    the first read. The two versions put the trim code of zero jump at 35.95
    and 36.65 at tt from middle codes 294 and 291.
 
+Middle code picked before capture
+   At ss (signoff sim at d4cf354) the ring at the low code was captured only
+   by the third injection, whose error of -42 ps was still the capture's,
+   not the steady drift of about +200 ps a period. The deck took the middle
+   code 14 LSB below the low code instead of about 30 above, the ring ran
+   290 ps late there, and tdc_q read late at every trim code up to 62. The
+   low code now has four injections and the middle code is picked at the
+   fourth.
+
 Skipped period runs fast
    One skipped period at the middle code moves the ring's edge at the next
    injection -22.4 ps (middle code 294, cdb104e) and -31.4 ps (code 291,
