@@ -1538,6 +1538,12 @@ Middle code picked before capture
    low code now has four injections and the middle code is picked at the
    fourth.
 
+TDC balance outside the path deck's bisection at ss
+   With the trim at 32 the model bench's tdc deck stopped at ss (signoff
+   sim at 1966c60): its bisection of 200 ps around the aligned point saw
+   tdc_q on one side only, for both edges. It bisects 400 ps in 8 steps now,
+   which keeps the 1.6 ps window.
+
 Skipped period runs fast
    One skipped period at the middle code moves the ring's edge at the next
    injection -22.4 ps (middle code 294, cdb104e) and -31.4 ps (code 291,
