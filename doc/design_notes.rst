@@ -1516,7 +1516,7 @@ Injected jump read after an unseen injection
 
 Detection offset read at one code
    The model bench finds the detection offset in its curve deck. After
-   three injections at the low code the deck picks a middle code from the
+   four injections at the low code the deck picks a middle code from the
    low code's error and the free ring's drift a DAC step, and bisects the
    trim there, one injection a read, because the trim moves ref_clk alone
    and leaves the ring's error and the output grid in place. The grid jump
@@ -1526,8 +1526,13 @@ Detection offset read at one code
    change, whose error was -14.3 ps against +2.9 to +7.1 ps at the later
    reads (signoff sim at cdb104e, tt), so the first step of the bisection
    could go the wrong way. Two injections now settle the middle code before
-   the first read. The two versions put the trim code of zero jump at 35.95
-   and 36.65 at tt from middle codes 294 and 291.
+   the first read. Three runs at tt put the trim code of zero jump at 35.95,
+   36.65 and 38.30 (cdb104e, d4cf354, 1966c60), from middle codes 294, 291
+   and 290 whose tdc_q changed at trim codes 37, 49 and 53. Between the
+   first and the last the grid jump moved 54.4 ps over 16 codes, so the
+   decision moves about 3.4 ps a code against the 3.99 ps read on ref_clk,
+   and the zero code depends by about a code on how far the middle code
+   lies from balance.
 
 Middle code picked before capture
    At ss (signoff sim at d4cf354) the ring at the low code was captured only
@@ -1546,16 +1551,19 @@ TDC balance outside the path deck's bisection at ss
 
 Skipped period runs fast
    One skipped period at the middle code moves the ring's edge at the next
-   injection -22.4 ps (middle code 294, cdb104e) and -31.4 ps (code 291,
-   d4cf354) from twice the drift of an injected period at tt, against 5 ps
-   in the static-error budget. The output periods after the skipped
-   reference edge run 3 to 12 ps short of the steady period for five
-   periods, much as after an injection, because ref_clk still closes the
-   TDC's hold on ring_p. With
+   injection -22.4, -31.4 and -29.0 ps (middle codes 294, 291 and 290, at
+   cdb104e, d4cf354 and 1966c60) from twice the drift of an injected period
+   at tt, and -18.8 ps at ss (791ef5e), against 5 ps in the static-error
+   budget. It grows with the drift at the middle code (4, 49 and 59 ps a
+   period at tt). The output periods after the skipped reference edge run 3
+   to 12 ps short of the steady period for five periods, much as after an
+   injection, because ref_clk still closes the TDC's hold on ring_p. With
    the measured figure the model settles the trim 5 to 8 codes above the
-   code of zero jump and leaves -18.8 and -29.6 ps at out at FCW 11, against
-   15 ps. Not fixed. The tracking loop uses the decision at the skipped
-   edge, so the hold there can't simply be left out.
+   code of zero jump and leaves -18.8 to -29.6 ps at out at FCW 11 at tt and
+   -18.9 ps at ss, against 15 ps. At ss the code of zero jump is 58.4 and
+   the trim settles at 62.2, one code from its rail. Not fixed. The tracking
+   loop uses the decision at the skipped edge, so the hold there can't
+   simply be left out.
 
 9 Corner crossings
 ------------------
