@@ -389,3 +389,12 @@ def test_hooked_control_skips_one_period():
         "stop when time > 3.50000e-08")
     assert text.index("alter v_skip_n dc = 1.2") > text.index("stop when time > 3.50000e-08")
     assert "alter v_d0 dc = 1.2" in text and text[-3].startswith("wrdata w.txt")
+
+
+@pytest.mark.parametrize("code", [0, 291, 511])
+def test_bits_alter_sets_each_bit(code):
+    lines = blocks.bits_alter("v_d", "code_m", 9, 1.2)
+    levels = [eval(line.split("=", 1)[1].replace("floor", "math.floor").replace("code_m", str(code)))
+              for line in lines if line.startswith("let ")]
+    assert levels == pytest.approx([1.2 * (code >> bit & 1) for bit in range(9)])
+    assert [line for line in lines if line.startswith("alter")][8] == "alter v_d8 dc = $&level_8"
