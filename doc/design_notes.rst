@@ -1549,6 +1549,17 @@ TDC balance outside the path deck's bisection at ss
    tdc_q on one side only, for both edges. It bisects 400 ps in 8 steps now,
    which keeps the 1.6 ps window.
 
+Middle code out of the trim's reach at ff
+   At ff (signoff sim at 46d8883) the ring at the low code 246 was captured
+   at the fourth injection with an error of +111 ps, and the drift a DAC
+   step taken from the free ring at codes 64 and 448 put the middle code
+   only 3 LSB higher. The ring there ran 142 ps late a period, and tdc_q
+   read late at every trim code up to 62, so the bench stopped without a
+   detection offset. The injected ring's drift changed far less from code
+   246 to 249 than the free ring's mean slope over the DAC range. Not fixed.
+   The middle code needs the injected ring's own gain (two low codes, or a
+   second middle code when the reads end at a rail).
+
 Skipped period runs fast
    One skipped period at the middle code moves the ring's edge at the next
    injection -22.4, -31.4 and -29.0 ps (middle codes 294, 291 and 290, at
