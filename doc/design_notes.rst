@@ -1739,6 +1739,68 @@ Injected jump read after an unseen injection
    at ff the bench ran (signoff sim at 26f55b9, jitter 4.60 ps rms, an
    estimate, bandwidth 0.58 MHz, fractional spur -48.1 dBc).
 
+Detection offset read at one code
+   The model bench finds the detection offset in its curve deck. After
+   four injections at the low code the deck picks a middle code from the
+   low code's error and the free ring's drift a DAC step, and bisects the
+   trim there, one injection a read, because the trim moves ref_clk alone
+   and leaves the ring's error and the output grid in place. The grid jump
+   at that code, with the trim code at which tdc_q changes and the trim step
+   read on ref_clk in the DTC deck, gives the offset at trim code 0. In the
+   first version the first read came at the first injection after the code
+   change, whose error was -14.3 ps against +2.9 to +7.1 ps at the later
+   reads (signoff sim at cdb104e, tt), so the first step of the bisection
+   could go the wrong way. Two injections now settle the middle code before
+   the first read. Three runs at tt put the trim code of zero jump at 35.95,
+   36.65 and 38.30 (cdb104e, d4cf354, 1966c60), from middle codes 294, 291
+   and 290 whose tdc_q changed at trim codes 37, 49 and 53. Between the
+   first and the last the grid jump moved 54.4 ps over 16 codes, so the
+   decision moves about 3.4 ps a code against the 3.99 ps read on ref_clk,
+   and the zero code depends by about a code on how far the middle code
+   lies from balance.
+
+Middle code picked before capture
+   At ss (signoff sim at d4cf354) the ring at the low code was captured only
+   by the third injection, whose error of -42 ps was still the capture's,
+   not the steady drift of about +200 ps a period. The deck took the middle
+   code 14 LSB below the low code instead of about 30 above, the ring ran
+   290 ps late there, and tdc_q read late at every trim code up to 62. The
+   low code now has four injections and the middle code is picked at the
+   fourth.
+
+TDC balance outside the path deck's bisection at ss
+   With the trim at 32 the model bench's tdc deck stopped at ss (signoff
+   sim at 1966c60): its bisection of 200 ps around the aligned point saw
+   tdc_q on one side only, for both edges. It bisects 400 ps in 8 steps now,
+   which keeps the 1.6 ps window.
+
+Middle code out of the trim's reach at ff
+   At ff (signoff sim at 46d8883) the ring at the low code 246 was captured
+   at the fourth injection with an error of +111 ps, and the drift a DAC
+   step taken from the free ring at codes 64 and 448 put the middle code
+   only 3 LSB higher. The ring there ran 142 ps late a period, and tdc_q
+   read late at every trim code up to 62, so the bench stopped without a
+   detection offset. The injected ring's drift changed far less from code
+   246 to 249 than the free ring's mean slope over the DAC range. Not fixed.
+   The middle code needs the injected ring's own gain (two low codes, or a
+   second middle code when the reads end at a rail).
+
+Skipped period runs fast
+   One skipped period at the middle code moves the ring's edge at the next
+   injection -22.4, -31.4 and -29.0 ps (middle codes 294, 291 and 290, at
+   cdb104e, d4cf354 and 1966c60) from twice the drift of an injected period
+   at tt, and -18.8 ps at ss (791ef5e), against 5 ps in the static-error
+   budget. It grows with the drift at the middle code (4, 49 and 59 ps a
+   period at tt). The output periods after the skipped reference edge run 3
+   to 12 ps short of the steady period for five periods, much as after an
+   injection, because ref_clk still closes the TDC's hold on ring_p. With
+   the measured figure the model settles the trim 5 to 8 codes above the
+   code of zero jump and leaves -18.8 to -29.6 ps at out at FCW 11 at tt and
+   -18.9 ps at ss, against 15 ps. At ss the code of zero jump is 58.4 and
+   the trim settles at 62.2, one code from its rail. Not fixed. The tracking
+   loop uses the decision at the skipped edge, so the hold there can't
+   simply be left out.
+
 9 Corner crossings
 ------------------
 
