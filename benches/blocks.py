@@ -1070,7 +1070,7 @@ INJECT_STEP = 8
 DAC_SLOPE_GUESS = 5.5e-4
 JUMP_SETTLE = 5e-9
 JUMP_GUARD = 0.5e-9
-INJECT_CYCLES = 4
+INJECT_CYCLES = 6
 INJECT_CHANGE = 0.75
 INJECT_TAIL = 14e-9
 KICK_FRACTION = 0.02
@@ -1219,8 +1219,9 @@ def curve_and_injection(session, bands, band, guess, target):
         index = segments.index((FREE_SEGMENT, {"b": band, "d": code}))
         windows.append((index * FREE_SEGMENT + FREE_SETTLE, (index + 1) * FREE_SEGMENT))
 
-    # Injections 0 to 3 are at the low code, whose ring can take three of
-    # them to be captured. The middle code follows, with injections to
+    # Injections 0 to 5 are at the low code. Its ring can take four of them
+    # to be captured (ff), and the middle code is picked from the last, so
+    # two more follow the capture. The middle code follows, with injections to
     # settle, then one a trim read, then a skipped period and the injection
     # after it. Codes change INJECT_CHANGE of a period after an injection.
     middle_first = INJECT_CYCLES

@@ -1094,6 +1094,11 @@ def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
     return advances, gate
 
 
+
+class CompensationError(Exception):
+    """A failure of the detection deck, the twin's trim or the trim step,
+    which leaves the lock and correction runs standing."""
+
 def detection_figures(corner, base, start_code):
     """The detection deck's figures as a dict: DAC code of the search,
     trim code where tdc_q changes there (threshold), trim held after the
@@ -1110,12 +1115,12 @@ def detection_figures(corner, base, start_code):
     hold = first + TRIM_BITS
     total = hold + DETECT_HOLD + DETECT_GAIN
     if list(periods) != list(range(total)):
-        sys.exit(f"loop: the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
+        raise CompensationError(f"the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
     code, stepped = (int(c) for c in decode_trim(corner, waves, [first * T_REF, (total - 1) * T_REF],
                                                   "dac", BUSES["d"]))
     late = decode_trim(corner, waves, [T_REF], "dac", BUSES["d"])[0]
     if late != start_code:
-        sys.exit(f"loop: the detection deck started at DAC code {late}, not at {start_code}")
+        raise CompensationError(f"the detection deck started at DAC code {late}, not at {start_code}")
 
     # search
     search = np.arange(first, first + TRIM_BITS)
@@ -1124,12 +1129,12 @@ def detection_figures(corner, base, start_code):
     try:
         threshold, half = measure.trim_threshold(trims, early.astype(int))
     except ValueError as error:
-        sys.exit(f"loop: the trim search at DAC code {code} failed: {error}")
+        raise CompensationError(f"the trim search at DAC code {code} failed: {error}")
     held = int(decode_trim(corner, waves, [hold * T_REF + DETECT_EDGE / 2])[0])
     print(f"note: detect trims {' '.join(str(c) for c in trims)} read "
           f"{' '.join('early' if e else 'late' for e in early)}")
     if half != 0.5 or held != int(threshold + half):
-        sys.exit(f"loop: the trim search ended at {threshold:.1f} +- {half:.1f} with code {held} held")
+        raise CompensationError(f"the trim search ended at {threshold:.1f} +- {half:.1f} with code {held} held")
 
     # jump at out and the detector's error
     out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
@@ -1139,7 +1144,7 @@ def detection_figures(corner, base, start_code):
     try:
         jump = float(measure.grid_jumps(out, marks, JUMP_GUARD)[0])
     except ValueError as error:
-        sys.exit(f"loop: no grid jump in the detection deck: {error}")
+        raise CompensationError(f"no grid jump in the detection deck: {error}")
     try:
         jumps = measure.grid_jumps(out, injected[first - base - 1:hold - base + DETECT_HOLD], JUMP_GUARD)
         print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection {first}")
@@ -1157,7 +1162,8 @@ def detection_figures(corner, base, start_code):
     print(f"detect_balance_advance_ps = {advance * 1e12:.1f}")
     print(f"detect_gain_code = {stepped}")
     print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
-    return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain}
+    return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain,
+            "start": start_code}
 
 
 # ------------------------------------------------------------------------------
@@ -1221,11 +1227,11 @@ def settled_trim(params, band, start):
     noisy = dataclasses.replace(params, tdc=dataclasses.replace(params.tdc, noise_rms_ps=TWIN_NOISE * 1e12))
     record = model_loop.run(noisy, fcw, TWIN_CYCLES, seed=TWIN_SEED, noise_mode="decision", settings=settings)
     if not np.all(record.locked[-TWIN_TAIL:]):
-        sys.exit("loop: the twin did not hold lock in integer mode with the compensation on")
+        raise CompensationError("the twin did not hold lock in integer mode with the compensation on")
     try:
         trim = measure.settled_code(record.trim, TWIN_TAIL, TWIN_SPAN)
     except ValueError as error:
-        sys.exit(f"loop: the twin's trim did not settle: {error}")
+        raise CompensationError(f"the twin's trim did not settle: {error}")
     return trim, feed, dac
 
 
@@ -1259,7 +1265,7 @@ def trim_move(settled, step):
         return settled + codes
     if settled - codes >= 0:
         return settled - codes
-    sys.exit(f"loop: trim code {settled} has no room for a step of {codes} codes")
+    raise CompensationError(f"trim code {settled} has no room for a step of {codes} codes")
 
 
 def agreement_figures(corner, waves, params, band, trim, moved, step):
@@ -1272,11 +1278,11 @@ def agreement_figures(corner, waves, params, band, trim, moved, step):
     last = AGREE_STEP + AGREE_AFTER + 1
     expected = list(range(AGREE_FIRST, AGREE_FIRST + last))
     if list(periods[:len(expected)]) != expected:
-        sys.exit(f"loop: the agreement run injected in periods {list(periods)}, expected {expected}")
+        raise CompensationError(f"the agreement run injected in periods {list(periods)}, expected {expected}")
     applied = decode_trim(corner, waves, periods * T_REF + 1e-9)
     planned = [trim] * AGREE_STEP + [moved] * (AGREE_AFTER + 1)
     if list(applied[:len(planned)]) != planned:
-        sys.exit(f"loop: the agreement run's trim was {list(applied)}, expected {planned}")
+        raise CompensationError(f"the agreement run's trim was {list(applied)}, expected {planned}")
     first = AGREE_STEP - AGREE_BEFORE
     injected = injected_in(rises, ends, all_injected, first)[:last - first]
     advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
@@ -1398,6 +1404,30 @@ def split_figures(corner, waves, logic, end, tv, start):
     return int(count_ok and swap_changes > 0 and corrected), result
 
 
+def compensation_figures(corner, band, found, ends, dtc, trim_step):
+    """Detection offset, the twin's settled trim, feed and code, and the
+    model parameters of the detector, from the detection deck's figures."""
+    gain = found["gain"]
+    if gain <= 0:
+        raise CompensationError(f"the injected ring did not speed up with the DAC code: {gain * 1e12:.2f} ps a code")
+    print(f"dac_lsb_injected_ps = {gain * 1e12:.2f}")
+    print(f"dac_injection_offset_lsb = {found['code'] - found['jump'] / gain - found['start']:.1f}")
+    # The grid jump sets the detection offset of the settled trim, and the
+    # ring's own advance that of the detector's error.
+    detection = -found["jump"]
+    detection_trim0 = detection - found["threshold"] * trim_step
+    print(f"detection_offset_ps = {detection * 1e12:.1f}")
+    print(f"detection_offset_trim0_ps = {detection_trim0 * 1e12:.1f}")
+    params = model_parameters(corner, band, found["code"], detection, gain, ends, dtc, detection_trim0, trim_step)
+    trim, feed, twin_code = settled_trim(params, band, found["held"])
+    print(f"note: the trim that nulls the detection offset on its line is {-detection_trim0 / trim_step:.1f}")
+    print(f"twin_dac_integer = {twin_code}")
+    late = -found["advance"]
+    detector = model_parameters(corner, band, found["code"], late, gain, ends, dtc,
+                                late - found["threshold"] * trim_step, trim_step)
+    return trim, feed, twin_code, detector
+
+
 def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, trim_step):
     """The settling run beside the detection deck, the twin's settled trim,
     then the transistor runs side by side: at tt fractional lock from the
@@ -1414,25 +1444,22 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     settled = settling_figures(corner, settle_waves, tv)
 
     # detection offset and the settled trim
-    found = detection_figures(corner, detect_base, detect_code)
-    gain = found["gain"]
-    if gain <= 0:
-        sys.exit(f"loop: the injected ring did not speed up with the DAC code: {gain * 1e12:.2f} ps a code")
-    print(f"dac_lsb_injected_ps = {gain * 1e12:.2f}")
-    print(f"dac_injection_offset_lsb = {found['code'] - found['jump'] / gain - detect_code:.1f}")
-    # The grid jump sets the detection offset of the settled trim, and the
-    # ring's own advance that of the detector's error.
-    detection = -found["jump"]
-    detection_trim0 = detection - found["threshold"] * trim_step
-    print(f"detection_offset_ps = {detection * 1e12:.1f}")
-    print(f"detection_offset_trim0_ps = {detection_trim0 * 1e12:.1f}")
-    params = model_parameters(corner, band, found["code"], detection, gain, ends, dtc, detection_trim0, trim_step)
-    trim, feed, twin_code = settled_trim(params, band, found["held"])
-    print(f"note: the trim that nulls the detection offset on its line is {-detection_trim0 / trim_step:.1f}")
-    print(f"twin_dac_integer = {twin_code}")
-    late = -found["advance"]
-    detector = model_parameters(corner, band, found["code"], late, gain, ends, dtc,
-                                late - found["threshold"] * trim_step, trim_step)
+    try:
+        found = detection_figures(corner, detect_base, detect_code)
+        trim, feed, twin_code, detector = compensation_figures(corner, band, found, ends, dtc, trim_step)
+        moved = trim_move(trim, trim_step)
+    except (CompensationError, ValueError) as error:
+        # The integer runs then start uncompensated from the settling run's
+        # code and the logic's reset trim, and no trim step is run, so
+        # static_error_ps and ref_spur_dbc are those of an uncompensated loop
+        # and model_error_pct is not given.
+        print(f"note: no settled trim ({error}); the integer run starts at the reset trim "
+              f"{model_controller.TRIM_RESET >> 8} from the settling run's code, and the trim step is not run")
+        if settled[FCW_INTEGER] is None:
+            sys.exit("loop: the settling run gives no integer code, so the integer run can't start")
+        trim, feed, twin_code, detector, moved = (model_controller.TRIM_RESET >> 8,
+                                                  model_controller.TRIM_RESET & 0xff,
+                                                  settled[FCW_INTEGER], None, None)
     print(f"trim_settled = {trim}")
     print(f"trim_feed = {feed}")
 
@@ -1444,7 +1471,6 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     integer_code = twin_code
     integer_start = integer_code - CORRECTION_LSB
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
-    moved = trim_move(trim, trim_step)
     print(f"integer_start_code = {integer_start}")
     held_trim = {"trim_preset": trim, "trim_feed": feed}
     typical = corner.name not in loop_split.SPLIT
@@ -1467,11 +1493,12 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # With the skip off the logic's trim is a constant that nothing in the
     # logic reads back, so the product's logic and its wrapper stay as they
     # are.
-    runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
-                                    (FCW_INTEGER, integer_code), settings, agreement_control,
-                                    gear_hold=1, compensation=held_trim,
-                                    trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
-    fractional_waves, integer_waves, agree_waves = loop_waves(corner, runs)
+    if moved is not None:
+        runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
+                                        (FCW_INTEGER, integer_code), settings, agreement_control,
+                                        gear_hold=1, compensation=held_trim,
+                                        trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
+    fractional_waves, integer_waves, *agree_waves = loop_waves(corner, runs)
 
     # fractional run
     logic, cycles = sample_logic(corner, fractional_waves)
@@ -1494,10 +1521,15 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     write_trace(os.path.join(corner.folder, "integer_trace.csv"), logic, cycles, result["jumps"])
 
     # trim step
-    steady = vreg_drift(corner, agree_waves, "agree") and steady
+    if agree_waves:
+        steady = vreg_drift(corner, agree_waves[0], "agree") and steady
     if not steady:
         print("note: a run did not start from settled levels")
-    agreement_figures(corner, agree_waves, detector, band, trim, moved, trim_step)
+    if agree_waves:
+        try:
+            agreement_figures(corner, agree_waves[0], detector, band, trim, moved, trim_step)
+        except (CompensationError, ValueError) as error:
+            print(f"note: no model_error_pct, because the trim step run could not be read: {error}")
 
 
 def main():

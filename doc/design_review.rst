@@ -364,16 +364,31 @@ built yet and stand on signoff/pending.
        devices and bcs passives the fine span is 0.97 coarse steps and taps
        14 and 15 give no edge.
      - range and DTC coverage fail inside the specified conditions
-     - Mend the bias and the DTC at the cause, each crossing kept as a row.
-     - not built; signoff/pending crossing_ring_top, crossing_dtc_segments,
-       crossing_dtc_taps.
+     - The coarse line's pulse is ended by a latch set three stages past
+       tap 15 in place of the rhigh-cmim timer, and the fine node is charged
+       by its pmos alone, without the rppd, so the fine slope follows the
+       transistors as the coarse step does. The cold top band is treated
+       under R30.
+     - benches/dev/crossings.toml rows at slow-cold, fast-hot, ss with bcs
+       and ff with wcs (signoff sim, schematic, doc/design_notes.rst): every
+       tap steps at every crossing and the fine span is 1.17 to 1.65 coarse
+       steps. At slow-cold the fine step is 4.58 ps and the last tap rests
+       at 8.61 ns, both missed (signoff/pending crossing_dtc_slow_cold), and
+       ring.sp still stalls there (crossing_benches).
    * - R26
      - A trim stepped in whole 6 ps codes every 16th period outruns tracking
        at ss and runs rail to rail, tripping false losses of lock.
      - breaks holding lock
-     - Fractional trim bits, at most a quarter code a skip, each whole step
-       fed forward into the integrator.
-     - not built, with the compensation (R18).
+     - The trim is 6.6 fixed point and moves a quarter code a skip, shifted
+       right by STEP[9:8]; each whole-code change moves the integrator by
+       the TRIM feed (2^-5 LSB a code), and 4096 updates at either rail
+       raise cal_fail.
+     - logic bench cases compensation_from_rail (trim from 63 to 21.5
+       against a null of 22.2, residual jump -0.4 ps, lock held),
+       compensation_noisy_ss (over 20000 cycles at 5.9 ps an LSB, no loss of
+       lock, no cal_fail) and compensation_out_of_reach (cal_fail after
+       4096 cycles at the rail), from signoff sim of the logic bench at
+       df69304.
    * - R27
      - A 5 % supply step drifts the ring past capture, where no run of equal
        signs forms and a 64-cycle count can't see 3 %; a 2.5 % step left
@@ -411,5 +426,13 @@ built yet and stand on signoff/pending.
      - Scaling the cold bias alone fixes one range crossing by breaking the
        other, which leave under 1 % between them.
      - range_high or range_low fails at a crossing
-     - Flatten the bias over temperature or widen the ring's span.
-     - not built; signoff/pending crossing_ring_top.
+     - The beta multiplier's resistor is 6.8 kohm of rppd in series with
+       2 kohm of rsil, whose positive temperature coefficient holds the
+       current flatter (7.04 uA at slow-cold, 16.5 uA at fast-hot). The
+       fast-hot end now holds (band 15 at DAC 0 380.0 MHz against 388). At
+       slow-cold the top band follows vreg (2.7 % for 1 % of vreg) rather
+       than its starve current and reaches only 485.3 MHz against 515, so a
+       vreg that rises when cold or a wider ring span is still needed.
+     - benches/dev/crossings.toml at fast-hot and benches/dev/ring_vreg.sp
+       at slow-cold (schematic, doc/design_notes.rst); the cold top stands
+       on signoff/pending crossing_ring_top.
