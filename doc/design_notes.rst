@@ -1781,9 +1781,15 @@ Middle code out of the trim's reach at ff
    only 3 LSB higher. The ring there ran 142 ps late a period, and tdc_q
    read late at every trim code up to 62, so the bench stopped without a
    detection offset. The injected ring's drift changed far less from code
-   246 to 249 than the free ring's mean slope over the DAC range. Not fixed.
-   The middle code needs the injected ring's own gain (two low codes, or a
-   second middle code when the reads end at a rail).
+   246 to 249 than the free ring's mean slope over the DAC range. The
+   errors at the four low-code injections were -1278, -571, -303 and +88 ps,
+   read from the stored waves, so the fourth was still the capture's, and
+   at the middle code the error settled at about +120 ps. The low code now has six injections and the middle code is
+   picked at the sixth. At ff the middle code then came out at 253, the
+   trim bisection found its change and the bench gave a detection offset of
+   +9.8 ps at trim 0, a trim step of 2.89 ps and a code of zero jump of 15.7
+   (signoff sim of the model bench at 8723dea with the six low-code
+   injections of fbaf68c, schematic, 13.4 CPU minutes). At tt the same run gave -83.6 ps, 3.99 ps and 39.3.
 
 Skipped period runs fast
    One skipped period at the middle code moves the ring's edge at the next
