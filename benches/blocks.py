@@ -1135,13 +1135,15 @@ def middle_code_hook(session, low, mark, free_windows, level, bound):
     because the code only has to bring the change of tdc_q within the
     trim's reach."""
     loop = _loop()
+    # One period is read in each free window, because three did not fit its
+    # 9 ns at some start phases of the slow code.
     lines = ["* middle code", "let found = 1"]
     for name, (start, stop) in zip(("slow", "fast"), free_windows):
         lines += ["let ta = -1", "let tb = -1",
                   f"meas tran ta when v(out)={level:.5f} rise=1 from={start:.5e} to={stop:.5e}",
-                  f"meas tran tb when v(out)={level:.5f} rise=4 from={start:.5e} to={stop:.5e}",
+                  f"meas tran tb when v(out)={level:.5f} rise=2 from={start:.5e} to={stop:.5e}",
                   "if (ta lt 0) | (tb lt 0)", "  let found = 0", "end",
-                  f"let p_{name} = (tb - ta) / 3"]
+                  f"let p_{name} = tb - ta"]
     lines += ["let sx = -1", "let sr = -1",
               f"meas tran sx when v(x1.xfine.x_p)=v(x1.xfine.x_n) rise=1 from={mark:.5e} to={mark + 4e-9:.5e}",
               "let sa = sx - p_fast / 2", "let sb = sx + p_fast / 2",

@@ -131,6 +131,12 @@ class Corner:
         return found
 
 
+# Measures whose failure a deck checks itself: each is set to -1 before it is
+# taken and its value is tested before use. The detection deck's lateness
+# read finds no injected edge when an injection passes unseen at capture.
+MAY_FAIL = {"detect": ("sel_up", "sel_down", "injected", "gate_in", "gate_out", "own")}
+
+
 def run_deck(folder, name, deck, marks=()):
     """Write and run one deck in folder; returns its log, its CPU minutes and
     a failure message, empty when ngspice ran clean. marks are further log
@@ -161,9 +167,10 @@ def run_decks(folder, decks, marks=()):
         print(f"cpu_{name}_min = {minutes:.2f}")
         with open(log) as source:
             text = source.read()
+        handled = tuple(f"error: measure  {measure_name} " for measure_name in MAY_FAIL.get(name, ()))
         bad = [line for line in text.splitlines()
-               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
-               or any(mark in line for mark in marks)]
+               if (line.lower().startswith(("error", "fatal")) and not line.lower().startswith(handled))
+               or "simulation(s) aborted" in line or any(mark in line for mark in marks)]
         failure = ""
         if process.returncode != 0 or bad:
             failure = f"ngspice failed in {name} (see {log}): {' | '.join(bad[:3])}"
