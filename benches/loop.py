@@ -1080,7 +1080,7 @@ def injected_in(rises, ends, crossings, first):
     try:
         return measure.last_in_windows(crossings, rises[first:], ends[first:])
     except ValueError as error:
-        sys.exit(f"loop: an injection from the {first + 1}th on left no edge at inj_p: {error}")
+        raise CompensationError(f"an injection from the {first + 1}th on left no edge at inj_p: {error}")
 
 
 def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
@@ -1091,13 +1091,13 @@ def detector_errors(rises, injected, all_injected, ring_rise, ring_fall):
              if np.all(np.abs(edge - rises) > 3e-9) and np.all(np.abs(edge - rises - T_REF) > 3e-9)]
     delays = measure.follow_delays(clear, all_injected, GATE_LIMIT)
     if delays.size < 3:
-        sys.exit("loop: fewer than three ring_p edges pass the recirculation gate clear of injection")
+        raise CompensationError("fewer than three ring_p edges pass the recirculation gate clear of injection")
     gate = float(np.median(delays))
     try:
         advances = measure.edge_advances(ring_rise, ring_fall, injected - gate, np.zeros(injected.size, dtype=int),
                                          ADVANCE_WINDOW)
     except ValueError as error:
-        sys.exit(f"loop: the ring's own edge is not near an injected one: {error}")
+        raise CompensationError(f"the ring's own edge is not near an injected one: {error}")
     return advances, gate
 
 
