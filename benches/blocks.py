@@ -1400,9 +1400,13 @@ def dtc_noise(session, tag, vdtc):
     """White and flicker current noise of the fine DTC's ramp into its node
     held at half of vdtc, and the ramp current there."""
     body = subckt(session.cells, "dtc_fine_mux").splitlines()
-    names = ("xp_fine", "xr_fine", "xn_fine", "cw_fine_r", "cw_fine")
+    # A series resistor between the pmos and the node (xr_fine, cw_fine_r)
+    # is taken when the cell has one.
+    required = ("xp_fine", "xn_fine", "cw_fine")
+    names = required + ("xr_fine", "cw_fine_r")
     lines = [line for line in body if line.split() and line.split()[0].lower() in names]
-    if len(lines) != len(names):
+    found = {line.split()[0].lower() for line in lines}
+    if not set(required) <= found or len(found) != len(lines):
         raise BenchError("dtc_fine_mux lacks its fine ramp devices")
     deck = f"""* fine DTC ramp noise, {tag}
 .include {session.header}
