@@ -280,8 +280,8 @@ plan with small behavioural models stepped once a reference period (R26 to
 R30). Figures from the loop bench below come from ``signoff sim`` runs of
 the loop bench at each corner on the schematic with the logic of this
 revision (doc/design_notes.rst, section 6). The time-offset compensation,
-the model's comparison after a trim step and the crossing fixes are not
-built yet and stand on signoff/pending.
+the model's comparison after a trim step and the crossing fixes are now
+built; what each still misses stands on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +298,20 @@ built yet and stand on signoff/pending.
        decides 82 ps (tt) and 116 ps (ff) from the point where injection
        leaves the grid unmoved, and 50 ps at ss, 1.14 V, -40 C.
      - misses reference_spur at ff, and at tt by its margin
-     - Time-offset compensation by a skipped injection and a trim of the
-       TDC's clock. Before it, settled loop runs (R19) and the ring's
-       speed-up after each injection traced to its cause (the TDC's hold).
-     - loop bench prints static_error_ps and ref_spur_dbc from integer runs
-       on transistors at tt, ss and ff; the compensation is not built
-       (signoff/pending static_error, reference_spur, injection_speed_up).
+     - Time-offset compensation: a skipped injection every 16th period and a
+       6-bit trim of the TDC's clock moved from the decision after the skip
+       (rtl/offset_compensation.sv, cells/dtc_fine_mux.spice), settled
+       loop runs (R19), and the TDC's dummy hold given the input pair's
+       gates, which takes the second period after an injection from -10.4
+       to -0.4 ps at tt.
+     - loop bench at tt (signoff sim at c0b18e3): the integer run with the
+       twin's settled trim 39 gives static_error_ps -5.9 and ref_spur_dbc
+       -40.99. The twin there leaves out a skipped period's own
+       disturbance, which the model bench measures at -19 to -31 ps at tt
+       and ss, so the product's compensation settles a few codes off and
+       the model puts the static error at -19 to -30 ps (signoff/pending
+       static_error, skip_disturbance). The third period's speed-up after
+       an injection, -24.1 ps, is not removed (injection_speed_up).
    * - R19
      - vreg climbed 5 to 10 mV over the first 400 to 600 ns of every loop run
        while the ring decks held it about 10 mV lower, about 24 LSB at tt
@@ -320,9 +328,14 @@ built yet and stand on signoff/pending.
      - model_error_pct came from the acquisition transient, with a parameter
        fitted to the compared run and a one-injection shift.
      - misses model_agreement
-     - Comparison after a step of the trim that moves ref_clk alone, with
-       the gear held at 1 LSB.
-     - not built; signoff/pending model_agreement.
+     - A third integer run on transistors at every corner steps the trim by
+       about 100 ps of ref_clk after 8 injections with the gear held at
+       1 LSB, and its detector error over the next 10 periods is compared
+       with the model's from the same code, trim and error
+       (squedge.measure trim_step_mismatch_pct, with known-answer tests).
+     - loop bench at tt (signoff sim at c0b18e3): 31.7 %, against 20, with
+       the run started 11 LSB below the transistors' code; the runs now
+       start from the twin's code (signoff/pending model_agreement).
    * - R21
      - At ss and ff the split's transistor periods passed a sign check with
        a free threshold, which fully reversed decisions could pass.
@@ -409,11 +422,11 @@ built yet and stand on signoff/pending.
        cycle, took the spur with a planted error, and compared the model on
        a step that could not fail.
      - lock_corners' correction unproven; spur from an unsettled loop
-     - Integer runs in acquisition with the gear held at 1 LSB, the spur
-       from the last 8 settled cycles; the trim-step comparison of R20.
+     - Integer runs in acquisition with the gear held at 1 LSB and the
+       settled trim, the spur from the last 8 settled cycles; the trim-step
+       comparison of R20.
      - loop bench prints integer_correction_ok, integer_settled,
-       static_error_ps and ref_spur_dbc at every corner; the comparison is
-       not built.
+       static_error_ps, ref_spur_dbc and model_error_pct at every corner.
    * - R29
      - With the product's windows the tt fractional run needs 51 to 60
        periods, 35 to 50 CPU minutes.
