@@ -1455,6 +1455,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
         found = detection_figures(corner, detect_base, detect_code)
         trim, feed, twin_code, detector = compensation_figures(corner, band, found, ends, dtc, trim_step)
         moved = trim_move(trim, trim_step)
+        print(f"trim_settled = {trim}")
     except (CompensationError, ValueError) as error:
         # The integer runs then start uncompensated from the settling run's
         # code and the logic's reset trim, and no trim step is run, so
@@ -1467,7 +1468,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
         trim, feed, twin_code, detector, moved = (model_controller.TRIM_RESET >> 8,
                                                   model_controller.TRIM_RESET & 0xff,
                                                   settled[FCW_INTEGER], None, None)
-    print(f"trim_settled = {trim}")
+    print(f"integer_trim = {trim}")
     print(f"trim_feed = {feed}")
 
     # The integer runs start from the twin's code. The behavioural settling
