@@ -27,42 +27,52 @@ ring's starve bias, which tracks the ring's frequency.
 
 Every figure below is from the schematic (transistor cells with estimated
 wire loads, no extraction) or from the model fed by schematic block
-measurements, as its source column says. The ring, dtc, divider and supply
-figures come from the sign-off run of commit 1f9f7a5 (.ci/run on a clean
-clone), whose cells and decks are unchanged since apart from where the
-kit's cells are included. The model, swap, logic and loop figures come from
-`signoff sim` runs of commit 9ce912c, except the model at ff, which comes
-from commit 26f55b9 after a fix to the model bench's injected ring deck.
-Each row names its bench, and each column its corner. Open rows are listed
-in signoff/pending.
+measurements, as its source column says. The ring, dtc, divider, supply and
+logic figures and the loop figures at tt and ss come from the sign-off run
+of commit 44dd924 (.ci/run on a clean clone). That run ended in FAIL: the
+model and swap benches stopped at every corner in the fine ramp's noise
+deck, and the loop bench stopped at ff in its detection deck. Both were
+mended afterwards. The model figures at tt come from a `signoff sim` run of
+commit 0b37b67 and the loop figures at ff from a `signoff sim` run of
+commit b5d1773. The model at ss and ff and the swap bench were not run on
+these cells and have no figure here. Each row names its bench, and each
+column its corner. Open rows are listed in signoff/pending.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 238.7 | 204.1 | 276.1 | ring, schematic |
-| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 777.4 | 575.7 | 1017.4 | ring, schematic |
-| Least overlap of adjacent bands (%) | at least 5 | 34.4 | 11.5 | 63.5 | ring, schematic |
-| Stage delay, rising minus falling (ps) | | 1.1 | 0.1 | 2.0 | ring, schematic |
-| Fine DTC step (ps) | at most 4 at ss | 1.91 | 2.52 | 1.39 | dtc, schematic |
-| DTC range, coarse and fine (ns) | at least 1.4 | 2.95 | 4.05 | 2.07 | dtc, schematic |
+| Lowest frequency, band 15, DAC 0 (MHz) | at most 400 | 246.6 | 200.6 | 300.8 | ring, schematic |
+| Highest frequency, band 0, DAC 511 (MHz) | at least 500 | 787.1 | 572.5 | 1056.2 | ring, schematic |
+| Least overlap of adjacent bands (%) | at least 5 | 31.9 | 12.5 | 56.5 | ring, schematic |
+| Stage delay, rising minus falling (ps) |  | 1.1 | 0.0 | 1.7 | ring, schematic |
+| Fine DTC step (ps) | at most 4 at ss | 2.10 | 3.25 | 1.25 | dtc, schematic |
+| DTC range, coarse and fine (ns) | at least 1.4 | 2.96 | 4.14 | 2.05 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
-| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss | | 9.68 | | supply, schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 2.29 | 2.33 | 4.60 | model |
-| Lock from preset codes (us) | at most 25 | 1.15 | 1.15 | 1.15 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.66 | 0.28 | 0.58 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −45.6 | −45.1 | −48.1 | model |
-| Figure of merit (dB), stretch | at most −210 | −230.2 | −230.9 | −223.2 | model |
-| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | 1.38 to 4.69 | | | swap, model fed by schematic |
-| Transistor loop locked, FCW 11.25 | 1 | 1 (cycle 39, held 10) | 1 (split) | 1 (split) | loop, schematic |
-| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.83 | | | loop, schematic |
-| Output grid jump at injection, fractional (ps) | | −77.7 | −71.8 (split) | −116.1 (split) | loop, schematic |
-| Code rise from 7 LSB below, fractional / integer (LSB) | at least 3 | / 6.5 | 10.8 / 18.8 | 5.5 / 4.5 | loop, schematic |
-| vreg drift over the fractional / integer run (mV) | under 1 | −0.53 / −0.84 | −0.11 / −0.31 | −0.19 / −0.38 | loop, schematic |
-| Static error at out, integer mode (ps) | | −74.1 | −14.9 | −106.3 | loop, schematic |
-| Reference spur, integer mode (dBc) | at most −30 | −28.36 | −30.25 | −25.37 | loop, schematic |
-| Model against transistors, phase step (%) | at most 20 | 314.4 | no figure | no figure | loop, model and schematic |
-| CPU of the longest loop run (min) | 30 a run | 33.6 | 19.3 | 25.1 | loop |
-| CPU of the model bench (min) | 12 a corner | 9.2 | 9.7 | 11.1 | model |
-| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 11 / 1 / 0 | | | logic, register level |
+| Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
+| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | no figure | | | swap, model fed by schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.47 | not run | not run | model |
+| Lock from preset codes (us) | at most 25 | 1.15 | not run | not run | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.48 | not run | not run | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −49.9 | not run | not run | model |
+| Figure of merit (dB), stretch | at most −210 | −226.5 | not run | not run | model |
+| Detection offset at trim 0 (ps) |  | −92.3 | not run | not run | model, schematic |
+| Trim step (ps a code) | at most 6 | 3.98 | not run | not run | model, schematic |
+| Trim code of zero grid jump | 0 to 63 | 41.7 | not run | not run | model, schematic |
+| Skipped period's own disturbance (ps) |  | −9.0 | not run | not run | model, schematic |
+| Static error at out after compensation (ps) |  | −8.2 | not run | not run | model |
+| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | no figure | loop, schematic |
+| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
+| Trim that the twin settles to |  | 39 | 51 | no figure | loop, schematic |
+| Integer code rise from 7 LSB below (LSB) | at least 3 | 5.8 | 10.2 | no figure | loop, schematic |
+| Static error at out, integer mode (ps) |  | −2.2 | 21.3 | no figure | loop, schematic |
+| Reference spur, integer mode (dBc) | at most −30 | −40.74 | −38.30 | no figure | loop, schematic |
+| Model against transistors after a trim step (%) | at most 20 | 28.8 | 27.7 | no figure | loop, model and schematic |
+| vreg drift over the integer run (mV) | under 1 | −0.21 | −0.04 | no figure | loop, schematic |
+| CPU of the loop bench (min) |  | 77.2 | 57.1 | no figure | loop |
+| CPU of the fractional / lock run (min) | 30 a run | 32.0 | 16.7 | no figure | loop |
+| CPU of the integer run (min) | 30 a run | 17.6 | 15.7 | no figure | loop |
+| CPU of the trim-step run (min) | 30 a run | 15.9 | 12.9 | no figure | loop |
+| CPU of the model bench (min) |  | 13.3 | not run | not run | model |
+| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 14 / 1 / 0 | | | logic, register level |
 
 The random part of the jitter is an estimate from the ring's impulse
 sensitivity function (24 charge kicks in one transient) and .noise at the
@@ -80,8 +90,10 @@ LOCK_COUNT and TRIM). The model bench measures at fixed codes the detection
 offset, the trim step and the disturbance that a skipped period adds, and
 the model runs the compensation with them. A skipped period runs fast,
 because ref_clk still closes the TDC's hold on ring_p, so the compensation
-settles a few codes from the point of zero jump and leaves the model's
-static error at out above the 15 ps budget (signoff/pending static_error).
+settles a few codes from the point of zero jump. With the cells of this
+revision the model puts the remaining static error at out at -8.2 ps at
+tt, inside the 15 ps budget; earlier cells gave -19 to -30 ps at tt, ss
+and ff, and ss and ff were not run on these (signoff/pending static_error).
 
 Every transistor run of the loop bench starts from the settled levels of
 both regulators and a running ring (benches/start_levels, generated by
