@@ -1807,6 +1807,26 @@ Skipped period runs fast
    loop uses the decision at the skipped edge, so the hold there can't
    simply be left out.
 
+Fine ramp's noise deck after the crossing fix
+   The sign-off run of 44dd924 stopped the model bench at every corner and
+   every swap sample with "dtc_fine_mux lacks its fine ramp devices". The
+   noise deck copied the fine pmos, its series rppd and their wire loads
+   out of the cell, and the crossing fix had removed the rppd, so the
+   branches that changed the cell and the bench were each run against the
+   other's older files. The deck now takes the resistor only where the
+   cell has one. The model bench at tt then ran through (signoff sim at
+   0b37b67).
+
+Detection deck at ff
+   In the same run the loop bench stopped at ff, because the detection
+   deck's lateness read found no injected edge at inj_p inside sel at the
+   fourth injection, and both the read's failed measures and the missing
+   edge ended the bench. The deck already checks each measure before use,
+   so the read's measures may now fail, and a detection deck or trim-step
+   run that can't be read leaves the lock and correction runs standing:
+   the integer run then starts from the logic's reset trim and the
+   settling run's code, and the bench says so in a note.
+
 9 Corner crossings
 ------------------
 
