@@ -59,17 +59,17 @@ column its corner. Open rows are listed in signoff/pending.
 | Trim code of zero grid jump | 0 to 63 | 41.7 | not run | not run | model, schematic |
 | Skipped period's own disturbance (ps) |  | −9.0 | not run | not run | model, schematic |
 | Static error at out after compensation (ps) |  | −8.2 | not run | not run | model |
-| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | no figure | loop, schematic |
+| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
-| Trim that the twin settles to |  | 39 | 51 | no figure | loop, schematic |
-| Integer code rise from 7 LSB below (LSB) | at least 3 | 5.8 | 10.2 | no figure | loop, schematic |
-| Static error at out, integer mode (ps) |  | −2.2 | 21.3 | no figure | loop, schematic |
-| Reference spur, integer mode (dBc) | at most −30 | −40.74 | −38.30 | no figure | loop, schematic |
-| Model against transistors after a trim step (%) | at most 20 | 28.8 | 27.7 | no figure | loop, model and schematic |
-| vreg drift over the integer run (mV) | under 1 | −0.21 | −0.04 | no figure | loop, schematic |
-| CPU of the loop bench (min) |  | 77.2 | 57.1 | no figure | loop |
-| CPU of the fractional / lock run (min) | 30 a run | 32.0 | 16.7 | no figure | loop |
-| CPU of the integer run (min) | 30 a run | 17.6 | 15.7 | no figure | loop |
+| Trim that the twin settles to |  | 39 | 51 | 32 | loop, schematic |
+| Integer code rise from 7 LSB below (LSB) | at least 3 | 5.8 | 10.2 | 9.5 | loop, schematic |
+| Static error at out, integer mode (ps) |  | −2.2 | 21.3 | −31.8 | loop, schematic |
+| Reference spur, integer mode (dBc) | at most −30 | −40.74 | −38.30 | −35.54 | loop, schematic |
+| Model against transistors after a trim step (%) | at most 20 | 28.8 | 27.7 | not run | loop, model and schematic |
+| vreg drift over the integer run (mV) | under 1 | −0.21 | −0.04 | −0.41 | loop, schematic |
+| CPU of the loop bench (min) |  | 77.2 | 57.1 | 65.2 | loop |
+| CPU of the fractional / lock run (min) | 30 a run | 32.0 | 16.7 | 24.8 | loop |
+| CPU of the integer run (min) | 30 a run | 17.6 | 15.7 | 27.2 | loop |
 | CPU of the trim-step run (min) | 30 a run | 15.9 | 12.9 | no figure | loop |
 | CPU of the model bench (min) |  | 13.3 | not run | not run | model |
 | Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 14 / 1 / 0 | | | logic, register level |
