@@ -1807,6 +1807,15 @@ Skipped period runs fast
    loop uses the decision at the skipped edge, so the hold there can't
    simply be left out.
 
+Middle code read over three free periods
+   The sign-off run of fbaf68c stopped the model bench at tt, ss and ff in
+   its curve deck, because the middle code's read of the free ring took
+   three periods inside a 9 ns window, and with the regenerated start
+   levels the slow code's first edge came late enough (62.57 against
+   61.15 ns at tt) that the fourth edge fell outside it. The read takes
+   one period now, which fits up to 4.5 ns. The branch that wrote it had
+   run with the earlier start levels only.
+
 Fine ramp's noise deck after the crossing fix
    The sign-off run of 44dd924 stopped the model bench at every corner and
    every swap sample with "dtc_fine_mux lacks its fine ramp devices". The
