@@ -2087,7 +2087,10 @@ Standard cells defined twice
    same line there, where blocks.py and loop.py include the netlist
    themselves. The netlist is therefore left out of ``[spice]`` include. A
    loop deck head built under signoff by benches/loop.py then defines
-   sg13g2_buf_2 once, from the kit under PDK_ROOT.
+   sg13g2_buf_2 once, from the kit under PDK_ROOT. This is the command's
+   intended use and not a fault of it: its include key is for model files,
+   and it copies each kit cell that a deck uses into cells.spice itself, so
+   nothing is left unmet and the pending row that listed it was removed.
 
 An unset PDK_ROOT does not stop a run under signoff, which then reads its
 own kit at /opt/pdk and passes PDK_ROOT=/opt/pdk to the command benches, so
