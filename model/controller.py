@@ -16,7 +16,8 @@ SEARCH     = 6     # [8:0] code under injection below free running, [15:12] log2
 DTC        = 7     # [7:0] d0, [14:8] R
 GAIN       = 8     # [9:0] g, live
 OFFSET     = 9     # [7:0] o, two's complement, live
-STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code; [9:8] trim step, 1/4 >> n code
+STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code; [9:8] trim step, 1/4 >> n code;
+                   # [13:10] skip period of the second lock stage (0 off)
 TIMEOUT    = 11    # updates of acquisition before a new search
 RESTART    = 12    # [9:0] updates with injection off after a loss of lock
 STATUS     = 13    # read: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band
@@ -40,7 +41,7 @@ RESET_VALUES = {
     DTC:        (110 << 8) | 64,
     GAIN:       450,
     OFFSET:     0,
-    STEP:       0x44,
+    STEP:       4 << 10 | 0x44,
     TIMEOUT:    1024,
     RESTART:    2,
     LOCK_COUNT: 16 << 8 | 32,
@@ -66,6 +67,8 @@ CARRY_LOW    = 32
 CARRY_HIGH   = 479
 STUCK_LENGTH = 64       # lock_detector
 LOSS_EDGES   = 32
+STEADY_LENGTH = 64
+STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
 FULL_SCALE   = 0x3fff   # tracking_filter
 BOOST_RUN    = 12
@@ -73,6 +76,8 @@ RECAPTURE_STEP = 16
 BOOST_FIRST  = 7        # 2^7 level steps, 4 LSB
 T_TOP        = 0xfff    # offset_compensation, 6 fractional bits
 QUARTER      = 16
+WHOLE        = 64
+RAIL_READS   = 4
 
 
 def signed(value, bits):
@@ -140,7 +145,7 @@ class Controller:
         self.g_step, self.o_step = 4, 4
         self.timeout, self.restart = 1024, 2
         self.slope = SLOPE_RESET
-        self.skip_period, self.trim_shift = 16, 0
+        self.skip_period, self.trim_shift, self.walk_period = 16, 0, 4
         self.trim_preset, self.trim_feed = TRIM_RESET >> 8, TRIM_RESET & 0xff
         self.rdata = 0
 
@@ -166,6 +171,7 @@ class Controller:
 
         # offset compensation
         self.t_level, self.phase, self.after_skip, self.skip_n, self.trim_rail = 32 << 6 | 32, 0, 0, 1, 0
+        self.rail_reads = 0
 
         # requantizer
         self.u_ahead, self.s_ahead = 0, 0
@@ -185,6 +191,8 @@ class Controller:
         self.count_cycle = self.edge_count = self.count_good = 0
         self.loss_cycle = self.loss_edges = 0
         self.locked = 0
+        self.walking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
+        self.code_low = self.code_high = self.steady_count = 0
 
         # calibration
         self.g_level, self.o_level, self.rail_count, self.cal_fail = 450 << 6, 0, 0, 0
@@ -219,6 +227,7 @@ class Controller:
             self.d0, self.r = value & 0xff, value >> 8 & 0x7f
         elif address == STEP:
             self.g_step, self.o_step, self.trim_shift = value & 0xf, value >> 4 & 0xf, value >> 8 & 3
+            self.walk_period = value >> 10 & 0xf
         elif address == TRIM:
             self.trim_feed, self.trim_preset = value & 0xff, value >> 8 & 0x3f
         elif address == TIMEOUT:
@@ -244,7 +253,8 @@ class Controller:
             DTC:        self.r << 8 | self.d0,
             GAIN:       g,
             OFFSET:     o & 0xffff,
-            STEP:       self.trim_shift << 8 | self.o_step << 4 | self.g_step,
+            STEP:       (self.walk_period << 10 | self.trim_shift << 8 | self.o_step << 4
+                         | self.g_step),
             TIMEOUT:    self.timeout,
             RESTART:    self.restart,
             STATUS:     (band << 7 | self.failures << 5 | self.cal_fail << 4
@@ -330,7 +340,7 @@ class Controller:
                          "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
                          "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
                          "o_step", "timeout", "restart", "slope", "skip_period", "trim_shift",
-                         "trim_preset", "trim_feed"):
+                         "walk_period", "trim_preset", "trim_feed"):
                 if getattr(shadow, name) != getattr(self, name):
                     new[name] = getattr(shadow, name)
 
@@ -388,8 +398,11 @@ class Controller:
                 new.update(state=S_ACQUIRE, band=self.search_band, code=self.search_code,
                            timeout_count=0)
         elif state == S_ACQUIRE:
+            # the time-out waits while the second lock stage walks
             if self.locked:
                 new.update(state=S_TRACK, dwell_count=0)
+            elif self.walking:
+                pass
             elif self.timeout_count + 1 >= self.timeout:
                 new.update(state=S_SEARCH, search_fixed=0, failures=0)
             else:
@@ -502,24 +515,29 @@ class Controller:
 
         # corrected sign
         corrected = tdc_q ^ self.swap
-        run = self.locked and self.inj_en and self.skip_period != 0
+        run = (self.locked or self.walking) and self.inj_en and self.skip_period != 0
         reading = int(bool(run and self.after_skip))
         new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
                    sign_skipped=reading)
 
-        feed, trim_fail = self._compensation(new, corrected, run, reading)
+        # the walk of the second lock stage needs both skip periods
+        two_stage = self.skip_period != 0 and self.walk_period != 0
+        railed = self.rail_reads == RAIL_READS
+        feed, rail_fail = self._compensation(new, corrected, run, reading)
         self._requantizer(new, clear=not inj_next)
         self._tracking_filter(new, corrected, reading, feed)
-        self._lock_detector(new, corrected, divq, divq_rise, run=self.inj_en and inj_next,
-                            pause=reading)
-        return trim_fail
+        rail_lock = self._lock_detector(new, corrected, divq, divq_rise,
+                                        run=self.inj_en and inj_next, pause=reading,
+                                        check=two_stage, railed=railed)
+        return int(bool(rail_fail or rail_lock))
 
     def _compensation(self, new, sign, run, reading):
         """offset_compensation: (integrator feed in level steps, trim_fail)."""
-        hold = self.cal_fail
-        due = run and self.skip_n and not self.after_skip and self.phase + 1 >= self.skip_period
+        hold, walk = self.cal_fail, self.walking
+        period = self.walk_period if walk else self.skip_period
+        due = run and self.skip_n and not self.after_skip and self.phase + 1 >= period
         moving = reading and not hold
-        step = QUARTER >> self.trim_shift
+        step = WHOLE if walk else QUARTER >> self.trim_shift
         t_next = min(self.t_level + step, T_TOP) if sign else max(self.t_level - step, 0)
         feed = 0
         if moving and t_next >> 6 > self.t_level >> 6:
@@ -539,12 +557,20 @@ class Controller:
             new.update(skip_n=int(not due), after_skip=int(not self.skip_n))
             if due:
                 new["phase"] = 0
-            elif self.phase + 1 < self.skip_period:
+            elif self.phase + 1 < period:
                 new["phase"] = self.phase + 1
         if not run or hold or not at_rail:
             new["trim_rail"] = 0
         elif self.trim_rail != RAIL_LENGTH:
             new["trim_rail"] = self.trim_rail + 1
+
+        # readings that hold the trim at a rail during the walk
+        if not run or not walk or hold:
+            new["rail_reads"] = 0
+        elif reading:
+            held_at_rail = at_rail and t_next >> 6 == self.t_level >> 6
+            new["rail_reads"] = (0 if not held_at_rail else self.rail_reads
+                                 if self.rail_reads == RAIL_READS else self.rail_reads + 1)
         return feed, trim_fail
 
     def _requantizer(self, new, clear):
@@ -609,7 +635,8 @@ class Controller:
         new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1,
                    filter_run=run_next, boost=boost_next)
 
-    def _lock_detector(self, new, sign, divq, divq_rise, run, pause=0):
+    def _lock_detector(self, new, sign, divq, divq_rise, run, pause=0, check=0, railed=0):
+        """lock_detector; returns rail_lock, the rise of locked on a trim held at a rail."""
         edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
         new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
         new["rise_sync"] = (self.rise_sync << 1 | divq_rise) & 7
@@ -617,8 +644,8 @@ class Controller:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
                        loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
-                       displaced=0)
-            return
+                       displaced=0, walking=0, read_valid=0, read_changes=0, steady_count=0)
+            return 0
 
         counting = self.holdoff == 0
         signing = counting and not pause
@@ -655,6 +682,25 @@ class Controller:
                                     else self.count_good)
 
         lock_found = (sign_end or count_end) and sign_verdict and count_verdict
+        stage_ok = sign_verdict and count_verdict
+
+        # The last 64 codes span at most 4 LSB; a code outside restarts the count
+        dac = self.level >> 5
+        low, high = min(self.code_low, dac), max(self.code_high, dac)
+        spread = self.steady_count == 0 or high - low > STEADY_SPAN
+        steady_next = 1 if spread else min(self.steady_count + 1, STEADY_LENGTH)
+        steady = steady_next == STEADY_LENGTH
+        new.update(steady_count=steady_next, code_low=dac if spread else low,
+                   code_high=dac if spread else high)
+
+        # Second stage: the walk ends at the second change of the readings' sign
+        read_changed = pause and self.read_valid and sign != self.read_last
+        read_changes_next = (self.read_changes + 1 if read_changed and self.read_changes != 2
+                             else self.read_changes)
+        hold = self.cal_fail
+        rail_lock = int(bool(self.walking and check and stage_ok and steady and railed))
+        walk_end = (self.walking and check and stage_ok and steady
+                    and (railed or hold or (read_changed and read_changes_next == 2)))
 
         loss_edges_next = self.loss_edges + edge
         stuck = run_next >= STUCK_LENGTH
@@ -681,12 +727,23 @@ class Controller:
             elif counting:
                 new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff,
                            placed=int(placed))
-            if lock_found and not self.locked:
-                new.update(locked=1, loss_cycle=0, loss_edges=0)
+            if lock_found and not self.locked and not self.walking:
+                if check:
+                    new.update(walking=1, read_valid=0, read_changes=0)
+                else:
+                    new.update(locked=1, loss_cycle=0, loss_edges=0)
+            elif self.walking:
+                if not stage_ok or not check:
+                    new["walking"] = 0
+                elif walk_end:
+                    new.update(walking=0, locked=1, loss_cycle=0, loss_edges=0)
+                if pause:
+                    new.update(read_last=sign, read_valid=1, read_changes=read_changes_next)
 
         if self.locked and not lost:
             new.update(loss_cycle=(self.loss_cycle + 1) & 63,
                        loss_edges=0 if self.loss_cycle == 63 else loss_edges_next & 0x7f)
+        return rail_lock
 
     # --------------------------------------------------------------------------
     # Sign-sign LMS calibration

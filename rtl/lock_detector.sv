@@ -13,13 +13,21 @@ module lock_detector (
     input  logic [7:0] sign_window,
     input  logic [7:0] changes,
     input  logic [7:0] count_window,
+    input  logic       check = 1'b0,
+    input  logic       hold = 1'b0,
+    input  logic       railed = 1'b0,
+    input  logic [8:0] dac = 9'd0,
     output logic       locked,
+    output logic       walking,
+    output logic       rail_lock,
     output logic       displaced,
     output logic       fast
 );
 
-    localparam logic [6:0] STUCK_LENGTH = 7'd64;
-    localparam logic [7:0] LOSS_EDGES   = 8'd32;
+    localparam logic [6:0] STUCK_LENGTH  = 7'd64;
+    localparam logic [7:0] LOSS_EDGES    = 8'd32;
+    localparam logic [6:0] STEADY_LENGTH = 7'd64;
+    localparam logic [9:0] STEADY_SPAN   = 10'd4;
 
     // ------------------------------------------------------------------------
     // divq synchroniser
@@ -136,8 +144,59 @@ module lock_detector (
                            && (count_end ? edges_next == {2'b00, count_window[7:1]} : count_good);
 
     logic lock_found;
+    logic stage_ok;
 
     assign lock_found = (sign_end || count_end) && sign_verdict && count_verdict;
+    assign stage_ok   = sign_verdict && count_verdict;
+
+    // ------------------------------------------------------------------------
+    // Code steadiness
+    // ------------------------------------------------------------------------
+    // steady means that the last 64 codes, this update's included, span at
+    // most 4 LSB. A code outside the span restarts the count from itself,
+    // which can only make steady come late, never early.
+    logic [8:0] code_low;
+    logic [8:0] code_high;
+    logic [8:0] low_next;
+    logic [8:0] high_next;
+    logic [6:0] steady_count;
+    logic [6:0] steady_next;
+    logic       spread;
+    logic       steady;
+
+    assign low_next    = dac < code_low ? dac : code_low;
+    assign high_next   = dac > code_high ? dac : code_high;
+    assign spread      = steady_count == 7'd0
+                      || {1'b0, high_next} - {1'b0, low_next} > STEADY_SPAN;
+    assign steady_next = spread                         ? 7'd1
+                       : steady_count == STEADY_LENGTH ? STEADY_LENGTH
+                       :                                 steady_count + 7'd1;
+    assign steady      = steady_next == STEADY_LENGTH;
+
+    // ------------------------------------------------------------------------
+    // Second stage
+    // ------------------------------------------------------------------------
+    // With check set, the first stage's verdicts start the walk (walking)
+    // instead of raising locked. The walk ends, and locked rises, at a
+    // reading after a skip (pause) whose sign differs from the reading
+    // before, from the second such change on, while the first stage still
+    // holds and the code is steady. A trim that can't move (hold) waives the
+    // readings, and one held at a rail (railed) raises locked with rail_lock,
+    // which fails the calibration. A first-stage verdict that turns bad ends
+    // the walk without lock.
+    logic       read_last;
+    logic       read_valid;
+    logic [1:0] read_changes;
+    logic       read_changed;
+    logic [1:0] read_changes_next;
+    logic       walk_end;
+
+    assign read_changed      = pause && read_valid && sign != read_last;
+    assign read_changes_next = read_changed && read_changes != 2'd2 ? read_changes + 2'd1
+                                                                    : read_changes;
+    assign rail_lock         = run && walking && check && stage_ok && steady && railed;
+    assign walk_end          = walking && check && stage_ok && steady
+                            && (railed || hold || (read_changed && read_changes_next == 2'd2));
 
     // ------------------------------------------------------------------------
     // Loss of lock
@@ -197,6 +256,13 @@ module lock_detector (
             placed       <= 1'b1;
             displaced    <= 1'b0;
             fast         <= 1'b0;
+            walking      <= 1'b0;
+            read_last    <= 1'b0;
+            read_valid   <= 1'b0;
+            read_changes <= '0;
+            code_low     <= '0;
+            code_high    <= '0;
+            steady_count <= '0;
         end else if (!run) begin
             holdoff      <= 2'd3;
             last_valid   <= 1'b0;
@@ -214,6 +280,10 @@ module lock_detector (
             toggle_armed <= 1'b0;
             placed       <= 1'b1;
             displaced    <= 1'b0;
+            walking      <= 1'b0;
+            read_valid   <= 1'b0;
+            read_changes <= '0;
+            steady_count <= '0;
         end else begin
             if (!pause) begin
                 last_sign  <= sign;
@@ -224,6 +294,9 @@ module lock_detector (
             fast       <= toggle;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
+            steady_count <= steady_next;
+            code_low     <= spread ? dac : low_next;
+            code_high    <= spread ? dac : high_next;
             if (counting) begin
                 last_toggle  <= toggle;
                 toggle_valid <= toggle_armed;
@@ -261,10 +334,30 @@ module lock_detector (
                     placed      <= placed_next;
                 end
 
-                if (lock_found && !locked) begin
-                    locked     <= 1'b1;
-                    loss_cycle <= '0;
-                    loss_edges <= '0;
+                if (lock_found && !locked && !walking) begin
+                    if (check) begin
+                        walking      <= 1'b1;
+                        read_valid   <= 1'b0;
+                        read_changes <= '0;
+                    end else begin
+                        locked     <= 1'b1;
+                        loss_cycle <= '0;
+                        loss_edges <= '0;
+                    end
+                end else if (walking) begin
+                    if (!stage_ok || !check)
+                        walking <= 1'b0;
+                    else if (walk_end) begin
+                        walking    <= 1'b0;
+                        locked     <= 1'b1;
+                        loss_cycle <= '0;
+                        loss_edges <= '0;
+                    end
+                    if (pause) begin
+                        read_last    <= sign;
+                        read_valid   <= 1'b1;
+                        read_changes <= read_changes_next;
+                    end
                 end
             end
 

@@ -48,6 +48,7 @@ module registers (
     output logic [9:0]        restart,
     output logic [7:0]        skip_period,
     output logic [1:0]        trim_shift,
+    output logic [3:0]        walk_period,
     output logic [5:0]        trim_preset,
     output logic [7:0]        trim_feed
 );
@@ -80,7 +81,8 @@ module registers (
     // write-only slope, DAC codes per unit of FCW in the lock band with 6
     // fractional bits. STATUS is read only too, and its address takes the
     // write-only trim settings: the feed in 2^-5 DAC LSB per trim code and
-    // the trim preset.
+    // the trim preset. Every address is taken, so the skip period of the
+    // second lock stage sits in the spare top of STEP.
     logic [15:0] fcw_staged;
 
     assign fcw_write    = we && addr == FCW_HIGH;
@@ -113,6 +115,7 @@ module registers (
             slope         <= 16'd14208;      // 222 codes
             skip_period   <= 8'd16;
             trim_shift    <= 2'd0;           // a quarter code a skip
+            walk_period   <= 4'd4;
             trim_preset   <= 6'd32;
             trim_feed     <= 8'd14;          // 0.44 LSB a code
         end else if (we) begin
@@ -125,7 +128,7 @@ module registers (
                 LOCK:       {changes, sign_window} <= wdata;
                 SEARCH:     {search_shift, search_offset} <= {wdata[15:12], wdata[8:0]};
                 DTC:        {r, d0} <= wdata[14:0];
-                STEP:       {trim_shift, o_step, g_step} <= wdata[9:0];
+                STEP:       {walk_period, trim_shift, o_step, g_step} <= wdata[13:0];
                 TIMEOUT:    timeout <= wdata;
                 RESTART:    restart <= wdata[9:0];
                 STATUS:     {trim_preset, trim_feed} <= wdata[13:0];
@@ -158,7 +161,7 @@ module registers (
             DTC:        read_value = {1'b0, r, d0};
             GAIN:       read_value = {6'd0, g};
             OFFSET:     read_value = {o_extension, o};
-            STEP:       read_value = {6'd0, trim_shift, o_step, g_step};
+            STEP:       read_value = {2'd0, walk_period, trim_shift, o_step, g_step};
             TIMEOUT:    read_value = timeout;
             RESTART:    read_value = {6'd0, restart};
             STATUS:     read_value = {5'd0, band, failures, cal_fail, locked, state};

@@ -23,6 +23,7 @@ module sequencer (
     input  logic [3:0]  search_band,
     input  logic [8:0]  search_code,
     input  logic        locked,
+    input  logic        walking,
     input  logic        inj_en,
     input  logic [8:0]  dac,
     input  logic        cal_fail,
@@ -186,15 +187,16 @@ module sequencer (
                             timeout_count <= '0;
                         end
 
+                    // The time-out waits while the second lock stage walks
                     ACQUIRE:
                         if (locked) begin
                             state       <= TRACK;
                             dwell_count <= '0;
-                        end else if (timeout_count + 16'd1 >= timeout) begin
+                        end else if (!walking && timeout_count + 16'd1 >= timeout) begin
                             state        <= SEARCH;
                             search_fixed <= 1'b0;
                             failures     <= '0;
-                        end else
+                        end else if (!walking)
                             timeout_count <= timeout_count + 16'd1;
 
                     // A loss of lock retries acquisition from the tracked

@@ -32,6 +32,7 @@ module squedge_core #(
     input  logic [7:0]        skip_period = 8'd0,
     input  logic [5:0]        trim_preset = 6'd32,
     input  logic [1:0]        trim_shift = 2'd0,
+    input  logic [3:0]        walk_period = 4'd4,
     input  logic [7:0]        trim_feed = 8'd0,
     input  logic              trim_hold = 1'b0,
     output logic [8:0]        dac,
@@ -42,6 +43,7 @@ module squedge_core #(
     output logic [2:0]        mc,
     output logic              inj_en,
     output logic              locked,
+    output logic              walking,
     output logic [5:0]        trim,
     output logic              skip_n,
     output logic              trim_fail,
@@ -273,29 +275,41 @@ module squedge_core #(
     // ------------------------------------------------------------------------
     // Time-offset compensation
     // ------------------------------------------------------------------------
-    // It runs while locked. The trim takes its preset whenever the filter
-    // takes its preset code, so a retry keeps the trim that lock had reached.
-    // The decision after a skip moves the trim alone: the filter adds only
-    // the trim's feed at that update, and the lock detector leaves its sign
-    // history as it was.
+    // It runs while locked, and before that in the walk of the second lock
+    // stage (walking), which needs both skip periods above 0. The trim takes
+    // its preset whenever the filter takes its preset code, so a retry keeps
+    // the trim that lock had reached. The decision after a skip moves the
+    // trim alone: the filter adds only the trim's feed at that update, and
+    // the lock detector leaves its sign history as it was. A walk that ends
+    // with the trim held at a rail fails the trim (rail_lock) as it locks.
     logic signed [9:0] feed_level;
+    logic              two_stage;
+    logic              railed;
+    logic              rail_lock;
+    logic              rail_fail;
+
+    assign two_stage = skip_period != 8'd0 && walk_period != 4'd0;
+    assign trim_fail = rail_fail || rail_lock;
 
     offset_compensation offset_compensation (
-        .clk        (clk),
-        .rst_n      (reset_n),
-        .run        (locked && inj_en && skip_period != 8'd0),
-        .load       (!inj_en && !carrying),
-        .hold       (trim_hold),
-        .sign       (corrected),
-        .period     (skip_period),
-        .preset     (trim_preset),
-        .step_shift (trim_shift),
-        .feed       (trim_feed),
-        .trim       (trim),
-        .skip_n     (skip_n),
-        .reading    (reading),
-        .feed_level (feed_level),
-        .fail       (trim_fail)
+        .clk         (clk),
+        .rst_n       (reset_n),
+        .run         ((locked || walking) && inj_en && skip_period != 8'd0),
+        .walk        (walking),
+        .load        (!inj_en && !carrying),
+        .hold        (trim_hold),
+        .sign        (corrected),
+        .period      (skip_period),
+        .walk_period (walk_period),
+        .preset      (trim_preset),
+        .step_shift  (trim_shift),
+        .feed        (trim_feed),
+        .trim        (trim),
+        .skip_n      (skip_n),
+        .reading     (reading),
+        .feed_level  (feed_level),
+        .fail        (rail_fail),
+        .railed      (railed)
     );
 
     // ------------------------------------------------------------------------
@@ -332,7 +346,13 @@ module squedge_core #(
         .sign_window  (sign_window),
         .changes      (changes),
         .count_window (count_window),
+        .check        (two_stage),
+        .hold         (trim_hold),
+        .railed       (railed),
+        .dac          (filter_dac),
         .locked       (locked),
+        .walking      (walking),
+        .rail_lock    (rail_lock),
         .displaced    (displaced),
         .fast         (fast)
     );

@@ -76,6 +76,7 @@ module squedge_logic #(
     logic [9:0]        restart;
     logic [7:0]        skip_period;
     logic [1:0]        trim_shift;
+    logic [3:0]        walk_period;
     logic [5:0]        trim_preset;
     logic [7:0]        trim_feed;
     logic [2:0]        state;
@@ -124,6 +125,7 @@ module squedge_logic #(
         .restart       (restart),
         .skip_period   (skip_period),
         .trim_shift    (trim_shift),
+        .walk_period   (walk_period),
         .trim_preset   (trim_preset),
         .trim_feed     (trim_feed)
     );
@@ -132,6 +134,7 @@ module squedge_logic #(
     // Sequencer and band search
     // ------------------------------------------------------------------------
     logic       hold;
+    logic       walking;
     logic       retry;
     logic       renew;
     logic       search_run;
@@ -164,6 +167,7 @@ module squedge_logic #(
         .search_band       (search_band),
         .search_code       (search_code),
         .locked            (locked),
+        .walking           (walking),
         .inj_en            (inj_en),
         .dac               (dac),
         .cal_fail          (cal_fail),
@@ -234,6 +238,7 @@ module squedge_logic #(
         .skip_period    (skip_period),
         .trim_preset    (trim_preset),
         .trim_shift     (trim_shift),
+        .walk_period    (walk_period),
         .trim_feed      (trim_feed),
         .trim_hold      (cal_fail),
         .dac            (dac),
@@ -244,6 +249,7 @@ module squedge_logic #(
         .mc             (mc),
         .inj_en         (inj_en),
         .locked         (locked),
+        .walking        (walking),
         .trim           (trim),
         .skip_n         (skip_n),
         .trim_fail      (trim_fail),

@@ -202,19 +202,51 @@ def trim_case(run):
 
 
 def trim_rail_case(run):
-    # Integer mode with an offset the trim can't reach: the trim runs to 0
-    # and cal_fail rises after 4096 updates there
+    # Integer mode with an offset the trim can't reach: the second lock
+    # stage walks the trim to 0, and locked and cal_fail rise together
     run.plant.offset, run.plant.trim_step = 40.0, 0.5
     run.writes(0, [(controller.CONTROL, 0b011), (controller.PRESET, 11 << 9 | 150),
                    (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 3 << 8 | 16),
                    (controller.TRIM, 10 << 8 | 16)] + fcw_writes(11.0))
+    return 1400
+
+
+def trim_rail_locked_case(run):
+    # The same without the second stage: the trim runs to 0 after lock and
+    # cal_fail rises after 4096 updates there
+    run.plant.offset, run.plant.trim_step = 40.0, 0.5
+    run.writes(0, [(controller.CONTROL, 0b011), (controller.PRESET, 11 << 9 | 150),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 3 << 8 | 16),
+                   (controller.STEP, 0x44), (controller.TRIM, 10 << 8 | 16)]
+               + fcw_writes(11.0))
     return 5400
+
+
+def walk_case(run):
+    # The trim case with the second stage: the trim walks from 40 to its null
+    # at 24 before lock. A missing terminal count then loses lock, and the
+    # relock walks again from the trim reached. Last, a long walk (preset 63)
+    # is broken by a drift that fails the sign window, and the first stage
+    # starts it again.
+    run.plant.offset, run.plant.trim_step = -12.0, 0.5
+    run.writes(0, [(controller.CONTROL, 0b111), (controller.PRESET, 10 << 9 | 110),
+                   (controller.LOCK, 4 << 8 | 16), (controller.LOCK_COUNT, 8 << 8 | 16),
+                   (controller.STEP, 4 << 10 | 1 << 8 | 0x44), (controller.TRIM, 40 << 8 | 16)]
+               + fcw_writes(11.25))
+    run.event(1200, lambda plant: setattr(plant, "divq_stuck", True))
+    run.event(1202, lambda plant: setattr(plant, "divq_stuck", False))
+    run.writes(1800, [(controller.TRIM, 63 << 8 | 16)] + fcw_writes(11.0))
+    run.event(1900, lambda plant: setattr(plant, "drift", 0.8))
+    run.event(1960, lambda plant: setattr(plant, "drift", 0.0))
+    run.reads(1700, 1760)
+    return 3000
 
 
 CASE_BUILDERS = {"search": (search_case, 11.3), "presets": (presets_case, 11.0),
                  "cal_fail": (cal_fail_case, 11.25), "windows": (windows_case, 11.25),
                  "gear_hold": (gear_hold_case, 11.0), "carry": (carry_case, 11.0),
-                 "trim": (trim_case, 11.25), "trim_rail": (trim_rail_case, 11.0)}
+                 "trim": (trim_case, 11.25), "trim_rail": (trim_rail_case, 11.0),
+                 "trim_rail_locked": (trim_rail_locked_case, 11.0), "walk": (walk_case, 11.25)}
 
 
 def stimulus(name):
@@ -720,21 +752,103 @@ def test_twin_trim_nulls_the_jump():
 
 
 def test_twin_trim_rail_raises_cal_fail():
-    outputs = replay(read_stimulus(case_path("trim_rail")))
+    outputs = replay(read_stimulus(case_path("trim_rail_locked")))
     railed = next(update for update, out in enumerate(outputs) if out.locked and out.trim == 0)
     failed = next(update for update, out in enumerate(outputs) if out.cal_fail)
     assert failed - railed >= 4096
     assert all(out.trim == 0 and out.cal_fail for out in outputs[failed:])
     assert all(out.locked for out in outputs[railed:])
+    assert all(out.skip_n for out in outputs[:railed] if not out.locked)
+
+
+def test_twin_walk_to_rail_locks_and_fails():
+    # 4 readings at the rail while the first stage holds raise locked and
+    # cal_fail at the same update
+    outputs = replay(read_stimulus(case_path("trim_rail")))
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    failed = next(update for update, out in enumerate(outputs) if out.cal_fail)
+    assert lock == failed
+    railed = next(update for update, out in enumerate(outputs) if out.trim == 0)
+    skips = [update for update in range(railed, lock) if not outputs[update].skip_n]
+    assert len(skips) >= 4
+    assert all(out.locked and out.cal_fail and out.trim == 0 for out in outputs[lock:])
+    # the walk takes a whole code a reading from the preset 10
+    trims = [out.trim for out in outputs[:railed + 1] if out.inj_en]
+    assert trims[0] == 10 and all(before - after in (0, 1) for before, after in zip(trims, trims[1:]))
+
+
+def walk_segments(outputs):
+    """(first update with injection on, update at which locked rises) for each start."""
+    segments = []
+    for update in range(1, len(outputs)):
+        if outputs[update].inj_en and not outputs[update - 1].inj_en:
+            segments.append([update, None])
+        elif outputs[update].locked and not outputs[update - 1].locked and segments:
+            segments[-1][1] = update
+    return segments
+
+
+def test_twin_walk_reaches_the_null_before_lock():
+    outputs = replay(read_stimulus(case_path("walk")))
+    segments = walk_segments(outputs)
+    assert len(segments) == 3 and all(lock is not None for _, lock in segments), segments
+
+    # The first walk takes the trim from 40 to within a code of its null at
+    # 24 before lock, skipping every 4th update, with no lock before it ends
+    start, lock = segments[0]
+    assert outputs[start].trim == 40 and abs(outputs[lock].trim - 24) <= 1
+    skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
+    assert {after - before for before, after in zip(skipped, skipped[1:])} == {4}
+    assert len(skipped) >= 16
+
+    # locked needs the code steady over the 64 updates before it
+    codes = [out.dac for out in outputs[lock - 64:lock]]
+    assert max(codes) - min(codes) <= 4
+
+    # After the loss of lock the walk starts from the trim it had reached
+    start, lock = segments[1]
+    assert abs(outputs[start].trim - 24) <= 1 and abs(outputs[lock].trim - 24) <= 1
+
+    # The drift fails a sign window while the trim walks down from 63, so the
+    # skips stop until the first stage holds again, and the walk goes on
+    start, lock = segments[2]
+    assert outputs[start].trim == 63 and abs(outputs[lock].trim - 24) <= 1
+    skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
+    gaps = [after - before for before, after in zip(skipped, skipped[1:])]
+    assert max(gaps) > 20 and gaps.count(4) >= len(gaps) - 1
+    assert not any(out.cal_fail for out in outputs)
+
+
+def test_twin_walk_holds_the_time_out():
+    # A first stage that holds while the readings never change sign keeps
+    # the walk going past the acquisition time-out without a band search
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 4 << 8 | 16,
+                       controller.TIMEOUT: 100, controller.TRIM: 32 << 8 | 0,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+    tdc_q, divq, injections, outputs = 0, 0, 0, []
+    for _ in range(400):
+        out = twin.step(tdc_q, divq)
+        outputs.append(out)
+        if out.inj_en:
+            injections += 1
+            divq ^= injections % 2
+            reading = len(outputs) >= 2 and not outputs[-2].skip_n
+            tdc_q = 0 if reading else injections % 2
+    walking = [update for update, out in enumerate(outputs) if not out.skip_n]
+    assert walking and walking[-1] > 300
+    assert not any(out.locked for out in outputs)
+    assert {out.state for out in outputs[walking[0]:]} == {"acquire"}
 
 
 def test_twin_skip_reading_left_out():
     # Every decision after a skip is set, every other one alternates: the
     # reading moves only the trim, so the code dithers, lock holds and the
-    # trim climbs a quarter code a skip
+    # trim climbs a quarter code a skip. The second stage is off, since its
+    # readings would never change sign.
     twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
                        controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 4 << 8 | 16,
-                       controller.TRIM: 20 << 8 | 32,
+                       controller.STEP: 0x44, controller.TRIM: 20 << 8 | 32,
                        controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
     tdc_q, divq, injections, ordinary, outputs, skipped_last = 0, 0, 0, 0, [], []
     for _ in range(400):

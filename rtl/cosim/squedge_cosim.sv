@@ -36,8 +36,11 @@
 // count window, which follows WINDOW unless it is given.
 //
 // SKIP_PERIOD above 0 runs the time-offset compensation from lock on, with
-// TRIM_STEP, TRIM_FEED and TRIM_PRESET in the units of their registers. At 0
-// skip_n stays high and trim holds TRIM_PRESET.
+// TRIM_STEP, TRIM_FEED and TRIM_PRESET in the units of their registers, and
+// with WALK_PERIOD above 0 the second lock stage before it: a skip every
+// WALK_PERIOD updates and whole trim codes until the readings balance. At
+// SKIP_PERIOD 0 skip_n stays high, trim holds TRIM_PRESET and lock needs
+// the first stage alone.
 
 module squedge_cosim #(
     parameter int FCW          = 737280,    // 11.25 with 16 fractional bits
@@ -59,7 +62,8 @@ module squedge_cosim #(
     parameter int SKIP_PERIOD  = 0,
     parameter int TRIM_PRESET  = 32,
     parameter int TRIM_STEP    = 0,
-    parameter int TRIM_FEED    = 14
+    parameter int TRIM_FEED    = 14,
+    parameter int WALK_PERIOD  = 4
 ) (
     input  wire [4:0]  din,
     output wire [31:0] dout,
@@ -104,6 +108,7 @@ module squedge_cosim #(
         .trim_preset    (6'(TRIM_PRESET)),
         .trim_shift     (2'(TRIM_STEP)),
         .trim_feed      (8'(TRIM_FEED)),
+        .walk_period    (4'(WALK_PERIOD)),
         .dac            (dac),
         .band           (band),
         .dtc_coarse     (dtc_coarse),
@@ -112,6 +117,7 @@ module squedge_cosim #(
         .mc             (mc),
         .inj_en         (inj_en),
         .locked         (locked),
+        .walking        (),
         .trim           (trim),
         .skip_n         (skip_n),
         .trim_fail      (),

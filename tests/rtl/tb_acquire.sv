@@ -60,6 +60,7 @@ module tb_acquire;
     logic [2:0]        mc;
     logic              inj_en;
     logic              locked;
+    logic              walking;
     logic              corr_sign;
     logic              s_applied;
     logic [15:0]       u_applied;

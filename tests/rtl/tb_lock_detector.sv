@@ -14,6 +14,8 @@ module tb_lock_detector;
     logic [7:0] changes = 8'd4;
     logic [7:0] count_window = 8'd16;
     logic       locked;
+    logic       walking;
+    logic       rail_lock;
     logic       displaced;
     logic       fast;
 
