@@ -98,6 +98,7 @@ class Plant:
         self.t = -self.t_ref / 2
         self.theta = 0.0
         self.injecting = False
+        self.started = False
         self.frequency_scale = 1.0
         self.count_left = 16
         self.terminal_counts = 0
@@ -213,10 +214,13 @@ class Plant:
         polarity = 0.5 + rho if codes.swap else 0.0
         target = math.floor(theta_inj - polarity + 0.5) + polarity
         error = (target - theta_inj) * period
-        if self.start_error_s is not None and injected and not skipped and not self.injecting:
+        # The start error is set at the first injection only; a restart of
+        # injection meets the ring wherever it has run to
+        if self.start_error_s is not None and injected and not skipped and not self.started:
             self.theta += (target - theta_inj) - self.start_error_s / period
             theta_inj = target - self.start_error_s / period
             error = self.start_error_s
+        self.started = self.started or (injected and not skipped)
 
         # sub-sampling TDC: ring_p level at the balance point
         t_sample = (t_inj + self.tdc_offset_s(codes.swap) + self.detection_offset_s(codes.trim)

@@ -319,3 +319,19 @@ def test_static_error_follows_the_skip_disturbance(corner, disturbance_ps):
     trim, jump = figures.static_error(moved)
     assert trim == pytest.approx(17.5 - disturbance_ps / 4.5, abs=0.6)
     assert jump == pytest.approx(disturbance_ps * PS, abs=2 * PS)
+
+
+def test_start_error_at_the_first_injection_only(corner):
+    # A restart of injection meets the ring where it ran to, not the start
+    # error again: the ring is 2 LSB slow, so the injection after two
+    # periods off sees three periods of its drift
+    plant = Plant(quiet(corner), noise_mode="off", start_error_s=-300 * PS)
+    first = plant.step(codes(dac=253.5))[2]
+    for _ in range(5):
+        single = plant.step(codes(dac=253.5))[2]
+    plant.step(codes(dac=253.5, inj_en=0))
+    plant.step(codes(dac=253.5, inj_en=0))
+    again = plant.step(codes(dac=253.5))[2]
+    assert first == pytest.approx(-300 * PS)
+    assert single == pytest.approx(19.6 * PS, abs=0.2 * PS)
+    assert again == pytest.approx(3 * single, rel=0.02)
