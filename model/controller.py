@@ -67,7 +67,7 @@ CARRY_LOW    = 32
 CARRY_HIGH   = 479
 STUCK_LENGTH = 64       # lock_detector
 LOSS_EDGES   = 32
-STEADY_LENGTH = 64
+STEADY_BLOCK = 16       # four blocks of 16 updates
 STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
 FULL_SCALE   = 0x3fff   # tracking_filter
@@ -192,7 +192,8 @@ class Controller:
         self.loss_cycle = self.loss_edges = 0
         self.locked = 0
         self.walking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
-        self.code_low = self.code_high = self.steady_count = 0
+        self.block_position, self.blocks, self.block_low, self.block_high = 0, 0, 0, 0
+        self.past_low, self.past_high = [0] * 4, [0] * 4
 
         # calibration
         self.g_level, self.o_level, self.rail_count, self.cal_fail = 450 << 6, 0, 0, 0
@@ -644,7 +645,8 @@ class Controller:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
                        loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
-                       displaced=0, walking=0, read_valid=0, read_changes=0, steady_count=0)
+                       displaced=0, walking=0, read_valid=0, read_changes=0, block_position=0,
+                       blocks=0)
             return 0
 
         counting = self.holdoff == 0
@@ -684,14 +686,19 @@ class Controller:
         lock_found = (sign_end or count_end) and sign_verdict and count_verdict
         stage_ok = sign_verdict and count_verdict
 
-        # The last 64 codes span at most 4 LSB; a code outside restarts the count
+        # Code span over four whole blocks of 16 updates and this one so far
         dac = self.level >> 5
-        low, high = min(self.code_low, dac), max(self.code_high, dac)
-        spread = self.steady_count == 0 or high - low > STEADY_SPAN
-        steady_next = 1 if spread else min(self.steady_count + 1, STEADY_LENGTH)
-        steady = steady_next == STEADY_LENGTH
-        new.update(steady_count=steady_next, code_low=dac if spread else low,
-                   code_high=dac if spread else high)
+        first = self.block_position == 0
+        low = dac if first else min(self.block_low, dac)
+        high = dac if first else max(self.block_high, dac)
+        steady = (self.blocks == 4
+                  and max(self.past_high + [high]) - min(self.past_low + [low]) <= STEADY_SPAN)
+        if self.block_position == STEADY_BLOCK - 1:
+            new.update(block_position=0, blocks=min(self.blocks + 1, 4),
+                       past_low=[low] + self.past_low[:3], past_high=[high] + self.past_high[:3])
+        else:
+            new["block_position"] = self.block_position + 1
+        new.update(block_low=low, block_high=high)
 
         # Second stage: the walk ends at the second change of the readings' sign
         read_changed = pause and self.read_valid and sign != self.read_last

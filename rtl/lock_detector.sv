@@ -26,8 +26,8 @@ module lock_detector (
 
     localparam logic [6:0] STUCK_LENGTH  = 7'd64;
     localparam logic [7:0] LOSS_EDGES    = 8'd32;
-    localparam logic [6:0] STEADY_LENGTH = 7'd64;
-    localparam logic [9:0] STEADY_SPAN   = 10'd4;
+    localparam logic [2:0] STEADY_BLOCKS = 3'd4;
+    localparam logic [8:0] STEADY_SPAN   = 9'd4;
 
     // ------------------------------------------------------------------------
     // divq synchroniser
@@ -152,26 +152,37 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // Code steadiness
     // ------------------------------------------------------------------------
-    // steady means that the last 64 codes, this update's included, span at
-    // most 4 LSB. A code outside the span restarts the count from itself,
-    // which can only make steady come late, never early.
-    logic [8:0] code_low;
-    logic [8:0] code_high;
-    logic [8:0] low_next;
-    logic [8:0] high_next;
-    logic [6:0] steady_count;
-    logic [6:0] steady_next;
-    logic       spread;
-    logic       steady;
+    // The codes are kept as the low and high ends of blocks of 16 updates.
+    // steady means that the four whole blocks before this one and this one so
+    // far, 65 to 80 updates, span at most 4 LSB, so it holds over the last 64
+    // updates at least.
+    logic [3:0]      block_position;
+    logic [2:0]      blocks;
+    logic [8:0]      block_low;
+    logic [8:0]      block_high;
+    logic [8:0]      low_next;
+    logic [8:0]      high_next;
+    logic [3:0][8:0] past_low;
+    logic [3:0][8:0] past_high;
+    logic [8:0]      window_low;
+    logic [8:0]      window_high;
+    logic            steady;
 
-    assign low_next    = dac < code_low ? dac : code_low;
-    assign high_next   = dac > code_high ? dac : code_high;
-    assign spread      = steady_count == 7'd0
-                      || {1'b0, high_next} - {1'b0, low_next} > STEADY_SPAN;
-    assign steady_next = spread                         ? 7'd1
-                       : steady_count == STEADY_LENGTH ? STEADY_LENGTH
-                       :                                 steady_count + 7'd1;
-    assign steady      = steady_next == STEADY_LENGTH;
+    assign low_next  = block_position == 4'd0 || dac < block_low  ? dac : block_low;
+    assign high_next = block_position == 4'd0 || dac > block_high ? dac : block_high;
+
+    always_comb begin
+        window_low  = low_next;
+        window_high = high_next;
+        for (int i = 0; i < 4; i++) begin
+            if (past_low[i] < window_low)
+                window_low = past_low[i];
+            if (past_high[i] > window_high)
+                window_high = past_high[i];
+        end
+    end
+
+    assign steady = blocks == STEADY_BLOCKS && window_high - window_low <= STEADY_SPAN;
 
     // ------------------------------------------------------------------------
     // Second stage
@@ -237,53 +248,57 @@ module lock_detector (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            holdoff      <= 2'd3;
-            last_sign    <= 1'b0;
-            last_valid   <= 1'b0;
-            run_length   <= '0;
-            sign_cycle   <= '0;
-            change_count <= '0;
-            sign_good    <= 1'b0;
-            count_cycle  <= '0;
-            edge_count   <= '0;
-            count_good   <= 1'b0;
-            loss_cycle   <= '0;
-            loss_edges   <= '0;
-            locked       <= 1'b0;
-            last_toggle  <= 1'b0;
-            toggle_valid <= 1'b0;
-            toggle_armed <= 1'b0;
-            placed       <= 1'b1;
-            displaced    <= 1'b0;
-            fast         <= 1'b0;
-            walking      <= 1'b0;
-            read_last    <= 1'b0;
-            read_valid   <= 1'b0;
-            read_changes <= '0;
-            code_low     <= '0;
-            code_high    <= '0;
-            steady_count <= '0;
+            holdoff        <= 2'd3;
+            last_sign      <= 1'b0;
+            last_valid     <= 1'b0;
+            run_length     <= '0;
+            sign_cycle     <= '0;
+            change_count   <= '0;
+            sign_good      <= 1'b0;
+            count_cycle    <= '0;
+            edge_count     <= '0;
+            count_good     <= 1'b0;
+            loss_cycle     <= '0;
+            loss_edges     <= '0;
+            locked         <= 1'b0;
+            last_toggle    <= 1'b0;
+            toggle_valid   <= 1'b0;
+            toggle_armed   <= 1'b0;
+            placed         <= 1'b1;
+            displaced      <= 1'b0;
+            fast           <= 1'b0;
+            walking        <= 1'b0;
+            read_last      <= 1'b0;
+            read_valid     <= 1'b0;
+            read_changes   <= '0;
+            block_position <= '0;
+            blocks         <= '0;
+            block_low      <= '0;
+            block_high     <= '0;
+            past_low       <= '0;
+            past_high      <= '0;
         end else if (!run) begin
-            holdoff      <= 2'd3;
-            last_valid   <= 1'b0;
-            run_length   <= '0;
-            sign_cycle   <= '0;
-            change_count <= '0;
-            sign_good    <= 1'b0;
-            count_cycle  <= '0;
-            edge_count   <= '0;
-            count_good   <= 1'b0;
-            loss_cycle   <= '0;
-            loss_edges   <= '0;
-            locked       <= 1'b0;
-            toggle_valid <= 1'b0;
-            toggle_armed <= 1'b0;
-            placed       <= 1'b1;
-            displaced    <= 1'b0;
-            walking      <= 1'b0;
-            read_valid   <= 1'b0;
-            read_changes <= '0;
-            steady_count <= '0;
+            holdoff        <= 2'd3;
+            last_valid     <= 1'b0;
+            run_length     <= '0;
+            sign_cycle     <= '0;
+            change_count   <= '0;
+            sign_good      <= 1'b0;
+            count_cycle    <= '0;
+            edge_count     <= '0;
+            count_good     <= 1'b0;
+            loss_cycle     <= '0;
+            loss_edges     <= '0;
+            locked         <= 1'b0;
+            toggle_valid   <= 1'b0;
+            toggle_armed   <= 1'b0;
+            placed         <= 1'b1;
+            displaced      <= 1'b0;
+            walking        <= 1'b0;
+            read_valid     <= 1'b0;
+            read_changes   <= '0;
+            block_position <= '0;
+            blocks         <= '0;
         end else begin
             if (!pause) begin
                 last_sign  <= sign;
@@ -294,9 +309,14 @@ module lock_detector (
             fast       <= toggle;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
-            steady_count <= steady_next;
-            code_low     <= spread ? dac : low_next;
-            code_high    <= spread ? dac : high_next;
+            block_low      <= low_next;
+            block_high     <= high_next;
+            block_position <= block_position + 4'd1;
+            if (block_position == 4'd15) begin
+                blocks    <= blocks == STEADY_BLOCKS ? blocks : blocks + 3'd1;
+                past_low  <= {past_low[2:0], low_next};
+                past_high <= {past_high[2:0], high_next};
+            end
             if (counting) begin
                 last_toggle  <= toggle;
                 toggle_valid <= toggle_armed;

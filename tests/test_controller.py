@@ -793,10 +793,11 @@ def test_twin_walk_reaches_the_null_before_lock():
     segments = walk_segments(outputs)
     assert len(segments) == 3 and all(lock is not None for _, lock in segments), segments
 
-    # The first walk takes the trim from 40 to within a code of its null at
-    # 24 before lock, skipping every 4th update, with no lock before it ends
+    # The first walk takes the trim from 40 to within 2 codes of its null at
+    # 24 (the plant's noise is 0.6 trim codes) before lock, skipping every
+    # 4th update, with no lock before it ends
     start, lock = segments[0]
-    assert outputs[start].trim == 40 and abs(outputs[lock].trim - 24) <= 1
+    assert outputs[start].trim == 40 and abs(outputs[lock].trim - 24) <= 2
     skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
     assert {after - before for before, after in zip(skipped, skipped[1:])} == {4}
     assert len(skipped) >= 16
@@ -807,12 +808,12 @@ def test_twin_walk_reaches_the_null_before_lock():
 
     # After the loss of lock the walk starts from the trim it had reached
     start, lock = segments[1]
-    assert abs(outputs[start].trim - 24) <= 1 and abs(outputs[lock].trim - 24) <= 1
+    assert abs(outputs[start].trim - 24) <= 2 and abs(outputs[lock].trim - 24) <= 2
 
     # The drift fails a sign window while the trim walks down from 63, so the
     # skips stop until the first stage holds again, and the walk goes on
     start, lock = segments[2]
-    assert outputs[start].trim == 63 and abs(outputs[lock].trim - 24) <= 1
+    assert outputs[start].trim == 63 and abs(outputs[lock].trim - 24) <= 2
     skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
     gaps = [after - before for before, after in zip(skipped, skipped[1:])]
     assert max(gaps) > 20 and gaps.count(4) >= len(gaps) - 1
