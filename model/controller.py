@@ -700,10 +700,15 @@ class Controller:
             new["block_position"] = self.block_position + 1
         new.update(block_low=low, block_high=high)
 
-        # Second stage: the walk ends at the second change of the readings' sign
+        # Second stage: the walk ends at the second change in a row of the
+        # readings' sign
         read_changed = pause and self.read_valid and sign != self.read_last
-        read_changes_next = (self.read_changes + 1 if read_changed and self.read_changes != 2
-                             else self.read_changes)
+        if not pause:
+            read_changes_next = self.read_changes
+        elif not read_changed:
+            read_changes_next = 0
+        else:
+            read_changes_next = min(self.read_changes + 1, 2)
         hold = self.cal_fail
         rail_lock = int(bool(self.walking and check and stage_ok and steady and railed))
         walk_end = (self.walking and check and stage_ok and steady

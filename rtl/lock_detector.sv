@@ -190,8 +190,9 @@ module lock_detector (
     // With check set, the first stage's verdicts start the walk (walking)
     // instead of raising locked. The walk ends, and locked rises, at a
     // reading after a skip (pause) whose sign differs from the reading
-    // before, from the second such change on, while the first stage still
-    // holds and the code is steady. A trim that can't move (hold) waives the
+    // before, when the reading before changed sign as well, while the first
+    // stage still holds and the code is steady. Two changes in a row keep a
+    // single noisy reading a few codes from the null from ending the walk. A trim that can't move (hold) waives the
     // readings, and one held at a rail (railed) raises locked with rail_lock,
     // which fails the calibration. A first-stage verdict that turns bad ends
     // the walk without lock.
@@ -203,8 +204,10 @@ module lock_detector (
     logic       walk_end;
 
     assign read_changed      = pause && read_valid && sign != read_last;
-    assign read_changes_next = read_changed && read_changes != 2'd2 ? read_changes + 2'd1
-                                                                    : read_changes;
+    assign read_changes_next = !pause                  ? read_changes
+                             : !read_changed           ? 2'd0
+                             : read_changes == 2'd2    ? 2'd2
+                             :                           read_changes + 2'd1;
     assign rail_lock         = run && walking && check && stage_ok && steady && railed;
     assign walk_end          = walking && check && stage_ok && steady
                             && (railed || hold || (read_changed && read_changes_next == 2'd2));

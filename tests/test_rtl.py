@@ -288,6 +288,26 @@ def test_cosim_count_window(tmp_path, overrides, expected):
     assert ran.returncode == 0 and f"windows {expected}" in ran.stdout, ran.stdout + ran.stderr
 
 
+# The second lock stage runs by default with a skip every fourth update
+@pytest.mark.parametrize("overrides, expected", [
+    ([], "4 0"), (["-Psquedge_cosim.SKIP_PERIOD=16"], "4 1"),
+    (["-Psquedge_cosim.SKIP_PERIOD=16", "-Psquedge_cosim.WALK_PERIOD=0"], "0 0")])
+def test_cosim_walk_period(tmp_path, overrides, expected):
+    probe = tmp_path / "probe.sv"
+    probe.write_text("module probe;\n    initial #1 $display(\"walk %0d %0d\",\n"
+                     "        squedge_cosim.core.walk_period, squedge_cosim.core.two_stage);\n"
+                     "endmodule\n")
+    vvp = tmp_path / "probe.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-s", "squedge_cosim", "-s", "probe", "-o", str(vvp)]
+        + overrides + [str(source) for source in RTL + [COSIM, probe]],
+        capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    ran = subprocess.run([tool("vvp"), "-n", str(vvp)], capture_output=True, text=True,
+                         timeout=60)
+    assert ran.returncode == 0 and f"walk {expected}" in ran.stdout, ran.stdout + ran.stderr
+
+
 def acquire_cases():
     with open(ACQUIRE_CASES, newline="") as handle:
         return {row["name"]: row for row in csv.DictReader(handle)}
@@ -564,9 +584,12 @@ def test_cosim_deck_lines_switch(tmp_path, alt_time):
         assert figures["fine_end"] == 64
 
 
-# With alternating signs and a terminal count every second period the logic
-# locks at update 35 (windows of 32). From then on skip_n falls every fourth
-# update, and the trim shows its preset, 21, on t0 to t5 from reset on.
+# With alternating signs and a terminal count every second period the first
+# lock stage holds at update 38 (windows of 32), and the trim shows its
+# preset, 21, on t0 to t5 from reset on. Without skips locked rises there.
+# With a skip every fourth update the second stage starts instead: every
+# reading after a skip falls on a set sign, so the trim walks up a code a
+# reading (24 at 1.39 us) and locked stays low through the run.
 @pytest.mark.parametrize("skip_period", [0, 4])
 def test_cosim_deck_lines_trim(tmp_path, skip_period):
     tool("iverilog")
@@ -603,16 +626,17 @@ def test_cosim_deck_lines_trim(tmp_path, skip_period):
 
     assert figures["trim_reset"] == 21, log[-4000:]
     assert figures["skip_start"] == pytest.approx(1.2)
-    assert figures["lock_rise"] > 0, log[-4000:]
     if skip_period == 0:
+        assert figures["lock_rise"] > 0, log[-4000:]
         assert figures["skip_fall"] < 0
         assert figures["trim_end"] == 21
     else:
         # skip_n falls at an update and rises at the next
         fall = figures["skip_fall"]
-        assert fall > figures["lock_rise"]
+        assert figures["lock_rise"] < 0, log[-4000:]
         assert any(0.0 < fall - update_time(k) < 100e-12 for k in range(40, 56)), fall
         assert figures["skip_rise"] - fall == pytest.approx(25e-9, abs=100e-12)
+        assert figures["trim_end"] == 24
 
 
 if __name__ == "__main__":
