@@ -191,7 +191,8 @@ class Controller:
         self.count_cycle = self.edge_count = self.count_good = 0
         self.loss_cycle = self.loss_edges = 0
         self.locked = 0
-        self.walking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
+        self.checking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
+        self.walked = 0
         self.block_position, self.blocks, self.block_low, self.block_high = 0, 0, 0, 0
         self.past_low, self.past_high = [0] * 4, [0] * 4
 
@@ -402,7 +403,7 @@ class Controller:
             # the time-out waits while the second lock stage walks
             if self.locked:
                 new.update(state=S_TRACK, dwell_count=0)
-            elif self.walking:
+            elif self.checking and not self.walked:
                 pass
             elif self.timeout_count + 1 >= self.timeout:
                 new.update(state=S_SEARCH, search_fixed=0, failures=0)
@@ -516,12 +517,12 @@ class Controller:
 
         # corrected sign
         corrected = tdc_q ^ self.swap
-        run = (self.locked or self.walking) and self.inj_en and self.skip_period != 0
+        run = (self.locked or self.checking) and self.inj_en and self.skip_period != 0
         reading = int(bool(run and self.after_skip))
         new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
                    sign_skipped=reading)
 
-        # the walk of the second lock stage needs both skip periods
+        # the second lock stage needs both skip periods
         two_stage = self.skip_period != 0 and self.walk_period != 0
         railed = self.rail_reads == RAIL_READS
         feed, rail_fail = self._compensation(new, corrected, run, reading)
@@ -534,11 +535,11 @@ class Controller:
 
     def _compensation(self, new, sign, run, reading):
         """offset_compensation: (integrator feed in level steps, trim_fail)."""
-        hold, walk = self.cal_fail, self.walking
+        hold, walk, whole = self.cal_fail, self.checking, self.checking and not self.walked
         period = self.walk_period if walk else self.skip_period
         due = run and self.skip_n and not self.after_skip and self.phase + 1 >= period
         moving = reading and not hold
-        step = WHOLE if walk else QUARTER >> self.trim_shift
+        step = WHOLE if whole else QUARTER >> self.trim_shift
         t_next = min(self.t_level + step, T_TOP) if sign else max(self.t_level - step, 0)
         feed = 0
         if moving and t_next >> 6 > self.t_level >> 6:
@@ -645,8 +646,8 @@ class Controller:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
                        loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
-                       displaced=0, walking=0, read_valid=0, read_changes=0, block_position=0,
-                       blocks=0)
+                       displaced=0, checking=0, walked=0, read_valid=0, read_changes=0,
+                       block_position=0, blocks=0)
             return 0
 
         counting = self.holdoff == 0
@@ -700,8 +701,8 @@ class Controller:
             new["block_position"] = self.block_position + 1
         new.update(block_low=low, block_high=high)
 
-        # Second stage: the walk ends at the second change in a row of the
-        # readings' sign
+        # Second stage: its walk ends at the second change in a row of the
+        # readings' sign, and locked rises once the code is steady
         read_changed = pause and self.read_valid and sign != self.read_last
         if not pause:
             read_changes_next = self.read_changes
@@ -710,9 +711,10 @@ class Controller:
         else:
             read_changes_next = min(self.read_changes + 1, 2)
         hold = self.cal_fail
-        rail_lock = int(bool(self.walking and check and stage_ok and steady and railed))
-        walk_end = (self.walking and check and stage_ok and steady
-                    and (railed or hold or (read_changed and read_changes_next == 2)))
+        rail_lock = int(bool(self.checking and check and stage_ok and steady and railed))
+        walked = self.walked or (read_changed and read_changes_next == 2)
+        stage_done = (self.checking and check and stage_ok and steady
+                      and (railed or hold or walked))
 
         loss_edges_next = self.loss_edges + edge
         stuck = run_next >= STUCK_LENGTH
@@ -739,18 +741,19 @@ class Controller:
             elif counting:
                 new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff,
                            placed=int(placed))
-            if lock_found and not self.locked and not self.walking:
+            if lock_found and not self.locked and not self.checking:
                 if check:
-                    new.update(walking=1, read_valid=0, read_changes=0)
+                    new.update(checking=1, read_valid=0, read_changes=0, walked=0)
                 else:
                     new.update(locked=1, loss_cycle=0, loss_edges=0)
-            elif self.walking:
+            elif self.checking:
                 if not stage_ok or not check:
-                    new["walking"] = 0
-                elif walk_end:
-                    new.update(walking=0, locked=1, loss_cycle=0, loss_edges=0)
+                    new["checking"] = 0
+                elif stage_done:
+                    new.update(checking=0, locked=1, loss_cycle=0, loss_edges=0)
                 if pause:
                     new.update(read_last=sign, read_valid=1, read_changes=read_changes_next)
+                new["walked"] = int(bool(walked))
 
         if self.locked and not lost:
             new.update(loss_cycle=(self.loss_cycle + 1) & 63,

@@ -18,7 +18,8 @@ module lock_detector (
     input  logic       railed = 1'b0,
     input  logic [8:0] dac = 9'd0,
     output logic       locked,
-    output logic       walking,
+    output logic       checking,
+    output logic       walked,
     output logic       rail_lock,
     output logic       displaced,
     output logic       fast
@@ -187,30 +188,32 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // Second stage
     // ------------------------------------------------------------------------
-    // With check set, the first stage's verdicts start the walk (walking)
-    // instead of raising locked. The walk ends, and locked rises, at a
-    // reading after a skip (pause) whose sign differs from the reading
-    // before, when the reading before changed sign as well, while the first
-    // stage still holds and the code is steady. Two changes in a row keep a
-    // single noisy reading a few codes from the null from ending the walk. A trim that can't move (hold) waives the
-    // readings, and one held at a rail (railed) raises locked with rail_lock,
-    // which fails the calibration. A first-stage verdict that turns bad ends
-    // the walk without lock.
+    // With check set, the first stage's verdicts start the second stage
+    // (checking) instead of raising locked. Its walk ends (walked) at the
+    // second change in a row of the sign of the readings after skips (pause),
+    // since one noisy reading a few codes from the null can change it once.
+    // locked then rises once the first stage still holds and the code is
+    // steady. A trim that can't move (hold) waives the walk, and one held at
+    // a rail (railed) raises locked with rail_lock, which fails the
+    // calibration. A first-stage verdict that turns bad ends the second
+    // stage without lock.
     logic       read_last;
     logic       read_valid;
     logic [1:0] read_changes;
     logic       read_changed;
     logic [1:0] read_changes_next;
-    logic       walk_end;
+    logic       walked_next;
+    logic       stage_done;
 
     assign read_changed      = pause && read_valid && sign != read_last;
     assign read_changes_next = !pause                  ? read_changes
                              : !read_changed           ? 2'd0
                              : read_changes == 2'd2    ? 2'd2
                              :                           read_changes + 2'd1;
-    assign rail_lock         = run && walking && check && stage_ok && steady && railed;
-    assign walk_end          = walking && check && stage_ok && steady
-                            && (railed || hold || (read_changed && read_changes_next == 2'd2));
+    assign walked_next       = walked || (read_changed && read_changes_next == 2'd2);
+    assign rail_lock         = run && checking && check && stage_ok && steady && railed;
+    assign stage_done        = checking && check && stage_ok && steady
+                            && (railed || hold || walked_next);
 
     // ------------------------------------------------------------------------
     // Loss of lock
@@ -270,7 +273,8 @@ module lock_detector (
             placed         <= 1'b1;
             displaced      <= 1'b0;
             fast           <= 1'b0;
-            walking        <= 1'b0;
+            checking       <= 1'b0;
+            walked         <= 1'b0;
             read_last      <= 1'b0;
             read_valid     <= 1'b0;
             read_changes   <= '0;
@@ -297,7 +301,8 @@ module lock_detector (
             toggle_armed   <= 1'b0;
             placed         <= 1'b1;
             displaced      <= 1'b0;
-            walking        <= 1'b0;
+            checking       <= 1'b0;
+            walked         <= 1'b0;
             read_valid     <= 1'b0;
             read_changes   <= '0;
             block_position <= '0;
@@ -357,9 +362,10 @@ module lock_detector (
                     placed      <= placed_next;
                 end
 
-                if (lock_found && !locked && !walking) begin
+                if (lock_found && !locked && !checking) begin
                     if (check) begin
-                        walking      <= 1'b1;
+                        checking     <= 1'b1;
+                        walked       <= 1'b0;
                         read_valid   <= 1'b0;
                         read_changes <= '0;
                     end else begin
@@ -367,11 +373,11 @@ module lock_detector (
                         loss_cycle <= '0;
                         loss_edges <= '0;
                     end
-                end else if (walking) begin
+                end else if (checking) begin
                     if (!stage_ok || !check)
-                        walking <= 1'b0;
-                    else if (walk_end) begin
-                        walking    <= 1'b0;
+                        checking <= 1'b0;
+                    else if (stage_done) begin
+                        checking   <= 1'b0;
                         locked     <= 1'b1;
                         loss_cycle <= '0;
                         loss_edges <= '0;
@@ -381,6 +387,7 @@ module lock_detector (
                         read_valid   <= 1'b1;
                         read_changes <= read_changes_next;
                     end
+                    walked <= walked_next;
                 end
             end
 

@@ -8,6 +8,7 @@ module offset_compensation (
     input  logic              rst_n,
     input  logic              run,
     input  logic              walk,
+    input  logic              whole,
     input  logic              load,
     input  logic              hold,
     input  logic              sign,
@@ -57,7 +58,7 @@ module offset_compensation (
     // ------------------------------------------------------------------------
     // A set sign after a skip means the ring's own edge came early over two
     // free periods, so the TDC decides early and ref_clk moves later. The
-    // walk of the second lock stage moves a whole code a reading.
+    // walk of the second lock stage (whole) moves a whole code a reading.
     logic [11:0] step;
     logic [12:0] t_sum;
     logic [11:0] t_next;
@@ -65,7 +66,7 @@ module offset_compensation (
     logic        rising;
     logic        falling;
 
-    assign step    = walk ? WHOLE : QUARTER >> step_shift;
+    assign step    = whole ? WHOLE : QUARTER >> step_shift;
     assign moving  = reading && !hold;
     assign t_sum   = sign ? {1'b0, t_level} + {1'b0, step}
                           : {1'b0, t_level} - {1'b0, step};

@@ -275,8 +275,9 @@ module squedge_core #(
     // ------------------------------------------------------------------------
     // Time-offset compensation
     // ------------------------------------------------------------------------
-    // It runs while locked, and before that in the walk of the second lock
-    // stage (walking), which needs both skip periods above 0. The trim takes
+    // It runs while locked, and before that in the second lock stage
+    // (checking), which needs both skip periods above 0. The stage's walk
+    // (walking) moves whole codes, and its end the locked step. The trim takes
     // its preset whenever the filter takes its preset code, so a retry keeps
     // the trim that lock had reached. The decision after a skip moves the
     // trim alone: the filter adds only the trim's feed at that update, and
@@ -287,15 +288,19 @@ module squedge_core #(
     logic              railed;
     logic              rail_lock;
     logic              rail_fail;
+    logic              checking;
+    logic              walked;
 
     assign two_stage = skip_period != 8'd0 && walk_period != 4'd0;
     assign trim_fail = rail_fail || rail_lock;
+    assign walking   = checking && !walked;
 
     offset_compensation offset_compensation (
         .clk         (clk),
         .rst_n       (reset_n),
-        .run         ((locked || walking) && inj_en && skip_period != 8'd0),
-        .walk        (walking),
+        .run         ((locked || checking) && inj_en && skip_period != 8'd0),
+        .walk        (checking),
+        .whole       (walking),
         .load        (!inj_en && !carrying),
         .hold        (trim_hold),
         .sign        (corrected),
@@ -351,7 +356,8 @@ module squedge_core #(
         .railed       (railed),
         .dac          (filter_dac),
         .locked       (locked),
-        .walking      (walking),
+        .checking     (checking),
+        .walked       (walked),
         .rail_lock    (rail_lock),
         .displaced    (displaced),
         .fast         (fast)
