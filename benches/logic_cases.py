@@ -22,7 +22,8 @@ FIRST_CASES = ("integer_lock", "fractional_calibration", "calibration_fail", "re
                "slow_drift", "fcw_write", "start_off", "dac_end")
 CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
                        "compensation_from_rail", "compensation_noisy_ss",
-                       "compensation_out_of_reach")
+                       "compensation_out_of_reach", "start_fast_tt", "start_slow_tt",
+                       "start_fast_ss", "start_slow_ss", "start_fast_ff", "start_slow_ff")
 
 # Cases that still fail, each with its reason. They run and print as every
 # case does but are not counted in failures. None of FIRST_CASES may stand
@@ -104,6 +105,65 @@ def count_error(edge_counts, fcw, what="edges"):
     if any(count < 0 for count in counts):
         raise ValueError(f"{what}: negative count")
     return sum(counts) - len(counts) * Fraction(fcw)
+
+
+# ------------------------------------------------------------------------------
+# Lock from a start phase
+# ------------------------------------------------------------------------------
+def _codes(codes, count, what):
+    values = [float(code) for code in codes]
+    if len(values) != count:
+        raise ValueError(f"{what}: {len(values)} codes against {count} flags")
+    if any(value != value for value in values):
+        raise ValueError(f"{what}: code not a number")
+    return values
+
+
+def false_locks(locked, codes, settled_code, tolerance, what="lock"):
+    """Updates at which locked is high with the code more than tolerance off."""
+    flags = _flags(locked, what)
+    values = _codes(codes, len(flags), what)
+    return [k for k, (flag, code) in enumerate(zip(flags, values))
+            if flag and abs(code - settled_code) > tolerance]
+
+
+def true_lock(locked, codes, settled_code, tolerance, what="lock"):
+    """First update from which locked is high with the code within tolerance,
+    held to the end of the trace, or None."""
+    flags = _flags(locked, what)
+    values = _codes(codes, len(flags), what)
+    start = None
+    for k, (flag, code) in enumerate(zip(flags, values)):
+        good = flag and abs(code - settled_code) <= tolerance
+        start = (k if start is None else start) if good else None
+    return start
+
+
+def static_errors_ps(errors_s, after_injection, start, window, what="errors"):
+    """Mean time error in ps of the injections that follow an injection, over
+    consecutive windows of updates from start; a window with none is an error."""
+    errors = [float(error) for error in errors_s]
+    follows = _flags(after_injection, what)
+    if len(follows) != len(errors):
+        raise ValueError(f"{what}: {len(errors)} errors against {len(follows)} flags")
+    if window < 1 or not 0 <= start <= len(errors) - window:
+        raise ValueError(f"{what}: no window of {window} from {start} in {len(errors)}")
+    means = []
+    for first in range(start, len(errors) - window + 1, window):
+        kept = [errors[k] for k in range(first, first + window)
+                if follows[k] and errors[k] == errors[k]]
+        if not kept:
+            raise ValueError(f"{what}: no injection in the window from {first}")
+        means.append(1e12 * sum(kept) / len(kept))
+    return means
+
+
+def worst(values, what="values"):
+    """The value of largest magnitude."""
+    values = list(values)
+    if not values:
+        raise ValueError(f"{what}: nothing to judge")
+    return max(values, key=abs)
 
 
 # ------------------------------------------------------------------------------

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_cases  # noqa: E402
 from logic_cases import (  # noqa: E402
-    count_error, dtc_slope_ps, edges_per_period, falls, fcw_word, held_from, ideal_gain,
-    ideal_offset, read_finished, read_results, rises, settled, tally, check_listed,
+    check_listed, count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word,
+    held_from, ideal_gain, ideal_offset, read_finished, read_results, rises, settled,
+    static_errors_ps, tally, true_lock, worst,
 )
 
 NAMES = ("integer_lock", "relock", "dac_end")
@@ -224,3 +225,59 @@ def test_run_cases_refuses_a_first_case_listed(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_cases, "LISTED_MISSES", {"relock": "hidden"})
     failures, cases = logic_cases.run_cases(tmp_path / "work")
     assert (failures, cases) == (len(logic_cases.CASES), 0)
+
+
+# ------------------------------------------------------------------------------
+# Lock from a start phase
+# ------------------------------------------------------------------------------
+def test_false_lock_found():
+    # locked high with the code 20 LSB off its settled 300, then at it
+    locked = [0, 1, 1, 1, 1, 1]
+    codes = [280, 280, 320, 301, 299, 300]
+    assert false_locks(locked, codes, 300, 8) == [1, 2]
+    assert false_locks(locked, codes, 300, 20) == []
+    assert true_lock(locked, codes, 300, 8) == 3
+    # the same flags over a code that is always 20 off never lock
+    assert true_lock(locked, [320] * 6, 300, 8) is None
+
+
+def test_lock_not_held():
+    assert true_lock([0, 1, 1, 1, 0, 0], [300] * 6, 300, 8) is None
+    assert true_lock([0, 1, 0, 1, 1, 1], [300] * 6, 300, 8) == 3
+    # the code leaving the band at the end breaks the hold as well
+    assert true_lock([1] * 5, [300, 300, 300, 300, 309], 300, 8) is None
+
+
+@pytest.mark.parametrize("locked, codes", [
+    ([], []), ([0, 2], [300, 300]), ([0, 1], [300]), ([0, 1], [300, float("nan")]),
+    ([0, 1], [300, "x"])])
+def test_lock_judges_refuse_garbled(locked, codes):
+    with pytest.raises(ValueError):
+        false_locks(locked, codes, 300, 8)
+    with pytest.raises(ValueError):
+        true_lock(locked, codes, 300, 8)
+
+
+def test_static_errors_by_window():
+    nan = float("nan")
+    # the skipped period's own error (nan) and the injection after it are left out
+    errors = [1e-9, 10e-12, 20e-12, nan, 500e-12, 12e-12, -4e-12, -8e-12]
+    follows = [1, 1, 1, 1, 0, 1, 1, 1]
+    assert static_errors_ps(errors, follows, 1, 3) == [pytest.approx(15), pytest.approx(4)]
+    assert static_errors_ps(errors, follows, 4, 4) == [pytest.approx(0)]
+    with pytest.raises(ValueError):
+        static_errors_ps(errors, follows, 6, 3)
+    with pytest.raises(ValueError):
+        static_errors_ps(errors, follows[:-1], 0, 2)
+    with pytest.raises(ValueError):
+        static_errors_ps([nan, nan], [1, 1], 0, 2)
+    with pytest.raises(ValueError):
+        static_errors_ps([], [], 0, 1)
+
+
+def test_worst_in_both_orders():
+    assert worst([3.0, -16.0, 15.5]) == -16.0
+    assert worst([15.5, -16.0, 3.0]) == -16.0
+    assert worst([-2.0, 14.0]) == worst([14.0, -2.0]) == 14.0
+    with pytest.raises(ValueError):
+        worst([])

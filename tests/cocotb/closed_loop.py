@@ -13,12 +13,13 @@ import cocotb
 from cocotb.triggers import Timer
 
 from logic_cases import (
-    count_error, dtc_slope_ps, edges_per_period, falls, fcw_word, held_from, ideal_gain,
-    ideal_offset, rises, settled,
+    count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word, held_from,
+    ideal_gain, ideal_offset, rises, settled, static_errors_ps, true_lock, worst,
 )
 from model import controller as logic
+from model import loop as model_loop
 from model import params as model_params
-from model.loop import presets, registers
+from model.loop import presets
 from model.plant import Plant, Tuning
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -34,6 +35,15 @@ FRACTIONAL = Fraction(11) + Fraction(0x51EB, 2**16)    # 11.32, a long modulator
 
 CODES = ("band", "dac", "dtc_coarse", "dtc_fine", "swap", "mc", "inj_en", "en", "skip_n", "trim")
 POLLED = (logic.GAIN, logic.OFFSET, logic.STATUS)
+WALK_PERIOD = 4                 # reset value of STEP[13:10]
+
+
+def registers(params, fcw, **options):
+    """The model's register settings, with the second lock stage at its reset
+    period, since the model's STEP value leaves STEP[13:10] at 0."""
+    settings = model_loop.registers(params, fcw, **options)
+    settings[logic.STEP] = WALK_PERIOD << 10 | settings[logic.STEP] & 0x3ff
+    return settings
 
 
 # ------------------------------------------------------------------------------
@@ -78,9 +88,9 @@ def coefficients(params, fcw, settings):
 # Controller and plant, one reference period a step
 # ------------------------------------------------------------------------------
 class Loop:
-    def __init__(self, dut, params, seed):
+    def __init__(self, dut, params, seed, start_error_s=None):
         self.dut = dut
-        self.plant = Plant(params, seed=seed)
+        self.plant = Plant(params, seed=seed, start_error_s=start_error_s)
         self.pending = []
         self.cycle = 0
         self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges")}
@@ -443,6 +453,11 @@ async def fcw_write(dut):
 # ------------------------------------------------------------------------------
 # 7 Start 64 LSB off the lock code
 # ------------------------------------------------------------------------------
+# The first lock stage held within 150 cycles of injection, and the second
+# stage needs the code steady over the 64 updates before locked rises
+START_OFF_CYCLES = 150 + 64
+
+
 @cocotb.test()
 async def start_off(dut):
     params = nominal()
@@ -458,8 +473,9 @@ async def start_off(dut):
         injection = loop.injection_start()
         lock = first(loop.lock_rises())
         checks += [
-            (f"locked rises within 150 cycles of injection from {offset:+d} LSB",
-             lock is not None and injection is not None and lock - injection <= 150),
+            (f"locked rises within {START_OFF_CYCLES} cycles of injection from {offset:+d} LSB",
+             lock is not None and injection is not None
+             and lock - injection <= START_OFF_CYCLES),
             (f"locked holds to the end from {offset:+d} LSB", held(loop.trace["locked"], lock)),
             (f"code within 4 LSB of the lock code from {offset:+d} LSB",
              abs(loop.trace["dac"][-1] - target) <= 4),
@@ -682,6 +698,11 @@ def trim_range(loop, start):
     return (min(trims), max(trims)) if trims else (None, None)
 
 
+def skips_between(loop, first, last):
+    """Updates from first to last that hold skip_n low."""
+    return [k for k in range(first, last) if not loop.trace["skip_n"][k]]
+
+
 @cocotb.test()
 async def compensation_from_rail(dut):
     # The TDC decides 100 ps early at trim 0, so the trim must add 100 ps,
@@ -694,16 +715,23 @@ async def compensation_from_rail(dut):
     await loop.run(5000)
 
     target = null_trim(params)
+    injection = loop.injection_start()
     lock = first(loop.lock_rises())
-    tail = len(loop.trace["trim"]) - 1000
+    last = len(loop.trace["trim"])
+    tail = last - 1000
     trim_mean, _ = settled(loop.trace["trim"], 1000, "trim")
     low, high = trim_range(loop, tail)
     jump = residual_jump_ps(loop, tail)
-    skips = falls(loop.trace["skip_n"], "skip_n")
+    walk = skips_between(loop, injection or 0, lock or 0)
+    after = skips_between(loop, lock or last, last)
     checks = [
         ("locked rises", lock is not None),
-        ("the trim is at 63 when locked rises", lock is not None and loop.trace["trim"][lock] == 63),
-        ("injections are skipped from lock on", bool(skips) and lock is not None and skips[0] > lock),
+        ("the trim is at 63 when injection starts",
+         injection is not None and loop.trace["trim"][injection] == 63),
+        ("the second stage skips before lock", len(walk) >= 30),
+        ("the trim is within 2 codes of the null when locked rises",
+         lock is not None and abs(loop.trace["trim"][lock] - target) <= 2),
+        ("injections are skipped after lock", len(after) >= 0.9 * (last - (lock or last)) / 16),
         ("locked holds to the end", held(loop.trace["locked"], lock)),
         ("the trim settles within a code of the null", abs(trim_mean - target) <= 1),
         ("the settled trim stays within 2 codes of the null",
@@ -711,72 +739,201 @@ async def compensation_from_rail(dut):
         ("cal_fail stays low", not any(loop.trace["cal_fail"])),
     ]
     finish("compensation_from_rail", checks,
-           f"locked at {lock}; trim settled at {trim_mean:.2f} ({low} to {high}) against "
-           f"{target:.2f}; residual jump {jump:.1f} ps; {len(skips)} skips")
+           f"locked at {lock} with trim {loop.trace['trim'][lock] if lock else None}; trim "
+           f"settled at {trim_mean:.2f} ({low} to {high}) against {target:.2f}; residual jump "
+           f"{jump:.1f} ps; {len(walk)} skips before lock, {len(after)} after")
 
 
 @cocotb.test()
 async def compensation_noisy_ss(dut):
     # One DAC LSB moves the edge 5.9 ps a period and one trim code 6 ps, as
-    # at ss; the TDC decides 50 ps early at trim 0 and the run is long.
+    # at ss; the TDC decides 50 ps early at trim 0 and the run is long. The
+    # trim starts 8 codes above its null.
     base = nominal()
     params = dac_gain_scaled(base, SS_LSB_PS / lsb_ps(base, FRACTIONAL))
     params = detection_offset(params, -50.0, SS_TRIM_STEP_PS)
+    target = null_trim(params)
     settings = registers(params, float(FRACTIONAL))
+    preset = round(target) + 8
+    settings[logic.TRIM] = preset << 8 | settings[logic.TRIM] & 0xff
     loop = Loop(dut, params, seed=13)
     await loop.start(settings)
     await loop.run(21000)
 
-    target = null_trim(params)
+    injection = loop.injection_start()
     lock = first(loop.lock_rises())
-    settle = lock + 2000 if lock is not None else len(loop.trace["trim"])
+    last = len(loop.trace["trim"])
+    settle = lock + 2000 if lock is not None else last
     low, high = trim_range(loop, settle)
     losses = loop.lock_falls()
     jump = residual_jump_ps(loop, settle)
+    after = skips_between(loop, lock or last, last)
     checks = [
         ("the plant's LSB is 5.9 ps a period", abs(lsb_ps(params, FRACTIONAL) - SS_LSB_PS) < 0.1),
+        ("the trim starts at least 7 codes from the null",
+         injection is not None and abs(loop.trace["trim"][injection] - target) >= 7),
         ("locked rises", lock is not None),
+        ("the trim is within 3 codes of the null when locked rises",
+         lock is not None and abs(loop.trace["trim"][lock] - target) <= 3),
         ("no loss of lock over 20000 cycles", held(loop.trace["locked"], lock)
          and len(loop.trace["locked"]) - lock >= 20000),
+        ("injections are skipped after lock", len(after) >= 0.9 * (last - (lock or last)) / 16),
         ("no cal_fail", not any(loop.trace["cal_fail"])),
         ("the trim stays within 2 codes of the null",
          low is not None and abs(low - target) <= 2 and abs(high - target) <= 2),
         ("the search never runs", "search" not in loop.states(lock or 0)),
     ]
     finish("compensation_noisy_ss", checks,
-           f"locked at {lock}, losses {len(losses)}; trim {low} to {high} against {target:.2f} "
-           f"after {settle}; residual jump {jump:.1f} ps; cal_fail "
-           f"{'rose' if any(loop.trace['cal_fail']) else 'low'}")
+           f"trim preset {preset} against a null of {target:.2f}; locked at {lock} with trim "
+           f"{loop.trace['trim'][lock] if lock else None}, losses {len(losses)}; trim {low} to "
+           f"{high} after {settle}; {len(after)} skips after lock; residual jump {jump:.1f} ps; "
+           f"cal_fail {'rose' if any(loop.trace['cal_fail']) else 'low'}")
 
 
 @cocotb.test()
 async def compensation_out_of_reach(dut):
-    # The TDC decides 60 ps late even at trim 0, so the trim runs to 0 and
-    # cal_fail rises after 4096 cycles there.
+    # The TDC decides 60 ps late even at trim 0, so the second stage walks
+    # the trim to 0, and 4 readings there raise locked and cal_fail together.
     params = detection_offset(nominal(), 60.0)
     settings = registers(params, float(INTEGER))
     settings[logic.TRIM] = 8 << 8 | settings[logic.TRIM] & 0xff
     loop = Loop(dut, params, seed=14)
     await loop.start(settings)
-    await loop.run(6000)
+    await loop.run(1500)
 
     lock = first(loop.lock_rises())
     trims, flags = loop.trace["trim"], loop.trace["locked"]
-    railed = first([k for k in range(len(trims)) if trims[k] == 0 and flags[k]])
+    railed = first([k for k in range(len(trims)) if trims[k] == 0])
     fail = first(rises(loop.trace["cal_fail"], "cal_fail"))
+    at_rail = skips_between(loop, railed or 0, lock or 0) if railed is not None else []
     after = trims[fail:] if fail is not None else []
     checks = [
         ("the null lies outside the trim's span", null_trim(params) < 0),
         ("locked rises", lock is not None),
-        ("the trim reaches 0", railed is not None),
+        ("cal_fail rises", fail is not None),
+        ("locked and cal_fail rise at the same update", lock is not None and lock == fail),
+        ("the trim reaches 0 before lock", railed is not None and lock is not None
+         and railed < lock),
+        ("at least 4 skips with the trim at 0 before lock", len(at_rail) >= 4),
         ("the trim stays at 0", railed is not None and set(trims[railed:]) == {0}),
-        # the first period at 0 follows the update that took the trim there
-        ("cal_fail rises at the 4096th update at the rail or later",
-         fail is not None and railed is not None and 4095 <= fail - railed <= 4200),
         ("cal_fail holds to the end", held(loop.trace["cal_fail"], fail)),
         ("the trim holds after cal_fail", len(set(after)) == 1 and len(after) > 500),
         ("locked holds to the end", held(flags, lock)),
     ]
     finish("compensation_out_of_reach", checks,
-           f"locked at {lock}, trim at 0 from {railed}, cal_fail at {fail}, "
-           f"residual jump {residual_jump_ps(loop, len(trims) - 500):.1f} ps")
+           f"trim at 0 from {railed}, {len(at_rail)} skips there, locked at {lock}, cal_fail "
+           f"at {fail}, residual jump {residual_jump_ps(loop, len(trims) - 500):.1f} ps")
+
+
+# ------------------------------------------------------------------------------
+# 15 to 20 Lock from start phases
+# ------------------------------------------------------------------------------
+# One DAC LSB moves the ring this far over a reference period at each corner
+CORNER_LSB_PS = {"tt": 14.8, "ss": 7.5, "ff": 23.2}
+
+# The trim preset is the settled trim at tt, so at ss and ff the null lies
+# some codes away; architecture section 6 allows up to about 20
+CORNER_TRIM_CODES = {"tt": 0, "ss": -16, "ff": 16}
+
+PRESET_ERROR = 0.013            # of the lock frequency
+PHASES = 20
+LOCK_LIMIT = 1000               # updates, 25 us, from the release of reset
+LOCK_HOLD = 256                 # updates of locked that end a phase's run
+LOCK_TOLERANCE = 8              # LSB from the settled code
+STATIC_WINDOW = 64
+STATIC_LIMIT_PS = 15.0
+
+
+async def run_to_lock(loop):
+    """Runs until locked has held for LOCK_HOLD updates, or to LOCK_LIMIT plus
+    LOCK_HOLD updates without that."""
+    while len(loop.trace["locked"]) < LOCK_LIMIT + LOCK_HOLD:
+        await loop.run(16)
+        tail = loop.trace["locked"][-LOCK_HOLD:]
+        if len(tail) == LOCK_HOLD and all(tail):
+            return
+
+
+async def start_phases(dut, name, corner, sign, seed):
+    """Presets 1.3 % fast (sign 1) or slow (sign -1) at the corner's DAC gain,
+    over PHASES start phases spread over one ring period."""
+    base = nominal()
+    params = dac_gain_scaled(base, CORNER_LSB_PS[corner] / lsb_ps(base, FRACTIONAL))
+    band, _ = presets(params, float(FRACTIONAL))
+    target = lock_code(params, band, FRACTIONAL)
+    offset = sign * PRESET_ERROR * 1e12 / params.f_ref_hz / lsb_ps(params, FRACTIONAL)
+    settings = registers(params, float(FRACTIONAL), band=band, dac=int(round(target + offset)))
+    trim = (settings[logic.TRIM] >> 8) + CORNER_TRIM_CODES[corner]
+    settings[logic.TRIM] = trim << 8 | settings[logic.TRIM] & 0xff
+    period = 1 / (float(FRACTIONAL) * params.f_ref_hz)
+
+    wrong, late, static, notes = [], [], [], []
+    for phase in range(PHASES):
+        start_error = ((phase / PHASES + 0.5) % 1 - 0.5) * period
+        loop = Loop(dut, params, seed=seed + phase, start_error_s=start_error)
+        await loop.start(settings)
+        await run_to_lock(loop)
+
+        codes, flags = loop.trace["dac"], loop.trace["locked"]
+        settled_code, _ = settled(codes, 64, "dac")
+        falsely = false_locks(flags, codes, settled_code, LOCK_TOLERANCE)
+        lock = true_lock(flags, codes, settled_code, LOCK_TOLERANCE)
+        rise = first(loop.lock_rises())
+        if falsely:
+            wrong.append(phase)
+        if lock is None or lock >= LOCK_LIMIT:
+            late.append(phase)
+        note = (f"phase {phase}: locked at {rise}, lock at {lock}"
+                + (f", {len(falsely)} updates falsely locked" if falsely else ""))
+        if corner == "ss" and rise is not None:
+            follows = [1] + loop.trace["skip_n"][:-1]
+            try:
+                static.append(worst(static_errors_ps(loop.trace["error"], follows, rise,
+                                                     STATIC_WINDOW)))
+            except ValueError as error:
+                static.append(math.inf)
+                note += f", no static error ({error})"
+            note += f", static error {static[-1]:+.1f} ps"
+        notes.append(note)
+
+    checks = [
+        (f"locked never high with the code more than {LOCK_TOLERANCE} LSB off (phases {wrong})",
+         not wrong),
+        (f"lock within 25 us of the release of reset (phases {late})", not late),
+    ]
+    if corner == "ss":
+        checks.append((f"static error within {STATIC_LIMIT_PS:.0f} ps from the rise of locked",
+                       len(static) == PHASES and all(abs(value) <= STATIC_LIMIT_PS
+                                                     for value in static)))
+    finish(name, checks,
+           f"preset {offset:+.1f} LSB from {target:.1f}, trim preset {trim}; " + "; ".join(notes))
+
+
+@cocotb.test()
+async def start_fast_tt(dut):
+    await start_phases(dut, "start_fast_tt", "tt", 1, seed=1500)
+
+
+@cocotb.test()
+async def start_slow_tt(dut):
+    await start_phases(dut, "start_slow_tt", "tt", -1, seed=1600)
+
+
+@cocotb.test()
+async def start_fast_ss(dut):
+    await start_phases(dut, "start_fast_ss", "ss", 1, seed=1700)
+
+
+@cocotb.test()
+async def start_slow_ss(dut):
+    await start_phases(dut, "start_slow_ss", "ss", -1, seed=1800)
+
+
+@cocotb.test()
+async def start_fast_ff(dut):
+    await start_phases(dut, "start_fast_ff", "ff", 1, seed=1900)
+
+
+@cocotb.test()
+async def start_slow_ff(dut):
+    await start_phases(dut, "start_slow_ff", "ff", -1, seed=2000)
