@@ -158,6 +158,71 @@ Decision after a skip
    well inside the half period they allow, and a capture check held for one
    update would see the same toggle twice and lose lock.
 
+Lock declared off the balance
+   Design review R38 and R41 found locked high with the code 10 to 36 LSB
+   from its balance in about a quarter of the start phases from a preset 32
+   LSB fast (the RTL in Icarus and the twin, each against the plant), where
+   the injection holds the mean frequency with the ring up to 2 % fast and
+   both first-stage criteria pass. Lock now has a second stage. Once the
+   sign and count windows hold, a skip comes every STEP[13:10] updates (4 by
+   default) and each reading after a skip moves the trim a whole code, fed
+   forward as before, until the readings have changed sign twice in a row.
+   locked then rises when the windows still hold and the code has spanned at
+   most 4 LSB over the updates before (four whole blocks of 16 and the
+   current one). A trim held at a rail for 4 readings raises locked and
+   cal_fail together, and the acquisition time-out waits during the
+   whole-code walk. Twin against plant on 8cec3c0 (model): no update locked
+   more than 8 LSB off in 1,600 runs (typed tt example at presets of 32 LSB
+   either way, and the tt, ss and ff DAC gains at 1.3 %, each over 10 words
+   and 20 start phases).
+
+Steadiness from a restarted span
+   The first cut (aca0629) restarted its count of steady updates from the
+   code that broke the 4 LSB span, which could hold locked back by up to 64
+   updates after the code had settled. In 400 twin runs at the ss DAC gain
+   (7.5 ps a period) the worst lock came 971 updates after the release of
+   reset, against 1,000 allowed. Blocks of 16 updates keep the window at 65
+   to 80 updates, and the worst fell to 812 (63f7b49, model).
+
+Walk ended by one noisy reading
+   In the logic bench on 63f7b49 (RTL with the plant), compensation_from_rail
+   walked the trim from 63 and locked at 27 against a null of 22.2, because
+   one reading five codes off changed sign and the next code changed it back.
+   The walk now ends at the second change in a row (c203f52), which put the
+   trim at 19 to 23 at lock over twelve seeds of the twin.
+
+Trim dither kept the code unsteady
+   On c203f52 the trim went on walking whole codes around its null until
+   lock. At the ss DAC gain one trim code feeds about one LSB into the
+   integrator, so the code spread over 5 to 7 LSB and compensation_noisy_ss
+   locked only after 3,259 updates in the logic bench (RTL with the plant).
+   A variant of the twin that held the trim once the walk had ended locked
+   within 380 updates at the ss gain but left the trim 3 to 4 codes off, with
+   a static error of 18.4 ps after lock and boost excursions of 9.7 LSB
+   (model, not committed). Since 8cec3c0 the trim
+   moves a quarter code a reading once the walk has ended, still at the walk
+   period. The worst lock at the ss gain came 347 updates after the release
+   of reset and the worst static error after lock was 12.6 ps (twin, 400 and
+   40 runs).
+
+Start error applied at every injection start
+   The plant set its start error at every start of injection, so each
+   restart after a terminal count out of place met the same error again and
+   stalls were counted too often (design review R44). It now applies the
+   error at the first injection only (b4e3543, model).
+
+Acquisition caught at an alias at the ff DAC gain
+   Open. In 400 twin runs at the ff gain (23.2 ps a period, presets 1.3 %
+   either way, 10 words, 20 start phases) on 8cec3c0, 3 never locked within
+   30 us (model). From a start phase about 770 ps late the first signs drive
+   the code up, the ring leaves capture and settles about 96 LSB above its
+   lock code, where it gains one ring period a reference period and the TDC
+   reads small errors. The capture check restarts it, but the 16 LSB
+   recapture step and the 8 LSB gear bring it back each time, until the
+   time-out's band search. The logic bench's ff cases did not meet it at
+   their seeds. The second stage plays no part, since the first stage never
+   holds there.
+
 2 Bias and regulators
 ---------------------
 
