@@ -842,6 +842,55 @@ def test_twin_walk_holds_the_time_out():
     assert {out.state for out in outputs[walking[0]:]} == {"acquire"}
 
 
+def steady_run(walked_updates, drift_updates=0, length=600):
+    """Twin with alternating readings after skips; the ordinary signs walk the
+    code up 2 LSB every 4 updates for drift_updates updates of injection, and
+    alternate after that. Returns the outputs and the update at which the
+    walk ended."""
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 4 << 8 | 16,
+                       controller.TRIM: 20 << 8 | 0,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+    tdc_q, divq, injections, readings, ordinary = 0, 0, 0, 0, 0
+    outputs, walked = [], None
+    for update in range(length):
+        out = twin.step(tdc_q, divq)
+        outputs.append(out)
+        if walked is None and twin.walked:
+            walked = update
+        if out.inj_en:
+            injections += 1
+            divq ^= injections % 2
+            if len(outputs) >= 2 and not outputs[-2].skip_n:
+                readings += 1
+                tdc_q = readings % 2
+            else:
+                ordinary += 1
+                tdc_q = int(ordinary % 4 == 0) if injections <= drift_updates else ordinary % 2
+    return outputs, walked
+
+
+def test_twin_lock_waits_for_a_steady_code():
+    # With the code steady soon after injection, locked rises once four
+    # blocks of 16 updates have passed, after the walk has ended
+    outputs, walked = steady_run(0)
+    start = next(update for update, out in enumerate(outputs) if out.inj_en)
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    assert walked is not None and walked < lock and 64 < lock - start <= 100
+    # A code that walks 2 LSB every 4 updates keeps locked low although the
+    # windows hold and the readings alternate; once it stops, locked rises
+    # after 64 to 80 updates of a steady code
+    outputs, walked = steady_run(0, drift_updates=300)
+    start = next(update for update, out in enumerate(outputs) if out.inj_en)
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    assert walked is not None and walked < start + 300 < lock
+    codes = [out.dac for out in outputs[start + 250:start + 300]]
+    assert max(codes) - min(codes) > 4
+    assert 64 <= lock - (start + 300) <= 84
+    codes = [out.dac for out in outputs[lock - 64:lock]]
+    assert max(codes) - min(codes) <= 4
+
+
 def test_twin_skip_reading_left_out():
     # Every decision after a skip is set, every other one alternates: the
     # reading moves only the trim, so the code dithers, lock holds and the
