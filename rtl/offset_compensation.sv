@@ -7,7 +7,7 @@ module offset_compensation (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              run,
-    input  logic              walk,
+    input  logic              checking,
     input  logic              whole,
     input  logic              load,
     input  logic              hold,
@@ -42,23 +42,23 @@ module offset_compensation (
     // ring's own edge with ref_clk one period after an injection, so it is
     // an ordinary one. The decision at update k + 2 follows two free periods
     // and reads the jump itself (reading). No skip is due while either of
-    // these is pending, so a period below 3 acts as 3. Before lock (walk)
-    // the second lock stage skips every walk_period updates instead.
+    // these is pending, so a period below 3 acts as 3. The second lock stage
+    // (checking) skips every walk_period updates instead.
     logic [7:0] phase;
     logic [7:0] period_used;
     logic       armed;
     logic       due;
 
-    assign period_used = walk ? {4'd0, walk_period} : period;
+    assign period_used = checking ? {4'd0, walk_period} : period;
     assign due         = run && skip_n && !armed && {1'b0, phase} + 9'd1 >= {1'b0, period_used};
-    assign reading = run && armed;
+    assign reading     = run && armed;
 
     // ------------------------------------------------------------------------
     // Trim coefficient
     // ------------------------------------------------------------------------
     // A set sign after a skip means the ring's own edge came early over two
     // free periods, so the TDC decides early and ref_clk moves later. The
-    // walk of the second lock stage (whole) moves a whole code a reading.
+    // walk of the second lock stage (whole) moves it a whole code a reading.
     logic [11:0] step;
     logic [12:0] t_sum;
     logic [11:0] t_next;
@@ -86,9 +86,9 @@ module offset_compensation (
     // ------------------------------------------------------------------------
     // Rail watch
     // ------------------------------------------------------------------------
-    // While locked a trim at either end for 4096 updates fails. During the
-    // walk, railed tells the lock detector that 4 readings in a row have
-    // held the trim at an end.
+    // While locked a trim at either end for 4096 updates fails. In the second
+    // lock stage, railed tells the lock detector that 4 readings in a row
+    // have held the trim at an end.
     logic        at_rail;
     logic        held_at_rail;
     logic [11:0] rail_count;
@@ -136,7 +136,7 @@ module offset_compensation (
             else if (rail_count != RAIL_LENGTH)
                 rail_count <= rail_count + 12'd1;
 
-            if (!run || !walk || hold)
+            if (!run || !checking || hold)
                 rail_reads <= '0;
             else if (reading)
                 rail_reads <= !held_at_rail ? 3'd0 : railed ? rail_reads : rail_reads + 3'd1;

@@ -277,12 +277,13 @@ module squedge_core #(
     // ------------------------------------------------------------------------
     // It runs while locked, and before that in the second lock stage
     // (checking), which needs both skip periods above 0. The stage's walk
-    // (walking) moves whole codes, and its end the locked step. The trim takes
-    // its preset whenever the filter takes its preset code, so a retry keeps
-    // the trim that lock had reached. The decision after a skip moves the
-    // trim alone: the filter adds only the trim's feed at that update, and
-    // the lock detector leaves its sign history as it was. A walk that ends
-    // with the trim held at a rail fails the trim (rail_lock) as it locks.
+    // (walking) moves the trim whole codes, and the locked step follows it.
+    // The trim takes its preset whenever the filter takes its preset code,
+    // so a retry keeps the trim that lock had reached. The decision after a
+    // skip moves the trim alone: the filter adds only the trim's feed at that
+    // update, and the lock detector leaves its sign history as it was. A
+    // second stage that ends with the trim held at a rail fails the trim
+    // (rail_lock) as it locks.
     logic signed [9:0] feed_level;
     logic              two_stage;
     logic              railed;
@@ -299,7 +300,7 @@ module squedge_core #(
         .clk         (clk),
         .rst_n       (reset_n),
         .run         ((locked || checking) && inj_en && skip_period != 8'd0),
-        .walk        (checking),
+        .checking    (checking),
         .whole       (walking),
         .load        (!inj_en && !carrying),
         .hold        (trim_hold),
