@@ -15,8 +15,9 @@ SPUR_FCWS      = (11.25, 11.1, 10.7, 12.37, 11 + 2 ** -8)
 BAND_HZ        = (10e3, 20e6)
 SETTLE_CYCLES  = 2048
 MEASURE_CYCLES = 8192
-LOCK_SEEDS     = 8
-LOCK_CYCLES    = 2000
+LOCK_PHASES    = 20
+PRESET_ERROR   = 0.013      # of the lock frequency, either sign
+LOCK_CYCLES    = 2400
 RESET_US       = 25.0       # rst_n after vdd is in range, covers the regulators
 TRACK_STEP_LSB = 2 ** -5
 STATIC_FCW     = 11
@@ -48,13 +49,92 @@ def jitter_by_source_s(params, sensitivity=None, fcw=JITTER_FCW, seed=0, control
 # ------------------------------------------------------------------------------
 # Lock and cold start
 # ------------------------------------------------------------------------------
+def preset_codes(params, fcw, error=PRESET_ERROR):
+    """(band, exact preset code, codes per preset error): the preset error is a
+    share of the lock frequency over the DAC gain of the lock band."""
+    band, code = loop.presets(params, fcw)
+    tuning = Tuning(params.ring)
+    f_hz = tuning.frequency_hz(band, code, True)
+    gain_hz = (tuning.frequency_hz(band, code + 1, True) - tuning.frequency_hz(band, code - 1, True)) / 2
+    return band, code, int(round(error * f_hz / gain_hz))
+
+
+def start_errors_s(params, fcw, phases=LOCK_PHASES):
+    """Start errors at phases spread evenly over one ring period, within half
+    a period either way."""
+    period = 1 / (fcw * params.f_ref_hz)
+    share = np.arange(phases) / phases
+    return period * (share - np.floor(share + 0.5))
+
+
+def code_error(record, update, settled):
+    """DAC code after update less the settled code, nan without that code."""
+    if update is None or update + 1 >= record.dac.size:
+        return math.nan
+    return float(record.dac[update + 1] - settled)
+
+
+def lock_cases(params, fcw=JITTER_FCW, controller=None):
+    """One entry per preset sign and start phase, from the release of reset.
+
+    Each entry holds the held lock time (s, infinite without one), the lock
+    update, the code error there, and the first rise of the flag with the
+    code error at that rise, both against the run's settled code. Every
+    register but the preset code is set for the exact code."""
+    band, code, shift = preset_codes(params, fcw)
+    settings = loop.registers(params, fcw, band=band, dac=code)
+    cases = []
+    for sign in (1, -1):
+        settings[logic.PRESET] = band << 9 | min(max(code + sign * shift, 0), 511)
+        for phase, start_s in enumerate(start_errors_s(params, fcw, LOCK_PHASES)):
+            record = loop.run(params, fcw, LOCK_CYCLES, seed=len(cases), start_error_s=start_s,
+                              controller=controller, settings=dict(settings))
+            update, settled = loop.lock_update(record)
+            rise = loop.first_lock(record)
+            cases.append(dict(sign=sign, phase=phase, time_s=loop.lock_time_s(record),
+                              update=update, code_error=code_error(record, update, settled),
+                              rise=rise, rise_error=code_error(record, rise, settled)))
+    return cases
+
+
+def worst_lock(cases):
+    """The case of lock_cases with the longest lock time, the first of equals."""
+    if not cases:
+        raise ValueError("no lock cases")
+    times = [case["time_s"] for case in cases]
+    if any(not isinstance(time, (int, float)) or math.isnan(time) for time in times):
+        raise ValueError("a lock time is not a number")
+    return cases[times.index(max(times))]
+
+
 def lock_us(params, fcw=JITTER_FCW, controller=None):
-    """Worst over LOCK_SEEDS start phases, from the release of reset."""
-    times = []
-    for seed in range(LOCK_SEEDS):
-        record = loop.run(params, fcw, LOCK_CYCLES, seed=seed, controller=controller)
-        times.append(loop.lock_time_s(record))
-    return 1e6 * max(times)
+    """Worst held lock time over lock_cases."""
+    return 1e6 * worst_lock(lock_cases(params, fcw, controller))["time_s"]
+
+
+def lock_figures(params, fcw=JITTER_FCW, controller=None):
+    """lock_us with the figures of its worst case and the counts over every
+    case. Figures the worst case has no value for are left out."""
+    cases = lock_cases(params, fcw, controller)
+    worst = worst_lock(cases)
+    _, _, shift = preset_codes(params, fcw)
+    times = [case["time_s"] for case in cases]
+    figures = {
+        "lock_us":                    1e6 * worst["time_s"],
+        "lock_median_us":             1e6 * float(np.median(times)),
+        "lock_missed_runs":           sum(1 for time in times if math.isinf(time)),
+        "lock_false_rises":           sum(1 for case in cases if abs(case["rise_error"])
+                                          > loop.LOCK_TOLERANCE_LSB),
+        "lock_preset_shift_lsb":      shift,
+        "lock_worst_preset_pct":      100 * PRESET_ERROR * worst["sign"],
+        "lock_worst_phase":           worst["phase"],
+        "lock_worst_update":          worst["update"],
+        "lock_worst_code_error_lsb":  worst["code_error"],
+        "lock_worst_rise_update":     worst["rise"],
+        "lock_worst_rise_error_lsb":  worst["rise_error"],
+    }
+    return {name: value for name, value in figures.items()
+            if name == "lock_us" or value is not None and math.isfinite(value)}
 
 
 def cold_start_us(params, fcw=JITTER_FCW, controller=None):
@@ -185,7 +265,7 @@ def all_figures(params, controller=None):
     for name, value in sources.items():
         figures[f"jitter_{name}_ps"] = 1e12 * value
 
-    figures["lock_us"] = lock_us(params, controller=controller)
+    figures.update(lock_figures(params, controller=controller))
     figures["cold_start_us"] = cold_start_us(params, controller=controller)
     figures["sigma_tdc_ps"] = 1e12 * sigma
     figures["bandwidth_mhz"] = 1e-6 * bandwidth_hz(params, gain)

@@ -2,6 +2,7 @@
 # loop.py   controller against the plant, cycle by cycle
 # ==============================================================================
 import math
+import operator
 from dataclasses import dataclass
 
 import numpy as np
@@ -137,9 +138,68 @@ def run(params, fcw, cycles, preset=True, calibrate=True, seed=0, noise_mode="ed
 
 
 def first_lock(record):
-    """Cycle after which locked first rose, or None."""
+    """Cycle after which locked first rose, or None. The flag alone, so a
+    false lock counts here; lock_time_s asks for more."""
     rises = np.flatnonzero(record.locked > 0)
     return int(rises[0]) if rises.size else None
+
+
+# ------------------------------------------------------------------------------
+# Held lock
+# ------------------------------------------------------------------------------
+LOCK_TOLERANCE_LSB = 8
+LOCK_TAIL          = 400
+
+
+def _series(values, what):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what}: not numbers") from error
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{what}: needs one or more values in one row")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what}: not finite")
+    return array
+
+
+def held_lock(locked, codes, tail, tolerance=LOCK_TOLERANCE_LSB):
+    """(update, settled code): the first update from which locked stays high
+    with the DAC code within tolerance of its settled code to the end, or
+    None for update if there is none.
+
+    locked and codes hold the flag and the code after each update. The
+    settled code is the mean of the last tail codes, and the lock must hold
+    over all of them, so a lock that comes inside the tail does not count."""
+    flag = _series(locked, "locked")
+    code = _series(codes, "codes")
+    if flag.size != code.size:
+        raise ValueError(f"locked has {flag.size} values and codes {code.size}")
+    if not np.all((flag == 0) | (flag == 1)):
+        raise ValueError("locked: values other than 0 and 1")
+    tail = operator.index(tail)
+    if not 1 <= tail <= code.size:
+        raise ValueError(f"tail of {tail} outside 1 to {code.size} updates")
+    if not tolerance >= 0:
+        raise ValueError("tolerance must not be negative")
+
+    settled = float(np.mean(code[-tail:]))
+    good = (flag == 1) & (np.abs(code - settled) <= tolerance)
+    bad = np.flatnonzero(~good)
+    start = int(bad[-1]) + 1 if bad.size else 0
+    return (start if start <= code.size - tail else None), settled
+
+
+def lock_tail(record):
+    """Updates the settled code is taken over: the last quarter of the run,
+    at most LOCK_TAIL."""
+    return max(1, min(LOCK_TAIL, (record.locked.size - 1) // 4))
+
+
+def lock_update(record):
+    """(update, settled code) of held_lock on a run. The code after update k
+    is the one the next period ran at."""
+    return held_lock(record.locked[:-1], record.dac[1:], lock_tail(record))
 
 
 # ------------------------------------------------------------------------------
@@ -175,5 +235,6 @@ def settled(record, start):
 
 
 def lock_time_s(record):
-    cycle = first_lock(record)
-    return math.inf if cycle is None else (cycle + 1) / record.f_ref_hz
+    """Release of reset to the held lock of lock_update, infinite without one."""
+    update, _ = lock_update(record)
+    return math.inf if update is None else (update + 1) / record.f_ref_hz
