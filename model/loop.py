@@ -17,6 +17,7 @@ LOCK_CHANGES = 8
 SEARCH_LOG2  = 11
 LMS_STEPS    = 4 << 4 | 4     # o and g, 4/64 of a code
 SKIP_PERIOD  = 16
+WALK_PERIOD  = 4              # skips of the second lock stage
 
 
 @dataclass
@@ -88,7 +89,7 @@ def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None,
         logic.DTC:      int(round(coarse_step / fine_step)) << 8 | D0_CODES,
         logic.GAIN:     int(round(half_period_ps / fine_step)),
         logic.OFFSET:   offset & 0xFF,
-        logic.STEP:     LMS_STEPS,
+        logic.STEP:     WALK_PERIOD << 10 | LMS_STEPS,
         logic.SLOPE:    min(int(round(64 * params.f_ref_hz / step_hz)), 0xFFFF),
         logic.LOCK_COUNT: skip_period << 8 | LOCK_WINDOW,
         logic.TRIM:     trim_preset << 8 | trim_feed,
