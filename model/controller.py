@@ -67,7 +67,7 @@ CARRY_LOW    = 32
 CARRY_HIGH   = 479
 STUCK_LENGTH = 64       # lock_detector
 LOSS_EDGES   = 32
-STEADY_LENGTH = 64
+STEADY_BLOCK = 16       # four blocks of 16 updates
 STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
 FULL_SCALE   = 0x3fff   # tracking_filter
@@ -191,8 +191,10 @@ class Controller:
         self.count_cycle = self.edge_count = self.count_good = 0
         self.loss_cycle = self.loss_edges = 0
         self.locked = 0
-        self.walking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
-        self.code_low = self.code_high = self.steady_count = 0
+        self.checking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
+        self.walked = 0
+        self.block_position, self.blocks, self.block_low, self.block_high = 0, 0, 0, 0
+        self.past_low, self.past_high = [0] * 4, [0] * 4
 
         # calibration
         self.g_level, self.o_level, self.rail_count, self.cal_fail = 450 << 6, 0, 0, 0
@@ -401,7 +403,7 @@ class Controller:
             # the time-out waits while the second lock stage walks
             if self.locked:
                 new.update(state=S_TRACK, dwell_count=0)
-            elif self.walking:
+            elif self.checking and not self.walked:
                 pass
             elif self.timeout_count + 1 >= self.timeout:
                 new.update(state=S_SEARCH, search_fixed=0, failures=0)
@@ -515,12 +517,12 @@ class Controller:
 
         # corrected sign
         corrected = tdc_q ^ self.swap
-        run = (self.locked or self.walking) and self.inj_en and self.skip_period != 0
+        run = (self.locked or self.checking) and self.inj_en and self.skip_period != 0
         reading = int(bool(run and self.after_skip))
         new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
                    sign_skipped=reading)
 
-        # the walk of the second lock stage needs both skip periods
+        # the second lock stage needs both skip periods
         two_stage = self.skip_period != 0 and self.walk_period != 0
         railed = self.rail_reads == RAIL_READS
         feed, rail_fail = self._compensation(new, corrected, run, reading)
@@ -533,11 +535,11 @@ class Controller:
 
     def _compensation(self, new, sign, run, reading):
         """offset_compensation: (integrator feed in level steps, trim_fail)."""
-        hold, walk = self.cal_fail, self.walking
+        hold, walk, whole = self.cal_fail, self.checking, self.checking and not self.walked
         period = self.walk_period if walk else self.skip_period
         due = run and self.skip_n and not self.after_skip and self.phase + 1 >= period
         moving = reading and not hold
-        step = WHOLE if walk else QUARTER >> self.trim_shift
+        step = WHOLE if whole else QUARTER >> self.trim_shift
         t_next = min(self.t_level + step, T_TOP) if sign else max(self.t_level - step, 0)
         feed = 0
         if moving and t_next >> 6 > self.t_level >> 6:
@@ -644,7 +646,8 @@ class Controller:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
                        loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
-                       displaced=0, walking=0, read_valid=0, read_changes=0, steady_count=0)
+                       displaced=0, checking=0, walked=0, read_valid=0, read_changes=0,
+                       block_position=0, blocks=0)
             return 0
 
         counting = self.holdoff == 0
@@ -684,23 +687,34 @@ class Controller:
         lock_found = (sign_end or count_end) and sign_verdict and count_verdict
         stage_ok = sign_verdict and count_verdict
 
-        # The last 64 codes span at most 4 LSB; a code outside restarts the count
+        # Code span over four whole blocks of 16 updates and this one so far
         dac = self.level >> 5
-        low, high = min(self.code_low, dac), max(self.code_high, dac)
-        spread = self.steady_count == 0 or high - low > STEADY_SPAN
-        steady_next = 1 if spread else min(self.steady_count + 1, STEADY_LENGTH)
-        steady = steady_next == STEADY_LENGTH
-        new.update(steady_count=steady_next, code_low=dac if spread else low,
-                   code_high=dac if spread else high)
+        first = self.block_position == 0
+        low = dac if first else min(self.block_low, dac)
+        high = dac if first else max(self.block_high, dac)
+        steady = (self.blocks == 4
+                  and max(self.past_high + [high]) - min(self.past_low + [low]) <= STEADY_SPAN)
+        if self.block_position == STEADY_BLOCK - 1:
+            new.update(block_position=0, blocks=min(self.blocks + 1, 4),
+                       past_low=[low] + self.past_low[:3], past_high=[high] + self.past_high[:3])
+        else:
+            new["block_position"] = self.block_position + 1
+        new.update(block_low=low, block_high=high)
 
-        # Second stage: the walk ends at the second change of the readings' sign
+        # Second stage: its walk ends at the second change in a row of the
+        # readings' sign, and locked rises once the code is steady
         read_changed = pause and self.read_valid and sign != self.read_last
-        read_changes_next = (self.read_changes + 1 if read_changed and self.read_changes != 2
-                             else self.read_changes)
+        if not pause:
+            read_changes_next = self.read_changes
+        elif not read_changed:
+            read_changes_next = 0
+        else:
+            read_changes_next = min(self.read_changes + 1, 2)
         hold = self.cal_fail
-        rail_lock = int(bool(self.walking and check and stage_ok and steady and railed))
-        walk_end = (self.walking and check and stage_ok and steady
-                    and (railed or hold or (read_changed and read_changes_next == 2)))
+        rail_lock = int(bool(self.checking and check and stage_ok and steady and railed))
+        walked = self.walked or (read_changed and read_changes_next == 2)
+        stage_done = (self.checking and check and stage_ok and steady
+                      and (railed or hold or walked))
 
         loss_edges_next = self.loss_edges + edge
         stuck = run_next >= STUCK_LENGTH
@@ -727,18 +741,19 @@ class Controller:
             elif counting:
                 new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff,
                            placed=int(placed))
-            if lock_found and not self.locked and not self.walking:
+            if lock_found and not self.locked and not self.checking:
                 if check:
-                    new.update(walking=1, read_valid=0, read_changes=0)
+                    new.update(checking=1, read_valid=0, read_changes=0, walked=0)
                 else:
                     new.update(locked=1, loss_cycle=0, loss_edges=0)
-            elif self.walking:
+            elif self.checking:
                 if not stage_ok or not check:
-                    new["walking"] = 0
-                elif walk_end:
-                    new.update(walking=0, locked=1, loss_cycle=0, loss_edges=0)
+                    new["checking"] = 0
+                elif stage_done:
+                    new.update(checking=0, locked=1, loss_cycle=0, loss_edges=0)
                 if pause:
                     new.update(read_last=sign, read_valid=1, read_changes=read_changes_next)
+                new["walked"] = int(bool(walked))
 
         if self.locked and not lost:
             new.update(loss_cycle=(self.loss_cycle + 1) & 63,
