@@ -1901,6 +1901,38 @@ Detection deck at ff
    the integer run then starts from the logic's reset trim and the
    settling run's code, and the bench says so in a note.
 
+Lock time judged at the first rise of locked
+   lock_us was the first rise of locked at the exact preset code over 8
+   noise seeds, so a flag raised while the code was still far from its
+   balance counted as lock, and no preset error was tried (design review
+   R38 and R44). It is now the worst of 40 runs from the release of reset.
+   The preset code is moved by 1.3 % of the lock frequency over the DAC
+   gain of the lock band (22, 43 and 14 LSB at tt, ss and ff), fast and
+   slow, and each preset runs at 20 start errors spread over one ring
+   period, with fixed seeds and 2,400 updates a run. A run is locked from
+   the update on which locked stays high to the end of the run with the DAC
+   code within 8 LSB of its settled code, the mean over the last 400
+   updates. A lock inside those updates, or none, gives an infinite time.
+   cold_start_us takes the same criterion.
+
+   Run this way on the parameters that the model bench measured at
+   ce6725f (schematic), the single-stage lock detector of 514de72 gave a
+   held lock after 8.7 us at tt and 34.8 us at ss, and at ff one run never
+   locked, against 1.15 us from the first rise at every corner (model). The
+   flag rose 45 to 109 updates after reset with the code up to 40 LSB from
+   where it settled, in 3, 40 and 2 of the 40 runs at tt, ss and ff. At ss
+   every run rose early because the compensation then walked the trim from
+   its tt preset of 31 to about 58, a quarter code every 16 periods, and
+   each whole code fed about one LSB into the integrator, so the code
+   drifted 20 LSB over 35 us after lock. With the two-stage lock (merged
+   at ce6725f) no flag rose with the code more than 8 LSB off, and lock_us
+   came to 6.5, 8.7 and 3.9 us at tt, ss and ff, the worst from the fast
+   preset at phase 7, the slow preset at phase 10 and the fast preset at
+   phase 9, 259, 347 and 155 updates after reset, with the code 1.5, -3.0
+   and 1.0 LSB from its settled value (signoff sim of the model bench at
+   ce6725f, schematic parameters, model). The ff alias entered under the
+   logic did not come up at these 40 seeds.
+
 9 Corner crossings
 ------------------
 

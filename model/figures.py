@@ -107,11 +107,6 @@ def worst_lock(cases):
     return cases[times.index(max(times))]
 
 
-def lock_us(params, fcw=JITTER_FCW, controller=None):
-    """Worst held lock time over lock_cases."""
-    return 1e6 * worst_lock(lock_cases(params, fcw, controller))["time_s"]
-
-
 def lock_figures(params, fcw=JITTER_FCW, controller=None):
     """lock_us with the figures of its worst case and the counts over every
     case. Figures the worst case has no value for are left out."""
