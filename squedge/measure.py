@@ -399,25 +399,102 @@ def sign_order(errors, signs, guard=0.0):
     return wrong == 0, best, wrong
 
 
-def code_correction(codes, start, rise, tail):
-    """Whether a code started below its settled value rises back.
-
-    codes holds the code after each update from the first decision on, and
-    start the code before it. The first decisions read the phase that the
-    first injections leave, so the code may first move either way; what
-    shows the correction is where it ends. Returns (ok, risen): risen is the
-    mean of the last tail codes less start, and ok says that it reached rise.
-    """
+def settled_tail(codes, signs, changes, span):
+    """Whether a code has settled over the updates given: its corrected sign
+    changed at least changes times and the codes lie within span of each
+    other. Returns (ok, sign changes, code span)."""
     codes = _levels(codes, "codes")
+    signs = _levels(signs, "signs", bits=True)
+    changes = operator.index(changes)
+    span = operator.index(span)
+    if codes.size != signs.size:
+        raise ValueError("codes and signs differ in length")
+    if codes.size < 2:
+        raise ValueError("a tail needs at least two updates")
+    if changes < 1 or span < 0:
+        raise ValueError("changes must be at least 1 and span not negative")
+    seen = int(np.count_nonzero(signs[1:] != signs[:-1]))
+    width = int(codes.max() - codes.min())
+    return seen >= changes and width <= span, seen, width
+
+
+def code_correction(codes, signs, start, rise, tail, changes, span):
+    """Whether a code started below its settled value rises back and settles.
+
+    codes holds the code after each update from the first decision on,
+    signs the corrected sign of each of those updates, and start the code
+    before them. The first decisions read the phase that the first
+    injections leave, so the code may first move either way; what shows the
+    correction is where it ends. The mean of the last tail codes must lie at
+    least rise above start, and over those updates the sign must change at
+    least changes times with the codes within span, because a code still
+    climbing also ends above its start. Returns (ok, risen, reasons)."""
+    codes = _levels(codes, "codes")
+    signs = _levels(signs, "signs", bits=True)
     start = operator.index(start)
     rise = operator.index(rise)
     tail = operator.index(tail)
-    if rise < 1 or tail < 1:
-        raise ValueError("rise and tail must be at least 1")
+    if rise < 1 or tail < 2:
+        raise ValueError("rise must be at least 1 and tail at least 2")
+    if codes.size != signs.size:
+        raise ValueError("codes and signs differ in length")
     if codes.size < tail:
         raise ValueError(f"{codes.size} codes, fewer than the tail of {tail}")
     risen = float(np.mean(codes[-tail:]) - start)
-    return risen >= rise, risen
+    settled, seen, width = settled_tail(codes[-tail:], signs[-tail:], changes, span)
+    reasons = []
+    if risen < rise:
+        reasons.append(f"the last {tail} codes lie {risen:.1f} LSB above the start, less than {rise}")
+    if seen < changes:
+        reasons.append(f"the sign changed {seen} times over the last {tail} updates, fewer than {changes}")
+    if width > span:
+        reasons.append(f"the last {tail} codes span {width} LSB, more than {span}")
+    return not reasons, risen, reasons
+
+
+def withheld(checks):
+    """Reasons to withhold a run's figures.
+
+    checks maps each condition that the figures need to its outcome: true
+    where it held, false where it failed and None where it was not
+    checked, which withholds as well. Returns the conditions that did not
+    hold, in order; the figures stand only when the list is empty."""
+    if not checks:
+        raise ValueError("no condition to check")
+    reasons = []
+    for name, outcome in checks.items():
+        if outcome is None:
+            reasons.append(f"{name} was not checked")
+            continue
+        if isinstance(outcome, (bool, np.bool_)):
+            held = bool(outcome)
+        elif isinstance(outcome, (int, np.integer)) and outcome in (0, 1):
+            held = bool(outcome)
+        else:
+            raise ValueError(f"outcome {outcome!r} of {name} is neither true nor false")
+        if not held:
+            reasons.append(f"{name} failed")
+    return reasons
+
+
+def start_drift(t, v, period, limit):
+    """Whether a run started from settled levels: the mean of v over its
+    last period lies within limit of that over its first (a move of limit
+    or more fails). Returns (ok, first, last)."""
+    t, v = _series(t, v)
+    period = _number(period, "period")
+    limit = _number(limit, "limit")
+    if period <= 0 or limit <= 0:
+        raise ValueError("period and limit must be positive")
+    if t[-1] - t[0] < 2 * period:
+        raise ValueError("the run is shorter than two periods")
+    first_window = t <= t[0] + period
+    last_window = t >= t[-1] - period
+    if np.count_nonzero(first_window) < 2 or np.count_nonzero(last_window) < 2:
+        raise ValueError("fewer than two points in the first or the last period")
+    first = float(np.mean(v[first_window]))
+    last = float(np.mean(v[last_window]))
+    return abs(last - first) < limit, first, last
 
 
 def step_mismatch_pct(measured, modelled, settle=8):

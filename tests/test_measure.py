@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from squedge.measure import (  # noqa: E402
-    code_correction,
+    code_correction, settled_tail, withheld, start_drift,
     crossings, edges_per_interval, grid_jumps, quiet_offset, judge_lock, mean_power_mw, ratios,
     read_wrdata, ref_spur_dbc, sign_order, edge_advances, step_mismatch_pct, trim_step_mismatch_pct, periods_after,
     period_deviations, last_in_windows, follow_delays, trim_threshold, line_step, settled_code,
@@ -871,36 +871,181 @@ def test_plot_lock_writes_png(tmp_path):
 # ------------------------------------------------------------------------------
 # Correction of a code started below its settled value
 # ------------------------------------------------------------------------------
-def test_code_correction_rises_back():
-    ok, risen = code_correction([101, 102, 103, 104, 103, 104, 103, 104], 100, 3, 4)
-    assert ok and risen == pytest.approx(3.5)
+RISE, TAIL, CHANGES, SPAN = 3, 6, 2, 4
+
+
+def code_trace(name):
+    """(start, codes, signs) of a trace in tests/cases."""
+    path = CASES / name
+    start = next(int(line.split()[-1]) for line in path.read_text().splitlines()
+                 if line.startswith("# start code"))
+    rows = [line.split(",") for line in path.read_text().splitlines()
+            if line and not line.startswith(("#", "update"))]
+    table = np.array(rows, dtype=int)
+    return start, table[:, 1], table[:, 2]
+
+
+def correct(codes, signs, start):
+    return code_correction(codes, signs, start, RISE, TAIL, CHANGES, SPAN)
+
+
+def test_code_correction_rises_back_and_settles():
+    start, codes, signs = code_trace("loop_correction_settled.csv")
+    ok, risen, reasons = correct(codes, signs, start)
+    assert ok and not reasons
+    assert risen == pytest.approx(251 + 5 / 6 - 245)
+
+
+@pytest.mark.parametrize("name, rise", [
+    ("loop_correction_climb.csv", 6.5),
+    ("loop_correction_ramp.csv", 25.5),
+])
+def test_code_correction_refuses_a_code_still_climbing(name, rise):
+    # Both rise far enough, so only the settled tail refuses them.
+    start, codes, signs = code_trace(name)
+    ok, risen, reasons = correct(codes, signs, start)
+    assert not ok
+    assert risen == pytest.approx(rise)
+    assert any("sign changed 0 times" in reason for reason in reasons)
+    assert any("span" in reason for reason in reasons)
+    assert not any("above the start" in reason for reason in reasons)
+
+
+def test_code_correction_refuses_a_walk():
+    # two changes of sign, but 2 LSB steps carry the code over 6 LSB
+    start, codes, signs = code_trace("loop_correction_walk.csv")
+    ok, risen, reasons = correct(codes, signs, start)
+    assert not ok and risen == pytest.approx(7)
+    assert reasons == ["the last 6 codes span 6 LSB, more than 4"]
 
 
 def test_code_correction_that_falls_fails():
-    # a correction of the wrong sign walks down from the start
-    ok, risen = code_correction([99, 98, 97, 96, 97, 96, 95, 96], 100, 3, 4)
-    assert not ok and risen == pytest.approx(-4)
+    # a correction of the wrong sign settles below the start
+    codes = [99, 98, 97, 96, 95, 96, 95, 96, 95, 96]
+    signs = [1, 1, 1, 1, 1, 0, 1, 0, 1, 0]
+    ok, risen, reasons = correct(codes, signs, 100)
+    assert not ok and risen == pytest.approx(-4.5)
+    assert reasons == ["the last 6 codes lie -4.5 LSB above the start, less than 3"]
 
 
 def test_code_correction_reads_where_the_code_ends():
     # a first move down from the start phase, then the rise, and the same
     # excursions in the other order: only the end decides
-    assert code_correction([99, 98, 99, 100, 101, 102, 103, 104, 104, 103], 100, 3, 4) == (True, 3.5)
-    assert code_correction([101, 102, 103, 104, 103, 102, 101, 100, 99, 98], 100, 3, 4) == (False, -0.5)
+    up = [99, 98, 99, 100, 101, 102, 103, 104, 103, 104, 103, 104]
+    signs = [1, 1, 0, 0, 0, 0, 0, 0, 1, 0, 1, 0]
+    assert correct(up, signs, 100)[:2] == (True, 3.5)
+    down = [101, 102, 103, 104, 103, 102, 101, 100, 99, 100, 99, 100]
+    signs = [0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 1, 0]
+    ok, risen, _ = correct(down, signs, 100)
+    assert not ok and risen == pytest.approx(-1 / 6)
+
+
+def test_settled_tail_limits():
+    # exactly 2 changes and a span of 4 pass; one change or a span of 5 fail
+    assert settled_tail([100, 101, 102, 101, 102, 104], [0, 0, 0, 1, 0, 0], 2, 4) == (True, 2, 4)
+    assert settled_tail([100, 101, 102, 103, 102, 101], [0, 0, 0, 0, 1, 1], 2, 4) == (False, 1, 3)
+    assert settled_tail([100, 102, 104, 103, 104, 105], [0, 0, 0, 1, 0, 0], 2, 4) == (False, 2, 5)
+    assert settled_tail([105, 104, 103, 104, 103, 100], [1, 1, 1, 0, 1, 1], 2, 4) == (False, 2, 5)
 
 
 def test_code_correction_refuses_garbled_input():
+    good_codes, good_signs = [101, 102, 103, 104, 103, 104], [0, 0, 0, 0, 1, 0]
     with pytest.raises(ValueError):
-        code_correction([], 100, 3, 4)
+        correct([], [], 100)
     with pytest.raises(ValueError):
-        code_correction([101, 102, 103], 100, 3, 4)
+        correct(good_codes[:3], good_signs[:3], 100)
     with pytest.raises(ValueError):
-        code_correction([101.5, 102, 103, 104], 100, 3, 4)
+        correct([101.5] + good_codes[1:], good_signs, 100)
     with pytest.raises(ValueError):
-        code_correction([101, float("nan"), 103, 104], 100, 3, 4)
+        correct([101, float("nan")] + good_codes[2:], good_signs, 100)
     with pytest.raises(ValueError):
-        code_correction([101, 102, 103, 104], 100, 0, 4)
+        correct(good_codes, good_signs[:-1], 100)
+    with pytest.raises(ValueError):
+        correct(good_codes, [0, 0, 2, 0, 1, 0], 100)
+    with pytest.raises(ValueError):
+        code_correction(good_codes, good_signs, 100, 0, TAIL, CHANGES, SPAN)
+    with pytest.raises(ValueError):
+        settled_tail(good_codes, good_signs, 0, SPAN)
 
+
+# ------------------------------------------------------------------------------
+# Figures withheld from runs that did not settle, correct or start settled
+# ------------------------------------------------------------------------------
+SPUR_CYCLES = 8
+VREG_LIMIT = 1e-3
+
+
+def integer_checks(name, steady=True):
+    """The conditions that the integer run's spur and static error need."""
+    start, codes, signs = code_trace(name)
+    settled = settled_tail(codes[-SPUR_CYCLES:], signs[-SPUR_CYCLES:], CHANGES, SPAN)[0]
+    corrected = correct(codes, signs, start)[0]
+    return {"settled": settled, "corrected": corrected, "started settled": steady}
+
+
+def test_integer_figures_stand_for_a_settled_corrected_run():
+    assert withheld(integer_checks("loop_correction_settled.csv")) == []
+
+
+def test_integer_figures_withheld_from_an_unsettled_run():
+    assert withheld(integer_checks("loop_integer_unsettled.csv")) == ["settled failed", "corrected failed"]
+
+
+def test_integer_figures_withheld_from_an_uncorrected_run():
+    assert withheld(integer_checks("loop_integer_uncorrected.csv")) == ["corrected failed"]
+
+
+def vreg_case(name):
+    table = np.loadtxt(CASES / name, comments="#", ndmin=2)
+    return table[:, 0] * NS, table[:, 1]
+
+
+def test_start_drift_settled_run():
+    ok, first, last = start_drift(*vreg_case("loop_vreg_settled.txt"), 25 * NS, VREG_LIMIT)
+    assert ok
+    assert abs(last - first) < 0.1e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_figures_withheld_from_a_run_that_did_not_start_settled(sign):
+    t, vreg = vreg_case("loop_vreg_climbing.txt")
+    ok, first, last = start_drift(t, 0.86 + sign * (vreg - 0.86), 25 * NS, VREG_LIMIT)
+    assert not ok
+    assert (last - first) * sign == pytest.approx(1.35e-3, rel=0.05)
+    assert withheld(integer_checks("loop_correction_settled.csv", steady=ok)) == ["started settled failed"]
+    assert withheld({"locked": True, "started settled": ok}) == ["started settled failed"]
+
+
+def test_start_drift_limit_is_exclusive():
+    t = np.arange(0, 250.1, 12.5) * NS
+    assert not start_drift(t, np.where(t > 200 * NS, 1e-3, 0.0), 25 * NS, VREG_LIMIT)[0]
+    assert start_drift(t, np.where(t > 200 * NS, 0.9e-3, 0.0), 25 * NS, VREG_LIMIT)[0]
+
+
+def test_withheld_counts_an_unchecked_condition_as_failed():
+    assert withheld({"settled": True, "corrected": None}) == ["corrected was not checked"]
+    assert withheld({"settled": 1, "corrected": np.bool_(False)}) == ["corrected failed"]
+
+
+@pytest.mark.parametrize("checks", [{}, {"settled": "yes"}, {"settled": 2}, {"settled": math.nan}])
+def test_withheld_refuses_garbled_outcomes(checks):
+    with pytest.raises(ValueError):
+        withheld(checks)
+
+
+@pytest.mark.parametrize("t, v, period", [
+    (np.arange(0, 40, 12.5) * NS, np.zeros(4), 25 * NS),
+    (np.arange(0, 250.1, 12.5) * NS, np.r_[math.nan, np.zeros(20)], 25 * NS),
+    (np.arange(0, 250.1, 12.5) * NS, np.zeros(20), 25 * NS),
+    (np.arange(0, 250.1, 12.5)[::-1] * NS, np.zeros(21), 25 * NS),
+    (np.arange(0, 250.1, 12.5) * NS, np.zeros(21), 0.0),
+])
+def test_start_drift_refuses_garbled_input(t, v, period):
+    with pytest.raises(ValueError):
+        start_drift(t, v, period, VREG_LIMIT)
+
+
+# ------------------------------------------------------------------------------
 # injection_trace.py
 # ------------------------------------------------------------------------------
 TRACE_NAMES = ["v(ref_in)", "v(out)", "v(x1.vreg)", "v(x1.ring_p)", "v(x1.sel)", "v(l_swap)",
