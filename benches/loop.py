@@ -58,7 +58,11 @@ SPUR_CYCLES = 8
 # of the corrected sign, or CORRECTION_LIMIT periods after injection. The
 # transistors settle 2 to 2.5 LSB below the behavioural settling run's
 # fractional code at ss and ff, so a start 7 below it lies about 4 below
-# their own. The integer runs start from the twin's code (corner_runs).
+# their own. The integer runs start from the twin's code (corner_runs). The
+# mean of the last CORRECTION_TAIL codes must lie CORRECTION_RISE above the
+# start, with those updates settled as the spur cycles are, since a code
+# still climbing also ends high. The rise has no upper bound, because at ss
+# the transistors settle 5.5 LSB above the behavioural code.
 CORRECTION_LSB = 7
 CORRECTION_RISE = 3
 CORRECTION_TAIL = 6
@@ -311,6 +315,13 @@ def trim_codes(vdd, code=TRIM_CODE, supply="vdd_logic"):
     """skip_n high and the trim at code, through kit buffers."""
     lines = ["* trim and skip, static", f"v_skip_n s_skip_n 0 {vdd}",
              f"x_skip_n skip_n s_skip_n {supply} 0 sg13g2_buf_1"]
+    return "\n".join(lines) + "\n" + trim_sources(vdd, code, supply)
+
+
+def trim_sources(vdd, code, supply="vdd_logic"):
+    """The trim at code from dc sources through kit buffers, which a
+    control script may alter."""
+    lines = []
     for index, bit in enumerate(bits(code, TRIM_BITS)):
         lines.append(f"v_t{index} s_t{index} 0 {bit * vdd}")
         lines.append(f"x_t{index} t{index} s_t{index} {supply} 0 sg13g2_buf_1")
@@ -644,6 +655,29 @@ def correction_control(corner, vectors, output, after):
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
 
+def integer_control(corner, vectors, output, step=None):
+    """The integer correction run. With step, a pair of trim codes, a run
+    that ends on its signs goes on with the trim moved from the first code
+    to the second, seen first by the injection after its spur cycles, for
+    AGREE_AFTER + 1 injections."""
+    first = START_CYCLES + 3
+    total = (first + CORRECTION_LIMIT + AGREE_AFTER + 3) * T_REF
+    lines = CONTROL_HEAD + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
+    lines += watch_sign(corner, first, CORRECTION_LIMIT, CORRECTION_AFTER["integer"], changes=2)
+    if step is not None:
+        old, new = (bits(code, TRIM_BITS) for code in step)
+        # k stays below kend only where the watch ended on the signs
+        lines += ["if k lt kend"]
+        lines += [f"  alter v_t{index} dc = {new[index] * corner.vdd}"
+                  for index in range(TRIM_BITS) if new[index] != old[index]]
+        lines += [f"  let tend = (k + {AGREE_AFTER + 1}) * {T_REF:.4e} + {AGREE_TAIL:.4e}",
+                  "  delete all",
+                  "  stop when time > $&tend",
+                  "  resume",
+                  "end"]
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+
+
 def settle_control(corner, vectors, output):
     """Fractional part from the presets until the lock flag rises (two lock
     windows at most) and HOLD_CYCLES more updates, then SETTLE_INTEGER_LIMIT
@@ -671,12 +705,12 @@ def settle_control(corner, vectors, output):
 
 
 def loop_deck(corner, name, title, band, point, settings, control, alt=None, gear_hold=0,
-              subckt="", cell="squedge", levels=frozenset(), compensation=None, trim_step=None):
+              subckt="", cell="squedge", levels=frozenset(), compensation=None, bench_trim=None):
     """The whole loop with the logic in d_cosim; point and alt are (FCW,
     preset DAC code) with alt low and high, control one of the controls above
     without its first two arguments. compensation holds the cosim build's
-    skip and trim settings. trim_step is (code, period, new code): the deck
-    then drives the trim itself and changes it at that period's update."""
+    skip and trim settings. With bench_trim set the deck drives the trim
+    itself from sources at that code, which the control may alter."""
     fcw, dac = point
     fcw_alt, dac_alt = alt if alt is not None else (None, None)
     # ngspice lowercases the deck, so the logic is named relative to the
@@ -688,15 +722,9 @@ def loop_deck(corner, name, title, band, point, settings, control, alt=None, gea
     # The logic drives the trim and skip_n, so the deck's static ones stay out.
     head = deck_head(corner, title, subckt, TOP_PORTS, cell, levels, trim=None)
     logic = cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9,
-                             leave_out=() if trim_step is None else ("trim",))
-    own = "" if trim_step is None else trim_step_sources(corner, *trim_step)
+                             leave_out=() if bench_trim is None else ("trim",))
+    own = "" if bench_trim is None else "* trim from the bench\n" + trim_sources(corner.vdd, bench_trim)
     return head + logic + own + control(corner, probes, name + ".txt")
-
-
-def trim_step_sources(corner, code, period, new_code):
-    """Trim at code, stepped to new_code at the update of the given period."""
-    steps = [{} for _ in range(period)] + [{"t": new_code}]
-    return stepped_codes(corner, {"t": code}, steps, {"t": TRIM_BITS})
 
 
 def loop_waves(corner, runs):
@@ -707,17 +735,17 @@ def loop_waves(corner, runs):
 
 
 def vreg_drift(corner, waves, run):
-    """vreg over the first and the last reference period of a run."""
+    """Whether a run started from settled levels, from vreg over its first
+    and its last reference period."""
     time, vreg = waves["vreg"]
-    first = float(np.mean(vreg[time <= T_REF]))
-    last = float(np.mean(vreg[time >= time[-1] - T_REF]))
+    steady, first, last = measure.start_drift(time, vreg, T_REF, VREG_DRIFT)
     print(f"{run}_vreg_start_mv = {first * 1e3:.2f}")
     print(f"{run}_vreg_end_mv = {last * 1e3:.2f}")
     print(f"{run}_vreg_drift_mv = {(last - first) * 1e3:.2f}")
-    if abs(last - first) >= VREG_DRIFT:
+    if not steady:
         print(f"note: vreg moved {(last - first) * 1e3:.2f} mV over the {run} run, so it did not "
               "start from settled levels")
-    return abs(last - first) < VREG_DRIFT
+    return steady
 
 
 def sample_logic(corner, waves):
@@ -849,9 +877,13 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     return result
 
 
-def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_from=None):
-    """Integer mode from time start; the spur comes from its last settled
-    cycles. corrected_from is the code a correction run started from."""
+def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_from=None, steady=None):
+    """Integer mode from time start to the update of period cycles, whose
+    last SPUR_CYCLES periods give the spur and the static error.
+    corrected_from is the code a correction run started from, and steady
+    says whether the run started from settled levels. Both figures are
+    given only for a run that settled, corrected (where it is a correction
+    run) and started settled (where that was checked)."""
     tv = T_REF / float(FCW_INTEGER)
     result = segment(corner, waves, logic, FCW_INTEGER, start, cycles * T_REF, tv)
     first = cycles - SPUR_CYCLES
@@ -874,39 +906,59 @@ def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_fr
     print(f"{prefix}dac_integer_final = {logic['dac'][cycles - 1]}")
     result["settled"] = settled
     result["dac"] = int(logic["dac"][cycles - 1])
+    checks = {"settled": bool(settled)}
     result["correction_ok"] = None
     if corrected_from is not None:
-        result["correction_ok"] = correction(logic, result, corrected_from, "integer_")
+        result["correction_ok"] = correction(logic, result, corrected_from, "integer_", end=cycles)
+        checks["corrected"] = bool(result["correction_ok"])
+    if not prefix:
+        checks["started settled"] = steady
+    reasons = measure.withheld(checks)
+    result["figures_stand"] = not reasons
+    if reasons:
+        print(f"note: {prefix}integer run: {', '.join(reasons)}, so neither static error nor spur is given")
+        return result
     jumps = [result["jumps"][k] for k in range(first, cycles + 1) if k in result["jumps"]]
     if jumps:
         print(f"{prefix}static_error_ps = {np.mean(jumps) * 1e12:.1f}")
+    else:
+        print(f"note: {prefix}no grid jump over the spur cycles, so no static error is given")
     if prefix:
         return result
-    if not settled:
-        print("note: the integer run did not settle (sign changes, code span and counts), so no spur is given")
-        return result
-    edges = result["out"][result["out"] > first * T_REF]
+    # The spur's edges end where a run without the trim step would have ended.
+    out = result["out"]
+    edges = out[(out > first * T_REF) & (out < (cycles + 0.8) * T_REF)]
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
     return result
 
 
-def correction(logic, result, start, prefix):
+def correction(logic, result, start, prefix, end=None):
     """The code's rise from start to the mean of its last CORRECTION_TAIL
-    updates, which must reach CORRECTION_RISE."""
-    cycles = [int(k) for k in result["cycles"] if k < len(logic["dac"])]
+    updates before end, which must reach CORRECTION_RISE with those updates
+    settled."""
+    end = len(logic["dac"]) if end is None else end
+    cycles = [int(k) for k in result["cycles"] if k < end]
     if not cycles:
         print(f"note: {prefix}no injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
-    codes = [int(code) for code in logic["dac"][cycles[0]:]]
+    codes = [int(code) for code in logic["dac"][cycles[0]:end]]
+    signs = [int(sign) for sign in logic["corr_sign"][cycles[0]:end]]
     if len(codes) < CORRECTION_TAIL:
         print(f"note: {prefix}{len(codes)} updates after the first injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
-    ok, risen = measure.code_correction(codes, start, CORRECTION_RISE, CORRECTION_TAIL)
+    ok, risen, reasons = measure.code_correction(codes, signs, start, CORRECTION_RISE, CORRECTION_TAIL,
+                                                 SETTLED_CHANGES, DAC_SPAN)
+    _, changes, span = measure.settled_tail(codes[-CORRECTION_TAIL:], signs[-CORRECTION_TAIL:],
+                                            SETTLED_CHANGES, DAC_SPAN)
     print(f"{prefix}correction_start = {start}")
     print(f"{prefix}correction_rise_lsb = {risen:.2f}")
+    print(f"{prefix}correction_tail_sign_changes = {changes}")
+    print(f"{prefix}correction_tail_span = {span}")
     print(f"{prefix}correction_ok = {int(ok)}")
+    for reason in reasons:
+        print(f"note: {prefix}correction: {reason}")
     return int(ok)
 
 
@@ -1245,23 +1297,20 @@ def settled_trim(params, band, start):
 # ------------------------------------------------------------------------------
 # Model agreement after a trim step
 # ------------------------------------------------------------------------------
-# The agreement run starts at the settled code and trim with the gear held
-# at 1 LSB and the skip off. Its first injection comes in period
-# AGREE_FIRST, and injection AGREE_STEP is the first whose decision sees the
-# stepped trim. Its own error was set before the step, so the comparison
-# starts there, from the same code and error in both, and runs AGREE_AFTER
-# periods on. AGREE_BEFORE injections before it show the balance.
-AGREE_FIRST = START_CYCLES + 2
-AGREE_STEP = 8
+# The integer correction run drives the trim from bench sources at the
+# twin's settled trim, with the gear held at 1 LSB and the skip off. Where
+# it ends on its signs, the trim moves by about AGREE_MOVE of ref_clk right
+# after the update of its last spur cycle, so the next injection is the
+# first whose decision sees the step. That injection's own error was set
+# before the step, so the model starts there from the logic's code and trim
+# and the transistors' error, and both run AGREE_AFTER injections on.
+# AGREE_BEFORE injections before it show the settled balance.
 AGREE_BEFORE = 4
 AGREE_AFTER = 10
 AGREE_MOVE = 100e-12
-
-
-def agreement_control(corner, vectors, output):
-    tstop = (AGREE_FIRST + AGREE_STEP + AGREE_AFTER) * T_REF + 6e-9
-    lines = CONTROL_HEAD + [f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
-    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+# the last injected edge and the ring's own edge lie within this of their
+# period's start at every corner
+AGREE_TAIL = 8e-9
 
 
 def trim_move(settled, step):
@@ -1275,50 +1324,65 @@ def trim_move(settled, step):
     raise CompensationError(f"trim code {settled} has no room for a step of {codes} codes")
 
 
-def agreement_figures(corner, waves, params, band, trim, moved, step):
-    """The transistors' detector error over the trim step against the model's
-    from the same code, trim and error."""
+def trim_step_period(corner, waves, cycles, trim, moved):
+    """Period whose update the trim step follows, or None where the run
+    kept its trim."""
+    codes = decode_trim(corner, waves, (np.arange(cycles) + 0.6) * T_REF)
+    changed = np.flatnonzero(codes != trim)
+    if not changed.size:
+        return None
+    step = int(changed[0])
+    if step < 1 or np.any(codes[step:] != moved):
+        raise CompensationError(f"the integer run's trim went {' '.join(str(c) for c in codes)}, "
+                                f"not once from {trim} to {moved}")
+    return step - 1
+
+
+def agreement_figures(corner, waves, params, band, trim, moved, trim_step, period):
+    """The transistors' detector error over the trim step after the update
+    of the given period against the model's from the same code, trim and
+    error."""
     rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
     enabled = np.interp(rises - 1e-9, waves["ref_in"][0], waves["l_inj_en"][1]) > corner.vdd / 2
     rises, ends = rises[enabled], ends[enabled]
     periods = np.floor(rises / T_REF).astype(int)
-    last = AGREE_STEP + AGREE_AFTER + 1
-    expected = list(range(AGREE_FIRST, AGREE_FIRST + last))
-    if list(periods[:len(expected)]) != expected:
-        raise CompensationError(f"the agreement run injected in periods {list(periods)}, expected {expected}")
-    applied = decode_trim(corner, waves, periods * T_REF + 1e-9)
-    planned = [trim] * AGREE_STEP + [moved] * (AGREE_AFTER + 1)
-    if list(applied[:len(planned)]) != planned:
-        raise CompensationError(f"the agreement run's trim was {list(applied)}, expected {planned}")
-    first = AGREE_STEP - AGREE_BEFORE
-    injected = injected_in(rises, ends, all_injected, first)[:last - first]
-    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
-    transistor = advances
-    codes = decode_trim(corner, waves, rises[first:last], "l_dac", BUSES["d"])
+    expected = list(range(period + 1 - AGREE_BEFORE, period + 2 + AGREE_AFTER))
+    first = int(np.searchsorted(periods, expected[0]))
+    if list(periods[first:first + len(expected)]) != expected:
+        raise CompensationError(f"the integer run injected in periods {list(periods)}, "
+                                f"expected {expected[0]} to {expected[-1]} around the trim step")
+    applied = decode_trim(corner, waves, periods[first:first + len(expected)] * T_REF + 1e-9)
+    planned = [trim] * AGREE_BEFORE + [moved] * (AGREE_AFTER + 1)
+    if list(applied) != planned:
+        raise CompensationError(f"the trim at the injections around the step was {list(applied)}, "
+                                f"expected {planned}")
+    injected = injected_in(rises, ends, all_injected, first)[:len(expected)]
+    transistor, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
+    codes = decode_trim(corner, waves, rises[first:first + len(expected)], "l_dac", BUSES["d"])
 
-    # The model starts at the step's injection with the code that the logic
-    # applied there and the transistors' error there.
+    # the model from the logic's code and trim and the transistors' error at
+    # the step's injection
     code = int(codes[AGREE_BEFORE])
-    shift = (moved - trim) * step
-    overrides = {model_controller.CONTROL: 1 | 2 | 8,
-                 model_controller.TRIM: trim << 8 | model_controller.TRIM_RESET & 0xff}
+    shift = (moved - trim) * trim_step
     model = -model_loop.step_response(params, float(FCW_INTEGER), band, code, -float(transistor[AGREE_BEFORE]),
-                                      AGREE_AFTER + 1, overrides=overrides, detection_step=(0, shift))
+                                      AGREE_AFTER + 1, trim=trim, gear_hold=True, detection_step=(0, shift))
     error = measure.trim_step_mismatch_pct(transistor[AGREE_BEFORE:], model, 1, shift)
     model = np.concatenate((np.full(AGREE_BEFORE, np.nan), model))
     print(f"note: agreement transistor advances {' '.join(f'{1e12 * a:.1f}' for a in transistor)} ps")
     print(f"note: agreement model advances {' '.join(f'{1e12 * a:.1f}' for a in model)} ps")
     print(f"note: agreement codes {' '.join(str(c) for c in codes)}")
+    print(f"agreement_step_period = {period + 1}")
     print(f"agreement_trim_from = {trim}")
     print(f"agreement_trim_to = {moved}")
     print(f"agreement_step_ps = {shift * 1e12:.1f}")
     print(f"agreement_gate_delay_ps = {gate * 1e12:.1f}")
     print(f"agreement_balance_advance_ps = {np.mean(transistor[:AGREE_BEFORE]) * 1e12:.1f}")
+    print(f"agreement_start_code = {code}")
     print(f"model_error_pct = {error:.1f}")
     with open(os.path.join(corner.folder, "agreement_trace.csv"), "w") as handle:
         handle.write("cycle,dac,trim,transistor_advance_ps,model_advance_ps\n")
-        for index, period in enumerate(periods[first:last]):
-            handle.write(f"{period},{codes[index]},{applied[first + index]},"
+        for index, injection in enumerate(expected):
+            handle.write(f"{injection},{codes[index]},{applied[index]},"
                          f"{transistor[index] * 1e12:.2f},{model[index] * 1e12:.2f}\n")
 
 
@@ -1439,7 +1503,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     """The settling run beside the detection deck, the twin's settled trim,
     then the transistor runs side by side: at tt fractional lock from the
     presets, elsewhere the fractional correction from the settled code, and
-    at every corner the integer correction and the trim step."""
+    at every corner the integer correction with the trim step after it."""
     # The detection deck runs at the free-running code of the integer word.
     slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
     detect_code = int(round(local[0][0] + (float(FCW_INTEGER) * F_REF - local[1][0]) / slope))
@@ -1474,8 +1538,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # The integer runs start from the twin's code. The behavioural settling
     # run carries neither the trim nor the injected ring's measured offset,
     # and its integer code lay 11 LSB below the twin's at tt (252 against
-    # 263), so the trim step came while the code was still climbing 1 LSB a
-    # period and the correction run took 20 periods to its code.
+    # 263), so the correction run took 20 periods to its code.
     integer_code = twin_code
     integer_start = integer_code - CORRECTION_LSB
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
@@ -1493,20 +1556,16 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
                                        band, (FCW_FRACTIONAL, fractional_start), settings,
                                        lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["fractional"]),
                                        gear_hold=1, compensation=held_trim)))
+    # The integer run's trim comes from bench sources, which step it after
+    # the spur cycles for the model's agreement. The skip stays off, so the
+    # logic's own trim is a constant that nothing in the logic reads back,
+    # and the product's logic and its wrapper stay as they are.
+    step = None if moved is None else (trim, moved)
     runs.append(("integer", loop_deck(corner, "integer", "transistor loop, FCW 11 below the settled code", band,
                                       (FCW_INTEGER, integer_start), settings,
-                                      lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["integer"]),
-                                      gear_hold=1, compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
-    # The trim step comes from bench sources in place of the logic's trim.
-    # With the skip off the logic's trim is a constant that nothing in the
-    # logic reads back, so the product's logic and its wrapper stay as they
-    # are.
-    if moved is not None:
-        runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
-                                        (FCW_INTEGER, integer_code), settings, agreement_control,
-                                        gear_hold=1, compensation=held_trim,
-                                        trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
-    fractional_waves, integer_waves, *agree_waves = loop_waves(corner, runs)
+                                      lambda c, v, o: integer_control(c, v, o, step),
+                                      gear_hold=1, compensation=held_trim, bench_trim=trim)))
+    fractional_waves, integer_waves = loop_waves(corner, runs)
 
     # fractional run
     logic, cycles = sample_logic(corner, fractional_waves)
@@ -1515,29 +1574,44 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     steady = vreg_drift(corner, fractional_waves, "loop")
     if typical:
         result = fractional_figures(corner, fractional_waves, logic, end, tv)
-        print(f"locked = {result['locked']}")
+        locked = result["locked"]
     else:
         transistor_ok, result = split_figures(corner, fractional_waves, logic, end, tv, fractional_start)
-        print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
+        locked = int(bool(settled["locked"]) and bool(transistor_ok))
+    reasons = measure.withheld({"started settled": steady})
+    if reasons:
+        print(f"note: fractional run: {', '.join(reasons)}, so no lock verdict is given")
+    else:
+        print(f"locked = {locked}")
     write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, result["jumps"])
 
-    # integer run
+    # integer run, up to the trim step where it had one
     logic, cycles = sample_logic(corner, integer_waves)
-    print(f"integer_cycles = {cycles}")
-    steady = vreg_drift(corner, integer_waves, "integer") and steady
-    result = integer_figures(corner, integer_waves, logic, 0.0, cycles, corrected_from=integer_start)
+    steady = vreg_drift(corner, integer_waves, "integer")
+    period = None
+    if step is not None:
+        try:
+            period = trim_step_period(corner, integer_waves, cycles, trim, moved)
+        except CompensationError as error:
+            sys.exit(f"loop: {error}")
+    spur_end = cycles if period is None else period
+    print(f"integer_cycles = {spur_end}")
+    result = integer_figures(corner, integer_waves, logic, 0.0, spur_end, corrected_from=integer_start,
+                             steady=steady)
     write_trace(os.path.join(corner.folder, "integer_trace.csv"), logic, cycles, result["jumps"])
 
     # trim step
-    if agree_waves:
-        steady = vreg_drift(corner, agree_waves[0], "agree") and steady
-    if not steady:
-        print("note: a run did not start from settled levels")
-    if agree_waves:
+    if step is None:
+        print("note: no model_error_pct, because no trim settled")
+    elif period is None:
+        print("note: no model_error_pct, because the integer run ended at its limit and its trim did not step")
+    elif not result["figures_stand"]:
+        print("note: no model_error_pct, because the integer run's figures do not stand")
+    else:
         try:
-            agreement_figures(corner, agree_waves[0], detector, band, trim, moved, trim_step)
+            agreement_figures(corner, integer_waves, detector, band, trim, moved, trim_step, period)
         except (CompensationError, ValueError) as error:
-            print(f"note: no model_error_pct, because the trim step run could not be read: {error}")
+            print(f"note: no model_error_pct, because the trim step could not be read: {error}")
 
 
 def main():

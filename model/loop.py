@@ -146,17 +146,26 @@ def first_lock(record):
 # Comparison with the transistor loop
 # ------------------------------------------------------------------------------
 def step_response(params, fcw, band, dac, time_error_s, cycles, seed=0, noise_mode="off",
-                  controller=None, overrides=None, detection_step=None):
-    """Per-injection time error (ring edge minus injected edge, s) from preset codes.
+                  controller=None, overrides=None, detection_step=None, trim=None, gear_hold=False):
+    """Per-injection time error (ring edge minus injected edge, s) from a
+    loop state: the band and DAC code, the trim code (the registers' preset
+    by default) and the time error that the first injection sees.
 
-    The first injection sees time_error_s; the entries follow the injections
-    that the logic enables, the first one included. The compensation is off,
-    as in the transistor loop's defaults. overrides is a dict of
-    register values (address: value) laid over the settings of registers(),
-    and detection_step moves the decision point as in run().
+    The entries follow the injections that the logic enables, the first one
+    included. The compensation is off, as in the transistor loop's integer
+    run. gear_hold keeps the tracking step at 1 LSB, as in a transistor run
+    with the gear held. overrides is a dict of register values (address:
+    value) laid over these settings, and detection_step moves the decision
+    point as in run().
     """
     settings = registers(params, fcw, preset=True, calibrate=False, band=band, dac=dac,
                          skip_period=0)
+    if gear_hold:
+        settings[logic.CONTROL] |= 8
+    if trim is not None:
+        if not 0 <= trim <= 63:
+            raise ValueError(f"trim code {trim} lies outside 0 to 63")
+        settings[logic.TRIM] = trim << 8 | settings[logic.TRIM] & 0xff
     settings.update(overrides or {})
     # two synchroniser updates, the wait and the start sequence come first
     record = run(params, fcw, cycles + settings[logic.WAIT] + 16, seed=seed, noise_mode=noise_mode,
