@@ -43,10 +43,13 @@ START_CYCLES = 3
 LOCK_WINDOW = 32
 LOCK_CHANGES = 8
 # Injection starts two updates after the start sequence and the lock
-# windows three after that, so the first window's verdict comes at update
-# START_CYCLES + 5 + LOCK_WINDOW - 1. The limit leaves four periods of slack
-# and no room for a second window.
-FRACTIONAL_LIMIT = START_CYCLES + 5 + LOCK_WINDOW + 4
+# windows three after that, so the first stage's verdict comes at update
+# START_CYCLES + 5 + LOCK_WINDOW - 1 at the earliest. The second stage then
+# walks the trim with a skip every 4th period, and locked also needs the
+# code within 4 LSB over 64 updates. The twin raised the flag 45 to 93
+# updates after injection started at tt with presets within 12 LSB, so the
+# limit is 100 periods.
+FRACTIONAL_LIMIT = 100
 HOLD_CYCLES = 8
 RESTART_CYCLES = 1
 # The behavioural settling run may take a second lock window.
@@ -798,12 +801,20 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
         offset = measure.quiet_offset(both, injections[-SPUR_CYCLES:], tv)
         counts = measure.edges_per_interval(rising, injections, offset)
     cycles = np.floor(injections / T_REF).astype(int)
-    swaps = [int(logic["s_applied"][k]) for k in cycles if k < len(logic["s_applied"])]
+    spans = [int(later - earlier) for earlier, later in zip(cycles, cycles[1:])]
 
-    # expected ratios, aligned on the swap bits the logic applied
-    _, s_model, _, m_model = measure.ratios(fcw, len(injections) + 8)
+    # Expected ratios, aligned on the swap bits that the logic applied in
+    # every period from the first injection on. A skipped period has no sel
+    # pulse, so the interval across it spans two periods and holds the
+    # ratios of both.
+    periods = range(int(cycles[0]), min(int(cycles[-1]) + 1, len(logic["s_applied"]))) if cycles.size else []
+    swaps = [int(logic["s_applied"][k]) for k in periods]
+    _, s_model, _, m_model = measure.ratios(fcw, len(swaps) + 8)
     shift = next((k for k in range(9) if list(s_model[k:k + len(swaps)]) == swaps), None)
-    expected = [] if shift is None else [int(m) for m in m_model[shift:shift + len(counts)]]
+    expected = []
+    if shift is not None and len(swaps) == int(cycles[-1] - cycles[0]) + 1:
+        offsets = [int(k - cycles[0]) + shift for k in cycles]
+        expected = [int(sum(m_model[offsets[i]:offsets[i + 1]])) for i in range(len(counts))]
 
     # A jump needs clean intervals on both sides; during acquisition an
     # interval can hold a wrong count, and that injection is left out.
@@ -816,7 +827,7 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
             continue
         jumps[int(cycles[index])] = float(jump)
     return {"injections": injections, "cycles": cycles, "counts": [int(c) for c in counts],
-            "expected": expected, "jumps": jumps, "out": out}
+            "expected": expected, "spans": spans, "jumps": jumps, "out": out}
 
 
 def write_trace(path, logic, cycles, jumps):
@@ -844,13 +855,14 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
     if not result["expected"]:
         locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
-    held = len(result["counts"]) - hold_from
+    held = sum(result["spans"][hold_from:])
     if lock_cycle is not None and held < HOLD_CYCLES:
-        locked, reasons = 0, reasons + [f"lock held over {held} intervals, fewer than {HOLD_CYCLES}"]
+        locked, reasons = 0, reasons + [f"lock held over {held} periods, fewer than {HOLD_CYCLES}"]
     early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
     print(f"{prefix}injections = {len(result['injections'])}")
     print(f"{prefix}lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
-    print(f"{prefix}lock_held_intervals = {len(result['counts']) - hold_from if lock_cycle is not None else 0}")
+    print(f"{prefix}lock_held_periods = {held if lock_cycle is not None else 0}")
+    print(f"{prefix}uninjected_periods = {sum(span - 1 for span in result['spans'])}")
     print(f"{prefix}count_mismatches_before_lock = {early}")
     print(f"{prefix}swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
     print(f"{prefix}dac_at_switch = {logic['dac'][end_cycle - 1]}")
@@ -1549,7 +1561,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     if typical:
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 from the presets", band,
                                        (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control,
-                                       compensation=held_trim)))
+                                       compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
     else:
         print(f"transistor_start_code = {fractional_start}")
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 below the settled code",
