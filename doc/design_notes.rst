@@ -1438,6 +1438,36 @@ Integer runs started below the transistors' code
    loop ran it 4 ps late there. The deck injects from a kit buffer in place
    of dtc_coarse. Not yet rerun.
 
+Correction check passed a ramp
+   In the review of the sign-off run of 514de72 (loop bench, schematic) the
+   split's correction check at ss and ff asked only that the mean of the
+   last 6 codes lie 3 LSB above the start. A code that flips once and then
+   climbs 1 LSB a period to the end of the run passed with a rise of 6.5
+   LSB, and a 28-period ramp with 25.5, so a loop whose balance lies out of
+   the DAC's reach could print locked = 1. The last 6 updates must now also
+   be settled, as the integer run's spur cycles are: at least 2 changes of
+   the corrected sign and a code span of at most 4 LSB. The rise keeps no
+   upper bound, because at ss the transistors settle 5.5 LSB above the
+   behavioural code. The climb, the ramp and a walk in 2 LSB steps are
+   test cases of squedge.measure.code_correction, and each fails.
+
+Integer figures from unsettled runs
+   The integer run of the same commit printed static_error_ps before its
+   settled test, and its correction_ok gated nothing. A run that reached
+   its cycle limit still climbing therefore gave a static error, and one
+   that settled 7 LSB low (a wrong twin code or trim) still had its spur
+   judged. Both figures now come only from a run that settled and
+   corrected, and otherwise the bench prints a note in their place
+   (squedge.measure.withheld).
+
+Figures from runs that did not start settled
+   A vreg drift of 1 mV or more over a loop run printed only a note, and
+   every figure of that run still stood. Stale start levels would pass
+   unseen, because the 1 LSB gear follows a slow drift inside the 4 LSB
+   span of the settled test. Such a run now gives no locked,
+   ref_spur_dbc, static_error_ps or model_error_pct
+   (squedge.measure.start_drift).
+
 7 Measurements
 --------------
 
