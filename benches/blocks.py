@@ -14,6 +14,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 sys.path.append(os.path.join(ROOT, "benches"))
 
+import detect  # noqa: E402
 from squedge import measure  # noqa: E402
 
 from squedge.kit import PDK, STDCELLS  # noqa: E402
@@ -89,63 +90,6 @@ def stage_delays(inputs, outputs, window):
     return np.array(delays)
 
 
-def zero_crossing(codes, values):
-    """Code at which a straight line through (codes, values) crosses zero."""
-    codes = _finite(codes, "codes", least=2)
-    values = _finite(values, "values", least=2)
-    if codes.size != values.size:
-        raise ValueError("codes and values differ in length")
-    if np.ptp(codes) == 0 or np.ptp(values) == 0:
-        raise ValueError("codes and values must change")
-    slope, offset = np.polyfit(codes, values, 1)
-    if slope == 0:
-        raise ValueError("values do not change with the code")
-    return -offset / slope
-
-
-def injection_jump(edges, previous, injection, settle, guard, count=3):
-    """Jump of an edge train at an injection and the period before it.
-
-    A line is fitted to the edges from settle after the previous injection
-    to guard before this one, and another to the first count edges from
-    settle after this one, because the first periods after an injection
-    still carry its disturbance. The jump is the second line less the first
-    at the first edge after the injection, wrapped into half a period either
-    way, so it is positive when the injection moves the edges later."""
-    edges = _rising(edges, "edges", least=2)
-    if not previous < injection or guard < 0 or settle < 0 or count < 2:
-        raise ValueError("injections out of order, negative guard or too few edges")
-    before = edges[(edges > previous + settle) & (edges < injection - guard)]
-    after = edges[edges > injection + settle][:count]
-    if before.size < 3 or after.size < count:
-        raise ValueError(f"too few edges around the injection at {injection:.4g} s")
-    period, offset = np.polyfit(np.arange(before.size), before, 1)
-    if np.any(np.abs(np.diff(before) / period - 1) > 0.25) or np.any(np.abs(np.diff(after) / period - 1) > 0.25):
-        raise ValueError(f"missing or extra edge near the injection at {injection:.4g} s")
-    first = edges[edges > injection][0]
-    slope_after, offset_after = np.polyfit(np.arange(after.size), after, 1)
-    steps_after = np.round((first - offset_after) / slope_after)
-    at_after = offset_after + steps_after * slope_after
-    steps = np.round((first - offset) / period)
-    jump = at_after - (offset + steps * period)
-    return (jump + period / 2) % period - period / 2, period
-
-
-def detector_error(ring_edges, injected, gate, period):
-    """Detector time error at one injection: ring_p's own edge of the
-    injected polarity, plus the recirculation gate's delay, less the
-    injected edge at inj_p; positive when the ring's edge is late. The own
-    edge is the one within half a period of injected less gate."""
-    ring_edges = _rising(ring_edges, "ring edges")
-    (injected, gate, period) = _finite([injected, gate, period], "times", least=3)
-    if period <= 0:
-        raise ValueError("period must be positive")
-    near = ring_edges[np.abs(ring_edges + gate - injected) < period / 2]
-    if near.size != 1:
-        raise ValueError(f"{near.size} ring edges within half a period of the injection at {injected:.4g} s")
-    return float(near[0] + gate - injected)
-
-
 def trim_step(trims, delays):
     """Delay of ref_clk a trim code, from a straight line through the
     measured codes; a larger code must delay it."""
@@ -157,25 +101,6 @@ def trim_step(trims, delays):
     if not slope > 0:
         raise ValueError("ref_clk does not move later with the trim code")
     return float(slope)
-
-
-def trim_flip(trims, reads):
-    """Trim code at which tdc_q changes, and half the bracket around it.
-
-    trims and reads are the bisection's codes and tdc_q (1 reads the ring
-    early). A larger trim delays ref_clk, so every code reading early must
-    lie above every code reading late, and both must be seen."""
-    trims = _finite(trims, "trim codes")
-    reads = _finite(reads, "reads")
-    if trims.size != reads.size or not np.all((reads == 0) | (reads == 1)):
-        raise ValueError("reads must be 0 or 1, one for each trim code")
-    early, late = trims[reads == 1], trims[reads == 0]
-    if early.size == 0 or late.size == 0:
-        raise ValueError("tdc_q did not change over the trim codes read, so its change lies "
-                         "outside them")
-    if early.min() <= late.max():
-        raise ValueError("tdc_q does not change once over the trim codes")
-    return float((early.min() + late.max()) / 2), float((early.min() - late.max()) / 2)
 
 
 def detection_offset(jump, flip, step, offset_rise):
@@ -474,8 +399,9 @@ def ring_stage(cells, stage):
 # Ring with its loads
 # ==============================================================================
 # The ring deck is the loop bench's: the analog top less the gate and the
-# coarse DTC, with ref_c driven from the bench. A pulse on ref_c starts the
-# ring; later pulses inject it through the fine DTC and the multiplexer.
+# coarse DTC, with ref_c driven from the bench. One pulse on ref_c starts
+# the ring, which then runs free; injection is measured in the detection
+# deck, which keeps the whole top.
 RING_CELL = "squedge_ring"
 FREE_SEGMENT = 14e-9
 END_SEGMENT = 18e-9
@@ -515,58 +441,25 @@ def start_levels(session):
         raise BenchError(str(stop)) from None
 
 
-def ring_run(session, tag, segments, injections=(), hooks=None, vectors=RING_VECTORS):
+def ring_run(session, tag, segments, vectors=RING_VECTORS):
     """Run the ring deck through segments of (length, codes) and return its
-    waves, segment ends and log. injections are times of ref_c pulses after
-    the start pulse. hooks maps a segment's index to control lines run
-    before it starts, and a segment's codes may set skip (1 skips the
-    period's injection)."""
+    waves, segment ends and log."""
     loop = _loop()
     codes = [dict(BASE_CODES, **changes) for _, changes in segments]
     ends = list(np.cumsum([length for length, _ in segments]))
-    pulses = [START] + [(time, time + 4e-9) for time in injections]
     subckt = loop.top_without(RING_CELL, {"xgate", "xcoarse"}, ["ref_c"])
     # The regulator starts at its settled running levels, since it would
     # otherwise still recover from the static ring's operating point for
     # hundreds of nanoseconds.
     levels, _ = start_levels(session)
-    if hooks is None and all("skip" not in changes for _, changes in segments):
-        control = segment_control(session, ends, codes, list(vectors.values()), f"{tag}.txt")
-    else:
-        control = hooked_control(session, ends, codes, list(vectors.values()), f"{tag}.txt", hooks or {})
+    control = segment_control(session, ends, codes, list(vectors.values()), f"{tag}.txt")
     deck = (loop.deck_head(session, f"ring with its loads, {tag}", subckt, loop.RING_PORTS, RING_CELL)
             + levels
-            + pulse_source("refc", "ref_c", session.vdd, pulses)
+            + pulse_source("refc", "ref_c", session.vdd, [START])
             + loop.static_codes(session, codes[0])
             + control)
     base, log = session.simulate(tag, deck, "ring")
     return read_waves(base + ".txt", list(vectors)), ends, log
-
-
-def hooked_control(session, ends, codes, vectors, output, hooks, step="40p"):
-    """The loop bench's segmented control with skip_n as a further code and
-    the control lines of hooks run at the start of their segments, while
-    the transient is stopped."""
-    loop = _loop()
-    lines = [".control", "set wr_singlescale", "set numdgt=12", "optran 1 1 1 10n 1u 0"]
-    if len(ends) > 1:
-        lines.append(f"stop when time > {ends[0]:.5e}")
-    lines.append(f"tran {step} {ends[-1]:.5e}")
-    for index in range(1, len(codes)):
-        lines += hooks.get(index, [])
-        for bus, width in loop.BUSES.items():
-            old, new = loop.bits(codes[index - 1][bus], width), loop.bits(codes[index][bus], width)
-            lines += [f"alter v_{bus}{bit} dc = {new[bit] * session.vdd}"
-                      for bit in range(width) if new[bit] != old[bit]]
-        skip_old, skip_new = codes[index - 1].get("skip", 0), codes[index].get("skip", 0)
-        if skip_new != skip_old:
-            lines.append(f"alter v_skip_n dc = {(1 - skip_new) * session.vdd}")
-        lines.append("delete all")
-        if index < len(codes) - 1:
-            lines.append(f"stop when time > {ends[index]:.5e}")
-        lines.append("resume")
-    lines += [f"wrdata {output} {' '.join(vectors)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def free_frequencies(session, waves, ends):
@@ -1066,13 +959,8 @@ xst  vreg 0 vbn {levels} in_p in_n out_p out_n ring_stage5
 BAND_SPAN = (400e6, 500e6)
 RESET_BAND = 8
 CURVE_CODES = (64, 448)
-INJECT_STEP = 8
+GUESS_MARGIN = 16
 DAC_SLOPE_GUESS = 5.5e-4
-JUMP_SETTLE = 5e-9
-JUMP_GUARD = 0.5e-9
-INJECT_CYCLES = 6
-INJECT_CHANGE = 0.75
-INJECT_TAIL = 14e-9
 KICK_FRACTION = 0.02
 BOLTZMANN = 1.380649e-23
 CRYSTAL_FLOOR_DBC_HZ = -155.0
@@ -1090,7 +978,7 @@ def ring_plan(f_fast, f_slow, target):
     estimates = band_estimates(f_fast, f_slow)
     band = choose_band(f_fast, f_slow, target)
     guess = 256 + (target / estimates[band] - 1) / DAC_SLOPE_GUESS
-    guess = int(round(min(max(guess, INJECT_STEP + 8), 511 - INJECT_STEP - 8)))
+    guess = int(round(min(max(guess, GUESS_MARGIN), 511 - GUESS_MARGIN)))
     # The logic holds the reset band while it waits for its presets, so the
     # model reads that band too.
     bands = sorted({int(b) for b in np.flatnonzero((estimates >= BAND_SPAN[0]) & (estimates <= BAND_SPAN[1]))}
@@ -1117,222 +1005,50 @@ def derived_points(f_fast, f_slow, points, band):
     return derived
 
 
-def bits_alter(source, value, width, vdd):
-    """Control lines that set a bus of dc sources to the code held in the
-    control vector value."""
-    lines = []
-    for bit in range(width):
-        lines.append(f"let level_{bit} = {vdd} * (floor({value} / {1 << bit}) - 2 * floor({value} / {2 << bit}))")
-        lines.append(f"alter {source}{bit} dc = $&level_{bit}")
-    return lines
-
-
-def middle_code_hook(session, low, mark, free_windows, level, bound):
-    """Control lines that pick the middle code: the ring's own edge less the
-    reference edge at x_p, at the low code's last injection, over the drift
-    a DAC step gives in a reference period, from the ring's period in the
-    lock band's free segments at CURVE_CODES. Gate delays are left out,
-    because the code only has to bring the change of tdc_q within the
-    trim's reach."""
-    loop = _loop()
-    # One period is read in each free window, because three did not fit its
-    # 9 ns at some start phases of the slow code.
-    lines = ["* middle code", "let found = 1"]
-    for name, (start, stop) in zip(("slow", "fast"), free_windows):
-        lines += ["let ta = -1", "let tb = -1",
-                  f"meas tran ta when v(out)={level:.5f} rise=1 from={start:.5e} to={stop:.5e}",
-                  f"meas tran tb when v(out)={level:.5f} rise=2 from={start:.5e} to={stop:.5e}",
-                  "if (ta lt 0) | (tb lt 0)", "  let found = 0", "end",
-                  f"let p_{name} = tb - ta"]
-    lines += ["let sx = -1", "let sr = -1",
-              f"meas tran sx when v(x1.xfine.x_p)=v(x1.xfine.x_n) rise=1 from={mark:.5e} to={mark + 4e-9:.5e}",
-              "let sa = sx - p_fast / 2", "let sb = sx + p_fast / 2",
-              "meas tran sr when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&sa to=$&sb",
-              "if (sx lt 0) | (sr lt 0)", "  let found = 0", "end",
-              f"let drift = {FCW_INTEGER} * (p_slow - p_fast) / {CURVE_CODES[1] - CURVE_CODES[0]}",
-              f"let code_m = {low}",
-              "if (found gt 0.5) & (drift gt 1e-14)",
-              f"  let code_m = floor({low} + (sr - sx) / drift + 0.5)",
-              "end",
-              f"if code_m lt {max(low - bound, 0)}", f"  let code_m = {max(low - bound, 0)}", "end",
-              f"if code_m gt {min(low + bound, 511)}", f"  let code_m = {min(low + bound, 511)}", "end",
-              'echo "middle_code $&code_m"']
-    lines += bits_alter("v_d", "code_m", loop.BUSES["d"], session.vdd)
-    lines += ["* trim bisection from the middle of the range",
-              "let trim_lo = 0", f"let trim_hi = {1 << loop.TRIM_BITS}",
-              "let trim_now = floor((trim_lo + trim_hi) / 2)"]
-    lines += bits_alter("v_t", "trim_now", loop.TRIM_BITS, session.vdd)
-    return lines
-
-
-def trim_read_hook(session, index, read_at):
-    """Control lines that read tdc_q after one injection and set the next
-    trim code of the bisection; 1 reads the ring early, so the change lies
-    at a lower code."""
-    loop = _loop()
-    lines = [f"* trim read at injection {index}", "let qv = -10",
-             f"meas tran qv find v(tdc_q) at={read_at:.5e}",
-             "let q_bit = 0",
-             f"if qv gt {session.vdd / 2}", "  let q_bit = 1", "end",
-             "if qv lt -1", f'  echo "trim_failed {index}"', "end",
-             f'echo "trim_read {index} $&trim_now $&q_bit"',
-             "if q_bit gt 0.5", "  let trim_hi = trim_now", "else", "  let trim_lo = trim_now", "end",
-             "let trim_now = floor((trim_lo + trim_hi) / 2)"]
-    return lines + bits_alter("v_t", "trim_now", loop.TRIM_BITS, session.vdd)
-
-
-def parse_injected_log(log, reads):
-    """(middle code, [(trim, tdc_q)] in read order) from the curve deck's log."""
-    if re.search(r"^trim_failed", log, re.MULTILINE):
-        raise BenchError("tdc_q could not be read in a trim bisection step")
-    middle = re.findall(r"^middle_code (\S+)", log, re.MULTILINE)
-    found = {int(k): (float(t), float(q)) for k, t, q in
-             re.findall(r"^trim_read (\d+) (\S+) (\S+)", log, re.MULTILINE)}
-    if len(middle) != 1 or sorted(found) != sorted(reads):
-        raise BenchError("the curve deck printed no middle code or not every trim read")
-    return float(middle[0]), [found[k] for k in reads]
-
-
-INJECTED_VECTORS = dict(RING_VECTORS, ring_n="v(x1.ring_n)", inj_n="v(x1.inj_n)",
-                        x_p="v(x1.xfine.x_p)", x_n="v(x1.xfine.x_n)", q="v(tdc_q)")
-MIDDLE_SETTLE = 2
-MIDDLE_BOUND = 40
-TRIM_READS = 5
-Q_READ = 10e-9
-GATE_READ = 12e-9
-
-
-def curve_and_injection(session, bands, band, guess, target):
-    """Tuning points, the lock band's operating point, the code under
-    injection, the trim code at which tdc_q changes at a middle code and a
-    skipped period there, from one transient of the ring deck."""
-    loop = _loop()
+def curve(session, bands, band, guess, target):
+    """Tuning points, the lock band's operating point at the guess, and the
+    free-running code at target with the lock band's slope, from one
+    transient of the ring deck."""
     segments = []
     for b in bands:
         codes = sorted(set(CURVE_CODES) | ({guess} if b == band else set()))
         segments += [(FREE_SEGMENT, {"b": b, "d": code}) for code in codes]
-    free_count = len(segments)
-    free_end = FREE_SEGMENT * free_count
-    first = free_end + 2e-9
-    low = guess - INJECT_STEP
-    _, settled = start_levels(session)
-    windows = []
-    for code in CURVE_CODES:
-        index = segments.index((FREE_SEGMENT, {"b": band, "d": code}))
-        windows.append((index * FREE_SEGMENT + FREE_SETTLE, (index + 1) * FREE_SEGMENT))
-
-    # Injections 0 to 5 are at the low code. Its ring can take four of them
-    # to be captured (ff), and the middle code is picked from the last, so
-    # two more follow the capture. The middle code follows, with injections to
-    # settle, then one a trim read, then a skipped period and the injection
-    # after it. Codes change INJECT_CHANGE of a period after an injection.
-    middle_first = INJECT_CYCLES
-    reads = list(range(middle_first + MIDDLE_SETTLE, middle_first + MIDDLE_SETTLE + TRIM_READS))
-    skipped = reads[-1] + 1
-    count = skipped + 2
-    injections = [first + k * T_REF for k in range(count)]
-    segments.append((first + (INJECT_CYCLES - 1 + INJECT_CHANGE) * T_REF - free_end, {"b": band, "d": low}))
-    for k in range(middle_first, count - 1):
-        segments.append((T_REF, {"b": band, "d": low, "skip": int(k == skipped)}))
-    segments.append(((1 - INJECT_CHANGE) * T_REF + 4e-9, {"b": band, "d": low}))
-    hooks = {free_count + 1: middle_code_hook(session, low, injections[middle_first - 1], windows,
-                                              settled / 2, MIDDLE_BOUND)}
-    for k in reads:
-        hooks[free_count + 1 + k - middle_first + 1] = trim_read_hook(session, k, injections[k] + Q_READ)
-    waves, ends, log = ring_run(session, "ring_curve", segments, injections, hooks, INJECTED_VECTORS)
-    middle, trim_reads = parse_injected_log(log, reads)
-
-    # tuning points
-    free = free_frequencies(session, waves, ends[:free_count])
+    waves, ends, _ = ring_run(session, "ring_curve", segments)
+    free = free_frequencies(session, waves, ends)
     points = [[seg[1]["b"], seg[1]["d"], float(f)] for seg, f in zip(segments, free)]
 
-    # operating point at the guess
-    index = next(i for i, seg in enumerate(segments) if seg[1] == {"b": band, "d": guess})
+    index = segments.index((FREE_SEGMENT, {"b": band, "d": guess}))
     start, stop = (ends[index - 1] if index else 0.0) + FREE_SETTLE, ends[index]
     lock = operating_window(session, waves, start, stop)
 
-    # select pulses, one for every injection but the skipped one
-    time, out = waves["out"]
-    _, settled = start_levels(session)
-    level = float(np.mean(waves["vreg"][1][time > free_end])) / 2
-    edges = measure.crossings(time, out, level, "rise")
-    found = measure.crossings(time, waves["sel"][1], level, "rise", min_spacing=T_REF / 2)
-    marks = []
-    for k, injection in enumerate(injections):
-        inside = found[(found > injection) & (found < injection + 6e-9)]
-        if inside.size != (0 if k == skipped else 1):
-            raise BenchError(f"{inside.size} select pulses at injection {k}")
-        marks.append(inside[0] if inside.size else math.nan)
-    marks = np.array(marks)
-
-    # code under injection: the jumps at the low code and the middle one,
-    # moved to the settled vreg of the start levels.
-    # The low code is judged at its last injection whose previous injection,
-    # at the same code, moved inj_p, after one whole injected cycle at that
-    # code, because a ring edge just ahead of sel can let an injection pass
-    # unseen.
-    inputs = measure.crossings(time, waves["n0"][1], level, "rise")
-    moved = [bool(np.any((inputs > mark) & (inputs < mark + 1e-9))) for mark in marks]
-
-    def settled_jump(k):
-        previous, injection = marks[k - 1], marks[k]
-        jump, period = injection_jump(edges, previous, injection, JUMP_SETTLE, JUMP_GUARD)
-        window = (time > previous + JUMP_SETTLE) & (time < injection)
-        vreg = float(np.mean(waves["vreg"][1][window]))
-        settled_period = period / (1 + loop.RING_SUPPLY_GAIN * (settled - vreg) / vreg)
-        return jump - FCW_INTEGER * (settled_period - period), jump
-
-    pairs = [k for k in range(INJECT_CYCLES - 1, 0, -1) if moved[k - 1]]
-    if not pairs:
-        raise BenchError(f"no injection at {marks[0]:.4g} s and after it moved an edge onto inj_p")
-    ordinary = reads[1:]
-    middle_jumps = np.array([settled_jump(k) for k in ordinary])
-    jumps = [settled_jump(pairs[0])[0], float(np.mean(middle_jumps[:, 0]))]
-    injected = zero_crossing([low, middle], jumps)
     codes, f_band = np.array([[p[1], p[2]] for p in points if p[0] == band]).T
     slope, offset = np.polyfit(codes, f_band, 1)
-    free_code = (target - offset) / slope
+    return {"points": points, "lock": lock, "free_code": (target - offset) / slope, "slope": slope}
 
-    # detector errors at the middle code: the reference edge at x_p, the
-    # injection gate's delay from the latest injection that moved inj_p, and
-    # the recirculation gate's delay from an edge away from the injection
-    x_edges = measure.crossings(time, waves["x_p"][1] - waves["x_n"][1], 0.0, "rise")
-    ring_edges = measure.crossings(time, waves["n5"][1] - waves["ring_n"][1], 0.0, "rise")
-    inj_edges = measure.crossings(time, waves["n0"][1] - waves["inj_n"][1], 0.0, "rise")
-    references = []
-    for injection in injections:
-        inside = x_edges[(x_edges > injection) & (x_edges < injection + 4e-9)]
-        if inside.size < 1:
-            raise BenchError(f"no reference edge at x_p after the ref_c pulse at {injection:.4g} s")
-        references.append(inside[0])
-    gate_inj = None
-    for k in reversed(reads):
-        inside = inj_edges[(inj_edges > marks[k]) & (inj_edges < marks[k] + 1e-9)]
-        if inside.size:
-            gate_inj = inside[-1] - references[k]
-            break
-    if gate_inj is None:
-        raise BenchError("no injection at the middle code moved inj_p")
-    ring_after = ring_edges[ring_edges > injections[reads[-1]] + GATE_READ][0]
-    gate = inj_edges[inj_edges > ring_after][0] - ring_after
-    ring_period = 1 / lock["frequency"]
-    errors = {k: detector_error(ring_edges, references[k] + gate_inj, gate, ring_period)
-              for k in reads + [skipped + 1]}
 
-    # The trim does not move the ring, so the middle code's jump and error
-    # are means over its ordinary injections, as read in the deck.
-    sampled = [float(np.interp(injections[k] + Q_READ, time, waves["q"][1]) > session.vdd / 2)
-               for k in reads]
-    if sampled != [q for _, q in trim_reads]:
-        raise BenchError("tdc_q in the waves differs from the bisection's reads")
-    return {"points": points, "lock": lock, "jumps": jumps, "codes": (low, middle),
-            "injected_code": injected, "free_code": free_code, "slope": slope,
-            "inject_power_mw": measure.mean_power_mw(time, -waves["idd"][1], session.vdd,
-                                                     marks[1], marks[skipped - 1]),
-            "middle_code": middle, "trim_reads": trim_reads,
-            "middle_jump": float(np.mean(middle_jumps[:, 1])),
-            "middle_error": float(np.mean([errors[k] for k in ordinary])),
-            "skip_error": errors[skipped + 1], "gate_s": gate, "gate_inj_s": gate_inj}
+# ==============================================================================
+# Detection offset at fixed codes
+# ==============================================================================
+def detection(session, band, free_code):
+    """The loop's detection deck (benches/detect.sp) in the lock band, from
+    the free-running code of the integer word."""
+    loop = _loop()
+    start = int(round(min(max(free_code, 0), 511)))
+    try:
+        levels = loop.start_levels(session, ())
+    except SystemExit as stop:
+        raise BenchError(str(stop)) from None
+    deck = detect.deck(session, levels, band, start, loop.D0_STEPS)
+    base, log = session.simulate("detect", deck, None)
+    return detect.figures(session.vdd, base, log, start)
+
+
+def settled_jump(found, settled):
+    """The detection deck's grid jump moved to the settled vreg of the start
+    levels, with the ring's supply gain."""
+    period, vreg = found["ring_period"], found["vreg"]
+    settled_period = period / (1 + _loop().RING_SUPPLY_GAIN * (settled - vreg) / vreg)
+    return found["jump"] - FCW_INTEGER * (settled_period - period)
 
 
 def operating_window(session, waves, start, stop):
@@ -1467,21 +1183,27 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
         waves, ends, _ = ring_run(session, "ring_ends", [(END_SEGMENT, {"b": 0}), (END_SEGMENT, {"b": 15})])
         f_fast, f_slow = free_frequencies(session, waves, ends)
         bands, band, guess = ring_plan(f_fast, f_slow, target)
-        ring = curve_and_injection(session, bands, band, guess, target)
+        ring = curve(session, bands, band, guess, target)
         points, lock = ring["points"], ring["lock"]
         derived = derived_points(f_fast, f_slow, points, band)
         points = points + derived
         notes.append("tuning points of bands " + " ".join(str(b) for b in sorted({p[0] for p in derived}))
                      + " are derived, not simulated: 1/f linear in the band from the band ends at "
                      "code 256, with the lock band's relative DAC gain")
-        offset = ring["injected_code"] - ring["free_code"]
-        ring_power = ring["inject_power_mw"]
+        found = detection(session, band, ring["free_code"])
+        _, settled = start_levels(session)
+        if found["gain"] <= 0:
+            raise BenchError(f"the injected ring did not speed up with the DAC code: {found['gain'] / PS:.2f} ps a code")
+        injected = found["code"] - settled_jump(found, settled) / found["gain"]
+        offset = injected - ring["free_code"]
         printed.update(ring_band0_mhz=f_fast / 1e6, ring_band15_mhz=f_slow / 1e6, lock_band=band,
-                       dac_gain_khz=ring["slope"] / 1e3,
-                       injection_jump_low_ps=ring["jumps"][0] / PS,
-                       injection_jump_middle_ps=ring["jumps"][1] / PS,
-                       free_code_440=ring["free_code"], injected_code_440=ring["injected_code"],
-                       injected_offset_lsb=offset)
+                       dac_gain_khz=ring["slope"] / 1e3, free_code_440=ring["free_code"],
+                       injected_code_440=injected, injected_offset_lsb=offset,
+                       detect_start_code=found["start"], detect_dac_code=found["code"],
+                       detect_gain_code=found["gain_code"], detect_jump_ps=found["jump"] / PS,
+                       detect_lsb_injected_ps=found["gain"] / PS, detect_vreg_mv=found["vreg"] * 1e3)
+        notes.append("the code under injection is the detection deck's code less its grid jump, moved to "
+                     "the settled vreg, over the injected ring's gain")
     else:
         waves, ends, _ = ring_run(session, "ring_lock", [(FREE_SEGMENT, {"b": band, "d": code}) for code in codes])
         free = free_frequencies(session, waves, ends)
@@ -1522,27 +1244,22 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
     printed.update(trim_step_ps=step / PS,
                    ref_clk_lead_trim0_ps=clock_leads[0] / PS, ref_clk_lead_trim63_ps=clock_leads[63] / PS)
     if full:
-        flip, half = trim_flip(*zip(*ring["trim_reads"]))
-        detection, zero = detection_offset(ring["middle_jump"], flip, step, offset_rise)
-        aligned = ring["middle_error"] + ring["middle_jump"]
-        skip = skip_disturbance(ring["skip_error"], ring["middle_error"], aligned)
-        tdc_extra.update(detection_offset_ps=detection / PS, skip_disturbance_ps=skip / PS)
-        printed.update(detection_offset_ps=detection / PS, trim_zero_code=zero,
-                       skip_disturbance_ps=skip / PS, middle_code=ring["middle_code"],
-                       trim_flip_code=flip, trim_flip_half_codes=half,
-                       middle_jump_ps=ring["middle_jump"] / PS, middle_error_ps=ring["middle_error"] / PS,
-                       skip_error_ps=ring["skip_error"] / PS, recirculation_gate_ps=ring["gate_s"] / PS,
-                       injection_gate_ps=ring["gate_inj_s"] / PS)
-        notes.append("detection_offset_ps is the output grid's jump, negated, at the middle code of "
-                     "the curve deck, whose tdc_q changes at the bisected trim code, taken to trim "
-                     "code 0 with trim_step_ps and less offset_rise_ps, which the plant adds")
+        detection_ps, zero = detection_offset(found["jump"], found["threshold"], step, offset_rise)
+        aligned = found["ordinary_error"] + found["jump"]
+        skip = skip_disturbance(found["after_skip_error"], found["ordinary_error"], aligned)
+        tdc_extra.update(detection_offset_ps=detection_ps / PS, skip_disturbance_ps=skip / PS)
+        printed.update(detection_offset_ps=detection_ps / PS, trim_zero_code=zero,
+                       skip_disturbance_ps=skip / PS, trim_flip_code=found["threshold"],
+                       trim_held_code=found["held"], held_jump_ps=found["jump"] / PS,
+                       held_error_ps=found["ordinary_error"] / PS,
+                       skip_error_ps=found["after_skip_error"] / PS, recirculation_gate_ps=found["gate"] / PS,
+                       injection_gate_ps=found["gate_inj"] / PS)
+        notes.append("detection_offset_ps is the output grid's jump, negated, in the detection deck at "
+                     "the trim code where tdc_q changes, taken to trim code 0 with trim_step_ps and "
+                     "less offset_rise_ps, which the plant adds")
         notes.append("skip_disturbance_ps is the detector error after one skipped period less "
-                     "twice that of the ordinary injections, both from the point where injection "
-                     "leaves the output grid unmoved (error plus jump at the middle code)")
-    else:
-        notes.append("detection_offset_ps and skip_disturbance_ps are not measured by the swap "
-                     "bench and take the corner's defaults")
-
+                     "twice that of the held injections, both from the point where injection "
+                     "leaves the output grid unmoved (error plus jump at the held trim)")
     # noise estimates
     curves, carrier, grid, gamma = ring_noise(session, rails, band, lock["frequency"], kicks)
     white, flicker, current = dtc_noise(session, "dtc_noise", rails[0])
@@ -1561,11 +1278,18 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
     notes.append(f"crystal_floor_dbc_hz {CRYSTAL_FLOOR_DBC_HZ} and regulator_settle_us "
                  f"{REGULATOR_SETTLE_US} are the architecture's figures, not simulated here")
 
-    # power from vdd: the ring deck, and the coarse line's charge a
-    # reference period drawn through its regulator
+    # power from vdd: the whole top in the detection deck, or else the ring
+    # deck and the coarse line's charge a reference period drawn through
+    # its regulator
     dtc_power = coarse_current * session.vdd * 1e3
-    power = ring_power + dtc_power
-    printed.update(power_ring_deck_mw=ring_power, power_coarse_mw=dtc_power, power_mw=power)
+    if full:
+        power = found["power_mw"]
+        printed.update(power_coarse_mw=dtc_power, power_mw=power)
+        notes.append("power_mw is the analog top's mean draw from vdd over the detection deck's held "
+                     "injections in integer mode")
+    else:
+        power = ring_power + dtc_power
+        printed.update(power_ring_deck_mw=ring_power, power_coarse_mw=dtc_power, power_mw=power)
 
     data = {
         "corner": session.name + (f" sample {session.seed}" if session.seed else ""),

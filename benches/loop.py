@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 import cosim  # noqa: E402
+import detect  # noqa: E402
 import loop_split  # noqa: E402
 from model import controller as model_controller  # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -131,12 +132,6 @@ class Corner:
         return found
 
 
-# Measures whose failure a deck checks itself: each is set to -1 before it is
-# taken and its value is tested before use. The detection deck's lateness
-# read finds no injected edge when an injection passes unseen at capture.
-MAY_FAIL = {"detect": ("sel_up", "sel_down", "injected", "gate_in", "gate_out", "own")}
-
-
 def run_deck(folder, name, deck, marks=()):
     """Write and run one deck in folder; returns its log, its CPU minutes and
     a failure message, empty when ngspice ran clean. marks are further log
@@ -167,9 +162,8 @@ def run_decks(folder, decks, marks=()):
         print(f"cpu_{name}_min = {minutes:.2f}")
         with open(log) as source:
             text = source.read()
-        handled = tuple(f"error: measure  {measure_name} " for measure_name in MAY_FAIL.get(name, ()))
         bad = [line for line in text.splitlines()
-               if (line.lower().startswith(("error", "fatal")) and not line.lower().startswith(handled))
+               if line.lower().startswith(("error", "fatal"))
                or "simulation(s) aborted" in line or any(mark in line for mark in marks)]
         failure = ""
         if process.returncode != 0 or bad:
@@ -913,138 +907,21 @@ def correction(logic, result, start, prefix):
 # ------------------------------------------------------------------------------
 # Detection offset at fixed codes
 # ------------------------------------------------------------------------------
-# The detection deck is the top less the coarse DTC and its input gate. A
-# 4 ns pulse in place of dtc_coarse's output injects the ring every period
-# in integer mode, so at a fixed DAC code the ring's drift over a period is
-# fixed. The deck starts at the free-running code of the integer word and
-# moves once, after DETECT_CAPTURE periods, to the code that its own
-# lateness at the last of them asks for, because injection slows the ring
-# by about 10 LSB and the trim reaches only a few LSB either way. After
-# DETECT_SETTLE periods there the trim is searched bit by bit for the code
-# at which tdc_q changes, one injection a code, and the grid jump at out is
-# then read over DETECT_HOLD periods at the trim found. Last, the DAC code
-# steps by DETECT_GAIN_STEP for DETECT_GAIN periods, and the change of the
-# ring's advance gives the injected ring's gain, which the free-running ring
-# decks read about a third low at tt.
-DETECT_PORTS = TOP_PORTS + " ref_c"
-DETECT_EDGE = 1e-9
-DETECT_CAPTURE = 4
-DETECT_SETTLE = 2
-DETECT_HOLD = 3
-DETECT_GAIN = 3
-DETECT_GAIN_STEP = 6
-DETECT_READ = 12e-9
-DETECT_TAIL = 4e-9
-DETECT_WAVES = {"out": "v(out)", "tdc_q": "v(tdc_q)", "vreg": "v(x1.vreg)", "sel": "v(x1.sel)",
-                "ring_p": "v(x1.ring_p)", "ring_n": "v(x1.ring_n)", "inj_p": "v(x1.inj_p)",
-                "inj_n": "v(x1.inj_n)", **{f"trim{index}": f"v(t{index})" for index in range(TRIM_BITS)},
-                **{f"dac{index}": f"v(d{index})" for index in range(BUSES["d"])}}
+# The detection deck (benches/detect.sp, shared with the model bench) holds
+# the whole top with the loop's start levels and codes path, in integer mode
+# at the free-running code of the integer word. Its DAC code is acquired
+# against tdc_q at the reset trim, then fixed while the trim is searched for
+# the change of tdc_q; the grid jump at out is read at the trim found, and a
+# step of the DAC code gives the injected ring's gain.
 # ring_p's edge reaches inj_p through the recirculation gate within this
 GATE_LIMIT = 0.5e-9
 # ring_p's own edge lies within this of the injected one
 ADVANCE_WINDOW = 0.8e-9
 
 
-def bus_alter(vdd, bus, width, variable):
-    """Control lines that set a bus's sources to the code in variable."""
-    lines = []
-    for index in range(width):
-        lines.append(f"let level = {vdd} * (floor({variable} / {2 ** index}) - 2 * floor({variable} / {2 ** (index + 1)}))")
-        lines.append(f"alter v_{bus}{index} dc = $&level")
-    return lines
-
-
-def lateness_lines(corner, period, start_code, lsb):
-    """Control lines that read the ring's lateness at the injection of a
-    period, as benches/dev/inject_grid.sp does, and set the DAC code that
-    removes it."""
-    level = corner.vreg / 2
-    begin = period * T_REF
-    half = T_REF / float(FCW_INTEGER) / 2
-    lines = [
-        "let sel_up = -1", "let sel_down = -1", "let injected = -1", "let gate_in = -1",
-        "let gate_out = -1", "let own = -1",
-        f"meas tran sel_up when v(x1.sel)={level:.4f} rise=1 from={begin:.4e} to={begin + 6e-9:.4e}",
-        f"meas tran sel_down when v(x1.sel)={level:.4f} fall=1 from=$&sel_up to={begin + 6e-9:.4e}",
-        "meas tran injected when v(x1.inj_p)=v(x1.inj_n) rise=LAST from=$&sel_up to=$&sel_down",
-        f"meas tran gate_in when v(x1.ring_p)=v(x1.ring_n) rise=1 from={begin + 9e-9:.4e}",
-        "meas tran gate_out when v(x1.inj_p)=v(x1.inj_n) rise=1 from=$&gate_in",
-        "let gate = gate_out - gate_in",
-        f"let window_from = injected - gate - {half:.4e}",
-        f"let window_to = injected - gate + {half:.4e}",
-        "meas tran own when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&window_from to=$&window_to",
-        f"let code = {start_code}",
-        "if (injected gt 0) & (gate_in gt 0) & (gate_out gt 0) & (own gt 0)",
-        f"  let code = {start_code} + floor((own + gate - injected) / {lsb:.4e} + 0.5)",
-        "end",
-        "if code lt 0",
-        "  let code = 0",
-        "end",
-        f"if code gt {2 ** BUSES['d'] - 1}",
-        f"  let code = {2 ** BUSES['d'] - 1}",
-        "end",
-        "let dac_code = code"]
-    return lines + bus_alter(corner.vdd, "d", BUSES["d"], "code")
-
-
-def detection_deck(corner, band, code, lsb):
-    """Integer mode at a fixed DAC code with the trim searched for the
-    change of tdc_q, then held there; lsb is the DAC's step of the ring's
-    drift over a reference period, in seconds."""
-    codes = {"b": band, "d": code, "c": 0, "f": D0_STEPS, "mc": int(FCW_INTEGER) - 9, "swap": 0, "inj_en": 1}
-    dropped = {"xgate", "xcoarse"}
-    subckt = top_without("squedge_detect", dropped, ["ref_c"])
-    top = 2 ** TRIM_BITS
-    search = DETECT_CAPTURE + DETECT_SETTLE
-    hold_end = search + TRIM_BITS + DETECT_HOLD - 1
-    tstop = (hold_end + DETECT_GAIN) * T_REF + DETECT_TAIL
-    # The injected pulse swings to the corner's regulated level, as
-    # dtc_coarse's output on vdtc does.
-    source = (f"* dtc_coarse's 4 ns pulse every period, on the regulated level\n"
-              f"vdrail drail 0 {corner.vreg:.4f}\n"
-              f"vdpulse dpulse 0 pulse(0 {corner.vreg:.4f} {DETECT_EDGE:.4e} 50p 50p 4n {T_REF:.4e})\n"
-              f"xdpulse ref_c dpulse drail 0 sg13g2_buf_1\n")
-    lines = CONTROL_HEAD + [
-        f"stop when time > {(DETECT_CAPTURE - 1) * T_REF + DETECT_READ:.4e}",
-        f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
-    lines += lateness_lines(corner, DETECT_CAPTURE - 1, code, lsb)
-    lines += [
-        "delete all",
-        f"stop when time > {(search - 1) * T_REF + DETECT_READ:.4e}",
-        "resume",
-        "let low = 0", f"let high = {top}",
-        "let n = 0",
-        f"while n lt {TRIM_BITS}",
-        "  let code = floor((low + high) / 2)"]
-    lines += ["  " + line for line in bus_alter(corner.vdd, "t", TRIM_BITS, "code")]
-    lines += [
-        f"  let tread = ({search} + n) * {T_REF:.4e} + {DETECT_READ:.4e}",
-        "  delete all",
-        "  stop when time > $&tread",
-        "  resume",
-        f"  let early = v(tdc_q)[length(time) - 1] gt {corner.vdd / 2}",
-        "  if early",
-        "    let high = code",
-        "  else",
-        "    let low = code + 1",
-        "  end",
-        "  let n = n + 1",
-        "end",
-        "let code = low",
-        f"if code gt {top - 1}",
-        f"  let code = {top - 1}",
-        "end"]
-    lines += bus_alter(corner.vdd, "t", TRIM_BITS, "code")
-    lines += ["delete all", f"stop when time > {hold_end * T_REF + DETECT_READ:.4e}", "resume",
-              f"let code = dac_code + {DETECT_GAIN_STEP}",
-              f"if code gt {2 ** BUSES['d'] - 1}",
-              f"  let code = dac_code - {DETECT_GAIN_STEP}",
-              "end"]
-    lines += bus_alter(corner.vdd, "d", BUSES["d"], "code")
-    lines += ["delete all", "resume"]
-    return (deck_head(corner, "detection offset at fixed codes", subckt, DETECT_PORTS, "squedge_detect", dropped)
-            + source + static_codes(corner, codes)
-            + "\n".join(lines + control_tail(list(DETECT_WAVES.values()), "detect.txt")) + "\n")
+def detection_deck(corner, band, code):
+    """The detection deck from DAC code code in band."""
+    return detect.deck(corner, start_levels(corner, ()), band, code, D0_STEPS)
 
 
 def decode_trim(corner, waves, times, bus="trim", width=TRIM_BITS):
@@ -1111,66 +988,29 @@ def detection_figures(corner, base, start_code):
     trim code where tdc_q changes there (threshold), trim held after the
     search, grid jump at out and the ring's advance there, and the change
     of the advance a DAC code from the start code."""
-    waves = measure.read_wrdata(base + ".txt", list(DETECT_WAVES))
-    time = waves["out"][0]
-    vreg = float(np.mean(waves["vreg"][1]))
-    rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
-    periods = np.floor(rises / T_REF).astype(int)
-    # injections from the one whose lateness moves the code
-    injected = injected_in(rises, ends, all_injected, DETECT_CAPTURE - 1)
-    first = DETECT_CAPTURE + DETECT_SETTLE
-    hold = first + TRIM_BITS
-    total = hold + DETECT_HOLD + DETECT_GAIN
-    if list(periods) != list(range(total)):
-        raise CompensationError(f"the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
-    code, stepped = (int(c) for c in decode_trim(corner, waves, [first * T_REF, (total - 1) * T_REF],
-                                                  "dac", BUSES["d"]))
-    late = decode_trim(corner, waves, [T_REF], "dac", BUSES["d"])[0]
-    if late != start_code:
-        raise CompensationError(f"the detection deck started at DAC code {late}, not at {start_code}")
-
-    # search
-    search = np.arange(first, first + TRIM_BITS)
-    trims = decode_trim(corner, waves, search * T_REF + DETECT_EDGE / 2)
-    early = np.interp(search * T_REF + DETECT_READ, time, waves["tdc_q"][1]) > corner.vdd / 2
     try:
-        threshold, half = measure.trim_threshold(trims, early.astype(int))
-    except ValueError as error:
-        raise CompensationError(f"the trim search at DAC code {code} failed: {error}")
-    held = int(decode_trim(corner, waves, [hold * T_REF + DETECT_EDGE / 2])[0])
-    print(f"note: detect trims {' '.join(str(c) for c in trims)} read "
-          f"{' '.join('early' if e else 'late' for e in early)}")
-    if half != 0.5 or held != int(threshold + half):
-        raise CompensationError(f"the trim search ended at {threshold:.1f} +- {half:.1f} with code {held} held")
-
-    # jump at out and the detector's error
-    out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
-    # injected holds the injections from DETECT_CAPTURE - 1 on
-    base = DETECT_CAPTURE - 1
-    marks = injected[hold - base:hold - base + DETECT_HOLD]
+        with open(base + ".log") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise CompensationError(f"the detection deck left no log: {error}")
     try:
-        jump = float(measure.grid_jumps(out, marks, JUMP_GUARD)[0])
+        found = detect.figures(corner.vdd, base, log, start_code)
     except ValueError as error:
-        raise CompensationError(f"no grid jump in the detection deck: {error}")
-    try:
-        jumps = measure.grid_jumps(out, injected[first - base - 1:hold - base + DETECT_HOLD], JUMP_GUARD)
-        print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection {first}")
-    except ValueError as error:
-        print(f"note: detect grid jumps over the search not read: {error}")
-    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
-    print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in advances)} ps")
-    advance = float(np.mean(advances[hold - base:hold - base + DETECT_HOLD]))
-    gain = (float(np.mean(advances[-(DETECT_GAIN - 1):])) - advance) / (stepped - code)
+        raise CompensationError(f"the detection deck could not be read: {error}")
+    print(f"note: detect acquisition codes {' '.join(str(code) for _, _, code in found['acquire'])}, "
+          f"reads {' '.join('early' if early else 'late' for _, early, _ in found['acquire'])}")
+    print(f"note: detect trims {' '.join(str(trim) for _, trim, _ in found['search'])} read "
+          f"{' '.join('early' if early else 'late' for _, _, early in found['search'])}")
+    print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in found['advances'])} ps")
     print(f"detect_start_code = {start_code}")
-    print(f"detect_start_advance_ps = {advances[0] * 1e12:.1f}")
-    print(f"detect_dac_code = {code}")
-    print(f"detect_trim_threshold = {threshold:.1f}")
-    print(f"detect_gate_delay_ps = {gate * 1e12:.1f}")
-    print(f"detect_balance_advance_ps = {advance * 1e12:.1f}")
-    print(f"detect_gain_code = {stepped}")
-    print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
-    return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain,
-            "start": start_code}
+    print(f"detect_dac_code = {found['code']}")
+    print(f"detect_trim_threshold = {found['threshold']:.1f}")
+    print(f"detect_gate_delay_ps = {found['gate'] * 1e12:.1f}")
+    print(f"detect_balance_advance_ps = {found['advance'] * 1e12:.1f}")
+    print(f"detect_jump_ps = {found['jump'] * 1e12:.1f}")
+    print(f"detect_gain_code = {found['gain_code']}")
+    print(f"detect_vreg_mv = {found['vreg'] * 1e3:.1f}")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -1443,9 +1283,8 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # The detection deck runs at the free-running code of the integer word.
     slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
     detect_code = int(round(local[0][0] + (float(FCW_INTEGER) * F_REF - local[1][0]) / slope))
-    lsb = slope / (float(FCW_INTEGER) * F_REF) * T_REF
     runs = [("settle", settling_deck(corner, band, presets, settings, tuning, dtc), "settle"),
-            ("detect", detection_deck(corner, band, detect_code, lsb), "detect")]
+            ("detect", detection_deck(corner, band, detect_code), "detect")]
     (settle_base, _), (detect_base, _) = corner.simulate_together(runs)
     settle_waves = measure.read_wrdata(settle_base + ".txt", list(WAVES) + cosim.probe_nodes())
     settled = settling_figures(corner, settle_waves, tv)

@@ -54,67 +54,6 @@ def test_stage_delays_empty():
 
 
 # ------------------------------------------------------------------------------
-# Code under injection
-# ------------------------------------------------------------------------------
-@pytest.mark.parametrize("order", [1, -1])
-def test_zero_crossing_both_orders(order):
-    codes = np.array([200, 232])[::order]
-    values = (np.array([-40, 24]) * PS)[::order]
-    assert blocks.zero_crossing(codes, values) == pytest.approx(220)
-
-
-@pytest.mark.parametrize("codes, values", [([1, 1], [0.0, 1.0]), ([1, 2], [3.0, 3.0]),
-                                           ([1], [0.0]), ([1, 2], [0.0, math.inf])])
-def test_zero_crossing_garbled(codes, values):
-    with pytest.raises(ValueError):
-        blocks.zero_crossing(codes, values)
-
-
-def _train(jump, injection, period=T_RING):
-    edges = 0.3 * NS + period * np.arange(40)
-    return np.where(edges > injection, edges + jump, edges)
-
-
-@pytest.mark.parametrize("jump", [35 * PS, -35 * PS])
-def test_injection_jump_sign(jump):
-    injection = 0.3 * NS + 20.5 * T_RING
-    found, period = blocks.injection_jump(_train(jump, injection), 0.3 * NS + 5.5 * T_RING,
-                                          injection, 5 * NS, 0.5 * NS)
-    assert found == pytest.approx(jump, abs=0.01 * PS)
-    assert period == pytest.approx(T_RING)
-
-
-def test_injection_jump_wraps_into_half_period():
-    injection = 0.3 * NS + 20.5 * T_RING
-    found, _ = blocks.injection_jump(_train(T_RING - 20 * PS, injection), 0.3 * NS + 5.5 * T_RING,
-                                     injection, 5 * NS, 0.5 * NS)
-    assert found == pytest.approx(-20 * PS, abs=0.01 * PS)
-
-
-def test_injection_jump_ignores_the_disturbed_edges():
-    injection = 0.3 * NS + 20.5 * T_RING
-    edges = _train(35 * PS, injection)
-    # the first edges after each injection come early and then recover
-    edges[21] -= 40 * PS
-    edges[22] -= 15 * PS
-    edges[6] += 30 * PS
-    found, _ = blocks.injection_jump(edges, 0.3 * NS + 5.5 * T_RING, injection, 5 * NS, 0.5 * NS)
-    assert found == pytest.approx(35 * PS, abs=0.01 * PS)
-
-
-def test_injection_jump_missing_edge():
-    injection = 0.3 * NS + 20.5 * T_RING
-    edges = np.delete(_train(0.0, injection), 15)
-    with pytest.raises(ValueError, match="missing or extra edge"):
-        blocks.injection_jump(edges, 0.3 * NS + 5.5 * T_RING, injection, 5 * NS, 0.5 * NS)
-
-
-def test_injection_jump_too_few_edges():
-    with pytest.raises(ValueError, match="too few edges"):
-        blocks.injection_jump(_train(0.0, 9 * NS)[:6], 0.0, 1 * NS, 5 * NS, 0.5 * NS)
-
-
-# ------------------------------------------------------------------------------
 # Fine DTC table
 # ------------------------------------------------------------------------------
 WEIGHTS = np.array([2.0, 4.1, 8.0, 15.9, 32.2, 64.0, 128.3]) * PS
@@ -301,20 +240,6 @@ def test_read_waves_repeated_inside(tmp_path):
 # ------------------------------------------------------------------------------
 # Detection offset, trim step and the skipped period
 # ------------------------------------------------------------------------------
-def test_detector_error_known():
-    ring = 1 * NS + T_RING * np.arange(10)
-    injected = ring[4] + 140 * PS - 35 * PS
-    assert blocks.detector_error(ring, injected, 140 * PS, T_RING) == pytest.approx(35 * PS)
-    assert blocks.detector_error(ring, injected + 70 * PS, 140 * PS, T_RING) == pytest.approx(-35 * PS)
-
-
-@pytest.mark.parametrize("ring, period", [([1 * NS], -T_RING), ([1 * NS, math.nan], T_RING),
-                                          ([10 * NS], T_RING)])
-def test_detector_error_garbled(ring, period):
-    with pytest.raises(ValueError):
-        blocks.detector_error(ring, 1 * NS, 0.1 * NS, period)
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_trim_step_known(order):
     trims = np.array([0, 16, 32, 48, 63])[::order]
@@ -327,19 +252,6 @@ def test_trim_step_known(order):
 def test_trim_step_garbled(trims, leads):
     with pytest.raises(ValueError):
         blocks.trim_step(trims, leads)
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_trim_flip_known(order):
-    trims = np.array([32, 16, 24, 20, 22])[::order]
-    reads = np.array([1, 0, 1, 0, 0])[::order]
-    assert blocks.trim_flip(trims, reads) == pytest.approx((23.0, 1.0))
-
-
-@pytest.mark.parametrize("reads", [[1, 1, 1], [0, 0, 0], [0, 1, 0], [1, 0, 2]])
-def test_trim_flip_garbled(reads):
-    with pytest.raises(ValueError):
-        blocks.trim_flip([16, 32, 48], reads)
 
 
 def test_detection_offset_known():
@@ -365,36 +277,14 @@ def test_skip_disturbance_known():
         blocks.skip_disturbance(math.inf, ordinary, aligned)
 
 
-def test_parse_injected_log_known():
-    log = (CASES / "blocks_curve_log.txt").read_text()
-    middle, reads = blocks.parse_injected_log(log, [7, 8, 9, 10, 11])
-    assert middle == 203
-    assert reads == [(32, 1), (16, 0), (24, 1), (20, 0), (22, 0)]
-    assert blocks.trim_flip(*zip(*reads)) == pytest.approx((23.0, 1.0))
-
-
-@pytest.mark.parametrize("case", ["blocks_curve_log_failed.txt", "blocks_curve_log_short.txt"])
-def test_parse_injected_log_garbled(case):
-    with pytest.raises(blocks.BenchError):
-        blocks.parse_injected_log((CASES / case).read_text(), [7, 8, 9, 10, 11])
-
-
-def test_hooked_control_skips_one_period():
-    session = type("Session", (), {"vdd": 1.2})()
-    codes = [dict(blocks.BASE_CODES, d=200), dict(blocks.BASE_CODES, d=200, skip=1),
-             dict(blocks.BASE_CODES, d=201)]
-    text = blocks.hooked_control(session, [10e-9, 35e-9, 60e-9], codes, ["v(out)"], "w.txt",
-                                 {1: ["echo hook"]}).splitlines()
-    assert text.index("echo hook") < text.index("alter v_skip_n dc = 0.0") < text.index(
-        "stop when time > 3.50000e-08")
-    assert text.index("alter v_skip_n dc = 1.2") > text.index("stop when time > 3.50000e-08")
-    assert "alter v_d0 dc = 1.2" in text and text[-3].startswith("wrdata w.txt")
-
-
-@pytest.mark.parametrize("code", [0, 291, 511])
-def test_bits_alter_sets_each_bit(code):
-    lines = blocks.bits_alter("v_d", "code_m", 9, 1.2)
-    levels = [eval(line.split("=", 1)[1].replace("floor", "math.floor").replace("code_m", str(code)))
-              for line in lines if line.startswith("let ")]
-    assert levels == pytest.approx([1.2 * (code >> bit & 1) for bit in range(9)])
-    assert [line for line in lines if line.startswith("alter")][8] == "alter v_d8 dc = $&level_8"
+@pytest.mark.parametrize("vreg, sign", [(0.85, 1), (0.87, -1)])
+def test_settled_jump_follows_vreg(vreg, sign):
+    # a ring below the settled vreg runs slow, so at the settled level its
+    # edges come earlier and the injection moves them later
+    period = 1 / 440e6
+    found = {"jump": -12 * PS, "ring_period": period, "vreg": vreg}
+    moved = blocks.settled_jump(found, 0.86)
+    settled = period / (1 + 1.2 * (0.86 - vreg) / vreg)
+    assert moved == pytest.approx(-12 * PS - 11 * (settled - period))
+    assert np.sign(moved + 12 * PS) == sign
+    assert blocks.settled_jump(dict(found, vreg=0.86), 0.86) == pytest.approx(-12 * PS)
