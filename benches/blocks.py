@@ -1021,9 +1021,14 @@ def curve(session, bands, band, guess, target):
     start, stop = (ends[index - 1] if index else 0.0) + FREE_SETTLE, ends[index]
     lock = operating_window(session, waves, start, stop)
 
-    codes, f_band = np.array([[p[1], p[2]] for p in points if p[0] == band]).T
-    slope, offset = np.polyfit(codes, f_band, 1)
-    return {"points": points, "lock": lock, "free_code": (target - offset) / slope, "slope": slope}
+    codes, f_band = np.array(sorted([p[1], p[2]] for p in points if p[0] == band)).T
+    if np.any(np.diff(f_band) <= 0):
+        raise BenchError(f"band {band} does not speed up with the DAC code: {f_band / 1e6} MHz")
+    # The curve bends over the DAC range, so the free-running code follows
+    # its segments, as the plant's tuning does. A straight line through the
+    # three codes put it at 310 at tt, 34 LSB above the segments' 276.
+    free_code = float(np.interp(target, f_band, codes))
+    return {"points": points, "lock": lock, "free_code": free_code, "slope": np.polyfit(codes, f_band, 1)[0]}
 
 
 # ==============================================================================
