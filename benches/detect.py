@@ -29,16 +29,17 @@ KICK_END = 6e-9
 # Period plan
 # ------------------------------------------------------------------------------
 # The ring is injected in every period in integer mode. From FIRST_READ on
-# the DAC code is bisected against tdc_q at the reset trim, DECISIONS
-# decisions from a step of GEAR LSB, one every second period; the trim is
-# then bisected for the change of tdc_q, one injection a code. The trim
+# the DAC code moves against tdc_q at the reset trim, DECISIONS decisions
+# one every second period, with a step that starts at GEAR LSB and halves
+# at every change of tdc_q; the trim is then bisected for the change of
+# tdc_q, one injection a code. The trim
 # found is held for HOLD periods, whose middle injection gives the grid
 # jump at out; one period is then skipped and the injection after it read,
 # and last the DAC code steps by GAIN_STEP for GAIN periods, of which all
 # but the first give the injected ring's gain.
 FIRST_READ = 2
-DECISIONS = 5
-GEAR = 16
+DECISIONS = 7
+GEAR = 8
 SEARCH_START = FIRST_READ + 2 * DECISIONS
 HOLD_START = SEARCH_START + TRIM_BITS
 HOLD = 3

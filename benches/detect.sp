@@ -129,13 +129,20 @@ let tread = k * @ref_period@ + @read@
 stop when time > $&tread
 tran 40p @tstop@
 
-* acquisition: the DAC code is bisected against tdc_q at the reset trim.
-* A code changed at a read still leaves about half of the next period's
-* drift to the code before, so each decision is followed by a period that
-* is not read.
+* acquisition: the DAC code moves against tdc_q at the reset trim, its
+* step halved at every change of tdc_q down to 1 LSB, as the logic's gear
+* does. A ring that starts ahead of the injection passes it unseen and
+* reads early until the code has slowed it into capture. A code changed at
+* a read still leaves about half of the next period's drift to the code
+* before, so each decision is followed by a period that is not read.
+let last = -1
 let n = 0
 while n lt @decisions@
   let early = v(tdc_q)[length(time) - 1] gt supply / 2
+  if (last ge 0) & (early ne last) & (step gt 1)
+    let step = step / 2
+  end
+  let last = early
   if early
     let dac_code = dac_code - step
   else
@@ -152,7 +159,6 @@ while n lt @decisions@
     alter v_d$index dc = $&level
   end
   echo "detect_acquire $&k $&early $&dac_code"
-  let step = step / 2
   let n = n + 1
   let k = k + 1
   let tread = k * @ref_period@ + @read@

@@ -24,10 +24,10 @@ GATE = 120 * PS
 GATE_INJ = 40 * PS
 OUT_DELAY = 150 * PS
 
-# acquisition from 224: early, late, late, early, late
+# acquisition from 224 with the gear: 216, 220, 224, 222, 223, 224, 223
 START = 224
-READS = [1, 0, 0, 1, 0]
-CODE = 219
+READS = [1, 0, 0, 1, 0, 0, 1]
+CODE = 223
 # search: 32 early, 16 late, 24 early, 20 late, 22 early, 21 late
 SEARCH = [(32, 1), (16, 0), (24, 1), (20, 0), (22, 1), (21, 0)]
 HELD = 22
@@ -48,15 +48,22 @@ def injection(k):
     return k * T + 2 * NS
 
 
+def acquired():
+    """Codes after each acquisition read, with the logic's gear."""
+    codes, code, step, last = [], START, detect.GEAR, None
+    for early in READS:
+        if last is not None and early != last and step > 1:
+            step //= 2
+        last = early
+        code = code - step if early else code + step
+        codes.append(code)
+    return codes
+
+
 def period_codes():
     """DAC and trim code of each period, changed at the read before it."""
     dac, trim = [], []
-    code, step = START, detect.GEAR
-    changes = {}
-    for index, early in enumerate(READS):
-        code = code - step if early else code + step
-        changes[detect.FIRST_READ + 2 * index + 1] = code
-        step //= 2
+    changes = {detect.FIRST_READ + 2 * index + 1: code for index, code in enumerate(acquired())}
     current = START
     for k in range(detect.PERIODS):
         current = changes.get(k, current)
@@ -171,7 +178,7 @@ def synthetic(folder, advance=lambda k: 20 * PS, after_skip=-35 * PS, drop_sel=N
     np.savetxt(str(base) + ".txt", np.column_stack(columns), fmt="%.15e")
 
     log = [f"detect_acquire {detect.FIRST_READ + 2 * n} {early} {code}"
-           for n, (early, code) in enumerate(zip(READS, [208, 216, 220, 218, 219]))]
+           for n, (early, code) in enumerate(zip(READS, acquired()))]
     log += [f"detect_search {detect.SEARCH_START + n} {value} {early}" for n, (value, early) in enumerate(SEARCH)]
     log += [f"detect_hold {HELD}", f"detect_gain {GAIN_CODE}"]
     return str(base), "\n".join(log) + "\n"
@@ -257,15 +264,16 @@ def test_figures_short_run(tmp_path):
 # ------------------------------------------------------------------------------
 def test_parse_log_known():
     acquire, search, held, gain = detect.parse_log((CASES / "detect_log.txt").read_text())
-    assert acquire == [(2, 1, 208), (4, 0, 216), (6, 0, 220), (8, 1, 218), (10, 0, 219)]
-    assert search[0] == (12, 32, 1) and search[-1] == (17, 21, 0) and len(search) == 6
-    assert (held, gain) == (22, 225)
+    assert acquire == [(2, 1, 216), (4, 0, 220), (6, 0, 224), (8, 1, 222), (10, 0, 223), (12, 0, 224),
+                       (14, 1, 223)]
+    assert search[0] == (16, 32, 1) and search[-1] == (21, 21, 0) and len(search) == 6
+    assert (held, gain) == (22, 229)
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("detect_search 15 20 0\n", ""),
+    lambda text: text.replace("detect_search 19 20 0\n", ""),
     lambda text: text.replace("detect_hold 22", "detect_hold twenty"),
-    lambda text: text.replace("detect_acquire 4 0 216", "detect_acquire 5 0 216"),
+    lambda text: text.replace("detect_acquire 4 0 220", "detect_acquire 5 0 220"),
     lambda text: text + "detect_gain 226\n",
     lambda text: ""])
 def test_parse_log_garbled(edit):
