@@ -18,7 +18,8 @@ module lock_detector (
     input  logic       railed = 1'b0,
     input  logic [8:0] dac = 9'd0,
     output logic       locked,
-    output logic       walking,
+    output logic       checking,
+    output logic       walked,
     output logic       rail_lock,
     output logic       displaced,
     output logic       fast
@@ -26,8 +27,8 @@ module lock_detector (
 
     localparam logic [6:0] STUCK_LENGTH  = 7'd64;
     localparam logic [7:0] LOSS_EDGES    = 8'd32;
-    localparam logic [6:0] STEADY_LENGTH = 7'd64;
-    localparam logic [9:0] STEADY_SPAN   = 10'd4;
+    localparam logic [2:0] STEADY_BLOCKS = 3'd4;
+    localparam logic [8:0] STEADY_SPAN   = 9'd4;
 
     // ------------------------------------------------------------------------
     // divq synchroniser
@@ -152,51 +153,67 @@ module lock_detector (
     // ------------------------------------------------------------------------
     // Code steadiness
     // ------------------------------------------------------------------------
-    // steady means that the last 64 codes, this update's included, span at
-    // most 4 LSB. A code outside the span restarts the count from itself,
-    // which can only make steady come late, never early.
-    logic [8:0] code_low;
-    logic [8:0] code_high;
-    logic [8:0] low_next;
-    logic [8:0] high_next;
-    logic [6:0] steady_count;
-    logic [6:0] steady_next;
-    logic       spread;
-    logic       steady;
+    // The codes are kept as the low and high ends of blocks of 16 updates.
+    // steady means that the four whole blocks before this one and this one so
+    // far, 65 to 80 updates, span at most 4 LSB, so it holds over the last 64
+    // updates at least.
+    logic [3:0]      block_position;
+    logic [2:0]      blocks;
+    logic [8:0]      block_low;
+    logic [8:0]      block_high;
+    logic [8:0]      low_next;
+    logic [8:0]      high_next;
+    logic [3:0][8:0] past_low;
+    logic [3:0][8:0] past_high;
+    logic [8:0]      window_low;
+    logic [8:0]      window_high;
+    logic            steady;
 
-    assign low_next    = dac < code_low ? dac : code_low;
-    assign high_next   = dac > code_high ? dac : code_high;
-    assign spread      = steady_count == 7'd0
-                      || {1'b0, high_next} - {1'b0, low_next} > STEADY_SPAN;
-    assign steady_next = spread                         ? 7'd1
-                       : steady_count == STEADY_LENGTH ? STEADY_LENGTH
-                       :                                 steady_count + 7'd1;
-    assign steady      = steady_next == STEADY_LENGTH;
+    assign low_next  = block_position == 4'd0 || dac < block_low  ? dac : block_low;
+    assign high_next = block_position == 4'd0 || dac > block_high ? dac : block_high;
+
+    always_comb begin
+        window_low  = low_next;
+        window_high = high_next;
+        for (int i = 0; i < 4; i++) begin
+            if (past_low[i] < window_low)
+                window_low = past_low[i];
+            if (past_high[i] > window_high)
+                window_high = past_high[i];
+        end
+    end
+
+    assign steady = blocks == STEADY_BLOCKS && window_high - window_low <= STEADY_SPAN;
 
     // ------------------------------------------------------------------------
     // Second stage
     // ------------------------------------------------------------------------
-    // With check set, the first stage's verdicts start the walk (walking)
-    // instead of raising locked. The walk ends, and locked rises, at a
-    // reading after a skip (pause) whose sign differs from the reading
-    // before, from the second such change on, while the first stage still
-    // holds and the code is steady. A trim that can't move (hold) waives the
-    // readings, and one held at a rail (railed) raises locked with rail_lock,
-    // which fails the calibration. A first-stage verdict that turns bad ends
-    // the walk without lock.
+    // With check set, the first stage's verdicts start the second stage
+    // (checking) instead of raising locked. Its walk ends (walked) at the
+    // second change in a row of the sign of the readings after skips (pause),
+    // since one noisy reading a few codes from the null can change it once.
+    // locked then rises once the first stage still holds and the code is
+    // steady. A trim that can't move (hold) waives the walk, and one held at
+    // a rail (railed) raises locked with rail_lock, which fails the
+    // calibration. A first-stage verdict that turns bad ends the second
+    // stage without lock.
     logic       read_last;
     logic       read_valid;
     logic [1:0] read_changes;
     logic       read_changed;
     logic [1:0] read_changes_next;
-    logic       walk_end;
+    logic       walked_next;
+    logic       stage_done;
 
     assign read_changed      = pause && read_valid && sign != read_last;
-    assign read_changes_next = read_changed && read_changes != 2'd2 ? read_changes + 2'd1
-                                                                    : read_changes;
-    assign rail_lock         = run && walking && check && stage_ok && steady && railed;
-    assign walk_end          = walking && check && stage_ok && steady
-                            && (railed || hold || (read_changed && read_changes_next == 2'd2));
+    assign read_changes_next = !pause                  ? read_changes
+                             : !read_changed           ? 2'd0
+                             : read_changes == 2'd2    ? 2'd2
+                             :                           read_changes + 2'd1;
+    assign walked_next       = walked || (read_changed && read_changes_next == 2'd2);
+    assign rail_lock         = run && checking && check && stage_ok && steady && railed;
+    assign stage_done        = checking && check && stage_ok && steady
+                            && (railed || hold || walked_next);
 
     // ------------------------------------------------------------------------
     // Loss of lock
@@ -237,53 +254,59 @@ module lock_detector (
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            holdoff      <= 2'd3;
-            last_sign    <= 1'b0;
-            last_valid   <= 1'b0;
-            run_length   <= '0;
-            sign_cycle   <= '0;
-            change_count <= '0;
-            sign_good    <= 1'b0;
-            count_cycle  <= '0;
-            edge_count   <= '0;
-            count_good   <= 1'b0;
-            loss_cycle   <= '0;
-            loss_edges   <= '0;
-            locked       <= 1'b0;
-            last_toggle  <= 1'b0;
-            toggle_valid <= 1'b0;
-            toggle_armed <= 1'b0;
-            placed       <= 1'b1;
-            displaced    <= 1'b0;
-            fast         <= 1'b0;
-            walking      <= 1'b0;
-            read_last    <= 1'b0;
-            read_valid   <= 1'b0;
-            read_changes <= '0;
-            code_low     <= '0;
-            code_high    <= '0;
-            steady_count <= '0;
+            holdoff        <= 2'd3;
+            last_sign      <= 1'b0;
+            last_valid     <= 1'b0;
+            run_length     <= '0;
+            sign_cycle     <= '0;
+            change_count   <= '0;
+            sign_good      <= 1'b0;
+            count_cycle    <= '0;
+            edge_count     <= '0;
+            count_good     <= 1'b0;
+            loss_cycle     <= '0;
+            loss_edges     <= '0;
+            locked         <= 1'b0;
+            last_toggle    <= 1'b0;
+            toggle_valid   <= 1'b0;
+            toggle_armed   <= 1'b0;
+            placed         <= 1'b1;
+            displaced      <= 1'b0;
+            fast           <= 1'b0;
+            checking       <= 1'b0;
+            walked         <= 1'b0;
+            read_last      <= 1'b0;
+            read_valid     <= 1'b0;
+            read_changes   <= '0;
+            block_position <= '0;
+            blocks         <= '0;
+            block_low      <= '0;
+            block_high     <= '0;
+            past_low       <= '0;
+            past_high      <= '0;
         end else if (!run) begin
-            holdoff      <= 2'd3;
-            last_valid   <= 1'b0;
-            run_length   <= '0;
-            sign_cycle   <= '0;
-            change_count <= '0;
-            sign_good    <= 1'b0;
-            count_cycle  <= '0;
-            edge_count   <= '0;
-            count_good   <= 1'b0;
-            loss_cycle   <= '0;
-            loss_edges   <= '0;
-            locked       <= 1'b0;
-            toggle_valid <= 1'b0;
-            toggle_armed <= 1'b0;
-            placed       <= 1'b1;
-            displaced    <= 1'b0;
-            walking      <= 1'b0;
-            read_valid   <= 1'b0;
-            read_changes <= '0;
-            steady_count <= '0;
+            holdoff        <= 2'd3;
+            last_valid     <= 1'b0;
+            run_length     <= '0;
+            sign_cycle     <= '0;
+            change_count   <= '0;
+            sign_good      <= 1'b0;
+            count_cycle    <= '0;
+            edge_count     <= '0;
+            count_good     <= 1'b0;
+            loss_cycle     <= '0;
+            loss_edges     <= '0;
+            locked         <= 1'b0;
+            toggle_valid   <= 1'b0;
+            toggle_armed   <= 1'b0;
+            placed         <= 1'b1;
+            displaced      <= 1'b0;
+            checking       <= 1'b0;
+            walked         <= 1'b0;
+            read_valid     <= 1'b0;
+            read_changes   <= '0;
+            block_position <= '0;
+            blocks         <= '0;
         end else begin
             if (!pause) begin
                 last_sign  <= sign;
@@ -294,9 +317,14 @@ module lock_detector (
             fast       <= toggle;
             if (holdoff != 2'd0)
                 holdoff <= holdoff - 2'd1;
-            steady_count <= steady_next;
-            code_low     <= spread ? dac : low_next;
-            code_high    <= spread ? dac : high_next;
+            block_low      <= low_next;
+            block_high     <= high_next;
+            block_position <= block_position + 4'd1;
+            if (block_position == 4'd15) begin
+                blocks    <= blocks == STEADY_BLOCKS ? blocks : blocks + 3'd1;
+                past_low  <= {past_low[2:0], low_next};
+                past_high <= {past_high[2:0], high_next};
+            end
             if (counting) begin
                 last_toggle  <= toggle;
                 toggle_valid <= toggle_armed;
@@ -334,9 +362,10 @@ module lock_detector (
                     placed      <= placed_next;
                 end
 
-                if (lock_found && !locked && !walking) begin
+                if (lock_found && !locked && !checking) begin
                     if (check) begin
-                        walking      <= 1'b1;
+                        checking     <= 1'b1;
+                        walked       <= 1'b0;
                         read_valid   <= 1'b0;
                         read_changes <= '0;
                     end else begin
@@ -344,11 +373,11 @@ module lock_detector (
                         loss_cycle <= '0;
                         loss_edges <= '0;
                     end
-                end else if (walking) begin
+                end else if (checking) begin
                     if (!stage_ok || !check)
-                        walking <= 1'b0;
-                    else if (walk_end) begin
-                        walking    <= 1'b0;
+                        checking <= 1'b0;
+                    else if (stage_done) begin
+                        checking   <= 1'b0;
                         locked     <= 1'b1;
                         loss_cycle <= '0;
                         loss_edges <= '0;
@@ -358,6 +387,7 @@ module lock_detector (
                         read_valid   <= 1'b1;
                         read_changes <= read_changes_next;
                     end
+                    walked <= walked_next;
                 end
             end
 

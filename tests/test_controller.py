@@ -793,10 +793,11 @@ def test_twin_walk_reaches_the_null_before_lock():
     segments = walk_segments(outputs)
     assert len(segments) == 3 and all(lock is not None for _, lock in segments), segments
 
-    # The first walk takes the trim from 40 to within a code of its null at
-    # 24 before lock, skipping every 4th update, with no lock before it ends
+    # The first walk takes the trim from 40 to within 2 codes of its null at
+    # 24 (the plant's noise is 0.6 trim codes) before lock, skipping every
+    # 4th update, with no lock before it ends
     start, lock = segments[0]
-    assert outputs[start].trim == 40 and abs(outputs[lock].trim - 24) <= 1
+    assert outputs[start].trim == 40 and abs(outputs[lock].trim - 24) <= 2
     skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
     assert {after - before for before, after in zip(skipped, skipped[1:])} == {4}
     assert len(skipped) >= 16
@@ -807,12 +808,12 @@ def test_twin_walk_reaches_the_null_before_lock():
 
     # After the loss of lock the walk starts from the trim it had reached
     start, lock = segments[1]
-    assert abs(outputs[start].trim - 24) <= 1 and abs(outputs[lock].trim - 24) <= 1
+    assert abs(outputs[start].trim - 24) <= 2 and abs(outputs[lock].trim - 24) <= 2
 
     # The drift fails a sign window while the trim walks down from 63, so the
     # skips stop until the first stage holds again, and the walk goes on
     start, lock = segments[2]
-    assert outputs[start].trim == 63 and abs(outputs[lock].trim - 24) <= 1
+    assert outputs[start].trim == 63 and abs(outputs[lock].trim - 24) <= 2
     skipped = [update for update in range(start, lock) if not outputs[update].skip_n]
     gaps = [after - before for before, after in zip(skipped, skipped[1:])]
     assert max(gaps) > 20 and gaps.count(4) >= len(gaps) - 1
@@ -839,6 +840,55 @@ def test_twin_walk_holds_the_time_out():
     assert walking and walking[-1] > 300
     assert not any(out.locked for out in outputs)
     assert {out.state for out in outputs[walking[0]:]} == {"acquire"}
+
+
+def steady_run(walked_updates, drift_updates=0, length=600):
+    """Twin with alternating readings after skips; the ordinary signs walk the
+    code up 2 LSB every 4 updates for drift_updates updates of injection, and
+    alternate after that. Returns the outputs and the update at which the
+    walk ended."""
+    twin = Controller({controller.CONTROL: 0b011, controller.PRESET: 11 << 9 | 150,
+                       controller.LOCK: 4 << 8 | 16, controller.LOCK_COUNT: 4 << 8 | 16,
+                       controller.TRIM: 20 << 8 | 0,
+                       controller.FCW_LOW: 0, controller.FCW_HIGH: 11})
+    tdc_q, divq, injections, readings, ordinary = 0, 0, 0, 0, 0
+    outputs, walked = [], None
+    for update in range(length):
+        out = twin.step(tdc_q, divq)
+        outputs.append(out)
+        if walked is None and twin.walked:
+            walked = update
+        if out.inj_en:
+            injections += 1
+            divq ^= injections % 2
+            if len(outputs) >= 2 and not outputs[-2].skip_n:
+                readings += 1
+                tdc_q = readings % 2
+            else:
+                ordinary += 1
+                tdc_q = int(ordinary % 4 == 0) if injections <= drift_updates else ordinary % 2
+    return outputs, walked
+
+
+def test_twin_lock_waits_for_a_steady_code():
+    # With the code steady soon after injection, locked rises once four
+    # blocks of 16 updates have passed, after the walk has ended
+    outputs, walked = steady_run(0)
+    start = next(update for update, out in enumerate(outputs) if out.inj_en)
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    assert walked is not None and walked < lock and 64 < lock - start <= 100
+    # A code that walks 2 LSB every 4 updates keeps locked low although the
+    # windows hold and the readings alternate; once it stops, locked rises
+    # after 64 to 80 updates of a steady code
+    outputs, walked = steady_run(0, drift_updates=300)
+    start = next(update for update, out in enumerate(outputs) if out.inj_en)
+    lock = next(update for update, out in enumerate(outputs) if out.locked)
+    assert walked is not None and walked < start + 300 < lock
+    codes = [out.dac for out in outputs[start + 250:start + 300]]
+    assert max(codes) - min(codes) > 4
+    assert 64 <= lock - (start + 300) <= 84
+    codes = [out.dac for out in outputs[lock - 64:lock]]
+    assert max(codes) - min(codes) <= 4
 
 
 def test_twin_skip_reading_left_out():
