@@ -53,6 +53,10 @@ LOCK_CHANGES = 8
 FRACTIONAL_LIMIT = 100
 HOLD_CYCLES = 8
 RESTART_CYCLES = 1
+# The integer run's lock window asks for more sign changes than it has
+# updates, so the run stays in acquisition with the gear at 1 LSB through
+# the trim step, as the model does from the step on.
+INTEGER_CHANGES = 255
 # The behavioural settling run may take a second lock window.
 SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
 SETTLE_INTEGER_LIMIT = 40
@@ -702,18 +706,20 @@ def settle_control(corner, vectors, output):
 
 
 def loop_deck(corner, name, title, band, point, settings, control, alt=None, gear_hold=0,
-              subckt="", cell="squedge", levels=frozenset(), compensation=None, bench_trim=None):
+              subckt="", cell="squedge", levels=frozenset(), compensation=None, bench_trim=None,
+              lock_changes=LOCK_CHANGES):
     """The whole loop with the logic in d_cosim; point and alt are (FCW,
     preset DAC code) with alt low and high, control one of the controls above
     without its first two arguments. compensation holds the cosim build's
     skip and trim settings. With bench_trim set the deck drives the trim
-    itself from sources at that code, which the control may alter."""
+    itself from sources at that code, which the control may alter.
+    lock_changes sets the sign changes that the lock window needs."""
     fcw, dac = point
     fcw_alt, dac_alt = alt if alt is not None else (None, None)
     # ngspice lowercases the deck, so the logic is named relative to the
     # folder the deck runs in, whose own path may hold capitals
     vvp = cosim.build(os.path.join(corner.folder, name), fcw=fcw, band=band, dac=dac, start=START_CYCLES,
-                      window=LOCK_WINDOW, changes=LOCK_CHANGES, fcw_alt=fcw_alt, dac_alt=dac_alt,
+                      window=LOCK_WINDOW, changes=lock_changes, fcw_alt=fcw_alt, dac_alt=dac_alt,
                       restart=RESTART_CYCLES, gear_hold=gear_hold, **settings, **(compensation or {}))
     probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
     # The logic drives the trim and skip_n, so the deck's static ones stay out.
@@ -1415,7 +1421,8 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     runs.append(("integer", loop_deck(corner, "integer", "transistor loop, FCW 11 below the settled code", band,
                                       (FCW_INTEGER, integer_start), settings,
                                       lambda c, v, o: integer_control(c, v, o, step),
-                                      gear_hold=1, compensation=held_trim, bench_trim=trim)))
+                                      gear_hold=1, compensation=held_trim, bench_trim=trim,
+                                      lock_changes=INTEGER_CHANGES)))
     fractional_waves, integer_waves = loop_waves(corner, runs)
 
     # fractional run
