@@ -803,18 +803,26 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
     cycles = np.floor(injections / T_REF).astype(int)
     spans = [int(later - earlier) for earlier, later in zip(cycles, cycles[1:])]
 
-    # Expected ratios, aligned on the swap bits that the logic applied in
-    # every period from the first injection on. A skipped period has no sel
-    # pulse, so the interval across it spans two periods and holds the
-    # ratios of both.
-    periods = range(int(cycles[0]), min(int(cycles[-1]) + 1, len(logic["s_applied"]))) if cycles.size else []
-    swaps = [int(logic["s_applied"][k]) for k in periods]
-    _, s_model, _, m_model = measure.ratios(fcw, len(swaps) + 8)
+    # Expected ratios, aligned on the swap bits that the logic applied. A
+    # skipped period has no sel pulse, but the requantizer runs on, so the
+    # interval across it spans two of its steps and holds the ratios of
+    # both. A period with injection off restarts the requantizer and is no
+    # step. The injection in period k follows the update of period k - 1.
+    steps = []
+    for earlier, later in zip(cycles, list(cycles[1:]) + [None]):
+        steps.append(int(earlier))
+        if later is None:
+            continue
+        for k in range(int(earlier) + 1, int(later)):
+            if 0 < k <= len(logic["skip_n"]) and logic["inj_en"][k - 1] and not logic["skip_n"][k - 1]:
+                steps.append(k)
+    swaps = [int(logic["s_applied"][k]) for k in steps if k < len(logic["s_applied"])]
+    _, s_model, _, m_model = measure.ratios(fcw, len(steps) + 8)
     shift = next((k for k in range(9) if list(s_model[k:k + len(swaps)]) == swaps), None)
     expected = []
-    if shift is not None and len(swaps) == int(cycles[-1] - cycles[0]) + 1:
-        offsets = [int(k - cycles[0]) + shift for k in cycles]
-        expected = [int(sum(m_model[offsets[i]:offsets[i + 1]])) for i in range(len(counts))]
+    if shift is not None and swaps:
+        places = [steps.index(int(k)) + shift for k in cycles]
+        expected = [int(sum(m_model[places[i]:places[i + 1]])) for i in range(len(counts))]
 
     # A jump needs clean intervals on both sides; during acquisition an
     # interval can hold a wrong count, and that injection is left out.
