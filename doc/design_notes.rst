@@ -1533,6 +1533,37 @@ Figures from runs that did not start settled
    ref_spur_dbc, static_error_ps or model_error_pct
    (squedge.measure.start_drift).
 
+Model agreement from a settled loop
+   This is the third recorded attempt at model_agreement. In the first
+   (signoff sim at c0b18e3, tt, schematic) the trim-step run started 11 LSB
+   below the transistors' code and loop.model_error_pct read 31.7 %. In the
+   second (sign-off run of 44dd924, schematic) it started at the twin's
+   code, 6 LSB below the transistors' balance, so the step landed on a loop
+   whose code still climbed 1 LSB a period, and the figure read 28.8 % at
+   tt and 27.7 % at ss. The separate trim-step run is gone now. The
+   integer correction run drives the trim from bench sources and, once it
+   ends on its signs, moves the trim by about 100 ps of ref_clk right after
+   its last spur cycle and runs 11 injections on. Its figures count only
+   where the run settled and corrected, and the model starts at the step's
+   injection from the logic's code and trim there and the transistors'
+   error. The run stays in acquisition at 1 LSB a cycle (its lock window
+   asks for 255 sign changes), as the model does.
+
+   With the loop bench's earlier detection deck (signoff sim at 607f180,
+   tt, read from the run's waveforms with the bench's own functions after
+   the run was stopped) the step came after a settled dither over codes
+   261 to 263 and the figure read 33.8 %. The transistors' error moved
+   +19.3 ps in the first period after the step and the model's -14.3 ps,
+   and both then climbed about 12 to 13 ps a period. The deck put the ring
+   22.0 ps late at code 262, while the settled loop ran it 3.9 ps early at
+   the same mean code, so the model's lateness sat about 18 ps off the
+   loop's. With the model's lateness line moved to the loop's settled state
+   (an analysis only, since the model takes its parameters from block
+   decks) the same waveforms give 15.7 %. With the shared detection deck
+   (benches/detect.sp, the whole top) the ring reads 10.0 ps early at code
+   264, and the figure is 17.6 % at tt (signoff sim at e8cb027, schematic)
+   and 8.4 % at ss (the same commit), both under the specification's 20 %.
+
 7 Measurements
 --------------
 
@@ -1565,6 +1596,19 @@ Comparison read as a redirect
    ``let``. ngspice's control language took it as an output redirect, so the
    line failed with "ambiguous output redirect" and voided the run at ss
    with bcs passives. The count now uses ``gt`` and ``and``.
+
+Ratios lost at the end of a correction run
+   With skipped periods counted into the expected ratios, the first form
+   aligned the swap bits over every period from the first injection to the
+   last. The last injection's period has no sampled update yet, so the
+   alignment found too few periods and gave no ratios, and the split's
+   transistor run at ss printed locked = 0 with every count right (signoff
+   sim at e8cb027, schematic). The same form also counted a period with
+   injection off as a step of the requantizer, which a restart clears, so
+   the behavioural settling run at ss lost its lock verdict as well. The
+   ratios now follow the injected periods as before, with a skipped period
+   (inj_en high, skip_n low at the update before) added as a step between
+   them. Read again from the same waveforms, both runs pass.
 
 8 Model and its benches
 -----------------------
