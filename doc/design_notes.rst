@@ -1564,6 +1564,22 @@ Model agreement from a settled loop
    264, and the figure is 17.6 % at tt (signoff sim at e8cb027, schematic)
    and 8.4 % at ss (the same commit), both under the specification's 20 %.
 
+Lock flag with the two-stage lock at tt
+   With the two-stage lock the flag needs the skip readings to change sign
+   twice and the code to hold still over 64 updates, so the tt fractional
+   run from the presets now has the skip on and a limit of 100 periods. In
+   signoff sim at e8cb027 (tt, schematic) the first stage held from about
+   update 43, a skip came every 4th period from period 44 to 84, and
+   locked rose at update 85, 80 updates after injection started. Every
+   interval over the 11 periods after the rise held its ratio and the swap
+   bit kept changing, and vreg moved 0.70 mV over the run. The bench
+   printed locked = 0 there because of the ratio fault below (Ratios lost
+   at the end of a correction run), and the same waveforms read with
+   0f22060 give locked = 1. The run took 65.2 CPU minutes for 94 periods
+   beside three other loop runs and the other benches of the machine (load
+   4 to 7 on 8 cores), against 30 a run. It was not repeated on an idle
+   machine.
+
 7 Measurements
 --------------
 
