@@ -1576,7 +1576,7 @@ Lock flag with the two-stage lock at tt
    printed locked = 0 there because of the ratio fault below (Ratios lost
    at the end of a correction run), and the same waveforms read with
    0f22060 give locked = 1. The run took 65.2 CPU minutes for 94 periods
-   beside three other loop runs and the other benches of the machine (load
+   beside the ss and ff loop runs and other benches of the machine (load
    4 to 7 on 8 cores), against 30 a run. It was not repeated on an idle
    machine.
 
