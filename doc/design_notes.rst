@@ -1563,6 +1563,18 @@ Model agreement from a settled loop
    (benches/detect.sp, the whole top) the ring reads 10.0 ps early at code
    264, and the figure is 17.6 % at tt (signoff sim at e8cb027, schematic)
    and 8.4 % at ss (the same commit), both under the specification's 20 %.
+   At ff the shared deck read the ring early at every trim code it tried
+   (signoff sim at 0f22060, schematic), so no trim settled, the integer run
+   started from the reset trim 32 and no trim step ran. ff has no figure.
+
+Integer figures withheld at ff
+   In the same ff run the integer code rose 9.5 LSB from its start and its
+   8 spur cycles held 2 changes of sign within 3 LSB, but over the last 6
+   updates the sign changed once. The 3-up-3-down limit cycle that the
+   coarse DAC step at ff gives (23 ps a period a code, design review R44)
+   fits 6 updates with a single change, so the correction check refuses
+   the run and neither the spur nor the static error is given at ff. The
+   fix lies in the DAC step at ff, not in the check.
 
 Lock flag with the two-stage lock at tt
    With the two-stage lock the flag needs the skip readings to change sign
