@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 import cosim  # noqa: E402
+import detect  # noqa: E402
 import loop_split  # noqa: E402
 from model import controller as model_controller  # noqa: E402
 from model import loop as model_loop  # noqa: E402
@@ -43,12 +44,19 @@ START_CYCLES = 3
 LOCK_WINDOW = 32
 LOCK_CHANGES = 8
 # Injection starts two updates after the start sequence and the lock
-# windows three after that, so the first window's verdict comes at update
-# START_CYCLES + 5 + LOCK_WINDOW - 1. The limit leaves four periods of slack
-# and no room for a second window.
-FRACTIONAL_LIMIT = START_CYCLES + 5 + LOCK_WINDOW + 4
+# windows three after that, so the first stage's verdict comes at update
+# START_CYCLES + 5 + LOCK_WINDOW - 1 at the earliest. The second stage then
+# walks the trim with a skip every 4th period, and locked also needs the
+# code within 4 LSB over 64 updates. The twin raised the flag 45 to 93
+# updates after injection started at tt with presets within 12 LSB, so the
+# limit is 100 periods.
+FRACTIONAL_LIMIT = 100
 HOLD_CYCLES = 8
 RESTART_CYCLES = 1
+# The integer run's lock window asks for more sign changes than it has
+# updates, so the run stays in acquisition with the gear at 1 LSB through
+# the trim step, as the model does from the step on.
+INTEGER_CHANGES = 255
 # The behavioural settling run may take a second lock window.
 SETTLE_LIMIT = START_CYCLES + 5 + 2 * LOCK_WINDOW + 4
 SETTLE_INTEGER_LIMIT = 40
@@ -58,7 +66,11 @@ SPUR_CYCLES = 8
 # of the corrected sign, or CORRECTION_LIMIT periods after injection. The
 # transistors settle 2 to 2.5 LSB below the behavioural settling run's
 # fractional code at ss and ff, so a start 7 below it lies about 4 below
-# their own. The integer runs start from the twin's code (corner_runs).
+# their own. The integer runs start from the twin's code (corner_runs). The
+# mean of the last CORRECTION_TAIL codes must lie CORRECTION_RISE above the
+# start, with those updates settled as the spur cycles are, since a code
+# still climbing also ends high. The rise has no upper bound, because at ss
+# the transistors settle 5.5 LSB above the behavioural code.
 CORRECTION_LSB = 7
 CORRECTION_RISE = 3
 CORRECTION_TAIL = 6
@@ -131,12 +143,6 @@ class Corner:
         return found
 
 
-# Measures whose failure a deck checks itself: each is set to -1 before it is
-# taken and its value is tested before use. The detection deck's lateness
-# read finds no injected edge when an injection passes unseen at capture.
-MAY_FAIL = {"detect": ("sel_up", "sel_down", "injected", "gate_in", "gate_out", "own")}
-
-
 def run_deck(folder, name, deck, marks=()):
     """Write and run one deck in folder; returns its log, its CPU minutes and
     a failure message, empty when ngspice ran clean. marks are further log
@@ -167,9 +173,8 @@ def run_decks(folder, decks, marks=()):
         print(f"cpu_{name}_min = {minutes:.2f}")
         with open(log) as source:
             text = source.read()
-        handled = tuple(f"error: measure  {measure_name} " for measure_name in MAY_FAIL.get(name, ()))
         bad = [line for line in text.splitlines()
-               if (line.lower().startswith(("error", "fatal")) and not line.lower().startswith(handled))
+               if line.lower().startswith(("error", "fatal"))
                or "simulation(s) aborted" in line or any(mark in line for mark in marks)]
         failure = ""
         if process.returncode != 0 or bad:
@@ -311,6 +316,13 @@ def trim_codes(vdd, code=TRIM_CODE, supply="vdd_logic"):
     """skip_n high and the trim at code, through kit buffers."""
     lines = ["* trim and skip, static", f"v_skip_n s_skip_n 0 {vdd}",
              f"x_skip_n skip_n s_skip_n {supply} 0 sg13g2_buf_1"]
+    return "\n".join(lines) + "\n" + trim_sources(vdd, code, supply)
+
+
+def trim_sources(vdd, code, supply="vdd_logic"):
+    """The trim at code from dc sources through kit buffers, which a
+    control script may alter."""
+    lines = []
     for index, bit in enumerate(bits(code, TRIM_BITS)):
         lines.append(f"v_t{index} s_t{index} 0 {bit * vdd}")
         lines.append(f"x_t{index} t{index} s_t{index} {supply} 0 sg13g2_buf_1")
@@ -644,6 +656,29 @@ def correction_control(corner, vectors, output, after):
     return "\n".join(lines + control_tail(vectors, output)) + "\n"
 
 
+def integer_control(corner, vectors, output, step=None):
+    """The integer correction run. With step, a pair of trim codes, a run
+    that ends on its signs goes on with the trim moved from the first code
+    to the second, seen first by the injection after its spur cycles, for
+    AGREE_AFTER + 1 injections."""
+    first = START_CYCLES + 3
+    total = (first + CORRECTION_LIMIT + AGREE_AFTER + 3) * T_REF
+    lines = CONTROL_HEAD + [f"stop when time > {first * T_REF - 5e-9:.4e}", f"tran {LOOP_STEP:.4e} {total:.4e}"]
+    lines += watch_sign(corner, first, CORRECTION_LIMIT, CORRECTION_AFTER["integer"], changes=2)
+    if step is not None:
+        old, new = (bits(code, TRIM_BITS) for code in step)
+        # k stays below kend only where the watch ended on the signs
+        lines += ["if k lt kend"]
+        lines += [f"  alter v_t{index} dc = {new[index] * corner.vdd}"
+                  for index in range(TRIM_BITS) if new[index] != old[index]]
+        lines += [f"  let tend = (k + {AGREE_AFTER + 1}) * {T_REF:.4e} + {AGREE_TAIL:.4e}",
+                  "  delete all",
+                  "  stop when time > $&tend",
+                  "  resume",
+                  "end"]
+    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+
+
 def settle_control(corner, vectors, output):
     """Fractional part from the presets until the lock flag rises (two lock
     windows at most) and HOLD_CYCLES more updates, then SETTLE_INTEGER_LIMIT
@@ -671,32 +706,28 @@ def settle_control(corner, vectors, output):
 
 
 def loop_deck(corner, name, title, band, point, settings, control, alt=None, gear_hold=0,
-              subckt="", cell="squedge", levels=frozenset(), compensation=None, trim_step=None):
+              subckt="", cell="squedge", levels=frozenset(), compensation=None, bench_trim=None,
+              lock_changes=LOCK_CHANGES):
     """The whole loop with the logic in d_cosim; point and alt are (FCW,
     preset DAC code) with alt low and high, control one of the controls above
     without its first two arguments. compensation holds the cosim build's
-    skip and trim settings. trim_step is (code, period, new code): the deck
-    then drives the trim itself and changes it at that period's update."""
+    skip and trim settings. With bench_trim set the deck drives the trim
+    itself from sources at that code, which the control may alter.
+    lock_changes sets the sign changes that the lock window needs."""
     fcw, dac = point
     fcw_alt, dac_alt = alt if alt is not None else (None, None)
     # ngspice lowercases the deck, so the logic is named relative to the
     # folder the deck runs in, whose own path may hold capitals
     vvp = cosim.build(os.path.join(corner.folder, name), fcw=fcw, band=band, dac=dac, start=START_CYCLES,
-                      window=LOCK_WINDOW, changes=LOCK_CHANGES, fcw_alt=fcw_alt, dac_alt=dac_alt,
+                      window=LOCK_WINDOW, changes=lock_changes, fcw_alt=fcw_alt, dac_alt=dac_alt,
                       restart=RESTART_CYCLES, gear_hold=gear_hold, **settings, **(compensation or {}))
     probes = list(WAVES.values()) + [f"v({node})" for node in cosim.probe_nodes()]
     # The logic drives the trim and skip_n, so the deck's static ones stay out.
     head = deck_head(corner, title, subckt, TOP_PORTS, cell, levels, trim=None)
     logic = cosim.deck_lines(os.path.relpath(vvp, corner.folder), corner.vdd, reset_release=2e-9,
-                             leave_out=() if trim_step is None else ("trim",))
-    own = "" if trim_step is None else trim_step_sources(corner, *trim_step)
+                             leave_out=() if bench_trim is None else ("trim",))
+    own = "" if bench_trim is None else "* trim from the bench\n" + trim_sources(corner.vdd, bench_trim)
     return head + logic + own + control(corner, probes, name + ".txt")
-
-
-def trim_step_sources(corner, code, period, new_code):
-    """Trim at code, stepped to new_code at the update of the given period."""
-    steps = [{} for _ in range(period)] + [{"t": new_code}]
-    return stepped_codes(corner, {"t": code}, steps, {"t": TRIM_BITS})
 
 
 def loop_waves(corner, runs):
@@ -707,17 +738,17 @@ def loop_waves(corner, runs):
 
 
 def vreg_drift(corner, waves, run):
-    """vreg over the first and the last reference period of a run."""
+    """Whether a run started from settled levels, from vreg over its first
+    and its last reference period."""
     time, vreg = waves["vreg"]
-    first = float(np.mean(vreg[time <= T_REF]))
-    last = float(np.mean(vreg[time >= time[-1] - T_REF]))
+    steady, first, last = measure.start_drift(time, vreg, T_REF, VREG_DRIFT)
     print(f"{run}_vreg_start_mv = {first * 1e3:.2f}")
     print(f"{run}_vreg_end_mv = {last * 1e3:.2f}")
     print(f"{run}_vreg_drift_mv = {(last - first) * 1e3:.2f}")
-    if abs(last - first) >= VREG_DRIFT:
+    if not steady:
         print(f"note: vreg moved {(last - first) * 1e3:.2f} mV over the {run} run, so it did not "
               "start from settled levels")
-    return abs(last - first) < VREG_DRIFT
+    return steady
 
 
 def sample_logic(corner, waves):
@@ -770,12 +801,28 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
         offset = measure.quiet_offset(both, injections[-SPUR_CYCLES:], tv)
         counts = measure.edges_per_interval(rising, injections, offset)
     cycles = np.floor(injections / T_REF).astype(int)
-    swaps = [int(logic["s_applied"][k]) for k in cycles if k < len(logic["s_applied"])]
+    spans = [int(later - earlier) for earlier, later in zip(cycles, cycles[1:])]
 
-    # expected ratios, aligned on the swap bits the logic applied
-    _, s_model, _, m_model = measure.ratios(fcw, len(injections) + 8)
+    # Expected ratios, aligned on the swap bits that the logic applied. A
+    # skipped period has no sel pulse, but the requantizer runs on, so the
+    # interval across it spans two of its steps and holds the ratios of
+    # both. A period with injection off restarts the requantizer and is no
+    # step. The injection in period k follows the update of period k - 1.
+    steps = []
+    for earlier, later in zip(cycles, list(cycles[1:]) + [None]):
+        steps.append(int(earlier))
+        if later is None:
+            continue
+        for k in range(int(earlier) + 1, int(later)):
+            if 0 < k <= len(logic["skip_n"]) and logic["inj_en"][k - 1] and not logic["skip_n"][k - 1]:
+                steps.append(k)
+    swaps = [int(logic["s_applied"][k]) for k in steps if k < len(logic["s_applied"])]
+    _, s_model, _, m_model = measure.ratios(fcw, len(steps) + 8)
     shift = next((k for k in range(9) if list(s_model[k:k + len(swaps)]) == swaps), None)
-    expected = [] if shift is None else [int(m) for m in m_model[shift:shift + len(counts)]]
+    expected = []
+    if shift is not None and swaps:
+        places = [steps.index(int(k)) + shift for k in cycles]
+        expected = [int(sum(m_model[places[i]:places[i + 1]])) for i in range(len(counts))]
 
     # A jump needs clean intervals on both sides; during acquisition an
     # interval can hold a wrong count, and that injection is left out.
@@ -788,7 +835,7 @@ def segment(corner, waves, logic, fcw, start, stop, tv):
             continue
         jumps[int(cycles[index])] = float(jump)
     return {"injections": injections, "cycles": cycles, "counts": [int(c) for c in counts],
-            "expected": expected, "jumps": jumps, "out": out}
+            "expected": expected, "spans": spans, "jumps": jumps, "out": out}
 
 
 def write_trace(path, logic, cycles, jumps):
@@ -816,13 +863,14 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     locked, reasons = measure.judge_lock(locked_flag, result["counts"], expected, swaps, hold_from, True)
     if not result["expected"]:
         locked, reasons = 0, ["the applied swap bits do not follow the requantizer's sequence"] + reasons
-    held = len(result["counts"]) - hold_from
+    held = sum(result["spans"][hold_from:])
     if lock_cycle is not None and held < HOLD_CYCLES:
-        locked, reasons = 0, reasons + [f"lock held over {held} intervals, fewer than {HOLD_CYCLES}"]
+        locked, reasons = 0, reasons + [f"lock held over {held} periods, fewer than {HOLD_CYCLES}"]
     early = sum(1 for c, m in zip(result["counts"][1:hold_from], expected[1:hold_from]) if c != m)
     print(f"{prefix}injections = {len(result['injections'])}")
     print(f"{prefix}lock_cycle = {-1 if lock_cycle is None else lock_cycle}")
-    print(f"{prefix}lock_held_intervals = {len(result['counts']) - hold_from if lock_cycle is not None else 0}")
+    print(f"{prefix}lock_held_periods = {held if lock_cycle is not None else 0}")
+    print(f"{prefix}uninjected_periods = {sum(span - 1 for span in result['spans'])}")
     print(f"{prefix}count_mismatches_before_lock = {early}")
     print(f"{prefix}swap_changes = {sum(1 for a, b in zip(swaps, swaps[1:]) if a != b)}")
     print(f"{prefix}dac_at_switch = {logic['dac'][end_cycle - 1]}")
@@ -849,9 +897,13 @@ def fractional_figures(corner, waves, logic, end, tv, prefix=""):
     return result
 
 
-def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_from=None):
-    """Integer mode from time start; the spur comes from its last settled
-    cycles. corrected_from is the code a correction run started from."""
+def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_from=None, steady=None):
+    """Integer mode from time start to the update of period cycles, whose
+    last SPUR_CYCLES periods give the spur and the static error.
+    corrected_from is the code a correction run started from, and steady
+    says whether the run started from settled levels. Both figures are
+    given only for a run that settled, corrected (where it is a correction
+    run) and started settled (where that was checked)."""
     tv = T_REF / float(FCW_INTEGER)
     result = segment(corner, waves, logic, FCW_INTEGER, start, cycles * T_REF, tv)
     first = cycles - SPUR_CYCLES
@@ -874,177 +926,80 @@ def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_fr
     print(f"{prefix}dac_integer_final = {logic['dac'][cycles - 1]}")
     result["settled"] = settled
     result["dac"] = int(logic["dac"][cycles - 1])
+    checks = {"settled": bool(settled)}
     result["correction_ok"] = None
     if corrected_from is not None:
-        result["correction_ok"] = correction(logic, result, corrected_from, "integer_")
+        result["correction_ok"] = correction(logic, result, corrected_from, "integer_", end=cycles)
+        checks["corrected"] = bool(result["correction_ok"])
+    if not prefix:
+        checks["started settled"] = steady
+    reasons = measure.withheld(checks)
+    result["figures_stand"] = not reasons
+    if reasons:
+        print(f"note: {prefix}integer run: {', '.join(reasons)}, so neither static error nor spur is given")
+        return result
     jumps = [result["jumps"][k] for k in range(first, cycles + 1) if k in result["jumps"]]
     if jumps:
         print(f"{prefix}static_error_ps = {np.mean(jumps) * 1e12:.1f}")
+    else:
+        print(f"note: {prefix}no grid jump over the spur cycles, so no static error is given")
     if prefix:
         return result
-    if not settled:
-        print("note: the integer run did not settle (sign changes, code span and counts), so no spur is given")
-        return result
-    edges = result["out"][result["out"] > first * T_REF]
+    # The spur's edges end where a run without the trim step would have ended.
+    out = result["out"]
+    edges = out[(out > first * T_REF) & (out < (cycles + 0.8) * T_REF)]
     print(f"ref_spur_dbc = {measure.ref_spur_dbc(edges, F_REF):.2f}")
     return result
 
 
-def correction(logic, result, start, prefix):
+def correction(logic, result, start, prefix, end=None):
     """The code's rise from start to the mean of its last CORRECTION_TAIL
-    updates, which must reach CORRECTION_RISE."""
-    cycles = [int(k) for k in result["cycles"] if k < len(logic["dac"])]
+    updates before end, which must reach CORRECTION_RISE with those updates
+    settled."""
+    end = len(logic["dac"]) if end is None else end
+    cycles = [int(k) for k in result["cycles"] if k < end]
     if not cycles:
         print(f"note: {prefix}no injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
-    codes = [int(code) for code in logic["dac"][cycles[0]:]]
+    codes = [int(code) for code in logic["dac"][cycles[0]:end]]
+    signs = [int(sign) for sign in logic["corr_sign"][cycles[0]:end]]
     if len(codes) < CORRECTION_TAIL:
         print(f"note: {prefix}{len(codes)} updates after the first injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
-    ok, risen = measure.code_correction(codes, start, CORRECTION_RISE, CORRECTION_TAIL)
+    ok, risen, reasons = measure.code_correction(codes, signs, start, CORRECTION_RISE, CORRECTION_TAIL,
+                                                 SETTLED_CHANGES, DAC_SPAN)
+    _, changes, span = measure.settled_tail(codes[-CORRECTION_TAIL:], signs[-CORRECTION_TAIL:],
+                                            SETTLED_CHANGES, DAC_SPAN)
     print(f"{prefix}correction_start = {start}")
     print(f"{prefix}correction_rise_lsb = {risen:.2f}")
+    print(f"{prefix}correction_tail_sign_changes = {changes}")
+    print(f"{prefix}correction_tail_span = {span}")
     print(f"{prefix}correction_ok = {int(ok)}")
+    for reason in reasons:
+        print(f"note: {prefix}correction: {reason}")
     return int(ok)
 
 
 # ------------------------------------------------------------------------------
 # Detection offset at fixed codes
 # ------------------------------------------------------------------------------
-# The detection deck is the top less the coarse DTC and its input gate. A
-# 4 ns pulse in place of dtc_coarse's output injects the ring every period
-# in integer mode, so at a fixed DAC code the ring's drift over a period is
-# fixed. The deck starts at the free-running code of the integer word and
-# moves once, after DETECT_CAPTURE periods, to the code that its own
-# lateness at the last of them asks for, because injection slows the ring
-# by about 10 LSB and the trim reaches only a few LSB either way. After
-# DETECT_SETTLE periods there the trim is searched bit by bit for the code
-# at which tdc_q changes, one injection a code, and the grid jump at out is
-# then read over DETECT_HOLD periods at the trim found. Last, the DAC code
-# steps by DETECT_GAIN_STEP for DETECT_GAIN periods, and the change of the
-# ring's advance gives the injected ring's gain, which the free-running ring
-# decks read about a third low at tt.
-DETECT_PORTS = TOP_PORTS + " ref_c"
-DETECT_EDGE = 1e-9
-DETECT_CAPTURE = 4
-DETECT_SETTLE = 2
-DETECT_HOLD = 3
-DETECT_GAIN = 3
-DETECT_GAIN_STEP = 6
-DETECT_READ = 12e-9
-DETECT_TAIL = 4e-9
-DETECT_WAVES = {"out": "v(out)", "tdc_q": "v(tdc_q)", "vreg": "v(x1.vreg)", "sel": "v(x1.sel)",
-                "ring_p": "v(x1.ring_p)", "ring_n": "v(x1.ring_n)", "inj_p": "v(x1.inj_p)",
-                "inj_n": "v(x1.inj_n)", **{f"trim{index}": f"v(t{index})" for index in range(TRIM_BITS)},
-                **{f"dac{index}": f"v(d{index})" for index in range(BUSES["d"])}}
+# The detection deck (benches/detect.sp, shared with the model bench) holds
+# the whole top with the loop's start levels and codes path, in integer mode
+# at the free-running code of the integer word. Its DAC code is acquired
+# against tdc_q at the reset trim, then fixed while the trim is searched for
+# the change of tdc_q; the grid jump at out is read at the trim found, and a
+# step of the DAC code gives the injected ring's gain.
 # ring_p's edge reaches inj_p through the recirculation gate within this
 GATE_LIMIT = 0.5e-9
 # ring_p's own edge lies within this of the injected one
 ADVANCE_WINDOW = 0.8e-9
 
 
-def bus_alter(vdd, bus, width, variable):
-    """Control lines that set a bus's sources to the code in variable."""
-    lines = []
-    for index in range(width):
-        lines.append(f"let level = {vdd} * (floor({variable} / {2 ** index}) - 2 * floor({variable} / {2 ** (index + 1)}))")
-        lines.append(f"alter v_{bus}{index} dc = $&level")
-    return lines
-
-
-def lateness_lines(corner, period, start_code, lsb):
-    """Control lines that read the ring's lateness at the injection of a
-    period, as benches/dev/inject_grid.sp does, and set the DAC code that
-    removes it."""
-    level = corner.vreg / 2
-    begin = period * T_REF
-    half = T_REF / float(FCW_INTEGER) / 2
-    lines = [
-        "let sel_up = -1", "let sel_down = -1", "let injected = -1", "let gate_in = -1",
-        "let gate_out = -1", "let own = -1",
-        f"meas tran sel_up when v(x1.sel)={level:.4f} rise=1 from={begin:.4e} to={begin + 6e-9:.4e}",
-        f"meas tran sel_down when v(x1.sel)={level:.4f} fall=1 from=$&sel_up to={begin + 6e-9:.4e}",
-        "meas tran injected when v(x1.inj_p)=v(x1.inj_n) rise=LAST from=$&sel_up to=$&sel_down",
-        f"meas tran gate_in when v(x1.ring_p)=v(x1.ring_n) rise=1 from={begin + 9e-9:.4e}",
-        "meas tran gate_out when v(x1.inj_p)=v(x1.inj_n) rise=1 from=$&gate_in",
-        "let gate = gate_out - gate_in",
-        f"let window_from = injected - gate - {half:.4e}",
-        f"let window_to = injected - gate + {half:.4e}",
-        "meas tran own when v(x1.ring_p)=v(x1.ring_n) rise=1 from=$&window_from to=$&window_to",
-        f"let code = {start_code}",
-        "if (injected gt 0) & (gate_in gt 0) & (gate_out gt 0) & (own gt 0)",
-        f"  let code = {start_code} + floor((own + gate - injected) / {lsb:.4e} + 0.5)",
-        "end",
-        "if code lt 0",
-        "  let code = 0",
-        "end",
-        f"if code gt {2 ** BUSES['d'] - 1}",
-        f"  let code = {2 ** BUSES['d'] - 1}",
-        "end",
-        "let dac_code = code"]
-    return lines + bus_alter(corner.vdd, "d", BUSES["d"], "code")
-
-
-def detection_deck(corner, band, code, lsb):
-    """Integer mode at a fixed DAC code with the trim searched for the
-    change of tdc_q, then held there; lsb is the DAC's step of the ring's
-    drift over a reference period, in seconds."""
-    codes = {"b": band, "d": code, "c": 0, "f": D0_STEPS, "mc": int(FCW_INTEGER) - 9, "swap": 0, "inj_en": 1}
-    dropped = {"xgate", "xcoarse"}
-    subckt = top_without("squedge_detect", dropped, ["ref_c"])
-    top = 2 ** TRIM_BITS
-    search = DETECT_CAPTURE + DETECT_SETTLE
-    hold_end = search + TRIM_BITS + DETECT_HOLD - 1
-    tstop = (hold_end + DETECT_GAIN) * T_REF + DETECT_TAIL
-    # The injected pulse swings to the corner's regulated level, as
-    # dtc_coarse's output on vdtc does.
-    source = (f"* dtc_coarse's 4 ns pulse every period, on the regulated level\n"
-              f"vdrail drail 0 {corner.vreg:.4f}\n"
-              f"vdpulse dpulse 0 pulse(0 {corner.vreg:.4f} {DETECT_EDGE:.4e} 50p 50p 4n {T_REF:.4e})\n"
-              f"xdpulse ref_c dpulse drail 0 sg13g2_buf_1\n")
-    lines = CONTROL_HEAD + [
-        f"stop when time > {(DETECT_CAPTURE - 1) * T_REF + DETECT_READ:.4e}",
-        f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
-    lines += lateness_lines(corner, DETECT_CAPTURE - 1, code, lsb)
-    lines += [
-        "delete all",
-        f"stop when time > {(search - 1) * T_REF + DETECT_READ:.4e}",
-        "resume",
-        "let low = 0", f"let high = {top}",
-        "let n = 0",
-        f"while n lt {TRIM_BITS}",
-        "  let code = floor((low + high) / 2)"]
-    lines += ["  " + line for line in bus_alter(corner.vdd, "t", TRIM_BITS, "code")]
-    lines += [
-        f"  let tread = ({search} + n) * {T_REF:.4e} + {DETECT_READ:.4e}",
-        "  delete all",
-        "  stop when time > $&tread",
-        "  resume",
-        f"  let early = v(tdc_q)[length(time) - 1] gt {corner.vdd / 2}",
-        "  if early",
-        "    let high = code",
-        "  else",
-        "    let low = code + 1",
-        "  end",
-        "  let n = n + 1",
-        "end",
-        "let code = low",
-        f"if code gt {top - 1}",
-        f"  let code = {top - 1}",
-        "end"]
-    lines += bus_alter(corner.vdd, "t", TRIM_BITS, "code")
-    lines += ["delete all", f"stop when time > {hold_end * T_REF + DETECT_READ:.4e}", "resume",
-              f"let code = dac_code + {DETECT_GAIN_STEP}",
-              f"if code gt {2 ** BUSES['d'] - 1}",
-              f"  let code = dac_code - {DETECT_GAIN_STEP}",
-              "end"]
-    lines += bus_alter(corner.vdd, "d", BUSES["d"], "code")
-    lines += ["delete all", "resume"]
-    return (deck_head(corner, "detection offset at fixed codes", subckt, DETECT_PORTS, "squedge_detect", dropped)
-            + source + static_codes(corner, codes)
-            + "\n".join(lines + control_tail(list(DETECT_WAVES.values()), "detect.txt")) + "\n")
+def detection_deck(corner, band, code):
+    """The detection deck from DAC code code in band."""
+    return detect.deck(corner, start_levels(corner, ()), band, code, D0_STEPS)
 
 
 def decode_trim(corner, waves, times, bus="trim", width=TRIM_BITS):
@@ -1111,66 +1066,29 @@ def detection_figures(corner, base, start_code):
     trim code where tdc_q changes there (threshold), trim held after the
     search, grid jump at out and the ring's advance there, and the change
     of the advance a DAC code from the start code."""
-    waves = measure.read_wrdata(base + ".txt", list(DETECT_WAVES))
-    time = waves["out"][0]
-    vreg = float(np.mean(waves["vreg"][1]))
-    rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
-    periods = np.floor(rises / T_REF).astype(int)
-    # injections from the one whose lateness moves the code
-    injected = injected_in(rises, ends, all_injected, DETECT_CAPTURE - 1)
-    first = DETECT_CAPTURE + DETECT_SETTLE
-    hold = first + TRIM_BITS
-    total = hold + DETECT_HOLD + DETECT_GAIN
-    if list(periods) != list(range(total)):
-        raise CompensationError(f"the detection deck injected in periods {list(periods)}, not in each of 0 to {total - 1}")
-    code, stepped = (int(c) for c in decode_trim(corner, waves, [first * T_REF, (total - 1) * T_REF],
-                                                  "dac", BUSES["d"]))
-    late = decode_trim(corner, waves, [T_REF], "dac", BUSES["d"])[0]
-    if late != start_code:
-        raise CompensationError(f"the detection deck started at DAC code {late}, not at {start_code}")
-
-    # search
-    search = np.arange(first, first + TRIM_BITS)
-    trims = decode_trim(corner, waves, search * T_REF + DETECT_EDGE / 2)
-    early = np.interp(search * T_REF + DETECT_READ, time, waves["tdc_q"][1]) > corner.vdd / 2
     try:
-        threshold, half = measure.trim_threshold(trims, early.astype(int))
-    except ValueError as error:
-        raise CompensationError(f"the trim search at DAC code {code} failed: {error}")
-    held = int(decode_trim(corner, waves, [hold * T_REF + DETECT_EDGE / 2])[0])
-    print(f"note: detect trims {' '.join(str(c) for c in trims)} read "
-          f"{' '.join('early' if e else 'late' for e in early)}")
-    if half != 0.5 or held != int(threshold + half):
-        raise CompensationError(f"the trim search ended at {threshold:.1f} +- {half:.1f} with code {held} held")
-
-    # jump at out and the detector's error
-    out = measure.crossings(time, waves["out"][1], vreg / 2, "rise")
-    # injected holds the injections from DETECT_CAPTURE - 1 on
-    base = DETECT_CAPTURE - 1
-    marks = injected[hold - base:hold - base + DETECT_HOLD]
+        with open(base + ".log") as handle:
+            log = handle.read()
+    except OSError as error:
+        raise CompensationError(f"the detection deck left no log: {error}")
     try:
-        jump = float(measure.grid_jumps(out, marks, JUMP_GUARD)[0])
+        found = detect.figures(corner.vdd, base, log, start_code)
     except ValueError as error:
-        raise CompensationError(f"no grid jump in the detection deck: {error}")
-    try:
-        jumps = measure.grid_jumps(out, injected[first - base - 1:hold - base + DETECT_HOLD], JUMP_GUARD)
-        print(f"note: detect grid jumps {' '.join(f'{1e12 * j:.1f}' for j in jumps)} ps from injection {first}")
-    except ValueError as error:
-        print(f"note: detect grid jumps over the search not read: {error}")
-    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
-    print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in advances)} ps")
-    advance = float(np.mean(advances[hold - base:hold - base + DETECT_HOLD]))
-    gain = (float(np.mean(advances[-(DETECT_GAIN - 1):])) - advance) / (stepped - code)
+        raise CompensationError(f"the detection deck could not be read: {error}")
+    print(f"note: detect acquisition codes {' '.join(str(code) for _, _, code in found['acquire'])}, "
+          f"reads {' '.join('early' if early else 'late' for _, early, _ in found['acquire'])}")
+    print(f"note: detect trims {' '.join(str(trim) for _, trim, _ in found['search'])} read "
+          f"{' '.join('early' if early else 'late' for _, _, early in found['search'])}")
+    print(f"note: detect advances {' '.join(f'{1e12 * a:.1f}' for a in found['advances'])} ps")
     print(f"detect_start_code = {start_code}")
-    print(f"detect_start_advance_ps = {advances[0] * 1e12:.1f}")
-    print(f"detect_dac_code = {code}")
-    print(f"detect_trim_threshold = {threshold:.1f}")
-    print(f"detect_gate_delay_ps = {gate * 1e12:.1f}")
-    print(f"detect_balance_advance_ps = {advance * 1e12:.1f}")
-    print(f"detect_gain_code = {stepped}")
-    print(f"detect_vreg_mv = {vreg * 1e3:.1f}")
-    return {"code": code, "threshold": threshold, "held": held, "jump": jump, "advance": advance, "gain": gain,
-            "start": start_code}
+    print(f"detect_dac_code = {found['code']}")
+    print(f"detect_trim_threshold = {found['threshold']:.1f}")
+    print(f"detect_gate_delay_ps = {found['gate'] * 1e12:.1f}")
+    print(f"detect_balance_advance_ps = {found['advance'] * 1e12:.1f}")
+    print(f"detect_jump_ps = {found['jump'] * 1e12:.1f}")
+    print(f"detect_gain_code = {found['gain_code']}")
+    print(f"detect_vreg_mv = {found['vreg'] * 1e3:.1f}")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -1245,23 +1163,20 @@ def settled_trim(params, band, start):
 # ------------------------------------------------------------------------------
 # Model agreement after a trim step
 # ------------------------------------------------------------------------------
-# The agreement run starts at the settled code and trim with the gear held
-# at 1 LSB and the skip off. Its first injection comes in period
-# AGREE_FIRST, and injection AGREE_STEP is the first whose decision sees the
-# stepped trim. Its own error was set before the step, so the comparison
-# starts there, from the same code and error in both, and runs AGREE_AFTER
-# periods on. AGREE_BEFORE injections before it show the balance.
-AGREE_FIRST = START_CYCLES + 2
-AGREE_STEP = 8
+# The integer correction run drives the trim from bench sources at the
+# twin's settled trim, with the gear held at 1 LSB and the skip off. Where
+# it ends on its signs, the trim moves by about AGREE_MOVE of ref_clk right
+# after the update of its last spur cycle, so the next injection is the
+# first whose decision sees the step. That injection's own error was set
+# before the step, so the model starts there from the logic's code and trim
+# and the transistors' error, and both run AGREE_AFTER injections on.
+# AGREE_BEFORE injections before it show the settled balance.
 AGREE_BEFORE = 4
 AGREE_AFTER = 10
 AGREE_MOVE = 100e-12
-
-
-def agreement_control(corner, vectors, output):
-    tstop = (AGREE_FIRST + AGREE_STEP + AGREE_AFTER) * T_REF + 6e-9
-    lines = CONTROL_HEAD + [f"tran {LOOP_STEP:.4e} {tstop:.4e}"]
-    return "\n".join(lines + control_tail(vectors, output)) + "\n"
+# the last injected edge and the ring's own edge lie within this of their
+# period's start at every corner
+AGREE_TAIL = 8e-9
 
 
 def trim_move(settled, step):
@@ -1275,50 +1190,65 @@ def trim_move(settled, step):
     raise CompensationError(f"trim code {settled} has no room for a step of {codes} codes")
 
 
-def agreement_figures(corner, waves, params, band, trim, moved, step):
-    """The transistors' detector error over the trim step against the model's
-    from the same code, trim and error."""
+def trim_step_period(corner, waves, cycles, trim, moved):
+    """Period whose update the trim step follows, or None where the run
+    kept its trim."""
+    codes = decode_trim(corner, waves, (np.arange(cycles) + 0.6) * T_REF)
+    changed = np.flatnonzero(codes != trim)
+    if not changed.size:
+        return None
+    step = int(changed[0])
+    if step < 1 or np.any(codes[step:] != moved):
+        raise CompensationError(f"the integer run's trim went {' '.join(str(c) for c in codes)}, "
+                                f"not once from {trim} to {moved}")
+    return step - 1
+
+
+def agreement_figures(corner, waves, params, band, trim, moved, trim_step, period):
+    """The transistors' detector error over the trim step after the update
+    of the given period against the model's from the same code, trim and
+    error."""
     rises, ends, all_injected, ring_rise, ring_fall = injected_edges(corner, waves)
     enabled = np.interp(rises - 1e-9, waves["ref_in"][0], waves["l_inj_en"][1]) > corner.vdd / 2
     rises, ends = rises[enabled], ends[enabled]
     periods = np.floor(rises / T_REF).astype(int)
-    last = AGREE_STEP + AGREE_AFTER + 1
-    expected = list(range(AGREE_FIRST, AGREE_FIRST + last))
-    if list(periods[:len(expected)]) != expected:
-        raise CompensationError(f"the agreement run injected in periods {list(periods)}, expected {expected}")
-    applied = decode_trim(corner, waves, periods * T_REF + 1e-9)
-    planned = [trim] * AGREE_STEP + [moved] * (AGREE_AFTER + 1)
-    if list(applied[:len(planned)]) != planned:
-        raise CompensationError(f"the agreement run's trim was {list(applied)}, expected {planned}")
-    first = AGREE_STEP - AGREE_BEFORE
-    injected = injected_in(rises, ends, all_injected, first)[:last - first]
-    advances, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
-    transistor = advances
-    codes = decode_trim(corner, waves, rises[first:last], "l_dac", BUSES["d"])
+    expected = list(range(period + 1 - AGREE_BEFORE, period + 2 + AGREE_AFTER))
+    first = int(np.searchsorted(periods, expected[0]))
+    if list(periods[first:first + len(expected)]) != expected:
+        raise CompensationError(f"the integer run injected in periods {list(periods)}, "
+                                f"expected {expected[0]} to {expected[-1]} around the trim step")
+    applied = decode_trim(corner, waves, periods[first:first + len(expected)] * T_REF + 1e-9)
+    planned = [trim] * AGREE_BEFORE + [moved] * (AGREE_AFTER + 1)
+    if list(applied) != planned:
+        raise CompensationError(f"the trim at the injections around the step was {list(applied)}, "
+                                f"expected {planned}")
+    injected = injected_in(rises, ends, all_injected, first)[:len(expected)]
+    transistor, gate = detector_errors(rises, injected, all_injected, ring_rise, ring_fall)
+    codes = decode_trim(corner, waves, rises[first:first + len(expected)], "l_dac", BUSES["d"])
 
-    # The model starts at the step's injection with the code that the logic
-    # applied there and the transistors' error there.
+    # the model from the logic's code and trim and the transistors' error at
+    # the step's injection
     code = int(codes[AGREE_BEFORE])
-    shift = (moved - trim) * step
-    overrides = {model_controller.CONTROL: 1 | 2 | 8,
-                 model_controller.TRIM: trim << 8 | model_controller.TRIM_RESET & 0xff}
+    shift = (moved - trim) * trim_step
     model = -model_loop.step_response(params, float(FCW_INTEGER), band, code, -float(transistor[AGREE_BEFORE]),
-                                      AGREE_AFTER + 1, overrides=overrides, detection_step=(0, shift))
+                                      AGREE_AFTER + 1, trim=trim, gear_hold=True, detection_step=(0, shift))
     error = measure.trim_step_mismatch_pct(transistor[AGREE_BEFORE:], model, 1, shift)
     model = np.concatenate((np.full(AGREE_BEFORE, np.nan), model))
     print(f"note: agreement transistor advances {' '.join(f'{1e12 * a:.1f}' for a in transistor)} ps")
     print(f"note: agreement model advances {' '.join(f'{1e12 * a:.1f}' for a in model)} ps")
     print(f"note: agreement codes {' '.join(str(c) for c in codes)}")
+    print(f"agreement_step_period = {period + 1}")
     print(f"agreement_trim_from = {trim}")
     print(f"agreement_trim_to = {moved}")
     print(f"agreement_step_ps = {shift * 1e12:.1f}")
     print(f"agreement_gate_delay_ps = {gate * 1e12:.1f}")
     print(f"agreement_balance_advance_ps = {np.mean(transistor[:AGREE_BEFORE]) * 1e12:.1f}")
+    print(f"agreement_start_code = {code}")
     print(f"model_error_pct = {error:.1f}")
     with open(os.path.join(corner.folder, "agreement_trace.csv"), "w") as handle:
         handle.write("cycle,dac,trim,transistor_advance_ps,model_advance_ps\n")
-        for index, period in enumerate(periods[first:last]):
-            handle.write(f"{period},{codes[index]},{applied[first + index]},"
+        for index, injection in enumerate(expected):
+            handle.write(f"{injection},{codes[index]},{applied[index]},"
                          f"{transistor[index] * 1e12:.2f},{model[index] * 1e12:.2f}\n")
 
 
@@ -1439,13 +1369,12 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     """The settling run beside the detection deck, the twin's settled trim,
     then the transistor runs side by side: at tt fractional lock from the
     presets, elsewhere the fractional correction from the settled code, and
-    at every corner the integer correction and the trim step."""
+    at every corner the integer correction with the trim step after it."""
     # The detection deck runs at the free-running code of the integer word.
     slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
     detect_code = int(round(local[0][0] + (float(FCW_INTEGER) * F_REF - local[1][0]) / slope))
-    lsb = slope / (float(FCW_INTEGER) * F_REF) * T_REF
     runs = [("settle", settling_deck(corner, band, presets, settings, tuning, dtc), "settle"),
-            ("detect", detection_deck(corner, band, detect_code, lsb), "detect")]
+            ("detect", detection_deck(corner, band, detect_code), "detect")]
     (settle_base, _), (detect_base, _) = corner.simulate_together(runs)
     settle_waves = measure.read_wrdata(settle_base + ".txt", list(WAVES) + cosim.probe_nodes())
     settled = settling_figures(corner, settle_waves, tv)
@@ -1474,8 +1403,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     # The integer runs start from the twin's code. The behavioural settling
     # run carries neither the trim nor the injected ring's measured offset,
     # and its integer code lay 11 LSB below the twin's at tt (252 against
-    # 263), so the trim step came while the code was still climbing 1 LSB a
-    # period and the correction run took 20 periods to its code.
+    # 263), so the correction run took 20 periods to its code.
     integer_code = twin_code
     integer_start = integer_code - CORRECTION_LSB
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
@@ -1486,27 +1414,24 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     if typical:
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 from the presets", band,
                                        (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control,
-                                       compensation=held_trim)))
+                                       compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
     else:
         print(f"transistor_start_code = {fractional_start}")
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 below the settled code",
                                        band, (FCW_FRACTIONAL, fractional_start), settings,
                                        lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["fractional"]),
                                        gear_hold=1, compensation=held_trim)))
+    # The integer run's trim comes from bench sources, which step it after
+    # the spur cycles for the model's agreement. The skip stays off, so the
+    # logic's own trim is a constant that nothing in the logic reads back,
+    # and the product's logic and its wrapper stay as they are.
+    step = None if moved is None else (trim, moved)
     runs.append(("integer", loop_deck(corner, "integer", "transistor loop, FCW 11 below the settled code", band,
                                       (FCW_INTEGER, integer_start), settings,
-                                      lambda c, v, o: correction_control(c, v, o, CORRECTION_AFTER["integer"]),
-                                      gear_hold=1, compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
-    # The trim step comes from bench sources in place of the logic's trim.
-    # With the skip off the logic's trim is a constant that nothing in the
-    # logic reads back, so the product's logic and its wrapper stay as they
-    # are.
-    if moved is not None:
-        runs.append(("agree", loop_deck(corner, "agree", "transistor loop, FCW 11 settled, trim step", band,
-                                        (FCW_INTEGER, integer_code), settings, agreement_control,
-                                        gear_hold=1, compensation=held_trim,
-                                        trim_step=(trim, AGREE_FIRST + AGREE_STEP - 1, moved))))
-    fractional_waves, integer_waves, *agree_waves = loop_waves(corner, runs)
+                                      lambda c, v, o: integer_control(c, v, o, step),
+                                      gear_hold=1, compensation=held_trim, bench_trim=trim,
+                                      lock_changes=INTEGER_CHANGES)))
+    fractional_waves, integer_waves = loop_waves(corner, runs)
 
     # fractional run
     logic, cycles = sample_logic(corner, fractional_waves)
@@ -1515,29 +1440,44 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     steady = vreg_drift(corner, fractional_waves, "loop")
     if typical:
         result = fractional_figures(corner, fractional_waves, logic, end, tv)
-        print(f"locked = {result['locked']}")
+        locked = result["locked"]
     else:
         transistor_ok, result = split_figures(corner, fractional_waves, logic, end, tv, fractional_start)
-        print(f"locked = {int(bool(settled['locked']) and bool(transistor_ok))}")
+        locked = int(bool(settled["locked"]) and bool(transistor_ok))
+    reasons = measure.withheld({"started settled": steady})
+    if reasons:
+        print(f"note: fractional run: {', '.join(reasons)}, so no lock verdict is given")
+    else:
+        print(f"locked = {locked}")
     write_trace(os.path.join(corner.folder, "lock_trace.csv"), logic, cycles, result["jumps"])
 
-    # integer run
+    # integer run, up to the trim step where it had one
     logic, cycles = sample_logic(corner, integer_waves)
-    print(f"integer_cycles = {cycles}")
-    steady = vreg_drift(corner, integer_waves, "integer") and steady
-    result = integer_figures(corner, integer_waves, logic, 0.0, cycles, corrected_from=integer_start)
+    steady = vreg_drift(corner, integer_waves, "integer")
+    period = None
+    if step is not None:
+        try:
+            period = trim_step_period(corner, integer_waves, cycles, trim, moved)
+        except CompensationError as error:
+            sys.exit(f"loop: {error}")
+    spur_end = cycles if period is None else period
+    print(f"integer_cycles = {spur_end}")
+    result = integer_figures(corner, integer_waves, logic, 0.0, spur_end, corrected_from=integer_start,
+                             steady=steady)
     write_trace(os.path.join(corner.folder, "integer_trace.csv"), logic, cycles, result["jumps"])
 
     # trim step
-    if agree_waves:
-        steady = vreg_drift(corner, agree_waves[0], "agree") and steady
-    if not steady:
-        print("note: a run did not start from settled levels")
-    if agree_waves:
+    if step is None:
+        print("note: no model_error_pct, because no trim settled")
+    elif period is None:
+        print("note: no model_error_pct, because the integer run ended at its limit and its trim did not step")
+    elif not result["figures_stand"]:
+        print("note: no model_error_pct, because the integer run's figures do not stand")
+    else:
         try:
-            agreement_figures(corner, agree_waves[0], detector, band, trim, moved, trim_step)
+            agreement_figures(corner, integer_waves, detector, band, trim, moved, trim_step, period)
         except (CompensationError, ValueError) as error:
-            print(f"note: no model_error_pct, because the trim step run could not be read: {error}")
+            print(f"note: no model_error_pct, because the trim step could not be read: {error}")
 
 
 def main():

@@ -1503,6 +1503,95 @@ Integer runs started below the transistors' code
    loop ran it 4 ps late there. The deck injects from a kit buffer in place
    of dtc_coarse. Not yet rerun.
 
+Correction check passed a ramp
+   In the review of the sign-off run of 514de72 (loop bench, schematic) the
+   split's correction check at ss and ff asked only that the mean of the
+   last 6 codes lie 3 LSB above the start. A code that flips once and then
+   climbs 1 LSB a period to the end of the run passed with a rise of 6.5
+   LSB, and a 28-period ramp with 25.5, so a loop whose balance lies out of
+   the DAC's reach could print locked = 1. The last 6 updates must now also
+   be settled, as the integer run's spur cycles are: at least 2 changes of
+   the corrected sign and a code span of at most 4 LSB. The rise keeps no
+   upper bound, because at ss the transistors settle 5.5 LSB above the
+   behavioural code. The climb, the ramp and a walk in 2 LSB steps are
+   test cases of squedge.measure.code_correction, and each fails.
+
+Integer figures from unsettled runs
+   The integer run of the same commit printed static_error_ps before its
+   settled test, and its correction_ok gated nothing. A run that reached
+   its cycle limit still climbing therefore gave a static error, and one
+   that settled 7 LSB low (a wrong twin code or trim) still had its spur
+   judged. Both figures now come only from a run that settled and
+   corrected, and otherwise the bench prints a note in their place
+   (squedge.measure.withheld).
+
+Figures from runs that did not start settled
+   A vreg drift of 1 mV or more over a loop run printed only a note, and
+   every figure of that run still stood. Stale start levels would pass
+   unseen, because the 1 LSB gear follows a slow drift inside the 4 LSB
+   span of the settled test. Such a run now gives no locked,
+   ref_spur_dbc, static_error_ps or model_error_pct
+   (squedge.measure.start_drift).
+
+Model agreement from a settled loop
+   This is the third recorded attempt at model_agreement. In the first
+   (signoff sim at c0b18e3, tt, schematic) the trim-step run started 11 LSB
+   below the transistors' code and loop.model_error_pct read 31.7 %. In the
+   second (sign-off run of 44dd924, schematic) it started at the twin's
+   code, 6 LSB below the transistors' balance, so the step landed on a loop
+   whose code still climbed 1 LSB a period, and the figure read 28.8 % at
+   tt and 27.7 % at ss. The separate trim-step run is gone now. The
+   integer correction run drives the trim from bench sources and, once it
+   ends on its signs, moves the trim by about 100 ps of ref_clk right after
+   its last spur cycle and runs 11 injections on. Its figures count only
+   where the run settled and corrected, and the model starts at the step's
+   injection from the logic's code and trim there and the transistors'
+   error. The run stays in acquisition at 1 LSB a cycle (its lock window
+   asks for 255 sign changes), as the model does.
+
+   With the loop bench's earlier detection deck (signoff sim at 607f180,
+   tt, read from the run's waveforms with the bench's own functions after
+   the run was stopped) the step came after a settled dither over codes
+   261 to 263 and the figure read 33.8 %. The transistors' error moved
+   +19.3 ps in the first period after the step and the model's -14.3 ps,
+   and both then climbed about 12 to 13 ps a period. The deck put the ring
+   22.0 ps late at code 262, while the settled loop ran it 3.9 ps early at
+   the same mean code, so the model's lateness sat about 18 ps off the
+   loop's. With the model's lateness line moved to the loop's settled state
+   (an analysis only, since the model takes its parameters from block
+   decks) the same waveforms give 15.7 %. With the shared detection deck
+   (benches/detect.sp, the whole top) the ring reads 10.0 ps early at code
+   264, and the figure is 17.6 % at tt (signoff sim at e8cb027, schematic)
+   and 8.4 % at ss (the same commit), both under the specification's 20 %.
+   At ff the shared deck read the ring early at every trim code it tried
+   (signoff sim at 0f22060, schematic), so no trim settled, the integer run
+   started from the reset trim 32 and no trim step ran. ff has no figure.
+
+Integer figures withheld at ff
+   In the same ff run the integer code rose 9.5 LSB from its start and its
+   8 spur cycles held 2 changes of sign within 3 LSB, but over the last 6
+   updates the sign changed once. The 3-up-3-down limit cycle that the
+   coarse DAC step at ff gives (23 ps a period a code, design review R44)
+   fits 6 updates with a single change, so the correction check refuses
+   the run and neither the spur nor the static error is given at ff. The
+   fix lies in the DAC step at ff, not in the check.
+
+Lock flag with the two-stage lock at tt
+   With the two-stage lock the flag needs the skip readings to change sign
+   twice and the code to hold still over 64 updates, so the tt fractional
+   run from the presets now has the skip on and a limit of 100 periods. In
+   signoff sim at e8cb027 (tt, schematic) the first stage held from about
+   update 43, a skip came every 4th period from period 44 to 84, and
+   locked rose at update 85, 80 updates after injection started. Every
+   interval over the 11 periods after the rise held its ratio and the swap
+   bit kept changing, and vreg moved 0.70 mV over the run. The bench
+   printed locked = 0 there because of the ratio fault below (Ratios lost
+   at the end of a correction run), and the same waveforms read with
+   0f22060 give locked = 1. The run took 65.2 CPU minutes for 94 periods
+   beside the ss and ff loop runs and other benches of the machine (load
+   4 to 7 on 8 cores), against 30 a run. It was not repeated on an idle
+   machine.
+
 7 Measurements
 --------------
 
@@ -1535,6 +1624,19 @@ Comparison read as a redirect
    ``let``. ngspice's control language took it as an output redirect, so the
    line failed with "ambiguous output redirect" and voided the run at ss
    with bcs passives. The count now uses ``gt`` and ``and``.
+
+Ratios lost at the end of a correction run
+   With skipped periods counted into the expected ratios, the first form
+   aligned the swap bits over every period from the first injection to the
+   last. The last injection's period has no sampled update yet, so the
+   alignment found too few periods and gave no ratios, and the split's
+   transistor run at ss printed locked = 0 with every count right (signoff
+   sim at e8cb027, schematic). The same form also counted a period with
+   injection off as a step of the requantizer, which a restart clears, so
+   the behavioural settling run at ss lost its lock verdict as well. The
+   ratios now follow the injected periods as before, with a skipped period
+   (inj_en high, skip_n low at the update before) added as a step between
+   them. Read again from the same waveforms, both runs pass.
 
 8 Model and its benches
 -----------------------
