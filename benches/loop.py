@@ -929,7 +929,11 @@ def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_fr
     checks = {"settled": bool(settled)}
     result["correction_ok"] = None
     if corrected_from is not None:
-        result["correction_ok"] = correction(logic, result, corrected_from, "integer_", end=cycles)
+        # The integer run's tail is its spur cycles. The 3-up-3-down limit
+        # cycle of the ff DAC step shows a single sign change in some spans
+        # of 6 updates, and two in every span of 8.
+        result["correction_ok"] = correction(logic, result, corrected_from, "integer_", end=cycles,
+                                             tail=SPUR_CYCLES)
         checks["corrected"] = bool(result["correction_ok"])
     if not prefix:
         checks["started settled"] = steady
@@ -952,9 +956,9 @@ def integer_figures(corner, waves, logic, start, cycles, prefix="", corrected_fr
     return result
 
 
-def correction(logic, result, start, prefix, end=None):
-    """The code's rise from start to the mean of its last CORRECTION_TAIL
-    updates before end, which must reach CORRECTION_RISE with those updates
+def correction(logic, result, start, prefix, end=None, tail=CORRECTION_TAIL):
+    """The code's rise from start to the mean of its last tail updates
+    before end, which must reach CORRECTION_RISE with those updates
     settled."""
     end = len(logic["dac"]) if end is None else end
     cycles = [int(k) for k in result["cycles"] if k < end]
@@ -964,14 +968,13 @@ def correction(logic, result, start, prefix, end=None):
         return 0
     codes = [int(code) for code in logic["dac"][cycles[0]:end]]
     signs = [int(sign) for sign in logic["corr_sign"][cycles[0]:end]]
-    if len(codes) < CORRECTION_TAIL:
+    if len(codes) < tail:
         print(f"note: {prefix}{len(codes)} updates after the first injection, so no correction is seen")
         print(f"{prefix}correction_ok = 0")
         return 0
-    ok, risen, reasons = measure.code_correction(codes, signs, start, CORRECTION_RISE, CORRECTION_TAIL,
+    ok, risen, reasons = measure.code_correction(codes, signs, start, CORRECTION_RISE, tail,
                                                  SETTLED_CHANGES, DAC_SPAN)
-    _, changes, span = measure.settled_tail(codes[-CORRECTION_TAIL:], signs[-CORRECTION_TAIL:],
-                                            SETTLED_CHANGES, DAC_SPAN)
+    _, changes, span = measure.settled_tail(codes[-tail:], signs[-tail:], SETTLED_CHANGES, DAC_SPAN)
     print(f"{prefix}correction_start = {start}")
     print(f"{prefix}correction_rise_lsb = {risen:.2f}")
     print(f"{prefix}correction_tail_sign_changes = {changes}")
