@@ -1836,6 +1836,136 @@ Detection deck at ff
    the integer run then starts from the logic's reset trim and the
    settling run's code, and the bench says so in a note.
 
+Two decks for one detection offset
+   The model bench bisected the trim in its curve deck, the ring deck with
+   a kit buffer in place of dtc_coarse, at a middle code picked from the
+   capture of a lower code. The loop bench ran a deck of its own, the top
+   less dtc_coarse and its gate, injected by a 4 ns pulse from a kit buffer
+   on the regulated level. At tt they put the code of zero jump at 41.7
+   (model bench at 0b37b67) and 38.8 (loop bench, sign-off run of 44dd924),
+   and the loop bench's deck held the ring 22 ps late where the loop ran it
+   4 ps late. Both benches now run benches/detect.sp, filled in and read by
+   benches/detect.py. It holds the whole top with the loop's start levels,
+   its reference buffer and its codes path (2 kohm from each code source,
+   inj_en through the gate that carries the start-up kick), in integer mode
+   at fine code D0. From the free-running code of the integer word the DAC
+   code moves against tdc_q at trim 32 with the logic's gear (8 LSB, halved
+   at every change of tdc_q), seven decisions one every second period.
+   The trim is then bisected for the change of tdc_q and held there for
+   three injections, whose middle one gives the grid jump at out. One
+   period is skipped for the model bench's skipped-period figure, and last
+   the code steps by 6 for the injected ring's gain. The model bench takes
+   its detection offset, code of zero jump and code under injection from
+   it, and its curve deck runs the ring free only. The table gives the
+   model bench's runs of the deck (signoff sim at cc2ba5f, schematic, CPU
+   on a machine loaded with about six other ngspice runs). The detection
+   offset is at trim code 0 and less the TDC's own balance on a rising
+   edge, which the plant adds.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Lock band, start code, code found
+        - 8, 276, 265
+        - 3, 349, 341
+        - 15, 263, 255
+      * - Trim code where tdc_q changes
+        - 29.5
+        - 28.5
+        - 54.5
+      * - Grid jump there (ps)
+        - +25.1
+        - +114.5
+        - -86.1
+      * - Injected ring's step a code (ps)
+        - 11.6
+        - 5.4
+        - 23.1
+      * - Detection offset (ps)
+        - -68.8
+        - -125.4
+        - -21.3
+      * - Trim step on ref_clk (ps)
+        - 3.98
+        - 5.22
+        - 2.89
+      * - Trim code of zero jump
+        - 35.8
+        - 50.4
+        - 24.7
+      * - Skipped period's own disturbance (ps)
+        - -2.4
+        - +24.9
+        - -8.5
+      * - Code under injection less free code (LSB)
+        - -10.8
+        - -25.0
+        - -3.2
+      * - CPU of the deck, of the bench (min)
+        - 12.8, 20.6
+        - 9.9, 16.7
+        - 10.8, 17.2
+
+Skipped period at ss
+   With the shared deck the model bench gives a skipped period's own
+   disturbance of +24.9 ps at ss and leaves +23.8 ps of static error at
+   out there (trim settled at 45.7 against a code of zero jump of 50.4),
+   against the 15 ps budget; tt and ff give -2.4 and -8.5 ps of
+   disturbance and -3.5 and -7.4 ps of static error (signoff sim at
+   cc2ba5f, schematic). At ss the deck's code lies where the grid jumps
+   114.5 ps, 21 LSB from the code of zero jump, and the figure takes the
+   drift over the skipped period as twice that of an injected period
+   there. Whether the injection's own transient at that distance from
+   zero jump enters the figure was not run. Not fixed.
+
+Injected edge lost at ff
+   The loop bench's detection deck of 514de72, rerun at ff for seven
+   periods from code 224 (development run, schematic), showed no injection
+   at all. The ring starts from the running ring of the start levels with a
+   phase of its own, and its edge came 1.06 ns ahead of sel in the first
+   period. At the free-running code it drifted only 40 to 410 ps a period
+   later (0.65, 0.54, 0.47, 0.42 and 0.37 ns ahead in the next periods), so
+   inj_p was already high whenever sel rose and every injection passed
+   unseen. The deck read the ring's lateness from the injected edge at the
+   fourth injection, found none, and kept its code. The shared deck moves
+   the code against tdc_q, as the logic does, and tdc_q reads a ring that
+   runs ahead as early. At ff it passed the first four injections unseen
+   in the same way, its first decision moved the code 16 LSB down, and the
+   ring was captured from the fifth injection on.
+
+Code moved at every read
+   The first version of the shared deck moved the code at every read with
+   the logic's gear (8 LSB, halved at each change of tdc_q). A code changed
+   at a read sets only about half of the next period's drift, so at ff
+   tdc_q read early at 224, 216 and 208 and late at 200 to 212, and after
+   eight reads the step was still 4 LSB, twice the trim's reach at ff
+   (development run, killed). Each decision is now followed by a period
+   that is not read.
+
+Bisected code stranded by unseen injections
+   The next version bisected the code, halving the step at every decision
+   from 16 LSB. In the model bench at ff (signoff sim at 657eecb, band 15,
+   from code 263) the ring ran ahead of sel for the first five periods, so
+   tdc_q read early at 263 and also at 247, where the ring was slow. The
+   bisection could then rise only to 254, ended at 246, where the captured
+   ring ran 280 ps late, and tdc_q read late at every trim code, so the
+   bench stopped. The code now moves with the logic's gear, whose step
+   halves only at a change of tdc_q, so reads taken before capture cost
+   one decision each and are walked back.
+
+Free-running code from a straight line
+   The model bench's first run of the shared deck at tt started from code
+   310, the free-running code at 440 MHz on a straight line through the
+   lock band's three codes, while the segments put it at 276. tdc_q read
+   early down to code 279, where the bisection ends, and at every trim
+   code, so the bench stopped. The free-running code now follows the
+   band's segments, as the plant's tuning does, and the code under
+   injection with it.
+
 9 Corner crossings
 ------------------
 
