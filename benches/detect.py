@@ -31,14 +31,14 @@ KICK_END = 6e-9
 # The ring is injected in every period in integer mode. From FIRST_READ on
 # the DAC code moves against tdc_q at the reset trim, DECISIONS decisions
 # one every second period, with a step that starts at GEAR LSB and halves
-# at every change of tdc_q; the trim is then bisected for the change of
-# tdc_q, one injection a code. The trim
-# found is held for HOLD periods, whose middle injection gives the grid
-# jump at out; one period is then skipped and the injection after it read,
-# and last the DAC code steps by GAIN_STEP for GAIN periods, of which all
-# but the first give the injected ring's gain.
+# at every change of tdc_q. The trim is then bisected for the change of
+# tdc_q, one injection a code, and held there for HOLD periods, whose
+# middle injection gives the grid jump at out. One period is then skipped
+# and the injection after it read, and last the DAC code steps by
+# GAIN_STEP for GAIN periods, of which all but the first give the injected
+# ring's gain.
 FIRST_READ = 2
-DECISIONS = 7
+DECISIONS = 9
 GEAR = 8
 SEARCH_START = FIRST_READ + 2 * DECISIONS
 HOLD_START = SEARCH_START + TRIM_BITS
@@ -59,7 +59,7 @@ JUMP_GUARD = 1.5e-9
 GATE_LIMIT = 0.5e-9
 # ring_p's own edge lies within this of the injected one
 ADVANCE_WINDOW = 0.8e-9
-# the reference edge at x_p lies within this after sel rises
+# the reference edge at x_p lies within this of the rise of sel
 REFERENCE_WINDOW = 1.5e-9
 
 WAVES = {"out": "v(out)", "tdc_q": "v(tdc_q)", "vreg": "v(x1.vreg)", "idd": "i(vdd)",

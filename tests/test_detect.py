@@ -24,9 +24,10 @@ GATE = 120 * PS
 GATE_INJ = 40 * PS
 OUT_DELAY = 150 * PS
 
-# acquisition from 224 with the gear: 216, 220, 224, 222, 223, 224, 223
+# acquisition from 224 with the gear: 216, 220, 224, 222, 223, 224, 223,
+# 224, 223
 START = 224
-READS = [1, 0, 0, 1, 0, 0, 1]
+READS = [1, 0, 0, 1, 0, 0, 1, 0, 1]
 CODE = 223
 # search: 32 early, 16 late, 24 early, 20 late, 22 early, 21 late
 SEARCH = [(32, 1), (16, 0), (24, 1), (20, 0), (22, 1), (21, 0)]
@@ -265,13 +266,13 @@ def test_figures_short_run(tmp_path):
 def test_parse_log_known():
     acquire, search, held, gain = detect.parse_log((CASES / "detect_log.txt").read_text())
     assert acquire == [(2, 1, 216), (4, 0, 220), (6, 0, 224), (8, 1, 222), (10, 0, 223), (12, 0, 224),
-                       (14, 1, 223)]
-    assert search[0] == (16, 32, 1) and search[-1] == (21, 21, 0) and len(search) == 6
+                       (14, 1, 223), (16, 0, 224), (18, 1, 223)]
+    assert search[0] == (20, 32, 1) and search[-1] == (25, 21, 0) and len(search) == 6
     assert (held, gain) == (22, 229)
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace("detect_search 19 20 0\n", ""),
+    lambda text: text.replace("detect_search 23 20 0\n", ""),
     lambda text: text.replace("detect_hold 22", "detect_hold twenty"),
     lambda text: text.replace("detect_acquire 4 0 220", "detect_acquire 5 0 220"),
     lambda text: text + "detect_gain 226\n",
