@@ -1850,15 +1850,16 @@ Two decks for one detection offset
    inj_en through the gate that carries the start-up kick), in integer mode
    at fine code D0. From the free-running code of the integer word the DAC
    code moves against tdc_q at trim 32 with the logic's gear (8 LSB, halved
-   at every change of tdc_q), seven decisions one every second period.
+   at every change of tdc_q), nine decisions one every second period.
    The trim is then bisected for the change of tdc_q and held there for
    three injections, whose middle one gives the grid jump at out. One
    period is skipped for the model bench's skipped-period figure, and last
    the code steps by 6 for the injected ring's gain. The model bench takes
    its detection offset, code of zero jump and code under injection from
    it, and its curve deck runs the ring free only. The table gives the
-   model bench's runs of the deck (signoff sim at cc2ba5f, schematic, CPU
-   on a machine loaded with about six other ngspice runs). The detection
+   model bench's runs of the deck with seven decisions (signoff sim at
+   cc2ba5f, schematic, CPU on a machine loaded with about six other ngspice
+   runs); the model bench was not run again with nine. The detection
    offset is at trim code 0 and less the TDC's own balance on a rising
    edge, which the plant adds.
 
@@ -1921,6 +1922,17 @@ Skipped period at ss
    drift over the skipped period as twice that of an injected period
    there. Whether the injection's own transient at that distance from
    zero jump enters the figure was not run. Not fixed.
+
+Seven decisions short at ff
+   The loop bench at ff (signoff sim at cc2ba5f, band 14, from code 224)
+   read early at 224 and 216, the second while the ring still ran ahead of
+   sel, then late at 208, 212, 216, 220 and 224, and ended its seven
+   decisions at 228 with the step still 4 LSB. The development run of the
+   bisecting deck had put the change of tdc_q at trim 32 just above 223,
+   and at 228 tdc_q read early at every trim code down to 0, so the bench
+   gave no settled trim (detection deck 14.9 CPU minutes, run stopped after
+   it). The deck now takes nine decisions at a cost of four periods; with
+   the ring early at 228 and 226 they end at 224.
 
 Injected edge lost at ff
    The loop bench's detection deck of 514de72, rerun at ff for seven
