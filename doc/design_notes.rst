@@ -1934,6 +1934,17 @@ Seven decisions short at ff
    it). The deck now takes nine decisions at a cost of four periods; with
    the ring early at 228 and 226 they end at 224.
 
+   Run again with nine (signoff sim of the loop bench at cb1c3ef, ff,
+   schematic, 78.1 CPU minutes on a loaded machine) the deck read early at
+   228 and 226, ended at 224, and found the change of tdc_q between trim
+   codes 30 and 31 with a grid jump of -35.5 ps, an injected step of 25.1
+   ps a code and 15.0 CPU minutes. The detection offset at trim 0 is
+   -51.3 ps, the twin settled the trim at 21, and the integer run from it
+   settled with a static error of -7.1 ps and a reference spur of -39.84
+   dBc (-31.8 ps and -35.54 dBc from the reset trim at b5d1773). The
+   trim-step run gave no model_error_pct: its ring ran ahead of sel from
+   its fifth injection, so inj_p had no injected edge there.
+
 Injected edge lost at ff
    The loop bench's detection deck of 514de72, rerun at ff for seven
    periods from code 224 (development run, schematic), showed no injection
