@@ -1572,9 +1572,13 @@ Integer figures withheld at ff
    8 spur cycles held 2 changes of sign within 3 LSB, but over the last 6
    updates the sign changed once. The 3-up-3-down limit cycle that the
    coarse DAC step at ff gives (23 ps a period a code, design review R44)
-   fits 6 updates with a single change, so the correction check refuses
-   the run and neither the spur nor the static error is given at ff. The
-   fix lies in the DAC step at ff, not in the check.
+   fits 6 updates with a single change, so the correction check refused
+   the run and neither the spur nor the static error was given at ff. A
+   limit cycle of period 6 changes sign twice in every span of 8 updates,
+   so the integer run's correction is now judged over its 8 spur cycles,
+   the span over which the run is judged settled, and the fractional
+   correction of the split runs keeps its 6 (689b4ad). The limit cycle
+   itself comes from the DAC step at ff, which waits for its own fix.
 
 Lock flag with the two-stage lock at tt
    With the two-stage lock the flag needs the skip readings to change sign
