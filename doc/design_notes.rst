@@ -1565,7 +1565,16 @@ Model agreement from a settled loop
    and 8.4 % at ss (the same commit), both under the specification's 20 %.
    At ff the shared deck read the ring early at every trim code it tried
    (signoff sim at 0f22060, schematic), so no trim settled, the integer run
-   started from the reset trim 32 and no trim step ran. ff has no figure.
+   started from the reset trim 32 and no trim step ran. With nine
+   acquisition decisions in the deck, the sign-off run of 93afc4c
+   (schematic) settled the trim at 20 at ff and gave 17.8 % at tt, 10.8 %
+   at ss and 52.5 % at ff. At ff the transistors' error moved -2.6 ps in
+   the first period after the step where the model's moved -54.9 ps, and
+   then followed the model's slope about a period later, which at 22.8 ps
+   a code is most of the difference. Whether the step reaches the TDC's
+   decision an injection later on transistors than in the model was not
+   traced. This third attempt leaves model_agreement missed at ff, and
+   the row stays on signoff/pending.
 
 Integer figures withheld at ff
    In the same ff run the integer code rose 9.5 LSB from its start and its
@@ -1593,8 +1602,12 @@ Lock flag with the two-stage lock at tt
    at the end of a correction run), and the same waveforms read with
    0f22060 give locked = 1. The run took 65.2 CPU minutes for 94 periods
    beside the ss and ff loop runs and other benches of the machine (load
-   4 to 7 on 8 cores), against 30 a run. It was not repeated on an idle
-   machine.
+   4 to 7 on 8 cores), against 30 a run. In the sign-off run of 93afc4c,
+   on a machine that ran nothing else, it locked at update 85 again, held
+   11 periods and took 59.0 CPU minutes, since the whole loop deck runs at
+   about 1.7 CPU seconds a simulated ns at tt. A run that must show the
+   64 steady updates of the second stage can't fit 30 minutes, so the row
+   loop_cpu stays open.
 
 7 Measurements
 --------------

@@ -449,3 +449,192 @@ built; what each still misses stands on signoff/pending.
      - benches/dev/crossings.toml at fast-hot and benches/dev/ring_vreg.sp
        at slow-cold (schematic, doc/design_notes.rst); the cold top stands
        on signoff/pending crossing_ring_top.
+
+5 Review of the compensation landing
+------------------------------------
+
+The landing with settled loop runs, the capture-aware lock and the
+time-offset compensation was reviewed by rerunning the whole sign-off on a
+clean clone of 514de72 on an otherwise idle machine, by reading the loop
+waveforms of that run, by running held-out cases through the logic with the
+project's own plant, and by auditing every figure that decides a row. A
+second reading worked the revised lock plan through the logic's twin
+against the plant (R40 to R44). The fixes below were then built, and the
+figures in the last column come from the sign-off run of 93afc4c (schematic
+and model, as each says) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The split's correction at ss and ff asked only that the mean of the last
+       6 codes lie 3 LSB above the start, so a code that climbs to the end of
+       the run (rise 6.5) or a 28-period ramp (25.5) passed.
+     - lock_corners could pass on a loop that never balances
+     - The tail must also be settled: at least 2 sign changes and a code span
+       of at most 4 LSB over the last 6 updates
+       (squedge.measure.code_correction and settled_tail). The rise has no
+       upper bound.
+     - tests/test_measure.py with tests/cases/loop_correction_climb.csv,
+       loop_correction_ramp.csv and loop_correction_walk.csv, each refused;
+       loop bench at ss and ff: the split runs at ss and ff settled with rises
+       of 12.5 and 9.5 LSB.
+   * - R32
+     - The integer run's correction gated nothing, and static_error_ps was
+       printed before the settled test.
+     - reference_spur judged on an unsettled or uncorrected run
+     - ref_spur_dbc and static_error_ps only from an integer run that is
+       settled, corrected and started settled (squedge.measure.withheld);
+       otherwise a note and no figure. The integer run's correction is judged
+       over its 8 spur cycles, because the 3-up-3-down limit cycle of the ff
+       DAC step changes sign once in some spans of 6.
+     - tests/test_measure.py with loop_integer_unsettled.csv and
+       loop_integer_uncorrected.csv; loop bench: settled and corrected integer
+       runs at tt, ss and ff give ref_spur_dbc -40.66, -38.85 and -39.90 dBc
+       and static_error_ps -1.8, +18.9 and -7.3 ps.
+   * - R33
+     - At ff the loop bench's detection deck lost its injected edge from the
+       4th injection on, because the ring's own edge, started from the settled
+       levels with its own phase, passed ahead of sel at every injection, so
+       the deck never moved its code into capture. ff ran uncompensated while
+       the table implied a settled trim.
+     - no settled trim, no compensated run and no model figure at ff
+     - One detection deck, benches/detect.sp (R36), acquires its code against
+       tdc_q with the logic's gear (8 LSB halved at each change, nine
+       decisions), which walks a ring that runs ahead into capture. Where a
+       deck still fails, the bench prints a note and no trim figure.
+     - loop bench at ff: the deck acquired code 224 and found the trim change
+       at 30.5, the twin settled the trim at 20, and the compensated integer
+       run gave -7.3 ps and -39.90 dBc (it was -31.8 ps and -35.54 dBc from the
+       reset trim).
+   * - R34
+     - compensation_noisy_ss preset the trim at its null, so it passed with the
+       compensation frozen.
+     - the one fractional-word compensation case could not fail
+     - The trim is preset 8 codes from its null, and skips after lock are
+       required.
+     - logic bench case compensation_noisy_ss: passes in the logic bench (0
+       failures, 20 cases, 1 listed miss).
+   * - R35
+     - A vreg drift of 1 mV or more over a loop run only printed a note.
+     - loop figures from runs that did not start settled
+     - Such a run gives no locked, ref_spur_dbc, static_error_ps or
+       model_error_pct (squedge.measure.start_drift).
+     - tests/test_measure.py with tests/cases/loop_vreg_climbing.txt; loop
+       bench: vreg moved at most 0.70 mV over any run (tt fractional run), so
+       every run stands.
+   * - R36
+     - The trim-step run started 6 LSB below the transistors' balance, so the
+       step landed on a moving loop (28.8 % at tt, 27.7 % at ss), and the two
+       detection decks disagreed (code of zero jump 41.7 against 38.8 at tt),
+       the loop bench's with a kit buffer in place of dtc_coarse.
+     - misses model_agreement
+     - The trim steps by about 100 ps of ref_clk inside the integer correction
+       run, after its settled spur cycles, and the model starts from the
+       logic's code and trim and the transistors' error at the step. One
+       detection deck with the whole top, dtc_coarse included, serves the model
+       bench and the loop bench. This is the third recorded attempt on the
+       comparison.
+     - loop bench model_error_pct: 17.8 % at tt, 10.8 % at ss and 52.5 % at ff.
+       At ff the transistors follow the model a period late after the step,
+       which is not traced, so model_agreement stays on signoff/pending with
+       its three recorded attempts.
+   * - R37
+     - The results table quoted a failed sign-off run and CPU figures of a
+       loaded machine, and signoff/pending held rows that were met.
+     - the table misstated what was run
+     - Every figure of the table comes from one complete sign-off run of one
+       commit on an otherwise idle machine; met rows left signoff/pending, and
+       kit_include became a design note.
+     - README section 1 and signoff/pending, from the run of 93afc4c
+   * - R38
+     - lock_us was the first rise of locked at the exact preset code, and from
+       a preset 32 LSB fast about a quarter of start phases raised locked with
+       the code 10 to 36 LSB off its balance.
+     - locked high on a false lock inside the preset error
+     - The two-stage lock of R40 to R43. lock_us is the worst of 40 runs
+       (presets 1.3 % fast and slow, 20 start phases each) and counts a lock
+       only from the update on which locked stays high with the code within 8
+       LSB of its settled value (model.loop.held_lock). The logic bench's
+       start_off allows 64 more cycles, since the second stage needs the code
+       steady over the 64 updates before the rise.
+     - tests/test_model_lock.py (a false lock 20 LSB off, a lock that drops,
+       worst in both orders); model bench lock_us: 7.0, 8.7 and 5.0 us at tt,
+       ss and ff, no false rise and no missed run in 40 a corner.
+   * - R40
+     - With a skip every 16 periods the second stage could not raise locked
+       before about update 69, beyond the tt transistor run.
+     - lock_typical could never see the flag
+     - Until locked a skip comes every STEP[13:10] updates (4), and the tt run
+       from the presets runs up to 100 periods.
+     - loop bench at tt: locked rose at update 85, 80 updates after injection
+       started, and held 11 periods with every ratio right, but the run took
+       59.0 CPU minutes for 94 periods against 30 (signoff/pending loop_cpu).
+   * - R41
+     - A false balance near half a ring period makes the skip reading a coin
+       toss, and 16 of 240 runs raised locked with the code 19 LSB off.
+     - locked high on a false lock
+     - locked also needs the code within 4 LSB over the 64 updates before the
+       rise (four whole blocks of 16 updates and the current one).
+     - logic bench cases start_fast and start_slow at the tt, ss and ff gains,
+       20 phases each: no lock with the code more than 8 LSB off over 120
+       starts, and 0 of 1,600 in the twin (doc/design_notes.rst, section 1).
+   * - R42
+     - One reading ended the whole-code walk, so locked rose with the trim 16
+       codes from its null at ss.
+     - locked before the compensation converged
+     - The walk ends at the second change of the readings' sign in a row, and
+       quarter-code steps follow it until lock, because whole-code dither at
+       the ss gain kept the code 5 to 7 LSB wide.
+     - logic bench start_fast_ss and start_slow_ss, static error after lock:
+       worst static error after lock -11.9 ps over the 40 starts at the ss
+       gain, every start locked within 9.9 us, and 12.6 ps over 40 twin runs
+       (fe274d0).
+   * - R43
+     - A trim short of range walked to its rail and the acquisition time-out
+       searched the bands forever, with neither locked nor cal_fail.
+     - a part short of trim range fails silently
+     - A trim held at a rail for 4 readings raises locked and cal_fail
+       together; the time-out waits while the trim walks whole codes.
+     - logic bench compensation_out_of_reach: locked and cal_fail rise at the
+       same update.
+   * - R44
+     - At ff one DAC LSB moves the ring 23.2 ps a period, so 32 LSB is 3.3 %,
+       outside capture, and the plant reapplied its start error at every
+       restart of injection.
+     - lock_time over ±32 LSB failed at ff
+     - Preset errors are stated as ±1.3 % of frequency, and the plant applies
+       its start error at the first injection only. The DAC step at ff waits
+       until the specification is built.
+     - tests/test_model_plant.py; model lock_us and the logic bench's start
+       cases at the ff gain: lock_us met at ff (5.0 us); 3 of 400 twin runs at
+       the ff gain settle at an alias and never lock (signoff/pending
+       ff_acquisition_alias).
+
+One more fault costs performance but misses no row, so it waits until the
+specification is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 28 23
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The time-offset compensation raises the model's jitter from DTC
+       quantization and DAC dither at tt (2.98 to 3.24 ps rms at FCW 11.25
+       against 1.51 to 2.42 ps at FCW 11), because the DAC wanders while the
+       trim dithers.
+     - costs 0.3 to 0.9 ps of the jitter budget
+     - Not built. Once the trim has settled its moves must not disturb the
+       integrator by more than the DAC's own dither.
+     - model bench jitter with the compensation on and off, when built

@@ -25,18 +25,14 @@ ring's starve bias, which tracks the ring's frequency.
 
 ## 1 Results
 
-Every figure below is from the schematic (transistor cells with estimated
-wire loads, no extraction) or from the model fed by schematic block
-measurements, as its source column says. The ring, dtc, divider, supply and
-logic figures and the loop figures at tt and ss come from the sign-off run
-of commit 44dd924 (.ci/run on a clean clone). That run ended in FAIL: the
-model and swap benches stopped at every corner in the fine ramp's noise
-deck, and the loop bench stopped at ff in its detection deck. Both were
-mended afterwards. The model figures at tt come from a `signoff sim` run of
-commit 0b37b67 and the loop figures at ff from a `signoff sim` run of
-commit b5d1773. The model at ss and ff and the swap bench were not run on
-these cells and have no figure here. Each row names its bench, and each
-column its corner. Open rows are listed in signoff/pending.
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone
+of commit 93afc4c with an empty HOME, on a machine that ran nothing else.
+It ended SIGNOFF OPEN (exit 0). Lock and faults passed (3 of 3), and spec
+passed 18 of 23 items, the other five being on signoff/pending. Each
+figure is from the schematic (transistor cells with estimated wire loads,
+no extraction), from the model fed by schematic block measurements of the
+same run and corner, or from the logic at register level, as its source
+column says.
 
 | Figure | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -48,91 +44,114 @@ column its corner. Open rows are listed in signoff/pending.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.96 | 4.14 | 2.05 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
-| Swap misalignment after calibration (ps) | at most 8, 8 samples at tt | no figure | | | swap, model fed by schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.47 | not run | not run | model |
-| Lock from preset codes (us) | at most 25 | 1.15 | not run | not run | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.48 | not run | not run | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −49.9 | not run | not run | model |
-| Figure of merit (dB), stretch | at most −210 | −226.5 | not run | not run | model |
-| Detection offset at trim 0 (ps) |  | −92.3 | not run | not run | model, schematic |
-| Trim step (ps a code) | at most 6 | 3.98 | not run | not run | model, schematic |
-| Trim code of zero grid jump | 0 to 63 | 41.7 | not run | not run | model, schematic |
-| Skipped period's own disturbance (ps) |  | −9.0 | not run | not run | model, schematic |
-| Static error at out after compensation (ps) |  | −8.2 | not run | not run | model |
+| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.34 |  |  | swap, model fed by schematic |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.49 | 2.77 | 5.38 | model |
+| Lock from presets 1.3 % off, worst of 40 starts (us) | at most 25 | 7.0 | 8.7 | 5.0 | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.48 | 0.29 | 0.48 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −46.6 | −43.1 | −48.8 | model |
+| Figure of merit (dB), stretch | at most −210 at tt | −226.4 | −229.4 | −221.6 | model |
+| Detection offset at trim 0 (ps) |  | −68.9 | −126.1 | 0.2 | model bench, schematic |
+| Trim step (ps a code) | at most 6 | 3.98 | 5.22 | 2.89 | model bench, schematic |
+| Trim code of zero grid jump | 0 to 63 | 35.8 | 50.6 | 17.2 | model bench, schematic |
+| Skipped period's own disturbance (ps) | at most 5 | −2.3 | 23.9 | −7.4 | model bench, schematic |
+| Static error at out after compensation (ps) | at most 15 | −2.7 | 23.6 | −6.0 | model |
 | Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
-| Trim that the twin settles to |  | 39 | 51 | 32 | loop, schematic |
-| Integer code rise from 7 LSB below (LSB) | at least 3 | 5.8 | 10.2 | 9.5 | loop, schematic |
-| Static error at out, integer mode (ps) |  | −2.2 | 21.3 | −31.8 | loop, schematic |
-| Reference spur, integer mode (dBc) | at most −30 | −40.74 | −38.30 | −35.54 | loop, schematic |
-| Model against transistors after a trim step (%) | at most 20 | 28.8 | 27.7 | not run | loop, model and schematic |
-| vreg drift over the integer run (mV) | under 1 | −0.21 | −0.04 | −0.41 | loop, schematic |
-| CPU of the loop bench (min) |  | 77.2 | 57.1 | 65.2 | loop |
-| CPU of the fractional / lock run (min) | 30 a run | 32.0 | 16.7 | 24.8 | loop |
-| CPU of the integer run (min) | 30 a run | 17.6 | 15.7 | 27.2 | loop |
-| CPU of the trim-step run (min) | 30 a run | 15.9 | 12.9 | no figure | loop |
-| CPU of the model bench (min) |  | 13.3 | not run | not run | model |
-| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 14 / 1 / 0 | | | logic, register level |
+| Trim that the twin settles to |  | 37 | 51 | 20 | loop, schematic and model |
+| Integer code rise from 7 LSB below (LSB) | at least 3 | 6.0 | 9.3 | 5.5 | loop, schematic |
+| Static error at out, integer mode (ps) | at most 15 | −1.8 | 18.9 | −7.3 | loop, schematic |
+| Reference spur, integer mode (dBc) | at most −30 | −40.66 | −38.85 | −39.90 | loop, schematic |
+| Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.5 | loop, model and schematic |
+| vreg drift over the fractional / integer run (mV) | under 1 | 0.70 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
+| CPU of the detection deck (min) |  | 14.6 | 14.2 | 15.2 | loop |
+| CPU of the fractional run (min) | 30 a run | 59.0 | 16.5 | 24.1 | loop |
+| CPU of the integer run with its trim step (min) | 30 a run | 24.2 | 23.0 | 30.4 | loop |
+| CPU of the loop bench (min) |  | 102.4 | 58.5 | 75.3 | loop |
+| CPU of the model bench (min) |  | 22.6 | 22.2 | 23.1 | model |
+| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 20 / 1 / 0 | | | logic, register level |
+| Whole sign-off run, wall / CPU (min) | 240 CPU | 109.1 / 412.8 | | | .ci/run |
 
-The random part of the jitter is an estimate from the ring's impulse
-sensitivity function (24 charge kicks in one transient) and .noise at the
-cycle's bias points, and the DTC quantization and DAC dither come from the
-model's own sampled simulation. The grid jump and the static error are
-noiseless figures, not random jitter.
+The static-error budget of 15 ps, the skipped period's 5 ps, the trim
+step's 6 ps and the trim's range are the design's own budgets, not rows
+of the specification. At ss and ff the transistor loop's lock comes from
+the split: the behavioural settling run locks fractional mode, and the
+transistor run of fractional mode from 7 LSB below must count, swap and
+settle. The random part of the jitter is an estimate from the ring's
+impulse sensitivity function (24 charge kicks in one transient) and .noise
+at the cycle's bias points, and the DTC quantization and DAC dither come
+from the model's own sampled simulation. The grid jump and the static
+error are noiseless figures, not random jitter.
 
 The loop balances its detector, not the output's edges, so the TDC's clock
 carries a 6-bit trim (t0 to t5, a larger code delays ref_clk) and the logic
-runs a time-offset compensation once locked. Every 16th reference period
-one injection is skipped (skip_n), the decision at the next injection reads
-the output grid's jump itself, and its sign moves the trim by a quarter
-code, each whole code fed forward into the integrator (registers STEP,
-LOCK_COUNT and TRIM). The model bench measures at fixed codes the detection
-offset, the trim step and the disturbance that a skipped period adds, and
-the model runs the compensation with them. A skipped period runs fast,
-because ref_clk still closes the TDC's hold on ring_p, so the compensation
-settles a few codes from the point of zero jump. With the cells of this
-revision the model puts the remaining static error at out at -8.2 ps at
-tt, inside the 15 ps budget; earlier cells gave -19 to -30 ps at tt, ss
-and ff, and ss and ff were not run on these (signoff/pending static_error).
+runs a time-offset compensation. In a skipped reference period (skip_n low)
+the pulser sees no edge, the decision at the next injection reads the
+output grid's jump itself, and its sign moves the trim, each whole code fed
+forward into the integrator (registers STEP, LOCK_COUNT and TRIM). The
+model bench measures at fixed codes the detection offset, the trim step and
+the disturbance that a skipped period adds, and the model runs the
+compensation with them. A skipped period runs fast, because ref_clk still
+closes the TDC's hold on ring_p, so the compensation settles a few codes
+from the point of zero jump (signoff/pending static_error).
+
+Lock is declared in two stages. The first holds when the corrected sign
+changes at least LOCK[15:8] times in a sign window, divq gives one edge
+every two periods over the count window and the terminal count keeps its
+place after the reference edge. The second stage then skips an injection
+every STEP[13:10] updates and moves the trim a whole code at each reading
+until the readings have changed sign twice in a row, and a quarter code a
+reading after that. locked rises when the first stage still holds and the
+DAC code has spanned at most 4 LSB over the last 65 to 80 updates, so a
+ring held at a false balance, where the code still walks, is not declared
+locked. From then on a skip comes every LOCK_COUNT[15:8] periods and the
+trim moves a quarter code a reading. A trim held at a rail for 4 readings
+raises locked and cal_fail together, and the acquisition time-out waits
+while the trim walks whole codes. The model's lock time is the worst of 40
+runs from the release of reset (presets 1.3 % fast and slow in frequency,
+each at 20 start phases over one ring period), counted from the update
+from which locked stays high with the DAC code within 8 LSB of its settled
+value to the end of the run.
 
 Every transistor run of the loop bench starts from the settled levels of
 both regulators and a running ring (benches/start_levels, generated by
 benches/dev/start_levels.py), and prints vreg over its first and last
-reference period. A behavioural settling run, with a ring, DAC and divider
-fitted to the transistor measurements of that corner, first locks
-fractional mode (FCW 11.25) from the presets and then settles integer mode
-(FCW 11). Beside it a detection deck injects the ring at a fixed code,
-searches the trim for the change of tdc_q and reads the output's grid jump
-there, and the logic's twin (model/controller.py) with that offset gives
-the trim that the compensation settles to. This bench does not measure a
-skipped period's disturbance, so its twin leaves it out. At tt the whole
-transistor loop then runs fractional mode from preset codes 12 LSB below
-the free-running estimate with the product's lock windows (32 cycles, 8
-sign changes) until the lock flag rises, and 8 periods more, with every
-interval holding the requantizer's ring edge count M[k] and the swap bit
-changing. At ss and ff that run would take 50 to 60 CPU minutes, so the
-specification's split serves there: the behavioural run's lock, and a
-transistor run of fractional mode started 7 LSB below the settling run's
+reference period. A run whose vreg moves 1 mV or more did not start
+settled and gives no lock, spur, static error or model figure. A
+behavioural settling run, with a ring, DAC and divider fitted to the
+transistor measurements of that corner, first locks fractional mode (FCW
+11.25) from the presets and then settles integer mode (FCW 11). Beside it
+the detection deck (benches/detect.sp, the whole top, shared with the
+model bench) acquires a code in integer mode against tdc_q with the
+logic's gear, searches the trim for the change of tdc_q, reads the output's
+grid jump there, skips one period and steps the code for the injected
+ring's gain. The logic's twin (model/controller.py) with that offset gives
+the trim that the compensation settles to. At tt the whole transistor loop
+then runs fractional mode from preset codes 12 LSB below the free-running
+estimate with the product's lock windows (32 cycles, 8 sign changes) and
+the skip on, through both lock stages until the lock flag rises and 8
+periods more, at most 100 periods, with every interval holding the
+requantizer's ring edge count M[k] (summed over a skipped period) and the
+swap bit changing. At ss and ff that run would take 50 to 60 CPU minutes,
+so the specification's split serves there: the behavioural run's lock, and
+a transistor run of fractional mode started 7 LSB below the settling run's
 code with the gear held at 1 LSB a cycle, whose counts and swaps must be
-right and whose code must rise back. At every corner two more transistor
-runs go beside it. The integer run starts 7 LSB below the twin's code with
-the gear held at 1 LSB and the settled trim; its code must rise back, and
-its last 8 cycles give the reference spur and the static error at out once
-they have settled. The trim-step run starts at the twin's code and trim,
-and after 8 injections bench sources step the trim by about 100 ps of
-ref_clk; its detector error (ring_p's own edge against the injected one)
-over the next 10 periods is compared with the model's from the same code,
-trim and error, which gives model_error_pct. These runs end before the
-lock flag rises, so the compensation itself runs only in the logic bench
-and the model, and the transistor runs carry its settled trim. Where the
-detection deck gives no settled trim, the integer run starts from the
-logic's reset trim and the settling run's code, the trim-step run is left
-out, and the bench says so in a note.
+right and whose code must rise back and settle (at least 2 sign changes
+within 4 LSB over its last 6 updates). Beside it at every corner the
+integer run starts 7 LSB below the twin's code with the gear held at 1 LSB
+and the settled trim. Its code must rise back and settle over its last 8
+cycles, which then give the reference spur and the static error at out.
+Its trim comes from bench sources, and right after those 8 cycles it steps
+by about 100 ps of ref_clk. The detector error (ring_p's own edge against
+the injected one) over the next 10 periods is compared with the model's,
+started from the logic's code and trim and the transistors' error at the
+step, which gives model_error_pct. Where the detection deck gives no
+settled trim, the integer run starts from the logic's reset trim and the
+settling run's code, no step is compared, and the bench says so in a note.
 
-The lock transient at tt is in
-doc/lock_transient.png, drawn by scripts/plot_lock.py from an earlier
-`signoff sim` run at tt. The phase noise by source in doc/phase_noise.png
-is drawn by scripts/plot_phase_noise.py from the typed parameter example
+The lock transient at tt in doc/lock_transient.png is drawn by
+scripts/plot_lock.py from the tt fractional run of the sign-off run of
+93afc4c (schematic). The phase noise by source in doc/phase_noise.png is
+drawn by scripts/plot_phase_noise.py from the typed parameter example
 tests/cases/model_params_tt.json, not from a measured run.
 
 Three planted faults are run by the sign-off's faults check, each a patch
@@ -180,12 +199,12 @@ listed in the table.
 | 7 | DTC | [7:0] d0, [14:8] R | 64, 110 |
 | 8 | GAIN | [9:0] g | 450 |
 | 9 | OFFSET | [7:0] o | 0 |
-| 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code), [9:8] trim step (a quarter code shifted right by it) | 4, 4, 0 |
-| 11 | TIMEOUT | acquisition updates before a new band search | 1024 |
+| 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code), [9:8] trim step (a quarter code shifted right by it), [13:10] skip period of the second lock stage (0 turns that stage off) | 4, 4, 0, 4 |
+| 11 | TIMEOUT | acquisition updates before a new band search, held while the second lock stage walks whole trim codes | 1024 |
 | 12 | RESTART | updates with injection off after a loss of lock | 2 |
 | 13 | STATUS, TRIM | read: [2:0] state, [3] locked, [4] cal_fail, [6:5] failures, [10:7] band; write: [7:0] trim feed (2^-5 DAC LSB a trim code), [13:8] trim preset | 14, 32 |
 | 14 | CODE, SLOPE | read: [8:0] dac; write: DAC codes per unit of FCW in the lock band, 6 fractional bits, for the carry | 14208 (222 codes) |
-| 15 | LOCK_COUNT | [7:0] count window, [15:8] skip period of the time-offset compensation (0 turns it off) | 32, 16 |
+| 15 | LOCK_COUNT | [7:0] count window, [15:8] skip period of the time-offset compensation once locked (0 turns it and the second lock stage off) | 32, 16 |
 
 The trim preset is taken whenever the loop starts from its preset codes, so a
 retry after a loss of lock keeps the trim that lock had reached. The trim
