@@ -616,6 +616,12 @@ and model, as each says) unless another run is named.
        cases at the ff gain: lock_us met at ff (5.0 us); 3 of 400 twin runs at
        the ff gain settle at an alias and never lock (signoff/pending
        ff_acquisition_alias).
+   * - R45
+     - A write at the first or second falling edge of ref_in after rst_n
+       rises is lost, so a start from presets runs the band search.
+     - lock from presets missed
+     - README section 3 says when writes are taken.
+     - README
 
 One more fault costs performance but misses no row, so it waits until the
 specification is built.

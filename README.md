@@ -182,10 +182,11 @@ transient of the last loop run into doc/lock_transient.png.
 ## 3 Registers
 
 The register port (reg_addr, reg_wdata, reg_we, reg_rdata) is sampled on the
-falling edge of ref_in, and reg_rdata is registered at the same edge. The
-system must release rst_n at least 25 us after vdd is in range, because the
-regulators settle in 12.5 to 14.2 us from a supply ramp. The registers are
-listed in the table.
+falling edge of ref_in, and reg_rdata is registered at the same edge. Writes
+are taken from the third falling edge of ref_in after rst_n rises, and
+earlier writes are lost. The system must release rst_n at least 25 us after
+vdd is in range, because the regulators settle in 12.5 to 14.2 us from a
+supply ramp. The registers are listed in the table.
 
 | Address | Name | Fields | Reset |
 |---|---|---|---|
