@@ -10,7 +10,6 @@ import numpy as np
 from model import controller as logic
 from model.plant import Plant, Tuning
 
-D0_CODES     = 32
 WAIT_CYCLES  = 4
 LOCK_WINDOW  = 32
 LOCK_CHANGES = 8
@@ -65,35 +64,41 @@ def trim_settings(params, band, dac):
     return preset, feed
 
 
-def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None,
-              skip_period=SKIP_PERIOD):
-    dtc = params.dtc
-    fine_step = dtc.fine_ps[-1] / (len(dtc.fine_ps) - 1)
-    coarse_step = dtc.coarse_ps[-1] / (len(dtc.coarse_ps) - 1)
-    half_period_ps = 0.5e12 / (fcw * params.f_ref_hz)
+def user_registers(params, fcw, preset=True, calibrate=True, band=None, dac=None):
+    """The configuration that the README gives a user: CONTROL, the word and
+    the preset codes, every other register at its reset value."""
     if band is None or dac is None:
         band, dac = presets(params, fcw)
     word = int(round(fcw * 2 ** 16))
-    offset = int(round(-dtc.swap_offset_ps / fine_step))
-    tuning = Tuning(params.ring)
-    step_hz = tuning.frequency_hz(band, dac + 1, True) - tuning.frequency_hz(band, dac, True)
-    trim_preset, trim_feed = trim_settings(params, band, dac)
     return {
         logic.CONTROL:  1 | (2 if preset else 0) | (4 if calibrate else 0),
         logic.FCW_LOW:  word & 0xFFFF,
         logic.FCW_HIGH: word >> 16,
         logic.PRESET:   band << 9 | min(max(dac, 0), 511),
+    }
+
+
+def registers(params, fcw, preset=True, calibrate=True, band=None, dac=None,
+              skip_period=SKIP_PERIOD):
+    """user_registers with the benches' own settings of the lock, the search,
+    the compensation and the carry. DTC, GAIN and OFFSET keep their reset
+    values, so the logic's calibration finds R, g and o itself."""
+    if band is None or dac is None:
+        band, dac = presets(params, fcw)
+    tuning = Tuning(params.ring)
+    step_hz = tuning.frequency_hz(band, dac + 1, True) - tuning.frequency_hz(band, dac, True)
+    trim_preset, trim_feed = trim_settings(params, band, dac)
+    settings = user_registers(params, fcw, preset, calibrate, band, dac)
+    settings.update({
         logic.WAIT:     WAIT_CYCLES,
         logic.LOCK:     LOCK_CHANGES << 8 | LOCK_WINDOW,
         logic.SEARCH:   SEARCH_LOG2 << 12 | max(0, int(round(-params.ring.injected_offset_lsb))),
-        logic.DTC:      int(round(coarse_step / fine_step)) << 8 | D0_CODES,
-        logic.GAIN:     int(round(half_period_ps / fine_step)),
-        logic.OFFSET:   offset & 0xFF,
         logic.STEP:     WALK_PERIOD << 10 | LMS_STEPS,
         logic.SLOPE:    min(int(round(64 * params.f_ref_hz / step_hz)), 0xFFFF),
         logic.LOCK_COUNT: skip_period << 8 | LOCK_WINDOW,
         logic.TRIM:     trim_preset << 8 | trim_feed,
-    }
+    })
+    return settings
 
 
 # ------------------------------------------------------------------------------
