@@ -13,7 +13,7 @@ PRESET     = 3     # [8:0] dac, [12:9] band
 WAIT       = 4     # updates from reset release to the first search
 LOCK       = 5     # [7:0] sign window, [15:8] sign changes
 SEARCH     = 6     # [8:0] code under injection below free running, [15:12] log2 window
-DTC        = 7     # [7:0] d0, [14:8] R
+DTC        = 7     # [7:0] d0, [14:8] R, live
 GAIN       = 8     # [9:0] g, live
 OFFSET     = 9     # [7:0] o, two's complement, live
 STEP       = 10    # [3:0] g step, [7:4] o step, in 2^-6 of a code; [9:8] trim step, 1/4 >> n code;
@@ -38,8 +38,8 @@ RESET_VALUES = {
     WAIT:       16,
     LOCK:       (8 << 8) | 32,
     SEARCH:     (11 << 12) | 0,
-    DTC:        (110 << 8) | 64,
-    GAIN:       450,
+    DTC:        (88 << 8) | 64,
+    GAIN:       496,
     OFFSET:     0,
     STEP:       4 << 10 | 0x44,
     TIMEOUT:    1024,
@@ -70,6 +70,12 @@ LOSS_EDGES   = 32
 STEADY_BLOCK = 16       # four blocks of 16 updates
 STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
+R_LOW        = 64
+R_HIGH       = 127
+GEARS        = (7, 4, 4) # g, o and R: first shift of the step
+GEAR_BLOCK   = 64       # calibration updates a gear block
+GEAR_STEADY  = 16       # net g moves in a block that hold the gear
+LFSR_TAPS    = (14, 13) # requantizer dither, x^15 + x^14 + 1
 FULL_SCALE   = 0x3fff   # tracking_filter
 BOOST_RUN    = 12
 RECAPTURE_STEP = 16
@@ -128,6 +134,8 @@ class Controller:
             self._write_register(address, value)
             if address == GAIN:
                 self.g_level = (value & 0x3ff) << 6
+            elif address == DTC:
+                self.r_level = (value >> 8 & 0x7f) << 6
             elif address == OFFSET:
                 self.o_level = signed(value, 8) << 6
 
@@ -141,7 +149,7 @@ class Controller:
         self.preset_dac, self.preset_band = 256, 8
         self.wait_length, self.sign_window, self.changes, self.count_window = 16, 32, 8, 32
         self.search_offset, self.search_shift = 0, 11
-        self.d0, self.r = 64, 110
+        self.d0 = 64
         self.g_step, self.o_step = 4, 4
         self.timeout, self.restart = 1024, 2
         self.slope = SLOPE_RESET
@@ -166,7 +174,7 @@ class Controller:
         # core sequence, carry and sign
         self.core_wait, self.restarting, self.inj_en = 0, 0, 0
         self.carried, self.carrying, self.recapture = 0, 0, 0
-        self.corr_sign, self.s_applied, self.u_applied = 0, 0, 0
+        self.corr_sign, self.s_applied, self.u_applied, self.alt_applied = 0, 0, 0, 0
         self.sign_skipped = 0
 
         # offset compensation
@@ -176,6 +184,7 @@ class Controller:
         # requantizer
         self.u_ahead, self.s_ahead = 0, 0
         self.dtc_coarse, self.dtc_fine, self.swap, self.residue, self.mc = 0, 0, 0, 0, 7
+        self.alt, self.lfsr = 0, 1
 
         # tracking filter
         self.level, self.gear, self.filter_last_sign, self.filter_last_valid = 0, 0, 0, 0
@@ -197,8 +206,11 @@ class Controller:
         self.past_low, self.past_high = [0] * 4, [0] * 4
 
         # calibration
-        self.g_level, self.o_level, self.rail_count, self.cal_fail = 450 << 6, 0, 0, 0
-        self.s_last, self.u_last = 0, 0
+        self.g_level, self.o_level, self.rail_count, self.cal_fail = 496 << 6, 0, 0, 0
+        self.r_level = 88 << 6
+        self.s_last, self.u_last, self.alt_last = 0, 0, 0
+        self.g_shift, self.o_shift, self.r_shift = GEARS
+        self.gear_count, self.gear_net = 0, 0
 
     # --------------------------------------------------------------------------
     # Register port
@@ -226,7 +238,7 @@ class Controller:
         elif address == SEARCH:
             self.search_offset, self.search_shift = value & 0x1ff, value >> 12 & 0xf
         elif address == DTC:
-            self.d0, self.r = value & 0xff, value >> 8 & 0x7f
+            self.d0 = value & 0xff
         elif address == STEP:
             self.g_step, self.o_step, self.trim_shift = value & 0xf, value >> 4 & 0xf, value >> 8 & 3
             self.walk_period = value >> 10 & 0xf
@@ -252,7 +264,7 @@ class Controller:
             WAIT:       self.wait_length,
             LOCK:       self.changes << 8 | self.sign_window,
             SEARCH:     self.search_shift << 12 | self.search_offset,
-            DTC:        self.r << 8 | self.d0,
+            DTC:        (self.r_level >> 6) << 8 | self.d0,
             GAIN:       g,
             OFFSET:     o & 0xffff,
             STEP:       (self.walk_period << 10 | self.trim_shift << 8 | self.o_step << 4
@@ -319,12 +331,13 @@ class Controller:
         fcw_write = we and address == FCW_HIGH
         write_gain = we and address == GAIN
         write_offset = we and address == OFFSET
+        write_dtc = we and address == DTC
 
         fcw_next = (wdata & 0xf) << 16 | self.fcw_staged
         hold, retry, renew = self._sequencer(new, fcw_write, fcw_next)
         self._band_search(new, divq)
         trim_fail = self._core(new, tdc_q, divq, divq_rise, hold, retry, renew)
-        self._calibration(new, write_gain, write_offset, wdata, fcw_write, trim_fail)
+        self._calibration(new, write_gain, write_offset, write_dtc, wdata, fcw_write, trim_fail)
 
         self.__dict__.update(new)
         return self.outputs()
@@ -340,7 +353,7 @@ class Controller:
             shadow._write_register(address, wdata)
             for name in ("enable", "use_presets", "calibrate", "gear_hold", "fcw_staged", "fcw",
                          "preset_dac", "preset_band", "wait_length", "sign_window", "changes",
-                         "count_window", "search_offset", "search_shift", "d0", "r", "g_step",
+                         "count_window", "search_offset", "search_shift", "d0", "g_step",
                          "o_step", "timeout", "restart", "slope", "skip_period", "trim_shift",
                          "walk_period", "trim_preset", "trim_feed"):
                 if getattr(shadow, name) != getattr(self, name):
@@ -520,7 +533,7 @@ class Controller:
         run = (self.locked or self.checking) and self.inj_en and self.skip_period != 0
         reading = int(bool(run and self.after_skip))
         new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
-                   sign_skipped=reading)
+                   alt_applied=self.alt, sign_skipped=reading)
 
         # the second lock stage needs both skip periods
         two_stage = self.skip_period != 0 and self.walk_period != 0
@@ -576,8 +589,11 @@ class Controller:
         return feed, trim_fail
 
     def _requantizer(self, new, clear):
+        feedback = (self.lfsr >> LFSR_TAPS[0] ^ self.lfsr >> LFSR_TAPS[1]) & 1
+        new["lfsr"] = (self.lfsr << 1 | feedback) & 0x7fff
         if clear:
-            new.update(u_ahead=0, s_ahead=0, dtc_coarse=0, dtc_fine=0, swap=0, residue=0, mc=7)
+            new.update(u_ahead=0, s_ahead=0, dtc_coarse=0, dtc_fine=0, swap=0, residue=0, mc=7,
+                       alt=0)
             return
 
         # modulator
@@ -590,17 +606,23 @@ class Controller:
         mc = 7 if ratio > 16 else 0 if ratio < 9 else ratio - 9
 
         # DTC word and split
-        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
+        g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> 6
         word = (g * self.u_ahead >> 16) + (o if self.s_ahead else 0) + self.d0
-        limit = 16 * self.r - 1
-        clamped = 0 if self.r == 0 or word < 0 else min(word, limit)
+        limit = 16 * r - 1
+        clamped = 0 if r == 0 or word < 0 else min(word, limit)
         coarse = 0
-        if self.r:
-            coarse = max([j for j in range(1, 16) if clamped >= j * self.r], default=0)
-        fine = (clamped - coarse * self.r) & 0x7f
+        if r:
+            coarse = max([j for j in range(1, 16) if clamped >= j * r], default=0)
+        fine = (clamped - coarse * r) & 0x7f
+
+        # Where the fine line reaches, the dither takes one coarse step less
+        # and R fine steps more, whose difference the LMS nulls through R.
+        alt = int(bool(self.lfsr & 1 and coarse >= 1 and fine + r <= 127))
+        if alt:
+            coarse, fine = coarse - 1, fine + r
 
         new.update(u_ahead=u_step, s_ahead=s_step, dtc_coarse=coarse, dtc_fine=fine,
-                   swap=self.s_ahead, residue=self.u_ahead, mc=mc)
+                   swap=self.s_ahead, residue=self.u_ahead, mc=mc, alt=alt)
 
     def _tracking_filter(self, new, sign, pause=0, feed=0):
         load, enable, track = not self.inj_en, self.inj_en, self.locked
@@ -763,23 +785,34 @@ class Controller:
     # --------------------------------------------------------------------------
     # Sign-sign LMS calibration
     # --------------------------------------------------------------------------
-    def _calibration(self, new, write_gain, write_offset, wdata, fcw_write, trim_fail=0):
-        clear_fail = fcw_write or write_gain or write_offset
-        run = self.state == S_CALIBRATE
-        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
+    def _calibration(self, new, write_gain, write_offset, write_dtc, wdata, fcw_write, trim_fail=0):
+        clear_fail = fcw_write or write_gain or write_offset or write_dtc
+        fractional = (self.fcw & 0xffff) != 0
+        # From the end of the acquisition gear with the ring's count right,
+        # so that the signs the LMS reads come from a ring held by injection
+        captured = (self.gear == 3 and self.count_good) or self.locked
+        run = (self.calibrate and fractional and self.inj_en and captured
+               and self.state in (S_ACQUIRE, S_TRACK, S_CALIBRATE))
+        g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> 6
 
-        # The TDC sees late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + c,
-        # so a late edge lowers g after u rose and o after s rose
-        sign, residue, swapped = self.corr_sign, self.u_applied, self.s_applied
-        new.update(s_last=swapped, u_last=residue)
-        g_move, o_move = residue != self.u_last, swapped != self.s_last
-        if sign == int(residue > self.u_last):
-            g_next = max(self.g_level - self.g_step, 0)
+        # The TDC sees late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1])
+        # + er (a[k] - a[k-1]) + c, where a is the dither's redundant split and
+        # er its delay error, the coarse step less R fine steps. A late edge
+        # lowers g after u rose, o after s rose and R after a rose.
+        sign, residue, swapped, alt = self.corr_sign, self.u_applied, self.s_applied, self.alt_applied
+        new.update(s_last=swapped, u_last=residue, alt_last=alt)
+        g_move, o_move, r_move = residue != self.u_last, swapped != self.s_last, alt != self.alt_last
+        g_down = sign == int(residue > self.u_last)
+        g_step, o_step, r_step = self.g_step << self.g_shift, self.o_step << self.o_shift, 1 << self.r_shift
+        if g_down:
+            g_next = max(self.g_level - g_step, 0)
         else:
-            g_next = min(self.g_level + self.g_step, 0xffff)
-        o_step = -self.o_step if sign == swapped else self.o_step
-        o_next = min(max(self.o_level + o_step, -0x2000), 0x1fff)
-        at_rail = g in (0, 1023) or o in (-128, 127)
+            g_next = min(self.g_level + g_step, 0xffff)
+        o_move_by = -o_step if sign == swapped else o_step
+        o_next = min(max(self.o_level + o_move_by, -0x2000), 0x1fff)
+        r_move_by = -r_step if sign == alt else r_step
+        r_next = min(max(self.r_level + r_move_by, R_LOW << 6), R_HIGH << 6 | 63)
+        at_rail = g in (0, 1023) or o in (-128, 127) or r in (R_LOW, R_HIGH)
 
         if clear_fail:
             new["cal_fail"] = 0
@@ -789,6 +822,23 @@ class Controller:
             new["g_level"] = (wdata & 0x3ff) << 6
         if write_offset:
             new["o_level"] = signed(wdata, 8) << 6
+        if write_dtc:
+            new["r_level"] = (wdata >> 8 & 0x7f) << 6
+
+        # Gear: the steps start wide and halve after every block of
+        # GEAR_BLOCK updates in which g did not keep moving one way
+        active = run and not self.cal_fail and not clear_fail and not self.sign_skipped
+        if self.state == S_WAIT or fcw_write:
+            new.update(g_shift=GEARS[0], o_shift=GEARS[1], r_shift=GEARS[2], gear_count=0, gear_net=0)
+        elif active:
+            net = self.gear_net + ((-1 if g_down else 1) if g_move else 0)
+            if self.gear_count == GEAR_BLOCK - 1:
+                new.update(gear_count=0, gear_net=0)
+                if abs(net) < GEAR_STEADY:
+                    new.update(g_shift=max(self.g_shift - 1, 0), o_shift=max(self.o_shift - 1, 0),
+                               r_shift=max(self.r_shift - 1, 0))
+            else:
+                new.update(gear_count=self.gear_count + 1, gear_net=net)
 
         if not run or self.cal_fail or clear_fail:
             new["rail_count"] = 0
@@ -797,6 +847,8 @@ class Controller:
             new["g_level"] = g_next
         if o_move and not write_offset and not self.sign_skipped:
             new["o_level"] = o_next
+        if r_move and not write_dtc and not self.sign_skipped:
+            new["r_level"] = r_next
         if not at_rail:
             new["rail_count"] = 0
         elif self.rail_count == RAIL_LENGTH:
