@@ -1,5 +1,5 @@
 // ==============================================================================
-// lms_calibration.sv   sign-sign LMS of DTC gain and swap offset
+// lms_calibration.sv   sign-sign LMS of DTC gain, swap offset and R
 // ==============================================================================
 `timescale 1ns/1ps
 
@@ -10,73 +10,143 @@ module lms_calibration (
     input  logic              sign,
     input  logic              swapped,
     input  logic [15:0]       residue,
+    input  logic              alt,
     input  logic [3:0]        g_step,
     input  logic [3:0]        o_step,
+    input  logic              gear_reset,
     input  logic              write_gain,
     input  logic              write_offset,
+    input  logic              write_dtc,
     input  logic [15:0]       wdata,
     input  logic              clear_fail,
     input  logic              skipped = 1'b0,
     input  logic              trim_fail = 1'b0,
     output logic [9:0]        g,
     output logic signed [7:0] o,
+    output logic [6:0]        r,
     output logic              cal_fail
 );
 
-    // Both coefficients carry 6 fractional bits below the code they drive
+    // Every coefficient carries 6 fractional bits below the code it drives
     localparam logic [15:0]        G_TOP       = 16'hffff;
     localparam logic signed [13:0] O_TOP       = 14'sh1fff;
     localparam logic signed [13:0] O_BOTTOM    = -14'sh2000;
+    localparam logic [12:0]        R_TOP       = {7'd127, 6'd63};
+    localparam logic [12:0]        R_BOTTOM    = {7'd64, 6'd0};
+    localparam logic [6:0]         R_LOW       = 7'd64;
+    localparam logic [6:0]         R_HIGH      = 7'd127;
     localparam logic [11:0]        RAIL_LENGTH = 12'd4095;
 
     logic [15:0]        g_level;
     logic signed [13:0] o_level;
+    logic [12:0]        r_level;
 
     assign g = g_level[15:6];
     assign o = o_level[13:6];
+    assign r = r_level[12:6];
 
     // ------------------------------------------------------------------------
     // Directions
     // ------------------------------------------------------------------------
     // A set corrected sign means the injected edge came late. The ring starts
     // each period from the last injected edge, so the TDC sees the change of
-    // the injection error. With eg and eo the delay errors of g and o, and c
-    // the frequency error that the tracking loop removes:
-    //   late[k]         = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + c
-    //   d|late[k]| / dg = sign(late[k]) (u[k] - u[k-1]), and likewise for o
+    // the injection error. With eg, eo and er the delay errors of g, o and
+    // the redundant split (the coarse step less R fine steps), and c the
+    // frequency error that the tracking loop removes:
+    //   late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + er (a[k] - a[k-1]) + c
     // A late edge lowers g when u rose (the modulator wrapped) and raises it
-    // when u fell, and lowers o when s rose and raises it when s fell. An
-    // update that keeps s is skipped for o, because its sign carries only the
-    // TDC's rise and fall offsets, which the LMS would integrate to a rail.
-    // The decision after a skipped injection (skipped) spans two periods and
-    // moves neither, but its u and s are still the last ones for the next.
-    logic               swapped_last;
-    logic [15:0]        residue_last;
-    logic               g_down;
-    logic               g_move;
-    logic               o_down;
-    logic               o_move;
-    logic [15:0]        g_next;
-    logic signed [14:0] o_sum;
-    logic signed [13:0] o_next;
+    // when u fell, and likewise lowers o when s rose and R when a rose. An
+    // update that keeps s is skipped for o, and one that keeps a for R,
+    // because its sign carries only the TDC's rise and fall offsets, which
+    // the LMS would integrate to a rail. The decision after a skipped
+    // injection (skipped) spans two periods and moves nothing, but its u, s
+    // and a are still the last ones for the next.
+    logic        swapped_last;
+    logic [15:0] residue_last;
+    logic        alt_last;
+    logic        g_down;
+    logic        g_move;
+    logic        o_down;
+    logic        o_move;
+    logic        r_down;
+    logic        r_move;
 
     assign g_down = sign == (residue > residue_last);
     assign g_move = residue != residue_last;
     assign o_down = sign == swapped;
     assign o_move = swapped != swapped_last;
+    assign r_down = sign == alt;
+    assign r_move = alt != alt_last;
+
+    // ------------------------------------------------------------------------
+    // Gear
+    // ------------------------------------------------------------------------
+    // The steps start at 2^7, 2^4 and 2^4 times their settings (R's setting
+    // is 1) and halve after every block of 64 active updates in which g did
+    // not keep moving one way: fewer than 16 net moves, the block's last
+    // update included. The gear starts again in WAIT and at an FCW write.
+    localparam logic [2:0]        G_GEAR      = 3'd7;
+    localparam logic [2:0]        O_GEAR      = 3'd4;
+    localparam logic [2:0]        R_GEAR      = 3'd4;
+    localparam logic [5:0]        GEAR_LAST   = 6'd63;
+    localparam logic signed [7:0] GEAR_STEADY = 8'sd16;
+
+    logic              active;
+    logic [2:0]        g_shift;
+    logic [2:0]        o_shift;
+    logic [2:0]        r_shift;
+    logic [5:0]        gear_count;
+    logic signed [6:0] gear_net;
+    logic signed [7:0] net;
+    logic signed [7:0] net_size;
+    logic              gear_down;
+
+    assign active    = run && !cal_fail && !clear_fail && !skipped;
+    assign net       = 8'(gear_net) + (!g_move ? 8'sd0 : g_down ? -8'sd1 : 8'sd1);
+    assign net_size  = net < 8'sd0 ? -net : net;
+    assign gear_down = gear_count == GEAR_LAST && net_size < GEAR_STEADY;
+
+    // ------------------------------------------------------------------------
+    // Steps
+    // ------------------------------------------------------------------------
+    logic [15:0]        g_step_used;
+    logic [13:0]        o_step_used;
+    logic [13:0]        r_step_used;
+    logic [15:0]        g_next;
+    logic signed [14:0] o_sum;
+    logic signed [13:0] o_next;
+    logic [13:0]        r_sum;
+    logic [13:0]        r_difference;
+    logic               r_under;
+    logic [12:0]        r_next;
+
+    assign g_step_used = 16'(g_step) << g_shift;
+    assign o_step_used = 14'(o_step) << o_shift;
+    assign r_step_used = 14'd1 << r_shift;
 
     always_comb begin
         if (g_down)
-            g_next = g_level < 16'(g_step) ? 16'd0 : g_level - 16'(g_step);
+            g_next = g_level < g_step_used ? 16'd0 : g_level - g_step_used;
         else
-            g_next = g_level > G_TOP - 16'(g_step) ? G_TOP : g_level + 16'(g_step);
+            g_next = g_level > G_TOP - g_step_used ? G_TOP : g_level + g_step_used;
     end
 
-    assign o_sum  = o_down ? 15'(o_level) - $signed(15'(o_step))
-                           : 15'(o_level) + $signed(15'(o_step));
+    assign o_sum  = o_down ? 15'(o_level) - $signed({1'b0, o_step_used})
+                           : 15'(o_level) + $signed({1'b0, o_step_used});
     assign o_next = o_sum > 15'(O_TOP)    ? O_TOP
                   : o_sum < 15'(O_BOTTOM) ? O_BOTTOM
                   :                         14'(o_sum);
+
+    // A level written below 64 codes comes back to 64 at its first move,
+    // whichever way it goes
+    assign r_sum        = {1'b0, r_level} + r_step_used;
+    assign r_difference = {1'b0, r_level} - r_step_used;
+    assign r_under      = r_down ? {1'b0, r_level} < {1'b0, R_BOTTOM} + r_step_used
+                                 : r_sum < {1'b0, R_BOTTOM};
+    assign r_next       = r_under               ? R_BOTTOM
+                        : r_down                ? r_difference[12:0]
+                        : r_sum > {1'b0, R_TOP} ? R_TOP
+                        :                         r_sum[12:0];
 
     // ------------------------------------------------------------------------
     // Rail watch
@@ -84,22 +154,31 @@ module lms_calibration (
     logic        at_rail;
     logic [11:0] rail_count;
 
-    assign at_rail = g == 10'd0 || g == 10'd1023 || o == -8'sd128 || o == 8'sd127;
+    assign at_rail = g == 10'd0 || g == 10'd1023 || o == -8'sd128 || o == 8'sd127
+                  || r == R_LOW || r == R_HIGH;
 
     // ------------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------------
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            g_level      <= {10'd450, 6'd0};
+            g_level      <= {10'd496, 6'd0};
             o_level      <= '0;
+            r_level      <= {7'd88, 6'd0};
             rail_count   <= '0;
             cal_fail     <= 1'b0;
             swapped_last <= 1'b0;
             residue_last <= '0;
+            alt_last     <= 1'b0;
+            g_shift      <= G_GEAR;
+            o_shift      <= O_GEAR;
+            r_shift      <= R_GEAR;
+            gear_count   <= '0;
+            gear_net     <= '0;
         end else begin
             swapped_last <= swapped;
             residue_last <= residue;
+            alt_last     <= alt;
             if (clear_fail)
                 cal_fail <= 1'b0;
             else if (trim_fail)
@@ -108,6 +187,29 @@ module lms_calibration (
                 g_level <= {wdata[9:0], 6'd0};
             if (write_offset)
                 o_level <= {wdata[7:0], 6'd0};
+            if (write_dtc)
+                r_level <= {wdata[14:8], 6'd0};
+
+            if (gear_reset) begin
+                g_shift    <= G_GEAR;
+                o_shift    <= O_GEAR;
+                r_shift    <= R_GEAR;
+                gear_count <= '0;
+                gear_net   <= '0;
+            end else if (active) begin
+                if (gear_count == GEAR_LAST) begin
+                    gear_count <= '0;
+                    gear_net   <= '0;
+                end else begin
+                    gear_count <= gear_count + 6'd1;
+                    gear_net   <= 7'(net);
+                end
+                if (gear_down) begin
+                    g_shift <= g_shift == 3'd0 ? 3'd0 : g_shift - 3'd1;
+                    o_shift <= o_shift == 3'd0 ? 3'd0 : o_shift - 3'd1;
+                    r_shift <= r_shift == 3'd0 ? 3'd0 : r_shift - 3'd1;
+                end
+            end
 
             if (!run || cal_fail || clear_fail)
                 rail_count <= '0;
@@ -116,6 +218,8 @@ module lms_calibration (
                     g_level <= g_next;
                 if (o_move && !write_offset && !skipped)
                     o_level <= o_next;
+                if (r_move && !write_dtc && !skipped)
+                    r_level <= r_next;
                 if (!at_rail)
                     rail_count <= '0;
                 else if (rail_count == RAIL_LENGTH)

@@ -22,7 +22,8 @@ module lock_detector (
     output logic       walked,
     output logic       rail_lock,
     output logic       displaced,
-    output logic       fast
+    output logic       fast,
+    output logic       count_good
 );
 
     localparam logic [6:0] STUCK_LENGTH  = 7'd64;
@@ -135,7 +136,6 @@ module lock_detector (
     logic [8:0] count_cycle_next;
     logic [8:0] edges_next;
     logic       count_end;
-    logic       count_good;
     logic       count_verdict;
 
     assign count_cycle_next = count_cycle + 9'd1;

@@ -20,6 +20,7 @@ module registers (
     input  logic [8:0]        dac,
     input  logic [9:0]        g,
     input  logic signed [7:0] o,
+    input  logic [6:0]        r,
 
     // settings
     output logic              enable,
@@ -39,9 +40,9 @@ module registers (
     output logic [8:0]        search_offset,
     output logic [3:0]        search_shift,
     output logic [7:0]        d0,
-    output logic [6:0]        r,
     output logic              write_gain,
     output logic              write_offset,
+    output logic              write_dtc,
     output logic [3:0]        g_step,
     output logic [3:0]        o_step,
     output logic [15:0]       timeout,
@@ -82,13 +83,16 @@ module registers (
     // fractional bits. STATUS is read only too, and its address takes the
     // write-only trim settings: the feed in 2^-5 DAC LSB per trim code and
     // the trim preset. Every address is taken, so the skip period of the
-    // second lock stage sits in the spare top of STEP.
+    // second lock stage sits in the spare top of STEP. g, o and R (DTC[14:8])
+    // live in the calibration, which loads them at a write of GAIN, OFFSET or
+    // DTC, and a read returns their present values.
     logic [15:0] fcw_staged;
 
     assign fcw_write    = we && addr == FCW_HIGH;
     assign fcw_written  = {wdata[3:0], fcw_staged};
     assign write_gain   = we && addr == GAIN;
     assign write_offset = we && addr == OFFSET;
+    assign write_dtc    = we && addr == DTC;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,7 +111,6 @@ module registers (
             search_offset <= 9'd0;
             search_shift  <= 4'd11;
             d0            <= 8'd64;
-            r             <= 7'd110;
             g_step        <= 4'd4;
             o_step        <= 4'd4;
             timeout       <= 16'd1024;
@@ -127,7 +130,7 @@ module registers (
                 WAIT:       wait_length <= wdata;
                 LOCK:       {changes, sign_window} <= wdata;
                 SEARCH:     {search_shift, search_offset} <= {wdata[15:12], wdata[8:0]};
-                DTC:        {r, d0} <= wdata[14:0];
+                DTC:        d0 <= wdata[7:0];
                 STEP:       {walk_period, trim_shift, o_step, g_step} <= wdata[13:0];
                 TIMEOUT:    timeout <= wdata;
                 RESTART:    restart <= wdata[9:0];

@@ -17,7 +17,8 @@ module requantizer (
     output logic [6:0]        dtc_fine,
     output logic              swap,
     output logic [15:0]       residue,
-    output logic [2:0]        mc
+    output logic [2:0]        mc,
+    output logic              alt
 );
 
     // ------------------------------------------------------------------------
@@ -99,21 +100,47 @@ module requantizer (
     assign fine_wide      = clamped - floor_multiple;
 
     // ------------------------------------------------------------------------
-    // Registers
+    // Redundant split
     // ------------------------------------------------------------------------
-    // Reset and clear load the same values
-    localparam logic [47:0] CLEARED = {16'd0, 1'b0, 4'd0, 7'd0, 1'b0, 16'd0, 3'd7};
+    // On a pseudo-random bit, wherever the fine line reaches, the word takes
+    // one coarse step less and R fine steps more. The delay error between the
+    // two splits then shows in the TDC sign, and the LMS nulls it through R.
+    // The LFSR (x^15 + x^14 + 1) runs at every update, clear or not.
+    logic [14:0] lfsr;
+    logic [7:0]  fine_sum;
+    logic        alt_step;
+    logic [3:0]  coarse_used;
+    logic [6:0]  fine_used;
 
-    logic [47:0] next_state;
-
-    assign next_state = clear ? CLEARED
-                      : {u_step, s_step, coarse_step, fine_wide[6:0], s_ahead, u_ahead, mc_step};
+    assign fine_sum    = {1'b0, fine_wide[6:0]} + {1'b0, r};
+    assign alt_step    = lfsr[0] && coarse_step != 4'd0 && fine_sum <= 8'd127;
+    assign coarse_used = alt_step ? coarse_step - 4'd1 : coarse_step;
+    assign fine_used   = alt_step ? fine_sum[6:0] : fine_wide[6:0];
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc} <= CLEARED;
+            lfsr <= 15'd1;
         else
-            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc} <= next_state;
+            lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+    end
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    // Reset and clear load the same values
+    localparam logic [48:0] CLEARED = {16'd0, 1'b0, 4'd0, 7'd0, 1'b0, 16'd0, 3'd7, 1'b0};
+
+    logic [48:0] next_state;
+
+    assign next_state = clear ? CLEARED
+                      : {u_step, s_step, coarse_used, fine_used, s_ahead, u_ahead, mc_step,
+                         alt_step};
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, alt} <= CLEARED;
+        else
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, alt} <= next_state;
     end
 
 endmodule

@@ -50,7 +50,10 @@ module squedge_core #(
     output logic              corr_sign,
     output logic              s_applied,
     output logic [15:0]       u_applied,
-    output logic              sign_skipped
+    output logic              alt_applied,
+    output logic              sign_skipped,
+    output logic              last_gear,
+    output logic              count_good
 );
 
     // clk is ref_in itself. Every register updates on its falling edge, in
@@ -225,6 +228,7 @@ module squedge_core #(
     // Requantizer
     // ------------------------------------------------------------------------
     logic [15:0] residue;
+    logic        alt_split;
     logic        reading;
 
     // Held cleared at every update that leaves injection off, so the update
@@ -245,7 +249,8 @@ module squedge_core #(
         .dtc_fine   (dtc_fine),
         .swap       (swap),
         .residue    (residue),
-        .mc         (mc)
+        .mc         (mc),
+        .alt        (alt_split)
     );
 
     // ------------------------------------------------------------------------
@@ -263,11 +268,13 @@ module squedge_core #(
             corr_sign    <= 1'b0;
             s_applied    <= 1'b0;
             u_applied    <= '0;
+            alt_applied  <= 1'b0;
             sign_skipped <= 1'b0;
         end else begin
             corr_sign    <= corrected;
             s_applied    <= swap;
             u_applied    <= residue;
+            alt_applied  <= alt_split;
             sign_skipped <= reading;
         end
     end
@@ -339,7 +346,8 @@ module squedge_core #(
         .pause      (reading),
         .feed       (feed_level),
         .dac        (filter_dac),
-        .level      ()
+        .level      (),
+        .last_gear  (last_gear)
     );
 
     lock_detector lock_detector (
@@ -361,7 +369,8 @@ module squedge_core #(
         .walked       (walked),
         .rail_lock    (rail_lock),
         .displaced    (displaced),
-        .fast         (fast)
+        .fast         (fast),
+        .count_good   (count_good)
     );
 
     // ------------------------------------------------------------------------

@@ -29,6 +29,9 @@ module squedge_logic #(
 );
 
     localparam logic [9:0] START     = 10'd4;    // updates after hold before injection
+    localparam logic [2:0] WAIT      = 3'd0;
+    localparam logic [2:0] ACQUIRE   = 3'd2;
+    localparam logic [2:0] TRACK     = 3'd3;
     localparam logic [2:0] CALIBRATE = 3'd4;
 
     // ------------------------------------------------------------------------
@@ -70,6 +73,7 @@ module squedge_logic #(
     logic [6:0]        r;
     logic              write_gain;
     logic              write_offset;
+    logic              write_dtc;
     logic [3:0]        g_step;
     logic [3:0]        o_step;
     logic [15:0]       timeout;
@@ -99,6 +103,7 @@ module squedge_logic #(
         .dac           (dac),
         .g             (g),
         .o             (o),
+        .r             (r),
         .enable        (enable),
         .use_presets   (use_presets),
         .calibrate     (calibrate),
@@ -116,9 +121,9 @@ module squedge_logic #(
         .search_offset (search_offset),
         .search_shift  (search_shift),
         .d0            (d0),
-        .r             (r),
         .write_gain    (write_gain),
         .write_offset  (write_offset),
+        .write_dtc     (write_dtc),
         .g_step        (g_step),
         .o_step        (o_step),
         .timeout       (timeout),
@@ -208,7 +213,10 @@ module squedge_logic #(
     logic        corr_sign;
     logic        s_applied;
     logic [15:0] u_applied;
+    logic        alt_applied;
     logic        sign_skipped;
+    logic        last_gear;
+    logic        count_good;
     logic        trim_fail;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
@@ -256,29 +264,46 @@ module squedge_logic #(
         .corr_sign      (corr_sign),
         .s_applied      (s_applied),
         .u_applied      (u_applied),
-        .sign_skipped   (sign_skipped)
+        .alt_applied    (alt_applied),
+        .sign_skipped   (sign_skipped),
+        .last_gear      (last_gear),
+        .count_good     (count_good)
     );
 
     // ------------------------------------------------------------------------
     // Calibration
     // ------------------------------------------------------------------------
+    // The LMS runs in acquisition as well as after lock, from the filter's
+    // last gear on with the ring's count right, so that the signs it reads
+    // come from a ring held by the injection.
+    logic calibration_run;
+    logic captured;
+
+    assign captured        = (last_gear && count_good) || locked;
+    assign calibration_run = calibrate && fcw[15:0] != 16'd0 && inj_en && captured
+                          && (state == ACQUIRE || state == TRACK || state == CALIBRATE);
+
     lms_calibration lms_calibration (
         .clk          (ref_in),
         .rst_n        (reset_n),
-        .run          (state == CALIBRATE),
+        .run          (calibration_run),
         .sign         (corr_sign),
         .swapped      (s_applied),
         .residue      (u_applied),
+        .alt          (alt_applied),
         .g_step       (g_step),
         .o_step       (o_step),
+        .gear_reset   (state == WAIT || fcw_write),
         .write_gain   (write_gain),
         .write_offset (write_offset),
+        .write_dtc    (write_dtc),
         .wdata        (reg_wdata),
-        .clear_fail   (fcw_write || write_gain || write_offset),
+        .clear_fail   (fcw_write || write_gain || write_offset || write_dtc),
         .skipped      (sign_skipped),
         .trim_fail    (trim_fail),
         .g            (g),
         .o            (o),
+        .r            (r),
         .cal_fail     (cal_fail)
     );
 

@@ -16,7 +16,8 @@ module tracking_filter (
     input  logic        pause = 1'b0,
     input  logic signed [9:0] feed = 10'sd0,
     output logic [8:0]  dac,
-    output logic [13:0] level
+    output logic [13:0] level,
+    output logic        last_gear
 );
 
     // Integrator with 5 fractional bits, so one DAC LSB is 32 level steps
@@ -50,6 +51,7 @@ module tracking_filter (
 
     assign changed   = last_valid && sign != last_sign;
     assign gear_next = (changed && gear != LAST_GEAR) ? gear + 2'd1 : gear;
+    assign last_gear = gear == LAST_GEAR;
 
     // ------------------------------------------------------------------------
     // Boost while locked

@@ -26,6 +26,8 @@ import cosim  # noqa: E402
 import logic  # noqa: E402
 
 CYCLES = 200
+RERUN = 16          # rows checked again after a clear of CLEAR_UPDATES
+CLEAR_UPDATES = 2
 
 ACQUIRE_CASES = CASES / "rtl_acquire.csv"
 
@@ -46,12 +48,24 @@ def fcw_word(fcw):
     return round(fcw * 2**16)
 
 
-def requantizer_reference(word, g, o, d0, r, cycles):
-    """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine."""
+def dither_bits(count, first=0):
+    """Bit 0 of the x^15 + x^14 + 1 LFSR from reset value 1, at updates first
+    to first + count - 1 after reset."""
+    state, bits = 1, []
+    for update in range(first + count):
+        if update >= first:
+            bits.append(state & 1)
+        state = (state << 1 | (state >> 14 ^ state >> 13) & 1) & 0x7fff
+    return bits
+
+
+def requantizer_reference(word, g, o, d0, r, cycles, first=0):
+    """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine
+    and alt, edge 0 falling on update first after reset."""
     x = Fraction(2 * word, 2**16)
     h = [math.ceil(k * x) for k in range(cycles + 1)]
     rows = []
-    for k in range(cycles):
+    for k, bit in zip(range(cycles), dither_bits(cycles, first)):
         u = h[k] - k * x
         s = h[k] % 2
         s_next = h[k + 1] % 2
@@ -61,7 +75,10 @@ def requantizer_reference(word, g, o, d0, r, cycles):
         d = math.floor(g * u) + o * s + d0
         d = min(max(d, 0), 16 * r - 1)
         coarse, fine = divmod(d, r)
-        rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine))
+        alt = int(bit and coarse >= 1 and fine + r <= 127)
+        if alt:
+            coarse, fine = coarse - 1, fine + r
+        rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine, alt))
     return rows
 
 
@@ -73,11 +90,13 @@ def case_text(name):
     fcw, g, o, d0, r = REQUANTIZER_CASES[name]
     word = fcw_word(fcw)
     lines = [
-        f"// FCW = {float(fcw)}: FCW g o d0 R cycles, then H s u M[k+1] coarse fine",
-        f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r:02x} {CYCLES:x}",
+        f"// FCW = {float(fcw)}: FCW g o d0 R cycles rerun, then H s u M[k+1] coarse fine alt",
+        f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r:02x} {CYCLES:x} {RERUN:x}",
     ]
-    for row in requantizer_reference(word, g, o, d0, r, CYCLES):
-        lines.append("{:x} {:x} {:04x} {:x} {:x} {:x}".format(*row))
+    rows = requantizer_reference(word, g, o, d0, r, CYCLES)
+    rows += requantizer_reference(word, g, o, d0, r, RERUN, first=CYCLES + CLEAR_UPDATES)
+    for row in rows:
+        lines.append("{:x} {:x} {:04x} {:x} {:x} {:x} {:x}".format(*row))
     return "\n".join(lines) + "\n"
 
 
@@ -128,8 +147,33 @@ def test_reference_known_values():
     assert [row[1] for row in rows] == [0, 1, 1, 0]
     assert [row[2] for row in rows] == [0, 32768, 0, 32768]
     assert [row[3] for row in rows] == [11, 11, 12, 11]
-    # d = 50, 240, 40, 250 fine steps with R = 100
+    # d = 50, 240, 40, 250 fine steps with R = 100; the dither bit is set at
+    # edge 0 alone, where the coarse step is 0
     assert [(row[4], row[5]) for row in rows] == [(0, 50), (2, 40), (0, 40), (2, 50)]
+    assert [row[6] for row in rows] == [0, 0, 0, 0]
+
+
+def test_dither_sequence():
+    # maximal length: 2^15 - 1 updates, 2^14 of them with the bit set
+    bits = dither_bits(2 * 32767 + 20)
+    assert bits[:16] == [1] + [0] * 13 + [1, 1]
+    assert bits[32767:] == bits[:32767 + 20]
+    assert all(bits[:period] != bits[period:2 * period] for period in (1, 3, 15, 127, 16383))
+    assert sum(bits[:32767]) == 16384
+    assert dither_bits(3, first=15) == bits[15:18]
+
+
+def test_reference_redundant_split():
+    # FCW 11.25 with g = 400, o = 0 and d0 = 20. The bit is set again at edges
+    # 14 and 15. Edge 14 (u = 0) has the word 20 below one coarse step and
+    # keeps it. Edge 15 (u = 1/2, s = 0) has the word 220: with R = 64 it is
+    # split 3 and 28, dithered 2 and 92, and with R = 120 it is split 1 and
+    # 100, which the fine line can't take 120 further.
+    for r, split in ((64, (2, 92, 1)), (120, (1, 100, 0))):
+        rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, r, 16)
+        assert rows[14][1:3] == (1, 0) and rows[14][4:] == (0, 20, 0)
+        assert rows[15][1:3] == (0, 32768)
+        assert rows[15][4:] == split
 
 
 def test_reference_integer_mode():

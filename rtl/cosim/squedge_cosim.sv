@@ -46,10 +46,10 @@ module squedge_cosim #(
     parameter int FCW          = 737280,    // 11.25 with 16 fractional bits
     parameter int BAND_PRESET  = 8,
     parameter int DAC_PRESET   = 256,
-    parameter int G            = 450,
+    parameter int G            = 496,
     parameter int O            = 0,
     parameter int D0           = 64,
-    parameter int R            = 110,
+    parameter int R            = 88,
     parameter int WINDOW       = 32,
     parameter int CHANGES      = 8,
     parameter int COUNT_WINDOW = WINDOW,
@@ -124,7 +124,10 @@ module squedge_cosim #(
         .corr_sign      (corr_sign),
         .s_applied      (s_applied),
         .u_applied      (),
-        .sign_skipped   ()
+        .alt_applied    (),
+        .sign_skipped   (),
+        .last_gear      (),
+        .count_good     ()
     );
 
     assign dout_high = {skip_n, trim};

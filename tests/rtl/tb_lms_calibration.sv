@@ -1,12 +1,17 @@
 // ==============================================================================
-// tb_lms_calibration.sv   LMS update directions, rail and cal_fail
+// tb_lms_calibration.sv   LMS update directions, gear, rail and cal_fail
 // ==============================================================================
 `timescale 1ns/1ps
 
-// Each line of +cases=FILE holds sign, u[k-1], u[k] (hex), s[k-1], s[k]. The
-// bench prints the moves of g and o, in 2^-6 of a code, as "move N DG DO".
+// Each line of +cases=FILE holds sign, u[k-1], u[k] (hex), s[k-1], s[k],
+// a[k-1] and a[k]. The bench prints the moves of g, o and R, in 2^-6 of a
+// code, as "move N DG DO DR", with the steps of the gear after reset.
 
 module tb_lms_calibration;
+
+    localparam int GAIN   = 0;
+    localparam int OFFSET = 1;
+    localparam int DTC    = 2;
 
     logic              clk = 1'b1;
     logic              rst_n = 1'b0;
@@ -14,14 +19,19 @@ module tb_lms_calibration;
     logic              sign = 1'b0;
     logic              swapped = 1'b0;
     logic [15:0]       residue = '0;
+    logic              alt = 1'b0;
     logic [3:0]        g_step = 4'd4;
     logic [3:0]        o_step = 4'd4;
+    logic              gear_reset = 1'b0;
     logic              write_gain = 1'b0;
     logic              write_offset = 1'b0;
+    logic              write_dtc = 1'b0;
     logic [15:0]       wdata = '0;
     logic              clear_fail = 1'b0;
+    logic              skipped = 1'b0;
     logic [9:0]        g;
     logic signed [7:0] o;
+    logic [6:0]        r;
     logic              cal_fail;
 
     lms_calibration dut (.*);
@@ -47,15 +57,36 @@ module tb_lms_calibration;
         end
     endtask
 
-    task automatic write(logic gain, logic [15:0] value);
-        write_gain   = gain;
-        write_offset = !gain;
+    task automatic write(int register, logic [15:0] value);
+        write_gain   = register == GAIN;
+        write_offset = register == OFFSET;
+        write_dtc    = register == DTC;
         clear_fail   = 1'b1;
         wdata        = value;
         update(1);
         write_gain   = 1'b0;
         write_offset = 1'b0;
+        write_dtc    = 1'b0;
         clear_fail   = 1'b0;
+    endtask
+
+    // One update at which u falls, so g moves up by its step when running
+    task automatic g_step_now(output int step);
+        int level;
+        level   = dut.g_level;
+        sign    = 1'b1;
+        residue = residue - 16'h0040;
+        update(1);
+        step = int'(dut.g_level) - level;
+    endtask
+
+    // Updates at which u rises and falls in turn, so g moves down and up
+    task automatic alternate(int count);
+        for (int k = 1; k <= count; k++) begin
+            sign    = 1'b1;
+            residue = k % 2 ? residue + 16'h0040 : residue - 16'h0040;
+            update(1);
+        end
     endtask
 
     string       path;
@@ -63,11 +94,13 @@ module tb_lms_calibration;
     int          count;
     int          fields;
     int          index;
-    logic [31:0] value[5];
+    logic [31:0] value[7];
     int          g_before;
     int          o_before;
+    int          r_before;
     int          held_g;
     int          held_o;
+    int          step;
 
     initial begin
         if (!$value$plusargs("cases=%s", path) || !$value$plusargs("count=%d", count))
@@ -78,45 +111,146 @@ module tb_lms_calibration;
 
         @(negedge clk);
         #1;
+        expect_equal("g after reset", g, 496);
+        expect_equal("R after reset", r, 88);
         rst_n = 1'b1;
 
         // --------------------------------------------------------------------
         // Directions
         // --------------------------------------------------------------------
         for (index = 0; index < count; index++) begin
-            fields = $fscanf(file, "%h %h %h %h %h\n",
-                             value[0], value[1], value[2], value[3], value[4]);
-            if (fields != 5)
+            fields = $fscanf(file, "%h %h %h %h %h %h %h\n", value[0], value[1], value[2],
+                             value[3], value[4], value[5], value[6]);
+            if (fields != 7)
                 $fatal(1, "%s: case %0d: %0d fields", path, index, fields);
-            write(1'b1, 16'd450);
-            write(1'b0, 16'd0);
+            write(GAIN, 16'd496);
+            write(OFFSET, 16'd0);
+            write(DTC, 16'd88 << 8);
 
             // the previous injection, then the one under test
             run     = 1'b0;
             residue = value[1][15:0];
             swapped = value[3][0];
+            alt     = value[5][0];
             update(1);
             g_before = dut.g_level;
             o_before = dut.o_level;
+            r_before = dut.r_level;
             run      = 1'b1;
             sign     = value[0][0];
             residue  = value[2][15:0];
             swapped  = value[4][0];
+            alt      = value[6][0];
             update(1);
             run = 1'b0;
-            $display("move %0d %0d %0d", index, int'(dut.g_level) - g_before,
-                     int'(dut.o_level) - o_before);
+            $display("move %0d %0d %0d %0d", index, int'(dut.g_level) - g_before,
+                     int'(dut.o_level) - o_before, int'(dut.r_level) - r_before);
         end
+
+        // --------------------------------------------------------------------
+        // Gear
+        // --------------------------------------------------------------------
+        // A block of 64 updates in which g moves up and down halves every
+        // step. A block in which it keeps moving one way holds them, and so
+        // does one with exactly 16 net moves. gear_reset starts them again.
+        swapped    = 1'b0;
+        alt        = 1'b0;
+        residue    = 16'h8000;
+        gear_reset = 1'b1;
+        update(1);
+        gear_reset = 1'b0;
+        write(GAIN, 16'd496);
+        run = 1'b1;
+        g_step_now(step);
+        expect_equal("g step after the gear reset", step, 4 << 7);
+        alternate(63);
+        expect_equal("g back where it started", g, 496);
+        g_step_now(step);
+        expect_equal("g step after a block without a trend", step, 4 << 6);
+        for (int k = 1; k < 64; k++)
+            g_step_now(step);
+        g_step_now(step);
+        expect_equal("g step after a block of steady moves", step, 4 << 6);
+
+        // 40 moves up and 24 down leave 16 net, which hold the gear
+        for (int k = 1; k < 64; k++) begin
+            sign    = 1'b1;
+            residue = k <= 24 ? residue + 16'h0040 : residue - 16'h0040;
+            update(1);
+        end
+        g_step_now(step);
+        expect_equal("g step after 16 net moves", step, 4 << 6);
+
+        // 39 up and 25 down leave 14, which halve it
+        for (int k = 1; k < 64; k++) begin
+            sign    = 1'b1;
+            residue = k <= 25 ? residue + 16'h0040 : residue - 16'h0040;
+            update(1);
+        end
+        g_step_now(step);
+        expect_equal("g step after 14 net moves", step, 4 << 5);
+        expect_equal("o and R halve with g", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 2);
+
+        // Skipped decisions and stopped updates are left out of the block
+        skipped = 1'b1;
+        alternate(20);
+        skipped = 1'b0;
+        run = 1'b0;
+        alternate(20);
+        run = 1'b1;
+        alternate(62);
+        g_step_now(step);
+        expect_equal("g step at the end of the block", step, 4 << 5);
+        g_step_now(step);
+        expect_equal("g step after the block", step, 4 << 4);
+        expect_equal("o and R halve again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 1);
+        run        = 1'b0;
+        gear_reset = 1'b1;
+        update(1);
+        gear_reset = 1'b0;
+        run        = 1'b1;
+        g_step_now(step);
+        expect_equal("g step after a second gear reset", step, 4 << 7);
+        run = 1'b0;
+
+        // --------------------------------------------------------------------
+        // R
+        // --------------------------------------------------------------------
+        // Held within 64 and 127 codes, and written below 64 it comes back
+        // to 64 at its first move
+        write(DTC, 16'd127 << 8);
+        run = 1'b1;
+        repeat (4) begin
+            alt  = !alt;
+            sign = !alt;
+            update(1);
+        end
+        expect_equal("R up to its top", dut.r_level, 127 * 64 + 63);
+        alt  = !alt;
+        sign = !alt;
+        update(1);
+        expect_equal("R stays at its top", dut.r_level, 127 * 64 + 63);
+        run = 1'b0;
+        write(DTC, 16'd20 << 8 | 16'd64);
+        expect_equal("R written below 64", r, 20);
+        run  = 1'b1;
+        alt  = !alt;
+        sign = alt;
+        update(1);
+        expect_equal("R back at 64 after a move down", dut.r_level, 64 * 64);
+        run = 1'b0;
 
         // --------------------------------------------------------------------
         // Rail and cal_fail
         // --------------------------------------------------------------------
         // o at its top code with nothing moving: cal_fail rises at the 4096th
         // update on the rail
-        write(1'b1, 16'd450);
-        write(1'b0, 16'd127);
+        write(GAIN, 16'd450);
+        write(DTC, 16'd88 << 8);
+        write(OFFSET, 16'd127);
         residue = 16'h4000;
         swapped = 1'b0;
+        alt     = 1'b0;
         update(1);
         run = 1'b1;
         update(4095);
@@ -125,21 +259,25 @@ module tb_lms_calibration;
         update(1);
         expect_equal("cal_fail after 4096 updates", cal_fail, 1);
 
-        // both coefficients hold while s, u and the sign keep moving
-        held_g = dut.g_level;
-        held_o = dut.o_level;
+        // every coefficient holds while s, u, a and the sign keep moving
+        held_g   = dut.g_level;
+        held_o   = dut.o_level;
+        r_before = dut.r_level;
         repeat (64) begin
             sign    = !sign;
             swapped = !swapped;
+            alt     = !alt;
             residue = residue + 16'h3333;
             update(1);
         end
         expect_equal("g held", dut.g_level, held_g);
         expect_equal("o held", dut.o_level, held_o);
+        expect_equal("R held", dut.r_level, r_before);
         expect_equal("cal_fail held", cal_fail, 1);
 
-        // a write clears cal_fail and the calibration moves again
-        write(1'b0, 16'd0);
+        // a write clears cal_fail and the calibration moves again, at the
+        // steps that 64 blocks without a trend left
+        write(OFFSET, 16'd0);
         expect_equal("cal_fail cleared", cal_fail, 0);
         o_before = dut.o_level;
         sign     = 1'b1;
@@ -149,10 +287,20 @@ module tb_lms_calibration;
                      swapped ? -4 : 4);
 
         // g at its bottom code fails the same way
-        write(1'b1, 16'd0);
+        write(GAIN, 16'd0);
         residue = 16'h4000;
         update(4096);
         expect_equal("cal_fail from g", cal_fail, 1);
+
+        // and so does R at 64
+        write(DTC, 16'd64 << 8);
+        expect_equal("cal_fail cleared at the DTC write", cal_fail, 0);
+        write(GAIN, 16'd450);
+        write(OFFSET, 16'd0);
+        update(4095);
+        expect_equal("cal_fail after 4095 updates at R 64", cal_fail, 0);
+        update(1);
+        expect_equal("cal_fail from R", cal_fail, 1);
 
         $display("tb_lms_calibration: %0d checks, %0d errors", checks, errors);
         $finish;

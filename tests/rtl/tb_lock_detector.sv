@@ -19,6 +19,7 @@ module tb_lock_detector;
     logic       rail_lock;
     logic       displaced;
     logic       fast;
+    logic       count_good;
 
     lock_detector dut (.*);
 
@@ -132,6 +133,7 @@ module tb_lock_detector;
         for (k = 1; k <= 40; k++) begin
             period(1'b1, 1'(k % 2), k % 2 == 0);
             expect_equal("sign window 32, count window 16", locked, k >= 35);
+            expect_equal("count verdict of the first count window", count_good, k >= 19);
         end
 
         // The second sign window (updates 20 to 35) sees a stuck sign, so

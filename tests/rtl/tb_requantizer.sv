@@ -5,11 +5,14 @@
 
 module tb_requantizer;
 
-    localparam int FIELDS   = 6;
+    localparam int FIELDS   = 7;
     localparam int MAX_ROWS = 512;
 
-    // Case file: one header row (FCW, g, o, d0, R, cycles), then one row a
-    // reference edge k with H[k], s[k], u[k], M[k+1], coarse[k] and fine[k]
+    // Case file: one header row (FCW, g, o, d0, R, cycles, rerun), then one
+    // row a reference edge k with H[k], s[k], u[k], M[k+1], coarse[k],
+    // fine[k] and alt[k]: cycles rows from reset, then rerun rows from the
+    // end of a clear of two updates. The dither runs on through the clear,
+    // so the rerun rows differ from the first ones.
     logic [31:0] table_words [0:FIELDS * (MAX_ROWS + 1) - 1];
     string       case_file;
 
@@ -27,6 +30,7 @@ module tb_requantizer;
     logic              swap;
     logic [15:0]       residue;
     logic [2:0]        mc;
+    logic              alt;
 
     requantizer dut (.*);
 
@@ -45,6 +49,7 @@ module tb_requantizer;
     endtask
 
     int cycles;
+    int rerun;
     int row;
     int h;
     int ratio;
@@ -66,11 +71,12 @@ module tb_requantizer;
         d0     = table_words[3][7:0];
         r      = table_words[4][6:0];
         cycles = table_words[5];
-        if (cycles < 1 || cycles > MAX_ROWS)
-            $fatal(1, "bad cycle count %0d in %s", cycles, case_file);
-        for (int i = FIELDS; i < FIELDS * (cycles + 1); i++)
+        rerun  = table_words[6];
+        if (cycles < 1 || rerun < 1 || cycles + rerun > MAX_ROWS)
+            $fatal(1, "bad row counts %0d and %0d in %s", cycles, rerun, case_file);
+        for (int i = FIELDS; i < FIELDS * (cycles + rerun + 1); i++)
             if ($isunknown(table_words[i]))
-                $fatal(1, "%s ends before %0d rows", case_file, cycles);
+                $fatal(1, "%s ends before %0d rows", case_file, cycles + rerun);
 
         // Reset state
         @(negedge clk);
@@ -79,14 +85,15 @@ module tb_requantizer;
         expect_equal("reset swap", -1, swap, 0);
         expect_equal("reset coarse", -1, dtc_coarse, 0);
         expect_equal("reset fine", -1, dtc_fine, 0);
+        expect_equal("reset alt", -1, alt, 0);
         #4 rst_n = 1'b1;
 
         // One update a reference period
-        run_table(cycles);
+        run_table(0, cycles);
 
-        // A clear holds every register at its reset value, and the sequence
-        // starts again from edge 0 at the first update after it. The first
-        // 16 rows are checked again, so a wrong row further on counts once.
+        // A clear holds every register but the dither at its reset value,
+        // and the sequence starts again from edge 0 at the first update
+        // after it
         clear = 1'b1;
         repeat (2) begin
             @(negedge clk);
@@ -96,9 +103,10 @@ module tb_requantizer;
             expect_equal("clear u", -1, residue, 0);
             expect_equal("clear coarse", -1, dtc_coarse, 0);
             expect_equal("clear fine", -1, dtc_fine, 0);
+            expect_equal("clear alt", -1, alt, 0);
         end
         clear = 1'b0;
-        run_table(cycles < 16 ? cycles : 16);
+        run_table(cycles, rerun);
 
         // Band search forces ratio 16
         search = 1'b1;
@@ -114,16 +122,16 @@ module tb_requantizer;
         $finish;
     end
 
-    // The first rows of the case file, one update each, from edge 0 after a
-    // reset or a clear
-    task automatic run_table(int rows);
+    // Rows first onwards of the case file, one update each, from edge 0
+    // after a reset or a clear
+    task automatic run_table(int first, int rows);
         h = 0;
         s_last = 0;
         ratio = 0;
         for (int n = 0; n < rows; n++) begin
             @(negedge clk);
             #1;
-            row = FIELDS * (n + 1);
+            row = FIELDS * (first + n + 1);
             if (n > 0)
                 h = h + 2 * ratio - s_last + swap;
             expect_equal("H", n, h, table_words[row]);
@@ -132,6 +140,7 @@ module tb_requantizer;
             expect_equal("M", n + 1, mc + 9, table_words[row + 3]);
             expect_equal("coarse", n, dtc_coarse, table_words[row + 4]);
             expect_equal("fine", n, dtc_fine, table_words[row + 5]);
+            expect_equal("alt", n, alt, table_words[row + 6]);
             ratio = mc + 9;
             s_last = swap;
         end

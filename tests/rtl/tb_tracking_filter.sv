@@ -18,6 +18,7 @@ module tb_tracking_filter;
     logic [8:0]  dac_preset = 9'd100;
     logic [8:0]  dac;
     logic [13:0] level;
+    logic        last_gear;
 
     tracking_filter dut (.*);
 
@@ -94,7 +95,9 @@ module tb_tracking_filter;
         step("4 LSB down", 1'b1, -4 * LSB);
         step("second change 2 LSB", 1'b0, 2 * LSB);
         step("2 LSB up", 1'b0, 2 * LSB);
+        expect_equal("not yet the last gear", last_gear, 0);
         step("third change 1 LSB", 1'b1, -LSB);
+        expect_equal("last gear", last_gear, 1);
         step("1 LSB down", 1'b1, -LSB);
         step("fourth change stays 1 LSB", 1'b0, LSB);
         step("fifth change stays 1 LSB", 1'b1, -LSB);
@@ -150,6 +153,7 @@ module tb_tracking_filter;
         update(1, 1'b1);
         load = 1'b0;
         expect_equal("reload dac", dac, 300);
+        expect_equal("last gear left at the load", last_gear, 0);
         step("gear restarted at 8 LSB", 1'b0, 8 * LSB);
         step("gear restarted, first change 4 LSB", 1'b1, -4 * LSB);
 
