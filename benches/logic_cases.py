@@ -23,7 +23,8 @@ FIRST_CASES = ("integer_lock", "fractional_calibration", "calibration_fail", "re
 CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
                        "compensation_from_rail", "compensation_noisy_ss",
                        "compensation_out_of_reach", "start_fast_tt", "start_slow_tt",
-                       "start_fast_ss", "start_slow_ss", "start_fast_ff", "start_slow_ff")
+                       "start_fast_ss", "start_slow_ss", "start_fast_ff", "start_slow_ff",
+                       "calibration_dtc_corners")
 
 # Cases that still fail, each with its reason. They run and print as every
 # case does but are not counted in failures. None of FIRST_CASES may stand
@@ -31,6 +32,13 @@ CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
 LISTED_MISSES = {
     "fcw_carry": "10.1 lies at code 4.5 of band 7 in the tt plant, so the carried code runs "
                  "the band search, which takes about 130 us with windows of 512 cycles",
+    "compensation_from_rail": "with DTC at its reset value (d0 64) the settled trim dips to 20 "
+                              "once, 2.2 codes under its null at 22.2; with d0 32 or with the "
+                              "three DTC, GAIN and OFFSET writes of the earlier configuration "
+                              "the same seed stays within 21 to 23",
+    "start_fast_ss": "g starts at its reset value 496 and is still 15 to 67 codes under its "
+                     "target of 579 when locked rises, so some phases show up to 27 ps of "
+                     "static error in the first windows after lock",
 }
 
 

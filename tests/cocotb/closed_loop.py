@@ -68,20 +68,38 @@ def lock_code(params, band, fcw):
     return Tuning(params.ring).code(band, float(fcw) * params.f_ref_hz, injected=True)
 
 
-def coefficients(params, fcw, settings):
-    """g and o that the plant's DTC and ring call for, and the tolerance on o.
+def dtc_steps_ps(params):
+    """Mean fine and coarse steps of the plant's DTC."""
+    fine, coarse = params.dtc.fine_ps, params.dtc.coarse_ps
+    return (fine[-1] - fine[0]) / (len(fine) - 1), (coarse[-1] - coarse[0]) / (len(coarse) - 1)
 
+
+def dtc_stepped(params, fine_ps, coarse_ps):
+    """The same part with its DTC tables scaled to these mean steps."""
+    fine_step, coarse_step = dtc_steps_ps(params)
+    dtc = dataclasses.replace(
+        params.dtc, fine_ps=[delay * fine_ps / fine_step for delay in params.dtc.fine_ps],
+        coarse_ps=[delay * coarse_ps / coarse_step for delay in params.dtc.coarse_ps])
+    return dataclasses.replace(params, dtc=dtc)
+
+
+def coefficients(params, fcw):
+    """R, g and o that the plant's DTC and ring call for, and the tolerance on o.
+
+    R is the mean coarse step in fine steps, and g and o follow from the mean
+    delay a word over the words that a half period takes from d0 at that R.
     The TDC balances each polarity at its own offset, which calibration
     can't tell from the swap offset, so half their difference widens the
     tolerance on o beyond the 1.5 codes of LMS dither."""
-    r = settings[logic.DTC] >> 8 & 0x7f
-    d0 = settings[logic.DTC] & 0xff
+    fine_step, coarse_step = dtc_steps_ps(params)
+    r = coarse_step / fine_step
+    d0 = logic.RESET_VALUES[logic.DTC] & 0xff
     half_period_ps = 0.5e12 / (float(fcw) * params.f_ref_hz)
-    first_guess = int(half_period_ps / (params.dtc.fine_ps[-1] / (len(params.dtc.fine_ps) - 1)))
-    slope = dtc_slope_ps(params.dtc.fine_ps, params.dtc.coarse_ps, r, d0, d0 + first_guess)
+    first_guess = int(half_period_ps / fine_step)
+    slope = dtc_slope_ps(params.dtc.fine_ps, params.dtc.coarse_ps, round(r), d0, d0 + first_guess)
     offset = ideal_offset(params.dtc.swap_offset_ps, params.ring.rise_fall_ps, slope)
     tolerance = 1.5 + abs(params.tdc.offset_fall_ps - params.tdc.offset_rise_ps) / (2 * slope)
-    return ideal_gain(half_period_ps, slope), offset, tolerance
+    return r, ideal_gain(half_period_ps, slope), offset, tolerance
 
 
 # ------------------------------------------------------------------------------
@@ -93,7 +111,7 @@ class Loop:
         self.plant = Plant(params, seed=seed, start_error_s=start_error_s)
         self.pending = []
         self.cycle = 0
-        self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges")}
+        self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges", "r")}
         self.polled = {address: [] for address in POLLED}
         self.written = {}
 
@@ -181,6 +199,7 @@ class Loop:
         for name in CODES:
             self.trace[name].append(getattr(codes, name))
         self.trace["locked"].append(int(dut.locked.value))
+        self.trace["r"].append(int(dut.r.value))
         self.trace["cal_fail"].append(int(dut.cal_fail.value))
         self.trace["error"].append(error)
         self.trace["edges"].append(len(edges))
@@ -280,13 +299,16 @@ async def integer_lock(dut):
 # ------------------------------------------------------------------------------
 # 2 Fractional lock with calibration
 # ------------------------------------------------------------------------------
+R_TOLERANCE = 2                 # codes, about 4 ps of the redundant split at tt
+
 @cocotb.test()
 async def fractional_calibration(dut):
-    # The part's DTC is 5 % slower than the presets assume and its inverted
-    # edge 30 ps late, so both coefficients must move to their targets.
+    # The part's DTC is 5 % slower than nominal and its inverted edge 30 ps
+    # late. R, g and o start from their reset values and must move to their
+    # targets.
     params = dtc_scaled(nominal(), 0.95, swap_offset_ps=30.0)
     settings = registers(nominal(), float(FRACTIONAL))
-    g_ideal, o_ideal, o_tolerance = coefficients(params, FRACTIONAL, settings)
+    r_ideal, g_ideal, o_ideal, o_tolerance = coefficients(params, FRACTIONAL)
     loop = Loop(dut, params, seed=2)
     await loop.start(settings)
     await loop.run(5000)
@@ -296,6 +318,7 @@ async def fractional_calibration(dut):
     tail = last - 2000
     g_mean, g_spread = settled(loop.gain(tail), 600, "g")
     o_mean, o_spread = settled(loop.offset(tail), 600, "o")
+    r_mean, _ = settled(loop.trace["r"], 2000, "R")
     miscount = count_error(loop.trace["edges"][lock:], FRACTIONAL) if lock else None
     misalignment = swap_misalignment_ps(loop, tail)
     checks = [
@@ -306,6 +329,8 @@ async def fractional_calibration(dut):
         ("g settled within 4 codes", g_spread <= 4),
         ("o settles near the plant's offset", abs(o_mean - o_ideal) <= o_tolerance),
         ("o settled within 3 codes", o_spread <= 3),
+        (f"R settles within {R_TOLERANCE} codes of the plant's coarse step",
+         abs(r_mean - r_ideal) <= R_TOLERANCE),
         ("swapped and unswapped injections align within 8 ps", abs(misalignment) <= 8),
         ("output edges after lock average FCW within one edge",
          miscount is not None and abs(miscount) <= 1),
@@ -313,8 +338,9 @@ async def fractional_calibration(dut):
     ]
     finish("fractional_calibration", checks,
            f"locked at {lock}; g {g_mean:.1f} against {g_ideal:.1f}, o {o_mean:.1f} against "
-           f"{o_ideal:.1f} +- {o_tolerance:.1f}; swapped minus unswapped error "
-           f"{misalignment:.1f} ps; edge count error {float(miscount or 0):.2f}")
+           f"{o_ideal:.1f} +- {o_tolerance:.1f}, R {r_mean:.1f} against {r_ideal:.1f}; swapped "
+           f"minus unswapped error {misalignment:.1f} ps; edge count error "
+           f"{float(miscount or 0):.2f}")
 
 
 # ------------------------------------------------------------------------------
@@ -325,7 +351,7 @@ async def calibration_fail(dut):
     # Half the DTC gain asks for g near 1160, above the 10-bit coefficient.
     params = dtc_scaled(nominal(), 0.5)
     settings = registers(nominal(), float(FRACTIONAL))
-    g_ideal, _, _ = coefficients(params, FRACTIONAL, settings)
+    _, g_ideal, _, _ = coefficients(params, FRACTIONAL)
     loop = Loop(dut, params, seed=3)
     await loop.start(settings)
     await loop.run(20000)
@@ -937,3 +963,46 @@ async def start_fast_ff(dut):
 @cocotb.test()
 async def start_slow_ff(dut):
     await start_phases(dut, "start_slow_ff", "ff", -1, seed=2000)
+
+
+# ------------------------------------------------------------------------------
+# 21 Calibration from reset at the ss and ff DTC steps
+# ------------------------------------------------------------------------------
+DTC_CORNERS = {"ss": (3.5, 255.0), "ff": (1.33, 127.0)}    # fine and coarse step, ps
+CORNER_FCW = Fraction(111, 10)
+CALIBRATION_CYCLES = 5000
+SWAP_LIMIT_PS = 8.0
+
+
+@cocotb.test()
+async def calibration_dtc_corners(dut):
+    # The plant's DTC tables scaled to the fine and coarse steps of each
+    # corner. DTC, GAIN and OFFSET stay at their reset values, so the
+    # calibration finds R, g and o itself.
+    word = Fraction(round(CORNER_FCW * 2**16), 2**16)
+    checks, notes = [], []
+    for number, (corner, (fine_ps, coarse_ps)) in enumerate(DTC_CORNERS.items()):
+        params = dtc_stepped(nominal(), fine_ps, coarse_ps)
+        r_ideal, g_ideal, _, _ = coefficients(params, word)
+        loop = Loop(dut, params, seed=2100 + number)
+        await loop.start(registers(params, float(word)))
+        await loop.run(CALIBRATION_CYCLES)
+
+        lock = first(loop.lock_rises())
+        tail = len(loop.trace["locked"]) - 2000
+        misalignment = swap_misalignment_ps(loop, tail)
+        g_mean, _ = settled(loop.gain(tail), 600, "g")
+        r_mean, _ = settled(loop.trace["r"], 2000, "R")
+        checks += [
+            (f"{corner}: the plant's R and g lie within the coefficients' ranges",
+             logic.R_LOW <= r_ideal <= logic.R_HIGH and g_ideal <= 1023),
+            (f"{corner}: locked rises within 25 us", lock is not None and lock < LOCK_LIMIT),
+            (f"{corner}: locked holds to the end", held(loop.trace["locked"], lock)),
+            (f"{corner}: swapped and unswapped injections align within {SWAP_LIMIT_PS:.0f} ps",
+             abs(misalignment) <= SWAP_LIMIT_PS),
+            (f"{corner}: cal_fail stays low", not any(loop.trace["cal_fail"])),
+        ]
+        notes.append(f"{corner}: locked at {lock}, g {g_mean:.1f} against {g_ideal:.1f}, R "
+                     f"{r_mean:.1f} against {r_ideal:.1f}, swapped minus unswapped error "
+                     f"{misalignment:.1f} ps")
+    finish("calibration_dtc_corners", checks, "; ".join(notes))
