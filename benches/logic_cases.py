@@ -36,9 +36,10 @@ LISTED_MISSES = {
                               "once, 2.2 codes under its null at 22.2; with d0 32 or with the "
                               "three DTC, GAIN and OFFSET writes of the earlier configuration "
                               "the same seed stays within 21 to 23",
-    "start_fast_ss": "g starts at its reset value 496 and is still 15 to 67 codes under its "
-                     "target of 579 when locked rises, so some phases show up to 27 ps of "
-                     "static error in the first windows after lock",
+    "start_fast_ss": "g starts at its reset value 496, and in the model loop with the same "
+                     "settings it is still 15 to 67 codes under its target of 579 when locked "
+                     "rises, so some phases show up to 27 ps of static error in the first "
+                     "windows after lock",
 }
 
 
