@@ -74,7 +74,6 @@ R_LOW        = 64
 R_HIGH       = 127
 GEARS        = (7, 4, 4) # g, o and R: first shift of the step
 GEAR_BLOCK   = 64       # calibration updates a gear block
-GEAR_STEADY  = 16       # net g moves in a block that hold the gear
 LFSR_TAPS    = (14, 13) # requantizer dither, x^15 + x^14 + 1
 FULL_SCALE   = 0x3fff   # tracking_filter
 BOOST_RUN    = 12
@@ -174,7 +173,7 @@ class Controller:
         # core sequence, carry and sign
         self.core_wait, self.restarting, self.inj_en = 0, 0, 0
         self.carried, self.carrying, self.recapture = 0, 0, 0
-        self.corr_sign, self.s_applied, self.u_applied, self.alt_applied = 0, 0, 0, 0
+        self.corr_sign, self.s_applied, self.u_applied, self.borrowed_applied = 0, 0, 0, 0
         self.sign_skipped = 0
 
         # offset compensation
@@ -184,7 +183,7 @@ class Controller:
         # requantizer
         self.u_ahead, self.s_ahead = 0, 0
         self.dtc_coarse, self.dtc_fine, self.swap, self.residue, self.mc = 0, 0, 0, 0, 7
-        self.alt, self.lfsr = 0, 1
+        self.borrowed, self.lfsr = 0, 1
 
         # tracking filter
         self.level, self.gear, self.filter_last_sign, self.filter_last_valid = 0, 0, 0, 0
@@ -208,9 +207,9 @@ class Controller:
         # calibration
         self.g_level, self.o_level, self.rail_count, self.cal_fail = 496 << 6, 0, 0, 0
         self.r_level = 88 << 6
-        self.s_last, self.u_last, self.alt_last = 0, 0, 0
+        self.s_last, self.u_last, self.borrowed_last = 0, 0, 0
         self.g_shift, self.o_shift, self.r_shift = GEARS
-        self.gear_count, self.gear_net = 0, 0
+        self.gear_count, self.g_net, self.g_moves, self.r_net, self.r_moves = 0, 0, 0, 0, 0
 
     # --------------------------------------------------------------------------
     # Register port
@@ -533,7 +532,7 @@ class Controller:
         run = (self.locked or self.checking) and self.inj_en and self.skip_period != 0
         reading = int(bool(run and self.after_skip))
         new.update(corr_sign=corrected, s_applied=self.swap, u_applied=self.residue,
-                   alt_applied=self.alt, sign_skipped=reading)
+                   borrowed_applied=self.borrowed, sign_skipped=reading)
 
         # the second lock stage needs both skip periods
         two_stage = self.skip_period != 0 and self.walk_period != 0
@@ -593,7 +592,7 @@ class Controller:
         new["lfsr"] = (self.lfsr << 1 | feedback) & 0x7fff
         if clear:
             new.update(u_ahead=0, s_ahead=0, dtc_coarse=0, dtc_fine=0, swap=0, residue=0, mc=7,
-                       alt=0)
+                       borrowed=0)
             return
 
         # modulator
@@ -617,12 +616,12 @@ class Controller:
 
         # Where the fine line reaches, the dither takes one coarse step less
         # and R fine steps more, whose difference the LMS nulls through R.
-        alt = int(bool(self.lfsr & 1 and coarse >= 1 and fine + r <= 127))
-        if alt:
+        borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and fine + r <= 127))
+        if borrowed:
             coarse, fine = coarse - 1, fine + r
 
         new.update(u_ahead=u_step, s_ahead=s_step, dtc_coarse=coarse, dtc_fine=fine,
-                   swap=self.s_ahead, residue=self.u_ahead, mc=mc, alt=alt)
+                   swap=self.s_ahead, residue=self.u_ahead, mc=mc, borrowed=borrowed)
 
     def _tracking_filter(self, new, sign, pause=0, feed=0):
         load, enable, track = not self.inj_en, self.inj_en, self.locked
@@ -796,12 +795,12 @@ class Controller:
         g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> 6
 
         # The TDC sees late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1])
-        # + er (a[k] - a[k-1]) + c, where a is the dither's redundant split and
+        # + er (b[k] - b[k-1]) + c, where b marks the dither's borrowed tap and
         # er its delay error, the coarse step less R fine steps. A late edge
-        # lowers g after u rose, o after s rose and R after a rose.
-        sign, residue, swapped, alt = self.corr_sign, self.u_applied, self.s_applied, self.alt_applied
-        new.update(s_last=swapped, u_last=residue, alt_last=alt)
-        g_move, o_move, r_move = residue != self.u_last, swapped != self.s_last, alt != self.alt_last
+        # lowers g after u rose, o after s rose and R after b rose.
+        sign, residue, swapped, borrowed = self.corr_sign, self.u_applied, self.s_applied, self.borrowed_applied
+        new.update(s_last=swapped, u_last=residue, borrowed_last=borrowed)
+        g_move, o_move, r_move = residue != self.u_last, swapped != self.s_last, borrowed != self.borrowed_last
         g_down = sign == int(residue > self.u_last)
         g_step, o_step, r_step = self.g_step << self.g_shift, self.o_step << self.o_shift, 1 << self.r_shift
         if g_down:
@@ -810,7 +809,7 @@ class Controller:
             g_next = min(self.g_level + g_step, 0xffff)
         o_move_by = -o_step if sign == swapped else o_step
         o_next = min(max(self.o_level + o_move_by, -0x2000), 0x1fff)
-        r_move_by = -r_step if sign == alt else r_step
+        r_move_by = -r_step if sign == borrowed else r_step
         r_next = min(max(self.r_level + r_move_by, R_LOW << 6), R_HIGH << 6 | 63)
         at_rail = g in (0, 1023) or o in (-128, 127) or r in (R_LOW, R_HIGH)
 
@@ -825,20 +824,30 @@ class Controller:
         if write_dtc:
             new["r_level"] = (wdata >> 8 & 0x7f) << 6
 
-        # Gear: the steps start wide and halve after every block of
-        # GEAR_BLOCK updates in which g did not keep moving one way
+        # Gear: the steps start wide, and g with o and R on its own halve
+        # after every block of GEAR_BLOCK updates in which their moves up
+        # and down differed by less than a quarter of the moves. A move held
+        # at a rail does not count, so a coefficient pinned at a rail gears
+        # down.
         active = run and not self.cal_fail and not clear_fail and not self.sign_skipped
         if self.state == S_WAIT or fcw_write:
-            new.update(g_shift=GEARS[0], o_shift=GEARS[1], r_shift=GEARS[2], gear_count=0, gear_net=0)
+            new.update(g_shift=GEARS[0], o_shift=GEARS[1], r_shift=GEARS[2], gear_count=0,
+                       g_net=0, g_moves=0, r_net=0, r_moves=0)
         elif active:
-            net = self.gear_net + ((-1 if g_down else 1) if g_move else 0)
+            g_moved = g_move and g_next != self.g_level
+            r_moved = r_move and r_next != self.r_level
+            g_net = self.g_net + ((-1 if g_down else 1) if g_moved else 0)
+            r_net = self.r_net + ((-1 if sign == borrowed else 1) if r_moved else 0)
+            g_moves, r_moves = self.g_moves + g_moved, self.r_moves + r_moved
             if self.gear_count == GEAR_BLOCK - 1:
-                new.update(gear_count=0, gear_net=0)
-                if abs(net) < GEAR_STEADY:
-                    new.update(g_shift=max(self.g_shift - 1, 0), o_shift=max(self.o_shift - 1, 0),
-                               r_shift=max(self.r_shift - 1, 0))
+                new.update(gear_count=0, g_net=0, g_moves=0, r_net=0, r_moves=0)
+                if 4 * abs(g_net) < g_moves:
+                    new.update(g_shift=max(self.g_shift - 1, 0), o_shift=max(self.o_shift - 1, 0))
+                if 4 * abs(r_net) < r_moves:
+                    new["r_shift"] = max(self.r_shift - 1, 0)
             else:
-                new.update(gear_count=self.gear_count + 1, gear_net=net)
+                new.update(gear_count=self.gear_count + 1, g_net=g_net, g_moves=g_moves,
+                           r_net=r_net, r_moves=r_moves)
 
         if not run or self.cal_fail or clear_fail:
             new["rail_count"] = 0
