@@ -10,7 +10,7 @@ module lms_calibration (
     input  logic              sign,
     input  logic              swapped,
     input  logic [15:0]       residue,
-    input  logic              alt,
+    input  logic              borrowed,
     input  logic [3:0]        g_step,
     input  logic [3:0]        o_step,
     input  logic              gear_reset,
@@ -53,17 +53,18 @@ module lms_calibration (
     // the injection error. With eg, eo and er the delay errors of g, o and
     // the redundant split (the coarse step less R fine steps), and c the
     // frequency error that the tracking loop removes:
-    //   late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + er (a[k] - a[k-1]) + c
-    // A late edge lowers g when u rose (the modulator wrapped) and raises it
-    // when u fell, and likewise lowers o when s rose and R when a rose. An
-    // update that keeps s is skipped for o, and one that keeps a for R,
-    // because its sign carries only the TDC's rise and fall offsets, which
-    // the LMS would integrate to a rail. The decision after a skipped
-    // injection (skipped) spans two periods and moves nothing, but its u, s
-    // and a are still the last ones for the next.
+    //   late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1]) + er (b[k] - b[k-1]) + c
+    // where b marks the dither's borrowed tap. A late edge lowers g when u
+    // rose (the modulator wrapped) and raises it when u fell, and likewise
+    // lowers o when s rose and R when b rose. An update that keeps s is
+    // skipped for o, and one that keeps b for R, because its sign carries
+    // only the TDC's rise and fall offsets, which the LMS would integrate to
+    // a rail. The decision after a skipped injection (skipped) spans two
+    // periods and moves nothing, but its u, s and b are still the last ones
+    // for the next.
     logic        swapped_last;
     logic [15:0] residue_last;
-    logic        alt_last;
+    logic        borrowed_last;
     logic        g_down;
     logic        g_move;
     logic        o_down;
@@ -75,40 +76,15 @@ module lms_calibration (
     assign g_move = residue != residue_last;
     assign o_down = sign == swapped;
     assign o_move = swapped != swapped_last;
-    assign r_down = sign == alt;
-    assign r_move = alt != alt_last;
-
-    // ------------------------------------------------------------------------
-    // Gear
-    // ------------------------------------------------------------------------
-    // The steps start at 2^7, 2^4 and 2^4 times their settings (R's setting
-    // is 1) and halve after every block of 64 active updates in which g did
-    // not keep moving one way: fewer than 16 net moves, the block's last
-    // update included. The gear starts again in WAIT and at an FCW write.
-    localparam logic [2:0]        G_GEAR      = 3'd7;
-    localparam logic [2:0]        O_GEAR      = 3'd4;
-    localparam logic [2:0]        R_GEAR      = 3'd4;
-    localparam logic [5:0]        GEAR_LAST   = 6'd63;
-    localparam logic signed [7:0] GEAR_STEADY = 8'sd16;
-
-    logic              active;
-    logic [2:0]        g_shift;
-    logic [2:0]        o_shift;
-    logic [2:0]        r_shift;
-    logic [5:0]        gear_count;
-    logic signed [6:0] gear_net;
-    logic signed [7:0] net;
-    logic signed [7:0] net_size;
-    logic              gear_down;
-
-    assign active    = run && !cal_fail && !clear_fail && !skipped;
-    assign net       = 8'(gear_net) + (!g_move ? 8'sd0 : g_down ? -8'sd1 : 8'sd1);
-    assign net_size  = net < 8'sd0 ? -net : net;
-    assign gear_down = gear_count == GEAR_LAST && net_size < GEAR_STEADY;
+    assign r_down = sign == borrowed;
+    assign r_move = borrowed != borrowed_last;
 
     // ------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------
+    logic [2:0]         g_shift;
+    logic [2:0]         o_shift;
+    logic [2:0]         r_shift;
     logic [15:0]        g_step_used;
     logic [13:0]        o_step_used;
     logic [13:0]        r_step_used;
@@ -149,6 +125,50 @@ module lms_calibration (
                         :                         r_sum[12:0];
 
     // ------------------------------------------------------------------------
+    // Gear
+    // ------------------------------------------------------------------------
+    // The steps start at 2^7, 2^4 and 2^4 times their settings (R's setting
+    // is 1). After every block of 64 active updates, g's shift and o's shift
+    // drop by one when g's moves up and down in the block differ by less than
+    // a quarter of its moves, and R's shift likewise on R's own moves, the
+    // block's last update included. Only a move that changes the level
+    // counts, so a coefficient pinned at a rail gears down and the rail watch
+    // can end the run. The gear starts again in WAIT and at an FCW write.
+    localparam logic [2:0] G_GEAR    = 3'd7;
+    localparam logic [2:0] O_GEAR    = 3'd4;
+    localparam logic [2:0] R_GEAR    = 3'd4;
+    localparam logic [5:0] GEAR_LAST = 6'd63;
+
+    logic              active;
+    logic [5:0]        gear_count;
+    logic signed [7:0] g_net;
+    logic [6:0]        g_moves;
+    logic signed [7:0] r_net;
+    logic [6:0]        r_moves;
+    logic              g_moved;
+    logic              r_moved;
+    logic signed [7:0] g_net_next;
+    logic [6:0]        g_moves_next;
+    logic signed [7:0] r_net_next;
+    logic [6:0]        r_moves_next;
+    logic [9:0]        g_spread;
+    logic [9:0]        r_spread;
+    logic              g_gear_down;
+    logic              r_gear_down;
+
+    assign active       = run && !cal_fail && !clear_fail && !skipped;
+    assign g_moved      = g_move && g_next != g_level;
+    assign r_moved      = r_move && r_next != r_level;
+    assign g_net_next   = g_net + (!g_moved ? 8'sd0 : g_down ? -8'sd1 : 8'sd1);
+    assign r_net_next   = r_net + (!r_moved ? 8'sd0 : r_down ? -8'sd1 : 8'sd1);
+    assign g_moves_next = g_moves + 7'(g_moved);
+    assign r_moves_next = r_moves + 7'(r_moved);
+    assign g_spread     = {g_net_next < 8'sd0 ? 8'(-g_net_next) : 8'(g_net_next), 2'b00};
+    assign r_spread     = {r_net_next < 8'sd0 ? 8'(-r_net_next) : 8'(r_net_next), 2'b00};
+    assign g_gear_down  = gear_count == GEAR_LAST && g_spread < 10'(g_moves_next);
+    assign r_gear_down  = gear_count == GEAR_LAST && r_spread < 10'(r_moves_next);
+
+    // ------------------------------------------------------------------------
     // Rail watch
     // ------------------------------------------------------------------------
     logic        at_rail;
@@ -162,23 +182,26 @@ module lms_calibration (
     // ------------------------------------------------------------------------
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            g_level      <= {10'd496, 6'd0};
-            o_level      <= '0;
-            r_level      <= {7'd88, 6'd0};
-            rail_count   <= '0;
-            cal_fail     <= 1'b0;
-            swapped_last <= 1'b0;
-            residue_last <= '0;
-            alt_last     <= 1'b0;
-            g_shift      <= G_GEAR;
-            o_shift      <= O_GEAR;
-            r_shift      <= R_GEAR;
-            gear_count   <= '0;
-            gear_net     <= '0;
+            g_level       <= {10'd496, 6'd0};
+            o_level       <= '0;
+            r_level       <= {7'd88, 6'd0};
+            rail_count    <= '0;
+            cal_fail      <= 1'b0;
+            swapped_last  <= 1'b0;
+            residue_last  <= '0;
+            borrowed_last <= 1'b0;
+            g_shift       <= G_GEAR;
+            o_shift       <= O_GEAR;
+            r_shift       <= R_GEAR;
+            gear_count    <= '0;
+            g_net         <= '0;
+            g_moves       <= '0;
+            r_net         <= '0;
+            r_moves       <= '0;
         end else begin
-            swapped_last <= swapped;
-            residue_last <= residue;
-            alt_last     <= alt;
+            swapped_last  <= swapped;
+            residue_last  <= residue;
+            borrowed_last <= borrowed;
             if (clear_fail)
                 cal_fail <= 1'b0;
             else if (trim_fail)
@@ -195,20 +218,30 @@ module lms_calibration (
                 o_shift    <= O_GEAR;
                 r_shift    <= R_GEAR;
                 gear_count <= '0;
-                gear_net   <= '0;
+                g_net      <= '0;
+                g_moves    <= '0;
+                r_net      <= '0;
+                r_moves    <= '0;
             end else if (active) begin
                 if (gear_count == GEAR_LAST) begin
                     gear_count <= '0;
-                    gear_net   <= '0;
+                    g_net      <= '0;
+                    g_moves    <= '0;
+                    r_net      <= '0;
+                    r_moves    <= '0;
                 end else begin
                     gear_count <= gear_count + 6'd1;
-                    gear_net   <= 7'(net);
+                    g_net      <= g_net_next;
+                    g_moves    <= g_moves_next;
+                    r_net      <= r_net_next;
+                    r_moves    <= r_moves_next;
                 end
-                if (gear_down) begin
+                if (g_gear_down) begin
                     g_shift <= g_shift == 3'd0 ? 3'd0 : g_shift - 3'd1;
                     o_shift <= o_shift == 3'd0 ? 3'd0 : o_shift - 3'd1;
-                    r_shift <= r_shift == 3'd0 ? 3'd0 : r_shift - 3'd1;
                 end
+                if (r_gear_down)
+                    r_shift <= r_shift == 3'd0 ? 3'd0 : r_shift - 3'd1;
             end
 
             if (!run || cal_fail || clear_fail)

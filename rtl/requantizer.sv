@@ -18,7 +18,7 @@ module requantizer (
     output logic              swap,
     output logic [15:0]       residue,
     output logic [2:0]        mc,
-    output logic              alt
+    output logic              borrowed
 );
 
     // ------------------------------------------------------------------------
@@ -108,14 +108,14 @@ module requantizer (
     // The LFSR (x^15 + x^14 + 1) runs at every update, clear or not.
     logic [14:0] lfsr;
     logic [7:0]  fine_sum;
-    logic        alt_step;
+    logic        borrowing;
     logic [3:0]  coarse_used;
     logic [6:0]  fine_used;
 
     assign fine_sum    = {1'b0, fine_wide[6:0]} + {1'b0, r};
-    assign alt_step    = lfsr[0] && coarse_step != 4'd0 && fine_sum <= 8'd127;
-    assign coarse_used = alt_step ? coarse_step - 4'd1 : coarse_step;
-    assign fine_used   = alt_step ? fine_sum[6:0] : fine_wide[6:0];
+    assign borrowing   = lfsr[0] && coarse_step != 4'd0 && fine_sum <= 8'd127;
+    assign coarse_used = borrowing ? coarse_step - 4'd1 : coarse_step;
+    assign fine_used   = borrowing ? fine_sum[6:0] : fine_wide[6:0];
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
@@ -134,13 +134,13 @@ module requantizer (
 
     assign next_state = clear ? CLEARED
                       : {u_step, s_step, coarse_used, fine_used, s_ahead, u_ahead, mc_step,
-                         alt_step};
+                         borrowing};
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, alt} <= CLEARED;
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, borrowed} <= CLEARED;
         else
-            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, alt} <= next_state;
+            {u_ahead, s_ahead, dtc_coarse, dtc_fine, swap, residue, mc, borrowed} <= next_state;
     end
 
 endmodule

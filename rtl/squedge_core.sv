@@ -50,7 +50,7 @@ module squedge_core #(
     output logic              corr_sign,
     output logic              s_applied,
     output logic [15:0]       u_applied,
-    output logic              alt_applied,
+    output logic              borrowed_applied,
     output logic              sign_skipped,
     output logic              last_gear,
     output logic              count_good
@@ -228,7 +228,7 @@ module squedge_core #(
     // Requantizer
     // ------------------------------------------------------------------------
     logic [15:0] residue;
-    logic        alt_split;
+    logic        borrowed_split;
     logic        reading;
 
     // Held cleared at every update that leaves injection off, so the update
@@ -250,7 +250,7 @@ module squedge_core #(
         .swap       (swap),
         .residue    (residue),
         .mc         (mc),
-        .alt        (alt_split)
+        .borrowed   (borrowed_split)
     );
 
     // ------------------------------------------------------------------------
@@ -265,17 +265,17 @@ module squedge_core #(
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            corr_sign    <= 1'b0;
-            s_applied    <= 1'b0;
-            u_applied    <= '0;
-            alt_applied  <= 1'b0;
-            sign_skipped <= 1'b0;
+            corr_sign        <= 1'b0;
+            s_applied        <= 1'b0;
+            u_applied        <= '0;
+            borrowed_applied <= 1'b0;
+            sign_skipped     <= 1'b0;
         end else begin
-            corr_sign    <= corrected;
-            s_applied    <= swap;
-            u_applied    <= residue;
-            alt_applied  <= alt_split;
-            sign_skipped <= reading;
+            corr_sign        <= corrected;
+            s_applied        <= swap;
+            u_applied        <= residue;
+            borrowed_applied <= borrowed_split;
+            sign_skipped     <= reading;
         end
     end
 

@@ -581,9 +581,9 @@ def lms_twin(**state):
     return twin
 
 
-def lms_update(twin, sign, u, s, a, write=None):
+def lms_update(twin, sign, u, s, b, write=None):
     """One call of the twin's calibration with these applied values."""
-    twin.corr_sign, twin.u_applied, twin.s_applied, twin.alt_applied = sign, u, s, a
+    twin.corr_sign, twin.u_applied, twin.s_applied, twin.borrowed_applied = sign, u, s, b
     new = {}
     address, value = write or (None, 0)
     twin._calibration(new, address == controller.GAIN, address == controller.OFFSET,
@@ -591,10 +591,10 @@ def lms_update(twin, sign, u, s, a, write=None):
     twin.__dict__.update(new)
 
 
-def twin_lms_moves(sign, u_last, u, s_last, s, a_last, a, **state):
-    twin = lms_twin(u_last=u_last, s_last=s_last, alt_last=a_last, **state)
+def twin_lms_moves(sign, u_last, u, s_last, s, b_last, b, **state):
+    twin = lms_twin(u_last=u_last, s_last=s_last, borrowed_last=b_last, **state)
     before = twin.g_level, twin.o_level, twin.r_level
-    twin.corr_sign, twin.u_applied, twin.s_applied, twin.alt_applied = sign, u, s, a
+    twin.corr_sign, twin.u_applied, twin.s_applied, twin.borrowed_applied = sign, u, s, b
     twin.step(0, 0)
     return tuple(after - level for after, level in
                  zip((twin.g_level, twin.o_level, twin.r_level), before))
@@ -629,19 +629,20 @@ def shifts(twin):
 
 
 def test_twin_lms_gear():
-    # 64 updates of g moving up and down halve every step, 64 that move it
-    # one way hold them, and 16 net moves in a block hold them too
+    # 64 updates of g moving up and down halve the steps of g and o, 64 that
+    # move it one way hold them. A net of a quarter of the moves holds them
+    # too. R keeps its gear while b stays put.
     twin = lms_twin()
     u = 0x8000
     for k in range(64):
         u += 0x40 if k % 2 else -0x40
         lms_update(twin, 1, u, 0, 0)
-    assert shifts(twin) == (6, 3, 3) and twin.gear_count == 0
+    assert shifts(twin) == (6, 3, 4) and twin.gear_count == 0
     for k in range(64):
         u -= 0x40
         lms_update(twin, 1, u, 0, 0)
-    assert shifts(twin) == (6, 3, 3)
-    for net, after in ((16, (6, 3, 3)), (14, (5, 2, 2))):
+    assert shifts(twin) == (6, 3, 4)
+    for net, after in ((16, (6, 3, 4)), (14, (5, 2, 4))):
         for k in range(64):
             u += 0x40 if k < (64 - net) // 2 else -0x40
             lms_update(twin, 1, u, 0, 0)
@@ -658,19 +659,49 @@ def test_twin_lms_gear():
     for k in range(64 * 8):
         u += 0x40 if k % 2 else -0x40
         lms_update(twin, 1, u, 0, 0)
-    assert shifts(twin) == (0, 0, 0)
+    assert shifts(twin) == (0, 0, 4)
     lms_update(twin, 1, u, 0, 0, write=(controller.FCW_HIGH, 0xb))
-    assert shifts(twin) == (7, 4, 4) and (twin.gear_count, twin.gear_net) == (0, 0)
+    assert shifts(twin) == (7, 4, 4)
+    assert (twin.gear_count, twin.g_net, twin.g_moves, twin.r_net, twin.r_moves) == (0,) * 5
     twin.g_shift, twin.gear_count = 3, 10
     twin.state = controller.S_WAIT
     lms_update(twin, 1, u, 0, 0)
     assert shifts(twin) == (7, 4, 4) and twin.gear_count == 0
 
 
+def test_twin_r_gear():
+    # R's own moves set its gear: b flipping with the sign moving R up and
+    # down halves it, R moving one way holds it, and g's shift stays put
+    # while u does not move
+    twin = lms_twin()
+    borrowed = 0
+    for k in range(64):
+        borrowed ^= 1
+        lms_update(twin, borrowed if k % 4 < 2 else borrowed ^ 1, 0x8000, 0, borrowed)
+    assert shifts(twin) == (7, 4, 3)
+    for k in range(64):
+        borrowed ^= 1
+        lms_update(twin, borrowed ^ 1, 0x8000, 0, borrowed)
+    assert shifts(twin) == (7, 4, 3)
+
+
+def test_twin_gear_leaves_out_rail_moves():
+    # g pinned at 1023 by a steady push up, with one move down in eight:
+    # the moves held at the rail don't count, so the gear halves, where
+    # counting them would have held it
+    twin = lms_twin(g_level=1023 << 6 | 63, g_shift=2, o_shift=2)
+    u = 0x8000
+    for k in range(64):
+        u += 0x40 if k % 8 == 0 else -0x40
+        lms_update(twin, 1, u, 0, 0)
+    assert shifts(twin)[:2] == (1, 1)
+    assert twin.g_level >> 6 == 1023
+
+
 def test_twin_r_limits_and_write():
     twin = lms_twin(r_level=127 << 6)
-    for alt in (1, 0, 1, 0, 1):
-        lms_update(twin, int(not alt), 0, 0, alt)
+    for borrowed in (1, 0, 1, 0, 1):
+        lms_update(twin, int(not borrowed), 0, 0, borrowed)
     assert twin.r_level == 127 << 6 | 63
     lms_update(twin, 0, 0, 0, 0, write=(controller.DTC, 20 << 8 | 64))
     assert twin.r_level == 20 << 6 and twin.d0 == 64

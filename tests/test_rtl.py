@@ -61,7 +61,7 @@ def dither_bits(count, first=0):
 
 def requantizer_reference(word, g, o, d0, r, cycles, first=0):
     """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine
-    and alt, edge 0 falling on update first after reset."""
+    and borrowed, edge 0 falling on update first after reset."""
     x = Fraction(2 * word, 2**16)
     h = [math.ceil(k * x) for k in range(cycles + 1)]
     rows = []
@@ -75,10 +75,10 @@ def requantizer_reference(word, g, o, d0, r, cycles, first=0):
         d = math.floor(g * u) + o * s + d0
         d = min(max(d, 0), 16 * r - 1)
         coarse, fine = divmod(d, r)
-        alt = int(bit and coarse >= 1 and fine + r <= 127)
-        if alt:
+        borrowed = int(bit and coarse >= 1 and fine + r <= 127)
+        if borrowed:
             coarse, fine = coarse - 1, fine + r
-        rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine, alt))
+        rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine, borrowed))
     return rows
 
 
@@ -90,7 +90,7 @@ def case_text(name):
     fcw, g, o, d0, r = REQUANTIZER_CASES[name]
     word = fcw_word(fcw)
     lines = [
-        f"// FCW = {float(fcw)}: FCW g o d0 R cycles rerun, then H s u M[k+1] coarse fine alt",
+        f"// FCW = {float(fcw)}: FCW g o d0 R cycles rerun, then H s u M[k+1] coarse fine borrowed",
         f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r:02x} {CYCLES:x} {RERUN:x}",
     ]
     rows = requantizer_reference(word, g, o, d0, r, CYCLES)

@@ -67,7 +67,7 @@ module tb_acquire;
     logic [5:0]        trim;
     logic              skip_n;
     logic              trim_fail;
-    logic              alt_applied;
+    logic              borrowed_applied;
     logic              sign_skipped;
     logic              last_gear;
     logic              count_good;

@@ -50,7 +50,7 @@ module tb_gear_restart;
     logic [5:0]        trim;
     logic              skip_n;
     logic              trim_fail;
-    logic              alt_applied;
+    logic              borrowed_applied;
     logic              sign_skipped;
     logic              last_gear;
     logic              count_good;

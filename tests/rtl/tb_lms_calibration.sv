@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 // Each line of +cases=FILE holds sign, u[k-1], u[k] (hex), s[k-1], s[k],
-// a[k-1] and a[k]. The bench prints the moves of g, o and R, in 2^-6 of a
+// b[k-1] and b[k]. The bench prints the moves of g, o and R, in 2^-6 of a
 // code, as "move N DG DO DR", with the steps of the gear after reset.
 
 module tb_lms_calibration;
@@ -19,7 +19,7 @@ module tb_lms_calibration;
     logic              sign = 1'b0;
     logic              swapped = 1'b0;
     logic [15:0]       residue = '0;
-    logic              alt = 1'b0;
+    logic              borrowed = 1'b0;
     logic [3:0]        g_step = 4'd4;
     logic [3:0]        o_step = 4'd4;
     logic              gear_reset = 1'b0;
@@ -128,10 +128,10 @@ module tb_lms_calibration;
             write(DTC, 16'd88 << 8);
 
             // the previous injection, then the one under test
-            run     = 1'b0;
-            residue = value[1][15:0];
-            swapped = value[3][0];
-            alt     = value[5][0];
+            run      = 1'b0;
+            residue  = value[1][15:0];
+            swapped  = value[3][0];
+            borrowed = value[5][0];
             update(1);
             g_before = dut.g_level;
             o_before = dut.o_level;
@@ -140,7 +140,7 @@ module tb_lms_calibration;
             sign     = value[0][0];
             residue  = value[2][15:0];
             swapped  = value[4][0];
-            alt      = value[6][0];
+            borrowed = value[6][0];
             update(1);
             run = 1'b0;
             $display("move %0d %0d %0d %0d", index, int'(dut.g_level) - g_before,
@@ -150,11 +150,12 @@ module tb_lms_calibration;
         // --------------------------------------------------------------------
         // Gear
         // --------------------------------------------------------------------
-        // A block of 64 updates in which g moves up and down halves every
-        // step. A block in which it keeps moving one way holds them, and so
-        // does one with exactly 16 net moves. gear_reset starts them again.
+        // A block of 64 updates in which g moves up and down halves the steps
+        // of g and o. A block in which it keeps moving one way holds them, and
+        // so does one whose net is exactly a quarter of its moves. R keeps its
+        // step while b stays put. gear_reset starts them again.
         swapped    = 1'b0;
-        alt        = 1'b0;
+        borrowed   = 1'b0;
         residue    = 16'h8000;
         gear_reset = 1'b1;
         update(1);
@@ -189,7 +190,7 @@ module tb_lms_calibration;
         end
         g_step_now(step);
         expect_equal("g step after 14 net moves", step, 4 << 5);
-        expect_equal("o and R halve with g", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 2);
+        expect_equal("o halves with g, R holds", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 4);
 
         // Skipped decisions and stopped updates are left out of the block
         skipped = 1'b1;
@@ -203,7 +204,7 @@ module tb_lms_calibration;
         expect_equal("g step at the end of the block", step, 4 << 5);
         g_step_now(step);
         expect_equal("g step after the block", step, 4 << 4);
-        expect_equal("o and R halve again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 1);
+        expect_equal("o halves again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 4);
         run        = 1'b0;
         gear_reset = 1'b1;
         update(1);
@@ -211,6 +212,41 @@ module tb_lms_calibration;
         run        = 1'b1;
         g_step_now(step);
         expect_equal("g step after a second gear reset", step, 4 << 7);
+
+        // R moving up and down with b halves R's step alone, and R moving
+        // one way holds it
+        for (int k = 0; k < 63; k++) begin
+            borrowed = !borrowed;
+            sign     = k % 4 < 2 ? borrowed : !borrowed;
+            update(1);
+        end
+        expect_equal("shifts after a block of R up and down",
+                     dut.g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 7 * 256 + 4 * 16 + 3);
+        for (int k = 0; k < 64; k++) begin
+            borrowed = !borrowed;
+            sign     = !borrowed;
+            update(1);
+        end
+        expect_equal("R step after a block of steady R moves", dut.r_shift, 3);
+
+        // g held at its top by a steady push up, with one move down in eight:
+        // the moves held at the rail don't count, so the gear halves and o's
+        // shift with it
+        write(GAIN, 16'd1023);
+        write(DTC, 16'd88 << 8);
+        run        = 1'b0;
+        gear_reset = 1'b1;
+        update(1);
+        gear_reset = 1'b0;
+        run        = 1'b1;
+        for (int k = 0; k < 64; k++) begin
+            sign    = 1'b1;
+            residue = k % 8 == 0 ? residue + 16'h0040 : residue - 16'h0040;
+            update(1);
+        end
+        expect_equal("g and o after a block pinned at the top", dut.g_shift * 16 + dut.o_shift,
+                     6 * 16 + 3);
+        expect_equal("g at the top", g, 1023);
         run = 1'b0;
 
         // --------------------------------------------------------------------
@@ -221,21 +257,21 @@ module tb_lms_calibration;
         write(DTC, 16'd127 << 8);
         run = 1'b1;
         repeat (4) begin
-            alt  = !alt;
-            sign = !alt;
+            borrowed = !borrowed;
+            sign     = !borrowed;
             update(1);
         end
         expect_equal("R up to its top", dut.r_level, 127 * 64 + 63);
-        alt  = !alt;
-        sign = !alt;
+        borrowed = !borrowed;
+        sign     = !borrowed;
         update(1);
         expect_equal("R stays at its top", dut.r_level, 127 * 64 + 63);
         run = 1'b0;
         write(DTC, 16'd20 << 8 | 16'd64);
         expect_equal("R written below 64", r, 20);
         run  = 1'b1;
-        alt  = !alt;
-        sign = alt;
+        borrowed = !borrowed;
+        sign     = borrowed;
         update(1);
         expect_equal("R back at 64 after a move down", dut.r_level, 64 * 64);
         run = 1'b0;
@@ -248,9 +284,9 @@ module tb_lms_calibration;
         write(GAIN, 16'd450);
         write(DTC, 16'd88 << 8);
         write(OFFSET, 16'd127);
-        residue = 16'h4000;
-        swapped = 1'b0;
-        alt     = 1'b0;
+        residue  = 16'h4000;
+        swapped  = 1'b0;
+        borrowed = 1'b0;
         update(1);
         run = 1'b1;
         update(4095);
@@ -259,15 +295,15 @@ module tb_lms_calibration;
         update(1);
         expect_equal("cal_fail after 4096 updates", cal_fail, 1);
 
-        // every coefficient holds while s, u, a and the sign keep moving
+        // every coefficient holds while s, u, b and the sign keep moving
         held_g   = dut.g_level;
         held_o   = dut.o_level;
         r_before = dut.r_level;
         repeat (64) begin
-            sign    = !sign;
-            swapped = !swapped;
-            alt     = !alt;
-            residue = residue + 16'h3333;
+            sign     = !sign;
+            swapped  = !swapped;
+            borrowed = !borrowed;
+            residue  = residue + 16'h3333;
             update(1);
         end
         expect_equal("g held", dut.g_level, held_g);
@@ -276,7 +312,8 @@ module tb_lms_calibration;
         expect_equal("cal_fail held", cal_fail, 1);
 
         // a write clears cal_fail and the calibration moves again, at the
-        // steps that 64 blocks without a trend left
+        // steps it had before the rail, because blocks in which nothing moves
+        // hold the gear
         write(OFFSET, 16'd0);
         expect_equal("cal_fail cleared", cal_fail, 0);
         o_before = dut.o_level;
@@ -284,7 +321,7 @@ module tb_lms_calibration;
         swapped  = !swapped;
         update(1);
         expect_equal("o moves after the clear", int'(dut.o_level) - o_before,
-                     swapped ? -4 : 4);
+                     swapped ? -(4 << 3) : 4 << 3);
 
         // g at its bottom code fails the same way
         write(GAIN, 16'd0);

@@ -10,7 +10,7 @@ module tb_requantizer;
 
     // Case file: one header row (FCW, g, o, d0, R, cycles, rerun), then one
     // row a reference edge k with H[k], s[k], u[k], M[k+1], coarse[k],
-    // fine[k] and alt[k]: cycles rows from reset, then rerun rows from the
+    // fine[k] and b[k]: cycles rows from reset, then rerun rows from the
     // end of a clear of two updates. The dither runs on through the clear,
     // so the rerun rows differ from the first ones.
     logic [31:0] table_words [0:FIELDS * (MAX_ROWS + 1) - 1];
@@ -30,7 +30,7 @@ module tb_requantizer;
     logic              swap;
     logic [15:0]       residue;
     logic [2:0]        mc;
-    logic              alt;
+    logic              borrowed;
 
     requantizer dut (.*);
 
@@ -85,7 +85,7 @@ module tb_requantizer;
         expect_equal("reset swap", -1, swap, 0);
         expect_equal("reset coarse", -1, dtc_coarse, 0);
         expect_equal("reset fine", -1, dtc_fine, 0);
-        expect_equal("reset alt", -1, alt, 0);
+        expect_equal("reset borrowed", -1, borrowed, 0);
         #4 rst_n = 1'b1;
 
         // One update a reference period
@@ -103,7 +103,7 @@ module tb_requantizer;
             expect_equal("clear u", -1, residue, 0);
             expect_equal("clear coarse", -1, dtc_coarse, 0);
             expect_equal("clear fine", -1, dtc_fine, 0);
-            expect_equal("clear alt", -1, alt, 0);
+            expect_equal("clear borrowed", -1, borrowed, 0);
         end
         clear = 1'b0;
         run_table(cycles, rerun);
@@ -140,7 +140,7 @@ module tb_requantizer;
             expect_equal("M", n + 1, mc + 9, table_words[row + 3]);
             expect_equal("coarse", n, dtc_coarse, table_words[row + 4]);
             expect_equal("fine", n, dtc_fine, table_words[row + 5]);
-            expect_equal("alt", n, alt, table_words[row + 6]);
+            expect_equal("borrowed", n, borrowed, table_words[row + 6]);
             ratio = mc + 9;
             s_last = swap;
         end
