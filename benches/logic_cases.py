@@ -32,14 +32,19 @@ CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
 LISTED_MISSES = {
     "fcw_carry": "10.1 lies at code 4.5 of band 7 in the tt plant, so the carried code runs "
                  "the band search, which takes about 130 us with windows of 512 cycles",
-    "compensation_from_rail": "with DTC at its reset value (d0 64) the settled trim dips to 20 "
-                              "once, 2.2 codes under its null at 22.2; with d0 32 or with the "
-                              "three DTC, GAIN and OFFSET writes of the earlier configuration "
-                              "the same seed stays within 21 to 23",
-    "start_fast_ss": "g starts at its reset value 496, and in the model loop with the same "
-                     "settings it is still 15 to 67 codes under its target of 579 when locked "
-                     "rises, so some phases show up to 27 ps of static error in the first "
-                     "windows after lock",
+    "compensation_from_rail": "the settled trim averages 0.1 to 1.0 code under its null at "
+                              "22.2 and dips to 20 for single updates. The integer run has no "
+                              "calibration, and the twin against this plant misses the same "
+                              "check with 4 of the seeds 12 to 31, and with 5 of them under "
+                              "the controller and DTC write of 29ec26d",
+    "start_fast_ss": "the second lock stage's walk ends up to 6 trim codes short of its null "
+                     "at 18.2 while the LMS moves R and g in its first gears, which gives up to "
+                     "27.0 ps of static error in the first window after lock. The twin against "
+                     "this plant gives 27.9 ps with GAIN 579 and R 94 preset, 12.9 ps with R "
+                     "also held, and 11.6 ps with the calibration held",
+    "start_slow_ss": "as start_fast_ss, up to 23.7 ps of static error after the walk ends 4 "
+                     "codes short. The twin gives 27.8 ps with GAIN 579 and R 94 preset, 20.9 ps "
+                     "with R also held, and 12.2 ps with the calibration held",
 }
 
 
@@ -190,6 +195,14 @@ def dtc_slope_ps(fine_ps, coarse_ps, r, first, last):
     mean_delay = sum(delays) / len(delays)
     spread = sum((word - mean_word) ** 2 for word in words)
     return sum((word - mean_word) * (delay - mean_delay) for word, delay in zip(words, delays)) / spread
+
+
+def half_period_error_ps(fine_ps, coarse_ps, r, g, d0, half_period_ps):
+    """Delay that g words from d0 span at the DTC's mean step with R, less
+    the half period that they should span."""
+    if g < 1:
+        raise ValueError(f"g {g} spans no words")
+    return g * dtc_slope_ps(fine_ps, coarse_ps, r, d0, d0 + g) - half_period_ps
 
 
 def ideal_gain(half_period_ps, slope_ps):

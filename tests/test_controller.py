@@ -981,10 +981,12 @@ def test_twin_walk_reaches_the_null_before_lock():
     assert not any(out.cal_fail for out in outputs)
 
 
-# The LMS runs in its first gear through this walk, and its moves of g by 8
-# codes add to the readings, so the trim ends 3 codes off its null
-@pytest.mark.xfail(strict=True, reason="the first walk ends 3 trim codes off the null with the "
-                   "LMS in its first gear")
+# The readings of the walk carry the DTC's error. R stays at 88 against the
+# plant's 94 through the walk while the LMS moves g and o in its first gears,
+# so the first walk ends at trim 27. With the calibration held the twin ends
+# it at 12, further off.
+@pytest.mark.xfail(strict=True, reason="the first walk ends 3 trim codes off the null while the "
+                   "LMS moves R, g and o in its first gears")
 def test_twin_first_walk_ends_at_the_null():
     # within 2 codes of the null at 24 when locked rises (the plant's noise
     # is 0.6 trim codes)

@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_cases  # noqa: E402
 from logic_cases import (  # noqa: E402
     check_listed, count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word,
-    held_from, ideal_gain, ideal_offset, read_finished, read_results, rises, settled,
-    static_errors_ps, tally, true_lock, worst,
+    half_period_error_ps, held_from, ideal_gain, ideal_offset, read_finished, read_results,
+    rises, settled, static_errors_ps, tally, true_lock, worst,
 )
 
 NAMES = ("integer_lock", "relock", "dac_end")
@@ -180,6 +180,18 @@ def test_dtc_slope_of_a_linear_dtc():
         dtc_slope_ps(fine, coarse, 0, 0, 100)
     with pytest.raises(ValueError):
         dtc_slope_ps(fine, coarse, 100, 50, 50)
+
+
+def test_half_period_error():
+    fine = [2.0 * code for code in range(128)]
+    coarse = [200.0 * tap for tap in range(16)]
+    assert half_period_error_ps(fine, coarse, 100, 550, 64, 1100.0) == pytest.approx(0.0)
+    assert half_period_error_ps(fine, coarse, 100, 560, 64, 1100.0) == pytest.approx(20.0)
+    # an R one code above the plant's ratio shortens the span by about 1 %
+    coarse = [198.0 * tap for tap in range(16)]
+    assert half_period_error_ps(fine, coarse, 100, 550, 64, 1100.0) == pytest.approx(-11.0, abs=0.1)
+    with pytest.raises(ValueError):
+        half_period_error_ps(fine, coarse, 100, 0, 64, 1100.0)
 
 
 def test_ideal_gain_and_offset():

@@ -13,8 +13,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 from logic_cases import (
-    count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word, held_from,
-    ideal_gain, ideal_offset, rises, settled, static_errors_ps, true_lock, worst,
+    count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word,
+    half_period_error_ps, held_from, ideal_gain, ideal_offset, rises, settled, static_errors_ps,
+    true_lock, worst,
 )
 from model import controller as logic
 from model import loop as model_loop
@@ -299,7 +300,19 @@ async def integer_lock(dut):
 # ------------------------------------------------------------------------------
 # 2 Fractional lock with calibration
 # ------------------------------------------------------------------------------
-R_TOLERANCE = 2                 # codes, about 4 ps of the redundant split at tt
+R_TOLERANCE    = 2              # codes, about 4 ps of the redundant split at tt
+G_SPREAD_CODES = 4
+
+
+def half_period_errors(loop, params, fcw, start):
+    """Half-period delay error in ps at every poll of g from start, with the
+    R of the same update."""
+    d0 = logic.RESET_VALUES[logic.DTC] & 0xff
+    half_period_ps = 0.5e12 / (float(fcw) * params.f_ref_hz)
+    return [half_period_error_ps(params.dtc.fine_ps, params.dtc.coarse_ps, loop.trace["r"][cycle],
+                                 value & 0x3ff, d0, half_period_ps)
+            for cycle, value in loop.polled[logic.GAIN] if cycle >= start]
+
 
 @cocotb.test()
 async def fractional_calibration(dut):
@@ -316,9 +329,16 @@ async def fractional_calibration(dut):
     lock = first(loop.lock_rises())
     last = len(loop.trace["locked"])
     tail = last - 2000
-    g_mean, g_spread = settled(loop.gain(tail), 600, "g")
+    g_mean, _ = settled(loop.gain(tail), 600, "g")
     o_mean, o_spread = settled(loop.offset(tail), 600, "o")
     r_mean, _ = settled(loop.trace["r"], 2000, "R")
+
+    # g's best code moves with R, about 6 codes for each code of R here, so
+    # its spread is judged in time: the DTC's delay over half a period may
+    # spread as far as 4 codes of g at the plant's step
+    _, span_spread = settled(half_period_errors(loop, params, FRACTIONAL, tail), 600,
+                             "half-period error")
+    span_limit = G_SPREAD_CODES * 0.5e12 / (float(FRACTIONAL) * params.f_ref_hz) / g_ideal
     miscount = count_error(loop.trace["edges"][lock:], FRACTIONAL) if lock else None
     misalignment = swap_misalignment_ps(loop, tail)
     checks = [
@@ -326,7 +346,8 @@ async def fractional_calibration(dut):
         ("locked holds to the end", held(loop.trace["locked"], lock)),
         ("calibration runs", "calibrate" in loop.states()),
         ("g settles within 1 % of the plant's gain", abs(g_mean - g_ideal) <= 0.01 * g_ideal),
-        ("g settled within 4 codes", g_spread <= 4),
+        (f"the DTC's delay over half a period settled within {span_limit:.1f} ps",
+         span_spread <= span_limit),
         ("o settles near the plant's offset", abs(o_mean - o_ideal) <= o_tolerance),
         ("o settled within 3 codes", o_spread <= 3),
         (f"R settles within {R_TOLERANCE} codes of the plant's coarse step",
@@ -338,7 +359,8 @@ async def fractional_calibration(dut):
     ]
     finish("fractional_calibration", checks,
            f"locked at {lock}; g {g_mean:.1f} against {g_ideal:.1f}, o {o_mean:.1f} against "
-           f"{o_ideal:.1f} +- {o_tolerance:.1f}, R {r_mean:.1f} against {r_ideal:.1f}; swapped "
+           f"{o_ideal:.1f} +- {o_tolerance:.1f}, R {r_mean:.1f} against {r_ideal:.1f}; half-period "
+           f"delay error spread {span_spread:.1f} ps; swapped "
            f"minus unswapped error {misalignment:.1f} ps; edge count error "
            f"{float(miscount or 0):.2f}")
 
