@@ -70,6 +70,7 @@ LOSS_EDGES   = 32
 STEADY_BLOCK = 16       # four blocks of 16 updates
 STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
+G_DEAD_ZONE  = 0x1000   # change of u that moves g, 1/16 of a half period
 R_LOW        = 64
 R_HIGH       = 127
 GEARS        = (7, 4, 4) # g, o and R: first shift of the step
@@ -605,20 +606,26 @@ class Controller:
         mc = 7 if ratio > 16 else 0 if ratio < 9 else ratio - 9
 
         # DTC word and split
-        g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> 6
+        g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
         word = (g * self.u_ahead >> 16) + (o if self.s_ahead else 0) + self.d0
-        limit = 16 * r - 1
-        clamped = 0 if r == 0 or word < 0 else min(word, limit)
+
+        # R keeps its 6 fractional bits in the split, so its own dither moves
+        # no tap boundary by a whole fine step. The fine code is rounded.
+        r = self.r_level
+        limit = (16 * r >> 6) - 1
+        clamped = 0 if r >> 6 == 0 or word < 0 else min(word, limit)
         coarse = 0
-        if r:
-            coarse = max([j for j in range(1, 16) if clamped >= j * r], default=0)
-        fine = (clamped - coarse * r) & 0x7f
+        if r >> 6:
+            coarse = max([j for j in range(1, 16) if clamped << 6 >= j * r], default=0)
+        fine = ((clamped << 6) - coarse * r + 32) >> 6
 
         # Where the fine line reaches, the dither takes one coarse step less
         # and R fine steps more, whose difference the LMS nulls through R.
-        borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and fine + r <= 127))
+        wide = ((clamped << 6) - (coarse - 1) * r + 32) >> 6
+        borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and wide <= 127))
         if borrowed:
-            coarse, fine = coarse - 1, fine + r
+            coarse, fine = coarse - 1, wide
+        fine = min(fine, 127)
 
         new.update(u_ahead=u_step, s_ahead=s_step, dtc_coarse=coarse, dtc_fine=fine,
                    swap=self.s_ahead, residue=self.u_ahead, mc=mc, borrowed=borrowed)
@@ -800,7 +807,10 @@ class Controller:
         # lowers g after u rose, o after s rose and R after b rose.
         sign, residue, swapped, borrowed = self.corr_sign, self.u_applied, self.s_applied, self.borrowed_applied
         new.update(s_last=swapped, u_last=residue, borrowed_last=borrowed)
-        g_move, o_move, r_move = residue != self.u_last, swapped != self.s_last, borrowed != self.borrowed_last
+        # A residue that crawls (a word near an integer) moves g only at its
+        # wrap, because the tracking loop leaves the crawl's signs balanced.
+        g_move = abs(residue - self.u_last) >= G_DEAD_ZONE
+        o_move, r_move = swapped != self.s_last, borrowed != self.borrowed_last
         g_down = sign == int(residue > self.u_last)
         g_step, o_step, r_step = self.g_step << self.g_shift, self.o_step << self.o_shift, 1 << self.r_shift
         if g_down:
