@@ -21,6 +21,12 @@ def main(argv):
           "jitter_dtc_and_dac_ps comes from the sampled simulation")
     print(f"note: worst fractional spur at FCW {results.pop('frac_spur_fcw'):.6f}, "
           f"{results.pop('frac_spur_mhz'):.3f} MHz")
+    print("note: lock_words_us and misalignment_words_ps come from runs with only CONTROL, "
+          "FCW and PRESET written, every other register at its reset value")
+    for name, unit in (("lock_words", "us"), ("misalignment_words", "ps")):
+        by_word = ", ".join(f"{word:g} ({value:.4g} {unit})"
+                            for word, value in results.pop(f"{name}_by_fcw").items())
+        print(f"note: {name}_{unit} is worst at FCW {results.pop(f'{name}_fcw'):g} of {by_word}")
     for name, value in results.items():
         print(f"{re.sub(r'[^0-9A-Za-z]+', '_', name)} = {value:.4g}")
     return 0

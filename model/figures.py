@@ -12,6 +12,7 @@ from squedge import measure
 
 JITTER_FCW     = 11.25
 SPUR_FCWS      = (11.25, 11.1, 10.7, 12.37, 11 + 2 ** -8)
+USER_FCWS      = (10.7, 11.1, 11.25, 12.37)
 BAND_HZ        = (10e3, 20e6)
 SETTLE_CYCLES  = 2048
 MEASURE_CYCLES = 8192
@@ -74,15 +75,17 @@ def code_error(record, update, settled):
     return float(record.dac[update + 1] - settled)
 
 
-def lock_cases(params, fcw=JITTER_FCW, controller=None):
+def lock_cases(params, fcw=JITTER_FCW, controller=None, user=False):
     """One entry per preset sign and start phase, from the release of reset.
 
     Each entry holds the held lock time (s, infinite without one), the lock
     update, the code error there, and the first rise of the flag with the
     code error at that rise, both against the run's settled code. Every
-    register but the preset code is set for the exact code."""
+    register but the preset code is set for the exact code, from
+    loop.registers, or from loop.user_registers when user is set."""
     band, code, shift = preset_codes(params, fcw)
-    settings = loop.registers(params, fcw, band=band, dac=code)
+    configure = loop.user_registers if user else loop.registers
+    settings = configure(params, fcw, band=band, dac=code)
     cases = []
     for sign in (1, -1):
         settings[logic.PRESET] = band << 9 | min(max(code + sign * shift, 0), 511)
@@ -228,6 +231,48 @@ def misalignment_ps(params, fcw=JITTER_FCW, seed=0, controller=None, record=None
     return 1e12 * edges.misalignment_s(errors, record.swap[SETTLE_CYCLES + 1:-1][injected])
 
 
+def user_misalignment_ps(params, fcw, seed=0, controller=None):
+    """misalignment_ps of a run with loop.user_registers, infinite when the
+    loop does not hold lock through the measured cycles."""
+    record = loop.run(params, fcw, SETTLE_CYCLES + MEASURE_CYCLES, seed=seed,
+                      controller=controller, settings=loop.user_registers(params, fcw))
+    if record.locked[SETTLE_CYCLES:].min() < 1:
+        return math.inf
+    return misalignment_ps(params, record=record)
+
+
+# ------------------------------------------------------------------------------
+# The user's configuration over several words
+# ------------------------------------------------------------------------------
+def worst_word(values, words=USER_FCWS):
+    """(largest figure, its word) of {word: figure}, the first of equals in
+    the order of words. Every word needs a figure. An infinite figure (a run
+    that never held lock) is the worst; nan fails."""
+    if not words:
+        raise ValueError("no words")
+    worst = None
+    for word in words:
+        if word not in values:
+            raise ValueError(f"no figure at FCW {word}")
+        value = values[word]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+            raise ValueError(f"figure at FCW {word} is not a number")
+        if worst is None or value > worst[0]:
+            worst = (value, word)
+    return worst
+
+
+def user_word_figures(params, words=USER_FCWS, controller=None):
+    """({word: held lock time, us}, {word: swap misalignment, ps}) with
+    loop.user_registers, the lock time the worst of lock_cases."""
+    lock, misalignment = {}, {}
+    for fcw in words:
+        cases = lock_cases(params, fcw, controller, user=True)
+        lock[fcw] = 1e6 * worst_lock(cases)["time_s"]
+        misalignment[fcw] = user_misalignment_ps(params, fcw, controller=controller)
+    return lock, misalignment
+
+
 # ------------------------------------------------------------------------------
 # Static error left by the time-offset compensation
 # ------------------------------------------------------------------------------
@@ -275,4 +320,9 @@ def all_figures(params, controller=None):
     trim, jump = static_error(params, controller=controller)
     figures["settled_trim_code"] = trim
     figures["model_static_error_ps"] = 1e12 * jump
+
+    lock, misalignment = user_word_figures(params, controller=controller)
+    figures["lock_words_us"], figures["lock_words_fcw"] = worst_word(lock)
+    figures["misalignment_words_ps"], figures["misalignment_words_fcw"] = worst_word(misalignment)
+    figures["lock_words_by_fcw"], figures["misalignment_words_by_fcw"] = lock, misalignment
     return figures
