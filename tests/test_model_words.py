@@ -110,6 +110,15 @@ def test_bench_lock_cases_keep_their_registers(corner, monkeypatch):
     assert logic.TRIM in seen[0] and logic.SLOPE in seen[0]
 
 
+@pytest.mark.parametrize("fcw", WORDS)
+def test_no_configuration_writes_the_dtc_calibration(corner, fcw):
+    # R, g and o come from the logic's calibration, never from the DTC bench
+    for settings in (loop.user_registers(corner, fcw), loop.registers(corner, fcw)):
+        assert not {logic.DTC, logic.GAIN, logic.OFFSET} & set(settings)
+        control = logic.Controller(dict(settings))
+        assert (control.outputs().g, control.outputs().o) == (logic.RESET_VALUES[logic.GAIN], 0)
+
+
 def test_user_misalignment_of_a_run_without_lock_is_infinite(corner, monkeypatch):
     seen = []
     monkeypatch.setattr(loop, "run", lambda *arguments, **keywords:
