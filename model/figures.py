@@ -246,8 +246,8 @@ def user_misalignment_ps(params, fcw, seed=0, controller=None):
 # ------------------------------------------------------------------------------
 def worst_word(values, words=USER_FCWS):
     """(largest figure, its word) of {word: figure}, the first of equals in
-    the order of words. Every word needs a figure. An infinite figure (a run
-    that never held lock) is the worst; nan fails."""
+    the order of words. Every word needs a figure. An infinite figure, from a
+    run that never held lock, is the worst, and nan fails."""
     if not words:
         raise ValueError("no words")
     worst = None
