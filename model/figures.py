@@ -112,8 +112,9 @@ def worst_lock(cases):
 
 def lock_figures(params, fcw=JITTER_FCW, controller=None):
     """lock_us with the figures of its worst case and the counts over every
-    case. Figures the worst case has no value for are left out."""
-    cases = lock_cases(params, fcw, controller)
+    case, in the user's configuration. Figures the worst case has no value
+    for are left out."""
+    cases = lock_cases(params, fcw, controller, user=True)
     worst = worst_lock(cases)
     _, _, shift = preset_codes(params, fcw)
     times = [case["time_s"] for case in cases]
