@@ -24,6 +24,7 @@ module lms_calibration (
     output logic [9:0]        g,
     output logic signed [7:0] o,
     output logic [6:0]        r,
+    output logic [12:0]       r_level,
     output logic              cal_fail
 );
 
@@ -36,10 +37,10 @@ module lms_calibration (
     localparam logic [6:0]         R_LOW       = 7'd64;
     localparam logic [6:0]         R_HIGH      = 7'd127;
     localparam logic [11:0]        RAIL_LENGTH = 12'd4095;
+    localparam logic [15:0]        G_DEAD_ZONE = 16'h1000;
 
     logic [15:0]        g_level;
     logic signed [13:0] o_level;
-    logic [12:0]        r_level;
 
     assign g = g_level[15:6];
     assign o = o_level[13:6];
@@ -62,6 +63,10 @@ module lms_calibration (
     // a rail. The decision after a skipped injection (skipped) spans two
     // periods and moves nothing, but its u, s and b are still the last ones
     // for the next.
+    //
+    // g moves only at a change of u of at least G_DEAD_ZONE (1/16 of a half
+    // period). Near an integer word u crawls by small steps whose signs the
+    // tracking loop leaves balanced, so only the wraps carry g's error.
     logic        swapped_last;
     logic [15:0] residue_last;
     logic        borrowed_last;
@@ -71,9 +76,12 @@ module lms_calibration (
     logic        o_move;
     logic        r_down;
     logic        r_move;
+    logic [15:0] residue_change;
 
+    assign residue_change = residue > residue_last ? residue - residue_last
+                                                   : residue_last - residue;
     assign g_down = sign == (residue > residue_last);
-    assign g_move = residue != residue_last;
+    assign g_move = residue_change >= G_DEAD_ZONE;
     assign o_down = sign == swapped;
     assign o_move = swapped != swapped_last;
     assign r_down = sign == borrowed;

@@ -71,6 +71,7 @@ module squedge_logic #(
     logic [3:0]        search_shift;
     logic [7:0]        d0;
     logic [6:0]        r;
+    logic [12:0]       r_level;
     logic              write_gain;
     logic              write_offset;
     logic              write_dtc;
@@ -233,7 +234,7 @@ module squedge_logic #(
         .g                (g),
         .o                (o),
         .d0               (d0),
-        .r                (r),
+        .r_level          (r_level),
         .sign_window      (sign_window),
         .changes          (changes),
         .count_window     (count_window),
@@ -304,6 +305,7 @@ module squedge_logic #(
         .g            (g),
         .o            (o),
         .r            (r),
+        .r_level      (r_level),
         .cal_fail     (cal_fail)
     );
 

@@ -558,7 +558,8 @@ def test_twin_search_finds_lock_code(fcw, band):
 # g, o and R in 2^-6 of a code, at steps of 4 for g and o in the first gear
 # (2^7, 2^4 and 2^4 times 4, 4 and 1). u rises only where the modulator
 # wraps, and the values of u sit on the far side of 1/2 from what a
-# regression on u itself would take.
+# regression on u itself would take. The last three rows lie at g's dead zone
+# of 0x1000.
 LMS_DIRECTIONS = [
     (1, 0x0800, 0x3000, 0, 1, 0, 1, -512, -64, -16),
     (0, 0x0800, 0x3000, 0, 1, 0, 1, +512, +64, +16),
@@ -569,6 +570,9 @@ LMS_DIRECTIONS = [
     (1, 0x4000, 0x4000, 1, 1, 1, 0, 0, 0, +16),
     (0, 0x4000, 0x4000, 0, 0, 1, 0, 0, 0, -16),
     (0, 0x0000, 0x0000, 0, 0, 0, 0, 0, 0, 0),
+    (1, 0x0800, 0x17ff, 0, 0, 0, 0, 0, 0, 0),
+    (1, 0x0800, 0x1800, 0, 0, 0, 0, -512, 0, 0),
+    (0, 0x1800, 0x0801, 0, 0, 0, 0, 0, 0, 0),
 ]
 
 
@@ -628,38 +632,43 @@ def shifts(twin):
     return twin.g_shift, twin.o_shift, twin.r_shift
 
 
+def g_update(twin, up):
+    """One update with u stepping between 0x7000 and 0x8000, one dead zone,
+    and the sign that moves g up or down."""
+    if twin.u_last == 0x8000:
+        lms_update(twin, int(up), 0x7000, 0, 0)
+    else:
+        lms_update(twin, int(not up), 0x8000, 0, 0)
+
+
 def test_twin_lms_gear():
     # 64 updates of g moving up and down halve the steps of g and o, 64 that
     # move it one way hold them. A net of a quarter of the moves holds them
     # too. R keeps its gear while b stays put.
-    twin = lms_twin()
-    u = 0x8000
+    twin = lms_twin(u_last=0x8000)
     for k in range(64):
-        u += 0x40 if k % 2 else -0x40
-        lms_update(twin, 1, u, 0, 0)
+        g_update(twin, k % 2)
     assert shifts(twin) == (6, 3, 4) and twin.gear_count == 0
     for k in range(64):
-        u -= 0x40
-        lms_update(twin, 1, u, 0, 0)
+        g_update(twin, True)
     assert shifts(twin) == (6, 3, 4)
     for net, after in ((16, (6, 3, 4)), (14, (5, 2, 4))):
         for k in range(64):
-            u += 0x40 if k < (64 - net) // 2 else -0x40
-            lms_update(twin, 1, u, 0, 0)
+            g_update(twin, k >= (64 - net) // 2)
         assert shifts(twin) == after, net
 
     # skipped decisions leave the block as it was
     count = twin.gear_count
     twin.sign_skipped = 1
-    lms_update(twin, 1, u - 0x40, 0, 0)
+    g_update(twin, True)
     assert twin.gear_count == count
     twin.sign_skipped = 0
 
     # the shifts stop at 0, and WAIT or an FCW write starts them again
     for k in range(64 * 8):
-        u += 0x40 if k % 2 else -0x40
-        lms_update(twin, 1, u, 0, 0)
+        g_update(twin, k % 2)
     assert shifts(twin) == (0, 0, 4)
+    u = twin.u_last
     lms_update(twin, 1, u, 0, 0, write=(controller.FCW_HIGH, 0xb))
     assert shifts(twin) == (7, 4, 4)
     assert (twin.gear_count, twin.g_net, twin.g_moves, twin.r_net, twin.r_moves) == (0,) * 5
@@ -667,6 +676,18 @@ def test_twin_lms_gear():
     twin.state = controller.S_WAIT
     lms_update(twin, 1, u, 0, 0)
     assert shifts(twin) == (7, 4, 4) and twin.gear_count == 0
+
+
+def test_twin_g_dead_zone():
+    # A change of u below 0x1000 moves g in neither direction and leaves the
+    # gear's counts alone. 0x1000 either way moves it.
+    for u_last, u, moved in ((0x8000, 0x8fff, 0), (0x8000, 0x7001, 0), (0x0040, 0x0000, 0),
+                             (0x8000, 0x9000, -512), (0x8000, 0x7000, 512),
+                             (0xf800, 0x0400, 512)):
+        twin = lms_twin(u_last=u_last)
+        lms_update(twin, 1, u, 0, 0)
+        assert twin.g_level - (496 << 6) == moved, (u_last, u)
+        assert (twin.g_moves, twin.g_net) == ((1, -1 if moved < 0 else 1) if moved else (0, 0))
 
 
 def test_twin_r_gear():
@@ -689,11 +710,9 @@ def test_twin_gear_leaves_out_rail_moves():
     # g pinned at 1023 by a steady push up, with one move down in eight:
     # the moves held at the rail don't count, so the gear halves, where
     # counting them would have held it
-    twin = lms_twin(g_level=1023 << 6 | 63, g_shift=2, o_shift=2)
-    u = 0x8000
+    twin = lms_twin(g_level=1023 << 6 | 63, g_shift=2, o_shift=2, u_last=0x8000)
     for k in range(64):
-        u += 0x40 if k % 8 == 0 else -0x40
-        lms_update(twin, 1, u, 0, 0)
+        g_update(twin, k % 8 != 0)
     assert shifts(twin)[:2] == (1, 1)
     assert twin.g_level >> 6 == 1023
 
@@ -981,12 +1000,9 @@ def test_twin_walk_reaches_the_null_before_lock():
     assert not any(out.cal_fail for out in outputs)
 
 
-# The readings of the walk carry the DTC's error. R stays at 88 against the
-# plant's 94 through the walk while the LMS moves g and o in its first gears,
-# so the first walk ends at trim 27. With the calibration held the twin ends
-# it at 12, further off.
-@pytest.mark.xfail(strict=True, reason="the first walk ends 3 trim codes off the null while the "
-                   "LMS moves R, g and o in its first gears")
+# The readings of the walk carry the DTC's error while the LMS moves R, g
+# and o in its first gears. With g moved only at the modulator's wraps and R
+# kept fractional in the split, the first walk ends at trim 25.
 def test_twin_first_walk_ends_at_the_null():
     # within 2 codes of the null at 24 when locked rises (the plant's noise
     # is 0.6 trim codes)

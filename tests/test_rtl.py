@@ -31,13 +31,16 @@ CLEAR_UPDATES = 2
 
 ACQUIRE_CASES = CASES / "rtl_acquire.csv"
 
-# FCW, g, o, d0, R. The last two reach the clamps at 0 and at 16 R - 1.
+# FCW, g, o, d0, R in fine steps (a multiple of 1/64). 11p25 rounds fine
+# codes of exactly one half, 11p75 rounds one of 127.5 (the word 639) to 128
+# and holds it at 127, and the last two reach the clamps at 0 and at 16 R - 1.
 REQUANTIZER_CASES = {
-    "11p25": (Fraction(45, 4), 450, -12, 64, 110),
-    "10p5": (Fraction(21, 2), 500, 37, 40, 127),
-    "11p0": (Fraction(11), 300, 0, 64, 96),
-    "10p05": (Fraction(201, 20), 600, -100, 20, 101),
-    "12p4": (Fraction(62, 5), 1023, 127, 255, 64),
+    "11p25": (Fraction(45, 4), 450, -12, 64, Fraction(441, 4)),
+    "11p75": (Fraction(47, 4), 1023, -20, 148, Fraction(1023, 8)),
+    "10p5": (Fraction(21, 2), 500, 37, 40, Fraction(511, 4)),
+    "11p0": (Fraction(11), 300, 0, 64, Fraction(96)),
+    "10p05": (Fraction(201, 20), 600, -100, 20, Fraction(6433, 64)),
+    "12p4": (Fraction(62, 5), 1023, 127, 255, Fraction(64)),
 }
 
 
@@ -59,9 +62,23 @@ def dither_bits(count, first=0):
     return bits
 
 
+def r_level(r):
+    """R's 13-bit level, 6 fractional bits, of R in fine steps."""
+    level = Fraction(r) * 64
+    assert level.denominator == 1 and 0 <= level < 2**13, r
+    return int(level)
+
+
+def rounded(value):
+    return math.floor(value + Fraction(1, 2))
+
+
 def requantizer_reference(word, g, o, d0, r, cycles, first=0):
     """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine
-    and borrowed, edge 0 falling on update first after reset."""
+    and borrowed, edge 0 falling on update first after reset. R is in fine
+    steps, a multiple of 1/64."""
+    r = Fraction(r)
+    r_level(r)
     x = Fraction(2 * word, 2**16)
     h = [math.ceil(k * x) for k in range(cycles + 1)]
     rows = []
@@ -73,11 +90,12 @@ def requantizer_reference(word, g, o, d0, r, cycles, first=0):
         assert twice_ratio % 2 == 0
         assert (u * 2**16).denominator == 1
         d = math.floor(g * u) + o * s + d0
-        d = min(max(d, 0), 16 * r - 1)
-        coarse, fine = divmod(d, r)
-        borrowed = int(bit and coarse >= 1 and fine + r <= 127)
+        d = 0 if r < 1 else min(max(d, 0), math.floor(16 * r) - 1)
+        coarse = math.floor(d / r) if r >= 1 else 0
+        fine = min(rounded(d - coarse * r), 127)
+        borrowed = int(bit and coarse >= 1 and rounded(d - (coarse - 1) * r) <= 127)
         if borrowed:
-            coarse, fine = coarse - 1, fine + r
+            coarse, fine = coarse - 1, rounded(d - (coarse - 1) * r)
         rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine, borrowed))
     return rows
 
@@ -90,8 +108,9 @@ def case_text(name):
     fcw, g, o, d0, r = REQUANTIZER_CASES[name]
     word = fcw_word(fcw)
     lines = [
-        f"// FCW = {float(fcw)}: FCW g o d0 R cycles rerun, then H s u M[k+1] coarse fine borrowed",
-        f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r:02x} {CYCLES:x} {RERUN:x}",
+        f"// FCW = {float(fcw)}, R = {float(r)}: FCW g o d0 R-level cycles rerun, "
+        "then H s u M[k+1] coarse fine borrowed",
+        f"{word:05x} {g:03x} {o & 0xff:02x} {d0:02x} {r_level(r):04x} {CYCLES:x} {RERUN:x}",
     ]
     rows = requantizer_reference(word, g, o, d0, r, CYCLES)
     rows += requantizer_reference(word, g, o, d0, r, RERUN, first=CYCLES + CLEAR_UPDATES)
@@ -180,6 +199,28 @@ def test_reference_integer_mode():
     rows = requantizer_reference(fcw_word(Fraction(11)), 300, 20, 64, 96, 50)
     assert all(row[1] == 0 and row[2] == 0 and row[3] == 11 for row in rows)
     assert all((row[4], row[5]) == (0, 64) for row in rows)
+
+
+def test_reference_fractional_r():
+    # FCW 11.25 with g = 400, o = 0 and d0 = 20 gives the word 220 at edge 15,
+    # where the dither bit is set. R = 100.25 splits it into 2 and 19.5, and
+    # the dither takes 1 and 119.75, rounded to 120. R = 73.5 splits it into 2
+    # and 73, which the dither keeps because 146.5 lies beyond the fine line.
+    # R below one fine step holds the word at 0.
+    for r, split in ((Fraction(401, 4), (1, 120, 1)), (Fraction(147, 2), (2, 73, 0)),
+                     (Fraction(1, 2), (0, 0, 0))):
+        rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, r, 16)
+        assert rows[15][4:] == split, r
+    # without the dither bit (edge 15 one update later) it stays 2 and 20
+    rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, Fraction(401, 4), 16,
+                                 first=1)
+    assert rows[15][4:] == (2, 20, 0)
+    # R = 127.75 splits 383 into 2 and 127.5, which rounds to 128 and is held
+    # at 127
+    rows = requantizer_reference(fcw_word(Fraction(11)), 300, 0, 383, Fraction(511, 4), 4)
+    assert all(row[4:] == (2, 127, 0) for row in rows)
+    with pytest.raises(AssertionError):
+        requantizer_reference(fcw_word(Fraction(11)), 300, 0, 64, Fraction(1, 3), 4)
 
 
 @pytest.mark.parametrize("name", sorted(REQUANTIZER_CASES))

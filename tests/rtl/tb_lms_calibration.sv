@@ -32,6 +32,7 @@ module tb_lms_calibration;
     logic [9:0]        g;
     logic signed [7:0] o;
     logic [6:0]        r;
+    logic [12:0]       r_level;
     logic              cal_fail;
 
     lms_calibration dut (.*);
@@ -70,23 +71,31 @@ module tb_lms_calibration;
         clear_fail   = 1'b0;
     endtask
 
-    // One update at which u falls, so g moves up by its step when running
+    // One update at which u steps between 0x7000 and 0x8000, one dead zone,
+    // with the sign that moves g up or down
+    task automatic g_move(logic up);
+        if (residue == 16'h8000) begin
+            residue = 16'h7000;
+            sign    = up;
+        end else begin
+            residue = 16'h8000;
+            sign    = !up;
+        end
+        update(1);
+    endtask
+
+    // One update that moves g up by its step when running
     task automatic g_step_now(output int step);
         int level;
-        level   = dut.g_level;
-        sign    = 1'b1;
-        residue = residue - 16'h0040;
-        update(1);
+        level = dut.g_level;
+        g_move(1'b1);
         step = int'(dut.g_level) - level;
     endtask
 
-    // Updates at which u rises and falls in turn, so g moves down and up
+    // Updates that move g down and up in turn
     task automatic alternate(int count);
-        for (int k = 1; k <= count; k++) begin
-            sign    = 1'b1;
-            residue = k % 2 ? residue + 16'h0040 : residue - 16'h0040;
-            update(1);
-        end
+        for (int k = 1; k <= count; k++)
+            g_move(k % 2 == 0);
     endtask
 
     string       path;
@@ -174,20 +183,14 @@ module tb_lms_calibration;
         expect_equal("g step after a block of steady moves", step, 4 << 6);
 
         // 40 moves up and 24 down leave 16 net, which hold the gear
-        for (int k = 1; k < 64; k++) begin
-            sign    = 1'b1;
-            residue = k <= 24 ? residue + 16'h0040 : residue - 16'h0040;
-            update(1);
-        end
+        for (int k = 1; k < 64; k++)
+            g_move(k > 24);
         g_step_now(step);
         expect_equal("g step after 16 net moves", step, 4 << 6);
 
         // 39 up and 25 down leave 14, which halve it
-        for (int k = 1; k < 64; k++) begin
-            sign    = 1'b1;
-            residue = k <= 25 ? residue + 16'h0040 : residue - 16'h0040;
-            update(1);
-        end
+        for (int k = 1; k < 64; k++)
+            g_move(k > 25);
         g_step_now(step);
         expect_equal("g step after 14 net moves", step, 4 << 5);
         expect_equal("o halves with g, R holds", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 4);
@@ -239,11 +242,8 @@ module tb_lms_calibration;
         update(1);
         gear_reset = 1'b0;
         run        = 1'b1;
-        for (int k = 0; k < 64; k++) begin
-            sign    = 1'b1;
-            residue = k % 8 == 0 ? residue + 16'h0040 : residue - 16'h0040;
-            update(1);
-        end
+        for (int k = 0; k < 64; k++)
+            g_move(k % 8 != 0);
         expect_equal("g and o after a block pinned at the top", dut.g_shift * 16 + dut.o_shift,
                      6 * 16 + 3);
         expect_equal("g at the top", g, 1023);

@@ -8,11 +8,11 @@ module tb_requantizer;
     localparam int FIELDS   = 7;
     localparam int MAX_ROWS = 512;
 
-    // Case file: one header row (FCW, g, o, d0, R, cycles, rerun), then one
-    // row a reference edge k with H[k], s[k], u[k], M[k+1], coarse[k],
-    // fine[k] and b[k]: cycles rows from reset, then rerun rows from the
-    // end of a clear of two updates. The dither runs on through the clear,
-    // so the rerun rows differ from the first ones.
+    // Case file: one header row (FCW, g, o, d0, R's level, cycles, rerun),
+    // then one row a reference edge k with H[k], s[k], u[k], M[k+1],
+    // coarse[k], fine[k] and b[k]: cycles rows from reset, then rerun rows
+    // from the end of a clear of two updates. The dither runs on through the
+    // clear, so the rerun rows differ from the first ones.
     logic [31:0] table_words [0:FIELDS * (MAX_ROWS + 1) - 1];
     string       case_file;
 
@@ -22,7 +22,7 @@ module tb_requantizer;
     logic [9:0]        g;
     logic signed [7:0] o;
     logic [7:0]        d0;
-    logic [6:0]        r;
+    logic [12:0]       r_level;
     logic              clear = 1'b0;
     logic              search = 1'b0;
     logic [3:0]        dtc_coarse;
@@ -65,13 +65,13 @@ module tb_requantizer;
             if ($isunknown(table_words[i]))
                 $fatal(1, "header of %s is missing or garbled", case_file);
 
-        fcw    = table_words[0][19:0];
-        g      = table_words[1][9:0];
-        o      = table_words[2][7:0];
-        d0     = table_words[3][7:0];
-        r      = table_words[4][6:0];
-        cycles = table_words[5];
-        rerun  = table_words[6];
+        fcw     = table_words[0][19:0];
+        g       = table_words[1][9:0];
+        o       = table_words[2][7:0];
+        d0      = table_words[3][7:0];
+        r_level = table_words[4][12:0];
+        cycles  = table_words[5];
+        rerun   = table_words[6];
         if (cycles < 1 || rerun < 1 || cycles + rerun > MAX_ROWS)
             $fatal(1, "bad row counts %0d and %0d in %s", cycles, rerun, case_file);
         for (int i = FIELDS; i < FIELDS * (cycles + rerun + 1); i++)
