@@ -39,12 +39,14 @@ LISTED_MISSES = {
                               "the controller and DTC write of 29ec26d",
     "start_fast_ss": "the second lock stage's walk ends up to 6 trim codes short of its null "
                      "at 18.2 while the LMS moves R and g in its first gears, which gives up to "
-                     "27.0 ps of static error in the first window after lock. The twin against "
-                     "this plant gives 27.9 ps with GAIN 579 and R 94 preset, 12.9 ps with R "
-                     "also held, and 11.6 ps with the calibration held",
-    "start_slow_ss": "as start_fast_ss, up to 23.7 ps of static error after the walk ends 4 "
-                     "codes short. The twin gives 27.8 ps with GAIN 579 and R 94 preset, 20.9 ps "
-                     "with R also held, and 12.2 ps with the calibration held",
+                     "29.3 ps of static error in the first window after lock (6 of 20 phases "
+                     "above 15 ps). The twin against this plant gives the same figures, 14.4 ps "
+                     "with GAIN 579 and R 94 preset, 21.3 ps with R also held, and 11.6 ps with "
+                     "those presets and the calibration off",
+    "start_slow_ss": "as start_fast_ss, up to 16.7 ps of static error after the walk ends 5 "
+                     "codes short (1 of 20 phases above 15 ps). The twin gives the same figures, "
+                     "16.1 ps with GAIN 579 and R 94 preset, 18.9 ps with R also held, and 12.2 "
+                     "ps with those presets and the calibration off",
 }
 
 
