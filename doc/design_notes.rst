@@ -223,6 +223,67 @@ Acquisition caught at an alias at the ff DAC gain
    their seeds. The second stage plays no part, since the first stage never
    holds there.
 
+DTC registers that no chip knows
+   Every model, swap and loop run wrote R (fine steps in a coarse tap), g and
+   o from the DTC bench of its own corner. With every register but CONTROL,
+   FCW and PRESET at reset, the logic of d2b970c missed lock over the words
+   10.7, 11.1, 11.25 and 12.37 (never at tt, 49.2 us at ss, 28.0 us at ff)
+   and swap alignment (20 to 25 ps), model runs on the schematic parameters
+   of d2b970c (fdb1f73). The tap holds 73, 81 and 96 fine steps at ss, tt
+   and ff, and g runs from 289 to 885 over the words and corners. R is now
+   calibrated through a dithered redundant split and the LMS runs geared
+   from acquisition, from a reset gain of 496.
+
+R moved by the coarse tap
+   A sign-sign LMS of R on the change of coarse tap ran away (to 64 to 73 at
+   ff, 98 to 126 at ss) in the twin against the plant with scaled DTC
+   tables, because the tap rises with u, so g and R fitted the same slope.
+   On the change of fine code R converged, except at words with two to five
+   residues, where nothing separates it from g. The dither gives R a
+   regressor of its own, which u does not move.
+
+Gain far from its reset
+   Started with wide steps in acquisition, the LMS took g to a rail at ss,
+   because the first captures' signs belong to the acquisition. Steps
+   halved at every reversal of g collapsed in tens of updates for the same
+   reason. The LMS now starts at the end of the acquisition gear once divq
+   counts right, and a gear halves only after a block of 64 updates in
+   which its coefficient's moves up and down differ by less than a quarter
+   of them. The reset gain of 496 puts the injection error of ss and ff
+   about 500 ps either way at FCW 11.25, inside the pull.
+
+R's gear tied to g's
+   R moves only when the split changes, about 10 times in 64 updates, so g's
+   rule of 16 net moves geared R down within 500 updates and R took 8000 to
+   cross 14 codes at ss. R's gear now follows R's own moves.
+
+R's integer across a boundary
+   With the split on R's integer part, R's own dither between 94 and 95
+   moved every tap boundary by a fine step, about 11 ps of half-period delay
+   a code at ff, and the logic bench's fractional_calibration saw 24 ps of
+   spread. The split now carries R's 6 fractional bits and rounds the fine
+   code.
+
+g held at a rail in wide steps
+   A move clamped at 1023 still counted as a steady move, so in
+   calibration_fail g kept its 8-code steps and left the rail at every move
+   down, and cal_fail never rose. Only moves that change a level count now.
+
+Gain at a word near an integer
+   At FCW 11 + 2^-8 the residue crawls 1/128 a period and the tracking loop
+   leaves those signs balanced, so from reset g barely moved (570 against
+   852 at ff after 8192 updates) and the fractional spur was -15 dBc. g now
+   moves only for a change of u of at least 1/16 of a half period. The
+   model's worst fractional spur is then -43.5, -47.0 and -30.7 dBc at tt,
+   ss and ff (548f9c5, schematic parameters of d2b970c): at ff g needs more
+   wraps than the 2048 settling updates hold (signoff/pending).
+
+Lock held for the calibration
+   Holding the rise of locked, or the start of the second stage, until g's
+   gear had ended took the worst lock to 17 to 25 us, and several runs never
+   locked, because the trim walk then met a ring already drifting. Neither
+   was kept.
+
 2 Bias and regulators
 ---------------------
 

@@ -622,6 +622,12 @@ and model, as each says) unless another run is named.
      - lock from presets missed
      - README section 3 says when writes are taken.
      - README
+   * - R46
+     - From reset registers the model never locked at tt and misaligned the
+       swap 20 to 25 ps, because R and g came from each corner's DTC bench.
+     - lock and swap rows missed
+     - R by a dithered split, LMS geared from acquisition.
+     - lock_time_words, misalignment_words
 
 One more fault costs performance but misses no row, so it waits until the
 specification is built.
