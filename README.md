@@ -212,25 +212,27 @@ supply ramp. The registers are listed in the table.
 | 15 | LOCK_COUNT | [7:0] count window, [15:8] skip period of the time-offset compensation once locked (0 turns it and the second lock stage off) | 32, 16 |
 
 The DTC word is d = g·u + o·s + d0 in fine steps, where u is the
-modulator's residue in half periods and s the swap bit, and the requantizer
-splits it into a coarse tap d div R and a fine code d mod R. The calibration
-sets g (fine steps in half a ring period), o (the offset of the inverted
-edge) and R (fine steps in one coarse tap) from their reset values at every
-corner, so a user writes none of them and reads them back at the same
-addresses. A write presets one, for example to restart with values that an
-earlier lock reached. Wherever the fine line reaches, a pseudo-random bit
-makes the requantizer take one coarse tap less and R fine steps more, so
-the sign of the TDC at each change of that choice tells whether R fine
-steps are longer than a tap. The sign-sign LMS moves g at every change of
-u, o at every change of s and R at every change of the split. It runs in
-fractional mode with CONTROL[2] set, from the end of the acquisition gear
-once divq counts right, through lock and after it. Its steps start at 2^7
-(g) and 2^4 (o) times their STEP fields and at a quarter code (R), and they
-halve after each block of 64 updates in which the moves of g up and down
-differ by fewer than 16. The
-reset gain of 496 lies between the fine steps of ss and ff, so the injection
-captures the ring while g is still far from its value. A g, o or R held at
-a rail for 4096 updates raises cal_fail (R is held within 64 to 127).
+modulator's residue in half periods and s the swap bit. The requantizer
+splits it into a coarse tap d div R and a fine code, the rounded rest, with
+R kept to 6 fractional bits. The calibration sets g (fine steps in half a
+ring period), o (the offset of the inverted edge) and R (fine steps in one
+coarse tap) from their reset values at every corner, so a user writes none
+of them and reads them back at the same addresses. A write presets one, for
+example to restart with the values that an earlier lock reached. Wherever
+the fine line reaches, a pseudo-random bit makes the requantizer take one
+coarse tap less and R fine steps more, so the sign of the TDC at each change
+of that choice tells whether R fine steps are longer than a tap. The
+sign-sign LMS moves g at every change of u of at least 1/16, o at every
+change of s and R at every change of the split. It runs in fractional mode
+with CONTROL[2] set, from the end of the acquisition gear once divq counts
+right, through lock and after it. The steps start at 2^7 (g) and 2^4 (o)
+times their STEP fields and at a quarter code (R), and each halves after a
+block of 64 updates in which its coefficient's moves up and down differed
+by less than a quarter of them (o follows g). The reset gain of 496 lies
+between the values of ss and ff (289 to 376 and 753 to 885 in the model
+runs of the four words), so the injection captures the ring while g is
+still far from its value. A g, o or R held at a rail for 4096 updates
+raises cal_fail, and R is held within 64 to 127.
 
 The trim preset is taken whenever the loop starts from its preset codes, so a
 retry after a loss of lock keeps the trim that lock had reached. The trim
