@@ -229,9 +229,9 @@ right, through lock and after it. The steps start at 2^7 (g) and 2^4 (o)
 times their STEP fields and at a quarter code (R), and each halves after a
 block of 64 updates in which its coefficient's moves up and down differed
 by less than a quarter of them (o follows g). The reset gain of 496 lies
-between the values of ss and ff (291 to 333 and 758 to 887 in the model
-runs of the four words), so the injection captures the ring while g is
-still far from its value. A g, o or R held at a rail for 4096 updates
+between the values of ss and ff (291 to 333 and 758 to 887 over the four
+words, from the model on the schematic block parameters of d2b970c), so the
+injection captures the ring while g is still far from its value. A g, o or R held at a rail for 4096 updates
 raises cal_fail, and R is held within 64 to 127.
 
 The trim preset is taken whenever the loop starts from its preset codes, so a
