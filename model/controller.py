@@ -72,8 +72,9 @@ STEADY_SPAN  = 4
 RAIL_LENGTH  = 4095     # lms_calibration
 G_DEAD_ZONE  = 0x1000   # change of u that moves g, 1/16 of a half period
 R_LOW        = 64
+R_BITS       = 8        # fractional bits of R
 R_HIGH       = 127
-GEARS        = (7, 4, 4) # g, o and R: first shift of the step
+GEARS        = (7, 4, 6) # g, o and R: first shift of the step
 GEAR_BLOCK   = 64       # calibration updates a gear block
 LFSR_TAPS    = (14, 13) # requantizer dither, x^15 + x^14 + 1
 FULL_SCALE   = 0x3fff   # tracking_filter
@@ -135,7 +136,7 @@ class Controller:
             if address == GAIN:
                 self.g_level = (value & 0x3ff) << 6
             elif address == DTC:
-                self.r_level = (value >> 8 & 0x7f) << 6
+                self.r_level = (value >> 8 & 0x7f) << R_BITS
             elif address == OFFSET:
                 self.o_level = signed(value, 8) << 6
 
@@ -207,7 +208,7 @@ class Controller:
 
         # calibration
         self.g_level, self.o_level, self.rail_count, self.cal_fail = 496 << 6, 0, 0, 0
-        self.r_level = 88 << 6
+        self.r_level = 88 << R_BITS
         self.s_last, self.u_last, self.borrowed_last = 0, 0, 0
         self.g_shift, self.o_shift, self.r_shift = GEARS
         self.gear_count, self.g_net, self.g_moves, self.r_net, self.r_moves = 0, 0, 0, 0, 0
@@ -264,7 +265,7 @@ class Controller:
             WAIT:       self.wait_length,
             LOCK:       self.changes << 8 | self.sign_window,
             SEARCH:     self.search_shift << 12 | self.search_offset,
-            DTC:        (self.r_level >> 6) << 8 | self.d0,
+            DTC:        (self.r_level >> R_BITS) << 8 | self.d0,
             GAIN:       g,
             OFFSET:     o & 0xffff,
             STEP:       (self.walk_period << 10 | self.trim_shift << 8 | self.o_step << 4
@@ -609,19 +610,19 @@ class Controller:
         g, o = self.g_level >> 6, signed(self.o_level >> 6, 8)
         word = (g * self.u_ahead >> 16) + (o if self.s_ahead else 0) + self.d0
 
-        # R keeps its 6 fractional bits in the split, so its own dither moves
+        # R keeps its fractional bits in the split, so its own dither moves
         # no tap boundary by a whole fine step. The fine code is rounded.
-        r = self.r_level
-        limit = (16 * r >> 6) - 1
-        clamped = 0 if r >> 6 == 0 or word < 0 else min(word, limit)
+        r, half = self.r_level, 1 << R_BITS - 1
+        limit = (16 * r >> R_BITS) - 1
+        clamped = 0 if r >> R_BITS == 0 or word < 0 else min(word, limit)
         coarse = 0
-        if r >> 6:
-            coarse = max([j for j in range(1, 16) if clamped << 6 >= j * r], default=0)
-        fine = ((clamped << 6) - coarse * r + 32) >> 6
+        if r >> R_BITS:
+            coarse = max([j for j in range(1, 16) if clamped << R_BITS >= j * r], default=0)
+        fine = ((clamped << R_BITS) - coarse * r + half) >> R_BITS
 
         # Where the fine line reaches, the dither takes one coarse step less
         # and R fine steps more, whose difference the LMS nulls through R.
-        wide = ((clamped << 6) - (coarse - 1) * r + 32) >> 6
+        wide = ((clamped << R_BITS) - (coarse - 1) * r + half) >> R_BITS
         borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and wide <= 127))
         if borrowed:
             coarse, fine = coarse - 1, wide
@@ -799,7 +800,7 @@ class Controller:
         captured = (self.gear == 3 and self.count_good) or self.locked
         run = (self.calibrate and fractional and self.inj_en and captured
                and self.state in (S_ACQUIRE, S_TRACK, S_CALIBRATE))
-        g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> 6
+        g, o, r = self.g_level >> 6, signed(self.o_level >> 6, 8), self.r_level >> R_BITS
 
         # The TDC sees late[k] = eg (u[k] - u[k-1]) + eo (s[k] - s[k-1])
         # + er (b[k] - b[k-1]) + c, where b marks the dither's borrowed tap and
@@ -820,7 +821,7 @@ class Controller:
         o_move_by = -o_step if sign == swapped else o_step
         o_next = min(max(self.o_level + o_move_by, -0x2000), 0x1fff)
         r_move_by = -r_step if sign == borrowed else r_step
-        r_next = min(max(self.r_level + r_move_by, R_LOW << 6), R_HIGH << 6 | 63)
+        r_next = min(max(self.r_level + r_move_by, R_LOW << R_BITS), (R_HIGH + 1 << R_BITS) - 1)
         at_rail = g in (0, 1023) or o in (-128, 127) or r in (R_LOW, R_HIGH)
 
         if clear_fail:
@@ -832,7 +833,7 @@ class Controller:
         if write_offset:
             new["o_level"] = signed(wdata, 8) << 6
         if write_dtc:
-            new["r_level"] = (wdata >> 8 & 0x7f) << 6
+            new["r_level"] = (wdata >> 8 & 0x7f) << R_BITS
 
         # Gear: the steps start wide, and g with o and R on its own halve
         # after every block of GEAR_BLOCK updates in which their moves up
