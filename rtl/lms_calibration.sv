@@ -24,16 +24,16 @@ module lms_calibration (
     output logic [9:0]        g,
     output logic signed [7:0] o,
     output logic [6:0]        r,
-    output logic [12:0]       r_level,
+    output logic [14:0]       r_level,
     output logic              cal_fail
 );
 
-    // Every coefficient carries 6 fractional bits below the code it drives
+    // g and o carry 6 fractional bits below the code they drive, R carries 8
     localparam logic [15:0]        G_TOP       = 16'hffff;
     localparam logic signed [13:0] O_TOP       = 14'sh1fff;
     localparam logic signed [13:0] O_BOTTOM    = -14'sh2000;
-    localparam logic [12:0]        R_TOP       = {7'd127, 6'd63};
-    localparam logic [12:0]        R_BOTTOM    = {7'd64, 6'd0};
+    localparam logic [14:0]        R_TOP       = {7'd127, 8'd255};
+    localparam logic [14:0]        R_BOTTOM    = {7'd64, 8'd0};
     localparam logic [6:0]         R_LOW       = 7'd64;
     localparam logic [6:0]         R_HIGH      = 7'd127;
     localparam logic [11:0]        RAIL_LENGTH = 12'd4095;
@@ -44,7 +44,7 @@ module lms_calibration (
 
     assign g = g_level[15:6];
     assign o = o_level[13:6];
-    assign r = r_level[12:6];
+    assign r = r_level[14:8];
 
     // ------------------------------------------------------------------------
     // Directions
@@ -95,18 +95,18 @@ module lms_calibration (
     logic [2:0]         r_shift;
     logic [15:0]        g_step_used;
     logic [13:0]        o_step_used;
-    logic [13:0]        r_step_used;
+    logic [15:0]        r_step_used;
     logic [15:0]        g_next;
     logic signed [14:0] o_sum;
     logic signed [13:0] o_next;
-    logic [13:0]        r_sum;
-    logic [13:0]        r_difference;
+    logic [15:0]        r_sum;
+    logic [15:0]        r_difference;
     logic               r_under;
-    logic [12:0]        r_next;
+    logic [14:0]        r_next;
 
     assign g_step_used = 16'(g_step) << g_shift;
     assign o_step_used = 14'(o_step) << o_shift;
-    assign r_step_used = 14'd1 << r_shift;
+    assign r_step_used = 16'd1 << r_shift;
 
     always_comb begin
         if (g_down)
@@ -128,15 +128,15 @@ module lms_calibration (
     assign r_under      = r_down ? {1'b0, r_level} < {1'b0, R_BOTTOM} + r_step_used
                                  : r_sum < {1'b0, R_BOTTOM};
     assign r_next       = r_under               ? R_BOTTOM
-                        : r_down                ? r_difference[12:0]
+                        : r_down                ? r_difference[14:0]
                         : r_sum > {1'b0, R_TOP} ? R_TOP
-                        :                         r_sum[12:0];
+                        :                         r_sum[14:0];
 
     // ------------------------------------------------------------------------
     // Gear
     // ------------------------------------------------------------------------
-    // The steps start at 2^7, 2^4 and 2^4 times their settings (R's setting
-    // is 1). After every block of 64 active updates, g's shift and o's shift
+    // The steps start at 2^7, 2^4 and 2^6 times their settings (R's setting
+    // is 1, so its first step is a quarter code). After every block of 64 active updates, g's shift and o's shift
     // drop by one when g's moves up and down in the block differ by less than
     // a quarter of its moves, and R's shift likewise on R's own moves, the
     // block's last update included. Only a move that changes the level
@@ -144,7 +144,7 @@ module lms_calibration (
     // can end the run. The gear starts again in WAIT and at an FCW write.
     localparam logic [2:0] G_GEAR    = 3'd7;
     localparam logic [2:0] O_GEAR    = 3'd4;
-    localparam logic [2:0] R_GEAR    = 3'd4;
+    localparam logic [2:0] R_GEAR    = 3'd6;
     localparam logic [5:0] GEAR_LAST = 6'd63;
 
     logic              active;
@@ -192,7 +192,7 @@ module lms_calibration (
         if (!rst_n) begin
             g_level       <= {10'd496, 6'd0};
             o_level       <= '0;
-            r_level       <= {7'd88, 6'd0};
+            r_level       <= {7'd88, 8'd0};
             rail_count    <= '0;
             cal_fail      <= 1'b0;
             swapped_last  <= 1'b0;
@@ -219,7 +219,7 @@ module lms_calibration (
             if (write_offset)
                 o_level <= {wdata[7:0], 6'd0};
             if (write_dtc)
-                r_level <= {wdata[14:8], 6'd0};
+                r_level <= {wdata[14:8], 8'd0};
 
             if (gear_reset) begin
                 g_shift    <= G_GEAR;

@@ -11,7 +11,7 @@ module requantizer (
     input  logic [9:0]        g,
     input  logic signed [7:0] o,
     input  logic [7:0]        d0,
-    input  logic [12:0]       r_level,
+    input  logic [14:0]       r_level,
     input  logic              search,
     output logic [3:0]        dtc_coarse,
     output logic [6:0]        dtc_fine,
@@ -65,26 +65,26 @@ module requantizer (
     // ------------------------------------------------------------------------
     // DTC word
     // ------------------------------------------------------------------------
-    // R comes as its level, 7 integer and 6 fractional bits. An integer part
+    // R comes as its level, 7 integer and 8 fractional bits. An integer part
     // of 0 holds the word at 0.
     logic [25:0]        product;
     logic signed [12:0] word;
     logic signed [12:0] limit;
     logic               r_zero;
     logic [10:0]        clamped;
-    logic [16:0]        clamped_scaled;
+    logic [18:0]        clamped_scaled;
 
     assign product = g * u_ahead;
     assign word    = $signed({3'b000, product[25:16]})
                    + (s_ahead ? 13'(o) : 13'sd0)
                    + $signed({5'b00000, d0});
-    assign limit   = $signed({2'b00, r_level[12:2]}) - 13'sd1;
-    assign r_zero  = r_level[12:6] == 7'd0;
+    assign limit   = $signed({2'b00, r_level[14:4]}) - 13'sd1;
+    assign r_zero  = r_level[14:8] == 7'd0;
 
     assign clamped = (r_zero || word < 13'sd0) ? 11'd0
                    : (word > limit)            ? 11'(limit)
                    :                             11'(word);
-    assign clamped_scaled = {clamped, 6'b000000};
+    assign clamped_scaled = {clamped, 8'd0};
 
     // ------------------------------------------------------------------------
     // Coarse and fine split
@@ -93,20 +93,20 @@ module requantizer (
     // the whole path settles well inside one reference period. R keeps its
     // fractional bits in the compares, and the fine code is rounded.
     logic [3:0]  coarse_step;
-    logic [16:0] floor_multiple;
-    logic [13:0] remainder;
+    logic [18:0] floor_multiple;
+    logic [14:0] remainder;
     logic [7:0]  fine_step;
 
     always_comb begin
         coarse_step = 4'd0;
         for (int j = 1; j < 16; j++)
-            if (!r_zero && clamped_scaled >= 17'(j) * {4'b0000, r_level})
+            if (!r_zero && clamped_scaled >= 19'(j) * {4'b0000, r_level})
                 coarse_step = 4'(j);
     end
 
     assign floor_multiple = coarse_step * r_level;
-    assign remainder      = 14'(clamped_scaled - floor_multiple);
-    assign fine_step      = 8'((15'(remainder) + 15'd32) >> 6);
+    assign remainder      = 15'(clamped_scaled - floor_multiple);
+    assign fine_step      = 8'((16'(remainder) + 16'd128) >> 8);
 
     // ------------------------------------------------------------------------
     // Redundant split
@@ -121,7 +121,7 @@ module requantizer (
     logic [3:0]  coarse_used;
     logic [6:0]  fine_used;
 
-    assign fine_wide   = 9'((15'(remainder) + 15'(r_level) + 15'd32) >> 6);
+    assign fine_wide   = 9'((17'(remainder) + 17'(r_level) + 17'd128) >> 8);
     assign borrowing   = lfsr[0] && coarse_step != 4'd0 && fine_wide <= 9'd127;
     assign coarse_used = borrowing ? coarse_step - 4'd1 : coarse_step;
 

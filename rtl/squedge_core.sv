@@ -19,7 +19,7 @@ module squedge_core #(
     input  logic [9:0]        g,
     input  logic signed [7:0] o,
     input  logic [7:0]        d0,
-    input  logic [12:0]       r_level,
+    input  logic [14:0]       r_level,
     input  logic [7:0]        sign_window,
     input  logic [7:0]        changes,
     input  logic [7:0]        count_window,

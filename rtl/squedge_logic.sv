@@ -71,7 +71,7 @@ module squedge_logic #(
     logic [3:0]        search_shift;
     logic [7:0]        d0;
     logic [6:0]        r;
-    logic [12:0]       r_level;
+    logic [14:0]       r_level;
     logic              write_gain;
     logic              write_offset;
     logic              write_dtc;

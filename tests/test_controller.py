@@ -555,20 +555,20 @@ def test_twin_search_finds_lock_code(fcw, band):
 
 
 # corrected sign, u[k-1], u[k], s[k-1], s[k], a[k-1], a[k] and the moves of
-# g, o and R in 2^-6 of a code, at steps of 4 for g and o in the first gear
-# (2^7, 2^4 and 2^4 times 4, 4 and 1). u rises only where the modulator
+# g and o in 2^-6 of a code and of R in 2^-8, at steps of 4 for g and o in the
+# first gear (2^7, 2^4 and 2^6 times 4, 4 and 1). u rises only where the modulator
 # wraps, and the values of u sit on the far side of 1/2 from what a
 # regression on u itself would take. The last three rows lie at g's dead zone
 # of 0x1000.
 LMS_DIRECTIONS = [
-    (1, 0x0800, 0x3000, 0, 1, 0, 1, -512, -64, -16),
-    (0, 0x0800, 0x3000, 0, 1, 0, 1, +512, +64, +16),
-    (1, 0xf000, 0xc000, 1, 0, 1, 0, +512, +64, +16),
-    (0, 0xf000, 0xc000, 1, 0, 1, 0, -512, -64, -16),
+    (1, 0x0800, 0x3000, 0, 1, 0, 1, -512, -64, -64),
+    (0, 0x0800, 0x3000, 0, 1, 0, 1, +512, +64, +64),
+    (1, 0xf000, 0xc000, 1, 0, 1, 0, +512, +64, +64),
+    (0, 0xf000, 0xc000, 1, 0, 1, 0, -512, -64, -64),
     (1, 0x0800, 0x3000, 1, 0, 0, 0, -512, +64, 0),
     (0, 0xf000, 0xc000, 0, 1, 1, 1, -512, +64, 0),
-    (1, 0x4000, 0x4000, 1, 1, 1, 0, 0, 0, +16),
-    (0, 0x4000, 0x4000, 0, 0, 1, 0, 0, 0, -16),
+    (1, 0x4000, 0x4000, 1, 1, 1, 0, 0, 0, +64),
+    (0, 0x4000, 0x4000, 0, 0, 1, 0, 0, 0, -64),
     (0, 0x0000, 0x0000, 0, 0, 0, 0, 0, 0, 0),
     (1, 0x0800, 0x17ff, 0, 0, 0, 0, 0, 0, 0),
     (1, 0x0800, 0x1800, 0, 0, 0, 0, -512, 0, 0),
@@ -625,7 +625,7 @@ def test_twin_lms_directions(case):
 ])
 def test_twin_lms_runs(state, moves):
     moved = twin_lms_moves(1, 0x0800, 0x3000, 0, 1, 0, 1, **state)
-    assert moved == ((-512, -64, -16) if moves else (0, 0, 0))
+    assert moved == ((-512, -64, -64) if moves else (0, 0, 0))
 
 
 def shifts(twin):
@@ -648,11 +648,11 @@ def test_twin_lms_gear():
     twin = lms_twin(u_last=0x8000)
     for k in range(64):
         g_update(twin, k % 2)
-    assert shifts(twin) == (6, 3, 4) and twin.gear_count == 0
+    assert shifts(twin) == (6, 3, 6) and twin.gear_count == 0
     for k in range(64):
         g_update(twin, True)
-    assert shifts(twin) == (6, 3, 4)
-    for net, after in ((16, (6, 3, 4)), (14, (5, 2, 4))):
+    assert shifts(twin) == (6, 3, 6)
+    for net, after in ((16, (6, 3, 6)), (14, (5, 2, 6))):
         for k in range(64):
             g_update(twin, k >= (64 - net) // 2)
         assert shifts(twin) == after, net
@@ -667,15 +667,15 @@ def test_twin_lms_gear():
     # the shifts stop at 0, and WAIT or an FCW write starts them again
     for k in range(64 * 8):
         g_update(twin, k % 2)
-    assert shifts(twin) == (0, 0, 4)
+    assert shifts(twin) == (0, 0, 6)
     u = twin.u_last
     lms_update(twin, 1, u, 0, 0, write=(controller.FCW_HIGH, 0xb))
-    assert shifts(twin) == (7, 4, 4)
+    assert shifts(twin) == (7, 4, 6)
     assert (twin.gear_count, twin.g_net, twin.g_moves, twin.r_net, twin.r_moves) == (0,) * 5
     twin.g_shift, twin.gear_count = 3, 10
     twin.state = controller.S_WAIT
     lms_update(twin, 1, u, 0, 0)
-    assert shifts(twin) == (7, 4, 4) and twin.gear_count == 0
+    assert shifts(twin) == (7, 4, 6) and twin.gear_count == 0
 
 
 def test_twin_g_dead_zone():
@@ -699,11 +699,11 @@ def test_twin_r_gear():
     for k in range(64):
         borrowed ^= 1
         lms_update(twin, borrowed if k % 4 < 2 else borrowed ^ 1, 0x8000, 0, borrowed)
-    assert shifts(twin) == (7, 4, 3)
+    assert shifts(twin) == (7, 4, 5)
     for k in range(64):
         borrowed ^= 1
         lms_update(twin, borrowed ^ 1, 0x8000, 0, borrowed)
-    assert shifts(twin) == (7, 4, 3)
+    assert shifts(twin) == (7, 4, 5)
 
 
 def test_twin_gear_leaves_out_rail_moves():
@@ -718,18 +718,18 @@ def test_twin_gear_leaves_out_rail_moves():
 
 
 def test_twin_r_limits_and_write():
-    twin = lms_twin(r_level=127 << 6)
+    twin = lms_twin(r_level=127 << 8)
     for borrowed in (1, 0, 1, 0, 1):
         lms_update(twin, int(not borrowed), 0, 0, borrowed)
-    assert twin.r_level == 127 << 6 | 63
+    assert twin.r_level == 127 << 8 | 255
     lms_update(twin, 0, 0, 0, 0, write=(controller.DTC, 20 << 8 | 64))
-    assert twin.r_level == 20 << 6 and twin.d0 == 64
+    assert twin.r_level == 20 << 8 and twin.d0 == 64
     lms_update(twin, 1, 0, 0, 1)
-    assert twin.r_level == 64 << 6
+    assert twin.r_level == 64 << 8
     # a DTC write clears cal_fail as a GAIN write does
     twin.cal_fail = 1
     lms_update(twin, 1, 0, 0, 0, write=(controller.DTC, 90 << 8))
-    assert twin.cal_fail == 0 and twin.r_level == 90 << 6
+    assert twin.cal_fail == 0 and twin.r_level == 90 << 8
 
 
 def run_lms_bench(tmp_path, cases, count):

@@ -31,15 +31,16 @@ CLEAR_UPDATES = 2
 
 ACQUIRE_CASES = CASES / "rtl_acquire.csv"
 
-# FCW, g, o, d0, R in fine steps (a multiple of 1/64). 11p25 rounds fine
-# codes of exactly one half, 11p75 rounds one of 127.5 (the word 639) to 128
-# and holds it at 127, and the last two reach the clamps at 0 and at 16 R - 1.
+# FCW, g, o, d0, R in fine steps (a multiple of 1/256). 11p25 rounds fine
+# codes of exactly one half, 10p05 sets R's last fractional bit, 11p75 rounds
+# one of 127.5 (the word 639) to 128 and holds it at 127, and the last two
+# reach the clamps at 0 and at 16 R - 1.
 REQUANTIZER_CASES = {
     "11p25": (Fraction(45, 4), 450, -12, 64, Fraction(441, 4)),
     "11p75": (Fraction(47, 4), 1023, -20, 148, Fraction(1023, 8)),
     "10p5": (Fraction(21, 2), 500, 37, 40, Fraction(511, 4)),
     "11p0": (Fraction(11), 300, 0, 64, Fraction(96)),
-    "10p05": (Fraction(201, 20), 600, -100, 20, Fraction(6433, 64)),
+    "10p05": (Fraction(201, 20), 600, -100, 20, Fraction(25733, 256)),
     "12p4": (Fraction(62, 5), 1023, 127, 255, Fraction(64)),
 }
 
@@ -63,9 +64,9 @@ def dither_bits(count, first=0):
 
 
 def r_level(r):
-    """R's 13-bit level, 6 fractional bits, of R in fine steps."""
-    level = Fraction(r) * 64
-    assert level.denominator == 1 and 0 <= level < 2**13, r
+    """R's 15-bit level, 8 fractional bits, of R in fine steps."""
+    level = Fraction(r) * 256
+    assert level.denominator == 1 and 0 <= level < 2**15, r
     return int(level)
 
 
@@ -76,7 +77,7 @@ def rounded(value):
 def requantizer_reference(word, g, o, d0, r, cycles, first=0):
     """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine
     and borrowed, edge 0 falling on update first after reset. R is in fine
-    steps, a multiple of 1/64."""
+    steps, a multiple of 1/256."""
     r = Fraction(r)
     r_level(r)
     x = Fraction(2 * word, 2**16)

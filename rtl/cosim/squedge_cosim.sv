@@ -97,7 +97,7 @@ module squedge_cosim #(
         .g                (10'(G)),
         .o                (8'(O)),
         .d0               (8'(D0)),
-        .r_level          ({7'(R), 6'd0}),
+        .r_level          ({7'(R), 8'd0}),
         .sign_window      (8'(WINDOW)),
         .changes          (8'(CHANGES)),
         .count_window     (8'(COUNT_WINDOW)),

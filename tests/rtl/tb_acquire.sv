@@ -46,7 +46,7 @@ module tb_acquire;
     logic [9:0]        g = 10'd450;
     logic signed [7:0] o = 8'sd0;
     logic [7:0]        d0 = 8'(D0);
-    logic [12:0]       r_level = {7'(R), 6'd0};
+    logic [14:0]       r_level = {7'(R), 8'd0};
     logic [7:0]        sign_window = 8'(WINDOW);
     logic [7:0]        changes = 8'(CHANGES);
     logic [7:0]        count_window = 8'(WINDOW);

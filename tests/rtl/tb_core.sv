@@ -24,7 +24,7 @@ module tb_core;
     logic [9:0]        g = 10'd450;
     logic signed [7:0] o = 8'sd0;
     logic [7:0]        d0 = 8'd64;
-    logic [12:0]       r_level = {7'd110, 6'd0};
+    logic [14:0]       r_level = {7'd110, 8'd0};
     logic [7:0]        sign_window = 8'd16;
     logic [7:0]        changes = 8'd4;
     logic [7:0]        count_window = 8'd16;

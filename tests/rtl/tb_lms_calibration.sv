@@ -32,7 +32,7 @@ module tb_lms_calibration;
     logic [9:0]        g;
     logic signed [7:0] o;
     logic [6:0]        r;
-    logic [12:0]       r_level;
+    logic [14:0]       r_level;
     logic              cal_fail;
 
     lms_calibration dut (.*);
@@ -193,7 +193,7 @@ module tb_lms_calibration;
             g_move(k > 25);
         g_step_now(step);
         expect_equal("g step after 14 net moves", step, 4 << 5);
-        expect_equal("o halves with g, R holds", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 4);
+        expect_equal("o halves with g, R holds", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 6);
 
         // Skipped decisions and stopped updates are left out of the block
         skipped = 1'b1;
@@ -207,7 +207,7 @@ module tb_lms_calibration;
         expect_equal("g step at the end of the block", step, 4 << 5);
         g_step_now(step);
         expect_equal("g step after the block", step, 4 << 4);
-        expect_equal("o halves again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 4);
+        expect_equal("o halves again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 6);
         run        = 1'b0;
         gear_reset = 1'b1;
         update(1);
@@ -224,13 +224,13 @@ module tb_lms_calibration;
             update(1);
         end
         expect_equal("shifts after a block of R up and down",
-                     dut.g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 7 * 256 + 4 * 16 + 3);
+                     dut.g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 7 * 256 + 4 * 16 + 5);
         for (int k = 0; k < 64; k++) begin
             borrowed = !borrowed;
             sign     = !borrowed;
             update(1);
         end
-        expect_equal("R step after a block of steady R moves", dut.r_shift, 3);
+        expect_equal("R step after a block of steady R moves", dut.r_shift, 5);
 
         // g held at its top by a steady push up, with one move down in eight:
         // the moves held at the rail don't count, so the gear halves and o's
@@ -261,11 +261,11 @@ module tb_lms_calibration;
             sign     = !borrowed;
             update(1);
         end
-        expect_equal("R up to its top", dut.r_level, 127 * 64 + 63);
+        expect_equal("R up to its top", dut.r_level, 127 * 256 + 255);
         borrowed = !borrowed;
         sign     = !borrowed;
         update(1);
-        expect_equal("R stays at its top", dut.r_level, 127 * 64 + 63);
+        expect_equal("R stays at its top", dut.r_level, 127 * 256 + 255);
         run = 1'b0;
         write(DTC, 16'd20 << 8 | 16'd64);
         expect_equal("R written below 64", r, 20);
@@ -273,7 +273,7 @@ module tb_lms_calibration;
         borrowed = !borrowed;
         sign     = borrowed;
         update(1);
-        expect_equal("R back at 64 after a move down", dut.r_level, 64 * 64);
+        expect_equal("R back at 64 after a move down", dut.r_level, 64 * 256);
         run = 1'b0;
 
         // --------------------------------------------------------------------

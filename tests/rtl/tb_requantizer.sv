@@ -22,7 +22,7 @@ module tb_requantizer;
     logic [9:0]        g;
     logic signed [7:0] o;
     logic [7:0]        d0;
-    logic [12:0]       r_level;
+    logic [14:0]       r_level;
     logic              clear = 1'b0;
     logic              search = 1'b0;
     logic [3:0]        dtc_coarse;
@@ -69,7 +69,7 @@ module tb_requantizer;
         g       = table_words[1][9:0];
         o       = table_words[2][7:0];
         d0      = table_words[3][7:0];
-        r_level = table_words[4][12:0];
+        r_level = table_words[4][14:0];
         cycles  = table_words[5];
         rerun   = table_words[6];
         if (cycles < 1 || rerun < 1 || cycles + rerun > MAX_ROWS)
