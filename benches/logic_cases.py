@@ -185,26 +185,41 @@ def worst(values, what="values"):
 # ------------------------------------------------------------------------------
 # Calibration targets
 # ------------------------------------------------------------------------------
-def dtc_slope_ps(fine_ps, coarse_ps, r, first, last):
-    """Least-squares delay per DTC word over words first to last, split by R."""
-    if r < 1 or not 0 <= first < last:
-        raise ValueError(f"R {r} or words {first} to {last} not usable")
+def dtc_split(word, r, r_bits=0):
+    """Coarse and fine codes of a word as the requantizer splits it without
+    the dither, R given with r_bits fractional bits."""
+    scaled = word << r_bits
+    coarse = scaled // r
+    fine = (scaled - coarse * r + ((1 << r_bits) >> 1)) >> r_bits
+    return coarse, fine
+
+
+def dtc_slope_ps(fine_ps, coarse_ps, r, first, last, r_bits=0):
+    """Least-squares delay per DTC word over words first to last, split by R
+    with r_bits fractional bits."""
+    if r >> r_bits < 1 or not 0 <= first < last:
+        raise ValueError(f"R {r / (1 << r_bits)} or words {first} to {last} not usable")
     words = range(first, last + 1)
-    if (last // r) >= len(coarse_ps) or r > len(fine_ps):
-        raise ValueError(f"word {last} with R {r} is outside the DTC")
-    delays = [coarse_ps[word // r] + fine_ps[word % r] for word in words]
+    if last > (len(coarse_ps) * r >> r_bits) - 1 or r > len(fine_ps) << r_bits:
+        raise ValueError(f"word {last} with R {r / (1 << r_bits)} is outside the DTC")
+
+    # A fine code that rounds up to R is held at the last tap, as in the design
+    delays = []
+    for word in words:
+        coarse, fine = dtc_split(word, r, r_bits)
+        delays.append(coarse_ps[coarse] + fine_ps[min(fine, len(fine_ps) - 1)])
     mean_word = sum(words) / len(words)
     mean_delay = sum(delays) / len(delays)
     spread = sum((word - mean_word) ** 2 for word in words)
     return sum((word - mean_word) * (delay - mean_delay) for word, delay in zip(words, delays)) / spread
 
 
-def half_period_error_ps(fine_ps, coarse_ps, r, g, d0, half_period_ps):
-    """Delay that g words from d0 span at the DTC's mean step with R, less
-    the half period that they should span."""
+def half_period_error_ps(fine_ps, coarse_ps, r, g, d0, half_period_ps, r_bits=0):
+    """Delay that g words from d0 span at the DTC's mean step with R (r_bits
+    fractional bits), less the half period that they should span."""
     if g < 1:
         raise ValueError(f"g {g} spans no words")
-    return g * dtc_slope_ps(fine_ps, coarse_ps, r, d0, d0 + g) - half_period_ps
+    return g * dtc_slope_ps(fine_ps, coarse_ps, r, d0, d0 + g, r_bits) - half_period_ps
 
 
 def ideal_gain(half_period_ps, slope_ps):

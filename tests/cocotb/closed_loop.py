@@ -112,7 +112,8 @@ class Loop:
         self.plant = Plant(params, seed=seed, start_error_s=start_error_s)
         self.pending = []
         self.cycle = 0
-        self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges", "r")}
+        self.trace = {name: [] for name in CODES + ("locked", "cal_fail", "error", "edges", "r",
+                                                     "r_level")}
         self.polled = {address: [] for address in POLLED}
         self.written = {}
 
@@ -201,6 +202,7 @@ class Loop:
             self.trace[name].append(getattr(codes, name))
         self.trace["locked"].append(int(dut.locked.value))
         self.trace["r"].append(int(dut.r.value))
+        self.trace["r_level"].append(int(dut.r_level.value))
         self.trace["cal_fail"].append(int(dut.cal_fail.value))
         self.trace["error"].append(error)
         self.trace["edges"].append(len(edges))
@@ -309,8 +311,13 @@ def half_period_errors(loop, params, fcw, start):
     R of the same update."""
     d0 = logic.RESET_VALUES[logic.DTC] & 0xff
     half_period_ps = 0.5e12 / (float(fcw) * params.f_ref_hz)
-    return [half_period_error_ps(params.dtc.fine_ps, params.dtc.coarse_ps, loop.trace["r"][cycle],
-                                 value & 0x3ff, d0, half_period_ps)
+
+    # Split the words by R's level with its fractional bits, as the
+    # requantizer does. R's integer part alone moves the taps by up to a code
+    # that the design never applies.
+    return [half_period_error_ps(params.dtc.fine_ps, params.dtc.coarse_ps,
+                                 loop.trace["r_level"][cycle], value & 0x3ff, d0, half_period_ps,
+                                 logic.R_BITS)
             for cycle, value in loop.polled[logic.GAIN] if cycle >= start]
 
 
