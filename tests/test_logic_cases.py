@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import logic_cases  # noqa: E402
 from logic_cases import (  # noqa: E402
-    check_listed, count_error, dtc_slope_ps, edges_per_period, false_locks, falls, fcw_word,
+    check_listed, count_error, dtc_slope_ps, dtc_split, edges_per_period, false_locks, falls, fcw_word,
     half_period_error_ps, held_from, ideal_gain, ideal_offset, read_finished, read_results,
     rises, settled, static_errors_ps, tally, true_lock, worst,
 )
@@ -180,6 +180,35 @@ def test_dtc_slope_of_a_linear_dtc():
         dtc_slope_ps(fine, coarse, 0, 0, 100)
     with pytest.raises(ValueError):
         dtc_slope_ps(fine, coarse, 100, 50, 50)
+
+
+def test_dtc_split_with_fractional_r():
+    # the word 220 splits into 2 and 19.5, rounded up, at R = 100.25 and into
+    # 2 and 73 at R = 73.5. 383 at R = 127.75 leaves a fine code of 128.
+    assert dtc_split(220, 100) == (2, 20)
+    assert dtc_split(220, 401 << 6, 8) == (2, 20)
+    assert dtc_split(220, 147 << 7, 8) == (2, 73)
+    assert dtc_split(383, 511 << 6, 8) == (2, 128)
+
+
+def test_dtc_slope_with_fractional_r():
+    fine = [2.0 * code for code in range(128)]
+    coarse = [200.0 * tap for tap in range(16)]
+    assert dtc_slope_ps(fine, coarse, 100 << 8, 0, 1000, 8) == \
+        pytest.approx(dtc_slope_ps(fine, coarse, 100, 0, 1000))
+    # a coarse step of exactly R = 100.25 fine steps keeps the DTC linear
+    coarse = [200.5 * tap for tap in range(16)]
+    assert dtc_slope_ps(fine, coarse, 401 << 6, 0, 1000, 8) == pytest.approx(2.0, abs=0.01)
+    assert half_period_error_ps(fine, coarse, 401 << 6, 550, 64, 1100.0, 8) == \
+        pytest.approx(0.0, abs=0.5)
+    # the fine code of 128 is held at the last tap
+    coarse = [255.5 * tap for tap in range(16)]
+    assert dtc_slope_ps(fine, coarse, 511 << 6, 300, 383, 8) > 0
+    with pytest.raises(ValueError):
+        dtc_slope_ps(fine, coarse, 255, 0, 100, 8)
+    with pytest.raises(ValueError):
+        dtc_slope_ps(fine, coarse, 401 << 6, 0, 1604, 8)
+    dtc_slope_ps(fine, coarse, 401 << 6, 0, 1603, 8)
 
 
 def test_half_period_error():
