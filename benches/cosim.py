@@ -55,7 +55,8 @@ def build(base, fcw, band, dac, start, window, changes, g, o, d0, r, fcw_alt=Non
           restart=2, gear_hold=0, skip_period=0, trim_preset=32, trim_step=0, trim_feed=14):
     """Compile the logic with its configuration; returns the vvp path.
 
-    fcw and dac are the operating point with alt low, fcw_alt and dac_alt the
+    g, o, d0 and r set the DTC word as the GAIN, OFFSET and DTC registers
+    do. fcw and dac are the operating point with alt low, fcw_alt and dac_alt the
     one with alt high (by default the same); restart is the number of updates
     with injection off after alt changes; gear_hold set keeps acquisition at
     1 LSB a cycle until lock. skip_period above 0 runs the time-offset
@@ -69,11 +70,12 @@ def build(base, fcw, band, dac, start, window, changes, g, o, d0, r, fcw_alt=Non
                   "DAC_ALT": dac if dac_alt is None else dac_alt, "RESTART": restart,
                   "GEAR_HOLD": int(bool(gear_hold)), "SKIP_PERIOD": skip_period,
                   "TRIM_PRESET": trim_preset, "TRIM_STEP": trim_step, "TRIM_FEED": trim_feed}
-    limits = {"SKIP_PERIOD": 255, "TRIM_PRESET": 63, "TRIM_STEP": 3, "TRIM_FEED": 255}
-    for name, top in limits.items():
+    limits = {"G": (0, 1023), "O": (-128, 127), "D0": (0, 255), "R": (1, 127), "SKIP_PERIOD": (0, 255),
+              "TRIM_PRESET": (0, 63), "TRIM_STEP": (0, 3), "TRIM_FEED": (0, 255)}
+    for name, (bottom, top) in limits.items():
         value = parameters[name]
-        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top:
-            raise ValueError(f"{name} {value!r} is not a whole number from 0 to {top}")
+        if isinstance(value, bool) or not isinstance(value, int) or not bottom <= value <= top:
+            raise ValueError(f"{name} {value!r} is not a whole number from {bottom} to {top}")
     vvp = base + ".vvp"
     command = ["iverilog", "-g2012", "-s", "squedge_cosim", "-o", vvp]
     command += [f"-Psquedge_cosim.{name}={value}" for name, value in parameters.items()]

@@ -3,6 +3,7 @@
 # loop.py   closed-loop transistor bench of the Squedge MDLL
 # ==============================================================================
 import dataclasses
+import operator
 import os
 import re
 import resource
@@ -1119,14 +1120,24 @@ def model_parameters(corner, band, code, late, gain, ends, dtc, detection, trim_
     because the figures are of noiseless responses.
 
     The tuning points are those of the injected ring, so the code under
-    injection is 0. Only the lock band is measured; the other bands take its
-    line scaled to 1/f linear between the band ends."""
-    fine, coarse, _ = dtc
+    injection is 0."""
     codes = [code, code + LOCAL_SPAN]
     freqs = [float(FCW_INTEGER) / (T_REF + late - gain * step) for step in (0, LOCAL_SPAN)]
+    return loop_parameters(corner, band_points(band, codes, freqs, ends), dtc, detection, trim_step)
+
+
+def band_points(band, codes, freqs, ends):
+    """Tuning points of every band from those measured in the lock band. The
+    other bands take its curve scaled to 1/f linear between the band ends."""
     period = 1 / ends[0] + (1 / ends[1] - 1 / ends[0]) * np.arange(16) / 15
     scale = (1 / period) / (1 / period[band])
-    points = [[b, int(c), float(f * scale[b])] for b in range(16) for c, f in zip(codes, freqs)]
+    return [[b, int(c), float(f * scale[b])] for b in range(16) for c, f in zip(codes, freqs)]
+
+
+def loop_parameters(corner, points, dtc, detection, trim_step):
+    """Noiseless loop model parameters from tuning points, the DTC steps,
+    the detection offset at trim code 0 and the trim step (s)."""
+    fine, coarse, _ = dtc
     return model_params.from_dict({
         "corner": corner.name, "source": "schematic", "measured": True,
         "f_ref_hz": F_REF, "crystal_floor_dbc_hz": -300.0, "power_mw": 1.0,
@@ -1161,6 +1172,122 @@ def settled_trim(params, band, start):
     except ValueError as error:
         raise CompensationError(f"the twin's trim did not settle: {error}")
     return trim, feed, dac
+
+
+# ------------------------------------------------------------------------------
+# DTC calibration in the twin
+# ------------------------------------------------------------------------------
+# The cosim logic holds g, R and o as parameters, because its LMS lives
+# outside the core. They come from the twin's own calibration in fractional
+# mode on a model of the ring and DTC that this bench has measured by then,
+# with GAIN, OFFSET and R at their reset values. Each must span at most its
+# CAL_SPAN codes over the last CAL_TAIL updates. The seeded decision noise
+# plays the part of the TDC's own, as in the compensation's twin.
+#
+# At FCW 11.25 on the model bench's DTC steps of ff, the twin's o follows a
+# slow triangle of about 9 codes (12 ps) with or without the noise, against 2
+# at tt and ss, so the span of o is wide and catches a rail, not the wander.
+# R is tested like g and o but moves only where the dither reaches, which
+# dtc_twin_dither_updates counts over the tail.
+CAL_CYCLES = 6000
+CAL_TAIL   = 512
+CAL_SPAN   = {"g": 3, "r": 1, "o": 10}
+CAL_NOISE  = 1e-12
+CAL_SEED   = 1
+
+
+class CalibrationError(Exception):
+    """The twin's calibration did not lock, failed or did not settle."""
+
+
+class LevelTwin(model_controller.Controller):
+    """The twin, keeping g, R, o and the dither's split after every update."""
+
+    def __init__(self, registers=None):
+        super().__init__(registers)
+        self.levels = {"g": [], "r": [], "o": []}
+        self.dither = []
+
+    def step(self, tdc_q, divq, divq_rise=None):
+        outputs = super().step(tdc_q, divq, divq_rise)
+        self.dither.append(self.alt)
+        self.levels["g"].append(outputs.g)
+        self.levels["r"].append(self.r_level >> 6)
+        self.levels["o"].append(outputs.o)
+        return outputs
+
+
+def calibration_parameters(corner, band, local, ends, dtc, trim_step):
+    """Loop model parameters from the free-running ring near the integer
+    code and the DTC steps. The detection offset is not known yet and is
+    left at 0."""
+    points = band_points(band, local[0], local[1], ends)
+    return loop_parameters(corner, points, dtc, 0.0, trim_step)
+
+
+def settled_levels(levels, tail, spans):
+    """Last value of each series of levels (name to one code after each
+    update), which must span at most spans[name] codes over its last tail
+    updates."""
+    tail = operator.index(tail)
+    if tail < 1:
+        raise ValueError(f"tail {tail} must be at least 1")
+    if not levels:
+        raise ValueError("no levels")
+    final = {}
+    for name, series in levels.items():
+        if name not in spans:
+            raise ValueError(f"{name}: no span given")
+        values = np.asarray(series)
+        if values.ndim != 1 or values.dtype.kind not in "iu":
+            raise ValueError(f"{name}: not one row of whole codes")
+        if values.size < tail:
+            raise ValueError(f"{name}: {values.size} updates, fewer than the tail of {tail}")
+        last = values[-tail:]
+        if last.max() - last.min() > spans[name]:
+            raise ValueError(f"{name} spans {last.min()} to {last.max()} over the last {tail} updates, "
+                             f"more than {spans[name]} codes")
+        final[name] = int(values[-1])
+    return final
+
+
+def twin_calibration(params, band, cycles=CAL_CYCLES, tail=CAL_TAIL, spans=CAL_SPAN):
+    """g, R and o that the twin's calibration reaches in fractional lock in
+    band, the update at which it first locked, the mean of each over the
+    tail and the updates of the tail that took the dither's split."""
+    fcw = float(FCW_FRACTIONAL)
+    dac = int(round(Tuning(params.ring).code(band, fcw * F_REF, injected=True)))
+    # The compensation stays off, because the detection offset is not known
+    # yet and a trim preset of 0 walks into its rail and raises cal_fail.
+    settings = model_loop.registers(params, fcw, preset=True, calibrate=True, band=band, dac=dac,
+                                    skip_period=0)
+    # Which DTC words reach the dither depends on d0, so the twin takes the
+    # deck's d0 with R at reset.
+    reset_r = model_controller.RESET_VALUES[model_controller.DTC] & 0x7f00
+    settings[model_controller.DTC] = reset_r | D0_STEPS
+    noisy = dataclasses.replace(params, tdc=dataclasses.replace(params.tdc, noise_rms_ps=CAL_NOISE * 1e12))
+    twins = []
+
+    def make(registers):
+        twins.append(LevelTwin(registers))
+        return twins[-1]
+
+    record = model_loop.run(noisy, fcw, cycles, seed=CAL_SEED, noise_mode="decision", settings=settings,
+                            controller=make)
+    failed = np.flatnonzero(record.cal_fail > 0)
+    if failed.size:
+        raise CalibrationError(f"the twin raised cal_fail at update {failed[0]}")
+    first = model_loop.first_lock(record)
+    if first is None:
+        raise CalibrationError(f"the twin did not lock in {cycles} updates")
+    if not np.all(record.locked[-tail:]):
+        raise CalibrationError(f"the twin locked at update {first} but did not hold lock over the last {tail} updates")
+    try:
+        final = settled_levels(twins[0].levels, tail, spans)
+    except ValueError as error:
+        raise CalibrationError(f"the twin's calibration did not settle: {error}")
+    means = {name: float(np.mean(series[-tail:])) for name, series in twins[0].levels.items()}
+    return final, first, means, sum(twins[0].dither[-tail:])
 
 
 # ------------------------------------------------------------------------------
@@ -1502,15 +1629,29 @@ def main():
 
     fine_step, coarse_step, delay0, trim_step, departure = dtc_gain(corner)
     tv = T_REF / float(FCW_FRACTIONAL)
-    settings = {"g": int(round(tv / 2 / fine_step)), "o": 0, "d0": D0_STEPS,
-                "r": int(round(coarse_step / fine_step))}
     print(f"dtc_fine_step_ps = {fine_step * 1e12:.3f}")
     print(f"dtc_coarse_step_ps = {coarse_step * 1e12:.2f}")
     print(f"dtc_delay0_ns = {delay0 * 1e9:.3f}")
-    print(f"dtc_g = {settings['g']}")
-    print(f"dtc_r = {settings['r']}")
+    print(f"dtc_ratio_deck = {coarse_step / fine_step:.2f}")
+    print(f"dtc_g_deck = {tv / 2 / fine_step:.1f}")
     print(f"trim_step_ps = {trim_step * 1e12:.3f}")
     print(f"trim_line_departure_ps = {departure * 1e12:.2f}")
+
+    # g, R and o from the twin's own calibration
+    dtc = (fine_step, coarse_step, delay0)
+    params = calibration_parameters(corner, band, local, (f_low, f_high), dtc, trim_step)
+    try:
+        calibrated, first, means, dithered = twin_calibration(params, band)
+    except CalibrationError as error:
+        sys.exit(f"loop: {error}")
+    settings = {"g": calibrated["g"], "r": calibrated["r"], "o": calibrated["o"], "d0": D0_STEPS}
+    print(f"dtc_twin_lock_update = {first}")
+    print(f"dtc_twin_dither_updates = {dithered}")
+    print(f"dtc_g = {settings['g']}")
+    print(f"dtc_r = {settings['r']}")
+    print(f"dtc_o = {settings['o']}")
+    print(f"note: the twin's g, R and o average {means['g']:.2f}, {means['r']:.2f} and {means['o']:.2f} "
+          f"over its last {CAL_TAIL} updates")
 
     # Fractional from 12 LSB below the free-running estimate. The logic
     # carries its code into integer mode, moved by the difference of the two
@@ -1523,8 +1664,7 @@ def main():
     print(f"split = {0 if reason is None else 1}")
     if reason is not None:
         print(f"note: split run at {corner.name}: {reason}")
-    corner_runs(corner, band, presets, settings, tv, tuning, local, (f_low, f_high),
-                (fine_step, coarse_step, delay0), trim_step)
+    corner_runs(corner, band, presets, settings, tv, tuning, local, (f_low, f_high), dtc, trim_step)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"cpu_min = {corner.cpu_minutes + (own.ru_utime + own.ru_stime) / 60:.2f}")

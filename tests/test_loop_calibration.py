@@ -1,0 +1,122 @@
+# ==============================================================================
+# test_loop_calibration.py   DTC calibration twin of the loop bench
+# ==============================================================================
+import sys
+from fractions import Fraction
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
+
+import cosim  # noqa: E402
+import loop  # noqa: E402
+
+PS = 1e-12
+BAND = 7
+LOCAL = ([192, 208], [448e6, 452e6])
+ENDS = (600e6, 330e6)
+SPANS = {"g": 3, "r": 1, "o": 10}
+
+
+def parameters(fine_ps, coarse_ps, local=LOCAL):
+    return loop.calibration_parameters(SimpleNamespace(name="tt"), BAND, local, ENDS,
+                                       (fine_ps * PS, coarse_ps * PS, 1e-9), 4 * PS)
+
+
+# ------------------------------------------------------------------------------
+# Settled levels
+# ------------------------------------------------------------------------------
+def test_settled_levels_known():
+    levels = {"g": [496, 520, 510, 494, 495, 494, 493], "r": [88, 85, 82, 81, 81, 81, 81],
+              "o": [0, 3, -2, 4, -5, 2, 1]}
+    assert loop.settled_levels(levels, 4, SPANS) == {"g": 493, "r": 81, "o": 1}
+
+
+@pytest.mark.parametrize("ramp, low, high", [(range(300, 310), 304, 309), (range(309, 299, -1), 300, 305)])
+def test_settled_levels_ramp(ramp, low, high):
+    with pytest.raises(ValueError, match=f"g spans {low} to {high}"):
+        loop.settled_levels({"g": list(ramp), "r": [81] * 10, "o": [0] * 10}, 6, SPANS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_settled_levels_one_code_too_many(order):
+    r = [80, 82][::order]
+    with pytest.raises(ValueError, match="r spans 80 to 82"):
+        loop.settled_levels({"g": [494] * 4, "r": [81] * 2 + r, "o": [0] * 4}, 3, SPANS)
+
+
+@pytest.mark.parametrize("levels, tail", [
+    ({}, 4),
+    ({"g": [494.0] * 8, "r": [81] * 8, "o": [0] * 8}, 4),
+    ({"g": [494] * 7 + [np.nan], "r": [81] * 8, "o": [0] * 8}, 4),
+    ({"g": [[494] * 8], "r": [81] * 8, "o": [0] * 8}, 4),
+    ({"g": "494", "r": [81] * 8, "o": [0] * 8}, 1),
+    ({"g": [494] * 3, "r": [81] * 8, "o": [0] * 8}, 4),
+    ({"g": [494] * 8, "r": [81] * 8, "o": [0] * 8, "d0": [16] * 8}, 4),
+    ({"g": [494] * 8, "r": [81] * 8, "o": [0] * 8}, 0),
+])
+def test_settled_levels_garbled(levels, tail):
+    with pytest.raises(ValueError):
+        loop.settled_levels(levels, tail, SPANS)
+
+
+# ------------------------------------------------------------------------------
+# Twin calibration
+# ------------------------------------------------------------------------------
+# The DTC's half period over its fine step is g, and its coarse over its fine
+# step R.
+@pytest.mark.parametrize("fine_ps, coarse_ps, g, r", [(2.25, 182.25, 493.8, 81), (3.5, 255.5, 317.5, 73),
+                                                      (4.0, 280.0, 277.8, 70)])
+def test_twin_calibration_known(fine_ps, coarse_ps, g, r):
+    found, first, means, dithered = loop.twin_calibration(parameters(fine_ps, coarse_ps), BAND)
+    assert abs(found["g"] - g) <= 1.5
+    assert found["r"] == r
+    assert abs(found["o"]) <= 1
+    assert means["r"] == pytest.approx(r, abs=0.2)
+    assert first < 100
+    assert dithered > 0
+
+
+def test_twin_calibration_not_settled():
+    # g still walks down from its gear's overshoot after 1000 updates
+    with pytest.raises(loop.CalibrationError, match="did not settle: g spans"):
+        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=1000)
+
+
+def test_twin_calibration_not_locked():
+    with pytest.raises(loop.CalibrationError, match="did not lock in 30 updates"):
+        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=30)
+
+
+def test_twin_calibration_fails_at_the_rail():
+    # a coarse step of 20 fine steps holds R at its rail of 64
+    with pytest.raises(loop.CalibrationError, match="cal_fail"):
+        loop.twin_calibration(parameters(8.0, 160.0), BAND, cycles=12000)
+
+
+@pytest.mark.parametrize("fine_ps, coarse_ps, local", [
+    (-2.25, 182.25, LOCAL),
+    (2.25, 0.0, LOCAL),
+    (2.25, 182.25, ([192, 208], [452e6, 448e6])),
+    (2.25, 182.25, ([192, 192], [448e6, 452e6])),
+    (2.25, 182.25, ([192, 208], [448e6, np.nan])),
+])
+def test_calibration_parameters_garbled(fine_ps, coarse_ps, local):
+    with pytest.raises(ValueError):
+        parameters(fine_ps, coarse_ps, local)
+
+
+# ------------------------------------------------------------------------------
+# Build arguments
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("name, value", [("g", 1024), ("g", -1), ("o", 128), ("o", -129), ("r", 0),
+                                         ("r", 128), ("d0", 256), ("o", 1.0)])
+def test_build_refuses_a_dtc_setting(tmp_path, name, value):
+    settings = {"g": 494, "o": 0, "d0": 16, "r": 81, name: value}
+    with pytest.raises(ValueError, match=name.upper()):
+        cosim.build(str(tmp_path / "logic"), Fraction(45, 4), 8, 256, 4, 32, 8, **settings)
