@@ -29,6 +29,9 @@ module squedge_logic #(
 );
 
     localparam logic [9:0] START     = 10'd4;    // updates after hold before injection
+    localparam logic [2:0] WAIT      = 3'd0;
+    localparam logic [2:0] ACQUIRE   = 3'd2;
+    localparam logic [2:0] TRACK     = 3'd3;
     localparam logic [2:0] CALIBRATE = 3'd4;
 
     // ------------------------------------------------------------------------
@@ -70,6 +73,7 @@ module squedge_logic #(
     logic [6:0]        r;
     logic              write_gain;
     logic              write_offset;
+    logic              write_dtc;
     logic [3:0]        g_step;
     logic [3:0]        o_step;
     logic [15:0]       timeout;
@@ -99,6 +103,7 @@ module squedge_logic #(
         .dac           (dac),
         .g             (g),
         .o             (o),
+        .r             (r),
         .enable        (enable),
         .use_presets   (use_presets),
         .calibrate     (calibrate),
@@ -116,9 +121,9 @@ module squedge_logic #(
         .search_offset (search_offset),
         .search_shift  (search_shift),
         .d0            (d0),
-        .r             (r),
         .write_gain    (write_gain),
         .write_offset  (write_offset),
+        .write_dtc     (write_dtc),
         .g_step        (g_step),
         .o_step        (o_step),
         .timeout       (timeout),
@@ -208,77 +213,97 @@ module squedge_logic #(
     logic        corr_sign;
     logic        s_applied;
     logic [15:0] u_applied;
+    logic        borrowed_applied;
     logic        sign_skipped;
+    logic        last_gear;
+    logic        count_good;
     logic        trim_fail;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
-        .clk            (ref_in),
-        .rst_n          (rst_n),
-        .tdc_q          (tdc_q),
-        .divq           (divq),
-        .alt            (1'b0),
-        .fcw            (fcw),
-        .fcw_alt        (fcw),
-        .band_preset    (search_active ? search_band : start_band),
-        .dac_preset     (search_active ? search_code : start_code),
-        .dac_preset_alt (start_code),
-        .g              (g),
-        .o              (o),
-        .d0             (d0),
-        .r              (r),
-        .sign_window    (sign_window),
-        .changes        (changes),
-        .count_window   (count_window),
-        .start          (START),
-        .restart        (restart),
-        .hold           (hold),
-        .retry          (retry),
-        .renew          (renew),
-        .gear_hold      (gear_hold),
-        .skip_period    (skip_period),
-        .trim_preset    (trim_preset),
-        .trim_shift     (trim_shift),
-        .walk_period    (walk_period),
-        .trim_feed      (trim_feed),
-        .trim_hold      (cal_fail),
-        .dac            (dac),
-        .band           (band),
-        .dtc_coarse     (dtc_coarse),
-        .dtc_fine       (dtc_fine),
-        .swap           (swap),
-        .mc             (mc),
-        .inj_en         (inj_en),
-        .locked         (locked),
-        .walking        (walking),
-        .trim           (trim),
-        .skip_n         (skip_n),
-        .trim_fail      (trim_fail),
-        .corr_sign      (corr_sign),
-        .s_applied      (s_applied),
-        .u_applied      (u_applied),
-        .sign_skipped   (sign_skipped)
+        .clk              (ref_in),
+        .rst_n            (rst_n),
+        .tdc_q            (tdc_q),
+        .divq             (divq),
+        .alt              (1'b0),
+        .fcw              (fcw),
+        .fcw_alt          (fcw),
+        .band_preset      (search_active ? search_band : start_band),
+        .dac_preset       (search_active ? search_code : start_code),
+        .dac_preset_alt   (start_code),
+        .g                (g),
+        .o                (o),
+        .d0               (d0),
+        .r                (r),
+        .sign_window      (sign_window),
+        .changes          (changes),
+        .count_window     (count_window),
+        .start            (START),
+        .restart          (restart),
+        .hold             (hold),
+        .retry            (retry),
+        .renew            (renew),
+        .gear_hold        (gear_hold),
+        .skip_period      (skip_period),
+        .trim_preset      (trim_preset),
+        .trim_shift       (trim_shift),
+        .walk_period      (walk_period),
+        .trim_feed        (trim_feed),
+        .trim_hold        (cal_fail),
+        .dac              (dac),
+        .band             (band),
+        .dtc_coarse       (dtc_coarse),
+        .dtc_fine         (dtc_fine),
+        .swap             (swap),
+        .mc               (mc),
+        .inj_en           (inj_en),
+        .locked           (locked),
+        .walking          (walking),
+        .trim             (trim),
+        .skip_n           (skip_n),
+        .trim_fail        (trim_fail),
+        .corr_sign        (corr_sign),
+        .s_applied        (s_applied),
+        .u_applied        (u_applied),
+        .borrowed_applied (borrowed_applied),
+        .sign_skipped     (sign_skipped),
+        .last_gear        (last_gear),
+        .count_good       (count_good)
     );
 
     // ------------------------------------------------------------------------
     // Calibration
     // ------------------------------------------------------------------------
+    // The LMS runs in acquisition as well as after lock, from the filter's
+    // last gear on with the ring's count right, so that the signs it reads
+    // come from a ring held by the injection.
+    logic calibration_run;
+    logic captured;
+
+    assign captured        = (last_gear && count_good) || locked;
+    assign calibration_run = calibrate && fcw[15:0] != 16'd0 && inj_en && captured
+                          && (state == ACQUIRE || state == TRACK || state == CALIBRATE);
+
     lms_calibration lms_calibration (
         .clk          (ref_in),
         .rst_n        (reset_n),
-        .run          (state == CALIBRATE),
+        .run          (calibration_run),
         .sign         (corr_sign),
         .swapped      (s_applied),
         .residue      (u_applied),
+        .borrowed     (borrowed_applied),
         .g_step       (g_step),
         .o_step       (o_step),
+        .gear_reset   (state == WAIT || fcw_write),
         .write_gain   (write_gain),
         .write_offset (write_offset),
+        .write_dtc    (write_dtc),
         .wdata        (reg_wdata),
-        .clear_fail   (fcw_write || write_gain || write_offset),
+        .clear_fail   (fcw_write || write_gain || write_offset || write_dtc),
         .skipped      (sign_skipped),
         .trim_fail    (trim_fail),
         .g            (g),
         .o            (o),
+        .r            (r),
         .cal_fail     (cal_fail)
     );
 
