@@ -1184,14 +1184,17 @@ def settled_trim(params, band, start):
 # CAL_SPAN codes over the last CAL_TAIL updates. The seeded decision noise
 # plays the part of the TDC's own, as in the compensation's twin.
 #
-# At FCW 11.25 on the model bench's DTC steps of ff, the twin's o follows a
-# slow triangle of about 9 codes (12 ps) with or without the noise, against 2
-# at tt and ss, so the span of o is wide and catches a rail, not the wander.
-# R is tested like g and o but moves only where the dither reaches, which
-# dtc_twin_dither_updates counts over the tail.
-CAL_CYCLES = 6000
+# Settled, R still flips between the codes either side of the DTC's ratio,
+# and g steps by about twice the coarse taps of its word at each flip, so
+# g's span is 8. On the model bench's DTC steps of ff the twin's o follows a
+# slow triangle of about 9 codes (12 ps) at FCW 11.25, so o's span catches a
+# rail and not that wander. Before R's gear comes down, g and R can trade
+# against each other for some 10,000 updates, which sets CAL_CYCLES. R moves
+# only where the dither reaches, which dtc_twin_dither_updates counts over
+# the tail.
+CAL_CYCLES = 20000
 CAL_TAIL   = 512
-CAL_SPAN   = {"g": 3, "r": 1, "o": 10}
+CAL_SPAN   = {"g": 8, "r": 1, "o": 10}
 CAL_NOISE  = 1e-12
 CAL_SEED   = 1
 
@@ -1210,7 +1213,7 @@ class LevelTwin(model_controller.Controller):
 
     def step(self, tdc_q, divq, divq_rise=None):
         outputs = super().step(tdc_q, divq, divq_rise)
-        self.dither.append(self.alt)
+        self.dither.append(self.borrowed)
         self.levels["g"].append(outputs.g)
         self.levels["r"].append(self.r_level >> 6)
         self.levels["o"].append(outputs.o)

@@ -20,7 +20,7 @@ PS = 1e-12
 BAND = 7
 LOCAL = ([192, 208], [448e6, 452e6])
 ENDS = (600e6, 330e6)
-SPANS = {"g": 3, "r": 1, "o": 10}
+SPANS = {"g": 8, "r": 1, "o": 10}
 
 
 def parameters(fine_ps, coarse_ps, local=LOCAL):
@@ -37,10 +37,16 @@ def test_settled_levels_known():
     assert loop.settled_levels(levels, 4, SPANS) == {"g": 493, "r": 81, "o": 1}
 
 
-@pytest.mark.parametrize("ramp, low, high", [(range(300, 310), 304, 309), (range(309, 299, -1), 300, 305)])
+# The last 10 updates of each ramp span 9 codes, one more than g's span.
+@pytest.mark.parametrize("ramp, low, high", [(range(300, 318), 308, 317), (range(319, 301, -1), 302, 311)])
 def test_settled_levels_ramp(ramp, low, high):
     with pytest.raises(ValueError, match=f"g spans {low} to {high}"):
-        loop.settled_levels({"g": list(ramp), "r": [81] * 10, "o": [0] * 10}, 6, SPANS)
+        loop.settled_levels({"g": list(ramp), "r": [81] * 18, "o": [0] * 18}, 10, SPANS)
+
+
+def test_settled_levels_at_the_span():
+    found = loop.settled_levels({"g": list(range(300, 318)), "r": [81] * 18, "o": [0] * 18}, 9, SPANS)
+    assert found == {"g": 317, "r": 81, "o": 0}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -69,21 +75,23 @@ def test_settled_levels_garbled(levels, tail):
 # Twin calibration
 # ------------------------------------------------------------------------------
 # The DTC's half period over its fine step is g, and its coarse over its fine
-# step R.
-@pytest.mark.parametrize("fine_ps, coarse_ps, g, r", [(2.25, 182.25, 493.8, 81), (3.5, 255.5, 317.5, 73),
-                                                      (4.0, 280.0, 277.8, 70)])
+# step R, whose integer part flips between the codes either side.
+@pytest.mark.parametrize("fine_ps, coarse_ps, g, r", [(2.25, 181.8, 493.8, 80.8), (3.5, 255.2, 317.5, 72.9),
+                                                      (4.0, 283.0, 277.8, 70.75)])
 def test_twin_calibration_known(fine_ps, coarse_ps, g, r):
     found, first, means, dithered = loop.twin_calibration(parameters(fine_ps, coarse_ps), BAND)
-    assert abs(found["g"] - g) <= 1.5
-    assert found["r"] == r
+    assert means["g"] == pytest.approx(g, abs=1.5)
+    assert means["r"] == pytest.approx(r, abs=0.3)
+    assert means["o"] == pytest.approx(0, abs=0.5)
+    assert abs(found["g"] - g) <= SPANS["g"]
+    assert found["r"] in (int(r), int(r) + 1)
     assert abs(found["o"]) <= 1
-    assert means["r"] == pytest.approx(r, abs=0.2)
     assert first < 100
     assert dithered > 0
 
 
 def test_twin_calibration_not_settled():
-    # g still walks down from its gear's overshoot after 1000 updates
+    # g still walks down from the first gear's overshoot after 1000 updates
     with pytest.raises(loop.CalibrationError, match="did not settle: g spans"):
         loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=1000)
 
@@ -96,7 +104,7 @@ def test_twin_calibration_not_locked():
 def test_twin_calibration_fails_at_the_rail():
     # a coarse step of 20 fine steps holds R at its rail of 64
     with pytest.raises(loop.CalibrationError, match="cal_fail"):
-        loop.twin_calibration(parameters(8.0, 160.0), BAND, cycles=12000)
+        loop.twin_calibration(parameters(8.0, 160.0), BAND, cycles=6000)
 
 
 @pytest.mark.parametrize("fine_ps, coarse_ps, local", [
