@@ -40,12 +40,12 @@ LISTED_MISSES = {
     "start_fast_ss": "the second lock stage's walk ends up to 6 trim codes short of its null "
                      "at 18.2 while the LMS moves R and g in its first gears, which gives up to "
                      "29.3 ps of static error in the first window after lock (6 of 20 phases "
-                     "above 15 ps). The twin against this plant gives the same figures, 14.4 ps "
-                     "with GAIN 579 and R 94 preset, 21.3 ps with R also held, and 11.6 ps with "
+                     "above 15 ps). The twin of 548f9c5 against this plant gave the same figures, "
+                     "14.4 ps with GAIN 579 and R 94 preset, 21.3 ps with R also held, and 11.6 ps with "
                      "those presets and the calibration off",
     "start_slow_ss": "as start_fast_ss, up to 16.7 ps of static error after the walk ends 5 "
-                     "codes short (1 of 20 phases above 15 ps). The twin gives the same figures, "
-                     "16.1 ps with GAIN 579 and R 94 preset, 18.9 ps with R also held, and 12.2 "
+                     "codes short (1 of 20 phases above 15 ps). The twin of 548f9c5 gave the same "
+                     "figures, 16.1 ps with GAIN 579 and R 94 preset, 18.9 ps with R also held, and 12.2 "
                      "ps with those presets and the calibration off",
 }
 
