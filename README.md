@@ -123,7 +123,11 @@ reference period. A run whose vreg moves 1 mV or more did not start
 settled and gives no lock, spur, static error or model figure. A
 behavioural settling run, with a ring, DAC and divider fitted to the
 transistor measurements of that corner, first locks fractional mode (FCW
-11.25) from the presets and then settles integer mode (FCW 11). Beside it
+11.25) from the presets and then settles integer mode (FCW 11). The loop
+engine in these runs has no LMS, so its g, o and the integer part of R are
+those that the twin's calibration reaches from their reset values over
+20000 updates of fractional mode, on the bench's own DTC and ring
+measurements, as a chip keeps them when it relocks from its presets. Beside it
 the detection deck (benches/detect.sp, the whole top, shared with the
 model bench) acquires a code in integer mode against tdc_q with the
 logic's gear, searches the trim for the change of tdc_q, reads the output's
