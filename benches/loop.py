@@ -1215,7 +1215,7 @@ class LevelTwin(model_controller.Controller):
         outputs = super().step(tdc_q, divq, divq_rise)
         self.dither.append(self.borrowed)
         self.levels["g"].append(outputs.g)
-        self.levels["r"].append(self.r_level >> 6)
+        self.levels["r"].append(self.r_level + (1 << model_controller.R_BITS - 1) >> model_controller.R_BITS)
         self.levels["o"].append(outputs.o)
         return outputs
 

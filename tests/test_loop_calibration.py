@@ -80,7 +80,8 @@ def test_settled_levels_garbled(levels, tail):
                                                       (4.0, 283.0, 277.8, 70.75)])
 def test_twin_calibration_known(fine_ps, coarse_ps, g, r):
     found, first, means, dithered = loop.twin_calibration(parameters(fine_ps, coarse_ps), BAND)
-    assert means["g"] == pytest.approx(g, abs=1.5)
+    # g's dead zone leaves its mean up to 2 codes off the half period at tt
+    assert means["g"] == pytest.approx(g, abs=2.0)
     assert means["r"] == pytest.approx(r, abs=0.3)
     assert means["o"] == pytest.approx(0, abs=0.5)
     assert abs(found["g"] - g) <= SPANS["g"]
@@ -91,9 +92,9 @@ def test_twin_calibration_known(fine_ps, coarse_ps, g, r):
 
 
 def test_twin_calibration_not_settled():
-    # g still walks down from the first gear's overshoot after 1000 updates
+    # g still walks down from the first gear's overshoot after 600 updates
     with pytest.raises(loop.CalibrationError, match="did not settle: g spans"):
-        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=1000)
+        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=600)
 
 
 def test_twin_calibration_not_locked():

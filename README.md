@@ -124,8 +124,8 @@ settled and gives no lock, spur, static error or model figure. A
 behavioural settling run, with a ring, DAC and divider fitted to the
 transistor measurements of that corner, first locks fractional mode (FCW
 11.25) from the presets and then settles integer mode (FCW 11). The loop
-engine in these runs has no LMS, so its g, o and the integer part of R are
-those that the twin's calibration reaches from their reset values over
+engine in these runs has no LMS, so its g, o and R (rounded to a whole
+code) are those that the twin's calibration reaches from their reset values over
 20000 updates of fractional mode, on the bench's own DTC and ring
 measurements, as a chip keeps them when it relocks from its presets. Beside it
 the detection deck (benches/detect.sp, the whole top, shared with the
