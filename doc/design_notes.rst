@@ -1670,6 +1670,25 @@ Lock flag with the two-stage lock at tt
    64 steady updates of the second stage can't fit 30 minutes, so the row
    loop_cpu stays open.
 
+Loop engine's DTC coefficients from the DTC deck
+   The loop bench gave the loop engine g, R and o from its own DTC deck,
+   which no chip knows. It now runs the twin's calibration from reset on the
+   deck's steps and the ring's local tuning (20000 updates of FCW 11.25,
+   seed 1, 1 ps of decision noise) and passes its g, o and R, rounded. Run
+   with the compensation on, the twin walked its trim from a preset of 0
+   (the detection offset is not known yet) into the rail and raised
+   cal_fail, so the compensation stays off there. With the gears of 42a028b
+   g and R traded against each other for some 10,000 updates before R's
+   gear came down, which sets the 20000 updates.
+
+R left at reset by two DTC words
+   At FCW 11.25 the residue is 0 or 1/2, so only two DTC words are used, and
+   where neither reaches the dither R never moves: at ff with the deck's d0
+   of 16 the twin kept R at 89 against a deck ratio of 106.6 and took g to
+   797 against 939 (loop bench at ff, 9a19ca0, twin only). Both words still
+   land right, so the loop at that word is not hurt, but a later change of
+   word starts from that R. Open (signoff/pending r_two_words).
+
 7 Measurements
 --------------
 
