@@ -26,9 +26,9 @@ ring's starve bias, which tracks the ring's frequency.
 ## 1 Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit 93afc4c with an empty HOME, on a machine that ran nothing else.
+of commit a766fd4 with an empty HOME, on a machine that ran nothing else.
 It ended SIGNOFF OPEN (exit 0). Lock and faults passed (3 of 3), and spec
-passed 18 of 23 items, the other five being on signoff/pending. Each
+passed 20 of 25 items, the other five being on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
 no extraction), from the model fed by schematic block measurements of the
 same run and corner, or from the logic at register level, as its source
@@ -44,32 +44,35 @@ column says.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.96 | 4.14 | 2.05 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
-| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.34 |  |  | swap, model fed by schematic |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.49 | 2.77 | 5.38 | model |
-| Lock from presets 1.3 % off, worst of 40 starts (us) | at most 25 | 7.0 | 8.7 | 5.0 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.48 | 0.29 | 0.48 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −46.6 | −43.1 | −48.8 | model |
-| Figure of merit (dB), stretch | at most −210 at tt | −226.4 | −229.4 | −221.6 | model |
+| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.48 |  |  | swap, model fed by schematic |
+| Swap misalignment after calibration, worst of FCW 10.7, 11.1, 11.25 and 12.37 (ps) | at most 8 | 2.18 | 4.79 | 1.61 | model |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.29 | 3.32 | 4.30 | model |
+| Lock from presets 1.3 % off, worst of 40 starts at FCW 11.25 (us) | at most 25 | 5.4 | 11.4 | 7.05 | model |
+| Lock from presets 1.3 % off, worst of 40 starts at each of FCW 10.7, 11.1, 11.25 and 12.37 (us) | at most 25 | 5.7 | 12.2 | 7.05 | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.47 | 0.28 | 0.61 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −43.9 | −47.2 | −30.6 | model |
+| Figure of merit (dB), stretch | at most −210 at tt | −226.9 | −227.8 | −223.6 | model |
 | Detection offset at trim 0 (ps) |  | −68.9 | −126.1 | 0.2 | model bench, schematic |
 | Trim step (ps a code) | at most 6 | 3.98 | 5.22 | 2.89 | model bench, schematic |
 | Trim code of zero grid jump | 0 to 63 | 35.8 | 50.6 | 17.2 | model bench, schematic |
 | Skipped period's own disturbance (ps) | at most 5 | −2.3 | 23.9 | −7.4 | model bench, schematic |
-| Static error at out after compensation (ps) | at most 15 | −2.7 | 23.6 | −6.0 | model |
+| Static error at out after compensation (ps) | at most 15 | −2.8 | 23.6 | −6.0 | model |
+| Loop engine's g / R / o from the twin's calibration |  | 547 / 88 / 0 | 354 / 79 / 0 | 797 / 89 / −3 | loop, model on the deck's DTC steps |
 | Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
 | Trim that the twin settles to |  | 37 | 51 | 20 | loop, schematic and model |
 | Integer code rise from 7 LSB below (LSB) | at least 3 | 6.0 | 9.3 | 5.5 | loop, schematic |
 | Static error at out, integer mode (ps) | at most 15 | −1.8 | 18.9 | −7.3 | loop, schematic |
 | Reference spur, integer mode (dBc) | at most −30 | −40.66 | −38.85 | −39.90 | loop, schematic |
-| Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.5 | loop, model and schematic |
+| Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.6 | loop, model and schematic |
 | vreg drift over the fractional / integer run (mV) | under 1 | 0.70 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
-| CPU of the detection deck (min) |  | 14.6 | 14.2 | 15.2 | loop |
-| CPU of the fractional run (min) | 30 a run | 59.0 | 16.5 | 24.1 | loop |
-| CPU of the integer run with its trim step (min) | 30 a run | 24.2 | 23.0 | 30.4 | loop |
-| CPU of the loop bench (min) |  | 102.4 | 58.5 | 75.3 | loop |
-| CPU of the model bench (min) |  | 22.6 | 22.2 | 23.1 | model |
-| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 20 / 1 / 0 | | | logic, register level |
-| Whole sign-off run, wall / CPU (min) | 240 CPU | 109.1 / 412.8 | | | .ci/run |
+| CPU of the detection deck (min) |  | 9.95 | 10.06 | 9.98 | loop |
+| CPU of the fractional run (min) | 30 a run | 43.1 | 11.3 | 16.0 | loop |
+| CPU of the integer run with its trim step (min) | 30 a run | 16.8 | 16.0 | 21.1 | loop |
+| CPU of the loop bench (min) |  | 73.9 | 41.4 | 51.5 | loop |
+| CPU of the model bench (min) |  | 15.9 | 15.7 | 16.2 | model |
+| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 21 / 4 / 0 | | | logic, register level |
+| Whole sign-off run, wall / CPU (min) | 240 CPU | 84.8 / 295.9 | | | .ci/run |
 
 The static-error budget of 15 ps, the skipped period's 5 ps, the trim
 step's 6 ps and the trim's range are the design's own budgets, not rows
