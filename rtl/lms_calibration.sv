@@ -136,10 +136,10 @@ module lms_calibration (
     // Gear
     // ------------------------------------------------------------------------
     // The steps start at 2^7, 2^4 and 2^6 times their settings (R's setting
-    // is 1, so its first step is a quarter code). After every block of 64 active updates, g's shift and o's shift
-    // drop by one when g's moves up and down in the block differ by less than
-    // a quarter of its moves, and R's shift likewise on R's own moves, the
-    // block's last update included. Only a move that changes the level
+    // is 1, so its first step is a quarter code). After every block of 64
+    // active updates, g's shift and o's shift drop by one when g's moves up
+    // and down in the block differ by less than a quarter of its moves, and
+    // R's shift likewise on R's own moves, the block's last update included. Only a move that changes the level
     // counts, so a coefficient pinned at a rail gears down and the rail watch
     // can end the run. The gear starts again in WAIT and at an FCW write.
     localparam logic [2:0] G_GEAR    = 3'd7;
