@@ -16,7 +16,7 @@ from model import controller as logic  # noqa: E402
 from model import figures, loop, params  # noqa: E402
 
 EXAMPLE = ROOT / "tests" / "cases" / "model_params_tt.json"
-WORDS = figures.USER_FCWS
+WORDS = (10.7, 11.1, 11.25, 12.37)
 USER_KEYS = {logic.CONTROL, logic.FCW_LOW, logic.FCW_HIGH, logic.PRESET}
 
 
@@ -43,11 +43,11 @@ def record(locked, size=figures.SETTLE_CYCLES + figures.MEASURE_CYCLES):
     ((4.0, 2.0, 9.0, 3.0), 11.25),
 ])
 def test_worst_word_in_any_order(values, word):
-    assert figures.worst_word(dict(zip(WORDS, values))) == (9.0, word)
+    assert figures.worst_word(dict(zip(WORDS, values)), WORDS) == (9.0, word)
 
 
 def test_first_of_equal_words():
-    assert figures.worst_word(dict(zip(WORDS, (1.0, 7.0, 7.0, 2.0))))[1] == 11.1
+    assert figures.worst_word(dict(zip(WORDS, (1.0, 7.0, 7.0, 2.0))), WORDS)[1] == 11.1
 
 
 @pytest.mark.parametrize("values, word", [
@@ -56,12 +56,12 @@ def test_first_of_equal_words():
     ((3.0, 4.0, 2.0, math.inf), 12.37),
 ])
 def test_run_without_lock_is_the_worst(values, word):
-    assert figures.worst_word(dict(zip(WORDS, values))) == (math.inf, word)
+    assert figures.worst_word(dict(zip(WORDS, values)), WORDS) == (math.inf, word)
 
 
 def test_extra_words_are_ignored():
     values = dict(zip(WORDS, (1.0, 2.0, 3.0, 4.0))) | {11.0: 50.0}
-    assert figures.worst_word(values) == (4.0, 12.37)
+    assert figures.worst_word(values, WORDS) == (4.0, 12.37)
 
 
 @pytest.mark.parametrize("values", [
@@ -75,7 +75,7 @@ def test_extra_words_are_ignored():
 ])
 def test_missing_or_garbled_figure_fails(values):
     with pytest.raises(ValueError):
-        figures.worst_word(values)
+        figures.worst_word(values, WORDS)
 
 
 def test_no_words_fails():
@@ -139,11 +139,11 @@ def test_word_figures_visit_every_word(corner, monkeypatch):
     monkeypatch.setattr(figures, "lock_cases", cases)
     monkeypatch.setattr(figures, "user_misalignment_ps",
                         lambda params, fcw, **keywords: skew_ps[fcw])
-    lock, misalignment = figures.user_word_figures(corner)
+    lock, misalignment = figures.user_word_figures(corner, WORDS)
     assert lock == pytest.approx({word: 1e6 * value for word, value in lock_s.items()})
     assert misalignment == skew_ps
-    assert figures.worst_word(lock) == (math.inf, 12.37)
-    assert figures.worst_word(misalignment) == (12.0, 10.7)
+    assert figures.worst_word(lock, WORDS) == (math.inf, 12.37)
+    assert figures.worst_word(misalignment, WORDS) == (12.0, 10.7)
 
 
 # ------------------------------------------------------------------------------
@@ -165,3 +165,12 @@ def test_main_prints_the_worst_and_its_word(monkeypatch, capsys):
     assert worst[0].startswith("note: lock_words_us is worst at FCW 11.1 of 10.7 (4 us)")
     assert worst[1].startswith("note: misalignment_words_ps is worst at FCW 12.37 ")
     assert worst[1].endswith("12.37 (inf ps)")
+
+
+def test_the_words_span_the_range():
+    words = figures.USER_FCWS
+    assert len(set(words)) == len(words) >= 17
+    assert min(words) < 10.1 and max(words) > 12.4
+    assert all(10 <= word < 12.5 for word in words)
+    # words near an integer, with four residues, and the four of the first rows
+    assert {10.05, 10.375, 10.95, 11.875, 12.05, 10.7, 11.1, 11.25, 12.37} <= set(words)
