@@ -69,13 +69,17 @@ STUCK_LENGTH = 64       # lock_detector
 LOSS_EDGES   = 32
 STEADY_BLOCK = 16       # four blocks of 16 updates
 STEADY_SPAN  = 4
+WAIT_WINDOWS = 16       # lock windows the second stage waits for the calibration at most
 RAIL_LENGTH  = 4095     # lms_calibration
-G_DEAD_ZONE  = 0x1000   # change of u that moves g, 1/16 of a half period
+G_DEAD_ZONE  = 0x8000   # change of u that moves g, half a half period
+R_ZONE       = 0x4000   # change of u within which the dither borrows and R moves, 1/4
 R_LOW        = 64
 R_BITS       = 8        # fractional bits of R
 R_HIGH       = 127
-GEARS        = (7, 4, 6) # g, o and R: first shift of the step
-GEAR_BLOCK   = 64       # calibration updates a gear block
+GEARS        = (9, 4, 6) # g, o and R: first shift of the step
+REVERSE_FLOOR = 5       # g's shift halves at each reversal down to this one
+READY_SHIFT  = 5        # g's gear shift at which the second lock stage may start
+GEAR_BLOCK   = 16       # moves of a coefficient a gear block
 LFSR_TAPS    = (14, 13) # requantizer dither, x^15 + x^14 + 1
 FULL_SCALE   = 0x3fff   # tracking_filter
 BOOST_RUN    = 12
@@ -202,7 +206,7 @@ class Controller:
         self.loss_cycle = self.loss_edges = 0
         self.locked = 0
         self.checking, self.read_last, self.read_valid, self.read_changes = 0, 0, 0, 0
-        self.walked = 0
+        self.walked, self.waits = 0, 0
         self.block_position, self.blocks, self.block_low, self.block_high = 0, 0, 0, 0
         self.past_low, self.past_high = [0] * 4, [0] * 4
 
@@ -212,6 +216,7 @@ class Controller:
         self.s_last, self.u_last, self.borrowed_last = 0, 0, 0
         self.g_shift, self.o_shift, self.r_shift = GEARS
         self.gear_count, self.g_net, self.g_moves, self.r_net, self.r_moves = 0, 0, 0, 0, 0
+        self.g_last_down, self.g_last_valid = 0, 0
 
     # --------------------------------------------------------------------------
     # Register port
@@ -544,7 +549,7 @@ class Controller:
         self._tracking_filter(new, corrected, reading, feed)
         rail_lock = self._lock_detector(new, corrected, divq, divq_rise,
                                         run=self.inj_en and inj_next, pause=reading,
-                                        check=two_stage, railed=railed)
+                                        check=two_stage, railed=railed, ready=self._cal_ready())
         return int(bool(rail_fail or rail_lock))
 
     def _compensation(self, new, sign, run, reading):
@@ -623,7 +628,8 @@ class Controller:
         # Where the fine line reaches, the dither takes one coarse step less
         # and R fine steps more, whose difference the LMS nulls through R.
         wide = ((clamped << R_BITS) - (coarse - 1) * r + half) >> R_BITS
-        borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and wide <= 127))
+        small = abs(self.u_ahead - self.residue) < R_ZONE
+        borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and wide <= 127 and small))
         if borrowed:
             coarse, fine = coarse - 1, wide
         fine = min(fine, 127)
@@ -666,7 +672,14 @@ class Controller:
         new.update(level=level, gear=gear_next, filter_last_sign=sign, filter_last_valid=1,
                    filter_run=run_next, boost=boost_next)
 
-    def _lock_detector(self, new, sign, divq, divq_rise, run, pause=0, check=0, railed=0):
+    def _cal_ready(self):
+        """The second lock stage waits for g's first gears while the
+        calibration runs on a fractional word."""
+        fractional = (self.fcw & 0xffff) != 0
+        return int(not (self.calibrate and fractional) or bool(self.cal_fail)
+                   or self.g_shift <= READY_SHIFT)
+
+    def _lock_detector(self, new, sign, divq, divq_rise, run, pause=0, check=0, railed=0, ready=1):
         """lock_detector; returns rail_lock, the rise of locked on a trim held at a rail."""
         edge = (self.lock_sync >> 1 ^ self.lock_sync >> 2) & 1
         new["lock_sync"] = (self.lock_sync << 1 | divq) & 7
@@ -675,7 +688,7 @@ class Controller:
             new.update(holdoff=3, lock_last_valid=0, run_length=0, sign_cycle=0, change_count=0,
                        sign_good=0, count_cycle=0, edge_count=0, count_good=0, loss_cycle=0,
                        loss_edges=0, locked=0, toggle_valid=0, toggle_armed=0, placed=1,
-                       displaced=0, checking=0, walked=0, read_valid=0, read_changes=0,
+                       displaced=0, checking=0, walked=0, waits=0, read_valid=0, read_changes=0,
                        block_position=0, blocks=0)
             return 0
 
@@ -771,10 +784,12 @@ class Controller:
                 new.update(count_cycle=count_next & 0xff, edge_count=edges_next & 0xff,
                            placed=int(placed))
             if lock_found and not self.locked and not self.checking:
-                if check:
-                    new.update(checking=1, read_valid=0, read_changes=0, walked=0)
-                else:
+                if not check:
                     new.update(locked=1, loss_cycle=0, loss_edges=0)
+                elif ready or self.waits == WAIT_WINDOWS:
+                    new.update(checking=1, read_valid=0, read_changes=0, walked=0, waits=0)
+                else:
+                    new["waits"] = self.waits + 1
             elif self.checking:
                 if not stage_ok or not check:
                     new["checking"] = 0
@@ -811,7 +826,11 @@ class Controller:
         # A residue that crawls (a word near an integer) moves g only at its
         # wrap, because the tracking loop leaves the crawl's signs balanced.
         g_move = abs(residue - self.u_last) >= G_DEAD_ZONE
-        o_move, r_move = swapped != self.s_last, borrowed != self.borrowed_last
+        # R moves only between two words that could both borrow, so that the
+        # dither's change is independent of the change of residue
+        o_move = swapped != self.s_last
+        r_move = (borrowed != self.borrowed_last and abs(residue - self.u_last) < R_ZONE
+                  and self.g_shift <= READY_SHIFT)
         g_down = sign == int(residue > self.u_last)
         g_step, o_step, r_step = self.g_step << self.g_shift, self.o_step << self.o_shift, 1 << self.r_shift
         if g_down:
@@ -843,22 +862,28 @@ class Controller:
         active = run and not self.cal_fail and not clear_fail and not self.sign_skipped
         if self.state == S_WAIT or fcw_write:
             new.update(g_shift=GEARS[0], o_shift=GEARS[1], r_shift=GEARS[2], gear_count=0,
-                       g_net=0, g_moves=0, r_net=0, r_moves=0)
+                       g_net=0, g_moves=0, r_net=0, r_moves=0, g_last_down=0, g_last_valid=0)
         elif active:
             g_moved = g_move and g_next != self.g_level
             r_moved = r_move and r_next != self.r_level
             g_net = self.g_net + ((-1 if g_down else 1) if g_moved else 0)
             r_net = self.r_net + ((-1 if sign == borrowed else 1) if r_moved else 0)
             g_moves, r_moves = self.g_moves + g_moved, self.r_moves + r_moved
-            if self.gear_count == GEAR_BLOCK - 1:
-                new.update(gear_count=0, g_net=0, g_moves=0, r_net=0, r_moves=0)
+            new.update(g_net=g_net, g_moves=g_moves, r_net=r_net, r_moves=r_moves)
+            reversed_ = g_moved and self.g_last_valid and g_down != self.g_last_down
+            if g_moved:
+                new.update(g_last_down=int(g_down), g_last_valid=1)
+            if reversed_ and self.g_shift > REVERSE_FLOOR:
+                new.update(g_shift=self.g_shift - 1, o_shift=max(self.o_shift - 1, 0),
+                           g_net=0, g_moves=0)
+            elif g_moves == GEAR_BLOCK:
+                new.update(g_net=0, g_moves=0)
                 if 4 * abs(g_net) < g_moves:
                     new.update(g_shift=max(self.g_shift - 1, 0), o_shift=max(self.o_shift - 1, 0))
+            if r_moves == GEAR_BLOCK:
+                new.update(r_net=0, r_moves=0)
                 if 4 * abs(r_net) < r_moves:
                     new["r_shift"] = max(self.r_shift - 1, 0)
-            else:
-                new.update(gear_count=self.gear_count + 1, g_net=g_net, g_moves=g_moves,
-                           r_net=r_net, r_moves=r_moves)
 
         if not run or self.cal_fail or clear_fail:
             new["rail_count"] = 0
