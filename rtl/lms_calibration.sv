@@ -25,6 +25,7 @@ module lms_calibration (
     output logic signed [7:0] o,
     output logic [6:0]        r,
     output logic [14:0]       r_level,
+    output logic [3:0]        g_shift,
     output logic              cal_fail
 );
 
@@ -37,7 +38,9 @@ module lms_calibration (
     localparam logic [6:0]         R_LOW       = 7'd64;
     localparam logic [6:0]         R_HIGH      = 7'd127;
     localparam logic [11:0]        RAIL_LENGTH = 12'd4095;
-    localparam logic [15:0]        G_DEAD_ZONE = 16'h1000;
+    localparam logic [15:0]        G_DEAD_ZONE = 16'h8000;
+    localparam logic [15:0]        R_ZONE      = 16'h4000;
+    localparam logic [3:0]         READY_SHIFT = 4'd5;
 
     logic [15:0]        g_level;
     logic signed [13:0] o_level;
@@ -64,9 +67,14 @@ module lms_calibration (
     // periods and moves nothing, but its u, s and b are still the last ones
     // for the next.
     //
-    // g moves only at a change of u of at least G_DEAD_ZONE (1/16 of a half
+    // g moves only at a change of u of at least G_DEAD_ZONE (half a half
     // period). Near an integer word u crawls by small steps whose signs the
     // tracking loop leaves balanced, so only the wraps carry g's error.
+    //
+    // R moves only at a change of u below R_ZONE (a quarter of a half
+    // period), where the dither may borrow at both words, and only once g's
+    // shift is down to READY_SHIFT. A larger change of u would leak g's
+    // error into R's sign.
     logic        swapped_last;
     logic [15:0] residue_last;
     logic        borrowed_last;
@@ -85,12 +93,12 @@ module lms_calibration (
     assign o_down = sign == swapped;
     assign o_move = swapped != swapped_last;
     assign r_down = sign == borrowed;
-    assign r_move = borrowed != borrowed_last;
+    assign r_move = borrowed != borrowed_last && residue_change < R_ZONE
+                 && g_shift <= READY_SHIFT;
 
     // ------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------
-    logic [2:0]         g_shift;
     logic [2:0]         o_shift;
     logic [2:0]         r_shift;
     logic [15:0]        g_step_used;
@@ -135,46 +143,54 @@ module lms_calibration (
     // ------------------------------------------------------------------------
     // Gear
     // ------------------------------------------------------------------------
-    // The steps start at 2^7, 2^4 and 2^6 times their settings (R's setting
-    // is 1, so its first step is a quarter code). After every block of 64
-    // active updates, g's shift and o's shift drop by one when g's moves up
-    // and down in the block differ by less than a quarter of its moves, and
-    // R's shift likewise on R's own moves, the block's last update included. Only a move that changes the level
-    // counts, so a coefficient pinned at a rail gears down and the rail watch
-    // can end the run. The gear starts again in WAIT and at an FCW write.
-    localparam logic [2:0] G_GEAR    = 3'd7;
-    localparam logic [2:0] O_GEAR    = 3'd4;
-    localparam logic [2:0] R_GEAR    = 3'd6;
-    localparam logic [5:0] GEAR_LAST = 6'd63;
+    // The steps start at 2^9, 2^4 and 2^6 times their settings (R's setting
+    // is 1, so its first step is a quarter code). While g's shift is above
+    // REVERSE_FLOOR, each move of g against its last one drops g's shift and
+    // o's shift by one and starts g's block again. Otherwise, after every
+    // block of GEAR_BLOCK moves of g, both drop by one when its moves up and
+    // down in the block differ by less than a quarter of the moves, and R's
+    // shift likewise after each block of R's own moves. Only a move that
+    // changes the level counts, so a coefficient pinned at a rail gears down
+    // and the rail watch can end the run. The gear starts again in WAIT and
+    // at an FCW write.
+    localparam logic [3:0] G_GEAR        = 4'd9;
+    localparam logic [2:0] O_GEAR        = 3'd4;
+    localparam logic [2:0] R_GEAR        = 3'd6;
+    localparam logic [4:0] GEAR_BLOCK    = 5'd16;
+    localparam logic [3:0] REVERSE_FLOOR = 4'd5;
 
     logic              active;
-    logic [5:0]        gear_count;
-    logic signed [7:0] g_net;
-    logic [6:0]        g_moves;
-    logic signed [7:0] r_net;
-    logic [6:0]        r_moves;
+    logic signed [5:0] g_net;
+    logic [4:0]        g_moves;
+    logic signed [5:0] r_net;
+    logic [4:0]        r_moves;
+    logic              g_last_down;
+    logic              g_last_valid;
     logic              g_moved;
     logic              r_moved;
-    logic signed [7:0] g_net_next;
-    logic [6:0]        g_moves_next;
-    logic signed [7:0] r_net_next;
-    logic [6:0]        r_moves_next;
-    logic [9:0]        g_spread;
-    logic [9:0]        r_spread;
-    logic              g_gear_down;
-    logic              r_gear_down;
+    logic              g_reversed;
+    logic signed [5:0] g_net_next;
+    logic [4:0]        g_moves_next;
+    logic signed [5:0] r_net_next;
+    logic [4:0]        r_moves_next;
+    logic [6:0]        g_spread;
+    logic [6:0]        r_spread;
+    logic              g_block_end;
+    logic              r_block_end;
 
     assign active       = run && !cal_fail && !clear_fail && !skipped;
     assign g_moved      = g_move && g_next != g_level;
     assign r_moved      = r_move && r_next != r_level;
-    assign g_net_next   = g_net + (!g_moved ? 8'sd0 : g_down ? -8'sd1 : 8'sd1);
-    assign r_net_next   = r_net + (!r_moved ? 8'sd0 : r_down ? -8'sd1 : 8'sd1);
-    assign g_moves_next = g_moves + 7'(g_moved);
-    assign r_moves_next = r_moves + 7'(r_moved);
-    assign g_spread     = {g_net_next < 8'sd0 ? 8'(-g_net_next) : 8'(g_net_next), 2'b00};
-    assign r_spread     = {r_net_next < 8'sd0 ? 8'(-r_net_next) : 8'(r_net_next), 2'b00};
-    assign g_gear_down  = gear_count == GEAR_LAST && g_spread < 10'(g_moves_next);
-    assign r_gear_down  = gear_count == GEAR_LAST && r_spread < 10'(r_moves_next);
+    assign g_reversed   = g_moved && g_last_valid && g_down != g_last_down
+                       && g_shift > REVERSE_FLOOR;
+    assign g_net_next   = g_net + (!g_moved ? 6'sd0 : g_down ? -6'sd1 : 6'sd1);
+    assign r_net_next   = r_net + (!r_moved ? 6'sd0 : r_down ? -6'sd1 : 6'sd1);
+    assign g_moves_next = g_moves + 5'(g_moved);
+    assign r_moves_next = r_moves + 5'(r_moved);
+    assign g_spread     = {g_net_next < 6'sd0 ? 5'(-g_net_next) : 5'(g_net_next), 2'b00};
+    assign r_spread     = {r_net_next < 6'sd0 ? 5'(-r_net_next) : 5'(r_net_next), 2'b00};
+    assign g_block_end  = g_moves_next == GEAR_BLOCK;
+    assign r_block_end  = r_moves_next == GEAR_BLOCK;
 
     // ------------------------------------------------------------------------
     // Rail watch
@@ -201,11 +217,12 @@ module lms_calibration (
             g_shift       <= G_GEAR;
             o_shift       <= O_GEAR;
             r_shift       <= R_GEAR;
-            gear_count    <= '0;
             g_net         <= '0;
             g_moves       <= '0;
             r_net         <= '0;
             r_moves       <= '0;
+            g_last_down   <= 1'b0;
+            g_last_valid  <= 1'b0;
         end else begin
             swapped_last  <= swapped;
             residue_last  <= residue;
@@ -222,34 +239,44 @@ module lms_calibration (
                 r_level <= {wdata[14:8], 8'd0};
 
             if (gear_reset) begin
-                g_shift    <= G_GEAR;
-                o_shift    <= O_GEAR;
-                r_shift    <= R_GEAR;
-                gear_count <= '0;
-                g_net      <= '0;
-                g_moves    <= '0;
-                r_net      <= '0;
-                r_moves    <= '0;
+                g_shift      <= G_GEAR;
+                o_shift      <= O_GEAR;
+                r_shift      <= R_GEAR;
+                g_net        <= '0;
+                g_moves      <= '0;
+                r_net        <= '0;
+                r_moves      <= '0;
+                g_last_down  <= 1'b0;
+                g_last_valid <= 1'b0;
             end else if (active) begin
-                if (gear_count == GEAR_LAST) begin
-                    gear_count <= '0;
-                    g_net      <= '0;
-                    g_moves    <= '0;
-                    r_net      <= '0;
-                    r_moves    <= '0;
-                end else begin
-                    gear_count <= gear_count + 6'd1;
-                    g_net      <= g_net_next;
-                    g_moves    <= g_moves_next;
-                    r_net      <= r_net_next;
-                    r_moves    <= r_moves_next;
+                if (g_moved) begin
+                    g_last_down  <= g_down;
+                    g_last_valid <= 1'b1;
                 end
-                if (g_gear_down) begin
-                    g_shift <= g_shift == 3'd0 ? 3'd0 : g_shift - 3'd1;
+
+                // g and o
+                if (g_reversed || g_block_end) begin
+                    g_net   <= '0;
+                    g_moves <= '0;
+                end else begin
+                    g_net   <= g_net_next;
+                    g_moves <= g_moves_next;
+                end
+                if (g_reversed || (g_block_end && g_spread < 7'(g_moves_next))) begin
+                    g_shift <= g_shift == 4'd0 ? 4'd0 : g_shift - 4'd1;
                     o_shift <= o_shift == 3'd0 ? 3'd0 : o_shift - 3'd1;
                 end
-                if (r_gear_down)
-                    r_shift <= r_shift == 3'd0 ? 3'd0 : r_shift - 3'd1;
+
+                // R
+                if (r_block_end) begin
+                    r_net   <= '0;
+                    r_moves <= '0;
+                    if (r_spread < 7'(r_moves_next))
+                        r_shift <= r_shift == 3'd0 ? 3'd0 : r_shift - 3'd1;
+                end else begin
+                    r_net   <= r_net_next;
+                    r_moves <= r_moves_next;
+                end
             end
 
             if (!run || cal_fail || clear_fail)

@@ -16,6 +16,7 @@ module lock_detector (
     input  logic       check = 1'b0,
     input  logic       hold = 1'b0,
     input  logic       railed = 1'b0,
+    input  logic       ready = 1'b1,
     input  logic [8:0] dac = 9'd0,
     output logic       locked,
     output logic       checking,
@@ -30,6 +31,7 @@ module lock_detector (
     localparam logic [7:0] LOSS_EDGES    = 8'd32;
     localparam logic [2:0] STEADY_BLOCKS = 3'd4;
     localparam logic [8:0] STEADY_SPAN   = 9'd4;
+    localparam logic [4:0] WAIT_WINDOWS  = 5'd16;
 
     // ------------------------------------------------------------------------
     // divq synchroniser
@@ -197,6 +199,11 @@ module lock_detector (
     // a rail (railed) raises locked with rail_lock, which fails the
     // calibration. A first-stage verdict that turns bad ends the second
     // stage without lock.
+    //
+    // The stage starts only once the calibration is ready, so that the walk
+    // does not null an offset that g's first gears still move. A calibration
+    // that never gets ready is waited for WAIT_WINDOWS lock windows at most.
+    logic [4:0] waits;
     logic       read_last;
     logic       read_valid;
     logic [1:0] read_changes;
@@ -278,6 +285,7 @@ module lock_detector (
             read_last      <= 1'b0;
             read_valid     <= 1'b0;
             read_changes   <= '0;
+            waits          <= '0;
             block_position <= '0;
             blocks         <= '0;
             block_low      <= '0;
@@ -305,6 +313,7 @@ module lock_detector (
             walked         <= 1'b0;
             read_valid     <= 1'b0;
             read_changes   <= '0;
+            waits          <= '0;
             block_position <= '0;
             blocks         <= '0;
         end else begin
@@ -363,16 +372,18 @@ module lock_detector (
                 end
 
                 if (lock_found && !locked && !checking) begin
-                    if (check) begin
+                    if (!check) begin
+                        locked     <= 1'b1;
+                        loss_cycle <= '0;
+                        loss_edges <= '0;
+                    end else if (ready || waits == WAIT_WINDOWS) begin
                         checking     <= 1'b1;
                         walked       <= 1'b0;
                         read_valid   <= 1'b0;
                         read_changes <= '0;
-                    end else begin
-                        locked     <= 1'b1;
-                        loss_cycle <= '0;
-                        loss_edges <= '0;
-                    end
+                        waits        <= '0;
+                    end else
+                        waits <= waits + 5'd1;
                 end else if (checking) begin
                     if (!stage_ok || !check)
                         checking <= 1'b0;

@@ -115,14 +115,23 @@ module requantizer (
     // one coarse step less and R fine steps more. The delay error between the
     // two splits then shows in the TDC sign, and the LMS nulls it through R.
     // The LFSR (x^15 + x^14 + 1) runs at every update, clear or not.
+    //
+    // The dither borrows only where u moved by less than R_ZONE (a quarter
+    // of a half period) from the last word's, so that R's sign does not
+    // carry g's error on the change of u.
+    localparam logic [15:0] R_ZONE = 16'h4000;
+
     logic [14:0] lfsr;
     logic [8:0]  fine_wide;
+    logic [15:0] u_change;
     logic        borrowing;
     logic [3:0]  coarse_used;
     logic [6:0]  fine_used;
 
     assign fine_wide   = 9'((17'(remainder) + 17'(r_level) + 17'd128) >> 8);
-    assign borrowing   = lfsr[0] && coarse_step != 4'd0 && fine_wide <= 9'd127;
+    assign u_change    = u_ahead > residue ? u_ahead - residue : residue - u_ahead;
+    assign borrowing   = lfsr[0] && coarse_step != 4'd0 && fine_wide <= 9'd127
+                      && u_change < R_ZONE;
     assign coarse_used = borrowing ? coarse_step - 4'd1 : coarse_step;
 
     // A remainder within half a fine step of R rounds up to 128, so the fine

@@ -35,6 +35,7 @@ module squedge_core #(
     input  logic [3:0]        walk_period = 4'd4,
     input  logic [7:0]        trim_feed = 8'd0,
     input  logic              trim_hold = 1'b0,
+    input  logic              ready = 1'b1,
     output logic [8:0]        dac,
     output logic [3:0]        band,
     output logic [3:0]        dtc_coarse,
@@ -332,7 +333,8 @@ module squedge_core #(
     // injection that the divider counts from. The filter holds the start
     // code while injection is off, which also restarts its gear. The lock
     // detector is cleared from the update that turns injection off, so
-    // locked falls together with inj_en.
+    // locked falls together with inj_en. ready holds the second lock stage
+    // back while the calibration is still in its first gears.
     tracking_filter tracking_filter (
         .clk        (clk),
         .rst_n      (reset_n),
@@ -363,6 +365,7 @@ module squedge_core #(
         .check        (two_stage),
         .hold         (trim_hold),
         .railed       (railed),
+        .ready        (ready),
         .dac          (filter_dac),
         .locked       (locked),
         .checking     (checking),

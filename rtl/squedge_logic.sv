@@ -28,11 +28,12 @@ module squedge_logic #(
     output logic        en
 );
 
-    localparam logic [9:0] START     = 10'd4;    // updates after hold before injection
-    localparam logic [2:0] WAIT      = 3'd0;
-    localparam logic [2:0] ACQUIRE   = 3'd2;
-    localparam logic [2:0] TRACK     = 3'd3;
-    localparam logic [2:0] CALIBRATE = 3'd4;
+    localparam logic [9:0] START       = 10'd4;    // updates after hold before injection
+    localparam logic [2:0] WAIT        = 3'd0;
+    localparam logic [2:0] ACQUIRE     = 3'd2;
+    localparam logic [2:0] TRACK       = 3'd3;
+    localparam logic [2:0] CALIBRATE   = 3'd4;
+    localparam logic [3:0] READY_SHIFT = 4'd5;     // g's gear shift that lets the second lock stage start
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -219,6 +220,13 @@ module squedge_logic #(
     logic        last_gear;
     logic        count_good;
     logic        trim_fail;
+    logic [3:0]  g_shift;
+    logic        calibration_ready;
+
+    // On a calibrated fractional word the second lock stage waits for g's
+    // gear, unless the calibration has failed
+    assign calibration_ready = !(calibrate && fcw[15:0] != 16'd0) || cal_fail
+                            || g_shift <= READY_SHIFT;
 
     squedge_core #(.GEAR_RESTART(GEAR_RESTART)) core (
         .clk              (ref_in),
@@ -250,6 +258,7 @@ module squedge_logic #(
         .walk_period      (walk_period),
         .trim_feed        (trim_feed),
         .trim_hold        (cal_fail),
+        .ready            (calibration_ready),
         .dac              (dac),
         .band             (band),
         .dtc_coarse       (dtc_coarse),
@@ -306,6 +315,7 @@ module squedge_logic #(
         .o            (o),
         .r            (r),
         .r_level      (r_level),
+        .g_shift      (g_shift),
         .cal_fail     (cal_fail)
     );
 

@@ -555,25 +555,28 @@ def test_twin_search_finds_lock_code(fcw, band):
 
 
 # corrected sign, u[k-1], u[k], s[k-1], s[k], a[k-1], a[k] and the moves of
-# g and o in 2^-6 of a code and of R in 2^-8, at steps of 4 for g and o in the
-# first gear (2^7, 2^4 and 2^6 times 4, 4 and 1). u rises only where the modulator
-# wraps, and the values of u sit on the far side of 1/2 from what a
-# regression on u itself would take. The last three rows lie at g's dead zone
-# of 0x1000.
+# g and o in 2^-6 of a code and of R in 2^-8, at steps of 4 for g and o in
+# the gear that lets R move (2^5, 2^0 and 2^6 times 4, 4 and 1). g moves only
+# at a change of u of 0x8000 or more and R only at one below 0x4000, so no
+# row moves both. The last rows lie at the edges of g's dead zone and of R's
+# zone.
 LMS_DIRECTIONS = [
-    (1, 0x0800, 0x3000, 0, 1, 0, 1, -512, -64, -64),
-    (0, 0x0800, 0x3000, 0, 1, 0, 1, +512, +64, +64),
-    (1, 0xf000, 0xc000, 1, 0, 1, 0, +512, +64, +64),
-    (0, 0xf000, 0xc000, 1, 0, 1, 0, -512, -64, -64),
-    (1, 0x0800, 0x3000, 1, 0, 0, 0, -512, +64, 0),
-    (0, 0xf000, 0xc000, 0, 1, 1, 1, -512, +64, 0),
+    (1, 0x0800, 0x9000, 0, 1, 0, 0, -128, -4, 0),
+    (0, 0x0800, 0x9000, 0, 1, 0, 0, +128, +4, 0),
+    (1, 0xf000, 0x6000, 1, 0, 1, 0, +128, +4, 0),
+    (0, 0xf000, 0x6000, 1, 0, 1, 0, -128, -4, 0),
+    (1, 0x0800, 0x9000, 1, 0, 0, 0, -128, +4, 0),
+    (0, 0xf000, 0x6000, 0, 1, 1, 1, -128, +4, 0),
     (1, 0x4000, 0x4000, 1, 1, 1, 0, 0, 0, +64),
     (0, 0x4000, 0x4000, 0, 0, 1, 0, 0, 0, -64),
     (0, 0x0000, 0x0000, 0, 0, 0, 0, 0, 0, 0),
-    (1, 0x0800, 0x17ff, 0, 0, 0, 0, 0, 0, 0),
-    (1, 0x0800, 0x1800, 0, 0, 0, 0, -512, 0, 0),
-    (0, 0x1800, 0x0801, 0, 0, 0, 0, 0, 0, 0),
+    (1, 0x1000, 0x4fff, 0, 0, 0, 1, 0, 0, -64),
+    (1, 0x1000, 0x5000, 0, 0, 0, 1, 0, 0, 0),
+    (1, 0x0800, 0x87ff, 0, 0, 0, 0, 0, 0, 0),
+    (1, 0x0800, 0x8800, 0, 0, 0, 0, -128, 0, 0),
+    (0, 0x8800, 0x0801, 0, 0, 0, 0, 0, 0, 0),
 ]
+READY_GEAR = {"g_shift": 5, "o_shift": 0}
 
 
 def lms_twin(**state):
@@ -606,7 +609,14 @@ def twin_lms_moves(sign, u_last, u, s_last, s, b_last, b, **state):
 
 @pytest.mark.parametrize("case", LMS_DIRECTIONS)
 def test_twin_lms_directions(case):
-    assert twin_lms_moves(*case[:7]) == case[7:]
+    assert twin_lms_moves(*case[:7], **READY_GEAR) == case[7:]
+
+
+def test_twin_r_waits_for_g_gear():
+    # R holds while g's shift lies above 5, where the same update moves it
+    # at g's ready gear
+    for g_shift, moved in ((9, 0), (6, 0), (5, 64), (2, 64)):
+        assert twin_lms_moves(1, 0x4000, 0x4000, 1, 1, 1, 0, g_shift=g_shift) == (0, 0, moved)
 
 
 # The LMS runs in ACQUIRE, TRACK and CALIBRATE, from the filter's last gear
@@ -624,8 +634,8 @@ def test_twin_lms_directions(case):
     ({"fcw": 0xb0000}, False),
 ])
 def test_twin_lms_runs(state, moves):
-    moved = twin_lms_moves(1, 0x0800, 0x3000, 0, 1, 0, 1, **state)
-    assert moved == ((-512, -64, -64) if moves else (0, 0, 0))
+    moved = twin_lms_moves(1, 0x0800, 0x9000, 0, 1, 0, 0, **state)
+    assert moved == ((-2048, -64, 0) if moves else (0, 0, 0))
 
 
 def shifts(twin):
@@ -633,57 +643,70 @@ def shifts(twin):
 
 
 def g_update(twin, up):
-    """One update with u stepping between 0x7000 and 0x8000, one dead zone,
+    """One update with u stepping between 0x4000 and 0xc000, one dead zone,
     and the sign that moves g up or down."""
-    if twin.u_last == 0x8000:
-        lms_update(twin, int(up), 0x7000, 0, 0)
+    if twin.u_last == 0xc000:
+        lms_update(twin, int(up), 0x4000, 0, 0)
     else:
-        lms_update(twin, int(not up), 0x8000, 0, 0)
+        lms_update(twin, int(not up), 0xc000, 0, 0)
 
 
 def test_twin_lms_gear():
-    # 64 updates of g moving up and down halve the steps of g and o, 64 that
-    # move it one way hold them. A net of a quarter of the moves holds them
-    # too. R keeps its gear while b stays put.
-    twin = lms_twin(u_last=0x8000)
-    for k in range(64):
+    # Each reversal of g's moves drops the shifts of g and o by one down to
+    # g's shift 5, and starts g's block again
+    twin = lms_twin(u_last=0xc000)
+    for up in (True, True, True):
+        g_update(twin, up)
+    assert shifts(twin) == (9, 4, 6) and (twin.g_moves, twin.g_net) == (3, 3)
+    g_update(twin, False)
+    assert shifts(twin) == (8, 3, 6) and (twin.g_moves, twin.g_net) == (0, 0)
+    for k in range(4):
         g_update(twin, k % 2)
-    assert shifts(twin) == (6, 3, 6) and twin.gear_count == 0
-    for k in range(64):
+    assert shifts(twin) == (5, 0, 6)
+    g_update(twin, False)
+    assert shifts(twin) == (5, 0, 6) and (twin.g_moves, twin.g_net) == (1, -1)
+
+    # Below that, a block of 16 moves up and down halves them, 16 that move
+    # one way hold them. A net of a quarter of the moves holds them too.
+    for k in range(15):
+        g_update(twin, k % 2 == 0)
+    assert shifts(twin) == (4, 0, 6) and twin.g_moves == 0
+    for k in range(16):
         g_update(twin, True)
-    assert shifts(twin) == (6, 3, 6)
-    for net, after in ((16, (6, 3, 6)), (14, (5, 2, 6))):
-        for k in range(64):
-            g_update(twin, k >= (64 - net) // 2)
+    assert shifts(twin) == (4, 0, 6)
+    for net, after in ((4, (4, 0, 6)), (2, (3, 0, 6))):
+        for k in range(16):
+            g_update(twin, k >= (16 - net) // 2)
         assert shifts(twin) == after, net
 
     # skipped decisions leave the block as it was
-    count = twin.gear_count
+    moves = twin.g_moves
     twin.sign_skipped = 1
-    g_update(twin, True)
-    assert twin.gear_count == count
+    g_update(twin, False)
+    assert twin.g_moves == moves
     twin.sign_skipped = 0
 
     # the shifts stop at 0, and WAIT or an FCW write starts them again
-    for k in range(64 * 8):
+    for k in range(16 * 4):
         g_update(twin, k % 2)
     assert shifts(twin) == (0, 0, 6)
     u = twin.u_last
     lms_update(twin, 1, u, 0, 0, write=(controller.FCW_HIGH, 0xb))
-    assert shifts(twin) == (7, 4, 6)
-    assert (twin.gear_count, twin.g_net, twin.g_moves, twin.r_net, twin.r_moves) == (0,) * 5
-    twin.g_shift, twin.gear_count = 3, 10
+    assert shifts(twin) == (9, 4, 6)
+    assert (twin.g_net, twin.g_moves, twin.r_net, twin.r_moves) == (0,) * 4
+    assert (twin.g_last_down, twin.g_last_valid) == (0, 0)
+    twin.g_shift, twin.g_moves, twin.g_last_valid = 3, 10, 1
     twin.state = controller.S_WAIT
     lms_update(twin, 1, u, 0, 0)
-    assert shifts(twin) == (7, 4, 6) and twin.gear_count == 0
+    assert shifts(twin) == (9, 4, 6) and (twin.g_moves, twin.g_last_valid) == (0, 0)
 
 
 def test_twin_g_dead_zone():
-    # A change of u below 0x1000 moves g in neither direction and leaves the
-    # gear's counts alone. 0x1000 either way moves it.
-    for u_last, u, moved in ((0x8000, 0x8fff, 0), (0x8000, 0x7001, 0), (0x0040, 0x0000, 0),
-                             (0x8000, 0x9000, -512), (0x8000, 0x7000, 512),
-                             (0xf800, 0x0400, 512)):
+    # A change of u below 0x8000 moves g in neither direction and leaves the
+    # gear's counts alone. 0x8000 either way moves it.
+    for u_last, u, moved in ((0x0000, 0x7fff, 0), (0xffff, 0x8000, 0), (0x8000, 0x0001, 0),
+                             (0x0000, 0x8000, -2048), (0x8000, 0x0000, 2048),
+                             (0xf800, 0x0400, 2048)):
         twin = lms_twin(u_last=u_last)
         lms_update(twin, 1, u, 0, 0)
         assert twin.g_level - (496 << 6) == moved, (u_last, u)
@@ -692,25 +715,29 @@ def test_twin_g_dead_zone():
 
 def test_twin_r_gear():
     # R's own moves set its gear: b flipping with the sign moving R up and
-    # down halves it, R moving one way holds it, and g's shift stays put
-    # while u does not move
-    twin = lms_twin()
+    # down halves it after 16 moves, R moving one way holds it, and g's
+    # shift stays put while u does not move. A change of u of R's zone or
+    # more leaves R and its block alone.
+    twin = lms_twin(u_last=0x8000, **READY_GEAR)
     borrowed = 0
-    for k in range(64):
+    for k in range(16):
         borrowed ^= 1
         lms_update(twin, borrowed if k % 4 < 2 else borrowed ^ 1, 0x8000, 0, borrowed)
-    assert shifts(twin) == (7, 4, 5)
-    for k in range(64):
+    assert shifts(twin) == (5, 0, 5) and twin.r_moves == 0
+    for k in range(16):
         borrowed ^= 1
         lms_update(twin, borrowed ^ 1, 0x8000, 0, borrowed)
-    assert shifts(twin) == (7, 4, 5)
+    assert shifts(twin) == (5, 0, 5)
+    level = twin.r_level
+    lms_update(twin, borrowed, 0x4000, 0, borrowed ^ 1)
+    assert (twin.r_level, twin.r_moves) == (level, 0)
 
 
 def test_twin_gear_leaves_out_rail_moves():
     # g pinned at 1023 by a steady push up, with one move down in eight:
     # the moves held at the rail don't count, so the gear halves, where
     # counting them would have held it
-    twin = lms_twin(g_level=1023 << 6 | 63, g_shift=2, o_shift=2, u_last=0x8000)
+    twin = lms_twin(g_level=1023 << 6 | 63, g_shift=2, o_shift=2, u_last=0xc000)
     for k in range(64):
         g_update(twin, k % 8 != 0)
     assert shifts(twin)[:2] == (1, 1)
@@ -718,7 +745,7 @@ def test_twin_gear_leaves_out_rail_moves():
 
 
 def test_twin_r_limits_and_write():
-    twin = lms_twin(r_level=127 << 8)
+    twin = lms_twin(r_level=127 << 8, **READY_GEAR)
     for borrowed in (1, 0, 1, 0, 1):
         lms_update(twin, int(not borrowed), 0, 0, borrowed)
     assert twin.r_level == 127 << 8 | 255

@@ -28,6 +28,7 @@ import logic  # noqa: E402
 CYCLES = 200
 RERUN = 16          # rows checked again after a clear of CLEAR_UPDATES
 CLEAR_UPDATES = 2
+R_ZONE = 0x4000     # change of u within which the dither borrows
 
 ACQUIRE_CASES = CASES / "rtl_acquire.csv"
 
@@ -77,12 +78,14 @@ def rounded(value):
 def requantizer_reference(word, g, o, d0, r, cycles, first=0):
     """Rows of H[k], s[k], u[k] (16 fractional bits), M[k+1], coarse, fine
     and borrowed, edge 0 falling on update first after reset. R is in fine
-    steps, a multiple of 1/256."""
+    steps, a multiple of 1/256. The dither borrows only where u moved by
+    less than R_ZONE from the word before, taken as 0 before edge 0."""
     r = Fraction(r)
     r_level(r)
     x = Fraction(2 * word, 2**16)
     h = [math.ceil(k * x) for k in range(cycles + 1)]
     rows = []
+    u_last = 0
     for k, bit in zip(range(cycles), dither_bits(cycles, first)):
         u = h[k] - k * x
         s = h[k] % 2
@@ -94,10 +97,12 @@ def requantizer_reference(word, g, o, d0, r, cycles, first=0):
         d = 0 if r < 1 else min(max(d, 0), math.floor(16 * r) - 1)
         coarse = math.floor(d / r) if r >= 1 else 0
         fine = min(rounded(d - coarse * r), 127)
-        borrowed = int(bit and coarse >= 1 and rounded(d - (coarse - 1) * r) <= 127)
+        small = abs(int(u * 2**16) - u_last) < R_ZONE
+        borrowed = int(bit and coarse >= 1 and rounded(d - (coarse - 1) * r) <= 127 and small)
         if borrowed:
             coarse, fine = coarse - 1, rounded(d - (coarse - 1) * r)
         rows.append((h[k], s, int(u * 2**16), twice_ratio // 2, coarse, fine, borrowed))
+        u_last = int(u * 2**16)
     return rows
 
 
@@ -184,16 +189,21 @@ def test_dither_sequence():
 
 
 def test_reference_redundant_split():
-    # FCW 11.25 with g = 400, o = 0 and d0 = 20. The bit is set again at edges
-    # 14 and 15. Edge 14 (u = 0) has the word 20 below one coarse step and
-    # keeps it. Edge 15 (u = 1/2, s = 0) has the word 220: with R = 64 it is
-    # split 3 and 28, dithered 2 and 92, and with R = 120 it is split 1 and
-    # 100, which the fine line can't take 120 further.
+    # FCW 11 with d0 = 220 keeps u at 0 and the word at 220. The bit is set
+    # at edges 0, 14 and 15: with R = 64 the word is split 3 and 28 and
+    # dithered 2 and 92, and with R = 120 it is split 1 and 100, which the
+    # fine line can't take 120 further.
     for r, split in ((64, (2, 92, 1)), (120, (1, 100, 0))):
-        rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, r, 16)
-        assert rows[14][1:3] == (1, 0) and rows[14][4:] == (0, 20, 0)
-        assert rows[15][1:3] == (0, 32768)
-        assert rows[15][4:] == split
+        rows = requantizer_reference(fcw_word(Fraction(11)), 400, 0, 220, r, 16)
+        assert rows[14][4:] == rows[15][4:] == split
+    rows = requantizer_reference(fcw_word(Fraction(11)), 400, 0, 220, 64, 16)
+    assert rows[1][4:] == (3, 28, 0)
+    # FCW 11.25 with d0 = 20 has the word 220 at edge 15 (u = 1/2, s = 0),
+    # but u moved by a half from edge 14, so the split stays 3 and 28
+    rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, 64, 16)
+    assert rows[14][1:3] == (1, 0) and rows[14][4:] == (0, 20, 0)
+    assert rows[15][1:3] == (0, 32768)
+    assert rows[15][4:] == (3, 28, 0)
 
 
 def test_reference_integer_mode():
@@ -203,17 +213,17 @@ def test_reference_integer_mode():
 
 
 def test_reference_fractional_r():
-    # FCW 11.25 with g = 400, o = 0 and d0 = 20 gives the word 220 at edge 15,
-    # where the dither bit is set. R = 100.25 splits it into 2 and 19.5, and
-    # the dither takes 1 and 119.75, rounded to 120. R = 73.5 splits it into 2
-    # and 73, which the dither keeps because 146.5 lies beyond the fine line.
-    # R below one fine step holds the word at 0.
+    # FCW 11 with d0 = 220 gives the word 220 at edge 15, where the dither
+    # bit is set. R = 100.25 splits it into 2 and 19.5, and the dither takes
+    # 1 and 119.75, rounded to 120. R = 73.5 splits it into 2 and 73, which
+    # the dither keeps because 146.5 lies beyond the fine line. R below one
+    # fine step holds the word at 0.
     for r, split in ((Fraction(401, 4), (1, 120, 1)), (Fraction(147, 2), (2, 73, 0)),
                      (Fraction(1, 2), (0, 0, 0))):
-        rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, r, 16)
+        rows = requantizer_reference(fcw_word(Fraction(11)), 400, 0, 220, r, 16)
         assert rows[15][4:] == split, r
     # without the dither bit (edge 15 one update later) it stays 2 and 20
-    rows = requantizer_reference(fcw_word(Fraction(45, 4)), 400, 0, 20, Fraction(401, 4), 16,
+    rows = requantizer_reference(fcw_word(Fraction(11)), 400, 0, 220, Fraction(401, 4), 16,
                                  first=1)
     assert rows[15][4:] == (2, 20, 0)
     # R = 127.75 splits 383 into 2 and 127.5, which rounds to 128 and is held

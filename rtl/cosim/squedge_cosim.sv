@@ -40,7 +40,8 @@
 // with WALK_PERIOD above 0 the second lock stage before it: a skip every
 // WALK_PERIOD updates and whole trim codes until the readings balance. At
 // SKIP_PERIOD 0 skip_n stays high, trim holds TRIM_PRESET and lock needs
-// the first stage alone.
+// the first stage alone. The model has no LMS, so the second stage never
+// waits for a calibration (ready tied high).
 
 module squedge_cosim #(
     parameter int FCW          = 737280,    // 11.25 with 16 fractional bits
@@ -109,6 +110,7 @@ module squedge_cosim #(
         .trim_shift       (2'(TRIM_STEP)),
         .trim_feed        (8'(TRIM_FEED)),
         .walk_period      (4'(WALK_PERIOD)),
+        .ready            (1'b1),
         .dac              (dac),
         .band             (band),
         .dtc_coarse       (dtc_coarse),

@@ -5,7 +5,8 @@
 
 // Each line of +cases=FILE holds sign, u[k-1], u[k] (hex), s[k-1], s[k],
 // b[k-1] and b[k]. The bench prints the moves of g, o and R, in 2^-6 of a
-// code, as "move N DG DO DR", with the steps of the gear after reset.
+// code, as "move N DG DO DR", with the steps of the gear at which R starts to
+// move (g's shift 5).
 
 module tb_lms_calibration;
 
@@ -33,6 +34,7 @@ module tb_lms_calibration;
     logic signed [7:0] o;
     logic [6:0]        r;
     logic [14:0]       r_level;
+    logic [3:0]        g_shift;
     logic              cal_fail;
 
     lms_calibration dut (.*);
@@ -71,14 +73,14 @@ module tb_lms_calibration;
         clear_fail   = 1'b0;
     endtask
 
-    // One update at which u steps between 0x7000 and 0x8000, one dead zone,
+    // One update at which u steps between 0x4000 and 0xc000, one dead zone,
     // with the sign that moves g up or down
     task automatic g_move(logic up);
-        if (residue == 16'h8000) begin
-            residue = 16'h7000;
+        if (residue == 16'hc000) begin
+            residue = 16'h4000;
             sign    = up;
         end else begin
-            residue = 16'h8000;
+            residue = 16'hc000;
             sign    = !up;
         end
         update(1);
@@ -127,6 +129,13 @@ module tb_lms_calibration;
         // --------------------------------------------------------------------
         // Directions
         // --------------------------------------------------------------------
+        // Four reversals of g take the gear to g's shift 5 and o's shift 0
+        run = 1'b1;
+        alternate(5);
+        run = 1'b0;
+        expect_equal("shifts at the start of the directions",
+                     g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 5 * 256 + 0 * 16 + 6);
+
         for (index = 0; index < count; index++) begin
             fields = $fscanf(file, "%h %h %h %h %h %h %h\n", value[0], value[1], value[2],
                              value[3], value[4], value[5], value[6]);
@@ -159,41 +168,53 @@ module tb_lms_calibration;
         // --------------------------------------------------------------------
         // Gear
         // --------------------------------------------------------------------
-        // A block of 64 updates in which g moves up and down halves the steps
-        // of g and o. A block in which it keeps moving one way holds them, and
-        // so does one whose net is exactly a quarter of its moves. R keeps its
-        // step while b stays put. gear_reset starts them again.
+        // Each reversal of g's moves drops the steps of g and o by one down to
+        // g's shift 5 and starts g's block again. Below that, a block of 16
+        // moves of g up and down halves them, one that keeps moving one way
+        // holds them, and so does one whose net is exactly a quarter of its
+        // moves. R keeps its step while b stays put. gear_reset starts them
+        // again.
         swapped    = 1'b0;
         borrowed   = 1'b0;
-        residue    = 16'h8000;
+        residue    = 16'hc000;
         gear_reset = 1'b1;
         update(1);
         gear_reset = 1'b0;
         write(GAIN, 16'd496);
         run = 1'b1;
         g_step_now(step);
-        expect_equal("g step after the gear reset", step, 4 << 7);
-        alternate(63);
-        expect_equal("g back where it started", g, 496);
+        expect_equal("g step after the gear reset", step, 4 << 9);
         g_step_now(step);
-        expect_equal("g step after a block without a trend", step, 4 << 6);
-        for (int k = 1; k < 64; k++)
+        expect_equal("g step while g keeps its way", step, 4 << 9);
+        g_move(1'b0);
+        g_step_now(step);
+        expect_equal("g step after a reversal", step, 4 << 8);
+        alternate(2);
+        expect_equal("shifts after four reversals",
+                     g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 5 * 256 + 0 * 16 + 6);
+        g_step_now(step);
+        expect_equal("g step at shift 5", step, 4 << 5);
+        alternate(15);
+        g_step_now(step);
+        expect_equal("g step after a block without a trend", step, 4 << 4);
+        for (int k = 1; k < 16; k++)
             g_step_now(step);
         g_step_now(step);
-        expect_equal("g step after a block of steady moves", step, 4 << 6);
+        expect_equal("g step after a block of steady moves", step, 4 << 4);
 
-        // 40 moves up and 24 down leave 16 net, which hold the gear
-        for (int k = 1; k < 64; k++)
-            g_move(k > 24);
+        // 10 moves up and 6 down leave 4 net, which hold the gear
+        for (int k = 1; k < 16; k++)
+            g_move(k > 6);
         g_step_now(step);
-        expect_equal("g step after 16 net moves", step, 4 << 6);
+        expect_equal("g step after 4 net moves", step, 4 << 4);
 
-        // 39 up and 25 down leave 14, which halve it
-        for (int k = 1; k < 64; k++)
-            g_move(k > 25);
+        // 9 up and 7 down leave 2, which halve it
+        for (int k = 1; k < 16; k++)
+            g_move(k > 7);
         g_step_now(step);
-        expect_equal("g step after 14 net moves", step, 4 << 5);
-        expect_equal("o halves with g, R holds", dut.o_shift * 16 + dut.r_shift, 2 * 16 + 6);
+        expect_equal("g step after 2 net moves", step, 4 << 3);
+        expect_equal("o stays at its last shift, R holds", dut.o_shift * 16 + dut.r_shift,
+                     0 * 16 + 6);
 
         // Skipped decisions and stopped updates are left out of the block
         skipped = 1'b1;
@@ -202,50 +223,68 @@ module tb_lms_calibration;
         run = 1'b0;
         alternate(20);
         run = 1'b1;
-        alternate(62);
+        alternate(14);
         g_step_now(step);
-        expect_equal("g step at the end of the block", step, 4 << 5);
+        expect_equal("g step at the end of the block", step, 4 << 3);
         g_step_now(step);
-        expect_equal("g step after the block", step, 4 << 4);
-        expect_equal("o halves again", dut.o_shift * 16 + dut.r_shift, 1 * 16 + 6);
+        expect_equal("g step after the block", step, 4 << 2);
         run        = 1'b0;
         gear_reset = 1'b1;
         update(1);
         gear_reset = 1'b0;
         run        = 1'b1;
         g_step_now(step);
-        expect_equal("g step after a second gear reset", step, 4 << 7);
+        expect_equal("g step after a second gear reset", step, 4 << 9);
 
-        // R moving up and down with b halves R's step alone, and R moving
-        // one way holds it
-        for (int k = 0; k < 63; k++) begin
+        // R holds while g's shift lies above 5
+        r_before = dut.r_level;
+        for (int k = 0; k < 8; k++) begin
+            borrowed = !borrowed;
+            sign     = !borrowed;
+            update(1);
+        end
+        expect_equal("R held in g's first gears", dut.r_level, r_before);
+
+        // R moving up and down with b halves R's step alone after 16 of its
+        // moves, and R moving one way holds it
+        alternate(4);
+        for (int k = 0; k < 16; k++) begin
             borrowed = !borrowed;
             sign     = k % 4 < 2 ? borrowed : !borrowed;
             update(1);
         end
         expect_equal("shifts after a block of R up and down",
-                     dut.g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 7 * 256 + 4 * 16 + 5);
-        for (int k = 0; k < 64; k++) begin
+                     g_shift * 256 + dut.o_shift * 16 + dut.r_shift, 5 * 256 + 0 * 16 + 5);
+        for (int k = 0; k < 16; k++) begin
             borrowed = !borrowed;
             sign     = !borrowed;
             update(1);
         end
         expect_equal("R step after a block of steady R moves", dut.r_shift, 5);
 
+        // R holds at a change of u of a quarter or more
+        r_before = dut.r_level;
+        residue  = residue + 16'h4000;
+        borrowed = !borrowed;
+        sign     = !borrowed;
+        update(1);
+        expect_equal("R held at a change of u of a quarter", dut.r_level, r_before);
+
         // g held at its top by a steady push up, with one move down in eight:
-        // the moves held at the rail don't count, so the gear halves and o's
-        // shift with it
+        // the moves held at the rail don't count, so the gear halves below
+        // shift 5 after 16 moves
         write(GAIN, 16'd1023);
         write(DTC, 16'd88 << 8);
         run        = 1'b0;
+        residue    = 16'hc000;
         gear_reset = 1'b1;
         update(1);
         gear_reset = 1'b0;
         run        = 1'b1;
-        for (int k = 0; k < 64; k++)
+        for (int k = 0; k < 80; k++)
             g_move(k % 8 != 0);
-        expect_equal("g and o after a block pinned at the top", dut.g_shift * 16 + dut.o_shift,
-                     6 * 16 + 3);
+        expect_equal("g and o after a block pinned at the top", g_shift * 16 + dut.o_shift,
+                     4 * 16 + 0);
         expect_equal("g at the top", g, 1023);
         run = 1'b0;
 
@@ -321,7 +360,7 @@ module tb_lms_calibration;
         swapped  = !swapped;
         update(1);
         expect_equal("o moves after the clear", int'(dut.o_level) - o_before,
-                     swapped ? -(4 << 3) : 4 << 3);
+                     swapped ? -4 : 4);
 
         // g at its bottom code fails the same way
         write(GAIN, 16'd0);

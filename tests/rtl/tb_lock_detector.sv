@@ -13,6 +13,8 @@ module tb_lock_detector;
     logic [7:0] sign_window = 8'd16;
     logic [7:0] changes = 8'd4;
     logic [7:0] count_window = 8'd16;
+    logic       check = 1'b0;
+    logic       ready = 1'b1;
     logic       locked;
     logic       checking;
     logic       walked;
@@ -278,6 +280,39 @@ module tb_lock_detector;
             period(1'b1, 1'((k / 4) % 2), k % 2 == 0);
             expect_equal("4 changes a window", locked, k >= 19);
         end
+
+        // --------------------------------------------------------------------
+        // Second stage held back until the calibration is ready
+        // --------------------------------------------------------------------
+        // Windows of 16 end with a lock verdict at updates 19, 35, 51 and so
+        // on. Without ready the stage starts at the 17th of them, after 16
+        // of waiting. With ready it starts at the first, and ready rising
+        // during the wait starts it at the next window end.
+        check = 1'b1;
+        ready = 1'b0;
+        restart();
+        for (k = 1; k <= 290; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("checking after 16 windows of waiting", checking, k >= 19 + 16 * 16);
+            expect_equal("no lock while checking", locked, 0);
+        end
+
+        ready = 1'b1;
+        restart();
+        for (k = 1; k <= 40; k++) begin
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("checking when ready", checking, k >= 19);
+        end
+
+        ready = 1'b0;
+        restart();
+        for (k = 1; k <= 80; k++) begin
+            ready = k >= 60;
+            period(1'b1, 1'(k % 2), k % 2 == 0);
+            expect_equal("checking at the window end after ready", checking, k >= 67);
+        end
+        check = 1'b0;
+        ready = 1'b1;
 
         $display("tb_lock_detector: %0d checks, %0d errors", checks, errors);
         if (errors != 0)
