@@ -1184,15 +1184,13 @@ def settled_trim(params, band, start):
 # CAL_SPAN codes over the last CAL_TAIL updates. The seeded decision noise
 # plays the part of the TDC's own, as in the compensation's twin.
 #
-# Settled, R still flips between the codes either side of the DTC's ratio,
-# and g steps by about twice the coarse taps of its word at each flip, so
-# g's span is 8. On the model bench's DTC steps of ff the twin's o follows a
-# slow triangle of about 9 codes (12 ps) at FCW 11.25, so o's span catches a
-# rail and not that wander. Before R's gear comes down, g and R can trade
-# against each other for some 10,000 updates, which sets CAL_CYCLES. R moves
-# only where the dither reaches, which dtc_twin_dither_updates counts over
-# the tail.
-CAL_CYCLES = 20000
+# At FCW 11.25 u changes by half a half period at every update, so the
+# dither never borrows and R keeps its reset value, and g settles where the
+# split puts the word of u = 1/2 on half the half period. g settles within a
+# few hundred updates of lock, and o wanders by a few codes, so o's span
+# catches a rail and not that wander. dtc_twin_dither_updates counts the
+# tail's updates that took the dither's split.
+CAL_CYCLES = 4000
 CAL_TAIL   = 512
 CAL_SPAN   = {"g": 8, "r": 1, "o": 10}
 CAL_NOISE  = 1e-12

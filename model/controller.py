@@ -72,7 +72,8 @@ STEADY_SPAN  = 4
 WAIT_WINDOWS = 16       # lock windows the second stage waits for the calibration at most
 RAIL_LENGTH  = 4095     # lms_calibration
 G_DEAD_ZONE  = 0x8000   # change of u that moves g, half a half period
-R_ZONE       = 0x4000   # change of u within which the dither borrows and R moves, 1/4
+R_ZONE       = 0x4000   # change of u below which the dither borrows and R moves, 1/4
+R_CRAWL      = 0x1000   # change of u below which R moves before g's gear is ready
 R_LOW        = 64
 R_BITS       = 8        # fractional bits of R
 R_HIGH       = 127
@@ -625,8 +626,9 @@ class Controller:
             coarse = max([j for j in range(1, 16) if clamped << R_BITS >= j * r], default=0)
         fine = ((clamped << R_BITS) - coarse * r + half) >> R_BITS
 
-        # Where the fine line reaches, the dither takes one coarse step less
-        # and R fine steps more, whose difference the LMS nulls through R.
+        # Where the fine line reaches and u changed little, the dither takes
+        # one coarse step less and R fine steps more, whose difference the
+        # LMS nulls through R.
         wide = ((clamped << R_BITS) - (coarse - 1) * r + half) >> R_BITS
         small = abs(self.u_ahead - self.residue) < R_ZONE
         borrowed = int(bool(self.lfsr & 1 and coarse >= 1 and wide <= 127 and small))
@@ -823,14 +825,15 @@ class Controller:
         # lowers g after u rose, o after s rose and R after b rose.
         sign, residue, swapped, borrowed = self.corr_sign, self.u_applied, self.s_applied, self.borrowed_applied
         new.update(s_last=swapped, u_last=residue, borrowed_last=borrowed)
-        # A residue that crawls (a word near an integer) moves g only at its
-        # wrap, because the tracking loop leaves the crawl's signs balanced.
-        g_move = abs(residue - self.u_last) >= G_DEAD_ZONE
-        # R moves only between two words that could both borrow, so that the
-        # dither's change is independent of the change of residue
+        # g learns from the large changes of u, because the tracking loop
+        # balances the signs of the small ones, and R from the small ones,
+        # where g's error adds little to the dither's. Before g's gear is
+        # ready R moves only where u crawls.
+        change = abs(residue - self.u_last)
+        g_move = change >= G_DEAD_ZONE
         o_move = swapped != self.s_last
-        r_move = (borrowed != self.borrowed_last and abs(residue - self.u_last) < R_ZONE
-                  and self.g_shift <= READY_SHIFT)
+        r_move = (borrowed != self.borrowed_last and change < R_ZONE
+                  and (self.g_shift <= READY_SHIFT or change < R_CRAWL))
         g_down = sign == int(residue > self.u_last)
         g_step, o_step, r_step = self.g_step << self.g_shift, self.o_step << self.o_shift, 1 << self.r_shift
         if g_down:
@@ -854,11 +857,12 @@ class Controller:
         if write_dtc:
             new["r_level"] = (wdata >> 8 & 0x7f) << R_BITS
 
-        # Gear: the steps start wide, and g with o and R on its own halve
-        # after every block of GEAR_BLOCK updates in which their moves up
-        # and down differed by less than a quarter of the moves. A move held
-        # at a rail does not count, so a coefficient pinned at a rail gears
-        # down.
+        # Gear: the steps start wide. g's step halves at each reversal of
+        # its moves down to REVERSE_FLOOR, and after that g and R each
+        # halve after a block of GEAR_BLOCK of their own moves in which up
+        # and down differed by less than a quarter. g's step doubles again
+        # after a block that kept one way. o follows g. A move held at a
+        # rail does not count.
         active = run and not self.cal_fail and not clear_fail and not self.sign_skipped
         if self.state == S_WAIT or fcw_write:
             new.update(g_shift=GEARS[0], o_shift=GEARS[1], r_shift=GEARS[2], gear_count=0,
@@ -880,6 +884,8 @@ class Controller:
                 new.update(g_net=0, g_moves=0)
                 if 4 * abs(g_net) < g_moves:
                     new.update(g_shift=max(self.g_shift - 1, 0), o_shift=max(self.o_shift - 1, 0))
+                elif abs(g_net) == g_moves:
+                    new.update(g_shift=min(self.g_shift + 1, GEARS[0]), o_shift=min(self.o_shift + 1, GEARS[1]))
             if r_moves == GEAR_BLOCK:
                 new.update(r_net=0, r_moves=0)
                 if 4 * abs(r_net) < r_moves:

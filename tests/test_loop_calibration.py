@@ -74,27 +74,34 @@ def test_settled_levels_garbled(levels, tail):
 # ------------------------------------------------------------------------------
 # Twin calibration
 # ------------------------------------------------------------------------------
-# The DTC's half period over its fine step is g, and its coarse over its fine
-# step R, whose integer part flips between the codes either side.
-@pytest.mark.parametrize("fine_ps, coarse_ps, g, r", [(2.25, 181.8, 493.8, 80.8), (3.5, 255.2, 317.5, 72.9),
-                                                      (4.0, 283.0, 277.8, 70.75)])
-def test_twin_calibration_known(fine_ps, coarse_ps, g, r):
+# At FCW 11.25 u changes by half a half period at every update, so the
+# dither never borrows and R stays at its reset of 88. g then puts the word
+# of u = 1/2 on half the half period through R's split, which for a coarse
+# step of fewer than 88 fine steps needs a larger g than the DTC's own
+# half period over its fine step.
+def split_delay_ps(word, fine_ps, coarse_ps, r=88):
+    coarse = min(int(word // r), 15)
+    return coarse * coarse_ps + (word - coarse * r) * fine_ps
+
+
+@pytest.mark.parametrize("fine_ps, coarse_ps", [(2.25, 181.8), (3.5, 255.2), (4.0, 283.0)])
+def test_twin_calibration_known(fine_ps, coarse_ps):
     found, first, means, dithered = loop.twin_calibration(parameters(fine_ps, coarse_ps), BAND)
-    # g's dead zone leaves its mean up to 2 codes off the half period at tt
-    assert means["g"] == pytest.approx(g, abs=2.0)
-    assert means["r"] == pytest.approx(r, abs=0.3)
+    half_ps = 1e12 / (2 * float(loop.FCW_FRACTIONAL) * loop.F_REF)
+    word = loop.D0_STEPS + means["g"] / 2
+    delay = split_delay_ps(word, fine_ps, coarse_ps) - split_delay_ps(loop.D0_STEPS, fine_ps, coarse_ps)
+    assert delay == pytest.approx(half_ps / 2, abs=fine_ps)
+    assert means["r"] == 88 and found["r"] == 88 and dithered == 0
     assert means["o"] == pytest.approx(0, abs=0.5)
-    assert abs(found["g"] - g) <= SPANS["g"]
-    assert found["r"] in (int(r), int(r) + 1)
+    assert abs(found["g"] - means["g"]) <= SPANS["g"]
     assert abs(found["o"]) <= 1
     assert first < 100
-    assert dithered > 0
 
 
 def test_twin_calibration_not_settled():
-    # g still walks down from the first gear's overshoot after 600 updates
+    # g still walks down from its first gears 100 updates after lock
     with pytest.raises(loop.CalibrationError, match="did not settle: g spans"):
-        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=600)
+        loop.twin_calibration(parameters(2.25, 182.25), BAND, cycles=580)
 
 
 def test_twin_calibration_not_locked():
@@ -103,9 +110,9 @@ def test_twin_calibration_not_locked():
 
 
 def test_twin_calibration_fails_at_the_rail():
-    # a coarse step of 20 fine steps holds R at its rail of 64
+    # a fine step of 0.5 ps needs g above its rail of 1023
     with pytest.raises(loop.CalibrationError, match="cal_fail"):
-        loop.twin_calibration(parameters(8.0, 160.0), BAND, cycles=6000)
+        loop.twin_calibration(parameters(0.5, 60.0), BAND, cycles=6000)
 
 
 @pytest.mark.parametrize("fine_ps, coarse_ps, local", [
