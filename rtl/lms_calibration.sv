@@ -40,6 +40,7 @@ module lms_calibration (
     localparam logic [11:0]        RAIL_LENGTH = 12'd4095;
     localparam logic [15:0]        G_DEAD_ZONE = 16'h8000;
     localparam logic [15:0]        R_ZONE      = 16'h4000;
+    localparam logic [15:0]        R_CRAWL     = 16'h1000;
     localparam logic [3:0]         READY_SHIFT = 4'd5;
 
     logic [15:0]        g_level;
@@ -72,9 +73,9 @@ module lms_calibration (
     // tracking loop leaves balanced, so only the wraps carry g's error.
     //
     // R moves only at a change of u below R_ZONE (a quarter of a half
-    // period), where the dither may borrow at both words, and only once g's
-    // shift is down to READY_SHIFT. A larger change of u would leak g's
-    // error into R's sign.
+    // period), where the dither may borrow, because a larger change would
+    // leak g's error into R's sign. Until g's shift is down to READY_SHIFT
+    // it moves only where u crawls (below R_CRAWL).
     logic        swapped_last;
     logic [15:0] residue_last;
     logic        borrowed_last;
@@ -94,7 +95,7 @@ module lms_calibration (
     assign o_move = swapped != swapped_last;
     assign r_down = sign == borrowed;
     assign r_move = borrowed != borrowed_last && residue_change < R_ZONE
-                 && g_shift <= READY_SHIFT;
+                 && (g_shift <= READY_SHIFT || residue_change < R_CRAWL);
 
     // ------------------------------------------------------------------------
     // Steps
@@ -148,8 +149,9 @@ module lms_calibration (
     // REVERSE_FLOOR, each move of g against its last one drops g's shift and
     // o's shift by one and starts g's block again. Otherwise, after every
     // block of GEAR_BLOCK moves of g, both drop by one when its moves up and
-    // down in the block differ by less than a quarter of the moves, and R's
-    // shift likewise after each block of R's own moves. Only a move that
+    // down in the block differ by less than a quarter of the moves, and rise
+    // by one (to at most their first shifts) when every move kept one way.
+    // R's shift drops likewise after each block of R's own moves. Only a move that
     // changes the level counts, so a coefficient pinned at a rail gears down
     // and the rail watch can end the run. The gear starts again in WAIT and
     // at an FCW write.
@@ -177,6 +179,7 @@ module lms_calibration (
     logic [6:0]        r_spread;
     logic              g_block_end;
     logic              r_block_end;
+    logic              g_one_way;
 
     assign active       = run && !cal_fail && !clear_fail && !skipped;
     assign g_moved      = g_move && g_next != g_level;
@@ -191,6 +194,7 @@ module lms_calibration (
     assign r_spread     = {r_net_next < 6'sd0 ? 5'(-r_net_next) : 5'(r_net_next), 2'b00};
     assign g_block_end  = g_moves_next == GEAR_BLOCK;
     assign r_block_end  = r_moves_next == GEAR_BLOCK;
+    assign g_one_way    = g_spread == {g_moves_next, 2'b00};
 
     // ------------------------------------------------------------------------
     // Rail watch
@@ -265,6 +269,9 @@ module lms_calibration (
                 if (g_reversed || (g_block_end && g_spread < 7'(g_moves_next))) begin
                     g_shift <= g_shift == 4'd0 ? 4'd0 : g_shift - 4'd1;
                     o_shift <= o_shift == 3'd0 ? 3'd0 : o_shift - 3'd1;
+                end else if (g_block_end && g_one_way) begin
+                    g_shift <= g_shift == G_GEAR ? G_GEAR : g_shift + 4'd1;
+                    o_shift <= o_shift == O_GEAR ? O_GEAR : o_shift + 3'd1;
                 end
 
                 // R

@@ -613,10 +613,13 @@ def test_twin_lms_directions(case):
 
 
 def test_twin_r_waits_for_g_gear():
-    # R holds while g's shift lies above 5, where the same update moves it
-    # at g's ready gear
+    # At a change of u of 3/32 R holds while g's shift lies above 5, where
+    # the same update moves it at g's ready gear. Where u crawls (no change
+    # here) R moves at any shift.
     for g_shift, moved in ((9, 0), (6, 0), (5, 64), (2, 64)):
-        assert twin_lms_moves(1, 0x4000, 0x4000, 1, 1, 1, 0, g_shift=g_shift) == (0, 0, moved)
+        assert twin_lms_moves(1, 0x4000, 0x5800, 1, 1, 1, 0, g_shift=g_shift) == (0, 0, moved)
+    for g_shift in (9, 6, 5, 2):
+        assert twin_lms_moves(1, 0x4000, 0x4000, 1, 1, 1, 0, g_shift=g_shift) == (0, 0, 64)
 
 
 # The LMS runs in ACQUIRE, TRACK and CALIBRATE, from the filter's last gear
@@ -667,14 +670,14 @@ def test_twin_lms_gear():
     assert shifts(twin) == (5, 0, 6) and (twin.g_moves, twin.g_net) == (1, -1)
 
     # Below that, a block of 16 moves up and down halves them, 16 that move
-    # one way hold them. A net of a quarter of the moves holds them too.
+    # one way double them. A net of a quarter of the moves holds them.
     for k in range(15):
         g_update(twin, k % 2 == 0)
     assert shifts(twin) == (4, 0, 6) and twin.g_moves == 0
     for k in range(16):
         g_update(twin, True)
-    assert shifts(twin) == (4, 0, 6)
-    for net, after in ((4, (4, 0, 6)), (2, (3, 0, 6))):
+    assert shifts(twin) == (5, 1, 6)
+    for net, after in ((4, (5, 1, 6)), (2, (4, 0, 6))):
         for k in range(16):
             g_update(twin, k >= (16 - net) // 2)
         assert shifts(twin) == after, net
@@ -687,7 +690,7 @@ def test_twin_lms_gear():
     twin.sign_skipped = 0
 
     # the shifts stop at 0, and WAIT or an FCW write starts them again
-    for k in range(16 * 4):
+    for k in range(16 * 5):
         g_update(twin, k % 2)
     assert shifts(twin) == (0, 0, 6)
     u = twin.u_last

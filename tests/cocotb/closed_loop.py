@@ -324,8 +324,10 @@ def half_period_errors(loop, params, fcw, start):
 @cocotb.test()
 async def fractional_calibration(dut):
     # The part's DTC is 5 % slower than nominal and its inverted edge 30 ps
-    # late. R, g and o start from their reset values and must move to their
-    # targets.
+    # late. g and o start from their reset values and must move to their
+    # targets. At 11.32 u changes by 0.36 or 0.64 of a half period, so the
+    # dither never borrows and R keeps its reset, and g puts the half period
+    # on the DTC through R's split.
     params = dtc_scaled(nominal(), 0.95, swap_offset_ps=30.0)
     settings = registers(nominal(), float(FRACTIONAL))
     r_ideal, g_ideal, o_ideal, o_tolerance = coefficients(params, FRACTIONAL)
@@ -341,10 +343,11 @@ async def fractional_calibration(dut):
     r_mean, _ = settled(loop.trace["r"], 2000, "R")
 
     # g's best code moves with R, about 6 codes for each code of R here, so
-    # its spread is judged in time: the DTC's delay over half a period may
-    # spread as far as 4 codes of g at the plant's step
-    _, span_spread = settled(half_period_errors(loop, params, FRACTIONAL, tail), 600,
-                             "half-period error")
+    # it is judged in time: the DTC's delay over half a period must lie
+    # within 1 % of it and spread at most 4 codes of g at the plant's step
+    span_error, span_spread = settled(half_period_errors(loop, params, FRACTIONAL, tail), 600,
+                                      "half-period error")
+    half_period_ps = 0.5e12 / (float(FRACTIONAL) * params.f_ref_hz)
     span_limit = G_SPREAD_CODES * 0.5e12 / (float(FRACTIONAL) * params.f_ref_hz) / g_ideal
     miscount = count_error(loop.trace["edges"][lock:], FRACTIONAL) if lock else None
     misalignment = swap_misalignment_ps(loop, tail)
@@ -352,13 +355,14 @@ async def fractional_calibration(dut):
         ("locked rises", lock is not None),
         ("locked holds to the end", held(loop.trace["locked"], lock)),
         ("calibration runs", "calibrate" in loop.states()),
-        ("g settles within 1 % of the plant's gain", abs(g_mean - g_ideal) <= 0.01 * g_ideal),
+        ("the DTC's delay over half a period settles within 1 % of it",
+         abs(span_error) <= 0.01 * half_period_ps),
         (f"the DTC's delay over half a period settled within {span_limit:.1f} ps",
          span_spread <= span_limit),
         ("o settles near the plant's offset", abs(o_mean - o_ideal) <= o_tolerance),
         ("o settled within 3 codes", o_spread <= 3),
-        (f"R settles within {R_TOLERANCE} codes of the plant's coarse step",
-         abs(r_mean - r_ideal) <= R_TOLERANCE),
+        ("R keeps its reset, since the dither never borrows here",
+         r_mean == logic.RESET_VALUES[logic.DTC] >> 8),
         ("swapped and unswapped injections align within 8 ps", abs(misalignment) <= 8),
         ("output edges after lock average FCW within one edge",
          miscount is not None and abs(miscount) <= 1),
@@ -367,7 +371,7 @@ async def fractional_calibration(dut):
     finish("fractional_calibration", checks,
            f"locked at {lock}; g {g_mean:.1f} against {g_ideal:.1f}, o {o_mean:.1f} against "
            f"{o_ideal:.1f} +- {o_tolerance:.1f}, R {r_mean:.1f} against {r_ideal:.1f}; half-period "
-           f"delay error spread {span_spread:.1f} ps; swapped "
+           f"delay error {span_error:.1f} ps, spread {span_spread:.1f} ps; swapped "
            f"minus unswapped error {misalignment:.1f} ps; edge count error "
            f"{float(miscount or 0):.2f}")
 
@@ -1029,6 +1033,8 @@ async def calibration_dtc_corners(dut):
             (f"{corner}: locked holds to the end", held(loop.trace["locked"], lock)),
             (f"{corner}: swapped and unswapped injections align within {SWAP_LIMIT_PS:.0f} ps",
              abs(misalignment) <= SWAP_LIMIT_PS),
+            (f"{corner}: R settles within {R_TOLERANCE} codes of the plant's coarse step",
+             abs(r_mean - r_ideal) <= R_TOLERANCE),
             (f"{corner}: cal_fail stays low", not any(loop.trace["cal_fail"])),
         ]
         notes.append(f"{corner}: locked at {lock}, g {g_mean:.1f} against {g_ideal:.1f}, R "

@@ -171,8 +171,8 @@ module tb_lms_calibration;
         // Each reversal of g's moves drops the steps of g and o by one down to
         // g's shift 5 and starts g's block again. Below that, a block of 16
         // moves of g up and down halves them, one that keeps moving one way
-        // holds them, and so does one whose net is exactly a quarter of its
-        // moves. R keeps its step while b stays put. gear_reset starts them
+        // doubles them, and one whose net is exactly a quarter of its moves
+        // holds them. R keeps its step while b stays put. gear_reset starts them
         // again.
         swapped    = 1'b0;
         borrowed   = 1'b0;
@@ -200,19 +200,19 @@ module tb_lms_calibration;
         for (int k = 1; k < 16; k++)
             g_step_now(step);
         g_step_now(step);
-        expect_equal("g step after a block of steady moves", step, 4 << 4);
+        expect_equal("g step after a block of steady moves", step, 4 << 5);
 
         // 10 moves up and 6 down leave 4 net, which hold the gear
         for (int k = 1; k < 16; k++)
             g_move(k > 6);
         g_step_now(step);
-        expect_equal("g step after 4 net moves", step, 4 << 4);
+        expect_equal("g step after 4 net moves", step, 4 << 5);
 
         // 9 up and 7 down leave 2, which halve it
         for (int k = 1; k < 16; k++)
             g_move(k > 7);
         g_step_now(step);
-        expect_equal("g step after 2 net moves", step, 4 << 3);
+        expect_equal("g step after 2 net moves", step, 4 << 4);
         expect_equal("o stays at its last shift, R holds", dut.o_shift * 16 + dut.r_shift,
                      0 * 16 + 6);
 
@@ -225,9 +225,9 @@ module tb_lms_calibration;
         run = 1'b1;
         alternate(14);
         g_step_now(step);
-        expect_equal("g step at the end of the block", step, 4 << 3);
+        expect_equal("g step at the end of the block", step, 4 << 4);
         g_step_now(step);
-        expect_equal("g step after the block", step, 4 << 2);
+        expect_equal("g step after the block", step, 4 << 3);
         run        = 1'b0;
         gear_reset = 1'b1;
         update(1);
@@ -236,14 +236,21 @@ module tb_lms_calibration;
         g_step_now(step);
         expect_equal("g step after a second gear reset", step, 4 << 9);
 
-        // R holds while g's shift lies above 5
+        // R holds while g's shift lies above 5 at a change of u of 1/8, and
+        // moves where u stays put
         r_before = dut.r_level;
         for (int k = 0; k < 8; k++) begin
+            residue  = residue ^ 16'h2000;
             borrowed = !borrowed;
             sign     = !borrowed;
             update(1);
         end
         expect_equal("R held in g's first gears", dut.r_level, r_before);
+        borrowed = !borrowed;
+        sign     = !borrowed;
+        update(1);
+        expect_equal("R moves in g's first gears where u stays put", dut.r_level,
+                     r_before + (1 << 6));
 
         // R moving up and down with b halves R's step alone after 16 of its
         // moves, and R moving one way holds it
