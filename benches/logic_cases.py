@@ -24,12 +24,16 @@ CASES = FIRST_CASES + ("fcw_carry", "supply_step_5pct", "supply_step_2p5pct",
                        "compensation_from_rail", "compensation_noisy_ss",
                        "compensation_out_of_reach", "start_fast_tt", "start_slow_tt",
                        "start_fast_ss", "start_slow_ss", "start_fast_ff", "start_slow_ff",
-                       "calibration_dtc_corners")
+                       "calibration_dtc_corners", "calibration_r")
 
 # Cases that still fail, each with its reason. They run and print as every
 # case does but are not counted in failures. None of FIRST_CASES may stand
 # here.
 LISTED_MISSES = {
+    "calibration_r": "the dither borrows only where u changes by less than a quarter of a "
+                     "half period, so at 11.32 (0.36 or 0.64) R keeps its reset of 88 against "
+                     "94.1, and g puts the half period on the DTC through R's split instead; "
+                     "at 11.1 with the ff steps R reached 93.0 against 95.5 in 5000 updates",
     "fcw_carry": "10.1 lies at code 4.5 of band 7 in the tt plant, so the carried code runs "
                  "the band search, which takes about 130 us with windows of 512 cycles",
     "compensation_from_rail": "the settled trim averages 0.1 to 1.0 code under its null at "
@@ -37,16 +41,6 @@ LISTED_MISSES = {
                               "calibration, and the twin against this plant misses the same "
                               "check with 4 of the seeds 12 to 31, and with 5 of them under "
                               "the controller and DTC write of 29ec26d",
-    "start_fast_ss": "the second lock stage's walk ends up to 6 trim codes short of its null "
-                     "at 18.2 while the LMS moves R and g in its first gears, which gives up to "
-                     "29.3 ps of static error in the first window after lock (6 of 20 phases "
-                     "above 15 ps). The twin of 548f9c5 against this plant gave the same figures, "
-                     "14.4 ps with GAIN 579 and R 94 preset, 21.3 ps with R also held, and 11.6 ps with "
-                     "those presets and the calibration off",
-    "start_slow_ss": "as start_fast_ss, up to 16.7 ps of static error after the walk ends 5 "
-                     "codes short (1 of 20 phases above 15 ps). The twin of 548f9c5 gave the same "
-                     "figures, 16.1 ps with GAIN 579 and R 94 preset, 18.9 ps with R also held, and 12.2 "
-                     "ps with those presets and the calibration off",
 }
 
 

@@ -1033,11 +1033,34 @@ async def calibration_dtc_corners(dut):
             (f"{corner}: locked holds to the end", held(loop.trace["locked"], lock)),
             (f"{corner}: swapped and unswapped injections align within {SWAP_LIMIT_PS:.0f} ps",
              abs(misalignment) <= SWAP_LIMIT_PS),
-            (f"{corner}: R settles within {R_TOLERANCE} codes of the plant's coarse step",
-             abs(r_mean - r_ideal) <= R_TOLERANCE),
             (f"{corner}: cal_fail stays low", not any(loop.trace["cal_fail"])),
         ]
         notes.append(f"{corner}: locked at {lock}, g {g_mean:.1f} against {g_ideal:.1f}, R "
                      f"{r_mean:.1f} against {r_ideal:.1f}, swapped minus unswapped error "
                      f"{misalignment:.1f} ps")
     finish("calibration_dtc_corners", checks, "; ".join(notes))
+
+
+# ------------------------------------------------------------------------------
+# R against the plant's coarse step
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def calibration_r(dut):
+    # R from its reset after 5000 updates, on fractional_calibration's plant
+    # at 11.32 and on the corner steps of calibration_dtc_corners at 11.1
+    plants = [("11.32", dtc_scaled(nominal(), 0.95, swap_offset_ps=30.0), FRACTIONAL, 2200)]
+    word = Fraction(round(CORNER_FCW * 2**16), 2**16)
+    for number, (corner, (fine_ps, coarse_ps)) in enumerate(DTC_CORNERS.items()):
+        plants.append((f"{corner} 11.1", dtc_stepped(nominal(), fine_ps, coarse_ps), word,
+                       2201 + number))
+    checks, notes = [], []
+    for name, params, fcw, seed in plants:
+        r_ideal = coefficients(params, fcw)[0]
+        loop = Loop(dut, params, seed=seed)
+        await loop.start(registers(params, float(fcw)))
+        await loop.run(CALIBRATION_CYCLES)
+        r_mean, _ = settled(loop.trace["r"], 2000, "R")
+        checks.append((f"{name}: R settles within {R_TOLERANCE} codes of the plant's coarse step",
+                       abs(r_mean - r_ideal) <= R_TOLERANCE))
+        notes.append(f"{name}: R {r_mean:.1f} against {r_ideal:.1f}")
+    finish("calibration_r", checks, "; ".join(notes))
