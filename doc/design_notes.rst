@@ -284,6 +284,68 @@ Lock held for the calibration
    locked, because the trim walk then met a ring already drifting. Neither
    was kept.
 
+Calibration judged at four words
+   lock_words_us and misalignment_words_ps ran FCW 10.7, 11.1, 11.25 and
+   12.37, none near an integer or with four residues. Over 19 words from
+   10.025 to 12.475 the logic of ed0916c met both at tt (15.88 us, 4.70 ps)
+   and missed both at ss (a start that never held lock, 38.11 ps) and ff
+   (never, 26.44 ps), model bench on ed0916c. The rows now take the 19
+   words.
+
+Trim walked with g far off
+   The second stage's readings after a skip carry the DTC's error eg
+   (u[k] - u[k-2]), so with g 20 % off the walk ended 24 codes from the
+   trim's null (FCW 10.375, tt example) or ran to a rail and raised cal_fail
+   (12.375, ss steps). The second stage now waits until g's step is down to
+   2^5, for at most 16 lock windows, which a word near an integer needs
+   (11 + 2^-8 moves g once in 128 updates).
+
+g's gear at small changes of u
+   With g moving at every change of u of 1/16 or more, the crawl's small
+   steps, whose signs the tracking loop balances, geared g down while it
+   was 8 % off (10.05, tt example: step 2^0 at update 600 with g at 601
+   against 654). g now moves only at a change of half a half period, its
+   step starts at 2^9 and halves at each reversal down to 2^5, then after
+   blocks of 16 of its own moves, and it doubles after a block that kept
+   one way, so a gear dropped by acquisition's signs recovers (11.1, ff: g
+   stuck 400 codes low at step 2^4 before).
+
+R leaking g's error
+   The dither can borrow only at some words, so a change of the split comes
+   with a change of u and R's sign carried g's error. At 10.25 (two
+   residues, ff steps) g and R ran together to 1023 and 119.5. The dither
+   and R now act only where u changes by less than a quarter, and before
+   g's step is down to 2^5 R moves only where u changes by less than 1/16.
+   Holding R until g was ready everywhere left the ss fractional spur at
+   11 + 2^-8 at -34.4 dBc, because g's early balance there depends on R.
+   At words where u always changes by a quarter or more R keeps its reset
+   and g absorbs R's error (signoff/pending r_two_words).
+
+Tried and dropped in the same work
+   Each was judged over the 19 words at the model bench's parameters. The
+   LMS started at the first lock stage, with the tracking gear at its fine
+   step or not, left 4 to 14 words a corner with starts over 25 us. Waiting
+   for g's step at 2^4 or 2^3 sent the near-integer words into the
+   time-out. Ending the walk at three or four changes of the readings'
+   sign, whole trim steps after four readings of one sign, a first g step
+   of 2^7 or 2^8, gear blocks of 8 or 32 moves, and R's zone including a
+   change of exactly a quarter each left as many misses or more.
+
+Lock at ss, FCW 11.375, attempt 1
+   One start of 40 (1.3 % fast, phase 17) raises locked at update 279, and
+   after update 1500 o moves from 4 to 11 and the trim 10 codes while R
+   stays at 88 against 72.9, so the held lock counts from 36.0 us (python3
+   -m model, twin of 5c315ef, schematic parameters of ed0916c). Not fixed
+   (signoff/pending squedge:spec:lock_time_words).
+
+Starts on the example ring
+   With the tests/cases example ring and its DTC tables scaled to the ss and
+   ff steps, 1 to 3 of 40 starts at 14 and 6 of the 19 words do not hold
+   lock within 25 us. From a start about 0.4 period off, g runs the wrong
+   way in its widest steps during acquisition (12.37, ss steps: 496 to 680
+   against 309) and capture is lost. Not fixed (signoff/pending
+   calibration_start_alias).
+
 2 Bias and regulators
 ---------------------
 

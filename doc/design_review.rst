@@ -628,6 +628,12 @@ and model, as each says) unless another run is named.
      - lock and swap rows missed
      - R by a dithered split, LMS geared from acquisition.
      - lock_time_words, misalignment_words
+   * - R47
+     - From reset the calibration missed lock and alignment at words near an
+       integer or with four residues.
+     - lock and swap rows missed
+     - g learns from large changes of u, R from small; lock waits for g.
+     - lock_time_words, misalignment_words
 
 One more fault costs performance but misses no row, so it waits until the
 specification is built.

@@ -25,8 +25,14 @@ ring's starve bias, which tracks the ring's frequency.
 
 ## 1 Results
 
-Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit a766fd4 with an empty HOME, on a machine that ran nothing else.
+The figures below come from one sign-off run, `.ci/run` on a clean clone
+of commit a766fd4 with an empty HOME, on a machine that ran nothing else,
+except the model rows and the logic bench row. Those come from the logic of
+this revision: `python3 -m model` (twin of 5c315ef) on the block parameters
+that `signoff sim signoff/squedge.toml model` wrote at each corner for
+commit ed0916c, whose cells are those of this revision, and the logic bench
+on 9b276a8. The loop bench rows were not rerun with this revision's logic,
+which gives the loop engine a different g and R.
 It ended SIGNOFF OPEN (exit 0). Lock and faults passed (3 of 3), and spec
 passed 20 of 25 items, the other five being on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
@@ -45,19 +51,19 @@ column says.
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
 | Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.48 |  |  | swap, model fed by schematic |
-| Swap misalignment after calibration, worst of FCW 10.7, 11.1, 11.25 and 12.37 (ps) | at most 8 | 2.18 | 4.79 | 1.61 | model |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.29 | 3.32 | 4.30 | model |
-| Lock from presets 1.3 % off, worst of 40 starts at FCW 11.25 (us) | at most 25 | 5.4 | 11.4 | 7.05 | model |
-| Lock from presets 1.3 % off, worst of 40 starts at each of FCW 10.7, 11.1, 11.25 and 12.37 (us) | at most 25 | 5.7 | 12.2 | 7.05 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.47 | 0.28 | 0.61 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −43.9 | −47.2 | −30.6 | model |
-| Figure of merit (dB), stretch | at most −210 at tt | −226.9 | −227.8 | −223.6 | model |
+| Swap misalignment after calibration, worst of 19 words from 10.025 to 12.475 (ps) | at most 8 | 3.56 | 7.23 | 5.21 | model |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.46 | 2.77 | 4.53 | model |
+| Lock from presets 1.3 % off, worst of 40 starts at FCW 11.25 (us) | at most 25 | 5.8 | 8.6 | 8.5 | model |
+| Lock from presets 1.3 % off, worst of 40 starts at each of 19 words from 10.025 to 12.475 (us) | at most 25 | 14.45 | 36.0 | 22.73 | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.46 | 0.29 | 0.55 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −46.0 | −40.2 | −47.3 | model |
+| Figure of merit (dB), stretch | at most −210 at tt | −226.5 | −229.4 | −223.1 | model |
 | Detection offset at trim 0 (ps) |  | −68.9 | −126.1 | 0.2 | model bench, schematic |
 | Trim step (ps a code) | at most 6 | 3.98 | 5.22 | 2.89 | model bench, schematic |
 | Trim code of zero grid jump | 0 to 63 | 35.8 | 50.6 | 17.2 | model bench, schematic |
 | Skipped period's own disturbance (ps) | at most 5 | −2.3 | 23.9 | −7.4 | model bench, schematic |
 | Static error at out after compensation (ps) | at most 15 | −2.8 | 23.6 | −6.0 | model |
-| Loop engine's g / R / o from the twin's calibration |  | 547 / 88 / 0 | 354 / 79 / 0 | 797 / 89 / −3 | loop, model on the deck's DTC steps |
+| Loop engine's g / R / o from the twin's calibration, logic of a766fd4 |  | 547 / 88 / 0 | 354 / 79 / 0 | 797 / 89 / −3 | loop, model on the deck's DTC steps |
 | Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
 | Trim that the twin settles to |  | 37 | 51 | 20 | loop, schematic and model |
@@ -71,7 +77,7 @@ column says.
 | CPU of the integer run with its trim step (min) | 30 a run | 16.8 | 16.0 | 21.1 | loop |
 | CPU of the loop bench (min) |  | 73.9 | 41.4 | 51.5 | loop |
 | CPU of the model bench (min) |  | 15.9 | 15.7 | 16.2 | model |
-| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 21 / 4 / 0 | | | logic, register level |
+| Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 22 / 3 / 0 | | | logic, register level |
 | Whole sign-off run, wall / CPU (min) | 240 CPU | 84.8 / 295.9 | | | .ci/run |
 
 The static-error budget of 15 ps, the skipped period's 5 ps, the trim
@@ -100,7 +106,10 @@ from the point of zero jump (signoff/pending static_error).
 Lock is declared in two stages. The first holds when the corrected sign
 changes at least LOCK[15:8] times in a sign window, divq gives one edge
 every two periods over the count window and the terminal count keeps its
-place after the reference edge. The second stage then skips an injection
+place after the reference edge. On a fractional word with the calibration
+on, the second stage waits until g's step is down to 2^5 times its STEP
+field, for at most 16 lock windows, so that its readings do not carry the
+DTC's error. The second stage then skips an injection
 every STEP[13:10] updates and moves the trim a whole code at each reading
 until the readings have changed sign twice in a row, and a quarter code a
 reading after that. locked rises when the first stage still holds and the
@@ -111,7 +120,9 @@ trim moves a quarter code a reading. A trim held at a rail for 4 readings
 raises locked and cal_fail together, and the acquisition time-out waits
 while the trim walks whole codes. The model's lock time (lock_us) is the
 worst of 40 runs at FCW 11.25, and lock_words_us the worst of 40 runs at
-each of FCW 10.7, 11.1, 11.25 and 12.37. Every run writes CONTROL (0x7:
+each of 19 words (10.025, 10.05, 10.25, 10.325, 10.375, 10.7, 10.875,
+10.95, 11.05, 11.1, 11.25, 11.375, 11.875, 11.95, 12.05, 12.275, 12.37,
+12.375 and 12.475), over which misalignment_words_ps is also the worst. Every run writes CONTROL (0x7:
 enable, start from presets, calibrate), the word in FCW_LOW and FCW_HIGH
 and PRESET, and leaves every other register at its reset value. The preset
 code lies 1.3 % in frequency fast or slow of the lock code, each at 20
@@ -129,8 +140,8 @@ transistor measurements of that corner, first locks fractional mode (FCW
 11.25) from the presets and then settles integer mode (FCW 11). The loop
 engine in these runs has no LMS, so its g, o and R (rounded to a whole
 code) are those that the twin's calibration reaches from their reset values over
-20000 updates of fractional mode, on the bench's own DTC and ring
-measurements, as a chip keeps them when it relocks from its presets. Beside it
+4000 updates of fractional mode, on the bench's own DTC and ring
+measurements. At FCW 11.25 the dither is off, so R keeps its reset of 88, as a chip keeps them when it relocks from its presets. Beside it
 the detection deck (benches/detect.sp, the whole top, shared with the
 model bench) acquires a code in integer mode against tdc_q with the
 logic's gear, searches the trim for the change of tdc_q, reads the output's
@@ -208,7 +219,7 @@ supply ramp. The registers are listed in the table.
 | 4 | WAIT | updates from the release of reset | 16 |
 | 5 | LOCK | [7:0] sign window, [15:8] sign changes | 32, 8 |
 | 6 | SEARCH | [8:0] code under injection below free running (LSB), [15:12] log2 of the count window | 0, 11 |
-| 7 | DTC | [7:0] d0, [14:8] R, set by the calibration; a write presets R | 64, 88 |
+| 7 | DTC | [7:0] d0, [14:8] R, set by the calibration where it runs (below); a write presets R | 64, 88 |
 | 8 | GAIN | [9:0] g, set by the calibration; a write presets it | 496 |
 | 9 | OFFSET | [7:0] o, set by the calibration; a write presets it | 0 |
 | 10 | STEP | [3:0] g step, [7:4] o step (2^-6 of a code), [9:8] trim step (a quarter code shifted right by it), [13:10] skip period of the second lock stage (0 turns that stage off) | 4, 4, 0, 4 |
@@ -221,25 +232,33 @@ supply ramp. The registers are listed in the table.
 The DTC word is d = g·u + o·s + d0 in fine steps, where u is the
 modulator's residue in half periods and s the swap bit. The requantizer
 splits it into a coarse tap d div R and a fine code, the rounded rest, with
-R kept to 6 fractional bits. The calibration sets g (fine steps in half a
-ring period), o (the offset of the inverted edge) and R (fine steps in one
-coarse tap) from their reset values at every corner, so a user writes none
-of them and reads them back at the same addresses. A write presets one, for
-example to restart with the values that an earlier lock reached. Wherever
+R kept to 8 fractional bits. The calibration sets g (fine steps in half a
+ring period) and o (the offset of the inverted edge) from their reset
+values at every corner, so a user writes neither and reads both back at the
+same addresses. A write presets one, for example to restart with the values
+that an earlier lock reached.
+
+R (fine steps in one coarse tap) is calibrated only at words where u changes
+by less than a quarter of a half period from one update to the next, that
+is where twice the word lies within a quarter of an integer. There, wherever
 the fine line reaches, a pseudo-random bit makes the requantizer take one
-coarse tap less and R fine steps more, so the sign of the TDC at each change
-of that choice tells whether R fine steps are longer than a tap. The
-sign-sign LMS moves g at every change of u of at least 1/16, o at every
-change of s and R at every change of the split. It runs in fractional mode
-with CONTROL[2] set, from the end of the acquisition gear once divq counts
-right, through lock and after it. The steps start at 2^7 (g) and 2^4 (o)
-times their STEP fields and at a quarter code (R), and each halves after a
-block of 64 updates in which its coefficient's moves up and down differed
-by less than a quarter of them (o follows g). The reset gain of 496 lies
-between the values of ss and ff (291 to 333 and 758 to 887 over the four
-words, from the model on the schematic block parameters of d2b970c), so the
-injection captures the ring while g is still far from its value. A g, o or R held at a rail for 4096 updates
-raises cal_fail, and R is held within 64 to 127.
+coarse tap less and R fine steps more, and the sign of the TDC at each change
+of that choice tells whether R fine steps are longer than a tap. At other
+words the dither is off, R keeps its value (88 from reset), and g puts the
+words in use on the half period through R's split.
+
+The sign-sign LMS moves g at every change of u of at least half a half
+period, o at every change of s and R at every change of the split. It runs
+in fractional mode with CONTROL[2] set, from the end of the acquisition gear
+once divq counts right, through lock and after it. g's step starts at 2^9
+times its STEP field and halves at each reversal of g's moves down to 2^5.
+From there it halves after a block of 16 of g's moves whose ups and downs
+differed by less than a quarter of them, and doubles after a block that kept
+one way. o's step starts at 2^4 times its field and follows g's. R's step
+starts at a quarter code and halves after a block of 16 of its own moves in
+the same way, and until g's step is down to 2^5 R moves only where u changes
+by less than 1/16. A g, o or R held at a rail for 4096 updates raises
+cal_fail, and R is held within 64 to 127.
 
 The trim preset is taken whenever the loop starts from its preset codes, so a
 retry after a loss of lock keeps the trim that lock had reached. The trim
