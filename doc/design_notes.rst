@@ -332,11 +332,13 @@ Tried and dropped in the same work
    change of exactly a quarter each left as many misses or more.
 
 Lock at ss, FCW 11.375, attempt 1
-   One start of 40 (1.3 % fast, phase 17) raises locked at update 279, and
-   after update 1500 o moves from 4 to 11 and the trim 10 codes while R
-   stays at 88 against 72.9, so the held lock counts from 36.0 us (python3
-   -m model, twin of 5c315ef, schematic parameters of ed0916c). Not fixed
-   (signoff/pending squedge:spec:lock_time_words).
+   One start of 40 (1.3 % fast, phase 17) raises locked at update 279. At
+   about update 1430 a run of 12 equal signs raises the tracking filter's
+   boost and moves the code 8 LSB, so the held lock counts from 36.0 us
+   (python3 -m model, twin of 5c315ef, schematic parameters of ed0916c).
+   The injection error repeats -75, -74, -22 and -74 ps over the four
+   residues, because u changes by a quarter or more there, so R keeps 88
+   against 72.9. Not fixed (signoff/pending squedge:spec:lock_time_words).
 
 Starts on the example ring
    With the tests/cases example ring and its DTC tables scaled to the ss and
