@@ -31,8 +31,10 @@ except the model rows and the logic bench row. Those come from the logic of
 this revision: `python3 -m model` (twin of 5c315ef) on the block parameters
 that `signoff sim signoff/squedge.toml model` wrote at each corner for
 commit ed0916c, whose cells are those of this revision, and the logic bench
-on 9b276a8. The loop bench rows were not rerun with this revision's logic,
-which gives the loop engine a different g and R.
+on 9b276a8. The loop engine's g, R and o come from `signoff sim
+signoff/squedge.toml loop` on a230293 at each corner, whose other rows
+matched the run of a766fd4 (lock at every corner, reference spur, power,
+static error and model agreement as in the table).
 It ended SIGNOFF OPEN (exit 0). Lock and faults passed (3 of 3), and spec
 passed 20 of 25 items, the other five being on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
@@ -63,7 +65,7 @@ column says.
 | Trim code of zero grid jump | 0 to 63 | 35.8 | 50.6 | 17.2 | model bench, schematic |
 | Skipped period's own disturbance (ps) | at most 5 | −2.3 | 23.9 | −7.4 | model bench, schematic |
 | Static error at out after compensation (ps) | at most 15 | −2.8 | 23.6 | −6.0 | model |
-| Loop engine's g / R / o from the twin's calibration, logic of a766fd4 |  | 547 / 88 / 0 | 354 / 79 / 0 | 797 / 89 / −3 | loop, model on the deck's DTC steps |
+| Loop engine's g / R / o from the twin's calibration |  | 544 / 88 / 0 | 390 / 88 / 0 | 790 / 88 / 3 | loop, model on the deck's DTC steps |
 | Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
 | Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
 | Trim that the twin settles to |  | 37 | 51 | 20 | loop, schematic and model |
