@@ -25,18 +25,11 @@ ring's starve bias, which tracks the ring's frequency.
 
 ## 1 Results
 
-The figures below come from one sign-off run, `.ci/run` on a clean clone
-of commit a766fd4 with an empty HOME, on a machine that ran nothing else,
-except the model rows and the logic bench row. Those come from the logic of
-this revision: `python3 -m model` (twin of 5c315ef) on the block parameters
-that `signoff sim signoff/squedge.toml model` wrote at each corner for
-commit ed0916c, whose cells are those of this revision, and the logic bench
-on 9b276a8. The loop engine's g, R and o come from `signoff sim
-signoff/squedge.toml loop` on a230293 at each corner, whose other rows
-matched the run of a766fd4 (lock at every corner, reference spur, power,
-static error and model agreement as in the table).
-It ended SIGNOFF OPEN (exit 0). Lock and faults passed (3 of 3), and spec
-passed 20 of 25 items, the other five being on signoff/pending. Each
+Every figure below comes from one sign-off run, `.ci/run` on a clean clone
+of commit 5fcf4d5 with an empty HOME and without ../shared beside it, on a
+machine that ran nothing else. It ended SIGNOFF OPEN (exit 0). Faults passed (3 of 3), the lock was not
+compared because ../shared was absent, and spec passed 19 of 25 items, the
+other six being on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
 no extraction), from the model fed by schematic block measurements of the
 same run and corner, or from the logic at register level, as its source
@@ -52,7 +45,7 @@ column says.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.96 | 4.14 | 2.05 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
-| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.48 |  |  | swap, model fed by schematic |
+| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.49 |  |  | swap, model fed by schematic |
 | Swap misalignment after calibration, worst of 19 words from 10.025 to 12.475 (ps) | at most 8 | 3.56 | 7.23 | 5.21 | model |
 | Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.46 | 2.77 | 4.53 | model |
 | Lock from presets 1.3 % off, worst of 40 starts at FCW 11.25 (us) | at most 25 | 5.8 | 8.6 | 8.5 | model |
@@ -74,13 +67,13 @@ column says.
 | Reference spur, integer mode (dBc) | at most −30 | −40.66 | −38.85 | −39.90 | loop, schematic |
 | Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.6 | loop, model and schematic |
 | vreg drift over the fractional / integer run (mV) | under 1 | 0.70 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
-| CPU of the detection deck (min) |  | 9.95 | 10.06 | 9.98 | loop |
-| CPU of the fractional run (min) | 30 a run | 43.1 | 11.3 | 16.0 | loop |
-| CPU of the integer run with its trim step (min) | 30 a run | 16.8 | 16.0 | 21.1 | loop |
-| CPU of the loop bench (min) |  | 73.9 | 41.4 | 51.5 | loop |
-| CPU of the model bench (min) |  | 15.9 | 15.7 | 16.2 | model |
+| CPU of the detection deck (min) |  | 6.33 | 6.28 | 6.75 | loop |
+| CPU of the fractional run (min) | 30 a run | 29.4 | 7.7 | 11.3 | loop |
+| CPU of the integer run with its trim step (min) | 30 a run | 11.2 | 10.5 | 14.3 | loop |
+| CPU of the loop bench (min) |  | 49.6 | 27.1 | 35.1 | loop |
+| CPU of the model bench (min) |  | 13.0 | 13.1 | 13.5 | model |
 | Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 22 / 3 / 0 | | | logic, register level |
-| Whole sign-off run, wall / CPU (min) | 240 CPU | 84.8 / 295.9 | | | .ci/run |
+| Whole sign-off run, wall / CPU (min) | 240 CPU | 58.5 / 210.5 | | | .ci/run |
 
 The static-error budget of 15 ps, the skipped period's 5 ps, the trim
 step's 6 ps and the trim's range are the design's own budgets, not rows
