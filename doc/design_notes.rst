@@ -331,14 +331,23 @@ Tried and dropped in the same work
    of 2^7 or 2^8, gear blocks of 8 or 32 moves, and R's zone including a
    change of exactly a quarter each left as many misses or more.
 
-Lock at ss, FCW 11.375, attempt 1
-   One start of 40 (1.3 % fast, phase 17) raises locked at update 279. At
-   about update 1430 a run of 12 equal signs raises the tracking filter's
-   boost and moves the code 8 LSB, so the held lock counts from 36.0 us
-   (python3 -m model, twin of 5c315ef, schematic parameters of ed0916c).
-   The injection error repeats -75, -74, -22 and -74 ps over the four
-   residues, because u changes by a quarter or more there, so R keeps 88
-   against 72.9. Not fixed (signoff/pending squedge:spec:lock_time_words).
+Lock at ss, FCW 11.375
+   One start of 40 (1.3 % fast, phase 17) raised locked at update 279. At
+   about update 1430, after a trim step, a run of 12 equal signs raised the
+   tracking filter's boost, whose first step of 4 LSB moved the code 8 LSB,
+   so the held lock counted from 36.0 us (attempt 1: python3 -m model, twin
+   of 5c315ef, schematic parameters of ed0916c). The injection error
+   repeats -75, -74, -22 and -74 ps over the four residues, because u
+   changes by a quarter or more there, so R keeps 88 against 72.9 and three
+   residues sit at the decision together. Attempt 2: the boost's first step
+   is 2 LSB, and the same start holds lock from 7.0 us; the worst over the
+   19 words is 21.4 us at ss (twin on the schematic parameters of the model
+   bench on ecd6740). A boost run of 16 met the rows too, with less margin
+   on misalignment at ff. Tried and dropped: R's zone including a quarter
+   (10.875 then walked the trim while R moved g's balance, 35.9 us); the
+   dither at every word with R moving only where both updates could borrow
+   (27.4 ps at ss); moves before the first lock returned to their start
+   when the capture ended (25.3 us at ff, 10.05).
 
 Starts on the example ring
    With the tests/cases example ring and its DTC tables scaled to the ss and

@@ -27,7 +27,7 @@ module tracking_filter (
     localparam logic [13:0] TRACK_STEP   = 14'd1;      // 2^-5 LSB
     localparam logic [13:0] FULL_SCALE   = 14'h3fff;
     localparam logic [3:0]  BOOST_RUN    = 4'd12;
-    localparam logic [2:0]  BOOST_FIRST  = 3'd7;      // 2^7 level steps, 4 LSB
+    localparam logic [2:0]  BOOST_FIRST  = 3'd6;      // 2^6 level steps, 2 LSB
 
     assign dac = level[13:5];
 
@@ -57,7 +57,7 @@ module tracking_filter (
     // Boost while locked
     // ------------------------------------------------------------------------
     // A run of 12 equal signs since lock means the ring drifts faster than
-    // tracking follows (a supply step), so the step jumps to 4 LSB a cycle
+    // tracking follows (a supply step), so the step jumps to 2 LSB a cycle
     // and halves at every change of the sign, back to 2^-5 LSB. Injection
     // stays on throughout.
     logic [3:0] run_length;

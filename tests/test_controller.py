@@ -472,10 +472,11 @@ def test_twin_carries_the_code_to_a_new_word():
 
 def test_twin_boost_follows_a_fast_drift():
     outputs = [out for out, _, _ in carry_run()]
-    # 1.5 codes an update for 60 updates, with lock held
+    # 1.5 codes an update for 60 updates, with lock held, in the boost's
+    # steps of 2 LSB
     assert all(out.locked for out in outputs[690:1090])
     steps = {abs(after.dac - before.dac) for before, after in zip(outputs[700:760], outputs[701:761])}
-    assert max(steps) >= 3
+    assert max(steps) == 2
     assert 85 <= outputs[800].dac - outputs[699].dac <= 95
 
 

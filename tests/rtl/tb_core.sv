@@ -207,7 +207,7 @@ module tb_core;
             if (lock_update >= 0) begin
                 run = changed ? 1 : run < 12 ? run + 1 : 12;
                 if (run == 12)
-                    boost = 7;
+                    boost = 6;
                 else if (changed && boost > 0)
                     boost--;
                 step_expected = 1 << boost;
@@ -221,9 +221,9 @@ module tb_core;
                 lock_update = update;
 
             // 208, 216, 212, 214, 213 and then 212 or 213, and once locked
-            // within the boost's first step of 4 LSB
+            // within the boost's first step of 2 LSB
             if (lock_update >= 0 && update > lock_update)
-                expect_true("dac near target", update, dac >= TARGET - 4 && dac <= TARGET + 5);
+                expect_true("dac near target", update, dac >= TARGET - 2 && dac <= TARGET + 3);
             else if (update >= start_update + 5)
                 expect_true("dac at target", update, dac == TARGET || dac == TARGET + 1);
         end

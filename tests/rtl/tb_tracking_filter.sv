@@ -216,7 +216,7 @@ module tb_tracking_filter;
         enable = 1'b1;
         track = 1'b1;
         for (int n = 1; n <= 12; n++)
-            step("run before lock falls", 1'b1, n == 12 ? -4 * LSB : -1);
+            step("run before lock falls", 1'b1, n == 12 ? -2 * LSB : -1);
         track = 1'b0;
         step("no boost once unlocked", 1'b1, -8 * LSB);
 
@@ -269,15 +269,15 @@ module tb_tracking_filter;
     endtask
 
     // Tracking from a fresh preset: 11 equal signs at 1/32 LSB, the twelfth
-    // at 4 LSB, then half the step at every change down to 1/32 LSB
+    // at 2 LSB, then half the step at every change down to 1/32 LSB
     task automatic boost_check();
         int expected;
         for (int n = 1; n <= 11; n++)
             step("before the boost", 1'b1, -1);
-        step("twelfth equal sign boosts to 4 LSB", 1'b1, -4 * LSB);
-        step("boost holds in the run", 1'b1, -4 * LSB);
-        expected = 2 * LSB;
-        for (int n = 0; n < 7; n++) begin
+        step("twelfth equal sign boosts to 2 LSB", 1'b1, -2 * LSB);
+        step("boost holds in the run", 1'b1, -2 * LSB);
+        expected = LSB;
+        for (int n = 0; n < 6; n++) begin
             step("boost halves at a change", 1'(n % 2 == 0 ? 0 : 1),
                  n % 2 == 0 ? expected : -expected);
             expected /= 2;
