@@ -408,7 +408,7 @@ built; what each still misses stands on signoff/pending.
        locked high with the output 3 % off. The plant realigned the ring at
        any error.
      - the output is off frequency while locked says otherwise
-     - 12 equal signs while locked raise the step to 4 LSB a cycle, halving
+     - 12 equal signs while locked raise the step to 2 LSB a cycle, halving
        back; lock and loss of lock check divq at the rising edge of ref_in,
        which changes exactly every second period while the ring is
        captured; the plant carries the measured pull and numbers its edges
@@ -632,7 +632,8 @@ and model, as each says) unless another run is named.
      - From reset the calibration missed lock and alignment at words near an
        integer or with four residues.
      - lock and swap rows missed
-     - g learns from large changes of u, R from small; lock waits for g.
+     - g learns from large changes of u, R from small; lock waits for g;
+       the boost starts at 2 LSB.
      - lock_time_words, misalignment_words
 
 One more fault costs performance but misses no row, so it waits until the

@@ -113,7 +113,8 @@ ring held at a false balance, where the code still walks, is not declared
 locked. From then on a skip comes every LOCK_COUNT[15:8] periods and the
 trim moves a quarter code a reading. A trim held at a rail for 4 readings
 raises locked and cal_fail together, and the acquisition time-out waits
-while the trim walks whole codes. The model's lock time (lock_us) is the
+while the trim walks whole codes. While locked, 12 equal signs in a row raise the
+tracking step from 2^-5 LSB to 2 LSB, and it halves at each change of sign. The model's lock time (lock_us) is the
 worst of 40 runs at FCW 11.25, and lock_words_us the worst of 40 runs at
 each of 19 words (10.025, 10.05, 10.25, 10.325, 10.375, 10.7, 10.875,
 10.95, 11.05, 11.1, 11.25, 11.375, 11.875, 11.95, 12.05, 12.275, 12.37,
