@@ -98,6 +98,18 @@ compensation with them. A skipped period runs fast, because ref_clk still
 closes the TDC's hold on ring_p, so the compensation settles a few codes
 from the point of zero jump (signoff/pending static_error).
 
+Since that run the tracking filter's boost starts at 2 LSB instead of 4
+(7dd0a36), which changes only the logic. python3 -m model on commit
+990eaec, fed with the block parameters of the model bench run on ecd6740
+(schematic, the same decks), gives at tt, ss and ff: lock_words_us 14.45,
+21.4 and 22.73 (worst at FCW 10.05, 12.275 and 10.05), misalignment_words_ps
+3.38, 7.23 and 5.67, lock_us 5.8, 8.6 and 8.5, fractional spur -45.8,
+-40.24 and -46.97 dBc, and jitter 3.20 ps at tt (model). The sign-off run of
+990eaec on this machine did not finish within the session: its model bench
+was stopped at its time-out at every corner, in the TDC and ring ISF decks,
+after a detection deck of 19 to 20 CPU minutes a corner (6.3 to 6.8 in the
+run above), so no table figure comes from it.
+
 Lock is declared in two stages. The first holds when the corrected sign
 changes at least LOCK[15:8] times in a sign window, divq gives one edge
 every two periods over the count window and the terminal count keeps its
