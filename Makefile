@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all setup tables rtl test loop plot start-levels check-start-levels dac-step check clean
+.PHONY: all setup tables rtl test loop loop-full plot start-levels check-start-levels dac-step check clean
 
 all: rtl test
 
@@ -29,6 +29,11 @@ test: setup
 # main job: the transistor loop at one corner
 loop: setup
 	$(SIGNOFF) sim signoff/squedge.toml loop --corner $(CORNER)
+
+# the whole fractional lock from the presets on transistors, at one corner,
+# in place of the split (up to 100 periods; recorded, not run by CI)
+loop-full: setup
+	LOOP_FULL=1 $(SIGNOFF) sim signoff/squedge.toml loop --corner $(CORNER)
 
 # settled start levels of the loop decks (benches/start_levels/*.ic), one
 # corner a job, and the check that a run started from them holds vreg

@@ -6,6 +6,8 @@ import math
 import os
 import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -329,6 +331,7 @@ class Session:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.nodesets = {}
         self.cpu_minutes = 0.0
+        self._counting = threading.Lock()
         with open(self.netlist) as handle:
             self.cells = handle.read()
         with open(os.path.join(PDK, "libs.tech/ngspice/.spiceinit")) as source:
@@ -341,7 +344,8 @@ class Session:
         as .nodeset lines, which replace NODESET in the later ones."""
         deck = deck.replace("NODESET\n", self.nodesets.get(kind, "") if kind else "")
         text, minutes, failure = _loop().run_deck(self.folder, name, deck, marks=("no such vector",))
-        self.cpu_minutes += minutes
+        with self._counting:
+            self.cpu_minutes += minutes
         if failure:
             raise BenchError(failure)
         if kind and kind not in self.nodesets:
@@ -1195,20 +1199,14 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
         notes.append("tuning points of bands " + " ".join(str(b) for b in sorted({p[0] for p in derived}))
                      + " are derived, not simulated: 1/f linear in the band from the band ends at "
                      "code 256, with the lock band's relative DAC gain")
-        found = detection(session, band, ring["free_code"])
-        _, settled = start_levels(session)
-        if found["gain"] <= 0:
-            raise BenchError(f"the injected ring did not speed up with the DAC code: {found['gain'] / PS:.2f} ps a code")
-        injected = found["code"] - settled_jump(found, settled) / found["gain"]
-        offset = injected - ring["free_code"]
+        # The detection deck, the longest run, needs only the band and the
+        # free-running code, so it runs in its own ngspice process beside
+        # the DTC, TDC and noise decks below.
+        background = ThreadPoolExecutor(1)
+        detecting = background.submit(detection, session, band, ring["free_code"])
+        background.shutdown(wait=False)
         printed.update(ring_band0_mhz=f_fast / 1e6, ring_band15_mhz=f_slow / 1e6, lock_band=band,
-                       dac_gain_khz=ring["slope"] / 1e3, free_code_440=ring["free_code"],
-                       injected_code_440=injected, injected_offset_lsb=offset,
-                       detect_start_code=found["start"], detect_dac_code=found["code"],
-                       detect_gain_code=found["gain_code"], detect_jump_ps=found["jump"] / PS,
-                       detect_lsb_injected_ps=found["gain"] / PS, detect_vreg_mv=found["vreg"] * 1e3)
-        notes.append("the code under injection is the detection deck's code less its grid jump, moved to "
-                     "the settled vreg, over the injected ring's gain")
+                       dac_gain_khz=ring["slope"] / 1e3, free_code_440=ring["free_code"])
     else:
         waves, ends, _ = ring_run(session, "ring_lock", [(FREE_SEGMENT, {"b": band, "d": code}) for code in codes])
         free = free_frequencies(session, waves, ends)
@@ -1242,6 +1240,39 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
     offset_rise, offset_fall = tdc_offsets(session, "tdc", rails, band)
     printed.update(tdc_offset_rise_ps=offset_rise / PS, tdc_offset_fall_ps=offset_fall / PS)
 
+    # noise estimates
+    curves, carrier, grid, gamma = ring_noise(session, rails, band, lock["frequency"], kicks)
+    white, flicker, current = dtc_noise(session, "dtc_noise", rails[0])
+    reference_jitter = ramp_jitter(white, current, ramp)
+    decision = tdc_decision_noise(session.cells, abs(lock["slope"]))
+    printed.update(isf_rms=float(np.sqrt(np.mean(gamma ** 2)) * 100e-15 * rails[0]),
+                   isf_dc=float(np.mean(gamma) * 100e-15 * rails[0]),
+                   ring_l_1mhz_dbc_hz=10 * math.log10(sum(10 ** (np.interp(6, np.log10(NOISE_OFFSETS),
+                                                     [l for _, l in curve]) / 10) for curve in curves.values())),
+                   ref_jitter_fs=reference_jitter * 1e15, tdc_noise_fs=decision * 1e15)
+    notes.append("ring phase noise is an estimate from the ISF of ring_p (kicked transient) and "
+                 ".noise of stage 5 at the bias points of its cycle, applied to all ten stage nodes")
+    notes.append("ref_jitter_rms_ps is the white noise of the fine DTC's ramp only; the coarse "
+                 "line, pulser and multiplexer gates are not included")
+    notes.append("tdc noise_rms_ps is kT/C of the hold capacitors over the ring's slope")
+    notes.append(f"crystal_floor_dbc_hz {CRYSTAL_FLOOR_DBC_HZ} and regulator_settle_us "
+                 f"{REGULATOR_SETTLE_US} are the architecture's figures, not simulated here")
+
+    # code under injection, once the detection deck has ended
+    if full:
+        found = detecting.result()
+        _, settled = start_levels(session)
+        if found["gain"] <= 0:
+            raise BenchError(f"the injected ring did not speed up with the DAC code: {found['gain'] / PS:.2f} ps a code")
+        injected = found["code"] - settled_jump(found, settled) / found["gain"]
+        offset = injected - ring["free_code"]
+        printed.update(injected_code_440=injected, injected_offset_lsb=offset,
+                       detect_start_code=found["start"], detect_dac_code=found["code"],
+                       detect_gain_code=found["gain_code"], detect_jump_ps=found["jump"] / PS,
+                       detect_lsb_injected_ps=found["gain"] / PS, detect_vreg_mv=found["vreg"] * 1e3)
+        notes.append("the code under injection is the detection deck's code less its grid jump, moved to "
+                     "the settled vreg, over the injected ring's gain")
+
     # detection offset, trim step and the skipped period
     trims = sorted(clock_leads)
     step = trim_step(trims, [clock_leads[trim] for trim in trims])
@@ -1265,24 +1296,6 @@ def collect(session, full=True, kicks=24, band=None, codes=None):
         notes.append("skip_disturbance_ps is the detector error after one skipped period less "
                      "twice that of the held injections, both from the point where injection "
                      "leaves the output grid unmoved (error plus jump at the held trim)")
-    # noise estimates
-    curves, carrier, grid, gamma = ring_noise(session, rails, band, lock["frequency"], kicks)
-    white, flicker, current = dtc_noise(session, "dtc_noise", rails[0])
-    reference_jitter = ramp_jitter(white, current, ramp)
-    decision = tdc_decision_noise(session.cells, abs(lock["slope"]))
-    printed.update(isf_rms=float(np.sqrt(np.mean(gamma ** 2)) * 100e-15 * rails[0]),
-                   isf_dc=float(np.mean(gamma) * 100e-15 * rails[0]),
-                   ring_l_1mhz_dbc_hz=10 * math.log10(sum(10 ** (np.interp(6, np.log10(NOISE_OFFSETS),
-                                                     [l for _, l in curve]) / 10) for curve in curves.values())),
-                   ref_jitter_fs=reference_jitter * 1e15, tdc_noise_fs=decision * 1e15)
-    notes.append("ring phase noise is an estimate from the ISF of ring_p (kicked transient) and "
-                 ".noise of stage 5 at the bias points of its cycle, applied to all ten stage nodes")
-    notes.append("ref_jitter_rms_ps is the white noise of the fine DTC's ramp only; the coarse "
-                 "line, pulser and multiplexer gates are not included")
-    notes.append("tdc noise_rms_ps is kT/C of the hold capacitors over the ring's slope")
-    notes.append(f"crystal_floor_dbc_hz {CRYSTAL_FLOOR_DBC_HZ} and regulator_settle_us "
-                 f"{REGULATOR_SETTLE_US} are the architecture's figures, not simulated here")
-
     # power from vdd: the whole top in the detection deck, or else the ring
     # deck and the coarse line's charge a reference period drawn through
     # its regulator

@@ -1469,6 +1469,17 @@ def split_figures(corner, waves, logic, end, tv, start):
         print(f"transistor_grid_jump_ps = {np.mean(held_jumps) * 1e12:.1f}")
     last = int(np.floor(end / T_REF)) - 1
     print(f"transistor_dac_end = {logic['dac'][last]}")
+
+    # power while the code circles its lock code
+    if change is not None and last - change >= 2:
+        time, current = waves["idd"]
+        power = measure.mean_power_mw(time, -current, np.full_like(time, corner.vdd),
+                                      (change + 1) * T_REF, (last + 1) * T_REF)
+        print(f"power_mw = {power:.3f}")
+        print(f"note: power_mw is the mean over periods {change + 1} to {last} of the fractional "
+              "correction run, from the first change of the corrected sign on")
+    else:
+        print("note: fewer than two periods after the first change of sign, so no power figure is given")
     return int(count_ok and swap_changes > 0 and corrected), result
 
 
@@ -1498,9 +1509,9 @@ def compensation_figures(corner, band, found, ends, dtc, trim_step):
 
 def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, trim_step):
     """The settling run beside the detection deck, the twin's settled trim,
-    then the transistor runs side by side: at tt fractional lock from the
-    presets, elsewhere the fractional correction from the settled code, and
-    at every corner the integer correction with the trim step after it."""
+    then the transistor runs side by side: the fractional correction from
+    the settled code (or, with LOOP_FULL=1, fractional lock from the
+    presets), and the integer correction with the trim step after it."""
     # The detection deck runs at the free-running code of the integer word.
     slope = (local[1][1] - local[1][0]) / (local[0][1] - local[0][0])
     detect_code = int(round(local[0][0] + (float(FCW_INTEGER) * F_REF - local[1][0]) / slope))
@@ -1540,9 +1551,9 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     fractional_start = settled[FCW_FRACTIONAL] - CORRECTION_LSB
     print(f"integer_start_code = {integer_start}")
     held_trim = {"trim_preset": trim, "trim_feed": feed}
-    typical = corner.name not in loop_split.SPLIT
+    whole = loop_split.split_reason(corner.name) is None
     runs = []
-    if typical:
+    if whole:
         runs.append(("loop", loop_deck(corner, "loop", "transistor loop, FCW 11.25 from the presets", band,
                                        (FCW_FRACTIONAL, presets[FCW_FRACTIONAL]), settings, fractional_control,
                                        compensation=dict(held_trim, skip_period=SKIP_PERIOD))))
@@ -1569,7 +1580,7 @@ def corner_runs(corner, band, presets, settings, tv, tuning, local, ends, dtc, t
     end = float(fractional_waves["ref_in"][0][-1])
     print(f"cycles = {cycles}")
     steady = vreg_drift(corner, fractional_waves, "loop")
-    if typical:
+    if whole:
         result = fractional_figures(corner, fractional_waves, logic, end, tv)
         locked = result["locked"]
     else:
@@ -1661,7 +1672,7 @@ def main():
     print(f"dac_preset_fractional = {presets[FCW_FRACTIONAL]}")
     print(f"dac_preset_integer = {presets[FCW_INTEGER]}")
 
-    reason = loop_split.SPLIT.get(corner.name)
+    reason = loop_split.split_reason(corner.name)
     print(f"split = {0 if reason is None else 1}")
     if reason is not None:
         print(f"note: split run at {corner.name}: {reason}")

@@ -1,10 +1,22 @@
 # ==============================================================================
 # __main__.py   loop figures of one parameter file
 # ==============================================================================
+import os
 import re
 import sys
 
 from model import figures, params
+
+
+# The words of lock_words_us and misalignment_words_ps run in up to this many
+# processes (MODEL_JOBS in the environment, default 4 or the machine's cores).
+def jobs():
+    text = os.environ.get("MODEL_JOBS", "")
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise SystemExit(f"MODEL_JOBS={text!r} is not a whole number of 1 or more")
+        return int(text)
+    return max(1, min(4, os.cpu_count() or 1))
 
 
 def main(argv):
@@ -13,7 +25,7 @@ def main(argv):
         return 2
     corner = params.load(argv[1])
     origin = "measured, " + corner.source if corner.measured else "test example, not a measurement"
-    results = figures.all_figures(corner)
+    results = figures.all_figures(corner, jobs=jobs())
 
     print(f"note: model figures from the parameters of corner {corner.corner} ({origin})")
     print("note: the random part of jitter_ps is an estimate from .noise and the impulse "

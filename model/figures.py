@@ -2,6 +2,7 @@
 # figures.py   loop figures of the model at one corner
 # ==============================================================================
 import math
+import multiprocessing
 
 import numpy as np
 
@@ -264,14 +265,30 @@ def worst_word(values, words=USER_FCWS):
     return worst
 
 
-def user_word_figures(params, words=USER_FCWS, controller=None):
-    """({word: held lock time, us}, {word: swap misalignment, ps}) with
+def user_word(params, fcw, controller=None):
+    """(held lock time, us; swap misalignment, ps) of one word with
     loop.user_registers, the lock time the worst of lock_cases."""
-    lock, misalignment = {}, {}
-    for fcw in words:
-        cases = lock_cases(params, fcw, controller, user=True)
-        lock[fcw] = 1e6 * worst_lock(cases)["time_s"]
-        misalignment[fcw] = user_misalignment_ps(params, fcw, controller=controller)
+    cases = lock_cases(params, fcw, controller, user=True)
+    return 1e6 * worst_lock(cases)["time_s"], user_misalignment_ps(params, fcw, controller=controller)
+
+
+def _user_word(task):
+    return user_word(*task)
+
+
+def user_word_figures(params, words=USER_FCWS, controller=None, jobs=1):
+    """({word: held lock time, us}, {word: swap misalignment, ps}). With jobs
+    over 1 the words run in that many processes; every word's runs are
+    fixed by its own starts and seed, so the figures do not depend on jobs."""
+    tasks = [(params, fcw, controller) for fcw in words]
+    if jobs > 1 and len(tasks) > 1:
+        context = multiprocessing.get_context("fork")
+        with context.Pool(min(jobs, len(tasks))) as pool:
+            values = pool.map(_user_word, tasks, chunksize=1)
+    else:
+        values = [_user_word(task) for task in tasks]
+    lock = {fcw: value[0] for fcw, value in zip(words, values)}
+    misalignment = {fcw: value[1] for fcw, value in zip(words, values)}
     return lock, misalignment
 
 
@@ -299,7 +316,7 @@ def static_error(params, fcw=STATIC_FCW, seed=0, controller=None):
 # ------------------------------------------------------------------------------
 # Every figure
 # ------------------------------------------------------------------------------
-def all_figures(params, controller=None):
+def all_figures(params, controller=None, jobs=1):
     figures = {}
     record, sigma, gain = tracking(params, controller=controller)
     sources = jitter_by_source_s(params, sensitivity(params, gain), controller=controller)
@@ -323,7 +340,7 @@ def all_figures(params, controller=None):
     figures["settled_trim_code"] = trim
     figures["model_static_error_ps"] = 1e12 * jump
 
-    lock, misalignment = user_word_figures(params, controller=controller)
+    lock, misalignment = user_word_figures(params, controller=controller, jobs=jobs)
     figures["lock_words_us"], figures["lock_words_fcw"] = worst_word(lock)
     figures["misalignment_words_ps"], figures["misalignment_words_fcw"] = worst_word(misalignment)
     figures["lock_words_by_fcw"], figures["misalignment_words_by_fcw"] = lock, misalignment

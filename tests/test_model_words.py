@@ -144,6 +144,22 @@ def test_word_figures_visit_every_word(corner, monkeypatch):
     assert misalignment == skew_ps
     assert figures.worst_word(lock, WORDS) == (math.inf, 12.37)
     assert figures.worst_word(misalignment, WORDS) == (12.0, 10.7)
+    # the same figures, word by word, from worker processes
+    assert figures.user_word_figures(corner, WORDS, jobs=3) == (lock, misalignment)
+
+
+@pytest.mark.parametrize("text", ["0", "two", "-1", "1.5"])
+def test_model_jobs_must_be_a_whole_number(monkeypatch, text):
+    monkeypatch.setenv("MODEL_JOBS", text)
+    with pytest.raises(SystemExit):
+        entry.jobs()
+
+
+def test_model_jobs_from_the_environment(monkeypatch):
+    monkeypatch.setenv("MODEL_JOBS", "3")
+    assert entry.jobs() == 3
+    monkeypatch.delenv("MODEL_JOBS")
+    assert 1 <= entry.jobs() <= 4
 
 
 # ------------------------------------------------------------------------------
@@ -155,7 +171,7 @@ def test_main_prints_the_worst_and_its_word(monkeypatch, capsys):
                "lock_words_by_fcw": {10.7: 4.0, 11.1: 30.0, 11.25: 5.0, 12.37: 6.0},
                "misalignment_words_ps": math.inf, "misalignment_words_fcw": 12.37,
                "misalignment_words_by_fcw": {10.7: 1.0, 11.1: 2.0, 11.25: 3.0, 12.37: math.inf}}
-    monkeypatch.setattr(figures, "all_figures", lambda corner: dict(results))
+    monkeypatch.setattr(figures, "all_figures", lambda corner, jobs=1: dict(results))
     assert entry.main(["model", str(EXAMPLE)]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "lock_words_us = 30" in lines
