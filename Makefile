@@ -57,6 +57,7 @@ dac-step:
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for corner in $(LEVEL_CORNERS); do cat build/dac_step_$$corner.log; done; exit $$status
 
+# lock transient of the last make loop-full run
 plot:
 	$(PYTHON) scripts/plot_lock.py build/signoff/squedge.sim.loop/spec/loop/$(CORNER)/lock_trace.csv \
 		doc/lock_transient.png --title "Transistor loop at $(CORNER), FCW 11.25 then 11"

@@ -357,6 +357,34 @@ Starts on the example ring
    against 309) and capture is lost. Not fixed (signoff/pending
    calibration_start_alias).
 
+   Traced further in the twin, the alias is a two-update cycle with the
+   error near -900 and +1000 ps, where the pull table pushes a late edge
+   further and keeps most of an early one, which cancels a ring 1.6 to 1.8 %
+   fast. Pushed edges are delayed, not lost, so the count passes, and the
+   alternating signs pass the sign window. At r_ff 10.05 even locked rose
+   there. Three more attempts, each a model-only change of
+   model/controller.py swept over the 19 words and 40 starts of the seven
+   parameter files (example ring as typed and scaled, schematic of ecd6740):
+
+   * The first LMS start also waits for the lock detector's steady code.
+     With g far off the code never holds still at r_ss 11.05, 12.05 and
+     12.37, so lock never comes.
+   * The same, and after a misplaced recapture the code may not pass the
+     carried code in the direction of the fast flag, released after 8
+     pushes in a row. 2 of the 36 failing starts still fail, r_ss keeps its
+     misses and r_ff 10.25 fails anew.
+   * Steady gate with a fall-back after 64 captured updates, the bound, and
+     g, o and R rolled back on a misplaced recapture before the first lock.
+     p_tts and p_ss lock at every start, but a steady alias that ends
+     without a recapture still lets the LMS run there: r_ff fails at 10.025
+     and 10.05, which the current logic passes, p_ff keeps 3 failing starts,
+     and misalignment at 10.7 with the ss steps stays at 9.21 ps. Jitter at
+     tt rises from 3.20 to 3.42 ps.
+
+   A start that climbs away from lock (p_tt 10.325, +1.3 %, phase 6: 274 to
+   415 against 242) fails with the calibration off too, so part of the
+   misses is acquisition, not calibration. None of the three is kept.
+
 2 Bias and regulators
 ---------------------
 
@@ -1761,6 +1789,20 @@ R left at reset by two DTC words
    797 against 939 (loop bench at ff, 9a19ca0, twin only). Both words still
    land right, so the loop at that word is not hurt, but a later change of
    word starts from that R. Open (signoff/pending r_two_words).
+
+Sign-off past CI's two hours on a slower host
+   The sign-off run of 990eaec did not end within CI's 7200 s. On that host
+   the detection deck took 18 to 20 CPU minutes a corner against 6.3 to 6.8
+   in the run of 5fcf4d5, the model bench was stopped at its 30-minute
+   time-out at every corner, and the tt loop bench's whole fractional run
+   from the presets was still running after 90 minutes. tt now runs the
+   split as ss and ff do, with the whole run kept as make loop-full. The
+   model bench runs the detection deck beside the DTC, TDC and noise decks
+   and the model's 19 words in 4 processes, and its time-out is 60
+   minutes. On the same host, with a 2-process model study beside them,
+   signoff sim model at tt took 16.2 minutes of wall time and signoff sim
+   loop at tt 39 minutes (56.5 CPU minutes), with every row as before and
+   power 1.895 mW from the correction run against 1.90 from the whole run.
 
 7 Measurements
 --------------

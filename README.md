@@ -26,10 +26,11 @@ ring's starve bias, which tracks the ring's frequency.
 ## 1 Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit 5fcf4d5 with an empty HOME and without ../shared beside it, on a
-machine that ran nothing else. It ended SIGNOFF OPEN (exit 0). Faults passed (3 of 3), the lock was not
-compared because ../shared was absent, and spec passed 19 of 25 items, the
-other six being on signoff/pending. Each
+of commit a9454cc with an empty HOME and with ../shared beside it. A model
+study of two processes ran beside it for its first 54 minutes, so its CPU
+figures are somewhat high. It ended SIGNOFF OPEN (exit 0). Faults passed (3
+of 3), the lock passed, and spec passed 20 of 25 items, the other five being
+on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
 no extraction), from the model fed by schematic block measurements of the
 same run and corner, or from the logic at register level, as its source
@@ -45,40 +46,40 @@ column says.
 | DTC range, coarse and fine (ns) | at least 1.4 | 2.96 | 4.14 | 2.05 | dtc, schematic |
 | Divider ratios 9 to 16 wrong at 625 MHz | 0 | 0 | 0 | 0 | divider, schematic |
 | Supply-induced jitter, 10 mVpp at 10 MHz (ps pp) | at most 20 at ss |  | 10.00 |  | supply, schematic |
-| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.49 |  |  | swap, model fed by schematic |
-| Swap misalignment after calibration, worst of 19 words from 10.025 to 12.475 (ps) | at most 8 | 3.56 | 7.23 | 5.21 | model |
-| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.46 | 2.77 | 4.53 | model |
+| Swap misalignment after calibration, worst of 8 samples (ps) | at most 8 at tt | 5.48 |  |  | swap, model fed by schematic |
+| Swap misalignment after calibration, worst of 19 words from 10.025 to 12.475 (ps) | at most 8 | 3.38 | 7.23 | 5.67 | model |
+| Integrated jitter, 10 kHz to 20 MHz (ps rms), estimate | at most 10 at tt | 3.20 | 2.77 | 4.53 | model |
 | Lock from presets 1.3 % off, worst of 40 starts at FCW 11.25 (us) | at most 25 | 5.8 | 8.6 | 8.5 | model |
-| Lock from presets 1.3 % off, worst of 40 starts at each of 19 words from 10.025 to 12.475 (us) | at most 25 | 14.45 | 36.0 | 22.73 | model |
-| Tracking bandwidth (MHz) | at most 1 | 0.46 | 0.29 | 0.55 | model |
-| Worst fractional spur (dBc), stretch | at most −40 | −46.0 | −40.2 | −47.3 | model |
-| Figure of merit (dB), stretch | at most −210 at tt | −226.5 | −229.4 | −223.1 | model |
+| Lock from presets 1.3 % off, worst of 40 starts at each of 19 words from 10.025 to 12.475 (us) | at most 25 | 14.45 | 21.4 | 22.73 | model |
+| Tracking bandwidth (MHz) | at most 1 | 0.50 | 0.28 | 0.54 | model |
+| Worst fractional spur (dBc), stretch | at most −40 | −45.8 | −40.2 | −47.0 | model |
+| Figure of merit (dB), stretch | at most −210 at tt | −227.2 | −229.4 | −223.1 | model |
 | Detection offset at trim 0 (ps) |  | −68.9 | −126.1 | 0.2 | model bench, schematic |
 | Trim step (ps a code) | at most 6 | 3.98 | 5.22 | 2.89 | model bench, schematic |
 | Trim code of zero grid jump | 0 to 63 | 35.8 | 50.6 | 17.2 | model bench, schematic |
 | Skipped period's own disturbance (ps) | at most 5 | −2.3 | 23.9 | −7.4 | model bench, schematic |
-| Static error at out after compensation (ps) | at most 15 | −2.8 | 23.6 | −6.0 | model |
-| Loop engine's g / R / o from the twin's calibration |  | 544 / 88 / 0 | 390 / 88 / 0 | 790 / 88 / 3 | loop, model on the deck's DTC steps |
-| Transistor loop locked, FCW 11.25 | 1 | 1 | 1 | 1 | loop, schematic |
-| Power from vdd, fractional lock (mW) | at most 25 at tt | 1.90 |  |  | loop, schematic |
+| Static error at out after compensation (ps) | at most 15 | −3.0 | 23.6 | −4.8 | model |
+| Loop engine's g / R / o from the twin's calibration |  | 543 / 88 / 1 | 390 / 88 / 0 | 788 / 88 / 1 | loop, model on the deck's DTC steps |
+| Transistor loop locked, FCW 11.25, split run | 1 | 1 | 1 | 1 | loop, schematic |
+| Power from vdd, fractional correction run (mW) | at most 25 at tt | 1.90 | 1.48 | 2.36 | loop, schematic |
 | Trim that the twin settles to |  | 37 | 51 | 20 | loop, schematic and model |
 | Integer code rise from 7 LSB below (LSB) | at least 3 | 6.0 | 9.3 | 5.5 | loop, schematic |
 | Static error at out, integer mode (ps) | at most 15 | −1.8 | 18.9 | −7.3 | loop, schematic |
 | Reference spur, integer mode (dBc) | at most −30 | −40.66 | −38.85 | −39.90 | loop, schematic |
 | Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.6 | loop, model and schematic |
-| vreg drift over the fractional / integer run (mV) | under 1 | 0.70 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
-| CPU of the detection deck (min) |  | 6.33 | 6.28 | 6.75 | loop |
-| CPU of the fractional run (min) | 30 a run | 29.4 | 7.7 | 11.3 | loop |
-| CPU of the integer run with its trim step (min) | 30 a run | 11.2 | 10.5 | 14.3 | loop |
-| CPU of the loop bench (min) |  | 49.6 | 27.1 | 35.1 | loop |
-| CPU of the model bench (min) |  | 13.0 | 13.1 | 13.5 | model |
+| vreg drift over the fractional / integer run (mV) | under 1 | 0.22 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
+| CPU of the detection deck (min) |  | 12.57 | 12.37 | 12.83 | loop |
+| CPU of the fractional correction run (min) | 30 a run | 19.67 | 15.21 | 21.40 | loop |
+| CPU of the integer run with its trim step (min) | 30 a run | 21.69 | 20.64 | 26.62 | loop |
+| CPU of the loop bench (min) |  | 59.3 | 53.6 | 66.3 | loop |
+| CPU of the model bench (min) |  | 28.2 | 28.2 | 29.2 | model |
 | Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 22 / 3 / 0 | | | logic, register level |
-| Whole sign-off run, wall / CPU (min) | 240 CPU | 58.5 / 210.5 | | | .ci/run |
+| Whole `.ci/run`, wall / sign-off CPU (min) | 240 CPU | 82.3 / 386.4 | | | .ci/run |
 
 The static-error budget of 15 ps, the skipped period's 5 ps, the trim
 step's 6 ps and the trim's range are the design's own budgets, not rows
-of the specification. At ss and ff the transistor loop's lock comes from
-the split: the behavioural settling run locks fractional mode, and the
+of the specification. At every corner the transistor loop's lock comes
+from the split: the behavioural settling run locks fractional mode, and the
 transistor run of fractional mode from 7 LSB below must count, swap and
 settle. The random part of the jitter is an estimate from the ring's
 impulse sensitivity function (24 charge kicks in one transient) and .noise
@@ -98,17 +99,10 @@ compensation with them. A skipped period runs fast, because ref_clk still
 closes the TDC's hold on ring_p, so the compensation settles a few codes
 from the point of zero jump (signoff/pending static_error).
 
-Since that run the tracking filter's boost starts at 2 LSB instead of 4
-(7dd0a36), which changes only the logic. python3 -m model on commit
-990eaec, fed with the block parameters of the model bench run on ecd6740
-(schematic, the same decks), gives at tt, ss and ff: lock_words_us 14.45,
-21.4 and 22.73 (worst at FCW 10.05, 12.275 and 10.05), misalignment_words_ps
-3.38, 7.23 and 5.67, lock_us 5.8, 8.6 and 8.5, fractional spur -45.8,
--40.24 and -46.97 dBc, and jitter 3.20 ps at tt (model). The sign-off run of
-990eaec on this machine did not finish within the session: its model bench
-was stopped at its time-out at every corner, in the TDC and ring ISF decks,
-after a detection deck of 19 to 20 CPU minutes a corner (6.3 to 6.8 in the
-run above), so no table figure comes from it.
+The CPU figures come from a slower host than the run of 5fcf4d5, whose
+detection deck took 6.3 to 6.8 CPU minutes a corner against 12.4 to 12.8
+here. The model bench runs its detection deck beside the DTC, TDC and noise
+decks, and the loop model runs its 19 words in four processes.
 
 Lock is declared in two stages. The first holds when the corrected sign
 changes at least LOCK[15:8] times in a sign window, divq gives one edge
@@ -155,18 +149,22 @@ model bench) acquires a code in integer mode against tdc_q with the
 logic's gear, searches the trim for the change of tdc_q, reads the output's
 grid jump there, skips one period and steps the code for the injected
 ring's gain. The logic's twin (model/controller.py) with that offset gives
-the trim that the compensation settles to. At tt the whole transistor loop
-then runs fractional mode from preset codes 12 LSB below the free-running
-estimate with the product's lock windows (32 cycles, 8 sign changes) and
-the skip on, through both lock stages until the lock flag rises and 8
-periods more, at most 100 periods, with every interval holding the
-requantizer's ring edge count M[k] (summed over a skipped period) and the
-swap bit changing. At ss and ff that run would take 50 to 60 CPU minutes,
-so the specification's split serves there: the behavioural run's lock, and
-a transistor run of fractional mode started 7 LSB below the settling run's
-code with the gear held at 1 LSB a cycle, whose counts and swaps must be
-right and whose code must rise back and settle (at least 2 sign changes
-within 4 LSB over its last 6 updates). Beside it at every corner the
+the trim that the compensation settles to. The whole transistor loop run
+of fractional mode from the presets, through both lock stages, needs up to
+100 periods, which took 29.4 CPU minutes at tt in the sign-off run of
+5fcf4d5 and about three times that on a host whose detection deck ran three
+times slower. The specification's split therefore serves at every corner:
+the behavioural run's lock, and a transistor run of fractional mode started
+7 LSB below the settling run's code with the gear held at 1 LSB a cycle,
+whose counts and swaps must be right and whose code must rise back and
+settle (at least 2 sign changes within 4 LSB over its last 6 updates). The
+power row is the mean draw over that run from the first change of the
+corrected sign on. `make loop-full CORNER=tt` runs the whole lock from
+preset codes 12 LSB below the free-running estimate instead, with the
+product's lock windows (32 cycles, 8 sign changes) and the skip on, until
+the lock flag rises and 8 periods more, and every interval must hold the
+requantizer's ring edge count M[k] (summed over a skipped period) with the
+swap bit changing. Beside it at every corner the
 integer run starts 7 LSB below the twin's code with the gear held at 1 LSB
 and the settled trim. Its code must rise back and settle over its last 8
 cycles, which then give the reference spur and the static error at out.
@@ -179,8 +177,8 @@ settled trim, the integer run starts from the logic's reset trim and the
 settling run's code, no step is compared, and the bench says so in a note.
 
 The lock transient at tt in doc/lock_transient.png is drawn by
-scripts/plot_lock.py from the tt fractional run of the sign-off run of
-93afc4c (schematic). The phase noise by source in doc/phase_noise.png is
+scripts/plot_lock.py from the whole tt fractional run of the sign-off run of
+93afc4c (schematic), before the split served at tt. The phase noise by source in doc/phase_noise.png is
 drawn by scripts/plot_phase_noise.py from the typed parameter example
 tests/cases/model_params_tt.json, not from a measured run.
 
@@ -199,15 +197,16 @@ project's figures against the specification's locked limits. Only a last line
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 every failing item stands on signoff/pending.
 
-Both commands below install the Python packages (requirements.txt) first.
+The commands below install the Python packages (requirements.txt) first.
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the transistor loop at the typical corner and prints its results |
+| `make loop` | runs the transistor loop bench (split) at the typical corner and prints its results |
+| `make loop-full` | runs the same bench with the whole fractional lock from the presets on transistors, up to 100 periods, in place of the split |
 | `make check` | runs the unit tests, prints signoff/pending, runs `signoff run` on each configuration in signoff/, and ends with the CPU minutes of the sign-off runs (signoff_cpu_min) |
 
 `make loop CORNER=ss` runs another corner, and `make plot` draws the lock
-transient of the last loop run into doc/lock_transient.png.
+transient of the last `make loop-full` run into doc/lock_transient.png.
 
 ## 3 Registers
 
