@@ -26,11 +26,10 @@ ring's starve bias, which tracks the ring's frequency.
 ## 1 Results
 
 Every figure below comes from one sign-off run, `.ci/run` on a clean clone
-of commit a9454cc with an empty HOME and with ../shared beside it. A model
-study of two processes ran beside it for its first 54 minutes, so its CPU
-figures are somewhat high. It ended SIGNOFF OPEN (exit 0). Faults passed (3
-of 3), the lock passed, and spec passed 20 of 25 items, the other five being
-on signoff/pending. Each
+of commit 4b0e090 with an empty HOME and without ../shared beside it, on a
+machine that ran nothing else. It ended SIGNOFF OPEN (exit 0). Faults passed
+(3 of 3), the lock was not compared because ../shared was absent, and spec
+passed 20 of 25 items, the other five being on signoff/pending. Each
 figure is from the schematic (transistor cells with estimated wire loads,
 no extraction), from the model fed by schematic block measurements of the
 same run and corner, or from the logic at register level, as its source
@@ -68,13 +67,13 @@ column says.
 | Reference spur, integer mode (dBc) | at most −30 | −40.66 | −38.85 | −39.90 | loop, schematic |
 | Model against transistors after a trim step (%) | at most 20 | 17.8 | 10.8 | 52.6 | loop, model and schematic |
 | vreg drift over the fractional / integer run (mV) | under 1 | 0.22 / −0.21 | 0.07 / −0.04 | −0.20 / −0.37 | loop, schematic |
-| CPU of the detection deck (min) |  | 12.57 | 12.37 | 12.83 | loop |
-| CPU of the fractional correction run (min) | 30 a run | 19.67 | 15.21 | 21.40 | loop |
-| CPU of the integer run with its trim step (min) | 30 a run | 21.69 | 20.64 | 26.62 | loop |
-| CPU of the loop bench (min) |  | 59.3 | 53.6 | 66.3 | loop |
-| CPU of the model bench (min) |  | 28.2 | 28.2 | 29.2 | model |
+| CPU of the detection deck (min) |  | 13.06 | 12.65 | 13.05 | loop |
+| CPU of the fractional correction run (min) | 30 a run | 21.28 | 16.17 | 24.04 | loop |
+| CPU of the integer run with its trim step (min) | 30 a run | 22.84 | 22.10 | 28.95 | loop |
+| CPU of the loop bench (min) |  | 63.0 | 56.7 | 71.8 | loop |
+| CPU of the model bench (min) |  | 30.7 | 30.6 | 31.8 | model |
 | Logic bench failures / cases / listed misses / unknowns after reset | 0 / at least 4 / / 0 | 0 / 22 / 3 / 0 | | | logic, register level |
-| Whole `.ci/run`, wall / sign-off CPU (min) | 240 CPU | 82.3 / 386.4 | | | .ci/run |
+| Whole `.ci/run`, wall / sign-off CPU (min) | 240 CPU | 86.1 / 415.0 | | | .ci/run |
 
 The static-error budget of 15 ps, the skipped period's 5 ps, the trim
 step's 6 ps and the trim's range are the design's own budgets, not rows
@@ -100,7 +99,7 @@ closes the TDC's hold on ring_p, so the compensation settles a few codes
 from the point of zero jump (signoff/pending static_error).
 
 The CPU figures come from a slower host than the run of 5fcf4d5, whose
-detection deck took 6.3 to 6.8 CPU minutes a corner against 12.4 to 12.8
+detection deck took 6.3 to 6.8 CPU minutes a corner against 12.7 to 13.1
 here. The model bench runs its detection deck beside the DTC, TDC and noise
 decks, and the loop model runs its 19 words in four processes.
 
