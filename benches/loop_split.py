@@ -16,15 +16,14 @@ BEHAVIOURAL = os.path.join(ROOT, "benches", "behavioural.spice")
 # (make loop-full) runs the whole transistor lock at any corner instead.
 SPLIT = {
     "tt": "the fractional run from the presets through both lock stages needs up to 100 periods, "
-          "29.4 CPU minutes in the sign-off run of 5fcf4d5 and about three times that on a "
-          "host whose detection deck ran three times slower, against 30 a run",
+          "29.4 CPU minutes in the sign-off run of 5fcf4d5, and in a run of 990eaec on a host "
+          "whose detection deck ran three times slower it had not ended after 64, against 30 a run",
     "ss": "the lock flag with the product's windows of 32 cycles and 8 sign changes cannot rise "
           "before update 35, and with 8 periods held the fractional run from the presets needs "
           "about 52 periods at 0.66 CPU minutes each",
     "ff": "a whole-loop cycle costs about 1.5 times the CPU of tt, so the fractional run from the "
           "presets, about 52 periods, needs about 57 CPU minutes",
 }
-
 
 
 def split_reason(corner):

@@ -1803,6 +1803,9 @@ Sign-off past CI's two hours on a slower host
    signoff sim model at tt took 16.2 minutes of wall time and signoff sim
    loop at tt 39 minutes (56.5 CPU minutes), with every row as before and
    power 1.895 mW from the correction run against 1.90 from the whole run.
+   The first split run at tt printed no power figure, because only the
+   whole run measured it, so the split run now takes the mean draw over its
+   correction run from the first change of the corrected sign on.
 
 7 Measurements
 --------------

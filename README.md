@@ -151,8 +151,8 @@ ring's gain. The logic's twin (model/controller.py) with that offset gives
 the trim that the compensation settles to. The whole transistor loop run
 of fractional mode from the presets, through both lock stages, needs up to
 100 periods, which took 29.4 CPU minutes at tt in the sign-off run of
-5fcf4d5 and about three times that on a host whose detection deck ran three
-times slower. The specification's split therefore serves at every corner:
+5fcf4d5 and had not ended after 64 in a run of 990eaec on a host whose
+detection deck ran three times slower. The specification's split therefore serves at every corner:
 the behavioural run's lock, and a transistor run of fractional mode started
 7 LSB below the settling run's code with the gear held at 1 LSB a cycle,
 whose counts and swaps must be right and whose code must rise back and
